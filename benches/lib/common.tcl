@@ -1,0 +1,132 @@
+# Shared procedures of the fcpll benches: the corner, the deck header, running ngspice.
+#
+# Under signoff a command bench gets $SIGNOFF_HEADER (models, temperature, the corner's
+# parameters) and $SIGNOFF_NETLIST (the listed cells). Run by hand or by make, the same
+# lines are written here from signoff/fcpll.limits.toml and blocks/, for the corner named
+# by FCPLL_CORNER (default tt), so a deck is the same text either way.
+
+namespace eval fcpll {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# The project's list of leaf cells, read from the signoff configuration.
+proc fcpll::cells {} {
+    variable root
+    set f [open [file join $root signoff fcpll.toml]]
+    set text [read $f]
+    close $f
+    if {![regexp {cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
+        error "signoff/fcpll.toml has no \[library\] cells"
+    }
+    return [regexp -all -inline {[A-Za-z0-9_]+} $list]
+}
+
+# The corners of the locked limits file, as a dict name -> {process vdd temp params}.
+proc fcpll::corners {} {
+    variable root
+    set f [open [file join $root signoff fcpll.limits.toml]]
+    set text [read $f]
+    close $f
+    set out [dict create]
+    foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
+        set start [lindex $block 1]
+        set chunk [string range $text $start [expr {$start + 400}]]
+        regexp {name\s*=\s*"([^"]+)"} $chunk -> name
+        regexp {process\s*=\s*"([^"]+)"} $chunk -> process
+        regexp {vdd\s*=\s*([0-9.eE+-]+)} $chunk -> vdd
+        regexp {temp\s*=\s*([0-9.eE+-]+)} $chunk -> temp
+        regexp {params\s*=\s*\{([^\}]*)\}} $chunk -> params
+        set p [dict create]
+        foreach {-> k v} [regexp -all -inline {(\w+)\s*=\s*([0-9.eE+-]+)} $params] { dict set p $k $v }
+        dict set out $name [dict create process $process vdd $vdd temp $temp params $p]
+    }
+    return $out
+}
+
+proc fcpll::corner_name {} {
+    if {[info exists ::env(SIGNOFF_CORNER)]} { return $::env(SIGNOFF_CORNER) }
+    if {[info exists ::env(FCPLL_CORNER)]} { return $::env(FCPLL_CORNER) }
+    return tt
+}
+
+# A value of the corner: vdd, temp, process or one of its params (rfac, cfac, cwire, sigvt).
+proc fcpll::param {key} {
+    set up [string toupper $key]
+    if {[info exists ::env(SIGNOFF_$up)] && $::env(SIGNOFF_$up) ne ""} { return $::env(SIGNOFF_$up) }
+    set c [dict get [corners] [corner_name]]
+    if {[dict exists $c $key]} { return [dict get $c $key] }
+    return [dict get $c params $key]
+}
+
+# The folder a bench works in: $SIGNOFF_DIR under signoff, else build/<bench>/<corner>.
+proc fcpll::workdir {bench} {
+    variable root
+    if {[info exists ::env(SIGNOFF_DIR)]} { set d $::env(SIGNOFF_DIR) } else {
+        set d [file join $root build $bench [corner_name]]
+    }
+    file mkdir $d
+    return $d
+}
+
+# The header lines every deck starts with: models, temperature, parameters and the cells
+# (run by hand: the cells named in `only`, or all of them).
+proc fcpll::header {dir {only {}}} {
+    variable root
+    if {[info exists ::env(SIGNOFF_HEADER)]} {
+        return [list ".include $::env(SIGNOFF_HEADER)" ".include $::env(SIGNOFF_NETLIST)"]
+    }
+    set c [dict get [corners] [corner_name]]
+    set pdk $::env(PDK_ROOT)
+    set lines [list ".include $pdk/asap7/models/ngspice/7nm_[string toupper [dict get $c process]].pm" \
+        ".temp [dict get $c temp]" ".param vdd=[dict get $c vdd]"]
+    dict for {k v} [dict get $c params] { lappend lines ".param $k=$v" }
+    if {![llength $only]} { set only [cells] }
+    foreach cell $only { lappend lines ".include [file join $root blocks $cell.sp]" }
+    return $lines
+}
+
+# ngspice's start-up file for runs outside signoff (signoff sets SPICE_USERINIT_DIR itself).
+proc fcpll::spiceinit {} {
+    variable root
+    if {[info exists ::env(SPICE_USERINIT_DIR)]} { return }
+    set d [file join $root build spiceinit]
+    file mkdir $d
+    set f [open [file join $d .spiceinit] w]
+    puts $f "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    puts $f "osdi $::env(PDK_ROOT)/asap7/models/osdi/bsimcmg.osdi"
+    close $f
+    set ::env(SPICE_USERINIT_DIR) $d
+}
+
+proc fcpll::write {path text} {
+    set f [open $path w]
+    puts $f $text
+    close $f
+}
+
+# Run one deck in batch mode. ngspice on ASAP7 may abort and still exit 0, so the log is
+# read: any error, abort or too-small time step stops the bench with a non-zero exit.
+proc fcpll::ngspice {deck log} {
+    spiceinit
+    set t0 [clock milliseconds]
+    set rc [catch {exec ngspice -b $deck >& $log} err]
+    set f [open $log]
+    set text [read $f]
+    close $f
+    set bad {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|interrupted due to error|no such command|undefined parameter|unable to open|too (few|many) parameters for subcircuit|could not find a valid modelname} $line]
+            && ![regexp -nocase {^\s*error: measure|measure.*failed} $line]} {
+            lappend bad [string trim $line]
+        }
+    }
+    if {[llength $bad] || ![regexp {No\. of Data Rows|Total analysis time} $text]} {
+        puts stderr "ngspice failed on $deck (see $log): [join [lrange $bad 0 2] {; }]"
+        exit 3
+    }
+    if {$rc && ![regexp {child process exited abnormally} $err]} {
+        puts stderr "ngspice could not run on $deck: $err"
+        exit 3
+    }
+    return [expr {([clock milliseconds] - $t0) / 1000.0}]
+}

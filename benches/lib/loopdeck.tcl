@@ -1,0 +1,131 @@
+# The closed-loop deck of fcpll, written for any mix of behavioural and transistor blocks.
+#
+# The plan closes the loop on behavioural blocks first and then swaps each block for its
+# transistors. fcpll::loop_deck writes that deck: `swap` lists the blocks that are transistors
+# (any of pfd cp bias ladder), the rest are behavioural stand-ins written here, in the bench:
+#   ring and dividers  a phase integrator at the divided rate (x = cos th, y = sin th,
+#                      dth/dt = 2 pi f(vctrl) / N) with f(vctrl) a polynomial fitted to the
+#                      ring's measured tuning curve at the corner; fb rises where th = 0 mod 2 pi
+#   pfd                XSPICE flip-flops with a 30 ps reset, bridged to 0..VDD levels
+#   cp                 a current of Icp (v(up) - v(dn)) / VDD into vctrl, preset by a switch
+#   bias, ladder       a 10 uA source into the pump's bias pin; vpre as a source
+# The loop filter is always blocks/lpf.sp (it is ideal R and C already).
+#
+# Options (a dict): swap, n (division ratio), fref, f0 dfdv d2fdv2 (the fitted curve about vpre,
+# Hz, Hz/V, Hz/V^2), vpre, icp (behavioural pump), tpre (preset released), tr0 (first ref edge),
+# perr (initial phase error, fb late > 0), tstop, tstep, out (wrdata file), band (5-bit code).
+
+namespace eval fcpll {}
+
+proc fcpll::opt {o key default} {
+    if {[dict exists $o $key]} { return [dict get $o $key] }
+    return $default
+}
+
+proc fcpll::loop_deck {dir o} {
+    set swap   [opt $o swap {}]
+    set n      [opt $o n 16]
+    set fref   [opt $o fref 250e6]
+    set vpre   [opt $o vpre 0.35]
+    set f0     [opt $o f0 [expr {$n * $fref}]]
+    set dfdv   [opt $o dfdv [expr {0.3 * $n * $fref}]]
+    set d2     [opt $o d2fdv2 0]
+    set icp    [opt $o icp 80e-6]
+    set tpre   [opt $o tpre 20e-9]
+    set tr0    [opt $o tr0 [expr {$tpre + 1e-9}]]
+    set perr   [opt $o perr 1e-9]
+    set tstop  [opt $o tstop 2e-6]
+    set tstep  [opt $o tstep 2e-12]
+    set out    [opt $o out [file join $dir loop.txt]]
+    set pi 3.141592653589793
+    set tref [expr {1.0 / $fref}]
+    # The oscillator is held at a chosen phase until th (vctrl is at vpre by then) and released
+    # so that the fb edge paired with the first ref edge comes perr after it. (It is held by a
+    # strong pull rather than an .ic: ngspice 45 crashes on an .ic in a deck that mixes XSPICE
+    # digital models with the OSDI devices; see docs/failures/loop-ic-crash.md.)
+    set th [expr {$tpre - 2e-9}]
+    set w [expr {2 * $pi * $f0 / $n}]
+    set ph0 [expr {-$w * ($tr0 + $perr - $th)}]
+    set ph0 [expr {$ph0 - 2 * $pi * floor($ph0 / (2 * $pi))}]
+    set x0 [format %.9f [expr {cos($ph0)}]]
+    set y0 [format %.9f [expr {sin($ph0)}]]
+
+    set L [list "* fcpll closed loop: transistors for \{$swap\}, behavioural stand-ins for the rest"]
+    lappend L {*}[header $dir [concat lpf $swap]]
+    lappend L ".param nd=$n fref=$fref vpre_v=$vpre"
+    lappend L ".options method=trap reltol=1e-4"
+    lappend L "* supplies through 0.1 ohm; the reference through 50 ohm with 20 ps edges"
+    lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cw_vdd vdd 0 {cwire*cfac}"
+    lappend L "Vref refs 0 PULSE(0 {vdd} $tr0 20p 20p [expr {$tref / 2 - 20e-12}] $tref)"
+    lappend L "Rref refs ref 50" "Cw_ref ref 0 {cwire*cfac}"
+    lappend L "* enable and preset: preset holds vctrl at vpre until tpre, the pump is off until then"
+    lappend L "Ven ens 0 PWL(0 0 [expr {$tpre - 20e-12}] 0 $tpre {vdd})" "Ren ens en 50"
+    lappend L "Vpreset pres 0 PWL(0 {vdd} [expr {$tpre - 20e-12}] {vdd} $tpre 0)" "Rpreset pres preset 50"
+
+    # --- bias and ladder -------------------------------------------------------------
+    if {"bias" in $swap} {
+        lappend L "xbias iref ibias_cp ibias_ota en vdd 0 bias"
+        lappend L "Cw_iref iref 0 {cwire*cfac}" "Cw_ibias_cp ibias_cp 0 {cwire*cfac}" "Cw_ibias_ota ibias_ota 0 {cwire*cfac}"
+        lappend L "* the regulator's bias input, loaded as in the top level"
+        lappend L "Nmota ibias_ota ibias_ota 0 0 nmos_rvt nfin=4 l=20n"
+    } else {
+        lappend L "Ibias_cp 0 ibias_cp 10u" "Iref 0 iref 10u"
+    }
+    if {"ladder" in $swap} {
+        lappend L "xladder iref trim2 trim1 trim0 vref vpre vlo vhi vss_l ladder"
+        lappend L "Vvss_l vss_l 0 0"
+        lappend L "Vt2 trim2 0 {vdd}" "Vt1 trim1 0 0" "Vt0 trim0 0 0"
+        lappend L "Cw_vpre vpre 0 {cwire*cfac}" "Cw_vref vref 0 {cwire*cfac}"
+    } else {
+        lappend L "Vvpre vpre 0 $vpre"
+        if {"bias" in $swap} { lappend L "Rref_load iref 0 40k" }
+    }
+
+    # --- phase detector --------------------------------------------------------------
+    if {"pfd" in $swap} {
+        lappend L "xpfd ref fb up upb dn dnb inwin en vdd 0 pfd"
+        foreach net {up upb dn dnb inwin} { lappend L "Cw_$net $net 0 {cwire*cfac}" }
+    } else {
+        lappend L "* behavioural tri-state detector: two flip-flops, reset through a 30 ps AND"
+        lappend L "aref_in \[ref fb en\] \[dref dfb den\] adcb"
+        lappend L ".model adcb adc_bridge(in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1e-12 fall_delay=1e-12)"
+        lappend L "aone one pullup" ".model pullup d_pullup"
+        lappend L "azero zero pulldown" ".model pulldown d_pulldown"
+        lappend L "aup one dref zero rst dup dupb dffm" "adn one dfb zero rst ddn ddnb dffm"
+        lappend L ".model dffm d_dff(clk_delay=5e-12 set_delay=5e-12 reset_delay=5e-12 rise_delay=1e-12 fall_delay=1e-12)"
+        lappend L "aboth \[dup ddn\] both andm" ".model andm d_and(rise_delay=30e-12 fall_delay=5e-12)"
+        lappend L "aoff den denb invm" ".model invm d_inverter(rise_delay=1e-12 fall_delay=1e-12)"
+        lappend L "arst \[both denb\] rst orm" ".model orm d_or(rise_delay=1e-12 fall_delay=1e-12)"
+        lappend L "aout \[dup dupb ddn ddnb\] \[up upb dn dnb\] dacb"
+        lappend L ".model dacb dac_bridge(out_low=0 out_high={vdd} t_rise=10e-12 t_fall=10e-12)"
+    }
+
+    # --- charge pump -----------------------------------------------------------------
+    if {"cp" in $swap} {
+        lappend L "xcp up upb dn dnb vctrl vpre preset ibias_cp en vdd 0 cp"
+    } else {
+        lappend L "* behavioural pump and preset switch"
+        lappend L "Bcp 0 vctrl I = $icp*(v(up)-v(dn))/{vdd}"
+        lappend L "Spre vctrl vpre preset 0 swpre" ".model swpre sw(vt={vdd/2} vh=0.01 ron=200 roff=1e12)"
+        if {"bias" in $swap} { lappend L "Nmcp ibias_cp ibias_cp 0 0 nmos_rvt nfin=4 l=20n" }
+    }
+
+    # --- loop filter -----------------------------------------------------------------
+    lappend L "xlpf vctrl 0 lpf" "Cw_vctrl vctrl 0 {cwire*cfac}"
+
+    # --- ring and dividers, behavioural ----------------------------------------------
+    lappend L "* ring and dividers: phase integrator at the divided rate, f(vctrl) fitted at the corner"
+    lappend L ".func fosc(v) {$f0 + $dfdv*(min(max(v,0),{vdd})-$vpre) + $d2*(min(max(v,0),{vdd})-$vpre)^2}"
+    lappend L "Cx x 0 1" "Cy y 0 1"
+    lappend L "Vhold hold 0 PWL(0 1 [expr {$th - 1e-12}] 1 $th 0)"
+    lappend L "Bx 0 x I = (1-v(hold))*(-2*pi*fosc(v(vctrl))/nd*v(y) + 1e8*(1-v(x)*v(x)-v(y)*v(y))*v(x)) + v(hold)*1e11*($x0-v(x))"
+    lappend L "By 0 y I = (1-v(hold))*(2*pi*fosc(v(vctrl))/nd*v(x) + 1e8*(1-v(x)*v(x)-v(y)*v(y))*v(y)) + v(hold)*1e11*($y0-v(y))"
+    lappend L "Bfb fbs 0 V = {vdd}*0.5*(1+tanh(v(y)/0.02))"
+    lappend L "Rfb fbs fb 50" "Cw_fb fb 0 {cwire*cfac}"
+
+    lappend L ".tran $tstep $tstop 0 [expr {10 * $tstep}]"
+    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run"
+    lappend L "wrdata $out v(ref) v(fb) v(vctrl) i(vdd)"
+    lappend L ".endc" ".end"
+    return [join $L \n]
+}

@@ -1,0 +1,17 @@
+#!/usr/bin/env tclsh
+# The loop closed on behavioural blocks (the first step of the plan), then with the blocks
+# named on the command line swapped for their transistors:
+#   tclsh benches/loop_behavioural.tcl            all behavioural
+#   tclsh benches/loop_behavioural.tcl pfd cp     detector and pump as transistors
+# Prints the lock figures of measure/loop.py, under the prefix behavioural_.
+source [file join [file dirname [info script]] lib common.tcl]
+source [file join [file dirname [info script]] lib loopdeck.tcl]
+
+set swap $argv
+set dir [fcpll::workdir loop_behavioural/[join [concat all $swap] _]]
+set deck [file join $dir loop.sp]
+fcpll::write $deck [fcpll::loop_deck $dir [dict create swap $swap n 16 tstop 2.5e-6 vdd [fcpll::param vdd]]]
+set wall [fcpll::ngspice $deck [file join $dir loop.log]]
+cd $fcpll::root
+puts [exec python3 -m measure.loop [file join $dir loop.txt] --n 16 --vdd [fcpll::param vdd] --prefix behavioural_]
+puts "behavioural_wall_s = $wall"

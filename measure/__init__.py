@@ -1,0 +1,1 @@
+"""Measurement code of the fcpll benches: reads ngspice waveforms and times their edges."""

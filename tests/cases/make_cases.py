@@ -1,0 +1,67 @@
+"""Writes the synthetic waveforms of tests/cases/ (generated files; rerun to remake them).
+
+    python3 tests/cases/make_cases.py
+
+Each clock is piecewise linear, written at its breakpoints only. Each file is in the form ngspice's wrdata writes with wr_singlescale and wr_vecnames, and its
+known answer is in the file name and in tests/test_waves.py:
+  clock_4ghz.txt       a 4 GHz clock, 0..0.7 V, 20 ps linear edges: period 250 ps
+  phase_step.txt       ref at 250 MHz and fb that is 30 ps late for 20 cycles, then 10 ps early
+  falling_only.txt     a single falling edge at 1 ns (a rising edge must not be found)
+  jitter_2ps.txt       a 4 GHz clock whose rising edges carry a 2 ps sinusoidal error (4 ps pp)
+  lock_after_30.txt    ref and fb: fb error 200 ps decaying to within 5 ps after cycle 30, 100 cycles
+"""
+
+import os
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+VDD = 0.7
+
+
+def corners(rise, fall, tr=20e-12, t_end=None):
+    """Breakpoints (t, v) of a 0..VDD clock with linear edges of width tr centred on the given
+    edge times. Between breakpoints the clock is linear, so np.interp gives it exactly."""
+    pts = [(0.0, 0.0)]
+    for r, f in zip(rise, fall):
+        pts += [(r - tr / 2, 0.0), (r + tr / 2, VDD), (f - tr / 2, VDD), (f + tr / 2, 0.0)]
+    pts.append((t_end, 0.0))
+    return np.array(pts).T
+
+
+def square(period, cycles, delay=0.0, errors=None, tr=20e-12):
+    """Breakpoints of a clock of `cycles` periods; errors(k) moves the k-th rising edge."""
+    k = np.arange(cycles)
+    rise = k * period + delay + period / 4
+    if errors is not None:
+        rise = rise + errors(k)
+    return corners(rise, rise + period / 2, tr, t_end=cycles * period + period)
+
+
+def sampled(**clocks):
+    """All clocks on one time base: the union of their breakpoints."""
+    t = np.unique(np.concatenate([bp[0] for bp in clocks.values()]))
+    return {"time": t} | {f"v({name})": np.interp(t, *bp) for name, bp in clocks.items()}
+
+
+def write(name, columns):
+    names = list(columns)
+    data = np.column_stack([columns[k] for k in names])
+    with open(os.path.join(HERE, name), "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.10e")
+
+
+def main():
+    write("clock_4ghz.txt", sampled(ck0=square(250e-12, 20)))
+    err = lambda k: np.where(k < 20, 30e-12, -10e-12)
+    write("phase_step.txt", sampled(ref=square(4e-9, 40), fb=square(4e-9, 40, errors=err)))
+    write("falling_only.txt", {"time": np.array([0, 0.99e-9, 1.01e-9, 2e-9]), "v(x)": np.array([VDD, VDD, 0, 0])})
+    jit = lambda k: 2e-12 * np.sin(2 * np.pi * k / 8)
+    write("jitter_2ps.txt", sampled(ck0=square(250e-12, 40, errors=jit)))
+    dec = lambda k: np.where(k < 30, 200e-12 * np.exp(-k / 6.0), 2e-12 * (-1.0) ** k)
+    write("lock_after_30.txt", sampled(ref=square(4e-9, 100), fb=square(4e-9, 100, errors=dec)))
+
+
+if __name__ == "__main__":
+    main()

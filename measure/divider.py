@@ -47,7 +47,9 @@ def divider_run(dirpath, tag, vdd, vreg, cfg):
         out = cols[:, 2 + 2 * m]
         q = cols[:, 3 + 2 * m]
         t_out = crossings(t, out, vdd / 2)
-        pre = t_out[t_out < t_rst]
+        # ignore the power-up transient of the uic start (all nodes from 0, supplies on at 0):
+        # from 4 input cycles on, out must stay low until rstb rises
+        pre = t_out[(t_out > 4 / (f_in * 1e9)) & (t_out < t_rst)]
         t_out = t_out[t_out > t_rst]
         if len(pre) or len(t_out) < 3:
             ok = 0
@@ -67,6 +69,8 @@ def divider_run(dirpath, tag, vdd, vreg, cfg):
         t_q = crossings(t, q, vreg / 2)
         figs[f"first_edge_clk_cycles_n{n}_{tag}"] = np.count_nonzero((t_clk > t_rst) & (t_clk < t_out[0]))
         figs[f"first_edge_divclk_cycles_n{n}_{tag}"] = np.count_nonzero((t_q > t_rst) & (t_q < t_out[0]))
+        # how long before the divn clk edge that made the first out edge rstb crossed VDD/2
+        figs[f"rstb_lead_ps_n{n}_{tag}"] = 1e12 * (t_q[t_q < t_out[0]][-1] - t_rst)
         # fb edge: delay from the ring edge that causes it, 10-90 % rise time, edge-to-edge spread
         # the causing edges: the last divn clk (q) rise before out, and the ring rise before that
         tq_c = np.array([t_q[t_q < te][-1] for te in t_out[1:]])
@@ -78,7 +82,7 @@ def divider_run(dirpath, tag, vdd, vreg, cfg):
         figs[f"clk_to_out_spread_ps_n{n}_{tag}"] = 1e12 * (lag.max() - lag.min())
     figs[f"div_ok_{tag}"] = ok
     # divider power from the supplies (vreg is regulated from VDD: its current is drawn from VDD)
-    p = np.loadtxt(dirpath / f"divpow_{tag}.txt")[:, 1]
+    p = np.loadtxt(dirpath / f"divpow_{tag}.txt", max_rows=5)[:, 1]
     figs[f"divider_power_uw_{tag}"] = 1e6 * vdd * (p[1] + p[2]) / 4  # four chains: one chain's share
     return figs
 
@@ -100,8 +104,8 @@ def fmax_run(dirpath, vreg, freqs):
     return best
 
 
-def outbuf_run(dirpath, vdd, vreg, f_ghz):
-    t, cols = load(dirpath / "outbuf.txt")
+def outbuf_run(dirpath, vdd, vreg, tag="nom"):
+    t, cols = load(dirpath / f"outbuf_{tag}.txt")
     vin, vout = cols[:, 0], cols[:, 1]
     start = t[-1] / 2
     tr_in = crossings(t, vin, vreg / 2, True)
@@ -119,8 +123,10 @@ def outbuf_run(dirpath, vdd, vreg, f_ghz):
     f = tf_out[tf_out > r[0]]
     highs = [f[f > a][0] - a for a in r[:-1]]
     period = np.mean(np.diff(r))
-    p = np.loadtxt(dirpath / "outbuf_pow.txt")[:, 1]
+    p = np.loadtxt(dirpath / f"outbuf_pow_{tag}.txt", max_rows=5)[:, 1]
+    t_e = tr_out[tr_out > start][1]
     return {
+        "outbuf_out_rise_ps": 1e12 * rise_time(t, vout, 0, vdd, t_e),
         "outbuf_delay_rise_ps": 1e12 * d_r,
         "outbuf_delay_fall_ps": 1e12 * d_f,
         "outbuf_delay_ps": 1e12 * (d_r + d_f) / 2,
@@ -142,7 +148,12 @@ def main():
     f = fmax_run(d, vreg, cfg["fmax_ghz"])
     figs["div2_fmax_ghz"] = f
     figs["div_fmax_ok"] = int(f >= 5.5 and figs.get("div_ok_5g5", 0) == 1)
-    figs.update(outbuf_run(d, vdd, vreg, cfg["outbuf_ghz"]))
+    figs.update(outbuf_run(d, vdd, vreg))
+    # delay change for VDD -/+ 20 mV (the supply bench's ripple amplitude), both edges
+    lo = outbuf_run(d, vdd - 0.02, vreg, "lo")
+    hi = outbuf_run(d, vdd + 0.02, vreg, "hi")
+    figs["outbuf_vdd40mv_rise_ps"] = hi["outbuf_delay_rise_ps"] - lo["outbuf_delay_rise_ps"]
+    figs["outbuf_vdd40mv_fall_ps"] = hi["outbuf_delay_fall_ps"] - lo["outbuf_delay_fall_ps"]
     for k, v in figs.items():
         print(f"{k} = {v:.4g}" if isinstance(v, float) else f"{k} = {v}")
 

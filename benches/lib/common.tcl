@@ -115,7 +115,7 @@ proc fcpll::ngspice {deck log} {
     close $f
     set bad {}
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|interrupted due to error|no such command|undefined parameter|unable to open|too (few|many) parameters for subcircuit|could not find a valid modelname} $line]
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|interrupted due to error|no such command|undefined parameter|unable to open|too (few|many) parameters for subcircuit|could not find a valid modelname} $line]
             && ![regexp -nocase {^\s*error: measure|measure.*failed} $line]} {
             lappend bad [string trim $line]
         }

@@ -13,7 +13,7 @@
 #
 # Options (a dict): swap, n (division ratio), fref, f0 dfdv d2fdv2 (the fitted curve about vpre,
 # Hz, Hz/V, Hz/V^2), vpre, icp (behavioural pump), tpre (preset released), tr0 (first ref edge),
-# perr (initial phase error, fb late > 0), tstop, tstep, out (wrdata file), band (5-bit code).
+# perr (initial phase error, fb late > 0), tstop, tstep, out (wrdata file), trim (ladder code).
 
 namespace eval fcpll {}
 
@@ -40,15 +40,18 @@ proc fcpll::loop_deck {dir o} {
     set pi 3.141592653589793
     set tref [expr {1.0 / $fref}]
     # The oscillator is held at a chosen phase until th (vctrl is at vpre by then) and released
-    # so that the fb edge paired with the first ref edge comes perr after it. (It is held by a
+    # so that the fb edge paired with the first ref edge comes perr after it (vctrl at vpre, so
+    # at the fitted f0). (It is held by a
     # strong pull rather than an .ic: ngspice 45 crashes on an .ic in a deck that mixes XSPICE
     # digital models with the OSDI devices; see docs/failures/loop-ic-crash.md.)
-    set th [expr {$tpre - 2e-9}]
-    set w [expr {2 * $pi * $f0 / $n}]
-    set ph0 [expr {-$w * ($tr0 + $perr - $th)}]
-    set ph0 [expr {$ph0 - 2 * $pi * floor($ph0 / (2 * $pi))}]
-    set x0 [format %.9f [expr {cos($ph0)}]]
-    set y0 [format %.9f [expr {sin($ph0)}]]
+    # It is released a quarter cycle before a rising fb edge (y = -1: fb low, far from any
+    # detector threshold while the operating point is found), that edge coming whole cycles
+    # before the one paired with the first ref edge, at least 1 ns before the preset ends.
+    set tdiv [expr {$n / $f0}]
+    set m [expr {int(ceil(($tr0 + $perr - ($tpre - 1e-9)) / $tdiv - 0.25))}]
+    set th [expr {$tr0 + $perr - (0.25 + $m) * $tdiv}]
+    set x0 0.0
+    set y0 -1.0
 
     set L [list "* fcpll closed loop: transistors for \{$swap\}, behavioural stand-ins for the rest"]
     lappend L {*}[header $dir [concat lpf $swap]]
@@ -69,16 +72,17 @@ proc fcpll::loop_deck {dir o} {
         lappend L "* the regulator's bias input, loaded as in the top level"
         lappend L "Nmota ibias_ota ibias_ota 0 0 nmos_rvt nfin=4 l=20n"
     } else {
-        lappend L "Ibias_cp 0 ibias_cp 10u" "Iref 0 iref 10u"
+        if {"cp" in $swap} { lappend L "Ibias_cp 0 ibias_cp 10u" }
+        if {"ladder" in $swap} { lappend L "Iref 0 iref 10u" }
     }
     if {"ladder" in $swap} {
-        lappend L "xladder iref trim2 trim1 trim0 vref vpre vlo vhi vss_l ladder"
-        lappend L "Vvss_l vss_l 0 0"
-        lappend L "Vt2 trim2 0 {vdd}" "Vt1 trim1 0 0" "Vt0 trim0 0 0"
+        lappend L "xladder iref trim2 trim1 trim0 vref vpre vlo vhi 0 ladder"
+        set trim [opt $o trim 4]
+        foreach k {2 1 0} { lappend L "Vt$k trim$k 0 [expr {(($trim >> $k) & 1) ? {{vdd}} : 0}]" }
         lappend L "Cw_vpre vpre 0 {cwire*cfac}" "Cw_vref vref 0 {cwire*cfac}"
     } else {
         lappend L "Vvpre vpre 0 $vpre"
-        if {"bias" in $swap} { lappend L "Rref_load iref 0 40k" }
+        if {"bias" in $swap} { lappend L "Rref_load iref 0 {55k*rfac}" }
     }
 
     # --- phase detector --------------------------------------------------------------
@@ -116,7 +120,7 @@ proc fcpll::loop_deck {dir o} {
     # --- ring and dividers, behavioural ----------------------------------------------
     lappend L "* ring and dividers: phase integrator at the divided rate, f(vctrl) fitted at the corner"
     lappend L ".func fosc(v) {$f0 + $dfdv*(min(max(v,0),{vdd})-$vpre) + $d2*(min(max(v,0),{vdd})-$vpre)^2}"
-    lappend L "Cx x 0 1" "Cy y 0 1"
+    lappend L "Cx x 0 1" "Cy y 0 1" "Rx x 0 1e12" "Ry y 0 1e12"
     lappend L "Vhold hold 0 PWL(0 1 [expr {$th - 1e-12}] 1 $th 0)"
     lappend L "Bx 0 x I = (1-v(hold))*(-2*pi*fosc(v(vctrl))/nd*v(y) + 1e8*(1-v(x)*v(x)-v(y)*v(y))*v(x)) + v(hold)*1e11*($x0-v(x))"
     lappend L "By 0 y I = (1-v(hold))*(2*pi*fosc(v(vctrl))/nd*v(x) + 1e8*(1-v(x)*v(x)-v(y)*v(y))*v(y)) + v(hold)*1e11*($y0-v(y))"

@@ -1,0 +1,57 @@
+# fcpll: the main job (make), the check CI runs (make test), and the longer sweeps.
+#
+#   make             tuning and loop benches at tt; writes docs/plots/tuning.png, docs/plots/lock.png
+#   make test        unit tests of the measurement code, then `signoff run` (SIGNOFF FAIL fails)
+#   make behavioural the loop closed on behavioural blocks, then with each transistor block swapped in
+#   make loop-cost   the measured cost of a whole transistor settle at tt (FCPLL_LOOP_COST ns)
+#   make cases       rewrites the synthetic waveforms of tests/cases/
+#   make clean
+
+CORNER ?= tt
+PYTHON ?= python3
+LOOP_COST_NS ?= 60
+export FCPLL_CORNER := $(CORNER)
+
+.PHONY: all tuning loop plots test unit signoff behavioural loop-cost cases clean
+
+all: plots
+
+tuning:
+	tclsh benches/tuning.tcl | tee build/tuning-$(CORNER).txt
+
+loop:
+	tclsh benches/loop.tcl | tee build/loop-$(CORNER).txt
+
+build:
+	mkdir -p build
+
+tuning loop: | build
+
+plots: tuning loop
+	$(PYTHON) -m measure.plots tuning build/tuning/$(CORNER)/tuning.csv docs/plots/tuning.png
+	$(PYTHON) -m measure.plots lock build/loop/$(CORNER)/settle.txt docs/plots/lock.png
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# signoff exits 1 on SIGNOFF FAIL and 0 on OPEN; the pending list is printed either way.
+signoff:
+	signoff run signoff/fcpll.toml; rc=$$?; echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
+
+behavioural: | build
+	tclsh benches/loop_behavioural.tcl
+	tclsh benches/loop_behavioural.tcl pfd
+	tclsh benches/loop_behavioural.tcl pfd cp
+	tclsh benches/loop_behavioural.tcl pfd cp bias
+	tclsh benches/loop_behavioural.tcl pfd cp bias ladder
+
+loop-cost: | build
+	FCPLL_LOOP_COST=$(LOOP_COST_NS) tclsh benches/loop.tcl | tee build/loop-cost-$(CORNER).txt
+
+cases:
+	$(PYTHON) tests/cases/make_cases.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,184 @@
+# The whole transistor IP (blocks/fcpll.sp) in a bench: supplies through 0.1 ohm, the reference
+# through 50 ohm with 20 ps edges, each output loaded by the clock driver's input (an inverter of
+# 16 + 16 fins on VDD), controls from 0..VDD sources through 50 ohm.
+#
+# fcpll::top_deck dir options. Options (a dict):
+#   band      5-bit band code (0..31)           n      division ratio 12, 14, 16, 18
+#   vforce    list of vctrl levels: vctrl is driven through 10 ohm in a staircase, one level
+#             every `dwell` seconds (the pump's output is overdriven; used to measure f(vctrl))
+#   dwell     seconds a level                   vic    vctrl's start value (closed loop)
+#   vreg      the regulated supply's start value (the 1 nF regulator cap starts charged)
+#   tref1     first reference edge (no reference when absent: ref held low)
+#   rstb_t    divider reset released at this time (held in reset when absent)
+#   preset_t  preset held high until this time (absent: preset low)
+#   tstop     tstep    out (wrdata file)        save (vectors written)
+#   ic        more .ic entries, a list of "node=value"
+#   trim      regulator reference trim code (default 4, 3'b100)
+#   tmax      the largest time step (default 5 tstep)
+
+namespace eval fcpll {}
+
+proc fcpll::pwl_steps {levels dwell {edge 20e-12}} {
+    set pts [list 0 [lindex $levels 0]]
+    set t 0.0
+    foreach v [lrange $levels 1 end] {
+        set t [expr {$t + $dwell}]
+        lappend pts [expr {$t - $edge}] [lindex $pts end] $t $v
+    }
+    return "PWL([join $pts { }])"
+}
+
+proc fcpll::top_deck {dir o} {
+    set band  [opt $o band 16]
+    set n     [opt $o n 16]
+    set tstop [opt $o tstop 5e-9]
+    set tstep [opt $o tstep 0.5e-12]
+    set out   [opt $o out [file join $dir top.txt]]
+    set save  [opt $o save {v(ref) v(fb) v(ck0) v(vctrl) v(vreg) i(vdd)}]
+    set fref  [opt $o fref 250e6]
+    set tref  [expr {1.0 / $fref}]
+    set m     [expr {$n / 2 - 6}]
+
+    set L [list "* fcpll: the whole transistor IP, band $band, N = $n"]
+    lappend L {*}[header $dir]
+    lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
+    lappend L ".options method=trap reltol=1e-4"
+    lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1"
+    lappend L "xtop ref en_reg en_ring en_loop preset rstb m1 m0 b4 b3 b2 b1 b0 trim2 trim1 trim0 ck0 ck90 ck180 ck270 fb inwin vc_lo vc_hi vctrl vreg vdd 0 fcpll"
+    # reference
+    if {[dict exists $o tref1]} {
+        set t1 [dict get $o tref1]
+        lappend L "Vref refs 0 PULSE(0 {vdd} [expr {$t1 - 10e-12}] 20p 20p [expr {$tref / 2 - 20e-12}] $tref)"
+    } else {
+        lappend L "Vref refs 0 0"
+    }
+    lappend L "Rref refs ref 50"
+    # controls, 0..VDD through 50 ohm
+    set trim [opt $o trim 4]
+    set ctl [dict create en_reg 1 en_loop 1 trim2 [expr {($trim >> 2) & 1}] trim1 [expr {($trim >> 1) & 1}] trim0 [expr {$trim & 1}] m1 [expr {($m >> 1) & 1}] m0 [expr {$m & 1}]]
+    foreach b {4 3 2 1 0} { dict set ctl b$b [expr {($band >> $b) & 1}] }
+    dict for {pin bit} $ctl {
+        lappend L "V$pin ${pin}_s 0 [expr {$bit ? {{vdd}} : 0}]" "R$pin ${pin}_s $pin 50"
+    }
+    lappend L "Ven_ring en_ring_s 0 {vdd}" "Ren_ring en_ring_s en_ring 50"
+    if {[dict exists $o rstb_t]} {
+        set t [dict get $o rstb_t]
+        lappend L "Vrstb rstb_s 0 PWL(0 0 [expr {$t - 20e-12}] 0 $t {vdd})"
+    } else {
+        lappend L "Vrstb rstb_s 0 0"
+    }
+    lappend L "Rrstb rstb_s rstb 50"
+    if {[dict exists $o preset_t]} {
+        set t [dict get $o preset_t]
+        lappend L "Vpreset preset_s 0 PWL(0 {vdd} [expr {$t - 20e-12}] {vdd} $t 0)"
+    } else {
+        lappend L "Vpreset preset_s 0 0"
+    }
+    lappend L "Rpreset preset_s preset 50"
+    # the clock driver's input on each output
+    foreach ck {ck0 ck90 ck180 ck270} {
+        lappend L "Nld_n_$ck ld_$ck $ck 0 0 nmos_rvt nfin=16 l=20n" "Nld_p_$ck ld_$ck $ck vdd vdd pmos_rvt nfin=16 l=20n"
+        lappend L "Cw_ld_$ck ld_$ck 0 {cwire*cfac}"
+    }
+    # vctrl: forced in steps, or free with a start value
+    set ics [opt $o ic {}]
+    if {[dict exists $o vforce]} {
+        lappend L "Vvc vcs 0 [pwl_steps [dict get $o vforce] [opt $o dwell 1.5e-9]]" "Rvc vcs vctrl 10"
+        lappend ics "xtop.xlpf.nz=[lindex [dict get $o vforce] 0]"
+    } elseif {[dict exists $o vic]} {
+        lappend ics "vctrl=[dict get $o vic]" "xtop.xlpf.nz=[dict get $o vic]"
+    }
+    if {[dict exists $o vreg]} { lappend ics "vreg=[dict get $o vreg]" }
+    # The whole IP has no DC operating point (the dividers' dynamic nodes float while the clock
+    # is stopped), so the run starts from `uic` with every node that has one set from the
+    # operating point of the rest (fcpll::dc_start) and the ring's nodes in its start pattern.
+    set ics [concat [opt $o dc {}] $ics]
+    if {[llength $ics]} {
+        set line ".ic"
+        foreach e $ics { lassign [split $e =] node value; append line " v($node)=$value" }
+        lappend L $line
+    }
+    lappend L ".tran $tstep $tstop 0 [opt $o tmax [expr {5 * $tstep}]] uic"
+    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run"
+    lappend L "wrdata $out $save" ".endc" ".end"
+    return [join $L \n]
+}
+
+# The start of a whole-IP run: the operating point of everything but the dividers and output
+# buffers (stood in for here by resistors that hold their outputs low), with the ring enabled
+# (it sits at its metastable point, drawing about its running current from the regulator),
+# vctrl held at `v`. Returns .ic entries "node=value" for every node of that point, but those of
+# the stand-ins, and with the ring's eight nodes in the pattern its enable clamp leaves (one
+# edge pending at stage 0), so that it starts at once.
+proc fcpll::dc_start {dir o} {
+    set band [opt $o band 16]
+    set trim [opt $o trim 4]
+    set v    [opt $o v 0.35]
+    set L [list "* fcpll: operating point for the start of a whole-IP run"]
+    lappend L ".subckt div2 clk q qb vreg vss" "Rq q vss 1k" "Rqb qb vss 1k" ".ends div2"
+    lappend L ".subckt divn clk m1 m0 rstb out vreg vdd vss" "Rout out vss 1k" ".ends divn"
+    lappend L ".subckt outbuf in out vreg vdd vss" "Rout out vss 1k" ".ends outbuf"
+    lappend L {*}[header $dir]
+    lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
+    lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1"
+    lappend L "xtop ref en_reg en_ring en_loop preset rstb m1 m0 b4 b3 b2 b1 b0 trim2 trim1 trim0 ck0 ck90 ck180 ck270 fb inwin vc_lo vc_hi vctrl vreg vdd 0 fcpll"
+    set ctl [dict create ref 0 en_reg 1 en_ring 1 en_loop 1 preset 0 rstb 0 m1 0 m0 0 \
+        trim2 [expr {($trim >> 2) & 1}] trim1 [expr {($trim >> 1) & 1}] trim0 [expr {$trim & 1}]]
+    foreach b {4 3 2 1 0} { dict set ctl b$b [expr {($band >> $b) & 1}] }
+    dict for {pin bit} $ctl { lappend L "V$pin $pin 0 [expr {$bit ? {{vdd}} : 0}]" }
+    lappend L "Vvc vctrl 0 $v" ".op" ".end"
+    set deck [file join $dir dcstart.sp]
+    write $deck [join $L \n]
+    ngspice $deck [file join $dir dcstart.log]
+    set f [open [file join $dir dcstart.log]]
+    set text [read $f]
+    close $f
+    set ports {ref en_reg en_ring en_loop preset rstb m1 m0 b4 b3 b2 b1 b0 trim2 trim1 trim0 vctrl vreg vdd}
+    set skip {^xtop\.(xdiv2|xdivn|xob|d2q|dmy)|#|^(fb|ck0|ck90|ck180|ck270|vdds)$}
+    set out {}
+    set vreg 0.55
+    foreach line [split $text \n] {
+        if {![regexp {^\s+([A-Za-z][^\s]*)\s+([-+0-9.eE]+)\s*$} $line -> node value]} { continue }
+        if {[regexp $skip $node] || [regexp {branch} $node]} { continue }
+        if {$node eq "vreg"} { set vreg $value }
+        if {$node in $ports || [string match xtop.* $node]} {
+        } else { set node xtop.$node }
+        lappend out "$node=$value"
+    }
+    if {[llength $out] < 50} { puts stderr "fcpll::dc_start: the operating point gave [llength $out] nodes"; exit 3 }
+    foreach {node level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} {
+        set out [lsearch -all -inline -not -glob $out "xtop.$node=*"]
+        lappend out "xtop.$node=[expr {$level ? $vreg : 0}]"
+    }
+    return $out
+}
+
+# The trim code whose vref lies nearest `target`: bias and ladder alone, one operating point a
+# code. (The controller's trim calibration is not built yet; this is the choice it is planned
+# to make at a corner where the default code leaves the regulator short of headroom.)
+proc fcpll::trim_for {dir {target 0.55}} {
+    set L [list "* fcpll: vref for each trim code"]
+    lappend L {*}[header $dir {bias ladder}]
+    lappend L "Vdd vdd 0 {vdd}" "Ven en 0 {vdd}" "Vt2 trim2 0 0" "Vt1 trim1 0 0" "Vt0 trim0 0 0"
+    lappend L "xbias iref ibias_cp ibias_ota en vdd 0 bias"
+    lappend L "xladder iref trim2 trim1 trim0 vref vpre vlo vhi 0 ladder"
+    lappend L "Nrcp ibias_cp ibias_cp 0 0 nmos_rvt nfin=4 l=20n" "Nrot ibias_ota ibias_ota 0 0 nmos_rvt nfin=4 l=20n"
+    lappend L ".control"
+    for {set c 0} {$c < 8} {incr c} {
+        foreach k {2 1 0} { lappend L "alter vt$k dc=[expr {(($c >> $k) & 1) ? [param vdd] : 0}]" }
+        lappend L "op" "echo trimcode $c vref \$&v(vref)"
+    }
+    lappend L ".endc" ".end"
+    set deck [file join $dir trim.sp]
+    write $deck [join $L \n]
+    ngspice $deck [file join $dir trim.log]
+    set f [open [file join $dir trim.log]]
+    set text [read $f]
+    close $f
+    set best {}
+    foreach {-> c v} [regexp -all -inline {trimcode (\d) vref ([-+0-9.eE]+)} $text] {
+        if {$best eq "" || abs($v - $target) < $bestd} { set best $c; set bestd [expr {abs($v - $target)}]; set bestv $v }
+    }
+    if {$best eq ""} { puts stderr "fcpll::trim_for: no vref read"; exit 3 }
+    return [list $best $bestv]
+}

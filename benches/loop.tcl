@@ -1,0 +1,187 @@
+#!/usr/bin/env tclsh
+# The loop bench (signoff bench `loop`): lock of the transistor loop at one corner.
+#
+# A whole transistor settle costs more than 30 minutes a corner (see the README for the
+# measured cost), so, as the specification allows, two runs serve and each figure names its run:
+#   osc_*     the corner's oscillator on transistors (the whole IP, vctrl forced): the band that
+#             holds 4 GHz (N = 16) and 4.5 GHz (N = 18) at vpre, and f(vctrl) of each, fitted
+#   settle_*  the settling run: detector, pump, filter, bias and ladder on transistors, ring and
+#             dividers behavioural (a phase integrator with the fitted f(vctrl)), from the preset
+#             band, vctrl preset to vpre through the pump's transistor switch, 1 ns phase error
+#   n16_*, n18_*  ten reference cycles of the whole transistor IP started in lock (vctrl at the
+#             fitted lock value, the reference placed 50 ps ahead of the first fb edge), which
+#             show the right count and a correction of the right sign
+# Figures: locked (1 when the settling run locks and both transistor runs show the right count
+# and sign), static_phase_error_ps (settling run), power_mw (N = 18 transistor run), and each
+# run's own figures and wall time.
+#
+# FCPLL_LOOP_COST=NS instead runs the whole transistor IP closed from the preset with a 1 ns
+# phase error for NS nanoseconds and prints its wall time per simulated reference cycle (make
+# loop-cost): the measured cost of a whole transistor settle.
+
+source [file join [file dirname [info script]] lib common.tcl]
+source [file join [file dirname [info script]] lib loopdeck.tcl]
+source [file join [file dirname [info script]] lib topdeck.tcl]
+
+set dir [fcpll::workdir loop]
+set vdd [fcpll::param vdd]
+set fref 250e6
+set vpre 0.35
+set t_all [clock milliseconds]
+
+proc figure {name value} { puts [format "%s = %.6g" $name $value] }
+
+# Run a python measure module; return its figures as a dict.
+proc measure {args} {
+    set rc [catch {exec python3 -m {*}$args 2>@1} out]
+    if {$rc} { puts stderr "measure failed: $out"; exit 4 }
+    set d [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)} $line -> k v]} { dict set d $k $v }
+    }
+    return $d
+}
+cd $fcpll::root
+
+# ---- regulator trim: the code whose vref lies nearest 0.55 V ----------------------------
+lassign [fcpll::trim_for $dir 0.55] trim vref
+figure trim_code $trim
+figure vref_v $vref
+
+# ---- oscillator on transistors -------------------------------------------------------
+set dwell 2.0e-9
+set osc_runs 0
+set osc_wall 0.0
+# f at each vctrl level for one band; returns {f list, vreg list}
+proc osc {band levels} {
+    global dir vdd dwell osc_runs osc_wall trim
+    incr osc_runs
+    set tag osc_b${band}_[llength $levels]_$osc_runs
+    set deck [file join $dir $tag.sp]
+    set stop [expr {[llength $levels] * $dwell}]
+    set t0 [clock milliseconds]
+    set dc [fcpll::dc_start $dir [dict create band $band trim $trim v [lindex $levels 0]]]
+    set o [dict create band $band trim $trim n 16 vforce $levels dwell $dwell dc $dc tstop $stop \
+        out [file join $dir $tag.txt] save {v(ck0) v(vreg)}]
+    fcpll::write $deck [fcpll::top_deck $dir $o]
+    fcpll::ngspice $deck [file join $dir $tag.log]
+    set osc_wall [expr {$osc_wall + ([clock milliseconds] - $t0) / 1000.0}]
+    set wins {}
+    for {set k 0} {$k < [llength $levels]} {incr k} {
+        lappend wins "[expr {$k * $dwell + 0.4e-9}]:[expr {($k + 1) * $dwell - 0.05e-9}]"
+    }
+    set m [measure measure.osc [file join $dir $tag.txt] --level [expr {$vdd / 2}] \
+        --windows [join $wins ,] --mean v(vreg)]
+    set f {}; set vr {}
+    for {set k 0} {$k < [llength $levels]} {incr k} {
+        lappend f [dict get $m f_$k]; lappend vr [dict get $m v_vreg_$k]
+    }
+    return [list $f $vr]
+}
+
+# The band whose frequency at vpre is nearest the target; f falls as the code rises.
+proc find_band {target} {
+    global vpre
+    set lo 0; set hi 31
+    set f_lo [lindex [lindex [osc $lo $vpre] 0] 0]
+    set f_hi [lindex [lindex [osc $hi $vpre] 0] 0]
+    if {$target > $f_lo} { return [list $lo $f_lo] }
+    if {$target < $f_hi} { return [list $hi $f_hi] }
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        set f [lindex [lindex [osc $mid $vpre] 0] 0]
+        if {$f >= $target} { set lo $mid; set f_lo $f } else { set hi $mid; set f_hi $f }
+    }
+    if {abs($f_lo - $target) <= abs($f_hi - $target)} { return [list $lo $f_lo] }
+    return [list $hi $f_hi]
+}
+
+# Quadratic fit of f(v) about vpre: {f0 dfdv d2fdv2}
+proc fit {levels freqs} {
+    global vpre
+    set m [measure measure.fit --x [join $levels ,] --y [join $freqs ,] --about $vpre]
+    return [list [dict get $m c0] [dict get $m c1] [dict get $m c2]]
+}
+
+set levels {0.25 0.30 0.35 0.40 0.45}
+foreach n {16 18} {
+    set target [expr {$n * $fref}]
+    lassign [find_band $target] band($n) fpre
+    lassign [osc $band($n) $levels] freqs vregs
+    lassign [fit $levels $freqs] f0($n) dfdv($n) d2($n)
+    set vreg($n) [lindex $vregs 2]
+    # vctrl where the fitted curve gives N fref
+    set a $d2($n); set b $dfdv($n); set c [expr {$f0($n) - $target}]
+    if {abs($a) > 1e3} {
+        set disc [expr {$b * $b - 4 * $a * $c}]
+        set vlock($n) [expr {$vpre + (-$b + sqrt(max($disc, 0))) / (2 * $a)}]
+    } else {
+        set vlock($n) [expr {$vpre - $c / $b}]
+    }
+    figure osc_band_n$n $band($n)
+    figure osc_f_vpre_ghz_n$n [expr {$f0($n) / 1e9}]
+    figure osc_kvco_ghz_per_v_n$n [expr {$dfdv($n) / 1e9}]
+    figure osc_kvco_over_f0_per_v_n$n [expr {$dfdv($n) / $f0($n)}]
+    figure osc_vreg_v_n$n $vreg($n)
+    figure osc_vctrl_lock_v_n$n $vlock($n)
+}
+figure osc_runs $osc_runs
+figure osc_wall_s $osc_wall
+
+# ---- the measured cost of a whole transistor settle (make loop-cost) ------------------
+if {[info exists ::env(FCPLL_LOOP_COST)]} {
+    set ns $::env(FCPLL_LOOP_COST)
+    set deck [file join $dir cost.sp]
+    set tpre 20e-9
+    set dc [fcpll::dc_start $dir [dict create band $band(16) trim $trim v $vpre]]
+    set o [dict create band $band(16) trim $trim n 16 dc $dc vic $vpre preset_t $tpre rstb_t 2e-9 \
+        tref1 [expr {$tpre + 1e-9}] tstop [expr {$ns * 1e-9}] out [file join $dir cost.txt]]
+    fcpll::write $deck [fcpll::top_deck $dir $o]
+    set wall [fcpll::ngspice $deck [file join $dir cost.log]]
+    figure cost_sim_ns $ns
+    figure cost_wall_s $wall
+    figure cost_wall_s_per_ref_cycle [expr {$wall / ($ns * 1e-9 * $fref)}]
+    exit 0
+}
+
+# ---- settling run: ring and dividers behavioural ------------------------------------
+set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) dfdv $dfdv(16) \
+    d2fdv2 $d2(16) tpre 20e-9 perr 1e-9 tstop 1.2e-6 tstep 2e-12 out [file join $dir settle.txt]]
+set deck [file join $dir settle.sp]
+fcpll::write $deck [fcpll::loop_deck $dir $o]
+set settle_wall [fcpll::ngspice $deck [file join $dir settle.log]]
+set s [measure measure.loop [file join $dir settle.txt] --n 16 --vdd $vdd]
+dict for {k v} $s { figure settle_$k $v }
+figure settle_wall_s $settle_wall
+set locked [dict get $s locked]
+
+# ---- ten reference cycles on transistors, started in lock ---------------------------
+set lead 50e-12
+foreach n {16 18} {
+    # run A: the same start with no reference, up to the first fb edge after the divider's release
+    set t0 [clock milliseconds]
+    set dc [fcpll::dc_start $dir [dict create band $band($n) trim $trim v $vlock($n)]]
+    set base [dict create band $band($n) trim $trim n $n dc $dc vic $vlock($n) rstb_t 1e-9]
+    set deck [file join $dir n${n}_a.sp]
+    fcpll::write $deck [fcpll::top_deck $dir [dict merge $base [dict create tstop 9e-9 \
+        out [file join $dir n${n}_a.txt] save {v(fb) v(ck0)}]]]
+    fcpll::ngspice $deck [file join $dir n${n}_a.log]
+    set t_fb [dict get [measure measure.inlock first [file join $dir n${n}_a.txt] --vdd $vdd --after 1e-9] fb_first_s]
+    # run B: identical until the first reference edge, placed `lead` ahead of that fb edge
+    set t1 [expr {$t_fb - $lead}]
+    set deck [file join $dir n${n}_b.sp]
+    fcpll::write $deck [fcpll::top_deck $dir [dict merge $base [dict create tref1 $t1 \
+        tstop [expr {$t1 + 10.3 / $fref}] out [file join $dir n${n}_b.txt]]]]
+    fcpll::ngspice $deck [file join $dir n${n}_b.log]
+    set r [measure measure.inlock check [file join $dir n${n}_b.txt] --n $n --vdd $vdd]
+    dict for {k v} $r { figure n${n}_$k $v }
+    figure n${n}_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+    if {![dict get $r count_ok] || ![dict get $r correction_ok]} { set locked 0 }
+    set power($n) [dict get $r power_mw]
+}
+
+figure locked $locked
+# the magnitude of the mean fb - ref time (its sign is in settle_static_phase_error_ps)
+figure static_phase_error_ps [expr {abs([dict get $s static_phase_error_ps])}]
+figure power_mw $power(18)
+figure loop_wall_s [expr {([clock milliseconds] - $t_all) / 1000.0}]

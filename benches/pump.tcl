@@ -1,0 +1,133 @@
+# pump bench: characterises the detector (pfd) and the pump (cp) with the loop filter (lpf),
+# and the window comparators (vwin) on vctrl.
+# Not in signoff yet; figures come from the schematic (transistors, ideal R and C).
+#
+#   FCPLL_CORNER=tt tclsh benches/pump.tcl
+#
+# ref and fb come from sources through 50 ohm with 20 ps edges (0..VDD); each pump's ibias is
+# 10 uA into the pin (the bias block's PMOS mirror output); supplies through 0.1 ohm.
+# Deck 1 (icp): three pfd + cp pairs, vctrl held at 0.25, 0.35 and 0.45 V by a source; two
+#   cycles with ref leading fb by 1.5 ns (up), then two with fb leading (dn); Icp is the mean
+#   current into vctrl over the middle of each pulse.
+# Deck 2 (loop): pfd + cp + lpf + the ring's gate load, vctrl free (starts at 0.35 V): six
+#   cycles at zero phase offset (reset pulse, up/dn delays and skews, net charge per cycle,
+#   dump tracking, power), then two cycles each at fb lagging 20 ps and 100 ps and leading
+#   20 ps and 100 ps (inwin read 3 ns after each comparison).
+# Deck 3 (cp alone, switches idle): preset pulling the loop filter and a lumped 10 pF from
+#   0.20 V to vpre = 0.35 V; the preset gate's leakage with vctrl at 0.25/0.45 V; en low with
+#   both switches on.
+# Deck 4 (vwin): the window comparators, vctrl swept 0.15 -> 0.55 V (DC): trip points
+#   against vlo = 0.25 V and vhi = 0.45 V, and their supply current (mean over the sweep).
+source [file join [file dirname [info script]] lib common.tcl]
+
+set dir [fcpll::workdir pump]
+set vdd [fcpll::param vdd]
+set tper 4e-9
+
+# Outside signoff, include only the cells this bench uses, so that a neighbour's unfinished
+# file does not stop it; under signoff the whole netlist comes in.
+proc header {dir} {
+    set out {}
+    foreach l [fcpll::header $dir] {
+        if {[regexp {blocks/(\w+)\.sp$} $l -> cell] && $cell ni {pfd cp lpf vwin}} { continue }
+        lappend out $l
+    }
+    return [join $out \n]
+}
+
+proc supplies {} {
+    return "Vvdd vdd_s 0 {vdd}\nRvdd vdd_s vdd 0.1"
+}
+
+# A clock source through 50 ohm: 0..VDD, 20 ps edges (10-90 about 16 ps), high for `hi`
+# seconds from each rising start in `starts`.
+proc clk {name node starts hi} {
+    set pts {0 0}
+    foreach s $starts {
+        lappend pts [format %.6e $s] 0 [format %.6e [expr {$s + 20e-12}]] "{vdd}"
+        lappend pts [format %.6e [expr {$s + $hi}]] "{vdd}" [format %.6e [expr {$s + $hi + 20e-12}]] 0
+    }
+    return "V$name ${node}_s 0 pwl([join $pts { }])\nR$name ${node}_s $node 50\nCw_$node $node 0 {cwire*cfac}"
+}
+
+proc wires {nets} {
+    set out {}
+    foreach n $nets { lappend out "Cw_$n $n 0 {cwire*cfac}" }
+    return [join $out \n]
+}
+
+# ---- deck 1: Icp up and down at three vctrl ------------------------------------------------
+set t0 1e-9
+set refs {}; set fbs {}
+foreach k {0 1 2 3} { lappend refs [expr {$t0 + $k * $tper}] }
+lappend fbs [expr {$t0 + 1.5e-9}] [expr {$t0 + $tper + 1.5e-9}]
+lappend fbs [expr {$t0 + 2 * $tper - 1.5e-9}] [expr {$t0 + 3 * $tper - 1.5e-9}]
+set tstop [expr {$t0 + 3 * $tper + 0.5e-9}]
+set d "* pump bench, deck 1: Icp at vctrl 0.25, 0.35, 0.45 V\n[header $dir]\n[supplies]\n"
+append d "[clk ref ref $refs 0.5e-9]\n[clk fb fb $fbs 0.5e-9]\nVen en 0 {vdd}\nVpre vpre 0 0.35\n"
+set probes {}
+foreach vc {0.25 0.35 0.45} {
+    set k [string map {. {}} $vc]
+    append d "Xp$k ref fb up$k upb$k dn$k dnb$k inwin$k en vdd 0 pfd\n"
+    append d "Xc$k up$k upb$k dn$k dnb$k vc$k vpre 0 ib$k en vdd 0 cp\nIib$k vdd ib$k 10u\n"
+    append d "Vc$k vc$k 0 $vc\n[wires [list up$k upb$k dn$k dnb$k inwin$k]]\n"
+    lappend probes "i(Vc$k)"
+}
+append d ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
+append d "tran 1p $tstop 0 2p uic\nwrdata [file join $dir icp.txt] v(ref) v(fb) [join $probes { }]\n.endc\n.end\n"
+fcpll::write [file join $dir icp.sp] $d
+fcpll::ngspice [file join $dir icp.sp] [file join $dir icp.log]
+
+# ---- deck 2: the detector and pump on the loop filter ----------------------------------------
+# offsets of fb after ref, one per cycle (s)
+set offs {0 0 0 0 0 0 20e-12 20e-12 100e-12 100e-12 -20e-12 -20e-12 -100e-12 -100e-12}
+set refs {}; set fbs {}
+set k 0
+foreach o $offs {
+    lappend refs [expr {$t0 + $k * $tper}]
+    lappend fbs [expr {$t0 + $k * $tper + $o}]
+    incr k
+}
+set tstop [expr {$t0 + [llength $offs] * $tper}]
+set d "* pump bench, deck 2: pfd + cp + lpf, zero offset then +-20 and +-100 ps\n[header $dir]\n[supplies]\n"
+append d "[clk ref ref $refs 2e-9]\n[clk fb fb $fbs 2e-9]\nVen en 0 {vdd}\nVpre vpre 0 0.35\n"
+append d "Xp ref fb up upb dn dnb inwin en vdd 0 pfd\nXc up upb dn dnb vctrl vpre 0 ibias en vdd 0 cp\nIib vdd ibias 10u\n"
+append d "Vm vctrl vf 0\nXl vf 0 lpf\n"
+append d "* the ring's starving gates and the window comparators on vctrl (gate load)\nCring vf 0 {4f*cfac}\n"
+append d "[wires {up upb dn dnb inwin vctrl vf}]\n.ic v(vctrl)=0.35 v(vf)=0.35 v(xl.nz)=0.35\n"
+append d ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
+append d "tran 1p $tstop 0 2p uic\n"
+append d "wrdata [file join $dir loop.txt] v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(inwin) v(vctrl) v(xc.dump) i(Vm) i(Vvdd)\n.endc\n.end\n"
+fcpll::write [file join $dir loop.sp] $d
+fcpll::ngspice [file join $dir loop.sp] [file join $dir loop.log]
+
+# ---- deck 3: preset, leakage, enable -----------------------------------------------------
+set d "* pump bench, deck 3: preset into the loop filter and 10 pF, leakage, en low\n[header $dir]\n[supplies]\n"
+append d "Vpre vpre 0 0.35\nVpr preset 0 pwl(0 0 1n 0 1.02n {vdd})\nVen en 0 {vdd}\nVoff enoff 0 0\n"
+append d "Vhi hi 0 {vdd}\nVlo lo 0 0\n"
+append d "* preset into the loop filter (vctrl and the C1 node from 0.20 V)\n"
+append d "Xa lo hi lo hi va vpre preset iba en vdd 0 cp\nIiba vdd iba 10u\nXla va 0 lpf\nCringa va 0 {4f*cfac}\n"
+append d "* preset into a lumped 10 pF\nXb lo hi lo hi vb vpre preset ibb en vdd 0 cp\nIibb vdd ibb 10u\nCb vb 0 {10p*cfac}\n"
+append d "* preset low: leakage of the gate at vctrl 0.25 and 0.45 V (pump idle)\n"
+append d "Xd lo hi lo hi vd vpre lo ibd en vdd 0 cp\nIibd vdd ibd 10u\nVd vd 0 0.25\n"
+append d "Xe lo hi lo hi ve vpre lo ibe en vdd 0 cp\nIibe vdd ibe 10u\nVe ve 0 0.45\n"
+append d "* en low with both switches on: what is left of Icp\n"
+append d "Xf hi lo hi lo vf vpre lo ibf enoff vdd 0 cp\nIibf vdd ibf 10u\nVf vf 0 0.35\n"
+append d "[wires {va vb}]\n.ic v(va)=0.2 v(xla.nz)=0.2 v(vb)=0.2\n"
+append d ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
+append d "tran 10p 60n 0 10p uic\n"
+append d "wrdata [file join $dir preset.txt] v(preset) v(va) v(xla.nz) v(vb) i(Vd) i(Ve) i(Vf)\n.endc\n.end\n"
+fcpll::write [file join $dir preset.sp] $d
+fcpll::ngspice [file join $dir preset.sp] [file join $dir preset.log]
+
+# ---- deck 4: the window comparators on vctrl (vctrl swept up and down) -------------------
+set d "* pump bench, deck 4: vwin trip points and supply current\n[header $dir]\n"
+append d "[supplies]\nVen en 0 {vdd}\nVlo vlo 0 0.25\nVhi vhi 0 0.45\nVc vctrl 0 0.15\n"
+append d "Xw vctrl vlo vhi vc_lo vc_hi en vdd 0 vwin\n[wires {vc_lo vc_hi}]\n"
+append d ".control\nset wr_singlescale\nset wr_vecnames\n"
+append d "dc Vc 0.15 0.55 0.25m\nwrdata [file join $dir vwin.txt] v(vc_lo) v(vc_hi) i(Vvdd)\n.endc\n.end\n"
+fcpll::write [file join $dir vwin.sp] $d
+fcpll::ngspice [file join $dir vwin.sp] [file join $dir vwin.log]
+
+set py [file join $fcpll::root measure pump.py]
+puts [exec python3 $py $dir $vdd]

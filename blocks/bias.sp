@@ -1,0 +1,76 @@
+* bias: constant-gm current reference with start-up, and the ladder's reference current.
+* .subckt bias iref ibias_cp ibias_ota en vdd vss
+*
+* Core: a beta multiplier (Nn1 diode, Nn2 8x with Rb) whose two PMOS mirror legs are held at
+* the same drain voltage by amplifier 1 (b = a), so the core current I = f(Rb, K) does not
+* see VDD (at L = 20n a plain mirror moves about 0.5 %/10 mV through DIBL). gm of the 8x
+* device is about 1/Rb (constant gm); weak inversion makes I = n Vt ln8 / Rb, so the current
+* goes as 1/rfac (Icp x R1 then moves only with temperature, +-18 % over the corners).
+* ibias_cp, ibias_ota: 10 uA each from PMOS mirrors of the core into the receiver's NMOS diode.
+* iref: at 0.665 V the ladder's top sits about 75 mV below VDD, so no current source from VDD
+* is saturated there. Instead amplifier 2 regulates the iref node itself: the tap of a
+* divider from iref to nr (Rd1/Rd2) is held at V(a), the core's diode voltage, and Nor
+* supplies whatever current the ladder then draws:
+*   V(iref) = V(a) + (V(a) - V(nr)) Rd1/Rd2 = 1.6 V(a) - 0.6 V(nr), about 0.596 V,
+* V(a) (a Vgs) falling and V(nr) = I Rb (PTAT) rising with temperature in balance, so vref
+* holds within +-1 % over 0-100 C at each process; i(ladder) = V(iref)/R_ladder, about
+* 10 uA, goes as 1/rfac. Its VDD dependence is amplifier 2's finite gain.
+* PSRR at 50 MHz: MOS capacitors from VDD to the PMOS gates pg and pgo make the gates follow
+* VDD above the loops' bandwidth; the remaining ripple of iref is Nor's output conductance,
+* filtered by the ladder's capacitance.
+* en high runs; en low parks pg, pgo at VDD and a at vss (all outputs off, no current).
+.subckt bias iref ibias_cp ibias_ota en vdd vss
+Nien_p enb en vdd vdd pmos_rvt nfin=2 l=20n      $ enable inverter, logic only
+Nien_n enb en vss vss nmos_rvt nfin=2 l=20n
+* core: 10 uA per leg
+Nn1 a a vss vss nmos_rvt nfin=2 l=20n            $ 5 uA/fin: weak inversion, Vgs about 0.39 V
+Nn2 b a nr vss nmos_rvt nfin=16 l=20n            $ K = 8: dV = n Vt ln8 about 75 mV across Rb
+Rb nr vss {9.5k*rfac}                            $ sets I = 10 uA at tt
+Np1 a pg vdd vdd pmos_rvt nfin=4 l=20n           $ mirror legs, 2.5 uA/fin
+Np2 b pg vdd vdd pmos_rvt nfin=4 l=20n
+* amplifier 1: b (+) against a (-), output pg; slvt pair keeps the tail above 0.15 V
+Nt1 t1 a vss vss nmos_rvt nfin=2 l=20n           $ tail 10 uA, a copy of the core
+Na1 d1 b t1 vss nmos_slvt nfin=4 l=20n
+Na2 pg a t1 vss nmos_slvt nfin=4 l=20n
+Nl1 d1 d1 vdd vdd pmos_rvt nfin=2 l=20n          $ mirror load: pg referenced to VDD
+Nl2 pg d1 vdd vdd pmos_rvt nfin=2 l=20n
+Ncp1 vdd pg vdd vdd pmos_rvt nfin=8 l=20n        $ MOS cap: pg follows VDD at 50 MHz; loop compensation
+* outputs to the pump and the ldo (their NMOS diodes sit near 0.37 V, as a does)
+Noc ibias_cp pg vdd vdd pmos_rvt nfin=4 l=20n    $ same size as Np1: 10 uA
+Noo ibias_ota pg vdd vdd pmos_rvt nfin=4 l=20n   $ same size as Np1: 10 uA
+* iref: regulated ladder top
+Nor iref pgo vdd vdd pmos_rvt nfin=48 l=20n      $ wide: still some gm in triode at 50-75 mV (ss_hot, 0.665 V)
+Rd1 iref dm {600k*rfac}                          $ V(iref) = V(a) + (V(a) - V(nr)) Rd1/Rd2
+Rd2 dm nr {1000k*rfac}
+Nt2 t2 a vss vss nmos_rvt nfin=2 l=20n           $ tail 10 uA
+Nb1 e1 dm t2 vss nmos_slvt nfin=4 l=20n          $ feedback input
+Nb2 pgo a t2 vss nmos_slvt nfin=4 l=20n          $ reference input: V(a)
+Nm1 e1 e1 vdd vdd pmos_rvt nfin=8 l=20n          $ load: e1 mirrored 7/8 into pgo, the rest of Nb2's
+Nm2 pgo e1 vdd vdd pmos_rvt nfin=7 l=20n         $ current in a diode: pgo sits at VDD - vsg and
+Nmg pgo pgo vdd vdd pmos_rvt nfin=1 l=20n        $ follows VDD with no input change; gain (1+r)/(1-r) = 15
+Ncp2 vdd pgo vdd vdd pmos_rvt nfin=16 l=20n      $ MOS cap: pgo follows VDD at 50 MHz
+* start-up: x is high while a is low (no current); Nsu then pulls pg down into a
+Nsx1 xs enb vdd vdd pmos_rvt nfin=1 l=20n        $ weak 2-stack pull-up
+Nsx1b x enb xs vdd pmos_rvt nfin=1 l=20n
+Nsx2 x a vss vss nmos_rvt nfin=8 l=20n           $ wins once a reaches about 0.3 V
+Nsu pg x a vss nmos_rvt nfin=1 l=20n
+* disable
+Nd1 pg en vdd vdd pmos_rvt nfin=2 l=20n
+Nd2 pgo en vdd vdd pmos_rvt nfin=2 l=20n
+Nd3 a enb vss vss nmos_rvt nfin=2 l=20n
+Nd4 x enb vss vss nmos_rvt nfin=1 l=20n
+* wire loads on the internal nets
+Cw_a a vss {cwire*cfac}
+Cw_b b vss {cwire*cfac}
+Cw_nr nr vss {cwire*cfac}
+Cw_pg pg vss {cwire*cfac}
+Cw_t1 t1 vss {cwire*cfac}
+Cw_d1 d1 vss {cwire*cfac}
+Cw_pgo pgo vss {cwire*cfac}
+Cw_dm dm vss {cwire*cfac}
+Cw_t2 t2 vss {cwire*cfac}
+Cw_e1 e1 vss {cwire*cfac}
+Cw_x x vss {cwire*cfac}
+Cw_xs xs vss {cwire*cfac}
+Cw_enb enb vss {cwire*cfac}
+.ends bias

@@ -1,0 +1,82 @@
+* cp: current-steering charge pump, Icp = 80 uA up and down, on VDD.
+*
+* ibias (10 uA into the pin) -> stacked NMOS diode D0 -> x8 NMOS sink Mn (Idn) and x8 NMOS
+* Mn2, whose 80 uA sets the PMOS diode Dp -> PMOS source Mp (Iup). The diode D0 is common to
+* both currents, so its mismatch moves Iup and Idn together; the up/down mismatch comes from
+* Mn/Mn2 and Dp/Mp, each of >= 90 stacked fin-units (design review R9: 3 sigma random share
+* 6 ps). Each source is steered between vctrl and a dump node; a unity-gain replica buffer
+* (5T OTA, NMOS slvt pair so that it follows down to 0.2 V) holds the dump at vctrl, so the
+* source drains do not jump when the switches flip (no charge sharing). Headroom at ss_hot,
+* 0.665 V and vctrl 0.50 V: the PMOS source is a 2-stack of lvt fins and its switch slvt.
+* preset high ties vctrl to vpre through a 48 + 48 fin lvt transmission gate (lvt, not slvt, to keep
+* its off leakage well under 1e-3 of Icp). en low pulls both mirror gates off.
+.subckt cp up upb dn dnb vctrl vpre preset ibias en vdd vss
+
+* ---- enable and preset control ---------------------------------------------------
+Nienp enb en vdd vdd pmos_rvt nfin=2 l=20n     $ en inverter: drives two small gates
+Nienn enb en vss vss nmos_rvt nfin=2 l=20n     $ en inverter
+Nippp prb preset vdd vdd pmos_rvt nfin=4 l=20n $ preset inverter: drives the TG PMOS (48 fins)
+Nippn prb preset vss vss nmos_rvt nfin=4 l=20n $ preset inverter
+
+* ---- NMOS reference diode (10 uA) and the en pull-down --------------------------------
+Nd0a ibias ibias d0x vss nmos_lvt nfin=6 l=20n  $ diode, 3-stack x 6 fins: 1/8 of the 3 x 48 sink
+Nd0b d0x ibias d0y vss nmos_lvt nfin=6 l=20n    $ stack: longer effective length, better ro
+Nd0c d0y ibias vss vss nmos_lvt nfin=6 l=20n    $ stack
+Ndis ibias enb vss vss nmos_rvt nfin=2 l=20n    $ en low: gate of every NMOS source to vss
+
+* ---- NMOS sink, Idn = 80 uA (3 x 48 = 144 fin-units) --------------------------------
+Nmna sn ibias mna vss nmos_lvt nfin=48 l=20n    $ 3-stack x 48: 144 fin-units, weak inversion for headroom (R9)
+Nmnb mna ibias mnb vss nmos_lvt nfin=48 l=20n   $ stack
+Nmnc mnb ibias vss vss nmos_lvt nfin=48 l=20n   $ stack
+
+* ---- NMOS Mn2 (80 uA) into the PMOS diode; equal to Mn so that Iup tracks Idn ---------
+Nm2a vbp ibias m2a vss nmos_lvt nfin=48 l=20n   $ same as Mn: matched copy of Idn (144 units)
+Nm2b m2a ibias m2b vss nmos_lvt nfin=48 l=20n   $ stack
+Nm2c m2b ibias vss vss nmos_lvt nfin=48 l=20n   $ stack
+
+* ---- PMOS diode and source, Iup = 80 uA (2 x 64 = 128 fin-units) ----------------------
+Ndpa dpx vbp vdd vdd pmos_lvt nfin=64 l=20n     $ diode, 2-stack x 64: same as the source Mp
+Ndpb vbp vbp dpx vdd pmos_lvt nfin=64 l=20n     $ stack
+Npdis vbp en vdd vdd pmos_rvt nfin=2 l=20n      $ en low: PMOS source gate to vdd
+Nmpa mpx vbp vdd vdd pmos_lvt nfin=64 l=20n     $ 2-stack, not 3: headroom at ss_hot, vctrl 0.5 V
+Nmpb sp vbp mpx vdd pmos_lvt nfin=64 l=20n      $ stack (128 fin-units, R9)
+
+* ---- steering switches (slvt: least drop; up and down alike in delay) ---------------
+Nsup vctrl upb sp vdd pmos_slvt nfin=24 l=20n   $ up: 25 mV drop at 80 uA, ss_hot vctrl 0.45 V
+Nsud dump up sp vdd pmos_slvt nfin=24 l=20n     $ up off: sp -> dump (matches the up switch)
+Nsdn vctrl dn sn vss nmos_slvt nfin=16 l=20n    $ dn: small drop at vctrl 0.20 V, ss_hot
+Nsdd dump dnb sn vss nmos_slvt nfin=16 l=20n    $ dn off: dump -> sn (matches the dn switch)
+
+* ---- replica buffer: dump follows vctrl (5T OTA in unity gain, 20 uA tail) -----------
+Nra1 ra vctrl rt vss nmos_slvt nfin=16 l=20n    $ + input; slvt, weak inversion: follows to 0.2 V
+Nra2 dump dump rt vss nmos_slvt nfin=16 l=20n   $ - input tied to the output (unity gain)
+Nrl1 ra ra vdd vdd pmos_lvt nfin=8 l=20n        $ mirror load, diode side
+Nrl2 dump ra vdd vdd pmos_lvt nfin=8 l=20n      $ mirror load, output side
+Nrta rt ibias rtx vss nmos_lvt nfin=12 l=20n    $ tail 3-stack x 12: 20 uA from the 10 uA diode
+Nrtb rtx ibias rty vss nmos_lvt nfin=12 l=20n   $ stack
+Nrtc rty ibias vss vss nmos_lvt nfin=12 l=20n   $ stack
+
+* ---- preset switch: vctrl tied to vpre while preset is high -------------------------
+Nprn vctrl preset vpre vss nmos_lvt nfin=48 l=20n  $ TG, 48 + 48 fins: 10 pF in < 20 ns at ss_hot (24 took 19.7 ns)
+Nprp vctrl prb vpre vdd pmos_lvt nfin=48 l=20n     $ TG PMOS half
+
+* ---- wire loads on every internal net ----------------------------------------------
+Cw_enb enb vss {cwire*cfac}
+Cw_prb prb vss {cwire*cfac}
+Cw_d0x d0x vss {cwire*cfac}
+Cw_d0y d0y vss {cwire*cfac}
+Cw_sn sn vss {cwire*cfac}
+Cw_mna mna vss {cwire*cfac}
+Cw_mnb mnb vss {cwire*cfac}
+Cw_m2a m2a vss {cwire*cfac}
+Cw_m2b m2b vss {cwire*cfac}
+Cw_vbp vbp vss {cwire*cfac}
+Cw_dpx dpx vss {cwire*cfac}
+Cw_mpx mpx vss {cwire*cfac}
+Cw_sp sp vss {cwire*cfac}
+Cw_dump dump vss {cwire*cfac}
+Cw_ra ra vss {cwire*cfac}
+Cw_rt rt vss {cwire*cfac}
+Cw_rtx rtx vss {cwire*cfac}
+Cw_rty rty vss {cwire*cfac}
+.ends cp

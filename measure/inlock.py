@@ -1,0 +1,96 @@
+"""The transistor loop's short runs started in lock: first fb edge, counts, correction sign, power.
+
+    python3 -m measure.inlock first FILE --vdd 0.7 --after 1e-9
+        prints fb_first_s: the first rising fb edge after the given time.
+    python3 -m measure.inlock check FILE --n 16 --vdd 0.7 [--prefix n16_]
+        prints, under the prefix:
+        count_min, count_max   rising ck0 edges in each fb period (must both equal N)
+        count_ok               1 when every fb period held exactly N ck0 periods
+        cycles                 reference cycles paired with an fb edge
+        correction_ok          1 when, in every cycle whose phase error exceeds 5 ps, vctrl
+                               (read where the pump is idle, just before each reference edge)
+                               moved with the sign of the error: fb late -> up -> vctrl rises
+        corrections_checked    how many cycles that judged
+        error_first_ps, error_last_ps   fb - ref at the first and last paired edge
+        vctrl_step_mv          vctrl's change over the run
+        power_mw               VDD times the mean supply current over the last 8 ref cycles
+"""
+
+import argparse
+import sys
+
+import numpy as np
+
+from measure import waves
+
+
+def first_edge(columns, vdd, after):
+    t = columns["time"]
+    fb = waves.crossings(t, columns["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > after]
+    if not len(fb):
+        raise ValueError("no fb edge")
+    return float(fb[0])
+
+
+def check(columns, n, vdd, min_error=5e-12):
+    t = columns["time"]
+    ref = waves.crossings(t, columns["v(ref)"], vdd / 2, "rise")
+    fb = waves.crossings(t, columns["v(fb)"], vdd / 2, "rise")
+    ck = waves.crossings(t, columns["v(ck0)"], vdd / 2, "rise")
+    if len(ref) < 4 or len(fb) < 4:
+        raise ValueError(f"only {len(ref)} ref and {len(fb)} fb edges")
+    counts = [int(np.count_nonzero((ck > a) & (ck <= b))) for a, b in zip(fb[:-1], fb[1:])]
+    rt, err = waves.phase_errors(ref, fb)
+    if len(rt) < 3:
+        raise ValueError("fewer than three paired cycles")
+    tref = float(np.median(np.diff(ref)))
+    # vctrl where the pump is idle: 20 % of a period before each reference edge; the last
+    # sample closes the last cycle.
+    probe = np.append(rt - 0.2 * tref, min(rt[-1] + 0.8 * tref, t[-1]))
+    v = np.interp(probe, t, columns["v(vctrl)"])
+    dv = np.diff(v)
+    judged = np.abs(err) > min_error
+    agree = np.sign(dv[judged]) == np.sign(err[judged])
+    last = t >= ref[-1] - 8 * tref
+    supply = columns.get("i(vdd)", columns.get("vdd#branch"))
+    out = {
+        "count_min": min(counts), "count_max": max(counts),
+        "count_ok": int(min(counts) == n and max(counts) == n),
+        "cycles": len(rt),
+        "correction_ok": int(bool(judged.any()) and bool(agree.all())),
+        "corrections_checked": int(judged.sum()),
+        "error_first_ps": float(err[0] * 1e12), "error_last_ps": float(err[-1] * 1e12),
+        "vctrl_step_mv": float((v[-1] - v[0]) * 1e3),
+    }
+    if supply is not None:
+        ts, cur = t[last], supply[last]
+        out["power_mw"] = float(-np.trapezoid(cur, ts) / (ts[-1] - ts[0]) * vdd * 1e3)
+    return out
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("what", choices=["first", "check"])
+    ap.add_argument("file")
+    ap.add_argument("--vdd", type=float, required=True)
+    ap.add_argument("--after", type=float, default=0.0)
+    ap.add_argument("--n", type=int)
+    ap.add_argument("--prefix", default="")
+    a = ap.parse_args(argv)
+    try:
+        cols = waves.read_wrdata(a.file)
+        if a.what == "first":
+            print(f"{a.prefix}fb_first_s = {first_edge(cols, a.vdd, a.after):.12g}")
+            return 0
+        res = check(cols, a.n, a.vdd)
+    except (ValueError, KeyError) as err:
+        print(f"measure.inlock: {a.file}: {err}", file=sys.stderr)
+        return 2
+    for key, value in res.items():
+        print(f"{a.prefix}{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,64 @@
+"""The datasheet's small plots.
+
+    python3 -m measure.plots tuning TUNING_CSV OUT.png   tuning curves of the 32 bands
+    python3 -m measure.plots lock SETTLE_TXT OUT.png     lock transient of the settling run
+
+Each plot's title names the run and the source (schematic, or the loop's settling run with
+behavioural ring and dividers).
+"""
+
+import csv
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from measure import waves  # noqa: E402
+
+
+def tuning(path, out, title="tuning bench at tt, schematic"):
+    rows = list(csv.DictReader(open(path)))
+    bands = sorted({int(r["band"]) for r in rows})
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    for b in bands:
+        pts = sorted((float(r["vctrl"]), float(r["f_ghz"])) for r in rows if int(r["band"]) == b)
+        x, y = zip(*pts)
+        ax.plot(x, y, "-", lw=0.8, color=plt.cm.viridis(b / max(bands)))
+    ax.axhspan(3.0, 4.5, color="0.9", zorder=0)
+    ax.set_xlabel("vctrl (V)")
+    ax.set_ylabel("frequency (GHz)")
+    ax.set_title(title, fontsize=9)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def lock(path, out, vdd=0.7, title="loop settling run at tt: pump, detector, filter on transistors, ring and dividers behavioural"):
+    c = waves.read_wrdata(path)
+    t = c["time"]
+    ref = waves.crossings(t, c["v(ref)"], vdd / 2, "rise")
+    fb = waves.crossings(t, c["v(fb)"], vdd / 2, "rise")
+    rt, err = waves.phase_errors(ref, fb)
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4.5), dpi=100, sharex=True)
+    a1.plot(rt * 1e9, err * 1e12, ".-", ms=2, lw=0.6)
+    a1.axhspan(-25, 25, color="0.9", zorder=0)
+    a1.set_ylabel("fb - ref (ps)")
+    a1.set_ylim(min(-100, err.min() * 1.1e12), max(100, err.max() * 1.1e12))
+    a2.plot(t * 1e9, c["v(vctrl)"], lw=0.5)
+    a2.set_ylabel("vctrl (V)")
+    a2.set_xlabel("time (ns)")
+    a1.set_title(title, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
+def main(argv):
+    kind, src, out = argv
+    {"tuning": tuning, "lock": lock}[kind](src, out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,166 @@
+"""Measure the pump bench (benches/pump.tcl): detector, pump and loop filter, schematic.
+
+Reads the ngspice wrdata files the bench writes (one time column, then the vectors in the
+order the deck names them) and prints each figure as `name = number`. Every figure is
+computed here from the simulated waveforms; a figure that cannot be measured is not printed.
+
+    python3 measure/pump.py DIR VDD
+"""
+import sys
+from pathlib import Path
+
+import numpy as np
+
+TPER = 4e-9          # reference period of the bench (250 MHz)
+T0 = 1e-9            # first reference edge (start of its 20 ps ramp)
+EDGE_MID = 10e-12    # the source's 50 % point after the start of its ramp
+_trapz = getattr(np, "trapezoid", None) or np.trapz
+
+
+def load(path, names):
+    """wrdata file (wr_singlescale, wr_vecnames) -> dict name -> column, plus 'time'."""
+    with open(path) as f:
+        f.readline()
+        data = np.array([line.split() for line in f if line.strip()], dtype=float)
+    if data.shape[1] != len(names) + 1:
+        raise ValueError(f"{path}: {data.shape[1]} columns, expected {len(names) + 1}")
+    out = {n: data[:, i + 1] for i, n in enumerate(names)}
+    out["time"] = data[:, 0]
+    return out
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level in the given direction, linearly interpolated."""
+    a, b = v[:-1] - level, v[1:] - level
+    idx = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
+    return t[idx] - a[idx] * (t[idx + 1] - t[idx]) / (b[idx] - a[idx])
+
+
+def first_after(times, t):
+    later = times[times >= t]
+    return later[0] if len(later) else np.nan
+
+
+def mean_between(t, v, a, b):
+    """Time average of v over [a, b] (trapezoids on the simulator's own points)."""
+    sel = (t >= a) & (t <= b)
+    return _trapz(v[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+
+
+def integral(t, v, a, b):
+    sel = (t >= a) & (t <= b)
+    return _trapz(v[sel], t[sel])
+
+
+def icp_figures(d, figs):
+    """Deck 1: up pulses in cycles 0 and 1 (ref leads fb by 1.5 ns), dn in cycles 2 and 3."""
+    w = load(d / "icp.txt", ["ref", "fb", "i025", "i035", "i045"])
+    t = w["time"]
+    for tag in ("025", "035", "045"):
+        # current into the vctrl source = out of the pump; the source's branch current flows
+        # from + through the source, so the pump's output current is +i(Vc)
+        i = w["i" + tag]
+        up = [mean_between(t, i, T0 + k * TPER + 0.5e-9, T0 + k * TPER + 1.3e-9) for k in (0, 1)]
+        dn = [-mean_between(t, i, T0 + k * TPER - 1.3e-9, T0 + k * TPER - 0.5e-9) for k in (2, 3)]
+        iu, idn = np.mean(up) * 1e6, np.mean(dn) * 1e6
+        figs[f"icp_up_ua_{tag}"] = iu
+        figs[f"icp_dn_ua_{tag}"] = idn
+        figs[f"icp_mismatch_pct_{tag}"] = 100 * (iu - idn) / (0.5 * (iu + idn))
+
+
+def loop_figures(d, vdd, figs):
+    """Deck 2: pfd + cp + lpf, six cycles at zero offset, then +20, +100, -20, -100 ps."""
+    names = ["ref", "fb", "up", "upb", "dn", "dnb", "inwin", "vctrl", "dump", "im", "ivdd"]
+    w = load(d / "loop.txt", names)
+    t = w["time"]
+    h = vdd / 2
+    e = {n: (crossings(t, w[n], h, True), crossings(t, w[n], h, False))
+         for n in ("ref", "fb", "up", "upb", "dn", "dnb", "inwin")}
+    resets, up_dly, dn_dly, skew_u, skew_d = [], [], [], [], []
+    for k in range(2, 6):          # zero offset, after two cycles of start-up
+        ts = T0 + k * TPER
+        tr = first_after(e["ref"][0], ts)
+        tf = first_after(e["fb"][0], ts)
+        ur, uf = first_after(e["up"][0], ts), first_after(e["up"][1], ts)
+        dr, df = first_after(e["dn"][0], ts), first_after(e["dn"][1], ts)
+        # the reset pulse: both outputs high; at zero offset it is each output's width
+        resets.append(min(uf, df) - max(ur, dr))
+        up_dly.append(ur - tr)
+        dn_dly.append(dr - tf)
+        skew_u.append(first_after(e["upb"][1], ts) - ur)
+        skew_d.append(first_after(e["dnb"][1], ts) - dr)
+    figs["reset_pulse_ps"] = np.mean(resets) * 1e12
+    figs["up_delay_ps"] = np.mean(up_dly) * 1e12
+    figs["dn_delay_ps"] = np.mean(dn_dly) * 1e12
+    figs["updn_delay_mismatch_ps"] = (np.mean(up_dly) - np.mean(dn_dly)) * 1e12
+    figs["upb_skew_ps"] = np.mean(skew_u) * 1e12
+    figs["dnb_skew_ps"] = np.mean(skew_d) * 1e12
+
+    # net charge into the filter per cycle at zero offset (cycles 2..5; positive = up)
+    a, b = T0 + 2 * TPER - 0.5e-9, T0 + 6 * TPER - 0.5e-9
+    q = integral(t, w["im"], a, b) / 4
+    figs["net_charge_fc"] = q * 1e15
+    icp = figs.get("icp_up_ua_035")
+    if icp:
+        figs["net_charge_ps"] = q / (icp * 1e-6) * 1e12   # as a timing offset at Icp
+    sel = (t >= a) & (t <= b)
+    err = w["dump"][sel] - w["vctrl"][sel]
+    figs["dump_offset_mv"] = mean_between(t[sel], err, a, b) * 1e3     # replica buffer, DC
+    figs["dump_peak_mv"] = np.max(np.abs(err)) * 1e3                    # spikes at the edges
+    figs["vctrl_ripple_mv"] = (np.max(w["vctrl"][sel]) - np.min(w["vctrl"][sel])) * 1e3
+    figs["power_uw"] = -mean_between(t, w["ivdd"], a, b) * vdd * 1e6
+
+    # inwin, read 3 ns after each comparison: cycles 6-7 (+20 ps), 8-9 (+100), 10-11 (-20), 12-13 (-100)
+    def inwin_at(k):
+        i = np.searchsorted(t, T0 + k * TPER + 3e-9)
+        return 1 if w["inwin"][i] > h else 0
+    for tag, ks in (("20ps", (6, 7)), ("100ps", (8, 9)), ("m20ps", (10, 11)), ("m100ps", (12, 13))):
+        figs[f"inwin_{tag}"] = min(inwin_at(k) for k in ks) if tag.endswith("20ps") else \
+            max(inwin_at(k) for k in ks)
+    figs["inwin_0ps"] = min(inwin_at(k) for k in range(2, 6))
+
+
+def preset_figures(d, figs):
+    w = load(d / "preset.txt", ["preset", "va", "nz", "vb", "id", "ie", "if"])
+    t = w["time"]
+    ton = crossings(t, w["preset"], 0.5 * np.max(w["preset"]))[0]
+    for tag, n in (("10p", "vb"), ("lpf_vctrl", "va"), ("lpf_c1", "nz")):
+        off = np.abs(w[n] - 0.35) > 5e-3
+        last = t[np.nonzero(off)[0][-1]] if off.any() else ton
+        if last < t[-1] - 1e-9:              # settled inside the run
+            figs[f"preset_settle_ns_{tag}"] = (last - ton) * 1e9
+    figs["preset_leak_na_025"] = w["id"][-1] * 1e9
+    figs["preset_leak_na_045"] = w["ie"][-1] * 1e9
+    figs["icp_en_off_na"] = abs(w["if"][-1]) * 1e9
+
+
+def vwin_figures(d, vdd, figs):
+    """Deck 4: DC sweep of vctrl; a trip point is where an output crosses VDD/2."""
+    f = d / "vwin.txt"
+    if not f.exists():
+        return
+    w = load(f, ["vc_lo", "vc_hi", "ivdd"])
+    v = w["time"]                           # the swept source's value, rising
+    for n, thr in (("vc_lo", 0.25), ("vc_hi", 0.45)):
+        y = w[n] - vdd / 2
+        i = np.nonzero(np.sign(y[:-1]) != np.sign(y[1:]))[0]
+        if len(i) == 1:                     # one clean transition over the sweep
+            k = i[0]
+            x = v[k] - y[k] * (v[k + 1] - v[k]) / (y[k + 1] - y[k])
+            figs[f"vwin_{n[3:]}_offset_mv"] = (x - thr) * 1e3
+    figs["vwin_supply_ua"] = -np.mean(w["ivdd"]) * 1e6
+
+
+def main():
+    d, vdd = Path(sys.argv[1]), float(sys.argv[2])
+    figs = {}
+    icp_figures(d, figs)
+    loop_figures(d, vdd, figs)
+    preset_figures(d, figs)
+    vwin_figures(d, vdd, figs)
+    for k, v in figs.items():
+        print(f"{k} = {v:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -42,10 +42,10 @@ signoff:
 
 behavioural: | build
 	tclsh benches/loop_behavioural.tcl
-	tclsh benches/loop_behavioural.tcl pfd
-	tclsh benches/loop_behavioural.tcl pfd cp
-	tclsh benches/loop_behavioural.tcl pfd cp bias
-	tclsh benches/loop_behavioural.tcl pfd cp bias ladder
+	tclsh benches/loop_behavioural.tcl cp
+	tclsh benches/loop_behavioural.tcl cp pfd
+	tclsh benches/loop_behavioural.tcl cp pfd bias
+	tclsh benches/loop_behavioural.tcl cp pfd bias ladder
 
 loop-cost: | build
 	FCPLL_LOOP_COST=$(LOOP_COST_NS) tclsh benches/loop.tcl | tee build/loop-cost-$(CORNER).txt

@@ -60,7 +60,9 @@ proc osc {band levels} {
     set deck [file join $dir $tag.sp]
     set stop [expr {[llength $levels] * $dwell}]
     set t0 [clock milliseconds]
-    set dc [fcpll::dc_start $dir [dict create band $band trim $trim v [lindex $levels 0]]]
+    global dc0
+    if {![info exists dc0]} { set dc0 [fcpll::dc_start $dir [dict create band 16 trim $trim v [lindex $levels 0]]] }
+    set dc [fcpll::dc_rebase $dc0 $band [lindex $levels 0]]
     set o [dict create band $band trim $trim n 16 vforce $levels dwell $dwell dc $dc tstop $stop \
         out [file join $dir $tag.txt] save {v(ck0) v(vreg)}]
     fcpll::write $deck [fcpll::top_deck $dir $o]
@@ -146,7 +148,7 @@ if {[info exists ::env(FCPLL_LOOP_COST)]} {
 
 # ---- settling run: ring and dividers behavioural ------------------------------------
 set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) dfdv $dfdv(16) \
-    d2fdv2 $d2(16) tpre 20e-9 perr 1e-9 tstop 1.2e-6 tstep 2e-12 out [file join $dir settle.txt]]
+    d2fdv2 $d2(16) tpre 20e-9 perr 1e-9 tstop 0.6e-6 tstep 1e-12 out [file join $dir settle.txt]]
 set deck [file join $dir settle.sp]
 fcpll::write $deck [fcpll::loop_deck $dir $o]
 set settle_wall [fcpll::ngspice $deck [file join $dir settle.log]]
@@ -172,7 +174,8 @@ foreach n {16 18} {
     set deck [file join $dir n${n}_b.sp]
     fcpll::write $deck [fcpll::top_deck $dir [dict merge $base [dict create tref1 $t1 \
         tstop [expr {$t1 + 10.3 / $fref}] out [file join $dir n${n}_b.txt]]]]
-    fcpll::ngspice $deck [file join $dir n${n}_b.log]
+    set wall_b [fcpll::ngspice $deck [file join $dir n${n}_b.log]]
+    if {$n == 16} { set wall_b16 $wall_b; set cycles_b16 [expr {(10.3 / $fref + $t1) * $fref}] }
     set r [measure measure.inlock check [file join $dir n${n}_b.txt] --n $n --vdd $vdd]
     dict for {k v} $r { figure n${n}_$k $v }
     figure n${n}_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -180,6 +183,15 @@ foreach n {16 18} {
     set power($n) [dict get $r power_mw]
 }
 
+# The cost of a whole transistor settle, from the measured cost of the run-B reference cycles
+# (the whole IP on transistors) times the cycles the settling run needed (its lock time from the
+# first reference edge, plus the 50 locked cycles): a projection, named as such.
+set per_cycle [expr {$wall_b16 / ($cycles_b16)}]
+figure whole_settle_wall_s_per_ref_cycle $per_cycle
+if {[dict exists $s lock_time_ns]} {
+    set ncyc [expr {([dict get $s lock_time_ns] - 21.0) * 1e-9 * $fref + 50}]
+    figure whole_settle_projected_min [expr {$per_cycle * $ncyc / 60.0}]
+}
 figure locked $locked
 # the magnitude of the mean fb - ref time (its sign is in settle_static_phase_error_ps)
 figure static_phase_error_ps [expr {abs([dict get $s static_phase_error_ps])}]

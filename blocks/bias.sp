@@ -21,19 +21,19 @@
 * en high runs; en low parks pg, pgo at VDD and a at vss (all outputs off, no current).
 .subckt bias iref ibias_cp ibias_ota en vdd vss
 Nien_p enb en vdd vdd pmos_rvt nfin=2 l=20n      $ enable inverter, logic only
-Nien_n enb en vss vss nmos_rvt nfin=2 l=20n
+Nien_n enb en vss vss nmos_rvt nfin=2 l=20n             $ pair of the inverter above
 * core: 10 uA per leg
 Nn1 a a vss vss nmos_rvt nfin=2 l=20n            $ 5 uA/fin: weak inversion, Vgs about 0.39 V
 Nn2 b a nr vss nmos_rvt nfin=16 l=20n            $ K = 8: dV = n Vt ln8 about 75 mV across Rb
 Rb nr vss {9.5k*rfac}                            $ sets I = 10 uA at tt
 Np1 a pg vdd vdd pmos_rvt nfin=4 l=20n           $ mirror legs, 2.5 uA/fin
-Np2 b pg vdd vdd pmos_rvt nfin=4 l=20n
+Np2 b pg vdd vdd pmos_rvt nfin=4 l=20n                  $ matched to Np1 (same fins): equal leg currents
 * amplifier 1: b (+) against a (-), output pg; slvt pair keeps the tail above 0.15 V
 Nt1 t1 a vss vss nmos_rvt nfin=2 l=20n           $ tail 10 uA, a copy of the core
-Na1 d1 b t1 vss nmos_slvt nfin=4 l=20n
-Na2 pg a t1 vss nmos_slvt nfin=4 l=20n
+Na1 d1 b t1 vss nmos_slvt nfin=4 l=20n                  $ pair of Na2: slvt keeps the tail above 0.15 V
+Na2 pg a t1 vss nmos_slvt nfin=4 l=20n                  $ pair of Na1
 Nl1 d1 d1 vdd vdd pmos_rvt nfin=2 l=20n          $ mirror load: pg referenced to VDD
-Nl2 pg d1 vdd vdd pmos_rvt nfin=2 l=20n
+Nl2 pg d1 vdd vdd pmos_rvt nfin=2 l=20n                 $ mirror load, output side, as Nl1
 Ncp1 vdd pg vdd vdd pmos_rvt nfin=8 l=20n        $ MOS cap: pg follows VDD at 50 MHz; loop compensation
 * outputs to the pump and the ldo (their NMOS diodes sit near 0.37 V, as a does)
 Noc ibias_cp pg vdd vdd pmos_rvt nfin=4 l=20n    $ same size as Np1: 10 uA
@@ -51,14 +51,14 @@ Nmg pgo pgo vdd vdd pmos_rvt nfin=1 l=20n        $ follows VDD with no input cha
 Ncp2 vdd pgo vdd vdd pmos_rvt nfin=16 l=20n      $ MOS cap: pgo follows VDD at 50 MHz
 * start-up: x is high while a is low (no current); Nsu then pulls pg down into a
 Nsx1 xs enb vdd vdd pmos_rvt nfin=1 l=20n        $ weak 2-stack pull-up
-Nsx1b x enb xs vdd pmos_rvt nfin=1 l=20n
+Nsx1b x enb xs vdd pmos_rvt nfin=1 l=20n                $ second of the weak 2-stack pull-up
 Nsx2 x a vss vss nmos_rvt nfin=8 l=20n           $ wins once a reaches about 0.3 V
-Nsu pg x a vss nmos_rvt nfin=1 l=20n
+Nsu pg x a vss nmos_rvt nfin=1 l=20n                    $ one weak fin: injects start-up current into a, off once x falls
 * disable
-Nd1 pg en vdd vdd pmos_rvt nfin=2 l=20n
-Nd2 pgo en vdd vdd pmos_rvt nfin=2 l=20n
-Nd3 a enb vss vss nmos_rvt nfin=2 l=20n
-Nd4 x enb vss vss nmos_rvt nfin=1 l=20n
+Nd1 pg en vdd vdd pmos_rvt nfin=2 l=20n                 $ en low: pg to VDD (outputs off); 2 fins, logic only
+Nd2 pgo en vdd vdd pmos_rvt nfin=2 l=20n                $ en low: pgo to VDD; 2 fins, logic only
+Nd3 a enb vss vss nmos_rvt nfin=2 l=20n                 $ en low: a to vss; 2 fins, logic only
+Nd4 x enb vss vss nmos_rvt nfin=1 l=20n                 $ en low: x to vss; 1 fin, logic only
 * wire loads on the internal nets
 Cw_a a vss {cwire*cfac}
 Cw_b b vss {cwire*cfac}

@@ -38,20 +38,20 @@ Cvhi vhi vss {2p*cfac}
 * trim tree, level 0 (trim0): t0..t7 -> m0..m3
 Nm0p m0 trim0 t0 t0 pmos_rvt nfin=1 l=20n    $ bit 0 low: even tap, rvt: least leakage when off
 Nm0n m0 trim0 t1 vss nmos_slvt nfin=2 l=20n  $ bit 0 high: odd tap, slvt: conducts at vgs 0.07-0.17 V
-Nm1p m1 trim0 t2 t2 pmos_rvt nfin=1 l=20n
-Nm1n m1 trim0 t3 vss nmos_slvt nfin=2 l=20n
-Nm2p m2 trim0 t4 t4 pmos_rvt nfin=1 l=20n
-Nm2n m2 trim0 t5 vss nmos_slvt nfin=2 l=20n
-Nm3p m3 trim0 t6 t6 pmos_rvt nfin=1 l=20n
-Nm3n m3 trim0 t7 vss nmos_slvt nfin=2 l=20n
+Nm1p m1 trim0 t2 t2 pmos_rvt nfin=1 l=20n               $ bit low: this tap; rvt, 1 fin: least leakage when off
+Nm1n m1 trim0 t3 vss nmos_slvt nfin=2 l=20n             $ bit high: the other tap; slvt, 2 fins: conducts at vgs 0.07-0.17 V
+Nm2p m2 trim0 t4 t4 pmos_rvt nfin=1 l=20n               $ bit low: this tap; rvt, 1 fin: least leakage when off
+Nm2n m2 trim0 t5 vss nmos_slvt nfin=2 l=20n             $ bit high: the other tap; slvt, 2 fins: conducts at vgs 0.07-0.17 V
+Nm3p m3 trim0 t6 t6 pmos_rvt nfin=1 l=20n               $ bit low: this tap; rvt, 1 fin: least leakage when off
+Nm3n m3 trim0 t7 vss nmos_slvt nfin=2 l=20n             $ bit high: the other tap; slvt, 2 fins: conducts at vgs 0.07-0.17 V
 * level 1 (trim1): m0..m3 -> q0, q1
-Nq0p q0 trim1 m0 m0 pmos_rvt nfin=1 l=20n
-Nq0n q0 trim1 m1 vss nmos_slvt nfin=2 l=20n
-Nq1p q1 trim1 m2 m2 pmos_rvt nfin=1 l=20n
-Nq1n q1 trim1 m3 vss nmos_slvt nfin=2 l=20n
+Nq0p q0 trim1 m0 m0 pmos_rvt nfin=1 l=20n               $ bit low: this tap; rvt, 1 fin: least leakage when off
+Nq0n q0 trim1 m1 vss nmos_slvt nfin=2 l=20n             $ bit high: the other tap; slvt, 2 fins: conducts at vgs 0.07-0.17 V
+Nq1p q1 trim1 m2 m2 pmos_rvt nfin=1 l=20n               $ bit low: this tap; rvt, 1 fin: least leakage when off
+Nq1n q1 trim1 m3 vss nmos_slvt nfin=2 l=20n             $ bit high: the other tap; slvt, 2 fins: conducts at vgs 0.07-0.17 V
 * level 2 (trim2): q0, q1 -> vref
-Nrp vref trim2 q0 q0 pmos_rvt nfin=1 l=20n
-Nrn vref trim2 q1 vss nmos_slvt nfin=2 l=20n
+Nrp vref trim2 q0 q0 pmos_rvt nfin=1 l=20n              $ bit low: this tap; rvt, 1 fin: least leakage when off
+Nrn vref trim2 q1 vss nmos_slvt nfin=2 l=20n            $ bit high: the other tap; slvt, 2 fins: conducts at vgs 0.07-0.17 V
 * wire loads on the internal nets
 Cw_t0 t0 vss {cwire*cfac}
 Cw_t1 t1 vss {cwire*cfac}

@@ -20,7 +20,7 @@
 .subckt ldo vref vreg ibias en vdd vss
 * enable: enb = not en (on VDD)
 Nien_p enb en vdd vdd pmos_rvt nfin=2 l=20n     $ small inverter, logic only
-Nien_n enb en vss vss nmos_rvt nfin=2 l=20n
+Nien_n enb en vss vss nmos_rvt nfin=2 l=20n             $ pair of the inverter above
 Noff_g g en vdd vdd pmos_lvt nfin=4 l=20n       $ en low: gate to VDD, pass off
 Noff_b ibias enb vss vss nmos_rvt nfin=4 l=20n  $ en low: bias diode to vss, tail off
 * bias: 10 uA in, 640 uA tail
@@ -34,7 +34,7 @@ Npd d1 d1 vdd vdd pmos_lvt nfin=64 l=20n          $ same density as the pair
 Npo g d1 vdd vdd pmos_lvt nfin=56 l=20n           $ r = 7/8: OTA gain about (1+r)/(1-r) = 15
 Npg g g vdd vdd pmos_slvt nfin=32 l=20n           $ diode replica of the pass: 6400/200 fins, 40 uA vs 8 mA
 * pass device: 8 mA at 115 mV, weak inversion at ss_hot (1.1 uA/fin) so it stays saturated
-Nppass vreg g vdd vdd pmos_slvt nfin=6400 l=20n
+Nppass vreg g vdd vdd pmos_slvt nfin=6400 l=20n         $ the single pass device: 6400 slvt fins stay saturated at 8 mA with 105-115 mV across (ss_hot)
 * feed-forward transconductor: gate on the tail (vss-referenced, quiet), vsg about 0.55 V;
 * its gm*vdd into the replica diode lifts g by gm_inj/gm_replica of the ripple
 Ninj g tail vdd vdd pmos_slvt nfin=1 l=20n        $ one fin: about 10 uA, the ratio that nulls gds at tt

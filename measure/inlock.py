@@ -7,9 +7,12 @@
         count_min, count_max   rising ck0 edges in each fb period (must both equal N)
         count_ok               1 when every fb period held exactly N ck0 periods
         cycles                 reference cycles paired with an fb edge
-        correction_ok          1 when, in every cycle whose phase error exceeds 5 ps, vctrl
-                               (read where the pump is idle, just before each reference edge)
-                               moved with the sign of the error: fb late -> up -> vctrl rises
+        correction_ok          1 when, in every cycle whose phase error exceeds 5 ps, the charge
+                               the pump put on the filter moved with the sign of the error (fb
+                               late -> up -> charge added). The charge is C1 v(C1) + C2 v(vctrl)
+                               read where the pump is idle, just before each reference edge (in
+                               units of C1: --c2c1 is C2/C1), so the R1-C2 ringing after each
+                               pulse cannot flip the sign; without the C1 node, vctrl alone
         corrections_checked    how many cycles that judged
         error_first_ps, error_last_ps   fb - ref at the first and last paired edge
         vctrl_step_mv          vctrl's change over the run
@@ -33,7 +36,7 @@ def first_edge(columns, vdd, after):
     return float(fb[0])
 
 
-def check(columns, n, vdd, min_error=5e-12):
+def check(columns, n, vdd, min_error=5e-12, c2c1=0.22 / 9.0):
     t = columns["time"]
     ref = waves.crossings(t, columns["v(ref)"], vdd / 2, "rise")
     fb = waves.crossings(t, columns["v(fb)"], vdd / 2, "rise")
@@ -49,7 +52,11 @@ def check(columns, n, vdd, min_error=5e-12):
     # sample closes the last cycle.
     probe = np.append(rt - 0.2 * tref, min(rt[-1] + 0.8 * tref, t[-1]))
     v = np.interp(probe, t, columns["v(vctrl)"])
-    dv = np.diff(v)
+    if "v(xtop.xlpf.nz)" in columns:
+        q = np.interp(probe, t, columns["v(xtop.xlpf.nz)"]) + c2c1 * v
+    else:
+        q = v
+    dv = np.diff(q)
     judged = np.abs(err) > min_error
     agree = np.sign(dv[judged]) == np.sign(err[judged])
     last = t >= ref[-1] - 8 * tref
@@ -77,13 +84,14 @@ def main(argv=None):
     ap.add_argument("--after", type=float, default=0.0)
     ap.add_argument("--n", type=int)
     ap.add_argument("--prefix", default="")
+    ap.add_argument("--c2c1", type=float, default=0.22 / 9.0)
     a = ap.parse_args(argv)
     try:
         cols = waves.read_wrdata(a.file)
         if a.what == "first":
             print(f"{a.prefix}fb_first_s = {first_edge(cols, a.vdd, a.after):.12g}")
             return 0
-        res = check(cols, a.n, a.vdd)
+        res = check(cols, a.n, a.vdd, c2c1=a.c2c1)
     except (ValueError, KeyError) as err:
         print(f"measure.inlock: {a.file}: {err}", file=sys.stderr)
         return 2

@@ -35,7 +35,7 @@ proc fcpll::loop_deck {dir o} {
     set tr0    [opt $o tr0 [expr {$tpre + 1e-9}]]
     set perr   [opt $o perr 1e-9]
     set tstop  [opt $o tstop 2e-6]
-    set tstep  [opt $o tstep 2e-12]
+    set tstep  [opt $o tstep 1e-12]
     set out    [opt $o out [file join $dir loop.txt]]
     set pi 3.141592653589793
     set tref [expr {1.0 / $fref}]
@@ -56,9 +56,13 @@ proc fcpll::loop_deck {dir o} {
     set L [list "* fcpll closed loop: transistors for \{$swap\}, behavioural stand-ins for the rest"]
     lappend L {*}[header $dir [concat lpf $swap]]
     lappend L ".param nd=$n fref=$fref vpre_v=$vpre"
-    lappend L ".options method=trap reltol=1e-4"
+    # default reltol (1e-3): the transistor detector has no operating point at 1e-4 (see
+    # docs/failures/loop-swap-operating-point.md); the time step is held by the largest step
+    lappend L ".options method=trap"
     lappend L "* supplies through 0.1 ohm; the reference through 50 ohm with 20 ps edges"
-    lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cw_vdd vdd 0 {cwire*cfac}"
+    # the chip grid's local decoupling at the IP's supply pin: without it the 0.1 ohm source
+    # and the pin's wire load make a node of 1e-17 s that stalls the time step
+    lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}"
     lappend L "Vref refs 0 PULSE(0 {vdd} $tr0 20p 20p [expr {$tref / 2 - 20e-12}] $tref)"
     lappend L "Rref refs ref 50" "Cw_ref ref 0 {cwire*cfac}"
     lappend L "* enable and preset: preset holds vctrl at vpre until tpre, the pump is off until then"
@@ -67,7 +71,9 @@ proc fcpll::loop_deck {dir o} {
 
     # --- bias and ladder -------------------------------------------------------------
     if {"bias" in $swap} {
-        lappend L "xbias iref ibias_cp ibias_ota en vdd 0 bias"
+        # bias and regulator are enabled first (en_reg, high from the start), as in the top level
+        lappend L "Ven_reg en_reg 0 {vdd}"
+        lappend L "xbias iref ibias_cp ibias_ota en_reg vdd 0 bias"
         lappend L "Cw_iref iref 0 {cwire*cfac}" "Cw_ibias_cp ibias_cp 0 {cwire*cfac}" "Cw_ibias_ota ibias_ota 0 {cwire*cfac}"
         lappend L "* the regulator's bias input, loaded as in the top level"
         lappend L "Nmota ibias_ota ibias_ota 0 0 nmos_rvt nfin=4 l=20n"
@@ -127,7 +133,9 @@ proc fcpll::loop_deck {dir o} {
     lappend L "Bfb fbs 0 V = {vdd}*0.5*(1+tanh(v(y)/0.02))"
     lappend L "Rfb fbs fb 50" "Cw_fb fb 0 {cwire*cfac}"
 
-    lappend L ".tran $tstep $tstop 0 [expr {10 * $tstep}]"
+    # largest step 2 ps: at 4 ps and more the transistor detector loses the time step on its
+    # edges (docs/failures/loop-swap-operating-point.md)
+    lappend L ".tran $tstep $tstop 0 [opt $o tmax 2e-12]"
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run"
     lappend L "wrdata $out v(ref) v(fb) v(vctrl) i(vdd)"
     lappend L ".endc" ".end"

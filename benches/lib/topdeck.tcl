@@ -14,7 +14,7 @@
 #   tstop     tstep    out (wrdata file)        save (vectors written)
 #   ic        more .ic entries, a list of "node=value"
 #   trim      regulator reference trim code (default 4, 3'b100)
-#   tmax      the largest time step (default 5 tstep)
+#   tmax      the largest time step (default 2 ps: the detector loses the step at more)
 
 namespace eval fcpll {}
 
@@ -34,7 +34,7 @@ proc fcpll::top_deck {dir o} {
     set tstop [opt $o tstop 5e-9]
     set tstep [opt $o tstep 0.5e-12]
     set out   [opt $o out [file join $dir top.txt]]
-    set save  [opt $o save {v(ref) v(fb) v(ck0) v(vctrl) v(vreg) i(vdd)}]
+    set save  [opt $o save {v(ref) v(fb) v(ck0) v(vctrl) v(xtop.xlpf.nz) v(vreg) i(vdd)}]
     set fref  [opt $o fref 250e6]
     set tref  [expr {1.0 / $fref}]
     set m     [expr {$n / 2 - 6}]
@@ -98,18 +98,37 @@ proc fcpll::top_deck {dir o} {
         foreach e $ics { lassign [split $e =] node value; append line " v($node)=$value" }
         lappend L $line
     }
-    lappend L ".tran $tstep $tstop 0 [opt $o tmax [expr {5 * $tstep}]] uic"
+    lappend L ".tran $tstep $tstop 0 [opt $o tmax 2e-12] uic"
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run"
     lappend L "wrdata $out $save" ".endc" ".end"
     return [join $L \n]
 }
 
-# The start of a whole-IP run: the operating point of everything but the dividers and output
-# buffers (stood in for here by resistors that hold their outputs low), with the ring enabled
-# (it sits at its metastable point, drawing about its running current from the regulator),
-# vctrl held at `v`. Returns .ic entries "node=value" for every node of that point, but those of
-# the stand-ins, and with the ring's eight nodes in the pattern its enable clamp leaves (one
-# edge pending at stage 0), so that it starts at once.
+# The nodes of an operating point, from a batch .op log: a list "node=value" (branch currents
+# and device-internal nodes left out).
+proc fcpll::op_nodes {log} {
+    set f [open $log]
+    set text [read $f]
+    close $f
+    set out {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s+([A-Za-z][^\s]*)\s+([-+0-9.eE]+)\s*$} $line -> node value]
+            && ![regexp {#|branch} $node]} {
+            lappend out "$node=$value"
+        }
+    }
+    return $out
+}
+
+# The start of a whole-IP run: the operating point of everything but the dividers, the output
+# buffers and the detector (stood in for here by resistors that hold their outputs where the
+# cleared detector and the stopped dividers hold them), with the ring enabled (it sits at its
+# metastable point, drawing about its running current from the regulator), vctrl held at `v`.
+# The detector's own nodes come from an operating point of the detector alone, in its cleared
+# state (both flip-flops reset), which holds with en high and no edge. (With the detector in
+# the whole deck the operating point failed at ff_cold: docs/failures/loop-dc-start.md.)
+# Returns .ic entries "node=value" for every node, the ring's eight nodes in the pattern its
+# enable clamp leaves (one edge pending at stage 0), so that it starts at once.
 proc fcpll::dc_start {dir o} {
     set band [opt $o band 16]
     set trim [opt $o trim 4]
@@ -118,6 +137,8 @@ proc fcpll::dc_start {dir o} {
     lappend L ".subckt div2 clk q qb vreg vss" "Rq q vss 1k" "Rqb qb vss 1k" ".ends div2"
     lappend L ".subckt divn clk m1 m0 rstb out vreg vdd vss" "Rout out vss 1k" ".ends divn"
     lappend L ".subckt outbuf in out vreg vdd vss" "Rout out vss 1k" ".ends outbuf"
+    lappend L ".subckt pfd ref fb up upb dn dnb inwin en vdd vss" "Ru up vss 1k" "Rub upb vdd 1k" \
+        "Rd dn vss 1k" "Rdb dnb vdd 1k" "Ri inwin vss 1k" ".ends pfd"
     lappend L {*}[header $dir]
     lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
     lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1"
@@ -130,22 +151,36 @@ proc fcpll::dc_start {dir o} {
     set deck [file join $dir dcstart.sp]
     write $deck [join $L \n]
     ngspice $deck [file join $dir dcstart.log]
-    set f [open [file join $dir dcstart.log]]
-    set text [read $f]
-    close $f
-    set ports {ref en_reg en_ring en_loop preset rstb m1 m0 b4 b3 b2 b1 b0 trim2 trim1 trim0 vctrl vreg vdd}
-    set skip {^xtop\.(xdiv2|xdivn|xob|d2q|dmy)|#|^(fb|ck0|ck90|ck180|ck270|vdds)$}
     set out {}
     set vreg 0.55
-    foreach line [split $text \n] {
-        if {![regexp {^\s+([A-Za-z][^\s]*)\s+([-+0-9.eE]+)\s*$} $line -> node value]} { continue }
-        if {[regexp $skip $node] || [regexp {branch} $node]} { continue }
+    foreach e [op_nodes [file join $dir dcstart.log]] {
+        lassign [split $e =] node value
+        if {[regexp {^xtop\.(xdiv2|xdivn|xob|xpfd|d2q|dmy)|^(fb|ck0|ck90|ck180|ck270|vdds|inwin)$} $node]} { continue }
         if {$node eq "vreg"} { set vreg $value }
-        if {$node in $ports || [string match xtop.* $node]} {
-        } else { set node xtop.$node }
-        lappend out "$node=$value"
+        lappend out $e
     }
     if {[llength $out] < 50} { puts stderr "fcpll::dc_start: the operating point gave [llength $out] nodes"; exit 3 }
+    # the detector alone, cleared: its edge-triggered flip-flops hold latches that clear does
+    # not define, so it has no unique operating point; a short transient from 0 V with en low,
+    # then high, settles it in its cleared state, and its last point gives the nodes
+    set L [list "* fcpll: the detector settled in its cleared state" {*}[header $dir]]
+    lappend L "Vdd vdd 0 {vdd}" "Vref ref 0 0" "Vfb fb 0 0" "Ven en 0 PWL(0 0 150p 0 170p {vdd})"
+    lappend L "xpfd ref fb up upb dn dnb inwin en vdd 0 pfd"
+    lappend L ".tran 1p 400p 0 1p uic" ".control" "set wr_vecnames" "set wr_singlescale" "run"
+    lappend L "wrdata [file join $dir dcpfd.txt] all" ".endc" ".end"
+    set deck [file join $dir dcpfd.sp]
+    write $deck [join $L \n]
+    ngspice $deck [file join $dir dcpfd.log]
+    set f [open [file join $dir dcpfd.txt]]
+    set names [gets $f]
+    set last {}
+    while {[gets $f line] >= 0} { if {[string trim $line] ne ""} { set last $line } }
+    close $f
+    foreach name $names value $last {
+        if {[regexp {^v\((xpfd\.[^)#]+)\)$} $name -> node] || [regexp {^(xpfd\.[^#()]+)$} $name -> node]} {
+            lappend out "xtop.$node=$value"
+        }
+    }
     foreach {node level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} {
         set out [lsearch -all -inline -not -glob $out "xtop.$node=*"]
         lappend out "xtop.$node=[expr {$level ? $vreg : 0}]"
@@ -181,4 +216,24 @@ proc fcpll::trim_for {dir {target 0.55}} {
     }
     if {$best eq ""} { puts stderr "fcpll::trim_for: no vref read"; exit 3 }
     return [list $best $bestv]
+}
+
+# The same start for another band and vctrl: the bank's plates sit at vreg behind an off
+# switch and at 0 behind an on one; vctrl and the filter's inner node at `v`. Everything else
+# of the operating point moves little with the band (the ring draws about the same current).
+proc fcpll::dc_rebase {dc band v} {
+    set vreg 0.55
+    foreach e $dc { if {[string match vreg=* $e]} { set vreg [lindex [split $e =] 1] } }
+    set out {}
+    foreach e $dc {
+        set node [lindex [split $e =] 0]
+        if {[regexp {^xtop\.xbank\.m(\d)([pn]\d)$} $node -> k ring]} {
+            lappend out "$node=[expr {(($band >> $k) & 1) ? 0 : $vreg}]"
+        } elseif {$node in {vctrl xtop.xlpf.nz}} {
+            lappend out "$node=$v"
+        } else {
+            lappend out $e
+        }
+    }
+    return $out
 }

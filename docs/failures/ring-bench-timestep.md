@@ -14,3 +14,11 @@ enable clamps hold one differential edge pending; the operating point then conve
 once), and the ring is enabled 10 ps into the run, which is also how it starts in the
 product. From that start 5 ps steps converge (capped at 5 ps, and >= 50 steps a cycle);
 about 3.3 s a band.
+
+**Later, with the real chain.** When the bench moved from an ideal vreg to the bias, ladder,
+ldo and output buffers, the chain's operating point failed again (the buffers' level-shifter
+latches, with the ldo's bias node reported as the trouble). Fix: each run takes the operating
+point of the chain with the buffers stood in for by resistors (the ring enabled at its
+metastable point, so the regulator already carries its load), then starts the transient from
+`uic` with every one of those nodes set and the ring in its clamp pattern; the buffers start
+from 0 V and settle within the first cycle. The step is capped at 2.5 ps.

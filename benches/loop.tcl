@@ -60,9 +60,7 @@ proc osc {band levels} {
     set deck [file join $dir $tag.sp]
     set stop [expr {[llength $levels] * $dwell}]
     set t0 [clock milliseconds]
-    global dc0
-    if {![info exists dc0]} { set dc0 [fcpll::dc_start $dir [dict create band 16 trim $trim v [lindex $levels 0]]] }
-    set dc [fcpll::dc_rebase $dc0 $band [lindex $levels 0]]
+    set dc [fcpll::dc_start $dir [dict create band $band trim $trim v [lindex $levels 0]]]
     set o [dict create band $band trim $trim n 16 vforce $levels dwell $dwell dc $dc tstop $stop \
         out [file join $dir $tag.txt] save {v(ck0) v(vreg)}]
     fcpll::write $deck [fcpll::top_deck $dir $o]

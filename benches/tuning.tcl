@@ -45,7 +45,8 @@ proc chain {code vc stub} {
     set L [list "* fcpll tuning bench: band $code, vctrl $vc V[expr {$stub ? {, operating point} : {}}]"]
     if {$stub} { lappend L ".subckt outbuf in out vreg vdd vss" "Rout out vss 1k" ".ends outbuf" }
     lappend L {*}$::H
-    lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Ven en 0 {vdd}"
+    # supply through 0.1 ohm with the chip grid's local decoupling at the pin
+    lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}" "Ven en 0 {vdd}"
     lappend L "Vt2 trim2 0 {vdd}" "Vt1 trim1 0 0" "Vt0 trim0 0 0"
     lappend L "xbias iref ibias_cp ibias_ota en vdd 0 bias"
     lappend L "xladder iref trim2 trim1 trim0 vref vpre vlo vhi 0 ladder"
@@ -67,7 +68,8 @@ proc chain {code vc stub} {
 
 # Step and window per band from the design's frequency plan: band k runs near
 # f0 / (1 + a k) (a: the bank's relative step at this process); fhi bounds band 0 at the
-# fast end of the corner (step <= 1/50 of its period, at most 5 ps), flo the slow end
+# fast end of the corner (step <= 1/50 of its period, at most 1.5 ps: at 2 ps and more the
+# time step stalled at ff_cold), flo the slow end
 # (settle 1.5 cycles, then measure >= 4.5 cycles).
 set plan [dict create ss {5.6 4.0 0.06} tt {6.6 4.8 0.055} ff {7.6 5.4 0.05}]
 lassign [dict get $plan [string tolower [fcpll::param process]]] fhi flo slope
@@ -99,7 +101,7 @@ foreach vc {0.20 0.50} {
         }
         # step 2: the transient from there
         set r [expr {1.0 / (1.0 + $slope * $code)}]
-        set step [format %.3gp [expr {min(2.5, 1e3 / (50.0 * $fhi * $r))}]]
+        set step [format %.3gp [expr {min(1.5, 1e3 / (50.0 * $fhi * $r))}]]
         set t0 [expr {1.5 / ($flo * $r)}]
         set t1 [format %.4gn [expr {$t0 + 4.5 / ($flo * $r)}]]
         set t0 [format %.4gn $t0]

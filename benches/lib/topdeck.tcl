@@ -14,7 +14,7 @@
 #   tstop     tstep    out (wrdata file)        save (vectors written)
 #   ic        more .ic entries, a list of "node=value"
 #   trim      regulator reference trim code (default 4, 3'b100)
-#   tmax      the largest time step (default 2 ps: the detector loses the step at more)
+#   tmax      the largest time step (default 1.5 ps: at 2 ps the time step stalled at ff_cold)
 
 namespace eval fcpll {}
 
@@ -43,7 +43,9 @@ proc fcpll::top_deck {dir o} {
     lappend L {*}[header $dir]
     lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
     lappend L ".options method=trap reltol=1e-4"
-    lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1"
+    # supply through 0.1 ohm with the chip grid's local decoupling at the pin (without it the
+    # pin is a node of 1e-17 s and the time step stalls: docs/failures/loop-swap-operating-point.md)
+    lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}"
     lappend L "xtop ref en_reg en_ring en_loop preset rstb m1 m0 b4 b3 b2 b1 b0 trim2 trim1 trim0 ck0 ck90 ck180 ck270 fb inwin vc_lo vc_hi vctrl vreg vdd 0 fcpll"
     # reference
     if {[dict exists $o tref1]} {
@@ -98,7 +100,7 @@ proc fcpll::top_deck {dir o} {
         foreach e $ics { lassign [split $e =] node value; append line " v($node)=$value" }
         lappend L $line
     }
-    lappend L ".tran $tstep $tstop 0 [opt $o tmax 2e-12] uic"
+    lappend L ".tran $tstep $tstop 0 [opt $o tmax 1.5e-12] uic"
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run"
     lappend L "wrdata $out $save" ".endc" ".end"
     return [join $L \n]
@@ -216,24 +218,4 @@ proc fcpll::trim_for {dir {target 0.55}} {
     }
     if {$best eq ""} { puts stderr "fcpll::trim_for: no vref read"; exit 3 }
     return [list $best $bestv]
-}
-
-# The same start for another band and vctrl: the bank's plates sit at vreg behind an off
-# switch and at 0 behind an on one; vctrl and the filter's inner node at `v`. Everything else
-# of the operating point moves little with the band (the ring draws about the same current).
-proc fcpll::dc_rebase {dc band v} {
-    set vreg 0.55
-    foreach e $dc { if {[string match vreg=* $e]} { set vreg [lindex [split $e =] 1] } }
-    set out {}
-    foreach e $dc {
-        set node [lindex [split $e =] 0]
-        if {[regexp {^xtop\.xbank\.m(\d)([pn]\d)$} $node -> k ring]} {
-            lappend out "$node=[expr {(($band >> $k) & 1) ? 0 : $vreg}]"
-        } elseif {$node in {vctrl xtop.xlpf.nz}} {
-            lappend out "$node=$v"
-        } else {
-            lappend out $e
-        }
-    }
-    return $out
 }

@@ -10,3 +10,7 @@
 - Fixes: bias currents are written only for the transistor blocks that sink them; the integrator
   is released a quarter cycle before a rising fb edge (fb held low, far from any threshold), with
   the release time chosen so that the paired fb edge still comes 1 ns after the first ref edge.
+- A third cause, met in the same runs and later at ff_cold in the whole-IP oscillator runs: the
+  supply pin was fed through 0.1 ohm with nothing on it but the wire load, a node with a time
+  constant of about 1e-17 s, and the time step stalled there ("trouble with node vdd"). The
+  benches now put the chip grid's local decoupling, 10 pF {cfac}, at the IP's supply pin.

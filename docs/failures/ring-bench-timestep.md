@@ -21,4 +21,5 @@ latches, with the ldo's bias node reported as the trouble). Fix: each run takes 
 point of the chain with the buffers stood in for by resistors (the ring enabled at its
 metastable point, so the regulator already carries its load), then starts the transient from
 `uic` with every one of those nodes set and the ring in its clamp pattern; the buffers start
-from 0 V and settle within the first cycle. The step is capped at 2.5 ps.
+from 0 V and settle within the first cycle. The step is capped at 1.5 ps: at 2 ps and more
+the first band at ff_cold, 0 C stalled the time step a fraction of a nanosecond into the run.

@@ -3,16 +3,14 @@
 #   make             tuning and loop benches at tt; writes docs/plots/tuning.png, docs/plots/lock.png
 #   make test        unit tests of the measurement code, then `signoff run` (SIGNOFF FAIL fails)
 #   make behavioural the loop closed on behavioural blocks, then with each transistor block swapped in
-#   make loop-cost   the measured cost of a whole transistor settle at tt (FCPLL_LOOP_COST ns)
 #   make cases       rewrites the synthetic waveforms of tests/cases/
 #   make clean
 
 CORNER ?= tt
 PYTHON ?= python3
-LOOP_COST_NS ?= 60
 export FCPLL_CORNER := $(CORNER)
 
-.PHONY: all tuning loop plots test unit signoff behavioural loop-cost cases clean
+.PHONY: all tuning loop plots test unit signoff behavioural cases clean
 
 all: plots
 
@@ -46,9 +44,6 @@ behavioural: | build
 	tclsh benches/loop_behavioural.tcl cp pfd
 	tclsh benches/loop_behavioural.tcl cp pfd bias
 	tclsh benches/loop_behavioural.tcl cp pfd bias ladder
-
-loop-cost: | build
-	FCPLL_LOOP_COST=$(LOOP_COST_NS) tclsh benches/loop.tcl | tee build/loop-cost-$(CORNER).txt
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -15,9 +15,9 @@
 # and sign), static_phase_error_ps (settling run), power_mw (N = 18 transistor run), and each
 # run's own figures and wall time.
 #
-# FCPLL_LOOP_COST=NS instead runs the whole transistor IP closed from the preset with a 1 ns
-# phase error for NS nanoseconds and prints its wall time per simulated reference cycle (make
-# loop-cost): the measured cost of a whole transistor settle.
+# The cost of a whole transistor settle is measured here too: the wall time per reference cycle
+# of the N = 16 run on transistors, times the cycles the settling run needed to lock and hold
+# (whole_settle_projected_min, a projection from a measured rate, named as such).
 
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib loopdeck.tcl]
@@ -128,67 +128,69 @@ foreach n {16 18} {
 figure osc_runs $osc_runs
 figure osc_wall_s $osc_wall
 
-# ---- the measured cost of a whole transistor settle (make loop-cost) ------------------
-if {[info exists ::env(FCPLL_LOOP_COST)]} {
-    set ns $::env(FCPLL_LOOP_COST)
-    set deck [file join $dir cost.sp]
-    set tpre 20e-9
-    set dc [fcpll::dc_start $dir [dict create band $band(16) trim $trim v $vpre]]
-    set o [dict create band $band(16) trim $trim n 16 dc $dc vic $vpre preset_t $tpre rstb_t 2e-9 \
-        tref1 [expr {$tpre + 1e-9}] tstop [expr {$ns * 1e-9}] out [file join $dir cost.txt]]
-    fcpll::write $deck [fcpll::top_deck $dir $o]
-    set wall [fcpll::ngspice $deck [file join $dir cost.log]]
-    figure cost_sim_ns $ns
-    figure cost_wall_s $wall
-    figure cost_wall_s_per_ref_cycle [expr {$wall / ($ns * 1e-9 * $fref)}]
-    exit 0
+# ---- settling run and ten reference cycles on transistors ----------------------------
+# The three runs are independent, so they run side by side, one ngspice each: the settling run
+# (ring and dividers behavioural), and at N = 16 and N = 18 run B of the whole transistor IP
+# started in lock. Run A, before them, is the same start as run B with no reference, up to the
+# first fb edge after the divider's release; run B is identical until its first reference edge,
+# placed `lead` ahead of that fb edge (fb late, so the pump must add charge).
+set lead 50e-12
+set t0 [clock milliseconds]
+set pairs {}
+foreach n {16 18} {
+    set dc [fcpll::dc_start $dir [dict create band $band($n) trim $trim v $vlock($n)]]
+    set base($n) [dict create band $band($n) trim $trim n $n dc $dc vic $vlock($n) rstb_t 1e-9]
+    set deck [file join $dir n${n}_a.sp]
+    fcpll::write $deck [fcpll::top_deck $dir [dict merge $base($n) [dict create tstop 5e-9 \
+        out [file join $dir n${n}_a.txt] save {v(fb) v(ck0)}]]]
+    lappend pairs $deck [file join $dir n${n}_a.log]
 }
+fcpll::ngspice_all $pairs
+figure runs_a_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
-# ---- settling run: ring and dividers behavioural ------------------------------------
+set pairs {}
 set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) dfdv $dfdv(16) \
-    d2fdv2 $d2(16) tpre 20e-9 perr 1e-9 tstop 0.6e-6 tstep 1e-12 out [file join $dir settle.txt]]
+    d2fdv2 $d2(16) tpre 20e-9 perr 1e-9 tstop 0.5e-6 tstep 1e-12 out [file join $dir settle.txt]]
+dict set o dc [fcpll::loop_dc $dir $o]
 set deck [file join $dir settle.sp]
 fcpll::write $deck [fcpll::loop_deck $dir $o]
-set settle_wall [fcpll::ngspice $deck [file join $dir settle.log]]
+lappend pairs $deck [file join $dir settle.log]
+foreach n {16 18} {
+    set t_fb [dict get [measure measure.inlock first [file join $dir n${n}_a.txt] --vdd $vdd --after 1e-9] fb_first_s]
+    set t1($n) [expr {$t_fb - $lead}]
+    set deck [file join $dir n${n}_b.sp]
+    fcpll::write $deck [fcpll::top_deck $dir [dict merge $base($n) [dict create tref1 $t1($n) \
+        tstop [expr {$t1($n) + 10.3 / $fref}] out [file join $dir n${n}_b.txt]]]]
+    lappend pairs $deck [file join $dir n${n}_b.log]
+}
+set t0 [clock milliseconds]
+fcpll::ngspice_all $pairs
+figure runs_b_and_settle_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+
 set s [measure measure.loop [file join $dir settle.txt] --n 16 --vdd $vdd]
 dict for {k v} $s { figure settle_$k $v }
-figure settle_wall_s $settle_wall
 set locked [dict get $s locked]
-
-# ---- ten reference cycles on transistors, started in lock ---------------------------
-set lead 50e-12
 foreach n {16 18} {
-    # run A: the same start with no reference, up to the first fb edge after the divider's release
-    set t0 [clock milliseconds]
-    set dc [fcpll::dc_start $dir [dict create band $band($n) trim $trim v $vlock($n)]]
-    set base [dict create band $band($n) trim $trim n $n dc $dc vic $vlock($n) rstb_t 1e-9]
-    set deck [file join $dir n${n}_a.sp]
-    fcpll::write $deck [fcpll::top_deck $dir [dict merge $base [dict create tstop 9e-9 \
-        out [file join $dir n${n}_a.txt] save {v(fb) v(ck0)}]]]
-    fcpll::ngspice $deck [file join $dir n${n}_a.log]
-    set t_fb [dict get [measure measure.inlock first [file join $dir n${n}_a.txt] --vdd $vdd --after 1e-9] fb_first_s]
-    # run B: identical until the first reference edge, placed `lead` ahead of that fb edge
-    set t1 [expr {$t_fb - $lead}]
-    set deck [file join $dir n${n}_b.sp]
-    fcpll::write $deck [fcpll::top_deck $dir [dict merge $base [dict create tref1 $t1 \
-        tstop [expr {$t1 + 10.3 / $fref}] out [file join $dir n${n}_b.txt]]]]
-    set wall_b [fcpll::ngspice $deck [file join $dir n${n}_b.log]]
-    if {$n == 16} { set wall_b16 $wall_b; set cycles_b16 [expr {(10.3 / $fref + $t1) * $fref}] }
     set r [measure measure.inlock check [file join $dir n${n}_b.txt] --n $n --vdd $vdd]
     dict for {k v} $r { figure n${n}_$k $v }
-    figure n${n}_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
     if {![dict get $r count_ok] || ![dict get $r correction_ok]} { set locked 0 }
     set power($n) [dict get $r power_mw]
 }
 
-# The cost of a whole transistor settle, from the measured cost of the run-B reference cycles
-# (the whole IP on transistors) times the cycles the settling run needed (its lock time from the
-# first reference edge, plus the 50 locked cycles): a projection, named as such.
-set per_cycle [expr {$wall_b16 / ($cycles_b16)}]
-figure whole_settle_wall_s_per_ref_cycle $per_cycle
-if {[dict exists $s lock_time_ns]} {
-    set ncyc [expr {([dict get $s lock_time_ns] - 21.0) * 1e-9 * $fref + 50}]
-    figure whole_settle_projected_min [expr {$per_cycle * $ncyc / 60.0}]
+# The cost of a whole transistor settle: the N = 16 run B's own analysis time (ngspice's
+# rusage) per simulated reference cycle, times the cycles the settling run needed (its lock
+# time from the first reference edge, plus the 50 locked cycles): a projection from a measured
+# rate, named as such.
+set f [open [file join $dir n16_b.log]]
+set text [read $f]
+close $f
+if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu]} {
+    set per_cycle [expr {$cpu / (($t1(16) + 10.3 / $fref) * $fref)}]
+    figure whole_settle_cpu_s_per_ref_cycle $per_cycle
+    if {[dict exists $s lock_time_ns]} {
+        set ncyc [expr {([dict get $s lock_time_ns] - 21.0) * 1e-9 * $fref + 50}]
+        figure whole_settle_projected_min [expr {$per_cycle * $ncyc / 60.0}]
+    }
 }
 figure locked $locked
 # the magnitude of the mean fb - ref time (its sign is in settle_static_phase_error_ps)

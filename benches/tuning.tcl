@@ -40,7 +40,7 @@ if {[info exists ::env(SIGNOFF_HEADER)]} {
 }
 
 # the chain for one band and vctrl; `stub` stands resistors in for the output buffers
-proc chain {code vc stub} {
+proc chain {code vc stub {ring_on 1}} {
     global nodes
     set L [list "* fcpll tuning bench: band $code, vctrl $vc V[expr {$stub ? {, operating point} : {}}]"]
     if {$stub} { lappend L ".subckt outbuf in out vreg vdd vss" "Rout out vss 1k" ".ends outbuf" }
@@ -54,7 +54,8 @@ proc chain {code vc stub} {
     lappend L "Nrcp ibias_cp ibias_cp 0 0 nmos_rvt nfin=4 l=20n   \$ the pump's bias diode, as in the top level"
     lappend L "Vc vcs 0 $vc" "Rc vcs vctrl 100" "xlpf vctrl 0 lpf"
     foreach b {4 3 2 1 0} { lappend L "Vb$b b$b 0 [expr {(($code >> $b) & 1) ? {{vdd}} : 0}]" }
-    lappend L "xring vctrl vreg en p0 p1 p2 p3 n0 n1 n2 n3 0 ring"
+    lappend L "Venr enr 0 [expr {$ring_on ? {{vdd}} : 0}]"
+    lappend L "xring vctrl vreg enr p0 p1 p2 p3 n0 n1 n2 n3 0 ring"
     lappend L "xbank p0 p1 p2 p3 n0 n1 n2 n3 b4 b3 b2 b1 b0 vreg 0 bandbank"
     foreach n $nodes {
         lappend L "xob_$n $n o_$n vreg vdd 0 outbuf"
@@ -78,11 +79,15 @@ if {$codes eq ""} { for {set k 0} {$k < 32} {incr k} { lappend codes $k } }
 foreach vc {0.20 0.50} {
     foreach code $codes {
         set tag ${vc}_$code
-        # step 1: the operating point with the buffers stood in for
-        set L [chain $code $vc 1]
-        lappend L ".op" ".end"
-        fcpll::write [file join $dir op_$tag.sp] [join $L \n]
-        fcpll::ngspice [file join $dir op_$tag.sp] [file join $dir op_$tag.log]
+        # step 1: the operating point with the buffers stood in for, the ring enabled (at its
+        # metastable point) or, where that point does not converge (met at ff_cold), disabled
+        foreach ring_on {1 0} {
+            set L [chain $code $vc 1 $ring_on]
+            lappend L ".op" ".end"
+            fcpll::write [file join $dir op_$tag.sp] [join $L \n]
+            if {[fcpll::ngspice_ok [file join $dir op_$tag.sp] [file join $dir op_$tag.log]]} { break }
+            if {!$ring_on} { fcpll::check_log [file join $dir op_$tag.sp] [file join $dir op_$tag.log] }
+        }
         set f [open [file join $dir op_$tag.log]]
         set text [read $f]
         close $f

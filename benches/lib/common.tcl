@@ -107,9 +107,44 @@ proc fcpll::write {path text} {
 # Run one deck in batch mode. ngspice on ASAP7 may abort and still exit 0, so the log is
 # read: any error, abort or too-small time step stops the bench with a non-zero exit.
 proc fcpll::ngspice {deck log} {
+    return [ngspice_all [list $deck $log]]
+}
+
+# Run several decks side by side, one single-threaded ngspice each, and check every log.
+# Returns the wall time in seconds.
+proc fcpll::ngspice_all {pairs} {
     spiceinit
     set t0 [clock milliseconds]
-    set rc [catch {exec ngspice -b $deck >& $log} err]
+    set pids {}
+    foreach {deck log} $pairs { lappend pids [exec ngspice -b $deck < /dev/null >& $log &] }
+    # wait for every run to end (its exit code says nothing on ASAP7: the log is judged below)
+    foreach pid $pids {
+        while {[file exists /proc/$pid] && ![catch {exec ps -o stat= -p $pid} st] && ![string match Z* [string trim $st]]} {
+            after 500
+        }
+    }
+    foreach {deck log} $pairs { check_log $deck $log }
+    return [expr {([clock milliseconds] - $t0) / 1000.0}]
+}
+
+# Run one deck and say whether its log is clean (1) or not (0), without stopping the bench:
+# for a first try that has a fallback.
+proc fcpll::ngspice_ok {deck log} {
+    spiceinit
+    catch {exec ngspice -b $deck < /dev/null >& $log}
+    return [expr {[log_problems $log] eq ""}]
+}
+
+proc fcpll::check_log {deck log} {
+    set bad [log_problems $log]
+    if {$bad ne ""} {
+        puts stderr "ngspice failed on $deck (see $log): $bad"
+        exit 3
+    }
+}
+
+# The problems a log shows ("" when none): an error, an abort, or no data at all.
+proc fcpll::log_problems {log} {
     set f [open $log]
     set text [read $f]
     close $f
@@ -121,12 +156,7 @@ proc fcpll::ngspice {deck log} {
         }
     }
     if {[llength $bad] || ![regexp {No\. of Data Rows|Total analysis time} $text]} {
-        puts stderr "ngspice failed on $deck (see $log): [join [lrange $bad 0 2] {; }]"
-        exit 3
+        return "[join [lrange $bad 0 2] {; }] "
     }
-    if {$rc && ![regexp {child process exited abnormally} $err]} {
-        puts stderr "ngspice could not run on $deck: $err"
-        exit 3
-    }
-    return [expr {([clock milliseconds] - $t0) / 1000.0}]
+    return ""
 }

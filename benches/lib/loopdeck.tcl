@@ -135,9 +135,47 @@ proc fcpll::loop_deck {dir o} {
 
     # largest step 2 ps: at 4 ps and more the transistor detector loses the time step on its
     # edges (docs/failures/loop-swap-operating-point.md)
-    lappend L ".tran $tstep $tstop 0 [opt $o tmax 2e-12]"
+    if {[dict exists $o dc]} {
+        set ic ".ic"
+        foreach e [dict get $o dc] { lassign [split $e =] node value; append ic " v($node)=$value" }
+        lappend L $ic ".tran $tstep $tstop 0 [opt $o tmax 2e-12] uic"
+    } else {
+        lappend L ".tran $tstep $tstop 0 [opt $o tmax 2e-12]"
+    }
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run"
     lappend L "wrdata $out v(ref) v(fb) v(vctrl) i(vdd)"
     lappend L ".endc" ".end"
     return [join $L \n]
+}
+
+# The start of a loop deck with the transistor detector, as .ic entries for `uic`: the deck's
+# operating point with the detector stood in for (outputs held where a cleared detector holds
+# them), and the detector's own nodes settled apart in its cleared state (fcpll::pfd_cleared).
+# The detector's latches made the deck's own operating point fail for some fitted curves
+# (docs/failures/loop-dc-start.md). Not for decks with the XSPICE detector: ngspice 45 crashes
+# on an .ic there (docs/failures/loop-ic-crash.md).
+proc fcpll::loop_dc {dir o} {
+    set text [loop_deck $dir $o]
+    set L {}
+    set skip 0
+    foreach line [split $text \n] {
+        if {[string match .control* $line]} { set skip 1 }
+        if {!$skip} {
+            if {[string match .tran* $line]} { set line ".op" }
+            lappend L $line
+        }
+        if {[string match .endc* $line]} { set skip 0 }
+    }
+    lappend L ".end"
+    set L [linsert $L 1 ".subckt pfd ref fb up upb dn dnb inwin en vdd vss" "Ru up vss 1k" \
+        "Rub upb vdd 1k" "Rd dn vss 1k" "Rdb dnb vdd 1k" "Ri inwin vss 1k" ".ends pfd"]
+    set deck [file join $dir loopdc.sp]
+    write $deck [join $L \n]
+    ngspice $deck [file join $dir loopdc.log]
+    set out {}
+    foreach e [op_nodes [file join $dir loopdc.log]] {
+        if {![regexp {^(xpfd\.|inwin=)} $e]} { lappend out $e }
+    }
+    lappend out {*}[pfd_cleared $dir ""]
+    return $out
 }

@@ -101,7 +101,7 @@ proc fcpll::top_deck {dir o} {
         lappend L $line
     }
     lappend L ".tran $tstep $tstop 0 [opt $o tmax 1.5e-12] uic"
-    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run"
+    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run" "rusage time"
     lappend L "wrdata $out $save" ".endc" ".end"
     return [join $L \n]
 }
@@ -145,14 +145,22 @@ proc fcpll::dc_start {dir o} {
     lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
     lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1"
     lappend L "xtop ref en_reg en_ring en_loop preset rstb m1 m0 b4 b3 b2 b1 b0 trim2 trim1 trim0 ck0 ck90 ck180 ck270 fb inwin vc_lo vc_hi vctrl vreg vdd 0 fcpll"
-    set ctl [dict create ref 0 en_reg 1 en_ring 1 en_loop 1 preset 0 rstb 0 m1 0 m0 0 \
-        trim2 [expr {($trim >> 2) & 1}] trim1 [expr {($trim >> 1) & 1}] trim0 [expr {$trim & 1}]]
-    foreach b {4 3 2 1 0} { dict set ctl b$b [expr {($band >> $b) & 1}] }
-    dict for {pin bit} $ctl { lappend L "V$pin $pin 0 [expr {$bit ? {{vdd}} : 0}]" }
-    lappend L "Vvc vctrl 0 $v" ".op" ".end"
-    set deck [file join $dir dcstart.sp]
-    write $deck [join $L \n]
-    ngspice $deck [file join $dir dcstart.log]
+    set head $L
+    # First try: the ring enabled (the regulator then carries its load). Where that point does
+    # not converge (met at ff_cold), the ring disabled, held by its enable clamp: the regulator
+    # then starts unloaded and takes up the ring's current in the first nanoseconds.
+    foreach ring_on {1 0} {
+        set L $head
+        set ctl [dict create ref 0 en_reg 1 en_ring $ring_on en_loop 1 preset 0 rstb 0 m1 0 m0 0 \
+            trim2 [expr {($trim >> 2) & 1}] trim1 [expr {($trim >> 1) & 1}] trim0 [expr {$trim & 1}]]
+        foreach b {4 3 2 1 0} { dict set ctl b$b [expr {($band >> $b) & 1}] }
+        dict for {pin bit} $ctl { lappend L "V$pin $pin 0 [expr {$bit ? {{vdd}} : 0}]" }
+        lappend L "Vvc vctrl 0 $v" ".op" ".end"
+        set deck [file join $dir dcstart.sp]
+        write $deck [join $L \n]
+        if {[ngspice_ok $deck [file join $dir dcstart.log]]} { break }
+        if {!$ring_on} { check_log $deck [file join $dir dcstart.log] }
+    }
     set out {}
     set vreg 0.55
     foreach e [op_nodes [file join $dir dcstart.log]] {
@@ -162,27 +170,7 @@ proc fcpll::dc_start {dir o} {
         lappend out $e
     }
     if {[llength $out] < 50} { puts stderr "fcpll::dc_start: the operating point gave [llength $out] nodes"; exit 3 }
-    # the detector alone, cleared: its edge-triggered flip-flops hold latches that clear does
-    # not define, so it has no unique operating point; a short transient from 0 V with en low,
-    # then high, settles it in its cleared state, and its last point gives the nodes
-    set L [list "* fcpll: the detector settled in its cleared state" {*}[header $dir]]
-    lappend L "Vdd vdd 0 {vdd}" "Vref ref 0 0" "Vfb fb 0 0" "Ven en 0 PWL(0 0 150p 0 170p {vdd})"
-    lappend L "xpfd ref fb up upb dn dnb inwin en vdd 0 pfd"
-    lappend L ".tran 1p 400p 0 1p uic" ".control" "set wr_vecnames" "set wr_singlescale" "run"
-    lappend L "wrdata [file join $dir dcpfd.txt] all" ".endc" ".end"
-    set deck [file join $dir dcpfd.sp]
-    write $deck [join $L \n]
-    ngspice $deck [file join $dir dcpfd.log]
-    set f [open [file join $dir dcpfd.txt]]
-    set names [gets $f]
-    set last {}
-    while {[gets $f line] >= 0} { if {[string trim $line] ne ""} { set last $line } }
-    close $f
-    foreach name $names value $last {
-        if {[regexp {^v\((xpfd\.[^)#]+)\)$} $name -> node] || [regexp {^(xpfd\.[^#()]+)$} $name -> node]} {
-            lappend out "xtop.$node=$value"
-        }
-    }
+    lappend out {*}[pfd_cleared $dir xtop.]
     foreach {node level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} {
         set out [lsearch -all -inline -not -glob $out "xtop.$node=*"]
         lappend out "xtop.$node=[expr {$level ? $vreg : 0}]"
@@ -218,4 +206,31 @@ proc fcpll::trim_for {dir {target 0.55}} {
     }
     if {$best eq ""} { puts stderr "fcpll::trim_for: no vref read"; exit 3 }
     return [list $best $bestv]
+}
+
+# The detector alone, cleared: its edge-triggered flip-flops hold latches that clear does not
+# define, so it has no unique operating point; a short transient from 0 V with en low, then
+# high, settles it in its cleared state, and its last point gives its nodes, named under
+# `prefix` (the instance path above xpfd).
+proc fcpll::pfd_cleared {dir prefix} {
+    set L [list "* fcpll: the detector settled in its cleared state" {*}[header $dir pfd]]
+    lappend L "Vdd vdd 0 {vdd}" "Vref ref 0 0" "Vfb fb 0 0" "Ven en 0 PWL(0 0 150p 0 170p {vdd})"
+    lappend L "xpfd ref fb up upb dn dnb inwin en vdd 0 pfd"
+    lappend L ".tran 1p 400p 0 1p uic" ".control" "set wr_vecnames" "set wr_singlescale" "run"
+    lappend L "wrdata [file join $dir dcpfd.txt] all" ".endc" ".end"
+    set deck [file join $dir dcpfd.sp]
+    write $deck [join $L \n]
+    ngspice $deck [file join $dir dcpfd.log]
+    set f [open [file join $dir dcpfd.txt]]
+    set names [gets $f]
+    set last {}
+    while {[gets $f line] >= 0} { if {[string trim $line] ne ""} { set last $line } }
+    close $f
+    set out {}
+    foreach name $names value $last {
+        if {[regexp {^v\((xpfd\.[^)#]+)\)$} $name -> node] || [regexp {^(xpfd\.[^#()]+)$} $name -> node]} {
+            lappend out "$prefix$node=$value"
+        }
+    }
+    return $out
 }

@@ -42,8 +42,7 @@ RESULTS_TABLE
   `signoff run signoff/fcpll.toml`, then it prints signoff/pending. It fails on SIGNOFF FAIL.
 
 Longer or partial jobs: `make behavioural` (the loop closed on behavioural blocks, then with the
-pump, detector, bias and ladder swapped in for their transistors one at a time), `make
-loop-cost` (the measured cost of a whole transistor settle), `make cases` (rewrites
+pump, detector, bias and ladder swapped in for their transistors one at a time), `make cases` (rewrites
 tests/cases/). The block benches benches/pump.tcl and benches/divider.tcl characterise the
 detector, pump, dividers and buffers (`FCPLL_CORNER=tt tclsh benches/pump.tcl`); they are not
 in signoff.

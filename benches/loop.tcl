@@ -79,17 +79,23 @@ proc osc {band levels} {
     return [list $f $vr]
 }
 
+# f at vpre for one band, measured once and kept for the second search
+proc f_vpre {band} {
+    global vpre fcache
+    if {![info exists fcache($band)]} { set fcache($band) [lindex [lindex [osc $band $vpre] 0] 0] }
+    return $fcache($band)
+}
+
 # The band whose frequency at vpre is nearest the target; f falls as the code rises.
 proc find_band {target} {
-    global vpre
     set lo 0; set hi 31
-    set f_lo [lindex [lindex [osc $lo $vpre] 0] 0]
-    set f_hi [lindex [lindex [osc $hi $vpre] 0] 0]
+    set f_lo [f_vpre $lo]
+    set f_hi [f_vpre $hi]
     if {$target > $f_lo} { return [list $lo $f_lo] }
     if {$target < $f_hi} { return [list $hi $f_hi] }
     while {$hi - $lo > 1} {
         set mid [expr {($lo + $hi) / 2}]
-        set f [lindex [lindex [osc $mid $vpre] 0] 0]
+        set f [f_vpre $mid]
         if {$f >= $target} { set lo $mid; set f_lo $f } else { set hi $mid; set f_hi $f }
     }
     if {abs($f_lo - $target) <= abs($f_hi - $target)} { return [list $lo $f_lo] }

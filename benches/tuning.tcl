@@ -14,7 +14,7 @@
 # ring enabled, at its metastable point, so the regulator already carries about its running
 # load), then a transient from `uic` with every one of those nodes set, the ring's eight nodes in
 # the pattern its enable clamp leaves (one edge pending at stage 0), the buffers from 0 V. The
-# frequency is taken from the rising zero crossings of p0 - n0 after 1.5 cycles (measure/tuning.py).
+# frequency is taken from the rising zero crossings of p0 - n0 after a cycle (measure/tuning.py).
 # FCPLL_TEMP overrides the temperature by hand; FCPLL_TUNING_CODES="0 1 31" runs a subset of the
 # bands (development only: the figures then cover that subset, and signoff never sets it).
 source [file join [file dirname [info script]] lib common.tcl]
@@ -71,7 +71,7 @@ proc chain {code vc stub {ring_on 1}} {
 # f0 / (1 + a k) (a: the bank's relative step at this process); fhi bounds band 0 at the
 # fast end of the corner (step <= 1/50 of its period, at most 1.5 ps: at 2 ps and more the
 # time step stalled at ff_cold), flo the slow end
-# (settle 1.5 cycles, then measure >= 4.5 cycles).
+# (settle 1 cycle, then measure >= 4 cycles).
 set plan [dict create ss {5.6 4.0 0.06} tt {6.6 4.8 0.055} ff {7.6 5.4 0.05}]
 lassign [dict get $plan [string tolower [fcpll::param process]]] fhi flo slope
 set codes [expr {[info exists ::env(FCPLL_TUNING_CODES)] ? $::env(FCPLL_TUNING_CODES) : ""}]
@@ -107,8 +107,8 @@ foreach vc {0.20 0.50} {
         # step 2: the transient from there
         set r [expr {1.0 / (1.0 + $slope * $code)}]
         set step [format %.3gp [expr {min(1.5, 1e3 / (50.0 * $fhi * $r))}]]
-        set t0 [expr {1.5 / ($flo * $r)}]
-        set t1 [format %.4gn [expr {$t0 + 4.5 / ($flo * $r)}]]
+        set t0 [expr {1.0 / ($flo * $r)}]
+        set t1 [format %.4gn [expr {$t0 + 4.0 / ($flo * $r)}]]
         set t0 [format %.4gn $t0]
         set L [chain $code $vc 0]
         lappend L $ic "tran $step $t1 $t0 $step uic"

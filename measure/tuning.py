@@ -3,7 +3,7 @@
 
 Reads w_<vctrl>_<code>.txt (time, v(p0)-v(n0)[, i(vreg)]) from the run folder, takes the
 frequency from the rising zero crossings of the differential p0-n0 over the whole saved
-window (after the 0.6 ns settling), and writes tuning.csv (band, vctrl, f_ghz).
+window (the bench saves it from one cycle after the start), and writes tuning.csv (band, vctrl, f_ghz).
 
 Figures (printed as `name = number`):
   fmin_ghz          lowest frequency over all bands and both vctrl ends

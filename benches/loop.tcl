@@ -109,20 +109,24 @@ proc fit {levels freqs} {
     return [list [dict get $m c0] [dict get $m c1] [dict get $m c2]]
 }
 
-set levels {0.25 0.30 0.35 0.40 0.45}
+# levels wide enough to hold the 1 ns start's excursion (about 0.3 V above vpre on C2)
+set levels {0.15 0.25 0.35 0.45 0.55 0.65}
 foreach n {16 18} {
     set target [expr {$n * $fref}]
     lassign [find_band $target] band($n) fpre
     lassign [osc $band($n) $levels] freqs vregs
     lassign [fit $levels $freqs] f0($n) dfdv($n) d2($n)
     set vreg($n) [lindex $vregs 2]
-    # vctrl where the fitted curve gives N fref
-    set a $d2($n); set b $dfdv($n); set c [expr {$f0($n) - $target}]
-    if {abs($a) > 1e3} {
-        set disc [expr {$b * $b - 4 * $a * $c}]
-        set vlock($n) [expr {$vpre + (-$b + sqrt(max($disc, 0))) / (2 * $a)}]
-    } else {
-        set vlock($n) [expr {$vpre - $c / $b}]
+    set fpts($n) {}
+    foreach v $levels f $freqs { lappend fpts($n) $v $f }
+    # vctrl where the measured curve (piecewise linear) gives N fref
+    set vlock($n) $vpre
+    foreach {v1 f1} [lrange $fpts($n) 0 end-2] {v2 f2} [lrange $fpts($n) 2 end] {
+        if {$v2 eq ""} { break }
+        if {($f1 - $target) * ($f2 - $target) <= 0 && $f2 != $f1} {
+            set vlock($n) [expr {$v1 + ($target - $f1) * ($v2 - $v1) / ($f2 - $f1)}]
+            break
+        }
     }
     figure osc_band_n$n $band($n)
     figure osc_f_vpre_ghz_n$n [expr {$f0($n) / 1e9}]
@@ -155,8 +159,8 @@ fcpll::ngspice_all $pairs
 figure runs_a_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 set pairs {}
-set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) dfdv $dfdv(16) \
-    d2fdv2 $d2(16) tpre 20e-9 perr 1e-9 tstop 0.5e-6 tstep 1e-12 out [file join $dir settle.txt]]
+set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) fpts $fpts(16) \
+    tpre 20e-9 perr 1e-9 tstop 0.5e-6 tstep 1e-12 out [file join $dir settle.txt]]
 dict set o dc [fcpll::loop_dc $dir $o]
 set deck [file join $dir settle.sp]
 fcpll::write $deck [fcpll::loop_deck $dir $o]

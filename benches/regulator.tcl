@@ -106,6 +106,6 @@ deck lo "DC 0.665" 150n $step
 deck hi "DC 0.735" 150n $step
 
 set py [file join $fcpll::root measure regulator.py]
-set rc [catch {exec python3 $py $dir $load} out]
+set rc [catch {exec python3 $py $dir $load 2>@ stderr} out]
 puts $out
 if {$rc} { exit 4 }

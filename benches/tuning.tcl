@@ -80,26 +80,38 @@ foreach vc {0.20 0.50} {
     foreach code $codes {
         set tag ${vc}_$code
         # step 1: the operating point with the buffers stood in for, the ring enabled (at its
-        # metastable point) or, where that point does not converge (met at ff_cold), disabled
-        foreach ring_on {1 0} {
-            set L [chain $code $vc 1 $ring_on]
-            lappend L ".op" ".end"
-            fcpll::write [file join $dir op_$tag.sp] [join $L \n]
-            if {[fcpll::ngspice_ok [file join $dir op_$tag.sp] [file join $dir op_$tag.log]]} { break }
-            if {!$ring_on} { fcpll::check_log [file join $dir op_$tag.sp] [file join $dir op_$tag.log] }
+        # metastable point, so the regulator already carries its load). Where it does not
+        # converge, again from the band before's point (same vctrl) as a .nodeset. A start from
+        # the disabled ring is not used: it read band 3 at tt, 0 C 7 % fast even 40 ns in
+        # (docs/failures/ring-bench-timestep.md), so a run that converges neither way fails.
+        set L [chain $code $vc 1 1]
+        lappend L ".op" ".end"
+        fcpll::write [file join $dir op_$tag.sp] [join $L \n]
+        if {![fcpll::ngspice_ok [file join $dir op_$tag.sp] [file join $dir op_$tag.log]]} {
+            set ok 0
+            if {[info exists last_op($vc)]} {
+                set L [chain $code $vc 1 1]
+                lappend L ".nodeset $last_op($vc)" ".op" ".end"
+                fcpll::write [file join $dir op_$tag.sp] [join $L \n]
+                set ok [fcpll::ngspice_ok [file join $dir op_$tag.sp] [file join $dir op_$tag.log]]
+            }
+            if {!$ok} { fcpll::check_log [file join $dir op_$tag.sp] [file join $dir op_$tag.log] }
         }
         set f [open [file join $dir op_$tag.log]]
         set text [read $f]
         close $f
         set ic ".ic"
+        set ns ""
         set vreg 0.55
         foreach line [split $text \n] {
             if {![regexp {^\s+([A-Za-z][^\s]*)\s+([-+0-9.eE]+)\s*$} $line -> node value]} { continue }
             if {[regexp {#|branch|^xob_|^o_|^d_|^vdds$} $node]} { continue }
             if {$node eq "vreg"} { set vreg $value }
+            if {![regexp {^xbank\.} $node]} { append ns " v($node)=$value" }
             if {$node in $nodes} { continue }
             append ic " v($node)=$value"
         }
+        set last_op($vc) $ns
         # the ring's start pattern, as its enable clamp leaves it
         foreach {n level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} {
             append ic " v($n)=[expr {$level ? $vreg : 0}]"

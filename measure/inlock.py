@@ -4,7 +4,8 @@
         prints fb_first_s: the first rising fb edge after the given time.
     python3 -m measure.inlock check FILE --n 16 --vdd 0.7 [--prefix n16_]
         prints, under the prefix:
-        count_min, count_max   rising ck0 edges in each fb period (must both equal N)
+        count_min, count_max   rising ck0 edges in each fb period of the reference cycles, from
+                               the fb edge paired with the first reference edge (both must be N)
         count_ok               1 when every fb period held exactly N ck0 periods
         cycles                 reference cycles paired with an fb edge
         correction_ok          1 when, in every cycle whose phase error exceeds 5 ps, the charge
@@ -43,11 +44,15 @@ def check(columns, n, vdd, min_error=5e-12, c2c1=0.22 / 9.0):
     ck = waves.crossings(t, columns["v(ck0)"], vdd / 2, "rise")
     if len(ref) < 4 or len(fb) < 4:
         raise ValueError(f"only {len(ref)} ref and {len(fb)} fb edges")
-    counts = [int(np.count_nonzero((ck > a) & (ck <= b))) for a, b in zip(fb[:-1], fb[1:])]
     rt, err = waves.phase_errors(ref, fb)
     if len(rt) < 3:
         raise ValueError("fewer than three paired cycles")
     tref = float(np.median(np.diff(ref)))
+    # the count is judged over the reference cycles only: from the fb edge paired with the first
+    # reference edge on (before it, the divider leaves reset and its output may glitch at the
+    # run's start from 0 V, which is no division)
+    fb_run = fb[fb >= rt[0] + err[0] - 1e-12]
+    counts = [int(np.count_nonzero((ck > a) & (ck <= b))) for a, b in zip(fb_run[:-1], fb_run[1:])]
     # vctrl where the pump is idle: 20 % of a period before each reference edge; the last
     # sample closes the last cycle.
     probe = np.append(rt - 0.2 * tref, min(rt[-1] + 0.8 * tref, t[-1]))

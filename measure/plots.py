@@ -1,7 +1,7 @@
 """The datasheet's small plots.
 
-    python3 -m measure.plots tuning TUNING_CSV OUT.png   tuning curves of the 32 bands
-    python3 -m measure.plots lock SETTLE_TXT OUT.png     lock transient of the settling run
+    python3 -m measure.plots tuning TUNING_CSV OUT.png [TITLE]   tuning curves of the 32 bands
+    python3 -m measure.plots lock SETTLE_TXT OUT.png [TITLE]     lock transient of the settling run
 
 Each plot's title names the run and the source (schematic, or the loop's settling run with
 behavioural ring and dividers).
@@ -55,8 +55,12 @@ def lock(path, out, vdd=0.7, title="loop settling run at tt: pump, detector, fil
 
 
 def main(argv):
-    kind, src, out = argv
-    {"tuning": tuning, "lock": lock}[kind](src, out)
+    kind, src, out = argv[:3]
+    fn = {"tuning": tuning, "lock": lock}[kind]
+    if len(argv) > 3:
+        fn(src, out, title=argv[3])
+    else:
+        fn(src, out)
     return 0
 
 

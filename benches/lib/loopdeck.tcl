@@ -12,7 +12,7 @@
 # The loop filter is always blocks/lpf.sp (it is ideal R and C already).
 #
 # Options (a dict): swap, n (division ratio), fref, f0 dfdv d2fdv2 (the fitted curve about vpre,
-# Hz, Hz/V, Hz/V^2), vpre, icp (behavioural pump), tpre (preset released), tr0 (first ref edge),
+# Hz, Hz/V, Hz/V^2) or fpts (measured points v1 f1 v2 f2 ..., used piecewise linear), vpre, icp (behavioural pump), tpre (preset released), tr0 (first ref edge),
 # perr (initial phase error, fb late > 0), tstop, tstep, out (wrdata file), trim (ladder code).
 
 namespace eval fcpll {}
@@ -125,7 +125,14 @@ proc fcpll::loop_deck {dir o} {
 
     # --- ring and dividers, behavioural ----------------------------------------------
     lappend L "* ring and dividers: phase integrator at the divided rate, f(vctrl) fitted at the corner"
-    lappend L ".func fosc(v) {$f0 + $dfdv*(min(max(v,0),{vdd})-$vpre) + $d2*(min(max(v,0),{vdd})-$vpre)^2}"
+    if {[dict exists $o fpts]} {
+        # the measured curve, piecewise linear between the measured levels and flat beyond them
+        # (a quadratic fitted over the window turned over outside it, and its falling branch
+        # made the loop run away: docs/failures/loop-settle-fit.md)
+        lappend L ".func fosc(v) {pwl(v, [join [dict get $o fpts] {, }])}"
+    } else {
+        lappend L ".func fosc(v) {$f0 + $dfdv*(min(max(v,0),{vdd})-$vpre) + $d2*(min(max(v,0),{vdd})-$vpre)^2}"
+    }
     lappend L "Cx x 0 1" "Cy y 0 1" "Rx x 0 1e12" "Ry y 0 1e12"
     lappend L "Vhold hold 0 PWL(0 1 [expr {$th - 1e-12}] 1 $th 0)"
     lappend L "Bx 0 x I = (1-v(hold))*(-2*pi*fosc(v(vctrl))/nd*v(y) + 1e8*(1-v(x)*v(x)-v(y)*v(y))*v(x)) + v(hold)*1e11*($x0-v(x))"

@@ -31,7 +31,73 @@ hand-written transistor netlist (blocks/), simulated in ngspice as schematic.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification's locked table, from the last whole run of `make test`
+(`.ci/run` on a clean clone of this landing's code but for the fixes listed under it, 8 cores,
+39 min), all on the schematic (transistors, pre-layout) unless it says model. No figure here
+comes from the model: the model is not built yet. Status "pending" means the row stands in
+signoff/pending with its reason.
+
+| row | limit | figure (worst) | corner | source | status | run |
+|---|---|---|---|---|---|---|
+| range_low | <= 3.0 GHz | 2.897 GHz | ff_cold, 100 C | schematic | met | tuning bench, 6 points |
+| range_high | >= 4.5 GHz | 5.597 GHz | ss_hot, 100 C | schematic | met | tuning bench |
+| band_overlap | >= 10 % | 22.4 % | ss_hot, 100 C | schematic | met at five points in that run; tt, 0 C read -44.4 % there from one band's faulty start (docs/failures/ring-bench-timestep.md), and 49.9 % after the fix (`signoff sim signoff/fcpll.toml tuning --corner tt --at temp=0`) | tuning bench |
+| ref_spur | <= -35 dBc | - | - | - | pending: no spur bench | - |
+| supply_jitter | <= 4 ps pp | - | - | - | pending: no supply bench | - |
+| quadrature | <= 3 deg | - | - | - | pending: no quadrature bench | - |
+| static_phase_error | <= 15 ps | not measured at ff_cold; tt and ss_hot see below | - | schematic | pending | loop bench, settling run |
+| static_phase_error_mismatch | <= 15 ps | - | - | - | pending: no spur bench | - |
+| phase_margin | >= 55 deg | - | - | model | pending: no model | - |
+| random_jitter | <= 4 ps rms | - | - | model | pending: no model | - |
+| power | <= 20 mW | 4.25 mW | tt | schematic | met | loop bench, N = 18 in-lock run at 4.5 GHz |
+| lock_typical | >= 1 | 0 in that run; see below | tt | schematic | missed in that run, fixed in this landing, not yet seen met by a whole run | loop bench |
+| lock_corners | >= 1 | not measured at ff_cold | - | schematic | pending | loop bench |
+| model_agreement | <= 20 % | - | - | model | pending: no model | - |
+| isf_charge_agreement | <= 10 % | - | - | - | pending: no impulse-sensitivity bench | - |
+| vco_fom_claim | >= -153 dB | - | - | model | pending | - |
+| loop_bandwidth | 6-15 MHz | - | - | model | pending | - |
+| logic_bench, logic_cal_fail, logic_reset | 0, >= 1, 0 | - | - | - | pending: no controller RTL | - |
+| flow_setup/hold_slow/fast, flow_derate, flow_route | >= 0 ns, >= 5 %, 0 | - | - | - | pending: no flow script | - |
+| regulator_psrr_50mhz (stretch) | >= 47 dB | 32.7 dB | tt (36.7 ss_hot, 37.1 ff_cold) | schematic | missed, gates nothing | regulator bench (figures read from its log: that run's bench exited non-zero after printing them, fixed since) |
+| regulator_line (stretch) | >= 34 dB | 33.7 dB | tt (39.6 ss_hot, 36.4 ff_cold) | schematic | missed at tt, gates nothing | regulator bench (as above) |
+| other stretch rows | - | - | - | - | not measured (no model, no spur bench) | - |
+
+What the loop bench showed in that run (figures from its log, schematic):
+
+| figure | tt | ss_hot |
+|---|---|---|
+| trim code, vref | 4, 0.551 V | 3, 0.552 V |
+| vreg (regulated ring supply) | 0.563 V | 0.589 V |
+| band holding 4.0 GHz at vpre; f there | 9; 3.978 GHz | 5; 4.015 GHz |
+| Kvco (quadratic fit over 0.25-0.45 V) | 1.07 GHz/V (0.27 /V) | 0.97 GHz/V (0.24 /V) |
+| band holding 4.5 GHz; f at vpre | 6; 4.479 GHz | 3; 4.484 GHz |
+| in-lock run, N = 16: ck0 periods in each of the 10 fb periods | 16 (every period) | 16 |
+| in-lock run, N = 18 | 18 (every period) | 18 |
+| correction sign: cycles with charge of the error's sign / cycles judged | 11 / 11 | 11 / 11 |
+| fb - ref at the first and last reference edge (N = 16), start 50 ps late | 50.0 -> 93.1 ps | 50.0 -> 52.2 ps |
+| power from VDD, N = 18, 4.5 GHz | 4.25 mW | 3.62 mW |
+| settling run (ring and dividers behavioural) | did not lock | did not lock |
+
+The counts above come from measure/inlock.py run again on that run's waveforms after a fix: the
+bench itself printed a count of 5 for the first period, because it counted from an output glitch
+of the divider at the run's start from 0 V; it now counts from the fb edge paired with the first
+reference edge, and so lock_typical read 0. The phase error grows over the ten cycles although
+every cycle's charge has the right sign: the run starts at the vctrl read from the fitted curve,
+about 0.1 % off the ring's true lock point, and ten cycles are a small part of a 10 MHz loop's
+settling. The settling run did not lock because its fitted quadratic turns over above 0.43 V
+(docs/failures/loop-settle-fit.md); it now follows the measured points. SETTLE_VALIDATION
+
+The loop closed on behavioural blocks, then with each transistor block swapped in (`make
+behavioural`, tt, 0.6 us, run by hand in this session): all behavioural, locked at 253 ns; the
+pump on transistors, 301 ns (static error -4.8 ps, 2.5 us run); pump and detector, 261 ns
+(-0.69 ps); with the bias block too, 257 ns (-0.68 ps); with the ladder too, 261 ns (-0.69 ps),
+after the fix in docs/failures/loop-swap-bias-enable.md. These use the planned curve
+(4 GHz + 1.2 GHz/V), not the ring's measured one.
+
+Block figures from the block benches, run by hand at each corner while the blocks were designed
+(schematic): pump Iup/Idn 80.1/79.7 uA at vctrl 0.35 V (tt), reset pulse 26 ps (tt), 34 ps
+(ss_hot), 22 ps (ff_cold) (benches/pump.tcl); dividers divide by 12, 14, 16, 18 at 3.0 and 5.5
+GHz at every corner, buffer delay 51 ps with 50.0 % duty at 4.5 GHz, tt (benches/divider.tcl).
 
 ## Commands
 
@@ -58,7 +124,18 @@ built yet, which CI prints.
 
 ## Wall times
 
-WALL_TIMES
+Measured in the CI run above (wall time with the other benches running beside, 8 cores):
+tuning bench about 17 min a corner and temperature (64 runs of about 15 s, each an operating
+point and a 1.5 ps-step transient); regulator bench about 15 min a corner; loop bench 38 min
+at tt (oscillator runs 13 min, the two short runs A 2.5 min, the settling run and the two
+in-lock runs side by side 23 min); the whole CI 39 min, of which signoff 39 min.
+
+The cost of a whole transistor settle, measured at tt: the N = 16 in-lock run of the whole IP on
+transistors took 92 s of ngspice time per reference cycle (whole_settle_cpu_s_per_ref_cycle).
+The behavioural loop needs about 60 cycles to lock from a 1 ns error plus the 50 locked cycles,
+so a whole transistor settle would cost about 110 x 92 s = 2.8 hours a corner. That is over the
+specification's 30 minutes, so the loop bench uses the two runs the specification allows (a
+settling run with behavioural ring and dividers, and ten reference cycles on transistors).
 
 ## Layout of the repository
 

@@ -12,3 +12,15 @@
   buffers and detector stood in for by resistors, plus one of the detector alone in its cleared
   state; the transient starts from `uic` with every node of those two points set and the ring's
   nodes in its clamp pattern. vreg, the ladder, the bias loops and the pump start where they run.
+
+## Still open at ff_cold (CI run of this landing)
+
+- At ff_cold the operating point of the whole IP (dividers, buffers and detector stood in for)
+  failed for band 17 at vctrl 0.35 V, both with the ring enabled and with it disabled (the
+  fallback), so the loop bench stops there and its rows are not measured at ff_cold.
+- What the log shows: "singular matrix" on the internal nodes (#di, #t) of the MOS capacitors
+  that load the ring's nodes and the bias block's gates, then source stepping fails with the
+  trouble reported at vdd.
+- Next step (not tried yet): load the ring's nodes with ideal capacitors ({C*cfac}, which the
+  specification allows) instead of MOS capacitors with drain, source and bulk tied, or give those
+  devices a defined drain; then the same for the bias block's filter capacitors.

@@ -23,3 +23,11 @@ metastable point, so the regulator already carries its load), then starts the tr
 `uic` with every one of those nodes set and the ring in its clamp pattern; the buffers start
 from 0 V and settle within the first cycle. The step is capped at 1.5 ps: at 2 ps and more
 the first band at ff_cold, 0 C stalled the time step a fraction of a nanosecond into the run.
+
+**Later still (CI run of this landing).** At tt, 0 C the operating point of band 3 at vctrl
+0.20 V did not converge with the ring enabled, and the bench fell back to a start from the
+disabled ring; that run read 5.03 GHz where its neighbours put band 3 near 4.68 GHz, and the
+band-overlap figure came out -44 %. A start from the disabled ring read the same 5.03 GHz with
+40 ns more before the window, so it is not a settling tail (cause not found). Fix: the fallback is
+now the operating point of the band before, at the same vctrl, given as a .nodeset; a run that
+converges neither way fails the bench rather than print a figure from a start that reads wrong.

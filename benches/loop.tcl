@@ -160,7 +160,7 @@ figure runs_a_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 set pairs {}
 set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) fpts $fpts(16) \
-    tpre 20e-9 perr 1e-9 tstop 0.5e-6 tstep 1e-12 out [file join $dir settle.txt]]
+    tpre 20e-9 perr 1e-9 tstop 0.8e-6 tstep 1e-12 out [file join $dir settle.txt]]
 dict set o dc [fcpll::loop_dc $dir $o]
 set deck [file join $dir settle.sp]
 fcpll::write $deck [fcpll::loop_deck $dir $o]

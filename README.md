@@ -85,7 +85,10 @@ reference edge, and so lock_typical read 0. The phase error grows over the ten c
 every cycle's charge has the right sign: the run starts at the vctrl read from the fitted curve,
 about 0.1 % off the ring's true lock point, and ten cycles are a small part of a 10 MHz loop's
 settling. The settling run did not lock because its fitted quadratic turns over above 0.43 V
-(docs/failures/loop-settle-fit.md); it now follows the measured points. SETTLE_VALIDATION
+(docs/failures/loop-settle-fit.md); it now follows the measured points. The settling deck with that change, run by hand at tt on band 9's measured points (0.8 us, the
+loop bench's deck and values, 22 min): locked at 373 ns from a 1 ns start, static phase error
+0.04 ps, 1.3 ps peak to peak over the last 50 cycles (docs/plots/lock.png). Not yet seen in a
+whole signoff run: lock_typical stands as fixed but unconfirmed until the next CI run.
 
 The loop closed on behavioural blocks, then with each transistor block swapped in (`make
 behavioural`, tt, 0.6 us, run by hand in this session): all behavioural, locked at 253 ns; the

@@ -11,3 +11,7 @@
 - Fix: the ring is measured at vctrl 0.15 to 0.65 V in steps of 0.10 V and the behavioural
   oscillator follows those points piecewise linearly, flat beyond them (it never turns over); the
   lock point is read from the same points.
+- Check: that deck, run by hand at tt on band 9's measured points, locked at 373 ns with a
+  static phase error of 0.04 ps. The measured ring's gain near the lock point is 0.47 GHz/V, not
+  the plan's 1.2, so the loop settles slower: the run is now 0.8 us (0.5 us did not hold 50
+  locked cycles).

@@ -191,9 +191,7 @@ foreach n {16 18} {
 # rusage) per simulated reference cycle, times the cycles the settling run needed (its lock
 # time from the first reference edge, plus the 50 locked cycles): a projection from a measured
 # rate, named as such.
-set f [open [file join $dir n16_b.log]]
-set text [read $f]
-close $f
+set text [fcpll::slurp [file join $dir n16_b.log]]
 if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu]} {
     set per_cycle [expr {$cpu / (($t1(16) + 10.3 / $fref) * $fref)}]
     figure whole_settle_cpu_s_per_ref_cycle $per_cycle

@@ -56,6 +56,16 @@ proc wires {nets} {
     return [join $out \n]
 }
 
+# Write deck `name`.sp (title, header, supplies, then `body`), run `analysis`, write the
+# vectors `saves` to `name`.txt, and check the log.
+proc run_deck {dir name title body analysis saves} {
+    set d "* pump bench, $title\n[header $dir]\n[supplies]\n$body"
+    append d ".control\nset wr_singlescale\nset wr_vecnames\n$analysis\n"
+    append d "wrdata [file join $dir $name.txt] $saves\n.endc\n.end\n"
+    fcpll::write [file join $dir $name.sp] $d
+    fcpll::ngspice [file join $dir $name.sp] [file join $dir $name.log]
+}
+
 # ---- deck 1: Icp up and down at three vctrl ------------------------------------------------
 set t0 1e-9
 set refs {}; set fbs {}
@@ -63,8 +73,7 @@ foreach k {0 1 2 3} { lappend refs [expr {$t0 + $k * $tper}] }
 lappend fbs [expr {$t0 + 1.5e-9}] [expr {$t0 + $tper + 1.5e-9}]
 lappend fbs [expr {$t0 + 2 * $tper - 1.5e-9}] [expr {$t0 + 3 * $tper - 1.5e-9}]
 set tstop [expr {$t0 + 3 * $tper + 0.5e-9}]
-set d "* pump bench, deck 1: Icp at vctrl 0.25, 0.35, 0.45 V\n[header $dir]\n[supplies]\n"
-append d "[clk ref ref $refs 0.5e-9]\n[clk fb fb $fbs 0.5e-9]\nVen en 0 {vdd}\nVpre vpre 0 0.35\n"
+set d "[clk ref ref $refs 0.5e-9]\n[clk fb fb $fbs 0.5e-9]\nVen en 0 {vdd}\nVpre vpre 0 0.35\n"
 set probes {}
 foreach vc {0.25 0.35 0.45} {
     set k [string map {. {}} $vc]
@@ -73,10 +82,9 @@ foreach vc {0.25 0.35 0.45} {
     append d "Vc$k vc$k 0 $vc\n[wires [list up$k upb$k dn$k dnb$k inwin$k]]\n"
     lappend probes "i(Vc$k)"
 }
-append d ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
-append d "tran 1p $tstop 0 2p uic\nwrdata [file join $dir icp.txt] v(ref) v(fb) [join $probes { }]\n.endc\n.end\n"
-fcpll::write [file join $dir icp.sp] $d
-fcpll::ngspice [file join $dir icp.sp] [file join $dir icp.log]
+append d ".options method=trap\n"
+run_deck $dir icp "deck 1: Icp at vctrl 0.25, 0.35, 0.45 V" $d "tran 1p $tstop 0 2p uic" \
+    "v(ref) v(fb) [join $probes { }]"
 
 # ---- deck 2: the detector and pump on the loop filter ----------------------------------------
 # offsets of fb after ref, one per cycle (s)
@@ -89,21 +97,17 @@ foreach o $offs {
     incr k
 }
 set tstop [expr {$t0 + [llength $offs] * $tper}]
-set d "* pump bench, deck 2: pfd + cp + lpf, zero offset then +-20 and +-100 ps\n[header $dir]\n[supplies]\n"
-append d "[clk ref ref $refs 2e-9]\n[clk fb fb $fbs 2e-9]\nVen en 0 {vdd}\nVpre vpre 0 0.35\n"
+set d "[clk ref ref $refs 2e-9]\n[clk fb fb $fbs 2e-9]\nVen en 0 {vdd}\nVpre vpre 0 0.35\n"
 append d "Xp ref fb up upb dn dnb inwin en vdd 0 pfd\nXc up upb dn dnb vctrl vpre 0 ibias en vdd 0 cp\nIib vdd ibias 10u\n"
 append d "Vm vctrl vf 0\nXl vf 0 lpf\n"
 append d "* the ring's starving gates and the window comparators on vctrl (gate load)\nCring vf 0 {4f*cfac}\n"
 append d "[wires {up upb dn dnb inwin vctrl vf}]\n.ic v(vctrl)=0.35 v(vf)=0.35 v(xl.nz)=0.35\n"
-append d ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
-append d "tran 1p $tstop 0 2p uic\n"
-append d "wrdata [file join $dir loop.txt] v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(inwin) v(vctrl) v(xc.dump) i(Vm) i(Vvdd)\n.endc\n.end\n"
-fcpll::write [file join $dir loop.sp] $d
-fcpll::ngspice [file join $dir loop.sp] [file join $dir loop.log]
+append d ".options method=trap\n"
+run_deck $dir loop "deck 2: pfd + cp + lpf, zero offset then +-20 and +-100 ps" $d "tran 1p $tstop 0 2p uic" \
+    "v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(inwin) v(vctrl) v(xc.dump) i(Vm) i(Vvdd)"
 
 # ---- deck 3: preset, leakage, enable -----------------------------------------------------
-set d "* pump bench, deck 3: preset into the loop filter and 10 pF, leakage, en low\n[header $dir]\n[supplies]\n"
-append d "Vpre vpre 0 0.35\nVpr preset 0 pwl(0 0 1n 0 1.02n {vdd})\nVen en 0 {vdd}\nVoff enoff 0 0\n"
+set d "Vpre vpre 0 0.35\nVpr preset 0 pwl(0 0 1n 0 1.02n {vdd})\nVen en 0 {vdd}\nVoff enoff 0 0\n"
 append d "Vhi hi 0 {vdd}\nVlo lo 0 0\n"
 append d "* preset into the loop filter (vctrl and the C1 node from 0.20 V)\n"
 append d "Xa lo hi lo hi va vpre preset iba en vdd 0 cp\nIiba vdd iba 10u\nXla va 0 lpf\nCringa va 0 {4f*cfac}\n"
@@ -114,20 +118,15 @@ append d "Xe lo hi lo hi ve vpre lo ibe en vdd 0 cp\nIibe vdd ibe 10u\nVe ve 0 0
 append d "* en low with both switches on: what is left of Icp\n"
 append d "Xf hi lo hi lo vf vpre lo ibf enoff vdd 0 cp\nIibf vdd ibf 10u\nVf vf 0 0.35\n"
 append d "[wires {va vb}]\n.ic v(va)=0.2 v(xla.nz)=0.2 v(vb)=0.2\n"
-append d ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
-append d "tran 10p 60n 0 10p uic\n"
-append d "wrdata [file join $dir preset.txt] v(preset) v(va) v(xla.nz) v(vb) i(Vd) i(Ve) i(Vf)\n.endc\n.end\n"
-fcpll::write [file join $dir preset.sp] $d
-fcpll::ngspice [file join $dir preset.sp] [file join $dir preset.log]
+append d ".options method=trap\n"
+run_deck $dir preset "deck 3: preset into the loop filter and 10 pF, leakage, en low" $d "tran 10p 60n 0 10p uic" \
+    "v(preset) v(va) v(xla.nz) v(vb) i(Vd) i(Ve) i(Vf)"
 
 # ---- deck 4: the window comparators on vctrl (vctrl swept up and down) -------------------
-set d "* pump bench, deck 4: vwin trip points and supply current\n[header $dir]\n"
-append d "[supplies]\nVen en 0 {vdd}\nVlo vlo 0 0.25\nVhi vhi 0 0.45\nVc vctrl 0 0.15\n"
+set d "Ven en 0 {vdd}\nVlo vlo 0 0.25\nVhi vhi 0 0.45\nVc vctrl 0 0.15\n"
 append d "Xw vctrl vlo vhi vc_lo vc_hi en vdd 0 vwin\n[wires {vc_lo vc_hi}]\n"
-append d ".control\nset wr_singlescale\nset wr_vecnames\n"
-append d "dc Vc 0.15 0.55 0.25m\nwrdata [file join $dir vwin.txt] v(vc_lo) v(vc_hi) i(Vvdd)\n.endc\n.end\n"
-fcpll::write [file join $dir vwin.sp] $d
-fcpll::ngspice [file join $dir vwin.sp] [file join $dir vwin.log]
+run_deck $dir vwin "deck 4: vwin trip points and supply current" $d "dc Vc 0.15 0.55 0.25m" \
+    "v(vc_lo) v(vc_hi) i(Vvdd)"
 
 set py [file join $fcpll::root measure pump.py]
 puts [exec python3 $py $dir $vdd]

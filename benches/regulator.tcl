@@ -86,7 +86,7 @@ proc pick_trim {} {
     lappend L ".endc" ".end"
     fcpll::write [file join $dir trim.sp] [join $L \n]
     fcpll::ngspice [file join $dir trim.sp] [file join $dir trim.log]
-    set f [open [file join $dir trim.log]]; set text [read $f]; close $f
+    set text [fcpll::slurp [file join $dir trim.log]]
     set best -1; set err 1e9
     foreach {-> c v r} [regexp -all -inline -line {^CODE (\d) (\S+) (\S+)} $text] {
         if {abs($v - 0.55) < $err} { set err [expr {abs($v - 0.55)}]; set best $c; set bv $v; set br $r }

@@ -85,21 +85,19 @@ foreach vc {0.20 0.50} {
         # the disabled ring is not used: it read band 3 at tt, 0 C 7 % fast even 40 ns in
         # (docs/failures/ring-bench-timestep.md), so a run that converges neither way fails.
         set L [chain $code $vc 1 1]
-        lappend L ".op" ".end"
+        lappend L {*}[fcpll::op_end]
         fcpll::write [file join $dir op_$tag.sp] [join $L \n]
         if {![fcpll::ngspice_ok [file join $dir op_$tag.sp] [file join $dir op_$tag.log]]} {
             set ok 0
             if {[info exists last_op($vc)]} {
                 set L [chain $code $vc 1 1]
-                lappend L ".nodeset $last_op($vc)" ".op" ".end"
+                lappend L ".nodeset $last_op($vc)" {*}[fcpll::op_end]
                 fcpll::write [file join $dir op_$tag.sp] [join $L \n]
                 set ok [fcpll::ngspice_ok [file join $dir op_$tag.sp] [file join $dir op_$tag.log]]
             }
             if {!$ok} { fcpll::check_log [file join $dir op_$tag.sp] [file join $dir op_$tag.log] }
         }
-        set f [open [file join $dir op_$tag.log]]
-        set text [read $f]
-        close $f
+        set text [fcpll::slurp [file join $dir op_$tag.log]]
         set ic ".ic"
         set ns ""
         set vreg 0.55

@@ -91,18 +91,11 @@ def main(argv=None):
     ap.add_argument("--prefix", default="")
     ap.add_argument("--c2c1", type=float, default=0.22 / 9.0)
     a = ap.parse_args(argv)
-    try:
-        cols = waves.read_wrdata(a.file)
-        if a.what == "first":
-            print(f"{a.prefix}fb_first_s = {first_edge(cols, a.vdd, a.after):.12g}")
-            return 0
-        res = check(cols, a.n, a.vdd, c2c1=a.c2c1)
-    except (ValueError, KeyError) as err:
-        print(f"measure.inlock: {a.file}: {err}", file=sys.stderr)
-        return 2
-    for key, value in res.items():
-        print(f"{a.prefix}{key} = {value:.6g}")
-    return 0
+    if a.what == "first":
+        return waves.report("measure.inlock", a.file, lambda: {
+            "fb_first_s": first_edge(waves.read_wrdata(a.file), a.vdd, a.after)}, a.prefix, ".12g")
+    return waves.report("measure.inlock", a.file,
+                        lambda: check(waves.read_wrdata(a.file), a.n, a.vdd, c2c1=a.c2c1), a.prefix)
 
 
 if __name__ == "__main__":

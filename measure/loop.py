@@ -46,15 +46,8 @@ def main(argv=None):
     ap.add_argument("--vdd", type=float, required=True)
     ap.add_argument("--prefix", default="")
     a = ap.parse_args(argv)
-    try:
-        res = analyse(waves.read_wrdata(a.file), a.n, a.fref, a.vdd)
-    except ValueError as err:
-        print(f"measure.loop: {a.file}: {err}", file=sys.stderr)
-        return 2
-    for key, value in res.items():
-        print(f"{a.prefix}{key} = {value:.6g}")
-    return 0
-
+    return waves.report("measure.loop", a.file,
+                        lambda: analyse(waves.read_wrdata(a.file), a.n, a.fref, a.vdd), a.prefix)
 
 if __name__ == "__main__":
     sys.exit(main())

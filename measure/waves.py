@@ -6,6 +6,8 @@ A rising edge is a crossing from below the threshold to above it; a falling edge
 Asking for rising edges of a waveform never returns its falling ones.
 """
 
+import sys
+
 import numpy as np
 
 
@@ -119,3 +121,16 @@ def lock_point(ref_edges, fb_edges, n_ratio, f_ref, window=25e-12, cycles=50, pe
         if abs(mean_period / target - 1.0) <= period_tol:
             return i
     return None
+
+
+def report(tool, path, measure, prefix="", fmt=".6g"):
+    """Run `measure()` (a dict of figures), print each as `prefix + name = value`, and return
+    the exit code: 2, with the reason on stderr, where the waveform could not be read."""
+    try:
+        res = measure()
+    except (ValueError, KeyError) as err:
+        print(f"{tool}: {path}: {err}", file=sys.stderr)
+        return 2
+    for key, value in res.items():
+        print(f"{prefix}{key} = {value:{fmt}}")
+    return 0

@@ -12,9 +12,7 @@ namespace eval fcpll {
 # The project's list of leaf cells, read from the signoff configuration.
 proc fcpll::cells {} {
     variable root
-    set f [open [file join $root signoff fcpll.toml]]
-    set text [read $f]
-    close $f
+    set text [fcpll::slurp [file join $root signoff fcpll.toml]]
     if {![regexp {cells\s*=\s*\[([^\]]*)\]} $text -> list]} {
         error "signoff/fcpll.toml has no \[library\] cells"
     }
@@ -24,9 +22,7 @@ proc fcpll::cells {} {
 # The corners of the locked limits file, as a dict name -> {process vdd temp params}.
 proc fcpll::corners {} {
     variable root
-    set f [open [file join $root signoff fcpll.limits.toml]]
-    set text [read $f]
-    close $f
+    set text [fcpll::slurp [file join $root signoff fcpll.limits.toml]]
     set out [dict create]
     foreach block [lrange [regexp -all -inline -indices {\[\[corner\]\]} $text] 0 end] {
         set start [lindex $block 1]
@@ -98,6 +94,23 @@ proc fcpll::spiceinit {} {
     set ::env(SPICE_USERINIT_DIR) $d
 }
 
+# The lines that end an operating-point deck. rshunt: the MOS capacitors that load the ring's
+# nodes and the bias block's gates have only their gate in a DC path; the model's internal
+# nodes (#di, #t) then float, and Newton met a singular matrix (the whole IP at ff_cold, the
+# tuning chain at ss_hot, 0 C: docs/failures/loop-dc-start.md). 1e-12 S on every node is orders
+# below any leakage in the IP.
+proc fcpll::op_end {} {
+    return [list ".option rshunt=1e12" ".op" ".end"]
+}
+
+# The whole text of a file.
+proc fcpll::slurp {path} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
 proc fcpll::write {path text} {
     set f [open $path w]
     puts $f $text
@@ -145,9 +158,7 @@ proc fcpll::check_log {deck log} {
 
 # The problems a log shows ("" when none): an error, an abort, or no data at all.
 proc fcpll::log_problems {log} {
-    set f [open $log]
-    set text [read $f]
-    close $f
+    set text [fcpll::slurp $log]
     set bad {}
     foreach line [split $text \n] {
         if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|interrupted due to error|no such command|undefined parameter|unable to open|too (few|many) parameters for subcircuit|could not find a valid modelname} $line]

@@ -168,12 +168,12 @@ proc fcpll::loop_dc {dir o} {
     foreach line [split $text \n] {
         if {[string match .control* $line]} { set skip 1 }
         if {!$skip} {
-            if {[string match .tran* $line]} { set line ".op" }
+            if {[string match .tran* $line] || [string trim $line] eq ".end"} { continue }
             lappend L $line
         }
         if {[string match .endc* $line]} { set skip 0 }
     }
-    lappend L ".end"
+    lappend L {*}[op_end]
     set L [linsert $L 1 ".subckt pfd ref fb up upb dn dnb inwin en vdd vss" "Ru up vss 1k" \
         "Rub upb vdd 1k" "Rd dn vss 1k" "Rdb dnb vdd 1k" "Ri inwin vss 1k" ".ends pfd"]
     set deck [file join $dir loopdc.sp]

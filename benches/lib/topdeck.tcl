@@ -28,6 +28,17 @@ proc fcpll::pwl_steps {levels dwell {edge 20e-12}} {
     return "PWL([join $pts { }])"
 }
 
+# A control pin through 50 ohm that steps from `from` to `to` at time `t` (20 ps edge); with
+# no time given it holds `idle` for the whole run.
+proc fcpll::step_control {pin t from to idle} {
+    if {$t eq {}} {
+        set src "V$pin ${pin}_s 0 $idle"
+    } else {
+        set src "V$pin ${pin}_s 0 PWL(0 $from [expr {$t - 20e-12}] $from $t $to)"
+    }
+    return [list $src "R$pin ${pin}_s $pin 50"]
+}
+
 proc fcpll::top_deck {dir o} {
     set band  [opt $o band 16]
     set n     [opt $o n 16]
@@ -63,20 +74,8 @@ proc fcpll::top_deck {dir o} {
         lappend L "V$pin ${pin}_s 0 [expr {$bit ? {{vdd}} : 0}]" "R$pin ${pin}_s $pin 50"
     }
     lappend L "Ven_ring en_ring_s 0 {vdd}" "Ren_ring en_ring_s en_ring 50"
-    if {[dict exists $o rstb_t]} {
-        set t [dict get $o rstb_t]
-        lappend L "Vrstb rstb_s 0 PWL(0 0 [expr {$t - 20e-12}] 0 $t {vdd})"
-    } else {
-        lappend L "Vrstb rstb_s 0 0"
-    }
-    lappend L "Rrstb rstb_s rstb 50"
-    if {[dict exists $o preset_t]} {
-        set t [dict get $o preset_t]
-        lappend L "Vpreset preset_s 0 PWL(0 {vdd} [expr {$t - 20e-12}] {vdd} $t 0)"
-    } else {
-        lappend L "Vpreset preset_s 0 0"
-    }
-    lappend L "Rpreset preset_s preset 50"
+    lappend L {*}[step_control rstb [opt $o rstb_t {}] 0 {{vdd}} 0]
+    lappend L {*}[step_control preset [opt $o preset_t {}] {{vdd}} 0 0]
     # the clock driver's input on each output
     foreach ck {ck0 ck90 ck180 ck270} {
         lappend L "Nld_n_$ck ld_$ck $ck 0 0 nmos_rvt nfin=16 l=20n" "Nld_p_$ck ld_$ck $ck vdd vdd pmos_rvt nfin=16 l=20n"
@@ -109,9 +108,7 @@ proc fcpll::top_deck {dir o} {
 # The nodes of an operating point, from a batch .op log: a list "node=value" (branch currents
 # and device-internal nodes left out).
 proc fcpll::op_nodes {log} {
-    set f [open $log]
-    set text [read $f]
-    close $f
+    set text [fcpll::slurp $log]
     set out {}
     foreach line [split $text \n] {
         if {[regexp {^\s+([A-Za-z][^\s]*)\s+([-+0-9.eE]+)\s*$} $line -> node value]
@@ -155,7 +152,7 @@ proc fcpll::dc_start {dir o} {
             trim2 [expr {($trim >> 2) & 1}] trim1 [expr {($trim >> 1) & 1}] trim0 [expr {$trim & 1}]]
         foreach b {4 3 2 1 0} { dict set ctl b$b [expr {($band >> $b) & 1}] }
         dict for {pin bit} $ctl { lappend L "V$pin $pin 0 [expr {$bit ? {{vdd}} : 0}]" }
-        lappend L "Vvc vctrl 0 $v" ".op" ".end"
+        lappend L "Vvc vctrl 0 $v" {*}[op_end]
         set deck [file join $dir dcstart.sp]
         write $deck [join $L \n]
         if {[ngspice_ok $deck [file join $dir dcstart.log]]} { break }
@@ -197,9 +194,7 @@ proc fcpll::trim_for {dir {target 0.55}} {
     set deck [file join $dir trim.sp]
     write $deck [join $L \n]
     ngspice $deck [file join $dir trim.log]
-    set f [open [file join $dir trim.log]]
-    set text [read $f]
-    close $f
+    set text [fcpll::slurp [file join $dir trim.log]]
     set best {}
     foreach {-> c v} [regexp -all -inline {trimcode (\d) vref ([-+0-9.eE]+)} $text] {
         if {$best eq "" || abs($v - $target) < $bestd} { set best $c; set bestd [expr {abs($v - $target)}]; set bestv $v }

@@ -32,66 +32,78 @@ hand-written transistor netlist (blocks/), simulated in ngspice as schematic.
 ## Results
 
 Every row of the specification's locked table, from the last whole run of `make test`
-(`.ci/run` on a clean clone of this landing's code but for the fixes listed under it, 8 cores,
-39 min), all on the schematic (transistors, pre-layout) unless it says model. No figure here
-comes from the model: the model is not built yet. Status "pending" means the row stands in
-signoff/pending with its reason.
+(`.ci/run` on a clean clone of commit 9bf1291, 8 cores, 43 min; signoff's spec check 2576 s),
+all on the schematic (transistors, pre-layout). No figure here comes from the model: the model
+is not built yet. Status "pending" means the row stands in signoff/pending with its reason.
+That run ended SIGNOFF FAIL on one cause outside the pending list: the tuning bench stopped at
+ss_hot, 0 C, where one operating point did not converge (band 13, vctrl 0.50 V), so range_low,
+range_high and band_overlap had 5 of their 6 points. The same cause stopped the loop bench at
+ff_cold. The fix (docs/failures/loop-dc-start.md) was checked by the reruns named in the table;
+the next whole run is the one that confirms it.
 
 | row | limit | figure (worst) | corner | source | status | run |
 |---|---|---|---|---|---|---|
-| range_low | <= 3.0 GHz | 2.897 GHz | ff_cold, 100 C | schematic | met | tuning bench, 6 points |
-| range_high | >= 4.5 GHz | 5.597 GHz | ss_hot, 100 C | schematic | met | tuning bench |
-| band_overlap | >= 10 % | 22.4 % | ss_hot, 100 C | schematic | met at five points in that run; tt, 0 C read -44.4 % there from one band's faulty start (docs/failures/ring-bench-timestep.md), and 49.9 % after the fix (`signoff sim signoff/fcpll.toml tuning --corner tt --at temp=0`) | tuning bench |
+| range_low | <= 3.0 GHz | 2.897 GHz | ff_cold, 100 C | schematic | met at 5 points; ss_hot, 0 C stopped (see above) | tuning bench, CI run; ss_hot, 0 C: `signoff sim ... tuning --corner ss_hot --at temp=0` after the fix |
+| range_high | >= 4.5 GHz | 5.597 GHz | ss_hot, 100 C | schematic | as range_low | tuning bench |
+| band_overlap | >= 10 % | 22.4 % | ss_hot, 100 C | schematic | as range_low | tuning bench |
 | ref_spur | <= -35 dBc | - | - | - | pending: no spur bench | - |
 | supply_jitter | <= 4 ps pp | - | - | - | pending: no supply bench | - |
 | quadrature | <= 3 deg | - | - | - | pending: no quadrature bench | - |
-| static_phase_error | <= 15 ps | not measured at ff_cold; tt and ss_hot see below | - | schematic | pending | loop bench, settling run |
+| static_phase_error | <= 15 ps | 2.27 ps (ss_hot), 0.012 ps (tt); ff_cold stopped at its start | ss_hot | schematic | pending while ff_cold is unconfirmed | loop bench, settling run (ring and dividers behavioural) |
 | static_phase_error_mismatch | <= 15 ps | - | - | - | pending: no spur bench | - |
 | phase_margin | >= 55 deg | - | - | model | pending: no model | - |
 | random_jitter | <= 4 ps rms | - | - | model | pending: no model | - |
 | power | <= 20 mW | 4.25 mW | tt | schematic | met | loop bench, N = 18 in-lock run at 4.5 GHz |
-| lock_typical | >= 1 | 0 in that run; see below | tt | schematic | missed in that run, fixed in this landing, not yet seen met by a whole run | loop bench |
-| lock_corners | >= 1 | not measured at ff_cold | - | schematic | pending | loop bench |
+| lock_typical | >= 1 | 1 (locked at 369 ns) | tt | schematic | met | loop bench, settling run and the two in-lock runs |
+| lock_corners | >= 1 | 1 at ss_hot (409 ns); ff_cold stopped at its start | - | schematic | pending while ff_cold is unconfirmed | loop bench |
 | model_agreement | <= 20 % | - | - | model | pending: no model | - |
 | isf_charge_agreement | <= 10 % | - | - | - | pending: no impulse-sensitivity bench | - |
 | vco_fom_claim | >= -153 dB | - | - | model | pending | - |
 | loop_bandwidth | 6-15 MHz | - | - | model | pending | - |
 | logic_bench, logic_cal_fail, logic_reset | 0, >= 1, 0 | - | - | - | pending: no controller RTL | - |
 | flow_setup/hold_slow/fast, flow_derate, flow_route | >= 0 ns, >= 5 %, 0 | - | - | - | pending: no flow script | - |
-| regulator_psrr_50mhz (stretch) | >= 47 dB | 32.7 dB | tt (36.7 ss_hot, 37.1 ff_cold) | schematic | missed, gates nothing | regulator bench (figures read from its log: that run's bench exited non-zero after printing them, fixed since) |
-| regulator_line (stretch) | >= 34 dB | 33.7 dB | tt (39.6 ss_hot, 36.4 ff_cold) | schematic | missed at tt, gates nothing | regulator bench (as above) |
+| regulator_psrr_50mhz (stretch) | >= 47 dB | 32.7 dB | tt (36.7 ss_hot, 37.1 ff_cold) | schematic | missed, gates nothing | regulator bench |
+| regulator_line (stretch) | >= 34 dB | 33.7 dB | tt (39.6 ss_hot, 36.4 ff_cold) | schematic | missed at tt, gates nothing | regulator bench |
 | other stretch rows | - | - | - | - | not measured (no model, no spur bench) | - |
+
+Tuning bench points of that run (schematic; fmin, fmax, worst band overlap, worst band step):
+
+| corner, temperature | fmin | fmax | overlap | band step |
+|---|---|---|---|---|
+| tt, 0 C | 1.992 GHz | 6.042 GHz | 49.9 % | 0.154 V |
+| tt, 100 C | 2.152 GHz | 6.108 GHz | 37.8 % | 0.189 V |
+| ss_hot, 0 C | stopped at band 13 (see above) | | | |
+| ss_hot, 100 C | 1.620 GHz | 5.597 GHz | 22.4 % | 0.233 V |
+| ff_cold, 0 C | 2.678 GHz | 6.546 GHz | 61.3 % | 0.119 V |
+| ff_cold, 100 C | 2.897 GHz | 6.664 GHz | 53.2 % | 0.143 V |
 
 What the loop bench showed in that run (figures from its log, schematic):
 
 | figure | tt | ss_hot |
 |---|---|---|
 | trim code, vref | 4, 0.551 V | 3, 0.552 V |
-| vreg (regulated ring supply) | 0.563 V | 0.589 V |
-| band holding 4.0 GHz at vpre; f there | 9; 3.978 GHz | 5; 4.015 GHz |
-| Kvco (quadratic fit over 0.25-0.45 V) | 1.07 GHz/V (0.27 /V) | 0.97 GHz/V (0.24 /V) |
-| band holding 4.5 GHz; f at vpre | 6; 4.479 GHz | 3; 4.484 GHz |
+| vreg (regulated ring supply) | 0.563 V | 0.591 V |
+| band holding 4.0 GHz at vpre; f there | 9; 3.955 GHz | 5; 4.010 GHz |
+| Kvco at the lock point (measured curve), Kvco/f0 | 1.17 GHz/V, 0.30 /V | 1.08 GHz/V, 0.27 /V |
+| vctrl at lock, read from the measured curve (N = 16) | 0.387 V | 0.329 V |
+| band holding 4.5 GHz; f at vpre | 6; 4.453 GHz | 3; 4.478 GHz |
+| settling run (ring and dividers behavioural, measured curve): lock time from a 1 ns error | 369 ns | 409 ns |
+| static phase error, peak to peak over the last 50 cycles | 0.012 ps, 1.18 ps | -2.27 ps, 2.80 ps |
 | in-lock run, N = 16: ck0 periods in each of the 10 fb periods | 16 (every period) | 16 |
 | in-lock run, N = 18 | 18 (every period) | 18 |
-| correction sign: cycles with charge of the error's sign / cycles judged | 11 / 11 | 11 / 11 |
-| fb - ref at the first and last reference edge (N = 16), start 50 ps late | 50.0 -> 93.1 ps | 50.0 -> 52.2 ps |
-| power from VDD, N = 18, 4.5 GHz | 4.25 mW | 3.62 mW |
-| settling run (ring and dividers behavioural) | did not lock | did not lock |
+| correction sign: cycles with charge of the error's sign / cycles judged | 11 / 11 (N = 16 and 18) | 11 / 11 |
+| fb - ref at the first and last reference edge, start 50 ps late, N = 16 / 18 | 50.0 -> 45.3 / 50.0 -> 47.1 ps | 50.0 -> 78.2 / 50.0 -> 160.4 ps |
+| power from VDD, N = 18, 4.5 GHz | 4.25 mW | 3.61 mW |
 
-The counts above come from measure/inlock.py run again on that run's waveforms after a fix: the
-bench itself printed a count of 5 for the first period, because it counted from an output glitch
-of the divider at the run's start from 0 V; it now counts from the fb edge paired with the first
-reference edge, and so lock_typical read 0. The phase error grows over the ten cycles although
-every cycle's charge has the right sign: the run starts at the vctrl read from the fitted curve,
-about 0.1 % off the ring's true lock point, and ten cycles are a small part of a 10 MHz loop's
-settling. The settling run did not lock because its fitted quadratic turns over above 0.43 V
-(docs/failures/loop-settle-fit.md); it now follows the measured points. The settling deck with that change, run by hand at tt on band 9's measured points (0.8 us, the
-loop bench's deck and values, 22 min): locked at 373 ns from a 1 ns start, static phase error
-0.04 ps, 1.3 ps peak to peak over the last 50 cycles (docs/plots/lock.png). Not yet seen in a
-whole signoff run: lock_typical stands as fixed but unconfirmed until the next CI run.
+In the in-lock runs at ss_hot the phase error grows over the ten cycles although every cycle's
+charge has the right sign: the run starts at the vctrl read from the measured curve, whose
+piecewise-linear reading is off the ring's true lock point by a little, and ten cycles are a small
+part of a 10 MHz loop's settling. The counts and signs, not the error's size, are what those runs
+show. The settling run's lock at tt is plotted in docs/plots/lock.png (the same deck run by hand
+at tt before that run: locked at 373 ns, static error 0.04 ps).
 
 The loop closed on behavioural blocks, then with each transistor block swapped in (`make
-behavioural`, tt, 0.6 us, run by hand in this session): all behavioural, locked at 253 ns; the
+behavioural`, tt, 0.6 us, run by hand): all behavioural, locked at 253 ns; the
 pump on transistors, 301 ns (static error -4.8 ps, 2.5 us run); pump and detector, 261 ns
 (-0.69 ps); with the bias block too, 257 ns (-0.68 ps); with the ladder too, 261 ns (-0.69 ps),
 after the fix in docs/failures/loop-swap-bias-enable.md. These use the planned curve
@@ -127,16 +139,18 @@ built yet, which CI prints.
 
 ## Wall times
 
-Measured in the CI run above (wall time with the other benches running beside, 8 cores):
-tuning bench about 17 min a corner and temperature (64 runs of about 15 s, each an operating
-point and a 1.5 ps-step transient); regulator bench about 15 min a corner; loop bench 38 min
-at tt (oscillator runs 13 min, the two short runs A 2.5 min, the settling run and the two
-in-lock runs side by side 23 min); the whole CI 39 min, of which signoff 39 min.
+Measured in the CI run above (wall time with the other benches running beside, 8 cores; signoff
+runs six bench points at a time): tuning bench 17 to 22 min a corner and temperature (64 runs,
+each an operating point and a 1.5 ps-step transient); regulator bench 16 to 17 min a corner;
+loop bench 43 min at tt (oscillator runs 13 min, the two short runs A 2 min, the settling run
+and the two in-lock runs side by side 28 min) and 43 min at ss_hot; the whole CI 43 min, nearly
+all of it signoff (2576 s), whose longest path is the loop bench at tt.
 
 The cost of a whole transistor settle, measured at tt: the N = 16 in-lock run of the whole IP on
-transistors took 92 s of ngspice time per reference cycle (whole_settle_cpu_s_per_ref_cycle).
-The behavioural loop needs about 60 cycles to lock from a 1 ns error plus the 50 locked cycles,
-so a whole transistor settle would cost about 110 x 92 s = 2.8 hours a corner. That is over the
+transistors took 84 s of ngspice time per reference cycle (whole_settle_cpu_s_per_ref_cycle, CI
+run above; 92 s in the run before). The settling run locks in about 92 reference cycles from a
+1 ns error, plus the 50 locked cycles, so a whole transistor settle would cost about
+142 x 84 s = 3.2 hours a corner (whole_settle_projected_min 192 at tt, 212 at ss_hot). That is over the
 specification's 30 minutes, so the loop bench uses the two runs the specification allows (a
 settling run with behavioural ring and dividers, and ten reference cycles on transistors).
 

@@ -33,3 +33,14 @@ Each case was read against the design as it now stands and run where a bench exi
 | 3 | A constant-gm current times a resistor is PTAT, so vref rises with temperature and eats the regulator's headroom | dev operating points of bias and ladder at 0, 25, 100 C at each process | the bias block adds a term that falls with temperature (its second amplifier holds the ladder's top at 1.6 V(a) - 0.6 V(nr)); vref at code 4 holds within +-1 % over 0-100 C at each process (TT 0.5512 / 0.5509 / 0.5500 V); the process spread (SS +8 %, FF -6 %) is left to the trim | fixed in the design; its own bench row is not written yet (listed: `vref_temperature_row`) |
 | 4 | The feed-forward cancellation rests on matching that no bench runs with mismatch | nothing: the regulator bench has no mismatch seeds yet | held for the plan; the regulator's rejection is short of its aim even without mismatch (R3 above) | still open (listed: `regulator_mismatch`) |
 | 5 | Spur and static phase error are judged at vctrl 0.35 V only; at the window's ends the up current sags | pump bench: Iup / Idn at 0.45 V, ss_hot: 74.0 / 79.9 uA (-7.7 %); at 0.25 V, ff_cold: +7.2 % | held: the mismatch at the window's ends is several times that at mid-window; the spur bench that would judge it at 0.25, 0.35 and 0.45 V is not built | not built yet (listed: `spur_bench`, with the three vctrl points) |
+
+## Ports of the top level chosen here
+
+The plan lists the ports of the 12 leaf cells and none for the top level (blocks/fcpll.sp). The
+cells keep the plan's ports unchanged. The top level's ports are this project's choice, and one
+of them departs from the single `en` that every enabled cell has:
+
+| port | what it is | reason |
+|---|---|---|
+| en_reg, en_ring, en_loop | three enables in place of one `en`: bias and regulator; the ring (and its bank's buffers); detector, pump and window comparators | the plan's sequencer (`seq`: bias, ldo, ring, calibration, then close the loop) starts each group on a settled supply; one enable would start the ring on a vreg that is still rising (about 2 us for the ladder's top from 10 uA) and close the loop before calibration. The controller drives the three in order |
+| fb, vctrl, vreg | observation and test points | the benches and the controller read them; no cell port changes |

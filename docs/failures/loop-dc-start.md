@@ -13,14 +13,18 @@
   state; the transient starts from `uic` with every node of those two points set and the ring's
   nodes in its clamp pattern. vreg, the ladder, the bias loops and the pump start where they run.
 
-## Still open at ff_cold (CI run of this landing)
+## Met again at ff_cold and at ss_hot, 0 C (CI runs)
 
-- At ff_cold the operating point of the whole IP (dividers, buffers and detector stood in for)
-  failed for band 17 at vctrl 0.35 V, both with the ring enabled and with it disabled (the
-  fallback), so the loop bench stops there and its rows are not measured at ff_cold.
-- What the log shows: "singular matrix" on the internal nodes (#di, #t) of the MOS capacitors
-  that load the ring's nodes and the bias block's gates, then source stepping fails with the
-  trouble reported at vdd.
-- Next step (not tried yet): load the ring's nodes with ideal capacitors ({C*cfac}, which the
-  specification allows) instead of MOS capacitors with drain, source and bulk tied, or give those
-  devices a defined drain; then the same for the bias block's filter capacitors.
+- What failed: at ff_cold the operating point of the whole IP (dividers, buffers and detector
+  stood in for) failed for band 17 at vctrl 0.35 V, both with the ring enabled and disabled, so
+  the loop bench stopped there. In the next CI run the tuning chain's operating point failed the
+  same way at ss_hot, 0 C (band 13, vctrl 0.50 V), with and without the band before's .nodeset.
+- Cause: "singular matrix" on the internal nodes (#di, #t) of the MOS capacitors that load the
+  ring's nodes and the bias block's gates. Their drain, source and bulk are tied, so only the
+  gate is in a DC path and the model's internal nodes are left to its own tiny conductances;
+  gmin and source stepping then fail, and ngspice names vdd as the trouble.
+- Fix (benches/lib/common.tcl, fcpll::op_end, used by every operating-point deck of the
+  benches): `.option rshunt=1e12`, 1e-12 S from every node to ground, orders below any leakage in
+  the IP. The two failing decks, rerun by hand with it: each converges in about 1 s (before: 53 s
+  and a failure). The ideal-capacitor loads first thought of were not needed; the MOS loads stay,
+  as their growth at ff is what keeps the range (blocks/ring.sp).

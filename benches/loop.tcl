@@ -119,8 +119,10 @@ foreach n {16 18} {
     set vreg($n) [lindex $vregs 2]
     set fpts($n) {}
     foreach v $levels f $freqs { lappend fpts($n) $v $f }
-    # vctrl where the measured curve (piecewise linear) gives N fref
-    set vlock($n) $vpre
+    # vctrl where the measured curve (piecewise linear) gives N fref. Where the band's curve
+    # does not reach N fref over the levels, the in-lock runs start at the level nearest it
+    # (the curve's end), and no lock point is printed: osc_target_in_curve says which.
+    set vlock($n) {}
     foreach {v1 f1} [lrange $fpts($n) 0 end-2] {v2 f2} [lrange $fpts($n) 2 end] {
         if {$v2 eq ""} { break }
         if {($f1 - $target) * ($f2 - $target) <= 0 && $f2 != $f1} {
@@ -128,12 +130,22 @@ foreach n {16 18} {
             break
         }
     }
+    set in_curve($n) [expr {$vlock($n) ne {}}]
+    if {!$in_curve($n)} {
+        set best {}
+        foreach {v f} $fpts($n) {
+            if {$best eq {} || abs($f - $target) < $bestd} { set best $v; set bestd [expr {abs($f - $target)}] }
+        }
+        set vlock($n) $best
+    }
     figure osc_band_n$n $band($n)
     figure osc_f_vpre_ghz_n$n [expr {$f0($n) / 1e9}]
     figure osc_kvco_ghz_per_v_n$n [expr {$dfdv($n) / 1e9}]
     figure osc_kvco_over_f0_per_v_n$n [expr {$dfdv($n) / $f0($n)}]
     figure osc_vreg_v_n$n $vreg($n)
-    figure osc_vctrl_lock_v_n$n $vlock($n)
+    figure osc_target_in_curve_n$n $in_curve($n)
+    if {$in_curve($n)} { figure osc_vctrl_lock_v_n$n $vlock($n) }
+    figure osc_vctrl_start_v_n$n $vlock($n)
 }
 figure osc_runs $osc_runs
 figure osc_wall_s $osc_wall
@@ -201,7 +213,10 @@ if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu]} {
     }
 }
 figure locked $locked
-# the magnitude of the mean fb - ref time (its sign is in settle_static_phase_error_ps)
-figure static_phase_error_ps [expr {abs([dict get $s static_phase_error_ps])}]
+# the magnitude of the mean fb - ref time in lock (its sign is in settle_static_phase_error_ps);
+# a settling run that has not locked has no static phase error, so none is printed
+if {[dict exists $s static_phase_error_ps]} {
+    figure static_phase_error_ps [expr {abs([dict get $s static_phase_error_ps])}]
+}
 figure power_mw $power(18)
 figure loop_wall_s [expr {([clock milliseconds] - $t_all) / 1000.0}]

@@ -2,10 +2,12 @@
 
     python3 -m measure.loop FILE --n 16 [--fref 250e6] [--vdd 0.7] [--prefix settle_]
 
-prints, each under the prefix: locked (1 or 0), lock_time_ns (the first reference edge of the
-50 locked cycles), static_phase_error_ps (mean fb - ref at the detector's inputs over the last
-50 reference cycles of the run, fb late > 0), phase_error_pp_ps over those cycles, and
-vctrl_final_v (where the file has vctrl). It never prints a figure the waveform does not hold: with too few edges it
+prints, each under the prefix: locked (1 or 0), phase_error_mean_ps (mean fb - ref at the
+detector's inputs over the last 50 reference cycles of the run, fb late > 0),
+phase_error_pp_ps over those cycles, vctrl_final_v (where the file has vctrl), and in lock
+only, lock_time_ns (the first reference edge of the 50 locked cycles) and
+static_phase_error_ps (the same mean: the specification's static phase error is the mean
+error in lock, so a run that has not locked has none). It never prints a figure the waveform does not hold: with too few edges it
 exits non-zero.
 """
 
@@ -28,13 +30,14 @@ def analyse(columns, n, fref, vdd, cycles=50):
     last = err[-cycles:]
     out = {
         "locked": int(start is not None),
-        "static_phase_error_ps": float(np.mean(last) * 1e12),
+        "phase_error_mean_ps": float(np.mean(last) * 1e12),
         "phase_error_pp_ps": float((last.max() - last.min()) * 1e12),
     }
     if "v(vctrl)" in columns:
         out["vctrl_final_v"] = float(np.mean(columns["v(vctrl)"][t >= rt[-cycles]]))
     if start is not None:
         out["lock_time_ns"] = float(rt[start] * 1e9)
+        out["static_phase_error_ps"] = out["phase_error_mean_ps"]
     return out
 
 

@@ -73,6 +73,14 @@ def test_lock_point_and_loop_figures():
     assert res["phase_error_pp_ps"] == pytest.approx(4.0, abs=0.01)
 
 
+def test_no_static_error_without_lock():
+    c = case("ringing_no_lock.txt")
+    res = loop.analyse(c, n=16, fref=250e6, vdd=VDD)
+    assert res["locked"] == 0
+    assert "static_phase_error_ps" not in res and "lock_time_ns" not in res
+    assert res["phase_error_pp_ps"] == pytest.approx(120.0, abs=1.0)
+
+
 def test_no_lock_without_enough_cycles():
     c = case("phase_step.txt")
     ref = waves.crossings(c["time"], c["v(ref)"], VDD / 2, "rise")

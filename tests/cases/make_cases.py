@@ -9,6 +9,8 @@ known answer is in the file name and in tests/test_waves.py:
   falling_only.txt     a single falling edge at 1 ns (a rising edge must not be found)
   jitter_2ps.txt       a 4 GHz clock whose rising edges carry a 2 ps sinusoidal error (4 ps pp)
   lock_after_30.txt    ref and fb: fb error 200 ps decaying to within 5 ps after cycle 30, 100 cycles
+  ringing_no_lock.txt  ref and fb: fb error ringing at 60 ps amplitude, period 12 cycles, 100 cycles
+                       (never 50 cycles within 25 ps: not locked, so no static phase error)
 """
 
 import os
@@ -61,6 +63,8 @@ def main():
     write("jitter_2ps.txt", sampled(ck0=square(250e-12, 40, errors=jit)))
     dec = lambda k: np.where(k < 30, 200e-12 * np.exp(-k / 6.0), 2e-12 * (-1.0) ** k)
     write("lock_after_30.txt", sampled(ref=square(4e-9, 100), fb=square(4e-9, 100, errors=dec)))
+    ring = lambda k: 60e-12 * np.cos(2 * np.pi * k / 12.0)
+    write("ringing_no_lock.txt", sampled(ref=square(4e-9, 100), fb=square(4e-9, 100, errors=ring)))
 
 
 if __name__ == "__main__":

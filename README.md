@@ -39,7 +39,9 @@ That run ended SIGNOFF FAIL on one cause outside the pending list: the tuning be
 ss_hot, 0 C, where one operating point did not converge (band 13, vctrl 0.50 V), so range_low,
 range_high and band_overlap had 5 of their 6 points. The same cause stopped the loop bench at
 ff_cold. The fix (docs/failures/loop-dc-start.md) was checked by the reruns named in the table;
-the next whole run is the one that confirms it.
+the next whole run is the one that confirms it. After the fix, the loop bench at ff_cold
+(`signoff sim signoff/fcpll.toml loop --corner ff_cold`, 39 min) started and ran, and its
+settling run did not lock (docs/failures/loop-ff-cold-no-lock.md).
 
 | row | limit | figure (worst) | corner | source | status | run |
 |---|---|---|---|---|---|---|
@@ -49,13 +51,13 @@ the next whole run is the one that confirms it.
 | ref_spur | <= -35 dBc | - | - | - | pending: no spur bench | - |
 | supply_jitter | <= 4 ps pp | - | - | - | pending: no supply bench | - |
 | quadrature | <= 3 deg | - | - | - | pending: no quadrature bench | - |
-| static_phase_error | <= 15 ps | 2.27 ps (ss_hot), 0.012 ps (tt); ff_cold stopped at its start | ss_hot | schematic | pending while ff_cold is unconfirmed | loop bench, settling run (ring and dividers behavioural) |
+| static_phase_error | <= 15 ps | 2.27 ps (ss_hot), 0.012 ps (tt); none at ff_cold (not in lock) | ss_hot | schematic | pending: no value at ff_cold | loop bench, settling run (ring and dividers behavioural); ff_cold from the rerun after the fix |
 | static_phase_error_mismatch | <= 15 ps | - | - | - | pending: no spur bench | - |
 | phase_margin | >= 55 deg | - | - | model | pending: no model | - |
 | random_jitter | <= 4 ps rms | - | - | model | pending: no model | - |
 | power | <= 20 mW | 4.25 mW | tt | schematic | met | loop bench, N = 18 in-lock run at 4.5 GHz |
 | lock_typical | >= 1 | 1 (locked at 369 ns) | tt | schematic | met | loop bench, settling run and the two in-lock runs |
-| lock_corners | >= 1 | 1 at ss_hot (409 ns); ff_cold stopped at its start | - | schematic | pending while ff_cold is unconfirmed | loop bench |
+| lock_corners | >= 1 | 0 at ff_cold (settling run not locked in 0.8 us); 1 at ss_hot (409 ns) | ff_cold | schematic | pending: missed at ff_cold (the ring's gain flattens at its lock point, 0.448 V) | loop bench; ff_cold from the rerun after the fix |
 | model_agreement | <= 20 % | - | - | model | pending: no model | - |
 | isf_charge_agreement | <= 10 % | - | - | - | pending: no impulse-sensitivity bench | - |
 | vco_fom_claim | >= -153 dB | - | - | model | pending | - |
@@ -72,28 +74,29 @@ Tuning bench points of that run (schematic; fmin, fmax, worst band overlap, wors
 |---|---|---|---|---|
 | tt, 0 C | 1.992 GHz | 6.042 GHz | 49.9 % | 0.154 V |
 | tt, 100 C | 2.152 GHz | 6.108 GHz | 37.8 % | 0.189 V |
-| ss_hot, 0 C | stopped at band 13 (see above) | | | |
+| ss_hot, 0 C | stopped at band 13 (see above); rerun after the fix: 1.515 GHz | 5.602 GHz | 38.0 % | 0.190 V |
 | ss_hot, 100 C | 1.620 GHz | 5.597 GHz | 22.4 % | 0.233 V |
 | ff_cold, 0 C | 2.678 GHz | 6.546 GHz | 61.3 % | 0.119 V |
 | ff_cold, 100 C | 2.897 GHz | 6.664 GHz | 53.2 % | 0.143 V |
 
-What the loop bench showed in that run (figures from its log, schematic):
+What the loop bench showed in that run, and at ff_cold in the rerun after the fix (figures from
+their logs, schematic):
 
-| figure | tt | ss_hot |
-|---|---|---|
-| trim code, vref | 4, 0.551 V | 3, 0.552 V |
-| vreg (regulated ring supply) | 0.563 V | 0.591 V |
-| band holding 4.0 GHz at vpre; f there | 9; 3.955 GHz | 5; 4.010 GHz |
-| Kvco at the lock point (measured curve), Kvco/f0 | 1.17 GHz/V, 0.30 /V | 1.08 GHz/V, 0.27 /V |
-| vctrl at lock, read from the measured curve (N = 16) | 0.387 V | 0.329 V |
-| band holding 4.5 GHz; f at vpre | 6; 4.453 GHz | 3; 4.478 GHz |
-| settling run (ring and dividers behavioural, measured curve): lock time from a 1 ns error | 369 ns | 409 ns |
-| static phase error, peak to peak over the last 50 cycles | 0.012 ps, 1.18 ps | -2.27 ps, 2.80 ps |
-| in-lock run, N = 16: ck0 periods in each of the 10 fb periods | 16 (every period) | 16 |
-| in-lock run, N = 18 | 18 (every period) | 18 |
-| correction sign: cycles with charge of the error's sign / cycles judged | 11 / 11 (N = 16 and 18) | 11 / 11 |
-| fb - ref at the first and last reference edge, start 50 ps late, N = 16 / 18 | 50.0 -> 45.3 / 50.0 -> 47.1 ps | 50.0 -> 78.2 / 50.0 -> 160.4 ps |
-| power from VDD, N = 18, 4.5 GHz | 4.25 mW | 3.61 mW |
+| figure | tt | ss_hot | ff_cold (rerun after the fix) |
+|---|---|---|---|
+| trim code, vref | 4, 0.551 V | 3, 0.552 V | 4, 0.544 V |
+| vreg (regulated ring supply) | 0.563 V | 0.591 V | 0.551 V |
+| band holding 4.0 GHz at vpre; f there | 9; 3.955 GHz | 5; 4.010 GHz | 16; 3.927 GHz |
+| Kvco at vpre (quadratic fit of the measured points), Kvco/f0 | 1.17 GHz/V, 0.30 /V | 1.08 GHz/V, 0.27 /V | 1.21 GHz/V, 0.31 /V (about 0.45 GHz/V between the measured points around its lock point) |
+| vctrl at lock, read from the measured curve (N = 16) | 0.387 V | 0.329 V | 0.448 V |
+| band holding 4.5 GHz; f at vpre | 6; 4.453 GHz | 3; 4.478 GHz | 12; 4.367 GHz (reaches 4.477 GHz at most) |
+| settling run (ring and dividers behavioural, measured curve): lock time from a 1 ns error | 369 ns | 409 ns | not locked in 0.8 us |
+| static phase error, peak to peak over the last 50 cycles | 0.012 ps, 1.18 ps | -2.27 ps, 2.80 ps | none (not in lock); mean 3.37 ps, 48.8 ps pp |
+| in-lock run, N = 16: ck0 periods in each of the 10 fb periods | 16 (every period) | 16 | 16 |
+| in-lock run, N = 18 | 18 (every period) | 18 | 18 |
+| correction sign: cycles with charge of the error's sign / cycles judged | 11 / 11 (N = 16 and 18) | 11 / 11 | 11 / 11 |
+| fb - ref at the first and last reference edge, start 50 ps late, N = 16 / 18 | 50.0 -> 45.3 / 50.0 -> 47.1 ps | 50.0 -> 78.2 / 50.0 -> 160.4 ps | 50.0 -> 57.0 / 50.0 -> 641.9 ps (N = 18 started at vpre, 3 % slow) |
+| power from VDD, N = 18, 4.5 GHz | 4.25 mW | 3.61 mW | 5.37 mW (at 4.37 GHz) |
 
 In the in-lock runs at ss_hot the phase error grows over the ten cycles although every cycle's
 charge has the right sign: the run starts at the vctrl read from the measured curve, whose

@@ -111,7 +111,10 @@ proc fit {levels freqs} {
 
 # levels wide enough to hold the 1 ns start's excursion (about 0.3 V above vpre on C2)
 set levels {0.15 0.25 0.35 0.45 0.55 0.65}
-foreach n {16 18} {
+# The band for N fref and its measured curve: sets band, fpts (v f pairs), f0, dfdv, vreg,
+# vlock and in_curve for n, and prints them.
+proc band_curve {n} {
+    global fref levels band fpts f0 dfdv d2 vreg vlock in_curve
     set target [expr {$n * $fref}]
     lassign [find_band $target] band($n) fpre
     lassign [osc $band($n) $levels] freqs vregs
@@ -147,15 +150,28 @@ foreach n {16 18} {
     if {$in_curve($n)} { figure osc_vctrl_lock_v_n$n $vlock($n) }
     figure osc_vctrl_start_v_n$n $vlock($n)
 }
+
+# ---- the settling run, then the in-lock runs on transistors --------------------------
+# The settling run (ring and dividers behavioural) needs only the N = 16 curve, and it is the
+# bench's longest run, so it starts in the background as soon as that curve is measured; the
+# N = 18 search and the two transistor runs go on beside it, one ngspice each.
+# At N = 16 and N = 18, run B of the whole transistor IP starts in lock. Run A, before it, is
+# the same start as run B with no reference, up to the first fb edge after the divider's
+# release; run B is identical until its first reference edge, placed `lead` ahead of that fb
+# edge (fb late, so the pump must add charge).
+band_curve 16
+set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) fpts $fpts(16) \
+    tpre 20e-9 perr 1e-9 tstop 0.8e-6 tstep 1e-12 out [file join $dir settle.txt]]
+dict set o dc [fcpll::loop_dc $dir $o]
+set deck [file join $dir settle.sp]
+fcpll::write $deck [fcpll::loop_deck $dir $o]
+set t_settle [clock milliseconds]
+set settle_run [fcpll::ngspice_start [list $deck [file join $dir settle.log]]]
+
+band_curve 18
 figure osc_runs $osc_runs
 figure osc_wall_s $osc_wall
 
-# ---- settling run and ten reference cycles on transistors ----------------------------
-# The three runs are independent, so they run side by side, one ngspice each: the settling run
-# (ring and dividers behavioural), and at N = 16 and N = 18 run B of the whole transistor IP
-# started in lock. Run A, before them, is the same start as run B with no reference, up to the
-# first fb edge after the divider's release; run B is identical until its first reference edge,
-# placed `lead` ahead of that fb edge (fb late, so the pump must add charge).
 set lead 50e-12
 set t0 [clock milliseconds]
 set pairs {}
@@ -171,12 +187,6 @@ fcpll::ngspice_all $pairs
 figure runs_a_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 set pairs {}
-set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) fpts $fpts(16) \
-    tpre 20e-9 perr 1e-9 tstop 0.8e-6 tstep 1e-12 out [file join $dir settle.txt]]
-dict set o dc [fcpll::loop_dc $dir $o]
-set deck [file join $dir settle.sp]
-fcpll::write $deck [fcpll::loop_deck $dir $o]
-lappend pairs $deck [file join $dir settle.log]
 foreach n {16 18} {
     set t_fb [dict get [measure measure.inlock first [file join $dir n${n}_a.txt] --vdd $vdd --after 1e-9] fb_first_s]
     set t1($n) [expr {$t_fb - $lead}]
@@ -185,9 +195,9 @@ foreach n {16 18} {
         tstop [expr {$t1($n) + 10.3 / $fref}] out [file join $dir n${n}_b.txt]]]]
     lappend pairs $deck [file join $dir n${n}_b.log]
 }
-set t0 [clock milliseconds]
-fcpll::ngspice_all $pairs
-figure runs_b_and_settle_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
+figure runs_b_wall_s [fcpll::ngspice_all $pairs]
+fcpll::ngspice_wait $settle_run
+figure settle_wall_s [expr {([clock milliseconds] - $t_settle) / 1000.0}]
 
 set s [measure measure.loop [file join $dir settle.txt] --n 16 --vdd $vdd]
 dict for {k v} $s { figure settle_$k $v }

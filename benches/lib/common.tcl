@@ -126,18 +126,29 @@ proc fcpll::ngspice {deck log} {
 # Run several decks side by side, one single-threaded ngspice each, and check every log.
 # Returns the wall time in seconds.
 proc fcpll::ngspice_all {pairs} {
-    spiceinit
     set t0 [clock milliseconds]
+    ngspice_wait [ngspice_start $pairs]
+    return [expr {([clock milliseconds] - $t0) / 1000.0}]
+}
+
+# Start decks in the background (deck log pairs); returns a handle for ngspice_wait.
+proc fcpll::ngspice_start {pairs} {
+    spiceinit
     set pids {}
     foreach {deck log} $pairs { lappend pids [exec ngspice -b $deck < /dev/null >& $log &] }
-    # wait for every run to end (its exit code says nothing on ASAP7: the log is judged below)
+    return [list $pids $pairs]
+}
+
+# Wait for every run of a handle to end, then check each log (the exit code says nothing on
+# ASAP7: the log is judged).
+proc fcpll::ngspice_wait {handle} {
+    lassign $handle pids pairs
     foreach pid $pids {
         while {[file exists /proc/$pid] && ![catch {exec ps -o stat= -p $pid} st] && ![string match Z* [string trim $st]]} {
             after 500
         }
     }
     foreach {deck log} $pairs { check_log $deck $log }
-    return [expr {([clock milliseconds] - $t0) / 1000.0}]
 }
 
 # Run one deck and say whether its log is clean (1) or not (0), without stopping the bench:

@@ -86,17 +86,35 @@ proc f_vpre {band} {
     return $fcache($band)
 }
 
-# The band whose frequency at vpre is nearest the target; f falls as the code rises.
+# The band whose frequency at vpre is nearest the target; f falls as the code rises. The
+# answer is the one the controller's binary search gives (the adjacent pair of bands around
+# the target, then the nearer), but it is found with fewer runs: the bank adds capacitance in
+# equal steps, so the period is close to linear in the code, and each probe is placed where the
+# period reaches the target between the tightest measured pair (bands already measured, for
+# either N, count). A probe that fails to halve the pair is followed by a bisection.
 proc find_band {target} {
+    global fcache
+    set f_lo [f_vpre 0]
+    set f_hi [f_vpre 31]
+    if {$target > $f_lo} { return [list 0 $f_lo] }
+    if {$target < $f_hi} { return [list 31 $f_hi] }
     set lo 0; set hi 31
-    set f_lo [f_vpre $lo]
-    set f_hi [f_vpre $hi]
-    if {$target > $f_lo} { return [list $lo $f_lo] }
-    if {$target < $f_hi} { return [list $hi $f_hi] }
+    foreach {k f} [array get fcache] {
+        if {$f >= $target && $k > $lo} { set lo $k; set f_lo $f }
+        if {$f < $target && $k < $hi} { set hi $k; set f_hi $f }
+    }
+    set bisect 0
     while {$hi - $lo > 1} {
-        set mid [expr {($lo + $hi) / 2}]
-        set f [f_vpre $mid]
-        if {$f >= $target} { set lo $mid; set f_lo $f } else { set hi $mid; set f_hi $f }
+        set width [expr {$hi - $lo}]
+        if {$bisect} {
+            set k [expr {($lo + $hi) / 2}]
+        } else {
+            set x [expr {(1.0 / $target - 1.0 / $f_lo) / (1.0 / $f_hi - 1.0 / $f_lo)}]
+            set k [expr {min($hi - 1, max($lo + 1, $lo + round($x * $width)))}]
+        }
+        set f [f_vpre $k]
+        if {$f >= $target} { set lo $k; set f_lo $f } else { set hi $k; set f_hi $f }
+        set bisect [expr {!$bisect && 2 * ($hi - $lo) > $width}]
     }
     if {abs($f_lo - $target) <= abs($f_hi - $target)} { return [list $lo $f_lo] }
     return [list $hi $f_hi]

@@ -97,13 +97,12 @@ foreach vc {0.20 0.50} {
             }
             if {!$ok} { fcpll::check_log [file join $dir op_$tag.sp] [file join $dir op_$tag.log] }
         }
-        set text [fcpll::slurp [file join $dir op_$tag.log]]
         set ic ".ic"
         set ns ""
         set vreg 0.55
-        foreach line [split $text \n] {
-            if {![regexp {^\s+([A-Za-z][^\s]*)\s+([-+0-9.eE]+)\s*$} $line -> node value]} { continue }
-            if {[regexp {#|branch|^xob_|^o_|^d_|^vdds$} $node]} { continue }
+        foreach e [fcpll::op_nodes [file join $dir op_$tag.log]] {
+            lassign [split $e =] node value
+            if {[regexp {^xob_|^o_|^d_|^vdds$} $node]} { continue }
             if {$node eq "vreg"} { set vreg $value }
             if {![regexp {^xbank\.} $node]} { append ns " v($node)=$value" }
             if {$node in $nodes} { continue }

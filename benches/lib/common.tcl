@@ -103,6 +103,25 @@ proc fcpll::op_end {} {
     return [list ".option rshunt=1e12" ".op" ".end"]
 }
 
+# The nodes of an operating point, from a batch .op log: a list "node=value" read from its
+# node-voltage table alone (branch currents, device-internal nodes and the model listings that
+# follow the table left out).
+proc fcpll::op_nodes {log} {
+    set text [fcpll::slurp $log]
+    set out {}
+    set in_table 0
+    foreach line [split $text \n] {
+        if {[regexp {^\s*Node\s+Voltage\s*$} $line]} { set in_table 1; continue }
+        if {!$in_table} { continue }
+        if {[regexp {^\s*Source\s+Current} $line]} { break }
+        if {[regexp {^\s+([A-Za-z][^\s]*)\s+([-+0-9.eE]+)\s*$} $line -> node value]
+            && ![regexp {#|branch} $node]} {
+            lappend out "$node=$value"
+        }
+    }
+    return $out
+}
+
 # The whole text of a file.
 proc fcpll::slurp {path} {
     set f [open $path]

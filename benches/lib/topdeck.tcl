@@ -105,20 +105,6 @@ proc fcpll::top_deck {dir o} {
     return [join $L \n]
 }
 
-# The nodes of an operating point, from a batch .op log: a list "node=value" (branch currents
-# and device-internal nodes left out).
-proc fcpll::op_nodes {log} {
-    set text [fcpll::slurp $log]
-    set out {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s+([A-Za-z][^\s]*)\s+([-+0-9.eE]+)\s*$} $line -> node value]
-            && ![regexp {#|branch} $node]} {
-            lappend out "$node=$value"
-        }
-    }
-    return $out
-}
-
 # The start of a whole-IP run: the operating point of everything but the dividers, the output
 # buffers and the detector (stood in for here by resistors that hold their outputs where the
 # cleared detector and the stopped dividers hold them), with the ring enabled (it sits at its

@@ -48,6 +48,7 @@ settling run did not lock (docs/failures/loop-ff-cold-no-lock.md).
 | range_low | <= 3.0 GHz | 2.897 GHz | ff_cold, 100 C | schematic | met at 5 points; ss_hot, 0 C stopped (see above) | tuning bench, CI run; ss_hot, 0 C: `signoff sim ... tuning --corner ss_hot --at temp=0` after the fix |
 | range_high | >= 4.5 GHz | 5.597 GHz | ss_hot, 100 C | schematic | as range_low | tuning bench |
 | band_overlap | >= 10 % | 22.4 % | ss_hot, 100 C | schematic | as range_low | tuning bench |
+| band_step (the project's own row: second review of the plan, case 2) | <= 0.15 V | 0.233 V | ss_hot, 100 C | schematic | pending: missed at tt and ss_hot, met at ff_cold | tuning bench (band_step_max_v) |
 | ref_spur | <= -35 dBc | - | - | - | pending: no spur bench | - |
 | supply_jitter | <= 4 ps pp | - | - | - | pending: no supply bench | - |
 | quadrature | <= 3 deg | - | - | - | pending: no quadrature bench | - |

@@ -13,7 +13,8 @@
 #
 # Options (a dict): swap, n (division ratio), fref, f0 dfdv d2fdv2 (the fitted curve about vpre,
 # Hz, Hz/V, Hz/V^2) or fpts (measured points v1 f1 v2 f2 ..., used piecewise linear), vpre, icp (behavioural pump), tpre (preset released), tr0 (first ref edge),
-# perr (initial phase error, fb late > 0), tstop, tstep, out (wrdata file), trim (ladder code).
+# perr (initial phase error, fb late > 0), tstop, tstep, tmax (largest time step, default
+# 2 ps), out (wrdata file), trim (ladder code).
 
 namespace eval fcpll {}
 

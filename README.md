@@ -166,6 +166,7 @@ settling run with behavioural ring and dividers, and ten reference cycles on tra
 - measure/: Python that reads the waveforms (edges by interpolation, period, phase error, TIE,
   lock, oscillator frequency, fits, plots)
 - signoff/: the configuration, the locked limits, the pending list
-- tests/: unit tests of the measurement code, their synthetic cases (tests/cases/, with their
-  generator) and the planted faults (tests/faults/)
+- tests/: unit tests of the measurement code and of the loop bench's band search, their
+  synthetic cases (tests/cases/, with their generator) and the planted faults (tests/faults/)
 - docs/: the review table (docs/review.md), design failure notes (docs/failures/), plots
+- doc/design_review.rst: the cases of the second review of the plan that held, in brief

@@ -177,13 +177,12 @@ proc band_curve {n} {
 # the same start as run B with no reference, up to the first fb edge after the divider's
 # release; run B is identical until its first reference edge, placed `lead` ahead of that fb
 # edge (fb late, so the pump must add charge).
-# The settling run's largest time step is 3 ps (tt, by hand: locked at 373 ns, static error
-# 0.017 ps, 1.8 ps peak to peak, against 369 ns, 0.012 ps and 1.2 ps at 2 ps, in two thirds of
-# the time); at 4 ps the time step collapsed at the first reference edge. Where the 3 ps run
-# fails, it is run again at 2 ps (settle_tmax_ps says which).
+# The settling run keeps the 2 ps largest time step: at 3 ps it ran at tt and ss_hot (tt:
+# locked at 373 ns against 369 ns) but the time step collapsed at the first reference edge at
+# ff_cold, and at 4 ps at tt (docs/failures/loop-settle-timestep.md).
 band_curve 16
 set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) fpts $fpts(16) \
-    tpre 20e-9 perr 1e-9 tstop 0.8e-6 tstep 1e-12 tmax 3e-12 out [file join $dir settle.txt]]
+    tpre 20e-9 perr 1e-9 tstop 0.8e-6 tstep 1e-12 out [file join $dir settle.txt]]
 dict set o dc [fcpll::loop_dc $dir $o]
 set settle_deck [file join $dir settle.sp]
 fcpll::write $settle_deck [fcpll::loop_deck $dir $o]
@@ -218,15 +217,7 @@ foreach n {16 18} {
     lappend pairs $deck [file join $dir n${n}_b.log]
 }
 figure runs_b_wall_s [fcpll::ngspice_all $pairs]
-set settle_tmax 3e-12
-if {![fcpll::ngspice_wait_ok $settle_run]} {
-    file rename -force [file join $dir settle.log] [file join $dir settle_3ps.log]
-    set settle_tmax 2e-12
-    dict set o tmax $settle_tmax
-    fcpll::write $settle_deck [fcpll::loop_deck $dir $o]
-    fcpll::ngspice $settle_deck [file join $dir settle.log]
-}
-figure settle_tmax_ps [expr {$settle_tmax * 1e12}]
+fcpll::ngspice_wait $settle_run
 figure settle_wall_s [expr {([clock milliseconds] - $t_settle) / 1000.0}]
 
 set s [measure measure.loop [file join $dir settle.txt] --n 16 --vdd $vdd]

@@ -47,4 +47,7 @@ regulator's rejection is short of its aim even matched (32.7 dB worst at 50 MHz 
 The loop may lock anywhere in 0.25-0.45 V, but the spur and charge-balance figures are planned at
 0.35 V; near the window's ends the pump's up current sags and its mismatch grows (the pump bench
 reads -7.7 % at 0.45 V, ss_hot, and +7.2 % at 0.25 V, ff_cold). Not built yet: the spur bench is
-pending, and its entry names the three points 0.25, 0.35 and 0.45 V, worst reported.
+pending, and its entry names the three points 0.25, 0.35 and 0.45 V, worst reported; the loop
+locked near each end of the window is pending too (lock_window_ends). The loop bench met the
+case at ff_cold unasked: there its band locks at 0.448 V, where the ring's gain has flattened,
+and the loop does not settle within its run.

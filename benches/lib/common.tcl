@@ -161,22 +161,13 @@ proc fcpll::ngspice_start {pairs} {
 # Wait for every run of a handle to end, then check each log (the exit code says nothing on
 # ASAP7: the log is judged).
 proc fcpll::ngspice_wait {handle} {
-    ngspice_wait_ok $handle
-    foreach {deck log} [lindex $handle 1] { check_log $deck $log }
-}
-
-# Wait for every run of a handle to end; 1 when every log is clean, 0 when not (without
-# stopping the bench: for a first try that has a fallback).
-proc fcpll::ngspice_wait_ok {handle} {
     lassign $handle pids pairs
     foreach pid $pids {
         while {[file exists /proc/$pid] && ![catch {exec ps -o stat= -p $pid} st] && ![string match Z* [string trim $st]]} {
             after 500
         }
     }
-    set ok 1
-    foreach {deck log} $pairs { if {[log_problems $log] ne ""} { set ok 0 } }
-    return $ok
+    foreach {deck log} $pairs { check_log $deck $log }
 }
 
 # Run one deck and say whether its log is clean (1) or not (0), without stopping the bench:

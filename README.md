@@ -31,57 +31,60 @@ hand-written transistor netlist (blocks/), simulated in ngspice as schematic.
 
 ## Results
 
-Every row of the specification's locked table, from the last whole run of `make test`
-(`.ci/run` on a clean clone of commit 9bf1291, 8 cores, 43 min; signoff's spec check 2576 s),
-all on the schematic (transistors, pre-layout). No figure here comes from the model: the model
-is not built yet. Status "pending" means the row stands in signoff/pending with its reason.
-That run ended SIGNOFF FAIL on one cause outside the pending list: the tuning bench stopped at
-ss_hot, 0 C, where one operating point did not converge (band 13, vctrl 0.50 V), so range_low,
-range_high and band_overlap had 5 of their 6 points. The same cause stopped the loop bench at
-ff_cold. The fix (docs/failures/loop-dc-start.md) was checked by the reruns named in the table;
-the next whole run is the one that confirms it. After the fix, the loop bench at ff_cold
-(`signoff sim signoff/fcpll.toml loop --corner ff_cold`, 39 min) started and ran, and its
-settling run did not lock (docs/failures/loop-ff-cold-no-lock.md).
+Every row of the specification's locked table, all on the schematic (transistors, pre-layout).
+No figure here comes from the model: the model is not built yet. Status "pending" means the row
+stands in signoff/pending with its reason. The figures come from whole runs of `make test`
+(`.ci/run` on clean clones, 8 cores, empty HOME):
+
+- CI run 1, commit 9bf1291: 43 min, SIGNOFF FAIL. The tuning bench stopped at ss_hot, 0 C, and
+  the loop bench at ff_cold, each at an operating point that did not converge
+  (docs/failures/loop-dc-start.md).
+- CI run 2, commit 53303eb (that fix; no static phase error without lock; the settling run
+  started beside the N = 18 search): 63.6 min, SIGNOFF OPEN, exit 0, lock_typical met.
+- CI run 3, commit 177abe4 (run 2 plus a faster band search, the project's band_step row and a
+  3 ps step for the settling run): see "Wall times". The 3 ps step was withdrawn after it
+  (docs/failures/loop-settle-timestep.md), so the code as committed has had no whole CI run of
+  its own: its benches ran in runs 2 and 3.
 
 | row | limit | figure (worst) | corner | source | status | run |
 |---|---|---|---|---|---|---|
-| range_low | <= 3.0 GHz | 2.897 GHz | ff_cold, 100 C | schematic | met at 5 points; ss_hot, 0 C stopped (see above) | tuning bench, CI run; ss_hot, 0 C: `signoff sim ... tuning --corner ss_hot --at temp=0` after the fix |
-| range_high | >= 4.5 GHz | 5.597 GHz | ss_hot, 100 C | schematic | as range_low | tuning bench |
-| band_overlap | >= 10 % | 22.4 % | ss_hot, 100 C | schematic | as range_low | tuning bench |
+| range_low | <= 3.0 GHz | 2.897 GHz | ff_cold, 100 C | schematic | met | tuning bench, CI runs 2 and 3 |
+| range_high | >= 4.5 GHz | 5.597 GHz | ss_hot, 100 C | schematic | met | tuning bench, CI runs 2 and 3 |
+| band_overlap | >= 10 % | 23.1 % | ss_hot, 100 C | schematic | met | tuning bench, CI run 3 (22.4 % in run 2, before operating points were read from the node table alone) |
 | band_step (the project's own row: second review of the plan, case 2) | <= 0.15 V | 0.233 V | ss_hot, 100 C | schematic | pending: missed at tt and ss_hot, met at ff_cold | tuning bench (band_step_max_v) |
 | ref_spur | <= -35 dBc | - | - | - | pending: no spur bench | - |
 | supply_jitter | <= 4 ps pp | - | - | - | pending: no supply bench | - |
 | quadrature | <= 3 deg | - | - | - | pending: no quadrature bench | - |
-| static_phase_error | <= 15 ps | 2.27 ps (ss_hot), 0.012 ps (tt); none at ff_cold (not in lock) | ss_hot | schematic | pending: no value at ff_cold | loop bench, settling run (ring and dividers behavioural); ff_cold from the rerun after the fix |
+| static_phase_error | <= 15 ps | 2.27 ps (ss_hot), 0.012 ps (tt); none at ff_cold (not in lock) | ss_hot | schematic | pending: no value at ff_cold | loop bench, settling run (ring and dividers behavioural), CI run 2 |
 | static_phase_error_mismatch | <= 15 ps | - | - | - | pending: no spur bench | - |
 | phase_margin | >= 55 deg | - | - | model | pending: no model | - |
 | random_jitter | <= 4 ps rms | - | - | model | pending: no model | - |
-| power | <= 20 mW | 4.25 mW | tt | schematic | met | loop bench, N = 18 in-lock run at 4.5 GHz |
-| lock_typical | >= 1 | 1 (locked at 369 ns) | tt | schematic | met | loop bench, settling run and the two in-lock runs |
-| lock_corners | >= 1 | 0 at ff_cold (settling run not locked in 0.8 us); 1 at ss_hot (409 ns) | ff_cold | schematic | pending: missed at ff_cold (the ring's gain flattens at its lock point, 0.448 V) | loop bench; ff_cold from the rerun after the fix |
+| power | <= 20 mW | 4.25 mW | tt | schematic | met | loop bench, N = 18 in-lock run at 4.5 GHz, CI runs 2 and 3 |
+| lock_typical | >= 1 | 1 (locked at 369 ns) | tt | schematic | met | loop bench, settling run and the two in-lock runs, CI run 2 (373 ns at the 3 ps step of run 3) |
+| lock_corners | >= 1 | 0 at ff_cold (settling run not locked in 0.8 us); 1 at ss_hot (409 ns) | ff_cold | schematic | pending: missed at ff_cold (the ring's gain flattens at its lock point, 0.448 V) | loop bench, CI run 2 and a run by hand at ff_cold |
 | model_agreement | <= 20 % | - | - | model | pending: no model | - |
 | isf_charge_agreement | <= 10 % | - | - | - | pending: no impulse-sensitivity bench | - |
 | vco_fom_claim | >= -153 dB | - | - | model | pending | - |
 | loop_bandwidth | 6-15 MHz | - | - | model | pending | - |
 | logic_bench, logic_cal_fail, logic_reset | 0, >= 1, 0 | - | - | - | pending: no controller RTL | - |
 | flow_setup/hold_slow/fast, flow_derate, flow_route | >= 0 ns, >= 5 %, 0 | - | - | - | pending: no flow script | - |
-| regulator_psrr_50mhz (stretch) | >= 47 dB | 32.7 dB | tt (36.7 ss_hot, 37.1 ff_cold) | schematic | missed, gates nothing | regulator bench |
+| regulator_psrr_50mhz (stretch) | >= 47 dB | 32.7 dB | tt (36.7 ss_hot, 37.1 ff_cold) | schematic | missed, gates nothing | regulator bench, CI runs 2 and 3 |
 | regulator_line (stretch) | >= 34 dB | 33.7 dB | tt (39.6 ss_hot, 36.4 ff_cold) | schematic | missed at tt, gates nothing | regulator bench |
 | other stretch rows | - | - | - | - | not measured (no model, no spur bench) | - |
 
-Tuning bench points of that run (schematic; fmin, fmax, worst band overlap, worst band step):
+Tuning bench points of CI run 3 (schematic; fmin, fmax, worst band overlap, worst band step):
 
 | corner, temperature | fmin | fmax | overlap | band step |
 |---|---|---|---|---|
 | tt, 0 C | 1.992 GHz | 6.042 GHz | 49.9 % | 0.154 V |
 | tt, 100 C | 2.152 GHz | 6.108 GHz | 37.8 % | 0.189 V |
-| ss_hot, 0 C | stopped at band 13 (see above); rerun after the fix: 1.515 GHz | 5.602 GHz | 38.0 % | 0.190 V |
-| ss_hot, 100 C | 1.620 GHz | 5.597 GHz | 22.4 % | 0.233 V |
+| ss_hot, 0 C | 1.515 GHz | 5.602 GHz | 38.0 % | 0.190 V |
+| ss_hot, 100 C | 1.620 GHz | 5.597 GHz | 23.1 % | 0.233 V |
 | ff_cold, 0 C | 2.678 GHz | 6.546 GHz | 61.3 % | 0.119 V |
-| ff_cold, 100 C | 2.897 GHz | 6.664 GHz | 53.2 % | 0.143 V |
+| ff_cold, 100 C | 2.897 GHz | 6.664 GHz | 53.1 % | 0.143 V |
 
-What the loop bench showed in that run, and at ff_cold in the rerun after the fix (figures from
-their logs, schematic):
+What the loop bench showed in CI run 2 (tt, ss_hot) and in a run by hand at ff_cold after the
+operating-point fix (figures from their logs, schematic):
 
 | figure | tt | ss_hot | ff_cold (rerun after the fix) |
 |---|---|---|---|
@@ -104,7 +107,7 @@ charge has the right sign: the run starts at the vctrl read from the measured cu
 piecewise-linear reading is off the ring's true lock point by a little, and ten cycles are a small
 part of a 10 MHz loop's settling. The counts and signs, not the error's size, are what those runs
 show. The settling run's lock at tt is plotted in docs/plots/lock.png (the same deck run by hand
-at tt before that run: locked at 373 ns, static error 0.04 ps).
+at tt before CI run 2: locked at 373 ns, static error 0.04 ps).
 
 The loop closed on behavioural blocks, then with each transistor block swapped in (`make
 behavioural`, tt, 0.6 us, run by hand): all behavioural, locked at 253 ns; the
@@ -143,16 +146,28 @@ built yet, which CI prints.
 
 ## Wall times
 
-Measured in the CI run above (wall time with the other benches running beside, 8 cores; signoff
-runs six bench points at a time): tuning bench 17 to 22 min a corner and temperature (64 runs,
-each an operating point and a 1.5 ps-step transient); regulator bench 16 to 17 min a corner;
-loop bench 43 min at tt (oscillator runs 13 min, the two short runs A 2 min, the settling run
-and the two in-lock runs side by side 28 min) and 43 min at ss_hot; the whole CI 43 min, nearly
-all of it signoff (2576 s), whose longest path is the loop bench at tt.
+Measured in CI runs 2 and 3 (wall time with the other benches running beside; signoff runs
+eight bench points at a time on 8 cores, the six tuning points and the loop at tt and ss_hot
+first, then the loop at ff_cold and the regulator as tuning points end):
+
+- tuning bench: 19 to 27 min a corner and temperature (64 runs, each an operating point and a
+  1.5 ps-step transient);
+- regulator bench: 16 to 17 min a corner (run 1);
+- loop bench at tt: 51 min in run 2 (binary band search, 13 oscillator runs), 36.5 min in run 3
+  (interpolated band search, 10 runs; 3 ps settling step), 36.6 min alone at tt by hand with the
+  code of run 2; at ss_hot 50 and 35 min;
+- the whole CI: 43 min in run 1 (the loop at ff_cold stopped at its start), 63.6 min in run 2,
+  about 75 min in run 3, whose settling run at ff_cold failed at 3 ps and started again at 2 ps
+  only after the transistor runs (docs/failures/loop-settle-timestep.md).
+
+The longest path is the loop at ff_cold: it starts when the first tuning point ends (19 to 22
+min in), then needs its N = 16 curve (about 8 min under load) and the 2 ps settling run (24
+min alone, about 28 under load). For the code as committed that gives an estimate of about 55
+min for the whole CI, not yet measured; the aim of 30 min is not met.
 
 The cost of a whole transistor settle, measured at tt: the N = 16 in-lock run of the whole IP on
 transistors took 84 s of ngspice time per reference cycle (whole_settle_cpu_s_per_ref_cycle, CI
-run above; 92 s in the run before). The settling run locks in about 92 reference cycles from a
+run 1; 65 s alone by hand, 88 s in CI run 3). The settling run locks in about 92 reference cycles from a
 1 ns error, plus the 50 locked cycles, so a whole transistor settle would cost about
 142 x 84 s = 3.2 hours a corner (whole_settle_projected_min 192 at tt, 212 at ss_hot). That is over the
 specification's 30 minutes, so the loop bench uses the two runs the specification allows (a

@@ -32,7 +32,7 @@ Each case was read against the design as it now stands and run where a bench exi
 | 2 | One band step moves the locked vctrl by more than the 0.20 V re-centring window, so re-centring can hunt | the tuning bench prints band_step_max_v at every corner and temperature; it is the project's own row `band_step` (at most 0.15 V) in signoff/fcpll.toml | CI run of commit 9bf1291 (transistor chain, default trim): 0.154 / 0.189 V (tt, 0 / 100 C), 0.233 V (ss_hot, 100 C), 0.119 / 0.143 V (ff_cold, 0 / 100 C); ss_hot, 0 C 0.190 V in its rerun after the operating-point fix. It held: the worst step exceeds 0.15 V at tt and ss_hot | still open (row `band_step`, pending) |
 | 3 | A constant-gm current times a resistor is PTAT, so vref rises with temperature and eats the regulator's headroom | dev operating points of bias and ladder at 0, 25, 100 C at each process | the bias block adds a term that falls with temperature (its second amplifier holds the ladder's top at 1.6 V(a) - 0.6 V(nr)); vref at code 4 holds within +-1 % over 0-100 C at each process (TT 0.5512 / 0.5509 / 0.5500 V); the process spread (SS +8 %, FF -6 %) is left to the trim | fixed in the design; its own bench row is not written yet (listed: `vref_temperature_row`) |
 | 4 | The feed-forward cancellation rests on matching that no bench runs with mismatch | nothing: the regulator bench has no mismatch seeds yet | held for the plan; the regulator's rejection is short of its aim even without mismatch (R3 above) | still open (listed: `regulator_mismatch`) |
-| 5 | Spur and static phase error are judged at vctrl 0.35 V only; at the window's ends the up current sags | pump bench: Iup / Idn at 0.45 V, ss_hot: 74.0 / 79.9 uA (-7.7 %); at 0.25 V, ff_cold: +7.2 % | held: the mismatch at the window's ends is several times that at mid-window; the spur bench that would judge it at 0.25, 0.35 and 0.45 V is not built | not built yet (listed: `spur_bench`, with the three vctrl points) |
+| 5 | Spur and static phase error are judged at vctrl 0.35 V only; at the window's ends the up current sags | pump bench: Iup / Idn at 0.45 V, ss_hot: 74.0 / 79.9 uA (-7.7 %); at 0.25 V, ff_cold: +7.2 % | held: the mismatch at the window's ends is several times that at mid-window; the spur bench that would judge it at 0.25, 0.35 and 0.45 V is not built | not built yet (listed: `spur_bench`, with the three vctrl points, and `lock_window_ends`); at ff_cold the loop bench's band locks at 0.448 V and does not settle in its 0.8 us run (lock_corners, pending) |
 
 ## Ports of the top level chosen here
 

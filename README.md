@@ -42,7 +42,7 @@ stands in signoff/pending with its reason. The figures come from whole runs of `
 - CI run 2, commit 53303eb (that fix; no static phase error without lock; the settling run
   started beside the N = 18 search): 63.6 min, SIGNOFF OPEN, exit 0, lock_typical met.
 - CI run 3, commit 177abe4 (run 2 plus a faster band search, the project's band_step row and a
-  3 ps step for the settling run): see "Wall times". The 3 ps step was withdrawn after it
+  3 ps step for the settling run): 75.8 min, SIGNOFF OPEN, exit 0. The 3 ps step was withdrawn after it
   (docs/failures/loop-settle-timestep.md), so the code as committed has had no whole CI run of
   its own: its benches ran in runs 2 and 3.
 
@@ -157,7 +157,7 @@ first, then the loop at ff_cold and the regulator as tuning points end):
   (interpolated band search, 10 runs; 3 ps settling step), 36.6 min alone at tt by hand with the
   code of run 2; at ss_hot 50 and 35 min;
 - the whole CI: 43 min in run 1 (the loop at ff_cold stopped at its start), 63.6 min in run 2,
-  about 75 min in run 3, whose settling run at ff_cold failed at 3 ps and started again at 2 ps
+  75.8 min in run 3, whose settling run at ff_cold failed at 3 ps and started again at 2 ps
   only after the transistor runs (docs/failures/loop-settle-timestep.md).
 
 The longest path is the loop at ff_cold: it starts when the first tuning point ends (19 to 22

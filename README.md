@@ -44,7 +44,9 @@ stands in signoff/pending with its reason. The figures come from whole runs of `
 - CI run 3, commit 177abe4 (run 2 plus a faster band search, the project's band_step row and a
   3 ps step for the settling run): 75.8 min, SIGNOFF OPEN, exit 0. The 3 ps step was withdrawn after it
   (docs/failures/loop-settle-timestep.md), so the code as committed has had no whole CI run of
-  its own: its benches ran in runs 2 and 3.
+  its own: its benches ran in runs 2 and 3, and its loop bench alone at tt (`signoff sim
+  signoff/fcpll.toml loop --corner tt`, 34 min): locked at 369 ns, static error 0.012 ps,
+  power 4.25 mW.
 
 | row | limit | figure (worst) | corner | source | status | run |
 |---|---|---|---|---|---|---|

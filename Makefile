@@ -1,6 +1,6 @@
 # fcpll: the main job (make), the check CI runs (make test), and the longer sweeps.
 #
-#   make             tuning and loop benches at tt; writes docs/plots/tuning.png, docs/plots/lock.png
+#   make             tuning and loop benches at tt; writes doc/plots/tuning.png, doc/plots/lock.png
 #   make test        unit tests of the measurement code, then `signoff run` (SIGNOFF FAIL fails)
 #   make behavioural the loop closed on behavioural blocks, then with each transistor block swapped in
 #   make cases       rewrites the synthetic waveforms of tests/cases/
@@ -26,8 +26,8 @@ build:
 tuning loop: | build
 
 plots: tuning loop
-	$(PYTHON) -m measure.plots tuning build/tuning/$(CORNER)/tuning.csv docs/plots/tuning.png
-	$(PYTHON) -m measure.plots lock build/loop/$(CORNER)/settle.txt docs/plots/lock.png
+	$(PYTHON) -m measure.plots tuning build/tuning/$(CORNER)/tuning.csv doc/plots/tuning.png
+	$(PYTHON) -m measure.plots lock build/loop/$(CORNER)/settle.txt doc/plots/lock.png
 
 test: unit signoff
 

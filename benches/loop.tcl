@@ -179,7 +179,7 @@ proc band_curve {n} {
 # edge (fb late, so the pump must add charge).
 # The settling run keeps the 2 ps largest time step: at 3 ps it ran at tt and ss_hot (tt:
 # locked at 373 ns against 369 ns) but the time step collapsed at the first reference edge at
-# ff_cold, and at 4 ps at tt (docs/failures/loop-settle-timestep.md).
+# ff_cold, and at 4 ps at tt (doc/failures/loop-settle-timestep.md).
 band_curve 16
 set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) fpts $fpts(16) \
     tpre 20e-9 perr 1e-9 tstop 0.8e-6 tstep 1e-12 out [file join $dir settle.txt]]

@@ -83,7 +83,7 @@ foreach vc {0.20 0.50} {
         # metastable point, so the regulator already carries its load). Where it does not
         # converge, again from the band before's point (same vctrl) as a .nodeset. A start from
         # the disabled ring is not used: it read band 3 at tt, 0 C 7 % fast even 40 ns in
-        # (docs/failures/ring-bench-timestep.md), so a run that converges neither way fails.
+        # (doc/failures/ring-bench-timestep.md), so a run that converges neither way fails.
         set L [chain $code $vc 1 1]
         lappend L {*}[fcpll::op_end]
         fcpll::write [file join $dir op_$tag.sp] [join $L \n]

@@ -10,7 +10,7 @@
 * (cfac 1.2 on the bank, the ring's MOS capacitance smallest): 6.4 % there, against a band
 * span of 8.6 % (27 % overlap); at ff_cold one unit is only 3.4 % (cfac 0.8, more MOS
 * capacitance), and 31 units give 2.2:1, which sets the lowest band there (about 2.66 GHz at
-* 0.2 V). See docs/failures/bandbank-overlap-vs-range.md.
+* 0.2 V). See doc/failures/bandbank-overlap-vs-range.md.
 * Switches: slvt, fins scaled with the bit so R_on*C is the same for every bit
 * (R_on about 6 kohm per fin at 0.55 V gate drive: 2*pi*4.5 GHz*R_on*C about 0.15).
 .subckt bandbank p0 p1 p2 p3 n0 n1 n2 n3 b4 b3 b2 b1 b0 vreg vss

@@ -120,7 +120,7 @@ Nf4n6 q4 x4 vss vss nmos_rvt nfin=2 l=20n     $ as above
 * Nlb from q0 rising: the NMOS path, the fast one. x0 (= not q0, one gate earlier) lets A go
 * first. Each side's pull-up is the cross-coupled PMOS in series with a PMOS gated by that
 * side's own (vreg-level) input, nearly off while that input is high, so the NMOS never
-* fights a full-on PMOS (see docs/failures/outbuf-level-shifter-contention.md). No PMOS
+* fights a full-on PMOS (see doc/failures/outbuf-level-shifter-contention.md). No PMOS
 * path conducts at rest.
 Nla  la x0 vss vss nmos_rvt nfin=2 l=20n       $ pulls A low; A drives only the 3-fin PMOS of B
 Nlpa sa lb vdd vdd pmos_rvt nfin=1 l=20n       $ cross-coupled pull-up of A (light node)

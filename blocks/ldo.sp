@@ -10,7 +10,7 @@
 * tail node, so its whole vgs carries the ripple) injects gm*vdd into the replica diode and
 * lifts the gate by gm_inj/gm_replica (about 0.07) of the VDD ripple: the pass current's
 * gds term is cancelled to first order. Being a fixed ratio, the null is not exact at every
-* corner (see docs/failures/ldo-feedforward-tracking.md).
+* corner (see doc/failures/ldo-feedforward-tracking.md).
 * Creg 1 nF ideal holds vreg at 50 MHz (3.2 ohm) and is the loop's dominant pole; the gate
 * node (replica diode, about 1 kohm, with about 270 fF of pass gate) sits near 600 MHz.
 * Start-up: the pass charges Creg in well under a microsecond; vref (ladder top, 30 pF)

@@ -20,7 +20,7 @@ Ni2n x  xb vss  vss  nmos_rvt nfin=4 l=20n     $ as above
 * own input. While the input is high (vreg) that series PMOS sits at |Vgs| = VDD - vreg,
 * nearly off, so the NMOS does not fight a full-on PMOS: the shifter works over a wide
 * PMOS/NMOS ratio at every corner (a plain cross-coupled pair at 4 fins failed, see
-* docs/failures/outbuf-level-shifter-contention.md). At rest a series pair always has one
+* doc/failures/outbuf-level-shifter-contention.md). At rest a series pair always has one
 * device with its gate at VDD, so nothing conducts statically.
 Nla  la  xb vss vss nmos_rvt nfin=3 l=20n      $ pulls A low on in falling; A only drives the 3-fin PMOS of B
 Nlb  lb  x  vss vss nmos_rvt nfin=5 l=20n      $ pulls B low: out rising; drives the 8+8 output stage

@@ -97,7 +97,7 @@ proc fcpll::spiceinit {} {
 # The lines that end an operating-point deck. rshunt: the MOS capacitors that load the ring's
 # nodes and the bias block's gates have only their gate in a DC path; the model's internal
 # nodes (#di, #t) then float, and Newton met a singular matrix (the whole IP at ff_cold, the
-# tuning chain at ss_hot, 0 C: docs/failures/loop-dc-start.md). 1e-12 S on every node is orders
+# tuning chain at ss_hot, 0 C: doc/failures/loop-dc-start.md). 1e-12 S on every node is orders
 # below any leakage in the IP.
 proc fcpll::op_end {} {
     return [list ".option rshunt=1e12" ".op" ".end"]

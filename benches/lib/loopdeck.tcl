@@ -44,7 +44,7 @@ proc fcpll::loop_deck {dir o} {
     # so that the fb edge paired with the first ref edge comes perr after it (vctrl at vpre, so
     # at the fitted f0). (It is held by a
     # strong pull rather than an .ic: ngspice 45 crashes on an .ic in a deck that mixes XSPICE
-    # digital models with the OSDI devices; see docs/failures/loop-ic-crash.md.)
+    # digital models with the OSDI devices; see doc/failures/loop-ic-crash.md.)
     # It is released a quarter cycle before a rising fb edge (y = -1: fb low, far from any
     # detector threshold while the operating point is found), that edge coming whole cycles
     # before the one paired with the first ref edge, at least 1 ns before the preset ends.
@@ -58,7 +58,7 @@ proc fcpll::loop_deck {dir o} {
     lappend L {*}[header $dir [concat lpf $swap]]
     lappend L ".param nd=$n fref=$fref vpre_v=$vpre"
     # default reltol (1e-3): the transistor detector has no operating point at 1e-4 (see
-    # docs/failures/loop-swap-operating-point.md); the time step is held by the largest step
+    # doc/failures/loop-swap-operating-point.md); the time step is held by the largest step
     lappend L ".options method=trap"
     lappend L "* supplies through 0.1 ohm; the reference through 50 ohm with 20 ps edges"
     # the chip grid's local decoupling at the IP's supply pin: without it the 0.1 ohm source
@@ -129,7 +129,7 @@ proc fcpll::loop_deck {dir o} {
     if {[dict exists $o fpts]} {
         # the measured curve, piecewise linear between the measured levels and flat beyond them
         # (a quadratic fitted over the window turned over outside it, and its falling branch
-        # made the loop run away: docs/failures/loop-settle-fit.md)
+        # made the loop run away: doc/failures/loop-settle-fit.md)
         lappend L ".func fosc(v) {pwl(v, [join [dict get $o fpts] {, }])}"
     } else {
         lappend L ".func fosc(v) {$f0 + $dfdv*(min(max(v,0),{vdd})-$vpre) + $d2*(min(max(v,0),{vdd})-$vpre)^2}"
@@ -142,7 +142,7 @@ proc fcpll::loop_deck {dir o} {
     lappend L "Rfb fbs fb 50" "Cw_fb fb 0 {cwire*cfac}"
 
     # largest step 2 ps: at 4 ps and more the transistor detector loses the time step on its
-    # edges (docs/failures/loop-swap-operating-point.md)
+    # edges (doc/failures/loop-swap-operating-point.md)
     if {[dict exists $o dc]} {
         set ic ".ic"
         foreach e [dict get $o dc] { lassign [split $e =] node value; append ic " v($node)=$value" }
@@ -160,8 +160,8 @@ proc fcpll::loop_deck {dir o} {
 # operating point with the detector stood in for (outputs held where a cleared detector holds
 # them), and the detector's own nodes settled apart in its cleared state (fcpll::pfd_cleared).
 # The detector's latches made the deck's own operating point fail for some fitted curves
-# (docs/failures/loop-dc-start.md). Not for decks with the XSPICE detector: ngspice 45 crashes
-# on an .ic there (docs/failures/loop-ic-crash.md).
+# (doc/failures/loop-dc-start.md). Not for decks with the XSPICE detector: ngspice 45 crashes
+# on an .ic there (doc/failures/loop-ic-crash.md).
 proc fcpll::loop_dc {dir o} {
     set text [loop_deck $dir $o]
     set L {}

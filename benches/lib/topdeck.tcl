@@ -55,7 +55,7 @@ proc fcpll::top_deck {dir o} {
     lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
     lappend L ".options method=trap reltol=1e-4"
     # supply through 0.1 ohm with the chip grid's local decoupling at the pin (without it the
-    # pin is a node of 1e-17 s and the time step stalls: docs/failures/loop-swap-operating-point.md)
+    # pin is a node of 1e-17 s and the time step stalls: doc/failures/loop-swap-operating-point.md)
     lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}"
     lappend L "xtop ref en_reg en_ring en_loop preset rstb m1 m0 b4 b3 b2 b1 b0 trim2 trim1 trim0 ck0 ck90 ck180 ck270 fb inwin vc_lo vc_hi vctrl vreg vdd 0 fcpll"
     # reference
@@ -111,7 +111,7 @@ proc fcpll::top_deck {dir o} {
 # metastable point, drawing about its running current from the regulator), vctrl held at `v`.
 # The detector's own nodes come from an operating point of the detector alone, in its cleared
 # state (both flip-flops reset), which holds with en high and no edge. (With the detector in
-# the whole deck the operating point failed at ff_cold: docs/failures/loop-dc-start.md.)
+# the whole deck the operating point failed at ff_cold: doc/failures/loop-dc-start.md.)
 # Returns .ic entries "node=value" for every node, the ring's eight nodes in the pattern its
 # enable clamp leaves (one edge pending at stage 0), so that it starts at once.
 proc fcpll::dc_start {dir o} {

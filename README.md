@@ -38,12 +38,12 @@ stands in signoff/pending with its reason. The figures come from whole runs of `
 
 - CI run 1, commit 9bf1291: 43 min, SIGNOFF FAIL. The tuning bench stopped at ss_hot, 0 C, and
   the loop bench at ff_cold, each at an operating point that did not converge
-  (docs/failures/loop-dc-start.md).
+  (doc/failures/loop-dc-start.md).
 - CI run 2, commit 53303eb (that fix; no static phase error without lock; the settling run
   started beside the N = 18 search): 63.6 min, SIGNOFF OPEN, exit 0, lock_typical met.
 - CI run 3, commit 177abe4 (run 2 plus a faster band search, the project's band_step row and a
   3 ps step for the settling run): 75.8 min, SIGNOFF OPEN, exit 0. The 3 ps step was withdrawn after it
-  (docs/failures/loop-settle-timestep.md), so the code as committed has had no whole CI run of
+  (doc/failures/loop-settle-timestep.md), so the code as committed has had no whole CI run of
   its own: its benches ran in runs 2 and 3, and its loop bench alone at tt (`signoff sim
   signoff/fcpll.toml loop --corner tt`, 34 min): locked at 369 ns, static error 0.012 ps,
   power 4.25 mW.
@@ -108,14 +108,14 @@ In the in-lock runs at ss_hot the phase error grows over the ten cycles although
 charge has the right sign: the run starts at the vctrl read from the measured curve, whose
 piecewise-linear reading is off the ring's true lock point by a little, and ten cycles are a small
 part of a 10 MHz loop's settling. The counts and signs, not the error's size, are what those runs
-show. The settling run's lock at tt is plotted in docs/plots/lock.png (the same deck run by hand
+show. The settling run's lock at tt is plotted in doc/plots/lock.png (the same deck run by hand
 at tt before CI run 2: locked at 373 ns, static error 0.04 ps).
 
 The loop closed on behavioural blocks, then with each transistor block swapped in (`make
 behavioural`, tt, 0.6 us, run by hand): all behavioural, locked at 253 ns; the
 pump on transistors, 301 ns (static error -4.8 ps, 2.5 us run); pump and detector, 261 ns
 (-0.69 ps); with the bias block too, 257 ns (-0.68 ps); with the ladder too, 261 ns (-0.69 ps),
-after the fix in docs/failures/loop-swap-bias-enable.md. These use the planned curve
+after the fix in doc/failures/loop-swap-bias-enable.md. These use the planned curve
 (4 GHz + 1.2 GHz/V), not the ring's measured one.
 
 Block figures from the block benches, run by hand at each corner while the blocks were designed
@@ -126,7 +126,7 @@ GHz at every corner, buffer delay 51 ps with 50.0 % duty at 4.5 GHz, tt (benches
 ## Commands
 
 - `make`: the main job. Runs the tuning and loop benches at tt (`CORNER=ss_hot` or `ff_cold`
-  for another corner) and writes docs/plots/tuning.png and docs/plots/lock.png.
+  for another corner) and writes doc/plots/tuning.png and doc/plots/lock.png.
 - `make test`: what CI runs (`.ci/run` installs the Python packages, then calls it): the unit
   tests of the measurement code on the synthetic waveforms of tests/cases/, then
   `signoff run signoff/fcpll.toml`, then it prints signoff/pending. It fails on SIGNOFF FAIL.
@@ -160,7 +160,7 @@ first, then the loop at ff_cold and the regulator as tuning points end):
   code of run 2; at ss_hot 50 and 35 min;
 - the whole CI: 43 min in run 1 (the loop at ff_cold stopped at its start), 63.6 min in run 2,
   75.8 min in run 3, whose settling run at ff_cold failed at 3 ps and started again at 2 ps
-  only after the transistor runs (docs/failures/loop-settle-timestep.md).
+  only after the transistor runs (doc/failures/loop-settle-timestep.md).
 
 The longest path is the loop at ff_cold: it starts when the first tuning point ends (19 to 22
 min in), then needs its N = 16 curve (about 8 min under load) and the 2 ps settling run (24
@@ -185,5 +185,5 @@ settling run with behavioural ring and dividers, and ten reference cycles on tra
 - signoff/: the configuration, the locked limits, the pending list
 - tests/: unit tests of the measurement code and of the loop bench's band search, their
   synthetic cases (tests/cases/, with their generator) and the planted faults (tests/faults/)
-- docs/: the review table (docs/review.md), design failure notes (docs/failures/), plots
+- doc/: the review table (doc/review.md), design failure notes (doc/failures/), plots
 - doc/design_review.rst: the cases of the second review of the plan that held, in brief

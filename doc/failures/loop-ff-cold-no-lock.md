@@ -1,6 +1,6 @@
 # loop: the settling run does not lock at ff_cold
 
-- What failed: with its start fixed (docs/failures/loop-dc-start.md), the loop bench ran at
+- What failed: with its start fixed (doc/failures/loop-dc-start.md), the loop bench ran at
   ff_cold (`signoff sim signoff/fcpll.toml loop --corner ff_cold`, 39 min) and its settling run
   did not lock within its 0.8 us: vctrl rose from vpre to 0.575 V, the phase slipped one
   reference cycle, and at the end the loop was still settling (vctrl 0.451 V, error 48.8 ps

@@ -1,0 +1,79 @@
+"""Tests of the supply bench's measurement on edges with a known tone."""
+
+import os
+
+import numpy as np
+import pytest
+
+from measure import supply, waves
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+T = 250e-12
+
+
+def edges(amp, n=400, fm=50e6, phase=0.3, t0=1e-9, period=T):
+    k = np.arange(n)
+    t = t0 + k * period
+    return t + amp * np.sin(2 * np.pi * fm * t + phase)
+
+
+def test_known_sinusoidal_tie():
+    assert supply.tie_pp(edges(3e-12)) == pytest.approx(6e-12, rel=0.01)
+
+
+def test_factor_two():
+    a, b = supply.tie_pp(edges(1e-12)), supply.tie_pp(edges(2e-12))
+    assert b / a == pytest.approx(2.0, rel=0.01)
+
+
+def test_part_cycle_window_and_frequency_offset():
+    # 1.3 tone cycles, clock 2 % off: the jointly fitted line does not bend the answer
+    assert supply.tie_pp(edges(2e-12, n=104, period=T * 1.02)) == pytest.approx(4e-12, rel=0.03)
+
+
+def test_fm_amplitude():
+    # phase amplitude A s at fm: peak deviation A w f0
+    a = 2e-12
+    f = supply.fm_amplitude(edges(a))
+    assert f == pytest.approx(a * 2 * np.pi * 50e6 / T, rel=0.01)
+
+
+def test_edge_swap_in_waveform():
+    # ck0 rising carries the tone, falling edges do not: the measure must tell them apart
+    c = waves.read_wrdata(os.path.join(CASES, "supply_rise_only.txt"))
+    rise = waves.crossings(c["time"], c["v(ck0)"], 0.35, "rise")
+    fall = waves.crossings(c["time"], c["v(ck0)"], 0.35, "fall")
+    assert supply.tie_pp(rise) == pytest.approx(6e-12, rel=0.05)
+    assert supply.tie_pp(fall) < 0.3e-12
+
+
+def test_divider_delay():
+    ring = edges(0.0, n=800)
+    k = np.arange(0, 800, 16)[:-1]
+    d = 120e-12 + 1.5e-12 * np.sin(2 * np.pi * 50e6 * ring[k])
+    assert supply.div_delay_pp(ring, ring[k] + d, 16) == pytest.approx(3e-12, rel=0.02)
+    # the same edges paired at the wrong ratio fail
+    with pytest.raises(ValueError):
+        supply.div_delay_pp(ring, ring[k] + d, 12)
+
+
+def test_tone_amplitude():
+    t = np.linspace(0, 100e-9, 20001)
+    v = 0.55 + 0.5e-3 * np.sin(2 * np.pi * 50e6 * t + 1.0) + 2e-3 * np.sin(2 * np.pi * 4e9 * t)
+    assert supply.tone(t, v, 50e6, 20e-9, 3) == pytest.approx(0.5e-3, rel=0.01)
+
+
+def test_loop_factors_worst_over_spread():
+    s, h = supply.loop_plan()
+    assert 1.0 < s < 2.0 and 0.05 < h < 0.6
+
+
+def test_garbled_input_fails(tmp_path):
+    p = tmp_path / "bad.txt"
+    p.write_text("time v(ck0)\n0 0.1\n1e-12 oops\n")
+    with pytest.raises(ValueError):
+        waves.read_wrdata(str(p))
+    with pytest.raises(ValueError):
+        supply.tie_pp(np.array([1e-9, 2e-9, 3e-9]))
+    with pytest.raises(ValueError):
+        supply.tone(np.linspace(0, 10e-9, 100), np.zeros(100), 50e6, 0, 1)

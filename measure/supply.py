@@ -74,14 +74,14 @@ def loop_plan(f=FM):
     """Worst |1/(1+G)| and |G/(1+G)| at f over the plan's loop values and their spread.
 
     G(s) = (Icp/2pi) Z(s) (2pi Kvco/s) / N e^(-s Td) (architecture, loop model), with the
-    plan's Icp 80 uA, R1 10.5k, C1 9 pF, C2 0.22 pF + 0.1 pF of ring control, Kvco 0.8..1.6
+    plan's Icp 80 uA, R1 10.5k, C1 9 pF, C2 0.12 pF + 0.1 pF of ring control, Kvco 0.8..1.6
     GHz/V, N 12..18, R and C x0.8..1.2, Td = Tref/2 + 30 ps. Stands in until the model lands."""
     s = 2j * np.pi * f
     worst_s, worst_h = 0.0, 0.0
     for kv in (0.8e9, 1.2e9, 1.6e9):
         for n in (12, 14, 16, 18):
             for sp in (0.8, 1.0, 1.2):
-                r1, c1, c2 = 10.5e3 * sp, 9e-12 * sp, 0.32e-12 * sp
+                r1, c1, c2 = 10.5e3 * sp, 9e-12 * sp, 0.22e-12 * sp
                 z = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
                 g = 80e-6 / (2 * np.pi) * z * (2 * np.pi * kv / s) / n * np.exp(-s * (2e-9 + 30e-12))
                 worst_s = max(worst_s, abs(1 / (1 + g)))

@@ -1,0 +1,25 @@
+# Supply bench: open-loop run misses supply_jitter at tt
+
+Run: `FCPLL_CORNER=tt tclsh benches/supply.tcl` (schematic, open loop, 6 ns settle and one
+50 MHz cycle measured, 283 s of ngspice time), commit aef4cde, loop factors from the plan's
+values (C2 then taken as 0.32 pF; 0.22 pF since).
+
+| figure | value |
+|---|---|
+| ck0 rise / fall TIE pp | 14.89 / 15.33 ps |
+| ck90 rise / fall TIE pp | 15.50 / 15.16 ps |
+| p0 (ring) TIE pp | 15.12 ps |
+| divider delay pp | 0.61 ps |
+| vreg at 50 MHz | 0.815 mV (27.8 dB) |
+| ring frequency | 3.579 GHz |
+| Kvreg (estimate: all of p0's FM over vreg's ripple) | 10.7 GHz/V |
+| vctrl at 50 MHz | 2.4 mV |
+| jitter_pp_ps (x 1.315 worst 1/(1+G), + divider x 0.317) | 20.6 ps against 4 ps |
+
+Cause: the ring's supply gain with the regulator's rejection (R11), as the review found. The
+run is not at the true lock point: the ring ran at 3.58 GHz, not 4.0 GHz, at the band and
+vctrl the loop bench measured before (band 9, 0.387 V), and vreg's 50 MHz content is 0.82 mV
+where the review's run saw 0.47 mV. vctrl also carries 2.4 mV at 50 MHz through the 1 Mohm hold.
+
+Fix, open: take the band and vctrl from a fresh lock-point search on today's ring; lower
+Kvreg (R11 ring re-cut) and raise the regulator's rejection (R3). Not rerun.

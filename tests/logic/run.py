@@ -19,8 +19,8 @@ def bench():
     d = out_dir()
     env = {"HOME": str(d), "XDG_CACHE_HOME": str(d / "cache"), "PYTHONPYCACHEPREFIX": str(d / "pycache"),
            "LOGIC_RESULTS": str(d / "logic_results.txt")}
+    env["PYTHONPATH"] = os.pathsep.join([str(ROOT), str(Path(__file__).parent), os.environ.get("PYTHONPATH", "")])
     os.environ.update(env)
-    os.environ["PYTHONPATH"] = os.pathsep.join([str(ROOT), str(Path(__file__).parent), os.environ.get("PYTHONPATH", "")])
     results = d / "logic_results.txt"
     results.unlink(missing_ok=True)
     runner = get_runner("icarus")

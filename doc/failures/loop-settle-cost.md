@@ -20,7 +20,8 @@
   ... trouble with node vdd" at the next input edge of the detector (the step is cut by 8 some
   13 times to 1e-23 s: Newton does not converge at that point at any step, so it is not a
   truncation-error limit). Not cured at 10 ps by: method=gear, rshunt=1e12, itl4=100,
-  gmin=1e-10 (each run by hand, same stop at 17.97 ns).
+  gmin=1e-10, abstol=1e-9 with vntol=1e-4, the supply resistor at 1e-6 ohm, or an fb edge five
+  times slower (each run by hand; the same stop at 17.97-17.98 ns, on node vdd).
 - Cause: not found yet. The failure is a Newton failure at a detector input edge entered
   from a long step, on the supply node the detector draws from.
 - Next steps: (1) run the deck with the detector behavioural and the pump on transistors at a

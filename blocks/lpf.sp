@@ -8,6 +8,6 @@
 .subckt lpf vctrl vss
 R1 vctrl nz {10.5k*rfac}    $ sets the loop gain at crossover (above)
 C1 nz vss {9p*cfac}         $ zero at 1/(2 pi R1 C1) = 1.7 MHz, about BW/6 (design review R8)
-C2 vctrl vss {0.12p*cfac}   $ with the ring's 73-101 fF (tt): pole 66-80 MHz, about 7 BW (R8, R13)
+C2 vctrl vss {0.12p*cfac}   $ with the ring's 73-101 fF (tt): pole 69-79 MHz, about 7 BW (R8, R13)
 Cw_nz nz vss {cwire*cfac}   $ wire load of the inner net
 .ends lpf

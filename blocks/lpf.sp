@@ -3,11 +3,9 @@
 * Sized for a unity-gain bandwidth near 10 MHz with Icp = 80 uA, N = 16 and a ring gain of
 * about 1.2 GHz/V (Kvco/f0 = 0.3/V at 4 GHz). Between the zero and the pole
 *   |G(j wc)| = (Icp / 2 pi) R1 (2 pi Kvco / wc) / N = 1  ->  R1 = 2 pi N fc / (Icp Kvco) = 10.5 k.
-* The ring's control devices add their C(vctrl) to C2 (spur bench, AC of ring and bank at tt:
-* 73 fF at 0.25 V, 94 fF at 0.35 V, 101 fF at 0.45 V), so C2 is 0.22 pF less that.
 .subckt lpf vctrl vss
 R1 vctrl nz {10.5k*rfac}    $ sets the loop gain at crossover (above)
 C1 nz vss {9p*cfac}         $ zero at 1/(2 pi R1 C1) = 1.7 MHz, about BW/6 (design review R8)
-C2 vctrl vss {0.12p*cfac}   $ with the ring's 73-101 fF (tt): pole 69-79 MHz, about 7 BW (R8, R13)
+C2 vctrl vss {0.22p*cfac}   $ pole at 1/(2 pi R1 C2) = 69 MHz, about 7 BW (R8)
 Cw_nz nz vss {cwire*cfac}   $ wire load of the inner net
 .ends lpf

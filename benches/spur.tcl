@@ -24,7 +24,8 @@ lassign [dict get $plan [fcpll::corner_name]] vreg band
 proc models {dir} {
     set out {}
     foreach l [fcpll::header $dir] {
-        if {[regexp {blocks/\w+\.sp$|SIGNOFF_NETLIST|\.include .*netlist} $l]} { continue }
+        if {[regexp {blocks/\w+\.sp$} $l]} { continue }
+        if {[info exists ::env(SIGNOFF_NETLIST)] && $l eq ".include $::env(SIGNOFF_NETLIST)"} { continue }
         lappend out $l
     }
     return [join $out \n]

@@ -1,14 +1,17 @@
 """Logic bench: fcpll_ctrl closed around the phase-domain plant."""
 import os
+import sys
 from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import RisingEdge, Timer
 
-from model.plant import Plant, read_curve, T_REF
-
+# the simulator's own Python starts in the run folder: put the project root on the path
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model.plant import Plant, read_curve, T_REF  # noqa: E402
 CORNERS = ("tt", "ss_hot", "ff_cold")
 ADDR_N, ADDR_BAND, ADDR_TRIM, ADDR_STATUS = 0, 1, 2, 3
 LOCK, LOSS, CAL_FAIL, N_ERROR, CALIBRATING = 1, 2, 4, 8, 16
@@ -41,7 +44,7 @@ class Bench:
             await RisingEdge(dut.ref_clk)
             self.cycles += 1
             p = self.plant
-            if p is None or not int(dut.en_ring.value):
+            if p is None or not dut.en_ring.value.is_resolvable or not int(dut.en_ring.value):
                 continue
             p.band = int(dut.b.value)
             p.trim = int(dut.trim.value)

@@ -145,7 +145,7 @@ def main():
     print("# ring share: p0's TIE; buffers: the worst output's TIE less p0's; both x |1/(1+G)|")
     print("# kvreg_est: all of p0's 50 MHz FM over vreg's 50 MHz amplitude (an estimate)")
     for k, v in out.items():
-        print(f"{k} {v:.4g}")
+        print(f"{k} = {v:.4g}")
 
 
 if __name__ == "__main__":

@@ -54,21 +54,22 @@ stands in signoff/pending with its reason. The figures come from whole runs of `
 | range_high | >= 4.5 GHz | 5.597 GHz | ss_hot, 100 C | schematic | met | tuning bench, CI runs 2 and 3 |
 | band_overlap | >= 10 % | 23.1 % | ss_hot, 100 C | schematic | met | tuning bench, CI run 3 (22.4 % in run 2, before operating points were read from the node table alone) |
 | band_step (the project's own row: second review of the plan, case 2) | <= 0.15 V | 0.233 V | ss_hot, 100 C | schematic | pending: missed at tt and ss_hot, met at ff_cold | tuning bench (band_step_max_v) |
-| ref_spur | <= -35 dBc | - | - | - | pending: no spur bench | - |
-| supply_jitter | <= 4 ps pp | - | - | - | pending: no supply bench | - |
+| ref_spur | <= -35 dBc | -72.8 dBc (-86.2 tt, -89.7 ss_hot) | ff_cold | schematic | met | spur bench, worst of vctrl 0.25, 0.35, 0.45 V, `signoff sim ... spur` at each corner, commit c3f1fd3 |
+| supply_jitter | <= 4 ps pp | 129.4 ps (20.6 tt, 9.2 ff_cold) | ss_hot | schematic, open loop, times the plan's 1/(1+G) | pending: missed at every corner | supply bench, `signoff sim ... supply` at each corner |
 | quadrature | <= 3 deg | - | - | - | pending: no quadrature bench | - |
 | static_phase_error | <= 15 ps | 2.27 ps (ss_hot), 0.012 ps (tt); none at ff_cold (not in lock) | ss_hot | schematic | pending: no value at ff_cold | loop bench, settling run (ring and dividers behavioural), CI run 2 |
-| static_phase_error_mismatch | <= 15 ps | - | - | - | pending: no spur bench | - |
+| static_phase_error_mismatch | <= 15 ps | - | - | - | pending: the spur bench's 30-seed loop is not wired | - |
 | phase_margin | >= 55 deg | - | - | model | pending: no model | - |
 | random_jitter | <= 4 ps rms | - | - | model | pending: no model | - |
 | power | <= 20 mW | 4.25 mW | tt | schematic | met | loop bench, N = 18 in-lock run at 4.5 GHz, CI runs 2 and 3 |
 | lock_typical | >= 1 | 1 (locked at 369 ns) | tt | schematic | met | loop bench, settling run and the two in-lock runs, CI run 2 (373 ns at the 3 ps step of run 3) |
 | lock_corners | >= 1 | 0 at ff_cold (settling run not locked in 0.8 us); 1 at ss_hot (409 ns) | ff_cold | schematic | pending: missed at ff_cold (the ring's gain flattens at its lock point, 0.448 V) | loop bench, CI run 2 and a run by hand at ff_cold |
 | model_agreement | <= 20 % | - | - | model | pending: no model | - |
-| isf_charge_agreement | <= 10 % | - | - | - | pending: no impulse-sensitivity bench | - |
+| isf_charge_agreement | <= 10 % | - | - | - | pending: the measurement code (measure/isf.py) and its tests are built, the bench that kicks the ring is not | - |
 | vco_fom_claim | >= -153 dB | - | - | model | pending | - |
 | loop_bandwidth | 6-15 MHz | - | - | model | pending | - |
-| logic_bench, logic_cal_fail, logic_reset | 0, >= 1, 0 | - | - | - | pending: no controller RTL | - |
+| logic_reset | 0 | 0 | - (no corner) | Icarus | met | reset test, `signoff sim ... reset` |
+| logic_bench, logic_cal_fail | 0, >= 1 | 11, 0 | - (no corner) | cocotb on Icarus around model/plant.py | pending: missed (the search ignores the N written at a case's start; trim and cal_fail cases fail) | logic bench, `signoff sim ... logic` |
 | flow_setup/hold_slow/fast, flow_derate, flow_route | >= 0 ns, >= 5 %, 0 | - | - | - | pending: no flow script | - |
 | regulator_psrr_50mhz (stretch) | >= 47 dB | 32.7 dB | tt (36.7 ss_hot, 37.1 ff_cold) | schematic | missed, gates nothing | regulator bench, CI runs 2 and 3 |
 | regulator_line (stretch) | >= 34 dB | 33.7 dB | tt (39.6 ss_hot, 36.4 ff_cold) | schematic | missed at tt, gates nothing | regulator bench |
@@ -118,6 +119,12 @@ pump on transistors, 301 ns (static error -4.8 ps, 2.5 us run); pump and detecto
 after the fix in doc/failures/loop-swap-bias-enable.md. These use the planned curve
 (4 GHz + 1.2 GHz/V), not the ring's measured one.
 
+A repair of the pump's replica buffer (R15, a 1.5 Icp tail) and of C2 (R13, 0.12 pF so that the
+ring's 73-101 fF of control capacitance is counted) was designed and run in the spur bench at tt,
+then held back from the product: it has not run in the loop bench, whose lock rows are met and
+gate CI (signoff/pending, pump_replica_drive and filter_c2_ring). The spur figures above are of
+the committed pump and filter.
+
 Block figures from the block benches, run by hand at each corner while the blocks were designed
 (schematic): pump Iup/Idn 80.1/79.7 uA at vctrl 0.35 V (tt), reset pulse 26 ps (tt), 34 ps
 (ss_hot), 22 ps (ff_cold) (benches/pump.tcl); dividers divide by 12, 14, 16, 18 at 3.0 and 5.5
@@ -147,6 +154,12 @@ OPEN means that everything that failed is on signoff/pending, the list of what i
 built yet, which CI prints.
 
 ## Wall times
+
+Core-minutes per corner of the benches added in this round, each run alone with `signoff sim`
+(schematic): spur 3.6 (tt), supply 4.7 (tt), logic 1.3 and reset under 0.1 (no corner). The
+whole CI with them has not been timed yet: the clean-clone run started at the end of this round
+had not finished when it was written up.
+
 
 Measured in CI runs 2 and 3 (wall time with the other benches running beside; signoff runs
 eight bench points at a time on 8 cores, the six tuning points and the loop at tt and ss_hot

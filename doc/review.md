@@ -34,6 +34,18 @@ Each case was read against the design as it now stands and run where a bench exi
 | 4 | The feed-forward cancellation rests on matching that no bench runs with mismatch | nothing: the regulator bench has no mismatch seeds yet | held for the plan; the regulator's rejection is short of its aim even without mismatch (R3 above) | still open (listed: `regulator_mismatch`) |
 | 5 | Spur and static phase error are judged at vctrl 0.35 V only; at the window's ends the up current sags | pump bench: Iup / Idn at 0.45 V, ss_hot: 74.0 / 79.9 uA (-7.7 %); at 0.25 V, ff_cold: +7.2 % | held: the mismatch at the window's ends is several times that at mid-window; the spur bench that would judge it at 0.25, 0.35 and 0.45 V is not built | not built yet (listed: `spur_bench`, with the three vctrl points, and `lock_window_ends`); at ff_cold the loop bench's band locks at 0.448 V and does not settle in its 0.8 us run (lock_corners, pending) |
 
+## Review of the first loop (R10 to R16)
+
+| # | fix asked | what was run | stands |
+|---|---|---|---|
+| R10 | Kvco within 1.5:1 over vlo-vhi | staircase deck by hand, tt, band 16: 2.3, 0.38, 0.19 GHz/V over 0.20-0.25, 0.35-0.45, 0.45-0.50 V (doc/failures/ring-kvco-flat.md) | open: ring not re-cut, kvco_ratio row not written (pending) |
+| R11 | ring's supply gain at most 2-3 Kvco, supply budget closed | supply bench at three corners: 20.6 ps pp (tt), 129.4 (ss_hot), 9.2 (ff_cold); Kvreg about 10.7 GHz/V at tt | open (supply_jitter pending) |
+| R12 | bank span sized to the corners | nothing new | open (band_step pending) |
+| R13 | C2 counts the ring's control capacitance | spur bench AC run at tt: 73.4, 93.6, 100.6 fF at vctrl 0.25, 0.35, 0.45 V; C2 of 0.12 pF designed, held back (not yet run in the loop) | open (filter_c2_ring pending) |
+| R14 | buffers' trip point at the ring's mid-swing | nothing new | open (quadrature_duty pending) |
+| R15 | replica buffer with at least Icp of drive | 1.5 Icp tail at tt in the spur bench: dump no longer collapses, peaks 80-148 mV at +-100 ps (doc/failures/cp-replica-drive.md); held back | open (pump_replica_drive pending) |
+| R16 | CI within 45 min with every bench; settling run cut at its cause | profile of the settling run: the step sits at its 2 ps cap, larger caps fail at the detector's edges (doc/failures/loop-settle-cost.md) | open (loop_cost pending) |
+
 ## Ports of the top level chosen here
 
 The plan lists the ports of the 12 leaf cells and none for the top level (blocks/fcpll.sp). The

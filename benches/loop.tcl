@@ -66,9 +66,9 @@ set osc_wall 0.0
 # f at each vctrl level for one band; returns {f list, vreg list}
 proc osc {band levels} {
     global dir vdd osc_runs osc_wall trim
-    # Give the slow bands a longer dwell: at ss_hot band 31 runs near 1.5 GHz, and a 2 ns dwell
-    # holds only two rising edges of ck0 in its window for some start phases.
-    set dwell [expr {$band >= 24 ? 2.6e-9 : $::dwell}]
+    # Slow bands dwell longer: with the re-cut ring band 31 runs near 1.1 GHz at ss_hot, and
+    # the window must hold three rising edges of ck0 from any start phase.
+    set dwell [expr {$band >= 24 ? 3.4e-9 : $::dwell}]
     incr osc_runs
     set tag osc_b${band}_[llength $levels]_$osc_runs
     set deck [file join $dir $tag.sp]

@@ -105,6 +105,20 @@ proc fcpll::top_deck {dir o} {
     return [join $L \n]
 }
 
+# One operating-point deck of dc_start; returns the deck's path
+proc fcpll::dc_start_deck {head deck band trim v ring_on nodeset} {
+    set L $head
+    set ctl [dict create ref 0 en_reg 1 en_ring $ring_on en_loop 1 preset 0 rstb 0 m1 0 m0 0 \
+        trim2 [expr {($trim >> 2) & 1}] trim1 [expr {($trim >> 1) & 1}] trim0 [expr {$trim & 1}]]
+    foreach b {4 3 2 1 0} { dict set ctl b$b [expr {($band >> $b) & 1}] }
+    dict for {pin bit} $ctl { lappend L "V$pin $pin 0 [expr {$bit ? {{vdd}} : 0}]" }
+    lappend L "Vvc vctrl 0 $v"
+    if {[llength $nodeset]} { lappend L ".nodeset [join $nodeset]" }
+    lappend L {*}[op_end]
+    write $deck [join $L \n]
+    return $deck
+}
+
 # The start of a whole-IP run: the operating point of everything but the dividers, the output
 # buffers and the detector (stood in for here by resistors that hold their outputs where the
 # cleared detector and the stopped dividers hold them), with the ring enabled (it sits at its
@@ -130,19 +144,28 @@ proc fcpll::dc_start {dir o} {
     lappend L "xtop ref en_reg en_ring en_loop preset rstb m1 m0 b4 b3 b2 b1 b0 trim2 trim1 trim0 ck0 ck90 ck180 ck270 fb inwin vc_lo vc_hi vctrl vreg vdd 0 fcpll"
     set head $L
     # First try: the ring enabled (the regulator then carries its load). Where that point does
-    # not converge (met at ff_cold), the ring disabled, held by its enable clamp: the regulator
-    # then starts unloaded and takes up the ring's current in the first nanoseconds.
-    foreach ring_on {1 0} {
-        set L $head
-        set ctl [dict create ref 0 en_reg 1 en_ring $ring_on en_loop 1 preset 0 rstb 0 m1 0 m0 0 \
-            trim2 [expr {($trim >> 2) & 1}] trim1 [expr {($trim >> 1) & 1}] trim0 [expr {$trim & 1}]]
-        foreach b {4 3 2 1 0} { dict set ctl b$b [expr {($band >> $b) & 1}] }
-        dict for {pin bit} $ctl { lappend L "V$pin $pin 0 [expr {$bit ? {{vdd}} : 0}]" }
-        lappend L "Vvc vctrl 0 $v" {*}[op_end]
-        set deck [file join $dir dcstart.sp]
-        write $deck [join $L \n]
-        if {[ngspice_ok $deck [file join $dir dcstart.log]]} { break }
-        if {!$ring_on} { check_log $deck [file join $dir dcstart.log] }
+    # not converge (the re-cut ring at ff_cold with all five bank bits on), again from the
+    # neighbouring band's point as a .nodeset; then the ring disabled, held by its enable clamp:
+    # the regulator then starts unloaded and takes up the ring's current in the first
+    # nanoseconds.
+    set deck [file join $dir dcstart.sp]
+    set log [file join $dir dcstart.log]
+    set ok [ngspice_ok [dc_start_deck $head $deck $band $trim $v 1 {}] $log]
+    if {!$ok} {
+        set near [expr {$band > 0 ? $band - 1 : 1}]
+        set ndeck [file join $dir dcstart_near.sp]
+        set nlog [file join $dir dcstart_near.log]
+        if {[ngspice_ok [dc_start_deck $head $ndeck $near $trim $v 1 {}] $nlog]} {
+            set ns {}
+            foreach e [op_nodes $nlog] {
+                lassign [split $e =] node value
+                if {![regexp {^xtop\.xbank\.|^b[0-4]$} $node]} { lappend ns "v($node)=$value" }
+            }
+            set ok [ngspice_ok [dc_start_deck $head $deck $band $trim $v 1 $ns] $log]
+        }
+    }
+    if {!$ok && ![ngspice_ok [dc_start_deck $head $deck $band $trim $v 0 {}] $log]} {
+        check_log $deck $log
     }
     set out {}
     set vreg 0.55

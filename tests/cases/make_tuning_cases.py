@@ -2,7 +2,7 @@
 
 With no argument (or --test-mode) the curves are made from the summary figures and say so.
 With --corner CORNER FILE they are taken from the tuning bench's measured tuning.csv
-(columns band, vctrl, f_ghz; all 32 bands, each at the same two or more vctrl points).
+(columns band, vctrl, f_ghz; all 32 bands; the vctrl points that every band shares).
 """
 import csv
 import math
@@ -49,13 +49,12 @@ def read_measured(path):
     bands = sorted({b for b, _, _ in rows})
     if bands != list(range(32)):
         raise ValueError(f"{path}: bands {bands}, not 0..31")
-    grid = sorted({v for _, v, _ in rows})
-    if len(grid) < 2:
-        raise ValueError(f"{path}: one vctrl point, a curve needs two or more")
-    for band in bands:
-        points = sorted(v for b, v, _ in rows if b == band)
-        if points != grid:
-            raise ValueError(f"{path}: band {band} at vctrl {points}, not {grid}")
+    # the tuning bench measures every band at the window's ends and the bands that hold
+    # 3.0-4.5 GHz at three more points: the curves keep the points that every band shares
+    shared = set.intersection(*({v for b, v, _ in rows if b == band} for band in bands))
+    if len(shared) < 2:
+        raise ValueError(f"{path}: the bands share vctrl {sorted(shared)}, a curve needs two or more")
+    rows = [r for r in rows if r[1] in shared]
     return sorted(rows)
 
 

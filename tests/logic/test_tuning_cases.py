@@ -40,6 +40,16 @@ def test_known_curve(tmp_path):
     assert "measured" in out.read_text().splitlines()[0] and "not measured" not in out.read_text()
 
 
+def test_extra_points_dropped(tmp_path):
+    path = measured(tmp_path / "tuning.csv")
+    with open(path, "a") as f:                     # bands 15-17 at one more point
+        for b in (15, 16, 17):
+            f.write(f"{b},0.35,{6 - 0.1 * b + 0.3:.4f}\n")
+    rows = mtc.read_measured(path)
+    assert sorted({v for _, v, _ in rows}) == [0.2, 0.5]
+    assert len(rows) == 64
+
+
 @pytest.mark.parametrize("kwargs", [
     {"bands": range(31)},                          # band 31 missing
     {"skip": (12, 0.5)},                           # one point missing

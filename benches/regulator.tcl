@@ -73,7 +73,7 @@ proc deck {name vsrc tstop ldo {extra {}} {start op}} {
         lappend L "xbank p0 p1 p2 p3 n0 n1 n2 n3 b4 b3 b2 b1 b0 vreg 0 bandbank"
     }
     if {$tstop eq "op"} {
-        lappend L ".op" ".end"
+        lappend L {*}[fcpll::op_end]
         fcpll::write [file join $dir $name.sp] [join $L \n]
         return [list [file join $dir $name.sp] [file join $dir $name.log]]
     }

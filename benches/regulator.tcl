@@ -50,7 +50,7 @@ proc ldo_source {} {
 proc deck {name vsrc tstop ldo {extra {}} {start op}} {
     global dir load trim tmax
     set L [list "* fcpll regulator bench: $name" {*}[header_lines $dir] {*}$extra]
-    lappend L ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7"
+    lappend L ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7 rshunt=1e12"
     lappend L "Vsup vsrc 0 $vsrc" "Rsup vsrc vdd 0.1"
     lappend L "Ven en 0 {vdd}"
     if {$start eq "op"} {

@@ -123,3 +123,27 @@ capacitance 6.1 fF (the transconductor's gate alone), locked at 221 ns, static p
 0.16 ps, step_error_pct 4.15 %. Attempt 11 is kept out of blocks/ring.sp (it is commit
 c7d00ad, branch h/ring2) until the loop bench has run at ss_hot and ff_cold with it and the
 bank unit has been re-cut for band_step.
+
+Loop bench with attempt 11 and the regulator's offset fix at every corner (`signoff sim
+signoff/fcpll.toml loop --corner C`, FCPLL_JOBS=1, three corners side by side beside four
+other jobs, schematic):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band for N = 16 (f at vpre, GHz) | 3 (4.069) | 1 (4.124) | 7 |
+| lock point for N = 16, V | 0.315 | 0.271 | 0.389 |
+| C(vctrl), fF | 6.28 | 6.19 | 6.45 |
+| locked, lock time | yes, 301 ns | yes, 437 ns | yes |
+| static phase error, ps | 0.84 | 8.77 | 0.96 |
+| step_error_pct (limit 20) | 4.02 | 24.3 | 4.67 |
+| power, mW | | 2.75 | 3.88 |
+| cpu_min_total | 48.9 | 46.9 | 49.1 |
+
+At ss_hot the band for 4 GHz is band 1 and for 4.5 GHz band 0 (lock at 0.385 V): the range's
+top is near, as the tuning bench's fmax of 4.74 GHz (ss_hot, 0 C) says. The step error at
+ss_hot is no better than with the committed ring (24.4 %), so it is not the ring's gain; the
+pump's gain per pulse spreads 22.5 % over +-20 and +-100 ps at ss_hot (R15), which the linear
+model does not hold.
+The loop bench's start needed two fixes with this ring: its oscillator runs of the slow
+bands dwell 3.4 ns (band 31 runs near 1.1 GHz at ss_hot), and the start's operating point
+with all five bank bits on at ff_cold is found again from band 30's point as a .nodeset.

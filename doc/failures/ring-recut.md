@@ -130,13 +130,13 @@ other jobs, schematic):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| band for N = 16 (f at vpre, GHz) | 3 (4.069) | 1 (4.124) | 7 |
+| band for N = 16 (f at vpre, GHz) | 3 (4.069) | 1 (4.124) | 7 (3.958) |
 | lock point for N = 16, V | 0.315 | 0.271 | 0.389 |
 | C(vctrl), fF | 6.28 | 6.19 | 6.45 |
-| locked, lock time | yes, 301 ns | yes, 437 ns | yes |
+| locked, lock time | yes, 301 ns | yes, 437 ns | yes, 185 ns |
 | static phase error, ps | 0.84 | 8.77 | 0.96 |
 | step_error_pct (limit 20) | 4.02 | 24.3 | 4.67 |
-| power, mW | | 2.75 | 3.88 |
+| power, mW | 3.01 | 2.75 | 3.88 |
 | cpu_min_total | 48.9 | 46.9 | 49.1 |
 
 At ss_hot the band for 4 GHz is band 1 and for 4.5 GHz band 0 (lock at 0.385 V): the range's

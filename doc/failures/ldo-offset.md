@@ -24,3 +24,8 @@ lower, the loop bench at tt chose band 8 (3.892 GHz at vpre), which the committe
 pull to 4.0 GHz, and at ss_hot the N = 18 in-lock run corrected the wrong way from band 2
 (4.35 GHz at vpre), so lock_typical was lost (`signoff sim ... loop` at tt and ss_hot). It
 returns with the ring re-cut, whose gain holds over the whole window.
+
+Returned with the re-cut ring (blocks/ldo.sp as on that branch). Regulator bench (`signoff sim
+signoff/fcpll.toml regulator --corner C`, schematic, ten seeds): vreg -1.4 mV from vref at tt
+(worst seed -4.0), +6.6 mV at ss_hot (worst seed +9.5); the loop bench locks at every corner
+with it (doc/failures/ring-recut.md). Closed.

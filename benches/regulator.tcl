@@ -155,8 +155,14 @@ run line "PWL(0 0.665 [expr {$t_step - 1e-9}] 0.665 $t_step 0.735)" $t_line ldo
 
 # Run the mismatch seeds: delvtrand on every ldo device. The nominal operating point is given
 # as a .nodeset: from 0 V Newton diverged for some seeds, with the ring running or not.
+# Where the point with the ring running does not converge (ff_cold with the re-cut ring), the
+# point with the ring disabled stands in; the seeds' runs then start as ripple_s0 did.
 lassign [deck nominal_op "DC {vdd}" op ldo] sp log
-fcpll::ngspice $sp $log
+if {![fcpll::ngspice_ok $sp $log]} {
+    puts stderr "nominal_op: no operating point with the ring running; the seeds' .nodeset is the point with the ring disabled"
+    lassign [deck nominal_op "DC {vdd}" op ldo {} enable] sp log
+    fcpll::ngspice $sp $log
+}
 lappend logs $log
 set nodeset ".nodeset"
 foreach e [fcpll::op_nodes $log] { lassign [split $e =] node value; append nodeset " v($node)=$value" }

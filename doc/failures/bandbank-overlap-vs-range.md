@@ -50,3 +50,89 @@ capacitor of the same kind as the ring's node load (switched as now), so that th
 the node move together over the corners. With x the same at every corner, x of about 3 %
 (union 1.9 with 5 % margin on the range) gives about 0.11 V at Kvco/f0 0.27 /V. A sixth bit
 would also do it but changes the bank's ports, the top level and the controller.
+
+## Third round: the bank for the re-cut ring
+
+With the re-cut ring (current-source heads, doc/failures/ring-recut.md) and the 15.5 fF unit,
+the tuning bench gave band_step_max_v 0.178-0.179 V at tt and 0.229-0.230 V at ss_hot (limit
+0.15 V), with fmin 1.96-2.18 GHz at ff_cold. Each attempt below was judged against the rows of
+the task: at every corner and both temperatures band_step at most 0.15 V, fmin at most 3.0 GHz,
+fmax at least 4.5 GHz, overlap at least 10 %, kvco_ratio at most 1.5.
+
+What the re-cut ring's runs say (fit of 1/f at the centre of each band to the five bits, the
+six tuning runs of the re-cut ring, schematic): the node's own capacitance is 10.5-11.0 units
+at ss_hot and 18.8-19.8 units at ff_cold, so the relative step is 1.8 times larger at ss_hot;
+and bit 0 counts only 0.87 (ss_hot) to 0.74 (ff_cold) of a unit of bit 4, so the steps where
+bit 0 turns off and a larger bit on (1 to 2, 3 to 4, 7 to 8, 15 to 16) were larger than the top
+one (at ff_cold, 0 C: 0.140 V against 0.127 V).
+
+Bank-alone decks (development, not committed: the bank, its eight nodes driven by sines of
+0.165 V around 0.245 V, vreg from a source; capacitance from the fundamental of the node's
+current; schematic):
+
+| deck | bit 0 per unit | bit 1 per unit | bit 3 per unit | off, code 0 |
+|---|---|---|---|---|
+| 15.5 fF ideal unit, ff_cold 0 C, 3 GHz | 10.05 fF | 11.53 fF | 12.10 fF | 10.61 fF |
+| NMOS unit 64 fins, ss_hot 100 C, 4 GHz | 1.45 fF | 1.81 fF | 2.29 fF | 8.49 fF |
+| NMOS unit 64 fins, ff_cold 0 C, 4 GHz | 1.87 fF | 2.21 fF | 2.94 fF | 11.47 fF |
+| NMOS unit 200 fins, 8-fin switch, pull-up stacks 4/2/1/1/1, ss_hot 100 C, 4.5 GHz | 7.02 fF | 7.25 fF | 7.41 fF | 4.53 fF |
+| the same, ff_cold 0 C, 3 GHz | 9.25 fF | 9.42 fF | 9.76 fF | 7.23 fF |
+| NMOS unit 200 fins, 1 pmos_sram fin pull-up, ff_cold 0 C, 3 GHz | 7.55 fF | 8.97 fF | 9.79 fF | 8.95 fF |
+| NMOS unit 200 fins, 1 rvt fin with 48k/24k/12k x rfac on bits 0-2, ff_cold 0 C, 3 GHz | 9.52 fF | 9.64 fF | 9.76 fF | 5.53 fF |
+
+The weak bit 0 is its pull-up: one rvt fin for every bit, so the off plate's R*C is 16 times
+shorter on bit 0 than on bit 4; at ff_cold the fin is strong enough that about a fifth of bit
+0's capacitance stays on the node while it is off.
+
+| attempt | change | result | cause of the miss |
+|---|---|---|---|
+| 1 | ideal unit scaled, five binary bits (estimate from the fit above, not simulated) | unit near 8 fF: band_step 0.137 V at ss_hot, 100 C, but fmin 3.09 GHz at ff_cold, 100 C | the 1.8 skew between ss_hot and ff_cold |
+| 2 | ideal unit with super-binary upper bits (estimate, optimised) | weights 1, 2.04, 4.17, 8.62, 17.7 at 8.3 fF: band_step 0.14 V, fmin 2.94 GHz | 2 % margin on fmin against a fit good to about 1 %; dropped |
+| 3 | the unit as an NMOS gate capacitor, 200 fins, switch 8 fins a unit, pull-ups as 4- and 2-stacks on bits 0 and 1 | bank alone: bit 0 at 0.95 of a unit, and the unit moves 1.3 times from ss_hot to ff_cold (the ring's node 1.2 times): skew gone | the tuning chain's operating point failed at ff_cold, 0 C, band 1 (transient op, time step too small): the off stack's inner nodes float |
+| 4 | as 3 with one pmos_sram fin as pull-up | bit 0 at 0.77 of a unit at ff_cold | no weaker than the rvt fin; dropped |
+| 5 | as 3 with one rvt fin and a resistor in series on bits 0-2 (48k, 24k, 12k x rfac) | bank alone: bit 0 at 0.975 of a unit at ff_cold; the operating point converges; every row met at ss_hot and ff_cold (tables below) | band_step 0.147 V at ff_cold, 100 C: no margin |
+| 6 | as 5 with a resistor on every bit (48k/2^k x rfac) and a pull-up PMOS of 2^k fins | bands 0-2 at 0.20 V drift 5-6 % between the halves of the window (ss_hot 0 C, ff_cold 100 C, by hand); the 1-2 step read 0.161 V at ff_cold, 100 C | the plates settle far slower after the start; not understood; dropped |
+| 7 | as 5 with the unit at 180 fins | see the last table | |
+
+Attempt 5 in the tuning bench by hand, bands 0, 1, 2, 3, 4, 8, 15, 16 and 31 only
+(FCPLL_TUNING_CODES, development; schematic):
+
+| corner | band 0, 0.20 / 0.50 V | band 31, 0.20 / 0.50 V | steps 0-1, 1-2, 2-3, 3-4, 15-16 | kvco_ratio | Kvreg |
+|---|---|---|---|---|---|
+| ss_hot, 100 C | 4.513 / 4.941 GHz | 2.055 / 2.223 GHz | 0.123, 0.128, 0.116, 0.125, 0.100 V | 1.146 | 3.93 GHz/V |
+| ff_cold, 0 C | 5.376 / 5.947 GHz | 2.344 / 2.552 GHz | 0.126, 0.122, 0.114, 0.118, 0.100 V | 1.076 | 6.68 GHz/V |
+
+The top steps are now alike at the two extreme corners (0.12-0.13 V), as the skew is gone.
+Band 0 at 0.20 V reads 1.1-1.2 % lower in the second half of its window than in the first (the
+measure's drift warning; the ideal bank's runs drifted up to +1.2 % at ss_hot, 100 C, and
+-0.6 %): the off plates behind the resistors settle over about a nanosecond after the bench's
+start.
+
+Attempt 5 in the tuning bench (`signoff sim signoff/fcpll.toml tuning`, all 32 bands, commit
+45329c5, schematic):
+
+| figure | ss_hot 0 C | ss_hot 100 C | ff_cold 0 C | ff_cold 100 C |
+|---|---|---|---|---|
+| fmin, GHz (at most 3.0) | 1.993 | 2.055 | 2.344 | 2.478 |
+| fmax, GHz (at least 4.5) | 4.875 | 4.941 | 5.948 | 6.161 |
+| band overlap, % (at least 10) | 60.9 | 59.4 | 60.5 | 51.2 |
+| band_step_max, V (at most 0.15) | 0.117 | 0.128 | 0.126 | 0.147 |
+| kvco_ratio_max (at most 1.5) | 1.222 | 1.146 | 1.167 | 1.109 |
+| Kvco, GHz/V | 1.38 | 1.18 | 1.33 | 1.12 |
+| Kvreg, GHz/V | 6.03 | 3.27 | 6.19 | 3.76 |
+| cpu_core_min | 16.92 | 15.94 | 15.00 | 14.59 |
+
+The largest step at ff_cold, 100 C is the top one: the ring's gain there is the lowest of the
+corners (the span of a band over 0.20-0.50 V is 0.24-0.29 of its frequency per volt, against
+0.29-0.34 at 0 C), so the unit was cut to 180 fins (attempt 7). The MOS unit also lifts
+kvco_ratio from 1.03-1.08 to 1.11-1.22 (its capacitance follows the swing, which moves a
+little with vctrl). The bench's CPU grows from 11-12 to 15-17 core-minutes a temperature:
+more bands now hold some of 3.0-4.5 GHz, and each is run at five levels of vctrl.
+
+The drift: with the MOS unit the frequency of the low bands falls by 1.1-1.45 % between the
+first and second half of the bench's window (ss_hot 0 C: 34 of 113 runs beyond 1 %; ff_cold:
+bands 0-2 at 0.20 V), where the ideal bank's runs stayed within 0.6 % but one. It is largest
+with the most bits off and nil at band 31, so it comes from the off plates settling after the
+start; the measured frequency is the mean over the window, so the low bands read up to about
+0.7 % above their settled value. Next step: find what moves the off plates (attempt 6 made it
+worse, against the expectation), or a longer window in the tuning bench for these bands.

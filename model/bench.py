@@ -12,7 +12,6 @@ import numpy as np
 
 from model import loop, noise
 
-SPREADS = ((1.2, 1.2), (0.8, 0.8), (1.2, 0.8), (0.8, 1.2))
 # timing noise of the dividers at each fb edge: an estimate, not simulated (about one
 # inverter's jitter for each of the tap, div2 and divn's retiming stages, on a quiet vreg)
 DIVIDER_SIGMA_S = 30e-15
@@ -33,24 +32,22 @@ def read_isf(path):
     return out
 
 
-def loop_points(p):
-    """One case per N and measured vctrl level of its band."""
-    pts = []
-    for n, b in sorted(p["bands"].items(), key=lambda x: int(x[0])):
-        for k, v in enumerate(p["levels_v"]):
-            pts.append(dict(n=int(n), band=b["band"], vctrl=v, icp=p["icp_a"][k],
-                            kvco=b["kvco_hz_per_v"][k], c_ring=p["c_ring_f"][k]))
-    if any(pt["kvco"] <= 0 for pt in pts):
-        bad = [(pt["n"], pt["vctrl"]) for pt in pts if pt["kvco"] <= 0]
-        raise ValueError(f"ring gain not positive at (N, vctrl) {bad}")
-    return pts
+def loop_params(p):
+    """The loop's parameters from the bench's (params.json): what model.loop.loop_cases takes."""
+    fref = p["fref_hz"]
+    return {"fref_hz": fref, "td_s": 0.5 / fref + float(np.mean(p["td_pd_s"])),
+            "levels_v": p["levels_v"], "icp_a": p["icp_a"], "c_ring_f": p["c_ring_f"],
+            "lpf_nominal": p["lpf_nominal"],
+            "bands": {n: {"band": b["band"], "kvco_hz_per_v": b["kvco_hz_per_v"]}
+                      for n, b in p["bands"].items()}}
 
 
 def figures(p, isf):
     fref = p["fref_hz"]
     lpf = p["lpf_nominal"]
-    td = 0.5 / fref + float(np.mean(p["td_pd_s"]))
-    cases = loop.sweep(loop_points(p), SPREADS, lpf["r1_ohm"], lpf["c1_f"], lpf["c2_f"], td)
+    lp = loop_params(p)
+    td = lp["td_s"]
+    cases = loop.loop_cases(lp)
     worst_pm = min(cases, key=lambda c: c["pm"])
     bw_min = min(cases, key=lambda c: c["fc"])
     bw_max = max(cases, key=lambda c: c["fc"])
@@ -114,6 +111,8 @@ def main(argv=None):
         with open(os.path.join(d, "params.json")) as handle:
             p = json.load(handle)
         isf = read_isf(os.path.join(d, "isf.txt"))
+        with open(os.path.join(d, "loop_params.json"), "w") as handle:
+            json.dump(loop_params(p), handle, indent=1)
         out, (f, spectra, f0) = figures(p, isf)
     except (OSError, ValueError, KeyError) as exc:
         print(f"model.bench: {exc}", file=sys.stderr)

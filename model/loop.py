@@ -65,3 +65,68 @@ def bandwidth_figure(bw_min, bw_max, lo=6e6, hi=15e6):
     low_margin = (bw_min - lo) / lo
     high_margin = (hi - bw_max) / hi
     return bw_min if low_margin <= high_margin else bw_max
+
+
+# the passive spread: (rfac, cfac) pairs applied to R1, C1 and the filter's C2
+SPREADS = ((1.2, 1.2), (0.8, 0.8), (1.2, 0.8), (0.8, 1.2))
+
+
+def loop_cases(p):
+    """Every loop the product can run in, from the model bench's loop parameters `p`: one case
+    per N, measured vctrl level of that N's band (the window vlo, vpre, vhi) and passive pair.
+
+    p: fref_hz, td_s, levels_v, icp_a (a level each), c_ring_f (a level each), lpf_nominal
+    (r1_ohm, c1_f, c2_f) and bands {N: {band, kvco_hz_per_v (a level each)}}."""
+    pts = []
+    for n, b in sorted(p["bands"].items(), key=lambda x: int(x[0])):
+        for k, v in enumerate(p["levels_v"]):
+            pts.append(dict(n=int(n), band=b["band"], vctrl=v, icp=p["icp_a"][k],
+                            kvco=b["kvco_hz_per_v"][k], c_ring=p["c_ring_f"][k]))
+    bad = [(pt["n"], pt["vctrl"]) for pt in pts if pt["kvco"] <= 0]
+    if bad:
+        raise ValueError(f"ring gain not positive at (N, vctrl) {bad}")
+    lpf = p["lpf_nominal"]
+    return sweep(pts, SPREADS, lpf["r1_ohm"], lpf["c1_f"], lpf["c2_f"], p["td_s"])
+
+
+def worst_sensitivity(f, p=None):
+    """Worst |1/(1+G)| and worst |G/(1+G)| at f (Hz) over every case of loop_cases.
+
+    p: the loop parameters (see loop_cases); by default the corner's, corner_params()."""
+    if p is None:
+        p = corner_params()
+    s_worst, h_worst = 0.0, 0.0
+    for c in loop_cases(p):
+        h, e = closed_loop(f, c["icp"], c["kvco"], c["n"], c["r1"], c["c1"], c["c2"], p["td_s"])
+        s_worst, h_worst = max(s_worst, float(abs(e))), max(h_worst, float(abs(h)))
+    return s_worst, h_worst
+
+
+def corner_params(corner=None, netlist=None, folder=None):
+    """The loop parameters the model bench measured at `corner` (default: $SIGNOFF_CORNER, else
+    $FCPLL_CORNER, else tt), from <folder>/<corner>.json (default model/corners), with R1, C1 and C2 read from the
+    loop filter's netlist as it stands ($SIGNOFF_NETLIST when it holds the filter, else
+    blocks/lpf.sp). The pump's and ring's figures are those of the run the file names."""
+    import json
+    import os
+    import re
+    corner = corner or os.environ.get("SIGNOFF_CORNER") or os.environ.get("FCPLL_CORNER") or "tt"
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    path = os.path.join(folder or os.path.join(root, "model", "corners"), f"{corner}.json")
+    with open(path) as handle:
+        p = json.load(handle)
+    texts = []
+    if netlist is None and os.environ.get("SIGNOFF_NETLIST"):
+        netlist = os.environ["SIGNOFF_NETLIST"]
+    for name in (netlist, os.path.join(root, "blocks", "lpf.sp")):
+        if name:
+            with open(name) as handle:
+                text = handle.read()
+            if re.search(r"^\.subckt\s+lpf\b", text, re.M | re.I):
+                texts.append(text)
+    if not texts:
+        raise ValueError("no loop filter netlist")
+    from measure.modelbench import read_lpf
+    r1, c1, c2 = read_lpf(texts[0])
+    p["lpf_nominal"] = {"r1_ohm": r1, "c1_f": c1, "c2_f": c2}
+    return p

@@ -267,3 +267,60 @@ def test_bench_fails_on_missing_isf_figure(tmp_path):
     p["bands"]["16"]["kvco_hz_per_v"][1] = -1e8
     with pytest.raises(ValueError):
         bench.figures(p, ISF)
+
+
+def loop_params(kvco16=KVCO, kvco12=KVCO):
+    return {"fref_hz": 250e6, "td_s": 2.1e-9, "levels_v": [0.25, 0.35, 0.45],
+            "icp_a": [ICP] * 3, "c_ring_f": [0.1e-12] * 3,
+            "lpf_nominal": {"r1_ohm": R1, "c1_f": C1, "c2_f": 0.22e-12},
+            "bands": {"16": {"band": 5, "kvco_hz_per_v": [kvco16] * 3},
+                      "12": {"band": 9, "kvco_hz_per_v": [kvco12] * 3}}}
+
+
+def test_worst_sensitivity_known_answer():
+    # every case alike but for the passive pair: the worst is the max of the four, by hand
+    p = loop_params()
+    f = 50e6
+    want_s, want_h = 0.0, 0.0
+    for n in (12, 16):
+        for rf, cf in loop.SPREADS:
+            c2 = 0.22e-12 * cf + 0.1e-12
+            g = loop.open_loop_gain(f, ICP, KVCO, n, R1 * rf, C1 * cf, c2, 2.1e-9)
+            want_s, want_h = max(want_s, abs(1 / (1 + g))), max(want_h, abs(g / (1 + g)))
+    s, h = loop.worst_sensitivity(f, p)
+    assert s == pytest.approx(want_s, rel=1e-9) and h == pytest.approx(want_h, rel=1e-9)
+    # far above the band the loop does nothing; far inside it the output follows the input
+    assert loop.worst_sensitivity(5e9, p)[0] == pytest.approx(1, abs=0.02)
+    assert loop.worst_sensitivity(20e3, p)[1] == pytest.approx(1, abs=0.01)
+    assert loop.worst_sensitivity(20e3, p)[0] < 0.01
+
+
+def test_worst_sensitivity_takes_the_worst_band_both_ways():
+    f = 30e6
+    hi = loop.worst_sensitivity(f, loop_params(kvco16=2 * KVCO))
+    lo = loop.worst_sensitivity(f, loop_params(kvco12=2 * KVCO))
+    one = loop.worst_sensitivity(f, loop_params())
+    # doubling one band's gain raises the peaking near crossover, whichever N it is
+    assert hi[0] > one[0] * 1.05
+    assert lo[0] > one[0] * 1.05
+    # N = 12 with twice the gain is the faster loop of the two
+    assert lo[0] > hi[0]
+
+
+def test_worst_sensitivity_bad_input_fails(tmp_path):
+    p = loop_params(kvco16=-KVCO)
+    with pytest.raises(ValueError):
+        loop.worst_sensitivity(50e6, p)
+    with pytest.raises(OSError):
+        loop.corner_params("nocorner", folder=str(tmp_path))
+    p = loop_params()
+    del p["lpf_nominal"]
+    (tmp_path / "tt.json").write_text(__import__("json").dumps(p))
+    net = tmp_path / "lpf.sp"
+    net.write_text(".subckt lpf vctrl vss\nR1 vctrl nz {21k*rfac}\nC1 nz vss {9p*cfac}\n"
+                   "C2 vctrl vss {0.22p*cfac}\n.ends lpf\n")
+    q = loop.corner_params("tt", netlist=str(net), folder=str(tmp_path))
+    assert q["lpf_nominal"]["r1_ohm"] == pytest.approx(21e3)
+    net.write_text(".subckt lpf vctrl vss\nR1 vctrl nz 21k\n.ends lpf\n")
+    with pytest.raises(ValueError):
+        loop.corner_params("tt", netlist=str(net), folder=str(tmp_path))

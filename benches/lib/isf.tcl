@@ -15,7 +15,8 @@ proc fcpll::isf_header {dir} {
 #   vreg:   "" for the regulator's own output net vreg, else a value forced through 0.1 ohm
 #   hold:   "lpf" (vctrl from a source through 100 kohm into the loop filter) or "src" (a
 #           noiseless source on vctrl: the noise deck, whose filter noise the model counts)
-#   loads:  1 for the eight output buffers, clock-driver inputs and the divider tap
+#   loads:  1 for the eight output buffers, clock-driver inputs and the divider tap; "pre"
+#           for the divider tap and the buffers' pre-drivers alone (fcpll::isf_outbuf_pre)
 proc fcpll::isf_ring {tag band vreg vctrl hold loads} {
     variable isf_nodes
     set s $tag
@@ -40,10 +41,14 @@ proc fcpll::isf_ring {tag band vreg vctrl hold loads} {
     lappend L "xbank$s $n b4$s b3$s b2$s b1$s b0$s vrr$s 0 bandbank"
     foreach x $n { lappend L "Cw_$x $x 0 {cwire*cfac}" }
     lappend L "Cw_vctrl$s vctrl$s 0 {cwire*cfac}" "Cw_vreg$s vreg$s 0 {cwire*cfac}"
-    if {!$loads} { return $L }
+    if {$loads eq "0"} { return $L }
 
     # output buffers: ck0 = p0, ck90 = p2, ck180 = n0, ck270 = n2, dummies elsewhere
     foreach x $isf_nodes {
+        if {$loads eq "pre"} {
+            lappend L "xob_$x$s $x$s x_$x$s vreg$s 0 outbuf_pre"
+            continue
+        }
         set out [expr {$x in {p0 p2 n0 n2} ? "ck_$x$s" : "dmy_$x$s"}]
         lappend L "xob_$x$s $x$s $out vreg$s vdd 0 outbuf" "Cw_$out $out 0 {cwire*cfac}"
         if {[string match ck_* $out]} {
@@ -56,6 +61,29 @@ proc fcpll::isf_ring {tag band vreg vctrl hold loads} {
     lappend L "Ndq${s}n qi$s q$s 0 0 nmos_rvt nfin=3 l=20n   \$ divn's clock input" "Ndq${s}p qi$s q$s vreg$s vreg$s pmos_rvt nfin=3 l=20n"
     foreach x {q qb qi} { lappend L "Cw_$x$s $x$s 0 {cwire*cfac}" }
     return $L
+}
+
+# The output buffer's pre-drivers on vreg, its own lines (coupling capacitor, bias resistor,
+# the first two inverters and their wire loads) from its netlist: what a ring node drives
+# through the buffer's coupling capacitor. The level restorer on VDD that follows is left out of
+# the node-noise deck only: it is bistable, and with the ring's nodes held at a bias point the
+# deck's operating point failed with it (doc/failures/isf-noise-operating-point.md); it sits
+# two inverting stages behind the ring node.
+proc fcpll::isf_outbuf_pre {} {
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        set text [fcpll::slurp $::env(SIGNOFF_NETLIST)]
+    } else {
+        set text [fcpll::slurp [file join $fcpll::root blocks outbuf.sp]]
+    }
+    if {![regexp -nocase {\.subckt outbuf .*?\.ends} $text cell]} { error "no outbuf subcircuit" }
+    set keep {}
+    foreach l [split $cell \n] {
+        if {[regexp -nocase {^(Cc|Rb|Ni1[pn]|Ni2[pn]|Cw_g|Cw_xb|Cw_x)\s} $l]} {
+            lappend keep [regsub {\$.*} $l {}]
+        }
+    }
+    if {[llength $keep] != 9} { error "outbuf: the pre-drivers' nine lines not found ([llength $keep])" }
+    return [list ".subckt outbuf_pre in x vreg vss" {*}$keep ".ends outbuf_pre"]
 }
 
 # Supplies common to every deck: VDD through 0.1 ohm with local decoupling, the enable.
@@ -213,13 +241,14 @@ proc fcpll::isf_tran {dir name band vreg vctrl op times charge scale tstep tstop
 }
 
 # Node noise and capacitance at the bias points: the eight ring nodes held by sources at each
-# point's voltages (the rest of the ring, its bank and loads at their operating point there),
+# point's voltages (the rest of the ring, its bank, the divider tap and the buffers'
+# pre-drivers at their operating point there),
 # vctrl on a noiseless source. The short-circuit noise current of p0 is read through a
 # current-controlled source; C is the imaginary part of p0's admittance at 100 MHz.
 proc fcpll::isf_noise {dir band vreg vctrl points} {
     variable isf_nodes
     set L [list "* isf: node noise at [llength $points] bias points, band $band" {*}[isf_header $dir] {*}[isf_supply]]
-    lappend L {*}[isf_ring "" $band $vreg $vctrl src 1]
+    lappend L {*}[isf_outbuf_pre] {*}[isf_ring "" $band $vreg $vctrl src pre]
     set first [lindex $points 0]
     foreach n $isf_nodes v [lrange $first 2 9] {
         lappend L "Vf_$n $n 0 dc $v[expr {$n eq "p0" ? " ac 1" : ""}]"

@@ -117,8 +117,9 @@ def main(argv=None):
     except (OSError, ValueError, KeyError) as exc:
         print(f"model.bench: {exc}", file=sys.stderr)
         return 2
-    note = (f"model, N = {int(round(f0 / p['fref_hz']))}, {f0 / 1e9:.2f} GHz, reference noise "
-            f"excluded; ring at FoM {out['vco_fom_used_db']:.1f} dB; estimates")
+    corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("FCPLL_CORNER") or "tt"
+    note = (f"model bench at {corner}, N = {int(round(f0 / p['fref_hz']))}, {f0 / 1e9:.2f} GHz, "
+            f"vctrl at vpre; reference noise excluded; ring at FoM {out['vco_fom_used_db']:.1f} dB")
     noise.write_csv(os.path.join(d, "phase_noise.csv"), f, spectra, f0, note)
     print("# model figures; jitter 10 kHz-100 MHz excludes the reference's own noise; "
           "noise figures are estimates (.noise and the impulse sensitivity; ngspice devices are "

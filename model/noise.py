@@ -1,6 +1,9 @@
 """Phase noise by source and integrated jitter.
 
     python3 -m model.noise plot PHASE_NOISE_CSV PNG
+
+PHASE_NOISE_CSV is the model bench's phase_noise.csv (in its run folder); the plot is the
+estimate the model makes from it, each source's L(f) at the output and their total.
 """
 
 import math
@@ -132,8 +135,9 @@ def plot(csv_path, png_path):
     top = np.max(data[:, 1:])
     ax.set_ylim(top - 80, top + 5)
     ax.set_xlabel("offset frequency (Hz)")
-    ax.set_ylabel("L at the output (dBc/Hz)")
-    ax.set_title(notes[0] if notes else "phase noise by source", fontsize=8)
+    ax.set_ylabel("L at the output (dBc/Hz), model estimate")
+    title = "Phase noise by source, an estimate from the model"
+    ax.set_title(title + ("\n" + notes[0] if notes else ""), fontsize=8)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()

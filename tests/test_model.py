@@ -324,3 +324,36 @@ def test_worst_sensitivity_bad_input_fails(tmp_path):
     net.write_text(".subckt lpf vctrl vss\nR1 vctrl nz 21k\n.ends lpf\n")
     with pytest.raises(ValueError):
         loop.corner_params("tt", netlist=str(net), folder=str(tmp_path))
+
+
+def test_size_score_and_judge():
+    from model import size
+    # margins in per cent of each limit; the worst of the three, a miss negative
+    assert size.score(60.0, 7e6, 12e6, 55.0, (6e6, 15e6)) == pytest.approx(100 * 5 / 55)
+    assert size.score(60.0, 5e6, 12e6, 55.0, (6e6, 15e6)) == pytest.approx(-100 / 6)
+    assert size.score(70.0, 9e6, 16.5e6, 55.0, (6e6, 15e6)) == pytest.approx(-10)
+    p = loop_params()
+    pm, lo, hi = size.judge(p, R1, C1, 0.22e-12)
+    cases = loop.loop_cases(p)
+    assert pm == pytest.approx(min(c["pm"] for c in cases))
+    assert (lo, hi) == (min(c["fc"] for c in cases), max(c["fc"] for c in cases))
+    # twice the pump current: the slowest loop is faster
+    assert size.judge(p, R1, C1, 0.22e-12, 2.0)[1] > lo * 1.5
+
+
+def test_size_search_finds_a_better_loop():
+    from model import size
+    p = loop_params(kvco16=0.6e9, kvco12=0.6e9)        # half the gain: the plan's filter is slow
+    now = size.score(*size.judge(p, R1, C1, 0.22e-12), 55.0, (6e6, 15e6))
+    best = size.search(p, points=4)
+    assert best[0] > now and best[0] > 0
+    pm, lo, hi = size.judge(p, best[1], best[2], best[3], best[4])
+    assert pm >= 55 and 6e6 <= lo and hi <= 15e6
+
+
+def test_size_bad_input_fails(tmp_path):
+    from model import size
+    assert size.main([str(tmp_path / "none.json")]) == 2
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"fref_hz": 250e6}')
+    assert size.main([str(bad)]) == 2

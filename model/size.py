@@ -1,0 +1,96 @@
+"""Loop filter and pump current that the model says meet the phase margin and bandwidth.
+
+    python3 -m model.size LOOP_PARAMS_JSON [--pm 55] [--bw 6e6,15e6]
+
+LOOP_PARAMS_JSON is the model bench's loop_params.json (or model/corners/<corner>.json). Every
+case of model.loop.loop_cases (N, each N's band at vlo, vpre, vhi, the four passive pairs) is
+judged for R1, C1, C2 on a grid and Icp scaled from its measured value; the design kept is the
+one whose worst margin to its limits is largest, in per cent of each limit.
+"""
+
+import argparse
+import copy
+import json
+import sys
+
+import numpy as np
+
+from model import loop
+
+
+def judge(p, r1, c1, c2, icp_scale=1.0):
+    """Worst phase margin (deg) and the smallest and largest bandwidth (Hz) over loop_cases."""
+    q = copy.deepcopy(p)
+    q["lpf_nominal"] = {"r1_ohm": r1, "c1_f": c1, "c2_f": c2}
+    q["icp_a"] = [i * icp_scale for i in p["icp_a"]]
+    cases = loop.loop_cases(q)
+    return (min(c["pm"] for c in cases), min(c["fc"] for c in cases), max(c["fc"] for c in cases))
+
+
+def score(pm, lo, hi, pm_min, bw):
+    """The worst margin to the limits, each in per cent of its limit (negative: a miss)."""
+    return min(100 * (pm - pm_min) / pm_min, 100 * (lo - bw[0]) / bw[0], 100 * (bw[1] - hi) / bw[1])
+
+
+def search(p, pm_min=55.0, bw=(6e6, 15e6), icp_scales=(1.0,), points=9):
+    """Best (score, r1, c1, c2, icp_scale, pm, bw_lo, bw_hi) on a grid around the plan's
+    zero at bandwidth / 6 and pole at 7 x bandwidth."""
+    best = None
+    fc = np.sqrt(bw[0] * bw[1])
+    for s in icp_scales:
+        icp = s * float(np.median(p["icp_a"]))
+        kv = float(np.median([np.median(b["kvco_hz_per_v"]) for b in p["bands"].values()]))
+        n = float(np.median([int(k) for k in p["bands"]]))
+        r0 = 2 * np.pi * n * fc / (icp * kv)
+        for r1 in r0 * np.geomspace(0.6, 1.6, points):
+            for zk in np.geomspace(3, 10, points):          # zero at fc / zk
+                c1 = zk / (2 * np.pi * r1 * fc)
+                for pk in np.geomspace(3, 12, points):      # pole at pk fc (with the ring's C)
+                    c2 = 1 / (2 * np.pi * r1 * pk * fc) - float(np.median(p["c_ring_f"]))
+                    if c2 <= 0:
+                        continue
+                    try:
+                        pm, lo, hi = judge(p, r1, c1, c2, s)
+                    except ValueError:
+                        continue
+                    sc = score(pm, lo, hi, pm_min, bw)
+                    if best is None or sc > best[0]:
+                        best = (sc, r1, c1, c2, s, pm, lo, hi)
+    if best is None:
+        raise ValueError("no loop on the grid has a crossing")
+    return best
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("params")
+    ap.add_argument("--pm", type=float, default=55.0)
+    ap.add_argument("--bw", default="6e6,15e6")
+    a = ap.parse_args(argv)
+    try:
+        with open(a.params) as handle:
+            p = json.load(handle)
+        bw = tuple(float(x) for x in a.bw.split(","))
+        lpf = p["lpf_nominal"]
+        now = judge(p, lpf["r1_ohm"], lpf["c1_f"], lpf["c2_f"])
+        rows = [("now", 1.0, (score(*now, a.pm, bw), lpf["r1_ohm"], lpf["c1_f"], lpf["c2_f"], 1.0) + now)]
+        rows.append(("filter", 1.0, search(p, a.pm, bw)))
+        rows.append(("filter_and_icp", 0.0, search(p, a.pm, bw, icp_scales=(0.5, 0.7, 1.0, 1.4, 2.0))))
+    except (OSError, ValueError, KeyError) as exc:
+        print(f"model.size: {exc}", file=sys.stderr)
+        return 2
+    icp0 = float(np.median(p["icp_a"]))
+    for tag, _, (sc, r1, c1, c2, s, pm, lo, hi) in rows:
+        print(f"{tag}_r1_ohm = {r1:.4g}")
+        print(f"{tag}_c1_f = {c1:.4g}")
+        print(f"{tag}_c2_f = {c2:.4g}")
+        print(f"{tag}_icp_a = {icp0 * s:.4g}")
+        print(f"{tag}_pm_deg = {pm:.4g}")
+        print(f"{tag}_bw_min_mhz = {lo / 1e6:.4g}")
+        print(f"{tag}_bw_max_mhz = {hi / 1e6:.4g}")
+        print(f"{tag}_worst_margin_pct = {sc:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

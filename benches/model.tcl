@@ -23,11 +23,15 @@ set vdd [fcpll::param vdd]
 set fref 250e6
 set tper 4e-9
 set vpre 0.35
-set levels {0.25 0.30 0.35 0.40 0.45}
-set pump_levels {0.25 0.35 0.45}
-# dwell of each step: three periods of the slowest band measured after 0.25 ns of settling
-set dwell 1.3e-9
-set scan_dwell 1.9e-9
+# the window: vlo, vpre, vhi (the ladder's taps)
+set levels {0.25 0.35 0.45}
+set pump_levels $levels
+set kpre [lsearch $levels $vpre]
+# dwell of each step of a band's run: three periods at 0.9 N fref (the band's frequency at
+# vlo, with a band's step of margin) after 0.45 ns in the first step (the ring's start), 0.25 ns
+# in the others
+set first 0.45e-9
+set kvreg_dwell 1.3e-9
 set t_all [clock milliseconds]
 cd $root
 
@@ -43,48 +47,60 @@ proc measure {args} {
     return $d
 }
 
-# windows of a staircase: settle 0.25 ns after each step, stop 20 ps before the next
-proc windows {count dwell} {
+# windows of a staircase: settle 0.25 ns after each step (`first` in the first), stop 20 ps
+# before the next
+proc windows {count dwell {first 0.25e-9}} {
     set w {}
     for {set k 0} {$k < $count} {incr k} {
-        lappend w "[expr {$k * $dwell + 0.25e-9}]:[expr {($k + 1) * $dwell - 0.02e-9}]"
+        set a [expr {$k ? $k * $dwell + 0.25e-9 : $first}]
+        lappend w "$a:[expr {($k + 1) * $dwell - 0.02e-9}]"
     }
     return [join $w ,]
 }
 
 # ---- bands at vpre: a scan, then the band nearest each N fref ---------------------------
-set trim 4
-# from the slowest band down: the regulator then starts near its running point (from the
-# fastest band its vreg sat 35 mV high for nanoseconds)
-set scan {31 24 16 8 2}
-fcpll::osc_staircase $dir oscscan $trim $scan [lrepeat [llength $scan] $vpre] $scan_dwell
-set m [measure measure.osc [file join $dir oscscan.txt] --node v(ck0) --level [expr {$vdd / 2}] \
-    --windows [windows [llength $scan] $scan_dwell]]
-set fscan [lmap k [lsearch -all $scan *] { dict get $m f_$k }]
+# The ring, its bank and loads on vreg from the regulator's operating point, one copy a scanned
+# band in one deck (fcpll::isf_freqs), from the impulse-sensitivity run's folder. Three codes:
+# the bank adds equal units, so the period is close to linear in the code (tt: 14.3 to 15.3 ps
+# a code over codes 2..31), every N's band lies in 0..16, and two codes alone picked bands a
+# code off at tt
+set isfdir [file join $dir isf]
+file mkdir $isfdir
+set scan {16 6 0}
+set ops [dict create 16 [fcpll::isf_op $isfdir 16 $vpre]]
+foreach b $scan { if {$b != 16} { dict set ops $b [fcpll::isf_op_or $isfdir $b $vpre [dict get $ops 16]] } }
+set fs [fcpll::isf_freqs $isfdir $scan $vpre [dict get $ops 16 vreg] $ops scan]
+set fscan [lmap b $scan { dict get $fs $b }]
 set pick [measure measure.modelbench bands --codes [join $scan ,] --f [join $fscan ,] \
     --targets [join [lmap n {12 14 16 18} { expr {$n * $fref} }] ,]]
 set ns {12 14 16 18}
 foreach n $ns k {0 1 2 3} { set band($n) [dict get $pick band_$k]; figure band_n$n $band($n) }
 
-# ---- Kvco: each band at five levels over the window, one run a band --------------------
-# (the band is not switched inside a run: a freshly switched bank reads off for nanoseconds;
-# the first step repeats the first level while the ring settles from its start, unmeasured)
+# ---- Kvco: each band at vpre, vlo, vhi, one run a band ----------------------------------
+# The ring on its regulator with its bank and loads (fcpll::kvco_deck); the band is not
+# switched inside a run (a freshly switched bank reads off for nanoseconds). The run starts at
+# vpre, where its operating point is taken, and its first window skips the ring's start. The
+# frequency is read on the ring's own nodes, p0 - n0.
+set steps [concat $vpre [lsearch -all -inline -not $levels $vpre]]
 set fk {}; set vregk {}
 foreach n $ns {
-    set steps [concat [lindex $levels 0] $levels]
-    fcpll::osc_staircase $dir osc_n$n $trim [lrepeat [llength $steps] $band($n)] $steps $dwell
-    set m [measure measure.osc [file join $dir osc_n$n.txt] --node v(ck0) --level [expr {$vdd / 2}] \
-        --windows [windows [llength $steps] $dwell] --mean v(vreg)]
-    for {set k 1} {$k < [llength $steps]} {incr k} {
+    set b $band($n)
+    if {![dict exists $ops $b]} { dict set ops $b [fcpll::isf_op_or $isfdir $b $vpre [dict get $ops 16]] }
+    set dwell [format %.3g [expr {$first + 0.02e-9 + 3 / (0.9 * $n * $fref)}]]
+    fcpll::model_run $dir osc_n$n [fcpll::kvco_deck $dir osc_n$n $b [dict get $ops $b] $steps $dwell]
+    set m [measure measure.osc [file join $dir osc_n$n.txt] --node v(p0)-v(n0) --level 0 \
+        --windows [windows [llength $steps] $dwell $first] --mean v(vreg)]
+    foreach v $levels {
+        set k [lsearch $steps $v]
         lappend fk [dict get $m f_$k]; lappend vregk [dict get $m v_vreg_$k]
     }
-    figure f_vpre_ghz_n$n [expr {[dict get $m f_3] / 1e9}]
+    figure f_vpre_ghz_n$n [expr {[dict get $m f_0] / 1e9}]
 }
-set vreg16 [lindex $vregk [expr {2 * [llength $levels] + 2}]]
+set vreg16 [lindex $vregk [expr {2 * [llength $levels] + $kpre}]]
 
 # ---- ring control capacitance, supply gain ----------------------------------------------
 fcpll::model_run $dir cring [fcpll::cring_deck $dir $levels $vreg16 $band(16)]
-lassign [fcpll::kvreg_decks $dir $band(16) $vpre $vreg16 $dwell] op tran
+lassign [fcpll::kvreg_decks $dir $band(16) $vpre $vreg16 $kvreg_dwell] op tran
 fcpll::model_run $dir kvreg_op $op
 set ic ".ic"
 foreach e [fcpll::op_nodes [file join $dir kvreg_op.log]] {
@@ -93,8 +109,8 @@ foreach e [fcpll::op_nodes [file join $dir kvreg_op.log]] {
     append ic " v($node)=$value"
 }
 foreach {n level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} { append ic " v($n)=[expr {$level ? $vreg16 : 0}]" }
-lappend tran $ic ".tran 1.5p [expr {2 * $dwell}] 0 1.5p uic" ".control" "set wr_singlescale" \
-    "set wr_vecnames" "run" "wrdata [file join $dir kvreg.txt] v(p0)-v(n0) v(vreg)" ".endc" ".end"
+lappend tran $ic ".tran 1.5p [expr {2 * $kvreg_dwell}] 0 1.5p uic" ".control" "set wr_singlescale" \
+    "set wr_vecnames" "run" "rusage time" "wrdata [file join $dir kvreg.txt] v(p0)-v(n0) v(vreg)" ".endc" ".end"
 fcpll::model_run $dir kvreg [join $tran \n]
 
 # ---- detector and pump: Icp(vctrl), delay, on time --------------------------------------
@@ -104,14 +120,23 @@ fcpll::pump_run $dir $pump_levels $offs $tper 1e-9 $vreg16
 # ---- .noise: pump, R1, regulator, detector ----------------------------------------------
 fcpll::model_run $dir noise_pump [fcpll::noise_pump_deck $dir $vpre]
 set cr [measure measure.modelbench cring [file join $dir cring.txt] --levels [join $levels ,]]
-fcpll::model_run $dir noise_r1 [fcpll::noise_r1_deck $dir [dict get $cr c_ring_f_2]]
+fcpll::model_run $dir noise_r1 [fcpll::noise_r1_deck $dir [dict get $cr c_ring_f_$kpre]]
 fcpll::model_run $dir noise_reg [fcpll::noise_reg_deck $dir $vpre $band(16)]
 fcpll::model_run $dir noise_pfd [fcpll::noise_pfd_deck $dir]
 set blocks_cost $fcpll::model_cost
 
 # ---- the ring's impulse sensitivity -----------------------------------------------------
 set t0 [clock milliseconds]
-set isf [fcpll::isf_run $dir]
+# N = 16's band, found above: no band search of its own
+# 100 steps a cycle and kicks 5 cycles apart (the hand-run bench's 200 and 6 cost 2
+# core-minutes a transient)
+# At ff_cold the reference run stopped at 0.31 ns at 100 steps a cycle ("timestep too small"
+# at vdd, as the buffers start); the run is then made again at 200 steps a cycle
+if {[catch {fcpll::isf_run $isfdir -band $band(16) -steps 100 -spacing 5} isf]} {
+    puts "model bench: the impulse-sensitivity run at 100 steps a cycle failed ($isf); again at 200"
+    set isf [fcpll::isf_run $isfdir -band $band(16) -steps 200 -spacing 5]
+}
+figure isf_steps_a_cycle [dict get $isf steps]
 set isf_wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 set f [open [file join $dir isf.txt] w]
 foreach key {gamma_rms gamma_dc_ratio isf_charge_agreement_pct q_max_c f0_hz power_w in2_per_hz \
@@ -133,3 +158,11 @@ puts [exec python3 -m model.bench $dir 2>@ stderr]
 figure model_blocks_wall_s $blocks_cost
 figure model_isf_wall_s $isf_wall
 figure model_wall_s [expr {([clock milliseconds] - $t_all) / 1000.0}]
+# cost: ngspice's analysis time summed over every run's log (each run single-threaded)
+set cpu 0.0
+foreach log [concat [glob -nocomplain -directory $dir *.log] [glob -nocomplain -directory $isfdir *.log]] {
+    foreach {-> s} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [fcpll::slurp $log]] {
+        set cpu [expr {$cpu + $s}]
+    }
+}
+figure model_cpu_min [expr {$cpu / 60.0}]

@@ -2,6 +2,7 @@
 
 namespace eval fcpll {
     variable isf_nodes {p0 p1 p2 p3 n0 n1 n2 n3}
+    variable isf_cpu 0.0
 }
 
 # Header lines: signoff's, or by hand the corner's models and the cells used here.
@@ -130,6 +131,19 @@ proc fcpll::isf_op {dir band vctrl} {
     }
     if {![dict exists $out vreg]} { error "no vreg in $log" }
     return $out
+}
+
+# The op of `band`, or where it has none (ff_cold, band 0: the ring's metastable point did not
+# converge) the op `other` of another band at the same vctrl: the ring's own nodes and the
+# regulator are the same there, only the bank's internal nodes start off and settle in the
+# first cycles (the band scan reads from 0.7 ns; the kicked runs are read against their
+# unkicked reference run).
+proc fcpll::isf_op_or {dir band vctrl other} {
+    if {[catch {isf_op $dir $band $vctrl} op]} {
+        puts "isf: band $band has no operating point of its own; its runs start from another band's"
+        return $other
+    }
+    return $op
 }
 
 # .ic entries of a transient from the op: ring and bank internals, the filter, and the ring's
@@ -290,8 +304,10 @@ proc fcpll::isf_run {dir args} {
         dict set o $k $v
     }
     dict with o {}
-    if {$kicks < 20 || $spacing < 6 || [llength $charges] != 2} {
-        error "isf_run: needs at least 20 kicks, 6 cycles apart, and two charges"
+    # a kick's phase is read from 3 edges before it and 3 edges from its second edge after it
+    # (measure/isf.py), all between its neighbours: 5 cycles apart at least
+    if {$kicks < 20 || $spacing < 5 || [llength $charges] != 2} {
+        error "isf_run: needs at least 20 kicks, 5 cycles apart, and two charges"
     }
     file mkdir $dir
     foreach old [glob -nocomplain -directory $dir *.txt] { file delete $old }
@@ -306,7 +322,7 @@ proc fcpll::isf_run {dir args} {
     if {$band eq {}} {
         lassign [isf_band $dir $vctrl $vreg $target ops] band f
     } else {
-        if {![dict exists $ops $band]} { dict set ops $band [isf_op $dir $band $vctrl] }
+        if {![dict exists $ops $band]} { dict set ops $band [isf_op_or $dir $band $vctrl [dict get $ops 16]] }
         set f [dict get [isf_freqs $dir $band $vctrl $vreg $ops band$band] $band]
     }
     set op [dict get $ops $band]
@@ -343,7 +359,7 @@ proc fcpll::isf_run {dir args} {
 
     # figures
     fcpll::write [file join $dir isf_params.txt] "nodes = 8\nvdd = $vdd\nwhite_lo_hz = 1e8\nwhite_hi_hz = 1e9"
-    set res [dict create band $band vreg_v $vreg vctrl_v $vctrl]
+    set res [dict create band $band vreg_v $vreg vctrl_v $vctrl steps $steps]
     foreach line [split [isf_py $dir] \n] {
         if {[regexp {^(\w+) = (\S+)$} $line -> k v]} { dict set res $k $v }
     }

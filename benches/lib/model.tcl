@@ -13,31 +13,6 @@ proc fcpll::model_run {dir name text} {
 }
 set ::fcpll::model_cost 0.0
 
-# A 0..VDD staircase of one band bit over the (band, vctrl) steps.
-proc fcpll::bit_pwl {bit bands dwell} {
-    set vdd [param vdd]
-    set levels [lmap b $bands { expr {(($b >> $bit) & 1) ? $vdd : 0} }]
-    return [pwl_steps $levels $dwell]
-}
-
-# The whole IP with vctrl forced through 10 ohm and the band switched through its bits, one
-# (band, vctrl) pair every `dwell`: the ring with its bank, tap, buffers and loads on the
-# regulator's vreg, as the product runs it (dividers held in reset).
-proc fcpll::osc_staircase {dir tag trim bands levels dwell} {
-    set t0 [clock milliseconds]
-    # the operating point at vpre: at ff_cold band 29 had none at vctrl 0.25 V (singular at a
-    # starved ring's internal node); the first, unmeasured step moves vctrl to its level
-    set dc [dc_start $dir [dict create band [lindex $bands 0] trim $trim v 0.35]]
-    set o [dict create band [lindex $bands 0] trim $trim n 16 vforce $levels dwell $dwell dc $dc \
-        tstop [expr {[llength $levels] * $dwell}] out [file join $dir $tag.txt] save {v(ck0) v(vreg)}]
-    set text [top_deck $dir $o]
-    foreach bit {4 3 2 1 0} {
-        set text [regsub -line "^Vb$bit b${bit}_s 0 .*\$" $text "Vb$bit b${bit}_s 0 [bit_pwl $bit $bands $dwell]"]
-    }
-    set ::fcpll::model_cost [expr {$::fcpll::model_cost + ([clock milliseconds] - $t0) / 1000.0}]
-    model_run $dir $tag $text
-}
-
 # Detector and pump from the bias block, vctrl held at each level (the ring's control devices
 # on it, the ring disabled; its bank does not touch vctrl and is left out), ref through 50 ohm and fb through 1 kohm with 20 ps edges;
 # one reference cycle at each fb offset in `offs` (fb late > 0).
@@ -71,7 +46,7 @@ proc fcpll::pump_deck {dir levels offs tper t0 vreg {ic {}}} {
     set line ".ic"
     foreach e $ic { lassign [split $e =] node value; append line " v($node)=$value" }
     lappend L $line ".options method=trap" ".control" "set wr_singlescale" "set wr_vecnames" \
-        "tran 1p $tstop 0 2p uic" "wrdata [file join $dir pump.txt] [join $saves { }]" ".endc" ".end"
+        "tran 1p $tstop 0 2p uic" "rusage time" "wrdata [file join $dir pump.txt] [join $saves { }]" ".endc" ".end"
     return [join $L \n]
 }
 
@@ -121,7 +96,7 @@ proc fcpll::cring_deck {dir levels vreg band} {
         lappend L "xk$k p0_$k p1_$k p2_$k p3_$k n0_$k n1_$k n2_$k n3_$k b4 b3 b2 b1 b0 vreg 0 bandbank"
         lappend prints "i(Vc$k)"
     }
-    lappend L ".option rshunt=1e12" ".control" "ac lin 1 100e6 100e6" \
+    lappend L ".option rshunt=1e12" ".control" "ac lin 1 100e6 100e6" "rusage time" \
         "wrdata [file join $dir cring.txt] [join $prints { }]" ".endc" ".end"
     return [join $L \n]
 }
@@ -162,7 +137,7 @@ proc fcpll::noise_pump_deck {dir vc} {
         "xb iref ib ibo en vdd 0 bias" "Nmo ibo ibo 0 0 nmos_rvt nfin=4 l=20n" "Rir iref 0 {55k*rfac}" \
         "xc up upb dn dnb cpo vpre lo ib en vdd 0 cp" "Ro cpo vc 1k noisy=0" "Vc vc 0 $vc ac 1"
     lappend L ".option rshunt=1e12 klu=0" ".control" "noise v(cpo,vc) Vc dec 10 1e4 1e8" \
-        "setplot noise1" "wrdata [file join $dir noise_pump.txt] onoise_spectrum" ".endc" ".end"
+        "rusage time" "setplot noise1" "wrdata [file join $dir noise_pump.txt] onoise_spectrum" ".endc" ".end"
     return [join $L \n]
 }
 
@@ -172,7 +147,7 @@ proc fcpll::noise_r1_deck {dir cring} {
     set L [list "* model bench: R1 noise at vctrl, loop open" {*}[header $dir lpf]]
     lappend L "xlpf vctrl 0 lpf" "Cring vctrl 0 $cring" "Rdc vctrl 0 1e15 noisy=0" "Iin 0 vctrl 0 ac 1"
     lappend L ".option klu=0" ".control" "noise v(vctrl) Iin dec 10 1e4 1e8" \
-        "setplot noise1" "wrdata [file join $dir noise_r1.txt] onoise_spectrum" ".endc" ".end"
+        "rusage time" "setplot noise1" "wrdata [file join $dir noise_r1.txt] onoise_spectrum" ".endc" ".end"
     return [join $L \n]
 }
 
@@ -188,7 +163,7 @@ proc fcpll::noise_reg_deck {dir vc band} {
         "xbank p0 p1 p2 p3 n0 n1 n2 n3 b4 b3 b2 b1 b0 vreg 0 bandbank"
     foreach b {4 3 2 1 0} { lappend L "Vb$b b$b 0 [expr {(($band >> $b) & 1) ? {{vdd}} : 0}]" }
     lappend L ".option rshunt=1e12 klu=0" ".control" "noise v(vreg) Vvdd dec 10 1e4 1e8" \
-        "setplot noise1" "wrdata [file join $dir noise_reg.txt] onoise_spectrum" ".endc" ".end"
+        "rusage time" "setplot noise1" "wrdata [file join $dir noise_reg.txt] onoise_spectrum" ".endc" ".end"
     return [join $L \n]
 }
 
@@ -218,5 +193,37 @@ proc fcpll::noise_pfd_deck {dir} {
         "let mid = [param vdd] / 2" "meas dc vtrip when v(rckb)=mid" "alter Vref dc = vtrip" \
         "noise v(rckb) Vref dec 20 1e4 1e11" "setplot noise1" \
         "wrdata [file join $dir noise_pfd.txt] onoise_spectrum inoise_spectrum" ".endc" ".end"
+    return [join $L \n]
+}
+
+# The ring on its regulator: bias, ladder (trim 3'b100) and ldo, the ring with its bank, the
+# eight output buffers with the clock driver's inputs and the divider tap (fcpll::isf_ring),
+# vctrl from a source in a staircase of `levels`, one every `dwell`. Started from `op`, the
+# operating point of the regulator and the ring at `band` (fcpll::isf_op, or another band's
+# where that band has none), the ring's nodes in its start pattern. Writes v(p0)-v(n0) and
+# v(vreg) to <tag>.txt.
+proc fcpll::kvco_deck {dir tag band op levels dwell} {
+    set L [list "* model bench: ring on its regulator, band $band, vctrl in steps" {*}[isf_header $dir] {*}[isf_supply]]
+    lappend L "Vt2 trim2 0 {vdd}" "Vt1 trim1 0 0" "Vt0 trim0 0 0"
+    lappend L "xbias iref ibias_cp ibias_ota en vdd 0 bias"
+    lappend L "xladder iref trim2 trim1 trim0 vref vpre vlo vhi 0 ladder"
+    lappend L "xldo vref vreg ibias_ota en vdd 0 ldo"
+    lappend L "Nrcp ibias_cp ibias_cp 0 0 nmos_rvt nfin=4 l=20n   \$ the pump's bias diode"
+    foreach net {iref vref vpre vlo vhi ibias_cp ibias_ota} { lappend L "Cw_$net $net 0 {cwire*cfac}" }
+    lappend L {*}[isf_ring "" $band "" [pwl_steps $levels $dwell] src 1]
+    set vreg [dict get $op vreg]
+    set ic {}
+    dict for {node value} $op {
+        if {[regexp {^xlpf\.|^vctrl$|^(p|n)[0-3]$} $node]} { continue }
+        lappend ic "v($node)=$value"
+    }
+    foreach {x level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} {
+        lappend ic "v($x)=[expr {$level ? $vreg : 0}]"
+    }
+    lappend L ".ic [join $ic { }]"
+    lappend L ".options method=trap reltol=1e-3 rshunt=1e12" \
+        ".tran 1.5p [expr {[llength $levels] * $dwell}] 0 1.5p uic"
+    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "rusage time" \
+        "wrdata [file join $dir $tag.txt] v(p0)-v(n0) v(vreg)" ".endc" ".end"
     return [join $L \n]
 }

@@ -130,11 +130,17 @@ set t0 [clock milliseconds]
 # N = 16's band, found above: no band search of its own
 # 100 steps a cycle and kicks 5 cycles apart (the hand-run bench's 200 and 6 cost 2
 # core-minutes a transient)
-# At ff_cold the reference run stopped at 0.31 ns at 100 steps a cycle ("timestep too small"
-# at vdd, as the buffers start); the run is then made again at 200 steps a cycle
+# At ff_cold the reference run stopped at 0.31 ns at 100 steps a cycle (ngspice's time step
+# collapsed at vdd; at 2 ps a step it stopped at 1.6 ns, at 1.6 ps it ran whole): where a run
+# stops, the whole impulse-sensitivity run is made again at 160 steps a cycle, the stopped
+# run's logs kept as *_first.log (their cost counted)
 if {[catch {fcpll::isf_run $isfdir -band $band(16) -steps 100 -spacing 5} isf]} {
-    puts "model bench: the impulse-sensitivity run at 100 steps a cycle failed ($isf); again at 200"
-    set isf [fcpll::isf_run $isfdir -band $band(16) -steps 200 -spacing 5]
+    if {![regexp {ngspice failed on (\S+)} $isf -> deck]} { puts stderr "model bench: $isf"; exit 3 }
+    puts "isf: [file tail $deck] stopped short at 100 steps a cycle; the run is made again at 160"
+    foreach log [glob -nocomplain -directory $isfdir isf_*.log] {
+        if {![string match *_first.log $log]} { file rename -force $log [regsub {\.log$} $log _first.log] }
+    }
+    set isf [fcpll::isf_run $isfdir -band $band(16) -steps 160 -spacing 5]
 }
 figure isf_steps_a_cycle [dict get $isf steps]
 set isf_wall [expr {([clock milliseconds] - $t0) / 1000.0}]

@@ -1,11 +1,12 @@
 """Loop filter and pump current that the model says meet the phase margin and bandwidth.
 
-    python3 -m model.size LOOP_PARAMS_JSON [--pm 55] [--bw 6e6,15e6]
+    python3 -m model.size LOOP_PARAMS_JSON [MORE_JSON ...] [--pm 55] [--bw 6e6,15e6]
 
-LOOP_PARAMS_JSON is the model bench's loop_params.json (or model/corners/<corner>.json). Every
-case of model.loop.loop_cases (N, each N's band at vlo, vpre, vhi, the four passive pairs) is
-judged for R1, C1, C2 on a grid and Icp scaled from its measured value; the design kept is the
-one whose worst margin to its limits is largest, in per cent of each limit.
+LOOP_PARAMS_JSON is the model bench's loop_params.json (or model/corners/<corner>.json), one a
+corner. Every case of model.loop.loop_cases (N, each N's band at vlo, vpre, vhi, the four
+passive pairs) at every corner given is judged for R1, C1, C2 on a grid and Icp scaled from
+its measured value; the design kept is the one whose worst margin to its limits is largest, in
+per cent of each limit. The grid is centred on the first file's figures.
 """
 
 import argparse
@@ -19,11 +20,14 @@ from model import loop
 
 
 def judge(p, r1, c1, c2, icp_scale=1.0):
-    """Worst phase margin (deg) and the smallest and largest bandwidth (Hz) over loop_cases."""
-    q = copy.deepcopy(p)
-    q["lpf_nominal"] = {"r1_ohm": r1, "c1_f": c1, "c2_f": c2}
-    q["icp_a"] = [i * icp_scale for i in p["icp_a"]]
-    cases = loop.loop_cases(q)
+    """Worst phase margin (deg) and the smallest and largest bandwidth (Hz) over loop_cases,
+    of one corner's parameters `p` or of each of a list of them."""
+    cases = []
+    for one in (p if isinstance(p, list) else [p]):
+        q = copy.deepcopy(one)
+        q["lpf_nominal"] = {"r1_ohm": r1, "c1_f": c1, "c2_f": c2}
+        q["icp_a"] = [i * icp_scale for i in one["icp_a"]]
+        cases += loop.loop_cases(q)
     return (min(c["pm"] for c in cases), min(c["fc"] for c in cases), max(c["fc"] for c in cases))
 
 
@@ -37,6 +41,7 @@ def search(p, pm_min=55.0, bw=(6e6, 15e6), icp_scales=(1.0,), points=9):
     zero at bandwidth / 6 and pole at 7 x bandwidth."""
     best = None
     fc = np.sqrt(bw[0] * bw[1])
+    every, p = p, (p[0] if isinstance(p, list) else p)
     for s in icp_scales:
         icp = s * float(np.median(p["icp_a"]))
         kv = float(np.median([np.median(b["kvco_hz_per_v"]) for b in p["bands"].values()]))
@@ -50,7 +55,7 @@ def search(p, pm_min=55.0, bw=(6e6, 15e6), icp_scales=(1.0,), points=9):
                     if c2 <= 0:
                         continue
                     try:
-                        pm, lo, hi = judge(p, r1, c1, c2, s)
+                        pm, lo, hi = judge(every, r1, c1, c2, s)
                     except ValueError:
                         continue
                     sc = score(pm, lo, hi, pm_min, bw)
@@ -63,19 +68,22 @@ def search(p, pm_min=55.0, bw=(6e6, 15e6), icp_scales=(1.0,), points=9):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("params")
+    ap.add_argument("params", nargs="+")
     ap.add_argument("--pm", type=float, default=55.0)
     ap.add_argument("--bw", default="6e6,15e6")
     a = ap.parse_args(argv)
     try:
-        with open(a.params) as handle:
-            p = json.load(handle)
+        every = []
+        for name in a.params:
+            with open(name) as handle:
+                every.append(json.load(handle))
+        p = every[0]
         bw = tuple(float(x) for x in a.bw.split(","))
         lpf = p["lpf_nominal"]
-        now = judge(p, lpf["r1_ohm"], lpf["c1_f"], lpf["c2_f"])
+        now = judge(every, lpf["r1_ohm"], lpf["c1_f"], lpf["c2_f"])
         rows = [("now", 1.0, (score(*now, a.pm, bw), lpf["r1_ohm"], lpf["c1_f"], lpf["c2_f"], 1.0) + now)]
-        rows.append(("filter", 1.0, search(p, a.pm, bw)))
-        rows.append(("filter_and_icp", 0.0, search(p, a.pm, bw, icp_scales=(0.5, 0.7, 1.0, 1.4, 2.0))))
+        rows.append(("filter", 1.0, search(every, a.pm, bw)))
+        rows.append(("filter_and_icp", 0.0, search(every, a.pm, bw, icp_scales=(0.5, 0.7, 1.0, 1.4, 2.0))))
     except (OSError, ValueError, KeyError) as exc:
         print(f"model.size: {exc}", file=sys.stderr)
         return 2

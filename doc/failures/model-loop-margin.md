@@ -1,4 +1,4 @@
-# Model: phase margin and bandwidth missed at tt (committed ring); met with the re-cut ring
+# Model: phase margin and bandwidth with the committed and the re-cut ring
 
 ## First run: the committed ring
 
@@ -15,24 +15,42 @@ the first loop, R10). The filter was sized for 1.2 GHz/V, so the crossover moved
 Fix: the ring's re-cut for a flat gain over the window (R10). The filter was not re-sized
 against the old curve.
 
-## Second run: the re-cut ring (tt)
+## Second run: the re-cut ring (tt, ss_hot, ff_cold)
 
-Model bench at tt on this branch (`signoff sim signoff/fcpll.toml model --corner tt`, the
-re-cut ring, the committed filter and pump; model figures from schematic block runs):
+Model bench on this branch (`signoff sim signoff/fcpll.toml model --corner C`, the re-cut
+ring, the committed filter R1 = 10.5 kohm, C1 = 9 pF, C2 = 0.22 pF and the committed pump;
+model figures from schematic block runs):
 
-| figure | value |
-|---|---|
-| worst phase margin | 60.2 deg (N = 12, vctrl 0.25 V, R and C x 1.2) |
-| bandwidth, smallest / largest | 7.08 MHz (N = 12, 0.45 V, R x 0.8, C x 1.2) / 13.27 MHz (N = 12, 0.25 V, R x 1.2, C x 0.8) |
-| Icp at vlo / vpre / vhi | 62.4 / 63.0 / 63.6 uA (up and down averaged; up 63.7 to 58.2, down 61.2 to 69.0) |
-| Kvco over vlo / vpre / vhi | N = 12, band 9: 1.23 / 1.19 / 1.15 GHz/V; N = 18, band 1: 1.57 / 1.68 / 1.80 GHz/V |
-| Td | 2.037 ns (Tref/2 plus 37 ps of detector and pump) |
-| ring's control capacitance | 6.1-6.7 fF |
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| worst phase margin (limit 55 deg) | 60.2 deg (N = 12, 0.25 V, R, C x 1.2) | 59.5 (N = 14, 0.45 V, R, C x 1.2) | 56.7 (N = 12, 0.45 V, R, C x 1.2) |
+| bandwidth, smallest - largest (limits 6-15 MHz) | 7.08 - 13.27 MHz | 7.94 - 13.72 | 7.96 - **15.69** (N = 12, 0.45 V, R x 1.2, C x 0.8) |
+| Icp at vlo / vpre / vhi, uA (up and down averaged) | 62.4 / 63.0 / 63.6 | 73.5 / 74.7 / 74.5 | 67.8 / 68.8 / 70.7 |
+| Kvco over the window, GHz/V (lowest - highest of the four bands) | 1.15 - 1.80 | 1.06 - 1.51 | 1.15 - 1.95 |
+| Td (Tref/2 plus detector and pump) | 2.037 ns | 2.052 | 2.029 |
+| ring's control capacitance | 6.1-6.7 fF | 5.9-6.3 | 6.5-7.2 |
 
-Both rows are met at tt with the committed R1 = 10.5 kohm, C1 = 9 pF, C2 = 0.22 pF and the
-pump's 63 uA: the worst margin to a limit is 9.4 % (the phase margin's 60.2 against 55).
-`python3 -m model.size` on this run's loop parameters (a grid over R1, the zero and the pole,
-every case judged) finds R1 = 9.65 kohm, C1 = 9.5 pF, C2 = 0.14 pF at the same pump (61.3 deg,
-6.63-12.48 MHz, worst margin 10.4 %): no change is needed at tt. Halving Icp to 31.5 uA would
-need R1 = 19.3 kohm, C1 = 4.8 pF, C2 = 66 fF for the same margins. The ss_hot and ff_cold runs
-follow below when they are done.
+Phase margin is met at every corner; the bandwidth is met at tt and ss_hot and missed at
+ff_cold by 0.69 MHz (4.6 % over 15 MHz), where the pump is 9 % stronger than at tt and the
+ring's gain at N = 12 rises to 1.39 GHz/V at vhi.
+
+**Cause.** The filter was sized for the plan's Icp = 80 uA and Kvco = 1.2 GHz/V at N = 16;
+with the re-cut ring the loop gain Icp Kvco R1 / N spreads 2.2-fold over N = 12..18, the
+window, the passive pairs and the corners, against the 2.5-fold window 6-15 MHz, and the
+committed values sit high in it.
+
+**What the model says would meet both rows at all three corners** (`python3 -m model.size`
+on the three runs' loop parameters, every case at every corner judged, a grid of nine values
+each of R1, the zero and the pole):
+
+| choice | R1 | C1 | C2 | Icp | worst PM | bandwidth | worst margin to a limit |
+|---|---|---|---|---|---|---|---|
+| committed | 10.5 kohm | 9 pF | 0.22 pF | 63 uA (tt) | 56.7 deg | 7.08 - 15.69 MHz | -4.6 % |
+| filter only | 9.65 kohm | 15.0 pF | 0.28 pF | as committed | 57.6 deg | 6.44 - 14.40 MHz | 4.0 % |
+| pump halved | 19.3 kohm | 7.5 pF | 0.14 pF | 31.5 uA (tt) | 57.6 deg | 6.44 - 14.39 MHz | 4.1 % |
+
+The filter-only choice lowers R1 by 8 % (the bandwidth's top end comes down) and raises C1
+(the zero moves down to 1.1 MHz, which keeps the margin as the crossover falls). It leaves
+about 4 % to the nearest limit: the loop's gain spread is close to the window's own. More room
+needs a narrower spread: Icp x R1 held over the corners (the plan's +-15 %, R6), or the ring's
+gain at N = 12 and N = 18 brought together (the bands' Kvco differs 1.5-fold at tt).

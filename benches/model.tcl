@@ -145,7 +145,7 @@ if {[catch {fcpll::isf_run $isfdir -band $band(16) -steps 100 -spacing 5} isf]} 
 figure isf_steps_a_cycle [dict get $isf steps]
 set isf_wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 set f [open [file join $dir isf.txt] w]
-foreach key {gamma_rms gamma_dc_ratio isf_charge_agreement_pct q_max_c f0_hz power_w in2_per_hz \
+foreach key {gamma_rms gamma_dc gamma_dc_ratio isf_charge_agreement_pct q_max_c f0_hz power_w in2_per_hz \
         flicker_corner_hz vco_fom_estimate_db} {
     if {![dict exists $isf $key]} { puts stderr "model bench: the ISF run gave no $key"; exit 3 }
     puts $f "$key = [dict get $isf $key]"

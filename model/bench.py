@@ -24,7 +24,7 @@ def read_isf(path):
             if "=" in line and not line.lstrip().startswith("#"):
                 k, v = line.split("=", 1)
                 out[k.strip()] = float(v)
-    need = ("gamma_rms", "gamma_dc_ratio", "isf_charge_agreement_pct", "q_max_c", "f0_hz",
+    need = ("gamma_rms", "gamma_dc", "gamma_dc_ratio", "isf_charge_agreement_pct", "q_max_c", "f0_hz",
             "power_w", "in2_per_hz", "flicker_corner_hz", "vco_fom_estimate_db")
     missing = [k for k in need if k not in out or not math.isfinite(out[k])]
     if missing:
@@ -70,6 +70,7 @@ def figures(p, isf):
     l_used = noise.l_of_fom(fom_used, isf["f0_hz"], isf["power_w"])
     out.update(vco_fom_estimate_db=fom_est, vco_fom_used_db=fom_used,
                isf_charge_agreement_pct=isf["isf_charge_agreement_pct"],
+               gamma_rms=isf["gamma_rms"], gamma_dc=isf["gamma_dc"],
                flicker_corner_mhz=isf["flicker_corner_hz"] / 1e6,
                gamma_dc_ratio=isf["gamma_dc_ratio"], ring_l_1mhz_dbc_hz=l_used)
 

@@ -233,7 +233,7 @@ def bench_params():
     }
 
 
-ISF = dict(gamma_rms=0.5, gamma_dc_ratio=0.1, isf_charge_agreement_pct=3.0, q_max_c=20e-15,
+ISF = dict(gamma_rms=0.5, gamma_dc=0.05, gamma_dc_ratio=0.1, isf_charge_agreement_pct=3.0, q_max_c=20e-15,
            f0_hz=4e9, power_w=2e-3, in2_per_hz=1e-23, flicker_corner_hz=1e6,
            vco_fom_estimate_db=-160.0)
 
@@ -242,6 +242,7 @@ def test_bench_floor_and_worst():
     from model import bench
     out, _ = bench.figures(bench_params(), ISF)
     assert out["vco_fom_estimate_db"] == -160.0
+    assert out["gamma_rms"] == 0.5 and out["gamma_dc"] == 0.05
     assert out["vco_fom_used_db"] == -153.0
     out2, _ = bench.figures(bench_params(), dict(ISF, vco_fom_estimate_db=-140.0))
     assert out2["vco_fom_used_db"] == -140.0

@@ -20,3 +20,13 @@ ff_cold; the three transients are 95 % of it.
 0.4 core-minutes). A larger saving needs the reference run gone: for that the start state
 must already hold the bank's switched-off plates at their running level (for example from a
 short run at a coarse step), so that no drift is left for the reference to take out. Not tried.
+
+**Attempt 2 (the model bench, re-cut ring).** The model bench passes N = 16's band (no search),
+asks for 100 steps a cycle and kicks 5 cycles apart (the fewest measure/isf.py can read: 3
+edges before a kick and 3 from its second edge after, all between its neighbours). At tt the
+three transients took 92, 67 and 80 s of analysis with other benches running, and the charge
+sizes agreed within 1.25 % (0.12 % at ss_hot). At ff_cold the reference run stopped at 0.31 ns
+at 100 steps a cycle (ngspice's time step collapsed at vdd; at 125 steps it stopped at 1.6 ns,
+at 160 it ran whole), so there the bench makes the run again at 160 steps a cycle. The hand-run
+bench (benches/isf.tcl) keeps its defaults, 200 steps and 6 cycles. See also
+doc/failures/model-cost.md.

@@ -3,8 +3,9 @@
 #
 #   FCPLL_CORNER=tt tclsh benches/model.tcl
 #
-# Every run is sequential, one ngspice at a time. Figures print as name = value; cost is the
-# summed wall time of the runs (each single-threaded).
+# Every run is sequential, one ngspice at a time. Figures print as name = value; model_cpu_min
+# is ngspice's analysis time summed over every run's log (each run single-threaded), the
+# *_wall_s figures the wall time of its parts.
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib loopdeck.tcl]
 source [file join [file dirname [info script]] lib topdeck.tcl]

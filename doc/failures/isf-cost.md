@@ -25,7 +25,7 @@ short run at a coarse step), so that no drift is left for the reference to take 
 asks for 100 steps a cycle and kicks 5 cycles apart (the fewest measure/isf.py can read: 3
 edges before a kick and 3 from its second edge after, all between its neighbours). At tt the
 three transients took 92, 67 and 80 s of analysis with other benches running, and the charge
-sizes agreed within 1.25 % (0.12 % at ss_hot). At ff_cold the reference run stopped at 0.31 ns
+sizes agreed within 1.25 % (0.12 % at ss_hot; 2.87 % at ff_cold at 160 steps a cycle). At ff_cold the reference run stopped at 0.31 ns
 at 100 steps a cycle (ngspice's time step collapsed at vdd; at 2 ps a step, about 127 a cycle, it stopped at 1.6 ns;
 at 1.6 ps, 159 a cycle, it ran whole), so there the bench makes the run again at 160 steps a cycle. The hand-run
 bench (benches/isf.tcl) keeps its defaults, 200 steps and 6 cycles. See also

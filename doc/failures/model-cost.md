@@ -33,3 +33,19 @@ dividers and window comparator are evaluated at every step while doing nothing h
 1, 2 with a whole-IP scan, the Kvco runs still whole-IP, 120 steps a cycle and 6 cycles
 apart) cost 8.89 core-minutes at tt (model_cpu_min, two benches at once). Item 3 then cut the
 gain runs from 190 s to 93 s at tt.
+
+**Result.** `signoff sim signoff/fcpll.toml model --corner C` with this branch, other benches
+running on the machine (model_cpu_min, ngspice's analysis time summed over every log):
+
+| corner | core-minutes | wall | the largest runs (analysis s) |
+|---|---|---|---|
+| tt | 6.57 | 408 s | pump 86, the three kicked transients 57 each, scan 23, gain runs 16-21 |
+| ss_hot | 6.09 | 377 s | pump 83, kicked transients 55-66 |
+| ff_cold | 8.63 | 539 s | kicked transients 83-93 at 160 steps a cycle, pump 82, band 0's failed operating point 38 |
+
+An earlier tt run of the same decks under a heavier load counted 8.54 core-minutes, so the
+figure moves with the machine's load by about a third. At ff_cold the cost above 8 is the
+fallbacks': band 0 of the scan has no operating point of its own (38 s spent finding that)
+and the sensitivity run at 100 steps a cycle stops, so it runs at 160. Next, if needed: a scan
+code other than 0 at ff_cold, and the pump's three copies (each with the disabled ring on its
+vctrl, which the held source makes idle) are now the largest single run.

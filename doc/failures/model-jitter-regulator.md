@@ -30,7 +30,7 @@ ring; model estimates, worst at N = 12, vctrl at vpre, the corner's passives):
 |---|---|---|---|---|---|---|---|---|
 | tt | 4.33 ps | 2.81 | 3.27 | 0.35 | 0.17 | 0.17 | 6.54 GHz/V | -149.8 dB |
 | ss_hot | 4.25 ps | 1.11 | 4.07 | 0.35 | 0.19 | 0.29 | 4.54 GHz/V | -147.9 dB |
-| ff_cold | 6.48 ps | 5.87 | 2.72 | 0.33 | 0.16 | 0.15 | 7.78 GHz/V | -150.6 dB |
+| ff_cold | 6.46 ps | 5.87 | 2.67 | 0.33 | 0.16 | 0.15 | 7.78 GHz/V | -150.8 dB |
 
 The re-cut ring halves the supply gain (12.7 to 6.5 GHz/V at tt), and the regulator's share
 falls from 10.3 to 2.8 ps at tt, but the row (4 ps) is still missed at every corner. Two

@@ -41,16 +41,17 @@ committed values sit high in it.
 
 **What the model says would meet both rows at all three corners** (`python3 -m model.size`
 on the three runs' loop parameters, every case at every corner judged, a grid of nine values
-each of R1, the zero and the pole):
+each of R1, the zero and the pole; the filter-only row from a finer grid of fifteen, by
+`model.size.search` with points=15):
 
 | choice | R1 | C1 | C2 | Icp | worst PM | bandwidth | worst margin to a limit |
 |---|---|---|---|---|---|---|---|
 | committed | 10.5 kohm | 9 pF | 0.22 pF | 63 uA (tt) | 56.7 deg | 7.08 - 15.69 MHz | -4.6 % |
-| filter only | 9.65 kohm | 15.0 pF | 0.28 pF | as committed | 57.6 deg | 6.44 - 14.40 MHz | 4.0 % |
+| filter only | 9.65 kohm | 13.4 pF | 0.28 pF | as committed | 57.3 deg | 6.45 - 14.38 MHz | 4.1 % |
 | pump halved | 19.3 kohm | 7.5 pF | 0.14 pF | 31.5 uA (tt) | 57.6 deg | 6.44 - 14.39 MHz | 4.1 % |
 
 The filter-only choice lowers R1 by 8 % (the bandwidth's top end comes down) and raises C1
-(the zero moves down to 1.1 MHz, which keeps the margin as the crossover falls). It leaves
+(the zero moves down to 1.2 MHz, which keeps the margin as the crossover falls). It leaves
 about 4 % to the nearest limit: the loop's gain spread is close to the window's own. More room
 needs a narrower spread: Icp x R1 held over the corners (the plan's +-15 %, R6), or the ring's
 gain at N = 12 and N = 18 brought together (the bands' Kvco differs 1.5-fold at tt).

@@ -136,3 +136,26 @@ with the most bits off and nil at band 31, so it comes from the off plates settl
 start; the measured frequency is the mean over the window, so the low bands read up to about
 0.7 % above their settled value. Next step: find what moves the off plates (attempt 6 made it
 worse, against the expectation), or a longer window in the tuning bench for these bands.
+
+Attempt 7 (unit 180 fins, commit 19db3e8) in the tuning bench (`signoff sim
+signoff/fcpll.toml tuning --corner C`, all 32 bands, schematic; the first ff_cold run was cut
+off when its two ngspice processes died at the same second with nothing in their logs, while
+the machine was out of memory, and was run again):
+
+| figure | tt 0 C | tt 100 C | ss_hot 0 C | ss_hot 100 C | ff_cold 0 C | ff_cold 100 C |
+|---|---|---|---|---|---|---|
+| fmin, GHz (at most 3.0) | 2.268 | 2.368 | 2.106 | 2.170 | 2.480 | 2.622 |
+| fmax, GHz (at least 4.5) | 5.334 | 5.465 | 4.868 | 4.937 | 5.940 | 6.156 |
+| band overlap, % (at least 10) | 66.7 | 59.4 | 64.9 | 61.3 | 63.6 | 55.9 |
+| band_step_max, V (at most 0.15) | 0.107 | 0.123 | 0.106 | 0.117 | 0.113 | 0.134 |
+| kvco_ratio_max (at most 1.5) | 1.142 | 1.150 | 1.226 | 1.163 | 1.181 | 1.143 |
+| band nearest 4 GHz at 0.35 V (N = 16) | 7 | 9 | 5 | 5 | 11 | 13 |
+| Kvco there, GHz/V | 1.41 | 1.20 | 1.36 | 1.20 | 1.33 | 1.12 |
+| Kvreg there, GHz/V | 6.23 | 3.76 | 5.86 | 3.76 | 6.16 | 3.76 |
+| runs drifting beyond 1 %, worst | 21 of 121, -1.26 % | 5 of 121, -1.47 % | 34 of 118, -1.51 % | 5 of 118, -1.33 % | 7 of 124, -1.16 % | 5 of 127, -1.55 % |
+| cpu_core_min | 12.57 | 11.80 | 14.83 | 14.17 | 12.30 | 12.19 |
+
+Every row of the task is met at every corner and both temperatures; the least margins are
+band_step 0.134 V at ff_cold, 100 C (11 %), fmin 2.62 GHz at ff_cold, 100 C (13 %) and fmax
+4.87 GHz at ss_hot, 0 C (8 %). The drift above stands (next step in the section before).
+Kvreg is 2.7-4.6 times Kvco (R11): the ring's supply gain was not worked on in this round.

@@ -91,7 +91,7 @@ shorter on bit 0 than on bit 4; at ff_cold the fin is strong enough that about a
 | 3 | the unit as an NMOS gate capacitor, 200 fins, switch 8 fins a unit, pull-ups as 4- and 2-stacks on bits 0 and 1 | bank alone: bit 0 at 0.95 of a unit, and the unit moves 1.3 times from ss_hot to ff_cold (the ring's node 1.2 times): skew gone | the tuning chain's operating point failed at ff_cold, 0 C, band 1 (transient op, time step too small): the off stack's inner nodes float |
 | 4 | as 3 with one pmos_sram fin as pull-up | bit 0 at 0.77 of a unit at ff_cold | no weaker than the rvt fin; dropped |
 | 5 | as 3 with one rvt fin and a resistor in series on bits 0-2 (48k, 24k, 12k x rfac) | bank alone: bit 0 at 0.975 of a unit at ff_cold; the operating point converges; every row met at ss_hot and ff_cold (tables below) | band_step 0.147 V at ff_cold, 100 C: no margin |
-| 6 | as 5 with a resistor on every bit (48k/2^k x rfac) and a pull-up PMOS of 2^k fins | bands 0-2 at 0.20 V drift 5-6 % between the halves of the window (ss_hot 0 C, ff_cold 100 C, by hand); the 1-2 step read 0.161 V at ff_cold, 100 C | the plates settle far slower after the start; not understood; dropped |
+| 6 | as 5 with a resistor on every bit (48k/2^k x rfac), a pull-up PMOS of 2^k fins and the unit at 180 fins | bands 0-2 at 0.20 V drift 5-6 % between the halves of the window (ss_hot 0 C, ff_cold 100 C, by hand); the 1-2 step read 0.161 V at ff_cold, 100 C | the plates settle far slower after the start; not understood; dropped |
 | 7 | as 5 with the unit at 180 fins | see the last table | |
 
 Attempt 5 in the tuning bench by hand, bands 0, 1, 2, 3, 4, 8, 15, 16 and 31 only

@@ -123,3 +123,9 @@ capacitance 6.1 fF (the transconductor's gate alone), locked at 221 ns, static p
 0.16 ps, step_error_pct 4.15 %. Attempt 11 is kept out of blocks/ring.sp (it is commit
 c7d00ad, branch h/ring2) until the loop bench has run at ss_hot and ff_cold with it and the
 bank unit has been re-cut for band_step.
+
+Bank re-cut for this ring (doc/failures/bandbank-overlap-vs-range.md, third round): the
+bank's unit is now an NMOS gate capacitor of 180 fins, and the tuning bench meets band_step,
+range, overlap and kvco_ratio at tt, ss_hot and ff_cold, both temperatures. Kvreg with it:
+5.9-6.2 GHz/V at 0 C and 3.8 GHz/V at 100 C, 2.7-4.6 times Kvco; the supply-gain step above
+(Nsk's drain, the head's output conductance) was not taken in that round.

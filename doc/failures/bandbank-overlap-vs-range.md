@@ -91,7 +91,7 @@ shorter on bit 0 than on bit 4; at ff_cold the fin is strong enough that about a
 | 3 | the unit as an NMOS gate capacitor, 200 fins, switch 8 fins a unit, pull-ups as 4- and 2-stacks on bits 0 and 1 | bank alone: bit 0 at 0.95 of a unit, and the unit moves 1.3 times from ss_hot to ff_cold (the ring's node 1.2 times): skew gone | the tuning chain's operating point failed at ff_cold, 0 C, band 1 (transient op, time step too small): the off stack's inner nodes float |
 | 4 | as 3 with one pmos_sram fin as pull-up | bit 0 at 0.77 of a unit at ff_cold | no weaker than the rvt fin; dropped |
 | 5 | as 3 with one rvt fin and a resistor in series on bits 0-2 (48k, 24k, 12k x rfac) | bank alone: bit 0 at 0.975 of a unit at ff_cold; the operating point converges; every row met at ss_hot and ff_cold (tables below) | band_step 0.147 V at ff_cold, 100 C: no margin |
-| 6 | as 5 with a resistor on every bit (48k/2^k x rfac) and a pull-up PMOS of 2^k fins | bands 0-2 at 0.20 V drift 5-6 % between the halves of the window (ss_hot 0 C, ff_cold 100 C, by hand); the 1-2 step read 0.161 V at ff_cold, 100 C | the plates settle far slower after the start; not understood; dropped |
+| 6 | as 5 with a resistor on every bit (48k/2^k x rfac), a pull-up PMOS of 2^k fins and the unit at 180 fins | bands 0-2 at 0.20 V drift 5-6 % between the halves of the window (ss_hot 0 C, ff_cold 100 C, by hand); the 1-2 step read 0.161 V at ff_cold, 100 C | the plates settle far slower after the start; not understood; dropped |
 | 7 | as 5 with the unit at 180 fins | see the last table | |
 
 Attempt 5 in the tuning bench by hand, bands 0, 1, 2, 3, 4, 8, 15, 16 and 31 only
@@ -136,3 +136,26 @@ with the most bits off and nil at band 31, so it comes from the off plates settl
 start; the measured frequency is the mean over the window, so the low bands read up to about
 0.7 % above their settled value. Next step: find what moves the off plates (attempt 6 made it
 worse, against the expectation), or a longer window in the tuning bench for these bands.
+
+Attempt 7 (unit 180 fins, commit 19db3e8) in the tuning bench (`signoff sim
+signoff/fcpll.toml tuning --corner C`, all 32 bands, schematic; the first ff_cold run was cut
+off when its two ngspice processes died at the same second with nothing in their logs, while
+the machine was out of memory, and was run again):
+
+| figure | tt 0 C | tt 100 C | ss_hot 0 C | ss_hot 100 C | ff_cold 0 C | ff_cold 100 C |
+|---|---|---|---|---|---|---|
+| fmin, GHz (at most 3.0) | 2.268 | 2.368 | 2.106 | 2.170 | 2.480 | 2.622 |
+| fmax, GHz (at least 4.5) | 5.334 | 5.465 | 4.868 | 4.937 | 5.940 | 6.156 |
+| band overlap, % (at least 10) | 66.7 | 59.4 | 64.9 | 61.3 | 63.6 | 55.9 |
+| band_step_max, V (at most 0.15) | 0.107 | 0.123 | 0.106 | 0.117 | 0.113 | 0.134 |
+| kvco_ratio_max (at most 1.5) | 1.142 | 1.150 | 1.226 | 1.163 | 1.181 | 1.143 |
+| band nearest 4 GHz at 0.35 V (N = 16) | 7 | 9 | 5 | 5 | 11 | 13 |
+| Kvco there, GHz/V | 1.41 | 1.20 | 1.36 | 1.20 | 1.33 | 1.12 |
+| Kvreg there, GHz/V | 6.23 | 3.76 | 5.86 | 3.76 | 6.16 | 3.76 |
+| runs drifting beyond 1 %, worst | 21 of 121, -1.26 % | 5 of 121, -1.47 % | 34 of 118, -1.51 % | 5 of 118, -1.33 % | 7 of 124, -1.16 % | 5 of 127, -1.55 % |
+| cpu_core_min | 12.57 | 11.80 | 14.83 | 14.17 | 12.30 | 12.19 |
+
+Every row of the task is met at every corner and both temperatures; the least margins are
+band_step 0.134 V at ff_cold, 100 C (11 %), fmin 2.62 GHz at ff_cold, 100 C (13 %) and fmax
+4.87 GHz at ss_hot, 0 C (8 %). The drift above stands (next step in the section before).
+Kvreg is 2.7-4.6 times Kvco (R11): the ring's supply gain was not worked on in this round.

@@ -159,3 +159,9 @@ Every row of the task is met at every corner and both temperatures; the least ma
 band_step 0.134 V at ff_cold, 100 C (11 %), fmin 2.62 GHz at ff_cold, 100 C (13 %) and fmax
 4.87 GHz at ss_hot, 0 C (8 %). The drift above stands (next step in the section before).
 Kvreg is 2.7-4.6 times Kvco (R11): the ring's supply gain was not worked on in this round.
+
+Planted fault bank_bit_swap (tests/faults/bank_bit_swap.patch: bit 1's and bit 2's buffers
+take each other's input), by hand on a patched copy: `FCPLL_CORNER=tt
+FCPLL_TUNING_CODES="0 1 2 3 4 5 6 7" tclsh benches/tuning.tcl` (bands 0-7 only, 2.4
+core-minutes, schematic) gives band_overlap_pct -6.7 % and band_step_max_v 0.319 V, against
+the limit's 10 %; the whole bench with the patch runs in signoff's fault check.

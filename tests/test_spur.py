@@ -38,3 +38,73 @@ def test_garbled_input_fails(tmp_path):
         spur.load(p)
     with pytest.raises(FileNotFoundError):
         spur.load(tmp_path / "none.txt")
+
+
+def test_secant_exact_on_a_line():
+    # Q = 80 uA x (o - 3 ps): zero at 3 ps from either pair of points, in either order
+    q = lambda o: 80e-6 * (o - 3e-12)
+    assert spur.secant(0.0, q(0.0), 5e-12, q(5e-12)) == pytest.approx(3e-12)
+    assert spur.secant(5e-12, q(5e-12), -1e-12, q(-1e-12)) == pytest.approx(3e-12)
+    with pytest.raises(ValueError):
+        spur.secant(1e-12, 1e-16, 1e-12, 1e-16)
+
+
+def test_relative_to_seed_zero():
+    # seeds against seed 0 of the same run, moved to the nominal balance
+    assert spur.relative({"0": 2.0, "1": 3.0, "2": 0.5}, -1.0) == pytest.approx([0.0, -2.5])
+
+
+def test_worst_either_order():
+    assert spur.worst({0.25: 4.0, 0.45: 9.0}) == (0.45, 9.0)
+    assert spur.worst({0.45: 9.0, 0.25: 4.0}) == (0.45, 9.0)
+    assert spur.worst({0.25: -80.0, 0.45: -90.0}) == (0.25, -80.0)
+    assert spur.worst({0.45: -90.0, 0.25: -80.0}) == (0.25, -80.0)
+
+
+def test_pulse_gains_and_spread():
+    # ideal 80 uA pump: every pulse's charge over its error is 80 uA; a weak down side shows
+    q0 = 0.1e-15
+    q = {3: q0 + 80e-6 * 20e-12, 4: q0 - 80e-6 * 20e-12, 5: q0 + 80e-6 * 100e-12, 6: q0 - 40e-6 * 100e-12}
+    g = spur.pulse_gains(q, q0)
+    assert g["up_20ps"] == pytest.approx(80e-6)
+    assert g["dn_20ps"] == pytest.approx(80e-6)
+    assert g["dn_100ps"] == pytest.approx(40e-6)
+    assert spur.gain_spread(g) == pytest.approx(100 * 40 / 70)
+    # a pulse of the wrong sign fails
+    q[4] = q0 + 1e-15
+    with pytest.raises(ValueError):
+        spur.gain_spread(spur.pulse_gains(q, q0))
+
+
+def test_pole():
+    # C2 << C1: pole near 1/(2 pi R1 C2) = 68.9 MHz for 10.5 k and 0.22 pF
+    assert spur.pole_hz(10.5e3, 9e-12, 0.22e-12) == pytest.approx(70.6e6, rel=1e-3)
+
+
+def test_seed_charges(tmp_path):
+    # 1 uA from the pump into vctrl flows into the holding source's + node: 4 fC a cycle
+    t = np.arange(0, 9e-9, 1e-12)
+    p = tmp_path / "seeds1.txt"
+    cols = np.column_stack([t, 1e-6 * np.ones_like(t)])
+    p.write_text("time i(vcs7_045)\n" + "\n".join(f"{a:.6e} {b:.6e}" for a, b in cols) + "\n")
+    q = spur.seed_charges(p)
+    assert list(q) == [("7", "0.45")]
+    assert q[("7", "0.45")][1] == pytest.approx(4e-15, rel=1e-3)
+    p.write_text("time i(vx)\n" + "\n".join(f"{a:.6e} {b:.6e}" for a, b in cols) + "\n")
+    with pytest.raises(ValueError):
+        spur.seed_charges(p)
+
+
+def test_garbled_table(tmp_path):
+    p = tmp_path / "step.txt"
+    p.write_text("3 0.25 1e-12\n4 0.25\n")
+    with pytest.raises(ValueError):
+        spur.read_table(p)
+
+
+def test_newton_on_grid():
+    # 80 uA slope, 0.4 fC at 2 ps: the zero is at -3 ps; a step under half a grid point moves one
+    assert spur.newton(2e-12, 0.4e-15, 80e-6) == pytest.approx(-3e-12)
+    assert spur.newton(2e-12, 0.01e-15, 80e-6) == pytest.approx(1e-12)
+    assert spur.newton(2e-12, -0.01e-15, 80e-6) == pytest.approx(3e-12)
+    assert spur.grid(-1.083e-12) == pytest.approx(-1e-12)

@@ -1,14 +1,22 @@
-# spur: mismatch seeds not run; ring gain from a short run
+# spur: the 30-seed loop
 
-The bench writes per-seed copies of pfd and cp with delvtrand (held_deck takes a seed list),
-but the 30-seed loop is not wired in: the nominal held deck of three pfd + cp pairs over seven
-cycles costs about 1.5 core-minutes at tt, so 30 seeds at three cycles would be about 20
-core-minutes against the 5 allowed. static_phase_error_3sigma_ps is not printed.
+The 30 named seeds run in two decks of 31 pfd + cp copies (seed 0 has no mismatch), vctrl held
+at the point of the largest nominal balance offset. Run 1 puts fb at the nominal balance for
+every seed; run 2 at each seed's Newton step on the nominal slope; a secant step through the
+two gives the seed's balance. What failed on the way:
 
-You can cut the cost by running the seeds for two cycles only (zero offset, the nominal slope)
-and by putting several seeds in one deck.
+1. The operating point of pfd + cp (even three copies, no ring) does not converge ("timestep
+   too small" at node vdd after a minute). Fix: every pump deck starts from `uic`, with the
+   dump node and the filter set to the point by `.ic`, and measures the second cycle.
+2. 31 copies on one 0.1 ohm supply and one ref source stalled at the first ref edge (node vdd,
+   then node ref). Fix: each copy has its own ref and fb sources and its own supply branch, so
+   no copy loads a net that the nominal run does not; the supply ramps in 0.2 ns.
+3. A 10 ps largest step stalled at the first ref edge; 4 ps runs (2 s per copy and cycle, half
+   the cost of 2 ps), but shifts every copy's charge by about 0.12 fC against 2 ps (about
+   1.2 ps of offset) while the seed-to-seed differences agree within 0.005 fC. Fix: each
+   seed's offset is taken against seed 0 of the same run and added to the nominal balance of
+   the loaded run (2 ps step), so the common shift cancels.
 
-The ring's gain here comes from 3 ns runs at vctrl -+25 mV (band from the loop bench's table):
-2.98, 0.91 and 0.34 GHz/V at 0.25, 0.35 and 0.45 V at tt, against 1.17 GHz/V at vpre in the
-tuning bench. The short run starts from the enable edge; its figures are not trusted until a
-longer run confirms them.
+The seeds run at one point, not all three: three points would cost about 12 core-minutes at tt.
+You can add the other two points when the load deck (running rings, about 4 core-minutes) is
+cheaper.

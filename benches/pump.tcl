@@ -9,11 +9,11 @@
 # Deck 1 (icp): three pfd + cp pairs, vctrl held at 0.25, 0.35 and 0.45 V by a source; two
 #   cycles with ref leading fb by 1.5 ns (up), then two with fb leading (dn); Icp is the mean
 #   current into vctrl over the middle of each pulse.
-# Deck 2 (loop): pfd + cp + lpf + the ring's gate load, vctrl free (starts at 0.35 V): six
+# Deck 2 (loop): pfd + cp + lpf + the ring and its bank running on vctrl, vctrl free (starts at 0.35 V): six
 #   cycles at zero phase offset (reset pulse, up/dn delays and skews, net charge per cycle,
 #   dump tracking, power), then two cycles each at fb lagging 20 ps and 100 ps and leading
 #   20 ps and 100 ps (inwin read 3 ns after each comparison).
-# Deck 3 (cp alone, switches idle): preset pulling the loop filter and a lumped 10 pF from
+# Deck 3 (cp alone, switches idle): preset pulling the loop filter (with the ring) and a lumped 10 pF from
 #   0.20 V to vpre = 0.35 V; the preset gate's leakage with vctrl at 0.25/0.45 V; en low with
 #   both switches on.
 # Deck 4 (vwin): the window comparators, vctrl swept 0.15 -> 0.55 V (DC): trip points
@@ -24,12 +24,16 @@ set dir [fcpll::workdir pump]
 set vdd [fcpll::param vdd]
 set tper 4e-9
 
+# vreg and the band holding 4.0 GHz (the loop bench's figures at each corner)
+set plan [dict create tt {0.563 9} ss_hot {0.591 5} ff_cold {0.551 16}]
+lassign [dict get $plan [fcpll::corner_name]] vreg band
+
 # Outside signoff, include only the cells this bench uses, so that a neighbour's unfinished
 # file does not stop it; under signoff the whole netlist comes in.
 proc header {dir} {
     set out {}
     foreach l [fcpll::header $dir] {
-        if {[regexp {blocks/(\w+)\.sp$} $l -> cell] && $cell ni {pfd cp lpf vwin}} { continue }
+        if {[regexp {blocks/(\w+)\.sp$} $l -> cell] && $cell ni {pfd cp lpf vwin ring bandbank}} { continue }
         lappend out $l
     }
     return [join $out \n]
@@ -48,6 +52,20 @@ proc clk {name node starts hi} {
         lappend pts [format %.6e [expr {$s + $hi}]] "{vdd}" [format %.6e [expr {$s + $hi + 20e-12}]] 0
     }
     return "V$name ${node}_s 0 pwl([join $pts { }])\nR$name ${node}_s $node 50\nCw_$node $node 0 {cwire*cfac}"
+}
+
+# The ring and its bank on `node`, running on vreg from 50 ps (the real load of vctrl)
+proc ring_load {tag node} {
+    set n [lmap x {p0 p1 p2 p3 n0 n1 n2 n3} { string cat $x _ $tag }]
+    set d "Xr$tag $node vreg ren [join $n { }] 0 ring\n"
+    append d "Xb$tag [join $n { }] b4 b3 b2 b1 b0 vreg 0 bandbank\n"
+    return $d
+}
+
+proc ring_supply {} {
+    set d "Vreg vreg_s 0 $::vreg\nRreg vreg_s vreg 0.1\nVren ren 0 pwl(0 0 50p 0 70p {vdd})\n"
+    foreach b {4 3 2 1 0} { append d "Vb$b b$b 0 [expr {(($::band >> $b) & 1) ? {{vdd}} : 0}]\n" }
+    return $d
 }
 
 proc wires {nets} {
@@ -100,8 +118,8 @@ set tstop [expr {$t0 + [llength $offs] * $tper}]
 set d "[clk ref ref $refs 2e-9]\n[clk fb fb $fbs 2e-9]\nVen en 0 {vdd}\nVpre vpre 0 0.35\n"
 append d "Xp ref fb up upb dn dnb inwin en vdd 0 pfd\nXc up upb dn dnb vctrl vpre 0 ibias en vdd 0 cp\nIib vdd ibias 10u\n"
 append d "Vm vctrl vf 0\nXl vf 0 lpf\n"
-append d "* the ring's starving gates and the window comparators on vctrl (gate load)\nCring vf 0 {4f*cfac}\n"
-append d "[wires {up upb dn dnb inwin vctrl vf}]\n.ic v(vctrl)=0.35 v(vf)=0.35 v(xl.nz)=0.35\n"
+append d "[ring_supply][ring_load l vf]"
+append d "[wires {up upb dn dnb inwin vctrl vf}]\n.ic v(vctrl)=0.35 v(vf)=0.35 v(xl.nz)=0.35 v(xc.dump)=0.35\n"
 append d ".options method=trap\n"
 run_deck $dir loop "deck 2: pfd + cp + lpf, zero offset then +-20 and +-100 ps" $d "tran 1p $tstop 0 2p uic" \
     "v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(inwin) v(vctrl) v(xc.dump) i(Vm) i(Vvdd)"
@@ -110,7 +128,7 @@ run_deck $dir loop "deck 2: pfd + cp + lpf, zero offset then +-20 and +-100 ps" 
 set d "Vpre vpre 0 0.35\nVpr preset 0 pwl(0 0 1n 0 1.02n {vdd})\nVen en 0 {vdd}\nVoff enoff 0 0\n"
 append d "Vhi hi 0 {vdd}\nVlo lo 0 0\n"
 append d "* preset into the loop filter (vctrl and the C1 node from 0.20 V)\n"
-append d "Xa lo hi lo hi va vpre preset iba en vdd 0 cp\nIiba vdd iba 10u\nXla va 0 lpf\nCringa va 0 {4f*cfac}\n"
+append d "Xa lo hi lo hi va vpre preset iba en vdd 0 cp\nIiba vdd iba 10u\nXla va 0 lpf\n[ring_supply][ring_load a va]"
 append d "* preset into a lumped 10 pF\nXb lo hi lo hi vb vpre preset ibb en vdd 0 cp\nIibb vdd ibb 10u\nCb vb 0 {10p*cfac}\n"
 append d "* preset low: leakage of the gate at vctrl 0.25 and 0.45 V (pump idle)\n"
 append d "Xd lo hi lo hi vd vpre lo ibd en vdd 0 cp\nIibd vdd ibd 10u\nVd vd 0 0.25\n"

@@ -50,19 +50,24 @@ proc cell_text {cell} {
     return [join [fcpll::subckt_body [sources $cell] $cell] \n]
 }
 
-# run a deck, its ngspice CPU time added to ::cpu
-proc run {dir name text} {
+# run a deck, its ngspice CPU time added to ::cpu; a failed run is run again as `retry` if given
+proc run {dir name text {retry {}}} {
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
     set tf [file join $dir $name.cpu]
     fcpll::write $deck $text
     fcpll::spiceinit
     catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $deck < /dev/null >& $log}
-    fcpll::check_log $deck $log
-    if {![regexp {^([0-9.]+) ([0-9.]+)} [fcpll::slurp $tf] -> u s]} {
+    if {![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u s]} {
         puts stderr "no CPU time for $name"; exit 3
     }
     set ::cpu [expr {$::cpu + $u + $s}]
+    if {$retry ne "" && [fcpll::log_problems $log] ne ""} {
+        puts "$name failed ([string trim [fcpll::log_problems $log]]): run again"
+        run $dir $name $retry
+        return
+    }
+    fcpll::check_log $deck $log
     puts "ran $name: [format %.1f [expr {$u + $s}]] s"
 }
 
@@ -221,12 +226,17 @@ puts "seeds at vctrl $worst V"
 set offsets [dict create]
 set o [expr {floor([dict get $nom "$worst offset"] * 1e12 + 0.5) * 1e-12}]
 foreach s [concat 0 $seeds] { dict set offsets "$s $worst" $o }
-run $dir seeds1 [seed_deck $dir seeds1 $offsets $text]
+# a 4 ps largest step, or 2 ps where it stalls (31 copies at ff_cold)
+proc seed_run {dir name offsets text} {
+    set d [seed_deck $dir $name $offsets $text]
+    run $dir $name $d [string map {" 0 4p uic" " 0 2p uic"} $d]
+}
+seed_run $dir seeds1 $offsets $text
 if {[catch {exec python3 $py step $dir} out]} { puts stderr $out; exit 3 }
 puts $out
 
 set offsets [read_table [file join $dir step.txt]]
-run $dir seeds2 [seed_deck $dir seeds2 $offsets $text]
+seed_run $dir seeds2 $offsets $text
 if {[catch {exec python3 $py final $dir} out]} { puts stderr $out; exit 3 }
 puts $out
 puts "spur_cpu_min = [format %.2f [expr {$cpu / 60.0}]]"

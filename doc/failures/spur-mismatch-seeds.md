@@ -20,3 +20,9 @@ two gives the seed's balance. What failed on the way:
 The seeds run at one point, not all three: three points would cost about 12 core-minutes at tt.
 You can add the other two points when the load deck (running rings, about 4 core-minutes) is
 cheaper.
+
+Cost (ngspice CPU, `signoff sim ... spur`): 12.4 core-minutes at ss_hot against about 10. The
+load deck (three pumps on running rings, seven cycles) takes about 4 of them, each seed run
+about 4. You can cut it by putting both secant points of a seed in one run (fb at the grid
+point below and above the nominal balance in two consecutive cycles, three cycles instead of
+four), and by taking the balance slope from the +-20 ps cycles of the load deck (six cycles).

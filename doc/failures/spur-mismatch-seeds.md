@@ -17,6 +17,12 @@ two gives the seed's balance. What failed on the way:
    seed's offset is taken against seed 0 of the same run and added to the nominal balance of
    the loaded run (2 ps step), so the common shift cancels.
 
+4. At ff_cold the 31-copy seed run stalled at the first ref edge at the 4 ps step ("timestep
+   too small" at node rg2_s0 of seed 0's detector; `signoff sim ... spur --corner ff_cold`),
+   so the bench stopped with no figure, ref_spur included. Three copies of the same deck run
+   at both 4 and 2 ps. Fix in the bench: a seed run that stalls runs again at 2 ps (its CPU
+   counted). Not yet run at ff_cold with 31 copies.
+
 The seeds run at one point, not all three: three points would cost about 12 core-minutes at tt.
 You can add the other two points when the load deck (running rings, about 4 core-minutes) is
 cheaper.

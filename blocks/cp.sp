@@ -5,8 +5,8 @@
 * both currents, so its mismatch moves Iup and Idn together; the up/down mismatch comes from
 * Mn/Mn2 and Dp/Mp, each of >= 90 stacked fin-units (design review R9: 3 sigma random share
 * 6 ps). Each source is steered between vctrl and a dump node; a unity-gain replica buffer
-* (5T OTA, NMOS slvt pair so that it follows down to 0.2 V) holds the dump at vctrl, so the
-* source drains do not jump when the switches flip (no charge sharing). Headroom at ss_hot,
+* (5T OTA, tail above Icp over the window, slvt pair that follows down to 0.2 V) holds dump
+* at vctrl, so the source drains do not jump when the switches flip. Headroom at ss_hot,
 * 0.665 V and vctrl 0.50 V: the PMOS source is a 2-stack of lvt fins and its switch slvt.
 * preset high ties vctrl to vpre through a 48 + 48 fin lvt transmission gate (lvt, not slvt, to keep
 * its off leakage well under 1e-3 of Icp). en low pulls both mirror gates off.
@@ -47,14 +47,18 @@ Nsud dump up sp vdd pmos_slvt nfin=24 l=20n     $ up off: sp -> dump (matches th
 Nsdn vctrl dn sn vss nmos_slvt nfin=16 l=20n    $ dn: small drop at vctrl 0.20 V, ss_hot
 Nsdd dump dnb sn vss nmos_slvt nfin=16 l=20n    $ dn off: dump -> sn (matches the dn switch)
 
-* ---- replica buffer: dump follows vctrl (5T OTA in unity gain, 20 uA tail) -----------
-Nra1 ra vctrl rt vss nmos_slvt nfin=16 l=20n    $ + input; slvt, weak inversion: follows to 0.2 V
-Nra2 dump dump rt vss nmos_slvt nfin=16 l=20n   $ - input tied to the output (unity gain)
-Nrl1 ra ra vdd vdd pmos_lvt nfin=8 l=20n        $ mirror load, diode side
-Nrl2 dump ra vdd vdd pmos_lvt nfin=8 l=20n      $ mirror load, output side
-Nrta rt ibias rtx vss nmos_lvt nfin=12 l=20n    $ tail 3-stack x 12: 20 uA from the 10 uA diode
-Nrtb rtx ibias rty vss nmos_lvt nfin=12 l=20n   $ stack
-Nrtc rty ibias vss vss nmos_lvt nfin=12 l=20n   $ stack
+* ---- replica buffer: dump follows vctrl (5T OTA in unity gain, about 1.8 Icp tail) ----
+* A lone pulse leaves one source on the dump node: 80 uA out (up alone) or in (dn alone), so
+* the tail must exceed Icp down to the window's low end, where it has least headroom (R15).
+* The capacitor on dump takes the edge of each lone pulse (8 fC at 100 ps: 8 mV).
+Nra1 ra vctrl rt vss nmos_slvt nfin=128 l=20n    $ + input; slvt, weak inversion: low Vgs keeps the tail's drain up at vctrl 0.25 V
+Nra2 dump dump rt vss nmos_slvt nfin=128 l=20n   $ - input tied to the output (unity gain)
+Nrl1a rax ra vdd vdd pmos_slvt nfin=48 l=20n     $ mirror load, diode side, 2-stack: less offset from its output conductance
+Nrl1b ra ra rax vdd pmos_slvt nfin=48 l=20n      $ stack
+Nrl2a rdx ra vdd vdd pmos_slvt nfin=48 l=20n     $ mirror load, output side; slvt for headroom at vctrl 0.50 V, ss_hot
+Nrl2b dump ra rdx vdd pmos_slvt nfin=48 l=20n    $ stack
+Nrta rt ibias vss vss nmos_lvt nfin=30 l=20n     $ tail, one device: 145 uA at vctrl 0.35 V, 115 uA at 0.25 V (tt, ss_hot)
+Cdump dump vss {1p*cfac}                         $ holds dump through a lone pulse
 
 * ---- preset switch: vctrl tied to vpre while preset is high -------------------------
 Nprn vctrl preset vpre vss nmos_lvt nfin=48 l=20n  $ TG, 48 + 48 fins: 10 pF in < 20 ns at ss_hot (24 took 19.7 ns)
@@ -77,6 +81,6 @@ Cw_sp sp vss {cwire*cfac}
 Cw_dump dump vss {cwire*cfac}
 Cw_ra ra vss {cwire*cfac}
 Cw_rt rt vss {cwire*cfac}
-Cw_rtx rtx vss {cwire*cfac}
-Cw_rty rty vss {cwire*cfac}
+Cw_rax rax vss {cwire*cfac}
+Cw_rdx rdx vss {cwire*cfac}
 .ends cp

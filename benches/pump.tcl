@@ -25,7 +25,7 @@ set vdd [fcpll::param vdd]
 set tper 4e-9
 
 # vreg and the band holding 4.0 GHz (the loop bench's figures at each corner)
-set plan [dict create tt {0.563 9} ss_hot {0.591 5} ff_cold {0.551 16}]
+set plan [dict create tt {0.550 3} ss_hot {0.560 1} ff_cold {0.544 7}]
 lassign [dict get $plan [fcpll::corner_name]] vreg band
 
 # Outside signoff, include only the cells this bench uses, so that a neighbour's unfinished

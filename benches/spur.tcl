@@ -3,15 +3,16 @@
 #   FCPLL_CORNER=tt tclsh benches/spur.tcl
 #
 # The pump runs on its real load: the loop filter and the ring with its bank (running on
-# vreg) on vctrl, at vctrl 0.25, 0.35 and 0.45 V. The fb delay of zero net charge per cycle
-# is searched there; the spur is one sideband of narrow-band FM, 20 log10(Kvco V(fref) /
-# (2 fref)), V(fref) the ripple the balanced current leaves on the filter and the ring.
-# Mismatch: 30 named seeds of delvtrand on every device of pfd and cp, at the point of the
-# largest nominal balance offset. Each seed's balance starts from the nominal one and takes
-# two runs (a Newton step on the nominal slope, then a secant step). The seed runs hold vctrl
-# at the point and take a 4 ps largest step: each seed's offset is taken against seed 0 (no
-# mismatch) of the same run, added to the nominal balance of the loaded run. fb offsets sit on
-# a 1 ps grid: edges of 31 sources a fraction of a picosecond apart stall the time step.
+# vreg) on vctrl, at vctrl 0.25, 0.35 and 0.45 V, one deck a point. The fb offset of zero net
+# charge per cycle is found between two cycles at -3 and +3 ps; the spur is one sideband of
+# narrow-band FM, 20 log10(Kvco V(fref) / (2 fref)), V(fref) the ripple the balanced current
+# leaves on the filter and the ring. Four lone pulses (+-20, +-100 ps) give the charge per
+# error, the charge per net pulse width and how far dump strays from vctrl.
+# Mismatch: 30 named seeds of delvtrand on every device of pfd and cp, at each point. A seed
+# run holds vctrl, takes 31 copies (seed 0 has no mismatch) and three short cycles: one to
+# settle, then fb at the nominal balance -3 and +3 ps on the 1 ps grid. Each seed's balance
+# is the secant through the two, taken against seed 0 of the same run and added to the
+# nominal balance of the loaded run, so the held run's coarser step cancels.
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib mismatch.tcl]
 
@@ -25,7 +26,7 @@ set cpu 0.0
 set py [file join $root measure spur.py]
 
 # vreg and the band holding 4.0 GHz (the loop bench's figures at each corner)
-set plan [dict create tt {0.563 9} ss_hot {0.591 5} ff_cold {0.551 16}]
+set plan [dict create tt {0.550 3} ss_hot {0.560 1} ff_cold {0.544 7}]
 lassign [dict get $plan [fcpll::corner_name]] vreg band
 
 # header lines without the cells: the bench includes its own copies
@@ -71,15 +72,18 @@ proc run {dir name text {retry {}}} {
     puts "ran $name: [format %.1f [expr {$u + $s}]] s"
 }
 
-# clock through `r` ohm, 20 ps edges, rising at each of `starts`, high `hi`
-proc clk {name node starts hi r} {
+# clock through `r` ohm, 20 ps edges, rising at each of `starts`, falling at each of `falls`
+proc clk {name node starts falls r} {
     set pts {0 0}
-    foreach s $starts {
+    foreach s $starts f $falls {
         lappend pts [format %.6e $s] 0 [format %.6e [expr {$s + 20e-12}]] "{vdd}"
-        lappend pts [format %.6e [expr {$s + $hi}]] "{vdd}" [format %.6e [expr {$s + $hi + 20e-12}]] 0
+        lappend pts [format %.6e $f] "{vdd}" [format %.6e [expr {$f + 20e-12}]] 0
     }
     return "V$name ${node}_s 0 pwl([join $pts { }])\nR$name ${node}_s $node $r\nCw_$node $node 0 {cwire*cfac}"
 }
+
+# falls `hi` after each of `refs`: fb falls with ref, since edges a few ps apart stall the step
+proc falls {refs hi} { lmap r $refs { expr {$r + $hi} } }
 
 proc key {vc} { string map {. {}} $vc }
 
@@ -126,86 +130,127 @@ foreach vc $points {
         lappend saves "v(p0_$k)"
     }
 }
-append d ".options method=trap reltol=1e-3\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1.5p 3n 0 1.5p uic\n"
+append d ".options method=trap reltol=1e-3\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1.5p 3n 0 3p uic\n"
 append d "wrdata [file join $dir kvco.txt] [join $saves { }]\n.endc\n.end\n"
 run $dir kvco $d
 
-# ---- nominal pump on its load: pfd, cp, lpf, ring and bank per point --------------------------
-# cycles: 0 0 (settle, charge at zero offset), +10 ps (slope), +-20, +-100 ps (tracking, gain)
+# ---- pump operating points: the bias nodes of every copy, to start the runs settled ---------
+# The pump's mirror gates settle over about 1 ns from 0 V, so the runs start from the idle
+# pump's operating point at the point (pfd + cp has none, so the cp alone), per seed copy.
+set copies {}
+foreach s [concat 0 $seeds] {
+    fcpll::mismatch_write [sources {pfd cp}] $s [file join $dir seed$s.sp] [list s${s}p pfd s${s}c cp]
+    append copies ".include [file join $dir seed$s.sp]\n"
+}
+
+# node voltages of each seed's idle cp at `vc`: dict seed -> {node value ...}
+proc pump_op {dir name vc text} {
+    global seeds
+    set d "* spur bench: idle pump operating points at $vc V\n[models $dir]\n$text"
+    append d "Vvdd vdd 0 {vdd}\nVen en 0 {vdd}\nVpre vpre 0 0.35\nVlo lo 0 0\nVhi hi 0 {vdd}\nVc vc 0 $vc\n"
+    foreach s [concat 0 $seeds] {
+        append d "Xcs$s lo hi lo hi vc vpre lo ibs$s en vdd 0 cp__s${s}c\nIib$s vdd ibs$s 10u\n"
+    }
+    append d ".option rshunt=1e12\n.control\nop\nprint all\n.endc\n.end\n"
+    run $dir $name $d
+    set out [dict create]
+    set log [fcpll::slurp [file join $dir $name.log]]
+    foreach {-> s n v} [regexp -all -inline -line {^xcs(\d+)\.(\w+) = (\S+)$} $log] { dict set out $s $n $v }
+    foreach {-> s v} [regexp -all -inline -line {^ibs(\d+) = (\S+)$} $log] { dict set out $s ibias $v }
+    foreach s [concat 0 $seeds] {
+        if {![dict exists $out $s ibias] || ![dict exists $out $s dump]} { puts stderr "$name: no operating point of seed $s"; exit 3 }
+    }
+    return $out
+}
+
+# .ic entries setting instance `inst` to its operating point `nodes`, its ibias port `ib`
+proc op_ic {inst ib nodes} {
+    set out {}
+    dict for {n v} $nodes {
+        if {$n eq "ibias"} { lappend out "v($ib)=$v" } else { lappend out "v($inst.$n)=$v" }
+    }
+    return $out
+}
+
+set ops [dict create]
+foreach vc $points { dict set ops $vc [pump_op $dir op[key $vc] $vc $copies] }
+
+# ---- nominal pump on its load: pfd, cp, lpf, ring and bank, one deck per point ---------------
+# cycles: settle at 0, -3 and +3 ps (balance), +-20 and +-100 ps (tracking, gains)
 # fb is the divider's edge: 20 ps through 1 kohm (its output stage)
-set offs {0 0 10e-12 20e-12 -20e-12 100e-12 -100e-12}
+set offs {0 -3e-12 3e-12 20e-12 -20e-12 100e-12 -100e-12}
 set refs {}; set fbs {}
 set n 0
 foreach o $offs { lappend refs [expr {$t0 + $n * $tper}]; lappend fbs [expr {$t0 + $n * $tper + $o}]; incr n }
-set d "* spur bench: nominal pfd + cp on the filter and the ring\n[models $dir]\n"
-foreach c {pfd cp lpf ring bandbank} { append d "[cell_text $c]\n" }
-append d "Vvdd vdd_s 0 {vdd}\nRvdd vdd_s vdd 0.1\nVreg vreg_s 0 $vreg\nRreg vreg_s vreg 0.1\n"
-append d "Ven en 0 {vdd}\nVren ren 0 pwl(0 0 50p 0 70p {vdd})\nVpre vpre 0 0.35\nVlo lo 0 0\n[band_bits]"
-append d "[clk ref ref $refs 2e-9 50]\n[clk fb fb $fbs 2e-9 1k]\n"
-set saves {}; set ics {}
+set tstop [expr {$t0 + [llength $offs] * $tper}]
 foreach vc $points {
     set k [key $vc]
-    append d "Xp$k ref fb up$k upb$k dn$k dnb$k iw$k en vdd 0 pfd\n"
-    append d "Xc$k up$k upb$k dn$k dnb$k vo$k vpre lo ib$k en vdd 0 cp\nIib$k vdd ib$k 10u\n"
-    append d "Vm$k vo$k vc$k 0\nXl$k vc$k 0 lpf\n"
-    append d "Xr$k vc$k vreg ren p0_$k p1_$k p2_$k p3_$k n0_$k n1_$k n2_$k n3_$k 0 ring\n"
-    append d "Xb$k p0_$k p1_$k p2_$k p3_$k n0_$k n1_$k n2_$k n3_$k b4 b3 b2 b1 b0 vreg 0 bandbank\n"
-    foreach w "up$k upb$k dn$k dnb$k iw$k vo$k vc$k" { append d "Cw_$w $w 0 {cwire*cfac}\n" }
-    lappend ics "v(vc$k)=$vc" "v(xl$k.nz)=$vc" "v(xc$k.dump)=$vc"
-    lappend saves "i(Vm$k)" "v(vc$k)" "v(xc$k.dump)"
+    set d "* spur bench: nominal pfd + cp on the filter and the ring, vctrl $vc V\n[models $dir]\n"
+    foreach c {pfd cp lpf ring bandbank} { append d "[cell_text $c]\n" }
+    append d "Vvdd vdd_s 0 {vdd}\nRvdd vdd_s vdd 0.1\nVreg vreg_s 0 $vreg\nRreg vreg_s vreg 0.1\n"
+    append d "Ven en 0 {vdd}\nVren ren 0 pwl(0 0 50p 0 70p {vdd})\nVpre vpre 0 0.35\nVlo lo 0 0\n[band_bits]"
+    append d "[clk ref ref $refs [falls $refs 2e-9] 50]\n[clk fb fb $fbs [falls $refs 2e-9] 1k]\n"
+    append d "Xp ref fb up upb dn dnb iw en vdd 0 pfd\n"
+    append d "Xc up upb dn dnb vo vpre lo ib en vdd 0 cp\nIib vdd ib 10u\n"
+    append d "Vm vo vc 0\nXl vc 0 lpf\n"
+    append d "Xr vc vreg ren p0 p1 p2 p3 n0 n1 n2 n3 0 ring\n"
+    append d "Xb p0 p1 p2 p3 n0 n1 n2 n3 b4 b3 b2 b1 b0 vreg 0 bandbank\n"
+    foreach w {up upb dn dnb iw vo vc} { append d "Cw_$w $w 0 {cwire*cfac}\n" }
+    set ics [concat "v(vc)=$vc v(xl.nz)=$vc" [op_ic xc ib [dict get $ops $vc 0]]]
+    append d ".ic [join $ics { }]\n.option rshunt=1e12\n.options method=trap klu\n"
+    append d ".control\nset wr_singlescale\nset wr_vecnames\ntran 1p $tstop 0 3p uic\n"
+    append d "wrdata [file join $dir load$k.txt] i(Vm) v(vc) v(xc.dump) v(up) v(dn)\n.endc\n.end\n"
+    run $dir load$k $d
 }
-set tstop [expr {$t0 + [llength $offs] * $tper}]
-append d ".ic [join $ics { }]\n.option rshunt=1e12\n.options method=trap\n"
-append d ".control\nset wr_singlescale\nset wr_vecnames\ntran 1p $tstop 0 2p uic\n"
-append d "wrdata [file join $dir load.txt] [join $saves { }]\n.endc\n.end\n"
-run $dir load $d
 
-set rfac [fcpll::param rfac]; set cfac [fcpll::param cfac]
-if {[catch {exec python3 $py nominal $dir [expr {10.5e3*$rfac}] [expr {9e-12*$cfac}] [expr {0.12e-12*$cfac}]} out]} {
+# filter values from the lpf cell, with the corner's spread
+proc lpf_value {name} {
+    set scale [dict create k 1e3 p 1e-12 f 1e-15 n 1e-9 u 1e-6 {} 1]
+    foreach l [split [cell_text lpf] \n] {
+        if {[regexp -nocase "^$name\\s+\\S+\\s+\\S+\\s+\\{(\[0-9.\]+)(\[kpfnu\]?)\\*(rfac|cfac)\\}" $l -> v u f]} {
+            return [expr {$v * [dict get $scale [string tolower $u]] * [fcpll::param $f]}]
+        }
+    }
+    puts stderr "no $name in the lpf cell"; exit 3
+}
+if {[catch {exec python3 $py nominal $dir [fcpll::param vdd] [lpf_value R1] [lpf_value C1] [lpf_value C2]} out]} {
     puts stderr $out; exit 3
 }
 puts $out
 
-# ---- mismatch seeds: pfd and cp copies per seed, vctrl held at each point ----------------------
-# run 1 at the nominal balance, two cycles (settle, measure); run 2 at each seed's Newton step.
+# ---- mismatch seeds: pfd and cp copies per seed, vctrl held, one run per point ----------------
 # Each copy has its own ref, fb and supply branch, so that the copies load no common net
 # like the nominal's; the supply ramps in 0.2 ns (a step from 0 V stalls the first time step).
-set copies [file join $dir copies.sp]
-set text {}
-foreach s [concat 0 $seeds] {
-    fcpll::mismatch_write [sources {pfd cp}] $s [file join $dir seed$s.sp] [list s${s}p pfd s${s}c cp]
-    append text ".include [file join $dir seed$s.sp]\n"
-}
+# Short cycles: at these offsets the charge against seed 0 settles within 0.2 ns of the edge.
+set tseed 0.8e-9
+set t0seed 0.6e-9
 
-# offset of fb per seed and point: a dict "seed vc" -> s
-proc seed_deck {dir name offsets text} {
-    global points seeds t0 tper
-    set d "* spur bench: mismatch seeds, vctrl held ($name)\n[models $dir]\n$text"
+# a seed deck at `vc`: fb at `lo` for the settling and the first cycle, `hi` for the second
+proc seed_deck {dir name vc lo hi text} {
+    global seeds tseed t0seed
+    set d "* spur bench: mismatch seeds, vctrl held at $vc V\n[models $dir]\n$text"
     append d "Vvdd vdd_s 0 pwl(0 0 200p {vdd})\nVen en 0 {vdd}\nVpre vpre 0 0.35\nVlo lo 0 0\n"
+    set refs [list $t0seed [expr {$t0seed + $tseed}] [expr {$t0seed + 2 * $tseed}]]
+    set fbs [list [expr {$t0seed + $lo}] [expr {$t0seed + $tseed + $lo}] [expr {$t0seed + 2 * $tseed + $hi}]]
     set saves {}; set ics {}
     foreach s [concat 0 $seeds] {
-        foreach vc $points {
-            if {![dict exists $offsets "$s $vc"]} { continue }
-            set o [dict get $offsets "$s $vc"]
-            set k s${s}_[key $vc]
-            append d "[clk ref$k ref$k [list $t0 [expr {$t0 + $tper}]] 2e-9 50]\n"
-            append d "[clk fb$k fb$k [list [expr {$t0 + $o}] [expr {$t0 + $tper + $o}]] 2e-9 1k]\n"
-            append d "Rvdd$k vdd_s vdd$k 0.1\n"
-            append d "Xp$k ref$k fb$k up$k upb$k dn$k dnb$k iw$k en vdd$k 0 pfd__s${s}p\n"
-            append d "Xc$k up$k upb$k dn$k dnb$k vc$k vpre lo ib$k en vdd$k 0 cp__s${s}c\nIib$k vdd$k ib$k 10u\n"
-            append d "Vc$k vc$k 0 $vc\n"
-            foreach w "up$k upb$k dn$k dnb$k iw$k" { append d "Cw_$w $w 0 {cwire*cfac}\n" }
-            lappend saves "i(Vc$k)"
-            lappend ics "v(xc$k.dump)=$vc"
-        }
+        set k s$s
+        append d "[clk ref$k ref$k $refs [falls $refs 0.4e-9] 50]\n[clk fb$k fb$k $fbs [falls $refs 0.4e-9] 1k]\n"
+        append d "Rvdd$k vdd_s vdd$k 0.1\n"
+        append d "Xp$k ref$k fb$k up$k upb$k dn$k dnb$k iw$k en vdd$k 0 pfd__s${s}p\n"
+        append d "Xc$k up$k upb$k dn$k dnb$k vc$k vpre lo ib$k en vdd$k 0 cp__s${s}c\nIib$k vdd$k ib$k 10u\n"
+        append d "Vc$k vc$k 0 $vc\n"
+        foreach w "up$k upb$k dn$k dnb$k iw$k" { append d "Cw_$w $w 0 {cwire*cfac}\n" }
+        lappend saves "i(Vc$k)"
+        set ics [concat $ics [op_ic xc$k ib$k [dict get $::ops $vc $s]]]
     }
-    set tstop [expr {$t0 + 2 * $tper}]
-    append d ".ic [join $ics { }]\n.option rshunt=1e12\n.options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\n"
-    append d "tran 1p $tstop 0 4p uic\nwrdata [file join $dir $name.txt] [join $saves { }]\n.endc\n.end\n"
+    set tstop [expr {$t0seed + 3 * $tseed - 0.5e-9}]
+    append d ".ic [join $ics { }]\n.option rshunt=1e12\n.options method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append d "tran 1p $tstop 0 3p uic\nwrdata [file join $dir $name.txt] [join $saves { }]\n.endc\n.end\n"
     return $d
 }
 
-# balance offsets of the nominal run (nominal.txt: vc offset slope)
+# balance offsets of the nominal runs (nominal.txt: vc offset|slope value)
 proc read_table {path} {
     set out [dict create]
     foreach l [split [string trim [fcpll::slurp $path]] \n] {
@@ -216,27 +261,19 @@ proc read_table {path} {
     return $out
 }
 
-# seeds at the point of the largest nominal offset (the systematic part of the error)
+# run each point's seeds at a 3 ps largest step, or 2 ps where it stalls: a larger step
+# stalls at the first ref edge (the 50 ohm source into the detector's input is a stiff node)
 set nom [read_table [file join $dir nominal.txt]]
-set worst [lindex $points 0]
+set grid {}
 foreach vc $points {
-    if {abs([dict get $nom "$vc offset"]) > abs([dict get $nom "$worst offset"])} { set worst $vc }
+    set k [key $vc]
+    set o [expr {floor([dict get $nom "$vc offset"] * 1e12 + 0.5)}]
+    set lo [expr {($o - 3) * 1e-12}]; set hi [expr {($o + 3) * 1e-12}]
+    lappend grid "$vc $lo $hi"
+    set d [seed_deck $dir seeds$k $vc $lo $hi $copies]
+    run $dir seeds$k $d [string map {" 0 3p uic" " 0 2p uic"} $d]
 }
-puts "seeds at vctrl $worst V"
-set offsets [dict create]
-set o [expr {floor([dict get $nom "$worst offset"] * 1e12 + 0.5) * 1e-12}]
-foreach s [concat 0 $seeds] { dict set offsets "$s $worst" $o }
-# a 4 ps largest step, or 2 ps where it stalls (31 copies at ff_cold)
-proc seed_run {dir name offsets text} {
-    set d [seed_deck $dir $name $offsets $text]
-    run $dir $name $d [string map {" 0 4p uic" " 0 2p uic"} $d]
-}
-seed_run $dir seeds1 $offsets $text
-if {[catch {exec python3 $py step $dir} out]} { puts stderr $out; exit 3 }
-puts $out
-
-set offsets [read_table [file join $dir step.txt]]
-seed_run $dir seeds2 $offsets $text
-if {[catch {exec python3 $py final $dir} out]} { puts stderr $out; exit 3 }
+fcpll::write [file join $dir grid.txt] "[join $grid \n]\n"
+if {[catch {exec python3 $py seeds $dir $tseed $t0seed} out]} { puts stderr $out; exit 3 }
 puts $out
 puts "spur_cpu_min = [format %.2f [expr {$cpu / 60.0}]]"

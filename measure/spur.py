@@ -1,8 +1,7 @@
 """Spur bench measurement: ring gain, charge balance, spur, dump tracking, mismatch seeds.
 
-    python3 measure/spur.py nominal DIR R1 C1 C2   (R1, C1, C2 with the corner's rfac, cfac)
-    python3 measure/spur.py step DIR
-    python3 measure/spur.py final DIR
+    python3 measure/spur.py nominal DIR VDD R1 C1 C2   (R1, C1, C2 with the corner's rfac, cfac)
+    python3 measure/spur.py seeds DIR TSEED T0SEED
 """
 import json
 import re
@@ -13,9 +12,11 @@ import numpy as np
 
 TPER = 4e-9
 T0 = 1e-9
+LEAD = 0.5e-9
 FREF = 250e6
 POINTS = (0.25, 0.35, 0.45)
-OFFS = (0.0, 0.0, 10e-12, 20e-12, -20e-12, 100e-12, -100e-12)
+OFFS = (0.0, -3e-12, 3e-12, 20e-12, -20e-12, 100e-12, -100e-12)
+BAL = (1, 2)
 PULSES = {"up_20ps": 3, "dn_20ps": 4, "up_100ps": 5, "dn_100ps": 6}
 _trapz = getattr(np, "trapezoid", None) or np.trapz
 
@@ -46,10 +47,10 @@ def frequency(t, v, level):
     return (len(tc) - 1) / (tc[-1] - tc[0])
 
 
-def cycle(t, y, k):
-    """One reference cycle k, resampled on a 0.5 ps grid from 0.5 ns before its ref edge."""
-    g = T0 + k * TPER - 0.5e-9 + np.arange(0, TPER, 0.5e-12)
-    if g[-1] > t[-1] or g[0] < t[0]:
+def cycle(t, y, k, tper=TPER, t0=T0):
+    """Reference cycle k, resampled on a 0.5 ps grid from LEAD before its ref edge."""
+    g = t0 + k * tper - LEAD + 0.5e-12 * np.arange(int(round(tper / 0.5e-12)))
+    if g[-1] > t[-1] * (1 + 1e-9) or g[0] < t[0]:
         raise ValueError(f"cycle {k} is not in the run")
     return g, np.interp(g, t, y)
 
@@ -59,24 +60,19 @@ def charge(t, i):
     return _trapz(i, t)
 
 
-def balance(q0, q1, d1):
-    """fb offset of zero net charge from charges q0 at offset 0 and q1 at offset d1 (linear)."""
-    if q1 == q0:
-        raise ValueError("no slope")
-    return -q0 * d1 / (q1 - q0)
-
-
-def grid(o):
-    """An fb offset on the 1 ps grid of the seed runs (edges closer than that stall ngspice)."""
-    return np.floor(o * 1e12 + 0.5) * 1e-12
-
-
-def newton(oa, qa, slope):
-    """Next offset on the grid from (oa, qa) and a slope, at least one grid step from oa."""
-    o = grid(oa - qa / slope)
-    if abs(o - oa) < 0.5e-12:
-        o = oa + (1e-12 if qa < 0 else -1e-12)
-    return o
+def net_width(t, up, dn, level):
+    """Width of the up pulse minus that of the dn pulse (s); each must rise and fall once."""
+    w = []
+    for v in (up, dn):
+        a, b = v[:-1] - level, v[1:] - level
+        r = np.nonzero((a < 0) & (b >= 0))[0]
+        f = np.nonzero((a >= 0) & (b < 0))[0]
+        if len(r) != 1 or len(f) != 1 or f[0] < r[0]:
+            raise ValueError("a pulse does not rise and fall once in its cycle")
+        tr = t[r[0]] - a[r[0]] * (t[r[0] + 1] - t[r[0]]) / (b[r[0]] - a[r[0]])
+        tf = t[f[0]] - a[f[0]] * (t[f[0] + 1] - t[f[0]]) / (b[f[0]] - a[f[0]])
+        w.append(tf - tr)
+    return w[0] - w[1]
 
 
 def secant(oa, qa, ob, qb):
@@ -105,13 +101,9 @@ def pole_hz(r1, c1, c2):
     return (c1 + c2) / (2 * np.pi * r1 * c1 * c2)
 
 
-def pulse_gains(q, q0):
-    """Charge per pulse over its error (A), for each pulse of PULSES; q: cycle -> charge."""
-    out = {}
-    for name, c in PULSES.items():
-        o = OFFS[c]
-        out[name] = (q[c] - q0) / o
-    return out
+def pulse_gains(q, offs, b):
+    """Charge per error (A) of each pulse of PULSES against the balance b (where q = 0)."""
+    return {name: q[c] / (offs[c] - b) for name, c in PULSES.items()}
 
 
 def gain_spread(gains):
@@ -154,52 +146,56 @@ def read_table(path):
     return out
 
 
-def seed_charges(path):
-    """Charges of cycles 0 and 1 per (seed, vc) of a seed run: dict -> (q0, q1)."""
+def seed_charges(path, tper, t0):
+    """Charges of cycles 1 and 2 per seed of a seed run: dict seed -> (q1, q2)."""
     w = load(path)
     t = w["time"]
     out = {}
     for name, col in w.items():
-        m = re.fullmatch(r"i\(vcs(\d+)_(\d+)\)", name)
+        m = re.fullmatch(r"i\(vcs(\d+)\)", name)
         if not m:
             continue
-        vc = f"0.{m.group(2)[1:]}" if m.group(2).startswith("0") else m.group(2)
-        i = col                      # into the source's + node: the pump's current into vctrl
-        out[(m.group(1), vc)] = tuple(charge(*cycle(t, i, c)) for c in (0, 1))
-    if not out:
-        raise ValueError(f"{path}: no seed currents")
+        # into the source's + node: the pump's current into vctrl
+        out[m.group(1)] = tuple(charge(*cycle(t, col, c, tper, t0)) for c in (1, 2))
+    if "0" not in out or len(out) < 3:
+        raise ValueError(f"{path}: seeds missing")
     return out
 
 
-def nominal(d, r1, c1, c2):
+def nominal(d, vdd, r1, c1, c2):
     cring = json.loads((d / "cring.json").read_text())
     kv = load(d / "kvco.txt")
-    w = load(d / "load.txt")
-    t = w["time"]
-    spur, track, spread, lines = {}, {}, {}, []
+    spur, track, spread, wspread, lines = {}, {}, {}, {}, []
     for vc in POINTS:
         k = key(vc)
+        w = load(d / f"load{k}.txt")
+        t = w["time"]
         cr = cring[str(vc)]
         fm = frequency(kv["time"], kv[f"v(p0_{k}m)"], 0.26)
         fp = frequency(kv["time"], kv[f"v(p0_{k}p)"], 0.26)
         kvco = (fp - fm) / 0.05
-        i = w[f"i(vm{k})"]
+        i = w["i(vm)"]
         q = {c: charge(*cycle(t, i, c)) for c in range(len(OFFS))}
-        g, i0 = cycle(t, i, 1)
-        _, i1 = cycle(t, i, 2)
-        b = balance(q[1], q[2], OFFS[2])
-        slope = (q[2] - q[1]) / OFFS[2]
-        ib = i0 + (i1 - i0) * b / OFFS[2]
-        v = ripple(g, ib, r1, c1, c2 + cr)
+        nw = {}
+        for c in range(1, len(OFFS)):
+            g, up = cycle(t, w["v(up)"], c)
+            _, dn = cycle(t, w["v(dn)"], c)
+            nw[c] = net_width(g, up, dn, vdd / 2)
+        c1_, c2_ = BAL
+        b = secant(OFFS[c1_], q[c1_], OFFS[c2_], q[c2_])
+        x = (b - OFFS[c1_]) / (OFFS[c2_] - OFFS[c1_])
+        slope = (q[c2_] - q[c1_]) / (OFFS[c2_] - OFFS[c1_])
+        g, i1 = cycle(t, i, c1_)
+        _, i2 = cycle(t, i, c2_)
+        v = ripple(g, i1 + (i2 - i1) * x, r1, c1, c2 + cr)
         spur[vc] = sideband_dbc(kvco, v)
-        gains = pulse_gains(q, q[1])
+        wb = nw[c1_] + (nw[c2_] - nw[c1_]) * x
+        gains = pulse_gains(q, OFFS, b)
+        wgains = {name: q[c] / (nw[c] - wb) for name, c in PULSES.items()}
         spread[vc] = gain_spread(gains)
-        dv = w[f"v(xc{k}.dump)"] - w[f"v(vc{k})"]
+        wspread[vc] = gain_spread(wgains)
+        dv = w["v(xc.dump)"] - w["v(vc)"]
         tr = {}
-        for name, c in PULSES.items():
-            _, e = cycle(t, dv, c)
-            tr[name] = np.max(np.abs(e))
-        track[vc] = max(tr.values())
         p = f"vctrl {vc:.2f} V:"
         print(f"{p} kvco_ghz_per_v = {kvco/1e9:.3f}")
         print(f"{p} c_ring_ff = {cr*1e15:.1f}")
@@ -209,70 +205,53 @@ def nominal(d, r1, c1, c2):
         print(f"{p} ripple_uv = {v*1e6:.2f}")
         print(f"{p} ref_spur_dbc = {spur[vc]:.2f}")
         for name, c in PULSES.items():
-            print(f"{p} charge_{name}_fc = {(q[c] - q[1])*1e15:.3f}")
+            _, e = cycle(t, dv, c)
+            _, dm = cycle(t, w["v(xc.dump)"], c)
+            _, vv = cycle(t, w["v(vc)"], c)
+            tr[name] = np.max(np.abs(e))
+            print(f"{p} charge_{name}_fc = {q[c]*1e15:.3f}")
             print(f"{p} gain_{name}_ua = {gains[name]*1e6:.2f}")
+            print(f"{p} detector_width_gain_{name} = {(nw[c] - wb) / (OFFS[c] - b):.3f}")
+            print(f"{p} gain_per_width_{name}_ua = {wgains[name]*1e6:.2f}")
             print(f"{p} dump_tracking_{name}_mv = {tr[name]*1e3:.2f}")
-        print(f"{p} pump_gain_spread_pct = {spread[vc]:.2f}")
+            print(f"{p} dump_swing_{name}_mv = {(dm.max() - dm.min())*1e3:.2f}")
+            print(f"{p} vctrl_swing_{name}_mv = {(vv.max() - vv.min())*1e3:.2f}")
+        track[vc] = max(tr.values())
+        print(f"{p} pulse_gain_spread_pct = {spread[vc]:.2f}")
+        print(f"{p} pump_width_gain_spread_pct = {wspread[vc]:.2f}")
         lines += [f"{vc} offset {b:.6e}", f"{vc} slope {slope:.6e}"]
     (d / "nominal.txt").write_text("\n".join(lines) + "\n")
     print(f"ref_spur_dbc = {worst(spur)[1]:.2f}")
     print(f"dump_tracking_mv = {worst(track)[1]*1e3:.2f}")
-    print(f"pump_gain_spread_pct = {worst(spread)[1]:.2f}")
+    print(f"pulse_gain_spread_pct = {worst(spread)[1]:.2f}")
+    print(f"pump_width_gain_spread_pct = {worst(wspread)[1]:.2f}")
 
 
-def step(d):
-    """Newton step of each seed from its charge at the nominal balance; writes step.txt."""
+def seeds(d, tper, t0):
+    """Each seed's balance by the secant of its two cycles; |mean| + 3 sigma, worst point."""
     nom = read_table(d / "nominal.txt")
-    q = seed_charges(d / "seeds1.txt")
-    lines, est = [], {}
-    for v in sorted({pv for _, pv in q}):
-        vc = float(v)
-        b, s = nom[(v, "offset")], nom[(v, "slope")]
-        if s <= 0:
-            raise ValueError(f"vctrl {v}: slope of the wrong sign")
-        o = {}
-        for (seed, pv), (_, q1) in q.items():
-            if pv == v:
-                o[seed] = newton(grid(b), q1, s)
-        if "0" not in o or len(o) < 3:
-            raise ValueError(f"vctrl {v}: seeds missing")
-        settle = max(abs(q0 - q1) for (seed, pv), (q0, q1) in q.items() if pv == v) / s
-        print(f"vctrl {vc:.2f} V: settle_ps = {settle*1e12:.3f}")
-        est[vc] = phase_stats(relative({k: x * 1e12 for k, x in o.items()}, b * 1e12))
-        print(f"vctrl {vc:.2f} V: newton_3sigma_ps = {est[vc]:.2f} (on the 1 ps grid)")
-        lines += [f"{seed} {v} {x:.6e}" for seed, x in sorted(o.items(), key=lambda kv: int(kv[0]))]
-    (d / "step.txt").write_text("\n".join(lines) + "\n")
-
-
-def final(d):
-    """Secant step of each seed through its two runs; |mean| + 3 sigma, worst point."""
-    nom = read_table(d / "nominal.txt")
-    st = read_table(d / "step.txt")
-    qa = seed_charges(d / "seeds1.txt")
-    qb = seed_charges(d / "seeds2.txt")
-    res, moved = {}, 0.0
-    for (seed, v), ob in st.items():
-        if (seed, v) not in qa or (seed, v) not in qb:
-            raise ValueError(f"seed {seed} at {v}: no charge")
-        oa = grid(nom[(v, "offset")])
-        b = secant(oa, qa[(seed, v)][1], ob, qb[(seed, v)][1])
-        moved = max(moved, abs(b - ob))
-        res.setdefault(float(v), {})[seed] = b * 1e12
     stats = {}
-    for vc in sorted(res):
-        if "0" not in res[vc]:
-            raise ValueError(f"vctrl {vc}: no nominal seed")
-        b0 = nom[(str(vc), "offset")] * 1e12
-        o = relative(res[vc], b0)
-        print(f"vctrl {vc:.2f} V: held_minus_loaded_ps = {res[vc]['0'] - b0:.3f}")
-        stats[vc] = phase_stats(o)
+    for line in (d / "grid.txt").read_text().strip().splitlines():
+        f = line.split()
+        if len(f) != 3:
+            raise ValueError(f"grid.txt: garbled line {line!r}")
+        v, lo, hi = f[0], float(f[1]), float(f[2])
+        vc = float(v)
+        q = seed_charges(d / f"seeds{key(vc)}.txt", tper, t0)
+        res = {s: secant(lo, qa, hi, qb) * 1e12 for s, (qa, qb) in q.items()}
+        b0 = nom[(v, "offset")] * 1e12
+        o = relative(res, b0)
         p = f"vctrl {vc:.2f} V:"
+        print(f"{p} held_minus_loaded_ps = {res['0'] - b0:.3f}")
+        print(f"{p} seed_balance_outside_grid = {sum(1 for x in res.values() if not lo * 1e12 - 3 <= x <= hi * 1e12 + 3)}")
+        stats[vc] = phase_stats(o)
         print(f"{p} static_phase_error_mean_ps = {np.mean(o):.3f}")
         print(f"{p} static_phase_error_sigma_ps = {np.std(o, ddof=1):.3f}")
         print(f"{p} static_phase_error_3sigma_ps = {stats[vc]:.3f}")
         print(f"{p} seeds = {len(o)}")
+    if len(stats) != len(POINTS):
+        raise ValueError("a point has no seed run")
     vc, s3 = worst(stats)
-    print(f"secant_step_max_ps = {moved*1e12:.3f}")
     print(f"static_phase_error_worst_vctrl_v = {vc:.2f}")
     print(f"static_phase_error_3sigma_ps = {s3:.3f}")
 
@@ -280,11 +259,9 @@ def final(d):
 def main(argv):
     mode, d = argv[1], Path(argv[2])
     if mode == "nominal":
-        nominal(d, *(float(x) for x in argv[3:6]))
-    elif mode == "step":
-        step(d)
-    elif mode == "final":
-        final(d)
+        nominal(d, *(float(x) for x in argv[3:7]))
+    elif mode == "seeds":
+        seeds(d, float(argv[3]), float(argv[4]))
     else:
         raise SystemExit(f"unknown mode {mode}")
 

@@ -20,12 +20,6 @@ def test_ripple_pure_capacitor():
     assert v == pytest.approx(1e-6 / (2 * np.pi * 250e6 * 0.2e-12), rel=1e-3)
 
 
-def test_balance_sign():
-    # charge -1 fC at 0 and +1 fC at +10 ps: balance at +5 ps; reversed order: -5 ps
-    assert spur.balance(-1e-15, 1e-15, 10e-12) == pytest.approx(5e-12)
-    assert spur.balance(1e-15, 3e-15, 10e-12) == pytest.approx(-5e-12)
-
-
 def test_phase_stats():
     assert spur.phase_stats([1.0, 3.0]) == pytest.approx(2.0 + 3 * np.sqrt(2.0))
     assert spur.phase_stats([-1.0, -3.0]) == pytest.approx(2.0 + 3 * np.sqrt(2.0))
@@ -62,18 +56,43 @@ def test_worst_either_order():
 
 
 def test_pulse_gains_and_spread():
-    # ideal 80 uA pump: every pulse's charge over its error is 80 uA; a weak down side shows
-    q0 = 0.1e-15
-    q = {3: q0 + 80e-6 * 20e-12, 4: q0 - 80e-6 * 20e-12, 5: q0 + 80e-6 * 100e-12, 6: q0 - 40e-6 * 100e-12}
-    g = spur.pulse_gains(q, q0)
-    assert g["up_20ps"] == pytest.approx(80e-6)
-    assert g["dn_20ps"] == pytest.approx(80e-6)
+    # ideal 80 uA pump balanced at +1 ps: every pulse's charge over its error is 80 uA
+    b = 1e-12
+    offs = spur.OFFS
+    q = {c: 80e-6 * (offs[c] - b) for c in spur.PULSES.values()}
+    g = spur.pulse_gains(q, offs, b)
+    assert all(x == pytest.approx(80e-6) for x in g.values())
+    # a weak down side at 100 ps shows: half the charge, half the gain
+    q[spur.PULSES["dn_100ps"]] /= 2
+    g = spur.pulse_gains(q, offs, b)
     assert g["dn_100ps"] == pytest.approx(40e-6)
     assert spur.gain_spread(g) == pytest.approx(100 * 40 / 70)
     # a pulse of the wrong sign fails
-    q[4] = q0 + 1e-15
+    q[spur.PULSES["dn_20ps"]] = 1e-15
     with pytest.raises(ValueError):
-        spur.gain_spread(spur.pulse_gains(q, q0))
+        spur.gain_spread(spur.pulse_gains(q, offs, b))
+
+
+def test_net_width():
+    # up 50 ps wide, dn 30 ps: +20 ps; swapped: -20 ps
+    t = np.arange(0, 1e-9, 0.5e-12)
+    up = np.where((t > 100e-12) & (t < 150e-12), 0.7, 0.0)
+    dn = np.where((t > 100e-12) & (t < 130e-12), 0.7, 0.0)
+    assert spur.net_width(t, up, dn, 0.35) == pytest.approx(20e-12, abs=1e-12)
+    assert spur.net_width(t, dn, up, 0.35) == pytest.approx(-20e-12, abs=1e-12)
+    # a pulse that never falls in the cycle fails
+    with pytest.raises(ValueError):
+        spur.net_width(t, np.where(t > 100e-12, 0.7, 0.0), dn, 0.35)
+
+
+def test_cycle_short_period():
+    # cycle 2 of a 1.5 ns period from 0.6 ns starts 0.5 ns before the edge at 3.6 ns
+    t = np.arange(0, 5e-9, 1e-12)
+    g, y = spur.cycle(t, t, 2, 1.5e-9, 0.6e-9)
+    assert g[0] == pytest.approx(3.1e-9)
+    assert g[-1] - g[0] == pytest.approx(1.5e-9 - 0.5e-12)
+    with pytest.raises(ValueError):
+        spur.cycle(t, t, 3, 1.5e-9, 0.6e-9)
 
 
 def test_pole():
@@ -82,17 +101,22 @@ def test_pole():
 
 
 def test_seed_charges(tmp_path):
-    # 1 uA from the pump into vctrl flows into the holding source's + node: 4 fC a cycle
-    t = np.arange(0, 9e-9, 1e-12)
-    p = tmp_path / "seeds1.txt"
-    cols = np.column_stack([t, 1e-6 * np.ones_like(t)])
-    p.write_text("time i(vcs7_045)\n" + "\n".join(f"{a:.6e} {b:.6e}" for a, b in cols) + "\n")
-    q = spur.seed_charges(p)
-    assert list(q) == [("7", "0.45")]
-    assert q[("7", "0.45")][1] == pytest.approx(4e-15, rel=1e-3)
-    p.write_text("time i(vx)\n" + "\n".join(f"{a:.6e} {b:.6e}" for a, b in cols) + "\n")
+    # 1 uA from the pump into vctrl flows into the holding source's + node: 1.5 fC a 1.5 ns
+    # cycle; seed 3 carries the current in cycle 2 only
+    t = np.arange(0, 4.601e-9, 1e-12)
+    p = tmp_path / "seeds025.txt"
+    i3 = np.where(t > 3.1e-9, 1e-6, 0.0)
+    cols = np.column_stack([t, 1e-6 * np.ones_like(t), np.zeros_like(t), i3])
+    p.write_text("time i(vcs0) i(vcs1) i(vcs3)\n" + "\n".join(" ".join(f"{x:.6e}" for x in r) for r in cols) + "\n")
+    q = spur.seed_charges(p, 1.5e-9, 0.6e-9)
+    assert sorted(q) == ["0", "1", "3"]
+    assert q["0"][0] == pytest.approx(1.5e-15, rel=1e-3)
+    assert q["3"][0] == pytest.approx(0.0, abs=1e-18)
+    assert q["3"][1] == pytest.approx(1.5e-15, rel=1e-2)
+    # no seed 0 fails
+    p.write_text("time i(vcs1) i(vcs2) i(vcs3)\n" + "\n".join(" ".join(f"{x:.6e}" for x in r) for r in cols) + "\n")
     with pytest.raises(ValueError):
-        spur.seed_charges(p)
+        spur.seed_charges(p, 1.5e-9, 0.6e-9)
 
 
 def test_garbled_table(tmp_path):
@@ -100,11 +124,3 @@ def test_garbled_table(tmp_path):
     p.write_text("3 0.25 1e-12\n4 0.25\n")
     with pytest.raises(ValueError):
         spur.read_table(p)
-
-
-def test_newton_on_grid():
-    # 80 uA slope, 0.4 fC at 2 ps: the zero is at -3 ps; a step under half a grid point moves one
-    assert spur.newton(2e-12, 0.4e-15, 80e-6) == pytest.approx(-3e-12)
-    assert spur.newton(2e-12, 0.01e-15, 80e-6) == pytest.approx(1e-12)
-    assert spur.newton(2e-12, -0.01e-15, 80e-6) == pytest.approx(3e-12)
-    assert spur.grid(-1.083e-12) == pytest.approx(-1e-12)

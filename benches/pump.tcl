@@ -24,7 +24,8 @@ set dir [fcpll::workdir pump]
 set vdd [fcpll::param vdd]
 set tper 4e-9
 
-# vreg and the band holding 4.0 GHz (the loop bench's figures at each corner)
+# vreg and the band holding 4.0 GHz: the loop bench's figures at tt and ss_hot; at ff_cold
+# its vref and the band nearest 4.0 GHz at 0.35 V (ring and bank alone, a band scan)
 set plan [dict create tt {0.550 3} ss_hot {0.560 1} ff_cold {0.544 7}]
 lassign [dict get $plan [fcpll::corner_name]] vreg band
 

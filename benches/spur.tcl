@@ -25,7 +25,8 @@ set seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 
 set cpu 0.0
 set py [file join $root measure spur.py]
 
-# vreg and the band holding 4.0 GHz (the loop bench's figures at each corner)
+# vreg and the band holding 4.0 GHz: the loop bench's figures at tt and ss_hot; at ff_cold
+# its vref and the band nearest 4.0 GHz at 0.35 V (ring and bank alone, a band scan)
 set plan [dict create tt {0.550 3} ss_hot {0.560 1} ff_cold {0.544 7}]
 lassign [dict get $plan [fcpll::corner_name]] vreg band
 

@@ -1,9 +1,10 @@
 # spur: the 30-seed loop
 
-The 30 named seeds run in two decks of 31 pfd + cp copies (seed 0 has no mismatch), vctrl held
-at the point of the largest nominal balance offset. Run 1 puts fb at the nominal balance for
-every seed; run 2 at each seed's Newton step on the nominal slope; a secant step through the
-two gives the seed's balance. What failed on the way:
+The 30 named seeds run at each of vctrl 0.25, 0.35 and 0.45 V, one deck of 31 pfd + cp
+copies a point (seed 0 has no mismatch), vctrl held. Each copy starts from its idle pump's
+operating point, settles for one cycle, then sees fb at the nominal balance -3 and +3 ps; the
+secant through the two gives the seed's balance. An earlier form ran two decks at one point
+(fb at the nominal balance, then at each seed's Newton step). What failed on the way:
 
 1. The operating point of pfd + cp (even three copies, no ring) does not converge ("timestep
    too small" at node vdd after a minute). Fix: every pump deck starts from `uic`, with the
@@ -23,12 +24,37 @@ two gives the seed's balance. What failed on the way:
    at both 4 and 2 ps. Fix in the bench: a seed run that stalls runs again at 2 ps (its CPU
    counted). Not yet run at ff_cold with 31 copies.
 
-The seeds run at one point, not all three: three points would cost about 12 core-minutes at tt.
-You can add the other two points when the load deck (running rings, about 4 core-minutes) is
-cheaper.
+5. With the seeds at one point only and two 4 ns runs per seed, the bench cost about 12
+   core-minutes a corner and ran past its 15-minute time-out on a loaded machine. Fix: the
+   seeds run at all three points, one run each, and the cost is cut at its causes (below).
 
-Cost (ngspice CPU, `signoff sim ... spur`): 12.4 core-minutes at ss_hot against about 10. The
-load deck (three pumps on running rings, seven cycles) takes about 4 of them, each seed run
-about 4. You can cut it by putting both secant points of a seed in one run (fb at the grid
-point below and above the nominal balance in two consecutive cycles, three cycles instead of
-four), and by taking the balance slope from the +-20 ps cycles of the load deck (six cycles).
+## Seed runs at every point within the time-out
+
+What the cost was made of, measured at tt and ss_hot on the committed pump (schematic):
+
+- Every run is bound by its largest step: 1116 of 1227 steps of a 31-copy seed run at the
+  4 ps cap, so the cost is copies x simulated time / cap. A step above 3 ps stalls at the
+  first ref edge at tt with 3 and with 31 copies, at 0.6 and at 1.0 ns (trap, trap with
+  xmu 0.1-0.2, trtol 1 and gear at 6-10 ps all stall there; gear at 4 ps and trap at 2 and
+  3 ps pass). The stalled node is the detector's input behind the 50 ohm source, whose time
+  constant is far below a picosecond, so the seed runs take a 3 ps cap (2 ps on a stall).
+- KLU gives the same charges as the default solver to four digits on a load deck and is about
+  10 % faster there; on a stalling seed run it reached the stall five times sooner. Every
+  deck of the bench uses it.
+- The first cycle after the start is not usable (seed 0: +0.33 fC against -0.34 fC in the
+  next cycle at the same offset), and the pump's mirror gates settle over about 1 ns from
+  0 V. Fix: an operating point of the 31 idle pump copies at the point sets every bias node
+  by `.ic`, so one settling cycle of 0.8 ns is enough. The charge against seed 0 then holds
+  within 0.002 fC from 0.2 ns after the edge to the end of a 1 ns cycle.
+- A seed's balance needs two cycles at two offsets near it: the detector's charge per error
+  is steeper near balance (about 1.5 Icp between -1 and +1 ps, 1.0 Icp beyond 10 ps, pump
+  on a 6 fF load at tt), so a slope from +10 ps misplaces it. The nominal run's balance
+  comes from -3 and +3 ps, each seed's from the nominal balance -3 and +3 ps on the 1 ps grid.
+- fb falling 3 ps before ref stalled the loaded deck at tt and ss_hot; fb now falls with ref.
+- The loaded decks run one point each at a 3 ps cap (the 2 ps cap moved the balance by
+  0.08 ps and the 20 ps pulses' charge by 1-2 %, tt, 0.25 V).
+
+Cost at tt on a loaded 8-core machine (load average near 9), `FCPLL_CORNER=tt tclsh
+benches/spur.tcl`: with 1 ns seed cycles and a 1.5 ps cap on the ring-gain run, 9.41
+core-minutes (ss_hot 9.14): ring gain 0.7, operating points 0.3, loaded decks 2.7, seeds
+5.6 (105-126 s a point).

@@ -22,3 +22,35 @@ lower Vgs lifts the tail's drain), the loads 2-stack x 48 slvt fins, 1 pF on dum
 DC sweep: tail 115 / 115 / 124 uA at 0.25 V and 144 / 140 / 148 uA at 0.35 V (tt / ss_hot /
 ff_cold); dump minus vctrl +8.5 to +9.6 mV at 0.25 V, +2.2 to +4.7 mV at 0.35 V, -6.6 to
 -0.1 mV at 0.45 V, -17 mV at 0.50 V, ss_hot (the output load's headroom).
+
+Spur bench with attempt 3 (`FCPLL_CORNER=C tclsh benches/spur.tcl`, the pump on the filter
+with C2 = 0.21 pF and the running ring and bank, schematic; lone pulses of +-20 and +-100 ps
+at vctrl 0.25, 0.35 and 0.45 V; ranges over the points and pulses, spreads at the worst point):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| dump minus vctrl, peak over the cycle, +-20 ps, mV | 6.1-17.0 | 5.5-16.6 | 7.4-19.3 |
+| the same at +-100 ps, mV | 33.4-46.9 | 26.7-42.9 | 40.4-54.3 |
+| vctrl's own swing in a 100 ps pulse, mV | 34.1-37.8 | 27.2-32.4 | 41.4-47.3 |
+| charge per net pulse width (the pump alone), uA | 74.7-80.7 | 71.6-79.4 | 75.2-82.9 |
+| its spread over the four pulses, % | 7.8 | 8.3 | 7.6 |
+| charge per phase error (detector and pump), uA | 77.3-92.3 | 74.3-97.2 | 77.1-97.3 |
+| its spread, % | 17.6 | 23.6 | 23.3 |
+| detector's net width over the error at 20 / 100 ps | 1.12-1.19 / 1.02-1.04 | 1.19-1.24 / 1.03-1.05 | 1.03-1.18 / 1.00-1.04 |
+
+Dump no longer collapses and the pump's own gain per pulse width holds within 8.3 % over the
+pulses; what spread is left there is the pump's up/down mismatch at the window's ends (the
+pump bench's 4.9 % at 0.25 V, tt). The larger spread of the charge per phase error is the
+detector's: with the edges apart, the later output's pulse is 2.5-4 ps shorter than at balance
+(outputs at vdd/2, in short runs of pfd, cp and the filter with a 6 fF stand-in at tt and
+ss_hot), so its net width
+is 1.1-1.2 times a 20 ps error and 1.02-1.05 times a 100 ps one. That belongs to the detector,
+not to this buffer.
+
+What is not met: dump strays 33-54 mV from vctrl during a 100 ps lone pulse. Most of it is
+vctrl's own step, 8 fC on C2 and the ring (0.22 pF) in 100 ps, which dump follows with the
+buffer's time constant of about 0.3 ns (1 pF over the pair's gm). A faster buffer (pair 192
+fins, 2 x 96 loads, about 300 uA of tail, 0.2 pF on dump; tt, 0.35 V, a 6 fF stand-in for the
+ring) took the peak from 43 to 36 mV for twice the current, with the same charge per pulse,
+so it was not kept. Next step: a buffer of several GHz (a class-AB output stage inside the
+OTA's loop) that follows a 0.35 V/ns step of vctrl.

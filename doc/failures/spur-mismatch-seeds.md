@@ -30,7 +30,7 @@ secant through the two gives the seed's balance. An earlier form ran two decks a
 
 ## Seed runs at every point within the time-out
 
-What the cost was made of, measured at tt and ss_hot on the committed pump (schematic):
+What the cost was made of, measured at tt and ss_hot with this round's pump (schematic):
 
 - Every run is bound by its largest step: 1116 of 1227 steps of a 31-copy seed run at the
   4 ps cap, so the cost is copies x simulated time / cap. A step above 3 ps stalls at the
@@ -58,3 +58,27 @@ Cost at tt on a loaded 8-core machine (load average near 9), `FCPLL_CORNER=tt tc
 benches/spur.tcl`: with 1 ns seed cycles and a 1.5 ps cap on the ring-gain run, 9.41
 core-minutes (ss_hot 9.14): ring gain 0.7, operating points 0.3, loaded decks 2.7, seeds
 5.6 (105-126 s a point).
+
+With 0.8 ns seed cycles and a 3 ps cap on the ring-gain run (the bench as committed), on the
+same loaded machine, `FCPLL_CORNER=C tclsh benches/spur.tcl`, schematic, pump attempt 3 and
+C2 = 0.21 pF:
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| static_phase_error_3sigma_ps (worst point) | 2.21 (0.25 V) | 4.41 (0.45 V) | 5.05 (0.25 V) |
+| mean / sigma at that point, ps | -0.59 / 0.54 | 2.32 / 0.70 | -2.30 / 0.92 |
+| 3 sigma at 0.25 / 0.35 / 0.45 V, ps | 2.21 / 1.72 / 2.07 | 2.64 / 3.12 / 4.41 | 5.05 / 2.56 / 1.83 |
+| nominal balance at 0.25 / 0.35 / 0.45 V, ps | -0.44 / 0.00 / 0.60 | -0.21 / 0.97 / 2.55 | -2.03 / -0.62 / 0.21 |
+| ref_spur_dbc (worst point) | -82.9 | -88.1 | -77.7 |
+| spur_cpu_min | 8.57 | 7.27 | 8.30 |
+| of it: seed runs, s | 300 | 269 | 291 |
+| loaded decks, s | 169 | 141 | 171 |
+
+The held runs' seed 0 lands within 0.02-0.69 ps of the loaded run's balance; each seed's
+balance lies inside the -3 to +3 ps bracket or within 3 ps of it at every point. The
+ff_cold stall of attempt 4 did not come back at the 3 ps cap with the runs started from the
+pump's operating point, so no retry at 2 ps ran at any corner. The core-minutes above are
+CPU time with the 8 cores loaded by other runs (load average near 9), as in CI. The 8-minute aim is met at ss_hot only; you can save
+about a minute more with gear integration at a 4 ps cap (it passed the first edge at tt with
+three copies), not tried at the other corners.
+

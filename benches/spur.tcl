@@ -144,23 +144,54 @@ foreach s [concat 0 $seeds] {
     append copies ".include [file join $dir seed$s.sp]\n"
 }
 
-# node voltages of each seed's idle cp at `vc`: dict seed -> {node value ...}
-proc pump_op {dir name vc text} {
-    global seeds
+# node voltages of the idle cp of each seed in `list` at `vc`: dict seed -> {node value ...};
+# "" when the operating point fails
+proc pump_op_run {dir name vc text list} {
     set d "* spur bench: idle pump operating points at $vc V\n[models $dir]\n$text"
     append d "Vvdd vdd 0 {vdd}\nVen en 0 {vdd}\nVpre vpre 0 0.35\nVlo lo 0 0\nVhi hi 0 {vdd}\nVc vc 0 $vc\n"
-    foreach s [concat 0 $seeds] {
+    foreach s $list {
         append d "Xcs$s lo hi lo hi vc vpre lo ibs$s en vdd 0 cp__s${s}c\nIib$s vdd ibs$s 10u\n"
     }
     append d ".option rshunt=1e12\n.control\nop\nprint all\n.endc\n.end\n"
-    run $dir $name $d
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set tf [file join $dir $name.cpu]
+    fcpll::write $deck $d
+    fcpll::spiceinit
+    catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $deck < /dev/null >& $log}
+    if {![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u s]} { puts stderr "no CPU time for $name"; exit 3 }
+    set ::cpu [expr {$::cpu + $u + $s}]
+    if {[fcpll::log_problems $log] ne ""} { return "" }
     set out [dict create]
-    set log [fcpll::slurp [file join $dir $name.log]]
-    foreach {-> s n v} [regexp -all -inline -line {^xcs(\d+)\.(\w+) = (\S+)$} $log] { dict set out $s $n $v }
-    foreach {-> s v} [regexp -all -inline -line {^ibs(\d+) = (\S+)$} $log] { dict set out $s ibias $v }
-    foreach s [concat 0 $seeds] {
-        if {![dict exists $out $s ibias] || ![dict exists $out $s dump]} { puts stderr "$name: no operating point of seed $s"; exit 3 }
+    set text [fcpll::slurp $log]
+    foreach {-> s n v} [regexp -all -inline -line {^xcs(\d+)\.(\w+) = (\S+)$} $text] { dict set out $s $n $v }
+    foreach {-> s v} [regexp -all -inline -line {^ibs(\d+) = (\S+)$} $text] { dict set out $s ibias $v }
+    foreach s $list {
+        if {![dict exists $out $s ibias] || ![dict exists $out $s dump]} { return "" }
     }
+    return $out
+}
+
+# the same for every seed: groups of eight, a failed group one seed at a time (31 copies in
+# one operating point fail to converge at tt, 0.35 V)
+proc pump_op {dir name vc text} {
+    global seeds
+    set all [concat 0 $seeds]
+    set out [dict create]
+    for {set i 0} {$i < [llength $all]} {incr i 8} {
+        set group [lrange $all $i [expr {$i + 7}]]
+        set r [pump_op_run $dir ${name}_$i $vc $text $group]
+        if {$r eq ""} {
+            foreach s $group {
+                set r1 [pump_op_run $dir ${name}_s$s $vc $text [list $s]]
+                if {$r1 eq ""} { puts stderr "$name: no operating point of seed $s (see [file join $dir ${name}_s$s.log])"; exit 3 }
+                set out [dict merge $out $r1]
+            }
+        } else {
+            set out [dict merge $out $r]
+        }
+    }
+    puts "ran $name: operating points of [dict size $out] copies"
     return $out
 }
 

@@ -47,24 +47,10 @@ Nsud dump up sp vdd pmos_slvt nfin=24 l=20n     $ up off: sp -> dump (matches th
 Nsdn vctrl dn sn vss nmos_slvt nfin=16 l=20n    $ dn: small drop at vctrl 0.20 V, ss_hot
 Nsdd dump dnb sn vss nmos_slvt nfin=16 l=20n    $ dn off: dump -> sn (matches the dn switch)
 
-* ---- lone-pulse copies: dump keeps both currents while up or dn is on ---------------
-* A lone up pulse takes Iup off dump while the sink still draws Idn from it (and the other
-* way for dn), 80 uA that the buffer would have to supply. A copy of each source is steered
-* onto dump exactly while its own source is on vctrl, so dump always sees Iup - Idn and the
-* buffer only has to follow vctrl (36 mV in a 100 ps lone pulse on C2).
-Nmqa sq ibias mqa vss nmos_lvt nfin=48 l=20n    $ copy of the sink Mn (same 3 x 48)
-Nmqb mqa ibias mqb vss nmos_lvt nfin=48 l=20n   $ stack
-Nmqc mqb ibias vss vss nmos_lvt nfin=48 l=20n   $ stack
-Nsqd dump dn sq vss nmos_slvt nfin=16 l=20n     $ dn on: the copy sinks from dump (as Nsdd does while dn is off)
-Nsqv vdd dnb sq vss nmos_slvt nfin=16 l=20n     $ dn off: the copy sinks from vdd
-Nmra rpx vbp vdd vdd pmos_lvt nfin=64 l=20n     $ copy of the source Mp (same 2 x 64)
-Nmrb sr vbp rpx vdd pmos_lvt nfin=64 l=20n      $ stack
-Nsrd dump upb sr vdd pmos_slvt nfin=24 l=20n    $ up on: the copy sources into dump
-Nsrv vss up sr vdd pmos_slvt nfin=24 l=20n      $ up off: the copy sources into vss
-
 * ---- replica buffer: dump follows vctrl (5T OTA in unity gain, about 1.8 Icp tail) ----
-* The tail exceeds Icp down to the window's low end, where it has least headroom, so the
-* buffer can still carry a lone source should the copies above fail (R15).
+* A lone pulse leaves one source on the dump node: 80 uA out (up alone) or in (dn alone), so
+* the tail must exceed Icp down to the window's low end, where it has least headroom (R15).
+* The capacitor on dump takes the edge of each lone pulse (8 fC at 100 ps: 8 mV).
 Nra1 ra vctrl rt vss nmos_slvt nfin=128 l=20n    $ + input; slvt, weak inversion: low Vgs keeps the tail's drain up at vctrl 0.25 V
 Nra2 dump dump rt vss nmos_slvt nfin=128 l=20n   $ - input tied to the output (unity gain)
 Nrl1a rax ra vdd vdd pmos_slvt nfin=48 l=20n     $ mirror load, diode side, 2-stack: less offset from its output conductance
@@ -72,7 +58,7 @@ Nrl1b ra ra rax vdd pmos_slvt nfin=48 l=20n      $ stack
 Nrl2a rdx ra vdd vdd pmos_slvt nfin=48 l=20n     $ mirror load, output side; slvt for headroom at vctrl 0.50 V, ss_hot
 Nrl2b dump ra rdx vdd pmos_slvt nfin=48 l=20n    $ stack
 Nrta rt ibias vss vss nmos_lvt nfin=30 l=20n     $ tail, one device: 145 uA at vctrl 0.35 V, 115 uA at 0.25 V (tt, ss_hot)
-Cdump dump vss {50f*cfac}                        $ the buffer's load: smaller lags vctrl's step less, but rings
+Cdump dump vss {1p*cfac}                         $ holds dump through a lone pulse
 
 * ---- preset switch: vctrl tied to vpre while preset is high -------------------------
 Nprn vctrl preset vpre vss nmos_lvt nfin=48 l=20n  $ TG, 48 + 48 fins: 10 pF in < 20 ns at ss_hot (24 took 19.7 ns)
@@ -97,9 +83,4 @@ Cw_ra ra vss {cwire*cfac}
 Cw_rt rt vss {cwire*cfac}
 Cw_rax rax vss {cwire*cfac}
 Cw_rdx rdx vss {cwire*cfac}
-Cw_sq sq vss {cwire*cfac}
-Cw_mqa mqa vss {cwire*cfac}
-Cw_mqb mqb vss {cwire*cfac}
-Cw_rpx rpx vss {cwire*cfac}
-Cw_sr sr vss {cwire*cfac}
 .ends cp

@@ -52,5 +52,31 @@ vctrl's own step, 8 fC on C2 and the ring (0.22 pF) in 100 ps, which dump follow
 buffer's time constant of about 0.3 ns (1 pF over the pair's gm). A faster buffer (pair 192
 fins, 2 x 96 loads, about 300 uA of tail, 0.2 pF on dump; tt, 0.35 V, a 6 fF stand-in for the
 ring) took the peak from 43 to 36 mV for twice the current, with the same charge per pulse,
-so it was not kept. Next step: a buffer of several GHz (a class-AB output stage inside the
-OTA's loop) that follows a 0.35 V/ns step of vctrl.
+so it was not kept. 
+Attempt 4 (tried, not kept): a copy of the source and one of the sink, steered onto dump
+exactly while their own source is on vctrl (parked on vss and vdd otherwise), so dump always
+sees Iup - Idn and the buffer only follows vctrl, with 50 fF on dump. Spur bench, same runs
+as above (tt and ff_cold: the loaded decks only, their seed runs stopped):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| dump minus vctrl at +-20 ps, mV | 3.3-13.4 | 3.7-13.8 | 5.5-16.1 |
+| the same at +-100 ps, mV | 7.9-19.0 | 8.0-20.3 | 6.4-20.4 |
+| charge per net pulse width, uA | 72.1-81.1 | 71.8-79.1 | 67.3-83.1 |
+| its spread, % | 11.7 | 8.6 | 20.9 |
+| static_phase_error_3sigma_ps | - | 5.49 (4.41 with attempt 3) | - |
+
+Dump now follows vctrl within 8-20 mV at 100 ps, but the pump's gain per pulse got worse:
+at ff_cold, 0.25 V the down pulses carry 67-70 uA per width against 83 uA up. The parked
+copies' drains sit far from dump (the sink copy near vdd minus a threshold, the source copy
+a threshold above vss), so each copy kicks dump by its drain capacitance times 0.2-0.3 V at
+the very edge where the main switches change over, and part of that reaches vctrl. A short
+run of pfd, cp and the filter on a 7 fF stand-in at ff_cold, 0.25 V shows the same: charge
+per error of the 100 ps down pulse 76.9 uA without the copies, 71.9 uA with them. Since the
+point of R15 is a pump gain that does not depend on the error's size and sign, attempt 3
+stays in the product.
+
+Next step: park each copy near vctrl (for example both copies into one node held at dump by
+a small follower) so that their switch-over does not kick dump, then the 50 fF dump of
+attempt 4; or a buffer of several GHz (a class-AB output stage inside the OTA's loop) that
+follows a 0.35 V/ns step of vctrl.

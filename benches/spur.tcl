@@ -1,23 +1,33 @@
-# spur: reference spur and static phase error under mismatch, pfd + cp + lpf on the ring's load
+# spur: reference spur, dump tracking and static phase error under mismatch
 #
 #   FCPLL_CORNER=tt tclsh benches/spur.tcl
 #
-# ref_spur_dbc = 20 log10(Kvco * V(fref) / (2 fref)): narrow-band FM, one sideband of a tone
-# of peak deviation Kvco * V(fref), V(fref) the peak ripple of vctrl at fref.
+# The pump runs on its real load: the loop filter and the ring with its bank (running on
+# vreg) on vctrl, at vctrl 0.25, 0.35 and 0.45 V, one deck a point. The fb offset of zero net
+# charge per cycle is found between two cycles at -3 and +3 ps; the spur is one sideband of
+# narrow-band FM, 20 log10(Kvco V(fref) / (2 fref)), V(fref) the ripple the balanced current
+# leaves on the filter and the ring. Four lone pulses (+-20, +-100 ps) give the charge per
+# error, the charge per net pulse width and how far dump strays from vctrl.
+# Mismatch: 30 named seeds of delvtrand on every device of pfd and cp, at each point. A seed
+# run holds vctrl, takes 31 copies (seed 0 has no mismatch) and three short cycles: one to
+# settle, then fb at the nominal balance -3 and +3 ps on the 1 ps grid. Each seed's balance
+# is the secant through the two, taken against seed 0 of the same run and added to the
+# nominal balance of the loaded run, so the held run's coarser step cancels.
 source [file join [file dirname [info script]] lib common.tcl]
+source [file join [file dirname [info script]] lib mismatch.tcl]
 
 set dir [fcpll::workdir spur]
-set vdd [fcpll::param vdd]
-set sigvt [fcpll::param sigvt]
+set root $fcpll::root
 set tper 4e-9
 set t0 1e-9
 set points {0.25 0.35 0.45}
-set nseeds [expr {[info exists ::env(FCPLL_SPUR_SEEDS)] ? $::env(FCPLL_SPUR_SEEDS) : 30}]
-set root $fcpll::root
+set seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30}
 set cpu 0.0
+set py [file join $root measure spur.py]
 
-# vreg and the band holding 4.0 GHz (the loop bench's figures at each corner)
-set plan [dict create tt {0.563 9} ss_hot {0.591 5} ff_cold {0.551 16}]
+# vreg and the band holding 4.0 GHz: the loop bench's figures at tt and ss_hot; at ff_cold
+# its vref and the band nearest 4.0 GHz at 0.35 V (ring and bank alone, a band scan)
+set plan [dict create tt {0.550 3} ss_hot {0.560 1} ff_cold {0.544 7}]
 lassign [dict get $plan [fcpll::corner_name]] vreg band
 
 # header lines without the cells: the bench includes its own copies
@@ -31,128 +41,271 @@ proc models {dir} {
     return [join $out \n]
 }
 
+# the files holding the cells
+proc sources {cells} {
+    if {[info exists ::env(SIGNOFF_NETLIST)]} { return [list $::env(SIGNOFF_NETLIST)] }
+    return [lmap c $cells { file join $::fcpll::root blocks $c.sp }]
+}
+
 # one cell's text, from $SIGNOFF_NETLIST or blocks/<cell>.sp
 proc cell_text {cell} {
-    if {[info exists ::env(SIGNOFF_NETLIST)]} {
-        set t [fcpll::slurp $::env(SIGNOFF_NETLIST)]
-        if {[regexp -nocase "(\\.subckt $cell .*?\\.ends\[^\\n\]*)" $t -> c]} { return $c }
-        error "no $cell in $::env(SIGNOFF_NETLIST)"
+    return [join [fcpll::subckt_body [sources $cell] $cell] \n]
+}
+
+# run a deck, its ngspice CPU time added to ::cpu; a failed run is run again as `retry` if given
+proc run {dir name text {retry {}}} {
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set tf [file join $dir $name.cpu]
+    fcpll::write $deck $text
+    fcpll::spiceinit
+    catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $deck < /dev/null >& $log}
+    if {![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u s]} {
+        puts stderr "no CPU time for $name"; exit 3
     }
-    return [fcpll::slurp [file join $::fcpll::root blocks $cell.sp]]
-}
-
-# a copy of `cell` named cell_suffix, every device offset by sigvt/sqrt(nfin) x N(0,1) of `seed`
-# (seed 0: no offset)
-proc mismatch_copy {cell suffix seed sigvt} {
-    expr {srand($seed * 7919 + [string length $cell])}
-    set out {}
-    foreach l [split [cell_text $cell] \n] {
-        if {[regexp -nocase {^\.subckt\s+(\w+)} $l -> n]} { set l [regsub $n $l ${n}_$suffix] }
-        if {$seed && [regexp -nocase {^N\S+ .*nfin=(\d+)} $l -> nf]} {
-            set g [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307 * rand())}]
-            set dv [format %.6e [expr {$sigvt / sqrt($nf) * $g}]]
-            set l [regsub {(nfin=\d+)} $l "\\1 delvtrand=$dv"]
-        }
-        lappend out $l
+    set ::cpu [expr {$::cpu + $u + $s}]
+    if {$retry ne "" && [fcpll::log_problems $log] ne ""} {
+        puts "$name failed ([string trim [fcpll::log_problems $log]]): run again"
+        run $dir $name $retry
+        return
     }
-    return [join $out \n]
+    fcpll::check_log $deck $log
+    puts "ran $name: [format %.1f [expr {$u + $s}]] s"
 }
 
-proc run {dir name text} {
-    fcpll::write [file join $dir $name.sp] $text
-    set t0 [clock milliseconds]
-    fcpll::ngspice [file join $dir $name.sp] [file join $dir $name.log]
-    set w [expr {([clock milliseconds] - $t0) / 1000.0}]
-    set ::cpu [expr {$::cpu + $w}]
-    return $w
-}
-
-# clock through `r` ohm, 20 ps edges, rising at each of `starts`, high `hi`
-proc clk {name node starts hi r} {
+# clock through `r` ohm, 20 ps edges, rising at each of `starts`, falling at each of `falls`
+proc clk {name node starts falls r} {
     set pts {0 0}
-    foreach s $starts {
+    foreach s $starts f $falls {
         lappend pts [format %.6e $s] 0 [format %.6e [expr {$s + 20e-12}]] "{vdd}"
-        lappend pts [format %.6e [expr {$s + $hi}]] "{vdd}" [format %.6e [expr {$s + $hi + 20e-12}]] 0
+        lappend pts [format %.6e $f] "{vdd}" [format %.6e [expr {$f + 20e-12}]] 0
     }
     return "V$name ${node}_s 0 pwl([join $pts { }])\nR$name ${node}_s $node $r\nCw_$node $node 0 {cwire*cfac}"
 }
 
-# ---- deck 1: C(vctrl) of ring and bank, vreg forced --------------------------------------
+# falls `hi` after each of `refs`: fb falls with ref, since edges a few ps apart stall the step
+proc falls {refs hi} { lmap r $refs { expr {$r + $hi} } }
+
+proc key {vc} { string map {. {}} $vc }
+
+proc band_bits {} {
+    set d ""
+    foreach b {4 3 2 1 0} { append d "Vb$b b$b 0 [expr {(($::band >> $b) & 1) ? {{vdd}} : 0}]\n" }
+    return $d
+}
+
+# ---- C(vctrl) of ring and bank, AC at the operating point ------------------------------------
 set d "* spur bench: ring control capacitance\n[models $dir]\n[cell_text ring]\n[cell_text bandbank]\n"
-append d "Vreg vreg 0 $vreg\nVen en 0 {vdd}\n"
-foreach b {4 3 2 1 0} { append d "Vb$b b$b 0 [expr {(($band >> $b) & 1) ? {{vdd}} : 0}]\n" }
+append d "Vreg vreg 0 $vreg\nVen en 0 {vdd}\n[band_bits]"
 foreach vc $points {
-    set k [string map {. {}} $vc]
+    set k [key $vc]
     append d "Vc$k c$k 0 $vc ac 1\n"
     append d "xr$k c$k vreg en p0_$k p1_$k p2_$k p3_$k n0_$k n1_$k n2_$k n3_$k 0 ring\n"
     append d "xb$k p0_$k p1_$k p2_$k p3_$k n0_$k n1_$k n2_$k n3_$k b4 b3 b2 b1 b0 vreg 0 bandbank\n"
 }
-append d ".option rshunt=1e12\n.control\nac lin 1 100e6 100e6\nprint [join [lmap vc $points {format "i(Vc%s)" [string map {. {}} $vc]}] { }]\n.endc\n.end\n"
+append d ".option rshunt=1e12\n.control\nac lin 1 100e6 100e6\nprint [join [lmap vc $points {format "i(Vc%s)" [key $vc]}] { }]\n.endc\n.end\n"
 run $dir cring $d
 set cr {}
 set log [fcpll::slurp [file join $dir cring.log]]
 foreach vc $points {
-    set k [string map {. {}} $vc]
+    set k [key $vc]
     if {![regexp -nocase "i\\(vc$k\\)\\s*=\\s*(\\S+),(\\S+)" $log -> re im]} {
         if {![regexp -nocase "i\\(vc$k\\)\\s*=\\s*\\S+\\s*,?\\s*(\\S+)" $log -> im]} { puts stderr "no C(vctrl) at $vc"; exit 3 }
     }
     dict set cr $vc [expr {abs($im) / (2 * 3.14159265 * 100e6)}]
 }
+set f [open [file join $dir cring.json] w]
+puts $f "{[join [lmap {k v} $cr {format {"%s": %.6e} $k $v}] {, }]}"
+close $f
 
-# ---- deck 2: Kvco, the ring and bank at vctrl -+25 mV (3 ns after en) ------------------------
+# ---- Kvco: the ring and bank at vctrl -+25 mV (3 ns after en) --------------------------------
 set d "* spur bench: ring gain\n[models $dir]\n[cell_text ring]\n[cell_text bandbank]\n"
-append d "Vreg vreg 0 $vreg\nVen en 0 pwl(0 0 50p 0 70p {vdd})\n"
-foreach b {4 3 2 1 0} { append d "Vb$b b$b 0 [expr {(($band >> $b) & 1) ? {{vdd}} : 0}]\n" }
+append d "Vreg vreg 0 $vreg\nVen en 0 pwl(0 0 50p 0 70p {vdd})\n[band_bits]"
 set saves {}
 foreach vc $points {
     foreach s {m p} dv {-0.025 0.025} {
-        set k [string map {. {}} $vc]$s
+        set k [key $vc]$s
         append d "Vc$k c$k 0 [expr {$vc + $dv}]\n"
         append d "xr$k c$k vreg en p0_$k p1_$k p2_$k p3_$k n0_$k n1_$k n2_$k n3_$k 0 ring\n"
         append d "xb$k p0_$k p1_$k p2_$k p3_$k n0_$k n1_$k n2_$k n3_$k b4 b3 b2 b1 b0 vreg 0 bandbank\n"
         lappend saves "v(p0_$k)"
     }
 }
-append d ".options method=trap reltol=1e-3\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1.5p 3n 0 1.5p uic\n"
+append d ".options method=trap reltol=1e-3\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1.5p 3n 0 3p uic\n"
 append d "wrdata [file join $dir kvco.txt] [join $saves { }]\n.endc\n.end\n"
 run $dir kvco $d
 
-# ---- pump decks: pfd + cp copies on vctrl held at each point ---------------------------------
-# cycles: 0 0 (settle, charge at zero offset), +10 ps (slope), +-20, +-100 ps (dump tracking)
-# fb is the divider's edge: 20 ps through 1 kohm (its output stage)
-proc held_deck {dir seeds offs} {
-    global points tper t0 sigvt
-    set refs {}; set fbs {}
-    set k 0
-    foreach o $offs { lappend refs [expr {$t0 + $k * $tper}]; lappend fbs [expr {$t0 + $k * $tper + $o}]; incr k }
-    set d "[models $dir]\nVvdd vdd_s 0 {vdd}\nRvdd vdd_s vdd 0.1\nVen en 0 {vdd}\nVpre vpre 0 0.35\nVlo lo 0 0\n"
-    append d "[clk ref ref $refs 2e-9 50]\n[clk fb fb $fbs 2e-9 1k]\n"
-    set saves {}
-    foreach s $seeds {
-        append d "[mismatch_copy pfd s$s $s $sigvt]\n[mismatch_copy cp s$s $s $sigvt]\n"
-        foreach vc $points {
-            set k s${s}_[string map {. {}} $vc]
-            append d "Xp$k ref fb up$k upb$k dn$k dnb$k iw$k en vdd 0 pfd_s$s\n"
-            append d "Xc$k up$k upb$k dn$k dnb$k vc$k vpre lo ib$k en vdd 0 cp_s$s\nIib$k vdd ib$k 10u\n"
-            append d "Vc$k vc$k 0 $vc\n"
-            foreach n "up$k upb$k dn$k dnb$k iw$k" { append d "Cw_$n $n 0 {cwire*cfac}\n" }
-            lappend saves "i(Vc$k)"
-            if {$s == 0} { lappend saves "v(xc$k.dump)" }
-        }
-    }
-    set tstop [expr {$t0 + [llength $offs] * $tper}]
-    append d ".options method=trap\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1p $tstop 0 2p uic\n"
-    return [list $d $saves]
+# ---- pump operating points: the bias nodes of every copy, to start the runs settled ---------
+# The pump's mirror gates settle over about 1 ns from 0 V, so the runs start from the idle
+# pump's operating point at the point (pfd + cp has none, so the cp alone), per seed copy.
+set copies {}
+foreach s [concat 0 $seeds] {
+    fcpll::mismatch_write [sources {pfd cp}] $s [file join $dir seed$s.sp] [list s${s}p pfd s${s}c cp]
+    append copies ".include [file join $dir seed$s.sp]\n"
 }
 
-set offs {0 0 10e-12 20e-12 -20e-12 100e-12 -100e-12}
-lassign [held_deck $dir 0 $offs] d saves
-append d "wrdata [file join $dir held.txt] [join $saves { }]\n.endc\n.end\n"
-run $dir held "* spur bench: nominal pfd + cp, vctrl held\n$d"
+# node voltages of the idle cp of each seed in `list` at `vc`: dict seed -> {node value ...};
+# "" when the operating point fails
+proc pump_op_run {dir name vc text list} {
+    set d "* spur bench: idle pump operating points at $vc V\n[models $dir]\n$text"
+    append d "Vvdd vdd 0 {vdd}\nVen en 0 {vdd}\nVpre vpre 0 0.35\nVlo lo 0 0\nVhi hi 0 {vdd}\nVc vc 0 $vc\n"
+    foreach s $list {
+        append d "Xcs$s lo hi lo hi vc vpre lo ibs$s en vdd 0 cp__s${s}c\nIib$s vdd ibs$s 10u\n"
+    }
+    append d ".option rshunt=1e12\n.control\nop\nprint all\n.endc\n.end\n"
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set tf [file join $dir $name.cpu]
+    fcpll::write $deck $d
+    fcpll::spiceinit
+    catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $deck < /dev/null >& $log}
+    if {![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u s]} { puts stderr "no CPU time for $name"; exit 3 }
+    set ::cpu [expr {$::cpu + $u + $s}]
+    if {[fcpll::log_problems $log] ne ""} { return "" }
+    set out [dict create]
+    set text [fcpll::slurp $log]
+    foreach {-> s n v} [regexp -all -inline -line {^xcs(\d+)\.(\w+) = (\S+)$} $text] { dict set out $s $n $v }
+    foreach {-> s v} [regexp -all -inline -line {^ibs(\d+) = (\S+)$} $text] { dict set out $s ibias $v }
+    foreach s $list {
+        if {![dict exists $out $s ibias] || ![dict exists $out $s dump]} { return "" }
+    }
+    return $out
+}
 
-set f [open [file join $dir cring.json] w]
-puts $f "{[join [lmap {k v} $cr {format {"%s": %.6e} $k $v}] {, }]}"
-close $f
-set rfac [fcpll::param rfac]; set cfac [fcpll::param cfac]
-puts [exec python3 [file join $root measure spur.py] $dir [expr {10.5e3*$rfac}] [expr {9e-12*$cfac}] [expr {0.12e-12*$cfac}]]
-puts "cost: [format %.2f [expr {$cpu / 60.0}]] core-minutes (sequential runs, wall time)"
+# the same for every seed: groups of eight, a failed group one seed at a time (31 copies in
+# one operating point fail to converge at tt, 0.35 V)
+proc pump_op {dir name vc text} {
+    global seeds
+    set all [concat 0 $seeds]
+    set out [dict create]
+    for {set i 0} {$i < [llength $all]} {incr i 8} {
+        set group [lrange $all $i [expr {$i + 7}]]
+        set r [pump_op_run $dir ${name}_$i $vc $text $group]
+        if {$r eq ""} {
+            foreach s $group {
+                set r1 [pump_op_run $dir ${name}_s$s $vc $text [list $s]]
+                if {$r1 eq ""} { puts stderr "$name: no operating point of seed $s (see [file join $dir ${name}_s$s.log])"; exit 3 }
+                set out [dict merge $out $r1]
+            }
+        } else {
+            set out [dict merge $out $r]
+        }
+    }
+    puts "ran $name: operating points of [dict size $out] copies"
+    return $out
+}
+
+# .ic entries setting instance `inst` to its operating point `nodes`, its ibias port `ib`
+proc op_ic {inst ib nodes} {
+    set out {}
+    dict for {n v} $nodes {
+        if {$n eq "ibias"} { lappend out "v($ib)=$v" } else { lappend out "v($inst.$n)=$v" }
+    }
+    return $out
+}
+
+set ops [dict create]
+foreach vc $points { dict set ops $vc [pump_op $dir op[key $vc] $vc $copies] }
+
+# ---- nominal pump on its load: pfd, cp, lpf, ring and bank, one deck per point ---------------
+# cycles: settle at 0, -3 and +3 ps (balance), +-20 and +-100 ps (tracking, gains)
+# fb is the divider's edge: 20 ps through 1 kohm (its output stage)
+set offs {0 -3e-12 3e-12 20e-12 -20e-12 100e-12 -100e-12}
+set refs {}; set fbs {}
+set n 0
+foreach o $offs { lappend refs [expr {$t0 + $n * $tper}]; lappend fbs [expr {$t0 + $n * $tper + $o}]; incr n }
+set tstop [expr {$t0 + [llength $offs] * $tper}]
+foreach vc $points {
+    set k [key $vc]
+    set d "* spur bench: nominal pfd + cp on the filter and the ring, vctrl $vc V\n[models $dir]\n"
+    foreach c {pfd cp lpf ring bandbank} { append d "[cell_text $c]\n" }
+    append d "Vvdd vdd_s 0 {vdd}\nRvdd vdd_s vdd 0.1\nVreg vreg_s 0 $vreg\nRreg vreg_s vreg 0.1\n"
+    append d "Ven en 0 {vdd}\nVren ren 0 pwl(0 0 50p 0 70p {vdd})\nVpre vpre 0 0.35\nVlo lo 0 0\n[band_bits]"
+    append d "[clk ref ref $refs [falls $refs 2e-9] 50]\n[clk fb fb $fbs [falls $refs 2e-9] 1k]\n"
+    append d "Xp ref fb up upb dn dnb iw en vdd 0 pfd\n"
+    append d "Xc up upb dn dnb vo vpre lo ib en vdd 0 cp\nIib vdd ib 10u\n"
+    append d "Vm vo vc 0\nXl vc 0 lpf\n"
+    append d "Xr vc vreg ren p0 p1 p2 p3 n0 n1 n2 n3 0 ring\n"
+    append d "Xb p0 p1 p2 p3 n0 n1 n2 n3 b4 b3 b2 b1 b0 vreg 0 bandbank\n"
+    foreach w {up upb dn dnb iw vo vc} { append d "Cw_$w $w 0 {cwire*cfac}\n" }
+    set ics [concat "v(vc)=$vc v(xl.nz)=$vc" [op_ic xc ib [dict get $ops $vc 0]]]
+    append d ".ic [join $ics { }]\n.option rshunt=1e12\n.options method=trap klu\n"
+    append d ".control\nset wr_singlescale\nset wr_vecnames\ntran 1p $tstop 0 3p uic\n"
+    append d "wrdata [file join $dir load$k.txt] i(Vm) v(vc) v(xc.dump) v(up) v(dn)\n.endc\n.end\n"
+    run $dir load$k $d
+}
+
+# filter values from the lpf cell, with the corner's spread
+proc lpf_value {name} {
+    set scale [dict create k 1e3 p 1e-12 f 1e-15 n 1e-9 u 1e-6 {} 1]
+    foreach l [split [cell_text lpf] \n] {
+        if {[regexp -nocase "^$name\\s+\\S+\\s+\\S+\\s+\\{(\[0-9.\]+)(\[kpfnu\]?)\\*(rfac|cfac)\\}" $l -> v u f]} {
+            return [expr {$v * [dict get $scale [string tolower $u]] * [fcpll::param $f]}]
+        }
+    }
+    puts stderr "no $name in the lpf cell"; exit 3
+}
+if {[catch {exec python3 $py nominal $dir [fcpll::param vdd] [lpf_value R1] [lpf_value C1] [lpf_value C2]} out]} {
+    puts stderr $out; exit 3
+}
+puts $out
+
+# ---- mismatch seeds: pfd and cp copies per seed, vctrl held, one run per point ----------------
+# Each copy has its own ref, fb and supply branch, so that the copies load no common net
+# like the nominal's; the supply ramps in 0.2 ns (a step from 0 V stalls the first time step).
+# Short cycles: at these offsets the charge against seed 0 settles within 0.2 ns of the edge.
+set tseed 0.8e-9
+set t0seed 0.6e-9
+
+# a seed deck at `vc`: fb at `lo` for the settling and the first cycle, `hi` for the second
+proc seed_deck {dir name vc lo hi text} {
+    global seeds tseed t0seed
+    set d "* spur bench: mismatch seeds, vctrl held at $vc V\n[models $dir]\n$text"
+    append d "Vvdd vdd_s 0 pwl(0 0 200p {vdd})\nVen en 0 {vdd}\nVpre vpre 0 0.35\nVlo lo 0 0\n"
+    set refs [list $t0seed [expr {$t0seed + $tseed}] [expr {$t0seed + 2 * $tseed}]]
+    set fbs [list [expr {$t0seed + $lo}] [expr {$t0seed + $tseed + $lo}] [expr {$t0seed + 2 * $tseed + $hi}]]
+    set saves {}; set ics {}
+    foreach s [concat 0 $seeds] {
+        set k s$s
+        append d "[clk ref$k ref$k $refs [falls $refs 0.4e-9] 50]\n[clk fb$k fb$k $fbs [falls $refs 0.4e-9] 1k]\n"
+        append d "Rvdd$k vdd_s vdd$k 0.1\n"
+        append d "Xp$k ref$k fb$k up$k upb$k dn$k dnb$k iw$k en vdd$k 0 pfd__s${s}p\n"
+        append d "Xc$k up$k upb$k dn$k dnb$k vc$k vpre lo ib$k en vdd$k 0 cp__s${s}c\nIib$k vdd$k ib$k 10u\n"
+        append d "Vc$k vc$k 0 $vc\n"
+        foreach w "up$k upb$k dn$k dnb$k iw$k" { append d "Cw_$w $w 0 {cwire*cfac}\n" }
+        lappend saves "i(Vc$k)"
+        set ics [concat $ics [op_ic xc$k ib$k [dict get $::ops $vc $s]]]
+    }
+    set tstop [expr {$t0seed + 3 * $tseed - 0.5e-9}]
+    append d ".ic [join $ics { }]\n.option rshunt=1e12\n.options method=trap klu\n.control\nset wr_singlescale\nset wr_vecnames\n"
+    append d "tran 1p $tstop 0 3p uic\nwrdata [file join $dir $name.txt] [join $saves { }]\n.endc\n.end\n"
+    return $d
+}
+
+# balance offsets of the nominal runs (nominal.txt: vc offset|slope value)
+proc read_table {path} {
+    set out [dict create]
+    foreach l [split [string trim [fcpll::slurp $path]] \n] {
+        if {[llength $l] != 3} { puts stderr "garbled line in $path: $l"; exit 3 }
+        lassign $l a b c
+        dict set out "$a $b" $c
+    }
+    return $out
+}
+
+# run each point's seeds at a 3 ps largest step, or 2 ps where it stalls: a larger step
+# stalls at the first ref edge (the 50 ohm source into the detector's input is a stiff node)
+set nom [read_table [file join $dir nominal.txt]]
+set grid {}
+foreach vc $points {
+    set k [key $vc]
+    set o [expr {floor([dict get $nom "$vc offset"] * 1e12 + 0.5)}]
+    set lo [expr {($o - 3) * 1e-12}]; set hi [expr {($o + 3) * 1e-12}]
+    lappend grid "$vc $lo $hi"
+    set d [seed_deck $dir seeds$k $vc $lo $hi $copies]
+    run $dir seeds$k $d [string map {" 0 3p uic" " 0 2p uic"} $d]
+}
+fcpll::write [file join $dir grid.txt] "[join $grid \n]\n"
+if {[catch {exec python3 $py seeds $dir $tseed $t0seed} out]} { puts stderr $out; exit 3 }
+puts $out
+puts "spur_cpu_min = [format %.2f [expr {$cpu / 60.0}]]"

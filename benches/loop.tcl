@@ -7,10 +7,12 @@
 #             holds 4 GHz (N = 16) and 4.5 GHz (N = 18) at vpre, and f(vctrl) of each, fitted
 #   settle_*  the settling run: detector, pump, filter, bias and ladder on transistors, ring and
 #             dividers behavioural (a phase integrator with the fitted f(vctrl)), from the preset
-#             band, vctrl preset to vpre through the pump's transistor switch, 1 ns phase error
-#   n16_*, n18_*  ten reference cycles of the whole transistor IP started in lock (vctrl at the
-#             fitted lock value, the reference placed 50 ps ahead of the first fb edge), which
-#             show the right count and a correction of the right sign
+#             band, vctrl preset to vpre through the pump's transistor switch, 1 ns phase error;
+#             its time step paced by breakpoints about the edges that a behavioural run of the
+#             same loop predicts (settle_pace_*, settle_paced; below)
+#   n16_*, n18_*  six (N = 16) and ten (N = 18) reference cycles of the whole transistor IP
+#             started in lock (vctrl at the fitted lock value, the reference placed 50 ps ahead
+#             of the first fb edge), which show the right count and a correction of the right sign
 # Figures: locked (1 when the settling run locks and both transistor runs show the right count
 # and sign), static_phase_error_ps (settling run), power_mw (N = 18 transistor run),
 # step_error_pct (settling run against the model, below), and each run's own figures, wall
@@ -219,9 +221,9 @@ proc band_curve {n} {
 # the same start as run B with no reference, up to the first fb edge after the divider's
 # release; run B is identical until its first reference edge, placed `lead` ahead of that fb
 # edge (fb late, so the pump must add charge).
-# The settling run keeps the 2 ps largest time step: at 3 ps it ran at tt and ss_hot (tt:
-# locked at 373 ns against 369 ns) but the time step collapsed at the first reference edge at
-# ff_cold, and at 4 ps at tt (doc/failures/loop-settle-timestep.md).
+# A uniform largest step had to be 2 ps: at 3 ps it ran at tt and ss_hot (tt: locked at 373 ns
+# against 369 ns) but the time step collapsed at the first reference edge at ff_cold, and at
+# 4 ps at tt (doc/failures/loop-settle-timestep.md); the settling run is paced instead (below).
 band_curve 16
 # the ring's control capacitance and the pump's current, both at the N = 16 lock point
 set cvctrl [fcpll::ring_cvctrl $dir $band(16) $vreg(16) $vlock(16)]
@@ -238,13 +240,52 @@ set step_s 30e-12
 set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) fpts $fpts(16) \
     tpre 20e-9 tr0 $tr0 perr 1e-9 tstop [expr {$step_at + 44.0 / $fref}] tstep 1e-12 cvctrl $cvctrl \
     step_at $step_at step_s $step_s out [file join $dir settle.txt]]
+# The time step: the transistor detector needs steps under 2 ps through its switching after each
+# edge of ref or fb (longer ones make Newton fail on the kit's devices, for good), and none
+# between edges (doc/failures/loop-settle-cost.md). The edges of fb are not known before the
+# run, so they are predicted: the same loop on behavioural blocks (the XSPICE detector, the
+# pump as the measured Icp) from the same start, with the same curve and reference. The
+# settling run then carries breakpoints every 5 ps through a window about each predicted edge
+# (widened by half its distance from the reference edge, where the transistor loop strays most
+# from the prediction), through the first 2 ns and about the preset's release, and a largest
+# step of 50 ps elsewhere. Where that run stops (an fb edge outside its window), the settling
+# run is made again at the 2 ps cap throughout, and settle_paced says which run gave the figures.
+set pred [dict merge $o [dict create swap {} icp $icp tmax 20e-12 out [file join $dir settle_pred.txt]]]
+fcpll::write [file join $dir settle_pred.sp] [fcpll::loop_deck $dir $pred]
+fcpll::ngspice [file join $dir settle_pred.sp] [file join $dir settle_pred.log]
+set pace [measure measure.loop pace [file join $dir settle_pred.txt] --vdd $vdd \
+    --out [file join $dir settle_pace.txt] \
+    --dense 0:2e-9,[expr {[dict get $o tpre] - 100e-12}]:[expr {[dict get $o tpre] + 500e-12}]]
+dict for {k v} $pace { figure settle_$k $v }
+set o2ps $o
+dict set o pace [file join $dir settle_pace.txt]
+dict set o tmax 50e-12
 dict set o dc [fcpll::loop_dc $dir $o]
+dict set o2ps dc [dict get $o dc]
 set settle_deck [file join $dir settle.sp]
 fcpll::write $settle_deck [fcpll::loop_deck $dir $o]
 set t_settle [clock milliseconds]
 set settle_run [fcpll::ngspice_start [list $settle_deck [file join $dir settle.log]]]
+# Wait for the paced settling run; where its log is not clean, run the settling run again at the
+# 2 ps cap (its log is then checked as every other).
+proc settle_finish {handle} {
+    global dir o2ps
+    lassign $handle pids
+    foreach pid $pids {
+        while {[file exists /proc/$pid] && ![catch {exec ps -o stat= -p $pid} st] && ![string match Z* [string trim $st]]} {
+            after 500
+        }
+    }
+    set bad [fcpll::log_problems [file join $dir settle.log]]
+    if {$bad eq ""} { return 1 }
+    puts stderr "loop: the paced settling run stopped ($bad); running it at the 2 ps cap"
+    file delete -force [file join $dir settle.txt]
+    fcpll::write [file join $dir settle_2ps.sp] [fcpll::loop_deck $dir $o2ps]
+    fcpll::ngspice [file join $dir settle_2ps.sp] [file join $dir settle_2ps.log]
+    return 0
+}
 # FCPLL_JOBS=1: one ngspice at a time (the settling run is waited for here)
-if {[info exists ::env(FCPLL_JOBS)] && $::env(FCPLL_JOBS) == 1} { fcpll::ngspice_wait $settle_run }
+if {[info exists ::env(FCPLL_JOBS)] && $::env(FCPLL_JOBS) == 1} { set paced [settle_finish $settle_run] }
 
 band_curve 18
 figure osc_runs $osc_runs
@@ -264,19 +305,24 @@ foreach n {16 18} {
 }
 figure runs_a_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
+# Run B's length in reference cycles: at N = 18 ten, the last eight of which give the power; at
+# N = 16 six, enough to show the count and the correction's sign (the whole IP costs about 12 s
+# of CPU a nanosecond).
+array set b_cycles {16 6.3 18 10.3}
 set pairs {}
 foreach n {16 18} {
     set t_fb [dict get [measure measure.inlock first [file join $dir n${n}_a.txt] --vdd $vdd --after 1e-9] fb_first_s]
     set t1($n) [expr {$t_fb - $lead}]
     set deck [file join $dir n${n}_b.sp]
     fcpll::write $deck [fcpll::top_deck $dir [dict merge $base($n) [dict create tref1 $t1($n) \
-        tstop [expr {$t1($n) + 10.3 / $fref}] out [file join $dir n${n}_b.txt]]]]
+        tstop [expr {$t1($n) + $b_cycles($n) / $fref}] out [file join $dir n${n}_b.txt]]]]
     lappend pairs $deck [file join $dir n${n}_b.log]
 }
 set t0 [clock milliseconds]
 foreach {deck log} $pairs { fcpll::ngspice $deck $log }
 figure runs_b_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
-fcpll::ngspice_wait $settle_run
+if {![info exists paced]} { set paced [settle_finish $settle_run] }
+figure settle_paced $paced
 figure settle_wall_s [expr {([clock milliseconds] - $t_settle) / 1000.0}]
 
 # the model's parameters at this corner
@@ -306,7 +352,7 @@ foreach n {16 18} {
 # rate, named as such.
 set text [fcpll::slurp [file join $dir n16_b.log]]
 if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu]} {
-    set per_cycle [expr {$cpu / (($t1(16) + 10.3 / $fref) * $fref)}]
+    set per_cycle [expr {$cpu / (($t1(16) + $b_cycles(16) / $fref) * $fref)}]
     figure whole_settle_cpu_s_per_ref_cycle $per_cycle
     if {[dict exists $s lock_time_ns]} {
         set ncyc [expr {([dict get $s lock_time_ns] - 21.0) * 1e-9 * $fref + 50}]
@@ -330,7 +376,7 @@ foreach log [glob -nocomplain -directory $dir *.log] {
     set text [fcpll::slurp $log]
     if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> sec]} { continue }
     set name [file rootname [file tail $log]]
-    if {[string match osc_* $name]} { set k osc } elseif {$name eq "settle"} { set k settle } else { set k inlock }
+    if {[string match osc_* $name]} { set k osc } elseif {[string match settle* $name]} { set k settle } else { set k inlock }
     if {![dict exists $cpu $k]} { dict set cpu $k 0.0 }
     dict set cpu $k [expr {[dict get $cpu $k] + $sec}]
 }

@@ -23,6 +23,19 @@ step_at), and only where the loop was locked before the step, it also prints
                      (model/step.py, from the parameters given and step_td_ps), in per cent of
                      the step
 It never prints a figure the waveform does not hold: with too few edges it exits non-zero.
+
+    python3 -m measure.loop pace FILE --vdd 0.7 --out TIMES [--dense T0:T1,...]
+        [--pre S --post S --share X --spacing S]
+
+reads a predicted run of the loop (the behavioural loop from the same start) and writes the
+times at which the settling run places a breakpoint, one a line: every `spacing` (5 ps) through
+a window about each edge, rising and falling, of ref and of fb, from `pre` (70 ps) before its
+mid-point to `post` (250 ps) after it, each fb window widened on both sides by `share` (0.5) of
+that edge's distance from the nearest reference edge of the same direction (the transistor
+loop's fb strays from the prediction most where the error is large), and through each dense
+span given. It prints pace_windows (after merging), pace_paced_ns (their total length) and
+pace_points. The windows hold the time step short where the transistor detector switches
+(doc/failures/loop-settle-cost.md).
 """
 
 import argparse
@@ -103,7 +116,76 @@ def step_figures(columns, vdd, step_at, step_s, static_s, p):
     }
 
 
+def pace_windows(columns, vdd, dense=(), pre=70e-12, post=250e-12, share=0.5):
+    """Merged windows [(t0, t1), ...] about every edge of ref and fb in a predicted run, and
+    about the dense spans given; see the module's text."""
+    t = columns["time"]
+    spans = [(float(a), float(b)) for a, b in dense]
+    for edge in ("rise", "fall"):
+        ref = waves.crossings(t, columns["v(ref)"], vdd / 2, edge)
+        fb = waves.crossings(t, columns["v(fb)"], vdd / 2, edge)
+        if len(ref) < 2 or len(fb) < 2:
+            raise ValueError(f"only {len(ref)} ref and {len(fb)} fb {edge} edges")
+        spans += [(r - pre, r + post) for r in ref]
+        pos = np.clip(np.searchsorted(ref, fb), 1, len(ref) - 1)
+        dist = np.minimum(np.abs(fb - ref[pos - 1]), np.abs(fb - ref[pos]))
+        spans += [(f - pre - share * d, f + post + share * d) for f, d in zip(fb, dist)]
+    spans.sort()
+    merged = [list(spans[0])]
+    for a, b in spans[1:]:
+        if a <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], b)
+        else:
+            merged.append([a, b])
+    return [(max(a, 0.0), b) for a, b in merged if b > 0]
+
+
+def pace_points(windows, spacing=5e-12):
+    """Breakpoint times every `spacing` through each window, ends included, strictly rising."""
+    pts = []
+    for a, b in windows:
+        k = int(np.floor((b - a) / spacing + 1e-9))
+        pts.extend(a + spacing * np.arange(k + 1))
+        if b - pts[-1] > 1e-15:
+            pts.append(b)
+    pts = np.array(pts)
+    return pts[np.concatenate(([True], np.diff(pts) > 1e-16))]
+
+
+def pace_main(argv):
+    ap = argparse.ArgumentParser(prog="measure.loop pace")
+    ap.add_argument("file")
+    ap.add_argument("--vdd", type=float, required=True)
+    ap.add_argument("--out", required=True)
+    ap.add_argument("--dense", default="")
+    ap.add_argument("--pre", type=float, default=70e-12)
+    ap.add_argument("--post", type=float, default=250e-12)
+    ap.add_argument("--share", type=float, default=0.5)
+    ap.add_argument("--spacing", type=float, default=5e-12)
+    a = ap.parse_args(argv)
+
+    def run():
+        dense = [tuple(float(x) for x in s.split(":")) for s in a.dense.split(",") if s]
+        if any(len(d) != 2 or d[1] <= d[0] for d in dense):
+            raise ValueError(f"dense spans are T0:T1 with T1 > T0: {a.dense}")
+        try:
+            columns = waves.read_wrdata(a.file)
+        except OSError as err:
+            raise ValueError(str(err)) from err
+        w = pace_windows(columns, a.vdd, dense, a.pre, a.post, a.share)
+        pts = pace_points(w, a.spacing)
+        with open(a.out, "w") as handle:
+            handle.write("".join(f"{x:.6e}\n" for x in pts))
+        return {"pace_windows": len(w), "pace_paced_ns": sum(b - a for a, b in w) * 1e9,
+                "pace_points": len(pts)}
+
+    return waves.report("measure.loop", a.file, run)
+
+
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["pace"]:
+        return pace_main(argv[1:])
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("file")
     ap.add_argument("--n", type=int, required=True)

@@ -17,7 +17,10 @@
 # 2 ps), out (wrdata file), trim (ladder code), cvctrl (the ring's control capacitance on
 # vctrl, F, measured at the corner by fcpll::ring_cvctrl; absent: none), step_at and step_s
 # (from the first reference edge at or after step_at, every reference edge comes step_s earlier:
-# a phase step of the reference; absent: no step).
+# a phase step of the reference; absent: no step), pace (a file of breakpoint times, one a
+# line, from `measure.loop pace`: a zero source on its own node, with a resistor, whose
+# piecewise-linear corners are those times; it holds the time step short there, so that tmax
+# may be long elsewhere; absent: none).
 
 namespace eval fcpll {}
 
@@ -152,8 +155,28 @@ proc fcpll::loop_deck {dir o} {
     lappend L "Bfb fbs 0 V = {vdd}*0.5*(1+tanh(v(y)/0.02))"
     lappend L "Rfb fbs fb 50" "Cw_fb fb 0 {cwire*cfac}"
 
-    # largest step 2 ps: at 4 ps and more the transistor detector loses the time step on its
-    # edges (doc/failures/loop-swap-operating-point.md)
+    if {[dict exists $o pace]} {
+        # Breakpoints, not a signal: after each the simulator restarts with a step a tenth of
+        # the gap to the next, so a 5 ps grid keeps every step under 2 ps through a window.
+        # The node is tied to nothing of the IP.
+        lappend L "* time-step pacing: breakpoints through the windows about the detector's edges"
+        set f [open [dict get $o pace]]
+        set times [split [string trim [read $f]] \n]
+        close $f
+        if {[llength $times] < 2} { puts stderr "fcpll::loop_deck: no pacing times"; exit 3 }
+        lappend L "Vpace pace 0 PWL(0 0"
+        set row "+"
+        foreach tp $times {
+            if {![string is double -strict $tp]} { puts stderr "fcpll::loop_deck: pacing time '$tp'"; exit 3 }
+            if {$tp <= 0} { continue }
+            append row " $tp 0"
+            if {[string length $row] > 900} { lappend L $row; set row "+" }
+        }
+        lappend L "$row )" "Rpace pace 0 1k"
+    }
+
+    # largest step 2 ps without pacing: at 4 ps and more the transistor detector loses the time
+    # step on its edges (doc/failures/loop-swap-operating-point.md, loop-settle-cost.md)
     if {[dict exists $o dc]} {
         set ic ".ic"
         foreach e [dict get $o dc] { lassign [split $e =] node value; append ic " v($node)=$value" }

@@ -1,0 +1,76 @@
+"""The settling run's pacing windows (measure/loop.py pace) on synthetic predicted runs."""
+
+import numpy as np
+import pytest
+
+from measure import loop
+
+VDD = 0.7
+T = 4e-9
+
+
+def clock(edges, t):
+    """0..VDD pulses with 20 ps edges starting at each of `edges`, a half period high."""
+    v = np.zeros_like(t)
+    for a in edges:
+        v += VDD * (np.clip((t - a) / 20e-12, 0, 1) - np.clip((t - a - T / 2) / 20e-12, 0, 1))
+    return v
+
+
+def run(errors):
+    """ref rising at 21 ns + k T; fb the same, later by errors[k]; mid-points 10 ps in."""
+    k = np.arange(len(errors))
+    ref = 21e-9 + k * T
+    fb = ref + np.asarray(errors)
+    t = np.arange(0, ref[-1] + T, 1e-12)
+    return {"time": t, "v(ref)": clock(ref, t), "v(fb)": clock(fb, t)}, ref + 10e-12
+
+
+def test_locked_edges_give_one_window_each():
+    c, mid = run([0.0] * 6)
+    w = loop.pace_windows(c, VDD)
+    # rising and falling edges of each cycle, ref and fb together: two windows a cycle
+    assert len(w) == 12
+    a, b = w[0]
+    assert a == pytest.approx(mid[0] - 70e-12, abs=0.5e-12)
+    assert b == pytest.approx(mid[0] + 250e-12, abs=0.5e-12)
+    a, b = w[1]
+    assert a == pytest.approx(mid[0] + T / 2 - 70e-12, abs=0.5e-12)
+
+
+def test_fb_window_widened_by_its_error_late_and_early():
+    for e in (+400e-12, -400e-12):
+        c, mid = run([e] * 4)
+        w = loop.pace_windows(c, VDD, share=0.5)
+        f = mid[1] + e
+        # the fb window: 200 ps (half the error) wider on both sides
+        hit = [x for x in w if x[0] <= f <= x[1]]
+        assert len(hit) == 1
+        if e > 0:
+            assert hit[0][1] == pytest.approx(f + 250e-12 + 200e-12, abs=1e-12)
+            assert hit[0][0] == pytest.approx(mid[1] - 70e-12, abs=1e-12)
+        else:
+            assert hit[0][0] == pytest.approx(f - 70e-12 - 200e-12, abs=1e-12)
+            assert hit[0][1] == pytest.approx(mid[1] + 250e-12, abs=1e-12)
+
+
+def test_dense_spans_and_points():
+    c, mid = run([0.0] * 4)
+    w = loop.pace_windows(c, VDD, dense=[(0.0, 2e-9)])
+    assert w[0] == (0.0, 2e-9)
+    p = loop.pace_points(w, 5e-12)
+    assert np.all(np.diff(p) > 0)
+    assert np.diff(p).max() == pytest.approx(max(T / 2 - 320e-12, 21e-9 - 2e-9 - 60e-12), rel=1e-6)
+    first = p[p <= 2e-9]
+    assert len(first) == 401 and first[1] == pytest.approx(5e-12)
+
+
+def test_no_fb_edges_fails(tmp_path):
+    c, mid = run([0.0] * 4)
+    c["v(fb)"] = np.zeros_like(c["time"])
+    with pytest.raises(ValueError):
+        loop.pace_windows(c, VDD)
+    f = tmp_path / "pred.txt"
+    f.write_text("time v(ref) v(fb)\n0 0 0\n1e-9 0.7 x\n")
+    assert loop.main(["pace", str(f), "--vdd", "0.7", "--out", str(tmp_path / "p.txt")]) == 2
+    assert loop.main(["pace", str(tmp_path / "none.txt"), "--vdd", "0.7", "--out", str(tmp_path / "p.txt")]) != 0

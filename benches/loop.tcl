@@ -298,8 +298,9 @@ foreach n {16 18} {
     set dc [fcpll::dc_start $dir [dict create band $band($n) trim $trim v $vlock($n)]]
     set base($n) [dict create band $band($n) trim $trim n $n dc $dc vic $vlock($n) rstb_t 1e-9]
     set deck [file join $dir n${n}_a.sp]
+    # stopped just past the first fb edge after the release (at most one fb period, 5 ns)
     fcpll::write $deck [fcpll::top_deck $dir [dict merge $base($n) [dict create tstop 5e-9 \
-        out [file join $dir n${n}_a.txt] save {v(fb) v(ck0)}]]]
+        stop_fb 1e-9 out [file join $dir n${n}_a.txt] save {v(fb) v(ck0)}]]]
     # one at a time beside the settling run: at most two ngspice at once
     fcpll::ngspice $deck [file join $dir n${n}_a.log]
 }

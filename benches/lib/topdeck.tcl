@@ -15,6 +15,8 @@
 #   ic        more .ic entries, a list of "node=value"
 #   trim      regulator reference trim code (default 4, 3'b100)
 #   tmax      the largest time step (default 1.5 ps: at 2 ps the time step stalled at ff_cold)
+#   stop_fb   stop the run at the first time point after this time where fb is above VDD/2
+#             (the data then end just past that fb edge; absent: run to tstop)
 
 namespace eval fcpll {}
 
@@ -100,7 +102,11 @@ proc fcpll::top_deck {dir o} {
         lappend L $line
     }
     lappend L ".tran $tstep $tstop 0 [opt $o tmax 1.5e-12] uic"
-    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run" "rusage time"
+    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+    if {[dict exists $o stop_fb]} {
+        lappend L "stop when time > [dict get $o stop_fb] when v(fb) > [expr {[param vdd] / 2}]"
+    }
+    lappend L "run" "rusage time"
     lappend L "wrdata $out $save" ".endc" ".end"
     return [join $L \n]
 }

@@ -261,7 +261,8 @@ set o2ps $o
 dict set o pace [file join $dir settle_pace.txt]
 dict set o tmax 50e-12
 dict set o dc [fcpll::loop_dc $dir $o]
-dict set o2ps dc [dict get $o dc]
+# (without the pacing source's node: an .ic on a node the deck does not have stops ngspice)
+dict set o2ps dc [lsearch -all -inline -not -glob [dict get $o dc] pace=*]
 set settle_deck [file join $dir settle.sp]
 fcpll::write $settle_deck [fcpll::loop_deck $dir $o]
 set t_settle [clock milliseconds]

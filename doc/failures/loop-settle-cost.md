@@ -67,3 +67,78 @@
   breakpoint ahead of each fb edge, so that the reference's and fb's edges both carry the
   5 ps pacing found above; (3) the settling run stopped by count once lock has held 50 cycles
   (ngspice's stop and resume, the lock judged between segments), which saves the margin.
+
+## Second round: the cause, and the settling run paced by predicted edges
+
+- The detector re-cut (first of the next steps) was tried first, on the detector alone (ideal
+  supply through 0.1 ohm with its decoupling, ref and fb 20 ps pulses through 50 ohm, fb 200 ps
+  late, from the cleared state; tt, schematic, runs by hand) with parts of it taken out: with
+  the inwin register and window delay out it still stopped at a 10 ps cap at the first ref edge
+  (5.045 ns); with only the two set/reset cells and the reset gate it stopped at the first fb
+  edge (5.235 ns); one input chain driving one set NAND3 whose other two inputs are held by
+  sources stopped at 5.023 ns, 23 ps into the edge, with its last accepted steps 1-2 ps long
+  (the step before them was 8 ps). The two input inverters alone ran at 10 and 50 ps. So any
+  gate with a series stack that switches on a long step can start it; no re-cut of the
+  detector's function removes every stack, and the detector was left as it is.
+- Why no shorter step recovers: ngspice's OSDI load routine evaluates the devices at the last
+  Newton iterate and has no predictor step (read in ngspice's OSDI sources); after a failed
+  Newton solve the retry starts from that failed iterate. This is read, not proven by a run.
+- Pacing by truncation error (tried, dropped): a capacitor driven by a gated 35-300 GHz
+  two-tone source, gated by the oscillator's phase and by the reference windows. With trap the
+  capacitor's own current rang and loosened the tolerance (steps of 12-50 ps went through the
+  fb edge); with gear it held the step (60 ns at tt ran), but at 18 466 points and 6 801
+  rejected points it cost 59 s against 64 s at the 2 ps cap. At 35 GHz (steps to 2.3 ps) it
+  stopped mid-acquisition.
+- The XSPICE square oscillator as the fb stand-in (its own breakpoints at its edges), at the
+  2 ps cap without pacing: stopped at 22.60 ns, 40 ps before its first edge in the loop
+  (trouble with a constant source's branch: a breakpoint placed at the present time, as far as
+  could be seen). Dropped.
+- Breakpoints (kept): a zero source on its own node whose piecewise-linear corners are every
+  5 ps through a window about each edge. In a test deck started in lock (curve shifted so that
+  f(vpre) = 16 fref, 10 ps start error), windows about the reference edges alone from 60 ps
+  before to 240 ps after, a 50 ps largest step elsewhere: 60 ns ran in 28.1 s (12 639 points,
+  603 a reference cycle in lock) against 63.6 s (30 150 points) at the 2 ps cap.
+- The fb edges are predicted: the bench first runs the same loop on behavioural blocks (XSPICE
+  detector, pump as the measured Icp, no transistors; about a second) from the same start, with
+  the same curve and reference, and places a window from 70 ps before to 250 ps after every
+  predicted edge of ref and fb, each fb window widened on both sides by half that edge's
+  distance from the nearest reference edge, plus the first 2 ns and the preset's release.
+  Against the ring2 worktree's tt settling run the prediction's fb edges differed by at most
+  98 ps (during the pull-in, where the error is near 300 ps) and by 1-3 ps in lock. The
+  settling run then has a 50 ps largest step; where it stops anyway, the bench runs it again
+  at the 2 ps cap (settle_paced = 0).
+- Like for like at tt (the h/next loop bench's own settling deck at 2 ps, and the same deck
+  with the pacing source and a 50 ps largest step; schematic; both read by measure.loop with
+  the same model parameters): lock at 301.01 ns in both, static phase error -1.00 ps against
+  -0.84 ps (0.9 ps peak to peak in both), step delay 40 ps in both, step error 9.25 % against
+  9.67 %; 533.6 s of CPU against 1101.3 s (on a machine running about eight other ngspice).
+  166 ns of the 839 ns are paced (33 887 breakpoints).
+- The in-lock run at N = 16 was cut from ten reference cycles to six (the count and the
+  correction's sign; its power is not a row); N = 18 keeps ten, the last eight of which give
+  the power.
+- The in-lock runs' first part (run A) now stops just past the first fb edge after the
+  divider's release (an ngspice stop condition) instead of running 5 ns: at tt 19.8 s of CPU
+  against about 77 s, with the same first fb edge (1.4874 ns) as the 5 ns run of h/next.
+- The loop bench with all of it, `signoff sim signoff/fcpll.toml loop --corner C` with one
+  ngspice at a time (FCPLL_JOBS=1), schematic, on a machine running about eight other ngspice:
+  tt: settled with pacing (settle_paced 1), locked, lock at 301.01 ns, static phase error
+  1.007 ps, step error 3.79 %, power 3.014 mW; 24.6 core-minutes (oscillator runs 6.18,
+  settling run 7.99, in-lock runs 10.41), 26 min wall. The h/next loop bench at tt on the same
+  machine (2 ps cap, three corners at once) gave 301.01 ns, 0.838 ps, 4.02 %, 3.014 mW and
+  48.9 core-minutes (7.27, 18.36, 23.24).
+- ff_cold: the paced settling run stopped at 65.07 ns (59.9 s of CPU), inside the window about
+  a predicted edge pair (fb predicted 31 ps ahead of the reference edge at 65.01 ns; the window
+  ran from 64.89 to 65.26 ns), so with steps of at most 2 ps between breakpoints. By hand, the
+  same deck with breakpoints every 4 ps (steps of at most 1.6 ps) stopped earlier, at 25.89 ns,
+  again inside a window (the pull-in's first fb edges). So at ff_cold it is not the step's
+  length alone: the restart that each breakpoint forces (first order, a step a tenth of the
+  gap) meets the same Newton failure that a uniform 2 ps step does not. Not cured; the bench
+  falls back to the 2 ps cap there (settle_paced = 0), after about a minute of CPU lost.
+- The fallback itself first failed: its deck carried the pacing node's .ic entry without the
+  node, and ngspice stopped at once. Fixed (the entry is left out); checked by hand on the
+  ff_cold deck (3 ns ran).
+- Next steps: find why the breakpoint restarts fail at ff_cold (a detector-alone run at
+  ff_cold with 5 ps breakpoints is the first), or pace only once locked; the whole-IP runs
+  (oscillator about 6 and in-lock about 10 core-minutes a corner) are now most of the cost and
+  need their own cut (their 1.5 ps cap with the ring running; the N = 18 run's ten cycles that
+  the power figure reads) to reach about 15 core-minutes a corner.

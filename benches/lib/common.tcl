@@ -97,10 +97,11 @@ proc fcpll::spiceinit {} {
 # The lines that end an operating-point deck. rshunt: the MOS capacitors that load the ring's
 # nodes and the bias block's gates have only their gate in a DC path; the model's internal
 # nodes (#di, #t) then float, and Newton met a singular matrix (the whole IP at ff_cold, the
-# tuning chain at ss_hot, 0 C: doc/failures/loop-dc-start.md). 1e-12 S on every node is orders
-# below any leakage in the IP.
+# tuning chain at ss_hot, 0 C: doc/failures/loop-dc-start.md). 1e-10 S on every node (50 pA at
+# 0.5 V) is five orders below the smallest bias current; 1e-12 S left the whole IP with the
+# MOS-unit bank at ff_cold without a point (rings on or off), where 1e-10 S solves it at once.
 proc fcpll::op_end {} {
-    return [list ".option rshunt=1e12" ".op" ".end"]
+    return [list ".option rshunt=1e10" ".op" ".end"]
 }
 
 # The nodes of an operating point, from a batch .op log: a list "node=value" read from its

@@ -28,3 +28,9 @@
   the IP. The two failing decks, rerun by hand with it: each converges in about 1 s (before: 53 s
   and a failure). The ideal-capacitor loads first thought of were not needed; the MOS loads stay,
   as their growth at ff is what keeps the range (blocks/ring.sp).
+
+With the MOS-unit band bank (its units add internal device nodes) the start's operating point
+at ff_cold failed again in the loop and supply benches (band 11 and band 0, ring enabled, from
+the neighbouring band's point, and ring disabled: all three): singular matrices at the ring's
+and the bank's internal nodes. The same deck with rshunt 1e10 in place of 1e12 solved in 1.7 s
+(1e9 and 1e8 too); op_end now carries 1e10 (50 pA at 0.5 V).

@@ -165,3 +165,16 @@ take each other's input), by hand on a patched copy: `FCPLL_CORNER=tt
 FCPLL_TUNING_CODES="0 1 2 3 4 5 6 7" tclsh benches/tuning.tcl` (bands 0-7 only, 2.4
 core-minutes, schematic) gives band_overlap_pct -6.7 % and band_step_max_v 0.319 V, against
 the limit's 10 %; the whole bench with the patch runs in signoff's fault check.
+
+## The MOS-unit bank taken back out (quadrature)
+
+The quadrature bench (30 named seeds, every device of ring, bank, buffers and tap with
+delvtrand) with the MOS-unit bank and the re-cut ring (`signoff sim signoff/fcpll.toml
+quadrature --corner C`, schematic): 3.90 deg at tt, 3.72 at ss_hot, 2.96 at ff_cold at 3 sigma
+(limit 3; nominal error 0.04 deg). The same bench with the re-cut ring and the ideal-capacitor
+bank: 2.26 deg at tt. The quadrature row was met before, so the product keeps the
+ideal-capacitor bank and band_step stays open. Likely cause, not yet shown by a run: the
+switched-off units' plates float on a weak pull-up and settle to a level that each seed's
+devices set (the drift above), and a MOS capacitor's value moves with its bias, so each ring
+node carries a different capacitance. Next: a MOS unit whose off plate is held hard (a
+stronger pull-up at the cost of band 0's top frequency), then the quadrature bench first.

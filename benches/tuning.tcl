@@ -122,7 +122,7 @@ proc cpu_of {log} {
 }
 
 # one transient of a band at vctrl vc from its operating point; writes w_<name>.txt
-proc band_run {code vc op name {trim 4}} {
+proc band_run {code vc op name {trim 4} {cycles 3}} {
     global dir nodes fhi flo slope cpu
     set vreg [dict get $op vreg]
     set ic ".ic"
@@ -137,7 +137,7 @@ proc band_run {code vc op name {trim 4}} {
     set r [expr {1.0 / (1.0 + $slope * $code)}]
     set step [format %.3gp [expr {min(1.5, 1e3 / (50.0 * $fhi * $r))}]]
     set t0 [expr {1.0 / ($flo * $r)}]
-    set t1 [format %.4gn [expr {$t0 + 3.0 / ($flo * $r)}]]
+    set t1 [format %.4gn [expr {$t0 + $cycles / ($flo * $r)}]]
     set t0 [format %.4gn $t0]
     set L [chain $code $vc 0 1 $trim]
     lappend L $ic ".tran $step $t1 $t0 $step uic"
@@ -153,6 +153,27 @@ proc band_run {code vc op name {trim 4}} {
     } elseif {[regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text -> s]} {
         set cpu [expr {$cpu + $s}]
     }
+    # A band slower than its plan (a bank that adds more than its code says) leaves fewer than
+    # the three rising edges a frequency needs: run it once more over twice the window.
+    if {$cycles == 3 && [rising_edges [file join $dir w_$name.txt]] < 3} {
+        band_run $code $vc $op $name $trim 6
+    }
+}
+
+# rising zero crossings of the first waveform column of a wrdata file
+proc rising_edges {path} {
+    set n 0
+    set last {}
+    set f [open $path]
+    gets $f
+    while {[gets $f line] >= 0} {
+        if {[llength $line] < 2} { continue }
+        set x [lindex $line 1]
+        if {$last ne {} && $last < 0 && $x >= 0} { incr n }
+        set last $x
+    }
+    close $f
+    return $n
 }
 
 set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]

@@ -268,7 +268,9 @@ proc fcpll::isf_noise {dir band vreg vctrl points} {
         lappend L "Vf_$n $n 0 dc $v[expr {$n eq "p0" ? " ac 1" : ""}]"
     }
     lappend L "Hsense sense 0 Vf_p0 1"
-    lappend L ".option rshunt=1e9" ".options klu=0" ".control" "set wr_singlescale" "set wr_vecnames" "set sqrnoise"
+    set head $L
+    set L {}
+    lappend L ".options klu=0" ".control" "set wr_singlescale" "set wr_vecnames" "set sqrnoise"
     set k 0
     set cfile [file join $dir cnode.txt]
     lappend L "echo \"# k c_node_f\" > $cfile"
@@ -281,7 +283,13 @@ proc fcpll::isf_noise {dir band vreg vctrl points} {
         incr k
     }
     lappend L "rusage all" ".endc" ".end"
-    isf_spice $dir noise $L
+    # The point's operating point is found with a shunt of 1e-9 S on every node; where Newton
+    # meets a singular matrix there (ff_cold, the ring's internal device nodes), with 1e-10 S,
+    # then 1e-8 S: each is far below the nodes' own conductance (about 1e-3 S at p0).
+    foreach rs {1e9 1e10 1e8} {
+        if {![catch {isf_spice $dir noise [list {*}$head ".option rshunt=$rs" {*}$L]} err]} { return $err }
+    }
+    error $err
 }
 
 # The whole run at the signoff corner: regulator value, band, an unkicked reference run, node

@@ -282,9 +282,11 @@ async def case_edge_bands(bench):
     n = 18
     target = n / T_REF
 
-    # band 0 2 % fast at vpre, band 1 about 1.3 % slow: band 1 is nearer
+    # band 0 fast at vpre and band 1 slow, the target 60 % of the way from band 0 to band 1
+    # (the curve's own step): band 1 is nearer
     await bench.start("tt", n)
-    bench.plant.scale = target * 1.02 / bench.f_at(0, V_PRE)
+    f0, f1 = bench.f_at(0, V_PRE), bench.f_at(1, V_PRE)
+    bench.plant.scale = target / (f0 + 0.6 * (f1 - f0))
     ok = await bench.locked()
     best, f = bench.nearest(n)
     check(ok and int(dut.b.value) == best == 1,

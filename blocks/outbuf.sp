@@ -11,12 +11,12 @@
 * and follows vreg with it; the ring's levels and its share of vreg ripple do not reach it.
 .subckt outbuf in out vreg vdd vss
 * --- pre-drivers (on vreg) ---
-Cc  in g {12f*cfac}                         $ about 5x I1's input: 95 % of the ring's swing at g
-Rb  g  xb {42k*rfac}                        $ bias from I1's own output; RC 0.6 ns, 2.7 periods at 4.5 GHz
-Ni1p xb g vreg vreg pmos_slvt nfin=12 l=20n $ slvt: strong inversion over the swing (rvt: weak, 2-3 ps skew);
-Ni1n xb g vss  vss  nmos_slvt nfin=12 l=20n $ 12+12: offset sigvt/sqrt(12) sets the skew; -0.4 to -0.6 % ring frequency
-Ni2p x  xb vreg vreg pmos_rvt nfin=6 l=20n  $ offset divided by I1's gain; drives the shifter's B pull-down
-Ni2n x  xb vss  vss  nmos_rvt nfin=6 l=20n  $ as above
+Cc  in g {24f*cfac}                         $ about 5x I1's input: 95 % of the ring's swing at g
+Rb  g  xb {21k*rfac}                        $ bias from I1's own output; RC 0.5 ns with Cc, 2.3 periods at 4.5 GHz
+Ni1p xb g vreg vreg pmos_slvt nfin=24 l=20n $ slvt: strong inversion over the swing (rvt: weak, 2-3 ps skew);
+Ni1n xb g vss  vss  nmos_slvt nfin=24 l=20n $ 24+24: offset sigvt/sqrt(24) sets the skew; about -1 % ring frequency
+Ni2p x  xb vreg vreg pmos_rvt nfin=12 l=20n  $ 12: its and the shifter's mismatch set the skew at ss_hot (rvt slow there)
+Ni2n x  xb vss  vss  nmos_rvt nfin=12 l=20n  $ as above
 * --- level restorer (on VDD) ---
 * Each side's pull-up is the cross-coupled PMOS in series with a PMOS gated by that side's
 * own input. While the input is high (vreg) that series PMOS sits at |Vgs| = VDD - vreg,
@@ -24,15 +24,15 @@ Ni2n x  xb vss  vss  nmos_rvt nfin=6 l=20n  $ as above
 * PMOS/NMOS ratio at every corner (a plain cross-coupled pair at 4 fins failed, see
 * doc/failures/outbuf-level-shifter-contention.md). At rest a series pair always has one
 * device with its gate at VDD, so nothing conducts statically.
-Nla  la  xb vss vss nmos_rvt nfin=3 l=20n      $ pulls A low on in falling; A only drives the 3-fin PMOS of B
-Nlb  lb  x  vss vss nmos_rvt nfin=5 l=20n      $ pulls B low: out rising; drives the 8+8 output stage
-Nlpa sa  lb vdd vdd pmos_rvt nfin=2 l=20n      $ cross-coupled pull-up of A (light node)
-Nlsa la  xb sa  vdd pmos_rvt nfin=2 l=20n      $ series device gated by xb: weak while xb is high
-Nlpb sb  la vdd vdd pmos_rvt nfin=8 l=20n      $ cross-coupled pull-up of B: out falling, sized so fall matches rise
-Nlsb lb  x  sb  vdd pmos_rvt nfin=8 l=20n      $ series device gated by x: weak while x is high
+Nla  la  xb vss vss nmos_rvt nfin=6 l=20n      $ pulls A low on in falling; fins doubled with the shifter for its mismatch
+Nlb  lb  x  vss vss nmos_rvt nfin=10 l=20n     $ pulls B low: out rising; drives the 16+16 output stage
+Nlpa sa  lb vdd vdd pmos_rvt nfin=4 l=20n      $ cross-coupled pull-up of A (light node)
+Nlsa la  xb sa  vdd pmos_rvt nfin=4 l=20n      $ series device gated by xb: weak while xb is high
+Nlpb sb  la vdd vdd pmos_rvt nfin=16 l=20n      $ cross-coupled pull-up of B: out falling, sized so fall matches rise
+Nlsb lb  x  sb  vdd pmos_rvt nfin=16 l=20n      $ series device gated by x: weak while x is high
 * --- output stage on VDD ---
-Nop  out lb vdd vdd pmos_rvt nfin=8 l=20n      $ 8 fins into 16+16 fins of gate: FO4 on VDD
-Non  out lb vss vss nmos_rvt nfin=8 l=20n      $ equal fins: n and p about equally strong on ASAP7
+Nop  out lb vdd vdd pmos_rvt nfin=16 l=20n     $ 16 fins into 16+16 fins of gate: doubled for its mismatch
+Non  out lb vss vss nmos_rvt nfin=16 l=20n     $ equal fins: n and p about equally strong on ASAP7
 * wire loads on every internal net
 Cw_g  g  vss {cwire*cfac}
 Cw_xb xb vss {cwire*cfac}

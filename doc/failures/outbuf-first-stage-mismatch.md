@@ -99,3 +99,14 @@ rvt, against the slvt first stage on vreg) and balance it there; or leave the du
 duty-cycle corrector that the specification, section 1, places ahead of the clock driver
 later.
 
+
+## With the re-cut ring (quadrature at ss_hot)
+
+The quadrature bench with the re-cut ring and the ideal-capacitor bank (`signoff sim
+signoff/fcpll.toml quadrature --corner C`, 30 seeds, schematic): 2.26 deg tt, 3.29 ss_hot (missed),
+2.11 ff_cold. Mismatch on one block at a time (15 seeds, ss_hot, on a copy of the bench): ring
+alone 1.99 deg, bank alone 1.62, buffers alone 3.35, so the buffers carry it. First stage at
+24+24 fins (Cc 24 fF, Rb 21 k): 3.09 deg at ss_hot, so the later stages (I2 and the rvt level
+restorer, slow at ss_hot) carry most of it. With I2, the shifter and the output stage doubled
+as well: 2.02 deg tt, 2.72 ss_hot, 1.47 ff_cold (duty 49.2-52.6 %). That is the committed
+buffer; the ring's frequency and the tuning bench's range with it are not yet run.

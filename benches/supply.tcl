@@ -9,7 +9,8 @@ set corner [fcpll::corner_name]
 set vdd [fcpll::param vdd]
 set target 4.0e9
 set vpre 0.35
-set dwell 1.5e-9
+# a step of the staircase: 2.4 ns holds two rising edges of the re-cut ring's band 24 at ss_hot (near 1.3 GHz)
+set dwell 2.4e-9
 set lead 2e-9
 lassign [fcpll::trim_for $dir] trim vref
 

@@ -12,7 +12,6 @@ import numpy as np
 
 from model import loop, noise
 
-SPREADS = ((1.2, 1.2), (0.8, 0.8), (1.2, 0.8), (0.8, 1.2))
 # timing noise of the dividers at each fb edge: an estimate, not simulated (about one
 # inverter's jitter for each of the tap, div2 and divn's retiming stages, on a quiet vreg)
 DIVIDER_SIGMA_S = 30e-15
@@ -25,7 +24,7 @@ def read_isf(path):
             if "=" in line and not line.lstrip().startswith("#"):
                 k, v = line.split("=", 1)
                 out[k.strip()] = float(v)
-    need = ("gamma_rms", "gamma_dc_ratio", "isf_charge_agreement_pct", "q_max_c", "f0_hz",
+    need = ("gamma_rms", "gamma_dc", "gamma_dc_ratio", "isf_charge_agreement_pct", "q_max_c", "f0_hz",
             "power_w", "in2_per_hz", "flicker_corner_hz", "vco_fom_estimate_db")
     missing = [k for k in need if k not in out or not math.isfinite(out[k])]
     if missing:
@@ -33,24 +32,22 @@ def read_isf(path):
     return out
 
 
-def loop_points(p):
-    """One case per N and measured vctrl level of its band."""
-    pts = []
-    for n, b in sorted(p["bands"].items(), key=lambda x: int(x[0])):
-        for k, v in enumerate(p["levels_v"]):
-            pts.append(dict(n=int(n), band=b["band"], vctrl=v, icp=p["icp_a"][k],
-                            kvco=b["kvco_hz_per_v"][k], c_ring=p["c_ring_f"][k]))
-    if any(pt["kvco"] <= 0 for pt in pts):
-        bad = [(pt["n"], pt["vctrl"]) for pt in pts if pt["kvco"] <= 0]
-        raise ValueError(f"ring gain not positive at (N, vctrl) {bad}")
-    return pts
+def loop_params(p):
+    """The loop's parameters from the bench's (params.json): what model.loop.loop_cases takes."""
+    fref = p["fref_hz"]
+    return {"fref_hz": fref, "td_s": 0.5 / fref + float(np.mean(p["td_pd_s"])),
+            "levels_v": p["levels_v"], "icp_a": p["icp_a"], "c_ring_f": p["c_ring_f"],
+            "lpf_nominal": p["lpf_nominal"],
+            "bands": {n: {"band": b["band"], "kvco_hz_per_v": b["kvco_hz_per_v"]}
+                      for n, b in p["bands"].items()}}
 
 
 def figures(p, isf):
     fref = p["fref_hz"]
     lpf = p["lpf_nominal"]
-    td = 0.5 / fref + float(np.mean(p["td_pd_s"]))
-    cases = loop.sweep(loop_points(p), SPREADS, lpf["r1_ohm"], lpf["c1_f"], lpf["c2_f"], td)
+    lp = loop_params(p)
+    td = lp["td_s"]
+    cases = loop.loop_cases(lp)
     worst_pm = min(cases, key=lambda c: c["pm"])
     bw_min = min(cases, key=lambda c: c["fc"])
     bw_max = max(cases, key=lambda c: c["fc"])
@@ -73,6 +70,7 @@ def figures(p, isf):
     l_used = noise.l_of_fom(fom_used, isf["f0_hz"], isf["power_w"])
     out.update(vco_fom_estimate_db=fom_est, vco_fom_used_db=fom_used,
                isf_charge_agreement_pct=isf["isf_charge_agreement_pct"],
+               gamma_rms=isf["gamma_rms"], gamma_dc=isf["gamma_dc"],
                flicker_corner_mhz=isf["flicker_corner_hz"] / 1e6,
                gamma_dc_ratio=isf["gamma_dc_ratio"], ring_l_1mhz_dbc_hz=l_used)
 
@@ -114,12 +112,15 @@ def main(argv=None):
         with open(os.path.join(d, "params.json")) as handle:
             p = json.load(handle)
         isf = read_isf(os.path.join(d, "isf.txt"))
+        with open(os.path.join(d, "loop_params.json"), "w") as handle:
+            json.dump(loop_params(p), handle, indent=1)
         out, (f, spectra, f0) = figures(p, isf)
     except (OSError, ValueError, KeyError) as exc:
         print(f"model.bench: {exc}", file=sys.stderr)
         return 2
-    note = (f"model, N = {int(round(f0 / p['fref_hz']))}, {f0 / 1e9:.2f} GHz, reference noise "
-            f"excluded; ring at FoM {out['vco_fom_used_db']:.1f} dB; estimates")
+    corner = os.environ.get("SIGNOFF_CORNER") or os.environ.get("FCPLL_CORNER") or "tt"
+    note = (f"model bench at {corner}, N = {int(round(f0 / p['fref_hz']))}, {f0 / 1e9:.2f} GHz, "
+            f"vctrl at vpre; reference noise excluded; ring at FoM {out['vco_fom_used_db']:.1f} dB")
     noise.write_csv(os.path.join(d, "phase_noise.csv"), f, spectra, f0, note)
     print("# model figures; jitter 10 kHz-100 MHz excludes the reference's own noise; "
           "noise figures are estimates (.noise and the impulse sensitivity; ngspice devices are "

@@ -147,3 +147,9 @@ model does not hold.
 The loop bench's start needed two fixes with this ring: its oscillator runs of the slow
 bands dwell 3.4 ns (band 31 runs near 1.1 GHz at ss_hot), and the start's operating point
 with all five bank bits on at ff_cold is found again from band 30's point as a .nodeset.
+
+Bank re-cut for this ring (doc/failures/bandbank-overlap-vs-range.md, third round): the
+bank's unit is now an NMOS gate capacitor of 180 fins, and the tuning bench meets band_step,
+range, overlap and kvco_ratio at tt, ss_hot and ff_cold, both temperatures. Kvreg with it:
+5.9-6.2 GHz/V at 0 C and 3.8 GHz/V at 100 C, 2.7-4.6 times Kvco; the supply-gain step above
+(Nsk's drain, the head's output conductance) was not taken in that round.

@@ -59,7 +59,7 @@ Review of the plan
      - The model judged margin and bandwidth at one Kvco and without the sampling lag: 65 deg printed where 52.8 deg holds.
      - high
      - Kvco per band over the whole window, Td with Tref/2, worst over N, bands, window and the passive spread; filter zero at BW/6, pole at 7 BW.
-     - Model bench, phase_margin_deg and bandwidth_mhz. Worst phase margin 33.7 deg and bandwidth 1.69-21.7 MHz at tt: missed, because of the ring's gain spread (R10), which the model now sees.
+     - Model bench, phase_margin_deg and bandwidth_mhz, worst over N, bands, the window and the passive spread: with the re-cut ring (R10) and the filter sized by the model, 55.4-57.6 deg and 6.60-14.49 MHz over the corners (model.size.judge on the model bench's loop parameters).
    * - R9
      - The static phase error budget left out random pump mismatch: 8 to 10 ps at 3 sigma with 32 fin-units.
      - high
@@ -87,17 +87,17 @@ Second review of the plan
      - With bands that overlap widely, one band step moves the locked vctrl by more than the 0.20 V window, so re-centring can hunt between two bands.
      - high
      - The project's row band_step (at most 0.15 V); bank span sized to the corners' need (R12).
-     - Tuning bench: 0.212 V at ss_hot, 100 C, 0.174 V at tt, 100 C; met at tt, 0 C (0.148 V) and ff_cold (0.115 / 0.133 V). Open: the ideal bank against the ring's transistor capacitance makes the top step 1.8-1.9 times larger at ss_hot than at ff_cold. Pending.
+     - Tuning bench: 0.230 V at ss_hot, 0.182 V at tt, 0.144 V at ff_cold with the re-cut ring and the ideal-capacitor bank. A bank of NMOS gate-capacitor units (the ring's own kind of load) met it at every corner and temperature (0.106-0.134 V) but moved the quadrature row to 3.90 deg at tt under mismatch, so it was taken back out. Open (pending).
    * - 3
      - A constant-gm current through a resistor is proportional to absolute temperature, so vref would climb into the regulator's headroom when hot.
      - medium
      - The bias block adds a term that falls with temperature; the process spread is left to the trim.
-     - Operating points of bias and ladder at 0, 25 and 100 C at each process: vref at code 4 within +-1 % over 0-100 C (tt 0.5512 / 0.5509 / 0.5500 V). No bench prints it as a row yet (pending, vref_temperature_row).
+     - Bias bench (bias and ladder, trim code 4, temperature swept 0-100 C at each corner): the project's row vref_drift, 0.11 % (tt), 0.05 % (ss_hot), 0.08 % (ff_cold) against 1 %.
    * - 4
      - The feed-forward cancellation rests on matching that no bench ran with mismatch.
      - medium
      - The regulator bench runs ten named mismatch seeds on every regulator device. A re-sized mirror load that puts vreg within 8 mV of vref is held back (it loses lock with the committed ring).
-     - Regulator bench: 38.5 / 35.2 / 37.2 dB at 50 MHz (tt / ss_hot / ff_cold) at the worst seed, 39.8 / 36.1 / 38.8 dB nominal. Short of the 47 dB stretch row at ss_hot; the fixed feed-forward ratio nulls at tt and ff_cold only (pending, regulator_psrr_ss_hot).
+     - Regulator bench with ten named seeds and the offset fix (vreg -1.4 / +6.6 mV from vref at tt / ss_hot): 38.5 / 37.7 / 37.3 dB at 50 MHz at the worst seed (tt / ss_hot / ff_cold), short of the 47 dB stretch row; line rejection 38.3 / 46.6 / 37.2 dB, met.
    * - 5
      - The spur and static error were planned at vctrl 0.35 V only; near the window's ends the up current sags and the pump's mismatch grows.
      - medium
@@ -120,37 +120,37 @@ Review of the first loop
      - The ring's gain falls tenfold over the vctrl window (tt, band 9: 2.9 to 0.27 GHz/V), so the crossover moves about 3x with the lock point and the loop barely has gain at ff_cold's lock point (0.448 V).
      - high
      - Kvco within 1.5:1 over vlo to vhi in every band that holds 3.0-4.5 GHz (the project's row kvco_ratio).
-     - Tuning bench (five vctrl points in those bands): kvco_ratio 2.75-3.59, missed. A re-cut with PMOS current-source heads and a degenerated vctrl transconductor reached 1.05-1.07 at all three corners in a development deck but did not start from the benches' operating point and was taken out; attempts in the ring's re-cut note. A second re-cut, its head gates on a low-impedance node, starts cleanly and gives 1.02-1.08 in the tuning bench at every corner and temperature, and locks in the loop bench at tt (221 ns, static error 0.16 ps, step_error_pct 4.15 %); it stays on a branch until the loop has run at every corner with it. Model bench: phase margin 33.7 deg and bandwidth 1.69-21.7 MHz at tt follow from the committed ring. Open.
+     - Tuning bench with the re-cut ring (PMOS current-source heads, a degenerated vctrl transconductor): kvco_ratio 1.02-1.08 at every corner and temperature (1.06 at tt on the merged tree). Model bench: phase margin 55.4-57.6 deg and bandwidth 6.60-14.49 MHz over the corners with the filter re-sized by the model (R1 7.07 k, C1 12 pF, C2 0.39 pF). Loop bench: locked at every corner (tt 349 ns on the merged tree; ss_hot 437 ns and ff_cold 185 ns with the earlier pump and filter).
    * - R11
      - The ring is about 12 times more sensitive to vreg than to vctrl, so the supply row fails by about two.
      - high
      - A lower supply gain (current sources between vreg and the ring) and a regulator rejection at 50 MHz that holds with mismatch.
-     - Supply bench (open loop at the lock point it measures): 5.73 / 6.86 / 7.41 ps pp (tt / ss_hot / ff_cold), Kvreg 10.4-14.1 GHz/V, 37-40 dB of rejection in the run. The re-cut ring of R10 gave Kvreg 2.47 GHz/V (1.9 Kvco) in its development deck. Open.
+     - Supply bench (open loop at the measured lock point, times the model's worst 1/(1+G) at 50 MHz): 1.97 ps pp at tt, 3.75 at ff_cold against 4; Kvreg 3.2-6.3 GHz/V, up to 3.7 Kvco (pending, ring_supply_gain). The regulator's noise through Kvreg is also half of the random-jitter estimate (pending, random_jitter).
    * - R12
      - The band bank spans 1.5 to 6.7 GHz where 3.0 to 4.5 GHz is asked, so its steps are too wide (band step 0.233 V at ss_hot, 100 C).
      - medium
      - Size the span to the corners' need with the re-cut ring's gain.
-     - Tuning bench: range and 10 % overlap met at 0 and 100 C at every corner; band_step 0.212 V worst. Open: see case 2.
+     - Tuning bench: range and 10 % overlap met at 0 and 100 C at every corner (fmin 2.18 GHz, fmax 4.74 GHz, overlap 23.7 % worst); band_step 0.230 V worst. Open: see case 2.
    * - R13
      - The ring loads vctrl with about 0.1 pF that the filter and the settling run left out, moving the filter's pole from 69 to 48 MHz.
      - medium
      - Load vctrl with the ring's control capacitance in every pump bench and the settling run; count it in C2.
-     - The loop bench measures C(vctrl) by an AC run at each corner (96.8 fF tt, 122.9 fF ff_cold) and loads the settling run with it; the model counts it. The spur and pump benches drive the filter and the running ring with its bank. C2 is not re-sized yet (pending, filter_c2_ring).
+     - The loop, pump and spur benches load vctrl with the ring (6.2-6.5 fF with the re-cut ring, AC run at the corner); the model counts it and the pump's 2.5 fF beside C2, and C2 is 0.39 pF from the model's sizing.
    * - R14
      - The buffers' first stage tripped near 0.28 V while the ring's mid-swing is 0.26 V, so duty was 46.4 % at tt, 4.5 GHz.
      - medium
      - An AC-coupled first stage biased at its own trip point by a resistor from its output, so it slices the ring's waveform at its mean at every corner.
-     - Quadrature bench with the 2+2-fin first stage: duty 49.2-50.8 % without mismatch at every corner. With the first stage at 12+12 fins (AC-coupled through 12 fF) the quadrature row is met: 2.55 deg at 3 sigma worst (tt), 2.29 ss_hot, 2.15 ff_cold; duty 49.2-52.1 % over corners and seeds (pending, quadrature_duty).
+     - Quadrature bench with the re-cut ring: 3.29 deg at ss_hot (missed); with mismatch on one block at a time (15 seeds) the buffers alone gave 3.35 deg, the ring 1.99, the bank 1.62, so the first stage went to 24+24 fins and the stages behind it were doubled: 2.02 / 2.72 / 1.47 deg (tt / ss_hot / ff_cold), duty 49.2-52.6 %. Duty has no row; a duty-cycle corrector comes later (the specification, section 1).
    * - R15
      - The pump's replica buffer could not carry the pump current, so dump collapsed under a lone pulse and the pump's gain depended on the error's size and sign.
      - high
      - A replica buffer with at least Icp of output drive.
-     - Designed on a branch (a 120 uA tail and 1 pF on dump): dump within 6-20 mV of vctrl at +-20 ps and 28-56 mV at +-100 ps in the spur bench at tt and ss_hot, pulse gain spread 17.5-22.5 %. Not in the product: it has not run in the loop bench nor at ff_cold (pending, pump_replica_drive).
+     - Spur bench: the replica buffer's tail is 115-148 uA over the window; dump stays within 6-19 mV of vctrl at +-20 ps and 27-54 mV at +-100 ps; the pump's own charge per net pulse width spreads 7.6-8.3 %, the detector's net pulse is 1.12-1.24 times a 20 ps error. Dump tracking within a few mV is not met (pending, pump_replica_drive).
    * - R16
      - CI's cost left no room for the remaining benches: 44.9 min and 266 core-minutes with three of ten benches; the settling run alone 24 min at its 2 ps step.
      - high
      - Every bench's cost in the README; the whole CI within 45 min on 8 cores; the settling run's cost cut at its cause.
-     - The cause is found: the detector's switching after each input edge (the detector alone stops at a 10 ps cap 45 ps after an edge). Breakpoints near edges cut its points 2.6 times on the detector alone, but the behavioural oscillator places none before fb's edges. The loop bench still costs 36-37 core-minutes a corner alone. The clean-clone CI of commit 4a2db0e, every bench in, took 3480 s on 8 cores. Open (pending, loop_cost).
+     - The settling run's time step is paced by breakpoints about the edges a behavioural run predicts: 8.0 core-minutes at tt against 18.4; the loop bench 24.6 core-minutes at tt (36.4 before), 31.95 at ff_cold where it falls back to the 2 ps cap. The aim of about 15 a corner and the whole CI in 45 minutes are not met (pending, loop_cost).
 
 Ports of the top level
 ----------------------

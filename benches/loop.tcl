@@ -80,7 +80,14 @@ proc osc {band levels} {
     set o [dict create band $band trim $trim n 16 vforce $levels dwell $dwell dc $dc tstop $stop \
         out [file join $dir $tag.txt] save {v(ck0) v(vreg)}]
     fcpll::write $deck [fcpll::top_deck $dir $o]
-    fcpll::ngspice $deck [file join $dir $tag.log]
+    set log [file join $dir $tag.log]
+    # Where the time step collapses at a vctrl step (ff_cold, band 6, 6.03 ns: "timestep too
+    # small" at vdd), the run is made again with a 1 ps largest step in place of 1.5 ps.
+    if {![fcpll::ngspice_ok $deck $log]} {
+        file rename -force $log [file rootname $log]_1p5.log
+        fcpll::write $deck [fcpll::top_deck $dir [dict merge $o [dict create tmax 1e-12]]]
+        fcpll::ngspice $deck $log
+    }
     set osc_wall [expr {$osc_wall + ([clock milliseconds] - $t0) / 1000.0}]
     set wins {}
     for {set k 0} {$k < [llength $levels]} {incr k} {

@@ -25,14 +25,14 @@ Ni2n x  xb vss  vss  nmos_rvt nfin=12 l=20n  $ as above
 * doc/failures/outbuf-level-shifter-contention.md). At rest a series pair always has one
 * device with its gate at VDD, so nothing conducts statically.
 Nla  la  xb vss vss nmos_rvt nfin=6 l=20n      $ pulls A low on in falling; fins doubled with the shifter for its mismatch
-Nlb  lb  x  vss vss nmos_rvt nfin=10 l=20n     $ pulls B low: out rising; drives the 16+16 output stage
+Nlb  lb  x  vss vss nmos_rvt nfin=10 l=20n     $ pulls B low: out rising; drives the 8+8 output stage
 Nlpa sa  lb vdd vdd pmos_rvt nfin=4 l=20n      $ cross-coupled pull-up of A (light node)
 Nlsa la  xb sa  vdd pmos_rvt nfin=4 l=20n      $ series device gated by xb: weak while xb is high
 Nlpb sb  la vdd vdd pmos_rvt nfin=16 l=20n      $ cross-coupled pull-up of B: out falling, sized so fall matches rise
 Nlsb lb  x  sb  vdd pmos_rvt nfin=16 l=20n      $ series device gated by x: weak while x is high
 * --- output stage on VDD ---
-Nop  out lb vdd vdd pmos_rvt nfin=16 l=20n     $ 16 fins into 16+16 fins of gate: doubled for its mismatch
-Non  out lb vss vss nmos_rvt nfin=16 l=20n     $ equal fins: n and p about equally strong on ASAP7
+Nop  out lb vdd vdd pmos_rvt nfin=8 l=20n      $ 8 fins into 16+16 fins of gate: FO4 on VDD (16 stopped the ff_cold runs)
+Non  out lb vss vss nmos_rvt nfin=8 l=20n      $ equal fins: n and p about equally strong on ASAP7
 * wire loads on every internal net
 Cw_g  g  vss {cwire*cfac}
 Cw_xb xb vss {cwire*cfac}

@@ -53,7 +53,7 @@ clean-clone CI of b12f252 is the check of record for every row.
 | ref_spur | <= -35 dBc | -82.5 dBc (-88.1 tt, -93.3 ss_hot) | ff_cold | schematic | met | spur bench, worst of vctrl 0.25, 0.35, 0.45 V (filter before C1 went to 12 pF) |
 | static_phase_error_mismatch | <= 15 ps at 3 sigma | 5.06 ps (2.21 tt, 4.42 ss_hot) | ff_cold | schematic, 30 seeds | met | spur bench (same filter note) |
 | supply_jitter | <= 4 ps pp | 3.75 ps (1.97 tt, 3.15 ss_hot) | ff_cold | schematic, open loop times the model's worst 1/(1+G) | met | supply bench (same filter note; ss_hot after its staircase fix) |
-| quadrature | <= 3 deg | 2.72 deg (2.02 tt, 1.47 ff_cold) | ss_hot | schematic, 30 seeds | met | quadrature bench with the doubled buffers |
+| quadrature | <= 3 deg | 2.70 deg (1.90 tt, 1.39 ff_cold) | ss_hot | schematic, 30 seeds | met | quadrature bench with the buffers' vreg stages and shifter doubled, output stage 8+8 |
 | static_phase_error | <= 15 ps | 8.77 ps (ss_hot, earlier pump and filter); 2.96 tt | ss_hot | schematic | met | loop bench |
 | phase_margin | >= 55 deg | 55.4 deg (57.6 tt, 57.6 ss_hot) | ff_cold | model | met | model.size.judge on the model bench's loop parameters with the final filter; the model bench itself gave 56.8-61.9 with C1 17.6 pF |
 | loop_bandwidth | 6-15 MHz | 6.60-14.49 MHz | all | model | met | as above |

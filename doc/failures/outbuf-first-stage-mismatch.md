@@ -110,3 +110,14 @@ alone 1.99 deg, bank alone 1.62, buffers alone 3.35, so the buffers carry it. Fi
 restorer, slow at ss_hot) carry most of it. With I2, the shifter and the output stage doubled
 as well: 2.02 deg tt, 2.72 ss_hot, 1.47 ff_cold (duty 49.2-52.6 %). That is the committed
 buffer; the ring's frequency and the tuning bench's range with it are not yet run.
+
+The doubled output stage (16+16 fins on VDD) stopped the whole-ring transients at ff_cold in the
+clean-clone CI of b12f252: the tuning bench (band 0 at 0.50 V, 0 C), the supply bench's curve,
+the loop bench's oscillator run and the model bench's frequency scan, each with "timestep too
+small" at vdd (its 0.1 ohm and 10 pF). The same tuning deck by hand with the buffer's earlier
+netlist ran, with the output stage alone back at 8+8 fins ran too, and with the stages on vreg
+doubled alone ran. The output stage is back at 8+8 fins; the first stage (24+24), I2 (12+12) and
+the shifter stay doubled. Quadrature bench with it (`signoff sim signoff/fcpll.toml quadrature --corner C`, 30 seeds,
+schematic): 1.90 deg tt, 2.70 ss_hot, 1.39 ff_cold; duty 49.5-52.5 %. Three bands of the
+tuning bench at ff_cold, 0 C (bands 0-2, both window ends) ran through with it by hand; the
+whole benches at ff_cold with it are not run yet.

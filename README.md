@@ -140,8 +140,11 @@ bank_bit_swap the tuning bench (about 20 a corner), measure_swapped_edge and mea
 unit tests. Summed, CI asks about 400 core-minutes: over the 45 minutes asked on 8 cores and
 about three and a half hours on 2 cores (pending, loop_cost).
 
-The whole CI: the clean-clone CI of commit 4a2db0e took 3480 s (58 min) on 8 cores; the
-clean-clone CI of this round's commit b12f252 is the next figure.
+The whole CI: the clean-clone CI of commit 4a2db0e took 3480 s (58 min) on 8 cores. The
+clean-clone CI of commit b12f252 spent 2563 s (43 min) in its spec check alone, which ended
+ERROR (15 of 29 rows passed; every whole-ring transient at ff_cold stopped, traced to the
+buffers' doubled output stage, undone after it); its planted faults were still running at
+50 minutes, the bank fault rerunning the whole tuning bench at every corner.
 
 ## Layout of the repository
 

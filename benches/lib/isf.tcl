@@ -109,18 +109,24 @@ proc fcpll::isf_spice {dir name lines} {
     return $log
 }
 
+# Bias, ladder (trim 3'b100) and regulator with the pump's bias diode and their wire loads
+proc fcpll::isf_regulator {} {
+    set L [list "Vt2 trim2 0 {vdd}" "Vt1 trim1 0 0" "Vt0 trim0 0 0"]
+    lappend L "xbias iref ibias_cp ibias_ota en vdd 0 bias"
+    lappend L "xladder iref trim2 trim1 trim0 vref vpre vlo vhi 0 ladder"
+    lappend L "xldo vref vreg ibias_ota en vdd 0 ldo"
+    lappend L "Nrcp ibias_cp ibias_cp 0 0 nmos_rvt nfin=4 l=20n   \$ the pump's bias diode"
+    foreach net {iref vref vpre vlo vhi ibias_cp ibias_ota} { lappend L "Cw_$net $net 0 {cwire*cfac}" }
+    return $L
+}
+
 # Operating point of the regulator (bias, ladder, default trim 3'b100, ldo) loaded by the ring
 # and bank, enabled at their metastable point (they then draw about their running current).
 # Returns the op's nodes as a dict.
 proc fcpll::isf_op {dir band vctrl} {
     set L [list "* isf: regulator and ring operating point, band $band" {*}[isf_header $dir]]
     lappend L {*}[isf_supply]
-    lappend L "Vt2 trim2 0 {vdd}" "Vt1 trim1 0 0" "Vt0 trim0 0 0"
-    lappend L "xbias iref ibias_cp ibias_ota en vdd 0 bias"
-    lappend L "xladder iref trim2 trim1 trim0 vref vpre vlo vhi 0 ladder"
-    lappend L "xldo vref vreg ibias_ota en vdd 0 ldo"
-    lappend L "Nrcp ibias_cp ibias_cp 0 0 nmos_rvt nfin=4 l=20n   \$ the pump's bias diode"
-    foreach net {iref vref vpre vlo vhi ibias_cp ibias_ota} { lappend L "Cw_$net $net 0 {cwire*cfac}" }
+    lappend L {*}[isf_regulator]
     lappend L {*}[isf_ring "" $band "" $vctrl lpf 0]
     lappend L {*}[fcpll::op_end]
     set log [isf_spice $dir op_b$band $L]

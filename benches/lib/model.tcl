@@ -204,12 +204,7 @@ proc fcpll::noise_pfd_deck {dir} {
 # v(vreg) to <tag>.txt.
 proc fcpll::kvco_deck {dir tag band op levels dwell} {
     set L [list "* model bench: ring on its regulator, band $band, vctrl in steps" {*}[isf_header $dir] {*}[isf_supply]]
-    lappend L "Vt2 trim2 0 {vdd}" "Vt1 trim1 0 0" "Vt0 trim0 0 0"
-    lappend L "xbias iref ibias_cp ibias_ota en vdd 0 bias"
-    lappend L "xladder iref trim2 trim1 trim0 vref vpre vlo vhi 0 ladder"
-    lappend L "xldo vref vreg ibias_ota en vdd 0 ldo"
-    lappend L "Nrcp ibias_cp ibias_cp 0 0 nmos_rvt nfin=4 l=20n   \$ the pump's bias diode"
-    foreach net {iref vref vpre vlo vhi ibias_cp ibias_ota} { lappend L "Cw_$net $net 0 {cwire*cfac}" }
+    lappend L {*}[isf_regulator]
     lappend L {*}[isf_ring "" $band "" [pwl_steps $levels $dwell] src 1]
     set vreg [dict get $op vreg]
     set ic {}

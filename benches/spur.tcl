@@ -52,25 +52,33 @@ proc cell_text {cell} {
     return [join [fcpll::subckt_body [sources $cell] $cell] \n]
 }
 
-# run a deck, its ngspice CPU time added to ::cpu; a failed run is run again as `retry` if given
-proc run {dir name text {retry {}}} {
+# write and run a deck <name>.sp into <name>.log; its CPU seconds (user and system, from
+# /usr/bin/time) are added to ::cpu and returned; the log is not judged here
+proc timed {dir name text} {
     set deck [file join $dir $name.sp]
-    set log [file join $dir $name.log]
     set tf [file join $dir $name.cpu]
     fcpll::write $deck $text
     fcpll::spiceinit
-    catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $deck < /dev/null >& $log}
+    catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $deck < /dev/null >& [file join $dir $name.log]}
     if {![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u s]} {
         puts stderr "no CPU time for $name"; exit 3
     }
     set ::cpu [expr {$::cpu + $u + $s}]
+    return [expr {$u + $s}]
+}
+
+# run a deck, its ngspice CPU time added to ::cpu; a failed run is run again as `retry` if given
+proc run {dir name text {retry {}}} {
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    set sec [timed $dir $name $text]
     if {$retry ne "" && [fcpll::log_problems $log] ne ""} {
         puts "$name failed ([string trim [fcpll::log_problems $log]]): run again"
         run $dir $name $retry
         return
     }
     fcpll::check_log $deck $log
-    puts "ran $name: [format %.1f [expr {$u + $s}]] s"
+    puts "ran $name: [format %.1f $sec] s"
 }
 
 # clock through `r` ohm, 20 ps edges, rising at each of `starts`, falling at each of `falls`
@@ -153,14 +161,8 @@ proc pump_op_run {dir name vc text list} {
         append d "Xcs$s lo hi lo hi vc vpre lo ibs$s en vdd 0 cp__s${s}c\nIib$s vdd ibs$s 10u\n"
     }
     append d ".option rshunt=1e12\n.control\nop\nprint all\n.endc\n.end\n"
-    set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
-    set tf [file join $dir $name.cpu]
-    fcpll::write $deck $d
-    fcpll::spiceinit
-    catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $deck < /dev/null >& $log}
-    if {![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u s]} { puts stderr "no CPU time for $name"; exit 3 }
-    set ::cpu [expr {$::cpu + $u + $s}]
+    timed $dir $name $d
     if {[fcpll::log_problems $log] ne ""} { return "" }
     set out [dict create]
     set text [fcpll::slurp $log]

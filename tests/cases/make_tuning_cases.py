@@ -80,7 +80,7 @@ def main(args):
         rows = read_measured(src)
     except (OSError, ValueError) as e:
         sys.exit(f"make_tuning_cases: {e}")
-    write(HERE / f"tuning_{corner}.csv", rows, f"the tuning bench's measured curve {src.name}, corner {corner}")
+    write(HERE / f"tuning_{corner}.csv", rows, f"the tuning bench's measured curve {src.parent.name}/{src.name}, corner {corner}")
     return 0
 
 

@@ -14,6 +14,10 @@
 # from the operating point of the chain with the buffers stood in for by resistors (ring
 # enabled, vctrl 0.35 V), then a transient from `uic` with those nodes set, vctrl and the
 # filter at the run's level, the ring's eight nodes in the pattern its enable clamp leaves.
+# Each run is saved from its start and ends just past its fourth rising edge (the frequency is
+# its third period's: measure/tuning.py), placed from the runs already made (edges scale with
+# the period); a run that ends short is made once more, a run whose time step stalls once more
+# at half the step (doc/failures/tuning-cost.md).
 # FCPLL_TEMP overrides the temperature by hand; FCPLL_TUNING_CODES="0 1 31" runs a subset of
 # the bands (development only; signoff never sets it).
 source [file join [file dirname [info script]] lib common.tcl]
@@ -60,6 +64,9 @@ proc chain {code vc stub {ring_on 1} {trim 4}} {
         lappend L "xob_$n $n o_$n vreg vdd 0 outbuf"
         lappend L "Nld${n}n d_$n o_$n 0 0 nmos_rvt nfin=16 l=20n" "Nld${n}p d_$n o_$n vdd vdd pmos_rvt nfin=16 l=20n"
         lappend L "Cw_$n $n 0 {cwire*cfac}" "Cw_o$n o_$n 0 {cwire*cfac}" "Cw_d$n d_$n 0 {cwire*cfac}"
+        # the clock driver's next gate (a 16 + 16-fin inverter, 1.4 fF at the rails): with cwire
+        # alone d_ rang from step to step beyond 1.5 ps and the time step stalled
+        lappend L "Cl_d$n d_$n 0 {1.4f*cfac}"
     }
     foreach net {vctrl vreg iref vref vpre vlo vhi ibias_cp ibias_ota} { lappend L "Cw_$net $net 0 {cwire*cfac}" }
     lappend L ".options method=trap reltol=1e-3"
@@ -67,63 +74,112 @@ proc chain {code vc stub {ring_on 1} {trim 4}} {
 }
 
 # Step and window per band from the design's frequency plan: band k runs near
-# f0 / (1 + a k) (a: the bank's relative step at this process); fhi bounds band 0 at the
-# fast end of the corner (step <= 1/50 of its period, at most 1.5 ps: at 2 ps and more the
-# time step stalled at ff_cold), flo the slow end (settle 1 cycle, then measure >= 3 cycles:
-# the ring is on frequency within its first cycle, and 3 cycles give the period to 0.05 %).
-set plan [dict create ss {5.6 4.0 0.06} tt {6.6 4.8 0.055} ff {7.6 5.4 0.05}]
-lassign [dict get $plan [string tolower [fcpll::param process]]] fhi flo slope
+# f0 / (1 + a k) (a: the bank's relative step at this process); fhi bounds band 0 at the fast
+# end of the corner, flo the slow end. The step is at most 1/50 of the fast end's period and at
+# most hmax (ps): beyond it the buffers' rail nodes rang from step to step and the time step
+# stalled (4.5 ps at ff_cold, 0 C); a run that stalls is made again at half the step, down to
+# the 1.5 ps of earlier rounds. A run ends 0.3 period past its fourth rising edge.
+set plan [dict create ss {5.6 4.0 0.06 6.0} tt {6.6 4.8 0.055 4.0} ff {7.6 5.4 0.05 3.0}]
+lassign [dict get $plan [string tolower [fcpll::param process]]] fhi flo slope hmax
 set codes [expr {[info exists ::env(FCPLL_TUNING_CODES)] ? $::env(FCPLL_TUNING_CODES) : ""}]
 if {$codes eq ""} { for {set k 0} {$k < 32} {incr k} { lappend codes $k } }
 set vpre 0.35
-set cpu 0.0
+
+# CPU seconds of this process's finished children (ngspice and the measurement), from
+# /proc/self/stat (utime, stime of waited-for children: fields 16 and 17)
+proc child_cpu {} {
+    set f [open /proc/self/stat]
+    set s [read $f]
+    close $f
+    set s [string range $s [expr {[string last ")" $s] + 2}] end]
+    return [expr {([lindex $s 13] + [lindex $s 14]) / double($::ticks)}]
+}
+set ticks [exec getconf CLK_TCK]
+set cpu0 [child_cpu]
 
 # the operating point of one band (buffers stood in for, ring enabled) as a dict node -> value.
-# Where it does not converge, again from the band before's point as a .nodeset; a run that
-# converges neither way fails (a start from the disabled ring read band 3 at tt, 0 C 7 % fast:
-# doc/failures/ring-bench-timestep.md).
+# First from a .nodeset of the points before: the band before's, and on the bank's nodes the
+# last point where that node's bit was in the same state (0.5-0.8 s a band where a start from
+# nothing took 3-15 s of gmin and source stepping at ss_hot, 0 C); else from nothing. A run
+# that converges neither way fails (a start from the disabled ring read band 3 at tt, 0 C 7 %
+# fast: doc/failures/ring-bench-timestep.md).
 proc band_op {code tag {trim 4}} {
-    global dir vpre last_op cpu
-    set L [chain $code $vpre 1 1 $trim]
-    lappend L {*}[fcpll::op_end]
+    global dir vpre last_op bank_op
     set deck [file join $dir op_$tag.sp]
     set log [file join $dir op_$tag.log]
-    fcpll::write $deck [join $L \n]
-    if {![fcpll::ngspice_ok $deck $log]} {
-        set ok 0
-        if {[info exists last_op]} {
-            set L [chain $code $vpre 1 1 $trim]
-            lappend L ".nodeset $last_op" {*}[fcpll::op_end]
-            fcpll::write $deck [join $L \n]
-            set ok [fcpll::ngspice_ok $deck $log]
+    set starts [list {}]
+    if {[info exists last_op]} {
+        set ns $last_op
+        foreach {node bit} [array get bank_op *,bit] {
+            set node [lindex [split $node ,] 0]
+            set state [expr {($code >> $bit) & 1}]
+            if {[info exists bank_op($node,$state)]} { append ns " v($node)=$bank_op($node,$state)" }
         }
-        if {!$ok} { fcpll::check_log $deck $log }
+        set starts [list $ns {}]
     }
-    set cpu [expr {$cpu + [cpu_of $log]}]
+    set ok 0
+    foreach ns $starts {
+        set L [chain $code $vpre 1 1 $trim]
+        if {$ns ne {}} { lappend L ".nodeset$ns" }
+        lappend L {*}[fcpll::op_end]
+        fcpll::write $deck [join $L \n]
+        if {[fcpll::ngspice_ok $deck $log]} { set ok 1; break }
+    }
+    if {!$ok} { fcpll::check_log $deck $log }
     set op [dict create]
-    set ns ""
+    set last_op ""
     foreach e [fcpll::op_nodes $log] {
         lassign [split $e =] node value
         if {[regexp {^xob_|^o_|^d_|^vdds$} $node]} { continue }
-        if {![regexp {^xbank\.} $node]} { append ns " v($node)=$value" }
         dict set op $node $value
+        # the bank's nodes by bit: g<k>, b<k>x, m<k><node>
+        if {[regexp {^xbank\.(?:g([0-4])|b([0-4])x|m([0-4])[pn][0-3])$} $node -> g b m]} {
+            set bit "$g$b$m"
+            set bank_op($node,bit) $bit
+            set bank_op($node,[expr {($code >> $bit) & 1}]) $value
+        } elseif {![regexp {^xbank\.} $node]} {
+            append last_op " v($node)=$value"
+        }
     }
-    set last_op $ns
     return $op
 }
 
-# ngspice's own analysis time from a log (0 where it prints none)
-proc cpu_of {log} {
-    set t 0.0
-    foreach {-> s} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [fcpll::slurp $log]] {
-        set t [expr {$t + $s}]
+# rising zero crossings (s, interpolated) of the first waveform column of a wrdata file
+proc edges {path} {
+    set out {}
+    set last {}
+    set f [open $path]
+    gets $f
+    while {[gets $f line] >= 0} {
+        if {[llength $line] < 2} { continue }
+        lassign $line t x
+        if {$last ne {}} {
+            lassign $last tp xp
+            if {$xp < 0 && $x >= 0} { lappend out [expr {$tp - $xp * ($t - $tp) / ($x - $xp)}] }
+        }
+        set last [list $t $x]
     }
-    return $t
+    close $f
+    return $out
 }
 
-# one transient of a band at vctrl vc from its operating point; writes w_<name>.txt
-proc band_run {code vc op name {trim 4} {cycles 3}} {
-    global dir nodes fhi flo slope cpu
+# the end of a run: 0.3 period past its fourth rising edge, with the edges of a run made
+# already (src, from its start; period psrc) scaled to the period p
+proc run_end {p src psrc} {
+    set e {}
+    foreach x $src { lappend e [expr {$x * $p / $psrc}] }
+    while {[llength $e] < 4} { lappend e [expr {[lindex $e end] + $p}] }
+    return [expr {[lindex $e 3] + 0.3 * $p}]
+}
+
+# the period a run measures (its third, from the start: measure/tuning.py)
+proc measured_period {e} { return [expr {[lindex $e 3] - [lindex $e 2]}] }
+
+# one transient of a band at vctrl vc from its operating point; writes w_<name>.txt (from the
+# start) and returns its rising edges. pred: {period src_edges src_period} to place the end,
+# or {} for four slow-end periods (the first run at each level).
+proc band_run {code vc op name pred {trim 4}} {
+    global dir nodes fhi flo slope hmax
     set vreg [dict get $op vreg]
     set ic ".ic"
     dict for {node value} $op {
@@ -135,64 +191,76 @@ proc band_run {code vc op name {trim 4} {cycles 3}} {
         append ic " v($n)=[expr {$level ? $vreg : 0}]"
     }
     set r [expr {1.0 / (1.0 + $slope * $code)}]
-    set step [format %.3gp [expr {min(1.5, 1e3 / (50.0 * $fhi * $r))}]]
-    set t0 [expr {1.0 / ($flo * $r)}]
-    set t1 [format %.4gn [expr {$t0 + $cycles / ($flo * $r)}]]
-    set t0 [format %.4gn $t0]
-    set L [chain $code $vc 0 1 $trim]
-    lappend L $ic ".tran $step $t1 $t0 $step uic"
-    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "rusage time"
-    lappend L "wrdata [file join $dir w_$name.txt] v(p0)-v(n0) v(vreg)" ".endc" ".end"
+    if {$pred eq {}} {
+        set p [expr {1e-9 / ($flo * $r)}]
+        set t1 [expr {4 * $p}]
+    } else {
+        set p [lindex $pred 0]
+        set t1 [run_end {*}$pred]
+    }
+    set h [expr {min($hmax, 1e3 / (50.0 * $fhi * $r))}]
+    set w [file join $dir w_$name.txt]
     set deck [file join $dir tran_$name.sp]
     set log [file join $dir tran_$name.log]
-    fcpll::write $deck [join $L \n]
-    fcpll::ngspice $deck $log
-    set text [fcpll::slurp $log]
-    if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> s]} {
-        set cpu [expr {$cpu + $s}]
-    } elseif {[regexp {Total elapsed time \(seconds\) = ([0-9.eE+-]+)} $text -> s]} {
-        set cpu [expr {$cpu + $s}]
+    # a run that ends short of four edges is made once more, a period and a half longer
+    foreach extend {0 1.5} {
+        set t1s [format %.4gn [expr {($t1 + $extend * $p) * 1e9}]]
+        while 1 {
+            set L [chain $code $vc 0 1 $trim]
+            lappend L $ic ".tran [format %.3gp $h] $t1s 0 [format %.3gp $h] uic"
+            lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "rusage time"
+            lappend L "wrdata $w v(p0)-v(n0) v(vreg)" ".endc" ".end"
+            fcpll::write $deck [join $L \n]
+            if {[fcpll::ngspice_ok $deck $log]} { break }
+            if {$h <= 1.5} { fcpll::check_log $deck $log }
+            puts stderr "tuning: $name stopped at a [format %.3g $h] ps step; again at half the step"
+            set h [expr {max(1.5, $h / 2.0)}]
+        }
+        set e [edges $w]
+        if {[llength $e] >= 4} { break }
+        if {!$extend} { puts stderr "tuning: $name ended short of four rising edges; again 1.5 periods longer" }
     }
-    # A band slower than its plan (a bank that adds more than its code says) leaves fewer than
-    # the three rising edges a frequency needs: run it once more over twice the window.
-    if {$cycles == 3 && [rising_edges [file join $dir w_$name.txt]] < 3} {
-        band_run $code $vc $op $name $trim 6
-    }
-}
-
-# rising zero crossings of the first waveform column of a wrdata file
-proc rising_edges {path} {
-    set n 0
-    set last {}
-    set f [open $path]
-    gets $f
-    while {[gets $f line] >= 0} {
-        if {[llength $line] < 2} { continue }
-        set x [lindex $line 1]
-        if {$last ne {} && $last < 0 && $x >= 0} { incr n }
-        set last $x
-    }
-    close $f
-    return $n
+    return $e
 }
 
 set py [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
 set tool [file join $root measure tuning.py]
 
-# every band at the window's ends
+# every band at the window's ends; each run's window from the band before at the same level,
+# its period scaled by the plan's step
 foreach code $codes {
     set op($code) [band_op $code $code]
-    foreach vc {0.20 0.50} { band_run $code $vc $op($code) ${vc}_$code }
+    foreach vc {0.20 0.50} {
+        set pred {}
+        if {[info exists seen($vc)]} {
+            lassign $seen($vc) k e
+            set pk [measured_period $e]
+            set pred [list [expr {$pk * (1.0 + $slope * $code) / (1.0 + $slope * $k)}] $e $pk]
+        }
+        set run($code,$vc) [band_run $code $vc $op($code) ${vc}_$code $pred]
+        # a run short of four edges (no oscillation) places nothing; measure/tuning.py fails it
+        if {[llength $run($code,$vc)] >= 4} { set seen($vc) [list $code $run($code,$vc)] }
+    }
 }
 
-# the bands that hold some of 3.0-4.5 GHz, inside the window
+# the bands that hold some of 3.0-4.5 GHz, inside the window: the frequency between the band's
+# ends, the edges from the nearer end
 foreach code [exec $py $tool $dir --bands 2>@ stderr] {
-    foreach vc {0.25 0.35 0.45} { band_run $code $vc $op($code) ${vc}_$code }
+    set plo [measured_period $run($code,0.20)]
+    set phi [measured_period $run($code,0.50)]
+    foreach vc {0.25 0.35 0.45} {
+        set x [expr {($vc - 0.20) / 0.30}]
+        set p [expr {1.0 / ((1.0 - $x) / $plo + $x / $phi)}]
+        if {$x < 0.5} { set e $run($code,0.20) } else { set e $run($code,0.50) }
+        set run($code,$vc) [band_run $code $vc $op($code) ${vc}_$code [list $p $e [measured_period $e]]]
+    }
 }
 
 # the band holding 4 GHz at 0.35 V, one trim code up (vreg about 13 mV higher)
 set lock [exec $py $tool $dir --lock 2>@ stderr]
-band_run $lock 0.35 [band_op $lock trim_$lock 5] trim_$lock 5
+set e $run($lock,0.35)
+set pred [expr {[llength $e] >= 4 ? [list [measured_period $e] $e [measured_period $e]] : {}}]
+band_run $lock 0.35 [band_op $lock trim_$lock 5] trim_$lock $pred 5
 
 puts [exec $py $tool $dir 2>@ stderr]
-puts [format "cpu_core_min = %.2f" [expr {$cpu / 60.0}]]
+puts [format "cpu_core_min = %.2f" [expr {([child_cpu] - $cpu0) / 60.0}]]

@@ -6,8 +6,13 @@
     python3 measure/tuning.py RUN_DIR --lock     the band holding 4 GHz at vctrl 0.35 V
 
 Reads w_<vctrl>_<band>.txt (time, v(p0)-v(n0), v(vreg)) and, for the supply gain,
-w_trim_<band>.txt (the same band at vctrl 0.35 V one trim code up). The frequency comes
-from the rising zero crossings of p0 - n0 over the whole saved window.
+w_trim_<band>.txt (the same band at vctrl 0.35 V one trim code up), each saved from the
+start of its run. The frequency is that of the third period of p0 - n0 counted from the start,
+between its third and fourth rising zero crossings: the first crossing is the edge the enable
+clamp leaves pending, the first period carries the start and the second is still up to 0.5 %
+short; counted from the start, every run measures the same period (a window that opens at a
+fixed time took the second period in some runs and the third in others, a step of a few
+tenths of a percent between neighbouring points of a curve).
 
 Figures (printed as `name = number`):
   fmin_ghz, fmax_ghz  lowest and highest frequency over all bands at 0.20 and 0.50 V
@@ -34,19 +39,19 @@ FBAND = (3.0, 4.5)
 FLOCK = 4.0
 
 
-def frequency(t, x):
-    """Mean frequency from the rising zero crossings (linear interpolation), and the
-    relative difference between the first and second half of the cycles (settling check)."""
-    i = np.where((x[:-1] < 0) & (x[1:] >= 0))[0]
-    if len(i) < 3:
+MEASURED = 3   # the period measured, counted from the start (1: the start itself)
+
+
+def frequency(t, x, period=MEASURED):
+    """Frequency of the given period counted from the start, between rising zero crossings
+    `period` and `period` + 1 (linear interpolation), and its relative difference from the
+    period before (settling check); nan where fewer crossings."""
+    i = np.where((x[:-1] < 0) & (x[1:] >= 0))[0][:period + 1]
+    if len(i) < period + 1 or period < 2:
         return float("nan"), float("nan")
     tc = t[i] - x[i] * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
-    n = len(tc) - 1
-    f = n / (tc[-1] - tc[0])
-    h = max(1, n // 2)
-    f1 = h / (tc[h] - tc[0])
-    f2 = (n - h) / (tc[-1] - tc[h]) if n > h else f1
-    return f, (f2 - f1) / f
+    p = np.diff(tc)
+    return 1 / p[-1], (p[-2] - p[-1]) / p[-2]
 
 
 def read_run(path):
@@ -185,7 +190,7 @@ def main(argv):
         sys.exit(f"tuning.py: {err}")
     for (b, v), (f, drift, _) in sorted(runs.items()):
         if not abs(drift) < 0.01:
-            print("tuning.py: band %d at %.2f V drifts %.1f %% between halves" % (b, v, 100 * drift),
+            print("tuning.py: band %d at %.2f V: its measured period %.1f %% faster than the one before" % (b, v, 100 * drift),
                   file=sys.stderr)
     write_csv(os.path.join(run_dir, "tuning.csv"), runs)
     print("tuning.py: lock band %d, worst Kvco ratio in band %d" % (out.pop("lock_band"), out.pop("kvco_ratio_band")),

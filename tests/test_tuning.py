@@ -2,6 +2,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from measure import tuning
@@ -46,6 +47,27 @@ def test_worst_ratio_either_order(tmp_path, gains):
     out = tuning.figures(*tuning.load(tmp_path))
     assert out["kvco_ratio_max"] == pytest.approx(2.0, rel=1e-2)
     assert out["kvco_ratio_band"] == 12
+
+
+def test_third_period_from_the_start():
+    # rising crossings at 0, 300, 500, 700 and 1000 ps: the third period (500-700 ps) is 5 GHz,
+    # whatever the start and what follows; it is 0 % off the period before
+    tc = np.array([-200.0, 0.0, 300.0, 500.0, 700.0, 1000.0, 1300.0]) * 1e-12
+    t = np.arange(-10e-12, 1200e-12, 1e-12)
+    x = np.sin(2 * np.pi * np.interp(t, tc, np.arange(len(tc))))
+    f, drift = tuning.frequency(t, x)
+    assert f == pytest.approx(5e9, rel=1e-3)
+    assert drift == pytest.approx(0.0, abs=1e-3)
+    # second period 200 ps, third 250 ps: 4 GHz, 25 % longer than the one before
+    tc = np.array([-200.0, 0.0, 300.0, 500.0, 750.0, 1000.0]) * 1e-12
+    t = np.arange(-10e-12, 900e-12, 1e-12)
+    x = np.sin(2 * np.pi * np.interp(t, tc, np.arange(len(tc))))
+    f, drift = tuning.frequency(t, x)
+    assert f == pytest.approx(4e9, rel=1e-3)
+    assert drift == pytest.approx(-0.25, rel=1e-2)
+    # three rising crossings hold no third period: no figure
+    f, _ = tuning.frequency(t[t < 600e-12], x[t < 600e-12])
+    assert np.isnan(f)
 
 
 def test_falling_chord_is_infinite():

@@ -1,13 +1,13 @@
 """Synthetic tuning-bench waveforms (time, v(p0)-v(n0), v(vreg)) for tests/test_tuning.py.
 
 The tests call write_run and write_set into a temporary folder, so nothing is stored here: each
-run is a sine of the given frequency, 100 samples a cycle, 3.5 cycles, 0.3 V amplitude.
+run is a sine of the given frequency, 100 samples a cycle, 4.5 cycles, 0.3 V amplitude.
 """
 import numpy as np
 
 
 def write_run(path, f_ghz, vreg=0.56, phase=0.3):
-    t = np.arange(0, 3.5 / (f_ghz * 1e9), 1 / (100 * f_ghz * 1e9))
+    t = np.arange(0, 4.5 / (f_ghz * 1e9), 1 / (100 * f_ghz * 1e9))
     x = 0.3 * np.sin(2 * np.pi * f_ghz * 1e9 * t + phase)
     with open(path, "w") as fh:
         fh.write(" time v(p0)-v(n0) v(vreg)\n")

@@ -31,3 +31,11 @@ band-overlap figure came out -44 %. A start from the disabled ring read the same
 40 ns more before the window, so it is not a settling tail (cause not found). Fix: the fallback is
 now the operating point of the band before, at the same vctrl, given as a .nodeset; a run that
 converges neither way fails the bench rather than print a figure from a start that reads wrong.
+
+**Later (the bench's cost).** The 1.5 ps cap was tried again after the buffers' output stage
+went back to 8 + 8 fins. At ff_cold, 2-3 ps still stopped at vdd (runs by hand). The cause was
+trap ringing, from step to step, on the load inverter's output (only cwire on it) and on the
+buffers' rail nodes, not the output stage. With the gate of a like stage, 1.4 fF x cfac, on
+that output, 3-4 ps run at ff_cold and the frequency does not move at 1.5 ps. The caps are now
+6 / 4 / 3 ps at ss / tt / ff, and a run that stops is made again at half the step
+(doc/failures/tuning-cost.md).

@@ -1,0 +1,84 @@
+# tuning: the bench's cost (aim of 3 core-minutes a corner and temperature not met)
+
+**What failed.** The tuning bench cost 8.6-12.6 core-minutes a corner and temperature (six
+runs under signoff, and six more for the planted bank fault). The aim was at most 3, with every
+figure within 0.3 % (frequencies), 0.005 V or one point of ratio of the bench before. After
+this round it costs 2.9-5.7 CPU-minutes a corner and temperature (25.1 for all six), on a
+machine shared by eight jobs. So the aim is not met at tt or ff_cold, and some figures moved
+by more than that tolerance, for the reason given below.
+
+**Where the time went** (runs by hand on one band at a time, schematic): 92 % of a transient is
+device evaluation (matrix load 8.7 s of 9.5 s at ss_hot, 0 C, band 0, 0.20 V; factor 0.34 s),
+so `.options klu` changed little (19.6 against 20.9 s of CPU over six runs, with the same time
+points). The 1.5 ps step cap set the time points (684 for that run). Each band's operating
+point took 0.4-15 s, mostly in gmin and source stepping. At ss_hot, 0 C, bands 16-31 at
+0.20 V ran slower than the plan's window, so each ran twice.
+
+**Attempts.**
+1. Larger steps (runs by hand, the frequency against the 1.5 ps run). At 3 ps: -0.04 % at
+   ss_hot, -0.08 to -0.10 % at ff_cold band 0, half the time points. At ff_cold, 2, 2.5 and 3 ps
+   stopped ("timestep too small", trouble at vdd). The load inverter's output (the clock
+   driver's input stage, with only cwire on it) and the buffers' rail nodes rang from step to
+   step under trap, by 20-30 mV either way. Past the rail, the devices' source and drain
+   swapped, and Newton then failed at every shorter step as well. These did not cure it:
+   method=gear (which also read -0.16 % at 3 ps), xmu 0.3 and 0.4, trtol=1, no decoupling
+   capacitor, and a 1 ohm supply. A load of 1.4 fF x cfac on that output cured it. That is the
+   gate of a like 16 + 16-fin stage at its rails (measured by .ac at tt), and it stands in for
+   the clock driver's next stage. At 1.5 ps the load left the frequency unchanged (5.564690
+   against 5.56469 GHz, ff_cold, 0 C, band 0, 0.50 V). With it: 3 and 4 ps ran at ff_cold, and
+   4.5 ps stopped there at 0 C (band 31, 0.20 V). At tt, 0 C, 6 ps stopped (bands 12 and 20 at
+   0.50 V). At ss_hot, 100 C, 8 ps ran on the two runs tried (-0.04 and -0.07 %). Kept: at most
+   6 / 4 / 3 ps at ss / tt / ff, and 1/50 of the band's fast-end period. A run that stops is
+   made again at half the step, down to 1.5 ps; in the final runs none stopped.
+2. reltol 2e-3, or vntol 1e-5 with abstol 1e-10: 2-3 % fewer iterations. Not kept.
+3. The window. The bench before measured the rising edges between one and four slow-end
+   periods after the start. The ring's second period is up to 0.5 % short (cause not
+   isolated; the buffers start from 0 V behind their 0.5 ns AC coupling). Whether the window
+   held it depended on where the second edge fell against the fixed opening, and that changed
+   from point to point. At
+   ss_hot, 100 C the 0.45 V runs of bands 4 and 5 held an extra, later period. That alone made
+   kvco_ratio_max 1.0656 there: the same waveforms measured over two periods from the opening
+   give 1.0437, and the new bench gives 1.0471. At ff_cold, 100 C the 0.45 and 0.50 V runs of
+   bands 15-17 opened after the second edge, while their 0.25 and 0.35 V runs held it. Two
+   periods from the opening made that worse (kvco_ratio_max 1.148 from the same waveforms),
+   so it was dropped. Kept: each run is saved from its start, and its frequency is its third
+   period counted from the start (the same period in every run). The run ends 0.3 period past
+   its fourth rising edge. That end is placed from the runs already made: the band before at
+   the same level, or the band's own ends for the inner points, with the edges scaled by the
+   period. A run that ends short is made once more, 1.5 periods longer; none ended short.
+4. Operating points. First try: a .nodeset from the band before, then from nothing. Second
+   try: all 32 points in one ngspice run, altering the band bits. That was worse: 105 s at
+   ss_hot, 0 C, where 9 bands needed source stepping, and the printed points came interleaved
+   with the next point's warnings in the log. Kept: the first try, with the bank's nodes
+   guessed from the last point where their bit had the same state. The operating points
+   agreed with the separate runs of the bench before to the printed digits (ss_hot, 0 C,
+   bands 6-9). They still cost 0.6-1.1 minutes at 0 C (gmin and source stepping after a
+   singular first Newton step at the ring's internal nodes) and 0.05-0.09 at 100 C.
+
+**Result** (signoff sim, schematic, on the commit that adds this note's bench; the bench
+before by signoff sim on an unchanged copy of the same tree, ff_cold from a run of the same
+tree):
+
+| corner, temp | CPU min (before: ngspice analysis min) | runs | fmin / fmax GHz | overlap % | step V | kvco ratio | Kvco GHz/V | Kvreg GHz/V |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot, 0 | 3.69 (21.09) | 83 | 1.0311 / 4.5649 (1.0317 / 4.5723) | 25.90 (25.46) | 0.2250 (0.2260) | 1.0177 (1.0180) | 1.5432 (1.5492) | 6.132 (6.262) |
+| ss_hot, 100 | 2.90 (16.64) | 86 | 1.1077 / 4.6842 (1.1104 / 4.6831) | 20.13 (21.14) | 0.2413 (0.2386) | 1.0471 (1.0656) | 1.4115 (1.4144) | 3.979 (3.883) |
+| tt, 0 | 4.53 (14.82) | 95 | 1.3597 / 4.9853 (1.3604 / 4.9919) | 42.65 (42.95) | 0.1750 (0.1741) | 1.0372 (1.0347) | 1.5851 (1.5961) | 6.363 (6.515) |
+| tt, 100 | 3.64 (13.44) | 95 | 1.4779 / 5.1792 (1.4814 / 5.1839) | 39.60 (40.24) | 0.1840 (0.1822) | 1.0626 (1.0613) | 1.4285 (1.4189) | 3.873 (3.915) |
+| ff_cold, 0 | 5.65 (21.83) | 107 | 1.8737 / 5.5625 (1.8739 / 5.5647) | 54.95 (55.45) | 0.1371 (0.1363) | 1.0549 (1.0495) | 1.6643 (1.6709) | 6.884 (6.974) |
+| ff_cold, 100 | 4.67 (21.75) | 113 | 2.0586 / 5.8411 (2.0629 / 5.8514) | 52.41 (52.94) | 0.1449 (0.1436) | 1.0795 (1.0906) | 1.4709 (1.4529) | 4.138 (4.180) |
+
+Values in brackets are from the bench before. The CPU column is the CPU of the bench's
+ngspice and measurement processes. The bench before printed ngspice's own analysis time, which
+on this machine ran about 1.2 times CPU. Against the bench before, every point moved by
+-0.39 to +0.11 %. The third period is slower than the second that the bench before often
+measured. Kvreg moved by -2.3 to +2.5 %. Kvreg is an 80 MHz difference between two runs, and
+a 0.3 % step in which period a run holds is 12 MHz of it.
+
+**Next.** Most of what is left is the time points between edges. The step is held to 3-6 ps
+by the buffers' rail nodes, not by the ring. Period 2 could be measured, which ends each run a
+period earlier (about -30 %), if it were settled. One thing to try is starting the buffers
+settled: they now start from 0 V behind their 0.5 ns AC coupling (not tried). Setting them at
+their operating point needs that point without the latches that keep the chain from
+converging. The cold operating points (0.6-1.1 min) need a first Newton step that is not
+singular at the ring's internal nodes.

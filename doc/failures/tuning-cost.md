@@ -75,6 +75,16 @@ on this machine ran about 1.2 times CPU. Against the bench before, every point m
 measured. Kvreg moved by -2.3 to +2.5 %. Kvreg is an 80 MHz difference between two runs, and
 a 0.3 % step in which period a run holds is 12 MHz of it.
 
+Side by side by hand at tt, 0 C (`FCPLL_CORNER=tt FCPLL_TEMP=0 tclsh benches/tuning.tcl` under
+/usr/bin/time, the two benches run at the same time on the same machine), the bench before
+took 586 s of CPU (9.8 minutes; it printed 10.94 from ngspice's analysis time) and this bench
+took 271 s (4.5 minutes), with the figures of the table above.
+
+The planted bank fault (bank_bit_swap, applied to a copy of this tree, signoff sim at tt):
+band_overlap_pct -65.2 % at 0 C and -74.0 % at 100 C (limit 10), 4.71 and 3.82 CPU-minutes.
+The bands that follow a jump the fault makes (2, 6, ...) end short of four edges and are made
+once more.
+
 **Next.** Most of what is left is the time points between edges. The step is held to 3-6 ps
 by the buffers' rail nodes, not by the ring. Period 2 could be measured, which ends each run a
 period earlier (about -30 %), if it were settled. One thing to try is starting the buffers

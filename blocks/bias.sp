@@ -4,9 +4,12 @@
 * Core: a beta multiplier (Nn1 diode, Nn2 8x with Rb) whose two PMOS mirror legs are held at
 * the same drain voltage by amplifier 1 (b = a), so the core current I = f(Rb, K) does not
 * see VDD (at L = 20n a plain mirror moves about 0.5 %/10 mV through DIBL). gm of the 8x
-* device is about 1/Rb (constant gm); weak inversion makes I = n Vt ln8 / Rb, so the current
-* goes as 1/rfac (Icp x R1 then moves only with temperature, +-18 % over the corners).
-* ibias_cp, ibias_ota: 10 uA each from PMOS mirrors of the core into the receiver's NMOS diode.
+* device is about 1/Rb (constant gm), so the core current rises with temperature (about +40 %
+* from 0 to 100 C) and goes as rfac^-1.6 in moderate inversion.
+* ibias_ota: 10 uA from a PMOS mirror of the core into the regulator's NMOS diode.
+* ibias_cp: 10 uA at tt set by 0.587 V(iref) (about 0.35 V, flat over temperature) across Rcp,
+* held by amplifier 3, so the pump's current goes as 1/rfac with the filter's R1 and Icp x R1
+* holds within a few per cent over the corners (the core's current would move it +-18 %).
 * iref: at 0.665 V the ladder's top sits about 75 mV below VDD, so no current source from VDD
 * is saturated there. Instead amplifier 2 regulates the iref node itself: the tap of a
 * divider from iref to nr (Rd1/Rd2) is held at V(a), the core's diode voltage, and Nor
@@ -36,7 +39,6 @@ Nl1 d1 d1 vdd vdd pmos_rvt nfin=2 l=20n          $ mirror load: pg referenced to
 Nl2 pg d1 vdd vdd pmos_rvt nfin=2 l=20n                 $ mirror load, output side, as Nl1
 Ncp1 vdd pg vdd vdd pmos_rvt nfin=8 l=20n        $ MOS cap: pg follows VDD at 50 MHz; loop compensation
 * outputs to the pump and the ldo (their NMOS diodes sit near 0.37 V, as a does)
-Noc ibias_cp pg vdd vdd pmos_rvt nfin=4 l=20n    $ same size as Np1: 10 uA
 Noo ibias_ota pg vdd vdd pmos_rvt nfin=4 l=20n   $ same size as Np1: 10 uA
 * iref: regulated ladder top
 Nor iref pgo vdd vdd pmos_rvt nfin=48 l=20n      $ wide: still some gm in triode at 50-75 mV (ss_hot, 0.665 V)
@@ -49,6 +51,21 @@ Nm1 e1 e1 vdd vdd pmos_rvt nfin=8 l=20n          $ load: e1 mirrored 7/8 into pg
 Nm2 pgo e1 vdd vdd pmos_rvt nfin=7 l=20n         $ current in a diode: pgo sits at VDD - vsg and
 Nmg pgo pgo vdd vdd pmos_rvt nfin=1 l=20n        $ follows VDD with no input change; gain (1+r)/(1-r) = 15
 Ncp2 vdd pgo vdd vdd pmos_rvt nfin=16 l=20n      $ MOS cap: pgo follows VDD at 50 MHz
+* pump reference: a flat voltage across a resistor of the filter's kind, so Icp x R1 holds
+Rc1 iref vc {248k*rfac}                          $ tap 0.587 V(iref), about 0.35 V: Ncs matches the pump's diode drain
+Rc2 vc vss {352k*rfac}                           $ 1 uA from Nor
+Cvc vc vss {2p*cfac}                             $ divider noise corner 0.55 MHz
+Nt3 t3 a vss vss nmos_rvt nfin=2 l=20n           $ tail 10 uA
+Nc1 e3 s t3 vss nmos_slvt nfin=8 l=20n           $ feedback input; 8 fins keep the tail's drain up at 0.35 V inputs
+Nc2 pgc vc t3 vss nmos_slvt nfin=8 l=20n         $ reference input
+Nk1 e3 e3 vdd vdd pmos_rvt nfin=2 l=20n          $ mirror load, diode side
+Nk2 pgc e3 vdd vdd pmos_rvt nfin=2 l=20n         $ mirror load, output side
+Ncsa csx pgc vdd vdd pmos_rvt nfin=8 l=20n       $ V-to-I source, 2-stack: less DIBL between it and its copy
+Ncsb s pgc csx vdd pmos_rvt nfin=8 l=20n         $ stack
+Rcp s vss {35k*rfac}                             $ 10 uA at 0.35 V: the filter's R kind, so Icp goes as 1/rfac
+Noca cox pgc vdd vdd pmos_rvt nfin=8 l=20n       $ copy to the pump's diode (0.32-0.39 V, near s)
+Nocb ibias_cp pgc cox vdd pmos_rvt nfin=8 l=20n  $ stack
+Ccp vdd pgc {1p*cfac}                            $ dominant pole of the V-to-I loop; pgc follows VDD at 50 MHz
 * start-up: x is high while a is low (no current); Nsu then pulls pg down into a
 Nsx1 xs enb vdd vdd pmos_rvt nfin=1 l=20n        $ weak 2-stack pull-up
 Nsx1b x enb xs vdd pmos_rvt nfin=1 l=20n                $ second of the weak 2-stack pull-up
@@ -59,6 +76,7 @@ Nd1 pg en vdd vdd pmos_rvt nfin=2 l=20n                 $ en low: pg to VDD (out
 Nd2 pgo en vdd vdd pmos_rvt nfin=2 l=20n                $ en low: pgo to VDD; 2 fins, logic only
 Nd3 a enb vss vss nmos_rvt nfin=2 l=20n                 $ en low: a to vss; 2 fins, logic only
 Nd4 x enb vss vss nmos_rvt nfin=1 l=20n                 $ en low: x to vss; 1 fin, logic only
+Nd5 pgc en vdd vdd pmos_rvt nfin=2 l=20n                $ en low: pgc to VDD (pump reference off)
 * wire loads on the internal nets
 Cw_a a vss {cwire*cfac}
 Cw_b b vss {cwire*cfac}
@@ -73,4 +91,11 @@ Cw_e1 e1 vss {cwire*cfac}
 Cw_x x vss {cwire*cfac}
 Cw_xs xs vss {cwire*cfac}
 Cw_enb enb vss {cwire*cfac}
+Cw_vc vc vss {cwire*cfac}
+Cw_t3 t3 vss {cwire*cfac}
+Cw_e3 e3 vss {cwire*cfac}
+Cw_pgc pgc vss {cwire*cfac}
+Cw_csx csx vss {cwire*cfac}
+Cw_s s vss {cwire*cfac}
+Cw_cox cox vss {cwire*cfac}
 .ends bias

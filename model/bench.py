@@ -36,7 +36,7 @@ def loop_params(p):
     """The loop's parameters from the bench's (params.json): what model.loop.loop_cases takes."""
     fref = p["fref_hz"]
     return {"fref_hz": fref, "td_s": 0.5 / fref + float(np.mean(p["td_pd_s"])),
-            "levels_v": p["levels_v"], "icp_a": p["icp_a"], "c_ring_f": p["c_ring_f"],
+            "levels_v": p["levels_v"], "icp_a": p["icp_a"], "rfac": p["rfac"], "c_ring_f": p["c_ring_f"],
             "lpf_nominal": p["lpf_nominal"],
             "bands": {n: {"band": b["band"], "kvco_hz_per_v": b["kvco_hz_per_v"]}
                       for n, b in p["bands"].items()}}

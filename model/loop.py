@@ -41,18 +41,20 @@ def closed_loop(f, icp, kvco, n, r1, c1, c2, td):
     return g / (1 + g), 1 / (1 + g)
 
 
-def sweep(points, spreads, r1, c1, c2_filter, td):
+def sweep(points, spreads, r1, c1, c2_filter, td, rfac_measured=1.0):
     """PM and unity-gain bandwidth of every case.
 
-    points: dicts with n, band, vctrl, icp, kvco, c_ring (one a measured vctrl of a band);
-    spreads: (rfac, cfac) pairs applied to R1, C1 and the filter's C2 (the ring's C is a
-    transistor's, measured at the corner, and is not spread). Returns a list of dicts."""
+    points: dicts with n, band, vctrl, icp, kvco, c_ring (one a measured vctrl of a band), icp
+    measured at rfac_measured; spreads: (rfac, cfac) pairs applied to R1, C1 and the filter's C2
+    (the ring's C is a transistor's, measured at the corner, and is not spread) and to the pump's
+    current as rfac ** ICP_RFAC_POWER. Returns a list of dicts."""
     out = []
     for p in points:
         for rf, cf in spreads:
+            icp = p["icp"] * (rf / rfac_measured) ** ICP_RFAC_POWER
             c2 = c2_filter * cf + p["c_ring"]
-            fc, pm = crossover(p["icp"], p["kvco"], p["n"], r1 * rf, c1 * cf, c2, td)
-            out.append(dict(p, rfac=rf, cfac=cf, r1=r1 * rf, c1=c1 * cf, c2=c2, fc=fc, pm=pm))
+            fc, pm = crossover(icp, p["kvco"], p["n"], r1 * rf, c1 * cf, c2, td)
+            out.append(dict(p, icp=icp, rfac=rf, cfac=cf, r1=r1 * rf, c1=c1 * cf, c2=c2, fc=fc, pm=pm))
     if not out:
         raise ValueError("no loop case to judge")
     return out
@@ -70,13 +72,18 @@ def bandwidth_figure(bw_min, bw_max, lo=6e6, hi=15e6):
 # the passive spread: (rfac, cfac) pairs applied to R1, C1 and the filter's C2
 SPREADS = ((1.2, 1.2), (0.8, 0.8), (1.2, 0.8), (0.8, 1.2))
 
+# The pump's current goes as 1/rfac: the bias block sets it by a temperature-flat voltage across
+# a resistor of the filter's kind, so the model moves it with R1 in the crossed pairs.
+ICP_RFAC_POWER = -1.0
+
 
 def loop_cases(p):
     """Every loop the product can run in, from the model bench's loop parameters `p`: one case
     per N, measured vctrl level of that N's band (the window vlo, vpre, vhi) and passive pair.
 
-    p: fref_hz, td_s, levels_v, icp_a (a level each), c_ring_f (a level each), lpf_nominal
-    (r1_ohm, c1_f, c2_f) and bands {N: {band, kvco_hz_per_v (a level each)}}."""
+    p: fref_hz, td_s, levels_v, icp_a (a level each, measured at the corner's rfac), c_ring_f
+    (a level each), rfac, lpf_nominal (r1_ohm, c1_f, c2_f) and bands {N: {band, kvco_hz_per_v
+    (a level each)}}."""
     pts = []
     for n, b in sorted(p["bands"].items(), key=lambda x: int(x[0])):
         for k, v in enumerate(p["levels_v"]):
@@ -86,7 +93,9 @@ def loop_cases(p):
     if bad:
         raise ValueError(f"ring gain not positive at (N, vctrl) {bad}")
     lpf = p["lpf_nominal"]
-    return sweep(pts, SPREADS, lpf["r1_ohm"], lpf["c1_f"], lpf["c2_f"], p["td_s"])
+    if not p["rfac"] > 0:
+        raise ValueError(f"rfac {p['rfac']} not positive")
+    return sweep(pts, SPREADS, lpf["r1_ohm"], lpf["c1_f"], lpf["c2_f"], p["td_s"], p["rfac"])
 
 
 def worst_sensitivity(f, p=None):

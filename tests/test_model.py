@@ -52,9 +52,34 @@ def test_sweep_takes_the_worst_case():
     for order in (pts, pts[::-1]):
         cases = loop.sweep(order, ((1.2, 1.2), (0.8, 0.8)), R1, C1, 0.22e-12, 2.1e-9)
         assert len(cases) == 4
+        # Icp R1 holds over the pairs, so the slowest is R and C x 1.2 (zero and pole lowest)
         slow = min(cases, key=lambda c: c["fc"])
-        assert slow["n"] == 18 and slow["rfac"] == 0.8
-        assert slow["c2"] == pytest.approx(0.22e-12 * 0.8 + 0.1e-12)
+        assert slow["n"] == 18 and slow["rfac"] == 1.2
+        assert slow["c2"] == pytest.approx(0.22e-12 * 1.2 + 0.1e-12)
+        assert slow["icp"] == pytest.approx(ICP / 1.2)
+
+
+def test_pump_current_follows_r1_in_the_crossed_pairs():
+    pts = [dict(n=16, band=5, vctrl=0.35, icp=ICP, kvco=KVCO, c_ring=0.1e-12)]
+    spreads = ((0.8, 1.2), (1.2, 0.8))
+    # measured at rfac 1.2 (ss_hot): R1 x 0.8 runs with 1.5 times the current, Icp R1 held
+    cases = loop.sweep(pts, spreads, R1, C1, 0.22e-12, 2.1e-9, 1.2)
+    low, high = cases
+    assert low["icp"] == pytest.approx(1.5 * ICP) and high["icp"] == pytest.approx(ICP)
+    assert low["icp"] * low["r1"] == pytest.approx(high["icp"] * high["r1"])
+    fc, pm = loop.crossover(1.5 * ICP, KVCO, 16, 0.8 * R1, 1.2 * C1, 0.22e-12 * 1.2 + 0.1e-12, 2.1e-9)
+    assert (low["fc"], low["pm"]) == (pytest.approx(fc), pytest.approx(pm))
+    # measured at rfac 0.8 (ff_cold): the same pairs, the currents the other way round
+    low, high = loop.sweep(pts, spreads, R1, C1, 0.22e-12, 2.1e-9, 0.8)
+    assert low["icp"] == pytest.approx(ICP) and high["icp"] == pytest.approx(ICP / 1.5)
+    # a corner's file without the rfac of its pump run, or a bad one, fails
+    p = loop_params()
+    for bad in (0.0, -1.0):
+        with pytest.raises(ValueError):
+            loop.loop_cases(dict(p, rfac=bad))
+    del p["rfac"]
+    with pytest.raises(KeyError):
+        loop.loop_cases(p)
 
 
 def test_bandwidth_figure_picks_the_nearer_limit_both_ways():
@@ -247,10 +272,10 @@ def test_bench_floor_and_worst():
     out2, _ = bench.figures(bench_params(), dict(ISF, vco_fom_estimate_db=-140.0))
     assert out2["vco_fom_used_db"] == -140.0
     assert out2["jitter_ring_ps"] > out["jitter_ring_ps"] * 3
-    # the smallest bandwidth is N = 12's band at 0.45 V with R x 0.8
+    # the smallest bandwidth is N = 12's band at 0.45 V with R and C x 1.2 (Icp / 1.2)
     assert out["bw_min_at_n"] == 12 and out["bw_min_at_vctrl_v"] == 0.45
-    assert out["bw_min_at_rfac"] == 0.8
-    fc, _ = loop.crossover(ICP, 0.6e9, 12, R1 * 0.8, C1 * 1.2, 0.22e-12 * 1.2 + 0.1e-12,
+    assert out["bw_min_at_rfac"] == 1.2 and out["bw_min_at_cfac"] == 1.2
+    fc, _ = loop.crossover(ICP / 1.2, 0.6e9, 12, R1 * 1.2, C1 * 1.2, 0.22e-12 * 1.2 + 0.1e-12,
                            0.5 / 250e6 + 40e-12)
     assert out["bandwidth_min_mhz"] == pytest.approx(fc / 1e6, rel=1e-6)
     total = math.sqrt(sum(out[f"jitter_{k}_ps"] ** 2 for k in
@@ -272,7 +297,7 @@ def test_bench_fails_on_missing_isf_figure(tmp_path):
 
 def loop_params(kvco16=KVCO, kvco12=KVCO):
     return {"fref_hz": 250e6, "td_s": 2.1e-9, "levels_v": [0.25, 0.35, 0.45],
-            "icp_a": [ICP] * 3, "c_ring_f": [0.1e-12] * 3,
+            "icp_a": [ICP] * 3, "rfac": 1.0, "c_ring_f": [0.1e-12] * 3,
             "lpf_nominal": {"r1_ohm": R1, "c1_f": C1, "c2_f": 0.22e-12},
             "bands": {"16": {"band": 5, "kvco_hz_per_v": [kvco16] * 3},
                       "12": {"band": 9, "kvco_hz_per_v": [kvco12] * 3}}}
@@ -286,7 +311,7 @@ def test_worst_sensitivity_known_answer():
     for n in (12, 16):
         for rf, cf in loop.SPREADS:
             c2 = 0.22e-12 * cf + 0.1e-12
-            g = loop.open_loop_gain(f, ICP, KVCO, n, R1 * rf, C1 * cf, c2, 2.1e-9)
+            g = loop.open_loop_gain(f, ICP / rf, KVCO, n, R1 * rf, C1 * cf, c2, 2.1e-9)
             want_s, want_h = max(want_s, abs(1 / (1 + g))), max(want_h, abs(g / (1 + g)))
     s, h = loop.worst_sensitivity(f, p)
     assert s == pytest.approx(want_s, rel=1e-9) and h == pytest.approx(want_h, rel=1e-9)

@@ -1,12 +1,15 @@
 """Loop filter and pump current that the model says meet the phase margin and bandwidth.
 
     python3 -m model.size LOOP_PARAMS_JSON [MORE_JSON ...] [--pm 55] [--bw 6e6,15e6]
+                          [--c2 C2_F] [--tau-max SECONDS]
 
 LOOP_PARAMS_JSON is the model bench's loop_params.json (or model/corners/<corner>.json), one a
 corner. Every case of model.loop.loop_cases (N, each N's band at vlo, vpre, vhi, the four
 passive pairs) at every corner given is judged for R1, C1, C2 on a grid and Icp scaled from
 its measured value; the design kept is the one whose worst margin to its limits is largest, in
-per cent of each limit. The grid is centred on the first file's figures.
+per cent of each limit. The grid is centred on the first file's figures. --c2 holds the filter's
+C2 (the ripple on vctrl, so the reference spur, is set by it); --tau-max bounds R1 C1 (the
+zero's time constant sets the slow tail of the pull-in).
 """
 
 import argparse
@@ -36,9 +39,10 @@ def score(pm, lo, hi, pm_min, bw):
     return min(100 * (pm - pm_min) / pm_min, 100 * (lo - bw[0]) / bw[0], 100 * (bw[1] - hi) / bw[1])
 
 
-def search(p, pm_min=55.0, bw=(6e6, 15e6), icp_scales=(1.0,), points=9):
+def search(p, pm_min=55.0, bw=(6e6, 15e6), icp_scales=(1.0,), points=9, c2_held=None, tau_max=None):
     """Best (score, r1, c1, c2, icp_scale, pm, bw_lo, bw_hi) on a grid around the plan's
-    zero at bandwidth / 6 and pole at 7 x bandwidth."""
+    zero at bandwidth / 6 and pole at 7 x bandwidth; C2 held at c2_held and R1 C1 at most
+    tau_max where given."""
     best = None
     fc = np.sqrt(bw[0] * bw[1])
     every, p = p, (p[0] if isinstance(p, list) else p)
@@ -50,8 +54,11 @@ def search(p, pm_min=55.0, bw=(6e6, 15e6), icp_scales=(1.0,), points=9):
         for r1 in r0 * np.geomspace(0.6, 1.6, points):
             for zk in np.geomspace(3, 10, points):          # zero at fc / zk
                 c1 = zk / (2 * np.pi * r1 * fc)
-                for pk in np.geomspace(3, 12, points):      # pole at pk fc (with the ring's C)
-                    c2 = 1 / (2 * np.pi * r1 * pk * fc) - float(np.median(p["c_ring_f"]))
+                if tau_max is not None and r1 * c1 > tau_max:
+                    continue
+                for pk in np.geomspace(3, 12, points) if c2_held is None else (None,):
+                    # pole at pk fc (with the ring's C)
+                    c2 = c2_held if pk is None else 1 / (2 * np.pi * r1 * pk * fc) - float(np.median(p["c_ring_f"]))
                     if c2 <= 0:
                         continue
                     try:
@@ -71,6 +78,8 @@ def main(argv=None):
     ap.add_argument("params", nargs="+")
     ap.add_argument("--pm", type=float, default=55.0)
     ap.add_argument("--bw", default="6e6,15e6")
+    ap.add_argument("--c2", type=float, help="hold C2 at this value (F)")
+    ap.add_argument("--tau-max", type=float, help="largest R1 C1 (s)")
     a = ap.parse_args(argv)
     try:
         every = []
@@ -82,8 +91,9 @@ def main(argv=None):
         lpf = p["lpf_nominal"]
         now = judge(every, lpf["r1_ohm"], lpf["c1_f"], lpf["c2_f"])
         rows = [("now", 1.0, (score(*now, a.pm, bw), lpf["r1_ohm"], lpf["c1_f"], lpf["c2_f"], 1.0) + now)]
-        rows.append(("filter", 1.0, search(every, a.pm, bw)))
-        rows.append(("filter_and_icp", 0.0, search(every, a.pm, bw, icp_scales=(0.5, 0.7, 1.0, 1.4, 2.0))))
+        rows.append(("filter", 1.0, search(every, a.pm, bw, c2_held=a.c2, tau_max=a.tau_max)))
+        rows.append(("filter_and_icp", 0.0, search(every, a.pm, bw, icp_scales=(0.5, 0.7, 1.0, 1.4, 2.0),
+                                                    c2_held=a.c2, tau_max=a.tau_max)))
     except (OSError, ValueError, KeyError) as exc:
         print(f"model.size: {exc}", file=sys.stderr)
         return 2

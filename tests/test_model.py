@@ -377,6 +377,17 @@ def test_size_search_finds_a_better_loop():
     assert pm >= 55 and 6e6 <= lo and hi <= 15e6
 
 
+def test_size_search_holds_c2_and_the_zero():
+    from model import size
+    p = loop_params(kvco16=0.6e9, kvco12=0.6e9)
+    best = size.search(p, points=4, c2_held=0.3e-12, tau_max=80e-9)
+    assert best[3] == 0.3e-12
+    assert best[1] * best[2] <= 80e-9
+    free = size.search(p, points=4)
+    assert free[1] * free[2] > 80e-9          # the bound binds on this grid
+    assert best[0] <= free[0]
+
+
 def test_size_bad_input_fails(tmp_path):
     from model import size
     assert size.main([str(tmp_path / "none.json")]) == 2

@@ -83,7 +83,25 @@ With Icp x R1 held, model.size (C2 held at 0.39 pF for the spur, R1 C1 held at 8
 settling tail) on the three corners' loop parameters of attempt 1 gives R1 7.8 k and C1 10.9 pF:
 worst phase margin 58.1 deg, bandwidth 7.13-11.71 MHz (model.size.judge), against 57.7 deg and
 6.54-10.74 MHz with the filter before. The bandwidth is now about 19 % from the low limit and
-22 % from the high one. The model bench on this filter is in the next section.
+22 % from the high one.
+
+Model bench and loop bench on this filter (`signoff sim signoff/fcpll.toml BENCH --corner C`,
+commit 4b92a4c, schematic blocks; bandwidth, margin and jitter from the model):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| bandwidth, MHz | 8.80-10.87 | 7.13-10.33 | 9.07-11.71 |
+| worst phase margin, deg | 59.3 | 58.1 | 58.6 |
+| jitter_rms_ps (an estimate) | 4.42 | 4.96 | 5.92 |
+| loop bench: lock, static error, step error | not run | 369 ns, 4.02 ps, 12.7 % | not run |
+
+The ends are ss_hot, N = 18 (band 0) at 0.45 V with R and C x 1.2 (7.13 MHz) and ff_cold, N = 12 (band 14) at 0.45 V with R and C x 0.8 (11.71 MHz).
+The loop bench at ss_hot (the corner whose current fell most) still locks; in the clean-clone
+CI of b12f252 it gave 357 ns, 3.62 ps and 12.1 %. The jitter estimate at ss_hot is 0.26 ps worse
+than that CI's 4.70 ps, since ss_hot's loop gain at its own passives is 14 % lower than with the
+core's hot current. A 10 % higher R1 would take back only 0.1 ps there while costing 2.3 deg of
+margin at tt (model.bench.figures on the same runs), so the jitter row does not hinge on the
+bandwidth.
 
 ## Not reached, and next steps
 

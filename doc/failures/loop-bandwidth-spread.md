@@ -103,6 +103,16 @@ core's hot current. A 10 % higher R1 would take back only 0.1 ps there while cos
 margin at tt (model.bench.figures on the same runs), so the jitter row does not hinge on the
 bandwidth.
 
+The other rows on the pump, the bias and the filter, by `signoff sim` at tt on the same commit
+(schematic): the spur bench gives ref_spur -87.93 dBc and static_phase_error_mismatch 2.21 ps
+(-88.1 dBc and 2.209 ps before, with the same pump on 10 uA and the same C2; R1's share of the
+filter's impedance at 250 MHz is a little larger now), and the regulator bench gives 38.51 dB
+of rejection at 50 MHz and 38.65 dB of line rejection (38.5 and 38.3 dB before). The pump bench
+runs its pump on 10 uA and was not run. With the bias block's own current (the hand DC runs
+above), the pump's up and down currents at the window's ends are 64.8 / 69.0 uA at 0.45 V,
+ss_hot, and 102.4 / 96.0 uA at 0.25 V, ff_cold: (up - down) / down is -6.1 % and +6.7 %,
+against -8.5 % and +6.9 % with the old reference.
+
 ## Not reached, and next steps
 
 The stretch window (8 to 12 MHz) needs a spread of 1.5 at most, and the ring's Kvco / f0 gives

@@ -93,11 +93,12 @@ commit 4b92a4c, schematic blocks; bandwidth, margin and jitter from the model):
 | bandwidth, MHz | 8.80-10.87 | 7.13-10.33 | 9.07-11.71 |
 | worst phase margin, deg | 59.3 | 58.1 | 58.6 |
 | jitter_rms_ps (an estimate) | 4.42 | 4.96 | 5.92 |
-| loop bench: lock, static error, step error | not run | 369 ns, 4.02 ps, 12.7 % | not run |
+| loop bench: lock, static error, step error | 225 ns, 0.64 ps, 13.7 % | 369 ns, 4.02 ps, 12.7 % | not run |
 
-The ends are ss_hot, N = 18 (band 0) at 0.45 V with R and C x 1.2 (7.13 MHz) and ff_cold, N = 12 (band 14) at 0.45 V with R and C x 0.8 (11.71 MHz).
-The loop bench at ss_hot (the corner whose current fell most) still locks; in the clean-clone
-CI of b12f252 it gave 357 ns, 3.62 ps and 12.1 %. The jitter estimate at ss_hot is 0.26 ps worse
+The ends are ss_hot, N = 18 (band 0) at 0.45 V with R and C x 1.2 (7.13 MHz), and ff_cold,
+N = 12 (band 14) at 0.45 V with R and C x 0.8 (11.71 MHz). The loop bench still locks at tt and at ss_hot (the corner whose current fell most); in the
+clean-clone CI of b12f252 it gave 233 ns, 0.62 ps and 13.4 % at tt, 357 ns, 3.62 ps and 12.1 %
+at ss_hot. Power at tt is 3.26 mW (3.28 there). The jitter estimate at ss_hot is 0.26 ps worse
 than that CI's 4.70 ps, since ss_hot's loop gain at its own passives is 14 % lower than with the
 core's hot current. A 10 % higher R1 would take back only 0.1 ps there while costing 2.3 deg of
 margin at tt (model.bench.figures on the same runs), so the jitter row does not hinge on the

@@ -57,7 +57,21 @@ proc fcpll::pump_run {dir levels offs tper t0 vreg} {
     set op [pump_deck $dir $levels $offs $tper $t0 $vreg]
     set op [join [linsert [split $op \n] 1 ".subckt pfd ref fb up upb dn dnb inwin en vdd vss" "Ru up vss 1k" \
         "Rub upb vdd 1k" "Rd dn vss 1k" "Rdb dnb vdd 1k" "Ri inwin vss 1k" ".ends pfd"] \n]
-    model_run $dir pump_op $op
+    # A shunt of 1e-9 S on every node, then 1e-8 S: with op_end's 1e-10 S the disabled rings'
+    # internal device nodes left Newton a singular matrix at tt (114 s, then no point); each
+    # is far below the pump's bias currents (doc/failures/model-cost.md)
+    set ok 0
+    foreach rs {1e9 1e8} {
+        set deck [file join $dir pump_op.sp]
+        write $deck [string map [list ".option rshunt=1e10" ".option rshunt=$rs"] $op]
+        set tc [clock milliseconds]
+        set ok [ngspice_ok $deck [file join $dir pump_op.log]]
+        set ::fcpll::model_cost [expr {$::fcpll::model_cost + ([clock milliseconds] - $tc) / 1000.0}]
+        if {$ok} { break }
+        set failed [file join $dir pump_op_rs$rs.log]
+        file rename -force [file join $dir pump_op.log] $failed
+    }
+    if {!$ok} { check_log [file join $dir pump_op.sp] $failed }
     set ic {}
     foreach e [op_nodes [file join $dir pump_op.log]] {
         if {![regexp {^xp[0-9]+\.} $e]} { lappend ic $e }

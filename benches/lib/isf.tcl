@@ -92,18 +92,46 @@ proc fcpll::isf_supply {} {
     return [list "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}" "Ven en 0 {vdd}"]
 }
 
+# Run one deck in batch mode with its CPU time (user and system, from /usr/bin/time) written
+# to <log without .log>.cpu; returns the seconds. The log is not judged here. (ngspice's own
+# "Total analysis time" is wall time: on a loaded machine it counts the other runs' share.)
+proc fcpll::timed_spice {deck log} {
+    fcpll::spiceinit
+    set tf [file rootname $log].cpu
+    file delete $tf
+    catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $deck < /dev/null >& $log}
+    if {![file exists $tf] || ![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u s]} {
+        error "no CPU time for $deck"
+    }
+    return [expr {$u + $s}]
+}
+
+# Rename a run's log and its CPU file (a failed first try kept beside its retry).
+proc fcpll::keep_run {log newlog} {
+    file rename -force $log $newlog
+    set tf [file rootname $log].cpu
+    if {[file exists $tf]} { file rename -force $tf [file rootname $newlog].cpu }
+}
+
+# CPU seconds of every run in `dirs` (the .cpu files of fcpll::timed_spice).
+proc fcpll::cpu_seconds {dirs} {
+    set s 0.0
+    foreach d $dirs {
+        foreach tf [glob -nocomplain -directory $d *.cpu] {
+            if {![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u y]} { error "garbled CPU file $tf" }
+            set s [expr {$s + $u + $y}]
+        }
+    }
+    return $s
+}
+
 # Run one deck; add its CPU seconds to the total; raise an error when its log is not clean.
 proc fcpll::isf_spice {dir name lines} {
     variable isf_cpu
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
     fcpll::write $deck [join $lines \n]
-    fcpll::spiceinit
-    catch {exec ngspice -b $deck < /dev/null >& $log}
-    set text [fcpll::slurp $log]
-    if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> s]} {
-        set isf_cpu [expr {$isf_cpu + $s}]
-    }
+    set isf_cpu [expr {$isf_cpu + [timed_spice $deck $log]}]
     set bad [fcpll::log_problems $log]
     if {$bad ne ""} { error "ngspice failed on $deck (see $log): $bad" }
     return $log
@@ -128,8 +156,13 @@ proc fcpll::isf_op {dir band vctrl} {
     lappend L {*}[isf_supply]
     lappend L {*}[isf_regulator]
     lappend L {*}[isf_ring "" $band "" $vctrl lpf 0]
-    lappend L {*}[fcpll::op_end]
-    set log [isf_spice $dir op_b$band $L]
+    # Gmin stepping skipped (gminsteps=0): at tt it failed at band 9 and 16 before source
+    # stepping found the point (20.8 s of CPU at band 9); from source stepping alone the same
+    # point to 1e-8 V in 0.2 s. Where that fails, the default sequence.
+    if {[catch {isf_spice $dir op_b$band [list {*}$L ".option gminsteps=0" {*}[fcpll::op_end]]} log]} {
+        fcpll::keep_run [file join $dir op_b$band.log] [file join $dir op_b${band}_g0.log]
+        set log [isf_spice $dir op_b$band [list {*}$L {*}[fcpll::op_end]]]
+    }
     set out [dict create]
     foreach e [fcpll::op_nodes $log] {
         lassign [split $e =] node value
@@ -192,7 +225,7 @@ proc fcpll::isf_freqs {dir bands vctrl vreg ops tag} {
         lappend saves "v(p0_$b)-v(n0_$b)"
     }
     set out [file join $dir freq_$tag.txt]
-    lappend L ".options method=trap reltol=1e-3 rshunt=1e12" ".tran 1.5p 1.8n 0 1.5p uic"
+    lappend L ".options method=trap reltol=1e-3 rshunt=1e12 klu" ".tran 1.5p 1.8n 0 1.5p uic"
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "wrdata $out [join $saves { }]" "rusage all" ".endc" ".end"
     isf_spice $dir freq_$tag $L
     set res [dict create]
@@ -254,7 +287,8 @@ proc fcpll::isf_tran {dir name band vreg vctrl op times charge scale tstep tstop
     set L [list "* isf: $name, band $band" {*}[isf_header $dir] {*}[isf_supply]]
     lappend L {*}[isf_ring "" $band $vreg $vctrl lpf 1] [isf_ic $op "" $vreg]
     lappend L [isf_kicks p0 $times $charge $scale]
-    lappend L ".options method=trap reltol=1e-3 rshunt=1e12" ".tran $tstep $tstop 0 $tstep uic"
+    # KLU: the same edges as the default solver to 1e-16 s (ss_hot, reference run)
+    lappend L ".options method=trap reltol=1e-3 rshunt=1e12 klu" ".tran $tstep $tstop 0 $tstep uic"
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run"
     lappend L "wrdata [file join $dir $name.txt] [join $saves { }]" "rusage all" ".endc" ".end"
     isf_spice $dir $name $L
@@ -291,9 +325,17 @@ proc fcpll::isf_noise {dir band vreg vctrl points} {
     lappend L "rusage all" ".endc" ".end"
     # The point's operating point is found with a shunt of 1e-9 S on every node; where Newton
     # meets a singular matrix there (ff_cold, the ring's internal device nodes), with 1e-10 S,
-    # then 1e-8 S: each is far below the nodes' own conductance (about 1e-3 S at p0).
-    foreach rs {1e9 1e10 1e8} {
-        if {![catch {isf_spice $dir noise [list {*}$head ".option rshunt=$rs" {*}$L]} err]} { return $err }
+    # then 1e-8 S: each is far below the nodes' own conductance (about 1e-3 S at p0). First of
+    # all with gmin stepping skipped, as in fcpll::isf_op (tt: 2.2 s of CPU against 31 s of
+    # wall time, the node noise within 2e-4 and the capacitance within 1e-5 of the default's).
+    # A failed try's log is kept as noise_try<k>.log.
+    set k 0
+    foreach rs {1e9 1e9 1e10 1e8} opt {gminsteps=0 {} {} {}} {
+        set opts ".option rshunt=$rs"
+        if {$opt ne ""} { append opts " $opt" }
+        if {![catch {isf_spice $dir noise [list {*}$head $opts {*}$L]} err]} { return $err }
+        fcpll::keep_run [file join $dir noise.log] [file join $dir noise_try$k.log]
+        incr k
     }
     error $err
 }
@@ -308,10 +350,12 @@ proc fcpll::isf_noise {dir band vreg vctrl points} {
 #   -points   bias points across a cycle for .noise (8)
 #   -steps    time steps a cycle at most (200)
 #   -target   frequency the band is chosen for (4e9)
+#   -ops      operating points already found at -vctrl in `dir` by fcpll::isf_op, a dict band ->
+#             nodes (the caller's; band 16's gives vreg), so that they are not found again
 proc fcpll::isf_run {dir args} {
     variable isf_cpu 0.0
     set o [dict create band {} vctrl 0.35 kicks 20 spacing 6 charges {0.005 0.01} \
-        points 8 steps 200 target 4e9]
+        points 8 steps 200 target 4e9 ops {}]
     foreach {k v} $args {
         set k [string trimleft $k -]
         if {![dict exists $o $k]} { error "isf_run: unknown option -$k" }
@@ -328,7 +372,7 @@ proc fcpll::isf_run {dir args} {
     set vdd [fcpll::param vdd]
 
     # regulator value, with the ring and bank at band 16 as its load
-    set ops [dict create 16 [isf_op $dir 16 $vctrl]]
+    if {![dict exists $ops 16]} { dict set ops 16 [isf_op $dir 16 $vctrl] }
     set vreg [dict get $ops 16 vreg]
     puts "isf: vreg = $vreg V from the regulator's operating point"
 

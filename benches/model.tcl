@@ -4,8 +4,8 @@
 #   FCPLL_CORNER=tt tclsh benches/model.tcl
 #
 # Every run is sequential, one ngspice at a time. Figures print as name = value; model_cpu_min
-# is ngspice's analysis time summed over every run's log (each run single-threaded), the
-# *_wall_s figures the wall time of its parts.
+# is ngspice's CPU time summed over every run (each run single-threaded), the *_wall_s figures
+# the wall time of its parts.
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib loopdeck.tcl]
 source [file join [file dirname [info script]] lib topdeck.tcl]
@@ -19,6 +19,10 @@ if {![file exists $isf_lib]} {
 source $isf_lib
 
 set dir [fcpll::workdir model]
+# CPU files of an earlier run in the same folders would be counted: gone first
+foreach d [list $dir [file join $dir isf]] {
+    foreach f [glob -nocomplain -directory $d *.cpu] { file delete $f }
+}
 set root $fcpll::root
 set vdd [fcpll::param vdd]
 set fref 250e6
@@ -88,7 +92,12 @@ foreach n $ns {
     set b $band($n)
     if {![dict exists $ops $b]} { dict set ops $b [fcpll::isf_op_or $isfdir $b $vpre [dict get $ops 16]] }
     set dwell [format %.3g [expr {$first + 0.02e-9 + 3 / (0.9 * $n * $fref)}]]
-    fcpll::model_run $dir osc_n$n [fcpll::kvco_deck $dir osc_n$n $b [dict get $ops $b] $steps $dwell]
+    # 2.5 ps largest step: against 1.5 ps the frequencies read 0.011 % low and the gain 0.03 %
+    # low (tt, band 9) at 65 % of the CPU time; 3 ps stopped there at the first vctrl step
+    # ("timestep too small" at vdd, whose 0.1 ohm and 10 pF make a 1 ps node). Where a run
+    # stops, it is made again at 1.5 ps.
+    fcpll::model_run_or $dir osc_n$n [fcpll::kvco_deck $dir osc_n$n $b [dict get $ops $b] $steps $dwell 2.5p] \
+        [fcpll::kvco_deck $dir osc_n$n $b [dict get $ops $b] $steps $dwell 1.5p]
     set m [measure measure.osc [file join $dir osc_n$n.txt] --node v(p0)-v(n0) --level 0 \
         --windows [windows [llength $steps] $dwell $first] --mean v(vreg)]
     foreach v $levels {
@@ -110,13 +119,15 @@ foreach e [fcpll::op_nodes [file join $dir kvreg_op.log]] {
     append ic " v($node)=$value"
 }
 foreach {n level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} { append ic " v($n)=[expr {$level ? $vreg16 : 0}]" }
-lappend tran $ic ".tran 1.5p [expr {2 * $kvreg_dwell}] 0 1.5p uic" ".control" "set wr_singlescale" \
-    "set wr_vecnames" "run" "rusage time" "wrdata [file join $dir kvreg.txt] v(p0)-v(n0) v(vreg)" ".endc" ".end"
-fcpll::model_run $dir kvreg [join $tran \n]
+# 2.5 ps largest step as the gain runs, 1.5 ps where that run stops
+set tail [list ".control" "set wr_singlescale" \
+    "set wr_vecnames" "run" "rusage time" "wrdata [file join $dir kvreg.txt] v(p0)-v(n0) v(vreg)" ".endc" ".end"]
+fcpll::model_run_or $dir kvreg [join [list {*}$tran $ic ".tran 1.5p [expr {2 * $kvreg_dwell}] 0 2.5p uic" {*}$tail] \n] \
+    [join [list {*}$tran $ic ".tran 1.5p [expr {2 * $kvreg_dwell}] 0 1.5p uic" {*}$tail] \n]
 
 # ---- detector and pump: Icp(vctrl), delay, on time --------------------------------------
 set offs {0 0 50e-12 -50e-12}
-fcpll::pump_run $dir $pump_levels $offs $tper 1e-9 $vreg16
+figure pump_paced [fcpll::pump_run $dir $pump_levels $offs $tper 1e-9 $vreg16]
 
 # ---- .noise: pump, R1, regulator, detector ----------------------------------------------
 fcpll::model_run $dir noise_pump [fcpll::noise_pump_deck $dir $vpre]
@@ -135,13 +146,14 @@ set t0 [clock milliseconds]
 # collapsed at vdd; at 2 ps a step it stopped at 1.6 ns, at 1.6 ps it ran whole): where a run
 # stops, the whole impulse-sensitivity run is made again at 160 steps a cycle, the stopped
 # run's logs kept as *_first.log (their cost counted)
-if {[catch {fcpll::isf_run $isfdir -band $band(16) -steps 100 -spacing 5} isf]} {
+# The operating points found above are passed on (-ops), so that they are not found again.
+if {[catch {fcpll::isf_run $isfdir -band $band(16) -steps 100 -spacing 5 -ops $ops} isf]} {
     if {![regexp {ngspice failed on (\S+)} $isf -> deck]} { puts stderr "model bench: $isf"; exit 3 }
     puts "isf: [file tail $deck] stopped short at 100 steps a cycle; the run is made again at 160"
     foreach log [glob -nocomplain -directory $isfdir isf_*.log] {
-        if {![string match *_first.log $log]} { file rename -force $log [regsub {\.log$} $log _first.log] }
+        if {![string match *_first.log $log]} { fcpll::keep_run $log [regsub {\.log$} $log _first.log] }
     }
-    set isf [fcpll::isf_run $isfdir -band $band(16) -steps 160 -spacing 5]
+    set isf [fcpll::isf_run $isfdir -band $band(16) -steps 160 -spacing 5 -ops $ops]
 }
 figure isf_steps_a_cycle [dict get $isf steps]
 set isf_wall [expr {([clock milliseconds] - $t0) / 1000.0}]
@@ -165,11 +177,15 @@ puts [exec python3 -m model.bench $dir 2>@ stderr]
 figure model_blocks_wall_s $blocks_cost
 figure model_isf_wall_s $isf_wall
 figure model_wall_s [expr {([clock milliseconds] - $t_all) / 1000.0}]
-# cost: ngspice's analysis time summed over every run's log (each run single-threaded)
-set cpu 0.0
+# cost: ngspice's CPU time (user and system) summed over every run, each single-threaded,
+# and the detector's short run at its wall time; model_analysis_min sums ngspice's own
+# "Total analysis time" over the logs instead, which is wall time and grows with the load
+set cpu [expr {[fcpll::cpu_seconds [list $dir $isfdir]] + $fcpll::model_untimed}]
+figure model_cpu_min [expr {$cpu / 60.0}]
+set ana 0.0
 foreach log [concat [glob -nocomplain -directory $dir *.log] [glob -nocomplain -directory $isfdir *.log]] {
     foreach {-> s} [regexp -all -inline {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [fcpll::slurp $log]] {
-        set cpu [expr {$cpu + $s}]
+        set ana [expr {$ana + $s}]
     }
 }
-figure model_cpu_min [expr {$cpu / 60.0}]
+figure model_analysis_min [expr {$ana / 60.0}]

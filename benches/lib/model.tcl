@@ -3,20 +3,41 @@
 
 namespace eval fcpll {}
 
-# One sequential ngspice run; its wall time (one thread, so its CPU time) is added to `cost`.
+# One sequential ngspice run, its CPU time in <name>.cpu (fcpll::timed_spice); its wall time
+# is added to `model_cost`. A log that is not clean stops the bench.
 proc fcpll::model_run {dir name text} {
     set deck [file join $dir $name.sp]
     write $deck $text
     set t0 [clock milliseconds]
-    ngspice $deck [file join $dir $name.log]
+    timed_spice $deck [file join $dir $name.log]
     set ::fcpll::model_cost [expr {$::fcpll::model_cost + ([clock milliseconds] - $t0) / 1000.0}]
+    check_log $deck [file join $dir $name.log]
 }
 set ::fcpll::model_cost 0.0
+set ::fcpll::model_untimed 0.0
+
+# The same, with a fallback: where the run's log is not clean, the run is made again from
+# `retry`, the first try's deck and log kept as <name>_first.sp and .log (its cost counted).
+proc fcpll::model_run_or {dir name text retry} {
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    write $deck $text
+    set t0 [clock milliseconds]
+    timed_spice $deck $log
+    set ::fcpll::model_cost [expr {$::fcpll::model_cost + ([clock milliseconds] - $t0) / 1000.0}]
+    set bad [log_problems $log]
+    if {$bad eq ""} { return 1 }
+    puts "$name: the first try stopped ([string trim $bad]); the run is made again"
+    keep_run $log [file join $dir ${name}_first.log]
+    file rename -force $deck [file join $dir ${name}_first.sp]
+    model_run $dir $name $retry
+    return 0
+}
 
 # Detector and pump from the bias block, vctrl held at each level (the ring's control devices
 # on it, the ring disabled; its bank does not touch vctrl and is left out), ref through 50 ohm and fb through 1 kohm with 20 ps edges;
 # one reference cycle at each fb offset in `offs` (fb late > 0).
-proc fcpll::pump_deck {dir levels offs tper t0 vreg {ic {}}} {
+proc fcpll::pump_deck {dir levels offs tper t0 vreg {ic {}} {pace 1}} {
     set refs {}; set fbs {}
     set k 0
     foreach o $offs {
@@ -45,9 +66,49 @@ proc fcpll::pump_deck {dir levels offs tper t0 vreg {ic {}}} {
     if {$ic eq {}} { return [join [concat $L [op_end]] \n] }
     set line ".ic"
     foreach e $ic { lassign [split $e =] node value; append line " v($node)=$value" }
-    lappend L $line ".options method=trap" ".control" "set wr_singlescale" "set wr_vecnames" \
-        "tran 1p $tstop 0 2p uic" "rusage time" "wrdata [file join $dir pump.txt] [join $saves { }]" ".endc" ".end"
+    # paced: 20 ps largest step outside the windows about the edges (fcpll::pump_pace); else
+    # 2 ps throughout (at 5 ps the run stopped at the first ref edge)
+    if {$pace} {
+        lappend L $line {*}[pump_pace $refs $fbs [expr {$tper / 2}]]
+        set tmax 20p
+    } else {
+        lappend L $line
+        set tmax 2p
+    }
+    lappend L ".options method=trap klu" ".control" "set wr_singlescale" "set wr_vecnames" \
+        "tran 1p $tstop 0 $tmax uic" "rusage time" "wrdata [file join $dir pump.txt] [join $saves { }]" ".endc" ".end"
     return [join $L \n]
+}
+
+# Time-step pacing of the pump run: breakpoints every 5 ps (after each the simulator restarts
+# with a step a tenth of the gap, so every step there stays under 2 ps) through windows about
+# the edges, where the detector and pump switch: 20 ps before the first rising edge of ref and
+# fb of a cycle to 300 ps after the later one (at ss_hot the pump's current came within 1 % of
+# its peak step of its idle value by 160 ps), and from 20 ps before each falling edge to 100 ps
+# after its 20 ps ramp (with 60 ps the run stopped at 7.18 ns, ss_hot); the first 0.2 ns too.
+# Elsewhere the step grows to 20 ps. A zero source on its own node, tied to nothing of the IP.
+proc fcpll::pump_pace {refs fbs hi} {
+    set w [list {0 0.2e-9}]
+    foreach r $refs f $fbs {
+        lappend w [list [expr {min($r, $f) - 20e-12}] [expr {max($r, $f) + 300e-12}]]
+        foreach e [list $r $f] { lappend w [list [expr {$e + $hi - 20e-12}] [expr {$e + $hi + 120e-12}]] }
+    }
+    set pts {}
+    foreach win [lsort -real -index 0 $w] {
+        lassign $win a b
+        for {set k 0} {$a + $k * 5e-12 <= $b + 1e-15} {incr k} {
+            set t [expr {round(($a + $k * 5e-12) * 1e15)}]
+            if {$t > 0} { lappend pts $t }
+        }
+    }
+    set L [list "Vpace pace 0 PWL(0 0"]
+    set row "+"
+    foreach t [lsort -integer -unique $pts] {
+        append row [format " %.6e 0" [expr {$t * 1e-15}]]
+        if {[string length $row] > 900} { lappend L $row; set row "+" }
+    }
+    lappend L "$row )" "Rpace pace 0 1k"
+    return $L
 }
 
 # The pump run: the deck's operating point with each detector stood in for (outputs held where
@@ -65,25 +126,45 @@ proc fcpll::pump_run {dir levels offs tper t0 vreg} {
         set deck [file join $dir pump_op.sp]
         write $deck [string map [list ".option rshunt=1e10" ".option rshunt=$rs"] $op]
         set tc [clock milliseconds]
-        set ok [ngspice_ok $deck [file join $dir pump_op.log]]
+        timed_spice $deck [file join $dir pump_op.log]
+        set ok [expr {[log_problems [file join $dir pump_op.log]] eq ""}]
         set ::fcpll::model_cost [expr {$::fcpll::model_cost + ([clock milliseconds] - $tc) / 1000.0}]
         if {$ok} { break }
         set failed [file join $dir pump_op_rs$rs.log]
-        file rename -force [file join $dir pump_op.log] $failed
+        keep_run [file join $dir pump_op.log] $failed
     }
     if {!$ok} { check_log [file join $dir pump_op.sp] $failed }
     set ic {}
     foreach e [op_nodes [file join $dir pump_op.log]] {
         if {![regexp {^xp[0-9]+\.} $e]} { lappend ic $e }
     }
+    # the detector alone (fcpll::pfd_cleared runs it without a CPU file: its wall time is
+    # counted as CPU, in model_untimed)
     set t0c [clock milliseconds]
     set cleared [pfd_cleared $dir ""]
-    set ::fcpll::model_cost [expr {$::fcpll::model_cost + ([clock milliseconds] - $t0c) / 1000.0}]
+    set dt [expr {([clock milliseconds] - $t0c) / 1000.0}]
+    set ::fcpll::model_cost [expr {$::fcpll::model_cost + $dt}]
+    set ::fcpll::model_untimed [expr {$::fcpll::model_untimed + $dt}]
     foreach vc $levels {
         set k [string map {. {}} $vc]
         foreach e $cleared { lappend ic [regsub {^xpfd\.} $e "xp$k."] }
     }
-    model_run $dir pump [pump_deck $dir $levels $offs $tper $t0 $vreg $ic]
+    # the paced run; where it stops, the run is made again at 2 ps throughout, the stopped
+    # run's log kept as pump_paced.log (its cost counted)
+    set deck [file join $dir pump.sp]
+    set log [file join $dir pump.log]
+    write $deck [pump_deck $dir $levels $offs $tper $t0 $vreg $ic 1]
+    set tc [clock milliseconds]
+    timed_spice $deck $log
+    set ::fcpll::model_cost [expr {$::fcpll::model_cost + ([clock milliseconds] - $tc) / 1000.0}]
+    if {[log_problems $log] ne ""} {
+        puts "pump: the paced run stopped ([string trim [log_problems $log]]); the run is made again at 2 ps"
+        keep_run $log [file join $dir pump_paced.log]
+        file rename -force $deck [file join $dir pump_paced.sp]
+        model_run $dir pump [pump_deck $dir $levels $offs $tper $t0 $vreg $ic 0]
+        return 0
+    }
+    return 1
 }
 
 # A clock through `r` ohm with 20 ps edges, rising at each of `starts`, high for `hi`.
@@ -137,7 +218,7 @@ proc fcpll::kvreg_decks {dir band vc vreg dwell} {
         ".subckt outbuf in out vreg vdd vss" "Rout out vss 1k" ".ends outbuf" {*}$head \
         "Vreg vregs 0 $lo" {*}$body {*}[op_end]]
     set tran [list "* model bench: ring supply gain" {*}$head \
-        "Vreg vregs 0 [pwl_steps [list $lo $hi] $dwell]" {*}$body ".options method=trap reltol=1e-3"]
+        "Vreg vregs 0 [pwl_steps [list $lo $hi] $dwell]" {*}$body ".options method=trap reltol=1e-3 klu"]
     return [list [join $op \n] $tran]
 }
 
@@ -216,7 +297,7 @@ proc fcpll::noise_pfd_deck {dir} {
 # operating point of the regulator and the ring at `band` (fcpll::isf_op, or another band's
 # where that band has none), the ring's nodes in its start pattern. Writes v(p0)-v(n0) and
 # v(vreg) to <tag>.txt.
-proc fcpll::kvco_deck {dir tag band op levels dwell} {
+proc fcpll::kvco_deck {dir tag band op levels dwell {tmax 1.5p}} {
     set L [list "* model bench: ring on its regulator, band $band, vctrl in steps" {*}[isf_header $dir] {*}[isf_supply]]
     lappend L {*}[isf_regulator]
     lappend L {*}[isf_ring "" $band "" [pwl_steps $levels $dwell] src 1]
@@ -230,8 +311,9 @@ proc fcpll::kvco_deck {dir tag band op levels dwell} {
         lappend ic "v($x)=[expr {$level ? $vreg : 0}]"
     }
     lappend L ".ic [join $ic { }]"
-    lappend L ".options method=trap reltol=1e-3 rshunt=1e12" \
-        ".tran 1.5p [expr {[llength $levels] * $dwell}] 0 1.5p uic"
+    # largest step `tmax`; KLU gives the default solver's frequencies to 1e-8
+    lappend L ".options method=trap reltol=1e-3 rshunt=1e12 klu" \
+        ".tran 1.5p [expr {[llength $levels] * $dwell}] 0 $tmax uic"
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "rusage time" \
         "wrdata [file join $dir $tag.txt] v(p0)-v(n0) v(vreg)" ".endc" ".end"
     return [join $L \n]

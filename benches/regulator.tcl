@@ -23,7 +23,12 @@ set ncyc 1
 set t_ripple [expr {$settle + $ncyc / 50e6}]
 set t_step 22e-9
 set t_line [expr {$t_step + 16e-9}]
-set tmax [expr {[info exists ::env(FCPLL_REG_TMAX)] ? $::env(FCPLL_REG_TMAX) : "5p"}]
+# Largest time step 7.5 ps: the runs are bound by it (all but 0.2 % of the steps at 5 ps);
+# against 5 ps the nominal ripple run's rejection moved by 1e-5 dB and the line run's by
+# 1e-4 dB at tt, at 64 % of the CPU time (10 ps: no faster). No KLU: 3 % faster, but at tt it
+# found the line run's operating point with the ring running where the default solver does
+# not, so the ring started at once and the line rejection moved by 0.39 dB.
+set tmax [expr {[info exists ::env(FCPLL_REG_TMAX)] ? $::env(FCPLL_REG_TMAX) : "7.5p"}]
 
 # Write the header: under signoff its own; by hand, the corner's models and only the cells
 # this deck uses (a neighbour's unfinished cell does not stop this bench).
@@ -109,7 +114,7 @@ proc pick_trim {} {
     }
     lappend L ".endc" ".end"
     fcpll::write [file join $dir trim.sp] [join $L \n]
-    fcpll::ngspice [file join $dir trim.sp] [file join $dir trim.log]
+    if {![timed_ok [file join $dir trim.sp] [file join $dir trim.log]]} { fcpll::check_log [file join $dir trim.sp] [file join $dir trim.log] }
     set text [fcpll::slurp [file join $dir trim.log]]
     set best -1; set err 1e9
     foreach {-> c v r} [regexp -all -inline -line {^CODE (\d) (\S+) (\S+)} $text] {
@@ -120,8 +125,8 @@ proc pick_trim {} {
     return $best
 }
 
-# Sum ngspice's own CPU time over the logs
-proc cpu_seconds {logs} {
+# Sum ngspice's own "Total analysis time" over the logs (wall time: it grows with the load)
+proc analysis_seconds {logs} {
     set s 0.0
     foreach log $logs {
         set text [fcpll::slurp $log]
@@ -130,17 +135,31 @@ proc cpu_seconds {logs} {
     return $s
 }
 
+# Run a deck in batch mode, its CPU time (user and system, /usr/bin/time) added to ::cpu;
+# says whether its log is clean (1) or not (0)
+set cpu 0.0
+proc timed_ok {sp log} {
+    fcpll::spiceinit
+    set tf [file rootname $log].cpu
+    catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $sp < /dev/null >& $log}
+    if {![file exists $tf] || ![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u s]} {
+        puts stderr "no CPU time for $sp"; exit 3
+    }
+    set ::cpu [expr {$::cpu + $u + $s}]
+    return [expr {[fcpll::log_problems $log] eq ""}]
+}
+
 # Run one deck from the operating point with the ring running; where that point does not
 # converge (the ring's metastable point, met with some seeds), start with the ring disabled
 proc run {name vsrc tstop ldo {extra {}}} {
     global logs
     lassign [deck $name $vsrc $tstop $ldo $extra op] sp log
-    if {![fcpll::ngspice_ok $sp $log]} {
+    if {![timed_ok $sp $log]} {
         file rename -force $log [file rootname $log]_op.log
         lappend logs [file rootname $log]_op.log
         puts stderr "$name: no operating point with the ring running; the ring starts at 0.2 ns"
         lassign [deck $name $vsrc $tstop $ldo $extra enable] sp log
-        fcpll::ngspice $sp $log
+        if {![timed_ok $sp $log]} { fcpll::check_log $sp $log }
     }
     lappend logs $log
 }
@@ -158,10 +177,10 @@ run line "PWL(0 0.665 [expr {$t_step - 1e-9}] 0.665 $t_step 0.735)" $t_line ldo
 # Where the point with the ring running does not converge (ff_cold with the re-cut ring), the
 # point with the ring disabled stands in; the seeds' runs then start as ripple_s0 did.
 lassign [deck nominal_op "DC {vdd}" op ldo] sp log
-if {![fcpll::ngspice_ok $sp $log]} {
+if {![timed_ok $sp $log]} {
     puts stderr "nominal_op: no operating point with the ring running; the seeds' .nodeset is the point with the ring disabled"
     lassign [deck nominal_op "DC {vdd}" op ldo {} enable] sp log
-    fcpll::ngspice $sp $log
+    if {![timed_ok $sp $log]} { fcpll::check_log $sp $log }
 }
 lappend logs $log
 set nodeset ".nodeset"
@@ -177,5 +196,8 @@ set rc [catch {exec env PYTHONPATH=$fcpll::root python3 $py $dir $load $settle $
     [join [concat 0 $seeds] ,] 2>@ stderr} out]
 puts $out
 puts "trim_code = $trim"
-puts "cpu_s = [format %.1f [cpu_seconds $logs]]"
+# cost: ngspice's CPU time summed over the runs (each single-threaded); analysis_s sums
+# ngspice's own analysis time instead, which is wall time
+puts "cpu_s = [format %.1f $cpu]"
+puts "analysis_s = [format %.1f [analysis_seconds $logs]]"
 if {$rc} { exit 4 }

@@ -325,15 +325,13 @@ proc fcpll::isf_noise {dir band vreg vctrl points} {
     lappend L "rusage all" ".endc" ".end"
     # The point's operating point is found with a shunt of 1e-9 S on every node; where Newton
     # meets a singular matrix there (ff_cold, the ring's internal device nodes), with 1e-10 S,
-    # then 1e-8 S: each is far below the nodes' own conductance (about 1e-3 S at p0). First of
-    # all with gmin stepping skipped, as in fcpll::isf_op (tt: 2.2 s of CPU against 31 s of
-    # wall time, the node noise within 2e-4 and the capacitance within 1e-5 of the default's).
-    # A failed try's log is kept as noise_try<k>.log.
+    # then 1e-8 S: each is far below the nodes' own conductance (about 1e-3 S at p0). Gmin
+    # stepping skipped, as in fcpll::isf_op, saved about 29 s of wall time at tt, but at
+    # ss_hot source stepping then failed after 59 s of CPU where dynamic gmin stepping finds
+    # every point: not used. A failed try's log is kept as noise_try<k>.log.
     set k 0
-    foreach rs {1e9 1e9 1e10 1e8} opt {gminsteps=0 {} {} {}} {
-        set opts ".option rshunt=$rs"
-        if {$opt ne ""} { append opts " $opt" }
-        if {![catch {isf_spice $dir noise [list {*}$head $opts {*}$L]} err]} { return $err }
+    foreach rs {1e9 1e10 1e8} {
+        if {![catch {isf_spice $dir noise [list {*}$head ".option rshunt=$rs" {*}$L]} err]} { return $err }
         fcpll::keep_run [file join $dir noise.log] [file join $dir noise_try$k.log]
         incr k
     }

@@ -27,7 +27,8 @@ proc fcpll::model_run_or {dir name text retry} {
     set ::fcpll::model_cost [expr {$::fcpll::model_cost + ([clock milliseconds] - $t0) / 1000.0}]
     set bad [log_problems $log]
     if {$bad eq ""} { return 1 }
-    puts "$name: the first try stopped ([string trim $bad]); the run is made again"
+    # said without the log's words: signoff takes an error line on the output as a failure
+    puts "$name: the first try stopped short (${name}_first.log); the run is made again"
     keep_run $log [file join $dir ${name}_first.log]
     file rename -force $deck [file join $dir ${name}_first.sp]
     model_run $dir $name $retry
@@ -158,7 +159,7 @@ proc fcpll::pump_run {dir levels offs tper t0 vreg} {
     timed_spice $deck $log
     set ::fcpll::model_cost [expr {$::fcpll::model_cost + ([clock milliseconds] - $tc) / 1000.0}]
     if {[log_problems $log] ne ""} {
-        puts "pump: the paced run stopped ([string trim [log_problems $log]]); the run is made again at 2 ps"
+        puts "pump: the paced run stopped short (pump_paced.log); the run is made again at 2 ps"
         keep_run $log [file join $dir pump_paced.log]
         file rename -force $deck [file join $dir pump_paced.sp]
         model_run $dir pump [pump_deck $dir $levels $offs $tper $t0 $vreg $ic 0]

@@ -127,7 +127,7 @@ fcpll::model_run_or $dir kvreg [join [list {*}$tran $ic ".tran 1.5p [expr {2 * $
 
 # ---- detector and pump: Icp(vctrl), delay, on time --------------------------------------
 set offs {0 0 50e-12 -50e-12}
-figure pump_paced [fcpll::pump_run $dir $pump_levels $offs $tper 1e-9 $vreg16]
+fcpll::pump_run $dir $pump_levels $offs $tper 1e-9 $vreg16
 
 # ---- .noise: pump, R1, regulator, detector ----------------------------------------------
 fcpll::model_run $dir noise_pump [fcpll::noise_pump_deck $dir $vpre]

@@ -38,7 +38,7 @@ proc fcpll::model_run_or {dir name text retry} {
 # Detector and pump from the bias block, vctrl held at each level (the ring's control devices
 # on it, the ring disabled; its bank does not touch vctrl and is left out), ref through 50 ohm and fb through 1 kohm with 20 ps edges;
 # one reference cycle at each fb offset in `offs` (fb late > 0).
-proc fcpll::pump_deck {dir levels offs tper t0 vreg {ic {}} {pace 1}} {
+proc fcpll::pump_deck {dir levels offs tper t0 vreg {ic {}}} {
     set refs {}; set fbs {}
     set k 0
     foreach o $offs {
@@ -67,49 +67,11 @@ proc fcpll::pump_deck {dir levels offs tper t0 vreg {ic {}} {pace 1}} {
     if {$ic eq {}} { return [join [concat $L [op_end]] \n] }
     set line ".ic"
     foreach e $ic { lassign [split $e =] node value; append line " v($node)=$value" }
-    # paced: 20 ps largest step outside the windows about the edges (fcpll::pump_pace); else
-    # 2 ps throughout (at 5 ps the run stopped at the first ref edge)
-    if {$pace} {
-        lappend L $line {*}[pump_pace $refs $fbs [expr {$tper / 2}]]
-        set tmax 20p
-    } else {
-        lappend L $line
-        set tmax 2p
-    }
-    lappend L ".options method=trap klu" ".control" "set wr_singlescale" "set wr_vecnames" \
-        "tran 1p $tstop 0 $tmax uic" "rusage time" "wrdata [file join $dir pump.txt] [join $saves { }]" ".endc" ".end"
+    # 2 ps largest step (at 5 ps the run stopped at the first ref edge); KLU gives the default
+    # solver's Icp, delay and on time to 1e-6 (ss_hot)
+    lappend L $line ".options method=trap klu" ".control" "set wr_singlescale" "set wr_vecnames" \
+        "tran 1p $tstop 0 2p uic" "rusage time" "wrdata [file join $dir pump.txt] [join $saves { }]" ".endc" ".end"
     return [join $L \n]
-}
-
-# Time-step pacing of the pump run: breakpoints every 5 ps (after each the simulator restarts
-# with a step a tenth of the gap, so every step there stays under 2 ps) through windows about
-# the edges, where the detector and pump switch: 20 ps before the first rising edge of ref and
-# fb of a cycle to 300 ps after the later one (at ss_hot the pump's current came within 1 % of
-# its peak step of its idle value by 160 ps), and from 20 ps before each falling edge to 100 ps
-# after its 20 ps ramp (with 60 ps the run stopped at 7.18 ns, ss_hot); the first 0.2 ns too.
-# Elsewhere the step grows to 20 ps. A zero source on its own node, tied to nothing of the IP.
-proc fcpll::pump_pace {refs fbs hi} {
-    set w [list {0 0.2e-9}]
-    foreach r $refs f $fbs {
-        lappend w [list [expr {min($r, $f) - 20e-12}] [expr {max($r, $f) + 300e-12}]]
-        foreach e [list $r $f] { lappend w [list [expr {$e + $hi - 20e-12}] [expr {$e + $hi + 120e-12}]] }
-    }
-    set pts {}
-    foreach win [lsort -real -index 0 $w] {
-        lassign $win a b
-        for {set k 0} {$a + $k * 5e-12 <= $b + 1e-15} {incr k} {
-            set t [expr {round(($a + $k * 5e-12) * 1e15)}]
-            if {$t > 0} { lappend pts $t }
-        }
-    }
-    set L [list "Vpace pace 0 PWL(0 0"]
-    set row "+"
-    foreach t [lsort -integer -unique $pts] {
-        append row [format " %.6e 0" [expr {$t * 1e-15}]]
-        if {[string length $row] > 900} { lappend L $row; set row "+" }
-    }
-    lappend L "$row )" "Rpace pace 0 1k"
-    return $L
 }
 
 # The pump run: the deck's operating point with each detector stood in for (outputs held where
@@ -150,22 +112,7 @@ proc fcpll::pump_run {dir levels offs tper t0 vreg} {
         set k [string map {. {}} $vc]
         foreach e $cleared { lappend ic [regsub {^xpfd\.} $e "xp$k."] }
     }
-    # the paced run; where it stops, the run is made again at 2 ps throughout, the stopped
-    # run's log kept as pump_paced.log (its cost counted)
-    set deck [file join $dir pump.sp]
-    set log [file join $dir pump.log]
-    write $deck [pump_deck $dir $levels $offs $tper $t0 $vreg $ic 1]
-    set tc [clock milliseconds]
-    timed_spice $deck $log
-    set ::fcpll::model_cost [expr {$::fcpll::model_cost + ([clock milliseconds] - $tc) / 1000.0}]
-    if {[log_problems $log] ne ""} {
-        puts "pump: the paced run stopped short (pump_paced.log); the run is made again at 2 ps"
-        keep_run $log [file join $dir pump_paced.log]
-        file rename -force $deck [file join $dir pump_paced.sp]
-        model_run $dir pump [pump_deck $dir $levels $offs $tper $t0 $vreg $ic 0]
-        return 0
-    }
-    return 1
+    model_run $dir pump [pump_deck $dir $levels $offs $tper $t0 $vreg $ic]
 }
 
 # A clock through `r` ohm with 20 ps edges, rising at each of `starts`, high for `hi`.

@@ -49,3 +49,95 @@ fallbacks': band 0 of the scan has no operating point of its own (38 s spent fin
 and the sensitivity run at 100 steps a cycle stops, so it runs at 160. Next, if needed: a scan
 code other than 0 at ff_cold, and the pump's three copies (each with the disabled ring on its
 vctrl, which the held source makes idle) are now the largest single run.
+
+## Second round: about 4-5 core-minutes a corner
+
+**What failed.** The bench above cost 6-9 core-minutes a corner by hand and 11-14 under CI's
+load, and the planted fault pump_mirror_half reruns it at all three corners one after another.
+Its cost figure was itself off: ngspice's "Total analysis time" is wall time, so on a loaded
+machine it counts the other runs' share. Run on this tree before the changes below (`signoff
+sim signoff/fcpll.toml model --corner C`, the machine at a load of 15-25 on 8 cores), the bench
+counted 14.56 / 9.85 / 8.59 minutes of analysis time at tt / ss_hot / ff_cold, while the whole
+signoff process used 8.74 / 6.98 / 8.30 minutes of CPU (user and system). At tt it stopped
+first with no figure: the pump's operating point met a singular matrix in the disabled rings'
+internal nodes with the 1e-10 S shunt (114 s, then "timestep too small" in its transient
+operating point).
+
+**Where the time went** (analysis seconds at tt on that run; the load inflates each): the
+pump's transient 215 (8588 steps, every one at its 2 ps cap), the three kicked transients
+112-125 each, the four gain runs 29-41 each (every step at the 1.5 ps cap), the band scan
+48, the operating point of band 9 39 (gmin stepping failed twice before source stepping found
+it), the node-noise deck 32 (the same at each of its eight points), the supply-gain run 18.
+
+**Attempts and what was kept** (each measured on a copy of the bench's own deck, CPU time
+from /usr/bin/time, figures against the unchanged deck):
+1. The pump's operating point with 1e-9 S, then 1e-8 S: 1.3 s at tt. Kept.
+2. KLU on every transient deck: the gain run's frequencies agree to 1e-8 and the reference
+   kicked run's edges to 1e-16 s; 12 % less CPU on the gain run (ss_hot). Kept (not on the
+   .noise decks, where KLU fails).
+3. The gain runs' largest step: 3 ps read the frequencies 0.05 % low and the gain 0.15 % low
+   at 56 % of the CPU (ss_hot, band 1), but at tt, band 9 it stopped at the first vctrl step
+   ("timestep too small" at vdd, with KLU and without): vdd's 0.1 ohm and 10 pF make a 1 ps
+   node. 2.5 ps: frequencies 0.011 % low, gain 0.03 % low, 65 % of the CPU (tt, band 9).
+   Kept at 2.5 ps, with the run made again at 1.5 ps where it stops; the supply-gain run too.
+   At ff_cold every gain run and the supply-gain run stopped at 2.5 ps within 0.45 ns (the
+   same node), so there they cost what they did, plus a few seconds for the stopped tries.
+4. The pump's transient paced like the loop bench's settling run: breakpoints every 5 ps
+   through windows about the edges (20 ps before a cycle's first rising edge to 300 ps after
+   the later one, 20 ps before each falling edge to 100 ps after its ramp) and a 20 ps largest
+   step elsewhere: 2782 steps instead of 8589, 34 s of CPU against 89 s (ss_hot, KLU). Icp
+   moved -0.14 to -0.24 % at ss_hot, -0.80 to +0.38 % at tt and -1.0 to +0.02 % at ff_cold
+   (the up current alone by up to 2.6 %), the detector-and-pump delay by up to 3.8 % at
+   ff_cold; a 10 ps step outside the windows gave the same at tt, so the shift comes from the
+   restarts inside the windows, not from the idle part. Windows ending 60 ps after a falling
+   edge stopped at 7.18 ns (ss_hot). With the whole bench the bandwidth row moved by +0.27 /
+   -0.24 / -0.94 % and the phase margin by +0.03 / -0.03 / +0.20 deg (tt / ss_hot /
+   ff_cold): inside the aim of 1 % and 0.3 deg, but with no margin at ff_cold and no run to
+   say which step is nearer the truth. Taken back out: the pump runs at its 2 ps step with
+   KLU, which repeats the default solver's figures.
+5. Gmin stepping skipped on the ring-and-regulator operating points (`.option
+   gminsteps=0`, source stepping at once): band 9 at tt in 0.2 s of CPU against 20.8 s,
+   every node within 1e-8 V. Kept, the default sequence after it on a failure. On the
+   node-noise deck it gave the node noise within 2e-4 and the node capacitance within 1e-5
+   of the default's at tt in 2.2 s of CPU (31.7 s of analysis time before), but at ss_hot
+   source stepping failed after 59 s of CPU where the default's dynamic gmin stepping finds
+   every point in 10 s: taken back out.
+6. The impulse-sensitivity run takes the model bench's operating points (no second run of
+   band 16's and N = 16's band's).
+7. Not changed: the kicked transients (20 kicks, 5 cycles apart, 100 steps a cycle, two
+   charge sizes and the unkicked reference are what the method needs; their vdd node bounds
+   the step as in item 3), the band scan (a pick a code off would move every figure).
+
+The cost figure model_cpu_min is now ngspice's CPU time (user and system) summed over the
+runs; model_analysis_min keeps the old sum of analysis times.
+
+**Result.** `signoff sim signoff/fcpll.toml model --corner C` before (this tree with item 1
+alone) and after (items 1-3, 5, 6), schematic and model figures, the machine at a load of
+15-25 on 8 cores for the first and 7-10 for the second, so the CPU figures of the two are not
+strictly comparable (the same work costs more CPU on a busier machine):
+
+| | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| phase_margin_deg | 57.993 | 57.985 | 55.957 | 55.943 | 55.120 | 55.120 |
+| bandwidth_mhz (min) | 6.8792 | 6.8737 | 5.7717 | 5.7653 | 8.1715 | 8.1715 |
+| bandwidth_max_mhz | 11.764 | 11.763 | 11.471 | 11.461 | 14.694 | 14.693 |
+| jitter_rms_ps (estimate) | 4.566 | 4.567 | 4.697 | 4.698 | 6.628 | 6.630 |
+| isf_charge_agreement_pct | 0.256 | 0.273 | 1.480 | 1.490 | 0.482 | 0.498 |
+| vco_fom_used_db | -149.54 | -149.54 | -147.60 | -147.60 | -150.03 | -150.03 |
+| CPU of the whole signoff process, min | 8.74 | 6.51 | 6.98 | 5.95 | 8.30 | 8.50 |
+| model_cpu_min (ngspice CPU, after only) | | 6.40 | | 5.85 | | 8.28 |
+
+(The "bandwidth_mhz" row is the figure the specification's row reads; at ff_cold it is the
+maximum, 14.69 MHz before and after.) Where the CPU goes after, at tt: the three kicked
+transients 62-67 s each, the pump 84, the band scan 21, the node-noise deck 20, the four
+gain runs 10-12 each. At ff_cold the kicked transients run at 160 steps a cycle (the 100-step
+reference run stops at 0.31 ns, as before) and the gain runs at 1.5 ps, so nothing of the
+saving reaches it.
+
+**State.** The aim of about 4-5 core-minutes a corner is not met: 5.9-6.4 at tt and ss_hot,
+8.3 at ff_cold. What is left is bound by vdd's 1 ps node (0.1 ohm into the 10 pF local
+decoupling) under the trapezoidal rule, which caps every ring run's step; the pump's 2 ps step
+(pacing it, item 4, moved the pump's figures by percents at ff_cold); and the method's three
+kicked transients. Next: a decoupling model whose time constant is not far below the step
+(it changes the supply the ring sees, so it is a design question, not a bench option), and a
+check of the paced pump against a 0.5 ps reference run to say which step is nearer the truth.

@@ -35,7 +35,9 @@ the ring runs in the loaded decks, so the step outside the windows cannot grow m
 they save (about 1250 steps a 4 ns cycle against 1333 at the 3 ps cap). In the seed runs the
 windows would cover about two thirds of each 0.8 ns cycle.
 
-**State.** The bench is as it was: 7-8 core-minutes a corner on a loaded machine. What is
+**State.** The bench is as it was: run again unchanged at a machine load of 4-10, it repeated
+every figure (ref_spur_dbc -88.1 / -93.26 / -82.5 dBc, static_phase_error_3sigma_ps 2.209 /
+4.424 / 5.06 at tt / ss_hot / ff_cold) at 7.11 / 7.03 / 7.34 core-minutes. What is
 left: shorter loaded decks (7 cycles of 4 ns; the pulse cycles at +-20 and +-100 ps also
 give the dump-tracking and swing figures over the whole cycle, so shortening them changes
 those figures) or fewer seed copies a run. Not reached in this round.

@@ -13,8 +13,9 @@
 * Trim mux: a 3-level tree with no decoder and no supply: in each 2:1 cell the "bit = 0"
 * input passes through a PMOS (gate on the bit: on at 0 V with vsg about 0.55 V) and the
 * "bit = 1" input through an slvt NMOS (gate on the bit: at VDD its vgs is only 0.07-0.17 V,
-* weak but enough: vref drives a gate only, settling in microseconds). The off devices leak
-* 20-100x less than the on ones conduct: the tap error stays under 1 mV.
+* weak, so 16 fins). The ldo filters vref into 6 pF: the mux is sized so that its path stays
+* near 20-40 kohm and its PMOS slew that capacitor at the start (a 1-fin PMOS took 2 us). The off
+* devices leak 20-100x less than the on ones conduct: the tap error stays under 1 mV.
 .subckt ladder iref trim2 trim1 trim0 vref vpre vlo vhi vss
 * string (bottom to top), ideal, {R*rfac}
 Rs0 vlo vss {24.8k*rfac}
@@ -36,22 +37,22 @@ Cvpre vpre vss {2p*cfac}
 Cvlo vlo vss {2p*cfac}
 Cvhi vhi vss {2p*cfac}
 * trim tree, level 0 (trim0): t0..t7 -> m0..m3
-Nm0p m0 trim0 t0 t0 pmos_rvt nfin=1 l=20n    $ bit 0 low: even tap, rvt: least leakage when off
-Nm0n m0 trim0 t1 vss nmos_slvt nfin=2 l=20n  $ bit 0 high: odd tap, slvt: conducts at vgs 0.07-0.17 V
-Nm1p m1 trim0 t2 t2 pmos_rvt nfin=1 l=20n               $ bit low: this tap; rvt, 1 fin: least leakage when off
-Nm1n m1 trim0 t3 vss nmos_slvt nfin=2 l=20n             $ bit high: the other tap; slvt, 2 fins: conducts at vgs 0.07-0.17 V
-Nm2p m2 trim0 t4 t4 pmos_rvt nfin=1 l=20n               $ bit low: this tap; rvt, 1 fin: least leakage when off
-Nm2n m2 trim0 t5 vss nmos_slvt nfin=2 l=20n             $ bit high: the other tap; slvt, 2 fins: conducts at vgs 0.07-0.17 V
-Nm3p m3 trim0 t6 t6 pmos_rvt nfin=1 l=20n               $ bit low: this tap; rvt, 1 fin: least leakage when off
-Nm3n m3 trim0 t7 vss nmos_slvt nfin=2 l=20n             $ bit high: the other tap; slvt, 2 fins: conducts at vgs 0.07-0.17 V
+Nm0p m0 trim0 t0 t0 pmos_rvt nfin=4 l=20n    $ bit 0 low: even tap, rvt: least leakage when off; 4 fins: slews the ldo's 6 pF filter at the start
+Nm0n m0 trim0 t1 vss nmos_slvt nfin=16 l=20n $ bit 0 high: odd tap, slvt: conducts at vgs 0.07-0.17 V; 16 fins keep the path near 10 kohm
+Nm1p m1 trim0 t2 t2 pmos_rvt nfin=4 l=20n               $ bit low: this tap; rvt, 4 fins: least leakage when off
+Nm1n m1 trim0 t3 vss nmos_slvt nfin=16 l=20n             $ bit high: the other tap; slvt, 16 fins: conducts at vgs 0.07-0.17 V
+Nm2p m2 trim0 t4 t4 pmos_rvt nfin=4 l=20n               $ bit low: this tap; rvt, 4 fins: least leakage when off
+Nm2n m2 trim0 t5 vss nmos_slvt nfin=16 l=20n             $ bit high: the other tap; slvt, 16 fins: conducts at vgs 0.07-0.17 V
+Nm3p m3 trim0 t6 t6 pmos_rvt nfin=4 l=20n               $ bit low: this tap; rvt, 4 fins: least leakage when off
+Nm3n m3 trim0 t7 vss nmos_slvt nfin=16 l=20n             $ bit high: the other tap; slvt, 16 fins: conducts at vgs 0.07-0.17 V
 * level 1 (trim1): m0..m3 -> q0, q1
-Nq0p q0 trim1 m0 m0 pmos_rvt nfin=1 l=20n               $ bit low: this tap; rvt, 1 fin: least leakage when off
-Nq0n q0 trim1 m1 vss nmos_slvt nfin=2 l=20n             $ bit high: the other tap; slvt, 2 fins: conducts at vgs 0.07-0.17 V
-Nq1p q1 trim1 m2 m2 pmos_rvt nfin=1 l=20n               $ bit low: this tap; rvt, 1 fin: least leakage when off
-Nq1n q1 trim1 m3 vss nmos_slvt nfin=2 l=20n             $ bit high: the other tap; slvt, 2 fins: conducts at vgs 0.07-0.17 V
+Nq0p q0 trim1 m0 m0 pmos_rvt nfin=4 l=20n               $ bit low: this tap; rvt, 4 fins: least leakage when off
+Nq0n q0 trim1 m1 vss nmos_slvt nfin=16 l=20n             $ bit high: the other tap; slvt, 16 fins: conducts at vgs 0.07-0.17 V
+Nq1p q1 trim1 m2 m2 pmos_rvt nfin=4 l=20n               $ bit low: this tap; rvt, 4 fins: least leakage when off
+Nq1n q1 trim1 m3 vss nmos_slvt nfin=16 l=20n             $ bit high: the other tap; slvt, 16 fins: conducts at vgs 0.07-0.17 V
 * level 2 (trim2): q0, q1 -> vref
-Nrp vref trim2 q0 q0 pmos_rvt nfin=1 l=20n              $ bit low: this tap; rvt, 1 fin: least leakage when off
-Nrn vref trim2 q1 vss nmos_slvt nfin=2 l=20n            $ bit high: the other tap; slvt, 2 fins: conducts at vgs 0.07-0.17 V
+Nrp vref trim2 q0 q0 pmos_rvt nfin=4 l=20n              $ bit low: this tap; rvt, 4 fins: least leakage when off
+Nrn vref trim2 q1 vss nmos_slvt nfin=16 l=20n            $ bit high: the other tap; slvt, 16 fins: conducts at vgs 0.07-0.17 V
 * wire loads on the internal nets
 Cw_t0 t0 vss {cwire*cfac}
 Cw_t1 t1 vss {cwire*cfac}

@@ -16,6 +16,13 @@
 * (the lvt mirror at 5 uA/fin gave 15-50 mV: doc/failures/ldo-offset.md).
 * Creg 1 nF ideal holds vreg at 50 MHz (3.2 ohm) and is the loop's dominant pole.
 * ibias: the 10 uA from the bias cell, sunk here by a diode NMOS, mirrored 64x to the tail.
+* Reference noise: the bias cell holds the ladder's top with an amplifier whose 1.6 Mohm
+* divider, and the mux's weak NMOS, put 50-90 nV/sqrt(Hz) on vref up to about 1 MHz, near
+* where the PLL passes the ring's supply noise (doc/failures/model-jitter-regulator.md). So
+* vref is filtered ahead of the OTA (Rf with the mux into Cf: 130 kHz at tt, 90-220 kHz
+* over the corners), and so is the tail's gate (Rt, Ct: 1.6 MHz), since the 0.85 mirror
+* passes 7.5 % of a common-mode tail current to g. vreg then settles within 1 % about 6 us
+* after en (9 us at ss_hot), and a trim step settles with 1.2 us (0.7-1.8 us).
 * en high runs; en low parks the gate at VDD (pass off) and stops the tail.
 .subckt ldo vref vreg ibias en vdd vss
 * enable: enb = not en (on VDD)
@@ -25,10 +32,15 @@ Noff_g g en vdd vdd pmos_lvt nfin=4 l=20n       $ en low: gate to VDD, pass off
 Noff_b ibias enb vss vss nmos_rvt nfin=4 l=20n  $ en low: bias diode to vss, tail off
 * bias: 10 uA in, 640 uA tail
 Nbd ibias ibias vss vss nmos_rvt nfin=4 l=20n     $ 2.5 uA/fin diode, as the bench's receiver
-Ntail tail ibias vss vss nmos_rvt nfin=256 l=20n  $ 64x: 640 uA, gm of the pair sets the loop's gain at 50 MHz
+Rt ibias tg {10k*rfac}                            $ tail filter: 1.6 MHz at tt, settles in 0.5 us at the start
+Ct tg vss {10p*cfac}
+Ntail tail tg vss vss nmos_rvt nfin=256 l=20n     $ 64x: 640 uA, gm of the pair sets the loop's gain at 50 MHz
+* vref filter
+Rf vref vrf {100k*rfac}                           $ with the mux (10-27 kohm), 130 kHz at tt; current noise into Cf 1.2 nV/sqrt(Hz) at 5 MHz
+Cf vrf vss {10p*cfac}
 * input pair at 0.55 V common mode, 5 uA/fin (moderate inversion), tail node about 0.15 V
 N1 d1 vreg tail vss nmos_rvt nfin=64 l=20n        $ feedback input, diode side
-N2 g vref tail vss nmos_rvt nfin=64 l=20n         $ reference input, output side
+N2 g vrf tail vss nmos_rvt nfin=64 l=20n          $ reference input (filtered), output side
 * load: diode d1 mirrored into g; the rest of N2's current flows in the replica diode
 Npd d1 d1 vdd vdd pmos_slvt nfin=384 l=20n        $ slvt near the pass density: d1 sits at g, so Npd and Npo, N1 and N2 see equal vds
 Npo g d1 vdd vdd pmos_slvt nfin=328 l=20n         $ r = 0.85: leaves the replica diode and the injector their share at zero offset

@@ -20,7 +20,7 @@
 * divider, and the mux's weak NMOS, put 50-90 nV/sqrt(Hz) on vref up to about 1 MHz, near
 * where the PLL passes the ring's supply noise (doc/failures/model-jitter-regulator.md). So
 * vref is filtered ahead of the OTA (Rf with the mux into Cf: 130 kHz at tt, 90-220 kHz
-* over the corners), and so is the tail's gate (Rt, Ct: 1.3 MHz), since the 0.85 mirror
+* over the corners), and so is the tail's gate (Rt, Ct: 1.1 MHz), since the 0.85 mirror
 * passes 7.5 % of a common-mode tail current to g. vreg then settles within 1 % about 6 us
 * after en (9 us at ss_hot), and a trim step settles with 1.2 us (0.7-1.8 us).
 * en high runs; en low parks the gate at VDD (pass off) and stops the tail.
@@ -32,7 +32,7 @@ Noff_g g en vdd vdd pmos_lvt nfin=4 l=20n       $ en low: gate to VDD, pass off
 Noff_b ibias enb vss vss nmos_rvt nfin=4 l=20n  $ en low: bias diode to vss, tail off
 * bias: 10 uA in, 640 uA tail
 Nbd ibias ibias vss vss nmos_rvt nfin=4 l=20n     $ 2.5 uA/fin diode, as the bench's receiver
-Rt ibias tg {12k*rfac}                            $ tail filter: 1.3 MHz at tt, settles in 0.6 us at the start
+Rt ibias tg {15k*rfac}                            $ tail filter: 1.1 MHz at tt, settles in 0.8 us at the start
 Ct tg vss {10p*cfac}
 Ntail tail tg vss vss nmos_rvt nfin=256 l=20n     $ 64x: 640 uA, gm of the pair sets the loop's gain at 50 MHz
 * vref filter

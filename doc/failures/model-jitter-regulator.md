@@ -65,15 +65,17 @@ common-mode tail current to the gate.
 ### Fix
 
 vref is filtered ahead of the OTA (Rf 100 kohm with the mux into Cf 10 pF: 135 kHz at tt,
-90-220 kHz over the corners) and the tail's gate through 12 kohm into 10 pF. The mux's NMOS
+90-220 kHz over the corners) and the tail's gate through 15 kohm into 10 pF. The mux's NMOS
 went to 16 fins and its PMOS to 4, so the mux path is 18 / 27 / 10 kohm (tt / ss_hot /
-ff_cold) and its PMOS slew the filter at the start. The stand-in figure fell to 0.55 ps, of
-which the OTA's input pair and mirror make 0.39 ps.
+ff_cold) and its PMOS slew the filter at the start. The stand-in figure fell to 0.55 ps (tail
+filter at 10 kohm), of which the OTA's input pair and mirror make 0.39 ps.
 
-The cost is the start: vreg now settles with the filter's time constant (1.2 us at tt, 1.8 us
-at ss_hot), where the sequencer waits 1 us (BIAS_CYCLES = 256) before it starts the ring and
-the band search. The sequencer's wait must grow to about 10 us for the band search to see a
-settled vreg. A trim step settles within 1-2 mV in trimcal's 4.1 us.
+The cost is the start. A development deck (ldo and ladder, iref from a source ramped to
+0.596 V by 0.4 us, ibias 10 uA, 137 ohm load, en at 0.1 us; schematic) puts vreg within 1 %
+at 5.8 us at tt, and still 3.8 % low at 6 us at ss_hot (about 9 us), against 1.5 us with
+the unfiltered ldo. The sequencer waits 1 us (BIAS_CYCLES = 256) before it starts the ring and
+the band search, so that wait must grow to about 10 us for the band search to see a settled
+vreg. A trim step (13.5 mV) at 6 us is within 1 mV of its end 4.1 us later at tt, trimcal's wait.
 
 ### Attempts
 
@@ -84,10 +86,12 @@ settled vreg. A trim step settles within 1-2 mV in trimcal's 4.1 us.
 | 3 | bypass variants: NMOS or PMOS switches, a latch on the delay node, the delay node discharging to 0 at DC | an NMOS across the tail filter, or the latch, stopped the start-up transient as the bypass opened; with the switches driven by the one-shot, the regulator bench's deck (ripple_s0, tt) found no operating point in 10 of 17 variants, the filters alone in none of 4 |
 | 4 | bypass of Rf by an NMOS through a slow gate, tail filter at 10 kohm without bypass | start-up as fast as before (vreg within 0.5 % at 1.5 us, tt); model bench at tt 3.62 ps (regulator 0.82, ring 3.51); in the regulator bench the operating point with the ring running landed in the ring's common-mode latch (doc/failures/ring-common-mode-latch.md) and every mismatch seed stopped. Taken out |
 | 5 | filters alone, tail at 10 kohm | regulator bench met (below); model bench at ss_hot 4.59 ps (regulator 0.53, ring 4.54); at tt its first operating point (the regulator and the enabled ring) did not converge |
-| 6 | filters alone, tail at 12 kohm (kept) | that operating point converges; results below |
+| 6 | filters alone, tail at 12 kohm | model bench: tt 3.61 ps (regulator 0.81, ring 3.50), ss_hot 4.59 ps (0.52, 4.54), ff_cold 3.23 ps (1.01, 3.05); the regulator bench's nominal operating point then failed at tt, with the ring running and with it disabled |
+| 7 | filters alone, tail at 15 kohm (kept) | both operating points converge at tt (the model bench's first point, and the regulator bench's with the ring running and disabled, by hand: 11 and 13 kohm and Rf 90 kohm solved the first two, 15 kohm all three); results below |
 
 The operating points of decks that hold the enabled ring are chaotic: a 20 % change of one
-resistor decides whether Newton converges. The kept values were chosen among equivalent ones
+resistor decides whether Newton converges (doc/failures/ring-common-mode-latch.md names one
+reason, the ring's second stable state). The kept values were chosen among equivalent ones
 by that; it is not a margin.
 
 ### The ring's share: its current reference
@@ -102,7 +106,7 @@ estimate of the same source (Kvco over the heads' current gain, 7.6e11 Hz/A, and
 4-8 times p0's noise at vtop) gives L(1 MHz) near -77 dBc/Hz, close to the impulse-sensitivity
 figure of -80 dBc/Hz, so the model's treatment of this source holds.
 
-Attempt 7 (taken out): an RC from the reference's node x to Nsk's gate (4 kohm, 40 pF,
+Attempt 8 (taken out): an RC from the reference's node x to Nsk's gate (4 kohm, 40 pF,
 1 MHz). The node noise above 10 MHz fell 5-7 times (1 kohm / 160 pF let the reference loop
 peak near 3 MHz and did less). Model bench (signoff sim, schematic, estimates): tt 2.51 ps
 (ring 2.38 at the -153 dB floor, estimate -156.3 dB; regulator 0.72), ss_hot 2.52 ps (ring
@@ -120,3 +124,24 @@ Next: the reference's noise at its cause, a reference of about ten times the cur
 times less relative noise into the heads), or the same filter with Nps moved ahead of it
 and a start that charges the filter node (a bench that starts from `uic` needs it within a
 nanosecond). Then the tuning, quadrature and model benches at every corner.
+
+### Results
+
+Model bench on the kept ldo and ladder (`signoff sim signoff/fcpll.toml model --corner C`, two
+ngspice at a time on a shared machine; model estimates, worst at N = 12, vctrl at vpre, the
+corner's passives). Before: the clean-clone CI of b12f252 (tt, ss_hot) and the table above
+(ff_cold, re-cut ring).
+
+| corner | total | regulator | ring | R1 | pump | detector | Kvreg | ring's FoM (estimate, used) | before: total / regulator / ring |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.61 ps | 0.80 | 3.50 | 0.30 | 0.12 | 0.17 | 6.37 GHz/V | -149.6 dB | 4.39 / 2.89 / 3.28 |
+| ss_hot | 4.59 ps | 0.52 | 4.54 | 0.31 | 0.14 | 0.27 | 4.24 GHz/V | -147.6 dB | 4.70 / 1.17 / 4.53 |
+| ff_cold | 3.23 ps | 1.00 | 3.05 | 0.28 | 0.11 | 0.15 | 7.85 GHz/V | -150.0 dB | 6.46 / 5.87 / 2.67 |
+
+The regulator's noise at vreg (the model bench's .noise at tt) fell from 84.7 to 19.3
+nV/sqrt(Hz) at 1 MHz, 28.9 to 6.2 at 3 MHz and 8.6 to 3.8 at 10 MHz. The row is met at tt
+and ff_cold and missed at ss_hot, where the ring's own noise alone is 4.54 ps. Phase margin
+58.0 / 55.9 / 55.4 deg and lowest bandwidth 6.91 / 5.76 / 8.27 MHz (tt / ss_hot / ff_cold);
+the clean-clone CI of b12f252 gave 58.0 / 56.0 deg and 6.88 / 5.77 MHz at tt and ss_hot. Regulator bench at tt (`signoff sim`, schematic, ten seeds): 38.64 dB at
+50 MHz at the worst seed (39.16 nominal), line rejection 38.25 dB, vreg - vref -1.4 mV
+(worst seed -3.95 mV); before, 38.51 / 39.08 / 38.28 dB and -1.4 / -3.95 mV.

@@ -144,4 +144,7 @@ and ff_cold and missed at ss_hot, where the ring's own noise alone is 4.54 ps. P
 58.0 / 55.9 / 55.4 deg and lowest bandwidth 6.91 / 5.76 / 8.27 MHz (tt / ss_hot / ff_cold);
 the clean-clone CI of b12f252 gave 58.0 / 56.0 deg and 6.88 / 5.77 MHz at tt and ss_hot. Regulator bench at tt (`signoff sim`, schematic, ten seeds): 38.64 dB at
 50 MHz at the worst seed (39.16 nominal), line rejection 38.25 dB, vreg - vref -1.4 mV
-(worst seed -3.95 mV); before, 38.51 / 39.08 / 38.28 dB and -1.4 / -3.95 mV.
+(worst seed -3.95 mV); before, 38.51 / 39.08 / 38.28 dB and -1.4 / -3.95 mV. Supply bench at tt
+(`signoff sim`, schematic, open loop times the model's worst 1/(1+G)): 1.74 ps pp, where the
+clean-clone CI of b12f252 gave 1.97 ps. The tuning, loop and spur benches and the regulator
+and supply benches at ss_hot and ff_cold were not run with this change.

@@ -1,6 +1,6 @@
 // seq: bias and regulator, ring, calibration, then the loop closed
 module seq #(
-    parameter int BIAS_CYCLES     = 256,  // ldo and ladder settle (1 us)
+    parameter int BIAS_CYCLES     = 3072, // vreg settles behind its filtered vref (6-9 us; 12.3 us)
     parameter int RING_CYCLES     = 64,
     parameter int RECENTRE_CYCLES = 64    // vc_lo or vc_hi held this long before a band move
 ) (
@@ -39,7 +39,7 @@ module seq #(
 );
     typedef enum logic [2:0] {OFF, BIAS, RING, CAL, TRIM, TRACK, FAIL} state_t;
     state_t      state;
-    logic [8:0]  timer;
+    logic [11:0] timer;
     logic [6:0]  hi_count, lo_count;
     logic [4:0]  band_locked;
 
@@ -53,12 +53,12 @@ module seq #(
             case (state)
                 OFF: begin timer <= '0; state <= BIAS; end
                 BIAS: begin
-                    timer <= timer + 9'd1;
-                    if (timer == 9'(BIAS_CYCLES - 1)) begin timer <= '0; state <= RING; end
+                    timer <= timer + 12'd1;
+                    if (timer == 12'(BIAS_CYCLES - 1)) begin timer <= '0; state <= RING; end
                 end
                 RING: begin
-                    timer <= timer + 9'd1;
-                    if (timer == 9'(RING_CYCLES - 1)) begin
+                    timer <= timer + 12'd1;
+                    if (timer == 12'(RING_CYCLES - 1)) begin
                         timer <= '0;
                         if (band_hold) state <= TRACK;
                         else begin cal_start <= 1'b1; state <= CAL; end
@@ -96,7 +96,7 @@ module seq #(
 
     assign en_reg      = (state != OFF);
     assign en_ring     = (state == RING) || (state == CAL) || (state == TRIM) || (state == TRACK) || (state == FAIL);
-    assign rstb        = en_ring && !(state == RING && timer < 9'd8);   // divider held for 8 cycles
+    assign rstb        = en_ring && !(state == RING && timer < 12'd8);   // divider held for 8 cycles
     assign preset      = (state == CAL) || (state == RING) || (state == FAIL);   // vctrl held at vpre
     assign en_loop     = (state == TRIM) || (state == TRACK);
     assign track       = (state == TRACK);

@@ -19,7 +19,8 @@ CORNERS = ("tt", "ss_hot", "ff_cold")
 ADDR_N, ADDR_BAND, ADDR_TRIM, ADDR_STATUS = 0, 1, 2, 3
 LOCK, LOSS, CAL_FAIL, N_ERROR, CALIBRATING = 1, 2, 4, 8, 16
 TRIM_CEILING = 5        # regs' reset value: >= 100 mV dropout at 0.95 VDD
-CAL_CYCLES = 12000      # reset, bias, ring, six probes of 1088 cycles, lock
+SEQ_CYCLES = 3072 + 64  # bias (vreg behind its filtered vref), then the ring
+CAL_CYCLES = SEQ_CYCLES + 6 * 1088 + 4000   # then six probes of 1088 cycles, lock, margin
 
 results = {"failures": 0, "cal_fail_flagged": 0}
 
@@ -261,7 +262,7 @@ async def case_regs(bench):
     await bench.write(ADDR_BAND, 0x80 | held)
     await bench.run(2)
     check(await bench.read(ADDR_BAND) == 0x80 | held, f"band override {held}: read back")
-    await bench.run(2000, until=lambda: int(dut.en_loop.value) == 1)
+    await bench.run(SEQ_CYCLES + 1000, until=lambda: int(dut.en_loop.value) == 1)
     check(int(dut.en_loop.value) == 1 and int(dut.b.value) == held and not int(dut.preset.value),
           f"band override {held}: loop closed at band {int(dut.b.value)}, no search")
     ok = await bench.locked(3000)

@@ -79,13 +79,16 @@ proc osc_steps {tag steps} {
     return [list $f $vr]
 }
 
-# Find the band nearest 4 GHz at vpre: four bands across the bank, the period interpolated
-# (nearly linear in the code); then, in one run, the estimate's neighbours at vpre and the
-# estimate's curve over 0.20-0.50 V. Where a neighbour lies nearer 4 GHz, its curve is run.
-# (band 16 first: the run starts from its operating point, which failed for band 0 at ff_cold)
-set coarse {0 8 16 24}
-lassign [osc_steps coarse [lmap b {16 0 8 24} {list $b $vpre}]] fr
-set fc [list [lindex $fr 1] [lindex $fr 2] [lindex $fr 0] [lindex $fr 3]]
+# Find the band nearest 4 GHz at vpre: three bands across the lower half of the bank, the
+# period interpolated (nearly linear in the code); then, in one run, the estimate's neighbours
+# at vpre and the estimate's curve over 0.20-0.50 V. Where a neighbour lies nearer 4 GHz, its
+# curve is run. (band 16 first: the run starts from its operating point, which failed for
+# band 0 at ff_cold.) Band 24, once the staircase's last step, is left out: at vpre band 8
+# ran at 2.57-3.73 GHz and band 16 at 1.80-2.83 GHz over the corners (this bench's coarse
+# runs at tt, ss_hot and ff_cold), so 4 GHz never lies beyond band 16.
+set coarse {0 8 16}
+lassign [osc_steps coarse [lmap b {16 0 8} {list $b $vpre}]] fr
+set fc [list [lindex $fr 1] [lindex $fr 2] [lindex $fr 0]]
 set est [lindex $coarse end]
 if {$target >= [lindex $fc 0]} { set est 0 }
 foreach b1 [lrange $coarse 0 end-1] b2 [lrange $coarse 1 end] f1 [lrange $fc 0 end-1] f2 [lrange $fc 1 end] {

@@ -1,0 +1,42 @@
+# supply: bench cost above its 3-4 core-minute aim
+
+**What failed.** The supply bench was to cost about 3-4 core-minutes a corner with the same
+figures (within 0.1 ps). It cost 9.15, 9.78 and 9.58 core-minutes at tt, ss_hot and ff_cold
+(`signoff sim signoff/fcpll.toml supply --corner C` on commit 4e6b63e, cpu_s 548.8, 586.7 and
+574.7, the machine shared under a load of 9-13 on 8 cores), and 8.42, 8.35 and 9.07
+core-minutes with the one change that held, the coarse run without band 24 (commit d20bd02,
+cpu_s 505.4, 501.0 and 544.1; every figure the same at every corner). The aim is not met.
+
+**Where the time goes.** Three whole-IP transients, each paced by the 1.5 ps largest step: the
+coarse band run (11.6 ns, 7781 points, 113 s of analysis at tt), the curve run (18.8 ns, 12599
+points, 192 s) and the ripple run (30 ns, 20030 points, 271 s, 4.0 Newton iterations a point).
+About 90 % of each run's analysis time is device evaluation (ngspice's load time).
+
+**Attempts.** KLU was run side by side with the default solver on the same decks (tt), so
+that both saw the same load.
+
+| lever | effect | figures | kept |
+|---|---|---|---|
+| coarse run without band 24 (its last step) | 1600 fewer points, the coarse run 21 % shorter | the steps before it are the same run: band, lock point and every row unchanged | yes |
+| KLU, ripple run | 134204 Newton iterations against 80972 for the same 20030 points: 423 against 278 s | jitter_pp_ps 1.7998 against 1.7999 ps | no: 52 % slower |
+| KLU, coarse run | the same points and iterations: 79.0 against 80.7 s | the same | no: 2 % |
+| reltol 1e-3 with KLU, ripple run | 127683 iterations against 134204 at 1e-4 with KLU | jitter_pp_ps 1.787 against 1.800 ps, ck0 rising 1.105 against 1.124 ps | no |
+| a shorter ripple run (settling less than 10 ns) | up to a third of the ripple run | the row moves (below) | no |
+| shorter steps in the band runs | up to half of the band runs | the lock point moves (below) | no |
+
+**Why the runs cannot be shorter.** The ripple run's figure still depends on where its one
+ripple cycle starts. Measured on the same tt waveform from 8 ns instead of 10 ns, jitter_pp_ps
+reads 2.86 ps against 1.80; from 6 ns, 5.19 ps. At ss_hot it reads 3.24, 3.11 and 2.96 ps from
+8, 9 and 10 ns. The start kicks vctrl: at tt it averages 0.3575 V over the first 2 ns where the
+run sets 0.3469 V, and falls back through R1 and C2 (about 2.8 ns), still 0.15 mV between 10
+and 14 ns; at ss_hot vreg still rises 1.1 mV over the measured cycle. So the 10 ns settling
+cannot be cut, and the figure at 10 ns may itself hold some of that tail.
+
+The band runs' frequencies drift over each 2.4 ns step after a band change: band 0 after
+band 16 reads 4.09 GHz from 0.35 to 0.9 ns into its step and 4.89 GHz from 1.2 to 2.38 ns at tt
+(the bank's switched-off plates settling), and the curve's first level after the neighbours
+moves by 0.3 %. Shorter steps would move the lock point, Kvco and the band choice.
+
+**Next step.** Start the ripple run with vctrl and the filter's inner node where they sit
+after the ring's start (measured once at the corner), so that the run settles in a few
+nanoseconds, and check the figure against a run settled for longer than 10 ns. Not tried.

@@ -4,7 +4,8 @@
 figures (within 0.1 deg). It costs 11.47, 11.18 and 10.78 core-minutes at tt, ss_hot and
 ff_cold (`signoff sim signoff/fcpll.toml quadrature --corner C` on commit 4e6b63e, the machine
 shared under a load of 9-13 on 8 cores), and no lever below holds its figures at a lower cost,
-so the bench is unchanged. The aim is not met. The same decks with KLU, run the same way,
+so the bench is unchanged: on the final tree it cost 9.77, 9.77 and 10.07 core-minutes with
+the same figures (the same bench files, run again). The aim is not met. The same decks with KLU, run the same way,
 took 9.42, 9.83 and 10.13 core-minutes with the same figures (1.9049, 2.7006, 1.3887 deg), but
 KLU showed no gain side by side (below): CPU time on this shared machine varies by up to
 20 % between runs of the same deck.

@@ -17,7 +17,12 @@
         corrections_checked    how many cycles that judged
         error_first_ps, error_last_ps   fb - ref at the first and last paired edge
         vctrl_step_mv          vctrl's change over the run
-        power_mw               VDD times the mean supply current over the last 8 ref cycles
+        power_mw               VDD times the mean supply current over the last --power-cycles
+                               (4) reference cycles and the part-cycle after them (the
+                               regulator's start is over within two cycles of the first
+                               reference edge: the N = 18 runs of the clean-clone CI of
+                               b12f252, schematic, cut to 6.3 cycles, gave with the last four the
+                               power of the last eight of 10.3 within 0.05 % at tt and ss_hot)
 """
 
 import argparse
@@ -37,7 +42,7 @@ def first_edge(columns, vdd, after):
     return float(fb[0])
 
 
-def check(columns, n, vdd, min_error=5e-12, c2c1=0.22 / 9.0):
+def check(columns, n, vdd, min_error=5e-12, c2c1=0.22 / 9.0, power_cycles=4):
     t = columns["time"]
     ref = waves.crossings(t, columns["v(ref)"], vdd / 2, "rise")
     fb = waves.crossings(t, columns["v(fb)"], vdd / 2, "rise")
@@ -64,7 +69,9 @@ def check(columns, n, vdd, min_error=5e-12, c2c1=0.22 / 9.0):
     dv = np.diff(q)
     judged = np.abs(err) > min_error
     agree = np.sign(dv[judged]) == np.sign(err[judged])
-    last = t >= ref[-1] - 8 * tref
+    if len(ref) < power_cycles + 1:
+        raise ValueError(f"{len(ref)} reference edges, {power_cycles} cycles asked for the power")
+    last = t >= ref[-1] - power_cycles * tref
     supply = columns.get("i(vdd)", columns.get("vdd#branch"))
     out = {
         "count_min": min(counts), "count_max": max(counts),
@@ -90,12 +97,14 @@ def main(argv=None):
     ap.add_argument("--n", type=int)
     ap.add_argument("--prefix", default="")
     ap.add_argument("--c2c1", type=float, default=0.22 / 9.0)
+    ap.add_argument("--power-cycles", type=int, default=4)
     a = ap.parse_args(argv)
     if a.what == "first":
         return waves.report("measure.inlock", a.file, lambda: {
             "fb_first_s": first_edge(waves.read_wrdata(a.file), a.vdd, a.after)}, a.prefix, ".12g")
     return waves.report("measure.inlock", a.file,
-                        lambda: check(waves.read_wrdata(a.file), a.n, a.vdd, c2c1=a.c2c1), a.prefix)
+                        lambda: check(waves.read_wrdata(a.file), a.n, a.vdd, c2c1=a.c2c1,
+                                          power_cycles=a.power_cycles), a.prefix)
 
 
 if __name__ == "__main__":

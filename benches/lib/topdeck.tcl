@@ -6,7 +6,7 @@
 #   band      5-bit band code (0..31)           n      division ratio 12, 14, 16, 18
 #   vforce    list of vctrl levels: vctrl is driven through 10 ohm in a staircase, one level
 #             every `dwell` seconds (the pump's output is overdriven; used to measure f(vctrl))
-#   dwell     seconds a level                   vic    vctrl's start value (closed loop)
+#   dwell     seconds a level (or a list, one a level)    vic    vctrl's start value (closed loop)
 #   vreg      the regulated supply's start value (the 1 nF regulator cap starts charged)
 #   tref1     first reference edge (no reference when absent: ref held low)
 #   rstb_t    divider reset released at this time (held in reset when absent)
@@ -15,16 +15,22 @@
 #   ic        more .ic entries, a list of "node=value"
 #   trim      regulator reference trim code (default 4, 3'b100)
 #   tmax      the largest time step (default 1.5 ps: at 2 ps the time step stalled at ff_cold)
+#   reltol    the relative tolerance (default 1e-4)
+#   klu       1: the KLU sparse solver (default 0, ngspice's own); the same time points and
+#             waveforms to nine digits on an oscillator deck at tt, in less time
 #   stop_fb   stop the run at the first time point after this time where fb is above VDD/2
 #             (the data then end just past that fb edge; absent: run to tstop)
 
 namespace eval fcpll {}
 
+# A staircase through `levels`, each held `dwell` seconds (one value for every level, or a
+# list of one a level).
 proc fcpll::pwl_steps {levels dwell {edge 20e-12}} {
+    if {[llength $dwell] == 1} { set dwell [lrepeat [llength $levels] $dwell] }
     set pts [list 0 [lindex $levels 0]]
     set t 0.0
-    foreach v [lrange $levels 1 end] {
-        set t [expr {$t + $dwell}]
+    foreach v [lrange $levels 1 end] d [lrange $dwell 0 end-1] {
+        set t [expr {$t + $d}]
         lappend pts [expr {$t - $edge}] [lindex $pts end] $t $v
     }
     return "PWL([join $pts { }])"
@@ -55,7 +61,7 @@ proc fcpll::top_deck {dir o} {
     set L [list "* fcpll: the whole transistor IP, band $band, N = $n"]
     lappend L {*}[header $dir]
     lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
-    lappend L ".options method=trap reltol=1e-4"
+    lappend L ".options method=trap reltol=[opt $o reltol 1e-4][expr {[opt $o klu 0] ? { klu} : {}}]"
     # supply through 0.1 ohm with the chip grid's local decoupling at the pin (without it the
     # pin is a node of 1e-17 s and the time step stalls: doc/failures/loop-swap-operating-point.md)
     lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}"

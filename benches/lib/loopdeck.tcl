@@ -20,7 +20,7 @@
 # a phase step of the reference; absent: no step), pace (a file of breakpoint times, one a
 # line, from `measure.loop pace`: a zero source on its own node, with a resistor, whose
 # piecewise-linear corners are those times; it holds the time step short there, so that tmax
-# may be long elsewhere; absent: none).
+# may be long elsewhere; absent: none), klu (1: the KLU sparse solver; default 0, ngspice's own).
 
 namespace eval fcpll {}
 
@@ -65,7 +65,7 @@ proc fcpll::loop_deck {dir o} {
     lappend L ".param nd=$n fref=$fref vpre_v=$vpre"
     # default reltol (1e-3): the transistor detector has no operating point at 1e-4 (see
     # doc/failures/loop-swap-operating-point.md); the time step is held by the largest step
-    lappend L ".options method=trap"
+    lappend L ".options method=trap[expr {[opt $o klu 0] ? { klu} : {}}]"
     lappend L "* supplies through 0.1 ohm; the reference through 50 ohm with 20 ps edges"
     # the chip grid's local decoupling at the IP's supply pin: without it the 0.1 ohm source
     # and the pin's wire load make a node of 1e-17 s that stalls the time step
@@ -178,8 +178,15 @@ proc fcpll::loop_deck {dir o} {
     # largest step 2 ps without pacing: at 4 ps and more the transistor detector loses the time
     # step on its edges (doc/failures/loop-swap-operating-point.md, loop-settle-cost.md)
     if {[dict exists $o dc]} {
+        # (no .ic on a node that a source holds to ground: with them KLU stopped the settling
+        # deck at once, "KLU mode cannot create a new element ... for .ic")
+        set held {}
+        foreach line $L { if {[regexp {^V\S+\s+(\S+)\s+0\s} $line -> node]} { lappend held [string tolower $node] } }
         set ic ".ic"
-        foreach e [dict get $o dc] { lassign [split $e =] node value; append ic " v($node)=$value" }
+        foreach e [dict get $o dc] {
+            lassign [split $e =] node value
+            if {[string tolower $node] ni $held} { append ic " v($node)=$value" }
+        }
         lappend L $ic ".tran $tstep $tstop 0 [opt $o tmax 2e-12] uic"
     } else {
         lappend L ".tran $tstep $tstop 0 [opt $o tmax 2e-12]"

@@ -10,7 +10,7 @@
 #             band, vctrl preset to vpre through the pump's transistor switch, 1 ns phase error;
 #             its time step paced by breakpoints about the edges that a behavioural run of the
 #             same loop predicts (settle_pace_*, settle_paced; below)
-#   n16_*, n18_*  six (N = 16) and ten (N = 18) reference cycles of the whole transistor IP
+#   n16_*, n18_*  six reference cycles (N = 16 and N = 18) of the whole transistor IP
 #             started in lock (vctrl at the fitted lock value, the reference placed 50 ps ahead
 #             of the first fb edge), which show the right count and a correction of the right sign
 # Figures: locked (1 when the settling run locks and both transistor runs show the right count
@@ -62,23 +62,39 @@ figure trim_code $trim
 figure vref_v $vref
 
 # ---- oscillator on transistors -------------------------------------------------------
-set dwell 2.0e-9
+# The whole-IP runs (oscillator and in-lock) use the KLU solver and a relative tolerance of
+# 1e-3 (1e-4 before). On the decks of the clean-clone CI of b12f252 at tt, run again by hand
+# (schematic): the six-level oscillator run of band 3 gave the same frequencies to eight digits
+# with KLU, and with 1e-3 as well they moved by at most 0.004 %, with 8 % fewer Newton
+# iterations (the time step sits at the 1.5 ps cap either way; a 3 ps cap stopped at 0.12 ns);
+# the N = 18 in-lock run, cut to 6.3 cycles, kept its count, sign and power (3.2771 mW) and
+# its last error (27.39 against 27.41 ps).
+set whole_opts [dict create reltol 1e-3 klu 1]
+# Each level's dwell: the first 1.6 ns (the run's start), the others 1.2 ns; the frequency is
+# read from 0.4 ns after the level's start to 0.05 ns before its end. Against the 2.0 ns
+# dwells before (the runs of the clean-clone CI of b12f252, schematic, read over the shorter
+# windows), the first level moved by at most 0.09 % and the later ones by at most 0.05 %.
+set dwell0 1.6e-9
+set dwell 1.2e-9
 set osc_runs 0
 set osc_wall 0.0
 # f at each vctrl level for one band; returns {f list, vreg list}
 proc osc {band levels} {
-    global dir vdd osc_runs osc_wall trim
+    global dir vdd osc_runs osc_wall trim whole_opts
     # Slow bands dwell longer: with the re-cut ring band 31 runs near 1.1 GHz at ss_hot, and
     # the window must hold three rising edges of ck0 from any start phase.
-    set dwell [expr {$band >= 24 ? 3.4e-9 : $::dwell}]
+    set dwells {}
+    foreach v $levels {
+        lappend dwells [expr {$band >= 24 ? 3.4e-9 : ([llength $dwells] ? $::dwell : $::dwell0)}]
+    }
     incr osc_runs
     set tag osc_b${band}_[llength $levels]_$osc_runs
     set deck [file join $dir $tag.sp]
-    set stop [expr {[llength $levels] * $dwell}]
+    set stop [expr [join $dwells +]]
     set t0 [clock milliseconds]
     set dc [fcpll::dc_start $dir [dict create band $band trim $trim v [lindex $levels 0]]]
-    set o [dict create band $band trim $trim n 16 vforce $levels dwell $dwell dc $dc tstop $stop \
-        out [file join $dir $tag.txt] save {v(ck0) v(vreg)}]
+    set o [dict merge $whole_opts [dict create band $band trim $trim n 16 vforce $levels \
+        dwell $dwells dc $dc tstop $stop out [file join $dir $tag.txt] save {v(ck0) v(vreg)}]]
     fcpll::write $deck [fcpll::top_deck $dir $o]
     set log [file join $dir $tag.log]
     # Where the time step collapses at a vctrl step (ff_cold, band 6, 6.03 ns: "timestep too
@@ -90,8 +106,10 @@ proc osc {band levels} {
     }
     set osc_wall [expr {$osc_wall + ([clock milliseconds] - $t0) / 1000.0}]
     set wins {}
-    for {set k 0} {$k < [llength $levels]} {incr k} {
-        lappend wins "[expr {$k * $dwell + 0.4e-9}]:[expr {($k + 1) * $dwell - 0.05e-9}]"
+    set t 0.0
+    foreach d $dwells {
+        lappend wins "[expr {$t + 0.4e-9}]:[expr {$t + $d - 0.05e-9}]"
+        set t [expr {$t + $d}]
     }
     set m [measure measure.osc [file join $dir $tag.txt] --level [expr {$vdd / 2}] \
         --windows [join $wins ,] --mean v(vreg)]
@@ -114,7 +132,9 @@ proc f_vpre {band} {
 # the target, then the nearer), but it is found with fewer runs: the bank adds capacitance in
 # equal steps, so the period is close to linear in the code, and each probe is placed where the
 # period reaches the target between the tightest measured pair (bands already measured, for
-# either N, count). A probe that fails to halve the pair is followed by a bisection.
+# either N, count). The period's line is close enough that the answer is most often next to
+# the probe, so a probe that fails to halve the pair is followed by that neighbour (on the
+# target's side), and a neighbour that fails to halve it by a bisection.
 proc find_band {target} {
     global fcache
     set f_lo [f_vpre 0]
@@ -126,18 +146,24 @@ proc find_band {target} {
         if {$f >= $target && $k > $lo} { set lo $k; set f_lo $f }
         if {$f < $target && $k < $hi} { set hi $k; set f_hi $f }
     }
-    set bisect 0
+    set mode line
     while {$hi - $lo > 1} {
         set width [expr {$hi - $lo}]
-        if {$bisect} {
+        if {$mode eq "bisect"} {
             set k [expr {($lo + $hi) / 2}]
+        } elseif {$mode eq "next"} {
+            set k [expr {$k == $lo ? $lo + 1 : $hi - 1}]
         } else {
             set x [expr {(1.0 / $target - 1.0 / $f_lo) / (1.0 / $f_hi - 1.0 / $f_lo)}]
             set k [expr {min($hi - 1, max($lo + 1, $lo + round($x * $width)))}]
         }
         set f [f_vpre $k]
         if {$f >= $target} { set lo $k; set f_lo $f } else { set hi $k; set f_hi $f }
-        set bisect [expr {!$bisect && 2 * ($hi - $lo) > $width}]
+        if {2 * ($hi - $lo) <= $width} {
+            set mode line
+        } else {
+            set mode [dict get {line next next bisect bisect line} $mode]
+        }
     }
     if {abs($f_lo - $target) <= abs($f_hi - $target)} { return [list $lo $f_lo] }
     return [list $hi $f_hi]
@@ -239,14 +265,37 @@ lassign [fcpll::pump_current $dir $vlock(16) $trim] iup idn
 set icp [expr {($iup + $idn) / 2}]
 figure pump_iup_ua [expr {$iup * 1e6}]
 figure pump_idn_ua [expr {$idn * 1e6}]
-# 160 reference cycles to lock and hold 50 (369 ns at tt, 409 ns at ss_hot), then the phase
-# step in mid-cycle and 44 cycles of its response
+# The phase step comes in mid-cycle once the loop has locked and held 50 cycles, and the run
+# ends 32 cycles after it. The lock is predicted by the behavioural loop (below) from the same
+# start without the step: the step comes at its lock, plus the 50 held cycles, plus a margin
+# of 15 cycles, and at the latest at 160.5 cycles (the fixed place before). The behavioural
+# loop locked later than the transistor loop at both corners of the clean-clone CI of b12f252
+# (tt 269 against 233 ns, ss_hot 445 against 357 ns). The 32 cycles after the step hold the
+# largest gap to the model in those runs (tt cycle 5, ss_hot cycle 4, the same figures as over
+# 44 cycles).
 set tr0 21e-9
-set step_at [expr {$tr0 + 160.5 / $fref}]
+set step_cycles_max 160.5
+set step_margin 15
+set step_tail 32
 set step_s 30e-12
 set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) fpts $fpts(16) \
-    tpre 20e-9 tr0 $tr0 perr 1e-9 tstop [expr {$step_at + 44.0 / $fref}] tstep 1e-12 cvctrl $cvctrl \
-    step_at $step_at step_s $step_s out [file join $dir settle.txt]]
+    tpre 20e-9 tr0 $tr0 perr 1e-9 tstep 1e-12 cvctrl $cvctrl step_s $step_s out [file join $dir settle.txt]]
+set lockpred [dict merge $o [dict create swap {} icp $icp tmax 20e-12 \
+    tstop [expr {$tr0 + $step_cycles_max / $fref}] out [file join $dir settle_lockpred.txt]]]
+dict unset lockpred step_s
+fcpll::write [file join $dir settle_lockpred.sp] [fcpll::loop_deck $dir $lockpred]
+fcpll::ngspice [file join $dir settle_lockpred.sp] [file join $dir settle_lockpred.log]
+set lp [measure measure.loop [file join $dir settle_lockpred.txt] --n 16 --vdd $vdd]
+set step_cycles $step_cycles_max
+if {[dict get $lp locked]} {
+    figure settle_pred_lock_time_ns [dict get $lp lock_time_ns]
+    set k [expr {round(([dict get $lp lock_time_ns] * 1e-9 - $tr0) * $fref)}]
+    set step_cycles [expr {min($step_cycles_max, $k + 50 + $step_margin + 0.5)}]
+}
+set step_at [expr {$tr0 + $step_cycles / $fref}]
+figure settle_step_at_ns [expr {$step_at * 1e9}]
+dict set o step_at $step_at
+dict set o tstop [expr {$step_at + $step_tail / $fref}]
 # The time step: the transistor detector needs steps under 2 ps through its switching after each
 # edge of ref or fb (longer ones make Newton fail on the kit's devices, for good), and none
 # between edges (doc/failures/loop-settle-cost.md). The edges of fb are not known before the
@@ -264,6 +313,10 @@ set pace [measure measure.loop pace [file join $dir settle_pred.txt] --vdd $vdd 
     --out [file join $dir settle_pace.txt] \
     --dense 0:2e-9,[expr {[dict get $o tpre] - 100e-12}]:[expr {[dict get $o tpre] + 500e-12}]]
 dict for {k v} $pace { figure settle_$k $v }
+# The transistor settling decks use the KLU solver: on the first 80 ns of the tt settling deck
+# of the clean-clone CI of b12f252 (by hand, schematic) it gave the same time points, fb edges
+# within 0.002 ps, and 65 s of CPU against 86 and 118 s (two runs without it, a busy machine).
+dict set o klu 1
 set o2ps $o
 dict set o pace [file join $dir settle_pace.txt]
 dict set o tmax 50e-12
@@ -305,7 +358,8 @@ set t0 [clock milliseconds]
 set pairs {}
 foreach n {16 18} {
     set dc [fcpll::dc_start $dir [dict create band $band($n) trim $trim v $vlock($n)]]
-    set base($n) [dict create band $band($n) trim $trim n $n dc $dc vic $vlock($n) rstb_t 1e-9]
+    set base($n) [dict merge $whole_opts [dict create band $band($n) trim $trim n $n dc $dc \
+        vic $vlock($n) rstb_t 1e-9]]
     set deck [file join $dir n${n}_a.sp]
     # stopped just past the first fb edge after the release (at most one fb period, 5 ns)
     fcpll::write $deck [fcpll::top_deck $dir [dict merge $base($n) [dict create tstop 5e-9 \
@@ -315,10 +369,10 @@ foreach n {16 18} {
 }
 figure runs_a_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
-# Run B's length in reference cycles: at N = 18 ten, the last eight of which give the power; at
-# N = 16 six, enough to show the count and the correction's sign (the whole IP costs about 12 s
-# of CPU a nanosecond).
-array set b_cycles {16 6.3 18 10.3}
+# Run B's length in reference cycles: six at N = 16 and N = 18, enough to show the count and
+# the correction's sign; at N = 18 the last four give the power (measure.inlock: the regulator's
+# start is over within two cycles) (the whole IP costs about 12 s of CPU a nanosecond).
+array set b_cycles {16 6.3 18 6.3}
 set pairs {}
 foreach n {16 18} {
     set t_fb [dict get [measure measure.inlock first [file join $dir n${n}_a.txt] --vdd $vdd --after 1e-9] fb_first_s]

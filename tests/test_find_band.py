@@ -14,4 +14,4 @@ def test_find_band_matches_exhaustive_search():
     assert len(rows) == 18
     for target, band, best, runs in rows:
         assert band == best, f"target {target}: band {band}, exhaustive {best}"
-        assert int(runs) <= 6
+        assert int(runs) <= 4

@@ -117,6 +117,13 @@ proc fcpll::top_deck {dir o} {
     return [join $L \n]
 }
 
+# Move a log that a later run would overwrite to dcstart_try<k>.log (k counts up in the folder).
+proc fcpll::keep_log {log} {
+    set k 1
+    while {[file exists [file join [file dirname $log] dcstart_try$k.log]]} { incr k }
+    file rename -force $log [file join [file dirname $log] dcstart_try$k.log]
+}
+
 # One operating-point deck of dc_start; returns the deck's path
 proc fcpll::dc_start_deck {head deck band trim v ring_on nodeset} {
     set L $head
@@ -160,10 +167,13 @@ proc fcpll::dc_start {dir o} {
     # neighbouring band's point as a .nodeset; then the ring disabled, held by its enable clamp:
     # the regulator then starts unloaded and takes up the ring's current in the first
     # nanoseconds.
+    # (each attempt that fails, and each neighbour's point, keeps its log under its own name,
+    # dcstart_try<k>.log, so that a bench that adds up its logs' analysis times counts them)
     set deck [file join $dir dcstart.sp]
     set log [file join $dir dcstart.log]
     set ok [ngspice_ok [dc_start_deck $head $deck $band $trim $v 1 {}] $log]
     if {!$ok} {
+        keep_log $log
         set near [expr {$band > 0 ? $band - 1 : 1}]
         set ndeck [file join $dir dcstart_near.sp]
         set nlog [file join $dir dcstart_near.log]
@@ -174,7 +184,9 @@ proc fcpll::dc_start {dir o} {
                 if {![regexp {^xtop\.xbank\.|^b[0-4]$} $node]} { lappend ns "v($node)=$value" }
             }
             set ok [ngspice_ok [dc_start_deck $head $deck $band $trim $v 1 $ns] $log]
+            if {!$ok} { keep_log $log }
         }
+        keep_log $nlog
     }
     if {!$ok && ![ngspice_ok [dc_start_deck $head $deck $band $trim $v 0 {}] $log]} {
         check_log $deck $log

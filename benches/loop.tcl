@@ -70,23 +70,39 @@ figure vref_v $vref
 # the N = 18 in-lock run, cut to 6.3 cycles, kept its count, sign and power (3.2771 mW) and
 # its last error (27.39 against 27.41 ps).
 set whole_opts [dict create reltol 1e-3 klu 1]
-# Each level's dwell: the first 1.6 ns (the run's start), the others 1.2 ns; the frequency is
-# read from 0.4 ns after the level's start to 0.05 ns before its end. Against the 2.0 ns
-# dwells before (the runs of the clean-clone CI of b12f252, schematic, read over the shorter
-# windows), the first level moved by at most 0.09 % and the later ones by at most 0.05 %.
-set dwell0 1.6e-9
-set dwell 1.2e-9
+# Each level's dwell: the frequency is read from 0.4 ns after the level's start to 0.05 ns
+# before its end, and that window must hold three rising edges of ck0 from any start phase
+# (3.3 periods of the slowest frequency expected); the first level dwells at least 1.6 ns (the
+# run's start), the others at least 1.4 ns. Against the 2.0 ns dwells before (the runs of the
+# clean-clone CI of b12f252, schematic, read over windows of these lengths), the first level
+# moved by at most 0.09 % and the later ones by at most 0.03 %. (A 1.2 ns dwell left two
+# edges in a window at 3.86 GHz.)
+proc osc_dwell {band first} {
+    global fcache
+    if {[info exists fcache($band)]} {
+        # a curve about a measured band: its lowest level runs about 7 % below f(vpre)
+        set f [expr {0.85 * $fcache($band)}]
+    } elseif {[info exists fcache(0)] && [info exists fcache(31)]} {
+        # a probe: the period is close to linear in the code
+        set p [expr {1.0 / $fcache(0) + $band / 31.0 * (1.0 / $fcache(31) - 1.0 / $fcache(0))}]
+        set f [expr {0.9 / $p}]
+    } elseif {$band >= 24} {
+        # band 31 before any is measured: near 1.1 GHz at ss_hot
+        return 3.4e-9
+    } else {
+        # band 0, the fastest: above 4.4 GHz at every corner
+        set f 4.0e9
+    }
+    set d [expr {0.45e-9 + 3.3 / $f}]
+    return [expr {max($first ? 1.6e-9 : 1.4e-9, $d)}]
+}
 set osc_runs 0
 set osc_wall 0.0
 # f at each vctrl level for one band; returns {f list, vreg list}
 proc osc {band levels} {
     global dir vdd osc_runs osc_wall trim whole_opts
-    # Slow bands dwell longer: with the re-cut ring band 31 runs near 1.1 GHz at ss_hot, and
-    # the window must hold three rising edges of ck0 from any start phase.
     set dwells {}
-    foreach v $levels {
-        lappend dwells [expr {$band >= 24 ? 3.4e-9 : ([llength $dwells] ? $::dwell : $::dwell0)}]
-    }
+    foreach v $levels { lappend dwells [osc_dwell $band [expr {![llength $dwells]}]] }
     incr osc_runs
     set tag osc_b${band}_[llength $levels]_$osc_runs
     set deck [file join $dir $tag.sp]
@@ -433,19 +449,29 @@ figure power_mw $power(18)
 # largest gap between the model's and the transistor loop's phase-step response, per cent of
 # the step (settling run; printed only when the loop locked before the step)
 if {[dict exists $s step_error_pct]} { figure step_error_pct [dict get $s step_error_pct] }
-# ngspice CPU time: each transient log's analysis time (operating points and the AC run, under a
-# second each, are not counted)
+# ngspice CPU time: each log's analysis time, in four parts: the oscillator runs, the settling
+# runs (with the behavioural ones), the in-lock runs, and the whole IP's operating points
+# (dcstart*: the last one and each attempt that failed; a failed one can cost a minute). The
+# other operating points and the AC run print no analysis time (under a second each).
 set cpu [dict create]
 foreach log [glob -nocomplain -directory $dir *.log] {
     set text [fcpll::slurp $log]
     if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> sec]} { continue }
     set name [file rootname [file tail $log]]
-    if {[string match osc_* $name]} { set k osc } elseif {[string match settle* $name]} { set k settle } else { set k inlock }
+    if {[string match osc_* $name]} {
+        set k osc
+    } elseif {[string match settle* $name]} {
+        set k settle
+    } elseif {[string match dcstart* $name]} {
+        set k start
+    } else {
+        set k inlock
+    }
     if {![dict exists $cpu $k]} { dict set cpu $k 0.0 }
     dict set cpu $k [expr {[dict get $cpu $k] + $sec}]
 }
 set total 0.0
-foreach k {osc settle inlock} {
+foreach k {osc settle inlock start} {
     if {![dict exists $cpu $k]} { puts stderr "no analysis time in the $k logs"; exit 3 }
     figure ${k}_cpu_min [expr {[dict get $cpu $k] / 60.0}]
     set total [expr {$total + [dict get $cpu $k]}]

@@ -329,10 +329,10 @@ set pace [measure measure.loop pace [file join $dir settle_pred.txt] --vdd $vdd 
     --out [file join $dir settle_pace.txt] \
     --dense 0:2e-9,[expr {[dict get $o tpre] - 100e-12}]:[expr {[dict get $o tpre] + 500e-12}]]
 dict for {k v} $pace { figure settle_$k $v }
-# The transistor settling decks use the KLU solver: on the first 80 ns of the tt settling deck
-# of the clean-clone CI of b12f252 (by hand, schematic) it gave the same time points, fb edges
-# within 0.002 ps, and 65 s of CPU against 86 and 118 s (two runs without it, a busy machine).
-dict set o klu 1
+# (The settling decks keep ngspice's own solver. With KLU the first 80 ns of the tt settling
+# deck of the clean-clone CI of b12f252 gave the same time points and fb edges within
+# 0.002 ps in 65 s of CPU against 86 and 118 s without it, but the paced run at ss_hot then
+# stopped at 181 ns, "timestep too small", where it had run through without it.)
 set o2ps $o
 dict set o pace [file join $dir settle_pace.txt]
 dict set o tmax 50e-12

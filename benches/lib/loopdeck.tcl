@@ -178,10 +178,12 @@ proc fcpll::loop_deck {dir o} {
     # largest step 2 ps without pacing: at 4 ps and more the transistor detector loses the time
     # step on its edges (doc/failures/loop-swap-operating-point.md, loop-settle-cost.md)
     if {[dict exists $o dc]} {
-        # (no .ic on a node that a source holds to ground: with them KLU stopped the settling
-        # deck at once, "KLU mode cannot create a new element ... for .ic")
+        # (with KLU, no .ic on a node that a source holds to ground: with them KLU stopped the
+        # settling deck at once, "KLU mode cannot create a new element ... for .ic")
         set held {}
-        foreach line $L { if {[regexp {^V\S+\s+(\S+)\s+0\s} $line -> node]} { lappend held [string tolower $node] } }
+        if {[opt $o klu 0]} {
+            foreach line $L { if {[regexp {^V\S+\s+(\S+)\s+0\s} $line -> node]} { lappend held [string tolower $node] } }
+        }
         set ic ".ic"
         foreach e [dict get $o dc] {
             lassign [split $e =] node value

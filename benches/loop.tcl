@@ -332,7 +332,8 @@ dict for {k v} $pace { figure settle_$k $v }
 # (The settling decks keep ngspice's own solver. With KLU the first 80 ns of the tt settling
 # deck of the clean-clone CI of b12f252 gave the same time points and fb edges within
 # 0.002 ps in 65 s of CPU against 86 and 118 s without it, but the paced run at ss_hot then
-# stopped at 181 ns, "timestep too small", where it had run through without it.)
+# stopped at 181 ns, "timestep too small" (without KLU it ran through in the clean-clone CI of
+# b12f252).)
 set o2ps $o
 dict set o pace [file join $dir settle_pace.txt]
 dict set o tmax 50e-12

@@ -124,6 +124,18 @@ proc fcpll::keep_log {log} {
     file rename -force $log [file join [file dirname $log] dcstart_try$k.log]
 }
 
+# Run one operating-point deck of dc_start and say whether it converged; a deck whose text
+# failed before in this folder is not run again (0), and a failed run keeps its log.
+proc fcpll::op_try {dir deck log} {
+    variable op_failed
+    set key [list $dir [slurp $deck]]
+    if {[info exists op_failed] && $key in $op_failed} { return 0 }
+    if {[ngspice_ok $deck $log]} { return 1 }
+    lappend op_failed $key
+    keep_log $log
+    return 0
+}
+
 # One operating-point deck of dc_start; returns the deck's path
 proc fcpll::dc_start_deck {head deck band trim v ring_on nodeset} {
     set L $head
@@ -169,24 +181,24 @@ proc fcpll::dc_start {dir o} {
     # nanoseconds.
     # (each attempt that fails, and each neighbour's point, keeps its log under its own name,
     # dcstart_try<k>.log, so that a bench that adds up its logs' analysis times counts them)
+    # (a ring-on point that failed once is not tried again in the same folder: the same deck
+    # fails the same way, and a failed attempt can cost a minute or more)
     set deck [file join $dir dcstart.sp]
     set log [file join $dir dcstart.log]
-    set ok [ngspice_ok [dc_start_deck $head $deck $band $trim $v 1 {}] $log]
+    set ok [op_try $dir [dc_start_deck $head $deck $band $trim $v 1 {}] $log]
     if {!$ok} {
-        keep_log $log
         set near [expr {$band > 0 ? $band - 1 : 1}]
         set ndeck [file join $dir dcstart_near.sp]
         set nlog [file join $dir dcstart_near.log]
-        if {[ngspice_ok [dc_start_deck $head $ndeck $near $trim $v 1 {}] $nlog]} {
+        if {[op_try $dir [dc_start_deck $head $ndeck $near $trim $v 1 {}] $nlog]} {
             set ns {}
             foreach e [op_nodes $nlog] {
                 lassign [split $e =] node value
                 if {![regexp {^xtop\.xbank\.|^b[0-4]$} $node]} { lappend ns "v($node)=$value" }
             }
-            set ok [ngspice_ok [dc_start_deck $head $deck $band $trim $v 1 $ns] $log]
-            if {!$ok} { keep_log $log }
+            keep_log $nlog
+            set ok [op_try $dir [dc_start_deck $head $deck $band $trim $v 1 $ns] $log]
         }
-        keep_log $nlog
     }
     if {!$ok && ![ngspice_ok [dc_start_deck $head $deck $band $trim $v 0 {}] $log]} {
         check_log $deck $log

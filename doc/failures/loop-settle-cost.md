@@ -147,3 +147,63 @@
   (oscillator about 6 and in-lock about 10 core-minutes a corner) are now most of the cost and
   need their own cut (their 1.5 ps cap with the ring running; the N = 18 run's ten cycles that
   the power figure reads) to reach about 15 core-minutes a corner.
+
+## Third round: the whole-IP runs, the settling run's length, the operating points
+
+Aim: at most 12-15 core-minutes a corner with the same rows. The clean-clone CI of b12f252
+gave 36.9 core-minutes at tt (oscillator runs 8.6, settling run 12.8, in-lock runs 15.6). Runs
+by hand below are the decks of that CI at tt (schematic) run again on a machine running 12-20
+ngspice on 8 cores, so their CPU seconds are high and vary by up to 40 % from run to run; time
+points and Newton iterations are compared where the seconds are not.
+
+- KLU (`.options klu`) on the six-level oscillator run of band 3: the same frequencies to eight
+  digits. Kept on the whole-IP runs (oscillator and in-lock).
+- reltol 1e-3 in place of 1e-4 on the same run: frequencies within 0.004 % (4.01310 against
+  4.01297 GHz at vpre), 29 886 Newton iterations against 32 600, the same time points (8 048
+  against 8 055: the step sits at the 1.5 ps cap throughout). Kept. With KLU and 1e-3 the N = 18
+  in-lock run cut to 6.3 cycles kept its count (18), its correction's sign, its power
+  (3.2771 mW read over its last four cycles, as the CI run cut the same way) and its last error
+  (27.39 against 27.41 ps).
+- A 3 ps largest step on the oscillator run (KLU, 1e-3): stopped at 0.12 ns, "timestep too
+  small" at vdd. Dropped; the cap stays 1.5 ps.
+- The N = 18 in-lock run: 6.3 reference cycles in place of 10.3, the power over the last four
+  cycles (measure.inlock). The CI runs at tt and ss_hot, cut to 6.3 cycles and read so, gave
+  3.2771 and 3.1725 mW against 3.2756 and 3.1728 mW over the last eight of 10.3 (0.05 % and
+  0.01 %): the regulator's start is over within two cycles of the first reference edge. Kept.
+- The oscillator dwells, read from the CI runs' waveforms over shorter windows: the first level
+  1.6 ns (window 0.4-1.55 ns) moved f by at most 0.09 % against the 2.0 ns dwell (slow bands
+  with three edges in the window aside), the later levels 1.4 ns (0.4-1.35 ns) by at most
+  0.03 %. A first try with 1.2 ns for the later levels stopped the bench at tt: two rising edges
+  in a 0.75 ns window at 3.86 GHz (measure.osc needs three). Kept: each level dwells at least
+  1.6 ns (first) or 1.4 ns (later), and longer where 3.3 periods of its expected frequency (from
+  the band's probe, or the period's line between bands 0 and 31 for a probe) need it; bands at
+  24 and above before band 31 is measured keep 3.4 ns.
+- The band search: a probe that fails to halve the pair is followed by its neighbour before a
+  bisection (the period's line lands next to the answer). Over the 18 cases of the search's
+  check, 61 probes against 68, the answers unchanged. At tt it leaves out the probe of band 17
+  that the CI's search made after band 3 (20 s of CPU there).
+- KLU on the settling deck: on its first 80 ns at tt it gave the same 27 548 time points and fb
+  edges within 0.0013 ps, in 65 s of CPU against 86 and 118 s without it (two runs, a busy
+  machine). It needs the .ic entries on nodes that a source holds to ground left out ("KLU mode
+  cannot create a new element ... for .ic"). In the bench at ss_hot the paced run with KLU
+  stopped at 181 ns ("timestep too small", trouble at the trim source Vt0's branch), so KLU was
+  taken off the settling decks; the paced run without KLU then stopped at ss_hot as well
+  (193.26 ns, 0.26 ns after a reference edge, the same node), where the CI of b12f252 had run
+  through. So KLU is not shown to be the cause; the settling decks were not run with KLU again.
+- The settling run's length: the phase step at the behavioural loop's predicted lock plus the
+  50 held cycles plus 15 cycles (at the latest at 160.5 cycles, as before), and 32 cycles after
+  it in place of 44. The behavioural loop locks later than the transistor loop: tt 269 against
+  233 ns, ss_hot 445 against 357 ns in the CI of b12f252; in this round's runs 241 ns (tt) and
+  441 ns (ss_hot) predicted. The largest gap to the model came at cycle 5 (tt) and 4 (ss_hot)
+  after the step in the CI runs, the same figures over 32 cycles as over 44. At ss_hot the step
+  stays at 160.5 cycles (441 ns + 65 cycles is later). At tt the step comes at 503 ns in place of
+  663 ns, so the static phase error is the mean over cycles 70-120 in place of 110-160, and the
+  loop is still settling there: -1.86 ps in this round's tt run against -0.62 ps over 110-160 in
+  the CI (the transistor loop locked at 233.01 ns in both). The limit is 15 ps; the figure now
+  reads the settling tail nearer the lock, as at ss_hot already (lock at 357 ns, step at 663 ns).
+- The whole IP's operating points (fcpll::dc_start): at tt the ring-on point of band 0 fails
+  (singular matrix at the ring's device nodes, gmin and source stepping and the transient
+  operating point all fail), then band 1's point as a nodeset fails too, and the ring-off point
+  serves: 95.7 s and 60.8 s of CPU lost in this round's tt run. Before, the first failed log was
+  overwritten and the second counted among the in-lock runs; now each failed attempt keeps its
+  log (dcstart_try<k>.log) and the bench counts them as start_cpu_min. Not cut yet.

@@ -320,13 +320,17 @@ dict set o tstop [expr {$step_at + $step_tail / $fref}]
 # settling run then carries breakpoints every 5 ps through a window about each predicted edge
 # (widened by half its distance from the reference edge, where the transistor loop strays most
 # from the prediction), through the first 2 ns and about the preset's release, and a largest
-# step of 50 ps elsewhere. Where that run stops (an fb edge outside its window), the settling
-# run is made again at the 2 ps cap throughout, and settle_paced says which run gave the figures.
+# step of 50 ps elsewhere. Each window runs from 70 ps before the edge to 400 ps after a rising
+# edge and 250 ps after a falling one: at ss_hot the paced run stopped twice 260 ps after a
+# rising reference edge, 10 ps past the end of a 250 ps window (181.26 and 193.26 ns; the
+# detector acts on rising edges, and its reset and stacks settle later at the slow, hot
+# corner). Where that run stops anyway, the settling run is made again at the 2 ps cap
+# throughout, and settle_paced says which run gave the figures.
 set pred [dict merge $o [dict create swap {} icp $icp tmax 20e-12 out [file join $dir settle_pred.txt]]]
 fcpll::write [file join $dir settle_pred.sp] [fcpll::loop_deck $dir $pred]
 fcpll::ngspice [file join $dir settle_pred.sp] [file join $dir settle_pred.log]
 set pace [measure measure.loop pace [file join $dir settle_pred.txt] --vdd $vdd \
-    --out [file join $dir settle_pace.txt] \
+    --out [file join $dir settle_pace.txt] --post 400e-12 --post-fall 250e-12 \
     --dense 0:2e-9,[expr {[dict get $o tpre] - 100e-12}]:[expr {[dict get $o tpre] + 500e-12}]]
 dict for {k v} $pace { figure settle_$k $v }
 # (The settling decks keep ngspice's own solver. With KLU the first 80 ns of the tt settling

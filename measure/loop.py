@@ -25,13 +25,13 @@ step_at), and only where the loop was locked before the step, it also prints
 It never prints a figure the waveform does not hold: with too few edges it exits non-zero.
 
     python3 -m measure.loop pace FILE --vdd 0.7 --out TIMES [--dense T0:T1,...]
-        [--pre S --post S --share X --spacing S]
+        [--pre S --post S --post-fall S --share X --spacing S]
 
 reads a predicted run of the loop (the behavioural loop from the same start) and writes the
 times at which the settling run places a breakpoint, one a line: every `spacing` (5 ps) through
 a window about each edge, rising and falling, of ref and of fb, from `pre` (70 ps) before its
-mid-point to `post` (250 ps) after it, each fb window widened on both sides by `share` (0.5) of
-that edge's distance from the nearest reference edge of the same direction (the transistor
+mid-point to `post` (250 ps) after it (`post-fall` after a falling edge, default `post`), each
+fb window widened on both sides by `share` (0.5) of that edge's distance from the nearest reference edge of the same direction (the transistor
 loop's fb strays from the prediction most where the error is large), and through each dense
 span given. It prints pace_windows (after merging), pace_paced_ns (their total length) and
 pace_points. The windows hold the time step short where the transistor detector switches
@@ -116,12 +116,13 @@ def step_figures(columns, vdd, step_at, step_s, static_s, p):
     }
 
 
-def pace_windows(columns, vdd, dense=(), pre=70e-12, post=250e-12, share=0.5):
+def pace_windows(columns, vdd, dense=(), pre=70e-12, post=250e-12, share=0.5, post_fall=None):
     """Merged windows [(t0, t1), ...] about every edge of ref and fb in a predicted run, and
-    about the dense spans given; see the module's text."""
+    about the dense spans given; see the module's text. post_fall (default: post) is the part
+    after a falling edge."""
     t = columns["time"]
     spans = [(float(a), float(b)) for a, b in dense]
-    for edge in ("rise", "fall"):
+    for edge, post in (("rise", post), ("fall", post if post_fall is None else post_fall)):
         ref = waves.crossings(t, columns["v(ref)"], vdd / 2, edge)
         fb = waves.crossings(t, columns["v(fb)"], vdd / 2, edge)
         if len(ref) < 2 or len(fb) < 2:
@@ -160,6 +161,7 @@ def pace_main(argv):
     ap.add_argument("--dense", default="")
     ap.add_argument("--pre", type=float, default=70e-12)
     ap.add_argument("--post", type=float, default=250e-12)
+    ap.add_argument("--post-fall", type=float)
     ap.add_argument("--share", type=float, default=0.5)
     ap.add_argument("--spacing", type=float, default=5e-12)
     a = ap.parse_args(argv)
@@ -172,7 +174,7 @@ def pace_main(argv):
             columns = waves.read_wrdata(a.file)
         except OSError as err:
             raise ValueError(str(err)) from err
-        w = pace_windows(columns, a.vdd, dense, a.pre, a.post, a.share)
+        w = pace_windows(columns, a.vdd, dense, a.pre, a.post, a.share, a.post_fall)
         pts = pace_points(w, a.spacing)
         with open(a.out, "w") as handle:
             handle.write("".join(f"{x:.6e}\n" for x in pts))

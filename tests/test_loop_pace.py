@@ -74,3 +74,14 @@ def test_no_fb_edges_fails(tmp_path):
     f.write_text("time v(ref) v(fb)\n0 0 0\n1e-9 0.7 x\n")
     assert loop.main(["pace", str(f), "--vdd", "0.7", "--out", str(tmp_path / "p.txt")]) == 2
     assert loop.main(["pace", str(tmp_path / "none.txt"), "--vdd", "0.7", "--out", str(tmp_path / "p.txt")]) != 0
+
+
+def test_rising_and_falling_windows_end_apart():
+    c, mid = run([0.0] * 4)
+    w = loop.pace_windows(c, VDD, post=400e-12, post_fall=250e-12)
+    assert w[0][1] == pytest.approx(mid[0] + 400e-12, abs=0.5e-12)
+    assert w[1][1] == pytest.approx(mid[0] + T / 2 + 250e-12, abs=0.5e-12)
+    # swapped, the falling window is the longer one
+    w = loop.pace_windows(c, VDD, post=250e-12, post_fall=400e-12)
+    assert w[0][1] == pytest.approx(mid[0] + 250e-12, abs=0.5e-12)
+    assert w[1][1] == pytest.approx(mid[0] + T / 2 + 400e-12, abs=0.5e-12)

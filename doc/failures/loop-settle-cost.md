@@ -190,6 +190,14 @@ points and Newton iterations are compared where the seconds are not.
   taken off the settling decks; the paced run without KLU then stopped at ss_hot as well
   (193.26 ns, 0.26 ns after a reference edge, the same node), where the CI of b12f252 had run
   through. So KLU is not shown to be the cause; the settling decks were not run with KLU again.
+- Both ss_hot stops came 10 ps past the end of a window: 181.26 and 193.26 ns, each 250 ps after
+  the mid-point of a rising reference edge (181.01 and 193.01 ns), fb predicted 123 ps early at
+  the second, so the window's end was the reference edge's (the prediction's edges and the pacing
+  file of that run, read by hand). The detector acts on rising edges, and at the slow, hot corner
+  its reset and stacks were still moving when the step grew. The windows now run 400 ps after
+  a rising edge and 250 ps after a falling one (measure.loop pace, --post and --post-fall). With
+  the 250 ps windows the ss_hot bench lost 350 s of CPU to the stopped paced run and spent
+  1050 s on the 2 ps run (step at 663 ns, 791 ns long), on a machine running 12-14 ngspice.
 - The settling run's length: the phase step at the behavioural loop's predicted lock plus the
   50 held cycles plus 15 cycles (at the latest at 160.5 cycles, as before), and 32 cycles after
   it in place of 44. The behavioural loop locks later than the transistor loop: tt 269 against
@@ -206,4 +214,10 @@ points and Newton iterations are compared where the seconds are not.
   operating point all fail), then band 1's point as a nodeset fails too, and the ring-off point
   serves: 95.7 s and 60.8 s of CPU lost in this round's tt run. Before, the first failed log was
   overwritten and the second counted among the in-lock runs; now each failed attempt keeps its
-  log (dcstart_try<k>.log) and the bench counts them as start_cpu_min. Not cut yet.
+  log (dcstart_try<k>.log) and the bench counts them as start_cpu_min. In that run the same two
+  decks (band 0 and band 1 with the ring on, vctrl 0.35 V) failed again for the band 1 probe
+  (60.1 and 59.5 s): 4.6 core-minutes of the 26.5 went to failed operating points. A deck whose
+  text failed once in the bench's folder is now not run again (fcpll::op_try), which leaves the
+  first two failures (about 2.6 core-minutes at tt). Next: why the ring-on point of bands 0 and 1
+  fails at tt (singular matrix at the ring's device nodes), or a cheaper failure (the transient
+  operating point, the last of ngspice's attempts, left out of these decks).

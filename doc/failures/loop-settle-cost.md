@@ -221,3 +221,35 @@ points and Newton iterations are compared where the seconds are not.
   first two failures (about 2.6 core-minutes at tt). Next: why the ring-on point of bands 0 and 1
   fails at tt (singular matrix at the ring's device nodes), or a cheaper failure (the transient
   operating point, the last of ngspice's attempts, left out of these decks).
+
+Results, `FCPLL_JOBS=1 signoff sim signoff/fcpll.toml loop --corner C` (one ngspice at a time;
+signoff and .ci/run do not set FCPLL_JOBS, so without it the settling run goes on beside the
+others), schematic. tt on 6a44f5b; ss_hot and ff_cold on 6a44f5b as well (the later commits
+change comments and this note only). The machine ran 12-14 ngspice on 8 cores for most of
+these runs (load 5-6 for the last part of the tt run), so the minutes are high against a quiet
+machine:
+
+| corner | locked | lock | static error | step error | power | osc | settle | in-lock | start | total |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 233.01 ns | 1.863 ps | 10.65 % | 3.256 mW | 4.74 | 7.34 (paced) | 7.47 | 1.62 | 21.17 |
+| ss_hot | 1 | 357.01 ns | 3.620 ps | 12.21 % | 2.996 mW | 4.99 | 13.72 (paced) | 8.09 | 0.01 | 26.81 |
+| ff_cold | 1 | 181.01 ns | 1.065 ps | 13.31 % | 3.909 mW | 5.09 | 15.77 (2 ps fallback) | 9.46 | 0.02 | 30.34 |
+
+(minutes are core-minutes, the bench's osc_, settle_, inlock_, start_ and cpu_min_total.)
+Against the clean-clone CI of b12f252 (tt: 233.01 ns, 0.62 ps, 13.4 %, 3.28 mW, 36.9 core-
+minutes; ss_hot: 357.01 ns, 3.62 ps, 12.1 %) and the ff_cold run of 4e6b63e by signoff sim
+(1.22 ps, 12.58 %, 3.910 mW, the 2 ps fallback as well). The tt static error moved from 0.62 to
+1.86 ps with the earlier step (above); the other rows hold. A first tt run on b9e126d (250 ps
+windows, failed operating points tried again) gave 26.48 core-minutes (osc 4.97, settle 8.63,
+in-lock 8.27, start 4.62) and the same lock, 1.862 ps, 10.65 %, 3.256 mW.
+
+The aim of 12-15 core-minutes a corner is not met: 21-30 on this machine. What is left:
+- ff_cold: the paced run stops inside a window (22.00 ns this time, 21 ps after a predicted fb
+  edge, steps under 2 ps there) and the 2 ps run costs 15 minutes; the breakpoint restarts at
+  ff_cold are the open cause (second round above).
+- ss_hot: the paced run holds its 160.5 cycles before the step (the predicted lock is late,
+  445 ns), 13.7 minutes; KLU on the settling decks (about a quarter less on 80 ns at tt) is
+  the next thing to run at ss_hot, now that the 400 ps windows let the paced run through.
+- The in-lock runs (two of 6.3 cycles, about 210-270 s each) and the oscillator runs (about
+  5 minutes) are near their floor with the 1.5 ps cap.
+- tt: the two failed ring-on operating points of bands 0 and 1 (1.6 core-minutes).

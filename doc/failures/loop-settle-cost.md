@@ -248,8 +248,12 @@ The aim of 12-15 core-minutes a corner is not met: 21-30 on this machine. What i
   edge, steps under 2 ps there) and the 2 ps run costs 15 minutes; the breakpoint restarts at
   ff_cold are the open cause (second round above).
 - ss_hot: the paced run holds its 160.5 cycles before the step (the predicted lock is late,
-  445 ns), 13.7 minutes; KLU on the settling decks (about a quarter less on 80 ns at tt) is
-  the next thing to run at ss_hot, now that the 400 ps windows let the paced run through.
+  445 ns), 13.7 minutes. KLU on it, run by hand afterwards (the bench's ss_hot settling deck
+  of 6a44f5b with `klu` and without the source-held .ic entries): it ran through, and read by
+  measure.loop with the same parameters gave the same lock (357.011 ns), static error (-3.4754
+  against -3.4754 ps) and step error (12.2073 % both), in 492 s of CPU against 821 s in the
+  bench (a lighter machine by then, load about 5 against 12-14). The bench does not use it yet:
+  it was not run in the bench at any corner, nor on the 2 ps fallback.
 - The in-lock runs (two of 6.3 cycles, about 210-270 s each) and the oscillator runs (about
   5 minutes) are near their floor with the 1.5 ps cap.
 - tt: the two failed ring-on operating points of bands 0 and 1 (1.6 core-minutes).

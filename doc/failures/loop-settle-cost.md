@@ -189,7 +189,7 @@ points and Newton iterations are compared where the seconds are not.
   stopped at 181 ns ("timestep too small", trouble at the trim source Vt0's branch), so KLU was
   taken off the settling decks; the paced run without KLU then stopped at ss_hot as well
   (193.26 ns, 0.26 ns after a reference edge, the same node), where the CI of b12f252 had run
-  through. So KLU is not shown to be the cause; the settling decks were not run with KLU again.
+  through. So KLU is not shown to be the cause; the bench's settling decks were not run with KLU again.
 - Both ss_hot stops came 10 ps past the end of a window: 181.26 and 193.26 ns, each 250 ps after
   the mid-point of a rising reference edge (181.01 and 193.01 ns), fb predicted 123 ps early at
   the second, so the window's end was the reference edge's (the prediction's edges and the pacing

@@ -6,7 +6,7 @@
 #   band      5-bit band code (0..31)           n      division ratio 12, 14, 16, 18
 #   vforce    list of vctrl levels: vctrl is driven through 10 ohm in a staircase, one level
 #             every `dwell` seconds (the pump's output is overdriven; used to measure f(vctrl))
-#   dwell     seconds a level                   vic    vctrl's start value (closed loop)
+#   dwell     seconds a level (or a list, one a level)    vic    vctrl's start value (closed loop)
 #   vreg      the regulated supply's start value (the 1 nF regulator cap starts charged)
 #   tref1     first reference edge (no reference when absent: ref held low)
 #   rstb_t    divider reset released at this time (held in reset when absent)
@@ -15,16 +15,22 @@
 #   ic        more .ic entries, a list of "node=value"
 #   trim      regulator reference trim code (default 4, 3'b100)
 #   tmax      the largest time step (default 1.5 ps: at 2 ps the time step stalled at ff_cold)
+#   reltol    the relative tolerance (default 1e-4)
+#   klu       1: the KLU sparse solver (default 0, ngspice's own); the same time points and
+#             waveforms to nine digits on an oscillator deck at tt, in less time
 #   stop_fb   stop the run at the first time point after this time where fb is above VDD/2
 #             (the data then end just past that fb edge; absent: run to tstop)
 
 namespace eval fcpll {}
 
+# A staircase through `levels`, each held `dwell` seconds (one value for every level, or a
+# list of one a level).
 proc fcpll::pwl_steps {levels dwell {edge 20e-12}} {
+    if {[llength $dwell] == 1} { set dwell [lrepeat [llength $levels] $dwell] }
     set pts [list 0 [lindex $levels 0]]
     set t 0.0
-    foreach v [lrange $levels 1 end] {
-        set t [expr {$t + $dwell}]
+    foreach v [lrange $levels 1 end] d [lrange $dwell 0 end-1] {
+        set t [expr {$t + $d}]
         lappend pts [expr {$t - $edge}] [lindex $pts end] $t $v
     }
     return "PWL([join $pts { }])"
@@ -55,7 +61,7 @@ proc fcpll::top_deck {dir o} {
     set L [list "* fcpll: the whole transistor IP, band $band, N = $n"]
     lappend L {*}[header $dir]
     lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
-    lappend L ".options method=trap reltol=1e-4"
+    lappend L ".options method=trap reltol=[opt $o reltol 1e-4][expr {[opt $o klu 0] ? { klu} : {}}]"
     # supply through 0.1 ohm with the chip grid's local decoupling at the pin (without it the
     # pin is a node of 1e-17 s and the time step stalls: doc/failures/loop-swap-operating-point.md)
     lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}"
@@ -111,6 +117,25 @@ proc fcpll::top_deck {dir o} {
     return [join $L \n]
 }
 
+# Move a log that a later run would overwrite to dcstart_try<k>.log (k counts up in the folder).
+proc fcpll::keep_log {log} {
+    set k 1
+    while {[file exists [file join [file dirname $log] dcstart_try$k.log]]} { incr k }
+    file rename -force $log [file join [file dirname $log] dcstart_try$k.log]
+}
+
+# Run one operating-point deck of dc_start and say whether it converged; a deck whose text
+# failed before in this folder is not run again (0), and a failed run keeps its log.
+proc fcpll::op_try {dir deck log} {
+    variable op_failed
+    set key [list $dir [slurp $deck]]
+    if {[info exists op_failed] && $key in $op_failed} { return 0 }
+    if {[ngspice_ok $deck $log]} { return 1 }
+    lappend op_failed $key
+    keep_log $log
+    return 0
+}
+
 # One operating-point deck of dc_start; returns the deck's path
 proc fcpll::dc_start_deck {head deck band trim v ring_on nodeset} {
     set L $head
@@ -154,20 +179,25 @@ proc fcpll::dc_start {dir o} {
     # neighbouring band's point as a .nodeset; then the ring disabled, held by its enable clamp:
     # the regulator then starts unloaded and takes up the ring's current in the first
     # nanoseconds.
+    # (each attempt that fails, and each neighbour's point, keeps its log under its own name,
+    # dcstart_try<k>.log, so that a bench that adds up its logs' analysis times counts them)
+    # (a ring-on point that failed once is not tried again in the same folder: the same deck
+    # fails the same way, and a failed attempt can cost a minute or more)
     set deck [file join $dir dcstart.sp]
     set log [file join $dir dcstart.log]
-    set ok [ngspice_ok [dc_start_deck $head $deck $band $trim $v 1 {}] $log]
+    set ok [op_try $dir [dc_start_deck $head $deck $band $trim $v 1 {}] $log]
     if {!$ok} {
         set near [expr {$band > 0 ? $band - 1 : 1}]
         set ndeck [file join $dir dcstart_near.sp]
         set nlog [file join $dir dcstart_near.log]
-        if {[ngspice_ok [dc_start_deck $head $ndeck $near $trim $v 1 {}] $nlog]} {
+        if {[op_try $dir [dc_start_deck $head $ndeck $near $trim $v 1 {}] $nlog]} {
             set ns {}
             foreach e [op_nodes $nlog] {
                 lassign [split $e =] node value
                 if {![regexp {^xtop\.xbank\.|^b[0-4]$} $node]} { lappend ns "v($node)=$value" }
             }
-            set ok [ngspice_ok [dc_start_deck $head $deck $band $trim $v 1 $ns] $log]
+            keep_log $nlog
+            set ok [op_try $dir [dc_start_deck $head $deck $band $trim $v 1 $ns] $log]
         }
     }
     if {!$ok && ![ngspice_ok [dc_start_deck $head $deck $band $trim $v 0 {}] $log]} {

@@ -1,0 +1,119 @@
+# fcpll datasheet
+
+fcpll is a transmit-side forwarded-clock PLL for a die-to-die link on ASAP7 (predictive
+FinFET, pre-layout). It multiplies a 250 MHz reference by N = 12, 14, 16 or 18 and gives you
+3.0 to 4.5 GHz in quadrature (ck0, ck90, ck180, ck270) at the clock driver's input, from
+0.70 V +-5 % at 0 to 100 C. Your receiver tracks the random jitter that the lanes share, but
+not reference spur, supply-induced jitter or quadrature skew: those three are what fcpll is
+designed for.
+
+Every analog block is a hand-written transistor netlist (blocks/), simulated in ngspice as
+schematic; nothing analog is drawn on ASAP7, so the table of margins with doubled wire loads
+stands in for layout. The controller (rtl/) is synthesisable SystemVerilog clocked by the
+reference and goes through the kit's stock OpenROAD flow.
+
+## The design
+
+- **Ring**: four pseudo-differential stages on a regulated supply (vreg, about 0.55 V). Each
+  stage's current comes from PMOS current-source heads, one fixed and one set by a degenerated
+  vctrl transconductor, so the gain holds within about 1.1:1 over the vctrl window. A 5-bit
+  band bank of capacitors on the eight ring nodes sets the band; band 0 is the fastest.
+- **Regulator**: a PMOS pass device with an OTA, and a feed-forward transconductor taken from
+  a replica of the pass device that cancels the pass device's ripple. Its reference vref comes
+  from a trimmed ladder (I x R) fed by the bias block.
+- **Loop**: a NAND phase-frequency detector with an in-window output (inwin), a current-steering
+  charge pump with a replica amplifier that holds its dump node at vctrl, a second-order filter
+  (R1 7.07 kohm, C1 12 pF, C2 0.39 pF), and window comparators (vc_lo, vc_hi) at vlo and vhi.
+- **Dividers**: a TSPC divide-by-2 on a tap of p0, then divn (6 to 9), restored to VDD for the
+  detector.
+- **Outputs**: four buffers (pre-drivers on vreg, the last stage on VDD) drive ck0 = p0,
+  ck90 = p2, ck180 = n0 and ck270 = n2; four dummies load p1, p3, n1 and n3 alike.
+- **Controller**: a start-up sequencer, band search, regulator trim, lock and loss-of-lock
+  detection and a small register block.
+
+## Operating conditions
+
+| item | value |
+|---|---|
+| reference | 250 MHz, 0 to VDD, edges of about 20 ps |
+| N | 12, 14, 16, 18 (set in register N) |
+| output | 3.0 to 4.5 GHz, four phases, 0 to VDD, into an inverter of 16 + 16 fins each |
+| VDD | 0.665 to 0.735 V (0.70 V +-5 %) |
+| temperature | 0 to 100 C |
+| corners judged | tt (0.70 V, 25 C), ss_hot (ss, 0.665 V, 100 C), ff_cold (ff, 0.735 V, 0 C); the range rows at 0 and 100 C at every corner |
+| passives | R and C +-20 % (x1.2 at ss_hot, x0.8 at ff_cold; the model also takes the two crossed pairs) |
+| wire load | 0.15 fF on every local net |
+
+## Pins
+
+| pin | direction | what it is |
+|---|---|---|
+| ref | in | 250 MHz reference |
+| en_reg, en_ring, en_loop | in | enables, in the sequencer's order: bias and regulator, ring, then detector, pump and comparators |
+| preset | in | ties vctrl to vpre through the pump's switch while high |
+| rstb | in | divider reset, active low |
+| m1, m0 | in | divn ratio 6 + m, so N = 2 (6 + m) |
+| b4..b0 | in | band code, 0 the fastest band, 31 the slowest |
+| trim2..trim0 | in | regulator reference trim, 3'b100 by default |
+| ck0, ck90, ck180, ck270 | out | quadrature clocks to the clock driver |
+| fb | out | divided clock at the detector (for observation) |
+| inwin, vc_lo, vc_hi | out | status to the controller |
+| vctrl, vreg | analog | test points: loop control voltage, regulated ring supply |
+| vdd, vss | supply | |
+
+The controller (fcpll_ctrl) drives en_reg, en_ring, en_loop, preset, rstb, m, b and trim from
+ref_clk, fb, inwin, vc_lo and vc_hi, and has an 8-bit register port (addr, wdata, we, rdata)
+with lock and cal_fail outputs.
+
+## Registers
+
+| addr | name | bits | reset | what it does |
+|---|---|---|---|---|
+| 0 | N | [4:0] N | 16 | write 12, 14, 16 or 18; another value is refused, N is kept and the status bit n_error is set. A new N resets the dividers and starts a new band search |
+| 1 | BAND | [7] hold, [4:0] band | 0, 16 | reads the band in use; a write loads the band, and with hold = 1 skips the search and re-centring |
+| 2 | TRIM | [2:0] trim | 4 | reads the regulator trim; a write loads it |
+| 3 | STATUS | [4] calibrating, [3] n_error, [2] cal_fail, [1] loss_seen, [0] lock | 0 | write 1 to bit 1 or 3 to clear it |
+| 4 | CEILING | [2:0] | 5 | highest trim code the search may use (keeps 100 mV of dropout at 0.95 VDD) |
+
+## Start-up and calibration
+
+1. **Bias** (3072 reference cycles, 12.3 us): en_reg rises; the bias block, ladder and regulator
+   settle (vreg settles behind its filtered reference in about 6 us at tt and 9 us at ss_hot).
+2. **Ring** (64 cycles): en_ring rises with vctrl preset to vpre; the dividers are held in
+   reset for the first 8.
+3. **Band search**: a binary search of the 32 bands at vpre, counting fb over 1024 reference
+   cycles a probe after 64 cycles of settling, then the nearer of the two neighbours.
+4. **Trim**, only when the target lies beyond band 0 or band 31: the loop closes at the limit
+   band; if vctrl then sits at a window edge, the trim steps one code (up to CEILING) and the
+   search runs again. When the trim runs out, cal_fail is set and held.
+5. **Track**: en_loop rises and preset falls. lock is set after 256 reference cycles in
+   window with no slip. In lock, if vctrl stays beyond vlo or vhi for 64 cycles, the band
+   moves one step toward the middle of the window (re-centring), and the window is ignored
+   for 256 cycles after it, so the move is not read as loss of lock. A slip, or 8 cycles out
+   of window, sets loss and starts a new search.
+
+## Results
+
+The figures at three corners, each with its source and run, are in the README's results table;
+this round's runs are not yet entered here (see the pending list).
+
+## Plots
+
+| plot | what it shows | source |
+|---|---|---|
+| doc/plots/tuning.png | f(vctrl) of every band at tt | tuning bench, schematic |
+| doc/plots/lock.png | the settling run's lock transient at tt | loop bench, schematic with behavioural ring and dividers |
+| doc/plots/phase_noise.png | phase noise by source at tt | model bench, model estimate |
+| doc/plots/isf.png | the ring's impulse sensitivity at tt | model bench, schematic |
+| doc/plots/controller_layout.png | the controller after the stock ASAP7 flow | flow bench |
+
+The plots are made by measure/plots.py (tuning, lock), the model bench (phase noise,
+impulse sensitivity) and flow/layout_png.py (layout).
+
+## What is estimated
+
+ngspice's devices are silent in transient, so random jitter and phase noise are estimates:
+the model adds the .noise spectra of the pump, detector, R1 and regulator, the ring's phase
+noise from its impulse sensitivity, and an assumed 30 fs an edge for the dividers, and never
+takes the ring better than an oscillator of FoM -153 dB at 1 MHz. The reference's own noise
+is excluded.

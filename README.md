@@ -123,28 +123,32 @@ Core-minutes per corner (ngspice CPU seconds summed, one thread a run), each ben
 
 | bench | core-minutes per corner | what the time goes to |
 |---|---|---|
-| tuning | 8.6-12.6 per corner and temperature (two temperatures a corner) | one operating point a band; 0.20 and 0.50 V in all 32 bands, five points in the bands that hold 3.0-4.5 GHz; one trim run |
-| loop | 24.6 (tt), 31.95 (ff_cold, where the paced run falls back to the 2 ps cap) | oscillator runs 6.2, settling run 8.0 (paced), in-lock transistor runs 10.4 (tt) |
-| model | 6.1-8.6 | band scan at three codes, Kvco at three levels on the ring and its regulator, C(vctrl), .noise runs, two kicked transients of the impulse-sensitivity run |
-| quadrature | 10.4-11.8 | 30 seeds at 4.0 and 4.5 GHz |
-| supply | 7.1-7.3 | band search and one open-loop ripple run |
-| regulator | 5.0-6.8 | one ripple cycle after 12 ns, ten seeds, two line runs |
-| spur | 6.8-7.2 | charge balance, spur and the 30-seed loop at three vctrl points |
+| tuning | 2.9-5.7 per corner and temperature (two temperatures a corner) | one operating point a band; 0.20 and 0.50 V in all 32 bands, 0.25, 0.35 and 0.45 V in the bands that hold 3.0-4.5 GHz, one trim run; each run to just past its fourth rising edge at a 3-6 ps step |
+| loop | 21.2 (tt), 26.8 (ss_hot), 30.3 (ff_cold, 2 ps fallback) | settling run 7.3 / 13.7 / 15.8, in-lock runs 7.5-9.5, oscillator runs about 5, failed operating points 1.6 (tt) |
+| model | 5.9-8.3 | kicked transients 62-67 s each, the pump 84 s, band scan, gain runs at 2.5 ps (1.5 ps at ff_cold) |
+| quadrature | 9.8-11.5 | 30 seeds at 4.0 and 4.5 GHz, 60 runs of 1.6 ns at a 1 ps step |
+| supply | 8.1-9.6 | coarse run of three bands, curve run, one 30 ns open-loop ripple run |
+| regulator | 3.1-5.5 | eleven ripple runs and a line run at a 7.5 ps largest step |
+| spur | 7.0-7.3 | charge balance, spur and the 30-seed loop at three vctrl points |
 | bias | under 0.1 | five operating points |
 | flow | 6.1 (once) | detailed route 3.5 |
 | logic, reset | 0.7 and 0.01 (once) | cocotb and the plant in Python |
 
 The planted faults rerun their benches: sdc_units the flow (about 8.4 core-minutes),
-bandsearch_sign the logic bench, pump_mirror_half the model bench (about 7 a corner),
-bank_bit_swap the tuning bench (about 20 a corner), measure_swapped_edge and measure_gamma the
-unit tests. Summed, CI asks about 400 core-minutes: over the 45 minutes asked on 8 cores and
-about three and a half hours on 2 cores (pending, loop_cost).
+bandsearch_sign the logic bench, pump_mirror_half the model bench (about 6-8.5 a corner),
+bank_bit_swap the tuning bench (about 8.5 a corner at tt), measure_swapped_edge and measure_gamma the
+unit tests. signoff runs each fault's benches one at a time, so the bank fault's six tuning
+runs take about 25 minutes in a row. Summed from this round's signoff sim runs, CI asks about
+280 core-minutes (about 220 for the benches, 55 for the faults): over the 45 minutes asked on
+8 cores and about two and a half hours on 2 cores (pending, loop_cost).
 
 The whole CI: the clean-clone CI of commit 4a2db0e took 3480 s (58 min) on 8 cores. The
 clean-clone CI of commit b12f252 spent 2563 s (43 min) in its spec check alone, which ended
 ERROR (15 of 29 rows passed; every whole-ring transient at ff_cold stopped, traced to the
 buffers' doubled output stage, undone after it); its planted faults were still running at
-50 minutes, the bank fault rerunning the whole tuning bench at every corner.
+50 minutes, the bank fault rerunning the whole tuning bench at every corner, and the CI run
+timed out at 7200 s. A clean-clone CI of commit 23a4a98 was started at 11:48 UTC on Dec 23;
+its result is not entered here.
 
 ## Layout of the repository
 

@@ -54,15 +54,15 @@ clean-clone CI of b12f252 is the check of record for every row.
 | static_phase_error_mismatch | <= 15 ps at 3 sigma | 5.06 ps (2.21 tt, 4.42 ss_hot) | ff_cold | schematic, 30 seeds | met | spur bench (same filter note) |
 | supply_jitter | <= 4 ps pp | 3.75 ps (1.97 tt, 3.15 ss_hot) | ff_cold | schematic, open loop times the model's worst 1/(1+G) | met | supply bench (same filter note; ss_hot after its staircase fix) |
 | quadrature | <= 3 deg | 2.70 deg (1.90 tt, 1.39 ff_cold) | ss_hot | schematic, 30 seeds | met | quadrature bench with the buffers' vreg stages and shifter doubled, output stage 8+8 |
-| static_phase_error | <= 15 ps | 3.62 ps (0.62 tt); ff_cold not measured | ss_hot | schematic | met at tt and ss_hot | loop bench, CI of b12f252 |
-| phase_margin | >= 55 deg | 56.0 deg (58.0 tt); ff_cold not measured (55.4 by model.size.judge) | ss_hot | model | met at tt and ss_hot | model bench, CI of b12f252 |
-| loop_bandwidth | 6-15 MHz | 5.77-11.47 MHz (6.88-11.76 tt); ff_cold not measured | ss_hot | model | pending | model bench, CI of b12f252 |
-| random_jitter | <= 4 ps rms | 4.70 ps (4.39 tt), an estimate; 7.09 ff_cold by signoff sim with C1 17.6 pF | ss_hot | model | pending | model bench, CI of b12f252 |
+| static_phase_error | <= 15 ps | 3.62 ps (1.86 tt, 1.07 ff_cold) | ss_hot | schematic | met | loop bench, signoff sim on the loop-cost branch (6a44f5b) |
+| phase_margin | >= 55 deg | 58.1 deg (59.3 tt, 58.6 ff_cold) | ss_hot | model | met | model bench, signoff sim on 4b92a4c; 58.1 at ss_hot on the merged tree of 285f103 |
+| loop_bandwidth | 6-15 MHz | 7.12-10.33 MHz at ss_hot (8.80-10.87 tt, 9.07-11.71 ff_cold) | ss_hot | model | met (stretch 8-12 missed at ss_hot) | model bench, signoff sim on 4b92a4c; ss_hot on the merged tree of 285f103 |
+| random_jitter | <= 4 ps rms | 4.82 ps (ss_hot, merged tree of 285f103); 3.61 tt, 3.23 ff_cold on the regulator branch; an estimate | ss_hot | model | pending | model bench, signoff sim |
 | isf_charge_agreement | <= 10 % | 2.93 % (1.78 tt, 0.10 ss_hot) | ff_cold | schematic | met | model bench |
 | vco_fom_claim | >= -153 dB | -147.9 dB used, the ring's own estimate (-149.7 tt, -150.8 ff_cold) | ss_hot | model | met | model bench |
-| power | <= 20 mW | 3.28 mW | tt | schematic | met | loop bench, N = 18 in-lock run, CI of b12f252 |
-| lock_typical, lock_corners | >= 1 | 1 at tt (233 ns) and ss_hot (357 ns); ff_cold not measured (oscillator run stopped) | all | schematic | met at tt and ss_hot | loop bench, CI of b12f252 |
-| model_agreement | <= 20 % | 13.4 % tt, 12.1 % ss_hot; ff_cold not measured | tt | model against schematic | pending (ff_cold) | loop bench, 30 ps step, CI of b12f252 |
+| power | <= 20 mW | 3.26 mW | tt | schematic | met | loop bench, N = 18 in-lock run, signoff sim on 6a44f5b |
+| lock_typical, lock_corners | >= 1 | 1 at tt (233 ns), ss_hot (357 ns) and ff_cold (181 ns) | all | schematic | met | loop bench, signoff sim on 6a44f5b |
+| model_agreement | <= 20 % | 13.31 % ff_cold (10.65 tt, 12.21 ss_hot) | ff_cold | model against schematic | met | loop bench, 30 ps step, signoff sim on 6a44f5b |
 | logic_bench, logic_cal_fail | 0, >= 1 | 0, 1 | no corner | cocotb on Icarus around model/plant.py | met | logic bench (tt curve measured by the tuning bench) |
 | logic_reset | 0 | 0 | no corner | Icarus | met | reset test |
 | flow_setup_slow / fast | >= 0 ns | 1.513 / 1.679 ns | no corner | routed logic | met | flow bench |

@@ -22,14 +22,19 @@ lappend L "xladder iref trim2 trim1 trim0 vref vpre vlo vhi 0 ladder"
 # the pump's and the regulator's bias diodes, as in the top level
 lappend L "Nrcp ibias_cp ibias_cp 0 0 nmos_rvt nfin=4 l=20n" "Nrot ibias_ota ibias_ota 0 0 nmos_rvt nfin=4 l=20n"
 foreach net {iref vref vpre vlo vhi ibias_cp ibias_ota} { lappend L "Cw_$net $net 0 {cwire*cfac}" }
-lappend L ".option rshunt=1e12"
-lappend L ".control"
-foreach t $temps { lappend L "option temp=$t" "op" "echo temp $t vref \$&v(vref) vpre \$&v(vpre)" }
-lappend L "rusage time" ".endc" ".end"
+set body [list ".control"]
+foreach t $temps { lappend body "option temp=$t" "op" "echo temp $t vref \$&v(vref) vpre \$&v(vpre)" }
+lappend body "rusage time" ".endc" ".end"
 set deck [file join $dir bias.sp]
 set log [file join $dir bias.log]
-fcpll::write $deck [join $L \n]
-fcpll::ngspice $deck $log
+# shunt 1e12 first; where an operating point fails (tt, 0 C: singular at the MOS caps' gates),
+# again at 1e10 (100 pA a volt against the 1-10 uA legs: vref moves 9 uV at 25 C)
+foreach rs {1e12 1e10} {
+    fcpll::write $deck [join [list {*}$L ".option rshunt=$rs" {*}$body] \n]
+    if {[fcpll::ngspice_ok $deck $log]} { break }
+}
+fcpll::check_log $deck $log
+puts "op_rshunt_ohm = $rs"
 
 set vref {}
 foreach line [split [fcpll::slurp $log] \n] {

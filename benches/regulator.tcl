@@ -52,10 +52,10 @@ proc ldo_source {} {
 # Write one deck; `ldo` is the subcircuit the regulator instance uses. start: "op" starts
 # from the operating point with the ring enabled (at its metastable point), "enable" with the
 # ring disabled, enabled at 0.2 ns.
-proc deck {name vsrc tstop ldo {extra {}} {start op}} {
+proc deck {name vsrc tstop ldo {extra {}} {start op} {rshunt 1e12}} {
     global dir load trim tmax
     set L [list "* fcpll regulator bench: $name" {*}[header_lines $dir] {*}$extra]
-    lappend L ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7 rshunt=1e12"
+    lappend L ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7 rshunt=$rshunt"
     lappend L "Vsup vsrc 0 $vsrc" "Rsup vsrc vdd 0.1"
     lappend L "Ven en 0 {vdd}"
     if {$start eq "op"} {
@@ -139,13 +139,8 @@ proc analysis_seconds {logs} {
 # says whether its log is clean (1) or not (0)
 set cpu 0.0
 proc timed_ok {sp log} {
-    fcpll::spiceinit
-    set tf [file rootname $log].cpu
-    catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $sp < /dev/null >& $log}
-    if {![file exists $tf] || ![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u s]} {
-        puts stderr "no CPU time for $sp"; exit 3
-    }
-    set ::cpu [expr {$::cpu + $u + $s}]
+    if {[catch {fcpll::timed_spice $sp $log} sec]} { puts stderr $sec; exit 3 }
+    set ::cpu [expr {$::cpu + $sec}]
     return [expr {[fcpll::log_problems $log] eq ""}]
 }
 
@@ -159,9 +154,36 @@ proc run {name vsrc tstop ldo {extra {}}} {
         lappend logs [file rootname $log]_op.log
         puts stderr "$name: no operating point with the ring running; the ring starts at 0.2 ns"
         lassign [deck $name $vsrc $tstop $ldo $extra enable] sp log
-        if {![timed_ok $sp $log]} { fcpll::check_log $sp $log }
+        if {![timed_ok $sp $log]} { retry_shunt $name $vsrc $tstop $ldo $extra }
     }
     lappend logs $log
+}
+
+# Where the chain's operating point does not converge from 0 V (tt, with the pump reference
+# and the filtered vref: singular at the MOS capacitors and the ring's idle nodes): a .nodeset
+# from the regulator's own point on 70 ohm, the ring running; then the ring disabled with a
+# 1e10 shunt on every node (100 pA a volt against the regulator's 10 uA legs)
+proc retry_shunt {name vsrc tstop ldo extra} {
+    global logs load
+    set log [file join $::dir $name.log]
+    file rename -force $log [file rootname $log]_enable.log
+    lappend logs [file rootname $log]_enable.log
+    set keep $load
+    set load res
+    lassign [deck ${name}_reg "DC {vdd}" op $ldo $extra] rsp rlog
+    set load $keep
+    if {![timed_ok $rsp $rlog]} { fcpll::check_log $rsp $rlog }
+    lappend logs $rlog
+    set ns ".nodeset"
+    foreach e [fcpll::op_nodes $rlog] { lassign [split $e =] node value; append ns " v($node)=$value" }
+    lassign [deck $name $vsrc $tstop $ldo [list {*}$extra $ns] op] sp log
+    if {[timed_ok $sp $log]} { return $log }
+    file rename -force $log [file rootname $log]_ns.log
+    lappend logs [file rootname $log]_ns.log
+    lassign [deck $name $vsrc $tstop $ldo [list {*}$extra $ns] enable 1e10] sp log
+    if {![timed_ok $sp $log]} { fcpll::check_log $sp $log }
+    puts "${name}_rshunt_ohm = 1e10"
+    return $log
 }
 
 set trim [pick_trim]
@@ -178,9 +200,9 @@ run line "PWL(0 0.665 [expr {$t_step - 1e-9}] 0.665 $t_step 0.735)" $t_line ldo
 # point with the ring disabled stands in; the seeds' runs then start as ripple_s0 did.
 lassign [deck nominal_op "DC {vdd}" op ldo] sp log
 if {![timed_ok $sp $log]} {
-    puts stderr "nominal_op: no operating point with the ring running; the seeds' .nodeset is the point with the ring disabled"
+    puts stderr "nominal_op: no operating point from 0 V with the ring running; tried again with the ring disabled"
     lassign [deck nominal_op "DC {vdd}" op ldo {} enable] sp log
-    if {![timed_ok $sp $log]} { fcpll::check_log $sp $log }
+    if {![timed_ok $sp $log]} { set log [retry_shunt nominal_op "DC {vdd}" op ldo {}] }
 }
 lappend logs $log
 set nodeset ".nodeset"

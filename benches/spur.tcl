@@ -56,15 +56,10 @@ proc cell_text {cell} {
 # /usr/bin/time) are added to ::cpu and returned; the log is not judged here
 proc timed {dir name text} {
     set deck [file join $dir $name.sp]
-    set tf [file join $dir $name.cpu]
     fcpll::write $deck $text
-    fcpll::spiceinit
-    catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $deck < /dev/null >& [file join $dir $name.log]}
-    if {![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u s]} {
-        puts stderr "no CPU time for $name"; exit 3
-    }
-    set ::cpu [expr {$::cpu + $u + $s}]
-    return [expr {$u + $s}]
+    if {[catch {fcpll::timed_spice $deck [file join $dir $name.log]} sec]} { puts stderr $sec; exit 3 }
+    set ::cpu [expr {$::cpu + $sec}]
+    return $sec
 }
 
 # run a deck, its ngspice CPU time added to ::cpu; a failed run is run again as `retry` if given

@@ -38,7 +38,7 @@ Cvpre vpre vss {2p*cfac}
 Cvlo vlo vss {2p*cfac}
 Cvhi vhi vss {2p*cfac}
 * trim tree, level 0 (trim0): t0..t7 -> m0..m3
-Nm0p m0 trim0 t0 t0 pmos_rvt nfin=4 l=20n    $ bit 0 low: even tap, rvt: least leakage when off; 4 fins: slews the ldo's 6 pF filter at the start
+Nm0p m0 trim0 t0 t0 pmos_rvt nfin=4 l=20n    $ bit 0 low: even tap, rvt: least leakage when off; 4 fins: slews the ldo's 10 pF filter at the start
 Nm0n m0 trim0 t1 vss nmos_slvt nfin=16 l=20n $ bit 0 high: odd tap, slvt: conducts at vgs 0.07-0.17 V; 16 fins keep the path near 10 kohm
 Nm1p m1 trim0 t2 t2 pmos_rvt nfin=4 l=20n               $ bit low: this tap; rvt, 4 fins: least leakage when off
 Nm1n m1 trim0 t3 vss nmos_slvt nfin=16 l=20n             $ bit high: the other tap; slvt, 16 fins: conducts at vgs 0.07-0.17 V

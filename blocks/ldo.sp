@@ -33,11 +33,11 @@ Noff_b ibias enb vss vss nmos_rvt nfin=4 l=20n  $ en low: bias diode to vss, tai
 * bias: 10 uA in, 640 uA tail
 Nbd ibias ibias vss vss nmos_rvt nfin=4 l=20n     $ 2.5 uA/fin diode, as the bench's receiver
 Rt ibias tg {15k*rfac}                            $ tail filter: 1.1 MHz at tt, settles in 0.8 us at the start
-Ct tg vss {10p*cfac}
+Ct tg vss {10p*cfac}                              $ with Rt: the tail's gate filter
 Ntail tail tg vss vss nmos_rvt nfin=256 l=20n     $ 64x: 640 uA, gm of the pair sets the loop's gain at 50 MHz
 * vref filter
 Rf vref vrf {100k*rfac}                           $ with the mux (10-27 kohm), 130 kHz at tt; current noise into Cf 1.2 nV/sqrt(Hz) at 5 MHz
-Cf vrf vss {10p*cfac}
+Cf vrf vss {10p*cfac}                             $ with Rf and the mux: the vref filter
 * input pair at 0.55 V common mode, 5 uA/fin (moderate inversion), tail node about 0.15 V
 N1 d1 vreg tail vss nmos_rvt nfin=64 l=20n        $ feedback input, diode side
 N2 g vrf tail vss nmos_rvt nfin=64 l=20n          $ reference input (filtered), output side
@@ -55,4 +55,6 @@ Cw_g g vss {cwire*cfac}
 Cw_d1 d1 vss {cwire*cfac}
 Cw_tail tail vss {cwire*cfac}
 Cw_enb enb vss {cwire*cfac}
+Cw_tg tg vss {cwire*cfac}
+Cw_vrf vrf vss {cwire*cfac}
 .ends ldo

@@ -171,6 +171,20 @@ proc fcpll::ngspice_wait {handle} {
     foreach {deck log} $pairs { check_log $deck $log }
 }
 
+# Run one deck in batch mode with its CPU time (user and system, from /usr/bin/time) written
+# to <log without .log>.cpu; returns the seconds. The log is not judged here. (ngspice's own
+# "Total analysis time" is wall time: on a loaded machine it counts the other runs' share.)
+proc fcpll::timed_spice {deck log} {
+    fcpll::spiceinit
+    set tf [file rootname $log].cpu
+    file delete $tf
+    catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $deck < /dev/null >& $log}
+    if {![file exists $tf] || ![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u s]} {
+        error "no CPU time for $deck"
+    }
+    return [expr {$u + $s}]
+}
+
 # Run one deck and say whether its log is clean (1) or not (0), without stopping the bench:
 # for a first try that has a fallback.
 proc fcpll::ngspice_ok {deck log} {

@@ -92,20 +92,6 @@ proc fcpll::isf_supply {} {
     return [list "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}" "Ven en 0 {vdd}"]
 }
 
-# Run one deck in batch mode with its CPU time (user and system, from /usr/bin/time) written
-# to <log without .log>.cpu; returns the seconds. The log is not judged here. (ngspice's own
-# "Total analysis time" is wall time: on a loaded machine it counts the other runs' share.)
-proc fcpll::timed_spice {deck log} {
-    fcpll::spiceinit
-    set tf [file rootname $log].cpu
-    file delete $tf
-    catch {exec /usr/bin/time -f {%U %S} -o $tf ngspice -b $deck < /dev/null >& $log}
-    if {![file exists $tf] || ![regexp -line {^([0-9.]+) ([0-9.]+)$} [fcpll::slurp $tf] -> u s]} {
-        error "no CPU time for $deck"
-    }
-    return [expr {$u + $s}]
-}
-
 # Rename a run's log and its CPU file (a failed first try kept beside its retry).
 proc fcpll::keep_run {log newlog} {
     file rename -force $log $newlog

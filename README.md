@@ -37,44 +37,44 @@ hand-written transistor netlist (blocks/), simulated in ngspice as schematic.
 Every row of the specification's locked table and the project's own rows. "Schematic" figures
 come from transistor netlists simulated in ngspice (pre-layout); "model" figures from the
 phase-domain model (model/) fitted at the corner by the model bench. Status "pending" means the
-row stands in signoff/pending with its reason. The figures come from `signoff sim
-signoff/fcpll.toml BENCH --corner C` runs of this round on the tree that became commit b12f252,
-each named in the run column; where a block changed after the run, the column says so. The
-clean-clone CI of b12f252 is the check of record for every row.
+row stands in signoff/pending with its reason. The figures come from the clean-clone CI of
+commit 23a4a98 (`.ci/run`, 8 cores, empty HOME), unless the run column names another run. That
+CI ended SIGNOFF FAIL: the bias and regulator benches stopped at tt while finding their
+operating points. Commit 6eb9f5f mends their starts (doc/failures/regulator-chain-op.md). Only
+SIGNOFF PASS is signed off.
 
 | row | limit | figure (worst, others) | corner | source | status | run |
 |---|---|---|---|---|---|---|
-| range_low | <= 3.0 GHz | 2.18 GHz (ff_cold, 100 C); 1.49 tt | ff_cold | schematic | met | tuning bench (tt on this tree; ss_hot and ff_cold with the same ring and bank before the regulator fix) |
-| range_high | >= 4.5 GHz | 4.74 GHz (ss_hot, 0 C); 5.03 tt | ss_hot | schematic | met | as above; the doubled buffers load the ring a little more and were not in these runs |
-| band_overlap | >= 10 % | 23.7 % (ss_hot, 100 C); 40.4 tt | ss_hot | schematic | met | as above |
-| band_step (project row) | <= 0.15 V | 0.230 V (ss_hot); 0.182 tt, 0.144 ff_cold | ss_hot | schematic | pending | as above |
-| kvco_ratio (project row) | <= 1.5 | 1.08 (tt, 100 C); 1.06 tt on this tree | tt | schematic | met | as above |
-| vref_drift (project row) | <= 1 % | 0.11 % (0.05 ss_hot, 0.08 ff_cold) | tt | schematic | met | bias bench |
-| ref_spur | <= -35 dBc | -82.5 dBc (-88.1 tt, -93.3 ss_hot) | ff_cold | schematic | met | spur bench, worst of vctrl 0.25, 0.35, 0.45 V (filter before C1 went to 12 pF) |
-| static_phase_error_mismatch | <= 15 ps at 3 sigma | 5.06 ps (2.21 tt, 4.42 ss_hot) | ff_cold | schematic, 30 seeds | met | spur bench (same filter note) |
-| supply_jitter | <= 4 ps pp | 3.75 ps (1.97 tt, 3.15 ss_hot) | ff_cold | schematic, open loop times the model's worst 1/(1+G) | met | supply bench (same filter note; ss_hot after its staircase fix) |
-| quadrature | <= 3 deg | 2.70 deg (1.90 tt, 1.39 ff_cold) | ss_hot | schematic, 30 seeds | met | quadrature bench with the buffers' vreg stages and shifter doubled, output stage 8+8 |
-| static_phase_error | <= 15 ps | 3.62 ps (1.86 tt, 1.07 ff_cold) | ss_hot | schematic | met | loop bench, signoff sim on the loop-cost branch (6a44f5b) |
-| phase_margin | >= 55 deg | 58.1 deg (59.3 tt, 58.6 ff_cold) | ss_hot | model | met | model bench, signoff sim on 4b92a4c; 58.1 at ss_hot on the merged tree of 285f103 |
-| loop_bandwidth | 6-15 MHz | 7.12-10.33 MHz at ss_hot (8.80-10.87 tt, 9.07-11.71 ff_cold) | ss_hot | model | met (stretch 8-12 missed at ss_hot) | model bench, signoff sim on 4b92a4c; ss_hot on the merged tree of 285f103 |
-| random_jitter | <= 4 ps rms | 4.82 ps (ss_hot, merged tree of 285f103); 3.61 tt, 3.23 ff_cold on the regulator branch; an estimate | ss_hot | model | pending | model bench, signoff sim |
-| isf_charge_agreement | <= 10 % | 2.93 % (1.78 tt, 0.10 ss_hot) | ff_cold | schematic | met | model bench |
-| vco_fom_claim | >= -153 dB | -147.9 dB used, the ring's own estimate (-149.7 tt, -150.8 ff_cold) | ss_hot | model | met | model bench |
-| power | <= 20 mW | 3.26 mW | tt | schematic | met | loop bench, N = 18 in-lock run, signoff sim on 6a44f5b |
-| lock_typical, lock_corners | >= 1 | 1 at tt (233 ns), ss_hot (357 ns) and ff_cold (181 ns) | all | schematic | met | loop bench, signoff sim on 6a44f5b |
-| model_agreement | <= 20 % | 13.31 % ff_cold (10.65 tt, 12.21 ss_hot) | ff_cold | model against schematic | met | loop bench, 30 ps step, signoff sim on 6a44f5b |
-| logic_bench, logic_cal_fail | 0, >= 1 | 0, 1 | no corner | cocotb on Icarus around model/plant.py | met | logic bench (tt curve measured by the tuning bench) |
+| range_low | <= 3.0 GHz | 2.06 GHz (ff_cold, 100 C); 1.03 at best | ff_cold | schematic | met | tuning bench, clean-clone CI of 23a4a98 |
+| range_high | >= 4.5 GHz | 4.56 GHz (ss_hot, 0 C; a thin margin); 5.84 at best | ss_hot | schematic | met | tuning bench, clean-clone CI of 23a4a98 |
+| band_overlap | >= 10 % | 20.1 % (ss_hot, 100 C); 54.9 at best | ss_hot | schematic | met | tuning bench, clean-clone CI of 23a4a98 |
+| band_step (project row) | <= 0.15 V | 0.241 V (ss_hot, 100 C); 0.137 at best (ff_cold) | ss_hot | schematic | pending | tuning bench, clean-clone CI of 23a4a98 |
+| kvco_ratio (project row) | <= 1.5 | 1.08 (ff_cold, 100 C); 1.02 at best | ff_cold | schematic | met | tuning bench, clean-clone CI of 23a4a98 |
+| vref_drift (project row) | <= 1 % | 0.12 % at tt (bias bench by signoff sim on 6eb9f5f, its 1e10 shunt start); 0.07 and 0.06 at ss_hot and ff_cold in the CI of 23a4a98 | tt | schematic | met at ss_hot and ff_cold in the CI of 23a4a98, where tt stopped (doc/failures/regulator-chain-op.md) | bias bench |
+| ref_spur | <= -35 dBc | -82.3 dBc (ff_cold); -93.2 ss_hot, -87.9 tt | ff_cold | schematic | met | spur bench, worst of vctrl 0.25, 0.35, 0.45 V, clean-clone CI of 23a4a98 |
+| static_phase_error_mismatch | <= 15 ps at 3 sigma | 5.06 ps (ff_cold); 2.21 tt | ff_cold | schematic, 30 seeds | met | spur bench, clean-clone CI of 23a4a98 |
+| supply_jitter | <= 4 ps pp | 3.22 ps (ff_cold); 1.68 tt, 2.78 ss_hot | ff_cold | schematic, open loop times the model's worst 1/(1+G) | met | supply bench, clean-clone CI of 23a4a98 (its figure depends on the settling before its window: pending quadrature_restart) |
+| quadrature | <= 3 deg | 2.70 deg (ss_hot); 1.91 tt, 1.39 ff_cold | ss_hot | schematic, 30 seeds | met | quadrature bench, clean-clone CI of 23a4a98 |
+| static_phase_error | <= 15 ps | 4.05 ps (ss_hot); 2.05 tt, 1.05 ff_cold | ss_hot | schematic | met | loop bench, clean-clone CI of 23a4a98 |
+| phase_margin | >= 55 deg | 58.1 deg (ss_hot); 59.3 tt, 58.7 ff_cold | ss_hot | model | met | model bench, clean-clone CI of 23a4a98 |
+| loop_bandwidth | 6-15 MHz | 7.12-10.34 MHz ss_hot; 8.83-10.89 tt, 9.17-11.61 ff_cold | ss_hot | model | met (stretch 8-12 missed at ss_hot) | model bench, clean-clone CI of 23a4a98 |
+| random_jitter | <= 4 ps rms | 4.82 ps (ss_hot); 3.55 tt, 3.01 ff_cold; an estimate | ss_hot | model | pending | model bench, clean-clone CI of 23a4a98 |
+| isf_charge_agreement | <= 10 % | 1.15 % (ff_cold); 0.16 at best | ff_cold | schematic | met | model bench, clean-clone CI of 23a4a98 |
+| vco_fom_claim | >= -153 dB | -150.2 dB used (ff_cold); -147.7 ss_hot | ff_cold | model | met | model bench, clean-clone CI of 23a4a98 |
+| power | <= 20 mW | 3.27 mW | tt | schematic | met | loop bench, N = 18 in-lock run, clean-clone CI of 23a4a98 |
+| lock_typical, lock_corners | >= 1 | 1 at tt (225 ns), ss_hot (369 ns) and ff_cold (169 ns) | all | schematic | met | loop bench, clean-clone CI of 23a4a98 |
+| model_agreement | <= 20 % | 13.4 % (ff_cold); 11.0 tt, 12.9 ss_hot | ff_cold | model against schematic | met | loop bench, 30 ps step, clean-clone CI of 23a4a98 |
+| logic_bench, logic_cal_fail | 0, >= 1 | 0, 1 | no corner | cocotb on Icarus around model/plant.py | met | logic bench on the measured curves of all three corners, clean-clone CI of 23a4a98 |
 | logic_reset | 0 | 0 | no corner | Icarus | met | reset test |
-| flow_setup_slow / fast | >= 0 ns | 1.513 / 1.679 ns | no corner | routed logic | met | flow bench |
-| flow_hold_slow / fast | >= 0 ns | 0.053 / 0.024 ns | no corner | routed logic | met | flow bench |
+| flow_setup_slow / fast | >= 0 ns | 1.556 / 1.725 ns | no corner | routed logic | met | flow bench, clean-clone CI of 23a4a98 |
+| flow_hold_slow / fast | >= 0 ns | 0.063 / 0.028 ns | no corner | routed logic | met | flow bench, clean-clone CI of 23a4a98 |
 | flow_derate, flow_route | >= 5 %, 0 | 5 %, 0 | no corner | routed logic | met | flow bench |
-| regulator_psrr_50mhz (stretch) | >= 47 dB | 37.3 dB (38.5 tt, 37.7 ss_hot), worst of ten seeds | ff_cold | schematic | missed, gates nothing | regulator bench |
-| regulator_line | >= 34 dB | 37.2 dB (38.3 tt, 46.6 ss_hot) | ff_cold | schematic | met | regulator bench |
+| regulator_psrr_50mhz (stretch) | >= 47 dB | 38.6 dB tt (regulator bench by signoff sim on 6eb9f5f); ss_hot and ff_cold in the CI of 23a4a98 missed likewise | tt | schematic | missed, gates nothing | regulator bench |
+| regulator_line | >= 34 dB | 38.6 dB tt (signoff sim on 6eb9f5f); ss_hot and ff_cold met in the CI of 23a4a98 | tt | schematic | met | regulator bench |
 
-Faults: measure_swapped_edge and measure_gamma (unit tests), bandsearch_sign (logic bench: 64
-failures with the patch, by hand), sdc_units (flow), pump_mirror_half (model bench at tt with the
-patch: bandwidth 3.51 MHz, by hand) and bank_bit_swap (tuning bench at tt, bands 0-7, with the
-patch: band_overlap -72.6 %, by hand).
+Faults: the clean-clone CI of 23a4a98 reports all six caught: measure_swapped_edge and
+measure_gamma (unit tests), bandsearch_sign (logic bench), sdc_units (flow), pump_mirror_half
+(the model bench's loop_bandwidth) and bank_bit_swap (the tuning bench's band_overlap).
 
 The ring's impulse sensitivity, phase noise and FoM are estimates from simulated sensitivities
 and .noise device noise: ngspice's devices are silent in transient, so no transient run here
@@ -126,7 +126,7 @@ Core-minutes per corner (ngspice CPU seconds summed, one thread a run), each ben
 | tuning | 2.9-5.7 per corner and temperature (two temperatures a corner) | one operating point a band; 0.20 and 0.50 V in all 32 bands, 0.25, 0.35 and 0.45 V in the bands that hold 3.0-4.5 GHz, one trim run; each run to just past its fourth rising edge at a 3-6 ps step |
 | loop | 21.2 (tt), 26.8 (ss_hot), 30.3 (ff_cold, 2 ps fallback) | settling run 7.3 / 13.7 / 15.8, in-lock runs 7.5-9.5, oscillator runs about 5, failed operating points 1.6 (tt) |
 | model | 5.9-8.3 | kicked transients 62-67 s each, the pump 84 s, band scan, gain runs at 2.5 ps (1.5 ps at ff_cold) |
-| quadrature | 9.8-11.5 | 30 seeds at 4.0 and 4.5 GHz, 60 runs of 1.6 ns at a 1 ps step |
+| quadrature | <= 3 deg | 2.70 deg (ss_hot); 1.91 tt, 1.39 ff_cold | ss_hot | schematic, 30 seeds | met | quadrature bench, clean-clone CI of 23a4a98 |
 | supply | 8.1-9.6 | coarse run of three bands, curve run, one 30 ns open-loop ripple run |
 | regulator | 3.1-5.5 | eleven ripple runs and a line run at a 7.5 ps largest step |
 | spur | 7.0-7.3 | charge balance, spur and the 30-seed loop at three vctrl points |
@@ -147,8 +147,9 @@ clean-clone CI of commit b12f252 spent 2563 s (43 min) in its spec check alone, 
 ERROR (15 of 29 rows passed; every whole-ring transient at ff_cold stopped, traced to the
 buffers' doubled output stage, undone after it); its planted faults were still running at
 50 minutes, the bank fault rerunning the whole tuning bench at every corner, and the CI run
-timed out at 7200 s. A clean-clone CI of commit 23a4a98 was started at 11:48 UTC on Dec 23;
-its result is not entered here.
+timed out at 7200 s. The clean-clone CI of commit 23a4a98
+took about 62 minutes on 8 cores: 2093 s in its spec check (26 of 29 rows passed, the bias and
+regulator benches stopped at tt) and 1572 s in its planted faults, all six caught.
 
 ## Layout of the repository
 

@@ -1,27 +1,6 @@
-* ring: four-stage pseudo-differential ring oscillator on vreg, current-starved from vctrl
-* ports: vctrl vreg en p0 p1 p2 p3 n0 n1 n2 n3 vss
-* Stage k drives p_k/n_k from p_(k-1)/n_(k-1) through a main inverter pair; a cross pair at
-* 1/4 holds them complementary. The loop closes with a swap (p3 -> n-side of stage 0) for the
-* odd inversion; 45 deg a stage: ck0 = p0, ck90 = p2, ck180 = n0, ck270 = n2.
-* The stages share a top rail vtop fed by PMOS current sources from vreg (R10, R11): a fixed
-* head mirrored from a Vgs reference (90 x 35 uA at tt) and a control
-* head from a degenerated vctrl transconductor (linear over 0.20-0.50 V). The foot is the
-* enable switch. The MOS loads sit on vtop/vbot so that vreg does not move them.
-* en low: heads, reference, replica and start-up off, the nodes clamped to p0=p2=n1=n3=0,
-* p1=p3=n0=n2=vreg (one differential edge pending at stage 0).
-* Start: every bias node is pulled both ways or damped, so the ring is on frequency within
-* about 0.3 % from its second cycle after a start from the benches' operating point (tt).
-.subckt ring vctrl vreg en p0 p1 p2 p3 n0 n1 n2 n3 vss
-* enable buffer on vreg (R1), tapered: en -> e1 (2 fins) -> e2 (8) and enr (32); e2 -> enb (32)
-Nei1n e1 en vss vss nmos_rvt nfin=2 l=20n          $ rvt input: the PMOS stays off at en = VDD > vreg
-Nei1p e1 en vreg vreg pmos_rvt nfin=2 l=20n        $ pair of the device above
-Nei2n e2 e1 vss vss nmos_slvt nfin=8 l=20n         $ taper x4
-Nei2p e2 e1 vreg vreg pmos_slvt nfin=8 l=20n       $ pair of the device above
-Nei3n enb e2 vss vss nmos_slvt nfin=32 l=20n       $ taper x4: drives the low-side clamps
-Nei3p enb e2 vreg vreg pmos_slvt nfin=32 l=20n     $ pair of the device above
-Nei4n enr e1 vss vss nmos_slvt nfin=32 l=20n       $ drives the foot, the bias switches and the high-side clamps
-Nei4p enr e1 vreg vreg pmos_slvt nfin=32 l=20n     $ pair of the device above
-
+* ring: four-stage pseudo-differential ring oscillator and its current sources
+* ringbias: the ring's current sources, a fixed head and a vctrl-controlled head into vtop
+.subckt ringbias vctrl vreg enr vtop vss
 * fixed current reference: Vgs of Nr1 across Rr, about 35 uA at tt
 * Its current does not follow vreg (0.1 % for 10 mV): keep y well below vreg so Npy stays
 * saturated. It restarts from the control branch's small share into y (Nps) and the start-up
@@ -70,6 +49,50 @@ Nzh zh enr vreg vreg pmos_rvt nfin=16 l=20n        $ en low: head off, the ring 
 Nzd zd enr vreg vreg pmos_rvt nfin=4 l=20n         $ en low: pull-down follower off
 Nzco zc enr vreg vreg pmos_rvt nfin=8 l=20n        $ en low: control head off
 
+* wire loads on the internal nets
+Cw_x x vss {cwire*cfac}
+Cw_y y vss {cwire*cfac}
+Cw_z z vss {cwire*cfac}
+Cw_zm zm vss {cwire*cfac}
+Cw_su su vss {cwire*cfac}
+Cw_sue sue vss {cwire*cfac}
+Cw_zd zd vss {cwire*cfac}
+Cw_zq zq vss {cwire*cfac}
+Cw_qm qm vss {cwire*cfac}
+Cw_zh zh vss {cwire*cfac}
+Cw_hm hm vss {cwire*cfac}
+Cw_ym ym vss {cwire*cfac}
+Cw_sc sc vss {cwire*cfac}
+Cw_zc zc vss {cwire*cfac}
+Cw_hfm hfm vss {cwire*cfac}
+.ends ringbias
+
+* ring: four-stage pseudo-differential ring oscillator on vreg, current-starved from vctrl
+* ports: vctrl vreg en p0 p1 p2 p3 n0 n1 n2 n3 vss
+* Stage k drives p_k/n_k from p_(k-1)/n_(k-1) through a main inverter pair; a cross pair at
+* 1/4 holds them complementary. The loop closes with a swap (p3 -> n-side of stage 0) for the
+* odd inversion; 45 deg a stage: ck0 = p0, ck90 = p2, ck180 = n0, ck270 = n2.
+* The stages share a top rail vtop fed by PMOS current sources from vreg (R10, R11): a fixed
+* head mirrored from a Vgs reference (90 x 35 uA at tt) and a control
+* head from a degenerated vctrl transconductor (linear over 0.20-0.50 V). The foot is the
+* enable switch. The MOS loads sit on vtop/vbot so that vreg does not move them.
+* en low: heads, reference, replica and start-up off, the nodes clamped to p0=p2=n1=n3=0,
+* p1=p3=n0=n2=vreg (one differential edge pending at stage 0).
+* Start: every bias node is pulled both ways or damped, so the ring is on frequency within
+* about 0.3 % from its second cycle after a start from the benches' operating point (tt).
+.subckt ring vctrl vreg en p0 p1 p2 p3 n0 n1 n2 n3 vss
+* enable buffer on vreg (R1), tapered: en -> e1 (2 fins) -> e2 (8) and enr (32); e2 -> enb (32)
+Nei1n e1 en vss vss nmos_rvt nfin=2 l=20n          $ rvt input: the PMOS stays off at en = VDD > vreg
+Nei1p e1 en vreg vreg pmos_rvt nfin=2 l=20n        $ pair of the device above
+Nei2n e2 e1 vss vss nmos_slvt nfin=8 l=20n         $ taper x4
+Nei2p e2 e1 vreg vreg pmos_slvt nfin=8 l=20n       $ pair of the device above
+Nei3n enb e2 vss vss nmos_slvt nfin=32 l=20n       $ taper x4: drives the low-side clamps
+Nei3p enb e2 vreg vreg pmos_slvt nfin=32 l=20n     $ pair of the device above
+Nei4n enr e1 vss vss nmos_slvt nfin=32 l=20n       $ drives the foot, the bias switches and the high-side clamps
+Nei4p enr e1 vreg vreg pmos_slvt nfin=32 l=20n     $ pair of the device above
+
+* current sources (fixed and control heads) into the top rail
+xheads vctrl vreg enr vtop vss ringbias
 * foot: enable switch, its drop lifts vbot near 80 mV so the swing centres near 0.25 V
 Nft vbot enr vss vss nmos_slvt nfin=220 l=20n      $ triode at vgs = vreg; sized for the swing's centre, not for speed
 * stage 0: inputs n3 (p-side), p3 (n-side)
@@ -150,21 +173,6 @@ Cw_e1 e1 vss {cwire*cfac}
 Cw_e2 e2 vss {cwire*cfac}
 Cw_enb enb vss {cwire*cfac}
 Cw_enr enr vss {cwire*cfac}
-Cw_x x vss {cwire*cfac}
-Cw_y y vss {cwire*cfac}
-Cw_z z vss {cwire*cfac}
-Cw_zm zm vss {cwire*cfac}
-Cw_su su vss {cwire*cfac}
-Cw_sue sue vss {cwire*cfac}
-Cw_zd zd vss {cwire*cfac}
-Cw_zq zq vss {cwire*cfac}
-Cw_qm qm vss {cwire*cfac}
-Cw_zh zh vss {cwire*cfac}
-Cw_hm hm vss {cwire*cfac}
-Cw_ym ym vss {cwire*cfac}
-Cw_sc sc vss {cwire*cfac}
-Cw_zc zc vss {cwire*cfac}
-Cw_hfm hfm vss {cwire*cfac}
 Cw_vtop vtop vss {cwire*cfac}
 Cw_vbot vbot vss {cwire*cfac}
 .ends ring

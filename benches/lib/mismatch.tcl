@@ -58,29 +58,44 @@ proc fcpll::subckt_body {srcs cell} {
     error "mismatch: no subcircuit $cell in $srcs"
 }
 
-proc fcpll::mismatch_write {srcs seed out insts} {
+# A copy of subcircuit `cell` named `copy` with a draw for each device, in the order of its
+# lines; a subcircuit it instantiates from `srcs` gets a copy of its own, drawn at the line that
+# instantiates it, so the draws keep the order of the flattened devices.
+proc fcpll::mismatch_copy {srcs seed cell copy} {
     variable sigvt
+    set own {}
+    set children {}
+    foreach l [subckt_body $srcs $cell] {
+        if {[regexp -nocase "^(\\.subckt\\s+)${cell}(\\s.*)\$" $l -> a b]} {
+            set l "$a$copy$b"
+        } elseif {[regexp -nocase {^\s*N\S+\s.*nfin=([0-9.]+)} $l -> nfin]} {
+            # keep the comment after the device's parameters
+            set c ""
+            if {[regexp {^([^$]*)(\$.*)$} $l -> l c]} { set l [string trimright $l] }
+            set g [fcpll::gauss]
+            if {$seed != 0} {
+                set l "$l delvtrand=[format %.6g [expr {$sigvt / sqrt($nfin) * $g}]]"
+            }
+            if {$c ne ""} { set l "$l   $c" }
+        } elseif {[regexp -nocase {^\s*(x\S+)\s+(.*\S)\s+(\S+)\s*$} $l -> inst nets child]
+                  && ![catch {subckt_body $srcs $child}]} {
+            set sub ${child}__${copy}_$inst
+            lappend children {*}[mismatch_copy $srcs $seed $child $sub]
+            set l "$inst $nets $sub"
+        }
+        lappend own $l
+    }
+    return [concat $children $own]
+}
+
+proc fcpll::mismatch_write {srcs seed out insts} {
     fcpll::draw_start $seed
     set text [list "* mismatch copies, seed $seed (written by benches/lib/mismatch.tcl)"]
     set names [dict create]
     foreach {inst cell} $insts {
         set copy ${cell}__$inst
         dict set names $inst $copy
-        foreach l [subckt_body $srcs $cell] {
-            if {[regexp -nocase "^(\\.subckt\\s+)${cell}(\\s.*)\$" $l -> a b]} {
-                set l "$a$copy$b"
-            } elseif {[regexp -nocase {^\s*N\S+\s.*nfin=([0-9.]+)} $l -> nfin]} {
-                # keep the comment after the device's parameters
-                set c ""
-                if {[regexp {^([^$]*)(\$.*)$} $l -> l c]} { set l [string trimright $l] }
-                set g [fcpll::gauss]
-                if {$seed != 0} {
-                    set l "$l delvtrand=[format %.6g [expr {$sigvt / sqrt($nfin) * $g}]]"
-                }
-                if {$c ne ""} { set l "$l   $c" }
-            }
-            lappend text $l
-        }
+        lappend text {*}[mismatch_copy $srcs $seed $cell $copy]
     }
     set f [open $out w]; puts $f [join $text \n]; close $f
     return $names

@@ -47,9 +47,19 @@ proc sources {cells} {
     return [lmap c $cells { file join $::fcpll::root blocks $c.sp }]
 }
 
-# one cell's text, from $SIGNOFF_NETLIST or blocks/<cell>.sp
-proc cell_text {cell} {
-    return [join [fcpll::subckt_body [sources $cell] $cell] \n]
+# one cell's text, from $SIGNOFF_NETLIST or blocks/<cell>.sp, with the subcircuits it
+# instantiates from the same file ahead of it (the ring's ringbias)
+proc cell_text {cell {srcs {}}} {
+    if {![llength $srcs]} { set srcs [sources $cell] }
+    set body [fcpll::subckt_body $srcs $cell]
+    set out {}
+    foreach l $body {
+        if {[regexp -nocase {^\s*x\S+\s+.*\s(\S+)\s*$} $l -> child]
+            && ![catch {fcpll::subckt_body $srcs $child}]} {
+            lappend out [cell_text $child $srcs]
+        }
+    }
+    return [join [concat $out $body] \n]
 }
 
 # write and run a deck <name>.sp into <name>.log; its CPU seconds (user and system, from

@@ -4,6 +4,10 @@
     python3 measure/tuning.py RUN_DIR            figures, and RUN_DIR/tuning.csv
     python3 measure/tuning.py RUN_DIR --bands    bands that hold some of 3.0-4.5 GHz (one line)
     python3 measure/tuning.py RUN_DIR --lock     the band holding 4 GHz at vctrl 0.35 V
+    python3 measure/tuning.py RUN_DIR --reading-error
+                                                 the third periods' chord-gain error (per cent)
+    python3 measure/tuning.py --settled FILE     a settled run's frequency (GHz) and drift;
+                                                 fails on a run still drifting
 
 Reads w_<vctrl>_<band>.txt (time, v(p0)-v(n0), v(vreg)) and, for the supply gain,
 w_trim_<band>.txt (the same band at vctrl 0.35 V one trim code up), each saved from the
@@ -14,14 +18,26 @@ short; counted from the start, every run measures the same period (a window that
 fixed time took the second period in some runs and the third in others, a step of a few
 tenths of a percent between neighbouring points of a curve).
 
+The third period still lies inside the ring's start drift (up to about 1 % over its first four
+cycles), so w_settled_<vctrl>_<band>.txt are longer runs of the band holding 4 GHz (and of
+every band of the window where needed) at 0.25, 0.35 and 0.45 V. A settled run is measured over
+its last twelve periods, after at least four start periods: the mean of the first four of them
+is the drift check, which must lie within 0.1 % of the mean of the eight that follow; the
+frequency is that of those eight.
+
 Figures (printed as `name = number`):
   fmin_ghz, fmax_ghz  lowest and highest frequency over all bands at 0.20 and 0.50 V
   band_overlap_pct    least overlap of adjacent bands, share of the narrower band's span
   band_step_max_v     worst shift of the locked vctrl from one band to the next: the gap
                       between the centres of two adjacent bands over their mean gain
   kvco_ratio_max      worst ratio of the largest to the smallest chord gain over 0.25, 0.35
-                      and 0.45 V, over every band that holds some of 3.0-4.5 GHz
-  kvco_ghz_per_v      at the band holding 4 GHz at 0.35 V: chord gain over 0.25-0.45 V
+                      and 0.45 V, over every band that holds some of 3.0-4.5 GHz: from settled
+                      runs where every such band has them, else from third periods (which
+                      fails where kvco_reading_error_pct exceeds 2 %)
+  kvco_reading_error_pct
+                      at the band holding 4 GHz: the larger difference of its two chord gains
+                      read from third periods against settled runs, per cent of the settled
+  kvco_ghz_per_v      at the band holding 4 GHz at 0.35 V: settled chord gain over 0.25-0.45 V
   kvreg_ghz_per_v     same band and vctrl: df / dvreg between the default trim code and the next
 """
 import csv
@@ -40,6 +56,9 @@ FLOCK = 4.0
 
 
 MEASURED = 3   # the period measured, counted from the start (1: the start itself)
+START, CHECK, COUNT = 4, 4, 8   # settled runs: start periods, drift check, periods measured
+DRIFT_MAX = 1e-3
+READING_MAX_PCT = 2.0
 
 
 def frequency(t, x, period=MEASURED):
@@ -54,8 +73,25 @@ def frequency(t, x, period=MEASURED):
     return 1 / p[-1], (p[-2] - p[-1]) / p[-2]
 
 
-def read_run(path):
-    """(f in GHz, settling drift, mean vreg or nan) of one waveform file."""
+def settled(t, x):
+    """Frequency over the last COUNT periods of a run and the drift check: the relative
+    difference of the CHECK periods before them from them. Fails on a run with fewer than
+    START + CHECK + COUNT periods or with a drift over DRIFT_MAX."""
+    i = np.where((x[:-1] < 0) & (x[1:] >= 0))[0]
+    if len(i) < START + CHECK + COUNT + 1:
+        raise ValueError(f"{len(i)} rising crossings, {START + CHECK + COUNT + 1} needed")
+    tc = t[i] - x[i] * (t[i + 1] - t[i]) / (x[i + 1] - x[i])
+    p = np.diff(tc)[-(CHECK + COUNT):]
+    measured = p[CHECK:].mean()
+    drift = (p[:CHECK].mean() - measured) / measured
+    if not abs(drift) <= DRIFT_MAX:
+        raise ValueError("the %d periods before the last %d differ from them by %.3f %%: still drifting"
+                         % (CHECK, COUNT, 100 * drift))
+    return 1 / measured, drift
+
+
+def read_wave(path):
+    """(time, v(p0)-v(n0), v(vreg) or None) of one waveform file."""
     with open(path) as fh:
         head = fh.readline().split()
         rows = [line.split() for line in fh if line.strip()]
@@ -67,25 +103,44 @@ def read_run(path):
         raise ValueError(f"{path}: a line does not parse") from err
     if d.ndim != 2 or d.shape[1] != len(head):
         raise ValueError(f"{path}: {d.shape} against {len(head)} columns")
-    f, drift = frequency(d[:, 0], d[:, 1])
-    vreg = float(np.mean(d[:, 2])) if d.shape[1] > 2 else float("nan")
-    return f / 1e9, drift, vreg
+    return d[:, 0], d[:, 1], (d[:, 2] if d.shape[1] > 2 else None)
+
+
+def read_run(path):
+    """(f in GHz, settling drift, mean vreg or nan) of one waveform file."""
+    t, x, v = read_wave(path)
+    f, drift = frequency(t, x)
+    return f / 1e9, drift, (float(np.mean(v)) if v is not None else float("nan"))
+
+
+def read_settled(path):
+    """(f in GHz, drift check) of one settled run."""
+    t, x, _ = read_wave(path)
+    try:
+        f, drift = settled(t, x)
+    except ValueError as err:
+        raise ValueError(f"{path}: {err}") from err
+    return f / 1e9, drift
 
 
 def load(run_dir):
-    """{(band, vctrl): (f, drift, vreg)} and {band: (f, drift, vreg)} of the trim runs."""
-    runs, trim = {}, {}
+    """{(band, vctrl): (f, drift, vreg)}, {band: (f, drift, vreg)} of the trim runs and
+    {(band, vctrl): (f, drift)} of the settled runs."""
+    runs, trim, steady = {}, {}, {}
     for path in glob.glob(os.path.join(run_dir, "w_*.txt")):
         name = os.path.basename(path)
         m = re.match(r"w_([0-9.]+)_([0-9]+)\.txt$", name)
         k = re.match(r"w_trim_([0-9]+)\.txt$", name)
+        s = re.match(r"w_settled_([0-9.]+)_([0-9]+)\.txt$", name)
         if m:
             runs[(int(m.group(2)), round(float(m.group(1)), 3))] = read_run(path)
         elif k:
             trim[int(k.group(1))] = read_run(path)
+        elif s:
+            steady[(int(s.group(2)), round(float(s.group(1)), 3))] = read_settled(path)
         else:
             raise ValueError(f"{path}: not a tuning run")
-    return runs, trim
+    return runs, trim, steady
 
 
 def holding(lo, hi, span=FBAND):
@@ -98,9 +153,13 @@ def window_bands(freq):
             if (b, VLO) in freq and (b, VHI) in freq and holding(freq[(b, VLO)], freq[(b, VHI)])]
 
 
+def chords(fs, vs=WINDOW):
+    return np.diff(fs) / np.diff(vs)
+
+
 def kvco_ratio(fs, vs=WINDOW):
     """Largest over smallest chord gain of one band; inf where a chord does not rise."""
-    g = np.diff(fs) / np.diff(vs)
+    g = chords(fs, vs)
     if np.any(g <= 0):
         return float("inf")
     return float(g.max() / g.min())
@@ -131,7 +190,20 @@ def range_figures(freq, codes):
             "band_overlap_pct": float(min(overlap)), "band_step_max_v": float(max(step_v))}
 
 
-def figures(runs, trim, subset=False):
+def reading_error(freq, steady, band):
+    """Largest difference of the band's chord gains read from third periods (freq) against
+    settled runs (steady), per cent of the settled gain."""
+    missing = [v for v in WINDOW if (band, v) not in steady or (band, v) not in freq]
+    if missing:
+        raise ValueError(f"band {band} has no third-period and settled runs at {missing} V")
+    g3 = chords([freq[(band, v)] for v in WINDOW])
+    gs = chords([steady[(band, v)][0] for v in WINDOW])
+    if np.any(gs <= 0):
+        raise ValueError(f"settled chord gains of band {band} do not rise: {gs}")
+    return float(100 * np.max(np.abs(g3 - gs) / gs))
+
+
+def figures(runs, trim, steady, subset=False):
     freq = {k: v[0] for k, v in runs.items()}
     bad = sorted(k for k, f in freq.items() if not np.isfinite(f))
     if bad:
@@ -140,20 +212,31 @@ def figures(runs, trim, subset=False):
     if not subset and (codes != list(range(32)) or any((c, v) not in freq for c in codes for v in (VLO, VHI))):
         raise ValueError("expected all 32 bands at 0.20 and 0.50 V")
     out = range_figures(freq, codes)
-    ratios = {}
-    for b in window_bands(freq):
-        missing = [v for v in WINDOW if (b, v) not in freq]
-        if missing:
-            raise ValueError(f"band {b} holds some of 3.0-4.5 GHz but has no run at {missing} V")
-        ratios[b] = kvco_ratio([freq[(b, v)] for v in WINDOW])
-    if not ratios:
-        raise ValueError("no band holds any of 3.0-4.5 GHz")
-    out["kvco_ratio_max"] = max(ratios.values())
     b = lock_band(freq)
+    err = reading_error(freq, steady, b)
+    bands = window_bands(freq)
+    if not bands:
+        raise ValueError("no band holds any of 3.0-4.5 GHz")
+    # chord gains from settled runs where every band of the window has them
+    source = {k: v[0] for k, v in steady.items()}
+    if any((c, v) not in source for c in bands for v in WINDOW):
+        if err > READING_MAX_PCT:
+            raise ValueError("third periods read the chord gains of band %d %.2f %% off and not every band "
+                             "of the window has settled runs" % (b, err))
+        source = freq
+    ratios = {}
+    for c in bands:
+        missing = [v for v in WINDOW if (c, v) not in source]
+        if missing:
+            raise ValueError(f"band {c} holds some of 3.0-4.5 GHz but has no run at {missing} V")
+        ratios[c] = kvco_ratio([source[(c, v)] for v in WINDOW])
+    out["kvco_ratio_max"] = max(ratios.values())
+    out["kvco_reading_error_pct"] = err
+    out["kvco_settled"] = source is not freq
     if b not in trim:
         raise ValueError(f"no trim run of the band holding 4 GHz ({b})")
     out["lock_band"] = b
-    out["kvco_ghz_per_v"] = (freq[(b, WINDOW[-1])] - freq[(b, WINDOW[0])]) / (WINDOW[-1] - WINDOW[0])
+    out["kvco_ghz_per_v"] = (steady[(b, WINDOW[-1])][0] - steady[(b, WINDOW[0])][0]) / (WINDOW[-1] - WINDOW[0])
     f0, _, v0 = runs[(b, VLOCK)]
     f1, _, v1 = trim[b]
     if not np.isfinite(f1) or not abs(v1 - v0) > 1e-3:
@@ -172,9 +255,21 @@ def write_csv(path, runs):
 
 
 def main(argv):
+    if argv[:1] == ["--settled"]:
+        if len(argv) != 2:
+            sys.exit("tuning.py: --settled FILE")
+        try:
+            f, drift = read_settled(argv[1])
+        except (OSError, ValueError) as err:
+            sys.exit(f"tuning.py: {err}")
+        print("%.6f %.6f" % (f, drift))
+        return
     run_dir = argv[0] if argv else "."
     subset = bool(os.environ.get("FCPLL_TUNING_CODES"))
-    runs, trim = load(run_dir)
+    try:
+        runs, trim, steady = load(run_dir)
+    except ValueError as err:
+        sys.exit(f"tuning.py: {err}")
     if not runs:
         sys.exit(f"tuning.py: no runs in {run_dir}")
     freq = {k: v[0] for k, v in runs.items()}
@@ -185,7 +280,10 @@ def main(argv):
         print(lock_band(freq))
         return
     try:
-        out = figures(runs, trim, subset)
+        if "--reading-error" in argv:
+            print("%.4f" % reading_error(freq, steady, lock_band(freq)))
+            return
+        out = figures(runs, trim, steady, subset)
     except ValueError as err:
         sys.exit(f"tuning.py: {err}")
     for (b, v), (f, drift, _) in sorted(runs.items()):
@@ -193,10 +291,11 @@ def main(argv):
             print("tuning.py: band %d at %.2f V: its measured period %.1f %% faster than the one before" % (b, v, 100 * drift),
                   file=sys.stderr)
     write_csv(os.path.join(run_dir, "tuning.csv"), runs)
-    print("tuning.py: lock band %d, worst Kvco ratio in band %d" % (out.pop("lock_band"), out.pop("kvco_ratio_band")),
-          file=sys.stderr)
+    print("tuning.py: lock band %d, worst Kvco ratio in band %d, from %s" % (
+        out.pop("lock_band"), out.pop("kvco_ratio_band"),
+        "settled runs" if out.pop("kvco_settled") else "third periods"), file=sys.stderr)
     for k in ("fmin_ghz", "fmax_ghz", "band_overlap_pct", "band_step_max_v", "kvco_ratio_max",
-              "kvco_ghz_per_v", "kvreg_ghz_per_v"):
+              "kvco_reading_error_pct", "kvco_ghz_per_v", "kvreg_ghz_per_v"):
         print("%s = %.4f" % (k, out[k]))
 
 

@@ -1,4 +1,5 @@
 # Tests of the tuning bench's measurement code
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +13,7 @@ import make_tuning_waves as waves  # noqa: E402
 
 
 def lock_of(folder, f):
-    runs, _ = tuning.load(folder)
+    runs, _, _ = tuning.load(folder)
     return tuning.lock_band({k: v[0] for k, v in runs.items()})
 
 
@@ -27,6 +28,8 @@ def test_known_curve(tmp_path):
     assert out["fmax_ghz"] == pytest.approx(6.0 * 1.045, rel=1e-3)
     assert out["kvco_ratio_max"] == pytest.approx(1.0, abs=2e-3)
     assert out["kvco_ghz_per_v"] == pytest.approx(4.0 * 0.3, rel=2e-3)
+    assert out["kvco_reading_error_pct"] == pytest.approx(0.0, abs=0.2)
+    assert not out["kvco_settled"]
     # +20 MHz for +10 mV: 2 GHz/V, positive
     assert out["kvreg_ghz_per_v"] == pytest.approx(2.0, rel=2e-2)
 
@@ -112,4 +115,86 @@ def test_no_oscillation_fails(tmp_path):
     p.write_text(" time v(p0)-v(n0) v(vreg)\n" + "".join(" %g 0.1 0.56\n" % (i * 1e-12) for i in range(100)))
     waves.write_run(tmp_path / "w_trim_10.txt", 4.02, vreg=0.57)
     with pytest.raises(ValueError, match="no oscillation"):
+        tuning.figures(*tuning.load(tmp_path))
+
+
+def test_settled_known_answer(tmp_path):
+    # four start periods, then 250.2 ps for the drift check and 250 ps for the eight measured:
+    # 4 GHz, the check 0.08 % slow (within 0.1 %); the start periods count for nothing
+    p = tmp_path / "w_settled_0.35_3.txt"
+    waves.write_wave(p, [330, 262, 258, 254] + [250.2] * 4 + [250.0] * 8)
+    f, drift = tuning.read_settled(p)
+    assert f == pytest.approx(4.0, rel=2e-4)
+    assert drift == pytest.approx(0.0008, abs=1e-4)
+    # the window is the last twelve periods: four more start periods move nothing
+    waves.write_wave(p, [330, 262, 258, 254, 252, 251, 251, 250.5] + [250.2] * 4 + [250.0] * 8)
+    f, drift = tuning.read_settled(p)
+    assert f == pytest.approx(4.0, rel=2e-4)
+
+
+@pytest.mark.parametrize("step", [0.0006, -0.0006])
+def test_settled_drift_fails(tmp_path, step):
+    # periods lengthening (or shortening) 0.06 % a period: the check's mean lies 0.36 % off
+    periods = [300, 260, 255, 252] + [250.0 * (1 + step * k) for k in range(12)]
+    p = tmp_path / "w_settled_0.35_3.txt"
+    waves.write_wave(p, periods)
+    with pytest.raises(ValueError, match="drifting"):
+        tuning.read_settled(p)
+    r = subprocess.run([sys.executable, "-m", "measure.tuning", "--settled", str(p)], capture_output=True, text=True,
+                       cwd=Path(__file__).resolve().parents[1])
+    assert r.returncode != 0 and "drifting" in r.stderr
+
+
+def test_settled_too_short_fails(tmp_path):
+    p = tmp_path / "w_settled_0.35_3.txt"
+    waves.write_wave(p, [300, 260, 255, 252] + [250.0] * 11)
+    with pytest.raises(ValueError, match="rising crossings"):
+        tuning.read_settled(p)
+
+
+def bend_at(delta):
+    """Settled frequencies of band 10 (the band holding 4 GHz) delta GHz off at 0.45 V."""
+    return lambda b, v: waves.curve(b, v) + (delta if (b == 10 and v == 0.45) else 0.0)
+
+
+@pytest.mark.parametrize("delta,error", [(0.012, 100 * 0.12 / 1.32), (-0.012, 100 * 0.12 / 1.08)])
+def test_reading_error_known(tmp_path, delta, error):
+    # band 10's chord gains are 1.2 GHz/V from third periods; settled, the upper one is
+    # 1.32 or 1.08 GHz/V, so the reading is 9.1 or 11.1 % off the settled gain
+    waves.write_set(tmp_path, settled=bend_at(delta))
+    waves.write_run(tmp_path / "w_trim_10.txt", waves.curve(10, 0.35) + 0.02, vreg=0.57)
+    runs, trim, steady = tuning.load(tmp_path)
+    freq = {k: v[0] for k, v in runs.items()}
+    assert tuning.reading_error(freq, steady, 10) == pytest.approx(error, rel=1e-2)
+    # over 2 % with only band 10 settled: no kvco_ratio from third periods
+    with pytest.raises(ValueError, match="settled runs"):
+        tuning.figures(runs, trim, steady)
+
+
+@pytest.mark.parametrize("delta,ratio", [(0.012, 1.1), (-0.012, 1.2 / 1.08)])
+def test_ratio_from_settled_runs(tmp_path, delta, ratio):
+    # every band of the window settled: the ratio is the settled one (band 10 bent)
+    bands = [b for b in range(32) if waves.holds(waves.curve, b)]
+    waves.write_set(tmp_path, settled=bend_at(delta), settled_bands=bands)
+    waves.write_run(tmp_path / "w_trim_10.txt", waves.curve(10, 0.35) + 0.02, vreg=0.57)
+    out = tuning.figures(*tuning.load(tmp_path))
+    assert out["kvco_settled"]
+    assert out["kvco_ratio_max"] == pytest.approx(ratio, rel=5e-3)
+    assert out["kvco_ratio_band"] == 10
+    assert out["kvco_ghz_per_v"] == pytest.approx((0.24 + delta) / 0.2, rel=5e-3)
+
+
+def test_small_reading_error_keeps_third_periods(tmp_path):
+    # settled 0.5 % faster everywhere: the chord gains 0.5 % up, under 2 %
+    waves.write_set(tmp_path, settled=lambda b, v: 1.005 * waves.curve(b, v))
+    waves.write_run(tmp_path / "w_trim_10.txt", waves.curve(10, 0.35) + 0.02, vreg=0.57)
+    out = tuning.figures(*tuning.load(tmp_path))
+    assert out["kvco_reading_error_pct"] == pytest.approx(100 * 0.005 / 1.005, rel=0.05)
+    assert not out["kvco_settled"]
+
+
+def test_missing_settled_run_fails(tmp_path):
+    waves.write_set(tmp_path, skip={("settled", 10, 0.35)})
+    waves.write_run(tmp_path / "w_trim_10.txt", waves.curve(10, 0.35) + 0.02, vreg=0.57)
+    with pytest.raises(ValueError, match="band 10"):
         tuning.figures(*tuning.load(tmp_path))

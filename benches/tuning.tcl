@@ -3,9 +3,10 @@
 #
 # Every band at vctrl 0.20 and 0.50 V; the bands that hold some of 3.0-4.5 GHz also at 0.25,
 # 0.35 and 0.45 V; the band holding 4 GHz at 0.35 V once more one trim code up, for the
-# ring's supply gain. Prints fmin_ghz, fmax_ghz, band_overlap_pct, band_step_max_v,
-# kvco_ratio_max, kvco_ghz_per_v, kvreg_ghz_per_v and cpu_core_min, and writes tuning.csv
-# (band, vctrl, f_ghz) in the run folder.
+# ring's supply gain, and at 0.25, 0.35 and 0.45 V in settled runs. Prints fmin_ghz,
+# fmax_ghz, band_overlap_pct, band_step_max_v, kvco_ratio_max, kvco_reading_error_pct,
+# kvco_ghz_per_v, kvreg_ghz_per_v and cpu_core_min, and writes tuning.csv (band, vctrl, f_ghz)
+# in the run folder.
 #
 # The deck is the chain the product runs: bias, ladder and ldo make vreg; the ring and its
 # bank; the loop filter on vctrl, driven from a source through 100 ohm; an outbuf on each of
@@ -18,6 +19,11 @@
 # its third period's: measure/tuning.py), placed from the runs already made (edges scale with
 # the period); a run that ends short is made once more, a run whose time step stalls once more
 # at half the step (doc/failures/tuning-cost.md).
+# The third period lies inside the ring's start drift, so the band holding 4 GHz is also run
+# settled at its three window points: four start periods, four periods of drift check, eight
+# measured (a run still drifting is made once more eight periods longer). Where the chord
+# gains read from third periods stray more than 2 % from the settled ones, every band of the
+# window is run settled and kvco_ratio_max comes from those (doc/failures/tuning-settled.md).
 # FCPLL_TEMP overrides the temperature by hand; FCPLL_TUNING_CODES="0 1 31" runs a subset of
 # the bands (development only; signoff never sets it).
 source [file join [file dirname [info script]] lib common.tcl]
@@ -98,11 +104,10 @@ set ticks [exec getconf CLK_TCK]
 set cpu0 [child_cpu]
 
 # the operating point of one band (buffers stood in for, ring enabled) as a dict node -> value.
-# First from a .nodeset of the points before: the band before's, and on the bank's nodes the
-# last point where that node's bit was in the same state (0.5-0.8 s a band where a start from
-# nothing took 3-15 s of gmin and source stepping at ss_hot, 0 C); else from nothing. A run
-# that converges neither way fails (a start from the disabled ring read band 3 at tt, 0 C 7 %
-# fast: doc/failures/ring-bench-timestep.md).
+# First from a .nodeset of the point before, on the bank's nodes the last point where that
+# node's bit was in the same state; else from nothing. A run that converges neither way fails
+# (a start from the disabled ring read band 3 at tt, 0 C 7 % fast:
+# doc/failures/ring-bench-timestep.md).
 proc band_op {code tag {trim 4}} {
     global dir vpre last_op bank_op
     set deck [file join $dir op_$tag.sp]
@@ -132,14 +137,51 @@ proc band_op {code tag {trim 4}} {
         lassign [split $e =] node value
         if {[regexp {^xob_|^o_|^d_|^vdds$} $node]} { continue }
         dict set op $node $value
-        # the bank's nodes by bit: g<k>, b<k>x, m<k><node>
-        if {[regexp {^xbank\.(?:g([0-4])|b([0-4])x|m([0-4])[pn][0-3])$} $node -> g b m]} {
-            set bit "$g$b$m"
+        if {[set bit [bank_bit $node]] ne {}} {
             set bank_op($node,bit) $bit
             set bank_op($node,[expr {($code >> $bit) & 1}]) $value
         } elseif {![regexp {^xbank\.} $node]} {
             append last_op " v($node)=$value"
         }
+    }
+    return $op
+}
+
+# the bit a node of the bank follows ({} for none): the bits b<k>, and inside the bank
+# g<k>, b<k>x and m<k><node>
+proc bank_bit {node} {
+    if {[regexp {^(?:b([0-4])|xbank\.(?:g([0-4])|b([0-4])x|m([0-4])[pn][0-3]))$} $node -> a g b m]} {
+        return "$a$g$b$m"
+    }
+    return {}
+}
+
+# The bank's capacitors block DC, so its bits move only its own nodes: the chain's operating
+# point is found with every bit off and with every bit on, and each band's is put together
+# from those two (at 0 C each band's own point took 1-2 s of gmin and source stepping). A node
+# outside the bank that moves more than 0.1 mV between the two fails the bench.
+proc bank_ends_op {} {
+    global end_op
+    set end_op(0) [band_op 0 bits_off]
+    set end_op(1) [band_op 31 bits_on]
+    dict for {node value} $end_op(0) {
+        if {[bank_bit $node] ne {} || [regexp {^xbank\.} $node]} { continue }
+        if {![dict exists $end_op(1) $node]} { error "operating point with every bit on has no $node" }
+        set d [expr {abs([dict get $end_op(1) $node] - $value)}]
+        if {$d > 1e-4} {
+            puts stderr "tuning: the bank's bits move $node by [format %.3g $d] V outside the bank"
+            exit 3
+        }
+    }
+}
+
+proc band_point {code} {
+    global end_op
+    set op [dict create]
+    dict for {node value} $end_op(0) {
+        set bit [bank_bit $node]
+        if {$bit ne {}} { set value [dict get $end_op([expr {($code >> $bit) & 1}]) $node] }
+        dict set op $node $value
     }
     return $op
 }
@@ -163,13 +205,13 @@ proc edges {path} {
     return $out
 }
 
-# the end of a run: 0.3 period past its fourth rising edge, with the edges of a run made
+# the end of a run: 0.3 period past its n-th rising edge, with the edges of a run made
 # already (src, from its start; period psrc) scaled to the period p
-proc run_end {p src psrc} {
+proc run_end {p src psrc {n 4}} {
     set e {}
-    foreach x $src { lappend e [expr {$x * $p / $psrc}] }
-    while {[llength $e] < 4} { lappend e [expr {[lindex $e end] + $p}] }
-    return [expr {[lindex $e 3] + 0.3 * $p}]
+    foreach x [lrange $src 0 [expr {$n - 1}]] { lappend e [expr {$x * $p / $psrc}] }
+    while {[llength $e] < $n} { lappend e [expr {[lindex $e end] + $p}] }
+    return [expr {[lindex $e [expr {$n - 1}]] + 0.3 * $p}]
 }
 
 # the period a run measures (its third, from the start: measure/tuning.py)
@@ -177,8 +219,8 @@ proc measured_period {e} { return [expr {[lindex $e 3] - [lindex $e 2]}] }
 
 # one transient of a band at vctrl vc from its operating point; writes w_<name>.txt (from the
 # start) and returns its rising edges. pred: {period src_edges src_period} to place the end,
-# or {} for four slow-end periods (the first run at each level).
-proc band_run {code vc op name pred {trim 4}} {
+# or {} for four slow-end periods (the first run at each level); count: the rising edges it needs.
+proc band_run {code vc op name pred {trim 4} {count 4}} {
     global dir nodes fhi flo slope hmax
     set vreg [dict get $op vreg]
     set ic ".ic"
@@ -196,13 +238,13 @@ proc band_run {code vc op name pred {trim 4}} {
         set t1 [expr {4 * $p}]
     } else {
         set p [lindex $pred 0]
-        set t1 [run_end {*}$pred]
+        set t1 [run_end {*}$pred $count]
     }
     set h [expr {min($hmax, 1e3 / (50.0 * $fhi * $r))}]
     set w [file join $dir w_$name.txt]
     set deck [file join $dir tran_$name.sp]
     set log [file join $dir tran_$name.log]
-    # a run that ends short of four edges is made once more, a period and a half longer
+    # a run that ends short of its edges is made once more, a period and a half longer
     foreach extend {0 1.5} {
         set t1s [format %.4gn [expr {($t1 + $extend * $p) * 1e9}]]
         while 1 {
@@ -217,8 +259,8 @@ proc band_run {code vc op name pred {trim 4}} {
             set h [expr {max(1.5, $h / 2.0)}]
         }
         set e [edges $w]
-        if {[llength $e] >= 4} { break }
-        if {!$extend} { puts stderr "tuning: $name ended short of four rising edges; again 1.5 periods longer" }
+        if {[llength $e] >= $count} { break }
+        if {!$extend} { puts stderr "tuning: $name ended short of $count rising edges; again 1.5 periods longer" }
     }
     return $e
 }
@@ -228,8 +270,9 @@ set tool [file join $root measure tuning.py]
 
 # every band at the window's ends; each run's window from the band before at the same level,
 # its period scaled by the plan's step
+bank_ends_op
 foreach code $codes {
-    set op($code) [band_op $code $code]
+    set op($code) [band_point $code]
     foreach vc {0.20 0.50} {
         set pred {}
         if {[info exists seen($vc)]} {
@@ -261,6 +304,35 @@ set lock [exec $py $tool $dir --lock 2>@ stderr]
 set e $run($lock,0.35)
 set pred [expr {[llength $e] >= 4 ? [list [measured_period $e] $e [measured_period $e]] : {}}]
 band_run $lock 0.35 [band_op $lock trim_$lock 5] trim_$lock $pred 5
+
+# one settled run of a band at vc: 17 rising edges (four start periods, four of drift check,
+# eight measured), placed from the band's own run at that level; a run that fails its drift
+# check is made once more eight periods longer (the window then moves with the run's end)
+proc settled_run {code vc} {
+    global run op py tool dir
+    set e $run($code,$vc)
+    set p [measured_period $e]
+    set name settled_${vc}_$code
+    foreach n {17 25} {
+        band_run $code $vc $op($code) $name [list $p $e $p] 4 $n
+        if {![catch {exec $py $tool --settled [file join $dir w_$name.txt]} msg]} { return }
+        puts stderr $msg
+    }
+    puts stderr "tuning: band $code at $vc V is still drifting 24 periods after its start"
+    exit 3
+}
+
+# the settled check at the band holding 4 GHz; every band of the window settled where the
+# third periods read the chord gains more than 2 % off
+foreach vc {0.25 0.35 0.45} { settled_run $lock $vc }
+set err [exec $py $tool $dir --reading-error 2>@ stderr]
+if {$err > 2.0} {
+    puts stderr "tuning: third periods read the chord gains [format %.2f $err] % off; every band of the window settled"
+    foreach code [exec $py $tool $dir --bands 2>@ stderr] {
+        if {$code == $lock} { continue }
+        foreach vc {0.25 0.35 0.45} { settled_run $code $vc }
+    }
+}
 
 puts [exec $py $tool $dir 2>@ stderr]
 puts [format "cpu_core_min = %.2f" [expr {([child_cpu] - $cpu0) / 60.0}]]

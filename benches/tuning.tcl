@@ -159,7 +159,8 @@ proc bank_bit {node} {
 # The bank's capacitors block DC, so its bits move only its own nodes: the chain's operating
 # point is found with every bit off and with every bit on, and each band's is put together
 # from those two (at 0 C each band's own point took 1-2 s of gmin and source stepping). A node
-# outside the bank that moves more than 0.1 mV between the two fails the bench.
+# outside the bank that moves more than 1 mV between the two fails the bench (reltol 1e-3
+# alone leaves 0.5 mV at 0.5 V; the ring's head moved 0.18 mV at tt, 100 C).
 proc bank_ends_op {} {
     global end_op
     set end_op(0) [band_op 0 bits_off]
@@ -168,7 +169,7 @@ proc bank_ends_op {} {
         if {[bank_bit $node] ne {} || [regexp {^xbank\.} $node]} { continue }
         if {![dict exists $end_op(1) $node]} { error "operating point with every bit on has no $node" }
         set d [expr {abs([dict get $end_op(1) $node] - $value)}]
-        if {$d > 1e-4} {
+        if {$d > 1e-3} {
             puts stderr "tuning: the bank's bits move $node by [format %.3g $d] V outside the bank"
             exit 3
         }

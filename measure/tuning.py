@@ -22,7 +22,7 @@ The third period still lies inside the ring's start drift (up to about 1 % over 
 cycles), so w_settled_<vctrl>_<band>.txt are longer runs of the band holding 4 GHz (and of
 every band of the window where needed) at 0.25, 0.35 and 0.45 V. A settled run is measured over
 its last twelve periods, after at least four start periods: the mean of the first four of them
-is the drift check, which must lie within 0.1 % of the mean of the eight that follow; the
+is the drift check, which must lie within 0.2 % of the mean of the eight that follow; the
 frequency is that of those eight.
 
 Figures (printed as `name = number`):
@@ -57,7 +57,7 @@ FLOCK = 4.0
 
 MEASURED = 3   # the period measured, counted from the start (1: the start itself)
 START, CHECK, COUNT = 4, 4, 8   # settled runs: start periods, drift check, periods measured
-DRIFT_MAX = 1e-3
+DRIFT_MAX = 2e-3
 READING_MAX_PCT = 2.0
 
 

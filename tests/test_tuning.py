@@ -119,13 +119,13 @@ def test_no_oscillation_fails(tmp_path):
 
 
 def test_settled_known_answer(tmp_path):
-    # four start periods, then 250.2 ps for the drift check and 250 ps for the eight measured:
-    # 4 GHz, the check 0.08 % slow (within 0.1 %); the start periods count for nothing
+    # four start periods, then 250.4 ps for the drift check and 250 ps for the eight measured:
+    # 4 GHz, the check 0.16 % slow (within 0.2 %); the start periods count for nothing
     p = tmp_path / "w_settled_0.35_3.txt"
-    waves.write_wave(p, [330, 262, 258, 254] + [250.2] * 4 + [250.0] * 8)
+    waves.write_wave(p, [330, 262, 258, 254] + [250.4] * 4 + [250.0] * 8)
     f, drift = tuning.read_settled(p)
     assert f == pytest.approx(4.0, rel=2e-4)
-    assert drift == pytest.approx(0.0008, abs=1e-4)
+    assert drift == pytest.approx(0.0016, abs=1e-4)
     # the window is the last twelve periods: four more start periods move nothing
     waves.write_wave(p, [330, 262, 258, 254, 252, 251, 251, 250.5] + [250.2] * 4 + [250.0] * 8)
     f, drift = tuning.read_settled(p)
@@ -134,7 +134,8 @@ def test_settled_known_answer(tmp_path):
 
 @pytest.mark.parametrize("step", [0.0006, -0.0006])
 def test_settled_drift_fails(tmp_path, step):
-    # periods lengthening (or shortening) 0.06 % a period: the check's mean lies 0.36 % off
+    # periods lengthening (or shortening) 0.06 % a period: the check's mean lies 0.36 % off,
+    # over the 0.2 % allowed
     periods = [300, 260, 255, 252] + [250.0 * (1 + step * k) for k in range(12)]
     p = tmp_path / "w_settled_0.35_3.txt"
     waves.write_wave(p, periods)

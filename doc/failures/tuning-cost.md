@@ -92,3 +92,38 @@ settled: they now start from 0 V behind their 0.5 ns AC coupling (not tried). Se
 their operating point needs that point without the latches that keep the chain from
 converging. The cold operating points (0.6-1.1 min) need a first Newton step that is not
 singular at the ring's internal nodes.
+
+## With the settled check (aim of about 3 core-minutes still not met)
+
+The bench now also runs the band holding 4 GHz settled at its three window points
+(doc/failures/tuning-settled.md). Those three runs of 16 periods cost 0.40-0.45 core-minutes
+a corner and temperature (24-26 s of analysis at tt). Each band's operating point is now put
+together from two points of the chain, every bit off and every bit on, since the bank's
+capacitors block DC and its bits move only its own nodes (a node outside the bank moved at
+most 0.18 mV between the two, at tt, 100 C). The three operating points left (the two ends
+and the trim run) take 0.6-1.0 s, where the 33 of the bench before took 0.6-1.1 minutes at
+0 C.
+
+Result (schematic, `signoff sim` of the tuning bench, which runs the two temperatures side by
+side: tt on commit d63bc2d, ss_hot and ff_cold on a976cd1, whose drift check allowed 0.1 %
+and otherwise measured the same):
+
+| corner, temp | CPU min | CPU min, the round before |
+|---|---|---|
+| tt, 0 | 4.80 (5.76 in a run on 831f0a4, 20 minutes earlier) | 4.53 |
+| tt, 100 | 4.27 | 3.64 |
+| ss_hot, 0 | 4.24 | 3.69 |
+| ss_hot, 100 | 4.07 | 2.90 |
+| ff_cold, 0 | 6.47 | 5.65 |
+| ff_cold, 100 | 5.86 | 4.67 |
+
+That is 29.7 core-minutes for the six against 25.1. The bench read 5.76 and 4.80
+core-minutes at tt, 0 C in two runs 20 minutes apart with the same runs and time points, so
+the machine's load moves these figures by about 20 %. The 64 runs at 0.20 and 0.50 V take 170-190 s of the 255-285 s at tt.
+Their time step is held to 4 ps at tt by the buffers' rail nodes (attempt 1 above), whatever
+the band's period, so the slow bands take up to 180 time points a period. The aim of about 3
+core-minutes a corner and temperature is not met. What is left to try is the same as before:
+a time step not held by the buffers' rail nodes, and starting the buffers settled.
+
+The planted bank fault now reruns the bank bench (0.13-0.22 core-minutes a corner, signoff
+sim on 168be09 and a976cd1) in place of six tuning runs (25-45 minutes).

@@ -117,9 +117,13 @@ and otherwise measured the same):
 | ff_cold, 0 | 6.47 | 5.65 |
 | ff_cold, 100 | 5.86 | 4.67 |
 
-That is 29.7 core-minutes for the six against 25.1. The bench read 5.76 and 4.80
-core-minutes at tt, 0 C in two runs 20 minutes apart with the same runs and time points, so
-the machine's load moves these figures by about 20 %. The 64 runs at 0.20 and 0.50 V take 170-190 s of the 255-285 s at tt.
+That is 29.7 core-minutes for the six against 25.1 in the round before. The bench read 5.76
+and 4.80 core-minutes at tt, 0 C in two runs 20 minutes apart with the same runs and time
+points, so the machine's load moves these figures by about 20 %. The bench before (commit
+22bdada, no settled runs, an operating point a band), run by hand at tt, 0 C right after
+them, took 6.19 core-minutes and printed the same figures to the printed digits (its
+kvco_ghz_per_v 1.5868 from third periods against 1.5881 settled), so on one machine load the
+settled check costs less than the operating points it saved. The 64 runs at 0.20 and 0.50 V take 170-190 s of the 255-285 s at tt.
 Their time step is held to 4 ps at tt by the buffers' rail nodes (attempt 1 above), whatever
 the band's period, so the slow bands take up to 180 time points a period. The aim of about 3
 core-minutes a corner and temperature is not met. What is left to try is the same as before:

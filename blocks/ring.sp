@@ -1,10 +1,15 @@
 * ring: four-stage pseudo-differential ring oscillator and its current sources
 * ringbias: the ring's current sources, a fixed head and a vctrl-controlled head into vtop
+* ports: vctrl vreg enr vtop vss (enr: the ring's buffered enable, high = running)
+* The fixed head's gate is filtered (Rf, Cf: 8 us) so that the reference's noise, which the
+* mirror multiplies 90 times, does not reach vtop above about 20 kHz (R17). For about 70 ns
+* after enr rises (and at a `uic` start with every node at 0 V) the filter is bypassed and zh
+* is driven about 9 times harder, so the ring is on frequency within about 1.5 ns.
 .subckt ringbias vctrl vreg enr vtop vss
 * fixed current reference: Vgs of Nr1 across Rr, about 35 uA at tt
 * Its current does not follow vreg (0.1 % for 10 mV): keep y well below vreg so Npy stays
-* saturated. It restarts from the control branch's small share into y (Nps) and the start-up
-* pull on z below.
+* saturated. It starts from the control branch's small share into y (Nps, only while the
+* filter is bypassed) and the start-up pull on z below.
 Nr1 y x vss vss nmos_slvt nfin=64 l=20n            $ weak inversion: Vgs about 0.17 V, y low enough for Npy
 Nr2 z y x vss nmos_slvt nfin=64 l=20n              $ follower onto Rr, low Vgs for the same reason
 Rr x vss {5.7k*rfac}                               $ sets the fixed current, so the ring's frequency (x 1/rfac)
@@ -13,7 +18,8 @@ Npz2 z z zm vreg pmos_slvt nfin=32 l=20n           $ second of the diode stack
 Ncz vreg z vreg vreg pmos_slvt nfin=256 l=20n      $ MOS cap on z: slows the mirror path (positive loop) against Nr1; without it the loop rang near 1 GHz
 Npy1 ym z vreg vreg pmos_slvt nfin=32 l=20n        $ feeds Nr1 with the reference current (1:1)
 Npy2 y z ym vreg pmos_slvt nfin=32 l=20n           $ second of the stack
-Nps y zc vreg vreg pmos_slvt nfin=1 l=20n          $ start-up: a small share of the control current into y
+Nps y zc psm vreg pmos_slvt nfin=1 l=20n           $ start-up: a small share of the control current into y
+Npsw psm ed vreg vreg pmos_rvt nfin=2 l=20n        $ Nps only while the head filter is bypassed (ed low): no vctrl path behind the filter
 
 * start-up: while y sits low (the reference near its zero state), pull z down
 Nsi1n su y vss vss nmos_slvt nfin=4 l=20n          $ sense inverter, strong N: trips near 0.2 V; y sits near 0.34 V
@@ -29,7 +35,7 @@ Nsk zd x vss vss nmos_slvt nfin=320 l=20n          $ 5 x Nr1 from its gate: abou
 Nqd1 qm zq vreg vreg pmos_slvt nfin=160 l=20n      $ replica diode, 2-stack as the head
 Nqd2 zq zq qm vreg pmos_slvt nfin=160 l=20n        $ second of the replica diode stack
 Nqf zd zd zq vreg pmos_slvt nfin=160 l=20n         $ replica follower, diode-connected: zd one Vsg below zq
-Nhd1 hm zh vreg vreg pmos_slvt nfin=320 l=20n      $ head diode, 2-stack: 2 x the replica, about 350 uA; the head is 9 x
+Nhd1 hm zh vreg vreg pmos_slvt nfin=320 l=20n      $ head diode, 2-stack: 2 x the replica, about 350 uA; the fixed head is 9.2 x
 Nhd2 zh zh hm vreg pmos_slvt nfin=320 l=20n        $ second of the head diode stack
 Nhp zh zd vss vss pmos_slvt nfin=320 l=20n         $ pull-down follower: zh = zq at 2 x the replica current
 * gate of Nhp in the replica's ratio; its current rises steeply as zh rises above zq
@@ -39,10 +45,43 @@ Nvi zc vctrl sc vss nmos_slvt nfin=400 l=20n       $ weak to moderate inversion,
 Rc sc vss {1.67k*rfac}                             $ degeneration: about 0.5 mA/V into the control diode
 Npc zc zc vreg vreg pmos_slvt nfin=240 l=20n       $ control diode, one level, 10 x the first cut: zc settles in tens of ps
 
-* head: current sources from vreg set the ring current (R10, R11)
-Nhf1 hfm zh vreg vreg pmos_slvt nfin=2880 l=20n     $ fixed head, 2-stack (flicker, output resistance): 9 x the head diode
-Nhf2 vtop zh hfm vreg pmos_slvt nfin=2880 l=20n     $ second of the stack; about 0.15 V across the pair at tt
-Nhc vtop zc vreg vreg pmos_slvt nfin=820 l=20n     $ control head, 3.4 x the control diode: Kvco/f0 about 0.33 /V
+* head: current sources from vreg set the ring current (R10, R11); the control head carries
+* all of Kvco (Nps is off in running), so no vctrl path passes the filter
+Nhf1 hfm zhf vreg vreg pmos_slvt nfin=2944 l=20n    $ fixed head, 2-stack (flicker, output resistance): 9.2 x the head diode (was 9 x: makes up Nps's share at mid-window)
+Nhf2 vtop zhf hfm vreg pmos_slvt nfin=2944 l=20n    $ second of the stack; about 0.15 V across the pair at tt
+
+* head gate filter (R17): the fixed head's gates zhf follow zh through Rf and sit on Cf to
+* vreg, so the reference's noise (90 x its current) reaches vtop only below about 20 kHz and
+* vreg ripple does not move Vsg. Rf's own noise then sets the head's noise near 1 MHz:
+* it falls as 1/(sqrt(Rf) Cf), so Rf is large; the heads' gate leakage through Rf sets its top.
+Rf zh zhf {400k*rfac}                              $ 400 kohm: 1 MHz noise 5.5 x lower at tt; leakage offset about 0.3 mV at ss_hot
+Cf zhf vreg {20p*cfac}                             $ 20 pF: 8 us with Rf; the start drive below charges it within about 1.2 ns
+Nbyp zh ed zhf vreg pmos_slvt nfin=4096 l=20n      $ bypass of Rf while ed is low: about 8 ohm, 20 pF within about 1.2 ns; turns off on ed's slow ramp, so its channel charge goes to zh
+Nzhf zhf enr vreg vreg pmos_rvt nfin=16 l=20n      $ en low: fixed head off, Cf discharged
+* start drive on zh while e1 is low (about 30 ns after en): copies of the head diode and
+* follower, about 8 x, so that zh can charge Cf through the bypass. They turn off while the
+* bypass is still on, so their small level error leaves with them.
+Nsdw sd1 e1bb vreg vreg pmos_rvt nfin=5120 l=20n   $ switch of the diode copy: rvt for its leakage into zh when off (ss_hot)
+Nsd1 sd2 zh sd1 vreg pmos_slvt nfin=2560 l=20n     $ diode copy, 2-stack as Nhd1/Nhd2, 8 x
+Nsd2 zh zh sd2 vreg pmos_slvt nfin=2560 l=20n      $ second of the copy's stack
+Nsp zh zd spm vss pmos_slvt nfin=2304 l=20n        $ follower copy, 7.2 x Nhp: with the switch's drop in the diode copy, zh within about 1 % of its own level
+Nspw spm e1b vss vss nmos_rvt nfin=640 l=20n       $ switch of the follower copy, rvt for its leakage
+* delayed enables from enr: e1 (start drive, about 30 ns) and ed (bypass and Nps, held low
+* while e1 is, then about 40 ns more); both reset at once when enr falls
+Nedi1n enrb enr vss vss nmos_rvt nfin=1 l=20n      $ enr inverted, for the resets
+Nedi1p enrb enr vreg vreg pmos_rvt nfin=1 l=20n    $ pair of the device above
+Rd1 enr e1 {300k*rfac}                             $ e1: 30 ns at tt
+Cd1 e1 vss {100f*cfac}                             $ with Rd1
+Ne1r e1 enrb vss vss nmos_rvt nfin=2 l=20n         $ reset of e1 at en low
+Ne1an e1b e1 vss vss nmos_slvt nfin=2 l=20n        $ e1b high while e1 is low: strong P, so it rises within tens of ps at a uic start
+Ne1ap e1b e1 vreg vreg pmos_slvt nfin=8 l=20n      $ pair of the device above
+Ne1bn e1bb e1b vss vss nmos_slvt nfin=16 l=20n     $ e1bb drives the 5120-fin switch's gate
+Ne1bp e1bb e1b vreg vreg pmos_slvt nfin=4 l=20n    $ pair of the device above
+Rd enr ed {150k*rfac}                              $ ed: with the bypass's gate (about 0.7 pF) about 40 ns from 0 to vreg
+Cd ed vss {100f*cfac}                              $ with Rd
+Nedr ed enrb vss vss nmos_rvt nfin=2 l=20n         $ reset of ed at en low: the bypass is on again at once
+Nedh ed e1b vss vss nmos_slvt nfin=8 l=20n         $ holds ed at 0 while the start drive is on (the bypass gate's coupling from zhf lifted it 0.2 V at a uic start)
+Nhc vtop zc vreg vreg pmos_slvt nfin=916 l=20n     $ control head, 3.8 x the control diode: it carries the whole Kvco now that Nps is off in running (was 820)
 Nzo z enr vreg vreg pmos_rvt nfin=4 l=20n          $ en low: reference off
 Nzq zq enr vreg vreg pmos_rvt nfin=8 l=20n         $ en low: replica off
 Nzh zh enr vreg vreg pmos_rvt nfin=16 l=20n        $ en low: head off, the ring draws no current
@@ -65,6 +104,16 @@ Cw_ym ym vss {cwire*cfac}
 Cw_sc sc vss {cwire*cfac}
 Cw_zc zc vss {cwire*cfac}
 Cw_hfm hfm vss {cwire*cfac}
+Cw_zhf zhf vss {cwire*cfac}
+Cw_ed ed vss {cwire*cfac}
+Cw_e1 e1 vss {cwire*cfac}
+Cw_e1b e1b vss {cwire*cfac}
+Cw_e1bb e1bb vss {cwire*cfac}
+Cw_sd1 sd1 vss {cwire*cfac}
+Cw_sd2 sd2 vss {cwire*cfac}
+Cw_spm spm vss {cwire*cfac}
+Cw_enrb enrb vss {cwire*cfac}
+Cw_psm psm vss {cwire*cfac}
 .ends ringbias
 
 * ring: four-stage pseudo-differential ring oscillator on vreg, current-starved from vctrl
@@ -74,7 +123,8 @@ Cw_hfm hfm vss {cwire*cfac}
 * odd inversion; 45 deg a stage: ck0 = p0, ck90 = p2, ck180 = n0, ck270 = n2.
 * The stages share a top rail vtop fed by PMOS current sources from vreg (R10, R11): a fixed
 * head mirrored from a Vgs reference (90 x 35 uA at tt) and a control
-* head from a degenerated vctrl transconductor (linear over 0.20-0.50 V). The foot is the
+* head from a degenerated vctrl transconductor (linear over 0.20-0.50 V). The fixed head's
+* gate is filtered to 8 us (its reference's noise, R17), bypassed for the start. The foot is the
 * enable switch. The MOS loads sit on vtop/vbot so that vreg does not move them.
 * en low: heads, reference, replica and start-up off, the nodes clamped to p0=p2=n1=n3=0,
 * p1=p3=n0=n2=vreg (one differential edge pending at stage 0).

@@ -51,3 +51,20 @@ by 0.5 mV, which would shorten it. Its cause is not isolated. At ff_cold, 100 C 
 drift check at -0.095 % at all three levels, so the check allows 0.2 %: the check's block and
 the eight measured lie six periods apart, and the start drift it guards against is up to
 1.2 %.
+
+## On the ring with the filtered fixed head
+
+The same bench on the merge of the ring whose fixed head's gate is filtered (commit bc69586,
+`signoff sim`, schematic):
+
+| corner, temp | band (4 GHz) | kvco_reading_error_pct | kvco_ratio_max (third periods) | kvco_ghz_per_v (settled) | drift checks |
+|---|---|---|---|---|---|
+| tt, 0 | 2 | 1.09 | 1.0358 | 1.785 | -0.012 to +0.056 % |
+| tt, 100 | 3 | 0.96 | 1.0625 | 1.516 | -0.065 to -0.016 % |
+| ss_hot, 0 | 1 | 0.79 | 1.0241 | 1.629 | +0.005 to +0.057 % |
+| ss_hot, 100 | 1 | 1.37 | 1.0491 | 1.445 | -0.038 to +0.007 % |
+| ff_cold, 0 | 5 | 1.12 | 1.0546 | 1.856 | -0.074 to +0.008 % |
+| ff_cold, 100 | 7 | 0.58 | 1.0765 | 1.546 | -0.095 to -0.053 % |
+
+The reading error is larger than on the ring before (0.6-1.4 % against 0.1-0.7 %), but stays
+under 2 % at every corner, so kvco_ratio_max still comes from third periods.

@@ -129,8 +129,8 @@ the band's period, so the slow bands take up to 180 time points a period. The ai
 core-minutes a corner and temperature is not met. What is left to try is the same as before:
 a time step not held by the buffers' rail nodes, and starting the buffers settled.
 
-On the merge of the ring with the filtered fixed head (commit bc69586, whose start drive adds
-about 13 000 fins of devices to every deck) the same bench took 5.90 / 5.22 (tt), 5.03 / 5.04
+On the merge of the ring with the filtered fixed head (commit bc69586, whose ring has 17 more
+transistors, 119 against 102, for its start drive and delayed enables) the same bench took 5.90 / 5.22 (tt), 5.03 / 5.04
 (ss_hot) and 7.56 / 7.22 (ff_cold) core-minutes at 0 / 100 C, 35.9 for the six.
 
 The planted bank fault now reruns the bank bench (0.13-0.22 core-minutes a corner, signoff

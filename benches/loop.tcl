@@ -220,19 +220,31 @@ proc slope_at {pts v} {
     puts stderr "slope_at: $v outside the curve"; exit 3
 }
 
-# levels wide enough to hold the 1 ns start's excursion (about 0.3 V above vpre on C2)
+# The levels of each curve. At N = 16 they are wide enough to hold the 1 ns start's excursion
+# (about 0.3 V above vpre on C2), since the settling run's behavioural ring follows that curve.
+# At N = 18 the curve gives only the in-lock run's start (the lock point) and its figures, so
+# it spans the vctrl window (0.20-0.50 V) at the same 0.1 V spacing: four levels in place of
+# six (about 35 s of CPU less).
 set levels {0.15 0.25 0.35 0.45 0.55 0.65}
+set levels_n(18) {0.20 0.30 0.40 0.50}
 # The band for N fref and its measured curve: sets band, fpts (v f pairs), f0, dfdv, vreg,
 # vlock and in_curve for n, and prints them.
 proc band_curve {n} {
-    global fref levels band fpts f0 dfdv d2 vreg vlock in_curve
+    global fref levels levels_n band fpts f0 dfdv d2 vreg vlock in_curve vpre
+    set lv $levels
+    if {[info exists levels_n($n)]} { set lv $levels_n($n) }
     set target [expr {$n * $fref}]
     lassign [find_band $target] band($n) fpre
-    lassign [osc $band($n) $levels] freqs vregs
-    lassign [fit $levels $freqs] f0($n) dfdv($n) d2($n)
-    set vreg($n) [lindex $vregs 2]
+    lassign [osc $band($n) $lv] freqs vregs
+    lassign [fit $lv $freqs] f0($n) dfdv($n) d2($n)
+    # vreg at the level nearest vpre
+    set best 0
+    for {set k 1} {$k < [llength $lv]} {incr k} {
+        if {abs([lindex $lv $k] - $vpre) < abs([lindex $lv $best] - $vpre)} { set best $k }
+    }
+    set vreg($n) [lindex $vregs $best]
     set fpts($n) {}
-    foreach v $levels f $freqs { lappend fpts($n) $v $f }
+    foreach v $lv f $freqs { lappend fpts($n) $v $f }
     # vctrl where the measured curve (piecewise linear) gives N fref. Where the band's curve
     # does not reach N fref over the levels, the in-lock runs start at the level nearest it
     # (the curve's end), and no lock point is printed: osc_target_in_curve says which.
@@ -333,23 +345,28 @@ set pace [measure measure.loop pace [file join $dir settle_pred.txt] --vdd $vdd 
     --out [file join $dir settle_pace.txt] --post 400e-12 --post-fall 250e-12 \
     --dense 0:2e-9,[expr {[dict get $o tpre] - 100e-12}]:[expr {[dict get $o tpre] + 500e-12}]]
 dict for {k v} $pace { figure settle_$k $v }
-# (The settling decks keep ngspice's own solver. With KLU the first 80 ns of the tt settling
-# deck of the clean-clone CI of b12f252 gave the same time points and fb edges within
-# 0.002 ps in 65 s of CPU against 86 and 118 s without it, but the paced run at ss_hot then
-# stopped at 181 ns, "timestep too small" (without KLU it ran through in the clean-clone CI of
-# b12f252).)
+# The settling decks use the KLU solver: the paced settling deck of 6a44f5b at ss_hot, run by
+# hand with KLU, gave the same lock (357.011 ns), static error (-3.4754 ps) and step error
+# (12.2073 %) as the bench's run without it, in 492 s of CPU against 821 s; the first 80 ns of
+# the tt deck gave the same time points and fb edges within 0.002 ps (doc/failures/
+# loop-settle-cost.md). (With KLU no .ic may sit on a node that a source holds: loop_deck leaves
+# those out. The start itself is found without KLU, as before.)
 set o2ps $o
 dict set o pace [file join $dir settle_pace.txt]
 dict set o tmax 50e-12
 dict set o dc [fcpll::loop_dc $dir $o]
+dict set o klu 1
 # (without the pacing source's node: an .ic on a node the deck does not have stops ngspice)
 dict set o2ps dc [lsearch -all -inline -not -glob [dict get $o dc] pace=*]
+dict set o2ps klu 1
 set settle_deck [file join $dir settle.sp]
 fcpll::write $settle_deck [fcpll::loop_deck $dir $o]
 set t_settle [clock milliseconds]
 set settle_run [fcpll::ngspice_start [list $settle_deck [file join $dir settle.log]]]
 # Wait for the paced settling run; where its log is not clean, run the settling run again at the
-# 2 ps cap (its log is then checked as every other).
+# 2 ps cap with KLU, and where that stops too, at the 2 ps cap with ngspice's own solver (the
+# run that served before); each log is kept (settle_2ps.log, settle_2ps_nk.log) and the last
+# one is checked as every other. Returns {paced klu}.
 proc settle_finish {handle} {
     global dir o2ps
     lassign $handle pids
@@ -359,16 +376,21 @@ proc settle_finish {handle} {
         }
     }
     set bad [fcpll::log_problems [file join $dir settle.log]]
-    if {$bad eq ""} { return 1 }
+    if {$bad eq ""} { return {1 1} }
     # (said by settle_paced = 0 and settle.log, not on stderr: signoff takes any stderr line as
     # the bench's failure)
     file delete -force [file join $dir settle.txt]
-    fcpll::write [file join $dir settle_2ps.sp] [fcpll::loop_deck $dir $o2ps]
-    fcpll::ngspice [file join $dir settle_2ps.sp] [file join $dir settle_2ps.log]
-    return 0
+    set deck [file join $dir settle_2ps.sp]
+    fcpll::write $deck [fcpll::loop_deck $dir $o2ps]
+    if {[fcpll::ngspice_ok $deck [file join $dir settle_2ps.log]]} { return {0 1} }
+    file delete -force [file join $dir settle.txt]
+    set deck [file join $dir settle_2ps_nk.sp]
+    fcpll::write $deck [fcpll::loop_deck $dir [dict merge $o2ps {klu 0}]]
+    fcpll::ngspice $deck [file join $dir settle_2ps_nk.log]
+    return {0 0}
 }
 # FCPLL_JOBS=1: one ngspice at a time (the settling run is waited for here)
-if {[info exists ::env(FCPLL_JOBS)] && $::env(FCPLL_JOBS) == 1} { set paced [settle_finish $settle_run] }
+if {[info exists ::env(FCPLL_JOBS)] && $::env(FCPLL_JOBS) == 1} { lassign [settle_finish $settle_run] paced settle_klu }
 
 band_curve 18
 figure osc_runs $osc_runs
@@ -406,8 +428,9 @@ foreach n {16 18} {
 set t0 [clock milliseconds]
 foreach {deck log} $pairs { fcpll::ngspice $deck $log }
 figure runs_b_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
-if {![info exists paced]} { set paced [settle_finish $settle_run] }
+if {![info exists paced]} { lassign [settle_finish $settle_run] paced settle_klu }
 figure settle_paced $paced
+figure settle_klu $settle_klu
 figure settle_wall_s [expr {([clock milliseconds] - $t_settle) / 1000.0}]
 
 # the model's parameters at this corner

@@ -4,13 +4,16 @@
 #   make test        unit tests of the measurement code, then `signoff run` (SIGNOFF FAIL fails)
 #   make behavioural the loop closed on behavioural blocks, then with each transistor block swapped in
 #   make cases       rewrites the synthetic waveforms of tests/cases/
+#   make window-ends the loop locked near each end of the vctrl window (lock_window_ends), one
+#                    settling run for each corner:vctrl pair in WINDOW_ENDS; the figures go to
+#                    build/window-ends-CORNER-V.txt (about 10-20 core-minutes a pair)
 #   make clean
 
 CORNER ?= tt
 PYTHON ?= python3
 export FCPLL_CORNER := $(CORNER)
 
-.PHONY: all tuning loop plots test unit signoff behavioural cases clean
+.PHONY: all tuning loop plots test unit signoff behavioural cases window-ends clean
 
 all: plots
 
@@ -44,6 +47,17 @@ behavioural: | build
 	tclsh benches/loop_behavioural.tcl cp pfd
 	tclsh benches/loop_behavioural.tcl cp pfd bias
 	tclsh benches/loop_behavioural.tcl cp pfd bias ladder
+
+# each end at the corner where the pump's mismatch there is largest (the pump bench)
+WINDOW_ENDS ?= ss_hot:0.45 ff_cold:0.25
+
+window-ends: | build
+	@for p in $(WINDOW_ENDS); do \
+	  c=$${p%%:*}; v=$${p##*:}; \
+	  echo "window end $$v V at $$c"; \
+	  FCPLL_CORNER=$$c tclsh benches/loop.tcl window-end $$v > build/window-ends-$$c-$$v.txt || exit 1; \
+	  grep '^we_' build/window-ends-$$c-$$v.txt; \
+	done
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -36,7 +36,16 @@ source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib loopdeck.tcl]
 source [file join [file dirname [info script]] lib topdeck.tcl]
 
-set dir [fcpll::workdir loop]
+# `tclsh benches/loop.tcl window-end V` (make window-ends): the loop locked near vctrl = V instead
+# (below, "window-end mode"); it works in its own folder.
+set window_end {}
+if {[lindex $argv 0] eq "window-end"} {
+    set window_end [lindex $argv 1]
+    if {![string is double -strict $window_end]} { puts stderr "loop bench: window-end needs a vctrl"; exit 2 }
+    set dir [fcpll::workdir window_end_[string map {. {}} $window_end]]
+} else {
+    set dir [fcpll::workdir loop]
+}
 set vdd [fcpll::param vdd]
 set fref 250e6
 set vpre 0.35
@@ -151,10 +160,10 @@ proc f_vpre {band} {
 # either N, count). The period's line is close enough that the answer is most often next to
 # the probe, so a probe that fails to halve the pair is followed by that neighbour (on the
 # target's side), and a neighbour that fails to halve it by a bisection.
-proc find_band {target} {
-    global fcache
-    set f_lo [f_vpre 0]
-    set f_hi [f_vpre 31]
+proc find_band {target {probe f_vpre} {cache fcache}} {
+    upvar #0 $cache fcache
+    set f_lo [$probe 0]
+    set f_hi [$probe 31]
     if {$target > $f_lo} { return [list 0 $f_lo] }
     if {$target < $f_hi} { return [list 31 $f_hi] }
     set lo 0; set hi 31
@@ -173,7 +182,7 @@ proc find_band {target} {
             set x [expr {(1.0 / $target - 1.0 / $f_lo) / (1.0 / $f_hi - 1.0 / $f_lo)}]
             set k [expr {min($hi - 1, max($lo + 1, $lo + round($x * $width)))}]
         }
-        set f [f_vpre $k]
+        set f [$probe $k]
         if {$f >= $target} { set lo $k; set f_lo $f } else { set hi $k; set f_hi $f }
         if {2 * ($hi - $lo) <= $width} {
             set mode line
@@ -229,12 +238,13 @@ set levels {0.15 0.25 0.35 0.45 0.55 0.65}
 set levels_n(18) {0.20 0.30 0.40 0.50}
 # The band for N fref and its measured curve: sets band, fpts (v f pairs), f0, dfdv, vreg,
 # vlock and in_curve for n, and prints them.
-proc band_curve {n} {
+# (with `forced`, that band, not the search's)
+proc band_curve {n {forced {}}} {
     global fref levels levels_n band fpts f0 dfdv d2 vreg vlock in_curve vpre
     set lv $levels
     if {[info exists levels_n($n)]} { set lv $levels_n($n) }
     set target [expr {$n * $fref}]
-    lassign [find_band $target] band($n) fpre
+    if {$forced ne {}} { set band($n) $forced } else { lassign [find_band $target] band($n) fpre }
     lassign [osc $band($n) $lv] freqs vregs
     lassign [fit $lv $freqs] f0($n) dfdv($n) d2($n)
     # vreg at the level nearest vpre
@@ -272,6 +282,113 @@ proc band_curve {n} {
     figure osc_target_in_curve_n$n $in_curve($n)
     if {$in_curve($n)} { figure osc_vctrl_lock_v_n$n $vlock($n) }
     figure osc_vctrl_start_v_n$n $vlock($n)
+}
+
+# Wait for the paced settling run; where its log is not clean, run the settling run again at the
+# 2 ps cap with KLU, and where that stops too, at the 2 ps cap with ngspice's own solver (the
+# run that served before); each log is kept (settle_2ps.log, settle_2ps_nk.log) and the last
+# one is checked as every other. Returns {paced klu}.
+proc settle_finish {handle} {
+    global dir o2ps
+    lassign $handle pids
+    foreach pid $pids {
+        while {[file exists /proc/$pid] && ![catch {exec ps -o stat= -p $pid} st] && ![string match Z* [string trim $st]]} {
+            after 500
+        }
+    }
+    set bad [fcpll::log_problems [file join $dir settle.log]]
+    if {$bad eq ""} { return {1 1} }
+    # (said by settle_paced = 0 and settle.log, not on stderr: signoff takes any stderr line as
+    # the bench's failure)
+    file delete -force [file join $dir settle.txt]
+    set deck [file join $dir settle_2ps.sp]
+    fcpll::write $deck [fcpll::loop_deck $dir $o2ps]
+    if {[fcpll::ngspice_ok $deck [file join $dir settle_2ps.log]]} { return {0 1} }
+    file delete -force [file join $dir settle.txt]
+    set deck [file join $dir settle_2ps_nk.sp]
+    fcpll::write $deck [fcpll::loop_deck $dir [dict merge $o2ps {klu 0}]]
+    fcpll::ngspice $deck [file join $dir settle_2ps_nk.log]
+    return {0 0}
+}
+# ---- window-end mode: the loop locked near one end of the vctrl window -------------------
+# The band and N whose measured curve puts N fref nearest vctrl = V at this corner are found by
+# measurement: f at V in each probed band (the same search as at vpre, on f(V)), for N = 12,
+# 14, 16 and 18, the pair with the smallest gap in per cent taken. Then the settling run (the
+# detector, pump, bias and ladder on transistors: the static error's sources; ring and
+# dividers behavioural on that band's curve) from the preset, paced as below, until the lock
+# has held 50 cycles plus 15; no phase step. Figures: we_* (the pair, its lock point, the
+# settling run's lock and static phase error) and their CPU time. The in-lock runs on
+# transistors are not made here.
+proc f_at_end {band} {
+    global window_end fecache
+    if {![info exists fecache($band)]} { set fecache($band) [lindex [lindex [osc $band $window_end] 0] 0] }
+    return $fecache($band)
+}
+if {$window_end ne {}} {
+    set best {}
+    foreach n {12 14 16 18} {
+        set target [expr {$n * $fref}]
+        lassign [find_band $target f_at_end fecache] b f
+        set gap [expr {100.0 * ($f - $target) / $target}]
+        figure we_gap_pct_n$n $gap
+        figure we_band_n$n $b
+        if {$best eq {} || abs($gap) < abs([lindex $best 2])} { set best [list $n $b $gap] }
+    }
+    lassign $best n b gap
+    band_curve $n $b
+    figure we_n $n
+    figure we_band $b
+    figure we_target_v $window_end
+    if {!$in_curve($n)} { puts stderr "window-end: N fref is outside the band's measured curve"; exit 3 }
+    set cvctrl [fcpll::ring_cvctrl $dir $band($n) $vreg($n) $vlock($n)]
+    lassign [fcpll::pump_current $dir $vlock($n) $trim] iup idn
+    figure we_pump_iup_ua [expr {$iup * 1e6}]
+    figure we_pump_idn_ua [expr {$idn * 1e6}]
+    figure we_pump_mismatch_pct [expr {100.0 * ($iup - $idn) / (0.5 * ($iup + $idn))}]
+    set tr0 21e-9
+    set o [dict create swap {pfd cp bias ladder} trim $trim n $n fref $fref vpre $vpre f0 $f0($n) fpts $fpts($n) \
+        tpre 20e-9 tr0 $tr0 perr 1e-9 tstep 1e-12 cvctrl $cvctrl out [file join $dir settle.txt]]
+    set cycles_max 160.5
+    set lockpred [dict merge $o [dict create swap {} icp [expr {($iup + $idn) / 2}] tmax 20e-12 \
+        tstop [expr {$tr0 + $cycles_max / $fref}] out [file join $dir settle_lockpred.txt]]]
+    fcpll::write [file join $dir settle_lockpred.sp] [fcpll::loop_deck $dir $lockpred]
+    fcpll::ngspice [file join $dir settle_lockpred.sp] [file join $dir settle_lockpred.log]
+    set lp [measure measure.loop [file join $dir settle_lockpred.txt] --n $n --vdd $vdd]
+    set cycles $cycles_max
+    if {[dict get $lp locked]} {
+        set k [expr {round(([dict get $lp lock_time_ns] * 1e-9 - $tr0) * $fref)}]
+        set cycles [expr {min($cycles_max, $k + 50 + 15 + 0.5)}]
+    }
+    dict set o tstop [expr {$tr0 + $cycles / $fref}]
+    set pred [dict merge $lockpred [dict create tstop [dict get $o tstop] out [file join $dir settle_pred.txt]]]
+    fcpll::write [file join $dir settle_pred.sp] [fcpll::loop_deck $dir $pred]
+    fcpll::ngspice [file join $dir settle_pred.sp] [file join $dir settle_pred.log]
+    measure measure.loop pace [file join $dir settle_pred.txt] --vdd $vdd \
+        --out [file join $dir settle_pace.txt] --post 400e-12 --post-fall 250e-12 \
+        --dense 0:2e-9,[expr {[dict get $o tpre] - 100e-12}]:[expr {[dict get $o tpre] + 500e-12}]
+    set o2ps $o
+    dict set o pace [file join $dir settle_pace.txt]
+    dict set o tmax 50e-12
+    dict set o dc [fcpll::loop_dc $dir $o]
+    dict set o klu 1
+    dict set o2ps dc [lsearch -all -inline -not -glob [dict get $o dc] pace=*]
+    dict set o2ps klu 1
+    fcpll::write [file join $dir settle.sp] [fcpll::loop_deck $dir $o]
+    lassign [settle_finish [fcpll::ngspice_start [list [file join $dir settle.sp] [file join $dir settle.log]]]] paced klu
+    figure we_settle_paced $paced
+    set s [measure measure.loop [file join $dir settle.txt] --n $n --vdd $vdd]
+    dict for {k v} $s { figure we_settle_$k $v }
+    if {![dict get $s locked]} { puts stderr "window-end: the settling run did not lock"; exit 5 }
+    figure we_static_phase_error_ps [expr {abs([dict get $s static_phase_error_ps])}]
+    set cpu 0.0
+    foreach log [glob -directory $dir *.log] {
+        if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} [fcpll::slurp $log] -> sec]} {
+            set cpu [expr {$cpu + $sec}]
+        }
+    }
+    figure we_cpu_min_total [expr {$cpu / 60.0}]
+    figure we_wall_s [expr {([clock milliseconds] - $t_all) / 1000.0}]
+    exit 0
 }
 
 # ---- the settling run, then the in-lock runs on transistors --------------------------
@@ -363,32 +480,6 @@ set settle_deck [file join $dir settle.sp]
 fcpll::write $settle_deck [fcpll::loop_deck $dir $o]
 set t_settle [clock milliseconds]
 set settle_run [fcpll::ngspice_start [list $settle_deck [file join $dir settle.log]]]
-# Wait for the paced settling run; where its log is not clean, run the settling run again at the
-# 2 ps cap with KLU, and where that stops too, at the 2 ps cap with ngspice's own solver (the
-# run that served before); each log is kept (settle_2ps.log, settle_2ps_nk.log) and the last
-# one is checked as every other. Returns {paced klu}.
-proc settle_finish {handle} {
-    global dir o2ps
-    lassign $handle pids
-    foreach pid $pids {
-        while {[file exists /proc/$pid] && ![catch {exec ps -o stat= -p $pid} st] && ![string match Z* [string trim $st]]} {
-            after 500
-        }
-    }
-    set bad [fcpll::log_problems [file join $dir settle.log]]
-    if {$bad eq ""} { return {1 1} }
-    # (said by settle_paced = 0 and settle.log, not on stderr: signoff takes any stderr line as
-    # the bench's failure)
-    file delete -force [file join $dir settle.txt]
-    set deck [file join $dir settle_2ps.sp]
-    fcpll::write $deck [fcpll::loop_deck $dir $o2ps]
-    if {[fcpll::ngspice_ok $deck [file join $dir settle_2ps.log]]} { return {0 1} }
-    file delete -force [file join $dir settle.txt]
-    set deck [file join $dir settle_2ps_nk.sp]
-    fcpll::write $deck [fcpll::loop_deck $dir [dict merge $o2ps {klu 0}]]
-    fcpll::ngspice $deck [file join $dir settle_2ps_nk.log]
-    return {0 0}
-}
 # FCPLL_JOBS=1: one ngspice at a time (the settling run is waited for here)
 if {[info exists ::env(FCPLL_JOBS)] && $::env(FCPLL_JOBS) == 1} { lassign [settle_finish $settle_run] paced settle_klu }
 

@@ -1,24 +1,36 @@
 # pump bench: characterises the detector (pfd) and the pump (cp) with the loop filter (lpf),
-# and the window comparators (vwin) on vctrl.
-# Not in signoff yet; figures come from the schematic (transistors, ideal R and C).
+# and the window comparators (vwin) on vctrl. Figures come from the schematic (transistors,
+# ideal R and C). Signoff runs deck 1 alone (bench `pump`, row pump_mismatch):
 #
-#   FCPLL_CORNER=tt tclsh benches/pump.tcl
+#   FCPLL_CORNER=tt tclsh benches/pump.tcl          all four decks
+#   FCPLL_CORNER=tt tclsh benches/pump.tcl icp      deck 1 alone (signoff's bench)
 #
-# ref and fb come from sources through 50 ohm with 20 ps edges (0..VDD); each pump's ibias is
-# 10 uA into the pin (the bias block's PMOS mirror output); supplies through 0.1 ohm.
-# Deck 1 (icp): three pfd + cp pairs, vctrl held at 0.25, 0.35 and 0.45 V by a source; two
-#   cycles with ref leading fb by 1.5 ns (up), then two with fb leading (dn); Icp is the mean
-#   current into vctrl over the middle of each pulse.
+# ref and fb come from sources through 50 ohm with 20 ps edges (0..VDD); supplies through 0.1 ohm.
+# Deck 1 (icp): three pfd + cp pairs, vctrl held at 0.25, 0.35 and 0.45 V (the ends and the
+#   middle of the window) by a source; two cycles with ref leading fb by 1.5 ns (up), then two
+#   with fb leading (dn); Icp is the mean current into vctrl over the middle of each pulse.
+#   Each pump takes its bias from its own bias block and ladder (the resistor-defined
+#   reference of the top level: ibias_cp as Vref/Rcp, the ladder's current on iref) at the
+#   trim code whose vref lies nearest 0.55 V; the run starts from the operating point of that
+#   deck with the detectors stood in for (fcpll::pfd_cleared gives their own nodes).
 # Deck 2 (loop): pfd + cp + lpf + the ring and its bank running on vctrl, vctrl free (starts at 0.35 V): six
 #   cycles at zero phase offset (reset pulse, up/dn delays and skews, net charge per cycle,
 #   dump tracking, power), then two cycles each at fb lagging 20 ps and 100 ps and leading
-#   20 ps and 100 ps (inwin read 3 ns after each comparison).
+#   20 ps and 100 ps (inwin read 3 ns after each comparison). Its pump has 10 uA into ibias.
 # Deck 3 (cp alone, switches idle): preset pulling the loop filter (with the ring) and a lumped 10 pF from
 #   0.20 V to vpre = 0.35 V; the preset gate's leakage with vctrl at 0.25/0.45 V; en low with
 #   both switches on.
 # Deck 4 (vwin): the window comparators, vctrl swept 0.15 -> 0.55 V (DC): trip points
 #   against vlo = 0.25 V and vhi = 0.45 V, and their supply current (mean over the sweep).
 source [file join [file dirname [info script]] lib common.tcl]
+source [file join [file dirname [info script]] lib topdeck.tcl]
+
+# the decks to run: all, or those named on the command line (icp loop preset vwin)
+set decks {icp loop preset vwin}
+if {[llength $argv]} {
+    foreach k $argv { if {$k ni $decks} { puts stderr "pump bench: no deck '$k' ($decks)"; exit 2 } }
+    set decks $argv
+}
 
 set dir [fcpll::workdir pump]
 set vdd [fcpll::param vdd]
@@ -27,14 +39,16 @@ set tper 4e-9
 # vreg and the band holding 4.0 GHz: the loop bench's figures at tt and ss_hot; at ff_cold
 # its vref and the band nearest 4.0 GHz at 0.35 V (ring and bank alone, a band scan)
 set plan [dict create tt {0.550 3} ss_hot {0.560 1} ff_cold {0.544 7}]
-lassign [dict get $plan [fcpll::corner_name]] vreg band
+if {[llength [lsearch -all -inline -not -glob $decks icp]] && [dict exists $plan [fcpll::corner_name]]} {
+    lassign [dict get $plan [fcpll::corner_name]] vreg band
+}
 
 # Outside signoff, include only the cells this bench uses, so that a neighbour's unfinished
 # file does not stop it; under signoff the whole netlist comes in.
 proc header {dir} {
     set out {}
     foreach l [fcpll::header $dir] {
-        if {[regexp {blocks/(\w+)\.sp$} $l -> cell] && $cell ni {pfd cp lpf vwin ring bandbank}} { continue }
+        if {[regexp {blocks/(\w+)\.sp$} $l -> cell] && $cell ni {pfd cp lpf vwin ring bandbank bias ladder}} { continue }
         lappend out $l
     }
     return [join $out \n]
@@ -85,26 +99,55 @@ proc run_deck {dir name title body analysis saves} {
     fcpll::ngspice [file join $dir $name.sp] [file join $dir $name.log]
 }
 
-# ---- deck 1: Icp up and down at three vctrl ------------------------------------------------
+# ---- deck 1: Icp up and down at three vctrl, each pump on its own bias block -------------
+if {"icp" in $decks} {
+lassign [fcpll::trim_for $dir 0.55] trim vref
 set t0 1e-9
 set refs {}; set fbs {}
 foreach k {0 1 2 3} { lappend refs [expr {$t0 + $k * $tper}] }
 lappend fbs [expr {$t0 + 1.5e-9}] [expr {$t0 + $tper + 1.5e-9}]
 lappend fbs [expr {$t0 + 2 * $tper - 1.5e-9}] [expr {$t0 + 3 * $tper - 1.5e-9}]
 set tstop [expr {$t0 + 3 * $tper + 0.5e-9}]
-set d "[clk ref ref $refs 0.5e-9]\n[clk fb fb $fbs 0.5e-9]\nVen en 0 {vdd}\nVpre vpre 0 0.35\n"
+set d "[clk ref ref $refs 0.5e-9]\n[clk fb fb $fbs 0.5e-9]\nVen en 0 {vdd}\n"
+foreach k {2 1 0} { append d "Vt$k trim$k 0 [expr {(($trim >> $k) & 1) ? {{vdd}} : 0}]\n" }
 set probes {}
 foreach vc {0.25 0.35 0.45} {
     set k [string map {. {}} $vc]
     append d "Xp$k ref fb up$k upb$k dn$k dnb$k inwin$k en vdd 0 pfd\n"
-    append d "Xc$k up$k upb$k dn$k dnb$k vc$k vpre 0 ib$k en vdd 0 cp\nIib$k vdd ib$k 10u\n"
-    append d "Vc$k vc$k 0 $vc\n[wires [list up$k upb$k dn$k dnb$k inwin$k]]\n"
+    append d "Xc$k up$k upb$k dn$k dnb$k vc$k vpre$k 0 ib$k en vdd 0 cp\n"
+    append d "Xb$k iref$k ib$k ota$k en vdd 0 bias\nNmota$k ota$k ota$k 0 0 nmos_rvt nfin=4 l=20n\n"
+    append d "Xl$k iref$k trim2 trim1 trim0 vref$k vpre$k vlo$k vhi$k 0 ladder\n"
+    append d "Vc$k vc$k 0 $vc\n[wires [list up$k upb$k dn$k dnb$k inwin$k iref$k ib$k ota$k vref$k vpre$k vlo$k vhi$k]]\n"
     lappend probes "i(Vc$k)"
 }
-append d ".options method=trap\n"
-run_deck $dir icp "deck 1: Icp at vctrl 0.25, 0.35, 0.45 V" $d "tran 1p $tstop 0 2p uic" \
+# the start: the deck's operating point with each detector stood in for (outputs held where
+# a cleared detector holds them), then each detector's own nodes in its cleared state
+set op "* pump bench, deck 1's operating point\n[header $dir]\n[supplies]\n"
+append op ".subckt pfd ref fb up upb dn dnb inwin en vdd vss\nRu up vss 1k\nRub upb vdd 1k\n"
+append op "Rd dn vss 1k\nRdb dnb vdd 1k\nRi inwin vss 1k\n.ends pfd\n$d[join [fcpll::op_end] \n]\n"
+fcpll::write [file join $dir icp_op.sp] $op
+fcpll::ngspice [file join $dir icp_op.sp] [file join $dir icp_op.log]
+set ics {}
+foreach e [fcpll::op_nodes [file join $dir icp_op.log]] {
+    if {![regexp {^(xp\d+\.|inwin)} $e]} { lappend ics "v([lindex [split $e =] 0])=[lindex [split $e =] 1]" }
+}
+if {[llength $ics] < 20} { puts stderr "pump bench: deck 1's operating point gave [llength $ics] nodes"; exit 3 }
+set cleared [fcpll::pfd_cleared $dir ""]
+foreach vc {0.25 0.35 0.45} {
+    set k [string map {. {}} $vc]
+    foreach e $cleared {
+        lassign [split $e =] node value
+        lappend ics "v([regsub {^xpfd\.} $node xp$k.])=$value"
+    }
+}
+append d ".ic [join $ics { }]\n.options method=trap\n"
+run_deck $dir icp "deck 1: Icp at vctrl 0.25, 0.35, 0.45 V, each pump on its bias block" $d "tran 1p $tstop 0 2p uic" \
     "v(ref) v(fb) [join $probes { }]"
+puts "trim_code = $trim"
+puts [format "vref_v = %.6g" $vref]
+}
 
+if {"loop" in $decks} {
 # ---- deck 2: the detector and pump on the loop filter ----------------------------------------
 # offsets of fb after ref, one per cycle (s)
 set offs {0 0 0 0 0 0 20e-12 20e-12 100e-12 100e-12 -20e-12 -20e-12 -100e-12 -100e-12}
@@ -124,7 +167,9 @@ append d "[wires {up upb dn dnb inwin vctrl vf}]\n.ic v(vctrl)=0.35 v(vf)=0.35 v
 append d ".options method=trap\n"
 run_deck $dir loop "deck 2: pfd + cp + lpf, zero offset then +-20 and +-100 ps" $d "tran 1p $tstop 0 2p uic" \
     "v(ref) v(fb) v(up) v(upb) v(dn) v(dnb) v(inwin) v(vctrl) v(xc.dump) i(Vm) i(Vvdd)"
+}
 
+if {"preset" in $decks} {
 # ---- deck 3: preset, leakage, enable -----------------------------------------------------
 set d "Vpre vpre 0 0.35\nVpr preset 0 pwl(0 0 1n 0 1.02n {vdd})\nVen en 0 {vdd}\nVoff enoff 0 0\n"
 append d "Vhi hi 0 {vdd}\nVlo lo 0 0\n"
@@ -140,12 +185,15 @@ append d "[wires {va vb}]\n.ic v(va)=0.2 v(xla.nz)=0.2 v(vb)=0.2\n"
 append d ".options method=trap\n"
 run_deck $dir preset "deck 3: preset into the loop filter and 10 pF, leakage, en low" $d "tran 10p 60n 0 10p uic" \
     "v(preset) v(va) v(xla.nz) v(vb) i(Vd) i(Ve) i(Vf)"
+}
 
+if {"vwin" in $decks} {
 # ---- deck 4: the window comparators on vctrl (vctrl swept up and down) -------------------
 set d "Ven en 0 {vdd}\nVlo vlo 0 0.25\nVhi vhi 0 0.45\nVc vctrl 0 0.15\n"
 append d "Xw vctrl vlo vhi vc_lo vc_hi en vdd 0 vwin\n[wires {vc_lo vc_hi}]\n"
 run_deck $dir vwin "deck 4: vwin trip points and supply current" $d "dc Vc 0.15 0.55 0.25m" \
     "v(vc_lo) v(vc_hi) i(Vvdd)"
+}
 
 set py [file join $fcpll::root measure pump.py]
-puts [exec python3 $py $dir $vdd]
+puts [exec python3 $py $dir $vdd [join $decks ,]]

@@ -4,7 +4,14 @@ Reads the ngspice wrdata files the bench writes (one time column, then the vecto
 order the deck names them) and prints each figure as `name = number`. Every figure is
 computed here from the simulated waveforms; a figure that cannot be measured is not printed.
 
-    python3 measure/pump.py DIR VDD
+    python3 measure/pump.py DIR VDD [DECKS]
+
+DECKS: the decks that ran, comma-separated (icp, loop, preset, vwin; default all four); each
+one's file must be there, or the script fails.
+
+Deck 1 also gives icp_mismatch_ends_max_pct: the larger magnitude of the up/down mismatch at
+the window's two ends (vctrl 0.25 and 0.45 V), and icp_mismatch_ends_worst_v, the end it
+comes at (the signoff row pump_mismatch).
 """
 import sys
 from pathlib import Path
@@ -65,7 +72,13 @@ def icp_figures(d, figs):
         iu, idn = np.mean(up) * 1e6, np.mean(dn) * 1e6
         figs[f"icp_up_ua_{tag}"] = iu
         figs[f"icp_dn_ua_{tag}"] = idn
+        if not (iu > 0 and idn > 0):
+            raise ValueError(f"deck 1 at vctrl 0.{tag[1:]} V: up {iu:.3g} uA, down {idn:.3g} uA")
         figs[f"icp_mismatch_pct_{tag}"] = 100 * (iu - idn) / (0.5 * (iu + idn))
+    ends = {0.25: figs["icp_mismatch_pct_025"], 0.45: figs["icp_mismatch_pct_045"]}
+    worst = max(ends, key=lambda v: abs(ends[v]))
+    figs["icp_mismatch_ends_max_pct"] = abs(ends[worst])
+    figs["icp_mismatch_ends_worst_v"] = worst
 
 
 def loop_figures(d, vdd, figs):
@@ -136,10 +149,7 @@ def preset_figures(d, figs):
 
 def vwin_figures(d, vdd, figs):
     """Deck 4: DC sweep of vctrl; a trip point is where an output crosses VDD/2."""
-    f = d / "vwin.txt"
-    if not f.exists():
-        return
-    w = load(f, ["vc_lo", "vc_hi", "ivdd"])
+    w = load(d / "vwin.txt", ["vc_lo", "vc_hi", "ivdd"])
     v = w["time"]                           # the swept source's value, rising
     for n, thr in (("vc_lo", 0.25), ("vc_hi", 0.45)):
         y = w[n] - vdd / 2
@@ -151,16 +161,42 @@ def vwin_figures(d, vdd, figs):
     figs["vwin_supply_ua"] = -np.mean(w["ivdd"]) * 1e6
 
 
-def main():
-    d, vdd = Path(sys.argv[1]), float(sys.argv[2])
+DECKS = ("icp", "loop", "preset", "vwin")
+
+
+def figures(d, vdd, decks=DECKS):
+    """Every figure of the decks named, as a dict; a missing or garbled file raises."""
+    for k in decks:
+        if k not in DECKS:
+            raise ValueError(f"no deck {k!r}")
     figs = {}
-    icp_figures(d, figs)
-    loop_figures(d, vdd, figs)
-    preset_figures(d, figs)
-    vwin_figures(d, vdd, figs)
+    if "icp" in decks:
+        icp_figures(d, figs)
+    if "loop" in decks:
+        loop_figures(d, vdd, figs)
+    if "preset" in decks:
+        preset_figures(d, figs)
+    if "vwin" in decks:
+        vwin_figures(d, vdd, figs)
+    return figs
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (2, 3):
+        print(__doc__, file=sys.stderr)
+        return 2
+    d, vdd = Path(argv[0]), float(argv[1])
+    decks = argv[2].split(",") if len(argv) == 3 else DECKS
+    try:
+        figs = figures(d, vdd, decks)
+    except (OSError, ValueError, KeyError, IndexError) as err:
+        print(f"measure/pump.py: {err}", file=sys.stderr)
+        return 1
     for k, v in figs.items():
         print(f"{k} = {v:.4g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -87,8 +87,11 @@ set whole_opts [dict create reltol 1e-3 klu 1]
 # moved by at most 0.09 % and the later ones by at most 0.03 %. (A 1.2 ns dwell left two
 # edges in a window at 3.86 GHz.)
 proc osc_dwell {band first} {
-    global fcache
-    if {[info exists fcache($band)]} {
+    global fcache fhint
+    if {[info exists fhint($band)]} {
+        # window-end mode: the lowest frequency expected on the curve, from f at the window's end
+        set f $fhint($band)
+    } elseif {[info exists fcache($band)]} {
         # a curve about a measured band: its lowest level runs about 7 % below f(vpre)
         set f [expr {0.85 * $fcache($band)}]
     } elseif {[info exists fcache(0)] && [info exists fcache(31)]} {
@@ -335,6 +338,9 @@ if {$window_end ne {}} {
         if {$best eq {} || abs($gap) < abs([lindex $best 2])} { set best [list $n $b $gap] }
     }
     lassign $best n b gap
+    # the curve's lowest level (0.15 V) may lie 0.3 V below the end: its dwell is set for
+    # 0.6 times f at the end (at ss_hot a dwell set for 4 GHz left two edges at 0.35 V)
+    set fhint($b) [expr {0.6 * $fecache($b)}]
     band_curve $n $b
     figure we_n $n
     figure we_band $b

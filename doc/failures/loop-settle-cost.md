@@ -257,3 +257,30 @@ The aim of 12-15 core-minutes a corner is not met: 21-30 on this machine. What i
 - The in-lock runs (two of 6.3 cycles, about 210-270 s each) and the oscillator runs (about
   5 minutes) are near their floor with the 1.5 ps cap.
 - tt: the two failed ring-on operating points of bands 0 and 1 (1.6 core-minutes).
+
+## Fourth round: KLU on the settling run, the N = 18 curve
+
+Aim: about 15 core-minutes a corner, no corner above about 18 minutes of wall time, the same
+rows.
+
+- KLU on the settling decks (paced, then the 2 ps run). The hand run of the third round (the
+  ss_hot paced deck of 6a44f5b with KLU: the same lock, static error and step error in 492 s
+  against 821 s) is the evidence; the start (loop_dc) is still found without KLU. Where the
+  paced run stops, the 2 ps run goes with KLU, and where that stops too, without it (not
+  needed in any run so far).
+- The N = 18 curve at four levels (0.20, 0.30, 0.40, 0.50 V: the window at the same 0.1 V
+  spacing) in place of six: that curve gives only the in-lock run's start and its own figures.
+  The N = 16 curve keeps its six levels (the settling run's behavioural ring follows it up to
+  0.65 V).
+- ff_cold, `FCPLL_JOBS=1 signoff sim signoff/fcpll.toml loop --corner ff_cold` on e209e4c,
+  schematic, one ngspice at a time (the machine quiet at the start, about eight other ngspice
+  from its tenth minute): the paced run with KLU stopped at 68.91 ns (73 s of CPU), inside a
+  window again, after "singular matrix: check node xpfd.enb" warnings ("timestep too small",
+  trouble with node vdd). So KLU does not cure the ff_cold stop (without KLU: 65.07 and
+  22.00 ns in earlier rounds). The 2 ps run with KLU ran through: 746 s of CPU (12.4 min)
+  against 15.8 min for the 2 ps run without KLU in the third round (a busier machine then).
+  Figures: locked 1, lock at 169.01 ns, static phase error 1.052 ps, step error 13.35 %,
+  power 4.224 mW. Cost 27.75 core-minutes (oscillator runs 4.03 for 8 runs, settling 13.67,
+  in-lock 10.02, operating points 0.02), 30.2 min of wall time with one ngspice at a time.
+  Against the third round (30.34: 5.09, 15.77, 9.46, 0.02) that is 2.6 core-minutes less; the
+  aim is not met.

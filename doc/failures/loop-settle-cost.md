@@ -284,3 +284,17 @@ rows.
   in-lock 10.02, operating points 0.02), 30.2 min of wall time with one ngspice at a time.
   Against the third round (30.34: 5.09, 15.77, 9.46, 0.02) that is 2.6 core-minutes less; the
   aim is not met.
+- tt on the merged tree (ee42ce0: main's ring with the filtered fixed head merged in), same
+  command, schematic, about eight other ngspice on the machine: the paced run with KLU ran
+  through (363 s of CPU; the behavioural loop predicted lock at 85 ns, so the step came at
+  347 ns and the run is shorter than before). Figures: locked 1, lock at 93.01 ns, static
+  phase error 0.390 ps, step error 13.42 %, power 3.283 mW; N = 16 in band 3 locks at
+  0.392 V, N = 18 in band 1 at 0.381 V. Cost 20.12 core-minutes (oscillator runs 4.04 for 7
+  runs, settling 6.06, in-lock 9.96, operating points 0.06), 21.7 min of wall time with one
+  ngspice at a time.
+- What is left: the in-lock runs (two runs B of 6.3 reference cycles, 275-304 s each at
+  ff_cold, about 11 s of CPU a nanosecond at the 1.5 ps cap; the specification asks for ten
+  reference cycles at transistors, so they are not cut further) are now half the cost; the
+  ff_cold settling run still falls back to the 2 ps run (12.4 core-minutes with KLU). Under
+  signoff without FCPLL_JOBS=1 the settling run goes on beside the whole-IP runs, so the wall
+  time is about the longer of the two (at tt about 14 min).

@@ -297,4 +297,5 @@ rows.
   reference cycles at transistors, so they are not cut further) are now half the cost; the
   ff_cold settling run still falls back to the 2 ps run (12.4 core-minutes with KLU). Under
   signoff without FCPLL_JOBS=1 the settling run goes on beside the whole-IP runs, so the wall
-  time is about the longer of the two (at tt about 14 min).
+  time is about the longer of the two: at tt about 15 min by this run's parts (an estimate,
+  not run so here, since one ngspice at a time was the rule of these runs).

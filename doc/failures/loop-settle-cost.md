@@ -292,6 +292,12 @@ rows.
   0.392 V, N = 18 in band 1 at 0.381 V. Cost 20.12 core-minutes (oscillator runs 4.04 for 7
   runs, settling 6.06, in-lock 9.96, operating points 0.06), 21.7 min of wall time with one
   ngspice at a time.
+- ss_hot on the merged tree (ee42ce0), same command: the paced run with KLU ran through
+  (559 s of CPU; predicted lock 381 ns, step at 643 ns). Figures: locked 1, lock at 309.01 ns,
+  static phase error 2.726 ps, step error 12.68 %, power 2.967 mW; N = 16 in band 1 at
+  0.340 V, N = 18 in band 0 at 0.460 V. Cost 21.60 core-minutes (oscillator runs 3.37 for 6
+  runs, settling 9.34, in-lock 8.83, operating points 0.06), 23.3 min of wall time. ff_cold
+  was not run on the merged tree.
 - What is left: the in-lock runs (two runs B of 6.3 reference cycles, 275-304 s each at
   ff_cold, about 11 s of CPU a nanosecond at the 1.5 ps cap; the specification asks for ten
   reference cycles at transistors, so they are not cut further) are now half the cost; the

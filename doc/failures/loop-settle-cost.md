@@ -257,3 +257,51 @@ The aim of 12-15 core-minutes a corner is not met: 21-30 on this machine. What i
 - The in-lock runs (two of 6.3 cycles, about 210-270 s each) and the oscillator runs (about
   5 minutes) are near their floor with the 1.5 ps cap.
 - tt: the two failed ring-on operating points of bands 0 and 1 (1.6 core-minutes).
+
+## Fourth round: KLU on the settling run, the N = 18 curve
+
+Aim: about 15 core-minutes a corner, no corner above about 18 minutes of wall time, the same
+rows.
+
+- KLU on the settling decks (paced, then the 2 ps run). The hand run of the third round (the
+  ss_hot paced deck of 6a44f5b with KLU: the same lock, static error and step error in 492 s
+  against 821 s) is the evidence; the start (loop_dc) is still found without KLU. Where the
+  paced run stops, the 2 ps run goes with KLU, and where that stops too, without it (not
+  needed in any run so far).
+- The N = 18 curve at four levels (0.20, 0.30, 0.40, 0.50 V: the window at the same 0.1 V
+  spacing) in place of six: that curve gives only the in-lock run's start and its own figures.
+  The N = 16 curve keeps its six levels (the settling run's behavioural ring follows it up to
+  0.65 V).
+- ff_cold, `FCPLL_JOBS=1 signoff sim signoff/fcpll.toml loop --corner ff_cold` on e209e4c,
+  schematic, one ngspice at a time (the machine quiet at the start, about eight other ngspice
+  from its tenth minute): the paced run with KLU stopped at 68.91 ns (73 s of CPU), inside a
+  window again, after "singular matrix: check node xpfd.enb" warnings ("timestep too small",
+  trouble with node vdd). So KLU does not cure the ff_cold stop (without KLU: 65.07 and
+  22.00 ns in earlier rounds). The 2 ps run with KLU ran through: 746 s of CPU (12.4 min)
+  against 15.8 min for the 2 ps run without KLU in the third round (a busier machine then).
+  Figures: locked 1, lock at 169.01 ns, static phase error 1.052 ps, step error 13.35 %,
+  power 4.224 mW. Cost 27.75 core-minutes (oscillator runs 4.03 for 8 runs, settling 13.67,
+  in-lock 10.02, operating points 0.02), 30.2 min of wall time with one ngspice at a time.
+  Against the third round (30.34: 5.09, 15.77, 9.46, 0.02) that is 2.6 core-minutes less; the
+  aim is not met.
+- tt on the merged tree (ee42ce0: main's ring with the filtered fixed head merged in), same
+  command, schematic, about eight other ngspice on the machine: the paced run with KLU ran
+  through (363 s of CPU; the behavioural loop predicted lock at 85 ns, so the step came at
+  347 ns and the run is shorter than before). Figures: locked 1, lock at 93.01 ns, static
+  phase error 0.390 ps, step error 13.42 %, power 3.283 mW; N = 16 in band 3 locks at
+  0.392 V, N = 18 in band 1 at 0.381 V. Cost 20.12 core-minutes (oscillator runs 4.04 for 7
+  runs, settling 6.06, in-lock 9.96, operating points 0.06), 21.7 min of wall time with one
+  ngspice at a time.
+- ss_hot on the merged tree (ee42ce0), same command: the paced run with KLU ran through
+  (559 s of CPU; predicted lock 381 ns, step at 643 ns). Figures: locked 1, lock at 309.01 ns,
+  static phase error 2.726 ps, step error 12.68 %, power 2.967 mW; N = 16 in band 1 at
+  0.340 V, N = 18 in band 0 at 0.460 V. Cost 21.60 core-minutes (oscillator runs 3.37 for 6
+  runs, settling 9.34, in-lock 8.83, operating points 0.06), 23.3 min of wall time. ff_cold
+  was not run on the merged tree.
+- What is left: the in-lock runs (two runs B of 6.3 reference cycles, 275-304 s each at
+  ff_cold, about 11 s of CPU a nanosecond at the 1.5 ps cap; the specification asks for ten
+  reference cycles at transistors, so they are not cut further) are now half the cost; the
+  ff_cold settling run still falls back to the 2 ps run (12.4 core-minutes with KLU). Under
+  signoff without FCPLL_JOBS=1 the settling run goes on beside the whole-IP runs, so the wall
+  time is about the longer of the two: at tt about 15 min by this run's parts (an estimate,
+  not run so here, since one ngspice at a time was the rule of these runs).

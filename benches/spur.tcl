@@ -15,6 +15,7 @@
 # nominal balance of the loaded run, so the held run's coarser step cancels.
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib mismatch.tcl]
+source [file join [file dirname [info script]] lib isf.tcl]
 
 set dir [fcpll::workdir spur]
 set root $fcpll::root
@@ -25,10 +26,21 @@ set seeds {1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 
 set cpu 0.0
 set py [file join $root measure spur.py]
 
-# vreg and the band holding 4.0 GHz: the loop bench's figures at tt and ss_hot; at ff_cold
-# its vref and the band nearest 4.0 GHz at 0.35 V (ring and bank alone, a band scan)
-set plan [dict create tt {0.550 3} ss_hot {0.560 1} ff_cold {0.544 7}]
-lassign [dict get $plan [fcpll::corner_name]] vreg band
+# ---- vreg and the band holding 4.0 GHz at the corner ---------------------------------------
+# vreg: the regulator's operating point at the default trim (3'b100), loaded by the ring and
+# bank enabled at vpre. Band: a scan of the ring and bank on that vreg with their buffers and
+# the divider tap as loads, the band nearest 4.0 GHz at vpre (the controller's band search).
+set banddir [file join $dir band]
+file mkdir $banddir
+set bandops [dict create 16 [fcpll::isf_op $banddir 16 0.35]]
+if {[catch {fcpll::isf_band $banddir 0.35 [dict get $bandops 16 vreg] 4.0e9 bandops} found]} {
+    puts stderr "spur: band scan: $found"; exit 3
+}
+lassign $found band fband
+set vreg [format %.4f [dict get $bandops $band vreg]]
+puts "vreg_v = $vreg"
+puts "band = $band"
+puts "f_band_vpre_ghz = [format %.4f [expr {$fband / 1e9}]]"
 
 # header lines without the cells: the bench includes its own copies
 proc models {dir} {
@@ -315,4 +327,4 @@ foreach vc $points {
 fcpll::write [file join $dir grid.txt] "[join $grid \n]\n"
 if {[catch {exec python3 $py seeds $dir $tseed $t0seed} out]} { puts stderr $out; exit 3 }
 puts $out
-puts "spur_cpu_min = [format %.2f [expr {$cpu / 60.0}]]"
+puts "spur_cpu_min = [format %.2f [expr {($cpu + $fcpll::isf_cpu) / 60.0}]]"

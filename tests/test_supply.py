@@ -63,9 +63,83 @@ def test_tone_amplitude():
     assert supply.tone(t, v, 50e6, 20e-9, 3) == pytest.approx(0.5e-3, rel=0.01)
 
 
-def test_loop_factors_worst_over_spread():
-    s, h = supply.loop_plan()
-    assert 1.0 < s < 2.0 and 0.05 < h < 0.6
+def hand_loop(icp, kvco, n, r1, c1, c2, td, f=50e6):
+    """G = Icp Kvco Z(s) / (N s) e^(-s Td), Z = (1 + s R1 C1) / (s (C1 + C2) (1 + s R1 C1 C2 / (C1 + C2)))."""
+    s = 2j * np.pi * f
+    z = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+    return icp * kvco * z / (n * s) * np.exp(-s * td)
+
+
+LOOP = dict(icp=80e-6, kvco=1.5e9, n=16, r1=7.8e3, c1=10.9e-12, c2=0.3965e-12, td=2.045e-9)
+
+
+def test_loop_factors_against_the_equations():
+    g = hand_loop(**LOOP)
+    sens, h, mag = supply.loop_factors(**LOOP)
+    assert sens == pytest.approx(abs(1 / (1 + g)), rel=1e-9)
+    assert h == pytest.approx(abs(g / (1 + g)), rel=1e-9)
+    assert mag == pytest.approx(abs(g), rel=1e-9)
+    # the figures of this loop, typed: 1/(1+G) 1.1491, H 0.1507, |G| 0.1312
+    assert sens == pytest.approx(1.1491, abs=1e-4)
+    assert h == pytest.approx(0.1507, abs=1e-4)
+
+
+def test_loop_factors_follow_each_value():
+    # twice the pump current or the ring gain doubles |G|; twice N halves it; the delay turns it
+    base = supply.loop_factors(**LOOP)[2]
+    assert supply.loop_factors(**dict(LOOP, icp=160e-6))[2] == pytest.approx(2 * base, rel=1e-9)
+    assert supply.loop_factors(**dict(LOOP, kvco=3e9))[2] == pytest.approx(2 * base, rel=1e-9)
+    assert supply.loop_factors(**dict(LOOP, n=32))[2] == pytest.approx(base / 2, rel=1e-9)
+    g0 = hand_loop(**dict(LOOP, td=0.0))
+    assert supply.loop_factors(**dict(LOOP, td=0.0))[0] == pytest.approx(abs(1 / (1 + g0)), rel=1e-9)
+    with pytest.raises(ValueError):
+        supply.loop_factors(**dict(LOOP, icp=-80e-6))
+
+
+def test_halved_loop_factor_fails():
+    # the row's figure: TIE x |1/(1+G)| plus the divider's TIE x |H|, from the equations
+    g = hand_loop(**LOOP)
+    sens, h, _ = supply.loop_factors(**LOOP)
+    want = 2.0 * abs(1 / (1 + g)) + 0.5 * abs(g / (1 + g))
+    assert supply.jitter_figure(2.0, 0.5, sens, h) == pytest.approx(want, rel=1e-9)
+    assert supply.jitter_figure(2.0, 0.5, sens / 2, h) != pytest.approx(want, rel=0.05)
+    # swapped factors (the ring through H, the divider through 1/(1+G)) do not pass either
+    assert supply.jitter_figure(2.0, 0.5, h, sens) != pytest.approx(want, rel=0.05)
+
+
+def tone_edges(amp, ncyc, tail=0.0, tau=4e-9, fm=50e6, t0=10e-9):
+    # a 4 GHz clock from t0 whose phase carries a tone, and a frequency offset that decays
+    # (tail: the relative offset at t0)
+    n = int(ncyc / fm / T) + 2
+    k = np.arange(n)
+    t = t0 + k * T
+    t = t - tail * tau * (1 - np.exp(-(t - t0) / tau))
+    return t + amp * np.sin(2 * np.pi * fm * t + 0.4)
+
+
+def test_drift_check_settled_and_not():
+    spread, amp = supply.drift_check(tone_edges(0.5e-12, 3), 10e-9, 3)
+    assert spread < 1.0
+    assert all(a == pytest.approx(0.5e-12, rel=0.02) for a in amp)
+    # a decaying frequency offset of 1e-3 at the window's start: the first cycle reads wrong
+    with pytest.raises(ValueError):
+        supply.drift_check(tone_edges(0.5e-12, 3, tail=1e-3), 10e-9, 3)
+    # fewer than three cycles, or a window past the edges, fail
+    with pytest.raises(ValueError):
+        supply.drift_check(tone_edges(0.5e-12, 3), 10e-9, 2)
+    with pytest.raises(ValueError):
+        supply.drift_check(tone_edges(0.5e-12, 2), 10e-9, 3)
+
+
+def test_loop_at_lock_missing_or_garbled_input_fails(tmp_path):
+    lpf = tmp_path / "lpf.sp"
+    lpf.write_text(".subckt lpf vctrl vss\nR1 vctrl nz {7.8k*rfac}\n.ends lpf\n")
+    with pytest.raises((OSError, ValueError)):
+        supply.loop_at_lock(str(tmp_path / "none.txt"), "0.35", 0.7, str(lpf), 1.0, 1.0, 6e-15)
+    pump = tmp_path / "pump.txt"
+    pump.write_text("time v(ref) v(fb) i(vc035)\n0 0 0 0\n1e-12 0.1 0 oops\n")
+    with pytest.raises(ValueError):
+        supply.loop_at_lock(str(pump), "0.35", 0.7, str(lpf), 1.0, 1.0, 6e-15)
 
 
 def test_garbled_input_fails(tmp_path):

@@ -1,0 +1,118 @@
+# Supply bench decks: ring copies for the lock point, the regulator's seeds, the whole IP's start
+
+namespace eval fcpll {}
+
+# Frequencies of ring copies at the corner: ring, bank, the eight buffers with the clock
+# driver's inputs and the divider tap (fcpll::isf_ring), on a forced vreg, one copy for each
+# {band vctrl} of `items`, each started from its band's operating point in `ops`. Returns a
+# list of frequencies in the order of `items`.
+proc fcpll::supply_freqs {dir items vreg ops tag} {
+    set L [list "* supply bench: ring copies, $tag" {*}[isf_header $dir] {*}[isf_supply]]
+    set saves {}
+    set k 0
+    foreach item $items {
+        lassign $item band vc
+        lappend L {*}[isf_ring _$k $band $vreg $vc lpf 1] [isf_ic [dict get $ops $band] _$k $vreg]
+        lappend saves "v(p0_$k)-v(n0_$k)"
+        incr k
+    }
+    set out [file join $dir freq_$tag.txt]
+    lappend L ".options method=trap reltol=1e-3 rshunt=1e12 klu" ".tran 1.5p 1.8n 0 1.5p uic"
+    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "wrdata $out [join $saves { }]" ".endc" ".end"
+    isf_spice $dir freq_$tag $L
+    set res [dict create]
+    foreach line [split [isf_py --freqs $out 0.7e-9] \n] {
+        if {[regexp {^v\(p0_(\d+)\)-v\(n0_\d+\) = (\S+)$} $line -> k f]} { dict set res $k $f }
+    }
+    set fs {}
+    for {set k 0} {$k < [llength $items]} {incr k} {
+        if {![dict exists $res $k]} { error "no frequency for copy $k ([lindex $items $k]) in $out" }
+        lappend fs [dict get $res $k]
+    }
+    return $fs
+}
+
+# The regulator's rejection at 50 MHz for one ldo subcircuit `ldo` (a mismatch copy from
+# `include`, or the nominal ldo): bias, ladder at `trim` and ldo on VDD through 0.1 ohm, loaded
+# by the ring and bank enabled at their operating point (band, vctrl), the pump's bias diode on
+# ibias_cp; an AC run from VDD to vreg. Returns {vreg_dc |vreg|/|vdd|}. The operating point
+# is found by source stepping alone, else by ngspice's whole sequence; a failed run stops the bench.
+proc fcpll::supply_ldo_ac {dir name ldo include band vc trim} {
+    set L [list "* supply bench: regulator rejection, $name" {*}[isf_header $dir]]
+    if {$include ne ""} { lappend L ".include $include" }
+    lappend L "Vsup vdds 0 DC {vdd} AC 1" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}" "Ven en 0 {vdd}"
+    foreach k {2 1 0} { lappend L "Vt$k trim$k 0 [expr {(($trim >> $k) & 1) ? {{vdd}} : 0}]" }
+    lappend L "xbias iref ibias_cp ibias_ota en vdd 0 bias" \
+        "xladder iref trim2 trim1 trim0 vref vpre vlo vhi 0 ladder" \
+        "xldo vref vreg ibias_ota en vdd 0 $ldo" "Nrcp ibias_cp ibias_cp 0 0 nmos_rvt nfin=4 l=20n"
+    foreach net {iref vref vpre vlo vhi ibias_cp ibias_ota vreg} { lappend L "Cw_$net $net 0 {cwire*cfac}" }
+    lappend L "Vc vctrl 0 $vc"
+    foreach b {4 3 2 1 0} { lappend L "Vb$b b$b 0 [expr {(($band >> $b) & 1) ? {{vdd}} : 0}]" }
+    lappend L "xring vctrl vreg en p0 p1 p2 p3 n0 n1 n2 n3 0 ring" \
+        "xbank p0 p1 p2 p3 n0 n1 n2 n3 b4 b3 b2 b1 b0 vreg 0 bandbank"
+    set tail [list ".option rshunt=1e12" ".control" "op" "print v(vreg)" "ac lin 1 50e6 50e6" \
+        "print vm(vreg)" ".endc" ".end"]
+    set log [file join $dir $name.log]
+    if {[catch {isf_spice $dir $name [list {*}$L ".option gminsteps=0" {*}$tail]}]} {
+        keep_run $log [file join $dir ${name}_g0.log]
+        isf_spice $dir $name [list {*}$L {*}$tail]
+    }
+    set text [slurp $log]
+    if {![regexp -line {^v\(vreg\) = ([-+0-9.eE]+)} $text -> dc] || ![regexp -line {^vm\(vreg\) = ([-+0-9.eE]+)} $text -> gain]} {
+        error "no vreg in $log"
+    }
+    return [list $dc $gain]
+}
+
+# The operating point that starts the whole IP (fcpll::dc_start's deck) with the top level
+# read from `top` and the files of `includes` added, the loop parked (en_loop low) as in the
+# open-loop runs. Returns .ic entries "node=value", the ring's nodes in its start pattern.
+proc fcpll::supply_op {dir top includes band trim v} {
+    set L [list "* supply bench: operating point for the start of a whole-IP run"]
+    lappend L ".subckt div2 clk q qb vreg vss" "Rq q vss 1k" "Rqb qb vss 1k" ".ends div2"
+    lappend L ".subckt divn clk m1 m0 rstb out vreg vdd vss" "Rout out vss 1k" ".ends divn"
+    lappend L ".subckt outbuf in out vreg vdd vss" "Rout out vss 1k" ".ends outbuf"
+    lappend L ".subckt pfd ref fb up upb dn dnb inwin en vdd vss" "Ru up vss 1k" "Rub upb vdd 1k" \
+        "Rd dn vss 1k" "Rdb dnb vdd 1k" "Ri inwin vss 1k" ".ends pfd"
+    lappend L {*}[header $dir]
+    foreach f $includes { lappend L ".include $f" }
+    lappend L ".include $top"
+    lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1"
+    lappend L "xtop ref en_reg en_ring en_loop preset rstb m1 m0 b4 b3 b2 b1 b0 trim2 trim1 trim0 ck0 ck90 ck180 ck270 fb inwin vc_lo vc_hi vctrl vreg vdd 0 fcpll"
+    set head $L
+    set deck [file join $dir opstart.sp]
+    set log [file join $dir opstart.log]
+    # the ring enabled at its metastable point (it then draws about its running current); where
+    # that point does not converge, the ring disabled
+    set ok 0
+    foreach ring_on {1 0} {
+        set ctl [dict create ref 0 en_reg 1 en_ring $ring_on en_loop 0 preset 0 rstb 0 m1 0 m0 0 \
+            trim2 [expr {($trim >> 2) & 1}] trim1 [expr {($trim >> 1) & 1}] trim0 [expr {$trim & 1}]]
+        foreach b {4 3 2 1 0} { dict set ctl b$b [expr {($band >> $b) & 1}] }
+        set D $head
+        dict for {pin bit} $ctl { lappend D "V$pin $pin 0 [expr {$bit ? {{vdd}} : 0}]" }
+        lappend D "Vvc vctrl 0 $v" {*}[op_end]
+        write $deck [join $D \n]
+        if {[ngspice_ok $deck $log]} { set ok 1; break }
+        if {$ring_on} {
+            keep_log $log
+            puts stderr "supply: no operating point with the ring enabled; the ring starts from its clamp"
+        }
+    }
+    if {!$ok} { check_log $deck $log }
+    set out {}
+    set vreg {}
+    foreach e [op_nodes $log] {
+        lassign [split $e =] node value
+        if {[regexp {^xtop\.(xdiv2|xdivn|xob|xpfd|d2q|dmy)|^(fb|ck0|ck90|ck180|ck270|vdds|inwin)$} $node]} { continue }
+        if {$node eq "vreg"} { set vreg $value }
+        lappend out $e
+    }
+    if {$vreg eq {} || [llength $out] < 50} { puts stderr "supply: the operating point gave [llength $out] nodes"; exit 3 }
+    lappend out {*}[pfd_cleared $dir xtop.]
+    foreach {node level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} {
+        set out [lsearch -all -inline -not -glob $out "xtop.$node=*"]
+        lappend out "xtop.$node=[expr {$level ? $vreg : 0}]"
+    }
+    return $out
+}

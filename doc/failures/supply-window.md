@@ -1,0 +1,44 @@
+# Supply bench: a window inside the start's settling, a copied loop factor, a nominal regulator
+
+**What failed.** The design review of the corners (R22) found three faults in the supply
+bench. Its loop factor 1/(1+G) came from a copy of the model bench's loop parameters committed
+under model/corners at an earlier commit, so the row did not follow the pump, ring and filter
+of the day (halving the factor passed every test). Its tone was fitted over one 20 ns cycle
+that began 10 ns after the start, inside the start's settling tail: the same tt waveform read
+2.86 ps pp from 8 ns and 1.80 ps from 10 ns. And the regulator ran nominal only, while its
+worst seed rejects 0.6-0.8 dB less.
+
+**Cause of the tail.** The run starts from `uic` with the ring's eight nodes in its start
+pattern. In the first 0.25 ns the ring's start couples about 14 mV onto vctrl (tt, 0.3499 V
+set, 0.3636 V read), which then leaves through R1 into C1 with a time constant near 3 ns and
+was still 0.3 mV high at 10 ns (the open-loop run of `signoff sim ... supply --corner tt` on
+commit 22bdada, schematic). With vctrl held, the ring's frequency still falls by about 0.2 %
+over the first 10 ns while vctrl and vreg stand still (next section).
+
+**Fix.**
+- The bench measures its own loop at its lock point: the pump's current and the detector's
+  delay from a pump run at the lock point (fcpll::pump_run, one cycle at each of 0, +50 and
+  -50 ps), the ring's control capacitance by an AC run, R1, C1 and C2 from the filter's netlist
+  at the corner's rfac and cfac, Kvco from the ring's curve, N = 16 and Td = Tref/2 plus the
+  measured delay. 1/(1+G) and H are those of that one loop (model.loop's equations). A run that
+  cannot measure them stops the bench. model/corners is gone.
+- The regulator runs at its worst seed: the regulator bench's named seeds 11-20 and draws,
+  each seed's rejection at 50 MHz by an AC run of bias, ladder and ldo loaded by the ring at
+  the band, the worst seed's copy placed in the whole IP.
+- vctrl is held for the first nanosecond by a conductance that is then ramped off (1.0 to
+  1.1 ns), so the start's charge goes into the hold and vctrl and the filter's inner node both
+  sit at the lock point when it lets go.
+- The tone is fitted over three 50 MHz cycles. Before that the tone's amplitude is fitted on
+  each cycle alone, and the run fails when those disagree by more than 10 %.
+
+**Runs** (`FCPLL_CORNER=tt tclsh benches/supply.tcl`, schematic, commit 1a90b43 less the
+settling time): with the hold, vctrl stays within 0.1 mV of 0.3335 V from 0.3 ns on, and vreg
+within 0.5 mV, but the ring's frequency reads 3.984 GHz at 5 ns, 3.978 at 10 ns and 3.976-3.978
+from 12.5 ns on. With 5 ns of settling the drift check stopped the run: the tone's amplitude
+on p0 read 1.280, 1.014 and 1.038 ps over the three cycles (24 %). From 10 ns the cycles read
+1.056 and 1.044 ps. The bench settles 10 ns.
+
+**Open.** The slow node behind the frequency's 3 ns tail is not identified; the bank's
+switched-off plates, whose DC is set by their switches' leakage, are the likely one. Starting
+them where they sit with the ring running would let the settling shrink to the ring's first
+nanosecond.

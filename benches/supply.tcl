@@ -128,11 +128,12 @@ fcpll::pump_run $pumpdir [list $vlock] $offs 4e-9 1e-9 $vreg_op
 # specification's alternative: the open-loop IP, its TIE times the loop's |1/(1+G)| at 50 MHz,
 # plus the divider's delay modulation times |H|. The dividers run in the same deck.
 # The run starts from the operating point at the lock point; the 50 MHz tone is fitted over
-# three whole cycles after `settle`, and the measurement fails when its cycles disagree. After
-# the ring's start its frequency still falls by about 0.2 % with a time constant near 3 ns while
-# vctrl and vreg stand still (tt), so 5 ns failed that check (24 % between the first and
-# second tone cycles): the bank's switched-off plates are the likely slow nodes.
-set settle 10e-9
+# three whole cycles after `settle`, and the measurement fails when its cycles disagree. The
+# start still settles for tens of nanoseconds (doc/failures/supply-window.md): at tt the ring's
+# frequency falls by about 0.2 % over 10 ns while vctrl and vreg stand still, and at ss_hot vreg
+# falls 1.2 mV from the operating point's value with the regulator's slow output time constant,
+# so 10 ns failed the check there (1.376, 0.553 and 0.603 ps over the three cycles).
+set settle 30e-9
 set ncyc 3
 set stop [expr {$settle + $ncyc / 50e6}]
 set dc [fcpll::supply_op $dir $top $includes $band $trim $vlock]

@@ -40,3 +40,24 @@ moves by 0.3 %. Shorter steps would move the lock point, Kvco and the band choic
 **Next step.** Start the ripple run with vctrl and the filter's inner node where they sit
 after the ring's start (measured once at the corner), so that the run settles in a few
 nanoseconds, and check the figure against a run settled for longer than 10 ns. Not tried.
+
+## Three tone cycles and the bench's own loop
+
+The design review of the corners (R22) asked for the tone over at least three 50 MHz cycles
+after a drift check, the regulator at its worst seed and the loop measured by the bench
+(doc/failures/supply-window.md). The lock point now comes from ring copies on a forced vreg
+(band scan, then five vctrl levels of the band, 1.8 ns each) instead of two whole-IP
+staircases, and the regulator's seeds from AC runs; the pump run, C(vctrl) and the operating
+points are short. These parts cost 196 s of CPU at tt (ring copies 29 s, eleven seed AC runs
+including one retried operating point 45 s, pump 37 s). The ripple run is the rest: with 30 ns
+of settling it is 90 ns of the whole IP at the 1.5 ps largest step, about 10 s of CPU a
+nanosecond, so the bench costs more than before, not 3-4 core-minutes. With 5 ns of settling
+(65 ns) it counted 15.0 core-minutes at tt; with 10 ns (70 ns) 16.0 at ss_hot (cpu_s 900.8 and
+958.8, both stopped by the drift check; machine load 6-7 on 8 cores).
+
+| lever | effect | figures | kept |
+|---|---|---|---|
+| largest step 3 ps, ripple run (tt) | stops at 1.34 ns, "timestep too small" at vdd (0.1 ohm and 10 pF make a 1 ps node) | none | no |
+| largest step 2 ps, ripple run (tt, the 30 ns deck of commit 22bdada) | 242 against 307 s | p0's TIE 1.035 against 1.034 ps, but ck0 rising 0.910 against 1.061 ps and falling 1.482 against 1.327 (a cubic crossing gives the same gap, so it is the integration, not the reading) | no |
+| vctrl held for the first nanosecond | vctrl flat from 0.3 ns | removes the 14 mV kick and its 3 ns tail | yes |
+| a start with the regulator at the running load and the bank's plates settled | would cut the 30 ns of settling to a few | not tried | - |

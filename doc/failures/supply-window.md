@@ -31,14 +31,24 @@ over the first 10 ns while vctrl and vreg stand still (next section).
 - The tone is fitted over three 50 MHz cycles. Before that the tone's amplitude is fitted on
   each cycle alone, and the run fails when those disagree by more than 10 %.
 
-**Runs** (`FCPLL_CORNER=tt tclsh benches/supply.tcl`, schematic, commit 1a90b43 less the
-settling time): with the hold, vctrl stays within 0.1 mV of 0.3335 V from 0.3 ns on, and vreg
-within 0.5 mV, but the ring's frequency reads 3.984 GHz at 5 ns, 3.978 at 10 ns and 3.976-3.978
-from 12.5 ns on. With 5 ns of settling the drift check stopped the run: the tone's amplitude
-on p0 read 1.280, 1.014 and 1.038 ps over the three cycles (24 %). From 10 ns the cycles read
-1.056 and 1.044 ps. The bench settles 10 ns.
+**Runs** (schematic). At tt (`FCPLL_CORNER=tt tclsh benches/supply.tcl`, commit 1a90b43 with
+5 ns of settling): with the hold, vctrl stays within 0.1 mV of 0.3335 V from 0.3 ns on, and
+vreg within 0.5 mV, but the ring's frequency reads 3.984 GHz at 5 ns, 3.978 at 10 ns and
+3.976-3.978 from 12.5 ns on. The drift check stopped the run: the tone's amplitude on p0 read
+1.280, 1.014 and 1.038 ps over the three cycles (24 %). At ss_hot (`signoff sim
+signoff/fcpll.toml supply --corner ss_hot`, commit 919639a, 10 ns of settling) vreg starts at
+the operating point's 0.5608 V and falls to 0.5596 V by 15 ns, vctrl rises 0.8 mV after the
+hold lets go, and the check stopped the run again (1.376, 0.553 and 0.603 ps, 97 %). The tone
+fitted on one cycle at a time, started every 2.5 ns on those waveforms, holds within 4 % from
+15 ns on at tt (1.015-1.052 ps) and from 30 ns on at ss_hot (0.527-0.567 ps). The bench now
+settles 30 ns, which the ripple run pays for (90 ns against 30 ns before).
 
-**Open.** The slow node behind the frequency's 3 ns tail is not identified; the bank's
+**Open.** Two slow starts remain. At ss_hot the regulator starts from the operating point with
+the ring at its metastable point, the buffers and dividers stood in for, so its load current
+steps when they run and the 1 nF Creg takes it up through the regulator's output resistance.
+At tt the slow node behind the frequency's 3 ns tail is not identified; the bank's
 switched-off plates, whose DC is set by their switches' leakage, are the likely one. Starting
-them where they sit with the ring running would let the settling shrink to the ring's first
-nanosecond.
+the regulator at the running load current (for example the operating point with the running
+ring's and buffers' mean current, measured on the ring copies, as a DC load) and the plates
+where they sit with the ring running would let the settling shrink to the ring's first
+nanosecond. Not tried.

@@ -16,6 +16,7 @@
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib mismatch.tcl]
 source [file join [file dirname [info script]] lib isf.tcl]
+source [file join [file dirname [info script]] lib supplydeck.tcl]
 
 set dir [fcpll::workdir spur]
 set root $fcpll::root
@@ -33,7 +34,7 @@ set py [file join $root measure spur.py]
 set banddir [file join $dir band]
 file mkdir $banddir
 set bandops [dict create 16 [fcpll::isf_op $banddir 16 0.35]]
-if {[catch {fcpll::isf_band $banddir 0.35 [dict get $bandops 16 vreg] 4.0e9 bandops} found]} {
+if {[catch {fcpll::supply_band $banddir 0.35 [dict get $bandops 16 vreg] 4.0e9 bandops} found]} {
     puts stderr "spur: band scan: $found"; exit 3
 }
 lassign $found band fband

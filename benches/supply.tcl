@@ -37,7 +37,7 @@ proc fail {code msg} { puts stderr "supply: $msg"; exit $code }
 set ringdir [file join $dir ring]
 file mkdir $ringdir
 set ops [dict create 16 [fcpll::isf_op $ringdir 16 $vpre]]
-if {[catch {fcpll::isf_band $ringdir $vpre [dict get $ops 16 vreg] $target ops} found]} { fail 3 "band scan: $found" }
+if {[catch {fcpll::supply_band $ringdir $vpre [dict get $ops 16 vreg] $target ops} found]} { fail 3 "band scan: $found" }
 lassign $found band fband
 
 # ---- the regulator's worst seed ----------------------------------------------------------

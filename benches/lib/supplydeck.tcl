@@ -13,6 +13,9 @@ proc fcpll::supply_freqs {dir items vreg ops tag} {
     foreach item $items {
         lassign $item band vc
         lappend L {*}[isf_ring _$k $band $vreg $vc lpf 1] [isf_ic [dict get $ops $band] _$k $vreg]
+        # vreg starts at its value: the ring's head filter (20 pF from its gate to vreg) would
+        # carry a step of vreg onto the fixed head's gate and hold the head off for microseconds
+        lappend L ".ic v(vreg_$k)=$vreg v(vrr_$k)=$vreg"
         lappend saves "v(p0_$k)-v(n0_$k)"
         incr k
     }
@@ -115,4 +118,32 @@ proc fcpll::supply_op {dir top includes band trim v} {
         lappend out "xtop.$node=[expr {$level ? $vreg : 0}]"
     }
     return $out
+}
+
+# The band nearest `target` at `vctrl` on ring copies (fcpll::supply_freqs): bands 8 and 24,
+# the period taken as linear in the code, then the code nearest the target and its neighbours
+# toward the target until the target lies between two measured bands (four runs at most).
+# Returns {band f}; `opsvar` names the dict of operating points by band, filled as needed.
+proc fcpll::supply_band {dir vctrl vreg target opsvar} {
+    upvar $opsvar ops
+    set a 8
+    set b 24
+    foreach k [list $a $b] { if {![dict exists $ops $k]} { dict set ops $k [isf_op $dir $k $vctrl] } }
+    lassign [supply_freqs $dir [list [list $a $vctrl] [list $b $vctrl]] $vreg $ops search] fa fb
+    set k [expr {max(0, min(31, round($a + ($b - $a) * (1.0 / $target - 1.0 / $fa) / (1.0 / $fb - 1.0 / $fa))))}]
+    set best {}
+    set side 0
+    for {set runs 0} {$runs < 4} {incr runs} {
+        if {![dict exists $ops $k]} { dict set ops $k [isf_op $dir $k $vctrl] }
+        set fk [lindex [supply_freqs $dir [list [list $k $vctrl]] $vreg $ops band$k] 0]
+        puts stderr "band $k runs at [format %.4f [expr {$fk / 1e9}]] GHz"
+        if {$best eq {} || abs($fk - $target) < abs([lindex $best 1] - $target)} { set best [list $k $fk] }
+        # a higher code is a slower band
+        set towards [expr {$fk > $target ? 1 : -1}]
+        if {$side && $towards != $side} { break }
+        set side $towards
+        set k [expr {$k + $towards}]
+        if {$k < 0 || $k > 31} { break }
+    }
+    return $best
 }

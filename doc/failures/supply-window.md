@@ -52,3 +52,15 @@ the regulator at the running load current (for example the operating point with 
 ring's and buffers' mean current, measured on the ring copies, as a DC load) and the plates
 where they sit with the ring running would let the settling shrink to the ring's first
 nanosecond. Not tried.
+
+## The ring copies after the head filter
+
+With the ring's fixed head gate filtered (20 pF from the gate to vreg, 8 us), the band scan of
+both the supply and the spur bench stopped at tt on the merged tree ("fewer than two edges"
+after 0.7 ns). The copies' forced vreg was not in the start's `.ic`, so it started near 0.29 V
+and stepped to 0.549 V in the first picosecond; the filter capacitor carried the step onto the
+head's gate (0.865 V against 0.318 V at the operating point), the fixed head stayed off and the
+ring ran near 1 GHz (band 8, period about 1 ns against 0.34 ns). Fix: each copy's vreg starts
+at its forced value (fcpll::supply_freqs), and both benches scan bands on those copies
+(fcpll::supply_band). The model bench's own band scan (fcpll::isf_freqs) starts its copies the
+same way and was not changed here.

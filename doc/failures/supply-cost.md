@@ -53,7 +53,9 @@ including one retried operating point 45 s, pump 37 s). The ripple run is the re
 of settling it is 90 ns of the whole IP at the 1.5 ps largest step, about 10 s of CPU a
 nanosecond, so the bench costs more than before, not 3-4 core-minutes. With 5 ns of settling
 (65 ns) it counted 15.0 core-minutes at tt; with 10 ns (70 ns) 16.0 at ss_hot (cpu_s 900.8 and
-958.8, both stopped by the drift check; machine load 6-7 on 8 cores).
+958.8, both stopped by the drift check; machine load 6-7 on 8 cores). With 30 ns it counted
+19.1 core-minutes at ss_hot (`signoff sim signoff/fcpll.toml supply --corner ss_hot`, commit
+10fa652, cpu_s 1144.4), and passed the check (0.553, 0.603 and 0.604 ps, 8.6 %).
 
 | lever | effect | figures | kept |
 |---|---|---|---|

@@ -64,3 +64,14 @@ ring ran near 1 GHz (band 8, period about 1 ns against 0.34 ns). Fix: each copy'
 at its forced value (fcpll::supply_freqs), and both benches scan bands on those copies
 (fcpll::supply_band). The model bench's own band scan (fcpll::isf_freqs) starts its copies the
 same way and was not changed here.
+
+## The pump run on the merged ring
+
+On the merged tree (`signoff sim signoff/fcpll.toml supply --corner tt`, commit 2bcffd7) the
+band scan, the eleven seed AC runs and the lock-point copies ran (band 3, 3.938 GHz at vpre;
+worst seed 19, 38.66 dB against 39.17 nominal; 4.0 GHz near 0.383 V on the copies), then the
+bench stopped at the operating point of the pump run (fcpll::pump_run, the ring disabled on
+vctrl): with a 1e9 and a 1e8 shunt Newton met singular matrices at the disabled ring's
+internal nodes (xr03833.vbot and the device nodes of its stages) and source stepping failed.
+The bench stopped with no figure, as it must. Not repaired in this round: the deck is the
+model bench's, which runs the same operating point at three levels.

@@ -1,0 +1,77 @@
+# Supply bench: a window inside the start's settling, a copied loop factor, a nominal regulator
+
+**What failed.** The design review of the corners (R22) found three faults in the supply
+bench. Its loop factor 1/(1+G) came from a copy of the model bench's loop parameters committed
+under model/corners at an earlier commit, so the row did not follow the pump, ring and filter
+of the day (halving the factor passed every test). Its tone was fitted over one 20 ns cycle
+that began 10 ns after the start, inside the start's settling tail: the same tt waveform read
+2.86 ps pp from 8 ns and 1.80 ps from 10 ns. And the regulator ran nominal only, while its
+worst seed rejects 0.6-0.8 dB less.
+
+**Cause of the tail.** The run starts from `uic` with the ring's eight nodes in its start
+pattern. In the first 0.25 ns the ring's start couples about 14 mV onto vctrl (tt, 0.3499 V
+set, 0.3636 V read), which then leaves through R1 into C1 with a time constant near 3 ns and
+was still 0.3 mV high at 10 ns (the open-loop run of `signoff sim ... supply --corner tt` on
+commit 22bdada, schematic). With vctrl held, the ring's frequency still falls by about 0.2 %
+over the first 10 ns while vctrl and vreg stand still (next section).
+
+**Fix.**
+- The bench measures its own loop at its lock point: the pump's current and the detector's
+  delay from a pump run at the lock point (fcpll::pump_run, one cycle at each of 0, +50 and
+  -50 ps), the ring's control capacitance by an AC run, R1, C1 and C2 from the filter's netlist
+  at the corner's rfac and cfac, Kvco from the ring's curve, N = 16 and Td = Tref/2 plus the
+  measured delay. 1/(1+G) and H are those of that one loop (model.loop's equations). A run that
+  cannot measure them stops the bench. model/corners is gone.
+- The regulator runs at its worst seed: the regulator bench's named seeds 11-20 and draws,
+  each seed's rejection at 50 MHz by an AC run of bias, ladder and ldo loaded by the ring at
+  the band, the worst seed's copy placed in the whole IP.
+- vctrl is held for the first nanosecond by a conductance that is then ramped off (1.0 to
+  1.1 ns), so the start's charge goes into the hold and vctrl and the filter's inner node both
+  sit at the lock point when it lets go.
+- The tone is fitted over three 50 MHz cycles. Before that the tone's amplitude is fitted on
+  each cycle alone, and the run fails when those disagree by more than 10 %.
+
+**Runs** (schematic). At tt (`FCPLL_CORNER=tt tclsh benches/supply.tcl`, commit 1a90b43 with
+5 ns of settling): with the hold, vctrl stays within 0.1 mV of 0.3335 V from 0.3 ns on, and
+vreg within 0.5 mV, but the ring's frequency reads 3.984 GHz at 5 ns, 3.978 at 10 ns and
+3.976-3.978 from 12.5 ns on. The drift check stopped the run: the tone's amplitude on p0 read
+1.280, 1.014 and 1.038 ps over the three cycles (24 %). At ss_hot (`signoff sim
+signoff/fcpll.toml supply --corner ss_hot`, commit 919639a, 10 ns of settling) vreg starts at
+the operating point's 0.5608 V and falls to 0.5596 V by 15 ns, vctrl rises 0.8 mV after the
+hold lets go, and the check stopped the run again (1.376, 0.553 and 0.603 ps, 97 %). The tone
+fitted on one cycle at a time, started every 2.5 ns on those waveforms, holds within 4 % from
+15 ns on at tt (1.015-1.052 ps) and from 30 ns on at ss_hot (0.527-0.567 ps). The bench now
+settles 30 ns, which the ripple run pays for (90 ns against 30 ns before).
+
+**Open.** Two slow starts remain. At ss_hot the regulator starts from the operating point with
+the ring at its metastable point, the buffers and dividers stood in for, so its load current
+steps when they run and the 1 nF Creg takes it up through the regulator's output resistance.
+At tt the slow node behind the frequency's 3 ns tail is not identified; the bank's
+switched-off plates, whose DC is set by their switches' leakage, are the likely one. Starting
+the regulator at the running load current (for example the operating point with the running
+ring's and buffers' mean current, measured on the ring copies, as a DC load) and the plates
+where they sit with the ring running would let the settling shrink to the ring's first
+nanosecond. Not tried.
+
+## The ring copies after the head filter
+
+With the ring's fixed head gate filtered (20 pF from the gate to vreg, 8 us), the band scan of
+both the supply and the spur bench stopped at tt on the merged tree ("fewer than two edges"
+after 0.7 ns). The copies' forced vreg was not in the start's `.ic`, so it started near 0.29 V
+and stepped to 0.549 V in the first picosecond; the filter capacitor carried the step onto the
+head's gate (0.865 V against 0.318 V at the operating point), the fixed head stayed off and the
+ring ran near 1 GHz (band 8, period about 1 ns against 0.34 ns). Fix: each copy's vreg starts
+at its forced value (fcpll::supply_freqs), and both benches scan bands on those copies
+(fcpll::supply_band). The model bench's own band scan (fcpll::isf_freqs) starts its copies the
+same way and was not changed here.
+
+## The pump run on the merged ring
+
+On the merged tree (`signoff sim signoff/fcpll.toml supply --corner tt`, commit 2bcffd7) the
+band scan, the eleven seed AC runs and the lock-point copies ran (band 3, 3.938 GHz at vpre;
+worst seed 19, 38.66 dB against 39.17 nominal; 4.0 GHz near 0.383 V on the copies), then the
+bench stopped at the operating point of the pump run (fcpll::pump_run, the ring disabled on
+vctrl): with a 1e9 and a 1e8 shunt Newton met singular matrices at the disabled ring's
+internal nodes (xr03833.vbot and the device nodes of its stages) and source stepping failed.
+The bench stopped with no figure, as it must. Not repaired in this round: the deck is the
+model bench's, which runs the same operating point at three levels.

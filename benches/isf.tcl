@@ -15,5 +15,6 @@ if {[catch {fcpll::isf_run $dir {*}$argv} res]} {
 puts "# Gamma from charge kicks in transient runs (schematic); L(1 MHz), the 1/f^3 corner and the FoM"
 puts "# are estimates from these sensitivities and .noise device noise: ngspice devices are silent in transient."
 puts "# L sums the eight ring nodes in power, each with p0's Gamma and short-circuit noise (alike nodes taken"
-puts "# as uncorrelated; the head and foot noise that reaches every node through vtop and vbot is counted at each)."
+puts "# as uncorrelated), the top rail held for AC: the stages' own noise and the foot's. The heads' noise, one"
+puts "# current shared by every stage, is frequency modulation (benches/headnoise.tcl) and is not in L here."
 dict for {k v} $res { puts "$k = $v" }

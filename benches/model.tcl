@@ -1,7 +1,10 @@
 #!/usr/bin/env tclsh
 # model: the phase-domain model's parameters from block runs at the corner, then the model
 #
-#   FCPLL_CORNER=tt tclsh benches/model.tcl
+#   FCPLL_CORNER=tt tclsh benches/model.tcl [-loop]
+#
+# -loop: the loop-gain runs alone (band scan, ring gain, control capacitance, pump), then the
+# phase margin and bandwidth judged against the limits file (exit 1 where one is missed).
 #
 # Every run is sequential, one ngspice at a time. Figures print as name = value; model_cpu_min
 # is ngspice's CPU time summed over every run (each run single-threaded), the *_wall_s figures
@@ -17,6 +20,9 @@ if {![file exists $isf_lib]} {
     exit 3
 }
 source $isf_lib
+source [file join [file dirname [info script]] lib headnoise.tcl]
+set loop_only [expr {$argv eq "-loop"}]
+if {!$loop_only && [llength $argv]} { puts stderr "model bench: unknown options $argv"; exit 2 }
 
 set dir [fcpll::workdir model]
 # CPU files of an earlier run in the same folders would be counted: gone first
@@ -110,6 +116,21 @@ set vreg16 [lindex $vregk [expr {2 * [llength $levels] + $kpre}]]
 
 # ---- ring control capacitance, supply gain ----------------------------------------------
 fcpll::model_run $dir cring [fcpll::cring_deck $dir $levels $vreg16 $band(16)]
+if {$loop_only} {
+    set offs {0 0 50e-12 -50e-12}
+    fcpll::pump_run $dir $pump_levels $offs $tper 1e-9 $vreg16
+    set lpf [measure measure.modelbench lpf [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : [file join $root blocks lpf.sp]}]]
+    set args [list measure.modelbench collect $dir --loop-only --levels [join $levels ,] --pump-levels [join $pump_levels ,] \
+        --vdd $vdd --fref $fref --tper $tper --t0 1e-9 --offs [join $offs ,] --r1 [dict get $lpf r1_ohm] \
+        --c1 [dict get $lpf c1_f] --c2 [dict get $lpf c2_f] --rfac [fcpll::param rfac] --cfac [fcpll::param cfac]]
+    foreach n $ns { lappend args --band $n:$band($n) }
+    lappend args --f [join $fk ,] --vreg [join $vregk ,] --scan-codes [join $scan ,] --scan-f [join $fscan ,]
+    foreach {k v} [measure {*}$args] { figure $k $v }
+    set rc [catch {exec python3 -m model.bench $dir --loop 2>@ stderr} out]
+    puts $out
+    figure model_loop_cpu_min [expr {([fcpll::cpu_seconds [list $dir $isfdir]] + $fcpll::model_untimed) / 60.0}]
+    exit [expr {$rc ? 1 : 0}]
+}
 lassign [fcpll::kvreg_decks $dir $band(16) $vpre $vreg16 $kvreg_dwell] op tran
 fcpll::model_run $dir kvreg_op $op
 set ic ".ic"
@@ -135,6 +156,19 @@ set cr [measure measure.modelbench cring [file join $dir cring.txt] --levels [jo
 fcpll::model_run $dir noise_r1 [fcpll::noise_r1_deck $dir [dict get $cr c_ring_f_$kpre]]
 fcpll::model_run $dir noise_reg [fcpll::noise_reg_deck $dir $vpre $band(16)]
 fcpll::model_run $dir noise_pfd [fcpll::noise_pfd_deck $dir]
+
+# ---- the heads' noise as FM: df/dI of the running ring, then the heads at its rail --------
+# N = 16's band, vreg from the regulator's operating point and vctrl at vpre, as the
+# impulse-sensitivity run has them
+if {[catch {
+    set dfdi [fcpll::dfdi_run $dir $band(16) [dict get $ops $band(16)] [dict get $ops 16 vreg] $vpre]
+    set heads [fcpll::headnoise_run $dir [dict get $ops 16 vreg] $vpre [dict get $dfdi vtop_v]]
+} err]} { puts stderr "model bench: $err"; exit 3 }
+fcpll::write [file join $dir bias_fm.txt] [join [list "df_di_hz_per_a = [dict get $dfdi df_di_hz_per_a]" \
+    "df_di_f_hz = [dict get $dfdi f_0]" "vtop_v = [dict get $dfdi vtop_v]"] \n]
+foreach k {f_0 f_plus f_minus vtop_v} { figure dfdi_$k [dict get $dfdi $k] }
+foreach line [split [dict get $heads text] \n] { if {[string match #* $line]} { puts $line } }
+dict for {k v} $heads { if {$k ne "text"} { figure $k $v } }
 set blocks_cost $fcpll::model_cost
 
 # ---- the ring's impulse sensitivity -----------------------------------------------------
@@ -159,7 +193,7 @@ figure isf_steps_a_cycle [dict get $isf steps]
 set isf_wall [expr {([clock milliseconds] - $t0) / 1000.0}]
 set f [open [file join $dir isf.txt] w]
 foreach key {gamma_rms gamma_dc gamma_dc_ratio isf_charge_agreement_pct q_max_c f0_hz power_w in2_per_hz \
-        flicker_corner_hz vco_fom_estimate_db} {
+        flicker_corner_hz l_1mhz_dbc_hz vco_fom_estimate_db p0_rise_ps p0_fall_ps} {
     if {![dict exists $isf $key]} { puts stderr "model bench: the ISF run gave no $key"; exit 3 }
     puts $f "$key = [dict get $isf $key]"
 }

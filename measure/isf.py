@@ -275,7 +275,33 @@ def reference(run_dir, edge="rise"):
     last = (t >= edges[-2]) & (t <= edges[-1])
     swing = float(np.ptp(ref["v(p0)"][last]))
     current = power / float(np.mean(ref["v(vrr)"][m]))
-    return edges, f0, power, current, swing
+    tail = t >= edges[-5] if len(edges) >= 5 else t >= edges[0]
+    rise, fall = edge_times(t[tail], ref["v(p0)"][tail])
+    return edges, f0, power, current, swing, rise, fall
+
+
+def edge_times(t, v):
+    """20-80 % rise and fall times of a node, levels from its low and high over the samples
+    given, each the mean over the last four edges."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    lo, hi = float(np.min(v)), float(np.max(v))
+    if not hi - lo > 0:
+        raise ValueError("node does not swing")
+    v20, v80 = lo + 0.2 * (hi - lo), lo + 0.8 * (hi - lo)
+    out = []
+    for edge in ("rise", "fall"):
+        a = waves.crossings(t, v, v20 if edge == "rise" else v80, edge)
+        b = waves.crossings(t, v, v80 if edge == "rise" else v20, edge)
+        d = []
+        for x in a[-4:]:
+            later = b[b > x]
+            if len(later):
+                d.append(later[0] - x)
+        if not d:
+            raise ValueError(f"no {edge} edge to time")
+        out.append(float(np.mean(d)))
+    return tuple(out)
 
 
 def q_max_of(run_dir):
@@ -293,7 +319,7 @@ def measure(run_dir, edge="rise", write=False):
     noise_<k>.txt (one a bias point) and isf_params.txt (nodes, vdd, white_lo_hz,
     white_hi_hz). With `write`, Gamma(x) of each run goes to gamma_<run>.txt there."""
     p = read_params(os.path.join(run_dir, "isf_params.txt"))
-    ref_edges, f0, power, current, swing = reference(run_dir, edge)
+    ref_edges, f0, power, current, swing, rise, fall = reference(run_dir, edge)
     q_max, bp = q_max_of(run_dir)
 
     res = {}
@@ -318,6 +344,8 @@ def measure(run_dir, edge="rise", write=False):
     res["f0_hz"] = f0
     res["power_w"] = power
     res["power_vdd_w"] = current * p["vdd"]
+    res["p0_rise_ps"] = rise * 1e12
+    res["p0_fall_ps"] = fall * 1e12
 
     # node noise: white level and flicker corner of each bias point, then their cycle means
     band = (p["white_lo_hz"], p["white_hi_hz"])

@@ -157,6 +157,34 @@ def pump_figures(path, levels, vdd, tper, t0, offs, delta=50e-12):
     return out
 
 
+# the pump's noise deck reads its current as the voltage across this noiseless resistor
+PUMP_NOISE_R_OHM = 1e3
+
+
+def pump_current_noise(onoise_v):
+    """The pump's current noise (A^2/Hz) from the noise voltage (V/rtHz) across PUMP_NOISE_R_OHM."""
+    return (np.asarray(onoise_v, float) / PUMP_NOISE_R_OHM) ** 2
+
+
+def read_bias_fm(path, spectrum_path):
+    """The heads' noise as FM: df/dI of the running ring and the frequency it was read at
+    (`name = value` lines), and the whole head current's noise (f, A^2/Hz)."""
+    vals = {}
+    with open(path) as handle:
+        for line in handle:
+            if "=" in line and not line.lstrip().startswith("#"):
+                k, v = line.split("=", 1)
+                vals[k.strip()] = float(v)
+    for k in ("df_di_hz_per_a", "df_di_f_hz"):
+        if k not in vals or not math.isfinite(vals[k]) or vals[k] <= 0:
+            raise ValueError(f"{path}: no positive {k}")
+    data = noise_spectrum(spectrum_path)
+    if np.any(data[:, 1] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{spectrum_path}: head noise not positive on rising frequencies")
+    return {"df_di_hz_per_a": vals["df_di_hz_per_a"], "df_di_f_hz": vals["df_di_f_hz"],
+            "f_hz": data[:, 0].tolist(), "head_a2_per_hz": data[:, 1].tolist()}
+
+
 def noise_spectrum(path, columns=2):
     data = np.loadtxt(path, ndmin=2)
     if data.shape[0] < 10 or data.shape[1] < columns or not np.all(np.isfinite(data)):
@@ -210,12 +238,19 @@ def collect(a):
         p["bands"][str(n)] = {"band": band, "f_hz": fk, "kvco_hz_per_v": kvco(levels, fk).tolist(),
                               "vreg_v": vreg[k * len(levels):(k + 1) * len(levels)]}
     p["scan"] = {"codes": csv_floats(a.scan_codes), "f_hz": csv_floats(a.scan_f)}
+    out = {"icp_ua_vpre": p["icp_a"][len(levels) // 2] * 1e6,
+           "td_pd_ps": float(np.mean(p["td_pd_s"])) * 1e12}
+    if a.loop_only:
+        with open(os.path.join(d, "params.json"), "w") as handle:
+            json.dump(p, handle, indent=1)
+        return out
     p["kvreg_hz_per_v"], p["kvreg_f_hz"] = read_kvreg(os.path.join(d, "kvreg.txt"))
+    p["bias_fm"] = read_bias_fm(os.path.join(d, "bias_fm.txt"), os.path.join(d, "head_noise.txt"))
     pump = noise_spectrum(os.path.join(d, "noise_pump.txt"))
     r1 = noise_spectrum(os.path.join(d, "noise_r1.txt"))
     reg = noise_spectrum(os.path.join(d, "noise_reg.txt"))
     p["noise"] = {"f_hz": pump[:, 0].tolist(),
-                  "pump_a2_per_hz": (pump[:, 1] ** 2 / 1e3 ** 2).tolist(),
+                  "pump_a2_per_hz": pump_current_noise(pump[:, 1]).tolist(),
                   "r1_v2_per_hz": np.interp(pump[:, 0], r1[:, 0], r1[:, 1] ** 2).tolist(),
                   "vreg_v2_per_hz": np.interp(pump[:, 0], reg[:, 0], reg[:, 1] ** 2).tolist()}
     slew = edge_slew(os.path.join(d, "pump.txt"), "v(ref)", a.vdd)
@@ -224,9 +259,8 @@ def collect(a):
         os.path.join(d, "noise_pfd.txt"), slew * DETECTOR_GAIN_SLEW, DETECTOR_STAGES)
     with open(os.path.join(d, "params.json"), "w") as handle:
         json.dump(p, handle, indent=1)
-    return {"icp_ua_vpre": p["icp_a"][len(levels) // 2] * 1e6,
-            "td_pd_ps": float(np.mean(p["td_pd_s"])) * 1e12,
-            "kvreg_ghz_per_v": p["kvreg_hz_per_v"] / 1e9}
+    out["kvreg_ghz_per_v"] = p["kvreg_hz_per_v"] / 1e9
+    return out
 
 
 # Stages of the detector's path from an input to its output (two input inverters, the set
@@ -255,6 +289,7 @@ def main(argv=None):
     for name in ("vdd", "fref", "tper", "t0", "r1", "c1", "c2", "rfac", "cfac"):
         co.add_argument("--" + name, type=float, required=True)
     co.add_argument("--band", action="append", required=True, help="N:code")
+    co.add_argument("--loop-only", action="store_true", help="the loop's figures alone (no noise runs)")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "bands":

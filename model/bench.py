@@ -1,6 +1,7 @@
 """Figures of the model from the model bench's parameters.
 
-    python3 -m model.bench DIR     (reads DIR/params.json and DIR/isf.txt)
+    python3 -m model.bench DIR          (reads DIR/params.json and DIR/isf.txt)
+    python3 -m model.bench DIR --loop   (the loop's figures alone, judged; exit 1 when missed)
 """
 
 import json
@@ -25,7 +26,7 @@ def read_isf(path):
                 k, v = line.split("=", 1)
                 out[k.strip()] = float(v)
     need = ("gamma_rms", "gamma_dc", "gamma_dc_ratio", "isf_charge_agreement_pct", "q_max_c", "f0_hz",
-            "power_w", "in2_per_hz", "flicker_corner_hz", "vco_fom_estimate_db")
+            "power_w", "in2_per_hz", "flicker_corner_hz", "l_1mhz_dbc_hz", "vco_fom_estimate_db")
     missing = [k for k in need if k not in out or not math.isfinite(out[k])]
     if missing:
         raise ValueError(f"{path}: no {', '.join(missing)}")
@@ -42,9 +43,8 @@ def loop_params(p):
                       for n, b in p["bands"].items()}}
 
 
-def figures(p, isf):
-    fref = p["fref_hz"]
-    lpf = p["lpf_nominal"]
+def loop_figures(p):
+    """Phase margin and bandwidth over every case of model.loop.loop_cases."""
     lp = loop_params(p)
     td = lp["td_s"]
     cases = loop.loop_cases(lp)
@@ -63,20 +63,58 @@ def figures(p, isf):
         out[f"{tag}_at_vctrl_v"] = c["vctrl"]
         out[f"{tag}_at_rfac"] = c["rfac"]
         out[f"{tag}_at_cfac"] = c["cfac"]
+    return out
 
-    # ring: the ISF estimate, never better than the FoM floor
-    fom_est = isf["vco_fom_estimate_db"]
+
+def loop_verdict(out, limits):
+    """Lines that judge the loop's figures against the limits file's phase_margin and
+    loop_bandwidth rows, and whether both hold."""
+    rows = {r["name"]: r for r in limits.get("spec", [])}
+    lines, ok = [], True
+    for name, key in (("phase_margin", "phase_margin_deg"), ("loop_bandwidth", "bandwidth_mhz")):
+        if name not in rows:
+            raise ValueError(f"limits: no row {name}")
+        r, v = rows[name], out[key]
+        met = r.get("min", -math.inf) <= v <= r.get("max", math.inf)
+        ok &= met
+        lines.append(f"{name} {'met' if met else 'missed'}: {v:.4g} against "
+                     f"{r.get('min', '-')}..{r.get('max', '-')}")
+    return lines, ok
+
+
+def figures(p, isf):
+    fref = p["fref_hz"]
+    lpf = p["lpf_nominal"]
+    td = loop_params(p)["td_s"]
+    out = loop_figures(p)
+
+    # ring: the stages' own noise (impulse sensitivity) and the heads' noise as FM, at their
+    # measured frequencies; together never better than the FoM floor
+    nz = p["noise"]
+    fm = p["bias_fm"]
+    f_isf = isf["f0_hz"]
+    s_i_1mhz = float(np.interp(noise.F_FOM, fm["f_hz"], fm["head_a2_per_hz"]))
+    l_fm = float(noise.l_of_sphi(noise.fm_sphi(noise.F_FOM, s_i_1mhz, fm["df_di_hz_per_a"])
+                                 * noise.referred(f_isf, fm["df_di_f_hz"])))
+    l_isf = isf["l_1mhz_dbc_hz"]
+    l_est, fom_est, raise_by = noise.ring_floor(l_isf, l_fm, f_isf, isf["power_w"])
     fom_used = max(fom_est, noise.FOM_FLOOR_DB)
-    l_used = noise.l_of_fom(fom_used, isf["f0_hz"], isf["power_w"])
     out.update(vco_fom_estimate_db=fom_est, vco_fom_used_db=fom_used,
+               vco_fom_isf_db=noise.fom_db(l_isf, f_isf, isf["power_w"]),
+               ring_l_1mhz_isf_dbc_hz=l_isf, ring_l_1mhz_bias_fm_dbc_hz=l_fm,
+               ring_l_1mhz_estimate_dbc_hz=l_est, ring_l_1mhz_used_dbc_hz=l_est + 10 * math.log10(raise_by),
+               ring_f_isf_ghz=f_isf / 1e9, df_di_hz_per_a=fm["df_di_hz_per_a"],
+               head_noise_na_rthz_1mhz=math.sqrt(s_i_1mhz) * 1e9,
                isf_charge_agreement_pct=isf["isf_charge_agreement_pct"],
                gamma_rms=isf["gamma_rms"], gamma_dc=isf["gamma_dc"],
                flicker_corner_mhz=isf["flicker_corner_hz"] / 1e6,
-               gamma_dc_ratio=isf["gamma_dc_ratio"], ring_l_1mhz_dbc_hz=l_used)
+               gamma_dc_ratio=isf["gamma_dc_ratio"])
+    for k in ("p0_rise_ps", "p0_fall_ps"):
+        if k in isf:
+            out[k] = isf[k]
 
     # jitter at each N's band, vctrl at vpre (the middle level), the corner's own passives
     f = noise.grid()
-    nz = p["noise"]
     k_mid = len(p["levels_v"]) // 2
     inputs = dict(
         pump_a2_per_hz=np.interp(f, nz["f_hz"], nz["pump_a2_per_hz"]),
@@ -84,26 +122,35 @@ def figures(p, isf):
         detector_sigma_s=p["detector_sigma_s"], divider_sigma_s=DIVIDER_SIGMA_S,
         r1_v2_per_hz=np.interp(f, nz["f_hz"], nz["r1_v2_per_hz"]),
         vreg_v2_per_hz=np.interp(f, nz["f_hz"], nz["vreg_v2_per_hz"]),
-        kvreg=abs(p["kvreg_hz_per_v"]), ring_l_1mhz=l_used,
-        ring_corner_hz=isf["flicker_corner_hz"])
-    worst = None
+        kvreg=abs(p["kvreg_hz_per_v"]), kvreg_f_hz=p["kvreg_f_hz"],
+        ring_l_1mhz=l_isf, ring_corner_hz=isf["flicker_corner_hz"], ring_f_hz=f_isf,
+        head_a2_per_hz=np.interp(f, fm["f_hz"], fm["head_a2_per_hz"]),
+        df_di=fm["df_di_hz_per_a"], df_di_f_hz=fm["df_di_f_hz"], ring_raise=raise_by)
+    loops = []
     for n, b in p["bands"].items():
-        lp = dict(icp=p["icp_a"][k_mid], kvco=b["kvco_hz_per_v"][k_mid], n=int(n),
-                  r1=lpf["r1_ohm"] * p["rfac"], c1=lpf["c1_f"] * p["cfac"],
-                  c2=lpf["c2_f"] * p["cfac"] + p["c_ring_f"][k_mid], td=td, fref=fref)
-        total, by, spectra = noise.jitter_by_source(f, lp, inputs)
-        if worst is None or total > worst[0]:
-            worst = (total, by, spectra, int(n))
-    total, by, spectra, n_worst = worst
+        loops.append(dict(icp=p["icp_a"][k_mid], kvco=b["kvco_hz_per_v"][k_mid], n=int(n),
+                          r1=lpf["r1_ohm"] * p["rfac"], c1=lpf["c1_f"] * p["cfac"],
+                          c2=lpf["c2_f"] * p["cfac"] + p["c_ring_f"][k_mid], td=td, fref=fref))
+    (total, by, spectra, n_worst), each = noise.worst_n(f, loops, inputs)
     out["jitter_rms_ps"] = total * 1e12
     out["jitter_at_n"] = n_worst
     for k, v in by.items():
         out[f"jitter_{k}_ps"] = v * 1e12
+    for n in sorted(each):
+        out[f"jitter_n{n}_ps"] = each[n] * 1e12
+        out[f"ring_scale_n{n}"] = noise.referred(n * fref, f_isf)
+    # L(1 MHz) at the output by source, worst N
+    k1 = int(np.argmin(abs(f - noise.F_FOM)))
+    for k, v in spectra.items():
+        out[f"l_1mhz_{k}_dbc_hz"] = float(noise.l_out_dbc_hz(v[k1], n_worst * fref))
+    out["l_1mhz_total_dbc_hz"] = float(noise.l_out_dbc_hz(sum(spectra.values())[k1], n_worst * fref))
     return out, (f, spectra, n_worst * fref)
 
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if len(argv) == 2 and argv[1] == "--loop":
+        return main_loop(argv[0])
     if len(argv) != 1:
         print(__doc__.strip(), file=sys.stderr)
         return 2
@@ -129,6 +176,28 @@ def main(argv=None):
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
     return 0
+
+
+def main_loop(d):
+    """The loop's figures alone, judged against the locked limits: exit 1 where one is missed."""
+    import tomllib
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    try:
+        with open(os.path.join(d, "params.json")) as handle:
+            p = json.load(handle)
+        with open(os.path.join(root, "signoff", "fcpll.limits.toml"), "rb") as handle:
+            limits = tomllib.load(handle)
+        out = loop_figures(p)
+        lines, ok = loop_verdict(out, limits)
+    except (OSError, ValueError, KeyError) as exc:
+        print(f"model.bench: {exc}", file=sys.stderr)
+        return 2
+    print("# loop figures of the model (the model bench's loop-gain runs alone)")
+    for k, v in out.items():
+        print(f"{k} = {v:.6g}")
+    for line in lines:
+        print(line)
+    return 0 if ok else 1
 
 
 if __name__ == "__main__":

@@ -49,22 +49,57 @@ def ring_sphi(f, l_1mhz, corner_hz):
     return 2 * 10 ** (l_1mhz / 10) * shape
 
 
+def fm_sphi(f, s_i, df_di):
+    """One-sided phase PSD (rad^2/Hz) of the free ring from a current noise s_i (A^2/Hz) into
+    the rail that every stage shares: S_f = (df/dI)^2 S_i, S_phi = S_f / f^2."""
+    return df_di ** 2 * s_i / f ** 2
+
+
+def l_of_sphi(s_phi):
+    """L (dBc/Hz) of a one-sided phase PSD: L = S_phi / 2."""
+    return 10 * np.log10(np.asarray(s_phi) / 2)
+
+
+def referred(f0, f_measured):
+    """Scale of a free oscillator's phase PSD from the frequency it was measured at to f0, at
+    equal power and FoM: (f0 / f_measured)^2. Its time jitter then holds across bands."""
+    return (f0 / f_measured) ** 2
+
+
 def time_psd_sampled(sigma_s, fref):
     """One-sided PSD (s^2/Hz) of a white timing error of sigma_s rms a reference cycle."""
     return 2 * sigma_s ** 2 / fref
 
 
+def ring_floor(l_isf_1mhz, l_fm_1mhz, f0, power_w):
+    """The ring's L(1 MHz) as estimated (the stages' own noise through the impulse sensitivity
+    plus the heads' noise as FM, both at f0), its FoM, and the factor (>= 1) by which both are
+    raised so that the ring is never better than an oscillator of FOM_FLOOR_DB."""
+    l_est = 10 * math.log10(10 ** (l_isf_1mhz / 10) + 10 ** (l_fm_1mhz / 10))
+    fom_est = fom_db(l_est, f0, power_w)
+    raise_by = 10 ** (max(0.0, FOM_FLOOR_DB - fom_est) / 10)
+    return l_est, fom_est, raise_by
+
+
 def sources(f, loop, inputs):
     """Output time-deviation PSD (s^2/Hz) of each source at frequencies f.
 
-    loop: icp, kvco, n, r1, c1, c2, td, fref; inputs: pump_a2_per_hz (both sources on),
-    pump_duty, detector_sigma_s, divider_sigma_s, r1_v2_per_hz (at vctrl, loop open),
-    vreg_v2_per_hz, kvreg, ring_l_1mhz, ring_corner_hz (each spectrum on f)."""
+    loop: icp, kvco, n, r1, c1, c2, td, fref. inputs, each spectrum on f:
+      pump_a2_per_hz (both sources on), pump_duty, detector_sigma_s, divider_sigma_s
+      r1_v2_per_hz (at vctrl, loop open); vreg_v2_per_hz, kvreg, kvreg_f_hz
+      ring_l_1mhz, ring_corner_hz, ring_f_hz: the stages' own noise (impulse sensitivity)
+      head_a2_per_hz, df_di, df_di_f_hz: the heads' current noise into the top rail
+      ring_raise: the FoM floor's factor on both ring shares (ring_floor)
+    The ring's shares and the supply gain were measured at their own frequencies and are
+    referred to N fref; the other figures hold for every N."""
     icp, kvco, n, fref = loop["icp"], loop["kvco"], loop["n"], loop["fref"]
     f0 = n * fref
     h, e = closed_loop(f, icp, kvco, n, loop["r1"], loop["c1"], loop["c2"], loop["td"])
     h2, e2 = abs(h) ** 2, abs(e) ** 2
     w = 2 * np.pi * f
+    to_time = 1 / (2 * np.pi * f0) ** 2
+    kvreg = inputs["kvreg"] * f0 / inputs["kvreg_f_hz"]
+    raise_by = inputs.get("ring_raise", 1.0)
     # input-referred: a timing error at the detector, through H
     pump_in = inputs["pump_a2_per_hz"] * inputs["pump_duty"] / (icp * fref) ** 2
     out = {
@@ -73,8 +108,12 @@ def sources(f, loop, inputs):
         "divider": time_psd_sampled(inputs["divider_sigma_s"], fref) * h2,
         # at vctrl or on vreg, loop open: t = (K / f0) integral of v, through 1 - H
         "r1": inputs["r1_v2_per_hz"] * (kvco / f0) ** 2 / w ** 2 * e2,
-        "regulator": inputs["vreg_v2_per_hz"] * (inputs["kvreg"] / f0) ** 2 / w ** 2 * e2,
-        "ring": ring_sphi(f, inputs["ring_l_1mhz"], inputs["ring_corner_hz"]) / (2 * np.pi * f0) ** 2 * e2,
+        "regulator": inputs["vreg_v2_per_hz"] * (kvreg / f0) ** 2 / w ** 2 * e2,
+        # the free ring, referred to f0, through 1 - H
+        "ring_isf": raise_by * ring_sphi(f, inputs["ring_l_1mhz"], inputs["ring_corner_hz"])
+        * referred(f0, inputs["ring_f_hz"]) * to_time * e2,
+        "bias_fm": raise_by * fm_sphi(f, inputs["head_a2_per_hz"], inputs["df_di"])
+        * referred(f0, inputs["df_di_f_hz"]) * to_time * e2,
     }
     return out
 
@@ -91,6 +130,20 @@ def jitter_by_source(f, loop, inputs):
     by = {k: jitter_rms(f, v) for k, v in s.items()}
     total = math.sqrt(sum(v ** 2 for v in by.values()))
     return total, by, s
+
+
+def worst_n(f, loops, inputs):
+    """The loop (one a value of N) whose total jitter is the largest, and every N's total:
+    (total, by source, spectra, n), {n: total}."""
+    if not loops:
+        raise ValueError("no loop to judge")
+    worst, each = None, {}
+    for lp in loops:
+        total, by, spectra = jitter_by_source(f, lp, inputs)
+        each[lp["n"]] = total
+        if worst is None or total > worst[0]:
+            worst = (total, by, spectra, lp["n"])
+    return worst, each
 
 
 def l_out_dbc_hz(s_t, f0):

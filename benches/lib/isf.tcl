@@ -87,6 +87,12 @@ proc fcpll::isf_outbuf_pre {} {
     return [list ".subckt outbuf_pre in x vreg vss" {*}$keep ".ends outbuf_pre"]
 }
 
+# The ring's text ($SIGNOFF_NETLIST or blocks/ring.sp).
+proc fcpll::ring_text {} {
+    if {[info exists ::env(SIGNOFF_NETLIST)]} { return [fcpll::slurp $::env(SIGNOFF_NETLIST)] }
+    return [fcpll::slurp [file join $::fcpll::root blocks ring.sp]]
+}
+
 # Supplies common to every deck: VDD through 0.1 ohm with local decoupling, the enable.
 proc fcpll::isf_supply {} {
     return [list "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}" "Ven en 0 {vdd}"]
@@ -282,8 +288,8 @@ proc fcpll::isf_tran {dir name band vreg vctrl op times charge scale tstep tstop
 
 # Node noise and capacitance at the bias points: the eight ring nodes held by sources at each
 # point's voltages (the rest of the ring, its bank, the divider tap and the buffers'
-# pre-drivers at their operating point there),
-# vctrl on a noiseless source. The short-circuit noise current of p0 is read through a
+# pre-drivers at their operating point there), vctrl on a noiseless source, the top rail held
+# for AC. The short-circuit noise current of p0 is read through a
 # current-controlled source; C is the imaginary part of p0's admittance at 100 MHz.
 proc fcpll::isf_noise {dir band vreg vctrl points} {
     variable isf_nodes
@@ -294,6 +300,11 @@ proc fcpll::isf_noise {dir band vreg vctrl points} {
         lappend L "Vf_$n $n 0 dc $v[expr {$n eq "p0" ? " ac 1" : ""}]"
     }
     lappend L "Hsense sense 0 Vf_p0 1"
+    # Hold the top rail for AC (1 F, its DC left free): the heads' current is one noise shared
+    # by every stage, counted as frequency modulation through df/dI (benches/lib/headnoise.tcl),
+    # so the nodes' noise here is the stages' own.
+    if {![regexp -nocase {\mvtop\M} [ring_text]]} { error "the ring has no top rail vtop" }
+    lappend L "Cvtop_hold xring.vtop 0 1"
     set head $L
     set L {}
     lappend L ".options klu=0" ".control" "set wr_singlescale" "set wr_vecnames" "set sqrnoise"

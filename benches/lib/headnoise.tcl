@@ -1,0 +1,157 @@
+# Ring head noise and the ring's gain from its top rail
+
+namespace eval fcpll {}
+
+# The ring's current sources (ringbias) as the netlist has them, from $SIGNOFF_NETLIST or
+# blocks/ring.sp, continuation lines joined.
+proc fcpll::ringbias_text {} {
+    if {[info exists ::env(SIGNOFF_NETLIST)]} {
+        set text [slurp $::env(SIGNOFF_NETLIST)]
+    } else {
+        set text [slurp [file join $::fcpll::root blocks ring.sp]]
+    }
+    # (string search: a Tcl regexp takes its greed from its first quantifier)
+    set lower [string tolower $text]
+    set a [string first ".subckt ringbias " $lower]
+    set b [string first "\n.ends" $lower $a]
+    if {$a < 0 || $b < 0} { error "no ringbias subcircuit in the netlist" }
+    return [regsub -all {\n\+} [string range $text $a $b] { }]
+}
+
+# A copy of ringbias, ringbias_heads, in which every device whose drain is the top rail gets
+# its own drain port, so that a deck can read each head's current. Returns {text heads}, the
+# heads as the netlist names them.
+proc fcpll::ringbias_heads {} {
+    set lines [split [ringbias_text] \n]
+    set ports [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end]
+    if {[lsearch -exact [string tolower $ports] vtop] < 0} { error "ringbias has no port vtop: $ports" }
+    set heads {}
+    set body {}
+    foreach l [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.ends} $l]} { continue }
+        if {[regexp -nocase {^(N\S*)\s+vtop(\s.*)$} $l -> name rest]} {
+            set k [llength $heads]
+            lappend heads $name
+            set l "$name hd$k$rest"
+        }
+        lappend body $l
+    }
+    if {[llength $heads] < 2} { error "ringbias: [llength $heads] device(s) drain into vtop, two heads expected" }
+    set pins [lmap h $heads { string cat hd [lsearch $heads $h] }]
+    set text [join [list ".subckt ringbias_heads $ports $pins" {*}$body ".ends ringbias_heads"] \n]
+    return [list $text $heads]
+}
+
+# The heads' noise deck: ringbias with vreg, enr (high, on vreg), vctrl and vtop on sources,
+# each head's drain through its own ammeter into vtop. An AC run from vctrl tells the control
+# head (the largest gain) from the fixed one; .noise of the whole vtop current with every
+# device's share, then of each head's current.
+proc fcpll::headnoise_deck {dir vreg vctrl vtop} {
+    lassign [ringbias_heads] cell heads
+    set L [list "* head noise: ringbias, vtop held at $vtop V" {*}[isf_header $dir] $cell]
+    lappend L "Vreg vreg 0 $vreg" "Venr enr 0 $vreg" "Vc vctrl 0 $vctrl ac 1" "Vtop vtop 0 $vtop" \
+        "Hsum sum 0 Vtop 1"
+    set pins {}
+    foreach h $heads {
+        set k [llength $pins]
+        lappend pins hd$k
+        lappend L "Vh$k hd$k vtop 0" "Hh$k sh$k 0 Vh$k 1"
+    }
+    lappend L "xheads vctrl vreg enr vtop 0 [join $pins { }] ringbias_heads"
+    lappend L ".option rshunt=1e12 klu=0" ".control" "set wr_singlescale" "set wr_vecnames" "set filetype=ascii"
+    lappend L "ac lin 1 1e6 1e6" "wrdata [file join $dir head_gm.txt] [join [lmap p $pins { string cat "i(V[string map {hd h} $p])" }] { }]"
+    lappend L "noise v(sum) Vc dec 10 1e4 1e8 1" "setplot noise1" "write [file join $dir head_devices.raw]"
+    set k 0
+    foreach p $pins {
+        lappend L "noise v(sh$k) Vc dec 10 1e4 1e8" "setplot noise[expr {2 * $k + 3}]" \
+            "wrdata [file join $dir head_$k.txt] onoise_spectrum"
+        incr k
+    }
+    lappend L "rusage time" ".endc" ".end"
+    return [list [join $L \n] $heads]
+}
+
+# Run the heads' noise deck in `dir`; returns the figures of measure/headnoise.py as a dict
+# (and writes head_noise.txt there: frequency and the whole head current's noise, A^2/Hz).
+proc fcpll::headnoise_run {dir vreg vctrl vtop} {
+    lassign [headnoise_deck $dir $vreg $vctrl $vtop] text heads
+    set deck [file join $dir headnoise.sp]
+    set log [file join $dir headnoise.log]
+    write $deck $text
+    timed_spice $deck $log
+    set bad [log_problems $log]
+    if {$bad ne ""} { error "ngspice failed on $deck (see $log): $bad" }
+    if {[catch {exec python3 -m measure.headnoise $dir --heads [join $heads ,] 2>@1} out]} {
+        error "measure.headnoise: $out"
+    }
+    set res [dict create]
+    foreach line [split $out \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> k v]} { dict set res $k $v }
+    }
+    dict set res text $out
+    return $res
+}
+
+# The running ring at `band` with its bank and the loads of the impulse-sensitivity run, vreg
+# forced, vctrl on a source, and a current into its top rail in the steps of `currents`
+# (20 ps ramps), one every `dwell` after `first`. Writes v(p0)-v(n0) and the rail to <tag>.txt.
+proc fcpll::dfdi_deck {dir tag band op vreg vctrl currents first dwell {tmax 2.5p}} {
+    if {![regexp -nocase {\mvtop\M} [ring_text]]} { error "the ring has no top rail vtop" }
+    set L [list "* ring gain from its top rail, band $band" {*}[isf_header $dir] {*}[isf_supply]]
+    lappend L {*}[isf_ring "" $band $vreg $vctrl src 1] [isf_ic $op "" $vreg]
+    set pts {0 0}
+    set t $first
+    set i0 0
+    foreach i $currents {
+        lappend pts [format %.6e $t] $i0 [format %.6e [expr {$t + 20e-12}]] $i
+        set i0 $i
+        set t [expr {$t + $dwell}]
+    }
+    lappend L "Istep 0 xring.vtop pwl([join $pts { }])"
+    set tstop [format %.6e $t]
+    lappend L ".options method=trap reltol=1e-3 rshunt=1e12 klu" ".tran 1.5p $tstop 0 $tmax uic"
+    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "rusage time" \
+        "wrdata [file join $dir $tag.txt] v(p0)-v(n0) v(xring.vtop)" ".endc" ".end"
+    return [join $L \n]
+}
+
+# df/dI of the running ring: currents 0, +step, -step into vtop; the frequency in each step
+# after `settle`, and the rail's mean with no current. Returns a dict: f_0, f_plus, f_minus
+# (Hz), df_di_hz_per_a, vtop_v. A run that stops is made again at 1.5 ps.
+proc fcpll::dfdi_run {dir band op vreg vctrl {step 20e-6}} {
+    set first 0.45e-9
+    set settle 0.8e-9
+    set dwell 2.0e-9
+    set currents [list 0 $step -$step]
+    set name dfdi
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    write $deck [dfdi_deck $dir $name $band $op $vreg $vctrl $currents $first $dwell]
+    timed_spice $deck $log
+    if {[log_problems $log] ne ""} {
+        puts "$name: the first try stopped short (${name}_first.log); the run is made again at 1.5 ps"
+        keep_run $log [file join $dir ${name}_first.log]
+        write $deck [dfdi_deck $dir $name $band $op $vreg $vctrl $currents $first $dwell 1.5p]
+        timed_spice $deck $log
+        set bad [log_problems $log]
+        if {$bad ne ""} { error "ngspice failed on $deck (see $log): $bad" }
+    }
+    set w {}
+    for {set k 0} {$k < [llength $currents]} {incr k} {
+        set a [expr {$first + $k * $dwell + $settle}]
+        lappend w "$a:[expr {$first + ($k + 1) * $dwell - 0.02e-9}]"
+    }
+    if {[catch {exec python3 -m measure.osc [file join $dir $name.txt] --node v(p0)-v(n0) --level 0 \
+            --windows [join $w ,] --mean v(xring.vtop) 2>@1} out]} {
+        error "measure.osc on $name: $out"
+    }
+    set m [dict create]
+    foreach line [split $out \n] { if {[regexp {^(\w+) = (\S+)$} $line -> k v]} { dict set m $k $v } }
+    foreach k {f_0 f_1 f_2 v_xring_vtop_0} {
+        if {![dict exists $m $k]} { error "measure.osc on $name: no $k" }
+    }
+    set dfdi [expr {([dict get $m f_1] - [dict get $m f_2]) / (2.0 * $step)}]
+    if {!($dfdi > 0)} { error "dfdi: the ring does not speed up with current into vtop ($dfdi Hz/A)" }
+    return [dict create f_0 [dict get $m f_0] f_plus [dict get $m f_1] f_minus [dict get $m f_2] \
+        df_di_hz_per_a $dfdi vtop_v [dict get $m v_xring_vtop_0] step_a $step]
+}

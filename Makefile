@@ -4,13 +4,14 @@
 #   make test        unit tests of the measurement code, then `signoff run` (SIGNOFF FAIL fails)
 #   make behavioural the loop closed on behavioural blocks, then with each transistor block swapped in
 #   make cases       rewrites the synthetic waveforms of tests/cases/
+#   make mutations   each deliberate test bug of tests/mutations/ on a copy: the model's tests must fail
 #   make clean
 
 CORNER ?= tt
 PYTHON ?= python3
 export FCPLL_CORNER := $(CORNER)
 
-.PHONY: all tuning loop plots test unit signoff behavioural cases clean
+.PHONY: all tuning loop plots test unit signoff behavioural cases mutations clean
 
 all: plots
 
@@ -47,6 +48,21 @@ behavioural: | build
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# Each patch goes on a copy of the tree in a temporary folder; pytest must end in failed tests
+# there (exit 1). A patch that does not apply, a crash or a pass fails the target.
+MODEL_TESTS = tests/test_model.py tests/test_isf.py tests/test_headnoise.py
+mutations:
+	@tmp=$$(mktemp -d); bad=0; \
+	for p in tests/mutations/*.patch; do \
+	  rm -rf $$tmp/tree; mkdir $$tmp/tree; \
+	  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $$tmp/tree; \
+	  if ! patch -s -p1 -d $$tmp/tree < $$p; then echo "$$p: does not apply"; bad=1; continue; fi; \
+	  (cd $$tmp/tree && $(PYTHON) -m pytest -q -p no:cacheprovider $(MODEL_TESTS) > $$tmp/log 2>&1); rc=$$?; \
+	  if [ $$rc -eq 1 ]; then echo "$$p: caught ($$(tail -1 $$tmp/log | tr -d =))"; \
+	  else echo "$$p: NOT caught (pytest exit $$rc)"; bad=1; fi; \
+	done; rm -rf $$tmp; \
+	if [ $$bad -ne 0 ]; then echo "mutations: FAIL"; exit 1; fi; echo "mutations: every one caught"
 
 clean:
 	rm -rf build

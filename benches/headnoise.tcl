@@ -4,8 +4,8 @@
 #   FCPLL_CORNER=tt tclsh benches/headnoise.tcl
 #
 # The ring on its regulator's operating point at vctrl 0.35 V (vpre, the lock point the model
-# takes), in the band nearest 4 GHz of three scanned codes. A current step of +-20 uA into the
-# running ring's top rail gives df/dI and the rail's mean; ringbias alone with vtop held there
+# takes), in the band nearest 4 GHz of three scanned codes. A current of +20 uA, -20 uA, then
+# +20 uA into the running ring's top rail gives df/dI and the rail's mean; ringbias alone with vtop held there
 # gives the heads' current noise (.noise) and each device's share.
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib isf.tcl]
@@ -40,6 +40,6 @@ puts "# parameters); df/dI from a current step into the running ring's top rail 
 puts "band = $band"
 puts "vreg_v = $vreg"
 puts "vctrl_v = $vctrl"
-foreach k {vtop_v f_0 f_plus f_minus df_di_hz_per_a} { puts "$k = [dict get $d $k]" }
+foreach k {vtop_v f_0 f_plus f_minus f_plus_first f_plus_last df_di_hz_per_a} { puts "$k = [dict get $d $k]" }
 puts [dict get $h text]
 puts "headnoise_cpu_min = [format %.3f [expr {[fcpll::cpu_seconds [list $dir]] / 60.0}]]"

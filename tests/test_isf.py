@@ -261,3 +261,17 @@ def test_band_search_finds_the_nearest_band():
     for target, band, best, runs, same in rows:
         assert band == best, f"target {target}: band {band}, nearest {best}"
         assert 3 <= int(runs) <= 6 and same == "1"
+
+
+def test_edge_times_known_and_swapped():
+    # a trapezoid wave: 0.1 to 0.4 V, rise 30 ps and fall 20 ps (0-100 %), so 20-80 % takes 18 / 12 ps
+    t = np.arange(0, 1e-9, 0.05e-12)
+    x = t % 250e-12
+    v = np.interp(x, [0, 30e-12, 125e-12, 145e-12, 250e-12], [0.1, 0.4, 0.4, 0.1, 0.1])
+    rise, fall = isf.edge_times(t, v)
+    assert rise == pytest.approx(18e-12, rel=1e-3)
+    assert fall == pytest.approx(12e-12, rel=1e-3)
+    rise2, fall2 = isf.edge_times(t, 0.5 - v)
+    assert (rise2, fall2) == (pytest.approx(12e-12, rel=1e-3), pytest.approx(18e-12, rel=1e-3))
+    with pytest.raises(ValueError):
+        isf.edge_times(t, np.full_like(t, 0.3))

@@ -94,7 +94,7 @@ proc fcpll::headnoise_run {dir vreg vctrl vtop} {
 
 # The running ring at `band` with its bank and the loads of the impulse-sensitivity run, vreg
 # forced, vctrl on a source, and a current into its top rail in the steps of `currents`
-# (20 ps ramps), one every `dwell` after `first`. Writes v(p0)-v(n0) and the rail to <tag>.txt.
+# (20 ps ramps from 0, then from one to the next), one every `dwell` from `first`. Writes v(p0)-v(n0) and the rail to <tag>.txt.
 proc fcpll::dfdi_deck {dir tag band op vreg vctrl currents first dwell {tmax 2.5p}} {
     if {![regexp -nocase {\mvtop\M} [ring_text]]} { error "the ring has no top rail vtop" }
     set L [list "* ring gain from its top rail, band $band" {*}[isf_header $dir] {*}[isf_supply]]
@@ -115,14 +115,16 @@ proc fcpll::dfdi_deck {dir tag band op vreg vctrl currents first dwell {tmax 2.5
     return [join $L \n]
 }
 
-# df/dI of the running ring: currents 0, +step, -step into vtop; the frequency in each step
-# after `settle`, and the rail's mean with no current. Returns a dict: f_0, f_plus, f_minus
-# (Hz), df_di_hz_per_a, vtop_v. A run that stops is made again at 1.5 ps.
+# df/dI of the running ring: +step, -step, +step into vtop; the frequency in each after
+# `settle`. The two +step readings are averaged, so that the ring's own slow drift after its
+# start (a few MHz a nanosecond at tt) cancels to first order. Returns a dict: f_0 (the middle
+# of the +step and -step frequencies), f_plus, f_minus (Hz), df_di_hz_per_a, vtop_v (the rail's
+# mean, the same middle). A run that stops is made again at 1.5 ps.
 proc fcpll::dfdi_run {dir band op vreg vctrl {step 20e-6}} {
     set first 0.45e-9
-    set settle 0.8e-9
-    set dwell 2.0e-9
-    set currents [list 0 $step -$step]
+    set settle 0.7e-9
+    set dwell 1.8e-9
+    set currents [list $step -$step $step]
     set name dfdi
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
@@ -138,8 +140,7 @@ proc fcpll::dfdi_run {dir band op vreg vctrl {step 20e-6}} {
     }
     set w {}
     for {set k 0} {$k < [llength $currents]} {incr k} {
-        set a [expr {$first + $k * $dwell + $settle}]
-        lappend w "$a:[expr {$first + ($k + 1) * $dwell - 0.02e-9}]"
+        lappend w "[expr {$first + $k * $dwell + $settle}]:[expr {$first + ($k + 1) * $dwell - 0.02e-9}]"
     }
     if {[catch {exec python3 -m measure.osc [file join $dir $name.txt] --node v(p0)-v(n0) --level 0 \
             --windows [join $w ,] --mean v(xring.vtop) 2>@1} out]} {
@@ -147,11 +148,15 @@ proc fcpll::dfdi_run {dir band op vreg vctrl {step 20e-6}} {
     }
     set m [dict create]
     foreach line [split $out \n] { if {[regexp {^(\w+) = (\S+)$} $line -> k v]} { dict set m $k $v } }
-    foreach k {f_0 f_1 f_2 v_xring_vtop_0} {
+    foreach k {f_0 f_1 f_2 v_xring_vtop_0 v_xring_vtop_1 v_xring_vtop_2} {
         if {![dict exists $m $k]} { error "measure.osc on $name: no $k" }
     }
-    set dfdi [expr {([dict get $m f_1] - [dict get $m f_2]) / (2.0 * $step)}]
+    set fp [expr {0.5 * ([dict get $m f_0] + [dict get $m f_2])}]
+    set fm [dict get $m f_1]
+    set vp [expr {0.5 * ([dict get $m v_xring_vtop_0] + [dict get $m v_xring_vtop_2])}]
+    set dfdi [expr {($fp - $fm) / (2.0 * $step)}]
     if {!($dfdi > 0)} { error "dfdi: the ring does not speed up with current into vtop ($dfdi Hz/A)" }
-    return [dict create f_0 [dict get $m f_0] f_plus [dict get $m f_1] f_minus [dict get $m f_2] \
-        df_di_hz_per_a $dfdi vtop_v [dict get $m v_xring_vtop_0] step_a $step]
+    return [dict create f_0 [expr {0.5 * ($fp + $fm)}] f_plus $fp f_minus $fm df_di_hz_per_a $dfdi \
+        vtop_v [expr {0.5 * ($vp + [dict get $m v_xring_vtop_1])}] step_a $step \
+        f_plus_first [dict get $m f_0] f_plus_last [dict get $m f_2]]
 }

@@ -80,7 +80,13 @@ file mkdir $isfdir
 set scan {16 6 0}
 set ops [dict create 16 [fcpll::isf_op $isfdir 16 $vpre]]
 foreach b $scan { if {$b != 16} { dict set ops $b [fcpll::isf_op_or $isfdir $b $vpre [dict get $ops 16]] } }
-set fs [fcpll::isf_freqs $isfdir $scan $vpre [dict get $ops 16 vreg] $ops scan]
+# 2.5 ps largest step, as the gain runs (the pick moves by a code only at 3 % of a band's
+# frequency); where the run stops, again at 1.5 ps
+if {[catch {fcpll::isf_freqs $isfdir $scan $vpre [dict get $ops 16 vreg] $ops scan 2.5p} fs]} {
+    puts "scan: the first try stopped short (freq_scan_first.log); the run is made again at 1.5 ps"
+    fcpll::keep_run [file join $isfdir freq_scan.log] [file join $isfdir freq_scan_first.log]
+    set fs [fcpll::isf_freqs $isfdir $scan $vpre [dict get $ops 16 vreg] $ops scan]
+}
 set fscan [lmap b $scan { dict get $fs $b }]
 set pick [measure measure.modelbench bands --codes [join $scan ,] --f [join $fscan ,] \
     --targets [join [lmap n {12 14 16 18} { expr {$n * $fref} }] ,]]

@@ -173,6 +173,10 @@ def main(argv=None):
           "noise figures are estimates (.noise and the impulse sensitivity; ngspice devices are "
           f"silent in transient); divider timing noise is an estimate of "
           f"{DIVIDER_SIGMA_S * 1e15:.0f} fs rms an edge, not simulated")
+    print("# the ring: its stages' own noise through the impulse sensitivity (ring_isf) and its heads' "
+          "current noise as FM through df/dI (bias_fm), each referred from its measured frequency to "
+          "N fref by (N fref / f)^2 (ring_scale_nN), raised together to FoM -153 dB where better; "
+          "the supply gain is referred likewise; jitter_rms_ps is the worst N's")
     for k, v in out.items():
         print(f"{k} = {v:.6g}")
     return 0

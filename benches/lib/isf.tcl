@@ -208,8 +208,8 @@ proc fcpll::isf_py {args} {
 }
 
 # Frequency of each band of `bands` at the corner: one deck, one ring copy a band, measured
-# from 1.2 ns (the control hold released at 1 ns) to 2.4 ns. Returns {band f ...}.
-proc fcpll::isf_freqs {dir bands vctrl vreg ops tag} {
+# from 0.7 ns to 1.8 ns, largest step `tmax`. Returns {band f ...}.
+proc fcpll::isf_freqs {dir bands vctrl vreg ops tag {tmax 1.5p}} {
     set L [list "* isf: frequency of bands $bands" {*}[isf_header $dir] {*}[isf_supply]]
     set saves {}
     foreach b $bands {
@@ -217,7 +217,7 @@ proc fcpll::isf_freqs {dir bands vctrl vreg ops tag} {
         lappend saves "v(p0_$b)-v(n0_$b)"
     }
     set out [file join $dir freq_$tag.txt]
-    lappend L ".options method=trap reltol=1e-3 rshunt=1e12 klu" ".tran 1.5p 1.8n 0 1.5p uic"
+    lappend L ".options method=trap reltol=1e-3 rshunt=1e12 klu" ".tran 1.5p 1.8n 0 $tmax uic"
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "wrdata $out [join $saves { }]" "rusage all" ".endc" ".end"
     isf_spice $dir freq_$tag $L
     set res [dict create]

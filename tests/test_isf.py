@@ -25,7 +25,7 @@ def run(tag, edge="rise"):
 
 def test_known_gamma_pointwise():
     x, g, period = run("q1")
-    assert period == pytest.approx(250e-12, rel=1e-6)
+    assert period == pytest.approx(250e-12, rel=1e-6, abs=0)
     assert len(x) == 24
     assert np.allclose(g, known(x), atol=2e-3)
 
@@ -33,17 +33,17 @@ def test_known_gamma_pointwise():
 def test_known_rms_dc_and_ratio():
     x, g, _ = run("q1")
     fig = isf.isf_figures(x, g)
-    assert fig["gamma_rms"] == pytest.approx(RMS, rel=0.01)
+    assert fig["gamma_rms"] == pytest.approx(RMS, rel=0.01, abs=0)
     assert fig["gamma_dc"] == pytest.approx(0.2, abs=0.005)
-    assert fig["gamma_dc_ratio"] == pytest.approx(0.2 / RMS, rel=0.03)
+    assert fig["gamma_dc_ratio"] == pytest.approx(0.2 / RMS, rel=0.03, abs=0)
 
 
 def test_two_charges_agree():
     r1 = isf.isf_figures(*run("q1")[:2])["gamma_rms"]
     r2 = isf.isf_figures(*run("q2")[:2])["gamma_rms"]
     assert isf.charge_agreement_pct(r1, r2) < 0.5
-    assert isf.charge_agreement_pct(1.0, 1.2) == pytest.approx(100 * 0.2 / 1.1)
-    assert isf.charge_agreement_pct(1.2, 1.0) == pytest.approx(100 * 0.2 / 1.1)
+    assert isf.charge_agreement_pct(1.0, 1.2) == pytest.approx(100 * 0.2 / 1.1, rel=1e-6, abs=0)
+    assert isf.charge_agreement_pct(1.2, 1.0) == pytest.approx(100 * 0.2 / 1.1, rel=1e-6, abs=0)
 
 
 def test_swapped_edge_is_caught():
@@ -63,7 +63,7 @@ def test_factor_of_two_in_charge_is_seen():
     edges = isf.edges_of(os.path.join(CASES, "isf_q1.txt"))
     kt, kq = isf.read_kicks(os.path.join(CASES, "isf_q1_kicks.txt"))
     x, g, _ = isf.gamma(edges, kt, 2 * kq, Q_MAX)
-    assert isf.isf_figures(x, g)["gamma_rms"] == pytest.approx(RMS / 2, rel=0.01)
+    assert isf.isf_figures(x, g)["gamma_rms"] == pytest.approx(RMS / 2, rel=0.01, abs=0)
 
 
 def test_phase_noise_and_fom_formulas():
@@ -73,15 +73,15 @@ def test_phase_noise_and_fom_formulas():
     assert L == pytest.approx(expect, abs=1e-9)
     assert corner == 0.0
     _, corner = isf.phase_noise_dbc_hz(1e-22, 0.5, 0.1, 100e-15, 1, 5e6, 1e6)
-    assert corner == pytest.approx(5e6 * 0.04)
-    assert isf.fom_db(-100.0, 4e9, 1e6, 1e-3) == pytest.approx(-100.0 - 20 * math.log10(4000))
+    assert corner == pytest.approx(5e6 * 0.04, rel=1e-6, abs=0)
+    assert isf.fom_db(-100.0, 4e9, 1e6, 1e-3) == pytest.approx(-100.0 - 20 * math.log10(4000), rel=1e-6, abs=0)
 
 
 def test_white_and_corner():
     f = np.logspace(3, 10, 36)
     white, f1f = isf.white_and_corner(f, 1e-22 * (1 + 1e6 / f))
-    assert white == pytest.approx(1e-22, rel=1e-3)
-    assert f1f == pytest.approx(1e6, rel=0.01)
+    assert white == pytest.approx(1e-22, rel=1e-3, abs=0)
+    assert f1f == pytest.approx(1e6, rel=0.01, abs=0)
     with pytest.raises(ValueError):
         isf.white_and_corner(f, np.zeros_like(f))
 
@@ -123,19 +123,19 @@ def lin_db(x):
 
 def test_run_folder_known_figures():
     res = isf.measure(RUN)
-    assert res["gamma_rms"] == pytest.approx(RMS, rel=0.005)
-    assert res["gamma_rms_q2"] == pytest.approx(RMS, rel=0.005)
+    assert res["gamma_rms"] == pytest.approx(RMS, rel=0.005, abs=0)
+    assert res["gamma_rms_q2"] == pytest.approx(RMS, rel=0.005, abs=0)
     assert res["gamma_dc"] == pytest.approx(0.2, abs=0.003)
     assert res["isf_charge_agreement_pct"] < 0.1
-    assert res["q_max_c"] == pytest.approx(RUN_Q_MAX, rel=1e-6)
-    assert res["swing_v"] == pytest.approx(0.35, rel=1e-6)
-    assert res["f0_hz"] == pytest.approx(4e9, rel=3e-4)
-    assert res["power_w"] == pytest.approx(5e-3 * 0.56, rel=1e-4)
-    assert res["power_vdd_w"] == pytest.approx(5e-3 * 0.7, rel=1e-4)
-    assert res["in2_per_hz"] == pytest.approx(WHITE.mean(), rel=0.01)
-    assert res["device_flicker_corner_hz"] == pytest.approx(F_CORNER, rel=0.02)
+    assert res["q_max_c"] == pytest.approx(RUN_Q_MAX, rel=1e-6, abs=0)
+    assert res["swing_v"] == pytest.approx(0.35, rel=1e-6, abs=0)
+    assert res["f0_hz"] == pytest.approx(4e9, rel=3e-4, abs=0)
+    assert res["power_w"] == pytest.approx(5e-3 * 0.56, rel=1e-4, abs=0)
+    assert res["power_vdd_w"] == pytest.approx(5e-3 * 0.7, rel=1e-4, abs=0)
+    assert res["in2_per_hz"] == pytest.approx(WHITE.mean(), rel=0.01, abs=0)
+    assert res["device_flicker_corner_hz"] == pytest.approx(F_CORNER, rel=0.02, abs=0)
     corner = F_CORNER * (0.2 / RMS) ** 2
-    assert res["flicker_corner_hz"] == pytest.approx(corner, rel=0.03)
+    assert res["flicker_corner_hz"] == pytest.approx(corner, rel=0.03, abs=0)
     dw = 2 * math.pi * 1e6
     L = lin_db(8 * WHITE.mean() * RMS ** 2 / (2 * RUN_Q_MAX ** 2 * dw ** 2) * (1 + corner / 1e6))
     assert res["l_1mhz_dbc_hz"] == pytest.approx(L, abs=0.05)
@@ -176,12 +176,12 @@ def test_bias_points_of_the_reference():
 
 def test_charge_swing():
     v = np.array([0.1, 0.3, 0.2, 0.4])
-    assert isf.charge_swing(v, np.full(4, 2e-13)) == pytest.approx(2e-13 * 0.3)
+    assert isf.charge_swing(v, np.full(4, 2e-13)) == pytest.approx(2e-13 * 0.3, rel=1e-6, abs=0)
     # C linear in v: the integral is exact, in any order of the points
     c = 1e-13 * (1 + v)
     expect = 1e-13 * (0.3 + 0.5 * (0.4 ** 2 - 0.1 ** 2))
-    assert isf.charge_swing(v, c) == pytest.approx(expect)
-    assert isf.charge_swing(v[::-1], c[::-1]) == pytest.approx(expect)
+    assert isf.charge_swing(v, c) == pytest.approx(expect, rel=1e-6, abs=0)
+    assert isf.charge_swing(v[::-1], c[::-1]) == pytest.approx(expect, rel=1e-6, abs=0)
     with pytest.raises(ValueError):
         isf.charge_swing(v, -c)
     with pytest.raises(ValueError):
@@ -194,16 +194,20 @@ def test_cyclostationary_weighting():
     g = np.cos(2 * np.pi * x)
     xb = (np.arange(8) + 0.5) / 8
     g2in2, mean = isf.cyclostationary_in2(x, g, xb, 1 + np.cos(4 * np.pi * xb))
-    assert mean == pytest.approx(1.0)
-    assert g2in2 == pytest.approx(0.75, rel=0.03)
+    assert mean == pytest.approx(1.0, rel=1e-6, abs=0)
+    assert g2in2 == pytest.approx(0.75, rel=0.03, abs=0)
     g2in2, _ = isf.cyclostationary_in2(x, g, xb, 1 - np.cos(4 * np.pi * xb))
-    assert g2in2 == pytest.approx(0.25, rel=0.1)
+    assert g2in2 == pytest.approx(0.25, rel=0.1, abs=0)
 
 
 def test_white_band_must_hold_points():
     f = np.logspace(3, 10, 36)
     white, _ = isf.white_and_corner(f, 1e-22 * (1 + 1e5 / f) + 1e-31 * f, (1e8, 1e9))
-    assert white == pytest.approx(1e-22, rel=0.05)
+    # the median of the six points from 1e8 to 1e9 Hz, where the rising term adds a third
+    band = f[(f >= 1e8) & (f <= 1e9)]
+    assert len(band) == 6
+    assert white == pytest.approx(np.median(1e-22 * (1 + 1e5 / band) + 1e-31 * band), rel=1e-9, abs=0)
+    assert 1.2e-22 < white < 1.4e-22
     with pytest.raises(ValueError):
         isf.white_and_corner(f, 1e-22 * np.ones_like(f), (2e10, 3e10))
 
@@ -269,9 +273,9 @@ def test_edge_times_known_and_swapped():
     x = t % 250e-12
     v = np.interp(x, [0, 30e-12, 125e-12, 145e-12, 250e-12], [0.1, 0.4, 0.4, 0.1, 0.1])
     rise, fall = isf.edge_times(t, v)
-    assert rise == pytest.approx(18e-12, rel=1e-3)
-    assert fall == pytest.approx(12e-12, rel=1e-3)
+    assert rise == pytest.approx(18e-12, rel=1e-3, abs=0)
+    assert fall == pytest.approx(12e-12, rel=1e-3, abs=0)
     rise2, fall2 = isf.edge_times(t, 0.5 - v)
-    assert (rise2, fall2) == (pytest.approx(12e-12, rel=1e-3), pytest.approx(18e-12, rel=1e-3))
+    assert (rise2, fall2) == (pytest.approx(12e-12, rel=1e-3, abs=0), pytest.approx(18e-12, rel=1e-3, abs=0))
     with pytest.raises(ValueError):
         isf.edge_times(t, np.full_like(t, 0.3))

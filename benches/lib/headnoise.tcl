@@ -39,7 +39,7 @@ proc fcpll::ringbias_heads {} {
     if {[llength $heads] < 2} { error "ringbias: [llength $heads] device(s) drain into vtop, two heads expected" }
     set pins [lmap h $heads { string cat hd [lsearch $heads $h] }]
     set text [join [list ".subckt ringbias_heads $ports $pins" {*}$body ".ends ringbias_heads"] \n]
-    return [list $text $heads]
+    return [list $text $heads $ports]
 }
 
 # The heads' noise deck: ringbias with vreg, enr (high, on vreg), vctrl and vtop on sources,
@@ -47,7 +47,13 @@ proc fcpll::ringbias_heads {} {
 # head (the largest gain) from the fixed one; .noise of the whole vtop current with every
 # device's share, then of each head's current.
 proc fcpll::headnoise_deck {dir vreg vctrl vtop} {
-    lassign [ringbias_heads] cell heads
+    lassign [ringbias_heads] cell heads ports
+    set nets {}
+    foreach p $ports {
+        set p [string tolower $p]
+        if {$p ni {vctrl vreg enr vtop vss}} { error "ringbias port $p: the head-noise deck has no net for it" }
+        lappend nets [expr {$p eq "vss" ? 0 : $p}]
+    }
     set L [list "* head noise: ringbias, vtop held at $vtop V" {*}[isf_header $dir] $cell]
     lappend L "Vreg vreg 0 $vreg" "Venr enr 0 $vreg" "Vc vctrl 0 $vctrl ac 1" "Vtop vtop 0 $vtop" \
         "Hsum sum 0 Vtop 1"
@@ -57,7 +63,7 @@ proc fcpll::headnoise_deck {dir vreg vctrl vtop} {
         lappend pins hd$k
         lappend L "Vh$k hd$k vtop 0" "Hh$k sh$k 0 Vh$k 1"
     }
-    lappend L "xheads vctrl vreg enr vtop 0 [join $pins { }] ringbias_heads"
+    lappend L "xheads [join $nets { }] [join $pins { }] ringbias_heads"
     lappend L ".option rshunt=1e12 klu=0" ".control" "set wr_singlescale" "set wr_vecnames" "set filetype=ascii"
     lappend L "ac lin 1 1e6 1e6" "wrdata [file join $dir head_gm.txt] [join [lmap p $pins { string cat "i(V[string map {hd h} $p])" }] { }]"
     lappend L "noise v(sum) Vc dec 10 1e4 1e8 1" "setplot noise1" "write [file join $dir head_devices.raw]"

@@ -171,7 +171,8 @@ if {[catch {
     set heads [fcpll::headnoise_run $dir [dict get $ops 16 vreg] $vpre [dict get $dfdi vtop_v]]
 } err]} { puts stderr "model bench: $err"; exit 3 }
 fcpll::write [file join $dir bias_fm.txt] [join [list "df_di_hz_per_a = [dict get $dfdi df_di_hz_per_a]" \
-    "df_di_f_hz = [dict get $dfdi f_0]" "vtop_v = [dict get $dfdi vtop_v]"] \n]
+    "df_di_f_hz = [dict get $dfdi f_0]" "vtop_v = [dict get $dfdi vtop_v]" \
+    "control_gm_a_per_v = [tcl::mathfunc::max {*}[dict values [dict filter $heads key head_*_gm_a_per_v]]]"] \n]
 foreach k {f_0 f_plus f_minus f_plus_first f_plus_last vtop_v} { figure dfdi_$k [dict get $dfdi $k] }
 foreach line [split [dict get $heads text] \n] { if {[string match #* $line]} { puts $line } }
 dict for {k v} $heads { if {$k ne "text"} { figure $k $v } }

@@ -182,6 +182,7 @@ def read_bias_fm(path, spectrum_path):
     if np.any(data[:, 1] <= 0) or np.any(np.diff(data[:, 0]) <= 0):
         raise ValueError(f"{spectrum_path}: head noise not positive on rising frequencies")
     return {"df_di_hz_per_a": vals["df_di_hz_per_a"], "df_di_f_hz": vals["df_di_f_hz"],
+            "control_gm_a_per_v": vals.get("control_gm_a_per_v", math.nan),
             "f_hz": data[:, 0].tolist(), "head_a2_per_hz": data[:, 1].tolist()}
 
 

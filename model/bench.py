@@ -109,6 +109,11 @@ def figures(p, isf):
                gamma_rms=isf["gamma_rms"], gamma_dc=isf["gamma_dc"],
                flicker_corner_mhz=isf["flicker_corner_hz"] / 1e6,
                gamma_dc_ratio=isf["gamma_dc_ratio"])
+    # a cross-check of df/dI, not used: Kvco over the control head's gm (high by the start-up
+    # share of the control current that feeds the reference)
+    gm = fm.get("control_gm_a_per_v", math.nan)
+    if math.isfinite(gm) and gm > 0 and "16" in p["bands"]:
+        out["df_di_kvco_over_gm_hz_per_a"] = p["bands"]["16"]["kvco_hz_per_v"][len(p["levels_v"]) // 2] / gm
     for k in ("p0_rise_ps", "p0_fall_ps"):
         if k in isf:
             out[k] = isf[k]

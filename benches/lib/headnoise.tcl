@@ -83,10 +83,18 @@ proc fcpll::headnoise_run {dir vreg vctrl vtop} {
     lassign [headnoise_deck $dir $vreg $vctrl $vtop] text heads
     set deck [file join $dir headnoise.sp]
     set log [file join $dir headnoise.log]
-    write $deck $text
-    timed_spice $deck $log
-    set bad [log_problems $log]
-    if {$bad ne ""} { error "ngspice failed on $deck (see $log): $bad" }
+    # a shunt of 1e-12 S on every node; where the operating point is not found, 1e-10 S, then
+    # 1e-9 S (each far below the heads' milliamperes), a failed try's log kept
+    set k 0
+    foreach rs {1e12 1e10 1e9} {
+        write $deck [string map [list "rshunt=1e12" "rshunt=$rs"] $text]
+        timed_spice $deck $log
+        set bad [log_problems $log]
+        if {$bad eq ""} { break }
+        keep_run $log [file join $dir headnoise_try$k.log]
+        incr k
+    }
+    if {$bad ne ""} { error "ngspice failed on $deck (see [file join $dir headnoise_try[expr {$k - 1}].log]): $bad" }
     if {[catch {exec python3 -m measure.headnoise $dir --heads [join $heads ,] 2>@1} out]} {
         error "measure.headnoise: $out"
     }
@@ -128,8 +136,8 @@ proc fcpll::dfdi_deck {dir tag band op vreg vctrl currents first dwell {tmax 2.5
 # mean, the same middle). A run that stops is made again at 1.5 ps.
 proc fcpll::dfdi_run {dir band op vreg vctrl {step 20e-6}} {
     set first 0.45e-9
-    set settle 0.7e-9
-    set dwell 1.8e-9
+    set settle 1.2e-9
+    set dwell 2.4e-9
     set currents [list $step -$step $step]
     set name dfdi
     set deck [file join $dir $name.sp]

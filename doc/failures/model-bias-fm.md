@@ -28,8 +28,12 @@ deliberate slips in the noise sum or the pump's figures.
    operating point, vctrl at vpre and vtop held at the running ring's mean
    (benches/lib/headnoise.tcl, every device's share from ngspice's own listing). df/dI comes from
    +20, -20, then +20 uA into vtop of the running ring at N = 16's band with the
-   impulse-sensitivity run's loads, vreg forced. The two +20 uA readings are averaged because the
-   ring still drifts a few MHz a nanosecond after its start (4.0368 and 4.0312 GHz at tt).
+   impulse-sensitivity run's loads, vreg forced, each step 2.4 ns long and read after 1.2 ns. The
+   two +20 uA readings are averaged because the ring still drifts after its start (2-3 MHz a
+   nanosecond, against about 32 MHz between the steps): with 0.7 ns of settling the readings
+   were 4.0368 and 4.0312 GHz at tt. The bench also prints Kvco over the control head's gm, a
+   cross-check that reads high by the start-up share of the control current (9.11e11 against
+   8.10e11 Hz/A at tt).
 2. The node-noise deck of the impulse-sensitivity run holds vtop for AC (1 F to ground, its DC
    left free), so `ring_isf` counts the stages' own noise and the foot's.
 3. Both ring shares, and the supply gain, are referred from the frequency they were measured at

@@ -83,7 +83,7 @@ foreach b $scan { if {$b != 16} { dict set ops $b [fcpll::isf_op_or $isfdir $b $
 # 2.5 ps largest step, as the gain runs (the pick moves by a code only at 3 % of a band's
 # frequency); where the run stops, again at 1.5 ps
 if {[catch {fcpll::isf_freqs $isfdir $scan $vpre [dict get $ops 16 vreg] $ops scan 2.5p} fs]} {
-    puts "scan: the first try stopped short (freq_scan_first.log); the run is made again at 1.5 ps"
+    puts "scan: the first try gave no frequencies (freq_scan_first.log); the run is made again at 1.5 ps"
     fcpll::keep_run [file join $isfdir freq_scan.log] [file join $isfdir freq_scan_first.log]
     set fs [fcpll::isf_freqs $isfdir $scan $vpre [dict get $ops 16 vreg] $ops scan]
 }

@@ -191,6 +191,9 @@ proc fcpll::isf_ic {op tag vreg} {
     foreach {x level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} {
         lappend ic "v($x$tag)=[expr {$level ? $vreg : 0}]"
     }
+    # the forced supply too: from 0 V, a capacitor from a gate to vreg (the fixed head's filter,
+    # 8 us) would carry vreg's rise onto that gate and hold the head off for the whole run
+    lappend ic "v(vreg$tag)=$vreg" "v(vrr$tag)=$vreg"
     return ".ic [join $ic { }]"
 }
 

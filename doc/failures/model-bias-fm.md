@@ -58,5 +58,15 @@ in 26.2 ps and falls in 20.8 ps (20-80 %), with Gamma_dc/Gamma_rms 0.53. The ben
 core-minutes (the pump 102 s, the three kicked transients 69-77 s each, df/dI 14 s, the heads'
 noise 0.1 s).
 
+## With the re-designed ring: the runs' start
+
+On the merged tree (the fixed head's gate filter, 400 kohm and 20 pF to vreg) the first model
+bench stopped at every corner in its band scan: the rings ran near 1 GHz with a lopsided swing.
+The impulse-sensitivity, scan and df/dI decks force vreg through 0.1 ohm and start from `uic`,
+and vreg was not among their initial conditions, so it started at 0 V. The filter's capacitor
+then carried vreg's rise onto the fixed head's gate, which held the head off for the filter's
+8 us. Fix: the forced vreg and the ring's supply node are in every such deck's `.ic`. The
+gain runs start from the regulator's whole operating point and were not affected.
+
 The fix for the noise itself is the ring's: a filtered gate on the fixed head (design review of
 the corners, R17). The figures with the re-designed ring are in signoff/pending.

@@ -79,8 +79,12 @@ proc fcpll::pump_deck {dir levels offs tper t0 vreg {ic {}}} {
 # from a run of it alone settling in its cleared state, then the transient from there.
 proc fcpll::pump_run {dir levels offs tper t0 vreg} {
     set op [pump_deck $dir $levels $offs $tper $t0 $vreg]
+    # The disabled rings are stood in for as well: with the fixed head's gate filter their
+    # floating rails left Newton a singular matrix at tt at every shunt (109 s a try). They
+    # start from 0 V in the transient, disabled, on the held vctrl.
     set op [join [linsert [split $op \n] 1 ".subckt pfd ref fb up upb dn dnb inwin en vdd vss" "Ru up vss 1k" \
-        "Rub upb vdd 1k" "Rd dn vss 1k" "Rdb dnb vdd 1k" "Ri inwin vss 1k" ".ends pfd"] \n]
+        "Rub upb vdd 1k" "Rd dn vss 1k" "Rdb dnb vdd 1k" "Ri inwin vss 1k" ".ends pfd" \
+        ".subckt ring vctrl vreg en p0 p1 p2 p3 n0 n1 n2 n3 vss" "Rs vctrl vss 1e12" ".ends ring"] \n]
     # A shunt of 1e-9 S on every node, then 1e-8 S: with op_end's 1e-10 S the disabled rings'
     # internal device nodes left Newton a singular matrix at tt (114 s, then no point); each
     # is far below the pump's bias currents (doc/failures/model-cost.md)

@@ -68,5 +68,11 @@ then carried vreg's rise onto the fixed head's gate, which held the head off for
 8 us. Fix: the forced vreg and the ring's supply node are in every such deck's `.ic`. The
 gain runs start from the regulator's whole operating point and were not affected.
 
+The pump's operating point then failed at tt at every shunt (1e-9 and 1e-8 S, then source
+stepping alone; 109 s of CPU a try): the three disabled rings on the held vctrl have floating
+rails, and with the new bias cell Newton met a singular matrix in their MOS loads. The rings are
+now stood in for in that operating point only, as the detector already was; the transient starts
+them from 0 V, disabled, and the held vctrl does not see them move.
+
 The fix for the noise itself is the ring's: a filtered gate on the fixed head (design review of
 the corners, R17). The figures with the re-designed ring are in signoff/pending.

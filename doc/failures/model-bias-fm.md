@@ -75,4 +75,8 @@ now stood in for in that operating point only, as the detector already was; the 
 them from 0 V, disabled, and the held vctrl does not see them move.
 
 The fix for the noise itself is the ring's: a filtered gate on the fixed head (design review of
-the corners, R17). The figures with the re-designed ring are in signoff/pending.
+the corners, R17). With the re-designed ring, `signoff sim signoff/fcpll.toml model --corner C` on 53f2d8b (model,
+estimates): random jitter 1.33 ps at tt (bias_fm 0.67, ring_isf 1.06, R1 0.30, regulator 0.23),
+1.47 ps at ss_hot (bias_fm 0.75, ring_isf 1.18) and 1.14 ps at ff_cold, each worst at N = 18; the
+ring is held at the FoM floor at tt and ss_hot (estimates -154.1 and -154.3 dB). The heads' noise
+at 1 MHz is 0.076 nA/rtHz at tt, 78 % of it Rf's. The row random_jitter is met at every corner.

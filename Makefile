@@ -7,13 +7,14 @@
 #   make window-ends the loop locked near each end of the vctrl window (lock_window_ends), one
 #                    settling run for each corner:vctrl pair in WINDOW_ENDS; the figures go to
 #                    build/window-ends-CORNER-V.txt (about 10-20 core-minutes a pair)
+#   make mutations   each deliberate test bug of tests/mutations/ on a copy: the model's tests must fail
 #   make clean
 
 CORNER ?= tt
 PYTHON ?= python3
 export FCPLL_CORNER := $(CORNER)
 
-.PHONY: all tuning loop plots test unit signoff behavioural cases window-ends clean
+.PHONY: all tuning loop plots test unit signoff behavioural cases window-ends mutations clean
 
 all: plots
 
@@ -61,6 +62,21 @@ window-ends: | build
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py
+
+# Each patch goes on a copy of the tree in a temporary folder; pytest must end in failed tests
+# there (exit 1). A patch that does not apply, a crash or a pass fails the target.
+MODEL_TESTS = tests/test_model.py tests/test_isf.py tests/test_headnoise.py
+mutations:
+	@tmp=$$(mktemp -d); bad=0; \
+	for p in tests/mutations/*.patch; do \
+	  rm -rf $$tmp/tree; mkdir $$tmp/tree; \
+	  tar --exclude=./build --exclude=./.git -cf - . | tar -xf - -C $$tmp/tree; \
+	  if ! patch -s -p1 -d $$tmp/tree < $$p; then echo "$$p: does not apply"; bad=1; continue; fi; \
+	  (cd $$tmp/tree && $(PYTHON) -m pytest -q -p no:cacheprovider $(MODEL_TESTS) > $$tmp/log 2>&1); rc=$$?; \
+	  if [ $$rc -eq 1 ]; then echo "$$p: caught ($$(tail -1 $$tmp/log | tr -d =))"; \
+	  else echo "$$p: NOT caught (pytest exit $$rc)"; bad=1; fi; \
+	done; rm -rf $$tmp; \
+	if [ $$bad -ne 0 ]; then echo "mutations: FAIL"; exit 1; fi; echo "mutations: every one caught"
 
 clean:
 	rm -rf build

@@ -87,6 +87,12 @@ proc fcpll::isf_outbuf_pre {} {
     return [list ".subckt outbuf_pre in x vreg vss" {*}$keep ".ends outbuf_pre"]
 }
 
+# The ring's text ($SIGNOFF_NETLIST or blocks/ring.sp).
+proc fcpll::ring_text {} {
+    if {[info exists ::env(SIGNOFF_NETLIST)]} { return [fcpll::slurp $::env(SIGNOFF_NETLIST)] }
+    return [fcpll::slurp [file join $::fcpll::root blocks ring.sp]]
+}
+
 # Supplies common to every deck: VDD through 0.1 ohm with local decoupling, the enable.
 proc fcpll::isf_supply {} {
     return [list "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}" "Ven en 0 {vdd}"]
@@ -185,6 +191,9 @@ proc fcpll::isf_ic {op tag vreg} {
     foreach {x level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} {
         lappend ic "v($x$tag)=[expr {$level ? $vreg : 0}]"
     }
+    # the forced supply too: from 0 V, a capacitor from a gate to vreg (the fixed head's filter,
+    # 8 us) would carry vreg's rise onto that gate and hold the head off for the whole run
+    lappend ic "v(vreg$tag)=$vreg" "v(vrr$tag)=$vreg"
     return ".ic [join $ic { }]"
 }
 
@@ -202,8 +211,8 @@ proc fcpll::isf_py {args} {
 }
 
 # Frequency of each band of `bands` at the corner: one deck, one ring copy a band, measured
-# from 1.2 ns (the control hold released at 1 ns) to 2.4 ns. Returns {band f ...}.
-proc fcpll::isf_freqs {dir bands vctrl vreg ops tag} {
+# from 0.7 ns to 1.8 ns, largest step `tmax`. Returns {band f ...}.
+proc fcpll::isf_freqs {dir bands vctrl vreg ops tag {tmax 1.5p}} {
     set L [list "* isf: frequency of bands $bands" {*}[isf_header $dir] {*}[isf_supply]]
     set saves {}
     foreach b $bands {
@@ -211,7 +220,7 @@ proc fcpll::isf_freqs {dir bands vctrl vreg ops tag} {
         lappend saves "v(p0_$b)-v(n0_$b)"
     }
     set out [file join $dir freq_$tag.txt]
-    lappend L ".options method=trap reltol=1e-3 rshunt=1e12 klu" ".tran 1.5p 1.8n 0 1.5p uic"
+    lappend L ".options method=trap reltol=1e-3 rshunt=1e12 klu" ".tran 1.5p 1.8n 0 $tmax uic"
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "wrdata $out [join $saves { }]" "rusage all" ".endc" ".end"
     isf_spice $dir freq_$tag $L
     set res [dict create]
@@ -282,8 +291,8 @@ proc fcpll::isf_tran {dir name band vreg vctrl op times charge scale tstep tstop
 
 # Node noise and capacitance at the bias points: the eight ring nodes held by sources at each
 # point's voltages (the rest of the ring, its bank, the divider tap and the buffers'
-# pre-drivers at their operating point there),
-# vctrl on a noiseless source. The short-circuit noise current of p0 is read through a
+# pre-drivers at their operating point there), vctrl on a noiseless source, the top rail held
+# for AC. The short-circuit noise current of p0 is read through a
 # current-controlled source; C is the imaginary part of p0's admittance at 100 MHz.
 proc fcpll::isf_noise {dir band vreg vctrl points} {
     variable isf_nodes
@@ -294,6 +303,11 @@ proc fcpll::isf_noise {dir band vreg vctrl points} {
         lappend L "Vf_$n $n 0 dc $v[expr {$n eq "p0" ? " ac 1" : ""}]"
     }
     lappend L "Hsense sense 0 Vf_p0 1"
+    # Hold the top rail for AC (1 F, its DC left free): the heads' current is one noise shared
+    # by every stage, counted as frequency modulation through df/dI (benches/lib/headnoise.tcl),
+    # so the nodes' noise here is the stages' own.
+    if {![regexp -nocase {\mvtop\M} [ring_text]]} { error "the ring has no top rail vtop" }
+    lappend L "Cvtop_hold xring.vtop 0 1"
     set head $L
     set L {}
     lappend L ".options klu=0" ".control" "set wr_singlescale" "set wr_vecnames" "set sqrnoise"

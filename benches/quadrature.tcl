@@ -5,28 +5,36 @@
 #
 # The ring's side of the IP as blocks/fcpll.sp wires it: ring, band bank, the four output
 # buffers into the clock driver's input (16 + 16 fins on VDD), the four dummy buffers and the
-# divider tap (div2, its output loaded by divn's clock input). vreg comes from a source at the
-# regulator's value for the corner through 0.1 ohm, vctrl sits on the loop filter held by a
-# 1 Mohm source (the pump's output is a current source). Band and vctrl are found at the corner
-# by measurement for 4.0 and 4.5 GHz. Every device of ring, bank, buffers and tap gets
-# delvtrand = sigvt / sqrt(nfin) x a Gaussian draw for each named seed.
+# divider tap (div2, its output loaded by divn's clock input). vctrl sits on the loop filter
+# held by a 1 Mohm source (the pump's output is a current source).
 #
-# Each frequency runs once without mismatch from the ring's start pattern, long enough for the
-# buffers' input bias to settle, and writes every node at its end. Each seed starts from that
-# state and is measured over a few cycles after a short settling time.
+# vreg: the regulator's output at the default trim (3'b100) for the ring's measured load. A DC
+# sweep of bias, ladder and ldo gives vreg against the current drawn from it; each ring run
+# draws its mean current from a source at vreg, and the next run's vreg is read from the sweep
+# at that current. The run that measures checks it: vreg at its own mean current lies within
+# 2 mV of the vreg it ran on, or the bench fails.
+#
+# Band and vctrl are found at the corner by measurement for 4.0 and 4.5 GHz. Then one deck a
+# frequency: the ring starts without mismatch from its start pattern and settles; at each stop
+# every device of ring, bank, buffers and tap gets delvtrand = sigvt / sqrt(nfin) x a Gaussian
+# draw for the next named seed by `alter`, and the run goes on from its state (nodes, devices'
+# internal nodes, charges) through the seed's own settling; the last cycles of each segment are
+# measured after a drift check (measure/quadrature.py). After the last seed every delvtrand
+# goes back to 0 and the nominal segment is run once more: it must read the first one again.
+#
+# FCPLL_QUAD_SEEDS=n runs the first n seeds (development only; signoff never sets it).
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib mismatch.tcl]
 
-set dir   [fcpll::workdir quadrature]
-set root  $fcpll::root
-set vdd   [fcpll::param vdd]
+set dir    [fcpll::workdir quadrature]
+set root   $fcpll::root
+set vdd    [fcpll::param vdd]
 set corner [fcpll::corner_name]
 set fcpll::sigvt [fcpll::param sigvt]
-foreach f [glob -nocomplain -directory $dir w_*.txt] { file delete $f }
+foreach f [glob -nocomplain -directory $dir w_*.txt seg_*.txt osc_*.txt] { file delete $f }
 
-# the regulator's output at each corner (loop bench, in lock at 4 GHz)
-set vreg [dict get {tt 0.563 ss_hot 0.591 ff_cold 0.551} $corner]
 set targets {4.0 4.5}
+set trim 4
 
 # named seeds
 set seeds {
@@ -40,7 +48,7 @@ set insts {xring ring xbank bandbank xob0 outbuf xob90 outbuf xob180 outbuf xob2
     xobd1 outbuf xobd3 outbuf xobd5 outbuf xobd7 outbuf xdiv2 div2}
 set cpu 0.0
 
-# cell sources for the mismatch copies
+# cell sources for the mismatch copies and draws
 if {[info exists ::env(SIGNOFF_NETLIST)]} {
     set srcs [list $::env(SIGNOFF_NETLIST)]
 } else {
@@ -48,52 +56,82 @@ if {[info exists ::env(SIGNOFF_NETLIST)]} {
     foreach c {ring bandbank outbuf div2} { lappend srcs [file join $root blocks $c.sp] }
 }
 
-# models, temperature and parameters; lpf from the netlist (or its block file by hand)
-proc models {} {
-    global dir root
+# models, temperature and parameters, and the cells named (under signoff, copied out of its
+# netlist into cells_<name>.sp, so a deck reads only the cells it uses)
+proc models {cells} {
+    global dir
+    if {![info exists ::env(SIGNOFF_NETLIST)]} { return [fcpll::header $dir $cells] }
+    set f [file join $dir cells_[join $cells _].sp]
+    set body {}
+    foreach c $cells { lappend body {*}[fcpll::subckt_body [list $::env(SIGNOFF_NETLIST)] $c] }
+    fcpll::write $f [join $body \n]
     set out {}
-    foreach l [fcpll::header $dir {lpf}] {
-        if {[info exists ::env(SIGNOFF_NETLIST)] && $l eq ".include $::env(SIGNOFF_NETLIST)"} {
-            lappend out ".include [file join $dir lpf_only.sp]"
-            continue
-        }
+    foreach l [fcpll::header $dir] {
+        if {$l eq ".include $::env(SIGNOFF_NETLIST)"} { set l ".include $f" }
         lappend out $l
-    }
-    if {[info exists ::env(SIGNOFF_NETLIST)]} {
-        fcpll::write [file join $dir lpf_only.sp] [join [fcpll::subckt_body [list $::env(SIGNOFF_NETLIST)] lpf] \n]
     }
     return $out
 }
 
-# the copies of one seed (seed 0: no mismatch)
-proc copies {seed} {
-    global dir srcs insts
-    set f [file join $dir cells_$seed.sp]
-    return [list $f [fcpll::mismatch_write $srcs $seed $f $insts]]
+# run a deck; its CPU time (ngspice's analysis time is getrusage time) added to ::cpu
+proc spice {name} {
+    global dir
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    fcpll::ngspice $deck $log
+    set text [fcpll::slurp $log]
+    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> c]} {
+        puts stderr "quadrature: no run time in $log"; exit 3
+    }
+    set ::cpu [expr {$::cpu + $c}]
+    return $text
 }
 
-# One deck: band, vctrl, seed; `ic` a list of node=value (uic start), tstop, tstart of the
-# saved output, vectors written to `out`, and `snap` (a file for every node's final value).
-proc deck {name seed band vc ic tstop tstart out {snap {}}} {
-    global dir vreg nodes
-    lassign [copies $seed] cf names
-    set L [list "* quadrature: band $band, vctrl $vc V, seed $seed" {*}[models] ".include $cf"]
-    lappend L ".options method=trap reltol=1e-4"
+# ---- vreg against load: bias, ladder and ldo at the default trim, a DC current sink on vreg
+proc vreg_curve {} {
+    global trim
+    set L [list "* quadrature: vreg against its load, trim $trim" {*}[models {bias ladder ldo}]]
+    lappend L "Vdd vdd 0 {vdd}" "Ven en 0 {vdd}"
+    foreach k {2 1 0} { lappend L "Vt$k trim$k 0 [expr {(($trim >> $k) & 1) ? {{vdd}} : 0}]" }
+    lappend L "xbias iref ibias_cp ibias_ota en vdd 0 bias"
+    lappend L "xladder iref trim2 trim1 trim0 vref vpre vlo vhi 0 ladder"
+    lappend L "xldo vref vreg ibias_ota en vdd 0 ldo"
+    lappend L "Nrcp ibias_cp ibias_cp 0 0 nmos_rvt nfin=4 l=20n   \$ the pump's bias diode, as in the top level"
+    foreach n {iref ibias_cp ibias_ota vref vpre vlo vhi vreg} { lappend L "Cw_$n $n 0 {cwire*cfac}" }
+    lappend L "Iload vreg 0 0"
+    lappend L ".option rshunt=1e10" ".dc Iload 0.5m 8m 0.25m"
+    lappend L ".control" "run" "print v(vreg) v(vref)" "rusage" ".endc" ".end"
+    fcpll::write [file join $::dir vreg_curve.sp] [join $L \n]
+    set text [spice vreg_curve]
+    set curve {}
+    foreach {-> i v r} [regexp -all -inline -line {^\d+\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s*$} $text] {
+        lappend curve $i $v
+    }
+    if {[llength $curve] < 40} { puts stderr "quadrature: no vreg curve in vreg_curve.log"; exit 3 }
+    return $curve
+}
 
-    # supplies
+# vreg at load current i (A), linear between the swept points; outside the sweep fails
+proc vreg_at {i} {
+    global curve
+    foreach {i0 v0} [lrange $curve 0 end-2] {i1 v1} [lrange $curve 2 end] {
+        if {$i1 eq ""} { break }
+        if {$i >= $i0 && $i <= $i1} { return [expr {$v0 + ($v1 - $v0) * ($i - $i0) / ($i1 - $i0)}] }
+    }
+    puts stderr "quadrature: load current [format %.3g $i] A outside the regulator's sweep"; exit 3
+}
+
+# ---- the ring's side of the IP, as blocks/fcpll.sp wires it --------------------------------
+proc circuit {names band vc vreg} {
+    global nodes
+    set L {}
     lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}"
-    lappend L "Vvreg vregs 0 $vreg" "Rvreg vregs vreg 0.1"
-
-    # controls through 50 ohm: ring enable, band code
+    lappend L "Vvreg vregs 0 [format %.5f $vreg]" "Rvreg vregs vreg 0.1"
     lappend L "Ven ens 0 {vdd}" "Ren ens en 50"
     foreach b {4 3 2 1 0} {
         lappend L "Vb$b b${b}s 0 [expr {(($band >> $b) & 1) ? {{vdd}} : 0}]" "Rb$b b${b}s b$b 50"
     }
-
-    # vctrl on the loop filter, held through 1 Mohm
     lappend L "xlpf vctrl 0 lpf" "Vhold vhs 0 $vc" "Rhold vhs vctrl 1Meg"
-
-    # ring, bank, tap, buffers as in the top level
     lappend L "xring vctrl vreg en $nodes 0 [dict get $names xring]"
     lappend L "xbank $nodes b4 b3 b2 b1 b0 vreg 0 [dict get $names xbank]"
     lappend L "xdiv2 p0 d2q d2qb vreg 0 [dict get $names xdiv2]"
@@ -102,111 +140,99 @@ proc deck {name seed band vc ic tstop tstart out {snap {}}} {
                              xobd1 p1 dmy1 xobd3 p3 dmy3 xobd5 n1 dmy5 xobd7 n3 dmy7} {
         lappend L "$inst $node $ck vreg vdd 0 [dict get $names $inst]"
     }
-
-    # clock driver's input on each output
     foreach ck {ck0 ck90 ck180 ck270} {
         lappend L "Nld_n_$ck ld_$ck $ck 0 0 nmos_rvt nfin=16 l=20n" "Nld_p_$ck ld_$ck $ck vdd vdd pmos_rvt nfin=16 l=20n"
         lappend L "Cw_ld_$ck ld_$ck 0 {cwire*cfac}"
     }
-
-    # wire loads
     foreach n [concat $nodes {d2q d2qb dvk vctrl vreg ck0 ck90 ck180 ck270 dmy1 dmy3 dmy5 dmy7}] {
         lappend L "Cw_$n $n 0 {cwire*cfac}"
     }
-
-    if {[llength $ic]} {
-        set line ".ic"
-        foreach e $ic { lassign [split $e =] node value; append line " v($node)=$value" }
-        lappend L $line
-    }
-    lappend L ".tran 0.5p $tstop $tstart 1p uic"
-    lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run" "rusage"
-    lappend L "wrdata $out v(ck0) v(ck90) v(ck180) v(ck270) v(p0) v(n0) v(p2) v(n2)"
-    if {$snap ne ""} { lappend L "wrdata $snap all" }
-    lappend L ".endc" ".end"
-    set deck [file join $dir $name.sp]
-    fcpll::write $deck [join $L \n]
-    set log [file join $dir $name.log]
-    fcpll::ngspice $deck $log
-    set text [fcpll::slurp $log]
-    # ngspice's analysis time is its CPU time (getrusage), not wall time
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> c]} {
-        puts stderr "quadrature: no run time in $log"; exit 3
-    }
-    set ::cpu [expr {$::cpu + $c}]
+    return $L
 }
 
 # The ring's start pattern (its enable clamp's state, one edge pending at stage 0). Each
-# buffer's coupling capacitor starts charged to its running value (ring mean about 0.44 vreg,
-# the first stage's trip about 0.5 vreg), so its bias need not settle from 0 V: from 0 V it had
-# not settled in 3 ns at ss_hot.
-proc start_ic {vc} {
-    global vreg
-    set ic [list vctrl=$vc xlpf.nz=$vc]
+# buffer's coupling capacitor starts charged near its running value (ring mean about 0.44 vreg,
+# the first stage's trip about 0.5 vreg), so its bias settles from close by. The band bank
+# starts in its running state: gates and their buffers at the band's code, the lower plates of
+# the bits on at 0 V and of the bits off at vreg plus the node's start less the ring's mean
+# (`mean`, V). Their pull-ups are weak on purpose (R C much longer than a period): from 0 V the
+# plates of the bits off charged for tens of ns, and the ring at tt fell from 4.07 to 3.88 GHz
+# over 10 ns with its spacings moving by 0.3 deg (doc/failures/quadrature-statistics.md).
+proc start_ic {band vc vreg mean} {
+    set ic ".ic v(vctrl)=$vc v(xlpf.nz)=$vc"
     set buffers {p0 xob0 p2 xob90 n0 xob180 n2 xob270 p1 xobd1 p3 xobd3 n1 xobd5 n3 xobd7}
     foreach {n level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} {
         set v [expr {$level ? $vreg : 0}]
         set b [dict get $buffers $n]
-        lappend ic "$n=$v" "$b.g=[expr {$v + 0.06 * $vreg}]" "$b.xb=[expr {$level ? 0 : $vreg}]"
+        append ic " v($n)=$v v($b.g)=[expr {$v + 0.06 * $vreg}] v($b.xb)=[expr {$level ? 0 : $vreg}]"
+        for {set k 0} {$k < 5} {incr k} {
+            set plate [expr {(($band >> $k) & 1) ? 0 : $v - $mean + $vreg}]
+            append ic " v(xbank.m$k$n)=[format %.4f $plate]"
+        }
+    }
+    for {set k 0} {$k < 5} {incr k} {
+        set on [expr {($band >> $k) & 1}]
+        append ic " v(xbank.g$k)=[expr {$on ? $vreg : 0}] v(xbank.b${k}x)=[expr {$on ? 0 : $vreg}]"
     }
     return $ic
 }
 
-# every node's value at the end of a run (its last row), device-internal nodes left out
-proc snapshot {path} {
-    set f [open $path]
-    set names [gets $f]
-    set last {}
-    while {[gets $f line] >= 0} { if {[string trim $line] ne ""} { set last $line } }
-    close $f
-    if {[llength $last] != [llength $names]} { puts stderr "quadrature: $path has no whole last row"; exit 3 }
-    set ic {}
-    foreach name $names value $last {
-        if {$name eq "time" || [regexp {[#()]|branch} $name]} { continue }
-        lappend ic "$name=$value"
-    }
-    if {[llength $ic] < 50} { puts stderr "quadrature: $path gave [llength $ic] nodes"; exit 3 }
-    return $ic
-}
+# the nominal copies (seed 0: the cells as they are, under the copies' names)
+set cells0 [file join $dir cells_0.sp]
+set names0 [fcpll::mismatch_write $srcs 0 $cells0 $insts]
 
-# the ring's frequency (GHz) from the rising zero crossings of p0 - n0 in a run's output
-proc freq {path} {
-    set py "import sys; sys.path.insert(0, '$::root')\nfrom measure import waves\nw = waves.read_wrdata('$path')\nprint(waves.frequency(w\['time'\], w\['v(p0)'\] - w\['v(n0)'\], 0.0) / 1e9)"
-    if {[catch {exec python3 -c $py} f]} { puts stderr "quadrature: no frequency in $path: $f"; exit 3 }
-    return $f
-}
-
-# one oscillator run from the start pattern: frequency at band, vctrl
+# ---- one oscillator run from the start pattern: frequency (GHz) and mean load current (A) --
 proc osc {band vc} {
-    global dir tsearch twin
+    global dir tsearch twin names0 cells0 vreg_next mean_next
+    set vreg $vreg_next
     set tag osc_${band}_[format %.4f $vc]
-    deck $tag 0 $band $vc [start_ic $vc] $tsearch [expr {$tsearch - $twin}] [file join $dir $tag.txt]
-    set f [freq [file join $dir $tag.txt]]
-    puts "  band $band, vctrl [format %.3f $vc] V: [format %.4f $f] GHz"
+    set L [list "* quadrature: band $band, vctrl $vc V, vreg [format %.4f $vreg] V" {*}[models lpf] ".include $cells0"]
+    lappend L ".options method=trap reltol=1e-4" {*}[circuit $names0 $band $vc $vreg] [start_ic $band $vc $vreg $mean_next]
+    lappend L ".tran 0.5p $tsearch [expr {$tsearch - $twin}] 1p uic"
+    lappend L ".control" "save v(p0) v(n0) vvreg#branch" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run" "rusage"
+    lappend L "let vcm = (v(p0) + v(n0)) / 2" "wrdata [file join $dir $tag.txt] v(p0)-v(n0) vvreg#branch vcm" ".endc" ".end"
+    fcpll::write [file join $dir $tag.sp] [join $L \n]
+    spice $tag
+    set py [file join $::root measure quadrature.py]
+    if {[catch {exec env PYTHONPATH=$::root python3 $py osc [file join $dir $tag.txt]} out]} {
+        puts stderr "quadrature: no frequency in $tag: $out"; exit 3
+    }
+    lassign $out f i m
+    set vreg_next [vreg_at $i]
+    set mean_next $m
+    puts "  band $band, vctrl [format %.3f $vc] V, vreg [format %.4f $vreg] V: [format %.4f $f] GHz, [format %.3f [expr {$i * 1e3}]] mA"
     return $f
 }
 
-# run lengths: search runs and their saved end, the nominal run (bias settled), seed runs from
-# its end. A search run's saved end must hold two rising edges of band 31: 1.67 GHz at ss_hot,
-# 0.6 ns a period (0.8 ns held two only by the phase of the start, and lost one when the
-# buffers' load moved it).
+# run lengths: search runs and their saved end; the chain deck's nominal start and one segment
+# a seed. A search run's saved end must hold two rising edges of its band: the slowest searched
+# is band 15 (band 31, about 1.4 GHz at tt, showed one edge in 1.2 ns).
 set tsearch 2.0e-9
 set twin    1.2e-9
-set tnom    4.0e-9
-set tseed   [expr {[info exists ::env(FCPLL_QUAD_TSEED)] ? $::env(FCPLL_QUAD_TSEED) : 1.6e-9}]
-set tsettle 0.6e-9
+# The nominal start settles from the start pattern with about 0.5 ns (the buffers' bias): 3.5 ns.
+# A seed's own tail (the buffers' bias moving to the new trip points) is within about 0.05 deg
+# after 0.9 ns at tt; a segment of 1.4 ns holds it and the three cycles measured at 4.0 GHz.
+set tnom    3.5e-9
+set tseg    1.4e-9
 set vlo 0.25
 set vhi 0.45
 
-# the band ends at mid-window: period taken as linear in the band code
-puts "quadrature: corner $corner, vreg $vreg V, [llength $seeds] seeds"
+puts "quadrature: corner $corner, trim $trim, [llength $seeds] seeds"
+set curve [vreg_curve]
+# the first run's vreg: the regulator at its smallest swept load; each run after it at the
+# load the run before drew
+set vreg_next [lindex $curve 1]
+# the first run's ring mean for the bank's plates: 0.4 vreg, a start only; each run after it
+# starts from the mean the run before measured
+set mean_next [expr {0.4 * $vreg_next}]
+set f15 [osc 15 0.35]
 set f0  [osc 0 0.35]
-set f31 [osc 31 0.35]
 set res {}
+# the first band: period taken as linear in the band code through bands 0 and 15 at mid-window
 foreach ft $targets {
     set p0 [expr {1.0 / $f0}]
-    set p31 [expr {1.0 / $f31}]
-    set band [expr {int(round((1.0 / $ft - $p0) / ($p31 - $p0) * 31))}]
+    set p15 [expr {1.0 / $f15}]
+    set band [expr {int(round((1.0 / $ft - $p0) / ($p15 - $p0) * 15))}]
     set band [expr {max(0, min(31, $band))}]
     # band and vctrl: two points of the band, vctrl by interpolation, the band moved while
     # the interpolated vctrl falls outside vlo..vhi
@@ -223,31 +249,52 @@ foreach ft $targets {
     # one more point at the interpolated vctrl, then the secant through the end that brackets
     # the target (the gain is not flat over the window)
     set fc [osc $band $vc]
+    set vreg $vreg_next
+    set mean $mean_next
     if {$fc > $ft} { lassign [list $vlo $fa] vn fnb } else { lassign [list $vhi $fb] vn fnb }
     if {abs($fc - $fnb) > 1e-4} { set vc [expr {$vc + ($ft - $fc) * ($vc - $vn) / ($fc - $fnb)}] }
     if {$vc < 0.20 || $vc > 0.50} {
         puts stderr "quadrature: $ft GHz not reached in the vctrl window (band $band, vctrl $vc V)"; exit 3
     }
 
-    # nominal run from the start pattern; its end starts every seed
+    # the chain deck: nominal, each seed, nominal again; a stop at each segment's end
     set tag [format %.1f $ft]
-    set wn [file join $dir w_${tag}_0.txt]
-    set sn [file join $dir snap_$tag.txt]
-    deck nom_$tag 0 $band $vc [start_ic $vc] $tnom [expr {$tnom - 1.0e-9}] $wn $sn
-    set fn [freq $wn]
-    puts "  $ft GHz: band $band, vctrl [format %.4f $vc] V, nominal run [format %.4f $fn] GHz"
-    lappend res "band_$tag = $band" "vctrl_v_$tag = [format %.4f $vc]" "f_ghz_$tag = [format %.4f $fn]"
-    set ic [snapshot $sn]
-    file delete $sn
-    foreach seed $seeds {
-        deck s_${tag}_$seed $seed $band $vc $ic $tseed $tsettle [file join $dir w_${tag}_$seed.txt]
+    set segs [list nominal 0 $tnom]
+    set t $tnom
+    foreach s [concat $seeds return] {
+        lappend segs $s $t [expr {$t + $tseg}]
+        set t [expr {$t + $tseg}]
     }
-    puts "  $ft GHz: [llength $seeds] seeds run, [format %.1f $cpu] s of ngspice time so far"
+    set L [list "* quadrature: $ft GHz, band $band, vctrl $vc V, vreg [format %.4f $vreg] V" {*}[models lpf] ".include $cells0"]
+    lappend L ".options method=trap reltol=1e-4" {*}[circuit $names0 $band $vc $vreg] [start_ic $band $vc $vreg $mean]
+    lappend L ".tran 0.5p $t 0 1p uic"
+    lappend L ".control" "save v(ck0) v(ck90) v(ck180) v(ck270) v(p0) v(n0) vvreg#branch"
+    foreach {s t0 t1} [lrange $segs 0 end-3] { lappend L "stop when time = $t1" }
+    lappend L "run"
+    foreach {s t0 t1} [lrange $segs 3 end] {
+        lappend L "* seed $s from [format %.4g $t0] s"
+        lappend L {*}[fcpll::mismatch_alters $srcs [expr {$s eq "return" ? 0 : $s}] $insts]
+        lappend L "resume"
+    }
+    lappend L "rusage" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+    lappend L "wrdata [file join $dir w_$tag.txt] v(ck0) v(ck90) v(ck180) v(ck270) v(p0) v(n0) vvreg#branch"
+    lappend L ".endc" ".end"
+    fcpll::write [file join $dir chain_$tag.sp] [join $L \n]
+    set f [open [file join $dir seg_$tag.txt] w]
+    puts $f "# segment t0_s t1_s band vctrl_v vreg_v"
+    foreach {s t0 t1} $segs { puts $f "$s $t0 $t1 $band [format %.4f $vc] [format %.5f $vreg]" }
+    close $f
+    spice chain_$tag
+    puts "  $ft GHz: band $band, vctrl [format %.4f $vc] V, vreg [format %.4f $vreg] V; [llength $seeds] seeds run, [format %.1f $cpu] s of ngspice time so far"
+    lappend res "band_$tag = $band" "vctrl_v_$tag = [format %.4f $vc]" "vreg_v_$tag = [format %.4f $vreg]"
 }
 
-# measure: threshold VDD/2 at the output pins
+# measure: threshold VDD/2 at the output pins; the regulator's curve for the vreg check
+set cf [open [file join $dir vreg_curve.txt] w]
+foreach {i v} $curve { puts $cf "$i $v" }
+close $cf
 set py [file join $root measure quadrature.py]
-if {[catch {exec env PYTHONPATH=$root python3 $py $dir [expr {$vdd / 2}] 0.0 2>@ stderr} out]} {
+if {[catch {exec env PYTHONPATH=$root python3 $py $dir [expr {$vdd / 2}] 2>@ stderr} out]} {
     puts stderr "quadrature: measurement failed: $out"; exit 3
 }
 foreach l $res { puts $l }

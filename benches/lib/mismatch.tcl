@@ -7,6 +7,10 @@
 #   Returns a dict inst -> copy name; the deck instantiates the copies under those names.
 # Each device (N line with nfin=) gets delvtrand = sigvt / sqrt(nfin) x a Gaussian draw;
 # sigvt is 10 mV for one fin. Seed 0 writes the copies with no delvtrand (the nominal run).
+#
+# fcpll::mismatch_alters srcs seed {inst cell ...}
+#   The same draws as `alter @n.<inst>...<device>[delvtrand]=<value>` lines, for a deck that
+#   changes its mismatch while it runs (seed 0: every delvtrand back to 0).
 
 namespace eval fcpll {
     variable sigvt 0.010
@@ -99,4 +103,36 @@ proc fcpll::mismatch_write {srcs seed out insts} {
     }
     set f [open $out w]; puts $f [join $text \n]; close $f
     return $names
+}
+
+# The same draws as `alter` commands for a running deck: one line a device,
+# `alter @n.<inst>.<...>.<device>[delvtrand]=<value>`, for the instances of the cells as
+# mismatch_write copies them (the subcircuits a cell instantiates from `srcs` included), in the
+# order and with the values of mismatch_write's copies for that seed. Seed 0 sets every
+# delvtrand to 0 (no mismatch).
+proc fcpll::mismatch_alters {srcs seed insts} {
+    fcpll::draw_start $seed
+    set out {}
+    foreach {inst cell} $insts {
+        lappend out {*}[mismatch_alter_cell $srcs $seed $cell $inst]
+    }
+    return $out
+}
+
+# the alter lines of one instance `path` of `cell`, its draws taken as mismatch_copy takes them
+proc fcpll::mismatch_alter_cell {srcs seed cell path} {
+    variable sigvt
+    set out {}
+    foreach l [subckt_body $srcs $cell] {
+        if {[regexp -nocase "^\\.subckt\\s" $l]} { continue }
+        if {[regexp -nocase {^\s*(N\S+)\s.*nfin=([0-9.]+)} $l -> dev nfin]} {
+            set g [fcpll::gauss]
+            set v [expr {$seed != 0 ? $sigvt / sqrt($nfin) * $g : 0.0}]
+            lappend out "alter @n.[string tolower $path.$dev]\[delvtrand\]=[format %.6g $v]"
+        } elseif {[regexp -nocase {^\s*(x\S+)\s+(.*\S)\s+(\S+)\s*$} $l -> inst nets child]
+                  && ![catch {subckt_body $srcs $child}]} {
+            lappend out {*}[mismatch_alter_cell $srcs $seed $child $path.$inst]
+        }
+    }
+    return $out
 }

@@ -37,8 +37,10 @@ from measure import waves
 ORDER = ("v(ck0)", "v(ck90)", "v(ck180)", "v(ck270)")
 SPACINGS = ("ck0->ck90", "ck90->ck180", "ck180->ck270", "ck270->ck0")
 CYCLES = 2          # cycles measured (one period of the tap's divide-by-two)
-DRIFT_DEG = 0.1     # largest move of a spacing between two windows one cycle apart (a single
-                    # cycle reads within about 0.05 deg of its neighbours at a 1 ps step)
+DRIFT_DEG = 0.15    # largest move of a spacing between two windows one cycle apart: the
+                    # residual of a seed's tail is then within about 0.2 deg (its time
+                    # constant about 1.4 cycles at 4 GHz); a single cycle reads within about
+                    # 0.05 deg of its neighbours at a 1 ps step
 RETURN_DEG = 0.1    # largest gap between the return segment and the nominal one
 VREG_MV = 2.0       # largest gap between the vreg run on and the regulator's at that load
 

@@ -60,7 +60,9 @@ if {[info exists ::env(SIGNOFF_NETLIST)]} {
 # netlist into cells_<name>.sp, so a deck reads only the cells it uses)
 proc models {cells} {
     global dir
-    if {![info exists ::env(SIGNOFF_NETLIST)]} { return [fcpll::header $dir $cells] }
+    if {![info exists ::env(SIGNOFF_NETLIST)]} {
+        return [fcpll::header $dir [lsort -unique [string map {ringbias ring} $cells]]]
+    }
     set f [file join $dir cells_[join $cells _].sp]
     set body {}
     foreach c $cells { lappend body {*}[fcpll::subckt_body [list $::env(SIGNOFF_NETLIST)] $c] }
@@ -150,6 +152,30 @@ proc circuit {names band vc vreg} {
     return $L
 }
 
+# The ring's current sources (ringbias) at their running operating point, as `.ic` entries
+# under xring.xheads: its fixed head's gate sits behind an 8 us filter that a start bypasses for
+# about 70 ns after enable (start drive for the first 30 ns), so a run from 0 V would spend its
+# whole length in the start. The point: ringbias alone, enabled (its delayed enables high, the
+# filter in), at the run's vctrl and vreg, vtop held at 0.65 vreg (it sets only the heads'
+# drain). At DC the filter passes zh, so the point holds the running gate of the fixed head.
+proc ringbias_ic {vc vreg} {
+    global dir
+    set L [list "* quadrature: ringbias operating point, vctrl $vc V, vreg $vreg V" {*}[models ringbias]]
+    lappend L "Vreg vreg 0 [format %.5f $vreg]" "Vc vctrl 0 $vc" "Venr enr 0 [format %.5f $vreg]"
+    lappend L "Vtop vtop 0 [format %.4f [expr {0.65 * $vreg}]]" "xheads vctrl vreg enr vtop 0 ringbias"
+    lappend L ".control" "op" "print all" "rusage" ".endc" ".end"
+    fcpll::write [file join $dir ringbias_op.sp] [join $L \n]
+    set text [spice ringbias_op]
+    set ic ""
+    set n 0
+    foreach {-> node value} [regexp -all -inline -line {^(xheads\.[a-z0-9_]+)\s*=\s*([-+0-9.eE]+)\s*$} $text] {
+        append ic " v(xring.$node)=$value"
+        incr n
+    }
+    if {$n < 20} { puts stderr "quadrature: ringbias_op.log gave $n nodes"; exit 3 }
+    return $ic
+}
+
 # The ring's start pattern (its enable clamp's state, one edge pending at stage 0). Each
 # buffer's coupling capacitor starts charged near its running value (ring mean about 0.44 vreg,
 # the first stage's trip about 0.5 vreg), so its bias settles from close by. The band bank
@@ -159,7 +185,7 @@ proc circuit {names band vc vreg} {
 # plates of the bits off charged for tens of ns, and the ring at tt fell from 4.07 to 3.88 GHz
 # over 10 ns with its spacings moving by 0.3 deg (doc/failures/quadrature-statistics.md).
 proc start_ic {band vc vreg mean} {
-    set ic ".ic v(vctrl)=$vc v(xlpf.nz)=$vc"
+    set ic ".ic v(vctrl)=$vc v(xlpf.nz)=$vc[ringbias_ic $vc $vreg]"
     set buffers {p0 xob0 p2 xob90 n0 xob180 n2 xob270 p1 xobd1 p3 xobd3 n1 xobd5 n3 xobd7}
     foreach {n level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} {
         set v [expr {$level ? $vreg : 0}]

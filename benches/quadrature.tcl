@@ -185,7 +185,15 @@ proc ringbias_ic {vc vreg} {
 # plates of the bits off charged for tens of ns, and the ring at tt fell from 4.07 to 3.88 GHz
 # over 10 ns with its spacings moving by 0.3 deg (doc/failures/quadrature-statistics.md).
 proc start_ic {band vc vreg mean} {
-    set ic ".ic v(vctrl)=$vc v(xlpf.nz)=$vc[ringbias_ic $vc $vreg]"
+    # supplies at their levels (the fixed head's filter capacitor sits on vreg: from vreg at
+    # 0 V it took vreg's first step onto the head's gate); the ring's enable buffer in its
+    # running state (en high: e1, enb low; e2, enr at vreg)
+    set ic ".ic v(vreg)=$vreg v(vregs)=$vreg v(vdd)=$::vdd v(vdds)=$::vdd v(vctrl)=$vc v(xlpf.nz)=$vc"
+    append ic " v(en)=$::vdd v(xring.e1)=0 v(xring.enb)=0"
+    # the heads' rail where ringbias's point held it: from 0 V its step reached the fixed
+    # head's gate through the 2944-fin heads' overlap capacitance and stayed behind the filter
+    append ic " v(xring.vtop)=[format %.4f [expr {0.65 * $vreg}]]"
+    append ic " v(xring.e2)=$vreg v(xring.enr)=$vreg[ringbias_ic $vc $vreg]"
     set buffers {p0 xob0 p2 xob90 n0 xob180 n2 xob270 p1 xobd1 p3 xobd3 n1 xobd5 n3 xobd7}
     foreach {n level} {p0 0 p2 0 n1 0 n3 0 p1 1 p3 1 n0 1 n2 1} {
         set v [expr {$level ? $vreg : 0}]

@@ -43,6 +43,8 @@ DRIFT_DEG = 0.15    # largest move of a spacing between two windows one cycle ap
                     # 0.05 deg of its neighbours at a 1 ps step
 RETURN_DEG = 0.1    # largest gap between the return segment and the nominal one
 VREG_MV = 2.0       # largest gap between the vreg run on and the regulator's at that load
+SPAN = 1.5e-9       # a segment's cycles are read over at most its last SPAN (s): the nominal
+                    # segment's first cycles are the ring's start, whose edges are not in order
 
 
 def next_edge(edges, after):
@@ -112,7 +114,7 @@ def segment(w, t0, t1, level):
     of one segment, over its last CYCLES whole ck0 cycles."""
     t = w["time"]
     outs = [w[k] for k in ORDER]
-    rows, starts = spacings(t, outs, level, t0, t1)
+    rows, starts = spacings(t, outs, level, max(t0, t1 - SPAN), t1)
     s, drift = settled(rows)
     a = starts[-CYCLES]
     b = next_edge(waves.crossings(t, outs[0], level, "rise"), starts[-1])

@@ -88,3 +88,28 @@ would read lower; at 4.0 GHz it needs more than 1.6 ns a seed from the previous 
 so it costs at least what the bench costs now. A cheaper bench needs either fewer time points a cycle at the same accuracy
 (the 1 ps step sets it now) or a shorter bias time constant in the buffers' first stage, which
 is a design change, not a bench change. Neither is done.
+
+## With the seeds set by alter (the bench as it stands)
+
+The bench now runs one deck a frequency with the seeds set by `alter` from a settled run
+(doc/failures/quadrature-statistics.md). At tt with main's filtered ring head merged
+(`signoff sim signoff/fcpll.toml quadrature --corner tt`, bench of a621253, schematic) it cost
+12.0 core-minutes (ngspice's analysis time summed): nine search runs of 2 ns, about 60 s; the
+two chain decks of 46.9 ns (3.5 ns nominal, 31 segments of 1.4 ns), about 330 s each; the
+regulator's sweep and the ring bias's operating points, under 2 s. The aim of 5-6 is not met.
+
+What sets the length: after each `alter` the buffers' self-bias settles to the new trip
+points with about 0.35 ns at tt, and a segment must hold that and three measured cycles. Reading
+the same tt run's segments cut short (each seed's state at the cut is then a little less
+settled than a run with shorter segments would leave it, so this is a guide only):
+
+| segment | error_3sigma_deg | largest drift |
+|---|---|---|
+| 1.1 ns | 1.762 | 0.134 deg |
+| 1.2 ns | 1.748 | 0.078 deg |
+| 1.4 ns (the bench) | 1.735 | 0.060 deg |
+
+A 1.2 ns segment would save about 1.3 core-minutes a corner; it is not taken, since ss_hot
+(rfac x cfac 1.44 on the buffers' bias RC) was not run with it. Below that only a shorter bias
+time constant in the buffers' first stage (a design change) or fewer time points a cycle
+would cut the cost.

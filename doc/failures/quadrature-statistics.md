@@ -66,11 +66,12 @@ showed, each longer than any seed's own:
 | tt | before the ring's filtered head (bench of b658949, read with 38f5d83's limits) | 1.74 | ck270->ck0, 4.5 GHz (mean -0.01, std 0.57) | 1.60 / 1.74 | 49.7-49.8 % | 0.126 deg | 11.6 |
 | tt | with main's filtered head merged (bench of a621253; its run stopped in the measurement on the nominal segment's start cycles, the same folder read with 54635ce's measurement) | 1.74 | ck180->ck270, 4.5 GHz (mean -0.05, std 0.56) | 1.64 / 1.74 | 49.8 % each output (49.3-50.3 % over all) | 0.060 deg | 12.0 |
 | ss_hot | with main's filtered head merged (bench of 54635ce) | 1.72 | ck270->ck0, 4.5 GHz (mean -0.10, std 0.54) | 1.65 / 1.72 | 50.7-50.8 % each output (50.3-51.2 % over all) | 0.069 deg | 11.5 |
+| ff_cold | with main's filtered head merged (bench of 54635ce) | 1.73 | ck90->ck180, 4.5 GHz (mean +0.15, std 0.53) | 1.64 / 1.73 | 49.5-49.6 % each output (49.1-50.1 % over all) | 0.075 deg | 11.0 |
 
 Bands and vctrl found: tt band 3 at 0.391 V (4.0 GHz) and band 1 at 0.382 V (4.5 GHz), vreg
-0.548 V; ss_hot band 1 at 0.315 V and band 0 at 0.424 V, vreg 0.570 V. The nominal segment's
-largest departure is 0.03 deg at tt and 0.05 at ss_hot; the nominal segment run again after
-the 30 seeds reads within 0.05 deg of the first at both. The old bench read 1.91 / 2.70 / 1.39
+0.548 V; ss_hot band 1 at 0.315 V and band 0 at 0.424 V, vreg 0.570 V; ff_cold band 6 at 0.395 V and band 3 at 0.362 V, vreg 0.539 V. The nominal segment's
+largest departure is 0.03 deg at tt, 0.05 at ss_hot and 0.06 at ff_cold; the nominal segment run again after
+the 30 seeds reads within 0.05 deg of the first at tt and ss_hot and within 0.064 at ff_cold. The old bench read 1.91 / 2.70 / 1.39
 deg (tt / ss_hot / ff_cold, clean-clone CI of 23a4a98, the old ring), 2.02 / 2.81 / 1.58 with
 its seeds' signed errors taken as now: the rest of the gap is its restart transient and the
 bank's plates, which it measured inside.

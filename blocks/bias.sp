@@ -37,7 +37,7 @@ Na1 d1 b t1 vss nmos_slvt nfin=4 l=20n                  $ pair of Na2: slvt keep
 Na2 pg a t1 vss nmos_slvt nfin=4 l=20n                  $ pair of Na1
 Nl1 d1 d1 vdd vdd pmos_rvt nfin=2 l=20n          $ mirror load: pg referenced to VDD
 Nl2 pg d1 vdd vdd pmos_rvt nfin=2 l=20n                 $ mirror load, output side, as Nl1
-Ncp1 vdd pg vdd vdd pmos_rvt nfin=8 l=20n        $ MOS cap: pg follows VDD at 50 MHz; loop compensation
+Ncp1 vdd pg vdd vdd pmos_rvt nfin=512 l=20n      $ MOS cap: pg follows VDD at 50 MHz; dominant pole of amplifier 1 (8 fins rang near 15 GHz at the start)
 * outputs to the pump and the ldo (their NMOS diodes sit near 0.37 V, as a does)
 Noo ibias_ota pg vdd vdd pmos_rvt nfin=4 l=20n   $ same size as Np1: 10 uA
 * iref: regulated ladder top

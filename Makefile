@@ -4,13 +4,14 @@
 #   make test        unit tests of the measurement code, then `signoff run` (SIGNOFF FAIL fails)
 #   make behavioural the loop closed on behavioural blocks, then with each transistor block swapped in
 #   make cases       rewrites the synthetic waveforms of tests/cases/
+#   make startup-crossings  the start-up bench at slow devices, 0 C and fast devices, 100 C, 0.665 V
 #   make clean
 
 CORNER ?= tt
 PYTHON ?= python3
 export FCPLL_CORNER := $(CORNER)
 
-.PHONY: all tuning loop plots test unit signoff behavioural cases clean
+.PHONY: all tuning loop plots test unit signoff behavioural cases startup-crossings clean
 
 all: plots
 
@@ -44,6 +45,14 @@ behavioural: | build
 	tclsh benches/loop_behavioural.tcl cp pfd
 	tclsh benches/loop_behavioural.tcl cp pfd bias
 	tclsh benches/loop_behavioural.tcl cp pfd bias ladder
+
+# Run the crossings outside signoff's corners: the corner's process and passives with its
+# temperature or supply overridden
+startup-crossings: | build
+	SIGNOFF_DIR=build/startup/ss_0C FCPLL_CORNER=ss_hot SIGNOFF_TEMP=0 \
+		tclsh benches/startup.tcl | tee build/startup-ss_0C.txt
+	SIGNOFF_DIR=build/startup/ff_100C_0v665 FCPLL_CORNER=ff_cold SIGNOFF_TEMP=100 SIGNOFF_VDD=0.665 \
+		tclsh benches/startup.tcl | tee build/startup-ff_100C_0v665.txt
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -65,7 +65,8 @@ proc fcpll::workdir {bench} {
 }
 
 # The header lines every deck starts with: models, temperature, parameters and the cells
-# (run by hand: the cells named in `only`, or all of them).
+# (run by hand: the cells named in `only`, or all of them). By hand, SIGNOFF_TEMP, SIGNOFF_VDD
+# and the like override the corner's values, so that a bench runs at a crossing.
 proc fcpll::header {dir {only {}}} {
     variable root
     if {[info exists ::env(SIGNOFF_HEADER)]} {
@@ -73,9 +74,9 @@ proc fcpll::header {dir {only {}}} {
     }
     set c [dict get [corners] [corner_name]]
     set pdk $::env(PDK_ROOT)
-    set lines [list ".include $pdk/asap7/models/ngspice/7nm_[string toupper [dict get $c process]].pm" \
-        ".temp [dict get $c temp]" ".param vdd=[dict get $c vdd]"]
-    dict for {k v} [dict get $c params] { lappend lines ".param $k=$v" }
+    set lines [list ".include $pdk/asap7/models/ngspice/7nm_[string toupper [param process]].pm" \
+        ".temp [param temp]" ".param vdd=[param vdd]"]
+    dict for {k v} [dict get $c params] { lappend lines ".param $k=[param $k]" }
     if {![llength $only]} { set only [cells] }
     foreach cell $only { lappend lines ".include [file join $root blocks $cell.sp]" }
     return $lines

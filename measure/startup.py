@@ -115,8 +115,10 @@ def measure(r, t_reg, t_ring):
     if not np.isfinite(final):
         final = float(np.mean(vreg[m_end]))
     settle, inside = settle_time(t, vreg, final, t_reg, t_ring)
+    unloaded = at_ring + remaining
+    settle_unloaded = settle_time(t, vreg, unloaded, t_reg, t_ring)[0]
     if not np.isfinite(remaining):
-        settle, inside = float("inf"), False
+        settle, inside, settle_unloaded = float("inf"), False, float("inf")
     after = t >= t_ring
     dip = float(np.max(np.abs(vreg[after] - final)) / final * 100.0)
 
@@ -134,6 +136,8 @@ def measure(r, t_reg, t_ring):
         "vreg_tail_after_ring_mv": remaining * 1e3,
         "vreg_settle_us": settle * 1e6,
         "vreg_err_at_ring_pct": abs(at_ring - final) / final * 100.0,
+        "vreg_unloaded_v": unloaded,
+        "vreg_settle_unloaded_us": settle_unloaded * 1e6,
         "vreg_dip_after_ring_pct": dip,
         "ring_first_edge_ns": first * 1e9,
         "ring_settled_period_ps": t_set * 1e12,

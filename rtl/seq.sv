@@ -97,7 +97,8 @@ module seq #(
     assign en_reg      = (state != OFF);
     assign en_ring     = (state == RING) || (state == CAL) || (state == TRIM) || (state == TRACK) || (state == FAIL);
     assign rstb        = en_ring && !(state == RING && timer < 12'd8);   // divider held for 8 cycles
-    assign preset      = (state == CAL) || (state == RING) || (state == FAIL);   // vctrl held at vpre
+    // preset from en_reg: vctrl follows vpre while the ladder starts, so the ring starts at vpre
+    assign preset      = (state == BIAS) || (state == CAL) || (state == RING) || (state == FAIL);
     assign en_loop     = (state == TRIM) || (state == TRACK);
     assign track       = (state == TRACK);
     assign calibrating = (state == CAL) || (state == TRIM);

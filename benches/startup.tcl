@@ -56,8 +56,10 @@ set tstop [expr {$t_ring + $window}]
 # (every node on vreg sits at 0 V, and the MOS capacitors' inner nodes then have no
 # conductance), so the blocks on VDD settle in their disabled state before en_reg. Its charge
 # tolerance is a hundredth of a logic node's charge, so that the step does not grow across an
-# inverter's switching (doc/failures/bias-startup.md); its output is interpolated on a coarse
-# grid. Run B starts from run A's last node voltages, held while the operating point of the
+# inverter's switching (doc/failures/bias-startup.md). It integrates by gear: as vreg rises
+# through 0.37 V at ss_hot the output buffers' level shifters flip, and trap, which carries
+# each capacitor's current into the next step, then fails at every step size. Its output is
+# interpolated on a coarse grid. Run B starts from run A's last node voltages, held while the operating point of the
 # devices' inner nodes is found, and steps at most 1.5 ps through en_ring, as the whole-IP
 # benches do.
 proc deck {name t0 t1 ic} {
@@ -66,7 +68,7 @@ proc deck {name t0 t1 ic} {
     lappend L {*}[fcpll::header $dir]
     lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
     if {$t0 == 0} {
-        lappend L ".options method=trap reltol=1e-4 rshunt=1e10 chgtol=1e-17 interp"
+        lappend L ".options method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-17 interp"
         lappend L "Vdd vdds 0 PWL(0 0 1n {vdd})"
     } else {
         lappend L ".options method=trap reltol=1e-4 rshunt=1e10"

@@ -50,6 +50,7 @@ set t_preset [expr {[dict get $seq PRESET_IN_BIAS] ? $t_reg : $t_ring}]
 set band [dict get $seq BAND]
 set window [expr {[info exists ::env(FCPLL_STARTUP_WINDOW)] ? $::env(FCPLL_STARTUP_WINDOW) : 12e-9}]
 set tstop [expr {$t_ring + $window}]
+set tmax_b [expr {[info exists ::env(FCPLL_STARTUP_TMAX)] ? $::env(FCPLL_STARTUP_TMAX) : 1.5e-12}]
 
 # Write one deck: the run from t0 to t1 of the start, every source's time shifted by t0.
 # Run A (t0 = 0) starts from 0 V and ramps VDD in 1 ns: the disabled IP has no operating point
@@ -63,7 +64,7 @@ set tstop [expr {$t_ring + $window}]
 # devices' inner nodes is found, and steps at most 1.5 ps through en_ring, as the whole-IP
 # benches do.
 proc deck {name t0 t1 ic} {
-    global dir band t_reg t_ring t_rstb t_loop t_preset tref
+    global dir band t_reg t_ring t_rstb t_loop t_preset tref tmax_b
     set L [list "* fcpll start-up bench, run $name: en_reg, en_ring with preset, band $band, N = 16"]
     lappend L {*}[fcpll::header $dir]
     lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
@@ -117,7 +118,7 @@ proc deck {name t0 t1 ic} {
         lappend L "tran [expr {$t1 / 250.0}] $t1 0 1n uic" "rusage time"
         lappend L "wrdata [file join $dir ${name}_all.txt] all"
     } else {
-        lappend L "tran 1p [expr {$t1 - $t0}] 0 1.5p" "rusage time"
+        lappend L "tran 1p [expr {$t1 - $t0}] 0 $tmax_b" "rusage time"
     }
     lappend L "wrdata [file join $dir $name.txt] [join $nodes]" ".endc"
     if {[llength $ic]} { lappend L ".ic [join $ic]" }

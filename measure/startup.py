@@ -12,6 +12,7 @@ SETTLED_CYCLES = 8      # the last periods of the run, averaged: the settled per
 FINAL_WINDOW = 2e-9     # vreg's final value and the latch check: the run's last 2 ns
 SWING_MIN = 0.5         # a stage's differential must swing this share of vreg, peak to peak
 STAGES = ("0", "1", "2", "3")
+TAIL_FLAT = 10e-6       # a change under 10 uV over the last spacing reads as settled
 
 
 def load(path):
@@ -67,7 +68,7 @@ def tail_remaining(t, v, t_end, spacing):
     taking the tail as geometric (an exponential settle); inf when it does not converge."""
     v0, v1, v2 = np.interp([t_end - 2 * spacing, t_end - spacing, t_end], t, v)
     d1, d2 = v1 - v0, v2 - v1
-    if abs(d2) < 1e-9:
+    if abs(d2) < TAIL_FLAT:
         return 0.0
     q = d2 / d1 if d1 != 0 else np.inf
     if not 0 <= q < 1:

@@ -141,3 +141,12 @@ def test_runs_joined():
     del b["v(xtop.n3)"]
     with pytest.raises(ValueError):
         startup.joined(a, b, t[cut])
+
+
+def test_flat_tail_with_noise_is_settled():
+    t = np.linspace(0, 4e-6, 4001)
+    v = 0.55 + 2e-6 * np.sin(2 * np.pi * t / 0.7e-6)
+    assert startup.tail_remaining(t, v, 4e-6, 1e-6) == 0.0
+    # a slow tail: 1 mV then 0.5 mV a microsecond leaves 0.5 mV still to go
+    v = 0.55 - 2e-3 * 0.5 ** (t / 1e-6)
+    assert startup.tail_remaining(t, v, 3e-6, 1e-6) == pytest.approx(0.25e-3 * 2 * 0.5, rel=0.01)

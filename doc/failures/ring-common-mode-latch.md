@@ -30,3 +30,55 @@ did not with another of the same values.
 Start such runs from the disabled ring (the enable clamps), as the regulator bench already
 does when that operating point fails. A ring that cannot latch needs common-mode feedback or
 cross pairs stronger than the main devices; neither was tried.
+
+## The start from en_ring (start-up bench)
+
+The start-up bench takes the whole IP from en_reg through en_ring, as the controller does
+(doc/failures/bias-startup.md has the runs' set-up). It checks each of the four stages over
+the run's last 2 ns: the stage's differential must swing at least half of vreg. A latched
+stage has none.
+
+No run reached the latch. Every start from en_ring oscillated from its first edge, at every
+corner and at both crossings (figures in the table below). Two things differ from what the
+benches assumed:
+
+1. **The disabled ring does not sit in its clamp pattern.** At the end of the regulator's
+   start (tt, 12.29 us, vreg 0.558 V, ring disabled, before the merge of the filtered head)
+   the nodes were p0 0.239, n0 0.152, p1 0.272, n1 0.133, p2 0.127, n2 0.271, p3 0.270 and
+   n3 0.127 V. The clamps would hold 0 and 0.558 V. With the filtered head (signoff sim,
+   ss_hot, on c6c06a2) every node sat high at en_ring: 0.45-0.56 V at vreg 0.584 V. With head and foot off, vtop and vbot
+   float, and the 2-fin rvt clamps only pull against the leakage of the 480 + 120 slvt fins
+   of each node's main and cross pairs and the 1872-fin loads. Stage 0 even has the polarity
+   opposite to the clamp pattern. The inversions around the loop are still odd, so the ring
+   starts.
+2. **While vreg rises (below about 0.42 V at tt), the disable does not hold.** The enable
+   buffer's and the switches' rvt devices have too little drive at that vreg, so the fixed
+   head conducts. vtop follows vreg and the nodes sit at 0.27-0.39 V, common-mode high, the
+   region of the latch. The regulator bench's operating point lands in the same region. When
+   vreg rises further, the head turns off and the nodes fall to the leakage state above.
+
+So no start from en_ring reached the latch here. But the state that the ring starts from is
+set by leakage, not by its clamps. The latch itself is unchanged, and an operating point
+with the ring enabled still lands in it. The regulator bench (signoff sim, tt, on e8c46e0,
+the old ring) landed in it at seed 17, with p0 = n0 = p2 = n2 = 0.322 V,
+p1 = n1 = p3 = n3 = 0.089 V and vtop 0.345 V, and stopped.
+
+## Change the ring needs (not made here)
+
+These changes belong to the ring's netlist (blocks/ring.sp):
+
+- **Hold the disabled state by design.** A clamp NMOS from vtop to vss and a clamp PMOS from
+  vbot to vreg, gated like the foot (enr low: on), put the main pairs' sources at the
+  opposite rails while the ring is disabled. Every stage is then off and cannot conduct,
+  and the 2-fin node clamps set p0 = p2 = n1 = n3 = 0 and p1 = p3 = n0 = n2 = vreg against
+  junction leakage only. Size each clamp for the heads' off leakage at ff_cold, 100 C, and
+  check the ring's running frequency for the extra capacitance on vtop and vbot.
+- **Make the enable hold at low vreg.** The enable buffer's first stage and the switches
+  Nzh, Nzhf, Nzq, Nzd and Nzco are rvt. Below about 0.42 V of vreg they cannot hold the
+  heads off. lvt or slvt devices there, or a head switch from VDD (the ldo's own en),
+  keep the heads off while vreg rises.
+- **Exclude the latch by common-mode feedback.** The latched state has each stage's two
+  outputs equal. A common-mode sense on each stage (two small resistors or MOS devices
+  from p_k and n_k to a node that drives a shared tail correction) would exclude it. So
+  would cross pairs stronger than the main devices, which costs frequency. Neither was
+  simulated here.

@@ -50,10 +50,10 @@ behavioural: | build
 # temperature or supply overridden. Slow and cold, band 16 runs near 1.5 GHz, so its window
 # is 16 ns to hold the 20 periods that the measurement needs.
 startup-crossings: | build
-	SIGNOFF_DIR=build/startup/ss_0C FCPLL_CORNER=ss_hot SIGNOFF_TEMP=0 FCPLL_STARTUP_WINDOW=16e-9 \
-		tclsh benches/startup.tcl | tee build/startup-ss_0C.txt
-	SIGNOFF_DIR=build/startup/ff_100C_0v665 FCPLL_CORNER=ff_cold SIGNOFF_TEMP=100 SIGNOFF_VDD=0.665 \
-		tclsh benches/startup.tcl | tee build/startup-ff_100C_0v665.txt
+	bash -o pipefail -c 'SIGNOFF_DIR=build/startup/ss_0C FCPLL_CORNER=ss_hot SIGNOFF_TEMP=0 \
+		FCPLL_STARTUP_WINDOW=16e-9 tclsh benches/startup.tcl | tee build/startup-ss_0C.txt'
+	bash -o pipefail -c 'SIGNOFF_DIR=build/startup/ff_100C_0v665 FCPLL_CORNER=ff_cold SIGNOFF_TEMP=100 \
+		SIGNOFF_VDD=0.665 tclsh benches/startup.tcl | tee build/startup-ff_100C_0v665.txt'
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

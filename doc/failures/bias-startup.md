@@ -46,3 +46,17 @@ tolerance is needed as well.
 
 The bias bench (signoff sim, tt, Ncp1 512 fins) gives vref_drift 0.121 % (0.12 % before).
 It is a DC sweep, so the capacitor does not enter it.
+
+## Runs after the fix
+
+- The start-up bench starts the bias block from en_reg inside the whole IP (20 ps edge through
+  50 ohm, gear, chgtol 1e-17). With this netlist it ran through at tt, ss_hot and ff_cold
+  (signoff sim, tt on c6c06a2, ss_hot and ff_cold on d0b09bf) and at both crossings.
+- Regulator bench (signoff sim, tt, on e8c46e0, before the filtered ring): the runs that
+  completed read as before. The nominal ripple run read 39.15 dB (38.6 dB in the README's
+  run of 6eb9f5f), seeds 11-16 read 38.83-39.86 dB, and vreg - vref was -4.0 to +1.5 mV.
+  Seed 17's operating point with the ring enabled then landed in the ring's common-mode
+  latch (p0 = n0 = 0.322 V), so the bench stopped with "ring does not oscillate" and gave
+  no figure (doc/failures/ring-common-mode-latch.md). Whether a seed lands there depends on
+  Newton's path, which any change to the chain's netlists moves. The regulator bench was
+  not run on the merged tree.

@@ -39,8 +39,17 @@ the run's last 2 ns: the stage's differential must swing at least half of vreg. 
 stage has none.
 
 No run reached the latch. Every start from en_ring oscillated from its first edge, at every
-corner and at both crossings (figures in the table below). Two things differ from what the
-benches assumed:
+corner and at both crossings:
+
+| run (start-up bench, schematic) | first edge (ns) | period error, cycles 5-12 (%) | stages latched |
+|---|---|---|---|
+| tt, signoff sim on c6c06a2 | 0.66 | 0.83 | 0 |
+| ss_hot, signoff sim on d0b09bf | 0.71 | 1.24 | 0 |
+| ff_cold, signoff sim on d0b09bf | 0.60 | 0.55 | 0 |
+| ss, 0 C, by hand on d0b09bf (16 ns window) | 1.04 | 0.80 | 0 |
+| ff, 100 C, 0.665 V, by hand on d0b09bf | 0.43 | 1.30 | 0 |
+
+Two things differ from what the benches assumed:
 
 1. **The disabled ring does not sit in its clamp pattern.** At the end of the regulator's
    start (tt, 12.29 us, vreg 0.558 V, ring disabled, before the merge of the filtered head)

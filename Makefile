@@ -8,13 +8,14 @@
 #                    settling run for each corner:vctrl pair in WINDOW_ENDS; the figures go to
 #                    build/window-ends-CORNER-V.txt (about 10-20 core-minutes a pair)
 #   make mutations   each deliberate test bug of tests/mutations/ on a copy: the model's tests must fail
+#   make startup-crossings  the start-up bench at slow devices, 0 C and fast devices, 100 C, 0.665 V
 #   make clean
 
 CORNER ?= tt
 PYTHON ?= python3
 export FCPLL_CORNER := $(CORNER)
 
-.PHONY: all tuning loop plots test unit signoff behavioural cases window-ends mutations clean
+.PHONY: all tuning loop plots test unit signoff behavioural cases window-ends mutations startup-crossings clean
 
 all: plots
 
@@ -59,6 +60,15 @@ window-ends: | build
 	  FCPLL_CORNER=$$c tclsh benches/loop.tcl window-end $$v > build/window-ends-$$c-$$v.txt || exit 1; \
 	  grep '^we_' build/window-ends-$$c-$$v.txt; \
 	done
+
+# Run the crossings outside signoff's corners: the corner's process and passives with its
+# temperature or supply overridden. Slow and cold, band 16 runs near 1.5 GHz, so its window
+# is 16 ns to hold the 20 periods that the measurement needs.
+startup-crossings: | build
+	bash -o pipefail -c 'SIGNOFF_DIR=build/startup/ss_0C FCPLL_CORNER=ss_hot SIGNOFF_TEMP=0 \
+		FCPLL_STARTUP_WINDOW=16e-9 tclsh benches/startup.tcl | tee build/startup-ss_0C.txt'
+	bash -o pipefail -c 'SIGNOFF_DIR=build/startup/ff_100C_0v665 FCPLL_CORNER=ff_cold SIGNOFF_TEMP=100 \
+		SIGNOFF_VDD=0.665 tclsh benches/startup.tcl | tee build/startup-ff_100C_0v665.txt'
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

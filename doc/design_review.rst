@@ -152,6 +152,69 @@ Review of the first loop
      - Every bench's cost in the README; the whole CI within 45 min on 8 cores; the settling run's cost cut at its cause.
      - The settling run's time step is paced by breakpoints about the edges a behavioural run predicts: 8.0 core-minutes at tt against 18.4; the loop bench 24.6 core-minutes at tt (36.4 before), 31.95 at ff_cold where it falls back to the 2 ps cap. The aim of about 15 a corner and the whole CI in 45 minutes are not met (pending, loop_cost).
 
+Review of the corners
+---------------------
+
+Held on the design at the close of the corners, by reading its netlists, benches, model and
+tests, by short runs of its own blocks and by mutating copies of the measurement and model code.
+The runs named below are `signoff sim` runs of this round's branches, each on the schematic;
+the clean-clone CI of this round is in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - shown by, and result
+   * - R17
+     - The ring's fixed head was a 90x unfiltered copy of a 20-30 uA reference: 0.42 nA/sqrt(Hz) from 1 to 100 MHz on 2.02 mA at ss_hot, about 6.8 ps rms from that source alone.
+     - high
+     - The fixed head's gate filtered (400 kohm, 20 pF to vreg, 8 us), bypassed with a start drive for about 70 ns after enable; the start-up share Nps only during the start; Nhc 916 fins and the fixed head 2944 for the same Kvco.
+     - Head-noise run of the model bench: 0.071-0.076 nA/sqrt(Hz) at 1 MHz and 0.022 at 10 MHz (5.4-6.1 and 17-20 times lower). random_jitter 1.33 / 1.47 / 1.14 ps at tt / ss_hot / ff_cold (model, an estimate), met; the 3 ps stretch is met too. Tuning bench: range and 10 % overlap hold at 0 and 100 C, range_high 4.522 GHz at ss_hot, 0 C (thin).
+   * - R18
+     - The bias noise was read through the eight nodes' impulse sensitivity, about 6-7 dB low.
+     - high
+     - The heads as FM: the heads' .noise at the running top rail times df/dI from a current step into it, in the model bench's own run; the stages' node noise with the top rail held.
+     - Model bench: df/dI 8.75e11 / 8.94e11 / 8.70e11 Hz/A, the heads' share 0.67 / 0.75 / 0.62 ps and the stages' 1.06 / 1.18 / 0.87 ps (tt / ss_hot / ff_cold); known-answer test of a known FM source.
+   * - R19
+     - The ring's noise was not referred to each N's frequency, so the worst N was misplaced.
+     - medium
+     - Ring and supply gain referred to N fref by (N fref / f_isf)^2, printed per N; the worst N reported.
+     - Model bench: worst N = 18 at every corner (tt 1.28 / 1.29 / 1.32 / 1.33 ps at N = 12 / 14 / 16 / 18); unit tests of the referral and the worst N in both orders.
+   * - R20
+     - Nine mutations of a copy passed all model tests; pytest.approx's default absolute tolerance of 1e-12 passed every comparison of noise densities and times whatever their value.
+     - high
+     - Known-answer tests for each source's shaping and size, the mean Icp, the delay term and the worst N, with no absolute tolerance; twelve deliberate test bugs in tests/mutations.
+     - `make mutations`: all twelve caught before the merge of the new ring (not rerun after it).
+   * - R21
+     - The quadrature figure was the mean + 3 std of each seed's absolute worst (about 2.6 sigma), and seeds restarted from saved node voltages.
+     - high
+     - abs(mean) + 3 std of each spacing's signed error at each frequency, worst printed; seeds set by alter in one settled run a frequency; vreg from the bench's own regulator curve.
+     - Quadrature bench: 1.74 / 1.72 / 1.73 deg at tt / ss_hot / ff_cold, met (worst at 4.5 GHz; duty 49.1-51.2 %); tests across spacings and frequencies in both orders.
+   * - R22
+     - Benches read figures that other runs made: the supply bench's loop factor from a committed copy, the spur bench's typed vreg and band; the supply window sat in the start's settling tail; the regulator ran nominal only.
+     - high
+     - The supply bench measures Icp, Kvco, C(vctrl) and the filter at its lock point, runs the regulator's worst seed and fits three tone cycles after a drift check; the spur bench finds its own vreg and band; model/corners removed.
+     - Supply bench at ss_hot before the new ring: 1.402 ps pp (Icp 73.6 uA, Kvco 1.237 GHz/V, 1/(1+G) 1.108, worst seed 12). Spur bench at tt: -87.94 dBc, 2.21 ps. The other corners on the new ring are from this round's CI (README).
+   * - R23
+     - Start-up was never benched; the bias block's start aborted in ngspice.
+     - high
+     - A start-up bench from en_reg with the sequencer's waits; the bias block's amplifier 1 compensated (512-fin MOS capacitor) so its start no longer rings near 15 GHz; preset from en_reg.
+     - Start-up bench: the ring starts at every corner and at both crossings with no latched stage, but startup_ok is 0 everywhere: vreg steps 1.4-3.7 % when the ring's load arrives at en_ring (pending, startup_ok).
+   * - R24
+     - The tuning bench read its third period after a start, inside the ring's start drift.
+     - medium
+     - The band holding 4 GHz run settled at 0.25, 0.35 and 0.45 V; the third periods' chord-gain error printed as kvco_reading_error_pct; kvco_ratio from settled runs above 2 %.
+     - Tuning bench: kvco_reading_error_pct 0.58-1.37 % over the corners and temperatures, so kvco_ratio (1.02-1.08) stands on the third periods.
+   * - R25
+     - The ring's edges were not symmetric (rise 26.0 ps, fall 20.6 ps on p0 at tt), so Gamma_dc was not small.
+     - medium
+     - Main pairs of P 580 and N 400 fins balanced the edges in a development deck (22.4 / 22.1 ps at tt) but were not merged, since the model bench had not run on them and range_high at ss_hot is thin.
+     - Model bench on the merged ring: rise 26.6 / 27.4 / 25.3 ps, fall 21.2 / 23.6 / 18.9 ps, gamma_dc_ratio 0.57 / 0.44 / 0.51 (tt / ss_hot / ff_cold); not met (pending, ring_edge_symmetry).
+
 Ports of the top level
 ----------------------
 

@@ -83,8 +83,9 @@ gives random jitter.
 The loop bench uses the two runs that the specification allows when a whole transistor settle
 would take over 30 minutes a corner (measured at about 84 s of CPU a reference cycle on
 transistors, so about 3.2 hours a corner): the settling run with behavioural ring and dividers
-fitted at the corner, and ten reference cycles of the whole IP on transistors at N = 16 and 18,
-started in lock, which show the right count and a correction of the right sign. The settling
+fitted at the corner, and 6.3 reference cycles of the whole IP on transistors at each of N = 16
+and 18, started in lock, which show the right count and a correction of the right sign (the
+specification asks ten: pending, inlock_cycles). The settling
 run loads vctrl with the ring's control capacitance measured at the corner. After lock it steps
 the reference 30 ps earlier and compares fb - ref with the model's linear response
 (model/step.py) with the corner's measured Icp, Kvco, Td and C(vctrl): `step_error_pct` is the
@@ -98,14 +99,20 @@ largest gap between the two responses over the run after the step, in per cent o
   tests of the measurement code and the model, then `signoff run signoff/fcpll.toml`, then it
   prints signoff/pending. It fails on SIGNOFF FAIL.
 
-Longer or partial jobs: `make behavioural` (the loop closed on behavioural blocks, then with the
-pump, detector, bias and ladder swapped in for their transistors one at a time), `make cases`
-(rewrites tests/cases/). The block benches benches/pump.tcl and benches/divider.tcl
-characterise the detector, pump, dividers and buffers (`FCPLL_CORNER=tt tclsh
-benches/pump.tcl`); `FCPLL_CORNER=tt tclsh benches/isf.tcl` runs the ring's impulse
-sensitivity alone; `tclsh flow/flow.tcl` takes the controller through the stock ASAP7 flow of
-OpenROAD-flow-scripts ($FLOW_HOME) and `$PYTHON_EXE flow/layout_png.py` draws
-doc/plots/controller_layout.png from its result.
+Longer or partial jobs:
+
+| command | what it does |
+|---|---|
+| `make behavioural` | the loop closed on behavioural blocks, then with the pump, detector, bias and ladder swapped in for their transistors one at a time |
+| `make window-ends` | the loop's settling run locked near each end of the vctrl window (0.45 V at ss_hot, 0.25 V at ff_cold; about 15 core-minutes a pair) |
+| `make startup-crossings` | the start-up bench at slow devices and 0 C, and at fast devices, 100 C and 0.665 V |
+| `make mutations` | each deliberate test bug of tests/mutations/ applied to a copy of the tree; the model's unit tests must fail on every one |
+| `make cases` | rewrites tests/cases/ from their generators |
+| `FCPLL_CORNER=tt tclsh benches/headnoise.tcl` | the ring's heads alone under `.noise` at their running rail: each head's current noise at 10 kHz, 1 MHz and 10 MHz and each device's share |
+| `FCPLL_CORNER=tt tclsh benches/isf.tcl` | the ring's impulse sensitivity alone |
+| `FCPLL_CORNER=tt tclsh benches/pump.tcl` | detector, pump and window comparators (`icp` alone is signoff's pump bench) |
+| `FCPLL_CORNER=tt tclsh benches/divider.tcl` | dividers and buffers |
+| `tclsh flow/flow.tcl` | the controller through the stock ASAP7 flow of OpenROAD-flow-scripts ($FLOW_HOME); `$PYTHON_EXE flow/layout_png.py` then draws doc/plots/controller_layout.png |
 
 ## Sign-off
 
@@ -119,37 +126,33 @@ built yet, which CI prints.
 ## Cost
 
 Core-minutes per corner (ngspice CPU seconds summed, one thread a run), each bench run with
-`signoff sim` on a loaded 8-core machine this round:
+`signoff sim` on the branches of this round, one ngspice at a time on a loaded 8-core machine:
 
 | bench | core-minutes per corner | what the time goes to |
 |---|---|---|
-| tuning | 2.9-5.7 per corner and temperature (two temperatures a corner) | one operating point a band; 0.20 and 0.50 V in all 32 bands, 0.25, 0.35 and 0.45 V in the bands that hold 3.0-4.5 GHz, one trim run; each run to just past its fourth rising edge at a 3-6 ps step |
-| loop | 21.2 (tt), 26.8 (ss_hot), 30.3 (ff_cold, 2 ps fallback) | settling run 7.3 / 13.7 / 15.8, in-lock runs 7.5-9.5, oscillator runs about 5, failed operating points 1.6 (tt) |
-| model | 5.9-8.3 | kicked transients 62-67 s each, the pump 84 s, band scan, gain runs at 2.5 ps (1.5 ps at ff_cold) |
-| quadrature | <= 3 deg | 2.70 deg (ss_hot); 1.91 tt, 1.39 ff_cold | ss_hot | schematic, 30 seeds | met | quadrature bench, clean-clone CI of 23a4a98 |
-| supply | 8.1-9.6 | coarse run of three bands, curve run, one 30 ns open-loop ripple run |
-| regulator | 3.1-5.5 | eleven ripple runs and a line run at a 7.5 ps largest step |
-| spur | 7.0-7.3 | charge balance, spur and the 30-seed loop at three vctrl points |
+| tuning | 5.0-7.6 per corner and temperature (two temperatures a corner, 35.9 for the six) | one operating point a band from two of the chain's; 0.20 and 0.50 V in all 32 bands, 0.25, 0.35 and 0.45 V in the bands that hold 3.0-4.5 GHz, settled runs of the band holding 4 GHz (0.40-0.45), one trim run; a 4 ps largest step set by the buffers' supply nodes |
+| loop | 20.1 (tt), 21.6 (ss_hot), 27.8 (ff_cold, before the new ring) | oscillator runs 3.4-4.0, settling run 6.1 / 9.3 paced with KLU / 13.7 (ff_cold, the 2 ps run with KLU), in-lock runs 8.8-10.0 |
+| model | 8.6 (tt), 11.4 (ss_hot), 10.4 (ff_cold) | the pump run 130 s, three kicked transients 77-83 s each, df/dI 19 s, the heads' noise 0.6-0.9 core-minutes, band scan and gain runs |
+| quadrature | 12.0 (tt), 11.5 (ss_hot), 11.0 (ff_cold) | the regulator's curve, two search runs a frequency, one settled run a frequency with 30 seeds set by alter, each to its own tail and three measured cycles |
+| supply | 19.1 (ss_hot, before the new ring); 15.0 at tt for a 5 ns settling trial | the band scan, ten AC runs of the regulator's seeds, the lock point's copies, the pump run, and a 90 ns ripple run of the whole IP (30 ns of settling and three 50 MHz cycles) at about 10 s of CPU a ns |
+| regulator | 5.2 (tt) | eleven ripple runs and a line run at a 7.5 ps largest step |
+| spur | 8.7 (tt) | the regulator's operating point, a band scan (28 s), charge balance, spur and the 30-seed loop at three vctrl points |
+| startup | 4.1-4.6 | run A (the regulator's start with the ring off, 95-117 s) and run B (en_ring at the 1.5 ps step, 112-161 s) |
+| pump | about 1.1 | three pumps on their own bias blocks at 0.25, 0.35 and 0.45 V |
+| bank | 0.17-0.29 | the chain's operating point and 32 AC runs of the bank |
 | bias | under 0.1 | five operating points |
 | flow | 6.1 (once) | detailed route 3.5 |
 | logic, reset | 0.7 and 0.01 (once) | cocotb and the plant in Python |
 
-The planted faults rerun their benches: sdc_units the flow (about 8.4 core-minutes),
-bandsearch_sign the logic bench, pump_mirror_half the model bench (about 6-8.5 a corner),
-bank_bit_swap the tuning bench (about 8.5 a corner at tt), measure_swapped_edge and measure_gamma the
-unit tests. signoff runs each fault's benches one at a time, so the bank fault's six tuning
-runs take about 25 minutes in a row. Summed from this round's signoff sim runs, CI asks about
-280 core-minutes (about 220 for the benches, 55 for the faults): over the 45 minutes asked on
-8 cores and about two and a half hours on 2 cores (pending, loop_cost).
-
-The whole CI: the clean-clone CI of commit 4a2db0e took 3480 s (58 min) on 8 cores. The
-clean-clone CI of commit b12f252 spent 2563 s (43 min) in its spec check alone, which ended
-ERROR (15 of 29 rows passed; every whole-ring transient at ff_cold stopped, traced to the
-buffers' doubled output stage, undone after it); its planted faults were still running at
-50 minutes, the bank fault rerunning the whole tuning bench at every corner, and the CI run
-timed out at 7200 s. The clean-clone CI of commit 23a4a98
-took about 62 minutes on 8 cores: 2093 s in its spec check (26 of 29 rows passed, the bias and
-regulator benches stopped at tt) and 1572 s in its planted faults, all six caught.
+The planted faults rerun their rows: sdc_units the flow (about 8.4 core-minutes),
+bandsearch_sign the logic bench, pump_mirror_half the model bench's loop-gain runs alone at tt
+(`tclsh benches/model.tcl -loop`, about 3 core-minutes, in place of the whole model bench at
+three corners), bank_bit_swap the bank bench (about 0.8 for its three corners, in place of six
+tuning runs), measure_swapped_edge and measure_gamma the unit tests. Summed from these runs, CI
+asks about 290 core-minutes for its benches and about 14 for its faults: over the 200
+core-minutes aimed at, so a 2-core machine would need about two and a half hours (pending,
+loop_cost). The supply bench's honest loop and settled window cost about 10 core-minutes a
+corner more than its old run.
 
 ## Layout of the repository
 

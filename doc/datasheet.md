@@ -77,10 +77,13 @@ with lock and cal_fail outputs.
 
 ## Start-up and calibration
 
-1. **Bias** (3072 reference cycles, 12.3 us): en_reg rises; the bias block, ladder and regulator
-   settle (vreg settles behind its filtered reference in about 6 us at tt and 9 us at ss_hot).
-2. **Ring** (64 cycles): en_ring rises with vctrl preset to vpre; the dividers are held in
-   reset for the first 8.
+1. **Bias** (3072 reference cycles, 12.3 us): en_reg and preset rise; the bias block, ladder and
+   regulator settle, and vctrl follows vpre as the ladder starts. The start-up bench puts vreg
+   within 1 % of its unloaded value 5.6 us after en_reg at tt and 8.4 us at ss_hot (schematic).
+2. **Ring** (64 cycles): en_ring rises with vctrl at vpre; the dividers are held in reset for
+   the first 8. The ring's first edge comes 0.4-1.0 ns after en_ring, and for about 70 ns its
+   fixed head's gate filter is bypassed, so the ring starts on frequency. vreg then steps down
+   1.4-3.7 % as the ring's load arrives, and the ring's period follows it over a few ns.
 3. **Band search**: a binary search of the 32 bands at vpre, counting fb over 1024 reference
    cycles a probe after 64 cycles of settling, then the nearer of the two neighbours.
 4. **Trim**, only when the target lies beyond band 0 or band 31: the loop closes at the limit

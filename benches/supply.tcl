@@ -83,7 +83,7 @@ fcpll::write $top $text
 # seed's regulator, the ring enabled at its metastable point, where it draws about its running
 # current); vctrl read where the piecewise-linear curve gives 4.0 GHz, Kvco the slope there.
 # Where the band does not reach it, the next band toward 4.0 GHz, as the controller's
-# re-centring would.
+# re-centring would, until one does.
 proc lock_on {fs} {
     global levels target
     foreach v1 [lrange $levels 0 end-1] v2 [lrange $levels 1 end] f1 [lrange $fs 0 end-1] f2 [lrange $fs 1 end] {
@@ -98,17 +98,24 @@ set vreg_op [lindex [split [lsearch -inline -glob $start vreg=*] =] 1]
 set curve [fcpll::supply_freqs $ringdir [lmap v $levels { list $band $v }] $vreg_op $ops curve]
 puts stderr "supply: band $band on vreg [format %.4f $vreg_op] V: [join [lmap v $levels f $curve {format {%.3f V %.4f GHz} $v [expr {$f / 1e9}]}] {, }]"
 set lock [lock_on $curve]
-if {$lock eq {}} {
-    set next [expr {[lindex $curve end] < $target ? $band - 1 : $band + 1}]
-    if {$next < 0 || $next > 31} { fail 5 "band $band does not reach 4.0 GHz and has no neighbour toward it" }
+
+# Walk toward 4.0 GHz one band at a time while the curve misses it on the same side (the band
+# scan's short runs can read a few bands off the lock point's copies on the whole IP's vreg)
+set side [expr {[lindex $curve end] < $target ? -1 : 1}]
+set walked 0
+while {$lock eq {}} {
+    set now [expr {[lindex $curve end] < $target ? -1 : 1}]
+    if {$now != $side} { fail 5 "no band reaches 4.0 GHz over vctrl [lindex $levels 0]-[lindex $levels end] V between band $band and its neighbour" }
+    set next [expr {$band + $side}]
+    if {$next < 0 || $next > 31 || [incr walked] > 8} { fail 5 "band $band does not reach 4.0 GHz and the walk toward it ends there" }
     puts stderr "supply: band $band does not reach 4.0 GHz over vctrl [lindex $levels 0]-[lindex $levels end] V; band $next is run"
     set band $next
     if {![dict exists $ops $band]} { dict set ops $band [fcpll::isf_op $ringdir $band $vpre] }
     set start [fcpll::supply_op $dir $top $includes $band $trim $vpre]
     set vreg_op [lindex [split [lsearch -inline -glob $start vreg=*] =] 1]
-    set curve [fcpll::supply_freqs $ringdir [lmap v $levels { list $band $v }] $vreg_op $ops curve2]
+    set curve [fcpll::supply_freqs $ringdir [lmap v $levels { list $band $v }] $vreg_op $ops curve$walked]
+    puts stderr "supply: band $band on vreg [format %.4f $vreg_op] V: [join [lmap v $levels f $curve {format {%.3f V %.4f GHz} $v [expr {$f / 1e9}]}] {, }]"
     set lock [lock_on $curve]
-    if {$lock eq {}} { fail 5 "band $band does not reach 4.0 GHz over vctrl [lindex $levels 0]-[lindex $levels end] V" }
 }
 lassign $lock vlock kvco
 set vlock [format %.4f $vlock]

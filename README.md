@@ -9,7 +9,9 @@ ring runs on a quiet regulated supply (vreg, about 0.55 V) whose regulator cance
 device's ripple through a feed-forward transconductor taken from a replica of the pass device;
 the ring's current comes from PMOS current-source heads, one fixed and one set by a degenerated
 vctrl transconductor, so its gain holds within 1.1:1 over the window, and a 5-bit band bank of
-ideal capacitors sets the range.
+ideal capacitors sets the range. The fixed head's gate sits behind an 8 us RC filter, bypassed
+for about 70 ns after enable, so the noise of the ring's own current reference does not reach
+its frequency.
 It is a pre-layout design on the ASAP7 predictive FinFET models: every analog block is a
 hand-written transistor netlist (blocks/), simulated in ngspice as schematic.
 
@@ -38,43 +40,58 @@ Every row of the specification's locked table and the project's own rows. "Schem
 come from transistor netlists simulated in ngspice (pre-layout); "model" figures from the
 phase-domain model (model/) fitted at the corner by the model bench. Status "pending" means the
 row stands in signoff/pending with its reason. The figures come from the clean-clone CI of
-commit 23a4a98 (`.ci/run`, 8 cores, empty HOME), unless the run column names another run. That
-CI ended SIGNOFF FAIL: the bias and regulator benches stopped at tt while finding their
-operating points. Commit 6eb9f5f mends their starts (doc/failures/regulator-chain-op.md). Only
+commit f8ff97f (`.ci/run`, 8 cores, empty HOME, 3651 s in its spec check), unless the run
+column names another run. That CI ended SIGNOFF FAIL on two benches whose 20-minute time-outs
+were too short on the loaded machine: the quadrature bench at tt and ff_cold, and the supply
+bench, whose runs were stopped once they could not finish in time. Commit 5e43d4d gives them
+60 and 90 minutes. The supply bench, run by `signoff sim` beside that CI (time-out 60 minutes), stops at its own drift
+check at tt and ss_hot, so supply_jitter stands in signoff/pending as not measured. Only
 SIGNOFF PASS is signed off.
 
 | row | limit | figure (worst, others) | corner | source | status | run |
 |---|---|---|---|---|---|---|
-| range_low | <= 3.0 GHz | 2.06 GHz (ff_cold, 100 C); 1.03 at best | ff_cold | schematic | met | tuning bench, clean-clone CI of 23a4a98 |
-| range_high | >= 4.5 GHz | 4.56 GHz (ss_hot, 0 C; a thin margin); 5.84 at best | ss_hot | schematic | met | tuning bench, clean-clone CI of 23a4a98 |
-| band_overlap | >= 10 % | 20.1 % (ss_hot, 100 C); 54.9 at best | ss_hot | schematic | met | tuning bench, clean-clone CI of 23a4a98 |
-| band_step (project row) | <= 0.15 V | 0.241 V (ss_hot, 100 C); 0.137 at best (ff_cold) | ss_hot | schematic | pending | tuning bench, clean-clone CI of 23a4a98 |
-| kvco_ratio (project row) | <= 1.5 | 1.08 (ff_cold, 100 C); 1.02 at best | ff_cold | schematic | met | tuning bench, clean-clone CI of 23a4a98 |
-| vref_drift (project row) | <= 1 % | 0.12 % at tt (bias bench by signoff sim on 6eb9f5f, its 1e10 shunt start); 0.07 and 0.06 at ss_hot and ff_cold in the CI of 23a4a98 | tt | schematic | met at ss_hot and ff_cold in the CI of 23a4a98, where tt stopped (doc/failures/regulator-chain-op.md) | bias bench |
-| ref_spur | <= -35 dBc | -82.3 dBc (ff_cold); -93.2 ss_hot, -87.9 tt | ff_cold | schematic | met | spur bench, worst of vctrl 0.25, 0.35, 0.45 V, clean-clone CI of 23a4a98 |
-| static_phase_error_mismatch | <= 15 ps at 3 sigma | 5.06 ps (ff_cold); 2.21 tt | ff_cold | schematic, 30 seeds | met | spur bench, clean-clone CI of 23a4a98 |
-| supply_jitter | <= 4 ps pp | 3.22 ps (ff_cold); 1.68 tt, 2.78 ss_hot | ff_cold | schematic, open loop times the model's worst 1/(1+G) | met | supply bench, clean-clone CI of 23a4a98 (its figure depends on the settling before its window: pending quadrature_restart) |
-| quadrature | <= 3 deg | 2.70 deg (ss_hot); 1.91 tt, 1.39 ff_cold | ss_hot | schematic, 30 seeds | met | quadrature bench, clean-clone CI of 23a4a98 |
-| static_phase_error | <= 15 ps | 4.05 ps (ss_hot); 2.05 tt, 1.05 ff_cold | ss_hot | schematic | met | loop bench, clean-clone CI of 23a4a98 |
-| phase_margin | >= 55 deg | 58.1 deg (ss_hot); 59.3 tt, 58.7 ff_cold | ss_hot | model | met | model bench, clean-clone CI of 23a4a98 |
-| loop_bandwidth | 6-15 MHz | 7.12-10.34 MHz ss_hot; 8.83-10.89 tt, 9.17-11.61 ff_cold | ss_hot | model | met (stretch 8-12 missed at ss_hot) | model bench, clean-clone CI of 23a4a98 |
-| random_jitter | <= 4 ps rms | 4.82 ps (ss_hot); 3.55 tt, 3.01 ff_cold; an estimate | ss_hot | model | pending | model bench, clean-clone CI of 23a4a98 |
-| isf_charge_agreement | <= 10 % | 1.15 % (ff_cold); 0.16 at best | ff_cold | schematic | met | model bench, clean-clone CI of 23a4a98 |
-| vco_fom_claim | >= -153 dB | -150.2 dB used (ff_cold); -147.7 ss_hot | ff_cold | model | met | model bench, clean-clone CI of 23a4a98 |
-| power | <= 20 mW | 3.27 mW | tt | schematic | met | loop bench, N = 18 in-lock run, clean-clone CI of 23a4a98 |
-| lock_typical, lock_corners | >= 1 | 1 at tt (225 ns), ss_hot (369 ns) and ff_cold (169 ns) | all | schematic | met | loop bench, clean-clone CI of 23a4a98 |
-| model_agreement | <= 20 % | 13.4 % (ff_cold); 11.0 tt, 12.9 ss_hot | ff_cold | model against schematic | met | loop bench, 30 ps step, clean-clone CI of 23a4a98 |
-| logic_bench, logic_cal_fail | 0, >= 1 | 0, 1 | no corner | cocotb on Icarus around model/plant.py | met | logic bench on the measured curves of all three corners, clean-clone CI of 23a4a98 |
+| range_low | <= 3.0 GHz | 1.99 GHz (ff_cold, 100 C); 1.01 at best | ff_cold | schematic | met | tuning bench |
+| range_high | >= 4.5 GHz | 4.522 GHz (ss_hot, 0 C; a thin margin); 5.71 at best | ss_hot | schematic | met | tuning bench |
+| band_overlap | >= 10 % | 21.7 % (ss_hot, 100 C); 58.6 at best | ss_hot | schematic | met | tuning bench |
+| band_step (project row) | <= 0.15 V | 0.237 V (ss_hot, 100 C); 0.126 at best (ff_cold, 0 C) | ss_hot | schematic | pending | tuning bench |
+| kvco_ratio (project row) | <= 1.5 | 1.077 (ff_cold, 100 C); 1.024 at best | ff_cold | schematic | met | tuning bench; the third periods read within 0.57-1.37 % of settled runs (kvco_reading_error_pct) |
+| bank_step (project row) | >= 0.5 | 0.881 (ff_cold); 0.945 tt, 0.972 ss_hot | ff_cold | schematic | met | bank bench |
+| vref_drift (project row) | <= 1 % | 0.121 % (tt); 0.062 ss_hot, 0.066 ff_cold | tt | schematic | met | bias bench |
+| ref_spur | <= -35 dBc | -81.2 dBc (ff_cold); -92.5 ss_hot, -87.6 tt | ff_cold | schematic | met | spur bench, worst of vctrl 0.25, 0.35, 0.45 V, on its own vreg and band |
+| static_phase_error_mismatch | <= 15 ps at 3 sigma | 5.06 ps (ff_cold); 4.43 ss_hot, 2.21 tt | ff_cold | schematic, 30 seeds | met | spur bench |
+| supply_jitter | <= 4 ps pp | not measured: the bench's drift check stops at tt (the tone's cycles 50.9 % apart) and ss_hot (23.3 %); 1.402 ps at ss_hot before the head filter (10fa652) | tt | schematic, open loop times 1/(1+G) of the loop the bench measures | pending | supply bench, signoff sim on the tree after f8ff97f |
+| quadrature | <= 3 deg | 1.74 deg (tt, ck180 to ck270 at 4.5 GHz); 1.72 ss_hot, 1.73 ff_cold; duty 49.1-51.2 % | tt | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench: ss_hot in the CI of f8ff97f; tt and ff_cold by signoff sim on the quadrature branch (a621253 read with 54635ce, and 54635ce), since in that CI they overran the bench's 20-minute time-out (now 60) |
+| pump_mismatch (project row) | <= 10 % | 6.79 % (ss_hot, 0.45 V); 5.80 ff_cold (0.25 V), 4.35 tt | ss_hot | schematic | met | pump bench, at vctrl 0.25 and 0.45 V |
+| static_phase_error | <= 15 ps | 2.89 ps (ss_hot); 0.37 tt, 1.24 ff_cold | ss_hot | schematic | met | loop bench |
+| phase_margin | >= 55 deg | 57.5 deg (ff_cold); 57.7 tt, 58.2 ss_hot | ff_cold | model | met | model bench |
+| loop_bandwidth | 6-15 MHz | 7.22-11.03 MHz ss_hot; 9.06-12.29 tt, 9.74-12.43 ff_cold | ss_hot | model | met (stretch 8-12 missed) | model bench |
+| random_jitter | <= 4 ps rms | 1.48 ps (ss_hot); 1.33 tt, 1.14 ff_cold; an estimate | ss_hot | model | met (stretch 3 ps met) | model bench; the heads' share as FM and the stages' through the impulse sensitivity |
+| isf_charge_agreement | <= 10 % | 0.98 % (ss_hot); 0.97 tt, 0.25 ff_cold | ss_hot | schematic | met | model bench |
+| vco_fom_claim | >= -153 dB | -150.8 dB used (ff_cold, its estimate); -153 used at tt and ss_hot (estimates -154.1 and -154.3) | ff_cold | model | met | model bench |
+| gamma_dc_ratio (stretch, recorded) | none | 0.57 (tt); 0.44 ss_hot, 0.51 ff_cold | tt | schematic | recorded (pending, ring_edge_symmetry) | model bench |
+| power | <= 20 mW | 3.28 mW | tt | schematic | met | loop bench, N = 18 in-lock run |
+| lock_typical, lock_corners | >= 1 | 1 at tt (93 ns), ss_hot (309 ns) and ff_cold (165 ns) | all | schematic | met | loop bench |
+| model_agreement | <= 20 % | 13.8 % (ff_cold); 13.7 tt, 12.4 ss_hot | ff_cold | model against schematic | met | loop bench, 30 ps step |
+| startup_ok (project row) | >= 1 | 0 at every corner: vreg steps 2.4 / 3.3 / 2.3 % (tt / ss_hot / ff_cold) when the ring's load arrives at en_ring, period error 0.83 / 1.24 / 0.55 % at cycle 5; no stage latched | all | schematic | pending | start-up bench |
+| logic_bench, logic_cal_fail | 0, >= 1 | 0, 1 | no corner | cocotb on Icarus around model/plant.py | met | logic bench |
 | logic_reset | 0 | 0 | no corner | Icarus | met | reset test |
-| flow_setup_slow / fast | >= 0 ns | 1.556 / 1.725 ns | no corner | routed logic | met | flow bench, clean-clone CI of 23a4a98 |
-| flow_hold_slow / fast | >= 0 ns | 0.063 / 0.028 ns | no corner | routed logic | met | flow bench, clean-clone CI of 23a4a98 |
+| flow_setup_slow / fast | >= 0 ns | 1.568 / 1.724 ns | no corner | routed logic | met | flow bench |
+| flow_hold_slow / fast | >= 0 ns | 0.057 / 0.027 ns | no corner | routed logic | met | flow bench |
 | flow_derate, flow_route | >= 5 %, 0 | 5 %, 0 | no corner | routed logic | met | flow bench |
-| regulator_psrr_50mhz (stretch) | >= 47 dB | 38.6 dB tt (regulator bench by signoff sim on 6eb9f5f); ss_hot and ff_cold in the CI of 23a4a98 missed likewise | tt | schematic | missed, gates nothing | regulator bench |
-| regulator_line | >= 34 dB | 38.6 dB tt (signoff sim on 6eb9f5f); ss_hot and ff_cold met in the CI of 23a4a98 | tt | schematic | met | regulator bench |
+| regulator_psrr_50mhz (stretch) | >= 47 dB | 36.82 dB ff_cold; 38.58 tt, 38.76 ss_hot | ff_cold | schematic | missed, gates nothing | regulator bench |
+| regulator_line | >= 34 dB | 36.85 dB ff_cold; 38.57 tt, 46.54 ss_hot | ff_cold | schematic | met | regulator bench |
 
-Faults: the clean-clone CI of 23a4a98 reports all six caught: measure_swapped_edge and
+Faults: the clean-clone CI of f8ff97f reports all six caught, in 423 s: measure_swapped_edge and
 measure_gamma (unit tests), bandsearch_sign (logic bench), sdc_units (flow), pump_mirror_half
-(the model bench's loop_bandwidth) and bank_bit_swap (the tuning bench's band_overlap).
+(the model bench's loop-gain runs at tt, which print loop_bandwidth missed) and bank_bit_swap
+(the bank bench's bank_step).
+
+The start-up bench at the crossings (`make startup-crossings`, by hand on d0b09bf, schematic):
+slow devices at 0 C, vreg within 1 % of its unloaded value 11.9 us after en_reg (5.0 mV still
+to settle at en_ring), a 1.4 % step when the ring's load arrives, first edge 1.04 ns after
+en_ring, period error 0.80 % at cycle 5; fast devices at 100 C and 0.665 V, vreg within 1 % at
+3.5 us, a 3.7 % step, first edge 0.43 ns, period error 1.30 %. No stage latched at either, and
+startup_ok is 0 at both, as at the corners.
 
 The ring's impulse sensitivity, phase noise and FoM are estimates from simulated sensitivities
 and .noise device noise: ngspice's devices are silent in transient, so no transient run here
@@ -154,11 +171,16 @@ core-minutes aimed at, so a 2-core machine would need about two and a half hours
 loop_cost). The supply bench's honest loop and settled window cost about 10 core-minutes a
 corner more than its old run.
 
+The whole CI: the clean-clone CI of commit f8ff97f took about 68 minutes on 8 cores (41 s of
+unit tests, 3651 s in its spec check, 423 s in its planted faults), with three supply runs of
+`signoff sim` beside it on the same machine; its supply and quadrature benches overran their
+20-minute time-outs there. The clean-clone CI of commit 23a4a98 took about 62 minutes.
+
 ## Layout of the repository
 
 - blocks/: the 12 leaf cells, one subcircuit a file, and the top level blocks/fcpll.sp
 - benches/: Tcl that writes the ngspice decks (benches/lib/) and runs them; signoff's benches
-  are tuning, regulator, loop, spur, supply, quadrature and model
+  are tuning, bank, regulator, bias, loop, spur, supply, quadrature, model, pump and startup
 - measure/: Python that reads the waveforms and the bench runs (edges, period, phase error, TIE,
   lock, oscillator frequency, impulse sensitivity, quadrature, spur, supply, fits, plots)
 - model/: the phase-domain model (loop gain, phase-step response, noise by source) and the
@@ -166,5 +188,5 @@ corner more than its old run.
 - rtl/: the controller (SystemVerilog); flow/: its OpenROAD flow script and timing
 - signoff/: the configuration, the locked limits, the pending list
 - tests/: unit tests, the logic bench and reset test (tests/logic/), their cases (tests/cases/,
-  with their generators) and the planted faults (tests/faults/)
+  with their generators) and the planted faults (tests/faults/) and the model's deliberate test bugs (tests/mutations/)
 - doc/: the design review (doc/design_review.rst), design failure notes (doc/failures/), plots

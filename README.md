@@ -45,7 +45,7 @@ column names another run. That CI ended SIGNOFF FAIL on two benches whose 20-min
 were too short on the loaded machine: the quadrature bench at tt and ff_cold, and the supply
 bench, whose runs were stopped once they could not finish in time. Commit 5e43d4d gives them
 60 and 90 minutes. The supply bench, run by `signoff sim` beside that CI (time-out 60 minutes), stops at its own drift
-check at tt and ss_hot, so supply_jitter stands in signoff/pending as not measured. Only
+check at every corner, so supply_jitter stands in signoff/pending as not measured. Only
 SIGNOFF PASS is signed off.
 
 | row | limit | figure (worst, others) | corner | source | status | run |
@@ -59,7 +59,7 @@ SIGNOFF PASS is signed off.
 | vref_drift (project row) | <= 1 % | 0.121 % (tt); 0.062 ss_hot, 0.066 ff_cold | tt | schematic | met | bias bench |
 | ref_spur | <= -35 dBc | -81.2 dBc (ff_cold); -92.5 ss_hot, -87.6 tt | ff_cold | schematic | met | spur bench, worst of vctrl 0.25, 0.35, 0.45 V, on its own vreg and band |
 | static_phase_error_mismatch | <= 15 ps at 3 sigma | 5.06 ps (ff_cold); 4.43 ss_hot, 2.21 tt | ff_cold | schematic, 30 seeds | met | spur bench |
-| supply_jitter | <= 4 ps pp | not measured: the bench's drift check stops at tt (the tone's cycles 50.9 % apart) and ss_hot (23.3 %); 1.402 ps at ss_hot before the head filter (10fa652) | tt | schematic, open loop times 1/(1+G) of the loop the bench measures | pending | supply bench, signoff sim on the tree after f8ff97f |
+| supply_jitter | <= 4 ps pp | not measured: the bench's drift check stops at every corner (the tone's three cycles 50.9 / 23.3 / 124 % apart at tt / ss_hot / ff_cold); 1.402 ps at ss_hot before the head filter (10fa652) | tt | schematic, open loop times 1/(1+G) of the loop the bench measures | pending | supply bench, signoff sim on the tree after f8ff97f |
 | quadrature | <= 3 deg | 1.74 deg (tt, ck180 to ck270 at 4.5 GHz); 1.72 ss_hot, 1.73 ff_cold; duty 49.1-51.2 % | tt | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench: ss_hot in the CI of f8ff97f; tt and ff_cold by signoff sim on the quadrature branch (a621253 read with 54635ce, and 54635ce), since in that CI they overran the bench's 20-minute time-out (now 60) |
 | pump_mismatch (project row) | <= 10 % | 6.79 % (ss_hot, 0.45 V); 5.80 ff_cold (0.25 V), 4.35 tt | ss_hot | schematic | met | pump bench, at vctrl 0.25 and 0.45 V |
 | static_phase_error | <= 15 ps | 2.89 ps (ss_hot); 0.37 tt, 1.24 ff_cold | ss_hot | schematic | met | loop bench |

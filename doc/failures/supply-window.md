@@ -81,9 +81,10 @@ model bench's, which runs the same operating point at three levels.
 `signoff sim signoff/fcpll.toml supply --corner C` on the tree after f8ff97f (the ring's fixed
 head behind its 8 us gate filter, schematic) stops at the drift check at tt and ss_hot: the
 three tone cycles read 0.634, 0.446 and 0.385 ps at tt (50.9 % apart) and 0.568, 0.513 and
-0.449 ps at ss_hot (23.3 %), after the band walk, the regulator's worst seed (19 at tt) and the
+0.449 ps at ss_hot (23.3 %), and at ff_cold (band 8 after the band walk of 5e43d4d, vctrl
+0.206 V) 0.987, 0.438 and 0.280 ps (124 %), after the band walk, the regulator's worst seed (19 at tt) and the
 lock point (vctrl 0.3836 V at tt). The tone falls from cycle to cycle, so some node of the
 operating-point start is still moving toward its running value after 30 ns; which one is not
-isolated yet. The bench costs 24.4 / 25.4 core-minutes there, and its first run in the CI of
+isolated yet. The bench costs 24.4 / 25.4 / 26.4 core-minutes there, and its first run in the CI of
 f8ff97f overran the bench's 20-minute time-out (now 90). The row stands in pending as not
 measured.

@@ -198,7 +198,7 @@ the clean-clone CI of this round is in the README.
      - Benches read figures that other runs made: the supply bench's loop factor from a committed copy, the spur bench's typed vreg and band; the supply window sat in the start's settling tail; the regulator ran nominal only.
      - high
      - The supply bench measures Icp, Kvco, C(vctrl) and the filter at its lock point, runs the regulator's worst seed and fits three tone cycles after a drift check; the spur bench finds its own vreg and band; model/corners removed.
-     - Supply bench at ss_hot before the new ring: 1.402 ps pp (Icp 73.6 uA, Kvco 1.237 GHz/V, 1/(1+G) 1.108, worst seed 12). Spur bench at tt: -87.94 dBc, 2.21 ps. The other corners on the new ring are from this round's CI (README).
+     - Supply bench at ss_hot before the new ring: 1.402 ps pp (Icp 73.6 uA, Kvco 1.237 GHz/V, 1/(1+G) 1.108, worst seed 12). On the ring with the filtered head the supply bench's drift check stops at every corner (the tone's cycles 23-124 % apart), so supply_jitter is not measured (pending). Spur bench in the clean-clone CI of f8ff97f: -81.2 dBc and 5.06 ps at 3 sigma worst (ff_cold), on its own vreg and band.
    * - R23
      - Start-up was never benched; the bias block's start aborted in ngspice.
      - high

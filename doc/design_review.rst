@@ -188,7 +188,7 @@ the clean-clone CI of this round is in the README.
      - Nine mutations of a copy passed all model tests; pytest.approx's default absolute tolerance of 1e-12 passed every comparison of noise densities and times whatever their value.
      - high
      - Known-answer tests for each source's shaping and size, the mean Icp, the delay term and the worst N, with no absolute tolerance; twelve deliberate test bugs in tests/mutations.
-     - `make mutations`: all twelve caught before the merge of the new ring (not rerun after it).
+     - `make mutations` on the merged tree (40bd504): all twelve caught.
    * - R21
      - The quadrature figure was the mean + 3 std of each seed's absolute worst (about 2.6 sigma), and seeds restarted from saved node voltages.
      - high

@@ -60,7 +60,7 @@ SIGNOFF PASS is signed off.
 | ref_spur | <= -35 dBc | -81.2 dBc (ff_cold); -92.5 ss_hot, -87.6 tt | ff_cold | schematic | met | spur bench, worst of vctrl 0.25, 0.35, 0.45 V, on its own vreg and band |
 | static_phase_error_mismatch | <= 15 ps at 3 sigma | 5.06 ps (ff_cold); 4.43 ss_hot, 2.21 tt | ff_cold | schematic, 30 seeds | met | spur bench |
 | supply_jitter | <= 4 ps pp | not measured: the bench's drift check stops at every corner (the tone's three cycles 50.9 / 23.3 / 124 % apart at tt / ss_hot / ff_cold); 1.402 ps at ss_hot before the head filter (10fa652) | tt | schematic, open loop times 1/(1+G) of the loop the bench measures | pending | supply bench, signoff sim on the tree after f8ff97f |
-| quadrature | <= 3 deg | 1.74 deg (tt, ck180 to ck270 at 4.5 GHz); 1.72 ss_hot, 1.73 ff_cold; duty 49.1-51.2 % | tt | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench: ss_hot in the CI of f8ff97f; tt and ff_cold by signoff sim on the quadrature branch (a621253 read with 54635ce, and 54635ce), since in that CI they overran the bench's 20-minute time-out (now 60) |
+| quadrature | <= 3 deg | 1.75 deg (tt, ck90 to ck180 at 4.5 GHz); 1.72 ss_hot, 1.73 ff_cold; duty 49.1-51.2 % | tt | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench: ss_hot in the CI of f8ff97f, tt by signoff sim on 40bd504, ff_cold by signoff sim on the quadrature branch (54635ce), since in that CI tt and ff_cold overran the bench's 20-minute time-out (now 60) |
 | pump_mismatch (project row) | <= 10 % | 6.79 % (ss_hot, 0.45 V); 5.80 ff_cold (0.25 V), 4.35 tt | ss_hot | schematic | met | pump bench, at vctrl 0.25 and 0.45 V |
 | static_phase_error | <= 15 ps | 2.89 ps (ss_hot); 0.37 tt, 1.24 ff_cold | ss_hot | schematic | met | loop bench |
 | phase_margin | >= 55 deg | 57.5 deg (ff_cold); 57.7 tt, 58.2 ss_hot | ff_cold | model | met | model bench |

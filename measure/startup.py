@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from measure.regulator import load
+
 SETTLE_PCT = 1.0        # vreg band around its final value
 FREQ_PCT = 1.0          # the ring's period error allowed from cycle 5
 CYCLES = (5, 12)        # periods judged against the settled one (first period is 1)
@@ -13,19 +15,6 @@ FINAL_WINDOW = 2e-9     # vreg's final value and the latch check: the run's last
 SWING_MIN = 0.5         # a stage's differential must swing this share of vreg, peak to peak
 STAGES = ("0", "1", "2", "3")
 TAIL_FLAT = 10e-6       # a change under 10 uV over the last spacing reads as settled
-
-
-def load(path):
-    """Columns of a wrdata file (set wr_singlescale, wr_vecnames); fails on a bad file."""
-    with open(path) as f:
-        names = f.readline().split()
-        rows = [line.split() for line in f if line.strip()]
-    if not names or not rows:
-        raise ValueError(f"{path}: empty")
-    data = np.array(rows, dtype=float)
-    if data.shape[1] != len(names):
-        raise ValueError(f"{path}: {data.shape[1]} columns for {len(names)} names")
-    return {n: data[:, i] for i, n in enumerate(names)}
 
 
 def node(r, name):

@@ -151,7 +151,7 @@ Core-minutes per corner (ngspice CPU seconds summed, one thread a run), each ben
 | loop | 20.1 (tt), 21.6 (ss_hot), 27.8 (ff_cold, before the new ring) | oscillator runs 3.4-4.0, settling run 6.1 / 9.3 paced with KLU / 13.7 (ff_cold, the 2 ps run with KLU), in-lock runs 8.8-10.0 |
 | model | 8.6 (tt), 11.4 (ss_hot), 10.4 (ff_cold) | the pump run 130 s, three kicked transients 77-83 s each, df/dI 19 s, the heads' noise 0.6-0.9 core-minutes, band scan and gain runs |
 | quadrature | 12.0 (tt), 11.5 (ss_hot), 11.0 (ff_cold) | the regulator's curve, two search runs a frequency, one settled run a frequency with 30 seeds set by alter, each to its own tail and three measured cycles |
-| supply | 19.1 (ss_hot, before the new ring); 15.0 at tt for a 5 ns settling trial | the band scan, ten AC runs of the regulator's seeds, the lock point's copies, the pump run, and a 90 ns ripple run of the whole IP (30 ns of settling and three 50 MHz cycles) at about 10 s of CPU a ns |
+| supply | 24.4 (tt), 25.4 (ss_hot), 26.4 (ff_cold), each ending at its drift check (signoff sim beside the CI of f8ff97f) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies, the pump run, and a 90 ns ripple run of the whole IP (30 ns of settling and three 50 MHz cycles) at about 10 s of CPU a ns |
 | regulator | 5.2 (tt) | eleven ripple runs and a line run at a 7.5 ps largest step |
 | spur | 8.7 (tt) | the regulator's operating point, a band scan (28 s), charge balance, spur and the 30-seed loop at three vctrl points |
 | startup | 4.1-4.6 | run A (the regulator's start with the ring off, 95-117 s) and run B (en_ring at the 1.5 ps step, 112-161 s) |
@@ -166,7 +166,7 @@ bandsearch_sign the logic bench, pump_mirror_half the model bench's loop-gain ru
 (`tclsh benches/model.tcl -loop`, about 3 core-minutes, in place of the whole model bench at
 three corners), bank_bit_swap the bank bench (about 0.8 for its three corners, in place of six
 tuning runs), measure_swapped_edge and measure_gamma the unit tests. Summed from these runs, CI
-asks about 290 core-minutes for its benches and about 14 for its faults: over the 200
+asks about 300 core-minutes for its benches and about 14 for its faults: over the 200
 core-minutes aimed at, so a 2-core machine would need about two and a half hours (pending,
 loop_cost). The supply bench's honest loop and settled window cost about 10 core-minutes a
 corner more than its old run.

@@ -88,3 +88,11 @@ operating-point start is still moving toward its running value after 30 ns; whic
 isolated yet. The bench costs 24.4 / 25.4 / 26.4 core-minutes there, and its first run in the CI of
 f8ff97f overran the bench's 20-minute time-out (now 90). The row stands in pending as not
 measured.
+
+## Band scan against the lock point
+
+At ff_cold the bench's band scan (short runs of ring copies on the regulator's operating point)
+named band 6, where the lock point's copies on the whole IP's vreg read 4.34-4.66 GHz; band 7
+also missed 4.0 GHz and the bench stopped. Cause not isolated (the scan's copies start in the
+ring's start drive). Fix: the bench walks one band at a time toward 4.0 GHz until the lock
+point's copies hold it (commit 5e43d4d); ff_cold then locked band 8 at vctrl 0.206 V.

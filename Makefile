@@ -8,14 +8,16 @@
 #                    settling run for each corner:vctrl pair in WINDOW_ENDS; the figures go to
 #                    build/window-ends-CORNER-V.txt (about 10-20 core-minutes a pair)
 #   make mutations   each deliberate test bug of tests/mutations/ on a copy: the model's tests must fail
-#   make startup-crossings  the start-up bench at slow devices, 0 C and fast devices, 100 C, 0.665 V
+#   make crossings   each block's shortest bench at the four crossings, by signoff sim, into
+#                    build/crossings/; then doc/crossings.md from every run found there
+#   make startup-crossings  the start-up bench alone at the two device crossings
 #   make clean
 
 CORNER ?= tt
 PYTHON ?= python3
 export FCPLL_CORNER := $(CORNER)
 
-.PHONY: all tuning loop plots test unit signoff behavioural cases window-ends mutations startup-crossings clean
+.PHONY: all tuning loop plots test unit signoff behavioural cases window-ends mutations crossings crossings-doc startup-crossings clean
 
 all: plots
 
@@ -61,14 +63,46 @@ window-ends: | build
 	  grep '^we_' build/window-ends-$$c-$$v.txt; \
 	done
 
-# Run the crossings outside signoff's corners: the corner's process and passives with its
-# temperature or supply overridden. Slow and cold, band 16 runs near 1.5 GHz, so its window
-# is 16 ns to hold the 20 periods that the measurement needs.
-startup-crossings: | build
-	bash -o pipefail -c 'SIGNOFF_DIR=build/startup/ss_0C FCPLL_CORNER=ss_hot SIGNOFF_TEMP=0 \
-		FCPLL_STARTUP_WINDOW=16e-9 tclsh benches/startup.tcl | tee build/startup-ss_0C.txt'
-	bash -o pipefail -c 'SIGNOFF_DIR=build/startup/ff_100C_0v665 FCPLL_CORNER=ff_cold SIGNOFF_TEMP=100 \
-		SIGNOFF_VDD=0.665 tclsh benches/startup.tcl | tee build/startup-ff_100C_0v665.txt'
+# Crossings: a corner's process with its temperature, supply or passives overridden.
+CROSSING_ss_0C = --corner ss_hot --at temp=0
+CROSSING_ff_100C_0v665 = --corner ff_cold --at temp=100 --at vdd=0.665
+CROSSING_ff_rc1v2 = --corner ff_cold --at rfac=1.2 --at cfac=1.2
+CROSSING_ss_rc0v8 = --corner ss_hot --at rfac=0.8 --at cfac=0.8
+CROSSINGS ?= ss_0C ff_100C_0v665 ff_rc1v2 ss_rc0v8
+CROSSING_BENCHES ?= bias pump bank regulator startup tuning
+# quadrature (about 11 core-minutes a run) at one crossing; the loop (about 20) at none unless set
+QUADRATURE_CROSSINGS ?= ss_0C
+LOOP_CROSSINGS ?=
+# Slow and cold, the start-up band runs near 1.5 GHz, so the start-up window is 16 ns to hold
+# the 20 periods that its measurement needs.
+ENV_startup_ss_0C = FCPLL_STARTUP_WINDOW=16e-9
+
+# Run one bench at one crossing: bench crossing. A run that misses a row or fails is kept
+# with its exit code, and the sweep goes on; the doc says which.
+define crossing_run
+	@d=build/crossings/$(1)/$(2); rm -rf $$d; mkdir -p $$d; \
+	echo "$(CROSSING_$(2))" > $$d/args; \
+	{ git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo dirty || echo clean; } > $$d/commit; \
+	echo "crossing $(2): signoff sim $(1) $(CROSSING_$(2))"; \
+	env $(ENV_$(1)_$(2)) /usr/bin/time -f '%U %S' -o $$d/cpu \
+	  signoff sim signoff/fcpll.toml $(1) $(CROSSING_$(2)) --out $$d/run > $$d/stdout 2>&1; \
+	echo $$? > $$d/rc; \
+	if [ -f $$d/run/spec/values.csv ]; then cp $$d/run/spec/values.csv $$d/values.csv; fi; \
+	grep -E '^row ' $$d/stdout || tail -3 $$d/stdout
+
+endef
+
+crossings: | build
+	$(foreach b,$(CROSSING_BENCHES),$(foreach x,$(CROSSINGS),$(call crossing_run,$(b),$(x))))
+	$(foreach x,$(QUADRATURE_CROSSINGS),$(call crossing_run,quadrature,$(x)))
+	$(foreach x,$(LOOP_CROSSINGS),$(call crossing_run,loop,$(x)))
+	$(PYTHON) -m measure.crossings build/crossings doc/crossings.md
+
+crossings-doc:
+	$(PYTHON) -m measure.crossings build/crossings doc/crossings.md
+
+startup-crossings:
+	$(MAKE) crossings CROSSING_BENCHES=startup CROSSINGS="ss_0C ff_100C_0v665" QUADRATURE_CROSSINGS= LOOP_CROSSINGS=
 
 cases:
 	$(PYTHON) tests/cases/make_cases.py

@@ -21,6 +21,13 @@ CROSSING_WORDS = {
 }
 CROSSING_ORDER = list(CROSSING_WORDS)
 BENCH_ORDER = ["bias", "pump", "bank", "regulator", "startup", "tuning", "quadrature", "loop"]
+BENCH_NOTES = {
+    "bias": "The bench sweeps 0-100 C itself, so at the crossings with a temperature set only the "
+            "supply and the passives differ from its corner's run.",
+    "tuning": "Its rows run at 0 and 100 C at every corner, so slow devices at 0 C repeats ss_hot's "
+              "0 C run. With a temperature set, signoff sim runs that temperature only; at the "
+              "passive crossings both temperatures run.",
+}
 
 
 class RunError(ValueError):
@@ -100,6 +107,16 @@ def read_run(folder):
                     raise RunError(f"{path}: value {rec['value']!r} of {rec['row']}") from exc
                 run["values"].setdefault(rec["row"], []).append((rec["where"], value))
     return run
+
+
+def printed_figures(bench, stdout):
+    """The figures signoff sim listed for the run (its line "BENCH WHERE: name=value, ...")."""
+    for line in stdout.splitlines():
+        if line.startswith(bench + " ") and ": " in line and "=" in line.split(": ", 1)[1]:
+            text = line.split(": ", 1)[1]
+            if all("=" in x for x in text.split(", ")):
+                return text
+    return ""
 
 
 def failure_reason(stdout):
@@ -188,7 +205,10 @@ def render(found):
 
     # rows of each bench
     for bench in benches:
-        doc += [f"## {bench}", "", "| crossing | row | where | limit | figure | margin | status | run |",
+        doc += [f"## {bench}", ""]
+        if bench in BENCH_NOTES:
+            doc += [BENCH_NOTES[bench], ""]
+        doc += ["| crossing | row | where | limit | figure | margin | status | run |",
                 "|---|---|---|---|---|---|---|---|"]
         notes = []
         for c in crossings:
@@ -203,6 +223,8 @@ def render(found):
                 doc.append(f"| {c} | (no row) | | | | | {'ran' if run['rc'] == 0 else 'failed'} | {tag} |")
             if any(x["status"] == "not measured" for x in lines) or (not lines and run["rc"] != 0):
                 notes.append(f"At {c} the run stopped (exit {run['rc']}): {failure_reason(run['stdout'])}")
+            elif printed_figures(bench, run["stdout"]):
+                notes.append(f"At {c} the bench printed: {printed_figures(bench, run['stdout'])}")
         doc.append("")
         for n in notes:
             doc += [n, ""]

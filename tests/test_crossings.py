@@ -122,3 +122,10 @@ def test_all_met_exits_zero(tmp_path):
     text = out.read_text()
     assert "| ss_0C | drift | a | <= 1 % | 0.06 | 0.94 | met | bias, ss_0C, abc1234 |" in text
     assert "| bias | 0.60 |" in text
+
+
+def test_printed_figures():
+    out = "bias ff_cold rfac=1.2: vref_v_0c=0.50197, vref_drift_pct=1.7593\nrow vref_drift, missed\n"
+    assert crossings.printed_figures("bias", out) == "vref_v_0c=0.50197, vref_drift_pct=1.7593"
+    assert crossings.printed_figures("bias", "bias ff_cold: the command of bench bias exited with 3\n") == ""
+    assert crossings.printed_figures("bank", out) == ""

@@ -122,7 +122,8 @@ Longer or partial jobs:
 |---|---|
 | `make behavioural` | the loop closed on behavioural blocks, then with the pump, detector, bias and ladder swapped in for their transistors one at a time |
 | `make window-ends` | the loop's settling run locked near each end of the vctrl window (0.45 V at ss_hot, 0.25 V at ff_cold; about 15 core-minutes a pair) |
-| `make startup-crossings` | the start-up bench at slow devices and 0 C, and at fast devices, 100 C and 0.665 V |
+| `make crossings` | each block's shortest bench once at each crossing (slow devices at 0 C; fast devices at 100 C and 0.665 V; R and C x1.2 with fast devices, x0.8 with slow ones) by `signoff sim`, one run at a time, into build/crossings/, then doc/crossings.md from them; `CROSSING_BENCHES`, `CROSSINGS`, `QUADRATURE_CROSSINGS` and `LOOP_CROSSINGS` choose the runs |
+| `make startup-crossings` | the start-up bench alone at the two device crossings, through `make crossings` |
 | `make mutations` | each deliberate test bug of tests/mutations/ applied to a copy of the tree; the model's unit tests must fail on every one |
 | `make cases` | rewrites tests/cases/ from their generators |
 | `FCPLL_CORNER=tt tclsh benches/headnoise.tcl` | the ring's heads alone under `.noise` at their running rail: each head's current noise at 10 kHz, 1 MHz and 10 MHz and each device's share |

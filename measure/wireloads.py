@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Wire-load table: each row at the corner's wire load and at twice it.
+
+Reads the spec/values.csv tables that `make wireloads` keeps under one folder (each
+NAME.nominal.csv at the corner's 0.15 fF, each NAME.doubled.csv at 0.3 fF; a bench's or a
+whole signoff run's) and the rows' limits from the configuration, and
+prints the table of doc/wire_loads.md (markdown). A row present in one run and not the
+other is printed as missing, never dropped.
+
+    python3 -m measure.wireloads build/wireloads signoff/fcpll.toml COMMIT
+"""
+
+import csv
+import os
+import sys
+import tomllib
+
+
+def limits(config):
+    """{row: (kind, limit, bench)} from a configuration and the files it includes."""
+    out = {}
+    root = os.path.dirname(os.path.dirname(os.path.abspath(config)))
+    todo = [config]
+    while todo:
+        path = todo.pop()
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+        inc = data.get("include", [])
+        for p in [inc] if isinstance(inc, str) else inc:
+            todo.append(os.path.join(root, p))
+        for row in data.get("spec", []):
+            if row.get("stretch"):
+                continue
+            bench = row["figure"].split(".")[0]
+            if "max" in row:
+                out[row["name"]] = ("max", float(row["max"]), bench)
+            elif "min" in row:
+                out[row["name"]] = ("min", float(row["min"]), bench)
+    return out
+
+
+def where_key(where):
+    """The corner and its other settings, without the wire load."""
+    return " ".join(t for t in where.split() if not t.startswith("cwire="))
+
+
+def read_values(path):
+    """{(row, where): (value, unit)} from one spec/values.csv; fails on a garbled file."""
+    with open(path, newline="") as f:
+        rows = list(csv.DictReader(f))
+    if not rows or set(rows[0]) < {"row", "where", "value", "unit"}:
+        raise ValueError(f"{path}: not a values table")
+    out = {}
+    for r in rows:
+        try:
+            out[(r["row"], where_key(r["where"]))] = (float(r["value"]), r["unit"])
+        except (TypeError, ValueError) as e:
+            raise ValueError(f"{path}: unreadable line {r}") from e
+    return out
+
+
+def margin(kind, lim, value):
+    """Distance to the limit, positive when met."""
+    return lim - value if kind == "max" else value - lim
+
+
+def merged(folder, kind):
+    """Every FILE.KIND.csv of a folder in one table (a bench's runs, or a whole signoff run's)."""
+    out = {}
+    for f in sorted(os.listdir(folder)):
+        if f.endswith(f".{kind}.csv"):
+            out.update(read_values(os.path.join(folder, f)))
+    return out
+
+
+def table(folder, config, commit):
+    lim = limits(config)
+    nom, dbl = merged(folder, "nominal"), merged(folder, "doubled")
+    if not nom and not dbl:
+        raise ValueError(f"{folder}: no runs")
+    lines = ["| Row | Limit | Where | 0.15 fF | 0.3 fF | Margin change | Status at 0.3 fF | Run |",
+             "|---|---|---|---|---|---|---|---|"]
+    misses = 0
+    keys = sorted(set(nom) | set(dbl), key=lambda k: (lim.get(k[0], ("", 0, "~"))[2], k))
+    for key in keys:
+        row, where = key
+        kind, limv, bench = lim.get(row, (None, None, "?"))
+        lt = "-" if kind is None else f"{'at most' if kind == 'max' else 'at least'} {limv:g}"
+        n, d = nom.get(key), dbl.get(key)
+        ns = f"{n[0]:.4g} {n[1]}".strip() if n else "missing"
+        ds = f"{d[0]:.4g} {d[1]}".strip() if d else "missing"
+        if n and d and kind:
+            dm = margin(kind, limv, d[0]) - margin(kind, limv, n[0])
+            ch = f"{dm:+.4g} {d[1]}".strip()
+            ok = margin(kind, limv, d[0]) >= 0
+            st = "met" if ok else "MISSED"
+        else:
+            ch, ok, st = "-", False, "not judged (run missing)" if kind else "no limit"
+        if kind and not ok:
+            misses += 1
+        lines.append(f"| {row} | {lt} | {where} | {ns} | {ds} | {ch} | {st} | {bench} bench, signoff sim on {commit} |")
+    return "\n".join(lines), misses
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__, file=sys.stderr)
+        return 2
+    text, misses = table(argv[1], argv[2], argv[3])
+    print(text)
+    print(f"\nrows missed or not judged at 0.3 fF: {misses}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

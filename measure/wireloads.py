@@ -12,8 +12,11 @@ other is printed as missing, never dropped.
 
 import csv
 import os
+import re
 import sys
 import tomllib
+
+VERDICT = re.compile(r"^row (\S+), (.+?) on the (\w+)")
 
 
 def limits(config):
@@ -64,6 +67,19 @@ def margin(kind, lim, value):
     return lim - value if kind == "max" else value - lim
 
 
+def verdicts(folder):
+    """{row: signoff's word for it} from the doubled runs' printouts (the row's worst corner)."""
+    out = {}
+    for f in sorted(os.listdir(folder)):
+        if f.endswith(".doubled.txt"):
+            with open(os.path.join(folder, f)) as fh:
+                for line in fh:
+                    m = VERDICT.match(line)
+                    if m:
+                        out[m.group(1)] = f"{m.group(2)} on the {m.group(3)}"
+    return out
+
+
 def merged(folder, kind):
     """Every FILE.KIND.csv of a folder in one table (a bench's runs, or a whole signoff run's)."""
     out = {}
@@ -78,9 +94,10 @@ def table(folder, config, commit):
     nom, dbl = merged(folder, "nominal"), merged(folder, "doubled")
     if not nom and not dbl:
         raise ValueError(f"{folder}: no runs")
-    lines = ["| Row | Limit | Where | 0.15 fF | 0.3 fF | Margin change | Status at 0.3 fF | Run |",
+    said = verdicts(folder)
+    lines = ["| Row | Limit | Where | 0.15 fF | 0.3 fF | Margin change | signoff at 0.3 fF (row's worst) | Run |",
              "|---|---|---|---|---|---|---|---|"]
-    misses = 0
+    open_rows = set()
     keys = sorted(set(nom) | set(dbl), key=lambda k: (lim.get(k[0], ("", 0, "~"))[2], k))
     for key in keys:
         row, where = key
@@ -89,17 +106,15 @@ def table(folder, config, commit):
         n, d = nom.get(key), dbl.get(key)
         ns = f"{n[0]:.4g} {n[1]}".strip() if n else "missing"
         ds = f"{d[0]:.4g} {d[1]}".strip() if d else "missing"
+        ch = "-"
         if n and d and kind:
             dm = margin(kind, limv, d[0]) - margin(kind, limv, n[0])
             ch = f"{dm:+.4g} {d[1]}".strip()
-            ok = margin(kind, limv, d[0]) >= 0
-            st = "met" if ok else "MISSED"
-        else:
-            ch, ok, st = "-", False, "not judged (run missing)" if kind else "no limit"
-        if kind and not ok:
-            misses += 1
+        st = said.get(row, "no verdict printed")
+        if not (n and d and st.startswith("met ")):
+            open_rows.add(row)
         lines.append(f"| {row} | {lt} | {where} | {ns} | {ds} | {ch} | {st} | {bench} bench, signoff sim on {commit} |")
-    return "\n".join(lines), misses
+    return "\n".join(lines), len(open_rows)
 
 
 def main(argv):
@@ -108,7 +123,7 @@ def main(argv):
         return 2
     text, misses = table(argv[1], argv[2], argv[3])
     print(text)
-    print(f"\nrows missed or not judged at 0.3 fF: {misses}")
+    print(f"\nRows not met at 0.3 fF, or with a run missing: {misses}.")
     return 0
 
 

@@ -31,6 +31,9 @@ def setup(tmp_path, nominal, doubled):
     runs.mkdir()
     (runs / "tuning.nominal.csv").write_text(HEAD + nominal)
     (runs / "tuning.doubled.csv").write_text(HEAD + doubled)
+    said = {"range_high": "missed", "band_step": "met"}
+    (runs / "tuning.doubled.txt").write_text("".join(
+        f"row {r}, {w} on the schematic: 1 (x) at tt cwire=3e-16\n" for r, w in said.items()))
     return str(runs), str(tmp_path / "signoff" / "p.toml")
 
 
@@ -48,8 +51,8 @@ def test_margin_change_and_miss(tmp_path):
         "band_step,tt temp=0 cwire=3e-16,0.12,V,schematic\n")
     text, misses = wireloads.table(runs, cfg, "abc1234")
     rows = {l.split("|")[1].strip(): l for l in text.splitlines()[2:]}
-    assert "-0.2 GHz" in rows["range_high"] and "MISSED" in rows["range_high"]
-    assert "-0.02 V" in rows["band_step"] and "| met |" in rows["band_step"]
+    assert "-0.2 GHz" in rows["range_high"] and "| missed on the schematic |" in rows["range_high"]
+    assert "-0.02 V" in rows["band_step"] and "| met on the schematic |" in rows["band_step"]
     assert misses == 1
 
 
@@ -71,4 +74,12 @@ def test_nominal_from_a_whole_run(tmp_path):
     (tmp_path / "runs" / "tuning.nominal.csv").unlink()
     (tmp_path / "runs" / "all.nominal.csv").write_text(HEAD + "range_high,tt temp=0,4.9,GHz,schematic\n")
     text, misses = wireloads.table(runs, cfg, "abc1234")
-    assert "| 4.9 GHz | 4.8 GHz | -0.1 GHz | met |" in text and misses == 0
+    assert "| 4.9 GHz | 4.8 GHz | -0.1 GHz | missed on the schematic |" in text and misses == 1
+
+
+def test_no_verdict_is_open(tmp_path):
+    runs, cfg = setup(tmp_path, "band_step,tt temp=0,0.10,V,schematic\n",
+                      "band_step,tt temp=0 cwire=3e-16,0.12,V,schematic\n")
+    (tmp_path / "runs" / "tuning.doubled.txt").write_text("crash\n")
+    text, misses = wireloads.table(runs, cfg, "abc1234")
+    assert "no verdict printed" in text and misses == 1

@@ -1,15 +1,4 @@
-* cp: current-steering charge pump, Icp = 80 uA up and down, on VDD.
-*
-* ibias (10 uA into the pin) -> stacked NMOS diode D0 -> x8 NMOS sink Mn (Idn) and x8 NMOS
-* Mn2, whose 80 uA sets the PMOS diode Dp -> PMOS source Mp (Iup). The diode D0 is common to
-* both currents, so its mismatch moves Iup and Idn together; the up/down mismatch comes from
-* Mn/Mn2 and Dp/Mp, each of >= 90 stacked fin-units (design review R9: 3 sigma random share
-* 6 ps). Each source is steered between vctrl and a dump node; a unity-gain replica buffer
-* (5T OTA, tail above Icp over the window, slvt pair that follows down to 0.2 V) holds dump
-* at vctrl, so the source drains do not jump when the switches flip. Headroom at ss_hot,
-* 0.665 V and vctrl 0.50 V: the PMOS source is a 2-stack of lvt fins and its switch slvt.
-* preset high ties vctrl to vpre through a 48 + 48 fin lvt transmission gate (lvt, not slvt, to keep
-* its off leakage well under 1e-3 of Icp). en low pulls both mirror gates off.
+* Charge pump
 .subckt cp up upb dn dnb vctrl vpre preset ibias en vdd vss
 
 * ---- enable and preset control ---------------------------------------------------

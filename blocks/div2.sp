@@ -1,10 +1,4 @@
-* div2: TSPC divide-by-2 on vreg, with the ring tap buffer at its input.
-* clk is a ring node (p0, 0..vreg). The tap buffer's first inverter is 2+2 fins, the
-* same light load on the ring node as an outbuf input. The TSPC flip-flop feeds its own
-* (inverted) stage-3 node back to D, so x toggles on each rising edge of the buffered
-* clock. q (and qb one gate later) drive divn's clk.
-* All rvt, L = 20n: at ss_hot (vreg 0.55 V, 100 C) an rvt FO4 is about 14 ps, so the
-* 91 ps half period at 5.5 GHz holds about 6 gate delays.
+* Divide-by-2
 .subckt div2 clk q qb vreg vss
 * --- tap buffer (on vreg) ---
 Ntp1 ckb clk vreg vreg pmos_rvt nfin=2 l=20n   $ 2+2 fins: ring node load equal to an outbuf input

@@ -1,19 +1,4 @@
-* divn: counter dividing clk by 6, 7, 8, 9 for m = 0..3 (m1 the MSB); counter on vreg,
-* output restored to VDD by one cross-coupled level shifter and a VDD inverter (R2).
-*
-* The counter is a five-flop shift register Q0->Q1->Q2->Q3->Q4 with one feedback gate
-*   D0 = rstb . not(Q2.e2 + Q3.e3 + Q4.e4),  e2 = not m1, e3 = m1 + m0, e4 = m1 . m0
-* i.e. D0 = nor(Q2) for 6, nor(Q2,Q3) for 7, nor(Q3) for 8, nor(Q3,Q4) for 9. From the
-* all-zero state the sequence is a Johnson count (twisted ring) of length 6, 7, 8 or 9.
-* rstb low forces D0 = 0, so the running clock flushes zeros (all zero after 5 clk edges)
-* and also holds out low at once through the level shifter, clock or not.
-* After rstb rises, D0 = 1 and out rises on the FIRST rising clk edge that comes at least
-* a setup time later (benches/divider.tcl: clk to out 49-74 ps over the corners; rstb leads of
-* 70-117 ps before that edge were enough in every run, the least setup was not searched),
-* then once every 6..9 clk cycles. Q0 is high 3, 3, 4, 4 cycles of 6, 7, 8, 9.
-* Flip-flops: TSPC (rising edge) + an inverter, so Q = D and the dynamic node is buffered.
-* All rvt, L = 20n. Inputs m1, m0, rstb swing 0..VDD and enter through vreg inverters
-* (an NMOS takes 0.7 V gates; a vreg PMOS with 0.7 V on its gate is simply off).
+* Divide-by-6 to 9
 .subckt divn clk m1 m0 rstb out vreg vdd vss
 * --- clock buffer (on vreg) ---
 Ncp1 ckb clk vreg vreg pmos_rvt nfin=3 l=20n   $ input: a light load for div2's q

@@ -1,22 +1,4 @@
-* fcpll: the top level. It instantiates the 12 leaf cells and loads every net between them
-* with its wire load {cwire*cfac}; it holds no device of its own. Decks .include it after the
-* cells (signoff's netlist, or blocks/CELL.sp by hand). Not a listed cell.
-*
-* Ports:
-*   ref              250 MHz reference (0..VDD)
-*   en_reg en_ring en_loop  enables (active high) in the sequencer's order: bias and regulator,
-*                    then the ring, then detector, pump and comparators (the ring starts on a
-*                    settled vreg, the loop closes on a running ring)
-*   preset           ties vctrl to vpre through the pump's switch while high
-*   rstb             divider reset, active low
-*   m1 m0            divn ratio 6 + m, so N = 2 (6 + m) = 12, 14, 16, 18
-*   b4..b0           band code, 0 the fastest band, 31 the slowest
-*   trim2..trim0     regulator reference trim, 3'b100 by default
-*   ck0 ck90 ck180 ck270  quadrature outputs to the clock driver (0..VDD)
-*   fb               divided clock at the detector (observation)
-*   inwin vc_lo vc_hi     status to the controller
-*   vctrl vreg       analog test points (loop control voltage, regulated ring supply)
-*   vdd vss
+* fcpll top level
 .subckt fcpll ref en_reg en_ring en_loop preset rstb m1 m0 b4 b3 b2 b1 b0 trim2 trim1 trim0
 + ck0 ck90 ck180 ck270 fb inwin vc_lo vc_hi vctrl vreg vdd vss
 

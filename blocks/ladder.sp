@@ -1,22 +1,4 @@
-* ladder: the trimmed reference taps, a resistor string fed from the bias cell (R4).
-* .subckt ladder iref trim2 trim1 trim0 vref vpre vlo vhi vss
-*
-* iref enters the top of a 59 kohm string; the bias cell holds the top at about 0.595 V
-* (V(iref) = 1.52 V(a), VDD-independent), so about 10 uA flows and every tap is a fixed
-* fraction of the top, whatever rfac: vlo 0.25, vpre 0.35, vhi 0.45 V (these follow the
-* string, not the trim), and eight trim taps t0..t7 from 0.496 to 0.590 V in 13.5 mV steps;
-* code 4 (3'b100, the default) gives vref = 0.550 V.
-* Filtering: 30 pF on the top node (1/(2 pi 59k 30p) = 90 kHz at tt) attenuates VDD ripple
-* that reaches iref as a current, about 50 dB at 50 MHz. Below about 1 MHz the bias cell's
-* amplifier drives the top, so its noise reaches the taps unfiltered: the ldo filters vref
-* (doc/failures/model-jitter-regulator.md). 2 pF on each output holds it against the gate it
-* drives (and the mux's charge when trim changes).
-* Trim mux: a 3-level tree with no decoder and no supply: in each 2:1 cell the "bit = 0"
-* input passes through a PMOS (gate on the bit: on at 0 V with vsg about 0.55 V) and the
-* "bit = 1" input through an slvt NMOS (gate on the bit: at VDD its vgs is only 0.07-0.17 V,
-* weak, so 16 fins). The ldo filters vref through 100 kohm into 10 pF: the mux's path stays
-* near 10-27 kohm, and its 4-fin PMOS slew that capacitor at the start (1 fin took 2 us). The off
-* devices leak 20-100x less than the on ones conduct: the tap error stays under 1 mV.
+* Reference ladder
 .subckt ladder iref trim2 trim1 trim0 vref vpre vlo vhi vss
 * string (bottom to top), ideal, {R*rfac}
 Rs0 vlo vss {24.8k*rfac}

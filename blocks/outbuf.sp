@@ -1,14 +1,4 @@
-* outbuf: output buffer of one ring phase
-* Pre-drivers on vreg, one level-restoring stage on VDD, into the clock driver's input (an
-* inverter of 16+16 rvt fins on VDD). out follows in (non-inverting).
-*   in -> Cc -> g -> I1 (self-biased by Rb from xb) -> xb -> I2 (vreg) -> x
-*   cross-coupled shifter on VDD: x pulls B low, xb pulls A low; each side's pull-up is the
-*   cross-coupled PMOS in series with a PMOS gated by its own side's input. out = not B.
-* The first stage is AC-coupled and biased at its own trip point, so it slices the ring's
-* waveform at its mean wherever the ring's levels sit: the ring swings about 0.08-0.44 V while
-* a DC-coupled inverter on vreg trips near vreg/2 (46 % duty at tt, design review R14).
-* Rb closes a DC loop that holds mean(g) = mean(xb), so the slicing level is set by I1 alone
-* and follows vreg with it; the ring's levels and its share of vreg ripple do not reach it.
+* Output buffer
 .subckt outbuf in out vreg vdd vss
 * --- pre-drivers (on vreg) ---
 Cc  in g {24f*cfac}                         $ about 5x I1's input: 95 % of the ring's swing at g

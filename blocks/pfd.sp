@@ -1,15 +1,4 @@
-* pfd: NAND-based tri-state phase-frequency detector, on VDD.
-*
-* Two 7474-form edge-triggered cells (six NANDs each, D = 1) set up on ref's and dn on
-* fb's rising edge; when both are set, one AOI gate clears them (reset pulse about 30 ps:
-* long enough for the pump switches to turn fully on, so no dead zone).
-* The ref and fb halves are the same devices in the same order, so their paths match. Each
-* output has a complement for the current-steering pump, taken from the same node through an
-* equal number of stages (an always-on transmission gate stands for the missing inversion)
-* and aligned by a weak cross-coupled pair. en low holds the cells in reset (up = dn = 0).
-* inwin is registered each cycle: high when the later edge came within about 60 ps of the
-* first (design review R7).
-* All logic lvt (speed at ss_hot, 0.665 V); the window delay is four 3-stack stages.
+* Phase-frequency detector
 .subckt pfd ref fb up upb dn dnb inwin en vdd vss
 * ---- inputs: two inverters each, ref and fb alike (sharpen the 20 ps / divider edges) -
 Nir1p rckb ref vdd vdd pmos_lvt nfin=3 l=20n              $ input stage: small load on the 50 ohm source

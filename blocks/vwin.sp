@@ -1,14 +1,4 @@
-* vwin: two continuous-time comparators telling the logic when vctrl leaves vlo..vhi (R6).
-*
-* vc_lo = 1 while vctrl < vlo (about 0.25 V), vc_hi = 1 while vctrl > vhi (about 0.45 V),
-* both 0..VDD. Each comparator is a two-stage amplifier without compensation: a 5T input
-* stage and a common-source second stage whose device runs at the same current density as
-* the first stage's diode load, so that its trip point sits at the balanced input (no
-* systematic offset), then inverters. vctrl, vlo and vhi see gates only (no kickback).
-* The low comparator has a PMOS slvt pair (input near 0.25 V: room for its tail under
-* VDD), the high one an NMOS slvt pair (input near 0.45 V: room for its tail above vss).
-* Bias inside: every current source is a 4-stack of one-fin rvt devices with its gate on
-* en (NMOS) or enb (PMOS), a few uA each; en low turns them off and parks both outputs low.
+* Window comparators
 .subckt vwin vctrl vlo vhi vc_lo vc_hi en vdd vss
 
 * ---- enable ---------------------------------------------------------------------------

@@ -8,7 +8,7 @@ not reference spur, supply-induced jitter or quadrature skew: those three are wh
 designed for.
 
 Every analog block is a hand-written transistor netlist (blocks/), simulated in ngspice as
-schematic; nothing analog is drawn on ASAP7, so the table of margins with doubled wire loads
+schematic, and the design notes (doc/design.md) explain how each works and why it is sized as it is; nothing analog is drawn on ASAP7, so the table of margins with doubled wire loads
 stands in for layout. The controller (rtl/) is synthesisable SystemVerilog clocked by the
 reference and goes through the kit's stock OpenROAD flow.
 
@@ -23,7 +23,7 @@ reference and goes through the kit's stock OpenROAD flow.
   from a trimmed ladder (I x R) fed by the bias block.
 - **Loop**: a NAND phase-frequency detector with an in-window output (inwin), a current-steering
   charge pump with a replica amplifier that holds its dump node at vctrl, a second-order filter
-  (R1 7.07 kohm, C1 12 pF, C2 0.39 pF), and window comparators (vc_lo, vc_hi) at vlo and vhi.
+  (R1 7.8 kohm, C1 10.9 pF, C2 0.39 pF), and window comparators (vc_lo, vc_hi) at vlo and vhi.
 - **Dividers**: a TSPC divide-by-2 on a tap of p0, then divn (6 to 9), restored to VDD for the
   detector.
 - **Outputs**: four buffers (pre-drivers on vreg, the last stage on VDD) drive ck0 = p0,

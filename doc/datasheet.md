@@ -8,9 +8,10 @@ not reference spur, supply-induced jitter or quadrature skew: those three are wh
 designed for.
 
 Every analog block is a hand-written transistor netlist (blocks/), simulated in ngspice as
-schematic, and the design notes (doc/design.md) explain how each works and why it is sized as it is; nothing analog is drawn on ASAP7, so the table of margins with doubled wire loads
-stands in for layout. The controller (rtl/) is synthesisable SystemVerilog clocked by the
-reference and goes through the kit's stock OpenROAD flow.
+schematic, and the design notes (doc/design.md) explain how each works and why it is sized as
+it is; nothing analog is drawn on ASAP7, so the table of margins with doubled wire loads stands
+in for layout. The controller (rtl/) is synthesisable SystemVerilog clocked by the reference
+and goes through the kit's stock OpenROAD flow.
 
 ## The design
 

@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
 # Bias bench
-#
-# Bias and ladder on VDD through 0.1 ohm, the pump's and the regulator's bias diodes on their
-# outputs, trim code 4 (the default). A DC sweep of temperature, 0 to 100 C, at the corner's
-# process and supply: vref at each step and its drift (second review of the plan, case 3).
 source [file join [file dirname [info script]] lib common.tcl]
 
 set dir [fcpll::workdir bias]

@@ -1,17 +1,4 @@
-# divider bench: characterises div2, divn and outbuf (schematic, transistors).
-#
-#   FCPLL_CORNER=tt tclsh benches/divider.tcl
-#
-# Deck 1 (5.5 and 3.0 GHz): four chains div2 -> divn (m = 0..3, N = 12, 14, 16, 18) driven
-# from one ring-like source (0..vreg, trapezoid edges of 0.3 T, through 100 ohm per chain);
-# rstb (0..VDD through 50 ohm) rises after the counters have flushed; out loads: a 4+4 fin
-# VDD inverter (the detector's fb input) and wire. Figures: ratio, ring and divn-clock cycles
-# from rstb to the first out edge, clock to out, out rise time, the chain's power.
-# Deck 2: div2 alone at 4..10 GHz: the highest input frequency divided exactly by 2.
-# Deck 3: outbuf at 4.5 GHz into the clock driver's input (16+16 fin inverter on VDD):
-# delays, duty cycle, power; two static copies (input at vreg, input at 0) for the VDD
-# current of the level restorer at rest.
-# Supplies through 0.1 ohm: vreg 0.55 V (the regulated ring supply), VDD of the corner.
+# Divider and output buffer bench
 source [file join [file dirname [info script]] lib common.tcl]
 
 set dir [fcpll::workdir divider]

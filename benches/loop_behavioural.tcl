@@ -1,9 +1,5 @@
 #!/usr/bin/env tclsh
-# The loop closed on behavioural blocks (the first step of the plan), then with the blocks
-# named on the command line swapped for their transistors:
-#   tclsh benches/loop_behavioural.tcl            all behavioural
-#   tclsh benches/loop_behavioural.tcl pfd cp     detector and pump as transistors
-# Prints the lock figures of measure/loop.py, under the prefix behavioural_.
+# Behavioural loop bench
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib loopdeck.tcl]
 

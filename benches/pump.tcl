@@ -1,27 +1,4 @@
-# pump bench: characterises the detector (pfd) and the pump (cp) with the loop filter (lpf),
-# and the window comparators (vwin) on vctrl. Figures come from the schematic (transistors,
-# ideal R and C). Signoff runs deck 1 alone (bench `pump`, row pump_mismatch):
-#
-#   FCPLL_CORNER=tt tclsh benches/pump.tcl          all four decks
-#   FCPLL_CORNER=tt tclsh benches/pump.tcl icp      deck 1 alone (signoff's bench)
-#
-# ref and fb come from sources through 50 ohm with 20 ps edges (0..VDD); supplies through 0.1 ohm.
-# Deck 1 (icp): three pfd + cp pairs, vctrl held at 0.25, 0.35 and 0.45 V (the ends and the
-#   middle of the window) by a source; two cycles with ref leading fb by 1.5 ns (up), then two
-#   with fb leading (dn); Icp is the mean current into vctrl over the middle of each pulse.
-#   Each pump takes its bias from its own bias block and ladder (the resistor-defined
-#   reference of the top level: ibias_cp as Vref/Rcp, the ladder's current on iref) at the
-#   trim code whose vref lies nearest 0.55 V; the run starts from the operating point of that
-#   deck with the detectors stood in for (fcpll::pfd_cleared gives their own nodes).
-# Deck 2 (loop): pfd + cp + lpf + the ring and its bank running on vctrl, vctrl free (starts at 0.35 V): six
-#   cycles at zero phase offset (reset pulse, up/dn delays and skews, net charge per cycle,
-#   dump tracking, power), then two cycles each at fb lagging 20 ps and 100 ps and leading
-#   20 ps and 100 ps (inwin read 3 ns after each comparison). Its pump has 10 uA into ibias.
-# Deck 3 (cp alone, switches idle): preset pulling the loop filter (with the ring) and a lumped 10 pF from
-#   0.20 V to vpre = 0.35 V; the preset gate's leakage with vctrl at 0.25/0.45 V; en low with
-#   both switches on.
-# Deck 4 (vwin): the window comparators, vctrl swept 0.15 -> 0.55 V (DC): trip points
-#   against vlo = 0.25 V and vhi = 0.45 V, and their supply current (mean over the sweep).
+# Detector and pump bench
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib topdeck.tcl]
 

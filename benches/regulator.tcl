@@ -1,12 +1,5 @@
 #!/usr/bin/env tclsh
 # Regulator bench
-#
-# Bias, ladder and ldo on VDD through 0.1 ohm, loaded by the running ring and its band bank
-# (band 16, vctrl 0.35 V). Runs, each from the deck's operating point (the ring starts at once):
-#   ripple_s0   VDD = vdd + 20 mV at 50 MHz; vreg's 50 MHz component over whole cycles
-#   ripple_sK   the same with delvtrand on every ldo device, for each named seed K
-#   line        VDD 0.665 V, then stepped to 0.735 V; vreg averaged on each level
-# FCPLL_REG_LOAD=res replaces ring and bank by 70 ohm {rfac} (development only).
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib mismatch.tcl]
 

@@ -1,10 +1,4 @@
-"""Measure the divider and output-buffer bench (benches/divider.tcl).
-
-Reads ngspice wrdata text files (pairs of columns: time, value) and prints the figures as
-`name = number` lines. Every figure is computed from the simulated waveforms.
-
-    python3 measure/divider.py DIR VDD VREG
-"""
+"""Divider and output buffer bench measurement."""
 import json
 import sys
 from pathlib import Path

@@ -1,9 +1,4 @@
-"""Least-squares polynomial of y(x) about a point: y = c0 + c1 (x - about) + c2 (x - about)^2.
-
-    python3 -m measure.fit --x 0.25,0.3,0.35 --y 3.9e9,4.0e9,4.1e9 --about 0.35 [--order 2]
-
-prints c0, c1, c2 and rms_rel (the fit's rms error relative to the mean of y).
-"""
+"""Least-squares polynomial about a point."""
 
 import argparse
 import sys
@@ -21,9 +16,9 @@ def fit(x, y, about, order=2):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--x", required=True)
-    ap.add_argument("--y", required=True)
+    ap = argparse.ArgumentParser(description="y = c0 + c1 (x - about) + c2 (x - about)^2; prints c0, c1, c2 and rms_rel, the fit's rms error over the mean of y.")
+    ap.add_argument("--x", required=True, help="comma-separated")
+    ap.add_argument("--y", required=True, help="comma-separated")
     ap.add_argument("--about", type=float, default=0.0)
     ap.add_argument("--order", type=int, default=2)
     a = ap.parse_args(argv)

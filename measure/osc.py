@@ -1,12 +1,4 @@
-"""Oscillator frequency in time windows of one run, and the mean of other nodes there.
-
-    python3 -m measure.osc FILE --node v(ck0) --level 0.35 --windows 1e-9:2.5e-9,3e-9:4.5e-9 \
-        [--mean v(vreg)] [--prefix f_]
-
-prints, for window k: {prefix}k = frequency in Hz (rising edges of NODE inside the window, edges
-minus one over their span), and {node}_k = the mean of each --mean node in the window. A window
-with fewer than three edges is an error (exit 2): the run did not oscillate there.
-"""
+"""Oscillator frequency in time windows."""
 
 import argparse
 import re
@@ -42,12 +34,12 @@ def measure(columns, node, level, windows, means=()):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser()
-    ap.add_argument("file")
+    ap = argparse.ArgumentParser(description="Frequency of NODE in each window (PREFIX0, PREFIX1, ...), from its rising edges there (edges minus one over their span), and the mean of each --mean node. A window with fewer than three edges fails (exit 2).")
+    ap.add_argument("file", help="wrdata file of the run")
     ap.add_argument("--node", default="v(ck0)")
-    ap.add_argument("--level", type=float, required=True)
-    ap.add_argument("--windows", required=True)
-    ap.add_argument("--mean", action="append", default=[])
+    ap.add_argument("--level", type=float, required=True, help="threshold (V)")
+    ap.add_argument("--windows", required=True, help="start:stop pairs in s, comma-separated")
+    ap.add_argument("--mean", action="append", default=[], help="a node averaged in each window, printed as NODE_k")
     ap.add_argument("--prefix", default="f_")
     a = ap.parse_args(argv)
     try:

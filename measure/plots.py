@@ -1,11 +1,4 @@
-"""The datasheet's small plots.
-
-    python3 -m measure.plots tuning TUNING_CSV OUT.png [TITLE]   tuning curves of the 32 bands
-    python3 -m measure.plots lock SETTLE_TXT OUT.png [TITLE]     lock transient of the settling run
-
-Each plot's title names the run and the source (schematic, or the loop's settling run with
-behavioural ring and dividers).
-"""
+"""The datasheet's plots."""
 
 import csv
 import sys
@@ -54,7 +47,14 @@ def lock(path, out, vdd=0.7, title="loop settling run at tt: pump, detector, fil
     fig.savefig(out)
 
 
+USAGE = """usage: python3 -m measure.plots tuning TUNING_CSV OUT.png [TITLE]
+       python3 -m measure.plots lock SETTLE_TXT OUT.png [TITLE]"""
+
+
 def main(argv):
+    if len(argv) not in (3, 4) or argv[0] not in ("tuning", "lock"):
+        print(USAGE, file=sys.stderr)
+        return 2
     kind, src, out = argv[:3]
     fn = {"tuning": tuning, "lock": lock}[kind]
     if len(argv) > 3:

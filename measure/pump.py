@@ -1,18 +1,4 @@
-"""Measure the pump bench (benches/pump.tcl): detector, pump and loop filter, schematic.
-
-Reads the ngspice wrdata files the bench writes (one time column, then the vectors in the
-order the deck names them) and prints each figure as `name = number`. Every figure is
-computed here from the simulated waveforms; a figure that cannot be measured is not printed.
-
-    python3 measure/pump.py DIR VDD [DECKS]
-
-DECKS: the decks that ran, comma-separated (icp, loop, preset, vwin; default all four); each
-one's file must be there, or the script fails.
-
-Deck 1 also gives icp_mismatch_ends_max_pct: the larger magnitude of the up/down mismatch at
-the window's two ends (vctrl 0.25 and 0.45 V), and icp_mismatch_ends_worst_v, the end it
-comes at (the signoff row pump_mismatch).
-"""
+"""Pump bench measurement."""
 import sys
 from pathlib import Path
 
@@ -181,10 +167,14 @@ def figures(d, vdd, decks=DECKS):
     return figs
 
 
+USAGE = """usage: python3 measure/pump.py DIR VDD [DECKS]
+DECKS: the decks that ran, comma-separated (icp, loop, preset, vwin; default all four)."""
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) not in (2, 3):
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     d, vdd = Path(argv[0]), float(argv[1])
     decks = argv[2].split(",") if len(argv) == 3 else DECKS

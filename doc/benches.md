@@ -47,7 +47,9 @@ which is signoff's pump bench (row pump_mismatch).
 In deck 1 each pump takes its bias from its own bias block and ladder, the resistor-defined
 reference of the top level (ibias_cp as Vref/Rcp, the ladder's current on iref), at the trim
 code whose vref lies nearest 0.55 V. The run starts from that deck's operating point with the
-detectors stood in for, since fcpll::pfd_cleared gives their own nodes.
+detectors stood in for, since fcpll::pfd_cleared gives their own nodes. Deck 1 prints
+icp_mismatch_ends_max_pct, the larger up/down mismatch of the window's two ends, and
+icp_mismatch_ends_worst_v, the end where it comes (row pump_mismatch).
 
 ## Dividers and output buffer (benches/divider.tcl)
 

@@ -1,13 +1,4 @@
-# flow: the controller (rtl/) through the stock ASAP7 flow, then timed at slow and fast
-#
-# Runs OpenROAD-flow-scripts from $FLOW_HOME as shipped: synthesis, floorplan, place, CTS,
-# route, finish. Everything it writes goes to $SIGNOFF_DIR, else build/flow. Then sta.tcl
-# times the routed block at both Liberty corners with a 5 % derate, and this script prints
-#   setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns,
-#   derate_pct, route_violations
-# It exits non-zero when a stage fails or a figure is not read.
-#
-# tclsh flow/flow.tcl [--sdc FILE]
+# Controller through the stock ASAP7 flow
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]

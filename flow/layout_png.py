@@ -1,10 +1,4 @@
-"""layout_png: a small picture of the routed controller from the flow's GDS.
-
-$PYTHON_EXE flow/layout_png.py [GDS] [PNG]
-GDS defaults to build/flow/work/results/asap7/fcpll_ctrl/base/6_final.gds (tclsh flow/flow.tcl
-writes it), PNG to doc/plots/controller_layout.png. Only the metals and the cells' boundary
-layer are drawn (GDS numbers of the ASAP7 platform), upper metals on top.
-"""
+"""Picture of the routed controller."""
 import sys
 from pathlib import Path
 

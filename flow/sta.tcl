@@ -1,7 +1,4 @@
-# sta: the routed controller timed at the slow and fast Liberty corners, 5 % derate
-#
-# openroad -exit flow/sta.tcl, with FCPLL_FLOW_RESULTS the flow's results folder and the
-# platform's variables taken from $FLOW_HOME/platforms/asap7. Prints name = value in ns.
+# Controller timing at slow and fast
 
 set res $::env(FCPLL_FLOW_RESULTS)
 set lib $::env(FLOW_HOME)/platforms/asap7/lib/NLDM

@@ -68,3 +68,17 @@ The loop is closed on behavioural blocks, then with the blocks you name on the c
 swapped for their transistors (`tclsh benches/loop_behavioural.tcl pfd cp`). It prints the
 lock figures of measure/loop.py under the prefix behavioural_. `make behavioural` runs it with
 the pump, detector, bias block and ladder swapped in one at a time.
+
+## Controller flow (flow/flow.tcl)
+
+`tclsh flow/flow.tcl [--sdc FILE]` runs OpenROAD-flow-scripts from $FLOW_HOME as shipped
+(synthesis, floorplan, place, CTS, route, finish) on rtl/ with flow/fcpll_ctrl.sdc. Everything
+it writes goes to $SIGNOFF_DIR, or build/flow by hand. flow/sta.tcl (`openroad -exit`, with
+FCPLL_FLOW_RESULTS set to the flow's results folder) then times the routed block at the slow
+and fast Liberty corners with a 5 % derate and the extracted wires, and the flow prints
+setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns, derate_pct
+and route_violations. It fails when a stage fails or a figure is not read.
+
+`$PYTHON_EXE flow/layout_png.py [GDS] [PNG]` draws doc/plots/controller_layout.png from the
+flow's GDS (by default build/flow/work/results/asap7/fcpll_ctrl/base/6_final.gds). Only the
+metals and the cells' boundary layer are drawn, upper metals on top.

@@ -146,37 +146,37 @@ xheads vctrl vreg enr vtop vss ringbias
 * foot: enable switch, its drop lifts vbot near 80 mV so the swing centres near 0.25 V
 Nft vbot enr vss vss nmos_slvt nfin=220 l=20n      $ triode at vgs = vreg; sized for the swing's centre, not for speed
 * stage 0: inputs n3 (p-side), p3 (n-side)
-Nm0pn p0 n3 vbot vss nmos_slvt nfin=480 l=20n   $ main pair: slvt for speed at 0.55 V, P = N fins for symmetric edges
-Nm0pp p0 n3 vtop vreg pmos_slvt nfin=480 l=20n          $ main pair of stage 0, as the device above: P = N fins for symmetric edges
-Nm0nn n0 p3 vbot vss nmos_slvt nfin=480 l=20n           $ main pair of stage 0, as the device above: P = N fins for symmetric edges
-Nm0np n0 p3 vtop vreg pmos_slvt nfin=480 l=20n          $ main pair of stage 0, as the device above: P = N fins for symmetric edges
-Nx0pn p0 n0 vbot vss nmos_slvt nfin=120 l=20n   $ cross pair at 1/4 of main: holds p/n complementary without slowing the edge
+Nm0pn p0 n3 vbot vss nmos_slvt nfin=400 l=20n   $ main pair: slvt for speed at 0.55 V; N 400 against P 580 for equal 20-80 % edges (R25)
+Nm0pp p0 n3 vtop vreg pmos_slvt nfin=580 l=20n          $ main pair of stage 0: P 580 against N 400, so the 20-80 % rise equals the fall (23.8 / 23.4 ps at tt, model bench); P = N fins gave 26.6 / 21.2
+Nm0nn n0 p3 vbot vss nmos_slvt nfin=400 l=20n           $ main pair of stage 0, as Nm0pn
+Nm0np n0 p3 vtop vreg pmos_slvt nfin=580 l=20n          $ main pair of stage 0, as Nm0pp
+Nx0pn p0 n0 vbot vss nmos_slvt nfin=120 l=20n   $ cross pair at about 1/4 of main: holds p/n complementary without slowing the edge (144 / 100 moved the edges by 0.1 ps)
 Nx0pp p0 n0 vtop vreg pmos_slvt nfin=120 l=20n          $ cross pair of stage 0, as the device above
 Nx0nn n0 p0 vbot vss nmos_slvt nfin=120 l=20n           $ cross pair of stage 0, as the device above
 Nx0np n0 p0 vtop vreg pmos_slvt nfin=120 l=20n          $ cross pair of stage 0, as the device above
 * stage 1: inputs p0 (p-side), n0 (n-side)
-Nm1pn p1 p0 vbot vss nmos_slvt nfin=480 l=20n           $ as stage 0 (main pair): all stages alike
-Nm1pp p1 p0 vtop vreg pmos_slvt nfin=480 l=20n          $ as stage 0 (main pair): all stages alike
-Nm1nn n1 n0 vbot vss nmos_slvt nfin=480 l=20n           $ as stage 0 (main pair): all stages alike
-Nm1np n1 n0 vtop vreg pmos_slvt nfin=480 l=20n          $ as stage 0 (main pair): all stages alike
+Nm1pn p1 p0 vbot vss nmos_slvt nfin=400 l=20n           $ as stage 0 (main pair): all stages alike
+Nm1pp p1 p0 vtop vreg pmos_slvt nfin=580 l=20n          $ as stage 0 (main pair): all stages alike
+Nm1nn n1 n0 vbot vss nmos_slvt nfin=400 l=20n           $ as stage 0 (main pair): all stages alike
+Nm1np n1 n0 vtop vreg pmos_slvt nfin=580 l=20n          $ as stage 0 (main pair): all stages alike
 Nx1pn p1 n1 vbot vss nmos_slvt nfin=120 l=20n           $ as stage 0 (cross pair at 1/4 of main): all stages alike
 Nx1pp p1 n1 vtop vreg pmos_slvt nfin=120 l=20n          $ as stage 0 (cross pair at 1/4 of main): all stages alike
 Nx1nn n1 p1 vbot vss nmos_slvt nfin=120 l=20n           $ as stage 0 (cross pair at 1/4 of main): all stages alike
 Nx1np n1 p1 vtop vreg pmos_slvt nfin=120 l=20n          $ as stage 0 (cross pair at 1/4 of main): all stages alike
 * stage 2: inputs p1 (p-side), n1 (n-side)
-Nm2pn p2 p1 vbot vss nmos_slvt nfin=480 l=20n           $ as stage 0 (main pair): all stages alike
-Nm2pp p2 p1 vtop vreg pmos_slvt nfin=480 l=20n          $ as stage 0 (main pair): all stages alike
-Nm2nn n2 n1 vbot vss nmos_slvt nfin=480 l=20n           $ as stage 0 (main pair): all stages alike
-Nm2np n2 n1 vtop vreg pmos_slvt nfin=480 l=20n          $ as stage 0 (main pair): all stages alike
+Nm2pn p2 p1 vbot vss nmos_slvt nfin=400 l=20n           $ as stage 0 (main pair): all stages alike
+Nm2pp p2 p1 vtop vreg pmos_slvt nfin=580 l=20n          $ as stage 0 (main pair): all stages alike
+Nm2nn n2 n1 vbot vss nmos_slvt nfin=400 l=20n           $ as stage 0 (main pair): all stages alike
+Nm2np n2 n1 vtop vreg pmos_slvt nfin=580 l=20n          $ as stage 0 (main pair): all stages alike
 Nx2pn p2 n2 vbot vss nmos_slvt nfin=120 l=20n           $ as stage 0 (cross pair at 1/4 of main): all stages alike
 Nx2pp p2 n2 vtop vreg pmos_slvt nfin=120 l=20n          $ as stage 0 (cross pair at 1/4 of main): all stages alike
 Nx2nn n2 p2 vbot vss nmos_slvt nfin=120 l=20n           $ as stage 0 (cross pair at 1/4 of main): all stages alike
 Nx2np n2 p2 vtop vreg pmos_slvt nfin=120 l=20n          $ as stage 0 (cross pair at 1/4 of main): all stages alike
 * stage 3: inputs p2 (p-side), n2 (n-side)
-Nm3pn p3 p2 vbot vss nmos_slvt nfin=480 l=20n           $ as stage 0 (main pair): all stages alike
-Nm3pp p3 p2 vtop vreg pmos_slvt nfin=480 l=20n          $ as stage 0 (main pair): all stages alike
-Nm3nn n3 n2 vbot vss nmos_slvt nfin=480 l=20n           $ as stage 0 (main pair): all stages alike
-Nm3np n3 n2 vtop vreg pmos_slvt nfin=480 l=20n          $ as stage 0 (main pair): all stages alike
+Nm3pn p3 p2 vbot vss nmos_slvt nfin=400 l=20n           $ as stage 0 (main pair): all stages alike
+Nm3pp p3 p2 vtop vreg pmos_slvt nfin=580 l=20n          $ as stage 0 (main pair): all stages alike
+Nm3nn n3 n2 vbot vss nmos_slvt nfin=400 l=20n           $ as stage 0 (main pair): all stages alike
+Nm3np n3 n2 vtop vreg pmos_slvt nfin=580 l=20n          $ as stage 0 (main pair): all stages alike
 Nx3pn p3 n3 vbot vss nmos_slvt nfin=120 l=20n           $ as stage 0 (cross pair at 1/4 of main): all stages alike
 Nx3pp p3 n3 vtop vreg pmos_slvt nfin=120 l=20n          $ as stage 0 (cross pair at 1/4 of main): all stages alike
 Nx3nn n3 p3 vbot vss nmos_slvt nfin=120 l=20n           $ as stage 0 (cross pair at 1/4 of main): all stages alike

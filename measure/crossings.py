@@ -1,6 +1,9 @@
 #!/usr/bin/env python3
 """Crossings table
 
+Usage: python3 -m measure.crossings RUNS DOC [CONFIG]
+"""Crossings table
+
     python3 -m measure.crossings RUNS DOC [CONFIG]
 
 RUNS holds one folder a bench and crossing (RUNS/BENCH/CROSSING), as `make crossings` leaves

@@ -2,14 +2,6 @@
 """Crossings table
 
 Usage: python3 -m measure.crossings RUNS DOC [CONFIG]
-"""Crossings table
-
-    python3 -m measure.crossings RUNS DOC [CONFIG]
-
-RUNS holds one folder a bench and crossing (RUNS/BENCH/CROSSING), as `make crossings` leaves
-them: args (signoff sim's corner and overrides), commit (short hash, then clean or dirty), rc,
-cpu (user and system seconds), stdout, and values.csv when signoff wrote one. The rows and
-limits are read from CONFIG (default signoff/fcpll.toml) and the files it includes.
 """
 import csv
 import os

@@ -156,7 +156,7 @@ proc run {name vsrc tstop ldo {extra {}}} {
 # and the filtered vref: singular at the MOS capacitors and the ring's idle nodes): a .nodeset
 # from the regulator's own point on 70 ohm, the ring running; then the ring disabled with a
 # 1e10 shunt on every node (100 pA a volt against the regulator's 10 uA legs)
-proc retry_shunt {name vsrc tstop ldo extra {must 1}} {
+proc retry_shunt {name vsrc tstop ldo extra} {
     global logs load
     set log [file join $::dir $name.log]
     file rename -force $log [file rootname $log]_enable.log
@@ -174,10 +174,7 @@ proc retry_shunt {name vsrc tstop ldo extra {must 1}} {
     file rename -force $log [file rootname $log]_ns.log
     lappend logs [file rootname $log]_ns.log
     lassign [deck $name $vsrc $tstop $ldo [list {*}$extra $ns] enable 1e10] sp log
-    if {![timed_ok $sp $log]} {
-        if {$must} { fcpll::check_log $sp $log }
-        return ""
-    }
+    if {![timed_ok $sp $log]} { fcpll::check_log $sp $log }
     puts "${name}_rshunt_ohm = 1e10"
     return $log
 }
@@ -198,18 +195,11 @@ lassign [deck nominal_op "DC {vdd}" op ldo] sp log
 if {![timed_ok $sp $log]} {
     puts stderr "nominal_op: no operating point from 0 V with the ring running; tried again with the ring disabled"
     lassign [deck nominal_op "DC {vdd}" op ldo {} enable] sp log
-    if {![timed_ok $sp $log]} { set log [retry_shunt nominal_op "DC {vdd}" op ldo {} 0] }
+    if {![timed_ok $sp $log]} { set log [retry_shunt nominal_op "DC {vdd}" op ldo {}] }
 }
-# Start the seeds from their own points where no nominal point converges (slow devices at 0 C:
-# singular at the ring's MOS capacitors in every .op, while the ripple run's start converged)
-set nodeset ""
-if {$log eq ""} {
-    puts stderr "nominal_op: no operating point; the seeds start from their own"
-} else {
-    lappend logs $log
-    set nodeset ".nodeset"
-    foreach e [fcpll::op_nodes $log] { lassign [split $e =] node value; append nodeset " v($node)=$value" }
-}
+lappend logs $log
+set nodeset ".nodeset"
+foreach e [fcpll::op_nodes $log] { lassign [split $e =] node value; append nodeset " v($node)=$value" }
 foreach s $seeds {
     set mm [file join $dir ldo_mismatch_s$s.sp]
     set names [fcpll::mismatch_write [list [ldo_source]] $s $mm {xldo ldo}]

@@ -1,29 +1,35 @@
-# regulator: no operating point at two crossings, line rejection 33.7 dB at slow devices with R x0.8
+# regulator: line rejection below 34 dB with the passives against the devices
 
-What failed, regulator bench by `make crossings` on commit 41a034d (signoff sim, schematic):
+What failed: the regulator bench misses the specification's line rejection (at least 34 dB)
+at both passive crossings. Regulator bench by `make crossings` on the merged tree with the
+re-designed ring (commit 86d6f3b, signoff sim, schematic; rejection at the worst of ten seeds):
 
-| crossing | figures | outcome |
-|---|---|---|
-| slow devices at 0 C | ripple and line runs done; the seeds' nominal operating point not found | bench stopped (exit 3) |
-| fast devices at 100 C and 0.665 V | 50 MHz rejection 32.56 dB at the worst seed, line 41.95 dB, vreg 0.5633 V | line met, stretch missed |
-| fast devices with R and C x1.2 | trim code 7 (vref 0.539 V), the line run's operating point not found | bench stopped (exit 3) |
-| slow devices with R and C x0.8 | 50 MHz rejection 29.33 dB, line 33.69 dB, vreg 0.5667 V, trim code 1 | line missed (limit 34 dB) |
+| crossing | trim code | vref (V) | vreg (V) | vreg - vref (mV) | 50 MHz (dB) | line (dB) |
+|---|---|---|---|---|---|---|
+| slow devices at 0 C | 3 | 0.5522 | 0.5493 | -2.89 | 38.08 | 35.98 |
+| fast devices at 100 C and 0.665 V | 5 | 0.5561 | 0.5633 | +7.22 | 32.55 | 41.95 |
+| fast devices with R and C x1.2 | 7 | 0.5390 | 0.5300 | -9.02 | 35.20 | 32.48 |
+| slow devices with R and C x0.8 | 1 | 0.5558 | 0.5667 | +10.83 | 29.32 | 33.68 |
 
-Operating points. In every failing run ngspice reports a singular matrix at the inner nodes
-(#di, #t) of the ring's MOS capacitors, then dynamic and true gmin stepping, source stepping
-and the transient start all fail. It happens with the ring running, with the ring disabled, from
-the regulator's own point as a .nodeset, and with the 1e10 shunt. At slow devices and 0 C the
-ripple run, whose start is the same circuit with the ring running, converged, so the failure
-is the simulator's start and not a state of the block. Fix on the bench (025c334): where no
-nominal point converges, the seeds' runs start from their own points, each with its own
-fall-backs, instead of the bench stopping. The start of the line run at fast devices and R x1.2
-(at 0.665 V from t = 0) is not mended. Both are rerun on the merged tree with the re-designed
-ring.
+At the corners the line rejection is 36.85 dB at ff_cold, 38.57 at tt and 46.54 at ss_hot
+(clean-clone CI of f8ff97f), and the 50 MHz stretch aim of 47 dB is missed everywhere.
 
-Line rejection. With R x0.8 and slow devices the bias core's current is about twice its
-ss_hot value (15.6 against 7.9 uA at 0 C, V(nr)/Rb from the bias bench's nodes), the trim picks
-code 1 and vreg sits 11 mV above vref (0.5667 V, 98 mV below the 0.665 V supply). Against
-ss_hot (38.76 dB at 50 MHz and 46.54 dB line, clean-clone CI of f8ff97f) the 50 MHz rejection
-falls by 9.4 dB and the line rejection by 12.9 dB. The cause was not isolated (the pass
-device's drop and the error amplifier's bias both move at this crossing). It is listed under the pending row
-`crossings`; the regulator is not a block of this change.
+Cause: the feed-forward injector's null moves with its own current, which the regulator's
+bias (a copy of the bias core's current) sets, and with the pass device's gds/gm (the design
+failure note on the regulator's feed-forward transconductor). The bias core's current goes as
+about rfac^-1.6, so the passives against the devices move it most. With R x0.8 and slow devices the core runs at about
+twice its ss_hot current (15.6 against 7.9 uA at 0 C, V(nr)/Rb from the bias bench's nodes),
+with R x1.2 and fast devices at about half its ff_cold current (6.4 against 11.6 uA). At fast
+devices with R x1.2 the trim is also at its top code and vref stays 11 mV below 0.55 V (the
+design failure note on the bias block's drift at the crossings). That the cancellation's
+detuning carries the line figure is a reading of these runs, not isolated by a separate run.
+
+Operating points: on the tree before the ring's re-design (41a034d) the bench stopped at two
+crossings, because ngspice found no operating point (a singular matrix at the inner nodes of the
+ring's MOS capacitors): the seeds' nominal point at slow devices and 0 C, and the line run's
+start at fast devices with R x1.2. On the merged tree both converge at once. At fast devices
+with R x1.2 the seeds' nominal point still needs the bench's own fall-back (the regulator's
+point as a .nodeset), and it converges there, so the bench is unchanged.
+
+Not mended: the regulator is not a block of this change, and the cancellation's tracking is
+the open item regulator_psrr_ss_hot. Listed under the pending row `crossings`.

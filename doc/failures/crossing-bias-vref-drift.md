@@ -1,7 +1,8 @@
 # bias: vref drifts 1.76 % with fast devices and R x1.2
 
 What failed: the bias bench at fast devices with R and C x1.2 (`signoff sim ... bias --corner
-ff_cold --at rfac=1.2 --at cfac=1.2`, make crossings on commit 57de774, schematic) prints
+ff_cold --at rfac=1.2 --at cfac=1.2`, make crossings on commit 57de774 and again on the merged
+tree with the re-designed ring, 86d6f3b, with the same figures; schematic) prints
 vref_drift_pct = 1.759 against the project row's 1 %. vref at trim code 4 falls from 0.5020 V
 at 0 C to 0.4846 V at 100 C, where ff_cold itself holds 0.5430-0.5437 V (0.066 %). The other
 three crossings hold: 0.062 % (slow, 0 C), 0.043 % (fast, 100 C, 0.665 V) and 0.212 % (slow,
@@ -24,7 +25,7 @@ from a copy of the bias bench on 57de774 (by hand, schematic), show it:
 V(a)'s rise over 0-100 C goes from +9.3 mV to -5.2 mV, and 1.6 times that change is most of
 the 19 mV that V(iref) loses. The same pairing also sets the level: at fast devices and R x1.2
 vref sits 7.5 % below ff_cold's at code 4, and the pump bench there picks code 7, the trim's
-top, for 0.539 V (make crossings, pump bench, ff_rc1v2, 57de774), so the trim no longer reaches
+top, for 0.539 V (make crossings, pump bench, ff_rc1v2, 10b2855), so the trim no longer reaches
 0.55 V at that crossing.
 
 Attempt 1 (a copy of the tree on 57de774, by hand, bias bench): twice the diode's current

@@ -1,7 +1,8 @@
 # pump: up/down mismatch 13.7 % at slow devices with R x0.8
 
 What failed: the pump bench at slow devices with R and C x0.8 (`signoff sim ... pump --corner
-ss_hot --at rfac=0.8 --at cfac=0.8`, make crossings on commit 57de774, schematic) prints
+ss_hot --at rfac=0.8 --at cfac=0.8`, make crossings on commit 57de774 and again on the merged
+tree, 10b2855, with the same figures; schematic) prints
 icp_mismatch_ends_max_pct = 13.66 at vctrl 0.45 V against the project row's 10 %: up 93.85 uA,
 down 107.6 uA. At 0.25 V it is +2.0 % and at 0.35 V -4.5 %. At ss_hot itself the worst is
 6.79 % at 0.45 V (clean-clone CI of f8ff97f).

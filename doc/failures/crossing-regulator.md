@@ -2,7 +2,7 @@
 
 What failed: the regulator bench misses the specification's line rejection (at least 34 dB)
 at both passive crossings. Regulator bench by `make crossings` on the merged tree with the
-re-designed ring (commit 86d6f3b, signoff sim, schematic; rejection at the worst of ten seeds):
+re-designed ring (commit 10b2855, signoff sim, schematic; rejection at the worst of ten seeds):
 
 | crossing | trim code | vref (V) | vreg (V) | vreg - vref (mV) | 50 MHz (dB) | line (dB) |
 |---|---|---|---|---|---|---|

@@ -5,8 +5,9 @@ What failed: the tuning bench at fast devices with R and C x1.2 (`signoff sim ..
 with the re-designed ring, schematic) prints fmax_ghz = 4.1269 at 0 C and 4.3966 at 100 C
 against the specification's 4.5 GHz (range_high, default trim code). band_step is 0.180 /
 0.196 V (project row 0.15 V, missed at the corners too). range_low, band_overlap and kvco_ratio
-hold (0.99 / 1.11 GHz, 41.2 / 35.8 %, 1.15 / 1.20). At ff_cold itself the range reaches 5.71
-GHz, and at ss_hot, where R and C are also x1.2, 4.529 GHz at 0 C.
+hold (0.99 / 1.11 GHz, 41.2 / 35.8 %, 1.15 / 1.20). At slow devices and 0 C, where R and C are
+also x1.2, the same sweep reads 4.529 GHz; the corners' best was 5.71 GHz (clean-clone CI of
+f8ff97f, before the ring's re-design).
 
 Cause: vreg is low. At trim code 4 the bias block's vref is 0.502 V at 0 C and 0.485 V at 100 C
 at this crossing (the design failure note on the bias block's drift at the crossings), so the

@@ -105,13 +105,14 @@ def read_run(folder):
 
 
 def printed_figures(bench, stdout):
-    """The figures signoff sim listed for the run (its line "BENCH WHERE: name=value, ...")."""
+    """The figures signoff sim listed for the run, one line a run ("BENCH WHERE: name=value, ...")."""
+    out = []
     for line in stdout.splitlines():
-        if line.startswith(bench + " ") and ": " in line and "=" in line.split(": ", 1)[1]:
-            text = line.split(": ", 1)[1]
+        if line.startswith(bench + " ") and ": " in line:
+            where, text = line[len(bench) + 1:].split(": ", 1)
             if all("=" in x for x in text.split(", ")):
-                return text
-    return ""
+                out.append(f"{where}: {text}")
+    return "; ".join(out)
 
 
 def failure_reason(stdout):

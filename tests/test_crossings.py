@@ -126,6 +126,8 @@ def test_all_met_exits_zero(tmp_path):
 
 def test_printed_figures():
     out = "bias ff_cold rfac=1.2: vref_v_0c=0.50197, vref_drift_pct=1.7593\nrow vref_drift, missed\n"
-    assert crossings.printed_figures("bias", out) == "vref_v_0c=0.50197, vref_drift_pct=1.7593"
+    assert crossings.printed_figures("bias", out) == "ff_cold rfac=1.2: vref_v_0c=0.50197, vref_drift_pct=1.7593"
+    two = "tuning ff_cold temp=0: fmax_ghz=4.1\ntuning ff_cold temp=100: fmax_ghz=4.4\n"
+    assert crossings.printed_figures("tuning", two) == "ff_cold temp=0: fmax_ghz=4.1; ff_cold temp=100: fmax_ghz=4.4"
     assert crossings.printed_figures("bias", "bias ff_cold: the command of bench bias exited with 3\n") == ""
     assert crossings.printed_figures("bank", out) == ""

@@ -2,9 +2,14 @@
 * ringbias: the ring's current sources, a fixed head and a vctrl-controlled head into vtop
 * ports: vctrl vreg enr vtop vss (enr: the ring's buffered enable, high = running)
 * The fixed head's gate is filtered (Rf, Cf: 8 us) so that the reference's noise, which the
-* mirror multiplies 90 times, does not reach vtop above about 20 kHz (R17). For about 70 ns
-* after enr rises (and at a `uic` start with every node at 0 V) the filter is bypassed and zh
-* is driven about 9 times harder, so the ring is on frequency within about 1.5 ns.
+* mirror multiplies 90 times, does not reach vtop above about 20 kHz (R17). While enr is low
+* and for about 40 ns after it rises the filter is bypassed.
+* The bias and both heads run whenever vreg is up. enr only steers the heads' current: into
+* vtop through Nst, or into the dummy load Ndd/Nds, which holds the heads' drain vh near
+* vtop's running level. So the regulator's load does not step when the ring starts, and the
+* heads' gates are settled at en_ring (doc/failures/startup-regulator-step.md).
+* At a `uic` start with every node at 0 V, zh is driven about 9 times harder for about 30 ns
+* after vreg is up, so the ring is on frequency within about 1.5 ns.
 .subckt ringbias vctrl vreg enr vtop vss
 * fixed current reference: Vgs of Nr1 across Rr, about 35 uA at tt
 * Its current does not follow vreg (0.1 % for 10 mV): keep y well below vreg so Npy stays
@@ -24,8 +29,7 @@ Npsw psm ed vreg vreg pmos_rvt nfin=2 l=20n        $ Nps only while the head fil
 * start-up: while y sits low (the reference near its zero state), pull z down
 Nsi1n su y vss vss nmos_slvt nfin=4 l=20n          $ sense inverter, strong N: trips near 0.2 V; y sits near 0.34 V
 Nsi1p su y vreg vreg pmos_rvt nfin=1 l=20n         $ weak P of the sense inverter
-Nsu z su sue vss nmos_rvt nfin=8 l=20n             $ start-up pull on z, off once y is up
-Nsue sue enr vss vss nmos_slvt nfin=8 l=20n        $ en low: start-up off (z is held at vreg then)
+Nsu z su vss vss nmos_rvt nfin=8 l=20n             $ start-up pull on z, off once y is up
 
 * head bias: a push-pull node zh for the head gates (about 1 pF). A diode pulls zh up, a PMOS
 * follower from zd pulls it down, so a kick either way settles in tens of ps (the benches start
@@ -45,10 +49,10 @@ Nvi zc vctrl sc vss nmos_slvt nfin=400 l=20n       $ weak to moderate inversion,
 Rc sc vss {1.67k*rfac}                             $ degeneration: about 0.5 mA/V into the control diode
 Npc zc zc vreg vreg pmos_slvt nfin=240 l=20n       $ control diode, one level, 10 x the first cut: zc settles in tens of ps
 
-* head: current sources from vreg set the ring current (R10, R11); the control head carries
-* all of Kvco (Nps is off in running), so no vctrl path passes the filter
+* head: current sources from vreg into vh set the ring current (R10, R11); the control head
+* carries all of Kvco (Nps is off in running), so no vctrl path passes the filter
 Nhf1 hfm zhf vreg vreg pmos_slvt nfin=2944 l=20n    $ fixed head, 2-stack (flicker, output resistance): 9.2 x the head diode (was 9 x: makes up Nps's share at mid-window)
-Nhf2 vtop zhf hfm vreg pmos_slvt nfin=2944 l=20n    $ second of the stack; about 0.15 V across the pair at tt
+Nhf2 vh zhf hfm vreg pmos_slvt nfin=2944 l=20n    $ second of the stack; about 0.15 V across the pair at tt
 
 * head gate filter (R17): the fixed head's gates zhf follow zh through Rf and sit on Cf to
 * vreg, so the reference's noise (90 x its current) reaches vtop only below about 20 kHz and
@@ -57,8 +61,7 @@ Nhf2 vtop zhf hfm vreg pmos_slvt nfin=2944 l=20n    $ second of the stack; about
 Rf zh zhf {400k*rfac}                              $ 400 kohm: 1 MHz noise 5.5 x lower at tt; leakage offset about 0.3 mV at ss_hot
 Cf zhf vreg {20p*cfac}                             $ 20 pF: 8 us with Rf; the start drive below charges it within about 1.2 ns
 Nbyp zh ed zhf vreg pmos_slvt nfin=4096 l=20n      $ bypass of Rf while ed is low: about 8 ohm, 20 pF within about 1.2 ns; turns off on ed's slow ramp, so its channel charge goes to zh
-Nzhf zhf enr vreg vreg pmos_rvt nfin=16 l=20n      $ en low: fixed head off, Cf discharged
-* start drive on zh while e1 is low (about 30 ns after en): copies of the head diode and
+* start drive on zh while e1 is low (about 30 ns after vreg is up): copies of the head diode and
 * follower, about 8 x, so that zh can charge Cf through the bypass. They turn off while the
 * bypass is still on, so their small level error leaves with them.
 Nsdw sd1 e1bb vreg vreg pmos_rvt nfin=5120 l=20n   $ switch of the diode copy: rvt for its leakage into zh when off (ss_hot)
@@ -66,13 +69,13 @@ Nsd1 sd2 zh sd1 vreg pmos_slvt nfin=2560 l=20n     $ diode copy, 2-stack as Nhd1
 Nsd2 zh zh sd2 vreg pmos_slvt nfin=2560 l=20n      $ second of the copy's stack
 Nsp zh zd spm vss pmos_slvt nfin=2304 l=20n        $ follower copy, 7.2 x Nhp: with the switch's drop in the diode copy, zh within about 1 % of its own level
 Nspw spm e1b vss vss nmos_rvt nfin=640 l=20n       $ switch of the follower copy, rvt for its leakage
-* delayed enables from enr: e1 (start drive, about 30 ns) and ed (bypass and Nps, held low
-* while e1 is, then about 40 ns more); both reset at once when enr falls
+* delayed enables: e1 from vreg (start drive, about 30 ns; it follows a slow vreg, so the drive
+* stays off in the IP's own start) and ed from enr (bypass and Nps, held low while e1 is and
+* while enr is, then about 40 ns more)
 Nedi1n enrb enr vss vss nmos_rvt nfin=1 l=20n      $ enr inverted, for the resets
 Nedi1p enrb enr vreg vreg pmos_rvt nfin=1 l=20n    $ pair of the device above
-Rd1 enr e1 {300k*rfac}                             $ e1: 30 ns at tt
+Rd1 vreg e1 {300k*rfac}                            $ e1: 30 ns at tt
 Cd1 e1 vss {100f*cfac}                             $ with Rd1
-Ne1r e1 enrb vss vss nmos_rvt nfin=2 l=20n         $ reset of e1 at en low
 Ne1an e1b e1 vss vss nmos_slvt nfin=2 l=20n        $ e1b high while e1 is low: strong P, so it rises within tens of ps at a uic start
 Ne1ap e1b e1 vreg vreg pmos_slvt nfin=8 l=20n      $ pair of the device above
 Ne1bn e1bb e1b vss vss nmos_slvt nfin=16 l=20n     $ e1bb drives the 5120-fin switch's gate
@@ -81,12 +84,18 @@ Rd enr ed {150k*rfac}                              $ ed: with the bypass's gate 
 Cd ed vss {100f*cfac}                              $ with Rd
 Nedr ed enrb vss vss nmos_rvt nfin=2 l=20n         $ reset of ed at en low: the bypass is on again at once
 Nedh ed e1b vss vss nmos_slvt nfin=8 l=20n         $ holds ed at 0 while the start drive is on (the bypass gate's coupling from zhf lifted it 0.2 V at a uic start)
-Nhc vtop zc vreg vreg pmos_slvt nfin=916 l=20n     $ control head, 3.8 x the control diode: it carries the whole Kvco now that Nps is off in running (was 820)
-Nzo z enr vreg vreg pmos_rvt nfin=4 l=20n          $ en low: reference off
-Nzq zq enr vreg vreg pmos_rvt nfin=8 l=20n         $ en low: replica off
-Nzh zh enr vreg vreg pmos_rvt nfin=16 l=20n        $ en low: head off, the ring draws no current
-Nzd zd enr vreg vreg pmos_rvt nfin=4 l=20n         $ en low: pull-down follower off
-Nzco zc enr vreg vreg pmos_rvt nfin=8 l=20n        $ en low: control head off
+Nhc vh zc vreg vreg pmos_slvt nfin=916 l=20n       $ control head, 3.8 x the control diode: it carries the whole Kvco now that Nps is off in running (was 820)
+
+* steering: enrs low runs the ring, high sends the heads' current to the dummy load
+Nst vtop enrs vh vreg pmos_slvt nfin=16384 l=20n   $ 0.8 ohm at tt (1.0 at ss): the heads' drain 2-4 mV above vtop, -0.1 % of their current
+Ndd vh vh dn vss nmos_slvt nfin=256 l=20n          $ dummy load, a diode like the ring's stack: vh near vtop's running level at the heads' current
+Nds dn enrs vss vss nmos_slvt nfin=256 l=20n       $ dummy's switch, off while running (only its leakage then)
+Nes1n es1 enr vss vss nmos_slvt nfin=4 l=20n       $ enr inverted, taper x4 to the steering gates
+Nes1p es1 enr vreg vreg pmos_slvt nfin=4 l=20n     $ pair of the device above
+Nes2n es2 es1 vss vss nmos_slvt nfin=16 l=20n      $ taper x4
+Nes2p es2 es1 vreg vreg pmos_slvt nfin=16 l=20n    $ pair of the device above
+Nesn enrs es2 vss vss nmos_slvt nfin=128 l=20n     $ pulls Nst's gate (about 1 pF) to vss within about 0.1 ns at en_ring
+Nesp enrs es2 vreg vreg pmos_slvt nfin=32 l=20n    $ pair of the device above: the switch-off at disable is not timed
 
 * wire loads on the internal nets
 Cw_x x vss {cwire*cfac}
@@ -94,7 +103,6 @@ Cw_y y vss {cwire*cfac}
 Cw_z z vss {cwire*cfac}
 Cw_zm zm vss {cwire*cfac}
 Cw_su su vss {cwire*cfac}
-Cw_sue sue vss {cwire*cfac}
 Cw_zd zd vss {cwire*cfac}
 Cw_zq zq vss {cwire*cfac}
 Cw_qm qm vss {cwire*cfac}
@@ -114,6 +122,11 @@ Cw_sd2 sd2 vss {cwire*cfac}
 Cw_spm spm vss {cwire*cfac}
 Cw_enrb enrb vss {cwire*cfac}
 Cw_psm psm vss {cwire*cfac}
+Cw_vh vh vss {cwire*cfac}
+Cw_dn dn vss {cwire*cfac}
+Cw_es1 es1 vss {cwire*cfac}
+Cw_es2 es2 vss {cwire*cfac}
+Cw_enrs enrs vss {cwire*cfac}
 .ends ringbias
 
 * ring: four-stage pseudo-differential ring oscillator on vreg, current-starved from vctrl

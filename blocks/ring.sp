@@ -5,7 +5,7 @@
 * mirror multiplies 90 times, does not reach vtop above about 20 kHz (R17). While enr is low
 * and for about 40 ns after it rises the filter is bypassed.
 * The bias and both heads run whenever vreg is up. enr only steers the heads' current: into
-* vtop through Nst, or into the dummy load Ndd/Nds, which holds the heads' drain vh near
+* vtop through Nstf and Nstc, or into the dummy load, which holds the heads' drains near
 * vtop's running level. So the regulator's load does not step when the ring starts, and the
 * heads' gates are settled at en_ring (doc/failures/startup-regulator-step.md).
 * At a `uic` start with every node at 0 V, zh is driven about 9 times harder for about 30 ns
@@ -49,10 +49,10 @@ Nvi zc vctrl sc vss nmos_slvt nfin=400 l=20n       $ weak to moderate inversion,
 Rc sc vss {1.67k*rfac}                             $ degeneration: about 0.5 mA/V into the control diode
 Npc zc zc vreg vreg pmos_slvt nfin=240 l=20n       $ control diode, one level, 10 x the first cut: zc settles in tens of ps
 
-* head: current sources from vreg into vh set the ring current (R10, R11); the control head
+* head: current sources from vreg into vhf and vhc set the ring current (R10, R11); the control head
 * carries all of Kvco (Nps is off in running), so no vctrl path passes the filter
 Nhf1 hfm zhf vreg vreg pmos_slvt nfin=2944 l=20n    $ fixed head, 2-stack (flicker, output resistance): 9.2 x the head diode (was 9 x: makes up Nps's share at mid-window)
-Nhf2 vh zhf hfm vreg pmos_slvt nfin=2944 l=20n    $ second of the stack; about 0.15 V across the pair at tt
+Nhf2 vhf zhf hfm vreg pmos_slvt nfin=2944 l=20n    $ second of the stack; about 0.15 V across the pair at tt
 
 * head gate filter (R17): the fixed head's gates zhf follow zh through Rf and sit on Cf to
 * vreg, so the reference's noise (90 x its current) reaches vtop only below about 20 kHz and
@@ -84,17 +84,19 @@ Rd enr ed {150k*rfac}                              $ ed: with the bypass's gate 
 Cd ed vss {100f*cfac}                              $ with Rd
 Nedr ed enrb vss vss nmos_rvt nfin=2 l=20n         $ reset of ed at en low: the bypass is on again at once
 Nedh ed e1b vss vss nmos_slvt nfin=8 l=20n         $ holds ed at 0 while the start drive is on (the bypass gate's coupling from zhf lifted it 0.2 V at a uic start)
-Nhc vh zc vreg vreg pmos_slvt nfin=916 l=20n       $ control head, 3.8 x the control diode: it carries the whole Kvco now that Nps is off in running (was 820)
+Nhc vhc zc vreg vreg pmos_slvt nfin=916 l=20n      $ control head, 3.8 x the control diode: it carries the whole Kvco now that Nps is off in running (was 820)
 
 * steering: enrs low runs the ring, high sends the heads' current to the dummy load
-Nst vtop enrs vh vreg pmos_slvt nfin=16384 l=20n   $ 0.8 ohm at tt (1.0 at ss): the heads' drain 2-4 mV above vtop, -0.1 % of their current
-Ndd vh vh dn vss nmos_slvt nfin=256 l=20n          $ dummy load, a diode like the ring's stack: vh near vtop's running level at the heads' current
+Nstf vtop enrs vhf vreg pmos_slvt nfin=12288 l=20n $ fixed head's switch, 1.1 ohm at tt: 2-3 mV, -0.1 % of the head's current
+Nstc vtop enrs vhc vreg pmos_slvt nfin=4096 l=20n  $ control head's switch, the same drop at vctrl 0.5 V (0.7 mA at tt)
+Nddf vhf vhf dn vss nmos_slvt nfin=192 l=20n       $ dummy load of the fixed head, a diode like the ring's stack: vhf near vtop's running level
+Nddc vhc vhc dn vss nmos_slvt nfin=64 l=20n        $ dummy load of the control head, as the device above
 Nds dn enrs vss vss nmos_slvt nfin=256 l=20n       $ dummy's switch, off while running (only its leakage then)
 Nes1n es1 enr vss vss nmos_slvt nfin=4 l=20n       $ enr inverted, taper x4 to the steering gates
 Nes1p es1 enr vreg vreg pmos_slvt nfin=4 l=20n     $ pair of the device above
 Nes2n es2 es1 vss vss nmos_slvt nfin=16 l=20n      $ taper x4
 Nes2p es2 es1 vreg vreg pmos_slvt nfin=16 l=20n    $ pair of the device above
-Nesn enrs es2 vss vss nmos_slvt nfin=128 l=20n     $ pulls Nst's gate (about 1 pF) to vss within about 0.1 ns at en_ring
+Nesn enrs es2 vss vss nmos_slvt nfin=128 l=20n     $ pulls the switches' gates (about 1 pF) to vss within about 0.1 ns at en_ring
 Nesp enrs es2 vreg vreg pmos_slvt nfin=32 l=20n    $ pair of the device above: the switch-off at disable is not timed
 
 * wire loads on the internal nets
@@ -122,7 +124,8 @@ Cw_sd2 sd2 vss {cwire*cfac}
 Cw_spm spm vss {cwire*cfac}
 Cw_enrb enrb vss {cwire*cfac}
 Cw_psm psm vss {cwire*cfac}
-Cw_vh vh vss {cwire*cfac}
+Cw_vhf vhf vss {cwire*cfac}
+Cw_vhc vhc vss {cwire*cfac}
 Cw_dn dn vss {cwire*cfac}
 Cw_es1 es1 vss {cwire*cfac}
 Cw_es2 es2 vss {cwire*cfac}

@@ -5,9 +5,9 @@
 * mirror multiplies 90 times, does not reach vtop above about 20 kHz (R17). While enr is low
 * and for about 40 ns after it rises the filter is bypassed.
 * The bias and both heads run whenever vreg is up. enr only steers the heads' current: into
-* vtop through Nstf and Nstc, or into the dummy load, which holds the heads' drains near
-* vtop's running level. So the regulator's load does not step when the ring starts, and the
-* heads' gates are settled at en_ring (doc/failures/startup-regulator-step.md).
+* vtop through Nstf and Nstc, or into the dummy loads Ndmf and Ndmc, which hold the heads'
+* drains near vtop's running level. So the regulator's load does not step when the ring
+* starts, and the heads' gates are settled at en_ring (doc/failures/startup-regulator-step.md).
 * At a `uic` start with every node at 0 V, zh is driven about 9 times harder for about 30 ns
 * after vreg is up, so the ring is on frequency within about 1.5 ns.
 .subckt ringbias vctrl vreg enr vtop vss
@@ -24,7 +24,7 @@ Ncz vreg z vreg vreg pmos_slvt nfin=256 l=20n      $ MOS cap on z: slows the mir
 Npy1 ym z vreg vreg pmos_slvt nfin=32 l=20n        $ feeds Nr1 with the reference current (1:1)
 Npy2 y z ym vreg pmos_slvt nfin=32 l=20n           $ second of the stack
 Nps y zc psm vreg pmos_slvt nfin=1 l=20n           $ start-up: a small share of the control current into y
-Npsw psm ed vreg vreg pmos_rvt nfin=2 l=20n        $ Nps only while the head filter is bypassed (ed low): no vctrl path behind the filter
+Npsw psm e1 vreg vreg pmos_rvt nfin=2 l=20n        $ Nps only during the start drive (e1 low), when the filter is bypassed too: no vctrl path behind the filter, and zh is at its running level by en_ring
 
 * start-up: while y sits low (the reference near its zero state), pull z down
 Nsi1n su y vss vss nmos_slvt nfin=4 l=20n          $ sense inverter, strong N: trips near 0.2 V; y sits near 0.34 V
@@ -89,9 +89,8 @@ Nhc vhc zc vreg vreg pmos_slvt nfin=916 l=20n      $ control head, 3.8 x the con
 * steering: enrs low runs the ring, high sends the heads' current to the dummy load
 Nstf vtop enrs vhf vreg pmos_slvt nfin=12288 l=20n $ fixed head's switch, 1.1 ohm at tt: 2-3 mV, -0.1 % of the head's current
 Nstc vtop enrs vhc vreg pmos_slvt nfin=4096 l=20n  $ control head's switch, the same drop at vctrl 0.5 V (0.7 mA at tt)
-Nddf vhf vhf dn vss nmos_slvt nfin=192 l=20n       $ dummy load of the fixed head, a diode like the ring's stack: vhf near vtop's running level
-Nddc vhc vhc dn vss nmos_slvt nfin=64 l=20n        $ dummy load of the control head, as the device above
-Nds dn enrs vss vss nmos_slvt nfin=256 l=20n       $ dummy's switch, off while running (only its leakage then)
+Ndmf vhf enrs vss vss nmos_slvt nfin=80 l=20n      $ dummy load of the fixed head, near saturation at its current: vhf 0.27-0.37 V, the head within 0.2 mA of its running current
+Ndmc vhc enrs vss vss nmos_slvt nfin=20 l=20n      $ dummy load of the control head, as the device above at vpre (0.35 V); off while running, only its leakage then
 Nes1n es1 enr vss vss nmos_slvt nfin=4 l=20n       $ enr inverted, taper x4 to the steering gates
 Nes1p es1 enr vreg vreg pmos_slvt nfin=4 l=20n     $ pair of the device above
 Nes2n es2 es1 vss vss nmos_slvt nfin=16 l=20n      $ taper x4
@@ -126,7 +125,6 @@ Cw_enrb enrb vss {cwire*cfac}
 Cw_psm psm vss {cwire*cfac}
 Cw_vhf vhf vss {cwire*cfac}
 Cw_vhc vhc vss {cwire*cfac}
-Cw_dn dn vss {cwire*cfac}
 Cw_es1 es1 vss {cwire*cfac}
 Cw_es2 es2 vss {cwire*cfac}
 Cw_enrs enrs vss {cwire*cfac}

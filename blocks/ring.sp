@@ -140,7 +140,7 @@ Cw_enrs enrs vss {cwire*cfac}
 * head from a degenerated vctrl transconductor (linear over 0.20-0.50 V). The fixed head's
 * gate is filtered to 8 us (its reference's noise, R17), bypassed for the start. The foot is the
 * enable switch. The MOS loads sit on vtop/vbot so that vreg does not move them.
-* en low: heads, reference, replica and start-up off, the nodes clamped to p0=p2=n1=n3=0,
+* en low: the heads' current goes to their dummy loads, the nodes clamped to p0=p2=n1=n3=0,
 * p1=p3=n0=n2=vreg (one differential edge pending at stage 0).
 * Start: every bias node is pulled both ways or damped, so the ring is on frequency within
 * about 0.3 % from its second cycle after a start from the benches' operating point (tt).

@@ -91,3 +91,27 @@ These changes belong to the ring's netlist (blocks/ring.sp):
   from p_k and n_k to a node that drives a shared tail correction) would exclude it. So
   would cross pairs stronger than the main devices, which costs frequency. Neither was
   simulated here.
+
+## With the heads steered (doc/failures/startup-regulator-step.md)
+
+The heads now run whenever vreg is up, and en_ring steers their current from two dummy loads
+into vtop through slvt switches. This changes the second point above but not the first:
+
+- **The disable now holds while vreg rises.** The switches' gate driver is slvt and follows
+  vreg from about 0.15 V, so the heads' current goes to the dummy loads through the whole of
+  the regulator's start. In run A of the start-up bench (signoff sim on a6bf10d) vtop stayed at
+  0.11-0.25 V at tt and 0.13-0.32 V at ss_hot while vreg rose, and the nodes stayed between
+  vbot and vtop. The old fixed head's rvt off-switches let it conduct below about 0.42 V of vreg.
+- **The disabled state is still set by leakage.** vtop and vbot float as before, now fed by
+  the switches' off-leakage from the heads' drains (0.31-0.37 V) rather than by the heads'
+  off-leakage from vreg. At en_ring the nodes sit lower than before, inside the rails:
+
+| corner (run A, signoff sim on a6bf10d) | vreg | vtop | vbot | p0, n0 | p1, n1 | p2, n2 | p3, n3 |
+|---|---|---|---|---|---|---|---|
+| tt | 0.546 | 0.249 | 0.126 | 0.226, 0.143 | 0.262, 0.123 | 0.118, 0.259 | 0.258, 0.118 |
+| ss_hot | 0.567 | 0.225 | 0.150 | 0.204, 0.204 | 0.238, 0.136 | 0.139, 0.234 | 0.234, 0.138 |
+
+At ss_hot stage 0 sat with no differential, so the first zero crossing of p0 - n0 came 27 ps
+after en_ring. Every start still oscillated with no stage latched. The latch itself is
+unchanged, since it is a state of the stages. Clamps on vtop and vbot while disabled and a
+common-mode feedback are changes to the stages and their foot, and neither was made here.

@@ -10,8 +10,10 @@ device's ripple through a feed-forward transconductor taken from a replica of th
 the ring's current comes from PMOS current-source heads, one fixed and one set by a degenerated
 vctrl transconductor, so its gain holds within 1.1:1 over the window, and a 5-bit band bank of
 ideal capacitors sets the range. The fixed head's gate sits behind an 8 us RC filter, bypassed
-for about 70 ns after enable, so the noise of the ring's own current reference does not reach
-its frequency.
+while the ring is disabled and for about 40 ns after enable, so the noise of the ring's own
+current reference does not reach its frequency. The heads run from the regulator's start, and
+en_ring steers their current from dummy loads into the ring, so vreg does not step when the
+ring starts.
 It is a pre-layout design on the ASAP7 predictive FinFET models: every analog block is a
 hand-written transistor netlist (blocks/), simulated in ngspice as schematic.
 
@@ -72,7 +74,7 @@ SIGNOFF PASS is signed off.
 | power | <= 20 mW | 3.28 mW | tt | schematic | met | loop bench, N = 18 in-lock run |
 | lock_typical, lock_corners | >= 1 | 1 at tt (93 ns), ss_hot (309 ns) and ff_cold (165 ns) | all | schematic | met | loop bench |
 | model_agreement | <= 20 % | 13.8 % (ff_cold); 13.7 tt, 12.4 ss_hot | ff_cold | model against schematic | met | loop bench, 30 ps step |
-| startup_ok (project row) | >= 1 | 0 at every corner: vreg steps 2.4 / 3.3 / 2.3 % (tt / ss_hot / ff_cold) when the ring's load arrives at en_ring, period error 0.83 / 1.24 / 0.55 % at cycle 5; no stage latched | all | schematic | pending | start-up bench |
+| startup_ok (project row) | >= 1 | 1 at every corner: vreg 0.35 / 0.54 / 0.32 % (tt / ss_hot / ff_cold) from its final value at en_ring, period error 0.34 / 0.37 / 0.37 % at cycle 5; no stage latched | all | schematic | met | start-up bench, signoff sim on a6bf10d |
 | logic_bench, logic_cal_fail | 0, >= 1 | 0, 1 | no corner | cocotb on Icarus around model/plant.py | met | logic bench |
 | logic_reset | 0 | 0 | no corner | Icarus | met | reset test |
 | flow_setup_slow / fast | >= 0 ns | 1.568 / 1.724 ns | no corner | routed logic | met | flow bench |
@@ -86,12 +88,11 @@ measure_gamma (unit tests), bandsearch_sign (logic bench), sdc_units (flow), pum
 (the model bench's loop-gain runs at tt, which print loop_bandwidth missed) and bank_bit_swap
 (the bank bench's bank_step).
 
-The start-up bench at the crossings (`make startup-crossings`, by hand on d0b09bf, schematic):
-slow devices at 0 C, vreg within 1 % of its unloaded value 11.9 us after en_reg (5.0 mV still
-to settle at en_ring), a 1.4 % step when the ring's load arrives, first edge 1.04 ns after
-en_ring, period error 0.80 % at cycle 5; fast devices at 100 C and 0.665 V, vreg within 1 % at
-3.5 us, a 3.7 % step, first edge 0.43 ns, period error 1.30 %. No stage latched at either, and
-startup_ok is 0 at both, as at the corners.
+The start-up bench at the crossings (`make startup-crossings` on a6bf10d, schematic): fast
+devices at 100 C and 0.665 V give startup_ok 1 (vreg 0.48 % from its final value at en_ring,
+period error 0.40 % at cycle 5). Slow devices at 0 C give 0: vreg is 1.18 % from its final
+value at en_ring because vref itself still settles (about 5 mV to go when the 12.3 us wait
+ends), while its period error is 0.40 %. No stage latched at either (pending, crossings).
 
 The ring's impulse sensitivity, phase noise and FoM are estimates from simulated sensitivities
 and .noise device noise: ngspice's devices are silent in transient, so no transient run here
@@ -154,7 +155,7 @@ Core-minutes per corner (ngspice CPU seconds summed, one thread a run), each ben
 | supply | 24.4 (tt), 25.4 (ss_hot), 26.4 (ff_cold), each ending at its drift check (signoff sim beside the CI of f8ff97f) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies, the pump run, and a 90 ns ripple run of the whole IP (30 ns of settling and three 50 MHz cycles) at about 10 s of CPU a ns |
 | regulator | 5.2 (tt) | eleven ripple runs and a line run at a 7.5 ps largest step |
 | spur | 8.7 (tt) | the regulator's operating point, a band scan (28 s), charge balance, spur and the 30-seed loop at three vctrl points |
-| startup | 4.1-4.6 | run A (the regulator's start with the ring off, 95-117 s) and run B (en_ring at the 1.5 ps step, 112-161 s) |
+| startup | 3.8-4.3 | run A (the regulator's start with the ring off) and run B (en_ring at the 1.5 ps step), 230-255 s of CPU the two (signoff sim on a6bf10d) |
 | pump | about 1.1 | three pumps on their own bias blocks at 0.25, 0.35 and 0.45 V |
 | bank | 0.17-0.29 | the chain's operating point and 32 AC runs of the bank |
 | bias | under 0.1 | five operating points |

@@ -78,12 +78,15 @@ with lock and cal_fail outputs.
 ## Start-up and calibration
 
 1. **Bias** (3072 reference cycles, 12.3 us): en_reg and preset rise; the bias block, ladder and
-   regulator settle, and vctrl follows vpre as the ladder starts. The start-up bench puts vreg
-   within 1 % of its unloaded value 5.6 us after en_reg at tt and 8.4 us at ss_hot (schematic).
+   regulator settle, and vctrl follows vpre as the ladder starts. The ring's heads run from
+   here on into their dummy loads, so the regulator already carries the ring's current. The
+   start-up bench puts vreg within 1 % of its value 6.0 us after en_reg at tt and 9.4 us at
+   ss_hot (schematic).
 2. **Ring** (64 cycles): en_ring rises with vctrl at vpre; the dividers are held in reset for
-   the first 8. The ring's first edge comes 0.4-1.0 ns after en_ring, and for about 70 ns its
-   fixed head's gate filter is bypassed, so the ring starts on frequency. vreg then steps down
-   1.4-3.7 % as the ring's load arrives, and the ring's period follows it over a few ns.
+   the first 8. en_ring steers the heads' current from the dummy loads into the ring, whose
+   first edge comes within about 0.6 ns. vreg moves 0.3-0.5 % and the ring's period is within 0.4 %
+   of its settled value from its fifth cycle (start-up bench, schematic, every corner). The
+   fixed head's gate filter stays bypassed for about 40 ns more.
 3. **Band search**: a binary search of the 32 bands at vpre, counting fb over 1024 reference
    cycles a probe after 64 cycles of settling, then the nearer of the two neighbours.
 4. **Trim**, only when the target lies beyond band 0 or band 31: the loop closes at the limit

@@ -76,9 +76,10 @@ CROSSING_BENCHES ?= bias pump bank regulator startup tuning
 # quadrature (about 11 core-minutes a run) at one crossing; the loop (about 20) at none unless set
 QUADRATURE_CROSSINGS ?= ss_0C
 LOOP_CROSSINGS ?=
-# Slow and cold, the start-up band runs near 1.5 GHz, so the start-up window is 16 ns to hold
-# the 20 periods that its measurement needs.
+# Slow and cold, and fast with R and C x1.2, the start-up band runs near 1.5 GHz, so the
+# start-up window is 16 ns to hold the 20 periods that its measurement needs (12 ns held 18).
 ENV_startup_ss_0C = FCPLL_STARTUP_WINDOW=16e-9
+ENV_startup_ff_rc1v2 = FCPLL_STARTUP_WINDOW=16e-9
 
 # Run one bench at one crossing: bench crossing. A run that misses a row or fails is kept
 # with its exit code, and the sweep goes on; the doc says which.

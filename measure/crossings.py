@@ -4,6 +4,7 @@
 Usage: python3 -m measure.crossings RUNS DOC [CONFIG]
 """
 import csv
+import glob
 import os
 import sys
 import tomllib
@@ -87,7 +88,7 @@ def read_run(folder):
         cpu = sum(float(x) for x in read_text(folder, "cpu").split()[-2:])
     except ValueError as exc:
         raise RunError(f"{folder}: rc or cpu garbled ({exc})") from exc
-    run = {"args": read_text(folder, "args"), "commit": commit[0], "dirty": commit[1] == "dirty",
+    run = {"folder": folder, "args": read_text(folder, "args"), "commit": commit[0], "dirty": commit[1] == "dirty",
            "rc": rc, "cpu_s": cpu, "stdout": read_text(folder, "stdout"), "values": {}}
     path = os.path.join(folder, "values.csv")
     if os.path.exists(path):
@@ -115,12 +116,18 @@ def printed_figures(bench, stdout):
     return "; ".join(out)
 
 
-def failure_reason(stdout):
-    """The lines of a run's output that say why it stopped."""
+WORDS = ("error", "failed", "fails", "exited with", "no ", "stopped", "time-out", "timed out")
+
+
+def failure_reason(stdout, folder=None):
+    """The lines of a run's output, and of its bench's own log, that say why it stopped."""
     lines = [x.strip() for x in stdout.splitlines() if x.strip()]
-    said = [x for x in lines if any(w in x.lower() for w in ("error", "failed", "fails", "no ", "stopped", "time-out", "timed out"))
-            and not x.startswith("row ")]
-    return "; ".join(said[-3:]) if said else (lines[-1] if lines else "no output")
+    said = [x for x in lines if any(w in x.lower() for w in WORDS) and not x.startswith("row ")]
+    for log in sorted(glob.glob(os.path.join(folder, "run", "spec", "*", "*", "command.log"))) if folder else []:
+        with open(log, errors="replace") as fh:
+            errors = [x.strip() for x in fh if "error" in x.lower()]
+        said += errors[-1:]
+    return "; ".join(dict.fromkeys(said[-4:])) if said else (lines[-1] if lines else "no output")
 
 
 def judge(rows, bench, crossing, run):
@@ -218,7 +225,7 @@ def render(found):
             if not lines:
                 doc.append(f"| {c} | (no row) | | | | | {'ran' if run['rc'] == 0 else 'failed'} | {tag} |")
             if any(x["status"] == "not measured" for x in lines) or (not lines and run["rc"] != 0):
-                notes.append(f"At {c} the run stopped (exit {run['rc']}): {failure_reason(run['stdout'])}")
+                notes.append(f"At {c} the run stopped (exit {run['rc']}): {failure_reason(run['stdout'], run['folder'])}")
             elif printed_figures(bench, run["stdout"]):
                 notes.append(f"At {c} the bench printed: {printed_figures(bench, run['stdout'])}")
         doc.append("")

@@ -95,6 +95,11 @@ def test_failed_run_is_not_measured(tmp_path, capsys):
     assert found[("bias", "ss_0C")][1][0]["status"] == "not measured"
     doc = crossings.render(found)
     assert "timestep too small" in doc
+    # the bench's own log names the error
+    log = runs / "bias" / "ss_0C" / "run" / "spec" / "bias" / "ss_hot"
+    log.mkdir(parents=True)
+    (log / "command.log").write_text("Traceback\nValueError: 18 periods; need 20\n")
+    assert "ValueError: 18 periods; need 20" in crossings.render(crossings.collect(str(runs), rows))
     assert crossings.main(["x", str(runs), str(tmp_path / "out.md"), str(tmp_path / "signoff" / "fcpll.toml")]) == 1
 
 

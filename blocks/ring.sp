@@ -87,16 +87,16 @@ Nedh ed e1b vss vss nmos_slvt nfin=8 l=20n         $ holds ed at 0 while the sta
 Nhc vhc zc vreg vreg pmos_slvt nfin=916 l=20n      $ control head, 3.8 x the control diode: it carries the whole Kvco now that Nps is off in running (was 820)
 
 * steering: enrs low runs the ring, high sends the heads' current to the dummy load
-Nstf vtop enrs vhf vreg pmos_slvt nfin=49152 l=20n $ fixed head's switch, 0.27 ohm at tt: under 1 mV, so the head keeps its current where vtop nears its top (12288 fins cost 0.5 % of range_high at ss_hot, 0 C)
-Nstc vtop enrs vhc vreg pmos_slvt nfin=16384 l=20n $ control head's switch, the same drop at vctrl 0.5 V (0.7 mA at tt)
+Nstf vtop enrs vhf vreg pmos_slvt nfin=12288 l=20n $ fixed head's switch, 1.1 ohm at tt: 2-3 mV, 0.35 % of range_high at ss_hot, 0 C; larger ones load vtop and slow the ring's start (24576 fins: 1.1 % of range_high)
+Nstc vtop enrs vhc vreg pmos_slvt nfin=4096 l=20n  $ control head's switch, the same drop at vctrl 0.5 V (0.7 mA at tt)
 Ndmf vhf enrs vss vss nmos_slvt nfin=80 l=20n      $ dummy load of the fixed head, near saturation at its current: vhf 0.27-0.37 V, the head within 0.2 mA of its running current
 Ndmc vhc enrs vss vss nmos_slvt nfin=20 l=20n      $ dummy load of the control head, as the device above at vpre (0.35 V); off while running, only its leakage then
-Nes1n es1 enr vss vss nmos_slvt nfin=8 l=20n       $ enr inverted, taper x4 to the steering gates
-Nes1p es1 enr vreg vreg pmos_slvt nfin=8 l=20n     $ pair of the device above
-Nes2n es2 es1 vss vss nmos_slvt nfin=32 l=20n      $ taper x4
-Nes2p es2 es1 vreg vreg pmos_slvt nfin=32 l=20n    $ pair of the device above
-Nesn enrs es2 vss vss nmos_slvt nfin=512 l=20n     $ pulls the switches' gates (about 3 pF) to vss within about 0.1 ns at en_ring
-Nesp enrs es2 vreg vreg pmos_slvt nfin=128 l=20n   $ pair of the device above: the switch-off at disable is not timed
+Nes1n es1 enr vss vss nmos_slvt nfin=4 l=20n       $ enr inverted, taper x4 to the steering gates
+Nes1p es1 enr vreg vreg pmos_slvt nfin=4 l=20n     $ pair of the device above
+Nes2n es2 es1 vss vss nmos_slvt nfin=16 l=20n      $ taper x4
+Nes2p es2 es1 vreg vreg pmos_slvt nfin=16 l=20n    $ pair of the device above
+Nesn enrs es2 vss vss nmos_slvt nfin=128 l=20n     $ pulls the switches' gates (about 1 pF) to vss within about 0.1 ns at en_ring
+Nesp enrs es2 vreg vreg pmos_slvt nfin=32 l=20n    $ pair of the device above: the switch-off at disable is not timed
 
 * wire loads on the internal nets
 Cw_x x vss {cwire*cfac}

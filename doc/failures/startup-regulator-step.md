@@ -29,7 +29,7 @@ after en_ring, and which was then needed only because the bias had been off.
 ## Fix
 
 The bias and both heads now run whenever vreg is up. en_ring only steers the heads' current:
-a PMOS switch for each head (Nstf 49152 fins, Nstc 16384) passes it into vtop while the ring
+a PMOS switch for each head (Nstf 12288 fins, Nstc 4096) passes it into vtop while the ring
 runs, and an NMOS dummy load for each head (Ndmf 80 fins, Ndmc 20) takes it to vss while the
 ring is disabled. Each dummy holds its head's drain near vtop's running level, so the head's
 current is within 0.2 mA of its running value at every corner and over the vctrl window (DC
@@ -46,16 +46,30 @@ Two more changes follow from the bias running before en_ring:
   its running current and then drifted down through the 8 us filter (ringbias alone, tt: 2.746
   against 2.687 mA). Now zh is at its running level by en_ring.
 
-The switches sit in series with the heads while the ring runs. Their drop is under 1 mV,
-which lowers the heads' current by 0.05 % at vtop 0.30-0.40 V and 0.13 % at 0.475 V (ringbias
-alone, ss, 0 C, vctrl 0.5 V). A quarter of that size (12288 and 4096 fins) dropped 2-3 mV and
-cost 0.14-0.5 % of the current over the same vtop range, since the heads run close to their
-headroom where vtop is high: the tuning bench at ss_hot then read range_high 4.4992 GHz at
-0 C, below the specification's 4.5 GHz (signoff sim on 5630838; 4.522 GHz before the
-change). Their noise is below 0.01 % of the heads' current noise at 1 and 10 MHz (head-noise
-bench, tt), because each switch is in series with a current source. The dummies are off while the ring runs and add only their leakage. While the ring is
-disabled the dummy loads burn the heads' current, about 2.4-3.6 mA over the corners at vpre
-(1.7-2.5 mW from VDD). In lock the same devices conduct as before, so the power row is not
+The switches sit in series with the heads while the ring runs. Their drop is 2-3 mV, which
+lowers the heads' current by 0.14 % at vtop 0.30-0.40 V and by 0.5 % at 0.475 V (ringbias
+alone, ss, 0 C, vctrl 0.5 V), since the heads run close to their headroom where vtop is high.
+That costs range_high at ss_hot, 0 C. Larger switches drop less but load vtop and vhf with
+their channel, which slows the ring's start, and the tuning bench reads its third period
+after a start. The tuning bench at ss_hot, 0 C, by hand on the merged ring (P 580 / N 400),
+bands 0, 1 and 31 only (FCPLL_TUNING_CODES), schematic:
+
+| heads' switches | range_high (GHz) | third periods against settled runs (%) |
+|---|---|---|
+| none (the heads straight into vtop, the ringbias of 6be2110) | 4.5292 | 0.90 |
+| 12288 + 4096 fins (taken) | 4.5134 | 0.90 |
+| 24576 + 8192 fins | 4.4779 | 2.69 |
+| 49152 + 16384 fins | 4.3264 | 9.89 |
+
+The whole tuning bench gave 4.4992 GHz with 12288 + 4096 fins on the stages before the merge
+(signoff sim on 5630838, against 4.522 GHz before the change) and 4.3264 GHz with 49152 +
+16384 fins on the merged ring (signoff sim on 9aefc79), so the four-times switch of cb979c8
+was taken out again.
+
+The switches' noise is below 0.01 % of the heads' current noise at 1 and 10 MHz (head-noise
+bench, tt), because each switch is in series with a current source. The dummies are off while
+the ring runs and add only their leakage. While the ring is disabled the dummy loads burn the
+heads' current, about 2.4-3.6 mA over the corners at vpre (1.7-2.5 mW from VDD). In lock the same devices conduct as before, so the power row is not
 expected to move (the loop bench, which measures it, was not run on this change).
 
 A first cut with a diode-connected dummy and one switch under it matched the running current

@@ -87,7 +87,7 @@ Nedh ed e1b vss vss nmos_slvt nfin=8 l=20n         $ holds ed at 0 while the sta
 Nhc vhc zc vreg vreg pmos_slvt nfin=916 l=20n      $ control head, 3.8 x the control diode: it carries the whole Kvco now that Nps is off in running (was 820)
 
 * steering: enrs low runs the ring, high sends the heads' current to the dummy load
-Nstf vtop enrs vhf vreg pmos_slvt nfin=12288 l=20n $ fixed head's switch, 1.1 ohm at tt: 2-3 mV, -0.1 % of the head's current
+Nstf vtop enrs vhf vreg pmos_slvt nfin=12288 l=20n $ fixed head's switch, 1.1 ohm at tt: 2-3 mV, 0.35 % of range_high at ss_hot, 0 C; larger ones load vtop and slow the ring's start (24576 fins: 1.1 % of range_high)
 Nstc vtop enrs vhc vreg pmos_slvt nfin=4096 l=20n  $ control head's switch, the same drop at vctrl 0.5 V (0.7 mA at tt)
 Ndmf vhf enrs vss vss nmos_slvt nfin=80 l=20n      $ dummy load of the fixed head, near saturation at its current: vhf 0.27-0.37 V, the head within 0.2 mA of its running current
 Ndmc vhc enrs vss vss nmos_slvt nfin=20 l=20n      $ dummy load of the control head, as the device above at vpre (0.35 V); off while running, only its leakage then

@@ -6,6 +6,7 @@ Usage: python3 -m measure.crossings RUNS DOC [CONFIG]
 import csv
 import glob
 import os
+import subprocess
 import sys
 import tomllib
 
@@ -41,6 +42,42 @@ def read_config(path):
     for spec in data.get("spec", []):
         rows[spec["name"]] = spec
     return rows
+
+
+def read_cells(path):
+    """Each [[bench]]'s simulated cells: name -> list."""
+    with open(path, "rb") as fh:
+        data = tomllib.load(fh)
+    return {b["name"]: (b["cell"] if isinstance(b.get("cell"), list) else [b["cell"]] if b.get("cell") else [])
+            for b in data.get("bench", [])}
+
+
+def relevant_changes(files, bench, cells):
+    """The changed files that bear on a bench: its cells, the top level, its script and the
+    benches' library, measurement and RTL."""
+    out = []
+    for f in files:
+        stem = os.path.splitext(os.path.basename(f))[0]
+        if f == "measure/crossings.py":
+            continue
+        if f.startswith("blocks/") and stem in list(cells) + ["fcpll"]:
+            out.append(f)
+        elif f.startswith("benches/lib/") or f == f"benches/{bench}.tcl":
+            out.append(f)
+        elif f.split("/", 1)[0] in ("measure", "rtl"):
+            out.append(f)
+    return out
+
+
+def design_changes(commit, bench, cells):
+    """Files a bench depends on that differ between the run's commit and the tree's HEAD (None
+    where git cannot tell)."""
+    try:
+        res = subprocess.run(["git", "diff", "--name-only", commit, "HEAD", "--", "blocks", "benches",
+                              "measure", "rtl"], capture_output=True, text=True, check=True)
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return relevant_changes(res.stdout.split(), bench, cells)
 
 
 def bench_rows(rows, bench):
@@ -187,7 +224,7 @@ def order(items, ranking):
     return sorted(items, key=lambda x: (ranking.index(x) if x in ranking else len(ranking), x))
 
 
-def render(found):
+def render(found, cells=None):
     benches = order({b for b, _ in found}, BENCH_ORDER)
     crossings = order({c for _, c in found}, CROSSING_ORDER)
     doc = ["# Crossings", "",
@@ -204,7 +241,9 @@ def render(found):
         doc.append(f"| {CROSSING_WORDS[c]} (`{c}`) | `{args[c]}` |")
     doc += ["", "Figures are from the schematic (transistor netlists in ngspice, pre-layout). A margin "
             "is the distance from the limit, positive where the row is met. The run column gives the "
-            "commit the run was made on; a run on a tree with uncommitted changes is marked so.", ""]
+            "commit the run was made on, and whether the files the bench simulates or runs (its cells, "
+            "the top level, the benches, measurement and RTL) differ on the tree this page was written "
+            "from; a run on a tree with uncommitted changes is marked so.", ""]
 
     # rows of each bench
     for bench in benches:
@@ -219,6 +258,11 @@ def render(found):
                 continue
             run, lines = found[(bench, c)]
             tag = f"{bench}, {c}, {run['commit']}" + (" (uncommitted changes)" if run["dirty"] else "")
+            if cells is not None:
+                changed = design_changes(run["commit"], bench, cells.get(bench, []))
+                tag += ("; design not compared" if changed is None else
+                        "; same design as this tree" if not changed else
+                        "; before this tree's " + ", ".join(changed))
             for line in lines:
                 doc.append(f"| {c} | {line['row']} | {line['where']} | {line['limit']} | "
                            f"{number(line['value'])} | {number(line['margin'])} | {line['status']} | {tag} |")
@@ -256,14 +300,16 @@ def main(argv):
     if len(argv) not in (3, 4):
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    rows = read_config(argv[3] if len(argv) == 4 else "signoff/fcpll.toml")
+    config = argv[3] if len(argv) == 4 else "signoff/fcpll.toml"
+    rows = read_config(config)
+    cells = read_cells(config)
     try:
         found = collect(argv[1], rows)
     except RunError as exc:
         print(f"crossings: {exc}", file=sys.stderr)
         return 3
     with open(argv[2], "w") as fh:
-        fh.write(render(found))
+        fh.write(render(found, cells))
     missed = not_measured = 0
     for (bench, c), (run, lines) in sorted(found.items()):
         for line in lines:

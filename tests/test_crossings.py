@@ -125,7 +125,7 @@ def test_all_met_exits_zero(tmp_path):
     out = tmp_path / "out.md"
     assert crossings.main(["x", str(runs), str(out), str(tmp_path / "signoff" / "fcpll.toml")]) == 0
     text = out.read_text()
-    assert "| ss_0C | drift | a | <= 1 % | 0.06 | 0.94 | met | bias, ss_0C, abc1234 |" in text
+    assert "| ss_0C | drift | a | <= 1 % | 0.06 | 0.94 | met | bias, ss_0C, abc1234; design not compared |" in text
     assert "| bias | 0.60 |" in text
 
 
@@ -136,3 +136,12 @@ def test_printed_figures():
     assert crossings.printed_figures("tuning", two) == "ff_cold temp=0: fmax_ghz=4.1; ff_cold temp=100: fmax_ghz=4.4"
     assert crossings.printed_figures("bias", "bias ff_cold: the command of bench bias exited with 3\n") == ""
     assert crossings.printed_figures("bank", out) == ""
+
+
+def test_relevant_changes():
+    files = ["blocks/ring.sp", "blocks/bias.sp", "blocks/fcpll.sp", "doc/x.md", "benches/lib/common.tcl",
+             "measure/crossings.py", "measure/startup.py", "README.md"]
+    assert crossings.relevant_changes(files, "bias", ["bias", "ladder"]) == [
+        "blocks/bias.sp", "blocks/fcpll.sp", "benches/lib/common.tcl", "measure/startup.py"]
+    assert crossings.relevant_changes(["blocks/ring.sp", "benches/regulator.tcl"], "bias", ["bias"]) == []
+    assert crossings.relevant_changes(["benches/regulator.tcl"], "regulator", ["ldo"]) == ["benches/regulator.tcl"]

@@ -77,7 +77,27 @@ def design_changes(commit, bench, cells):
                               "measure", "rtl"], capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError):
         return None
-    return relevant_changes(res.stdout.split(), bench, cells)
+    return [f for f in relevant_changes(res.stdout.split(), bench, cells)
+            if not (f.endswith(".sp") and same_netlist(show(commit, f), show("HEAD", f)))]
+
+
+def show(commit, path):
+    res = subprocess.run(["git", "show", f"{commit}:{path}"], capture_output=True, text=True)
+    return res.stdout if res.returncode == 0 else None
+
+
+def netlist_lines(text):
+    """A SPICE file's lines without comments ('*' lines and '$' tails) or blank lines."""
+    out = []
+    for line in text.splitlines():
+        line = line.split("$", 1)[0].strip()
+        if line and not line.startswith("*"):
+            out.append(" ".join(line.split()))
+    return out
+
+
+def same_netlist(a, b):
+    return a is not None and b is not None and netlist_lines(a) == netlist_lines(b)
 
 
 def bench_rows(rows, bench):

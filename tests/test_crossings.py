@@ -145,3 +145,10 @@ def test_relevant_changes():
         "blocks/bias.sp", "blocks/fcpll.sp", "benches/lib/common.tcl", "measure/startup.py"]
     assert crossings.relevant_changes(["blocks/ring.sp", "benches/regulator.tcl"], "bias", ["bias"]) == []
     assert crossings.relevant_changes(["benches/regulator.tcl"], "regulator", ["ldo"]) == ["benches/regulator.tcl"]
+
+
+def test_netlist_comments_only():
+    a = "* title\nN1 a b c d nmos nfin=4 $ four fins\n"
+    assert crossings.same_netlist(a, "* other title\nN1 a b c d  nmos nfin=4 $ reason changed\n")
+    assert not crossings.same_netlist(a, "N1 a b c d nmos nfin=8 $ four fins\n")
+    assert not crossings.same_netlist(a, None)

@@ -1,13 +1,15 @@
 # regulator: line rejection below 34 dB with the passives against the devices
 
 What failed: the regulator bench misses the specification's line rejection aim (at least 34 dB,
-a stretch row that gates nothing) at both passive crossings. Regulator bench by `make crossings` on the merged tree with the
-re-designed ring (commit 10b2855, signoff sim, schematic; rejection at the worst of ten seeds):
+a stretch row that gates nothing) at both passive crossings. Regulator bench by `make crossings` on the tree with the ring's
+steered heads (commits 44f322e, 76778b2 and 77022b6, the same design; signoff sim, schematic; rejection
+at the worst of ten seeds; on the ring before the steered heads, 10b2855, the figures agreed
+within 0.02 dB):
 
 | crossing | trim code | vref (V) | vreg (V) | vreg - vref (mV) | 50 MHz (dB) | line (dB) |
 |---|---|---|---|---|---|---|
 | slow devices at 0 C | 3 | 0.5522 | 0.5493 | -2.89 | 38.08 | 35.98 |
-| fast devices at 100 C and 0.665 V | 5 | 0.5561 | 0.5633 | +7.22 | 32.55 | 41.95 |
+| fast devices at 100 C and 0.665 V | 5 | 0.5561 | 0.5632 | +7.15 | 32.53 | 41.93 |
 | fast devices with R and C x1.2 | 7 | 0.5390 | 0.5300 | -9.02 | 35.20 | 32.48 |
 | slow devices with R and C x0.8 | 1 | 0.5558 | 0.5667 | +10.83 | 29.32 | 33.68 |
 

@@ -74,7 +74,7 @@ SIGNOFF PASS is signed off.
 | power | <= 20 mW | 3.28 mW | tt | schematic | met | loop bench, N = 18 in-lock run |
 | lock_typical, lock_corners | >= 1 | 1 at tt (93 ns), ss_hot (309 ns) and ff_cold (165 ns) | all | schematic | met | loop bench |
 | model_agreement | <= 20 % | 13.8 % (ff_cold); 13.7 tt, 12.4 ss_hot | ff_cold | model against schematic | met | loop bench, 30 ps step |
-| startup_ok (project row) | >= 1 | 1 at every corner: vreg 0.35 / 0.54 / 0.32 % (tt / ss_hot / ff_cold) from its final value at en_ring, period error 0.34 / 0.37 / 0.37 % at cycle 5; no stage latched | all | schematic | met | start-up bench, signoff sim on a6bf10d |
+| startup_ok (project row) | >= 1 | 1 at every corner: vreg 0.34 / 0.54 / 0.32 % (tt / ss_hot / ff_cold) from its final value at en_ring, period error 0.34 / 0.36 / 0.37 % at cycle 5; no stage latched | all | schematic | met | start-up bench, signoff sim on ba5c441 |
 | logic_bench, logic_cal_fail | 0, >= 1 | 0, 1 | no corner | cocotb on Icarus around model/plant.py | met | logic bench |
 | logic_reset | 0 | 0 | no corner | Icarus | met | reset test |
 | flow_setup_slow / fast | >= 0 ns | 1.568 / 1.724 ns | no corner | routed logic | met | flow bench |
@@ -156,7 +156,7 @@ Core-minutes per corner (ngspice CPU seconds summed, one thread a run), each ben
 | supply | 24.4 (tt), 25.4 (ss_hot), 26.4 (ff_cold), each ending at its drift check (signoff sim beside the CI of f8ff97f) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies, the pump run, and a 90 ns ripple run of the whole IP (30 ns of settling and three 50 MHz cycles) at about 10 s of CPU a ns |
 | regulator | 5.2 (tt) | eleven ripple runs and a line run at a 7.5 ps largest step |
 | spur | 8.7 (tt) | the regulator's operating point, a band scan (28 s), charge balance, spur and the 30-seed loop at three vctrl points |
-| startup | 3.8-4.3 | run A (the regulator's start with the ring off) and run B (en_ring at the 1.5 ps step), 230-255 s of CPU the two (signoff sim on a6bf10d) |
+| startup | 4.4-5.2 | run A (the regulator's start with the ring off) and run B (en_ring at the 1.5 ps step), 262-312 s of CPU the two (signoff sim on ba5c441, loaded machine) |
 | pump | about 1.1 | three pumps on their own bias blocks at 0.25, 0.35 and 0.45 V |
 | bank | 0.17-0.29 | the chain's operating point and 32 AC runs of the bank |
 | bias | under 0.1 | five operating points |

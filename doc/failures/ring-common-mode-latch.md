@@ -99,19 +99,21 @@ into vtop through slvt switches. This changes the second point above but not the
 
 - **The disable now holds while vreg rises.** The switches' gate driver is slvt and follows
   vreg from about 0.15 V, so the heads' current goes to the dummy loads through the whole of
-  the regulator's start. In run A of the start-up bench (signoff sim on a6bf10d) vtop stayed at
-  0.11-0.25 V at tt and 0.13-0.32 V at ss_hot while vreg rose, and the nodes stayed between
-  vbot and vtop. The old fixed head's rvt off-switches let it conduct below about 0.42 V of vreg.
+  the regulator's start. In run A of the start-up bench (signoff sim on ba5c441, the merged
+  ring) vtop stayed at 0.11-0.25 V at tt and 0.15-0.32 V at ss_hot while vreg rose, and the
+  nodes stayed between vbot and vtop. The old fixed head's rvt off-switches let it conduct
+  below about 0.42 V of vreg.
 - **The disabled state is still set by leakage.** vtop and vbot float as before, now fed by
   the switches' off-leakage from the heads' drains (0.31-0.37 V) rather than by the heads'
   off-leakage from vreg. At en_ring the nodes sit lower than before, inside the rails:
 
-| corner (run A, signoff sim on a6bf10d) | vreg | vtop | vbot | p0, n0 | p1, n1 | p2, n2 | p3, n3 |
+| corner (run A, signoff sim on ba5c441) | vreg | vtop | vbot | p0, n0 | p1, n1 | p2, n2 | p3, n3 |
 |---|---|---|---|---|---|---|---|
-| tt | 0.546 | 0.249 | 0.126 | 0.226, 0.143 | 0.262, 0.123 | 0.118, 0.259 | 0.258, 0.118 |
-| ss_hot | 0.567 | 0.225 | 0.150 | 0.204, 0.204 | 0.238, 0.136 | 0.139, 0.234 | 0.234, 0.138 |
+| tt | 0.546 | 0.249 | 0.126 | 0.232, 0.149 | 0.262, 0.123 | 0.117, 0.258 | 0.257, 0.117 |
+| ss_hot | 0.567 | 0.226 | 0.149 | 0.208, 0.216 | 0.237, 0.135 | 0.137, 0.233 | 0.233, 0.136 |
 
-At ss_hot stage 0 sat with no differential, so the first zero crossing of p0 - n0 came 27 ps
-after en_ring. Every start still oscillated with no stage latched. The latch itself is
-unchanged, since it is a state of the stages. Clamps on vtop and vbot while disabled and a
+At ss_hot stage 0 sat with almost no differential (8 mV, n0 above p0), so the first zero
+crossing of p0 - n0 came 54 ps after en_ring (27 ps on a6bf10d, before the merge). Every start
+still oscillated with no stage latched. The latch itself is unchanged, since it is a state of
+the stages. Clamps on vtop and vbot while disabled and a
 common-mode feedback are changes to the stages and their foot, and neither was made here.

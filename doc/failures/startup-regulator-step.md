@@ -92,11 +92,14 @@ Figures below are schematic. The results are listed by run.
 | tt, signoff sim on a6bf10d (a dummy NMOS a head, Nps with the start drive) | 0.35 | 0.34 | 0.61 | 0 | 1 |
 | ss_hot, signoff sim on a6bf10d | 0.54 | 0.37 | 0.03 | 0 | 1 |
 | ff_cold, signoff sim on a6bf10d | 0.32 | 0.37 | 0.50 | 0 | 1 |
+| tt, signoff sim on ba5c441 (the merged ring, P 580 / N 400) | 0.34 | 0.34 | 0.61 | 0 | 1 |
+| ss_hot, signoff sim on ba5c441 | 0.54 | 0.36 | 0.05 | 0 | 1 |
+| ff_cold, signoff sim on ba5c441 | 0.32 | 0.37 | 0.49 | 0 | 1 |
 
-On a6bf10d vreg now rises slightly at en_ring (+1.9 mV at tt), since the output buffers'
+From a6bf10d on, vreg rises slightly at en_ring (+1.9 mV at tt), since the output buffers'
 crowbar current at the disabled ring's mid-level nodes (about 0.6 mA at tt) stops once the ring
-swings. At ss_hot stage 0 sat with no differential while disabled, so the first zero crossing
-of p0 - n0 came 27 ps after en_ring (doc/failures/ring-common-mode-latch.md).
+swings. At ss_hot stage 0 sat with almost no differential while disabled, so the first zero crossing
+of p0 - n0 came 27-54 ps after en_ring (doc/failures/ring-common-mode-latch.md).
 
 Other rows, schematic:
 

@@ -155,7 +155,7 @@ proc run {name vsrc tstop ldo {extra {}}} {
 # Where the chain's operating point does not converge from 0 V (tt, with the pump reference
 # and the filtered vref: singular at the MOS capacitors and the ring's idle nodes): a .nodeset
 # from the regulator's own point on 70 ohm, the ring running; then the ring disabled with a
-# 1e10 shunt on every node (100 pA a volt against the regulator's 10 uA legs)
+# 1e10 shunt on every node (100 pA a volt against the regulator's 10 uA legs), then 1e9
 proc retry_shunt {name vsrc tstop ldo extra} {
     global logs load
     set log [file join $::dir $name.log]
@@ -174,8 +174,16 @@ proc retry_shunt {name vsrc tstop ldo extra} {
     file rename -force $log [file rootname $log]_ns.log
     lappend logs [file rootname $log]_ns.log
     lassign [deck $name $vsrc $tstop $ldo [list {*}$extra $ns] enable 1e10] sp log
-    if {![timed_ok $sp $log]} { fcpll::check_log $sp $log }
-    puts "${name}_rshunt_ohm = 1e10"
+    set rs 1e10
+    if {![timed_ok $sp $log]} {
+        # then 1e9 (1 nA a volt): with the steered ring heads at tt every step above failed
+        file rename -force $log [file rootname $log]_1e10.log
+        lappend logs [file rootname $log]_1e10.log
+        set rs 1e9
+        lassign [deck $name $vsrc $tstop $ldo [list {*}$extra $ns] enable 1e9] sp log
+        if {![timed_ok $sp $log]} { fcpll::check_log $sp $log }
+    }
+    puts "${name}_rshunt_ohm = $rs"
     return $log
 }
 

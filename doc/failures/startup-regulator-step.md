@@ -103,14 +103,20 @@ of p0 - n0 came 27-54 ps after en_ring (doc/failures/ring-common-mode-latch.md).
 
 Other rows, schematic:
 
-- Regulator bench, tt, signoff sim on a6bf10d: 38.58 dB at 50 MHz (worst of ten seeds; 39.1
-  nominal) and 38.57 dB line rejection, the same as the tree before the change (38.58 and 38.57
-  dB, the same bench on 6be2110). On 87ec5df (diode dummy) its operating point failed.
-- Tuning bench, tt, 0 / 100 C, signoff sim on 87ec5df with a6bf10d's Nps gate (the dummy loads
-  are off while the ring runs): range 1.318-4.884 / 1.447-5.065 GHz, band overlap 46.5 / 40.7 %,
-  kvco_ratio 1.038 / 1.065, Kvco 1.78 / 1.50 GHz/V, band_step 0.164 / 0.180 V (0.164 / 0.179 V
-  before, pending).
+- Tuning bench, tt, 0 / 100 C, signoff sim on ba5c441 (the merged ring): range 1.329-4.899 /
+  1.453-5.063 GHz, band overlap 46.8 / 41.5 %, kvco_ratio 1.036 / 1.065, Kvco 1.79 / 1.51 GHz/V,
+  band_step 0.163 / 0.178 V (pending, as before), third periods within 1.78 / 1.73 % of the
+  settled runs. The whole bench at ss_hot was not run on ba5c441, only the three-band subset
+  in the table above.
+- Regulator bench, tt: on a6bf10d (the stages before the merge) 38.58 dB at 50 MHz (worst of
+  ten seeds; 39.1 nominal) and 38.57 dB line rejection, the same as on 6be2110 before the change.
+  On ba5c441 (the merged ring) every operating point of its fallbacks failed at tt, down to
+  the 1e10 shunt; the merged stages with the ringbias of 6be2110 converged at once in a
+  development deck of that point, and ba5c441's ringbias converged at every corner with the
+  ring running and disabled once the shunt was 1e9. The bench now tries 1e9 after 1e10, and on
+  ba5c441 with that step (signoff sim, tt) it read 38.58 dB at 50 MHz (worst of ten seeds; 39.13
+  nominal) and 38.82 dB line rejection, the nominal ripple and line runs from the 1e9 shunt
+  with the ring enabled at 0.2 ns.
 - Head-noise bench, tt, by hand on 87ec5df: the heads' current noise 0.0756 nA/sqrt(Hz) at
   1 MHz (0.0758 on 6be2110), df/dI 865.6 GHz/A (874.9), the ring at 3.931 GHz (3.934) at vctrl
   0.35 V in band 3.
-

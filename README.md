@@ -88,7 +88,7 @@ measure_gamma (unit tests), bandsearch_sign (logic bench), sdc_units (flow), pum
 (the model bench's loop-gain runs at tt, which print loop_bandwidth missed) and bank_bit_swap
 (the bank bench's bank_step).
 
-The start-up bench at the crossings (`make startup-crossings` on a6bf10d, schematic): fast
+The start-up bench at the crossings (`make startup-crossings` on 6ede758, schematic): fast
 devices at 100 C and 0.665 V give startup_ok 1 (vreg 0.48 % from its final value at en_ring,
 period error 0.40 % at cycle 5). Slow devices at 0 C give 0: vreg is 1.18 % from its final
 value at en_ring because vref itself still settles (about 5 mV to go when the 12.3 us wait

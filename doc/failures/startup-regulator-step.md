@@ -66,8 +66,8 @@ The whole tuning bench gave 4.4992 GHz with 12288 + 4096 fins on the stages befo
 16384 fins on the merged ring (signoff sim on 9aefc79), so the four-times switch of cb979c8
 was taken out again.
 
-The switches' noise is below 0.01 % of the heads' current noise at 1 and 10 MHz (head-noise
-bench, tt), because each switch is in series with a current source. The dummies are off while
+The switches' noise is below 0.01 % of the heads' current noise power at 1 and 10 MHz
+(head-noise bench, tt), because each switch is in series with a current source. The dummies are off while
 the ring runs and add only their leakage. While the ring is disabled the dummy loads burn the
 heads' current, about 2.4-3.6 mA over the corners at vpre (1.7-2.5 mW from VDD). In lock the same devices conduct as before, so the power row is not
 expected to move (the loop bench, which measures it, was not run on this change).
@@ -95,6 +95,14 @@ Figures below are schematic. The results are listed by run.
 | tt, signoff sim on ba5c441 (the merged ring, P 580 / N 400) | 0.34 | 0.34 | 0.61 | 0 | 1 |
 | ss_hot, signoff sim on ba5c441 | 0.54 | 0.36 | 0.05 | 0 | 1 |
 | ff_cold, signoff sim on ba5c441 | 0.32 | 0.37 | 0.49 | 0 | 1 |
+| ss, 0 C (crossing), make startup-crossings on 6ede758 | 1.18 | 0.40 | 0.77 | 0 | 0 |
+| ff, 100 C, 0.665 V (crossing), make startup-crossings on 6ede758 | 0.48 | 0.40 | 0.04 | 0 | 1 |
+
+At slow devices and 0 C, vreg misses by the regulator's own start, not by the ring's load:
+vref still creeps up when the 12.3 us wait ends (0.5095 V at 2 us, 0.5629 V at 12.3 us, about
+a 2 us time constant at the end), and vreg has about 5 mV to go (pending, crossings). A longer
+wait (BIAS_CYCLES 4096 still fits the sequencer's 12-bit timer) or a faster settle of the bias
+cell's vref would mend it; neither was made here.
 
 From a6bf10d on, vreg rises slightly at en_ring (+1.9 mV at tt), since the output buffers'
 crowbar current at the disabled ring's mid-level nodes (about 0.6 mA at tt) stops once the ring
@@ -117,6 +125,8 @@ Other rows, schematic:
   ba5c441 with that step (signoff sim, tt) it read 38.58 dB at 50 MHz (worst of ten seeds; 39.13
   nominal) and 38.82 dB line rejection, the nominal ripple and line runs from the 1e9 shunt
   with the ring enabled at 0.2 ns.
-- Head-noise bench, tt, by hand on 87ec5df: the heads' current noise 0.0756 nA/sqrt(Hz) at
-  1 MHz (0.0758 on 6be2110), df/dI 865.6 GHz/A (874.9), the ring at 3.931 GHz (3.934) at vctrl
-  0.35 V in band 3.
+- Head-noise bench, tt, by hand: the heads' current noise 0.0756 nA/sqrt(Hz) at 1 MHz on
+  87ec5df (0.0758 on 6be2110 before the change), df/dI 865.6 GHz/A (874.9), the ring at
+  3.931 GHz (3.934) at vctrl 0.35 V in band 3; on 6ede758 (the merged ring) 0.0757 nA/sqrt(Hz),
+  869.9 GHz/A, 3.943 GHz, with the switches and dummy loads at 0.001 % of the heads' noise
+  power at 1 MHz and 0.007 % at 10 MHz together.

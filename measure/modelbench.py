@@ -113,6 +113,10 @@ def pump_figures(path, levels, vdd, tper, t0, offs, delta=50e-12):
     if not need <= set(offs) or len(ref) < len(offs):
         raise ValueError(f"{path}: the cycles {sorted(need)} or their ref edges are missing")
     grid = np.arange(0, tper, 0.25e-12)
+    # each cycle is read from 0.5 ns before its ref edge for one period: the run must reach the
+    # last cycle's end (np.interp would hold the last value beyond it)
+    if t[-1] < t0 + (len(offs) - 1) * tper - 0.5e-9 + grid[-1]:
+        raise ValueError(f"{path}: ends at {t[-1]:.4g} s, before the last cycle's end")
     out = {"icp_a": [], "icp_up_a": [], "icp_dn_a": [], "td_pd_s": [], "t_on_s": []}
     for vc in levels:
         k = vc.strip().replace(".", "")      # the deck's names, from the level as written
@@ -123,10 +127,10 @@ def pump_figures(path, levels, vdd, tper, t0, offs, delta=50e-12):
         cycles = {}
         for j, o in enumerate(offs):
             if o in cycles and o == 0.0:
-                continue                     # the first zero cycle settles the pump
+                continue                     # of two zero cycles, the last is the reference
             g = t0 + j * tper - 0.5e-9 + grid
             cycles[o] = (g - (t0 + j * tper), np.interp(g, t, i), ref[j])
-        # second zero cycle (settled) as the reference
+        # the last zero cycle as the reference
         j0 = [j for j, o in enumerate(offs) if o == 0.0][-1]
         g0 = t0 + j0 * tper - 0.5e-9 + grid
         x0, i0 = g0 - (t0 + j0 * tper), np.interp(g0, t, i)

@@ -350,10 +350,11 @@ def test_lpf_values_and_garbled():
         modelbench.read_lpf("* nothing")
 
 
-def write_pump_case(path, icp_up, icp_dn, delay, vdd=0.7):
-    """Ideal pump: current Icp from (ref or fb, the earlier) + delay to the later + delay."""
-    tper, t0, offs = 4e-9, 1e-9, [0.0, 0.0, 50e-12, -50e-12]
-    t = np.arange(0, t0 + len(offs) * tper, 0.25e-12)
+def write_pump_case(path, icp_up, icp_dn, delay, vdd=0.7, offs=(0.0, 0.0, 50e-12, -50e-12), tail=0.5e-9):
+    """Ideal pump: current Icp from (ref or fb, the earlier) + delay to the later + delay; the
+    run ends `tail` past the last cycle's end (the bench's deck: 50 ps past it)."""
+    tper, t0, offs = 4e-9, 1e-9, list(offs)
+    t = np.arange(0, t0 + len(offs) * tper - 0.5e-9 + tail, 0.25e-12)
     ref = np.zeros_like(t)
     i = np.zeros_like(t)
     up = np.zeros_like(t)
@@ -387,6 +388,25 @@ def test_pump_figures_known_and_swapped(tmp_path):
         modelbench.pump_figures(str(path), ["0.35"], 0.7, 4e-9, 1e-9, offs)
     with pytest.raises(ValueError):
         modelbench.pump_figures(str(path), ["0.25"], 0.7, 4e-9, 1e-9, offs)
+
+
+def test_pump_figures_one_zero_cycle(tmp_path):
+    # the bench's three cycles (0, +50, -50 ps), the run ending 50 ps past the last one read
+    path = tmp_path / "pump.txt"
+    offs = write_pump_case(path, 60e-6, 90e-6, 30e-12, offs=(0.0, 50e-12, -50e-12), tail=50e-12)
+    r = modelbench.pump_figures(str(path), ["0.35"], 0.7, 4e-9, 1e-9, offs)
+    assert r["icp_up_a"][0] == pytest.approx(60e-6, rel=0.01, abs=0)
+    assert r["icp_dn_a"][0] == pytest.approx(90e-6, rel=0.01, abs=0)
+    assert r["td_pd_s"][0] == pytest.approx(30e-12 - 10e-12, abs=1e-12)
+    # the same cycles in the other order: up and down read from their own cycles
+    offs = write_pump_case(path, 60e-6, 90e-6, 30e-12, offs=(0.0, -50e-12, 50e-12), tail=50e-12)
+    r = modelbench.pump_figures(str(path), ["0.35"], 0.7, 4e-9, 1e-9, offs)
+    assert r["icp_up_a"][0] == pytest.approx(60e-6, rel=0.01, abs=0)
+    assert r["icp_dn_a"][0] == pytest.approx(90e-6, rel=0.01, abs=0)
+    # a run that ends inside its last cycle fails
+    offs = write_pump_case(path, 60e-6, 90e-6, 30e-12, offs=(0.0, 50e-12, -50e-12), tail=-1e-9)
+    with pytest.raises(ValueError):
+        modelbench.pump_figures(str(path), ["0.35"], 0.7, 4e-9, 1e-9, offs)
 
 
 def test_edge_slew_of_a_known_ramp(tmp_path):
@@ -616,3 +636,25 @@ def test_bench_regulator_share_known():
     s = noise.sources(f, c, dict(inputs_case()[1], vreg_v2_per_hz=np.full_like(f, 1e-16), kvreg=3e9,
                                  kvreg_f_hz=4e9))
     assert out["jitter_regulator_ps"] == pytest.approx(noise.jitter_rms(f, s["regulator"]) * 1e12, rel=1e-6, abs=0)
+
+
+def test_phase_noise_csv_and_plot(tmp_path):
+    # a file of two sources written and read back: the total is their power sum
+    f = np.logspace(4, 8, 5)
+    by = {"pump": np.full(5, 1e-30), "ring_isf": np.full(5, 3e-30)}
+    csv = tmp_path / "phase_noise.csv"
+    noise.write_csv(str(csv), f, by, 4e9, "model bench at tt")
+    names, data, notes = noise.read_csv(str(csv))
+    assert names == ["f_hz", "pump", "ring_isf", "total"]
+    assert notes == ["model bench at tt"]
+    assert data[0, 3] - data[0, 1] == pytest.approx(10 * math.log10(4), abs=1e-3)
+    assert data[0, 2] > data[0, 1]
+    png = tmp_path / "pn.png"
+    assert noise.main(["plot", str(csv), str(png), "signoff sim, model bench, tt, on commit abc1234"]) == 0
+    assert png.stat().st_size > 1000
+    # no run named, or a garbled file: no plot
+    assert noise.main(["plot", str(csv), str(tmp_path / "x.png"), " "]) == 2
+    assert noise.main(["plot", str(csv), str(tmp_path / "x.png")]) == 2
+    csv.write_text("# note\nf_hz,pump,total\n1e4,-100\n1e5,-110,-109\n")
+    assert noise.main(["plot", str(csv), str(tmp_path / "x.png"), "run"]) == 2
+    assert not (tmp_path / "x.png").exists()

@@ -63,7 +63,9 @@ proc fcpll::pump_deck {dir levels offs tper t0 vreg {ic {}}} {
         foreach n "up$k upb$k dn$k dnb$k iw$k vc$k ib$k iref$k ibo$k" { lappend L "Cw_$n $n 0 {cwire*cfac}" }
         lappend saves "i(Vc$k)" "v(up$k)" "v(dn$k)"
     }
-    set tstop [expr {$t0 + [llength $offs] * $tper}]
+    # the run ends 50 ps past the last sample read (each cycle is read from 0.5 ns before its
+    # ref edge for one period: measure/modelbench.py)
+    set tstop [expr {$t0 + [llength $offs] * $tper - 0.45e-9}]
     if {$ic eq {}} { return [join [concat $L [op_end]] \n] }
     set line ".ic"
     foreach e $ic { lassign [split $e =] node value; append line " v($node)=$value" }

@@ -1,9 +1,11 @@
 """Phase noise by source and integrated jitter.
 
-    python3 -m model.noise plot PHASE_NOISE_CSV PNG
+    python3 -m model.noise plot PHASE_NOISE_CSV PNG RUN
 
 PHASE_NOISE_CSV is the model bench's phase_noise.csv (in its run folder); the plot is the
-estimate the model makes from it, each source's L(f) at the output and their total.
+estimate the model makes from it, each source's L(f) at the output and their total. RUN names
+the run that made the file (e.g. "signoff sim, model bench, tt, on commit abc1234") and goes in
+the title with the file's own note.
 """
 
 import math
@@ -176,10 +178,12 @@ def read_csv(path):
     return names, data, notes
 
 
-def plot(csv_path, png_path):
+def plot(csv_path, png_path, run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    if not run.strip():
+        raise ValueError("the plot needs the run that made its file")
     names, data, notes = read_csv(csv_path)
     fig, ax = plt.subplots(figsize=(6.4, 4.2), dpi=100)
     for i, name in enumerate(names[1:], start=1):
@@ -189,8 +193,8 @@ def plot(csv_path, png_path):
     ax.set_ylim(top - 80, top + 5)
     ax.set_xlabel("offset frequency (Hz)")
     ax.set_ylabel("L at the output (dBc/Hz), model estimate")
-    title = "Phase noise by source, an estimate from the model"
-    ax.set_title(title + ("\n" + notes[0] if notes else ""), fontsize=8)
+    title = "Phase noise by source, an estimate from the model (%s)" % run.strip()
+    ax.set_title(title + ("\n" + notes[0] if notes else ""), fontsize=7)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7, ncol=2)
     fig.tight_layout()
@@ -200,10 +204,14 @@ def plot(csv_path, png_path):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 3 or argv[0] != "plot":
+    if len(argv) != 4 or argv[0] != "plot":
         print(__doc__.strip(), file=sys.stderr)
         return 2
-    plot(argv[1], argv[2])
+    try:
+        plot(argv[1], argv[2], argv[3])
+    except (OSError, ValueError) as exc:
+        print(f"model.noise: {exc}", file=sys.stderr)
+        return 2
     return 0
 
 

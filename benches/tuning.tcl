@@ -15,15 +15,18 @@
 # from the operating point of the chain with the buffers stood in for by resistors (ring
 # enabled, vctrl 0.35 V), then a transient from `uic` with those nodes set, vctrl and the
 # filter at the run's level, the ring's eight nodes in the pattern its enable clamp leaves.
-# Each run is saved from its start and ends just past its fourth rising edge (the frequency is
-# its third period's: measure/tuning.py), placed from the runs already made (edges scale with
-# the period); a run that ends short is made once more, a run whose time step stalls once more
-# at half the step (doc/failures/tuning-cost.md).
+# Each run is saved from its start and ends 0.15 period past its fourth rising edge (the
+# frequency is its third period's: measure/tuning.py), placed from the runs already made
+# (edges scale with the period); a run that ends short is made once more, a run whose time
+# step stalls once more at half the step (doc/failures/tuning-cost.md).
 # The third period lies inside the ring's start drift, so the band holding 4 GHz is also run
 # settled at its three window points: four start periods, four periods of drift check, eight
-# measured (a run still drifting is made once more eight periods longer). Where the chord
-# gains read from third periods stray more than 2 % from the settled ones, every band of the
-# window is run settled and kvco_ratio_max comes from those (doc/failures/tuning-settled.md).
+# measured (a run still drifting is made once more eight periods longer). A settled run is
+# the same deck as the band's short run at that level, only longer, so its third period is the
+# short run's to the last digit: the band's 0.25 and 0.45 V points are read from its settled
+# runs, with no short run of their own. Where the chord gains read from third periods stray
+# more than 2 % from the settled ones, every band of the window is run settled and
+# kvco_ratio_max comes from those (doc/failures/tuning-settled.md).
 # FCPLL_TEMP overrides the temperature by hand; FCPLL_TUNING_CODES="0 1 31" runs a subset of
 # the bands (development only; signoff never sets it).
 source [file join [file dirname [info script]] lib common.tcl]
@@ -84,7 +87,10 @@ proc chain {code vc stub {ring_on 1} {trim 4}} {
 # end of the corner, flo the slow end. The step is at most 1/50 of the fast end's period and at
 # most hmax (ps): beyond it the buffers' rail nodes rang from step to step and the time step
 # stalled (4.5 ps at ff_cold, 0 C); a run that stalls is made again at half the step, down to
-# the 1.5 ps of earlier rounds. A run ends 0.3 period past its fourth rising edge.
+# the 1.5 ps of earlier rounds. A run ends 0.15 period past its fourth rising edge: the edges
+# placed from the band before came up to 0.057 period late at tt (bands 4, 8, 16, 24, where
+# the bank's bits turn over), so 0.15 leaves 0.09 period; a settled run ends 0.3 past its
+# last, placed from 13 periods of its short run's.
 set plan [dict create ss {5.6 4.0 0.06 6.0} tt {6.6 4.8 0.055 4.0} ff {7.6 5.4 0.05 3.0}]
 lassign [dict get $plan [string tolower [fcpll::param process]]] fhi flo slope hmax
 set codes [expr {[info exists ::env(FCPLL_TUNING_CODES)] ? $::env(FCPLL_TUNING_CODES) : ""}]
@@ -206,13 +212,15 @@ proc edges {path} {
     return $out
 }
 
-# the end of a run: 0.3 period past its n-th rising edge, with the edges of a run made
-# already (src, from its start; period psrc) scaled to the period p
+# the end of a run: `tail` period past its n-th rising edge (0.15 for the four edges of a
+# short run, 0.3 for the longer), with the edges of a run made already (src, from its start;
+# period psrc) scaled to the period p
 proc run_end {p src psrc {n 4}} {
     set e {}
     foreach x [lrange $src 0 [expr {$n - 1}]] { lappend e [expr {$x * $p / $psrc}] }
     while {[llength $e] < $n} { lappend e [expr {[lindex $e end] + $p}] }
-    return [expr {[lindex $e [expr {$n - 1}]] + 0.3 * $p}]
+    set tail [expr {$n > 4 ? 0.3 : 0.15}]
+    return [expr {[lindex $e [expr {$n - 1}]] + $tail * $p}]
 }
 
 # the period a run measures (its third, from the start: measure/tuning.py)
@@ -250,7 +258,8 @@ proc band_run {code vc op name pred {trim 4} {count 4}} {
         set t1s [format %.4gn [expr {($t1 + $extend * $p) * 1e9}]]
         while 1 {
             set L [chain $code $vc 0 1 $trim]
-            lappend L $ic ".tran [format %.3gp $h] $t1s 0 [format %.3gp $h] uic"
+            # only the vectors written are kept (ngspice keeps every node's otherwise)
+            lappend L $ic ".save v(p0) v(n0) v(vreg)" ".tran [format %.3gp $h] $t1s 0 [format %.3gp $h] uic"
             lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "rusage time"
             lappend L "wrdata $w v(p0)-v(n0) v(vreg)" ".endc" ".end"
             fcpll::write $deck [join $L \n]
@@ -288,34 +297,50 @@ foreach code $codes {
 }
 
 # the bands that hold some of 3.0-4.5 GHz, inside the window: the frequency between the band's
-# ends, the edges from the nearer end
-foreach code [exec $py $tool $dir --bands 2>@ stderr] {
+# ends, the edges from the nearer end (the run's place: {period edges their period})
+proc window_pred {code vc} {
+    global run
     set plo [measured_period $run($code,0.20)]
     set phi [measured_period $run($code,0.50)]
-    foreach vc {0.25 0.35 0.45} {
-        set x [expr {($vc - 0.20) / 0.30}]
-        set p [expr {1.0 / ((1.0 - $x) / $plo + $x / $phi)}]
-        if {$x < 0.5} { set e $run($code,0.20) } else { set e $run($code,0.50) }
-        set run($code,$vc) [band_run $code $vc $op($code) ${vc}_$code [list $p $e [measured_period $e]]]
+    set x [expr {($vc - 0.20) / 0.30}]
+    set p [expr {1.0 / ((1.0 - $x) / $plo + $x / $phi)}]
+    if {$x < 0.5} { set e $run($code,0.20) } else { set e $run($code,0.50) }
+    return [list $p $e [measured_period $e]]
+}
+# 0.35 V first: it names the band holding 4 GHz, whose 0.25 and 0.45 V points come from its
+# settled runs below
+set window [exec $py $tool $dir --bands 2>@ stderr]
+foreach code $window {
+    set run($code,0.35) [band_run $code 0.35 $op($code) 0.35_$code [window_pred $code 0.35]]
+}
+set lock [exec $py $tool $dir --lock 2>@ stderr]
+foreach code $window {
+    if {$code == $lock} { continue }
+    foreach vc {0.25 0.45} {
+        set run($code,$vc) [band_run $code $vc $op($code) ${vc}_$code [window_pred $code $vc]]
     }
 }
 
 # the band holding 4 GHz at 0.35 V, one trim code up (vreg about 13 mV higher)
-set lock [exec $py $tool $dir --lock 2>@ stderr]
 set e $run($lock,0.35)
 set pred [expr {[llength $e] >= 4 ? [list [measured_period $e] $e [measured_period $e]] : {}}]
 band_run $lock 0.35 [band_op $lock trim_$lock 5] trim_$lock $pred 5
 
 # one settled run of a band at vc: 17 rising edges (four start periods, four of drift check,
-# eight measured), placed from the band's own run at that level; a run that fails its drift
-# check is made once more eight periods longer (the window then moves with the run's end)
+# eight measured), placed from the band's own run at that level, or where it has none from its
+# ends (window_pred); a run that fails its drift check is made once more eight periods longer
+# (the window then moves with the run's end)
 proc settled_run {code vc} {
     global run op py tool dir
-    set e $run($code,$vc)
-    set p [measured_period $e]
+    if {[info exists run($code,$vc)]} {
+        set e $run($code,$vc)
+        set pred [list [measured_period $e] $e [measured_period $e]]
+    } else {
+        set pred [window_pred $code $vc]
+    }
     set name settled_${vc}_$code
     foreach n {17 25} {
-        band_run $code $vc $op($code) $name [list $p $e $p] 4 $n
+        band_run $code $vc $op($code) $name $pred 4 $n
         if {![catch {exec $py $tool --settled [file join $dir w_$name.txt]} msg]} { return }
         puts stderr $msg
     }
@@ -329,7 +354,7 @@ foreach vc {0.25 0.35 0.45} { settled_run $lock $vc }
 set err [exec $py $tool $dir --reading-error 2>@ stderr]
 if {$err > 2.0} {
     puts stderr "tuning: third periods read the chord gains [format %.2f $err] % off; every band of the window settled"
-    foreach code [exec $py $tool $dir --bands 2>@ stderr] {
+    foreach code $window {
         if {$code == $lock} { continue }
         foreach vc {0.25 0.35 0.45} { settled_run $code $vc }
     }

@@ -23,7 +23,9 @@ cycles), so w_settled_<vctrl>_<band>.txt are longer runs of the band holding 4 G
 every band of the window where needed) at 0.25, 0.35 and 0.45 V. A settled run is measured over
 its last twelve periods, after at least four start periods: the mean of the first four of them
 is the drift check, which must lie within 0.2 % of the mean of the eight that follow; the
-frequency is that of those eight.
+frequency is that of those eight. A settled run is its band's short run at that level made
+longer (the same deck and time steps), so where a band has no w_<vctrl>_<band>.txt its settled
+run gives that point's third period too.
 
 Figures (printed as `name = number`):
   fmin_ghz, fmax_ghz  lowest and highest frequency over all bands at 0.20 and 0.50 V
@@ -125,8 +127,9 @@ def read_settled(path):
 
 def load(run_dir):
     """{(band, vctrl): (f, drift, vreg)}, {band: (f, drift, vreg)} of the trim runs and
-    {(band, vctrl): (f, drift)} of the settled runs."""
-    runs, trim, steady = {}, {}, {}
+    {(band, vctrl): (f, drift)} of the settled runs. A point with a settled run and no short run
+    takes its third period from the settled run."""
+    runs, trim, steady, long_runs = {}, {}, {}, {}
     for path in glob.glob(os.path.join(run_dir, "w_*.txt")):
         name = os.path.basename(path)
         m = re.match(r"w_([0-9.]+)_([0-9]+)\.txt$", name)
@@ -137,9 +140,13 @@ def load(run_dir):
         elif k:
             trim[int(k.group(1))] = read_run(path)
         elif s:
-            steady[(int(s.group(2)), round(float(s.group(1)), 3))] = read_settled(path)
+            key = (int(s.group(2)), round(float(s.group(1)), 3))
+            steady[key] = read_settled(path)
+            long_runs[key] = read_run(path)
         else:
             raise ValueError(f"{path}: not a tuning run")
+    for key, value in long_runs.items():
+        runs.setdefault(key, value)
     return runs, trim, steady
 
 

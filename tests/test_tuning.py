@@ -79,10 +79,38 @@ def test_falling_chord_is_infinite():
 
 
 def test_missing_window_point_fails(tmp_path):
-    waves.write_set(tmp_path, skip={(10, 0.45)})
+    # band 9 holds some of 3.0-4.5 GHz and has no settled runs: its 0.45 V point is missing
+    waves.write_set(tmp_path, skip={(9, 0.45)})
+    waves.write_run(tmp_path / "w_trim_10.txt", 4.02, vreg=0.57)
+    with pytest.raises(ValueError, match="band 9"):
+        tuning.figures(*tuning.load(tmp_path))
+    # band 10 (the lock band) with neither a short nor a settled run at 0.45 V
+    for f in tmp_path.iterdir():
+        f.unlink()
+    waves.write_set(tmp_path, skip={(10, 0.45), ("settled", 10, 0.45)})
     waves.write_run(tmp_path / "w_trim_10.txt", 4.02, vreg=0.57)
     with pytest.raises(ValueError, match="band 10"):
         tuning.figures(*tuning.load(tmp_path))
+
+
+def test_settled_run_gives_the_third_period(tmp_path):
+    # the lock band's 0.25 and 0.45 V points from their settled runs alone, as the bench runs
+    # them: third period 260 / 240 ps (3.846 / 4.167 GHz), settled 250 / 232 ps
+    waves.write_set(tmp_path, skip={(10, 0.25), (10, 0.45)})
+    for v, third, last in ((0.25, 260.0, 250.0), (0.45, 240.0, 232.0)):
+        waves.write_wave(tmp_path / ("w_settled_%.2f_10.txt" % v),
+                         [330, 262, third, 255] + [last] * 12)
+    runs, _, steady = tuning.load(tmp_path)
+    assert runs[(10, 0.25)][0] == pytest.approx(1e3 / 260.0, rel=5e-4)
+    assert runs[(10, 0.45)][0] == pytest.approx(1e3 / 240.0, rel=5e-4)
+    assert steady[(10, 0.25)][0] == pytest.approx(1e3 / 250.0, rel=5e-4)
+    assert steady[(10, 0.45)][0] == pytest.approx(1e3 / 232.0, rel=5e-4)
+    # a short run where there is one: its own third period, not the settled run's, whichever
+    # file is read first
+    waves.write_run(tmp_path / "w_0.25_10.txt", 3.9)
+    runs, _, _ = tuning.load(tmp_path)
+    assert runs[(10, 0.25)][0] == pytest.approx(3.9, rel=1e-3)
+    assert runs[(10, 0.45)][0] == pytest.approx(1e3 / 240.0, rel=5e-4)
 
 
 def test_missing_trim_run_fails(tmp_path):

@@ -44,8 +44,10 @@ set kpre [lsearch $levels $vpre]
 set first 0.45e-9
 set kvreg_dwell 1.3e-9
 # the pump's reference cycles: fb offsets (fb late > 0), one zero cycle and +-50 ps. A first
-# zero cycle run only to settle the pump read the same charge as the second within 4e-18 C
-# (0.1 % of the +-50 ps cycles' charge; tt, before it was dropped; doc/failures/model-cost.md)
+# zero cycle run only to settle the pump read the same charge as the second within 4e-18 C at
+# tt and 8e-18 C at ss_hot (0.1-0.2 % of a +-50 ps cycle's): taken as the reference, it moved
+# the up and down currents by 0.1-0.2 % and their mean by under 0.01 %, so it is not run
+# (doc/failures/model-cost.md)
 set offs {0 50e-12 -50e-12}
 set t_all [clock milliseconds]
 cd $root
@@ -120,8 +122,7 @@ foreach n $ns {
         set k [lsearch $steps $v]
         lappend fk [dict get $m f_$k]; lappend vregk [dict get $m v_vreg_$k]
     }
-    set fvpre($n) [dict get $m f_0]
-    figure f_vpre_ghz_n$n [expr {$fvpre($n) / 1e9}]
+    figure f_vpre_ghz_n$n [expr {[dict get $m f_0] / 1e9}]
 }
 set vreg16 [lindex $vregk [expr {2 * [llength $levels] + $kpre}]]
 
@@ -190,16 +191,18 @@ set t0 [clock milliseconds]
 # collapsed at vdd; at 2 ps a step it stopped at 1.6 ns, at 1.6 ps it ran whole): where a run
 # stops, the whole impulse-sensitivity run is made again at 160 steps a cycle, the stopped
 # run's logs kept as *_first.log (their cost counted)
-# The operating points found above are passed on (-ops), so that they are not found again, and
-# so is the band's frequency at vpre from its gain run (-f): it places the kicks and the step
-# alone, since every figure is read from the runs' own edges (a run of its own cost 12 s at tt)
-if {[catch {fcpll::isf_run $isfdir -band $band(16) -f $fvpre(16) -steps 100 -spacing 5 -ops $ops} isf]} {
+# The operating points found above are passed on (-ops), so that they are not found again.
+# The band's frequency is measured again on the kicked runs' own deck: it places the 20 kicks
+# at evenly spaced phases, and the gain run's frequency (0.09 % off it at tt) let the phases
+# walk by up to 0.09 cycle, which moved gamma_rms by -12 % and gamma_dc by -30 %
+# (doc/failures/model-cost.md)
+if {[catch {fcpll::isf_run $isfdir -band $band(16) -steps 100 -spacing 5 -ops $ops} isf]} {
     if {![regexp {ngspice failed on (\S+)} $isf -> deck]} { puts stderr "model bench: $isf"; exit 3 }
     puts "isf: [file tail $deck] stopped short at 100 steps a cycle; the run is made again at 160"
     foreach log [glob -nocomplain -directory $isfdir isf_*.log] {
         if {![string match *_first.log $log]} { fcpll::keep_run $log [regsub {\.log$} $log _first.log] }
     }
-    set isf [fcpll::isf_run $isfdir -band $band(16) -f $fvpre(16) -steps 160 -spacing 5 -ops $ops]
+    set isf [fcpll::isf_run $isfdir -band $band(16) -steps 160 -spacing 5 -ops $ops]
 }
 figure isf_steps_a_cycle [dict get $isf steps]
 set isf_wall [expr {([clock milliseconds] - $t0) / 1000.0}]

@@ -350,12 +350,10 @@ proc fcpll::isf_noise {dir band vreg vctrl points} {
 #   -target   frequency the band is chosen for (4e9)
 #   -ops      operating points already found at -vctrl in `dir` by fcpll::isf_op, a dict band ->
 #             nodes (the caller's; band 16's gives vreg), so that they are not found again
-#   -f        the band's frequency (Hz) measured by the caller at -vctrl (with -band): no run of
-#             its own; it places the kicks and sets the step, the figures come from the edges
 proc fcpll::isf_run {dir args} {
     variable isf_cpu 0.0
     set o [dict create band {} vctrl 0.35 kicks 20 spacing 6 charges {0.005 0.01} \
-        points 8 steps 200 target 4e9 ops {} f {}]
+        points 8 steps 200 target 4e9 ops {}]
     foreach {k v} $args {
         set k [string trimleft $k -]
         if {![dict exists $o $k]} { error "isf_run: unknown option -$k" }
@@ -381,11 +379,7 @@ proc fcpll::isf_run {dir args} {
         lassign [isf_band $dir $vctrl $vreg $target ops] band f
     } else {
         if {![dict exists $ops $band]} { dict set ops $band [isf_op_or $dir $band $vctrl [dict get $ops 16]] }
-        if {$f eq {}} {
-            set f [dict get [isf_freqs $dir $band $vctrl $vreg $ops band$band] $band]
-        } elseif {!([string is double -strict $f] && $f > 1e8 && $f < 2e10)} {
-            error "isf_run: -f $f is not a ring frequency"
-        }
+        set f [dict get [isf_freqs $dir $band $vctrl $vreg $ops band$band] $band]
     }
     set op [dict get $ops $band]
 

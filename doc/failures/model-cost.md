@@ -141,3 +141,45 @@ decoupling) under the trapezoidal rule, which caps every ring run's step; the pu
 kicked transients. Next: a decoupling model whose time constant is not far below the step
 (it changes the supply the ring sees, so it is a design question, not a bench option), and a
 check of the paced pump against a 0.5 ps reference run to say which step is nearer the truth.
+
+## Third round: the pump's settling cycle (aim of about 7 core-minutes)
+
+**Profile** (schematic, `signoff sim signoff/fcpll.toml model --corner C` on 6be2110, the ring
+with the filtered fixed head, one ngspice at a time; CPU seconds of each run from its .cpu file):
+
+| run | tt | ss_hot |
+|---|---|---|
+| pump and detector, 3 copies, 17 ns at 2 ps | 102.8 | 103.8 |
+| kicked transients: reference, q1, q2 (11 134 points, 4.3 Newton iterations a point at tt) | 84.1, 73.6, 78.8 | 69.9, 60.5, 57.3 |
+| the four gain runs | 61.8 | 51.9 |
+| band scan (3 copies), node-noise deck (8 points), N = 16's band frequency | 20.1, 20.1, 12.3 | 19.7, 19.8, 6.5 |
+| df/dI | 19.5 | 17.8 |
+| supply gain and its operating point, control capacitance, heads' and blocks' .noise, ops | 16.4 | 16.6 |
+| ngspice in all (model_cpu_min) | 488.6 s, 8.16 min | 422.4 s, 7.04 min |
+
+The kicked runs differ by up to 14 % at the same Newton iterations (48 237-48 282 at tt): that
+is the machine's load, which moves every CPU figure here by about as much.
+
+**Changes.**
+1. The pump's run drops its first zero cycle, which only let the pump settle from its
+   operating point: read from the runs before, that cycle's charge matched the second's within
+   4e-18 C at tt and 8e-18 C at ss_hot, 0.1-0.2 % of a +-50 ps cycle's 4e-15 C; taken as the
+   reference it moved the up and down currents by 0.1-0.2 % (in opposite directions) and their
+   mean by under 0.01 %. The run also ends 50 ps past the last sample read, not 0.5 ns: 12.55
+   ns against 17 ns. measure/modelbench.py now fails a pump run that ends inside its last cycle.
+2. Tried and taken back out: the kicked runs placed from N = 16's frequency as its gain run
+   measured it (3.9305 GHz at tt), saving the 12 s frequency run on the kicked runs' own deck
+   (3.9269 GHz). Placed 0.09 % off, the twenty kicks' phases walked by up to 0.09 cycle, and
+   gamma_rms read 0.566 against 0.643 (-12 %), gamma_dc 0.257 against 0.366 (-30 %),
+   gamma_dc_ratio 0.453 against 0.570, isf_charge_agreement_pct 1.30 against 0.97,
+   random_jitter 1.278 against 1.327 ps (tt, on 3120d42). The reading from twenty kicks depends
+   on where they fall in the cycle by more than the charge agreement shows (both charges fall at
+   the same phases): the sampled impulse sensitivity is peaked at the edges, and twenty samples
+   interpolated between miss or catch its peak. So the gamma figures carry a spread of the order
+   of 10-30 % from the kicks' placement, which no row states yet.
+
+**Result on the same ring** (tt, the model bench of 3120d42, whose kicked runs still had
+change 2): the pump run 65.0 s of CPU against 102.8; loop_bandwidth 12.275 against 12.287 MHz
+(-0.10 %), bandwidth_min 9.049 against 9.056 (-0.08 %), phase_margin 57.717 against 57.699 deg;
+model_cpu_min 6.52 against 8.16, in a run that also lacked the 12 s frequency run of change 2
+(the machine's load moves the figure by up to 15 %).

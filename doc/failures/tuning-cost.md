@@ -135,3 +135,51 @@ transistors, 119 against 102, for its start drive and delayed enables) the same 
 
 The planted bank fault now reruns the bank bench (0.13-0.22 core-minutes a corner, signoff
 sim on 168be09 and a976cd1) in place of six tuning runs (25-45 minutes).
+
+## Third round: where the time goes, and the cut (aim of 3-4 core-minutes met at ss_hot only)
+
+**Profile** (schematic, `signoff sim signoff/fcpll.toml tuning --corner C` on 6be2110, the ring
+with the filtered fixed head, under /usr/bin/time; each group's share from ngspice's analysis
+time in its logs, which on this loaded machine runs about 1.05 times CPU; the two temperatures
+run side by side):
+
+| corner, temp | CPU min | 64 end runs (0.20, 0.50 V) | window runs (0.25-0.45 V) | 3 settled runs | trim run and 3 operating points |
+|---|---|---|---|---|---|
+| tt, 0 | 5.63 | 220 s | 27 runs, 71 s | 62 s (one of them 39 s under load, 11-12 s alone) | 5 s |
+| tt, 100 | 4.96 | 190 s | 30 runs, 72 s | 34 s | 4 s |
+| ss_hot, 0 | 4.12 | 253 s | 18 runs, 47 s | 27 s | 9 s (the every-bit-on point 4.2 s) |
+| ss_hot, 100 | 3.75 | 228 s | 21 runs, 50 s | 31 s | 4 s |
+
+One end run by hand (tt, 0 C, band 16, 0.20 V, the bench's deck): 432 time points, all but a
+few at the 4 ps cap, 1805 Newton iterations (4.2 a point), matrix load 3.56 s of 3.85 s of
+analysis (device evaluation of the chain's 414 transistors), 0.15 s to read and set up the deck.
+So a run's cost is its Newton iterations, and the caps set them:
+- The cap's cause: at 6 ps the run stopped at 0.66 ns with "timestep too small ... trouble with
+  node vdd" (the 0.1 ohm and 10 pF of the supply, a 1 ps node). With vdd on the source itself, 6
+  ps ran (296 points, 1505 iterations, frequency -0.024 %) but 8 ps stopped at 63 ps, at the
+  buffers' start from 0 V ("trouble with node xbias.enb", a singular matrix at the bias block's
+  capacitor). A larger step also takes more iterations a point (5.1 at 6 ps against 4.2 at 4 ps,
+  3.5 at 2 ps), so 6 ps saved 1 % of CPU against 4 ps: the caps are kept.
+- KLU and saving only the written vectors: 2.97-3.30 s over three runs of each of the four
+  variants, within the machine's spread. KLU is not taken; `.save` is (memory only).
+- The runs are already no longer than the third period needs: the first rising crossing comes
+  15-30 ps after the start, the run ended 0.24-0.30 period past its fourth (tt), and the edges
+  placed from the band before were up to 0.057 period late (bands 4, 8, 16, 24, where the bank's
+  bits turn over; the plan's slope placed them better than a line through the two bands before,
+  which was up to 0.077 period off).
+
+**Changes.**
+1. A short run ends 0.15 period past its fourth rising edge (0.3 before); a settled run keeps
+   0.3 past its last. At tt no run ended short.
+2. The band holding 4 GHz is named from the window's 0.35 V runs, which now run first; its
+   0.25 and 0.45 V points are read from its settled runs. A settled run is the same deck as the
+   short run at that level, only longer, and ngspice's first step is the same in both, so the
+   third period is the same to the last digit (3.881302670 / 4.061058265 / 4.234596552 GHz,
+   short and settled runs of band 2 at tt, 0 C on 6be2110). Two short runs fewer a
+   temperature.
+3. `.save v(p0) v(n0) v(vreg)` in each transient.
+
+**Result on the same ring** (`signoff sim`, tt, the tuning bench of 3120d42 against that of
+6be2110): 4.58 / 4.27 core-minutes at 0 / 100 C against 5.63 / 4.96. Every figure is the one
+before to the printed digit except kvreg_ghz_per_v (6.2199 to 6.2195 and 3.8114 to 3.8116):
+it divides by the runs' mean vreg, and a shorter run averages over less of the start.

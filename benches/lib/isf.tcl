@@ -324,13 +324,15 @@ proc fcpll::isf_noise {dir band vreg vctrl points} {
     }
     lappend L "rusage all" ".endc" ".end"
     # The point's operating point is found with a shunt of 1e-9 S on every node; where Newton
-    # meets a singular matrix there (ff_cold, the ring's internal device nodes), with 1e-10 S,
-    # then 1e-8 S: each is far below the nodes' own conductance (about 1e-3 S at p0). Gmin
+    # meets a singular matrix there (the ring's internal device nodes), with 1e-8 S, then
+    # 1e-10 S: each is far below the nodes' own conductance (about 1e-3 S at p0). 1e-8 S comes
+    # second: on the ring with P 580 / N 400 main pairs at ss_hot 1e-9 and 1e-10 S both failed
+    # (43 and 63 s of CPU) where 1e-8 S found every point (17 s; 77a638d). Gmin
     # stepping skipped, as in fcpll::isf_op, saved about 29 s of wall time at tt, but at
     # ss_hot source stepping then failed after 59 s of CPU where dynamic gmin stepping finds
     # every point: not used. A failed try's log is kept as noise_try<k>.log.
     set k 0
-    foreach rs {1e9 1e10 1e8} {
+    foreach rs {1e9 1e8 1e10} {
         if {![catch {isf_spice $dir noise [list {*}$head ".option rshunt=$rs" {*}$L]} err]} { return $err }
         fcpll::keep_run [file join $dir noise.log] [file join $dir noise_try$k.log]
         incr k

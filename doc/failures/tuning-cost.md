@@ -183,3 +183,22 @@ So a run's cost is its Newton iterations, and the caps set them:
 6be2110): 4.58 / 4.27 core-minutes at 0 / 100 C against 5.63 / 4.96. Every figure is the one
 before to the printed digit except kvreg_ghz_per_v (6.2199 to 6.2195 and 3.8114 to 3.8116):
 it divides by the runs' mean vreg, and a shorter run averages over less of the start.
+
+Tried at ff_cold (by hand, the decks of the bench's ff_cold run on 77a638d, 0 C): a 4 ps cap
+in place of 3 ps stopped two runs of four ("timestep too small ... trouble with node vdd": band
+0 at 0.50 V at 47 ps, band 31 at 0.20 V at 0.74 ns); where it ran, it took 7-13 % fewer Newton
+iterations (1317 against 1507 for band 12 at 0.50 V, 1662 against 1779 for band 16 at 0.20 V)
+and read -0.015 to -0.025 %. Not taken: the caps stay at 6 / 4 / 3 ps.
+
+What is left is the method's own work: every band at both ends of the window, the window's
+points, the settled check, each run three periods and a bit from a start, at about four Newton
+iterations of 414 transistors a time point. Time points a temperature, counted from the logs
+(which do not depend on the machine's load): tt, 0 C 37 568 before and 35 636 after on
+6be2110's ring (-5.1 %); ss_hot, 0 C 31 210 before and 29 481 after on the next ring
+(77a638d). The CPU figures moved by more than that (5.63 to 4.58 at tt, 0 C) because the
+machine's load moved between the runs: the same pump deck of the model bench, 6355 time points,
+took 65 s of CPU at a load of 8 and 98 s at a load of 11. Next, if the aim holds: a supply model
+at the pins whose time constant is not far below the step (the 0.1 ohm and 10 pF make 1 ps,
+which stops every run past its cap), which changes what the ring's buffers see, so it is a
+design question for every bench; or the buffers started at their running state, so that a
+second period is settled enough to read.

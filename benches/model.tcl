@@ -127,7 +127,7 @@ foreach n $ns {
 set vreg16 [lindex $vregk [expr {2 * [llength $levels] + $kpre}]]
 
 # ---- ring control capacitance, supply gain ----------------------------------------------
-fcpll::model_run $dir cring [fcpll::cring_deck $dir $levels $vreg16 $band(16)]
+fcpll::model_run_shunts $dir cring [fcpll::cring_deck $dir $levels $vreg16 $band(16)] {1e12 1e10 1e9}
 if {$loop_only} {
     fcpll::pump_run $dir $pump_levels $offs $tper 1e-9 $vreg16
     set lpf [measure measure.modelbench lpf [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : [file join $root blocks lpf.sp]}]]
@@ -161,10 +161,12 @@ fcpll::model_run_or $dir kvreg [join [list {*}$tran $ic ".tran 1.5p [expr {2 * $
 fcpll::pump_run $dir $pump_levels $offs $tper 1e-9 $vreg16
 
 # ---- .noise: pump, R1, regulator, detector ----------------------------------------------
-fcpll::model_run $dir noise_pump [fcpll::noise_pump_deck $dir $vpre]
+fcpll::model_run_shunts $dir noise_pump [fcpll::noise_pump_deck $dir $vpre] {1e12 1e10 1e9}
 set cr [measure measure.modelbench cring [file join $dir cring.txt] --levels [join $levels ,]]
 fcpll::model_run $dir noise_r1 [fcpll::noise_r1_deck $dir [dict get $cr c_ring_f_$kpre]]
-fcpll::model_run $dir noise_reg [fcpll::noise_reg_deck $dir $vpre $band(16)]
+# the ring with steered heads left Newton a singular matrix in its heads' internal nodes at
+# 1e-12 S (tt, 6495f59): then 1e-10 S, then 1e-9 S
+fcpll::model_run_shunts $dir noise_reg [fcpll::noise_reg_deck $dir $vpre $band(16)] {1e12 1e10 1e9}
 fcpll::model_run $dir noise_pfd [fcpll::noise_pfd_deck $dir]
 
 # ---- the heads' noise as FM: df/dI of the running ring, then the heads at its rail --------

@@ -16,6 +16,26 @@ proc fcpll::model_run {dir name text} {
 set ::fcpll::model_cost 0.0
 set ::fcpll::model_untimed 0.0
 
+# The same for a .noise or AC deck whose operating point may meet a singular matrix at the
+# ring's floating internal device nodes: made with each shunt of `shunts` in turn (its text
+# carries rshunt=1e12, each far below the circuit's own conductances), a failed try's deck
+# and log kept as <name>_rs<shunt>.* (its cost counted). A log still not clean stops the bench.
+proc fcpll::model_run_shunts {dir name text shunts} {
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    foreach rs $shunts {
+        write $deck [string map [list "rshunt=1e12" "rshunt=$rs"] $text]
+        set t0 [clock milliseconds]
+        timed_spice $deck $log
+        set ::fcpll::model_cost [expr {$::fcpll::model_cost + ([clock milliseconds] - $t0) / 1000.0}]
+        if {[log_problems $log] eq ""} { return $rs }
+        puts "$name: no operating point with rshunt=$rs (${name}_rs$rs.log); the next shunt"
+        keep_run $log [file join $dir ${name}_rs$rs.log]
+        file rename -force $deck [file join $dir ${name}_rs$rs.sp]
+    }
+    check_log [file join $dir ${name}_rs$rs.sp] [file join $dir ${name}_rs$rs.log]
+}
+
 # The same, with a fallback: where the run's log is not clean, the run is made again from
 # `retry`, the first try's deck and log kept as <name>_first.sp and .log (its cost counted).
 proc fcpll::model_run_or {dir name text retry} {

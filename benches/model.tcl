@@ -165,8 +165,9 @@ fcpll::model_run_shunts $dir noise_pump [fcpll::noise_pump_deck $dir $vpre] {1e1
 set cr [measure measure.modelbench cring [file join $dir cring.txt] --levels [join $levels ,]]
 fcpll::model_run $dir noise_r1 [fcpll::noise_r1_deck $dir [dict get $cr c_ring_f_$kpre]]
 # the ring with steered heads left Newton a singular matrix in its heads' internal nodes at
-# 1e-12 S (tt, 6495f59): then 1e-10 S, then 1e-9 S
-fcpll::model_run_shunts $dir noise_reg [fcpll::noise_reg_deck $dir $vpre $band(16)] {1e12 1e10 1e9}
+# 1e-12 S (tt, 6495f59; 41 s of CPU before it gave up), so 1e-10 S first (far below the
+# regulator's own conductances), then 1e-9 S and 1e-12 S
+fcpll::model_run_shunts $dir noise_reg [fcpll::noise_reg_deck $dir $vpre $band(16)] {1e10 1e9 1e12}
 fcpll::model_run $dir noise_pfd [fcpll::noise_pfd_deck $dir]
 
 # ---- the heads' noise as FM: df/dI of the running ring, then the heads at its rail --------

@@ -183,3 +183,21 @@ change 2): the pump run 65.0 s of CPU against 102.8; loop_bandwidth 12.275 again
 (-0.10 %), bandwidth_min 9.049 against 9.056 (-0.08 %), phase_margin 57.717 against 57.699 deg;
 model_cpu_min 6.52 against 8.16, in a run that also lacked the 12 s frequency run of change 2
 (the machine's load moves the figure by up to 15 %).
+3. The node-noise deck of the impulse-sensitivity run tries 1e-8 S before 1e-10 S where its
+   1e-9 S shunt finds no operating point: on the ring with P 580 / N 400 main pairs at ss_hot
+   (77a638d) 1e-9 and 1e-10 S both failed (43 and 63 s of CPU) before 1e-8 S found every point
+   (17 s).
+4. On the ring with steered heads (6495f59) the bench stopped at tt: the regulator's noise deck
+   met a singular matrix in the ring's heads (xring.xheads.ncz#di and the main pairs' internal
+   nodes) at its 1e-12 S shunt, and gmin stepping, source stepping and the transient start all
+   failed (41 s of CPU). That deck, the pump's noise deck and the control-capacitance AC run now
+   try each of a list of shunts in turn (fcpll::model_run_shunts), the regulator's from 1e-10 S
+   (each shunt far below the circuits' own conductances), a failed try's log kept and counted.
+
+**Runs of this round** (schematic and model figures; `signoff sim signoff/fcpll.toml model
+--corner C`; before: 6be2110, the ring with the filtered fixed head; P 580 / N 400 pairs:
+77a638d; final: the bench of 07eef86 on the tree with steered heads, 6495f59, whose figures the
+bench of 3b4f5b0 repeats, since where its 1e-10 S first try succeeds the deck is the same; the
+machine's load 7-11 on 8 cores throughout):
+
+MODEL_TABLE

@@ -68,3 +68,14 @@ The same bench on the merge of the ring whose fixed head's gate is filtered (com
 
 The reading error is larger than on the ring before (0.6-1.4 % against 0.1-0.7 %), but stays
 under 2 % at every corner, so kvco_ratio_max still comes from third periods.
+
+## On the ring with steered heads
+
+The same check on the ring whose heads are steered into a dummy load while it is disabled
+(`signoff sim`, schematic, the tuning bench of this round on 6495f59): kvco_reading_error_pct
+1.78 / 1.73 at tt, 1.44 / 1.78 at ss_hot and 1.53 / 1.32 at ff_cold (0 / 100 C), against
+1.05 / 0.92, 0.90 / 1.25 and 1.01 / 0.56 on the balanced pairs before the steering (77a638d).
+The third period lies further inside the start drift, and the reading error is within 0.22 %
+of the 2 % at which every band of the window is run settled. In this round's bench the band
+holding 4 GHz reads its 0.25 and 0.45 V third periods from its settled runs, which are the
+same decks made longer (doc/failures/tuning-cost.md).

@@ -196,8 +196,44 @@ model_cpu_min 6.52 against 8.16, in a run that also lacked the 12 s frequency ru
 
 **Runs of this round** (schematic and model figures; `signoff sim signoff/fcpll.toml model
 --corner C`; before: 6be2110, the ring with the filtered fixed head; P 580 / N 400 pairs:
-77a638d; final: the bench of 07eef86 on the tree with steered heads, 6495f59, whose figures the
-bench of 3b4f5b0 repeats, since where its 1e-10 S first try succeeds the deck is the same; the
-machine's load 7-11 on 8 cores throughout):
+77a638d; final: the tree with steered heads, 6495f59, with the bench of 07eef86 at tt and
+ss_hot and of 3b4f5b0 at ff_cold; the merged tree f1a62bd differs from 6495f59 only in a
+comment of blocks/ring.sp. At ff_cold the before column is the clean-clone CI of f8ff97f, the
+same bench and ring as 6be2110. At tt the regulator's noise deck of 07eef86 failed at 1e-12 S
+and then ran at 1e-10 S, the deck 3b4f5b0 makes first, so its figures stand for 3b4f5b0; at
+ss_hot 1e-12 S ran, and 3b4f5b0 would take 1e-10 S there (not rerun). The machine's load was
+7-11 on 8 cores throughout):
 
-MODEL_TABLE
+| corner | phase_margin_deg | bandwidth_min_mhz | bandwidth_max_mhz | jitter_rms_ps | isf_charge_agreement_pct | vco_fom_used_db | gamma_dc_ratio | flicker_corner_mhz | p0_rise_ps | p0_fall_ps | model_cpu_min |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 57.7 / 57.71 / 58.49 | 9.056 / 9.153 / 8.808 | 12.29 / 12.28 / 11.75 | 1.327 / 1.327 / 1.314 | 0.9663 / 2.682 / 1.489 | -153 / -153 / -153 | 0.5697 / 0.5026 / 0.4805 | 0.04499 / 0.03543 / 0.03229 | 26.6 / 23.75 / 23.78 | 21.16 / 23.37 / 23.35 | 8.161 / 8.809 / 7.862 |
+| ss_hot | 58.22 / 58.46 / 58.91 | 7.225 / 7.471 / 8.067 | 11.03 / 10.96 / 10.27 | 1.476 / 1.489 / 1.49 | 0.9782 / 1.388 / 1.919 | -153 / -153 / -153 | 0.4386 / 0.4818 / 0.4399 | 0.0279 / 0.03381 / 0.02829 | 27.36 / 24.86 / 24.81 | 23.62 / 26.1 / 25.97 | 7.057 / 8.981 / 8.364 |
+| ff_cold | 57.5 / 57.46 / 57.96 | 9.74 / 9.758 / 9.661 | 12.43 / 12.46 / 12.12 | 1.14 / 1.125 / 1.081 | 0.25 / 7.019 / 1.249 | -150.8 / -150.8 / -151 | 0.51 / 0.5445 / 0.5185 | - / 0.03153 / 0.02856 | - / 23.56 / 23.59 | - / 21.83 / 21.82 | 10.4 / 10.42 / 9.726 |
+
+What moved and why:
+- The pump's change alone (6be2110 against 3120d42, tt): bandwidth -0.10 %, phase margin
+  +0.03 deg, above.
+- The impulse-sensitivity figures move with each ring: isf_charge_agreement_pct 0.97 / 0.98 /
+  0.25 before, 2.68 / 1.39 / 7.02 on the balanced pairs, 1.49 / 1.92 / 1.25 with the steered
+  heads (tt / ss_hot / ff_cold; limit 10); gamma_dc_ratio 0.48 / 0.44 / 0.52 with the steered
+  heads. Those moves lie within the 10-30 % that the kicks' placement alone gave at tt
+  (change 2 above), so they are not read as the rings' effect.
+- The loop's figures move with the steered heads' gain: bandwidth 8.81-11.75 MHz at tt and
+  8.07-10.27 MHz at ss_hot (9.06-12.29 and 7.22-11.03 before), so the 8-12 MHz stretch is met
+  there, and 9.66-12.12 at ff_cold (missed by 0.12 MHz); phase margin 57.96-58.91 deg.
+- random_jitter 1.31 / 1.49 / 1.08 ps (an estimate; the ring's two shares are raised to the
+  -153 dB FoM floor at tt and ss_hot, so they hide the ISF's spread there).
+
+Cost on the final tree: 7.86 (tt), 8.36 (ss_hot), 9.73 (ff_cold) core-minutes (model_cpu_min),
+against 8.16 / 7.06 / 10.4 before. At tt 0.69 of it is the regulator's noise deck failing at
+1e-12 S, which 3b4f5b0 no longer tries first (7.17 without it, counted from the run's CPU
+files, not rerun). Time points of the pump's run: 8592 before, 6355 after at every corner. At
+ff_cold every gain run, the supply-gain run, df/dI and the band scan stop at 2.5 ps and run
+again at 1.5 ps, and the kicked runs at 160 steps a cycle (98-112 s each): vdd's 1 ps node
+under the trapezoidal rule, as in the second round.
+
+**State.** The aim of about 7 core-minutes a corner is not met at ss_hot or ff_cold (8.4 and
+9.7 on a machine at a load of 7-8) and is met at tt only once the failed first try is taken
+out (7.2). The three kicked transients (200-316 s a corner) and the pump (73-97 s) are 60 % of
+it; the first are what the method needs, and the pump's 2 ps step is what its figures need
+(second round, item 4).

@@ -149,9 +149,9 @@ Core-minutes per corner (ngspice CPU seconds summed, one thread a run), each ben
 
 | bench | core-minutes per corner | what the time goes to |
 |---|---|---|
-| tuning | 5.0-7.6 per corner and temperature (two temperatures a corner, 35.9 for the six) | one operating point a band from two of the chain's; 0.20 and 0.50 V in all 32 bands, 0.25, 0.35 and 0.45 V in the bands that hold 3.0-4.5 GHz, settled runs of the band holding 4 GHz (0.40-0.45), one trim run; a 4 ps largest step set by the buffers' supply nodes |
+| tuning | 4.9 / 4.4 (tt), 5.2 / 5.1 (ss_hot), 6.6 / 6.3 (ff_cold) at 0 / 100 C, 32.5 for the six (signoff sim on the ring with steered heads, 6495f59, a load of 7-8 on 8 cores) | 84-114 runs a temperature, each three periods and a bit from its start at about four Newton iterations of 414 transistors a time point: every band at 0.20 and 0.50 V (about two thirds), 0.25-0.45 V in the bands that hold 3.0-4.5 GHz (the band holding 4 GHz read from its settled runs), three settled runs, one trim run; a largest step of 6 / 4 / 3 ps (ss / tt / ff) set by vdd's 1 ps node (doc/failures/tuning-cost.md) |
 | loop | 20.1 (tt), 21.6 (ss_hot), 27.8 (ff_cold, before the new ring) | oscillator runs 3.4-4.0, settling run 6.1 / 9.3 paced with KLU / 13.7 (ff_cold, the 2 ps run with KLU), in-lock runs 8.8-10.0 |
-| model | 8.6 (tt), 11.4 (ss_hot), 10.4 (ff_cold) | the pump run 130 s, three kicked transients 77-83 s each, df/dI 19 s, the heads' noise 0.6-0.9 core-minutes, band scan and gain runs |
+| model | 7.9 (tt; 7.2 without a failed first try it now skips), 8.4 (ss_hot), 9.7 (ff_cold) (signoff sim on 6495f59, a load of 7-8 on 8 cores) | the three kicked transients 69-112 s each (160 steps a cycle at ff_cold), the pump run 73-97 s (three cycles, 6355 time points), df/dI 23-29 s, the node-noise deck 19-30 s, the band scan 16-29 s, the four gain runs 10-22 s each (doc/failures/model-cost.md) |
 | quadrature | 12.0 (tt), 11.5 (ss_hot), 11.0 (ff_cold) | the regulator's curve, two search runs a frequency, one settled run a frequency with 30 seeds set by alter, each to its own tail and three measured cycles |
 | supply | 24.4 (tt), 25.4 (ss_hot), 26.4 (ff_cold), each ending at its drift check (signoff sim beside the CI of f8ff97f) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies, the pump run, and a 90 ns ripple run of the whole IP (30 ns of settling and three 50 MHz cycles) at about 10 s of CPU a ns |
 | regulator | 5.2 (tt) | eleven ripple runs and a line run at a 7.5 ps largest step |

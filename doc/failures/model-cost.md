@@ -234,6 +234,6 @@ under the trapezoidal rule, as in the second round.
 
 **State.** The aim of about 7 core-minutes a corner is not met at ss_hot or ff_cold (8.4 and
 9.7 on a machine at a load of 7-8) and is met at tt only once the failed first try is taken
-out (7.2). The three kicked transients (200-316 s a corner) and the pump (73-97 s) are 60 % of
+out (7.2). The three kicked transients (224-316 s a corner) and the pump (73-97 s) are about two thirds of
 it; the first are what the method needs, and the pump's 2 ps step is what its figures need
 (second round, item 4).

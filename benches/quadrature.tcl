@@ -75,18 +75,15 @@ proc models {cells} {
     return $out
 }
 
-# run a deck; its CPU time (ngspice's analysis time is getrusage time) added to ::cpu
+# run a deck; its CPU time (user and system, from /usr/bin/time) added to ::cpu
 proc spice {name} {
     global dir
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
-    fcpll::ngspice $deck $log
-    set text [fcpll::slurp $log]
-    if {![regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> c]} {
-        puts stderr "quadrature: no run time in $log"; exit 3
-    }
+    if {[catch {fcpll::timed_spice $deck $log} c]} { puts stderr "quadrature: $c"; exit 3 }
+    fcpll::check_log $deck $log
     set ::cpu [expr {$::cpu + $c}]
-    return $text
+    return [fcpll::slurp $log]
 }
 
 # ---- vreg against load: bias, ladder and ldo at the default trim, a DC current sink on vreg
@@ -217,12 +214,12 @@ set names0 [fcpll::mismatch_write $srcs 0 $cells0 $insts]
 
 # ---- one oscillator run from the start pattern: frequency (GHz) and mean load current (A) --
 proc osc {band vc} {
-    global dir tsearch twin names0 cells0 vreg_next mean_next
+    global dir tsearch twin tmax_search names0 cells0 vreg_next mean_next
     set vreg $vreg_next
     set tag osc_${band}_[format %.4f $vc]
     set L [list "* quadrature: band $band, vctrl $vc V, vreg [format %.4f $vreg] V" {*}[models lpf] ".include $cells0"]
     lappend L ".options method=trap reltol=1e-4" {*}[circuit $names0 $band $vc $vreg] [start_ic $band $vc $vreg $mean_next]
-    lappend L ".tran 0.5p $tsearch [expr {$tsearch - $twin}] 1p uic"
+    lappend L ".tran 0.5p $tsearch [expr {$tsearch - $twin}] $tmax_search uic"
     lappend L ".control" "save v(p0) v(n0) vvreg#branch" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run" "rusage"
     lappend L "let vcm = (v(p0) + v(n0)) / 2" "wrdata [file join $dir $tag.txt] v(p0)-v(n0) vvreg#branch vcm" ".endc" ".end"
     fcpll::write [file join $dir $tag.sp] [join $L \n]
@@ -243,15 +240,35 @@ proc osc {band vc} {
 # is band 15 (band 31, about 1.4 GHz at tt, showed one edge in 1.2 ns).
 set tsearch 2.0e-9
 set twin    1.2e-9
+# Largest steps. The chain reads edges to 0.05 deg and takes 1 ps: at 2 ps a 4.5 GHz chain at tt
+# read the same seeds up to 0.2 deg apart and its cycles 0.26 deg apart (numerical, not
+# settling). A search run reads only a frequency over about five cycles and a mean current: at
+# 2 ps three of them read 0.005-0.024 % below the same runs at 1 ps (tt, bands 1, 3 and 15), so
+# it takes 2 ps.
+set tmax_chain  1p
+set tmax_search 2p
 # The nominal start settles from the start pattern with about 0.5 ns (the buffers' bias): 3.5 ns.
-# A seed's own tail (the buffers' bias moving to the new trip points) is within about 0.05 deg
-# after 0.9 ns at tt; a segment of 1.4 ns holds it and the three cycles measured at 4.0 GHz.
+# A seed's own tail is the buffers' bias moving to the new trip points through Rb and Cc (0.50 ns
+# at tt, rfac cfac times it at a corner); its spacings are within about 0.05 deg of their end
+# once Rb Cc has passed. A segment holds Rb Cc and then the three cycles measured.
 set tnom    3.5e-9
-set tseg    1.4e-9
 set vlo 0.25
 set vhi 0.45
 
-puts "quadrature: corner $corner, trim $trim, [llength $seeds] seeds"
+# the output buffer's bias time constant Rb Cc at the corner, from the cell as the deck reads it
+proc cell_value {cell name} {
+    global srcs
+    set scale [dict create k 1e3 meg 1e6 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 {} 1]
+    foreach l [fcpll::subckt_body $srcs $cell] {
+        if {[regexp -nocase "^$name\\s+\\S+\\s+\\S+\\s+\\{(\[0-9.\]+)(meg|\[kmunpf\]?)\\*(rfac|cfac)\\}" $l -> v u f]} {
+            return [expr {$v * [dict get $scale [string tolower $u]] * [fcpll::param $f]}]
+        }
+    }
+    puts stderr "quadrature: no $name in the $cell cell"; exit 3
+}
+set settle [expr {[cell_value outbuf Rb] * [cell_value outbuf Cc]}]
+
+puts "quadrature: corner $corner, trim $trim, [llength $seeds] seeds, buffers' Rb Cc [format %.3f [expr {$settle * 1e9}]] ns"
 set curve [vreg_curve]
 # the first run's vreg: the regulator at its smallest swept load; each run after it at the
 # load the run before drew
@@ -293,6 +310,7 @@ foreach ft $targets {
 
     # the chain deck: nominal, each seed, nominal again; a stop at each segment's end
     set tag [format %.1f $ft]
+    set tseg [expr {$settle + 3.0 / ($ft * 1e9)}]
     set segs [list nominal 0 $tnom]
     set t $tnom
     foreach s [concat $seeds return] {
@@ -301,7 +319,7 @@ foreach ft $targets {
     }
     set L [list "* quadrature: $ft GHz, band $band, vctrl $vc V, vreg [format %.4f $vreg] V" {*}[models lpf] ".include $cells0"]
     lappend L ".options method=trap reltol=1e-4" {*}[circuit $names0 $band $vc $vreg] [start_ic $band $vc $vreg $mean]
-    lappend L ".tran 0.5p $t 0 1p uic"
+    lappend L ".tran 0.5p $t 0 $tmax_chain uic"
     lappend L ".control" "save v(ck0) v(ck90) v(ck180) v(ck270) v(p0) v(n0) vvreg#branch"
     foreach {s t0 t1} [lrange $segs 0 end-3] { lappend L "stop when time = $t1" }
     lappend L "run"
@@ -319,8 +337,9 @@ foreach ft $targets {
     foreach {s t0 t1} $segs { puts $f "$s $t0 $t1 $band [format %.4f $vc] [format %.5f $vreg]" }
     close $f
     spice chain_$tag
-    puts "  $ft GHz: band $band, vctrl [format %.4f $vc] V, vreg [format %.4f $vreg] V; [llength $seeds] seeds run, [format %.1f $cpu] s of ngspice time so far"
+    puts "  $ft GHz: band $band, vctrl [format %.4f $vc] V, vreg [format %.4f $vreg] V; [llength $seeds] seeds run, [format %.1f $cpu] s of ngspice CPU so far"
     lappend res "band_$tag = $band" "vctrl_v_$tag = [format %.4f $vc]" "vreg_v_$tag = [format %.4f $vreg]"
+    lappend res "segment_ns_$tag = [format %.4f [expr {$tseg * 1e9}]]"
 }
 
 # measure: threshold VDD/2 at the output pins; the regulator's curve for the vreg check

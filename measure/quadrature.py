@@ -21,6 +21,8 @@ Figures (printed as `name = number`):
   duty_pct_ck0 .. ck270 each output's mean duty over the seeds at the worst frequency
   duty_min_pct, duty_max_pct  over all outputs, seeds and frequencies
   nominal_error_deg     largest departure without mismatch, worst over frequencies
+  f_nominal_ghz_<f>     ck0's frequency in the nominal segment; more than FREQ_PCT from the
+                        frequency the chain was set for fails the run
   drift_max_deg         largest drift seen by the drift check
   vreg_check_mv         largest gap between the vreg a chain ran on and the regulator's
                         vreg at that chain's measured load (nominal segment)
@@ -43,6 +45,7 @@ DRIFT_DEG = 0.15    # largest move of a spacing between two windows one cycle ap
                     # 0.05 deg of its neighbours at a 1 ps step
 RETURN_DEG = 0.1    # largest gap between the return segment and the nominal one
 VREG_MV = 2.0       # largest gap between the vreg run on and the regulator's at that load
+FREQ_PCT = 0.5      # largest gap of the nominal segment's frequency from the chain's target (%)
 SPAN = 1.5e-9       # a segment's cycles are read over at most its last SPAN (s): the nominal
                     # segment's first cycles are the ring's start, whose edges are not in order
 
@@ -110,8 +113,8 @@ def settled(rows, cycles=CYCLES):
 
 
 def segment(w, t0, t1, level):
-    """Settled spacings (deg), drift (deg), the four duties (%) and the mean load current (A)
-    of one segment, over its last CYCLES whole ck0 cycles."""
+    """Settled spacings (deg), drift (deg), the four duties (%), the mean load current (A) and
+    ck0's frequency (Hz) of one segment, over its last CYCLES whole ck0 cycles."""
     t = w["time"]
     outs = [w[k] for k in ORDER]
     rows, starts = spacings(t, outs, level, max(t0, t1 - SPAN), t1)
@@ -121,7 +124,7 @@ def segment(w, t0, t1, level):
     duties = [duty(t, v, level, a, b + 1e-15) for v in outs]
     m = (t >= a) & (t <= b)
     i = -float(np.trapezoid(w["vvreg#branch"][m], t[m]) / (t[m][-1] - t[m][0]))
-    return s, drift, duties, i
+    return s, drift, duties, i, CYCLES / (b - a)
 
 
 def three_sigma(errors):
@@ -190,7 +193,7 @@ def measure(folder, level):
         w = waves.read_wrdata(os.path.join(folder, f"w_{f}.txt"))
         rows, drows, nominal = [], [], None
         for name, t0, t1, vreg in read_segments(sp):
-            s, drift, d, i = segment(w, t0, t1, level)
+            s, drift, d, i, fseg = segment(w, t0, t1, level)
             print(f"f={f} {name} spacings_deg={' '.join('%.3f' % x for x in s)} "
                   f"drift_deg={drift:.3f} duty_pct={' '.join('%.2f' % x for x in d)} "
                   f"load_ma={i * 1e3:.3f}", file=sys.stderr)
@@ -200,6 +203,10 @@ def measure(folder, level):
             drift_max = max(drift_max, drift)
             if name == "nominal":
                 nominal = s
+                res[f"f_nominal_ghz_{f}"] = fseg / 1e9
+                if abs(fseg / (float(f) * 1e9) - 1.0) > FREQ_PCT / 100.0:
+                    raise ValueError(f"{f} GHz: the nominal segment runs at {fseg / 1e9:.4f} GHz, "
+                                     f"more than {FREQ_PCT} % from the chain's target")
                 if not curve[0, 0] <= i <= curve[-1, 0]:
                     raise ValueError(f"{f} GHz: load {i:.4g} A outside the regulator's curve")
                 gap = 1e3 * abs(float(np.interp(i, curve[:, 0], curve[:, 1])) - vreg)

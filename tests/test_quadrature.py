@@ -116,12 +116,12 @@ def test_signed_mean_counts():
 
 
 # ---- the whole measurement on a synthetic chain run -------------------------------------
-def sclock(delay_deg, duty, t):
-    """A smooth clock (0..0.7 V) rising at phase delay_deg, high for duty of the cycle: edges
-    placed by the waveform, not by the samples."""
+def sclock(delay_deg, duty, t, freq=F):
+    """A smooth clock (0..0.7 V) at freq rising at phase delay_deg, high for duty of the cycle:
+    edges placed by the waveform, not by the samples."""
     c = np.cos(np.pi * np.asarray(duty))
     a = np.arcsin(c)
-    ph = 2 * np.pi * (t * F - np.asarray(delay_deg) / 360.0)
+    ph = 2 * np.pi * (t * freq - np.asarray(delay_deg) / 360.0)
     return 0.35 + 0.35 * np.tanh(8.0 * (np.sin(ph + a) - c))
 
 
@@ -130,9 +130,11 @@ SEG = 1.5e-9
 
 
 def write_chain(folder, f="4.0", delays=None, duties=None, ramp=None, vreg=0.55, load=3e-3,
-                curve=((1e-3, 0.56), (5e-3, 0.54))):
+                curve=((1e-3, 0.56), (5e-3, 0.54)), freq=None):
     """seg_<f>.txt and w_<f>.txt: nominal, seeds 1..n and return, each SEG long, ck90's delay
-    in each segment from `delays` (deg, its first and last entries the nominal and return)."""
+    in each segment from `delays` (deg, its first and last entries the nominal and return);
+    the clocks at freq (Hz, default the chain's own f)."""
+    fr = float(f) * 1e9 if freq is None else freq
     n = len(delays)
     t = np.arange(0, n * SEG, TS)
     d90 = np.zeros_like(t)
@@ -148,7 +150,8 @@ def write_chain(folder, f="4.0", delays=None, duties=None, ramp=None, vreg=0.55,
                 d90[m] += 2.0 * (t[m] - j * SEG) / SEG
             if duties is not None:
                 dut[m] = duties[j]
-    cols = [sclock(0, 0.5, t), sclock(90 + d90, 0.5, t), sclock(180, dut, t), sclock(270, 0.5, t)]
+    cols = [sclock(0, 0.5, t, fr), sclock(90 + d90, 0.5, t, fr), sclock(180, dut, t, fr),
+            sclock(270, 0.5, t, fr)]
     pn = cols[0] - 0.35
     with open(folder / f"w_{f}.txt", "w") as fh:
         fh.write("time v(ck0) v(ck90) v(ck180) v(ck270) v(p0) v(n0) vvreg#branch\n")
@@ -180,6 +183,21 @@ def test_measure_worst_frequency_both_orders(tmp_path):
         res = quadrature.measure(str(d), LEVEL)
         assert res["worst_f_ghz"] == float(big)
         assert res["error_3sigma_deg"] == pytest.approx(3 * np.std([2, -2, 2, -2], ddof=1), abs=0.03)
+
+
+def test_nominal_frequency_known_and_off_target_fails(tmp_path):
+    # clocks at 4.45 and 4.52 GHz in the 4.5 GHz chain: read to 1 MHz, 0.5 % off passes
+    write_chain(tmp_path, "4.5", delays=[0, 1, -1, 1, -1, 0], freq=4.52e9)
+    assert quadrature.measure(str(tmp_path), LEVEL)["f_nominal_ghz_4.5"] == pytest.approx(4.52, abs=1e-3)
+    write_chain(tmp_path, "4.5", delays=[0, 1, -1, 1, -1, 0], freq=4.45e9)
+    with pytest.raises(ValueError, match="target"):
+        quadrature.measure(str(tmp_path), LEVEL)
+    # a chain set for 4.0 GHz whose clocks run at 4.5 fails the same way
+    d = tmp_path / "other"
+    d.mkdir()
+    write_chain(d, "4.0", delays=[0, 1, -1, 1, -1, 0], freq=4.5e9)
+    with pytest.raises(ValueError, match="target"):
+        quadrature.measure(str(d), LEVEL)
 
 
 def test_drift_fails(tmp_path):

@@ -18,8 +18,8 @@
 # frequency: the ring starts without mismatch from its start pattern and settles; at each stop
 # every device of ring, bank, buffers and tap gets delvtrand = sigvt / sqrt(nfin) x a Gaussian
 # draw for the next named seed by `alter`, and the run goes on from its state (nodes, devices'
-# internal nodes, charges) through the seed's own settling; the last cycles of each segment are
-# measured after a drift check (measure/quadrature.py). After the last seed every delvtrand
+# internal nodes, charges) through the seed's own settling (the buffers' Rb Cc at the corner);
+# the three cycles that end each segment are measured after a drift check (measure/quadrature.py). After the last seed every delvtrand
 # goes back to 0 and the nominal segment is run once more: it must read the first one again.
 #
 # FCPLL_QUAD_SEEDS=n runs the first n seeds (development only; signoff never sets it).

@@ -75,14 +75,20 @@ proc models {cells} {
     return $out
 }
 
-# run a deck; its CPU time (user and system, from /usr/bin/time) added to ::cpu
-proc spice {name} {
+# run a deck; its CPU time (user and system, from /usr/bin/time) added to ::cpu. With `retry`
+# (the deck's text at a smaller step) a run whose log is not clean is run again from it.
+proc spice {name {retry {}}} {
     global dir
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
     if {[catch {fcpll::timed_spice $deck $log} c]} { puts stderr "quadrature: $c"; exit 3 }
-    fcpll::check_log $deck $log
     set ::cpu [expr {$::cpu + $c}]
+    if {$retry ne "" && [set bad [fcpll::log_problems $log]] ne ""} {
+        puts "  $name failed ([string trim $bad]): run again at the chain's step"
+        fcpll::write $deck $retry
+        return [spice $name]
+    }
+    fcpll::check_log $deck $log
     return [fcpll::slurp $log]
 }
 
@@ -214,16 +220,16 @@ set names0 [fcpll::mismatch_write $srcs 0 $cells0 $insts]
 
 # ---- one oscillator run from the start pattern: frequency (GHz) and mean load current (A) --
 proc osc {band vc} {
-    global dir tsearch twin tmax_search names0 cells0 vreg_next mean_next
+    global dir tsearch twin tmax_search tmax_chain names0 cells0 vreg_next mean_next
     set vreg $vreg_next
     set tag osc_${band}_[format %.4f $vc]
     set L [list "* quadrature: band $band, vctrl $vc V, vreg [format %.4f $vreg] V" {*}[models lpf] ".include $cells0"]
     lappend L ".options method=trap reltol=1e-4" {*}[circuit $names0 $band $vc $vreg] [start_ic $band $vc $vreg $mean_next]
-    lappend L ".tran 0.5p $tsearch [expr {$tsearch - $twin}] $tmax_search uic"
-    lappend L ".control" "save v(p0) v(n0) vvreg#branch" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run" "rusage"
-    lappend L "let vcm = (v(p0) + v(n0)) / 2" "wrdata [file join $dir $tag.txt] v(p0)-v(n0) vvreg#branch vcm" ".endc" ".end"
-    fcpll::write [file join $dir $tag.sp] [join $L \n]
-    spice $tag
+    set tran ".tran 0.5p $tsearch [expr {$tsearch - $twin}]"
+    set E [list ".control" "save v(p0) v(n0) vvreg#branch" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run" "rusage"]
+    lappend E "let vcm = (v(p0) + v(n0)) / 2" "wrdata [file join $dir $tag.txt] v(p0)-v(n0) vvreg#branch vcm" ".endc" ".end"
+    fcpll::write [file join $dir $tag.sp] [join [concat $L [list "$tran $tmax_search uic"] $E] \n]
+    spice $tag [join [concat $L [list "$tran $tmax_chain uic"] $E] \n]
     set py [file join $::root measure quadrature.py]
     if {[catch {exec env PYTHONPATH=$::root python3 $py osc [file join $dir $tag.txt]} out]} {
         puts stderr "quadrature: no frequency in $tag: $out"; exit 3
@@ -244,7 +250,7 @@ set twin    1.2e-9
 # read the same seeds up to 0.2 deg apart and its cycles 0.26 deg apart (numerical, not
 # settling). A search run reads only a frequency over about five cycles and a mean current: at
 # 2 ps three of them read 0.005-0.024 % below the same runs at 1 ps (tt, bands 1, 3 and 15), so
-# it takes 2 ps.
+# it takes 2 ps, and 1 ps where 2 ps stalls (band 15 at ff_cold, node vdd at 0.28 ns).
 set tmax_chain  1p
 set tmax_search 2p
 # The nominal start settles from the start pattern with about 0.5 ns (the buffers' bias): 3.5 ns.

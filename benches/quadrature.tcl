@@ -76,15 +76,18 @@ proc models {cells} {
 }
 
 # run a deck; its CPU time (user and system, from /usr/bin/time) added to ::cpu. With `retry`
-# (the deck's text at a smaller step) a run whose log is not clean is run again from it.
+# (the deck's text at a smaller step) a run whose log is not clean is run again from it; the
+# first log is kept as <name>.first.log (its text is not echoed: signoff reads the bench's
+# output, and a simulator's error text there voids the run).
 proc spice {name {retry {}}} {
     global dir
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
     if {[catch {fcpll::timed_spice $deck $log} c]} { puts stderr "quadrature: $c"; exit 3 }
     set ::cpu [expr {$::cpu + $c}]
-    if {$retry ne "" && [set bad [fcpll::log_problems $log]] ne ""} {
-        puts "  $name failed ([string trim $bad]): run again at the chain's step"
+    if {$retry ne "" && [fcpll::log_problems $log] ne ""} {
+        file rename -force $log [file join $dir $name.first.log]
+        puts "  $name stopped at the search's step ($name.first.log): run again at the chain's step"
         fcpll::write $deck $retry
         return [spice $name]
     }

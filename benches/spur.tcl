@@ -91,7 +91,9 @@ proc run {dir name text {retry {}}} {
     set log [file join $dir $name.log]
     set sec [timed $dir $name $text]
     if {$retry ne "" && [fcpll::log_problems $log] ne ""} {
-        puts "$name failed ([string trim [fcpll::log_problems $log]]): run again"
+        # the log's text is not echoed: a simulator's error text in the output voids the run
+        file rename -force $log [file join $dir $name.first.log]
+        puts "$name stopped ($name.first.log): run again at the smaller step"
         run $dir $name $retry
         return
     }

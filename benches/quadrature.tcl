@@ -18,8 +18,9 @@
 # frequency: the ring starts without mismatch from its start pattern and settles; at each stop
 # every device of ring, bank, buffers and tap gets delvtrand = sigvt / sqrt(nfin) x a Gaussian
 # draw for the next named seed by `alter`, and the run goes on from its state (nodes, devices'
-# internal nodes, charges) through the seed's own settling (the buffers' Rb Cc at the corner);
-# the three cycles that end each segment are measured after a drift check (measure/quadrature.py). After the last seed every delvtrand
+# internal nodes, charges) through the seed's own settling (set by the buffers' Rb Cc at the
+# corner); the last three whole cycles of each segment are measured after a drift check
+# (measure/quadrature.py). After the last seed every delvtrand
 # goes back to 0 and the nominal segment is run once more: it must read the first one again.
 #
 # FCPLL_QUAD_SEEDS=n runs the first n seeds (development only; signoff never sets it).
@@ -258,8 +259,11 @@ set tmax_chain  1p
 set tmax_search 2p
 # The nominal start settles from the start pattern with about 0.5 ns (the buffers' bias): 3.5 ns.
 # A seed's own tail is the buffers' bias moving to the new trip points through Rb and Cc (0.50 ns
-# at tt, rfac cfac times it at a corner); its spacings are within about 0.05 deg of their end
-# once Rb Cc has passed. A segment holds Rb Cc and then the three cycles measured.
+# at tt, rfac cfac times it at a corner; the spacings' time constant is about 0.6 Rb Cc). The
+# three cycles measured are the last whole ones, so they start between four and three cycles
+# before the segment's end: a segment of half Rb Cc and four cycles lets every seed settle for
+# at least half Rb Cc. (Rb Cc and three cycles left seed 41 at ff_cold 0.07 ns and a drift of
+# 0.150 deg, doc/failures/quadrature-cost.md.)
 set tnom    3.5e-9
 set vlo 0.25
 set vhi 0.45
@@ -319,7 +323,7 @@ foreach ft $targets {
 
     # the chain deck: nominal, each seed, nominal again; a stop at each segment's end
     set tag [format %.1f $ft]
-    set tseg [expr {$settle + 3.0 / ($ft * 1e9)}]
+    set tseg [expr {0.5 * $settle + 4.0 / ($ft * 1e9)}]
     set segs [list nominal 0 $tnom]
     set t $tnom
     foreach s [concat $seeds return] {

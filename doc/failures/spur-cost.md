@@ -41,3 +41,53 @@ every figure (ref_spur_dbc -88.1 / -93.26 / -82.5 dBc, static_phase_error_3sigma
 left: shorter loaded decks (7 cycles of 4 ns; the pulse cycles at +-20 and +-100 ps also
 give the dump-tracking and swing figures over the whole cycle, so shortening them changes
 those figures) or fewer seed copies a run. Not reached in this round.
+
+## Profile at tt and step pacing of the seed runs (tried, not kept)
+
+**Profile** (`signoff sim signoff/fcpll.toml spur --corner tt` on 6be2110, schematic, CPU
+seconds of each deck from /usr/bin/time): 535.8 s in all, spur_cpu_min 8.93 (541 s around the
+whole run).
+
+| decks | CPU s |
+|---|---|
+| seed runs, 31 pfd + cp copies for 2.5 ns at a 3 ps largest step, at 0.25 / 0.35 / 0.45 V | 92.8 / 108.4 / 86.4 |
+| loaded decks (pfd, cp, filter, ring and bank) for 29 ns at 3 ps | 55.7 / 55.5 / 72.4 |
+| ring gain (six rings and banks for 3 ns at 1.5 ps) | 28.6 |
+| band scan (three frequency runs and their operating points) | about 30 |
+| C(vctrl) and the pumps' operating points | about 5 |
+
+A seed run takes 901 time points for 2.5 ns, all at the 3 ps cap, and a loaded deck about 9800
+for 29 ns.
+
+**Attempt 3: pacing the seed runs.** The seed run at 0.25 V (tt, the bench's own deck) ran with
+an 8 ps largest step and breakpoints every 7.5 ps through the first 0.3 ns and through windows
+from 20 ps before each ref edge to 200 ps after a rising and 100 ps after a falling one. It
+took 990 time points and 101 s against 901 and 93 s, and the seeds' offsets against seed 0
+moved by up to 0.37 ps (0.17 ps rms) from the 3 ps run (3 sigma 2.435 against 2.210 ps, sigma
+0.635 against 0.538). After each breakpoint ngspice restarts at a tenth of the gap to the next,
+so a grid costs about four steps a gap, and the windows the charge needs cover about half of
+each 0.8 ns cycle: the step outside them cannot pay for them. Not kept. In a loaded deck the
+ring runs through the whole cycle and holds the step near the cap anyway.
+
+The move of 0.17 ps rms between two step controls is a numerical spread of the seeds' offsets
+at the 3 ps cap, not yet measured against a smaller step.
+
+**Runs on the merged ring** (`signoff sim signoff/fcpll.toml spur --corner C` on 83e4b25, the
+bench unchanged, schematic; core-minutes are spur_cpu_min, then /usr/bin/time around the run):
+
+| corner | ref_spur_dbc (worst point) | static_phase_error_3sigma_ps (worst point) | core-minutes |
+|---|---|---|---|
+| tt | -87.49 (0.25 V) | 2.210 (0.25 V) | 9.20; 9.3 |
+| ss_hot | -92.44 (0.45 V) | 4.426 (0.45 V) | 8.07; 8.2 |
+| ff_cold | -81.17 (0.25 V) | 5.063 (0.25 V) | 8.61; 8.7 |
+
+Against the ring before (-87.57 dBc and 2.210 ps at tt on 6be2110; -92.5 / 4.43 at ss_hot and
+-81.2 / 5.06 at ff_cold in the README's runs) the spur moved by at most 0.08 dB and the 3 sigma
+point by at most 0.004 ps: the ring's new main pairs reach these rows only through its gain
+and its control capacitance.
+
+**State.** The bench is unchanged and its aim of about 5 core-minutes is not met. What is left:
+the seed runs' copies (a copy's cost is its 190 devices a time point; the detector's inwin
+flip-flop and window delay are about a third of them and load the nodes that set up and dn, so
+they stay), a seed cycle run at 2 ps to settle the numerical spread, and the loaded decks'
+pulse cycles (their figures are not rows, but the pump's tracking is read from them).

@@ -89,7 +89,7 @@ so it costs at least what the bench costs now. A cheaper bench needs either fewe
 (the 1 ps step sets it now) or a shorter bias time constant in the buffers' first stage, which
 is a design change, not a bench change. Neither is done.
 
-## With the seeds set by alter (the bench as it stands)
+## With the seeds set by alter (the bench before its segments followed Rb Cc)
 
 The bench now runs one deck a frequency with the seeds set by `alter` from a settled run
 (doc/failures/quadrature-statistics.md). At tt with main's filtered ring head merged
@@ -113,3 +113,100 @@ A 1.2 ns segment would save about 1.3 core-minutes a corner; it is not taken, si
 (rfac x cfac 1.44 on the buffers' bias RC) was not run with it. Below that only a shorter bias
 time constant in the buffers' first stage (a design change) or fewer time points a cycle
 would cut the cost.
+
+## Segments set by the buffers' Rb Cc, search runs at 2 ps (the bench as it stands)
+
+**Profile at tt** (`signoff sim signoff/fcpll.toml quadrature --corner tt` on 6be2110, the
+bench before this change, schematic). The bench counted 11.05 core-minutes (ngspice's analysis
+time, which is wall time on a loaded machine); /usr/bin/time around the run gave 682 s of user
+and system CPU (11.4 core-minutes). Of the 663 s counted:
+
+| decks | time |
+|---|---|
+| eight search runs, 2 ns each at a 1 ps largest step | about 100 s (10.5-16.6 s each) |
+| the 4.0 GHz chain, 46.9 ns | 294 s |
+| the 4.5 GHz chain, 46.9 ns | about 262 s |
+| the regulator's sweep and the ring bias's operating point | under 1 s |
+
+Every chain time point sits at the 1 ps cap (47045 points for 46.9 ns), about 6 ms each.
+
+**Levers tried**, each on the bench's own decks at tt:
+
+1. The chain at 2 ps (its nominal segment and first six seeds at 4.5 GHz, cut from the
+   bench's deck). The same seeds read up to 0.20 deg away from the 1 ps run (seed 37,
+   ck180->ck270: 88.90 against 88.70 deg), and its spacings moved up to 0.26 deg between
+   windows one cycle apart, where the 1 ps run moves 0.05: numerical, and over the drift
+   check's 0.15 deg. Not kept: the chain stays at 1 ps.
+2. The search runs at 2 ps. Three of the bench's search decks (bands 1, 3 and 15) read 4.5031,
+   4.0022 and 2.3419 GHz against 4.5042, 4.0030 and 2.3420 at 1 ps (0.005-0.024 % lower), their
+   load currents within 0.01 %, at 5.3-5.7 s of CPU each. Kept. The measurement now also checks
+   that each chain's nominal segment runs within 0.5 % of its target (`f_nominal_ghz_<f>`), so
+   a search that misplaces vctrl fails the run.
+3. Segments from the buffers' bias time constant. In the 1 ps run each seed's two-cycle mean
+   approaches its segment's last one by 0.16 deg rms 0.3 ns after the `alter`, 0.07 at 0.5 ns
+   and 0.03-0.04 at 0.8-0.9 ns (both frequencies). The tail is the buffers' self-bias through
+   Rb and Cc, 0.50 ns at tt and rfac x cfac times that at a corner (0.73 ns at ss_hot, 0.32 at
+   ff_cold); the spacings move with about 0.6 Rb Cc (seed 41 at ff_cold: 0.23 and then
+   0.07 deg in two cycles). The measured cycles are the segment's last three whole ones, so
+   they start between four and three cycles before its end. A segment is now half Rb Cc and
+   four cycles (`segment_ns_<f>`): 1.252 / 1.141 ns at tt (4.0 / 4.5 GHz), 1.363 / 1.252 at
+   ss_hot, 1.161 / 1.050 at ff_cold, against 1.4 ns everywhere before, so every seed settles
+   for at least half Rb Cc (0.25 ns at tt, where it was 0.40 before). The drift check still
+   judges every segment.
+4. The CPU is counted by /usr/bin/time around each deck (user and system), as the spur bench
+   counts it, in place of ngspice's analysis time.
+
+**What failed on the way.**
+
+- A first form took Rb Cc and three cycles a segment (1.254 / 1.171 ns at tt, 1.476 / 1.392 at
+  ss_hot, 1.073 / 0.989 at ff_cold). Since the measured cycles may start up to a cycle early,
+  a seed settled for between Rb Cc less a cycle and Rb Cc: at ff_cold 0.07 ns for seed 41 at
+  4.0 GHz, whose ck180->ck270 read 90.46, 90.24 and 90.16 deg in its three cycles, a drift of
+  0.1495 deg against the check's 0.15 (signoff sim on f896bb3, the run voided as below),
+  while ss_hot's segments grew past 1.4 ns. Fix: half Rb Cc and four cycles.
+- At ff_cold on the merged ring every search run at 2 ps stopped on a too-small time step at
+  node vdd, 0.05-0.44 ns into the run (signoff sim on 83e4b25, stopped at its first search run). Fix: a search run whose log is
+  not clean runs again at 1 ps (the first log kept as `.first.log`), and its CPU is counted.
+- That run's note quoted the simulator's error text on the bench's output, and signoff voided
+  the whole run on it ("the command of bench quadrature printed: ..."), though the bench had
+  measured. Fix: the note names the kept log instead (the spur bench's retry note too).
+
+**Runs** (`signoff sim signoff/fcpll.toml quadrature --corner C`, schematic, 30 seeds; core-minutes
+are the bench's count, then /usr/bin/time around the whole run):
+
+| corner | tree | error_3sigma_deg | 4.0 / 4.5 GHz | drift max | return gap 4.0 / 4.5 | core-minutes |
+|---|---|---|---|---|---|---|
+| tt | 6be2110 (before) | 1.748 (ck90->ck180, 4.5 GHz) | 1.639 / 1.748 | 0.065 deg | 0.044 / 0.013 deg | 11.05 (analysis time); 11.4 |
+| tt | 5913893 (the first form, Rb Cc and three cycles, the ring before) | 1.756 (ck90->ck180, 4.5 GHz) | 1.671 / 1.756 | 0.085 deg | 0.021 / 0.028 deg | 7.91; 8.0 |
+| ss_hot | the ring before (quadrature-statistics note's run of 54635ce) | 1.72 (ck270->ck0, 4.5 GHz) | 1.65 / 1.72 | 0.069 deg | within 0.05 deg | 11.5 (analysis time) |
+| ff_cold | the ring before (54635ce) | 1.73 (ck90->ck180, 4.5 GHz) | 1.64 / 1.73 | 0.075 deg | within 0.064 deg | 11.0 (analysis time) |
+| tt | 83e4b25 (the first form, Rb Cc and three cycles, on the merged ring, cca430b) | 1.708 (ck180->ck270, 4.5 GHz) | 1.589 / 1.708 | 0.080 deg | 0.065 / 0.025 deg | 8.11; 8.2 |
+| ss_hot | 83e4b25 (the first form, on the merged ring) | 1.691 (ck270->ck0, 4.5 GHz) | 1.608 / 1.691 | 0.070 deg | 0.045 / 0.022 deg | 11.59; 11.8 |
+| ff_cold | f896bb3 (the first form, on the merged ring; voided by signoff, read from its own output) | 1.677 (ck180->ck270, 4.5 GHz) | 1.577 / 1.677 | 0.1495 deg | 0.019 / 0.053 deg | 8.97; 9.1 |
+| tt | 7fa5eee (this bench, on the merged ring) | 1.693 (ck180->ck270, 4.5 GHz; mean -0.04, std 0.55) | 1.585 / 1.693 | 0.070 deg | 0.052 / 0.028 deg | 8.57; 8.75 |
+| ss_hot | 7fa5eee (this bench, on the merged ring) | 1.705 (ck270->ck0, 4.5 GHz; mean -0.10, std 0.54) | 1.602 / 1.705 | 0.082 deg | 0.025 / 0.026 deg | 10.08; 10.2 |
+| ff_cold | 7fa5eee (this bench, on the merged ring) | 1.673 (ck180->ck270, 4.5 GHz; mean -0.03, std 0.55) | 1.601 / 1.673 | 0.091 deg | 0.047 / 0.039 deg | 8.87; 9.0 |
+| tt | 957c8c0 (this bench, main's ring bias with its steering switches merged) | 1.773 (ck0->ck90, 4.5 GHz; mean -0.01, std 0.59) | 1.647 / 1.773 | 0.099 deg | 0.023 / 0.036 deg | 9.23; 9.3 |
+| ss_hot | 957c8c0 (this bench, the same merge) | 1.777 (ck0->ck90, 4.5 GHz; mean -0.01, std 0.59) | 1.676 / 1.777 | 0.098 deg | 0.050 / 0.075 deg | 8.53; 8.7 |
+| ff_cold | 957c8c0 (this bench, the same merge) | 1.759 (ck0->ck90, 4.5 GHz; mean -0.01, std 0.58) | 1.666 / 1.759 | 0.118 deg | 0.051 / 0.026 deg | 8.51; 8.6 |
+
+On the ring before, at tt, the first form moved the row by +0.008 deg and its 4.0 GHz figure by
++0.032 deg against the bench before: the seeds' tails left at the shorter segments' end (at
+most about 0.05 deg a seed, of either sign), well inside the sampling spread of a 3 sigma point
+over 30 seeds (about 0.2 deg). The bench before was not run on the merged ring
+(its run was stopped for the last merge), so the ring's share and the bench's share of the
+moves from the figures before (1.748 / 1.72 / 1.73 deg) are not separated there; each move is
+below 0.06 deg, inside the same sampling spread.
+
+With the same bench, main's ring bias (its steering switches) moved the row from 1.693 / 1.705 /
+1.673 to 1.773 / 1.777 / 1.759 deg (tt / ss_hot / ff_cold), more than the seeds' tails can
+explain: every corner's worst spacing became ck0->ck90 at 4.5 GHz with a standard deviation of
+0.58-0.59 deg against 0.54-0.55, and the largest drift rose to 0.10-0.12 deg. The bench reads
+the ring as built, so this is the ring's change, not the measurement's; it holds the row by
+1.22 deg.
+
+On the final tree the bench costs 9.2 / 8.5 / 8.5 core-minutes (tt / ss_hot / ff_cold) against
+11.4 at tt before (CPU on this shared machine varies by up to 20 % between runs of the same
+decks); the aim of 5-6 core-minutes is not met. What is left is the 1 ps chain itself: a seed's segment is at least four cycles and half Rb Cc at about 6 ms a time
+point (7 at ss_hot), so below this only fewer time points a cycle at the same accuracy or a
+shorter bias time constant in the buffers' first stage (a design change) would cut it.

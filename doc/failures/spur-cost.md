@@ -80,11 +80,12 @@ bench unchanged, schematic; core-minutes are spur_cpu_min, then /usr/bin/time ar
 | tt | -87.49 (0.25 V) | 2.210 (0.25 V) | 9.20; 9.3 |
 | ss_hot | -92.44 (0.45 V) | 4.426 (0.45 V) | 8.07; 8.2 |
 | ff_cold | -81.17 (0.25 V) | 5.063 (0.25 V) | 8.61; 8.7 |
+| tt, on 957c8c0 (main's ring bias with its steering switches; this bench, its retry note aside) | -87.27 (0.25 V) | 2.210 (0.25 V) | 8.14; 8.2 |
 
 Against the ring before (-87.57 dBc and 2.210 ps at tt on 6be2110; -92.5 / 4.43 at ss_hot and
 -81.2 / 5.06 at ff_cold in the README's runs) the spur moved by at most 0.08 dB and the 3 sigma
 point by at most 0.004 ps: the ring's new main pairs reach these rows only through its gain
-and its control capacitance.
+and its control capacitance. ss_hot and ff_cold were not run on 957c8c0.
 
 **State.** The bench is unchanged and its aim of about 5 core-minutes is not met. What is left:
 the seed runs' copies (a copy's cost is its 190 devices a time point; the detector's inwin

@@ -10,10 +10,10 @@
 #             band, vctrl preset to vpre through the pump's transistor switch, 1 ns phase error;
 #             its time step paced by breakpoints about the edges that a behavioural run of the
 #             same loop predicts (settle_pace_*, settle_paced; below)
-#   n16_*, n18_*  six reference cycles (N = 16 and N = 18) of the whole transistor IP
-#             started in lock (vctrl at the fitted lock value, the reference placed 50 ps ahead
-#             of the first fb edge), which show the right count and a correction of the right sign
-# Figures: locked (1 when the settling run locks and both transistor runs show the right count
+#   n18_*     ten reference cycles at N = 18 of the whole transistor IP started in lock (vctrl
+#             at the fitted lock value, the reference placed 50 ps ahead of the first fb edge),
+#             which show the right count and a correction of the right sign
+# Figures: locked (1 when the settling run locks and the transistor run shows the right count
 # and sign), static_phase_error_ps (settling run), power_mw (N = 18 transistor run),
 # step_error_pct (settling run against the model, below), and each run's own figures, wall
 # time and ngspice CPU time (cpu_min_total: the CPU minutes of every ngspice run of the bench,
@@ -28,8 +28,8 @@
 # and the loop delay read from vctrl's jump. step_error_pct is the largest gap between the two
 # responses over the cycles after the step, in per cent of the step.
 #
-# The cost of a whole transistor settle is measured here too: the wall time per reference cycle
-# of the N = 16 run on transistors, times the cycles the settling run needed to lock and hold
+# The cost of a whole transistor settle is measured here too: the time per reference cycle of
+# the N = 18 run on transistors, times the cycles the settling run needed to lock and hold
 # (whole_settle_projected_min, a projection from a measured rate, named as such).
 
 source [file join [file dirname [info script]] lib common.tcl]
@@ -150,8 +150,12 @@ proc osc {band levels} {
 
 # f at vpre for one band, measured once and kept for the second search
 proc f_vpre {band} {
-    global vpre fcache
-    if {![info exists fcache($band)]} { set fcache($band) [lindex [lindex [osc $band $vpre] 0] 0] }
+    global vpre fcache vcache
+    if {![info exists fcache($band)]} {
+        lassign [osc $band $vpre] f vr
+        set fcache($band) [lindex $f 0]
+        set vcache($band) [lindex $vr 0]
+    }
     return $fcache($band)
 }
 
@@ -235,20 +239,35 @@ proc slope_at {pts v} {
 # The levels of each curve. At N = 16 they are wide enough to hold the 1 ns start's excursion
 # (about 0.3 V above vpre on C2), since the settling run's behavioural ring follows that curve.
 # At N = 18 the curve gives only the in-lock run's start (the lock point) and its figures, so
-# it spans the vctrl window (0.20-0.50 V) at the same 0.1 V spacing: four levels in place of
-# six (about 35 s of CPU less).
+# it is the band search's own reading at vpre and two levels 0.1 and 0.2 V from it on the
+# side where N fref lies (one run of 3.0 ns in place of four levels over 5.8 ns).
 set levels {0.15 0.25 0.35 0.45 0.55 0.65}
-set levels_n(18) {0.20 0.30 0.40 0.50}
+set side_n(18) 1
 # The band for N fref and its measured curve: sets band, fpts (v f pairs), f0, dfdv, vreg,
 # vlock and in_curve for n, and prints them.
 # (with `forced`, that band, not the search's)
 proc band_curve {n {forced {}}} {
-    global fref levels levels_n band fpts f0 dfdv d2 vreg vlock in_curve vpre
+    global fref levels side_n band fpts f0 dfdv d2 vreg vlock in_curve vpre fcache vcache
     set lv $levels
-    if {[info exists levels_n($n)]} { set lv $levels_n($n) }
     set target [expr {$n * $fref}]
     if {$forced ne {}} { set band($n) $forced } else { lassign [find_band $target] band($n) fpre }
-    lassign [osc $band($n) $lv] freqs vregs
+    if {[info exists side_n($n)] && [info exists vcache($band($n))]} {
+        # f rises with vctrl
+        set b $band($n)
+        if {$fcache($b) < $target} {
+            set lv [list $vpre [expr {$vpre + 0.1}] [expr {$vpre + 0.2}]]
+            lassign [osc $b [lrange $lv 1 end]] freqs vregs
+            set freqs [linsert $freqs 0 $fcache($b)]
+            set vregs [linsert $vregs 0 $vcache($b)]
+        } else {
+            set lv [list [expr {$vpre - 0.2}] [expr {$vpre - 0.1}] $vpre]
+            lassign [osc $b [lrange $lv 0 1]] freqs vregs
+            lappend freqs $fcache($b)
+            lappend vregs $vcache($b)
+        }
+    } else {
+        lassign [osc $band($n) $lv] freqs vregs
+    }
     lassign [fit $lv $freqs] f0($n) dfdv($n) d2($n)
     # vreg at the level nearest vpre
     set best 0
@@ -287,31 +306,59 @@ proc band_curve {n {forced {}}} {
     figure osc_vctrl_start_v_n$n $vlock($n)
 }
 
-# Wait for the paced settling run; where its log is not clean, run the settling run again at the
-# 2 ps cap with KLU, and where that stops too, at the 2 ps cap with ngspice's own solver (the
-# run that served before); each log is kept (settle_2ps.log, settle_2ps_nk.log) and the last
-# one is checked as every other. Returns {paced klu}.
+# The pacing grid of the settling run. Within a window the step restarts at each breakpoint
+# and doubles up to the next one, so it reaches about half the grid's spacing; at ff_cold,
+# Newton fails for good on steps over about 2 ps while the detector switches after an edge
+# (doc/failures/loop-settle-cost.md, fifth round), so the 5 ps grid (steps to 2.5 ps) stopped
+# there in every run and the grid is 3 ps (steps to 1.5 ps). At tt and ss_hot the 5 ps grid
+# runs; where it stops, the run is made again on the 3 ps grid.
+if {[string tolower [fcpll::param process]] eq "ff"} {
+    set pace_grids {3e-12}
+} else {
+    set pace_grids {5e-12 3e-12}
+}
+
+# Write the breakpoint file of the settling run from the predicted run, on a grid of `spacing`
+proc pace_file {spacing} {
+    global dir vdd o
+    return [measure measure.loop pace [file join $dir settle_pred.txt] --vdd $vdd \
+        --out [file join $dir settle_pace.txt] --post 400e-12 --post-fall 250e-12 --spacing $spacing \
+        --dense 0:2e-9,[expr {[dict get $o tpre] - 100e-12}]:[expr {[dict get $o tpre] + 500e-12}]]
+}
+
+# Wait for the paced settling run. Where its log is not clean, run it again on the next pacing
+# grid, then at the 2 ps cap with KLU, and then at the 2 ps cap with ngspice's own solver (the
+# run that served before); each log is kept (settle_g<ps>.log, settle_2ps.log,
+# settle_2ps_nk.log) and the last one is checked as every other. Returns {paced klu grid_ps}.
 proc settle_finish {handle} {
-    global dir o2ps
+    global dir o o2ps pace_grids
     lassign $handle pids
     foreach pid $pids {
         while {[file exists /proc/$pid] && ![catch {exec ps -o stat= -p $pid} st] && ![string match Z* [string trim $st]]} {
             after 500
         }
     }
-    set bad [fcpll::log_problems [file join $dir settle.log]]
-    if {$bad eq ""} { return {1 1} }
-    # (said by settle_paced = 0 and settle.log, not on stderr: signoff takes any stderr line as
+    set grid [lindex $pace_grids 0]
+    if {[fcpll::log_problems [file join $dir settle.log]] eq ""} { return [list 1 1 [expr {$grid * 1e12}]] }
+    # (said by settle_paced = 0 and the logs, not on stderr: signoff takes any stderr line as
     # the bench's failure)
+    foreach grid [lrange $pace_grids 1 end] {
+        file delete -force [file join $dir settle.txt]
+        pace_file $grid
+        set tag settle_g[expr {round($grid * 1e12)}]
+        set deck [file join $dir $tag.sp]
+        fcpll::write $deck [fcpll::loop_deck $dir $o]
+        if {[fcpll::ngspice_ok $deck [file join $dir $tag.log]]} { return [list 1 1 [expr {$grid * 1e12}]] }
+    }
     file delete -force [file join $dir settle.txt]
     set deck [file join $dir settle_2ps.sp]
     fcpll::write $deck [fcpll::loop_deck $dir $o2ps]
-    if {[fcpll::ngspice_ok $deck [file join $dir settle_2ps.log]]} { return {0 1} }
+    if {[fcpll::ngspice_ok $deck [file join $dir settle_2ps.log]]} { return {0 1 0} }
     file delete -force [file join $dir settle.txt]
     set deck [file join $dir settle_2ps_nk.sp]
     fcpll::write $deck [fcpll::loop_deck $dir [dict merge $o2ps {klu 0}]]
     fcpll::ngspice $deck [file join $dir settle_2ps_nk.log]
-    return {0 0}
+    return {0 0 0}
 }
 # ---- window-end mode: the loop locked near one end of the vctrl window -------------------
 # The band and N whose measured curve puts N fref nearest vctrl = V at this corner are found by
@@ -369,9 +416,7 @@ if {$window_end ne {}} {
     set pred [dict merge $lockpred [dict create tstop [dict get $o tstop] out [file join $dir settle_pred.txt]]]
     fcpll::write [file join $dir settle_pred.sp] [fcpll::loop_deck $dir $pred]
     fcpll::ngspice [file join $dir settle_pred.sp] [file join $dir settle_pred.log]
-    measure measure.loop pace [file join $dir settle_pred.txt] --vdd $vdd \
-        --out [file join $dir settle_pace.txt] --post 400e-12 --post-fall 250e-12 \
-        --dense 0:2e-9,[expr {[dict get $o tpre] - 100e-12}]:[expr {[dict get $o tpre] + 500e-12}]
+    pace_file [lindex $pace_grids 0]
     set o2ps $o
     dict set o pace [file join $dir settle_pace.txt]
     dict set o tmax 50e-12
@@ -380,8 +425,9 @@ if {$window_end ne {}} {
     dict set o2ps dc [lsearch -all -inline -not -glob [dict get $o dc] pace=*]
     dict set o2ps klu 1
     fcpll::write [file join $dir settle.sp] [fcpll::loop_deck $dir $o]
-    lassign [settle_finish [fcpll::ngspice_start [list [file join $dir settle.sp] [file join $dir settle.log]]]] paced klu
+    lassign [settle_finish [fcpll::ngspice_start [list [file join $dir settle.sp] [file join $dir settle.log]]]] paced klu grid
     figure we_settle_paced $paced
+    figure we_settle_pace_grid_ps $grid
     set s [measure measure.loop [file join $dir settle.txt] --n $n --vdd $vdd]
     dict for {k v} $s { figure we_settle_$k $v }
     if {![dict get $s locked]} { puts stderr "window-end: the settling run did not lock"; exit 5 }
@@ -397,14 +443,10 @@ if {$window_end ne {}} {
     exit 0
 }
 
-# ---- the settling run, then the in-lock runs on transistors --------------------------
+# ---- the settling run, then the in-lock run on transistors ---------------------------
 # The settling run (ring and dividers behavioural) needs only the N = 16 curve, and it is the
 # bench's longest run, so it starts in the background as soon as that curve is measured; the
-# N = 18 search and the two transistor runs go on beside it, one ngspice each.
-# At N = 16 and N = 18, run B of the whole transistor IP starts in lock. Run A, before it, is
-# the same start as run B with no reference, up to the first fb edge after the divider's
-# release; run B is identical until its first reference edge, placed `lead` ahead of that fb
-# edge (fb late, so the pump must add charge).
+# N = 18 search and the transistor runs go on beside it, one ngspice each.
 # A uniform largest step had to be 2 ps: at 3 ps it ran at tt and ss_hot (tt: locked at 373 ns
 # against 369 ns) but the time step collapsed at the first reference edge at ff_cold, and at
 # 4 ps at tt (doc/failures/loop-settle-timestep.md); the settling run is paced instead (below).
@@ -452,21 +494,21 @@ dict set o tstop [expr {$step_at + $step_tail / $fref}]
 # between edges (doc/failures/loop-settle-cost.md). The edges of fb are not known before the
 # run, so they are predicted: the same loop on behavioural blocks (the XSPICE detector, the
 # pump as the measured Icp) from the same start, with the same curve and reference. The
-# settling run then carries breakpoints every 5 ps through a window about each predicted edge
+# settling run then carries breakpoints on a 5 ps grid (3 ps at ff_cold: pace_grids, above)
+# through a window about each predicted edge
 # (widened by half its distance from the reference edge, where the transistor loop strays most
 # from the prediction), through the first 2 ns and about the preset's release, and a largest
 # step of 50 ps elsewhere. Each window runs from 70 ps before the edge to 400 ps after a rising
 # edge and 250 ps after a falling one: at ss_hot the paced run stopped twice 260 ps after a
 # rising reference edge, 10 ps past the end of a 250 ps window (181.26 and 193.26 ns; the
 # detector acts on rising edges, and its reset and stacks settle later at the slow, hot
-# corner). Where that run stops anyway, the settling run is made again at the 2 ps cap
-# throughout, and settle_paced says which run gave the figures.
+# corner). Where that run stops anyway, the settling run is made again on the 3 ps grid and then
+# at the 2 ps cap throughout; settle_paced and settle_pace_grid_ps say which run gave the
+# figures.
 set pred [dict merge $o [dict create swap {} icp $icp tmax 20e-12 out [file join $dir settle_pred.txt]]]
 fcpll::write [file join $dir settle_pred.sp] [fcpll::loop_deck $dir $pred]
 fcpll::ngspice [file join $dir settle_pred.sp] [file join $dir settle_pred.log]
-set pace [measure measure.loop pace [file join $dir settle_pred.txt] --vdd $vdd \
-    --out [file join $dir settle_pace.txt] --post 400e-12 --post-fall 250e-12 \
-    --dense 0:2e-9,[expr {[dict get $o tpre] - 100e-12}]:[expr {[dict get $o tpre] + 500e-12}]]
+set pace [pace_file [lindex $pace_grids 0]]
 dict for {k v} $pace { figure settle_$k $v }
 # The settling decks use the KLU solver: the paced settling deck of 6a44f5b at ss_hot, run by
 # hand with KLU, gave the same lock (357.011 ns), static error (-3.4754 ps) and step error
@@ -487,46 +529,45 @@ fcpll::write $settle_deck [fcpll::loop_deck $dir $o]
 set t_settle [clock milliseconds]
 set settle_run [fcpll::ngspice_start [list $settle_deck [file join $dir settle.log]]]
 # FCPLL_JOBS=1: one ngspice at a time (the settling run is waited for here)
-if {[info exists ::env(FCPLL_JOBS)] && $::env(FCPLL_JOBS) == 1} { lassign [settle_finish $settle_run] paced settle_klu }
+if {[info exists ::env(FCPLL_JOBS)] && $::env(FCPLL_JOBS) == 1} { lassign [settle_finish $settle_run] paced settle_klu settle_grid }
 
 band_curve 18
 figure osc_runs $osc_runs
 figure osc_wall_s $osc_wall
 
+# Run B of the whole transistor IP: ten reference cycles at N = 18, started in lock. N = 18 is
+# the division at 4.5 GHz, where the specification gives the power, and the divider's largest
+# count; the N = 16 loop is the settling run's. Run A, before it, is the same start with no
+# reference, stopped just past the first fb edge after the divider's release (at most one fb
+# period, 5 ns); run B's first reference edge comes `lead` ahead of that edge (fb late, so the
+# pump must add charge). The last eight cycles give the power (the regulator's start is over
+# within two cycles of the first reference edge).
 set lead 50e-12
+set n_inlock 18
+set b_cycles 10.3
+set power_cycles 8
 set t0 [clock milliseconds]
-set pairs {}
-foreach n {16 18} {
-    set dc [fcpll::dc_start $dir [dict create band $band($n) trim $trim v $vlock($n)]]
-    set base($n) [dict merge $whole_opts [dict create band $band($n) trim $trim n $n dc $dc \
-        vic $vlock($n) rstb_t 1e-9]]
-    set deck [file join $dir n${n}_a.sp]
-    # stopped just past the first fb edge after the release (at most one fb period, 5 ns)
-    fcpll::write $deck [fcpll::top_deck $dir [dict merge $base($n) [dict create tstop 5e-9 \
-        stop_fb 1e-9 out [file join $dir n${n}_a.txt] save {v(fb) v(ck0)}]]]
-    # one at a time beside the settling run: at most two ngspice at once
-    fcpll::ngspice $deck [file join $dir n${n}_a.log]
-}
+set n $n_inlock
+set dc [fcpll::dc_start $dir [dict create band $band($n) trim $trim v $vlock($n)]]
+set base [dict merge $whole_opts [dict create band $band($n) trim $trim n $n dc $dc \
+    vic $vlock($n) rstb_t 1e-9]]
+set deck [file join $dir n${n}_a.sp]
+fcpll::write $deck [fcpll::top_deck $dir [dict merge $base [dict create tstop 5e-9 \
+    stop_fb 1e-9 out [file join $dir n${n}_a.txt] save {v(fb) v(ck0)}]]]
+fcpll::ngspice $deck [file join $dir n${n}_a.log]
 figure runs_a_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
-# Run B's length in reference cycles: six at N = 16 and N = 18, enough to show the count and
-# the correction's sign; at N = 18 the last four give the power (measure.inlock: the regulator's
-# start is over within two cycles) (the whole IP costs about 12 s of CPU a nanosecond).
-array set b_cycles {16 6.3 18 6.3}
-set pairs {}
-foreach n {16 18} {
-    set t_fb [dict get [measure measure.inlock first [file join $dir n${n}_a.txt] --vdd $vdd --after 1e-9] fb_first_s]
-    set t1($n) [expr {$t_fb - $lead}]
-    set deck [file join $dir n${n}_b.sp]
-    fcpll::write $deck [fcpll::top_deck $dir [dict merge $base($n) [dict create tref1 $t1($n) \
-        tstop [expr {$t1($n) + $b_cycles($n) / $fref}] out [file join $dir n${n}_b.txt]]]]
-    lappend pairs $deck [file join $dir n${n}_b.log]
-}
+set t_fb [dict get [measure measure.inlock first [file join $dir n${n}_a.txt] --vdd $vdd --after 1e-9] fb_first_s]
+set t1 [expr {$t_fb - $lead}]
+set deck [file join $dir n${n}_b.sp]
+fcpll::write $deck [fcpll::top_deck $dir [dict merge $base [dict create tref1 $t1 \
+    tstop [expr {$t1 + $b_cycles / $fref}] out [file join $dir n${n}_b.txt]]]]
 set t0 [clock milliseconds]
-foreach {deck log} $pairs { fcpll::ngspice $deck $log }
+fcpll::ngspice $deck [file join $dir n${n}_b.log]
 figure runs_b_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
-if {![info exists paced]} { lassign [settle_finish $settle_run] paced settle_klu }
+if {![info exists paced]} { lassign [settle_finish $settle_run] paced settle_klu settle_grid }
 figure settle_paced $paced
+figure settle_pace_grid_ps $settle_grid
 figure settle_klu $settle_klu
 figure settle_wall_s [expr {([clock milliseconds] - $t_settle) / 1000.0}]
 
@@ -544,20 +585,19 @@ set s [measure measure.loop [file join $dir settle.txt] --n 16 --vdd $vdd --step
     --step-s $step_s --icp $icp --kvco $kvco --r1 $r1 --c1 $c1 --c2 $c2]
 dict for {k v} $s { figure settle_$k $v }
 set locked [dict get $s locked]
-foreach n {16 18} {
-    set r [measure measure.inlock check [file join $dir n${n}_b.txt] --n $n --vdd $vdd]
-    dict for {k v} $r { figure n${n}_$k $v }
-    if {![dict get $r count_ok] || ![dict get $r correction_ok]} { set locked 0 }
-    set power($n) [dict get $r power_mw]
-}
+set r [measure measure.inlock check [file join $dir n${n_inlock}_b.txt] --n $n_inlock --vdd $vdd \
+    --power-cycles $power_cycles]
+dict for {k v} $r { figure n${n_inlock}_$k $v }
+if {![dict get $r count_ok] || ![dict get $r correction_ok]} { set locked 0 }
+set power_mw [dict get $r power_mw]
 
-# The cost of a whole transistor settle: the N = 16 run B's own analysis time (ngspice's
-# rusage) per simulated reference cycle, times the cycles the settling run needed (its lock
-# time from the first reference edge, plus the 50 locked cycles): a projection from a measured
-# rate, named as such.
-set text [fcpll::slurp [file join $dir n16_b.log]]
+# The cost of a whole transistor settle: run B's own analysis time (ngspice's rusage) per
+# simulated reference cycle, times the cycles the settling run needed (its lock time from the
+# first reference edge, plus the 50 locked cycles): a projection from a measured rate, named
+# as such.
+set text [fcpll::slurp [file join $dir n${n_inlock}_b.log]]
 if {[regexp {Total analysis time \(seconds\) = ([0-9.eE+-]+)} $text -> cpu]} {
-    set per_cycle [expr {$cpu / (($t1(16) + $b_cycles(16) / $fref) * $fref)}]
+    set per_cycle [expr {$cpu / (($t1 + $b_cycles / $fref) * $fref)}]
     figure whole_settle_cpu_s_per_ref_cycle $per_cycle
     if {[dict exists $s lock_time_ns]} {
         set ncyc [expr {([dict get $s lock_time_ns] - 21.0) * 1e-9 * $fref + 50}]
@@ -570,7 +610,7 @@ figure locked $locked
 if {[dict exists $s static_phase_error_ps]} {
     figure static_phase_error_ps [expr {abs([dict get $s static_phase_error_ps])}]
 }
-figure power_mw $power(18)
+figure power_mw $power_mw
 # largest gap between the model's and the transistor loop's phase-step response, per cent of
 # the step (settling run; printed only when the loop locked before the step)
 if {[dict exists $s step_error_pct]} { figure step_error_pct [dict get $s step_error_pct] }

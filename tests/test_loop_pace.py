@@ -85,3 +85,19 @@ def test_rising_and_falling_windows_end_apart():
     w = loop.pace_windows(c, VDD, post=250e-12, post_fall=400e-12)
     assert w[0][1] == pytest.approx(mid[0] + 250e-12, abs=0.5e-12)
     assert w[1][1] == pytest.approx(mid[0] + T / 2 + 400e-12, abs=0.5e-12)
+
+
+def test_grid_spacing_reaches_the_file(tmp_path):
+    # the 3 ps grid of ff_cold: every gap inside a window is 3 ps (not 5 ps, not 1.5 ps)
+    c, mid = run([0.0] * 4)
+    f = tmp_path / "pred.txt"
+    names = ["time", "v(ref)", "v(fb)"]
+    np.savetxt(f, np.column_stack([c[n] for n in names]), header=" ".join(names), comments="")
+    out = tmp_path / "p.txt"
+    for spacing in (3e-12, 5e-12):
+        assert loop.main(["pace", str(f), "--vdd", str(VDD), "--out", str(out), "--spacing", str(spacing)]) == 0
+        p = np.loadtxt(out)
+        inside = np.diff(p)[(p[:-1] > mid[1] - 60e-12) & (p[1:] < mid[1] + 200e-12)]
+        assert len(inside) >= 0.9 * 260e-12 / spacing - 1
+        assert inside.max() == pytest.approx(spacing, rel=1e-3)
+        assert inside.min() == pytest.approx(spacing, rel=1e-3)

@@ -305,3 +305,61 @@ rows.
   signoff without FCPLL_JOBS=1 the settling run goes on beside the whole-IP runs, so the wall
   time is about the longer of the two: at tt about 15 min by this run's parts (an estimate,
   not run so here, since one ngspice at a time was the rule of these runs).
+
+## Fifth round: why the paced run stops at ff_cold, ten in-lock cycles at N = 18
+
+Aim: about 15 core-minutes a corner with the same rows, measured the same way; the in-lock
+run of ten reference cycles that the specification asks for.
+
+Profile before this round (schematic, ngspice analysis time of each log):
+
+| part | tt (ee42ce0) | ss_hot (ee42ce0) | ff_cold (e209e4c) | ff_cold (6be2110, stopped by hand after the paced run) |
+|---|---|---|---|---|
+| oscillator runs | 4.04 (7 runs) | 3.37 (6) | 4.03 (8) | 2.81 for the N = 16 search and curve (5 runs: probes 12-30 s, the six-level curve 94 s) |
+| settling run | 6.06 (paced) | 9.34 (paced) | 13.67 (paced run stopped, then the 2 ps run, 746 s) | paced run stopped at 84.87 ns after 81 s |
+| in-lock runs (two runs A, two runs B of 6.3 cycles) | 9.96 | 8.83 | 10.02 | not reached |
+| operating points | 0.06 | 0.06 | 0.02 | 0.02 |
+| total | 20.12 | 21.60 | 27.75 | |
+
+The whole-IP runs cost about 11 s of CPU a nanosecond at ff_cold (the 1.5 ps cap, about 12 ms
+a time point), and the paced settling run about 2.7 ms a time point, so the settling run's
+cost is its time points inside the windows.
+
+Why the paced run stops at ff_cold (the stopped deck of 6be2110 at ff_cold, run by hand to
+100-200 ns, schematic):
+
+- The stop is deterministic: 84.8722 ns, "singular matrix: check node vdd" six times, then
+  "timestep too small". It is 32 ps after a predicted fb edge (84.840 ns), with fb 170 ps
+  ahead of the reference edge, during the pull-in.
+- The last accepted steps were 0.31, 0.63 and 1.25 ps after a breakpoint; the next step, 2.5 ps,
+  failed, and no shorter step recovered (the second round's reading of ngspice's OSDI load
+  holds: the retry starts from the failed iterate). At the last good point the detector's fb
+  input (fck) was rising through 0.30 to 0.49 V, and the stack of the fb side's set gate (fg2)
+  was falling. The window delay's stack nodes stood 0.10 V beyond the rails, as in the first
+  round.
+- Not the supply: Cdec of 100 pF in place of 10 pF (tau 8 ps in place of 0.8) stopped at the
+  same time point, as did itl4 = 100. method=gear stopped at 2.60 ns.
+- The grid sets the longest step. After each breakpoint the step restarts at a tenth of the gap
+  or less and doubles up to the next breakpoint, so on a 5 ps grid it reaches 2.4-2.5 ps, not
+  under 2 ps as the second round assumed. A 4 ps grid stopped at 189.01 ns on a 2.1 ps step
+  (after 0.26, 0.52, 1.05 ps); a 3 ps grid (steps to 1.5 ps, 99 % of steps under 1.49 ps)
+  ran 200 ns in 266 s. The 2 ps cap, which never stopped at ff_cold, is the same limit. So at
+  ff_cold a step over about 2 ps through the detector's switching after an edge makes Newton
+  fail for good; at tt and ss_hot the same grid ran, since the slower devices switch more
+  slowly.
+- Fix: the settling run is paced on a 3 ps grid at ff_cold (the fast process), and at tt and
+  ss_hot on the 5 ps grid as before, run again on the 3 ps grid where that stops, and only
+  then at the 2 ps cap. A 3 ps grid costs about 1.6 times the 5 ps grid's points in a window.
+- The whole IP at a 2 ps cap (the ff_cold oscillator deck of band 6, by hand) stopped at
+  0.105 ns in the ring's start; with breakpoints every 3 ps through the first 1 ns it stopped
+  at 1.229 ns. So the whole-IP runs keep their 1.5 ps cap.
+- `.save` of only the vectors written, on a 1.6 ns oscillator deck: 14.3 s against 13.4 s
+  without it (no gain), not taken.
+
+The in-lock run: ten reference cycles of the whole transistor IP at N = 18 alone (run B
+10.3 cycles from the first reference edge, eleven paired edges; the power over the last eight
+cycles, as before the cut to 6.3). N = 18 is the division at 4.5 GHz, where the specification
+gives the power, and the divider's largest count. The N = 16 in-lock run is dropped; the
+N = 16 loop is the settling run's. The N = 18 curve is the band search's own reading at vpre
+and two levels 0.1 and 0.2 V from it on the side where 4.5 GHz lies (one run of 3.0 ns, 24 s
+at ff_cold, in place of four levels over 5.8 ns).

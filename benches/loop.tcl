@@ -334,9 +334,7 @@ proc settle_finish {handle} {
     global dir o o2ps pace_grids
     lassign $handle pids
     foreach pid $pids {
-        while {[file exists /proc/$pid] && ![catch {exec ps -o stat= -p $pid} st] && ![string match Z* [string trim $st]]} {
-            after 500
-        }
+        while {[fcpll::running $pid]} { after 500 }
     }
     set grid [lindex $pace_grids 0]
     if {[fcpll::log_problems [file join $dir settle.log]] eq ""} { return [list 1 1 [expr {$grid * 1e12}]] }

@@ -160,14 +160,21 @@ proc fcpll::ngspice_start {pairs} {
     return [list $pids $pairs]
 }
 
+# Whether a process is still running: its /proc entry, read without a fork (a `ps` every half
+# second cost about 11 ms of CPU each, some 25 s over a loop bench); a zombie has ended.
+proc fcpll::running {pid} {
+    if {[catch {open /proc/$pid/stat} f]} { return 0 }
+    set text [read $f]
+    close $f
+    return [expr {![regexp {\)\s+[ZX]\s} $text]}]
+}
+
 # Wait for every run of a handle to end, then check each log (the exit code says nothing on
 # ASAP7: the log is judged).
 proc fcpll::ngspice_wait {handle} {
     lassign $handle pids pairs
     foreach pid $pids {
-        while {[file exists /proc/$pid] && ![catch {exec ps -o stat= -p $pid} st] && ![string match Z* [string trim $st]]} {
-            after 500
-        }
+        while {[running $pid]} { after 500 }
     }
     foreach {deck log} $pairs { check_log $deck $log }
 }

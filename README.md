@@ -62,16 +62,16 @@ SIGNOFF PASS is signed off.
 | supply_jitter | <= 4 ps pp | not measured: the bench's drift check stops at every corner (the tone's three cycles 50.9 / 23.3 / 124 % apart at tt / ss_hot / ff_cold); 1.402 ps at ss_hot before the head filter (10fa652) | tt | schematic, open loop times 1/(1+G) of the loop the bench measures | pending | supply bench, signoff sim on the tree after f8ff97f |
 | quadrature | <= 3 deg | 1.75 deg (tt, ck90 to ck180 at 4.5 GHz); 1.72 ss_hot, 1.73 ff_cold; duty 49.1-51.2 % | tt | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench: ss_hot in the CI of f8ff97f, tt by signoff sim on 40bd504, ff_cold by signoff sim on the quadrature branch (54635ce), since in that CI tt and ff_cold overran the bench's 20-minute time-out (now 60) |
 | pump_mismatch (project row) | <= 10 % | 6.79 % (ss_hot, 0.45 V); 5.80 ff_cold (0.25 V), 4.35 tt | ss_hot | schematic | met | pump bench, at vctrl 0.25 and 0.45 V |
-| static_phase_error | <= 15 ps | 2.89 ps (ss_hot); 0.37 tt, 1.24 ff_cold | ss_hot | schematic | met | loop bench |
+| static_phase_error | <= 15 ps | 3.05 ps (tt); 2.74 ss_hot, 0.89 ff_cold | tt | schematic | met | loop bench, signoff sim on bec833e (tt, ss_hot) and fbd5fa3 (ff_cold) |
 | phase_margin | >= 55 deg | 57.5 deg (ff_cold); 57.7 tt, 58.2 ss_hot | ff_cold | model | met | model bench |
 | loop_bandwidth | 6-15 MHz | 7.22-11.03 MHz ss_hot; 9.06-12.29 tt, 9.74-12.43 ff_cold | ss_hot | model | met (stretch 8-12 missed) | model bench |
 | random_jitter | <= 4 ps rms | 1.48 ps (ss_hot); 1.33 tt, 1.14 ff_cold; an estimate | ss_hot | model | met (stretch 3 ps met) | model bench; the heads' share as FM and the stages' through the impulse sensitivity |
 | isf_charge_agreement | <= 10 % | 0.98 % (ss_hot); 0.97 tt, 0.25 ff_cold | ss_hot | schematic | met | model bench |
 | vco_fom_claim | >= -153 dB | -150.8 dB used (ff_cold, its estimate); -153 used at tt and ss_hot (estimates -154.1 and -154.3) | ff_cold | model | met | model bench |
 | gamma_dc_ratio (stretch, recorded) | none | 0.57 (tt); 0.44 ss_hot, 0.51 ff_cold | tt | schematic | recorded (pending, ring_edge_symmetry) | model bench |
-| power | <= 20 mW | 3.28 mW | tt | schematic | met | loop bench, N = 18 in-lock run |
-| lock_typical, lock_corners | >= 1 | 1 at tt (93 ns), ss_hot (309 ns) and ff_cold (165 ns) | all | schematic | met | loop bench |
-| model_agreement | <= 20 % | 13.8 % (ff_cold); 13.7 tt, 12.4 ss_hot | ff_cold | model against schematic | met | loop bench, 30 ps step |
+| power | <= 20 mW | 3.27 mW | tt | schematic | met | loop bench, N = 18 in-lock run, signoff sim on bec833e |
+| lock_typical, lock_corners | >= 1 | 1 at tt (81 ns), ss_hot (301 ns) and ff_cold (169 ns) | all | schematic | met | loop bench, signoff sim on bec833e and fbd5fa3; ten in-lock cycles at N = 18 at each corner |
+| model_agreement | <= 20 % | 14.67 % (ff_cold); 14.55 tt, 12.63 ss_hot | ff_cold | model against schematic | met | loop bench, 30 ps step, signoff sim on bec833e and fbd5fa3 |
 | startup_ok (project row) | >= 1 | 0 at every corner: vreg steps 2.4 / 3.3 / 2.3 % (tt / ss_hot / ff_cold) when the ring's load arrives at en_ring, period error 0.83 / 1.24 / 0.55 % at cycle 5; no stage latched | all | schematic | pending | start-up bench |
 | logic_bench, logic_cal_fail | 0, >= 1 | 0, 1 | no corner | cocotb on Icarus around model/plant.py | met | logic bench |
 | logic_reset | 0 | 0 | no corner | Icarus | met | reset test |
@@ -98,11 +98,11 @@ and .noise device noise: ngspice's devices are silent in transient, so no transi
 gives random jitter.
 
 The loop bench uses the two runs that the specification allows when a whole transistor settle
-would take over 30 minutes a corner (measured at about 84 s of CPU a reference cycle on
-transistors, so about 3.2 hours a corner): the settling run with behavioural ring and dividers
-fitted at the corner, and 6.3 reference cycles of the whole IP on transistors at each of N = 16
-and 18, started in lock, which show the right count and a correction of the right sign (the
-specification asks ten: pending, inlock_cycles). The settling
+would take over 30 minutes a corner (measured at about 39 s of CPU a reference cycle on
+transistors at tt, so about 42 minutes for the tt lock and its 50 held cycles alone): the
+settling run with behavioural ring and dividers fitted at the corner, and ten reference cycles
+of the whole IP on transistors at N = 18 (4.5 GHz, where the power is given), started in lock,
+which show the right count and a correction of the right sign. The settling
 run loads vctrl with the ring's control capacitance measured at the corner. After lock it steps
 the reference 30 ps earlier and compares fb - ref with the model's linear response
 (model/step.py) with the corner's measured Icp, Kvco, Td and C(vctrl): `step_error_pct` is the
@@ -149,7 +149,7 @@ Core-minutes per corner (ngspice CPU seconds summed, one thread a run), each ben
 | bench | core-minutes per corner | what the time goes to |
 |---|---|---|
 | tuning | 5.0-7.6 per corner and temperature (two temperatures a corner, 35.9 for the six) | one operating point a band from two of the chain's; 0.20 and 0.50 V in all 32 bands, 0.25, 0.35 and 0.45 V in the bands that hold 3.0-4.5 GHz, settled runs of the band holding 4 GHz (0.40-0.45), one trim run; a 4 ps largest step set by the buffers' supply nodes |
-| loop | 20.1 (tt), 21.6 (ss_hot), 27.8 (ff_cold, before the new ring) | oscillator runs 3.4-4.0, settling run 6.1 / 9.3 paced with KLU / 13.7 (ff_cold, the 2 ps run with KLU), in-lock runs 8.8-10.0 |
+| loop | 18.5 (tt), 19.8 (ss_hot), 24.9 (ff_cold, about twelve ngspice on the machine; 20.3 before the ring merge with about seven), user + sys of /usr/bin/time | oscillator runs 2.6-4.3, settling run 5.8 / 8.6 paced on the 5 ps grid / 10.8 (ff_cold, the 3 ps grid), the ten in-lock cycles at N = 18 6.5-8.3 |
 | model | 8.6 (tt), 11.4 (ss_hot), 10.4 (ff_cold) | the pump run 130 s, three kicked transients 77-83 s each, df/dI 19 s, the heads' noise 0.6-0.9 core-minutes, band scan and gain runs |
 | quadrature | 12.0 (tt), 11.5 (ss_hot), 11.0 (ff_cold) | the regulator's curve, two search runs a frequency, one settled run a frequency with 30 seeds set by alter, each to its own tail and three measured cycles |
 | supply | 24.4 (tt), 25.4 (ss_hot), 26.4 (ff_cold), each ending at its drift check (signoff sim beside the CI of f8ff97f) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies, the pump run, and a 90 ns ripple run of the whole IP (30 ns of settling and three 50 MHz cycles) at about 10 s of CPU a ns |

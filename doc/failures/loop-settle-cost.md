@@ -363,3 +363,37 @@ gives the power, and the divider's largest count. The N = 16 in-lock run is drop
 N = 16 loop is the settling run's. The N = 18 curve is the band search's own reading at vpre
 and two levels 0.1 and 0.2 V from it on the side where 4.5 GHz lies (one run of 3.0 ns, 24 s
 at ff_cold, in place of four levels over 5.8 ns).
+
+Results, `FCPLL_JOBS=1 signoff sim signoff/fcpll.toml loop --corner C` (one ngspice at a
+time), schematic, on the tree with main's ring of P 580 / N 400 fins merged in (tt and ss_hot
+on bec833e, ff_cold on fbd5fa3, which waits for ngspice without a `ps` a poll), on a machine
+running about seven other ngspice. Core-minutes are user + sys of /usr/bin/time around the
+command; the bench's own parts are ngspice's analysis times:
+
+| corner | locked | lock | static error | step error | power | osc | settle | in-lock | start | bench total | /usr/bin/time |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 81.01 ns | 3.052 ps | 14.55 % | 3.266 mW | 3.68 (7 runs) | 5.80 (5 ps grid) | 7.05 | 0.07 | 16.60 | 18.54 (18.3 min wall) |
+| ss_hot | 1 | 301.01 ns | 2.740 ps | 12.63 % | 2.964 mW | 2.56 (6 runs) | 8.56 (5 ps grid) | 6.88 | 0.03 | 18.03 | 19.82 (19.6 min wall) |
+| ff_cold | 1 | 169.01 ns | 0.893 ps | 14.67 % | 3.970 mW | 4.31 (8 runs) | 10.77 (3 ps grid) | 8.28 | 0.02 | 23.39 | 24.89 (25.0 min wall) |
+
+The ff_cold run came with about twelve ngspice on the 8 cores (load 9-10), so its CPU seconds
+are high: the same bench before the ring's merge (3457eae, load about 7) gave 18.50 core-minutes
+by the analysis times and 20.32 by /usr/bin/time (oscillator runs 3.03, settling run 8.91 on
+the 3 ps grid, 533 s, in-lock 6.48), with locked 1, lock at 165.01 ns, static error 0.818 ps,
+step error 14.32 % and 3.992 mW. The same decks' time points are close in both runs (the
+settling run 645 s against 533 s, run B 485 s against 380 s), so the difference is the load.
+
+The in-lock run at every corner: 18 ck0 periods in each of the ten fb periods, the charge on
+the filter moved with the error's sign in all eleven judged cycles, fb - ref from 50.0 ps to
+36.1 ps (tt), 27.2 ps (ss_hot) and 9.5 ps (ff_cold) over the ten cycles.
+
+The aim of about 15 core-minutes a corner is not met: 18.5-19.8 by /usr/bin/time at tt and
+ss_hot and 20.3-24.9 at ff_cold. What is left is the whole IP's fixed cost a nanosecond at its
+1.5 ps cap (9.5-11 s of CPU a nanosecond on a machine with about seven other ngspice): the
+oscillator runs and run B (42.2 ns at tt) take about 10-12 core-minutes however the
+settling run is paced. The paced settling run at 5.8-10.8 is the long pole at ss_hot and
+ff_cold; its cost is its windows (0.8-0.9 ns of every 4 ns paced in lock). Next: windows after
+a rising edge of 250 ps in place of 400 ps where the detector is fast (tt and ff_cold ran with
+250 ps in the third round), and a lock judged during the run (ngspice stopped and resumed) so
+that the step follows the transistor loop's own lock rather than the behavioural prediction
+(at ss_hot 373 ns predicted against 301 ns).

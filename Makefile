@@ -4,9 +4,9 @@
 #   make test        unit tests of the measurement code, then `signoff run` (SIGNOFF FAIL fails)
 #   make behavioural the loop closed on behavioural blocks, then with each transistor block swapped in
 #   make cases       rewrites the synthetic waveforms of tests/cases/
-#   make window-ends the loop locked near each end of the vctrl window (lock_window_ends), one
+#   make window-ends the loop locked near each end of the vctrl window, one
 #                    settling run for each corner:vctrl pair in WINDOW_ENDS; the figures go to
-#                    build/window-ends-CORNER-V.txt (about 10-20 core-minutes a pair)
+#                    build/window-ends-CORNER-V.txt (about 10-14 core-minutes an end)
 #   make mutations   each deliberate test bug of tests/mutations/ on a copy: the model's tests must fail
 #   make startup-crossings  the start-up bench at slow devices, 0 C and fast devices, 100 C, 0.665 V
 #   make wireloads   every bench at every corner with cwire doubled to 0.3 fF, against 0.15 fF;

@@ -121,7 +121,7 @@ Longer or partial jobs:
 | command | what it does |
 |---|---|
 | `make behavioural` | the loop closed on behavioural blocks, then with the pump, detector, bias and ladder swapped in for their transistors one at a time |
-| `make window-ends` | the loop's settling run locked near each end of the vctrl window (0.45 V at ss_hot, 0.25 V at ff_cold; about 15 core-minutes a pair) |
+| `make window-ends` | the loop's settling run locked near each end of the vctrl window (0.45 V at ss_hot, 0.25 V at ff_cold; about 10-14 core-minutes an end) |
 | `make startup-crossings` | the start-up bench at slow devices and 0 C, and at fast devices, 100 C and 0.665 V |
 | `make wireloads` | every bench at every corner with the wire load doubled to 0.3 fF against 0.15 fF; writes doc/wire_loads_table.md (`WL_NOMINAL=FILE` takes the 0.15 fF figures from a whole signoff run's spec/values.csv of the same tree) |
 | `make mutations` | each deliberate test bug of tests/mutations/ applied to a copy of the tree; the model's unit tests must fail on every one |

@@ -21,16 +21,21 @@
   about 6, the settling run about 9 at ss_hot), so two ends would take the loop bench to about
   twice its aim of 15 core-minutes a corner.
 
-- Results (schematic; settling run with the behavioural ring):
+- Results (schematic; settling run with the behavioural ring). Each end is `make window-ends`
+  (the ff_cold end first, then ss_hot), core-minutes from ngspice's analysis times
+  (we_cpu_min_total):
 
-  | end | corner | N, band | gap at V | lock point (curve) | vctrl settled | lock | static phase error | cost | run |
-  |---|---|---|---|---|---|---|---|---|---|
-  | 0.45 V | ss_hot | 12, band 6 | -0.04 % | 0.466 V | 0.468 V | 321.01 ns | +4.18 ps (7.5 ps pp over the last 50 cycles) | 15.5 core-minutes, 15.8 min wall (paced run held) | make window-ends at ss_hot on a2a9d5e, before the ring's bias re-design was merged |
-  | 0.25 V | ff_cold | | | | | | not run yet | | |
+  | end | corner | N, band | gap at V | lock point (curve) | vctrl settled | lock | static phase error | pump mismatch there | cost | run |
+  |---|---|---|---|---|---|---|---|---|---|---|
+  | 0.25 V | ff_cold | 12, band 13 | -0.20 % | 0.256 V | 0.257 V | 185.01 ns | -1.43 ps (1.25 ps pp over the last 50 cycles) | +6.2 % (102.4 / 96.2 uA) | 13.97 core-minutes, 16.2 min wall (3 ps grid, held) | make window-ends on fbd5fa3 (the bench as in 9c9f782), main's ring of P 580 / N 400 fins, about twelve ngspice on the machine |
+  | 0.45 V | ss_hot | 18, band 0 | -0.28 % | 0.465 V | 0.467 V | 313.01 ns | +3.97 ps (7.2 ps pp over the last 50 cycles) | -7.7 % (64.0 / 69.1 uA) | 10.04 core-minutes, 11.3 min wall (5 ps grid, held) | the same make run |
+  | 0.45 V | ss_hot | 12, band 6 | -0.04 % | 0.466 V | 0.468 V | 321.01 ns | +4.18 ps (7.5 ps pp over the last 50 cycles) | -7.8 % (63.9 / 69.1 uA) | 15.5 core-minutes, 15.8 min wall (paced run held) | make window-ends on a2a9d5e, before the ring's bias re-design was merged |
 
-  At ss_hot the other N came further from 0.45 V: N = 14 band 4 -3.3 %, N = 16 band 2
-  -2.7 %, N = 18 band 0 +1.1 %. The pump's own mismatch at that lock point (operating points
-  of bias, ladder and pump, up alone and down alone) was -7.8 % (63.9 / 69.1 uA); the static
-  error of 4.2 ps against the limit of 15 ps holds it. The 0.45 V end is a lock point the
-  controller's search at vpre does not pick at N = 12 (it takes the band nearest 3.0 GHz at
+  At ff_cold the other N came further from 0.25 V: N = 14 band 8 +0.73 %, N = 16 band 5
+  +0.44 %, N = 18 band 2 +1.89 %; at ss_hot from 0.45 V: N = 12 band 6 -1.37 %, N = 14 band 3
+  +2.40 %, N = 16 band 1 +3.72 %. The make run took 27.5 min of wall and 26.9 core-minutes
+  (user + sys of /usr/bin/time) for both ends. The earlier ss_hot row, on the ring before its
+  bias re-design, is kept for comparison. Both ends lock, and the static error stays well inside the
+  specification's 15 ps where the pump's mismatch is largest. The 0.45 V end is a lock point
+  the controller's search at vpre does not pick at N = 12 (it takes the band nearest 3.0 GHz at
   0.35 V); the run places the loop there on purpose.

@@ -397,3 +397,6 @@ a rising edge of 250 ps in place of 400 ps where the detector is fast (tt and ff
 250 ps in the third round), and a lock judged during the run (ngspice stopped and resumed) so
 that the step follows the transistor loop's own lock rather than the behavioural prediction
 (at ss_hot 373 ns predicted against 301 ns).
+
+The ring's steered heads (main's ring-bias commits a6bf10d to ba5c441) were merged at c49b4a0,
+after these runs and the window ends; the loop bench has not been run on them.

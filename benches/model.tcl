@@ -43,6 +43,12 @@ set kpre [lsearch $levels $vpre]
 # in the others
 set first 0.45e-9
 set kvreg_dwell 1.3e-9
+# the pump's reference cycles: fb offsets (fb late > 0), one zero cycle and +-50 ps. A first
+# zero cycle run only to settle the pump read the same charge as the second within 4e-18 C at
+# tt and 8e-18 C at ss_hot (0.1-0.2 % of a +-50 ps cycle's): taken as the reference, it moved
+# the up and down currents by 0.1-0.2 % and their mean by under 0.01 %, so it is not run
+# (doc/failures/model-cost.md)
+set offs {0 50e-12 -50e-12}
 set t_all [clock milliseconds]
 cd $root
 
@@ -121,9 +127,8 @@ foreach n $ns {
 set vreg16 [lindex $vregk [expr {2 * [llength $levels] + $kpre}]]
 
 # ---- ring control capacitance, supply gain ----------------------------------------------
-fcpll::model_run $dir cring [fcpll::cring_deck $dir $levels $vreg16 $band(16)]
+fcpll::model_run_shunts $dir cring [fcpll::cring_deck $dir $levels $vreg16 $band(16)] {1e12 1e10 1e9}
 if {$loop_only} {
-    set offs {0 0 50e-12 -50e-12}
     fcpll::pump_run $dir $pump_levels $offs $tper 1e-9 $vreg16
     set lpf [measure measure.modelbench lpf [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : [file join $root blocks lpf.sp]}]]
     set args [list measure.modelbench collect $dir --loop-only --levels [join $levels ,] --pump-levels [join $pump_levels ,] \
@@ -153,14 +158,16 @@ fcpll::model_run_or $dir kvreg [join [list {*}$tran $ic ".tran 1.5p [expr {2 * $
     [join [list {*}$tran $ic ".tran 1.5p [expr {2 * $kvreg_dwell}] 0 1.5p uic" {*}$tail] \n]
 
 # ---- detector and pump: Icp(vctrl), delay, on time --------------------------------------
-set offs {0 0 50e-12 -50e-12}
 fcpll::pump_run $dir $pump_levels $offs $tper 1e-9 $vreg16
 
 # ---- .noise: pump, R1, regulator, detector ----------------------------------------------
-fcpll::model_run $dir noise_pump [fcpll::noise_pump_deck $dir $vpre]
+fcpll::model_run_shunts $dir noise_pump [fcpll::noise_pump_deck $dir $vpre] {1e12 1e10 1e9}
 set cr [measure measure.modelbench cring [file join $dir cring.txt] --levels [join $levels ,]]
 fcpll::model_run $dir noise_r1 [fcpll::noise_r1_deck $dir [dict get $cr c_ring_f_$kpre]]
-fcpll::model_run $dir noise_reg [fcpll::noise_reg_deck $dir $vpre $band(16)]
+# the ring with steered heads left Newton a singular matrix in its heads' internal nodes at
+# 1e-12 S (tt, 6495f59; 41 s of CPU before it gave up), so 1e-10 S first (far below the
+# regulator's own conductances), then 1e-9 S and 1e-12 S
+fcpll::model_run_shunts $dir noise_reg [fcpll::noise_reg_deck $dir $vpre $band(16)] {1e10 1e9 1e12}
 fcpll::model_run $dir noise_pfd [fcpll::noise_pfd_deck $dir]
 
 # ---- the heads' noise as FM: df/dI of the running ring, then the heads at its rail --------
@@ -188,6 +195,10 @@ set t0 [clock milliseconds]
 # stops, the whole impulse-sensitivity run is made again at 160 steps a cycle, the stopped
 # run's logs kept as *_first.log (their cost counted)
 # The operating points found above are passed on (-ops), so that they are not found again.
+# The band's frequency is measured again on the kicked runs' own deck: it places the 20 kicks
+# at evenly spaced phases, and the gain run's frequency (0.09 % off it at tt) let the phases
+# walk by up to 0.09 cycle, which moved gamma_rms by -12 % and gamma_dc by -30 %
+# (doc/failures/model-cost.md)
 if {[catch {fcpll::isf_run $isfdir -band $band(16) -steps 100 -spacing 5 -ops $ops} isf]} {
     if {![regexp {ngspice failed on (\S+)} $isf -> deck]} { puts stderr "model bench: $isf"; exit 3 }
     puts "isf: [file tail $deck] stopped short at 100 steps a cycle; the run is made again at 160"

@@ -64,17 +64,17 @@ SIGNOFF PASS is signed off.
 | supply_jitter | <= 4 ps pp | not measured: the bench's drift check stops at every corner (the tone's three cycles 50.9 / 23.3 / 124 % apart at tt / ss_hot / ff_cold); 1.402 ps at ss_hot before the head filter (10fa652) | tt | schematic, open loop times 1/(1+G) of the loop the bench measures | pending | supply bench, signoff sim on the tree after f8ff97f |
 | quadrature | <= 3 deg | 1.75 deg (tt, ck90 to ck180 at 4.5 GHz); 1.72 ss_hot, 1.73 ff_cold; duty 49.1-51.2 % | tt | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench: ss_hot in the CI of f8ff97f, tt by signoff sim on 40bd504, ff_cold by signoff sim on the quadrature branch (54635ce), since in that CI tt and ff_cold overran the bench's 20-minute time-out (now 60) |
 | pump_mismatch (project row) | <= 10 % | 6.79 % (ss_hot, 0.45 V); 5.80 ff_cold (0.25 V), 4.35 tt | ss_hot | schematic | met | pump bench, at vctrl 0.25 and 0.45 V |
-| static_phase_error | <= 15 ps | 2.89 ps (ss_hot); 0.37 tt, 1.24 ff_cold | ss_hot | schematic | met | loop bench |
+| static_phase_error | <= 15 ps | 3.05 ps (tt); 2.74 ss_hot, 0.89 ff_cold | tt | schematic | met | loop bench, signoff sim on bec833e (tt, ss_hot) and fbd5fa3 (ff_cold) |
 | phase_margin | >= 55 deg | 57.5 deg (ff_cold); 57.7 tt, 58.2 ss_hot | ff_cold | model | met | model bench |
 | loop_bandwidth | 6-15 MHz | 7.22-11.03 MHz ss_hot; 9.06-12.29 tt, 9.74-12.43 ff_cold | ss_hot | model | met (stretch 8-12 missed) | model bench |
 | random_jitter | <= 4 ps rms | 1.48 ps (ss_hot); 1.33 tt, 1.14 ff_cold; an estimate | ss_hot | model | met (stretch 3 ps met) | model bench; the heads' share as FM and the stages' through the impulse sensitivity |
 | isf_charge_agreement | <= 10 % | 0.98 % (ss_hot); 0.97 tt, 0.25 ff_cold | ss_hot | schematic | met | model bench |
 | vco_fom_claim | >= -153 dB | -150.8 dB used (ff_cold, its estimate); -153 used at tt and ss_hot (estimates -154.1 and -154.3) | ff_cold | model | met | model bench |
 | gamma_dc_ratio (stretch, recorded) | none | 0.57 (tt); 0.44 ss_hot, 0.51 ff_cold | tt | schematic | recorded (pending, ring_edge_symmetry) | model bench |
-| power | <= 20 mW | 3.28 mW | tt | schematic | met | loop bench, N = 18 in-lock run |
-| lock_typical, lock_corners | >= 1 | 1 at tt (93 ns), ss_hot (309 ns) and ff_cold (165 ns) | all | schematic | met | loop bench |
-| model_agreement | <= 20 % | 13.8 % (ff_cold); 13.7 tt, 12.4 ss_hot | ff_cold | model against schematic | met | loop bench, 30 ps step |
-| startup_ok (project row) | >= 1 | 1 at every corner: vreg 0.35 / 0.54 / 0.32 % (tt / ss_hot / ff_cold) from its final value at en_ring, period error 0.34 / 0.37 / 0.37 % at cycle 5; no stage latched | all | schematic | met | start-up bench, signoff sim on a6bf10d |
+| power | <= 20 mW | 3.27 mW | tt | schematic | met | loop bench, N = 18 in-lock run, signoff sim on bec833e |
+| lock_typical, lock_corners | >= 1 | 1 at tt (81 ns), ss_hot (301 ns) and ff_cold (169 ns) | all | schematic | met | loop bench, signoff sim on bec833e and fbd5fa3; ten in-lock cycles at N = 18 at each corner |
+| model_agreement | <= 20 % | 14.67 % (ff_cold); 14.55 tt, 12.63 ss_hot | ff_cold | model against schematic | met | loop bench, 30 ps step, signoff sim on bec833e and fbd5fa3 |
+| startup_ok (project row) | >= 1 | 1 at every corner: vreg 0.34 / 0.54 / 0.32 % (tt / ss_hot / ff_cold) from its final value at en_ring, period error 0.34 / 0.36 / 0.37 % at cycle 5; no stage latched | all | schematic | met | start-up bench, signoff sim on ba5c441 |
 | logic_bench, logic_cal_fail | 0, >= 1 | 0, 1 | no corner | cocotb on Icarus around model/plant.py | met | logic bench |
 | logic_reset | 0 | 0 | no corner | Icarus | met | reset test |
 | flow_setup_slow / fast | >= 0 ns | 1.568 / 1.724 ns | no corner | routed logic | met | flow bench |
@@ -88,7 +88,7 @@ measure_gamma (unit tests), bandsearch_sign (logic bench), sdc_units (flow), pum
 (the model bench's loop-gain runs at tt, which print loop_bandwidth missed) and bank_bit_swap
 (the bank bench's bank_step).
 
-The start-up bench at the crossings (`make startup-crossings` on a6bf10d, schematic): fast
+The start-up bench at the crossings (`make startup-crossings` on 6ede758, schematic): fast
 devices at 100 C and 0.665 V give startup_ok 1 (vreg 0.48 % from its final value at en_ring,
 period error 0.40 % at cycle 5). Slow devices at 0 C give 0: vreg is 1.18 % from its final
 value at en_ring because vref itself still settles (about 5 mV to go when the 12.3 us wait
@@ -99,11 +99,11 @@ and .noise device noise: ngspice's devices are silent in transient, so no transi
 gives random jitter.
 
 The loop bench uses the two runs that the specification allows when a whole transistor settle
-would take over 30 minutes a corner (measured at about 84 s of CPU a reference cycle on
-transistors, so about 3.2 hours a corner): the settling run with behavioural ring and dividers
-fitted at the corner, and 6.3 reference cycles of the whole IP on transistors at each of N = 16
-and 18, started in lock, which show the right count and a correction of the right sign (the
-specification asks ten: pending, inlock_cycles). The settling
+would take over 30 minutes a corner (measured at about 39 s of CPU a reference cycle on
+transistors at tt, so about 42 minutes for the tt lock and its 50 held cycles alone): the
+settling run with behavioural ring and dividers fitted at the corner, and ten reference cycles
+of the whole IP on transistors at N = 18 (4.5 GHz, where the power is given), started in lock,
+which show the right count and a correction of the right sign. The settling
 run loads vctrl with the ring's control capacitance measured at the corner. After lock it steps
 the reference 30 ps earlier and compares fb - ref with the model's linear response
 (model/step.py) with the corner's measured Icp, Kvco, Td and C(vctrl): `step_error_pct` is the
@@ -122,7 +122,7 @@ Longer or partial jobs:
 | command | what it does |
 |---|---|
 | `make behavioural` | the loop closed on behavioural blocks, then with the pump, detector, bias and ladder swapped in for their transistors one at a time |
-| `make window-ends` | the loop's settling run locked near each end of the vctrl window (0.45 V at ss_hot, 0.25 V at ff_cold; about 15 core-minutes a pair) |
+| `make window-ends` | the loop's settling run locked near each end of the vctrl window (0.45 V at ss_hot, 0.25 V at ff_cold; about 10-14 core-minutes an end) |
 | `make crossings` | each block's shortest bench once at each crossing (slow devices at 0 C; fast devices at 100 C and 0.665 V; R and C x1.2 with fast devices, x0.8 with slow ones) by `signoff sim`, one run at a time, into build/crossings/, then doc/crossings.md from them; `CROSSING_BENCHES`, `CROSSINGS`, `QUADRATURE_CROSSINGS` and `LOOP_CROSSINGS` choose the runs |
 | `make startup-crossings` | the start-up bench alone at the two device crossings, through `make crossings` |
 | `make wireloads` | every bench at every corner with the wire load doubled to 0.3 fF against 0.15 fF; writes doc/wire_loads_table.md (`WL_NOMINAL=FILE` takes the 0.15 fF figures from a whole signoff run's spec/values.csv of the same tree) |
@@ -150,14 +150,14 @@ Core-minutes per corner (ngspice CPU seconds summed, one thread a run), each ben
 
 | bench | core-minutes per corner | what the time goes to |
 |---|---|---|
-| tuning | 5.0-7.6 per corner and temperature (two temperatures a corner, 35.9 for the six) | one operating point a band from two of the chain's; 0.20 and 0.50 V in all 32 bands, 0.25, 0.35 and 0.45 V in the bands that hold 3.0-4.5 GHz, settled runs of the band holding 4 GHz (0.40-0.45), one trim run; a 4 ps largest step set by the buffers' supply nodes |
-| loop | 20.1 (tt), 21.6 (ss_hot), 27.8 (ff_cold, before the new ring) | oscillator runs 3.4-4.0, settling run 6.1 / 9.3 paced with KLU / 13.7 (ff_cold, the 2 ps run with KLU), in-lock runs 8.8-10.0 |
-| model | 8.6 (tt), 11.4 (ss_hot), 10.4 (ff_cold) | the pump run 130 s, three kicked transients 77-83 s each, df/dI 19 s, the heads' noise 0.6-0.9 core-minutes, band scan and gain runs |
+| tuning | 4.9 / 4.4 (tt), 5.2 / 5.1 (ss_hot), 6.6 / 6.3 (ff_cold) at 0 / 100 C, 32.5 for the six (signoff sim on the ring with steered heads, 6495f59, a load of 7-8 on 8 cores) | 84-114 runs a temperature, each three periods and a bit from its start at about four Newton iterations of 414 transistors a time point: every band at 0.20 and 0.50 V (about two thirds), 0.25-0.45 V in the bands that hold 3.0-4.5 GHz (the band holding 4 GHz read from its settled runs), three settled runs, one trim run; a largest step of 6 / 4 / 3 ps (ss / tt / ff) set by vdd's 1 ps node (doc/failures/tuning-cost.md) |
+| loop | 18.5 (tt), 19.8 (ss_hot), 24.9 (ff_cold, about twelve ngspice on the machine; 20.3 before the ring merge with about seven), user + sys of /usr/bin/time | oscillator runs 2.6-4.3, settling run 5.8 / 8.6 paced on the 5 ps grid / 10.8 (ff_cold, the 3 ps grid), the ten in-lock cycles at N = 18 6.5-8.3 |
+| model | 7.9 (tt; 7.2 without a failed first try it now skips), 8.4 (ss_hot), 9.7 (ff_cold) (signoff sim on 6495f59, a load of 7-8 on 8 cores) | the three kicked transients 69-112 s each (160 steps a cycle at ff_cold), the pump run 73-97 s (three cycles, 6355 time points), df/dI 23-29 s, the node-noise deck 19-30 s, the band scan 16-29 s, the four gain runs 10-22 s each (doc/failures/model-cost.md) |
 | quadrature | 12.0 (tt), 11.5 (ss_hot), 11.0 (ff_cold) | the regulator's curve, two search runs a frequency, one settled run a frequency with 30 seeds set by alter, each to its own tail and three measured cycles |
 | supply | 24.4 (tt), 25.4 (ss_hot), 26.4 (ff_cold), each ending at its drift check (signoff sim beside the CI of f8ff97f) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies, the pump run, and a 90 ns ripple run of the whole IP (30 ns of settling and three 50 MHz cycles) at about 10 s of CPU a ns |
 | regulator | 5.2 (tt) | eleven ripple runs and a line run at a 7.5 ps largest step |
 | spur | 8.7 (tt) | the regulator's operating point, a band scan (28 s), charge balance, spur and the 30-seed loop at three vctrl points |
-| startup | 3.8-4.3 | run A (the regulator's start with the ring off) and run B (en_ring at the 1.5 ps step), 230-255 s of CPU the two (signoff sim on a6bf10d) |
+| startup | 4.4-5.2 | run A (the regulator's start with the ring off) and run B (en_ring at the 1.5 ps step), 262-312 s of CPU the two (signoff sim on ba5c441, loaded machine) |
 | pump | about 1.1 | three pumps on their own bias blocks at 0.25, 0.35 and 0.45 V |
 | bank | 0.17-0.29 | the chain's operating point and 32 AC runs of the bank |
 | bias | under 0.1 | five operating points |

@@ -141,3 +141,99 @@ decoupling) under the trapezoidal rule, which caps every ring run's step; the pu
 kicked transients. Next: a decoupling model whose time constant is not far below the step
 (it changes the supply the ring sees, so it is a design question, not a bench option), and a
 check of the paced pump against a 0.5 ps reference run to say which step is nearer the truth.
+
+## Third round: the pump's settling cycle (aim of about 7 core-minutes)
+
+**Profile** (schematic, `signoff sim signoff/fcpll.toml model --corner C` on 6be2110, the ring
+with the filtered fixed head, one ngspice at a time; CPU seconds of each run from its .cpu file):
+
+| run | tt | ss_hot |
+|---|---|---|
+| pump and detector, 3 copies, 17 ns at 2 ps | 102.8 | 103.8 |
+| kicked transients: reference, q1, q2 (11 134 points, 4.3 Newton iterations a point at tt) | 84.1, 73.6, 78.8 | 69.9, 60.5, 57.3 |
+| the four gain runs | 61.8 | 51.9 |
+| band scan (3 copies), node-noise deck (8 points), N = 16's band frequency | 20.1, 20.1, 12.3 | 19.7, 19.8, 6.5 |
+| df/dI | 19.5 | 17.8 |
+| supply gain and its operating point, control capacitance, heads' and blocks' .noise, ops | 16.4 | 16.6 |
+| ngspice in all (model_cpu_min) | 488.6 s, 8.16 min | 422.4 s, 7.04 min |
+
+The kicked runs differ by up to 14 % at the same Newton iterations (48 237-48 282 at tt): that
+is the machine's load, which moves every CPU figure here by about as much.
+
+**Changes.**
+1. The pump's run drops its first zero cycle, which only let the pump settle from its
+   operating point: read from the runs before, that cycle's charge matched the second's within
+   4e-18 C at tt and 8e-18 C at ss_hot, 0.1-0.2 % of a +-50 ps cycle's 4e-15 C; taken as the
+   reference it moved the up and down currents by 0.1-0.2 % (in opposite directions) and their
+   mean by under 0.01 %. The run also ends 50 ps past the last sample read, not 0.5 ns: 12.55
+   ns against 17 ns. measure/modelbench.py now fails a pump run that ends inside its last cycle.
+2. Tried and taken back out: the kicked runs placed from N = 16's frequency as its gain run
+   measured it (3.9305 GHz at tt), saving the 12 s frequency run on the kicked runs' own deck
+   (3.9269 GHz). Placed 0.09 % off, the twenty kicks' phases walked by up to 0.09 cycle, and
+   gamma_rms read 0.566 against 0.643 (-12 %), gamma_dc 0.257 against 0.366 (-30 %),
+   gamma_dc_ratio 0.453 against 0.570, isf_charge_agreement_pct 1.30 against 0.97,
+   random_jitter 1.278 against 1.327 ps (tt, on 3120d42). The reading from twenty kicks depends
+   on where they fall in the cycle by more than the charge agreement shows (both charges fall at
+   the same phases): the sampled impulse sensitivity is peaked at the edges, and twenty samples
+   interpolated between miss or catch its peak. So the gamma figures carry a spread of the order
+   of 10-30 % from the kicks' placement, which no row states yet.
+
+**Result on the same ring** (tt, the model bench of 3120d42, whose kicked runs still had
+change 2): the pump run 65.0 s of CPU against 102.8; loop_bandwidth 12.275 against 12.287 MHz
+(-0.10 %), bandwidth_min 9.049 against 9.056 (-0.08 %), phase_margin 57.717 against 57.699 deg;
+model_cpu_min 6.52 against 8.16, in a run that also lacked the 12 s frequency run of change 2
+(the machine's load moves the figure by up to 15 %).
+3. The node-noise deck of the impulse-sensitivity run tries 1e-8 S before 1e-10 S where its
+   1e-9 S shunt finds no operating point: on the ring with P 580 / N 400 main pairs at ss_hot
+   (77a638d) 1e-9 and 1e-10 S both failed (43 and 63 s of CPU) before 1e-8 S found every point
+   (17 s).
+4. On the ring with steered heads (6495f59) the bench stopped at tt: the regulator's noise deck
+   met a singular matrix in the ring's heads (xring.xheads.ncz#di and the main pairs' internal
+   nodes) at its 1e-12 S shunt, and gmin stepping, source stepping and the transient start all
+   failed (41 s of CPU). That deck, the pump's noise deck and the control-capacitance AC run now
+   try each of a list of shunts in turn (fcpll::model_run_shunts), the regulator's from 1e-10 S
+   (each shunt far below the circuits' own conductances), a failed try's log kept and counted.
+
+**Runs of this round** (schematic and model figures; `signoff sim signoff/fcpll.toml model
+--corner C`; before: 6be2110, the ring with the filtered fixed head; P 580 / N 400 pairs:
+77a638d; final: the tree with steered heads, 6495f59, with the bench of 07eef86 at tt and
+ss_hot and of 3b4f5b0 at ff_cold; the merged tree f1a62bd differs from 6495f59 only in a
+comment of blocks/ring.sp. At ff_cold the before column is the clean-clone CI of f8ff97f, the
+same bench and ring as 6be2110. At tt the regulator's noise deck of 07eef86 failed at 1e-12 S
+and then ran at 1e-10 S, the deck 3b4f5b0 makes first, so its figures stand for 3b4f5b0; at
+ss_hot 1e-12 S ran, and 3b4f5b0 would take 1e-10 S there (not rerun). The machine's load was
+7-11 on 8 cores throughout):
+
+| corner | phase_margin_deg | bandwidth_min_mhz | bandwidth_max_mhz | jitter_rms_ps | isf_charge_agreement_pct | vco_fom_used_db | gamma_dc_ratio | flicker_corner_mhz | p0_rise_ps | p0_fall_ps | model_cpu_min |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 57.7 / 57.71 / 58.49 | 9.056 / 9.153 / 8.808 | 12.29 / 12.28 / 11.75 | 1.327 / 1.327 / 1.314 | 0.9663 / 2.682 / 1.489 | -153 / -153 / -153 | 0.5697 / 0.5026 / 0.4805 | 0.04499 / 0.03543 / 0.03229 | 26.6 / 23.75 / 23.78 | 21.16 / 23.37 / 23.35 | 8.161 / 8.809 / 7.862 |
+| ss_hot | 58.22 / 58.46 / 58.91 | 7.225 / 7.471 / 8.067 | 11.03 / 10.96 / 10.27 | 1.476 / 1.489 / 1.49 | 0.9782 / 1.388 / 1.919 | -153 / -153 / -153 | 0.4386 / 0.4818 / 0.4399 | 0.0279 / 0.03381 / 0.02829 | 27.36 / 24.86 / 24.81 | 23.62 / 26.1 / 25.97 | 7.057 / 8.981 / 8.364 |
+| ff_cold | 57.5 / 57.46 / 57.96 | 9.74 / 9.758 / 9.661 | 12.43 / 12.46 / 12.12 | 1.14 / 1.125 / 1.081 | 0.25 / 7.019 / 1.249 | -150.8 / -150.8 / -151 | 0.51 / 0.5445 / 0.5185 | - / 0.03153 / 0.02856 | - / 23.56 / 23.59 | - / 21.83 / 21.82 | 10.4 / 10.42 / 9.726 |
+
+What moved and why:
+- The pump's change alone (6be2110 against 3120d42, tt): bandwidth -0.10 %, phase margin
+  +0.03 deg, above.
+- The impulse-sensitivity figures move with each ring: isf_charge_agreement_pct 0.97 / 0.98 /
+  0.25 before, 2.68 / 1.39 / 7.02 on the balanced pairs, 1.49 / 1.92 / 1.25 with the steered
+  heads (tt / ss_hot / ff_cold; limit 10); gamma_dc_ratio 0.48 / 0.44 / 0.52 with the steered
+  heads. Those moves lie within the 10-30 % that the kicks' placement alone gave at tt
+  (change 2 above), so they are not read as the rings' effect.
+- The loop's figures move with the steered heads' gain: bandwidth 8.81-11.75 MHz at tt and
+  8.07-10.27 MHz at ss_hot (9.06-12.29 and 7.22-11.03 before), so the 8-12 MHz stretch is met
+  there, and 9.66-12.12 at ff_cold (missed by 0.12 MHz); phase margin 57.96-58.91 deg.
+- random_jitter 1.31 / 1.49 / 1.08 ps (an estimate; the ring's two shares are raised to the
+  -153 dB FoM floor at tt and ss_hot, so they hide the ISF's spread there).
+
+Cost on the final tree: 7.86 (tt), 8.36 (ss_hot), 9.73 (ff_cold) core-minutes (model_cpu_min),
+against 8.16 / 7.06 / 10.4 before. At tt 0.69 of it is the regulator's noise deck failing at
+1e-12 S, which 3b4f5b0 no longer tries first (7.17 without it, counted from the run's CPU
+files, not rerun). Time points of the pump's run: 8592 before, 6355 after at every corner. At
+ff_cold every gain run, the supply-gain run, df/dI and the band scan stop at 2.5 ps and run
+again at 1.5 ps, and the kicked runs at 160 steps a cycle (98-112 s each): vdd's 1 ps node
+under the trapezoidal rule, as in the second round.
+
+**State.** The aim of about 7 core-minutes a corner is not met at ss_hot or ff_cold (8.4 and
+9.7 on a machine at a load of 7-8) and is met at tt only once the failed first try is taken
+out (7.2). The three kicked transients (224-316 s a corner) and the pump (73-97 s) are about two thirds of
+it; the first are what the method needs, and the pump's 2 ps step is what its figures need
+(second round, item 4).

@@ -17,10 +17,10 @@ The bench sweeps 0-100 C itself, so at the crossings with a temperature set only
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | vref_drift | ss_hot temp=0.0 | <= 1 % | 0.0618 | 0.9382 | met | bias, ss_0C, 86d6f3b; same design as this tree |
-| ff_100C_0v665 | vref_drift | ff_cold temp=100.0 vdd=0.665 | <= 1 % | 0.043 | 0.957 | met | bias, ff_100C_0v665, 86d6f3b; same design as this tree |
-| ff_rc1v2 | vref_drift | ff_cold cfac=1.2 rfac=1.2 | <= 1 % | 1.759 | -0.7593 | missed | bias, ff_rc1v2, 86d6f3b; same design as this tree |
-| ss_rc0v8 | vref_drift | ss_hot cfac=0.8 rfac=0.8 | <= 1 % | 0.2119 | 0.7881 | met | bias, ss_rc0v8, 86d6f3b; same design as this tree |
+| ss_0C | vref_drift | ss_hot temp=0.0 | <= 1 % | 0.0618 | 0.9382 | met | bias, ss_0C, 86d6f3b; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_100C_0v665 | vref_drift | ff_cold temp=100.0 vdd=0.665 | <= 1 % | 0.043 | 0.957 | met | bias, ff_100C_0v665, 86d6f3b; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | vref_drift | ff_cold cfac=1.2 rfac=1.2 | <= 1 % | 1.759 | -0.7593 | missed | bias, ff_rc1v2, 86d6f3b; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | vref_drift | ss_hot cfac=0.8 rfac=0.8 | <= 1 % | 0.2119 | 0.7881 | met | bias, ss_rc0v8, 86d6f3b; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
 
 At ss_0C the bench printed: ss_hot temp=0.0: op_rshunt_ohm=1e+12, vref_v_0c=0.56609, vpre_v_0c=0.36029, vref_v_25c=0.56617, vpre_v_25c=0.36035, vref_v_50c=0.56601, vpre_v_50c=0.36025, vref_v_75c=0.56575, vpre_v_75c=0.36008, vref_v_100c=0.56547, vpre_v_100c=0.3599, vref_drift_pct=0.0618
 
@@ -34,10 +34,10 @@ At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: op_rshunt_ohm=1e+12, vr
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | pump_mismatch | ss_hot temp=0.0 | <= 10 % | 6.445 | 3.555 | met | pump, ss_0C, 86d6f3b; same design as this tree |
-| ff_100C_0v665 | pump_mismatch | ff_cold temp=100.0 vdd=0.665 | <= 10 % | 6.59 | 3.41 | met | pump, ff_100C_0v665, 10b2855; same design as this tree |
-| ff_rc1v2 | pump_mismatch | ff_cold cfac=1.2 rfac=1.2 | <= 10 % | 8.182 | 1.818 | met | pump, ff_rc1v2, 10b2855; same design as this tree |
-| ss_rc0v8 | pump_mismatch | ss_hot cfac=0.8 rfac=0.8 | <= 10 % | 13.66 | -3.66 | missed | pump, ss_rc0v8, 10b2855; same design as this tree |
+| ss_0C | pump_mismatch | ss_hot temp=0.0 | <= 10 % | 6.445 | 3.555 | met | pump, ss_0C, 86d6f3b; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_100C_0v665 | pump_mismatch | ff_cold temp=100.0 vdd=0.665 | <= 10 % | 6.59 | 3.41 | met | pump, ff_100C_0v665, 10b2855; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | pump_mismatch | ff_cold cfac=1.2 rfac=1.2 | <= 10 % | 8.182 | 1.818 | met | pump, ff_rc1v2, 10b2855; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | pump_mismatch | ss_hot cfac=0.8 rfac=0.8 | <= 10 % | 13.66 | -3.66 | missed | pump, ss_rc0v8, 10b2855; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
 
 At ss_0C the bench printed: ss_hot temp=0.0: trim_code=3, vref_v=0.55217, icp_up_ua_025=67.47, icp_dn_ua_025=66.31, icp_mismatch_pct_025=1.738, icp_up_ua_035=66.14, icp_dn_ua_035=67.47, icp_mismatch_pct_035=-1.998, icp_up_ua_045=63.8, icp_dn_ua_045=68.05, icp_mismatch_pct_045=-6.445, icp_mismatch_ends_max_pct=6.445, icp_mismatch_ends_worst_v=0.45
 
@@ -51,10 +51,10 @@ At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: trim_code=1, vref_v=0.5
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | bank_step | ss_hot temp=0.0 | >= 0.5 | 0.966 | 0.466 | met | bank, ss_0C, 28eff2a; same design as this tree |
-| ff_100C_0v665 | bank_step | ff_cold temp=100.0 vdd=0.665 | >= 0.5 | 0.9019 | 0.4019 | met | bank, ff_100C_0v665, 28eff2a; same design as this tree |
-| ff_rc1v2 | bank_step | ff_cold cfac=1.2 rfac=1.2 | >= 0.5 | 0.9529 | 0.4529 | met | bank, ff_rc1v2, 28eff2a; same design as this tree |
-| ss_rc0v8 | bank_step | ss_hot cfac=0.8 rfac=0.8 | >= 0.5 | 0.9444 | 0.4444 | met | bank, ss_rc0v8, 28eff2a; same design as this tree |
+| ss_0C | bank_step | ss_hot temp=0.0 | >= 0.5 | 0.966 | 0.466 | met | bank, ss_0C, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_100C_0v665 | bank_step | ff_cold temp=100.0 vdd=0.665 | >= 0.5 | 0.9019 | 0.4019 | met | bank, ff_100C_0v665, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | bank_step | ff_cold cfac=1.2 rfac=1.2 | >= 0.5 | 0.9529 | 0.4529 | met | bank, ff_rc1v2, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | bank_step | ss_hot cfac=0.8 rfac=0.8 | >= 0.5 | 0.9444 | 0.4444 | met | bank, ss_rc0v8, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
 
 At ss_0C the bench printed: ss_hot temp=0.0: c0_ff=7.2751, c_unit_ff=17.743, step_ratio_min=0.966, step_ratio_max=1.086, cpu_core_min=0.3
 
@@ -68,14 +68,14 @@ At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: c0_ff=7.1316, c_unit_ff
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | regulator_psrr_50mhz | ss_hot temp=0.0 | >= 47 dB | 38.08 | -8.92 | missed (stretch) | regulator, ss_0C, 76778b2 (uncommitted changes); same design as this tree |
-| ss_0C | regulator_line | ss_hot temp=0.0 | >= 34 dB | 35.98 | 1.98 | met | regulator, ss_0C, 76778b2 (uncommitted changes); same design as this tree |
-| ff_100C_0v665 | regulator_psrr_50mhz | ff_cold temp=100.0 vdd=0.665 | >= 47 dB | 32.53 | -14.47 | missed (stretch) | regulator, ff_100C_0v665, 76778b2 (uncommitted changes); same design as this tree |
-| ff_100C_0v665 | regulator_line | ff_cold temp=100.0 vdd=0.665 | >= 34 dB | 41.93 | 7.93 | met | regulator, ff_100C_0v665, 76778b2 (uncommitted changes); same design as this tree |
-| ff_rc1v2 | regulator_psrr_50mhz | ff_cold cfac=1.2 rfac=1.2 | >= 47 dB | 35.2 | -11.8 | missed (stretch) | regulator, ff_rc1v2, 77022b6; same design as this tree |
-| ff_rc1v2 | regulator_line | ff_cold cfac=1.2 rfac=1.2 | >= 34 dB | 32.48 | -1.52 | missed (stretch) | regulator, ff_rc1v2, 77022b6; same design as this tree |
-| ss_rc0v8 | regulator_psrr_50mhz | ss_hot cfac=0.8 rfac=0.8 | >= 47 dB | 29.31 | -17.69 | missed (stretch) | regulator, ss_rc0v8, 44f322e; same design as this tree |
-| ss_rc0v8 | regulator_line | ss_hot cfac=0.8 rfac=0.8 | >= 34 dB | 33.68 | -0.32 | missed (stretch) | regulator, ss_rc0v8, 44f322e; same design as this tree |
+| ss_0C | regulator_psrr_50mhz | ss_hot temp=0.0 | >= 47 dB | 38.08 | -8.92 | missed (stretch) | regulator, ss_0C, 76778b2 (uncommitted changes); before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/regulator.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_0C | regulator_line | ss_hot temp=0.0 | >= 34 dB | 35.98 | 1.98 | met | regulator, ss_0C, 76778b2 (uncommitted changes); before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/regulator.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_100C_0v665 | regulator_psrr_50mhz | ff_cold temp=100.0 vdd=0.665 | >= 47 dB | 32.53 | -14.47 | missed (stretch) | regulator, ff_100C_0v665, 76778b2 (uncommitted changes); before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/regulator.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_100C_0v665 | regulator_line | ff_cold temp=100.0 vdd=0.665 | >= 34 dB | 41.93 | 7.93 | met | regulator, ff_100C_0v665, 76778b2 (uncommitted changes); before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/regulator.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | regulator_psrr_50mhz | ff_cold cfac=1.2 rfac=1.2 | >= 47 dB | 35.2 | -11.8 | missed (stretch) | regulator, ff_rc1v2, 77022b6; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/regulator.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | regulator_line | ff_cold cfac=1.2 rfac=1.2 | >= 34 dB | 32.48 | -1.52 | missed (stretch) | regulator, ff_rc1v2, 77022b6; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/regulator.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | regulator_psrr_50mhz | ss_hot cfac=0.8 rfac=0.8 | >= 47 dB | 29.31 | -17.69 | missed (stretch) | regulator, ss_rc0v8, 44f322e; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/regulator.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | regulator_line | ss_hot cfac=0.8 rfac=0.8 | >= 34 dB | 33.68 | -0.32 | missed (stretch) | regulator, ss_rc0v8, 44f322e; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/regulator.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
 
 At ss_0C the bench printed: ss_hot temp=0.0: psrr_50mhz_db=38.08, psrr_50mhz_nominal_db=38.47, psrr_50mhz_mean_minus_3sigma_db=37.2, psrr_50mhz_worst_seed=19, mismatch_seeds=10, vreg_offset_mv=-2.89, vreg_offset_worst_seed_mv=-5.42, vreg_v=0.5493, line_rejection_db=35.98, trim_code=3, cpu_s=230.8, analysis_s=229.9
 
@@ -89,10 +89,10 @@ At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: psrr_50mhz_db=29.31, ps
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | startup_ok | ss_hot temp=0.0 | >= 1 | 0 | -1 | missed | startup, ss_0C, 30d90a3; same design as this tree |
-| ff_100C_0v665 | startup_ok | ff_cold temp=100.0 vdd=0.665 | >= 1 | 1 | 0 | met | startup, ff_100C_0v665, 30d90a3; same design as this tree |
-| ff_rc1v2 | startup_ok | ff_cold cfac=1.2 rfac=1.2 | >= 1 | 1 | 0 | met | startup, ff_rc1v2, 44f322e; same design as this tree |
-| ss_rc0v8 | startup_ok | ss_hot cfac=0.8 rfac=0.8 | >= 1 | 1 | 0 | met | startup, ss_rc0v8, 28eff2a; same design as this tree |
+| ss_0C | startup_ok | ss_hot temp=0.0 | >= 1 | 0 | -1 | missed | startup, ss_0C, 30d90a3; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_100C_0v665 | startup_ok | ff_cold temp=100.0 vdd=0.665 | >= 1 | 1 | 0 | met | startup, ff_100C_0v665, 30d90a3; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | startup_ok | ff_cold cfac=1.2 rfac=1.2 | >= 1 | 1 | 0 | met | startup, ff_rc1v2, 44f322e; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | startup_ok | ss_hot cfac=0.8 rfac=0.8 | >= 1 | 1 | 0 | met | startup, ss_rc0v8, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
 
 At ss_0C the bench printed: ss_hot temp=0.0: vreg_final_v=0.56214, vreg_tail_after_ring_mv=4.9501, vreg_settle_us=12.291, vreg_err_at_ring_pct=1.1793, vreg_unloaded_v=0.56046, vreg_settle_unloaded_us=11.893, vreg_dip_after_ring_pct=1.182, ring_first_edge_ns=0.76723, ring_settled_period_ps=581.14, ring_period_err_pct=0.40236, ring_period_err_worst_cycle=5, ring_cycles_run=26, vctrl_at_ring_v=0.3602, vctrl_end_v=0.3602, latched_stages=0, startup_ok=0, bias_cycles=3072, en_loop_after_run_ns=240, cpu_s=238.2
 
@@ -108,36 +108,36 @@ Its rows run at 0 and 100 C at every corner, so slow devices at 0 C repeats ss_h
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | range_low | ss_hot temp=0.0 | <= 3 GHz | 1.015 | 1.985 | met | tuning, ss_0C, 10b2855; before this tree's blocks/ring.sp |
-| ss_0C | range_high | ss_hot temp=0.0 | >= 4.5 GHz | 4.529 | 0.0292 | met | tuning, ss_0C, 10b2855; before this tree's blocks/ring.sp |
-| ss_0C | band_overlap | ss_hot temp=0.0 | >= 10 % | 30.06 | 20.06 | met | tuning, ss_0C, 10b2855; before this tree's blocks/ring.sp |
-| ss_0C | band_step | ss_hot temp=0.0 | <= 0.15 V | 0.2127 | -0.0627 | missed | tuning, ss_0C, 10b2855; before this tree's blocks/ring.sp |
-| ss_0C | kvco_ratio | ss_hot temp=0.0 | <= 1.5 | 1.014 | 0.4859 | met | tuning, ss_0C, 10b2855; before this tree's blocks/ring.sp |
-| ff_100C_0v665 | range_low | ff_cold temp=100.0 vdd=0.665 | <= 3 GHz | 1.997 | 1.003 | met | tuning, ff_100C_0v665, a083565; before this tree's blocks/ring.sp |
-| ff_100C_0v665 | range_high | ff_cold temp=100.0 vdd=0.665 | >= 4.5 GHz | 5.699 | 1.199 | met | tuning, ff_100C_0v665, a083565; before this tree's blocks/ring.sp |
-| ff_100C_0v665 | band_overlap | ff_cold temp=100.0 vdd=0.665 | >= 10 % | 54.72 | 44.72 | met | tuning, ff_100C_0v665, a083565; before this tree's blocks/ring.sp |
-| ff_100C_0v665 | band_step | ff_cold temp=100.0 vdd=0.665 | <= 0.15 V | 0.138 | 0.012 | met | tuning, ff_100C_0v665, a083565; before this tree's blocks/ring.sp |
-| ff_100C_0v665 | kvco_ratio | ff_cold temp=100.0 vdd=0.665 | <= 1.5 | 1.08 | 0.4198 | met | tuning, ff_100C_0v665, a083565; before this tree's blocks/ring.sp |
-| ff_rc1v2 | range_low | ff_cold cfac=1.2 rfac=1.2 temp=0 | <= 3 GHz | 0.9899 | 2.01 | met | tuning, ff_rc1v2, 28eff2a; same design as this tree |
-| ff_rc1v2 | range_low | ff_cold cfac=1.2 rfac=1.2 temp=100 | <= 3 GHz | 1.109 | 1.891 | met | tuning, ff_rc1v2, 28eff2a; same design as this tree |
-| ff_rc1v2 | range_high | ff_cold cfac=1.2 rfac=1.2 temp=0 | >= 4.5 GHz | 4.107 | -0.3926 | missed | tuning, ff_rc1v2, 28eff2a; same design as this tree |
-| ff_rc1v2 | range_high | ff_cold cfac=1.2 rfac=1.2 temp=100 | >= 4.5 GHz | 4.372 | -0.1278 | missed | tuning, ff_rc1v2, 28eff2a; same design as this tree |
-| ff_rc1v2 | band_overlap | ff_cold cfac=1.2 rfac=1.2 temp=0 | >= 10 % | 41.34 | 31.34 | met | tuning, ff_rc1v2, 28eff2a; same design as this tree |
-| ff_rc1v2 | band_overlap | ff_cold cfac=1.2 rfac=1.2 temp=100 | >= 10 % | 35.98 | 25.98 | met | tuning, ff_rc1v2, 28eff2a; same design as this tree |
-| ff_rc1v2 | band_step | ff_cold cfac=1.2 rfac=1.2 temp=0 | <= 0.15 V | 0.1794 | -0.0294 | missed | tuning, ff_rc1v2, 28eff2a; same design as this tree |
-| ff_rc1v2 | band_step | ff_cold cfac=1.2 rfac=1.2 temp=100 | <= 0.15 V | 0.1949 | -0.0449 | missed | tuning, ff_rc1v2, 28eff2a; same design as this tree |
-| ff_rc1v2 | kvco_ratio | ff_cold cfac=1.2 rfac=1.2 temp=0 | <= 1.5 | 1.153 | 0.3466 | met | tuning, ff_rc1v2, 28eff2a; same design as this tree |
-| ff_rc1v2 | kvco_ratio | ff_cold cfac=1.2 rfac=1.2 temp=100 | <= 1.5 | 1.213 | 0.2874 | met | tuning, ff_rc1v2, 28eff2a; same design as this tree |
-| ss_rc0v8 | range_low | ss_hot cfac=0.8 rfac=0.8 temp=0 | <= 3 GHz | 1.802 | 1.198 | met | tuning, ss_rc0v8, a083565; before this tree's blocks/ring.sp |
-| ss_rc0v8 | range_low | ss_hot cfac=0.8 rfac=0.8 temp=100 | <= 3 GHz | 1.863 | 1.137 | met | tuning, ss_rc0v8, a083565; before this tree's blocks/ring.sp |
-| ss_rc0v8 | range_high | ss_hot cfac=0.8 rfac=0.8 temp=0 | >= 4.5 GHz | 5.715 | 1.215 | met | tuning, ss_rc0v8, a083565; before this tree's blocks/ring.sp |
-| ss_rc0v8 | range_high | ss_hot cfac=0.8 rfac=0.8 temp=100 | >= 4.5 GHz | 5.6 | 1.1 | met | tuning, ss_rc0v8, a083565; before this tree's blocks/ring.sp |
-| ss_rc0v8 | band_overlap | ss_hot cfac=0.8 rfac=0.8 temp=0 | >= 10 % | 45.68 | 35.68 | met | tuning, ss_rc0v8, a083565; before this tree's blocks/ring.sp |
-| ss_rc0v8 | band_overlap | ss_hot cfac=0.8 rfac=0.8 temp=100 | >= 10 % | 35.48 | 25.48 | met | tuning, ss_rc0v8, a083565; before this tree's blocks/ring.sp |
-| ss_rc0v8 | band_step | ss_hot cfac=0.8 rfac=0.8 temp=0 | <= 0.15 V | 0.1655 | -0.0155 | missed | tuning, ss_rc0v8, a083565; before this tree's blocks/ring.sp |
-| ss_rc0v8 | band_step | ss_hot cfac=0.8 rfac=0.8 temp=100 | <= 0.15 V | 0.1953 | -0.0453 | missed | tuning, ss_rc0v8, a083565; before this tree's blocks/ring.sp |
-| ss_rc0v8 | kvco_ratio | ss_hot cfac=0.8 rfac=0.8 temp=0 | <= 1.5 | 1.04 | 0.4604 | met | tuning, ss_rc0v8, a083565; before this tree's blocks/ring.sp |
-| ss_rc0v8 | kvco_ratio | ss_hot cfac=0.8 rfac=0.8 temp=100 | <= 1.5 | 1.102 | 0.3984 | met | tuning, ss_rc0v8, a083565; before this tree's blocks/ring.sp |
+| ss_0C | range_low | ss_hot temp=0.0 | <= 3 GHz | 1.015 | 1.985 | met | tuning, ss_0C, 10b2855; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_0C | range_high | ss_hot temp=0.0 | >= 4.5 GHz | 4.529 | 0.0292 | met | tuning, ss_0C, 10b2855; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_0C | band_overlap | ss_hot temp=0.0 | >= 10 % | 30.06 | 20.06 | met | tuning, ss_0C, 10b2855; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_0C | band_step | ss_hot temp=0.0 | <= 0.15 V | 0.2127 | -0.0627 | missed | tuning, ss_0C, 10b2855; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_0C | kvco_ratio | ss_hot temp=0.0 | <= 1.5 | 1.014 | 0.4859 | met | tuning, ss_0C, 10b2855; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_100C_0v665 | range_low | ff_cold temp=100.0 vdd=0.665 | <= 3 GHz | 1.997 | 1.003 | met | tuning, ff_100C_0v665, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_100C_0v665 | range_high | ff_cold temp=100.0 vdd=0.665 | >= 4.5 GHz | 5.699 | 1.199 | met | tuning, ff_100C_0v665, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_100C_0v665 | band_overlap | ff_cold temp=100.0 vdd=0.665 | >= 10 % | 54.72 | 44.72 | met | tuning, ff_100C_0v665, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_100C_0v665 | band_step | ff_cold temp=100.0 vdd=0.665 | <= 0.15 V | 0.138 | 0.012 | met | tuning, ff_100C_0v665, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_100C_0v665 | kvco_ratio | ff_cold temp=100.0 vdd=0.665 | <= 1.5 | 1.08 | 0.4198 | met | tuning, ff_100C_0v665, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | range_low | ff_cold cfac=1.2 rfac=1.2 temp=0 | <= 3 GHz | 0.9899 | 2.01 | met | tuning, ff_rc1v2, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | range_low | ff_cold cfac=1.2 rfac=1.2 temp=100 | <= 3 GHz | 1.109 | 1.891 | met | tuning, ff_rc1v2, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | range_high | ff_cold cfac=1.2 rfac=1.2 temp=0 | >= 4.5 GHz | 4.107 | -0.3926 | missed | tuning, ff_rc1v2, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | range_high | ff_cold cfac=1.2 rfac=1.2 temp=100 | >= 4.5 GHz | 4.372 | -0.1278 | missed | tuning, ff_rc1v2, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | band_overlap | ff_cold cfac=1.2 rfac=1.2 temp=0 | >= 10 % | 41.34 | 31.34 | met | tuning, ff_rc1v2, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | band_overlap | ff_cold cfac=1.2 rfac=1.2 temp=100 | >= 10 % | 35.98 | 25.98 | met | tuning, ff_rc1v2, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | band_step | ff_cold cfac=1.2 rfac=1.2 temp=0 | <= 0.15 V | 0.1794 | -0.0294 | missed | tuning, ff_rc1v2, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | band_step | ff_cold cfac=1.2 rfac=1.2 temp=100 | <= 0.15 V | 0.1949 | -0.0449 | missed | tuning, ff_rc1v2, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | kvco_ratio | ff_cold cfac=1.2 rfac=1.2 temp=0 | <= 1.5 | 1.153 | 0.3466 | met | tuning, ff_rc1v2, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | kvco_ratio | ff_cold cfac=1.2 rfac=1.2 temp=100 | <= 1.5 | 1.213 | 0.2874 | met | tuning, ff_rc1v2, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | range_low | ss_hot cfac=0.8 rfac=0.8 temp=0 | <= 3 GHz | 1.802 | 1.198 | met | tuning, ss_rc0v8, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | range_low | ss_hot cfac=0.8 rfac=0.8 temp=100 | <= 3 GHz | 1.863 | 1.137 | met | tuning, ss_rc0v8, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | range_high | ss_hot cfac=0.8 rfac=0.8 temp=0 | >= 4.5 GHz | 5.715 | 1.215 | met | tuning, ss_rc0v8, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | range_high | ss_hot cfac=0.8 rfac=0.8 temp=100 | >= 4.5 GHz | 5.6 | 1.1 | met | tuning, ss_rc0v8, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | band_overlap | ss_hot cfac=0.8 rfac=0.8 temp=0 | >= 10 % | 45.68 | 35.68 | met | tuning, ss_rc0v8, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | band_overlap | ss_hot cfac=0.8 rfac=0.8 temp=100 | >= 10 % | 35.48 | 25.48 | met | tuning, ss_rc0v8, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | band_step | ss_hot cfac=0.8 rfac=0.8 temp=0 | <= 0.15 V | 0.1655 | -0.0155 | missed | tuning, ss_rc0v8, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | band_step | ss_hot cfac=0.8 rfac=0.8 temp=100 | <= 0.15 V | 0.1953 | -0.0453 | missed | tuning, ss_rc0v8, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | kvco_ratio | ss_hot cfac=0.8 rfac=0.8 temp=0 | <= 1.5 | 1.04 | 0.4604 | met | tuning, ss_rc0v8, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_rc0v8 | kvco_ratio | ss_hot cfac=0.8 rfac=0.8 temp=100 | <= 1.5 | 1.102 | 0.3984 | met | tuning, ss_rc0v8, a083565; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/tuning.tcl, blocks/ring.sp, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
 
 At ss_0C the bench printed: ss_hot temp=0.0: fmin_ghz=1.0149, fmax_ghz=4.5292, band_overlap_pct=30.065, band_step_max_v=0.2127, kvco_ratio_max=1.0141, kvco_reading_error_pct=0.9, kvco_ghz_per_v=1.6377, kvreg_ghz_per_v=5.868, cpu_core_min=4.78
 
@@ -151,7 +151,7 @@ At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8 temp=0: fmin_ghz=1.8021,
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | quadrature |  | <= 3 deg |  |  | not measured | quadrature, ss_0C, 3850f60; same design as this tree |
+| ss_0C | quadrature |  | <= 3 deg |  |  | not measured | quadrature, ss_0C, 3850f60; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, benches/quadrature.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
 
 At ss_0C the run stopped (exit 1): quadrature ss_hot temp=0.0: the command of bench quadrature exited with 3: quadrature: measurement failed: child process exited abnormally; see build/crossings/quadrature/ss_0C/run/spec/quadrature/ss_hot_temp_0.0/command.log
 

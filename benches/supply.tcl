@@ -130,30 +130,29 @@ file mkdir $pumpdir
 set offs {0 0 50e-12 -50e-12}
 fcpll::pump_run $pumpdir [list $vlock] $offs 4e-9 1e-9 $vreg_op
 
-# ---- the open-loop run on a rippled VDD ----------------------------------------------------
+# ---- two open-loop runs, with and without ripple on VDD --------------------------------------
 # The whole loop in lock costs about 84 s of CPU a reference cycle, so this is the
 # specification's alternative: the open-loop IP, its TIE times the loop's |1/(1+G)| at 50 MHz,
 # plus the divider's delay modulation times |H|. The dividers run in the same deck.
-# The run starts from the operating point at the lock point; the 50 MHz tone is fitted over
-# three whole cycles after `settle`, and the measurement fails when its cycles disagree. The
-# start still settles for tens of nanoseconds (doc/failures/supply-window.md): at tt the ring's
-# frequency falls by about 0.2 % over 10 ns while vctrl and vreg stand still, and at ss_hot vreg
-# falls 1.2 mV from the operating point's value with the regulator's slow output time constant,
-# so 10 ns failed the check there (1.376, 0.553 and 0.603 ps over the three cycles).
-set settle 30e-9
+# Run the same deck twice from the same operating-point start, once with the 50 MHz ripple and
+# once without, and read every edge as the difference of the two runs: the start's settling
+# tail (the regulator taking up the running load, the bank's off plates) is the same in both
+# and cancels, so the tone is fitted over three whole cycles from a few nanoseconds on.
+# The drift check is made on the difference (doc/failures/supply-window.md).
+set settle 4e-9
 set ncyc 3
 set stop [expr {$settle + $ncyc / 50e6}]
 set dc [fcpll::supply_op $dir $top $includes $band $trim $vlock]
 set o [dict create band $band trim $trim n $n vic $vlock dc $dc rstb_t 0.3e-9 \
-    tstop $stop tstep 1e-12 out [file join $dir ripple.txt] \
+    tstop $stop tstep 1e-12 out [file join $dir @RUN@.txt] \
     save {v(ck0) v(ck90) v(fb) v(vreg) v(vdd) v(vctrl) v(xtop.p0)}]
 set deck [fcpll::top_deck $dir $o]
 set inc ".include [file join $root blocks fcpll.sp]"
 if {[string first $inc $deck] < 0} { fail 3 "the deck does not include the top level" }
 set deck [string map [list $inc [join [concat [lmap f $includes {string cat ".include " $f}] [list ".include $top"]] \n]] $deck]
-# rippled VDD: 20 mV amplitude at 50 MHz, through the same 0.1 ohm; high control bits from
-# the rippled pin through their 50 ohm (R1: VDD-level drivers)
-if {[regsub {Vdd vdds 0 \{vdd\}} $deck "Vdd vdds 0 DC {vdd} SIN({vdd} 0.02 50meg 0 0 0)" deck] != 1} { fail 3 "supply line not found in the deck" }
+# VDD through the same 0.1 ohm, its amplitude @AMP@ (20 mV, or 0 in the quiet run); high control
+# bits from the pin through their 50 ohm (R1: VDD-level drivers)
+if {[regsub {Vdd vdds 0 \{vdd\}} $deck "Vdd vdds 0 DC {vdd} SIN({vdd} @AMP@ 50meg 0 0 0)" deck] != 1} { fail 3 "supply line not found in the deck" }
 # Open the loop: en_loop low parks detector and pump (with no reference the detector would
 # pump vctrl to ground within 2 ns); vctrl then holds on the filter through a weak tie
 if {![regsub {Ven_loop en_loop_s 0 \{vdd\}} $deck {Ven_loop en_loop_s 0 0} deck]} { fail 3 "en_loop source not found in the deck" }
@@ -164,10 +163,14 @@ regsub -all {(V(?:en_reg|en_ring|trim\d|m\d|b\d)) (\S+_s) 0 \{vdd\}} $deck {\1 \
 # when it lets go (ramped off from 1.0 to 1.1 ns).
 set hold "Vhold vhs 0 $vlock\nRhold vhs xtop.xlpf.nz 1Meg\n"
 append hold "Bstart vhs vctrl i = (v(vhs) - v(vctrl)) * pwl(time, 0, 1e-2, 1.0e-9, 1e-2, 1.1e-9, 0, 1, 0)\n"
+# keep only the written vectors (ngspice otherwise holds every node of the run)
+append hold ".save [dict get $o save]\n"
 if {[regsub {\n\.tran } $deck "\n$hold.tran " deck] != 1} { fail 3 "no .tran line in the deck" }
-set sp [file join $dir ripple.sp]
-fcpll::write $sp $deck
-fcpll::ngspice $sp [file join $dir ripple.log]
+foreach {run amp} {ripple 0.02 quiet 0} {
+    set sp [file join $dir $run.sp]
+    fcpll::write $sp [string map [list @AMP@ $amp @RUN@ $run] $deck]
+    fcpll::ngspice $sp [file join $dir $run.log]
+}
 
 # ---- figures -------------------------------------------------------------------------------
 puts "# corner $corner, trim $trim (vref [format %.4f $vref] V); lock point measured here (N = $n, 4.0 GHz)"
@@ -179,7 +182,7 @@ figure regulator_worst_seed $worst
 figure regulator_nominal_rejection_ac_db [expr {-20 * log10($gain0)}]
 figure regulator_worst_rejection_ac_db [expr {-20 * log10($gworst)}]
 figure vctrl_lock_v $vlock
-set rc [catch {exec env PYTHONPATH=$root python3 $py [file join $dir ripple.txt] --n $n --t0 $settle --ncyc $ncyc \
+set rc [catch {exec env PYTHONPATH=$root python3 $py [file join $dir ripple.txt] [file join $dir quiet.txt] --n $n --t0 $settle --ncyc $ncyc \
     --vctrl $vlock --kvco $kvco --cring $cring --pump [file join $pumpdir pump.txt] --vdd $vdd \
     --lpf [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : [file join $root blocks lpf.sp]}] \
     --rfac [fcpll::param rfac] --cfac [fcpll::param cfac] 2>@ stderr} out]

@@ -1,4 +1,4 @@
-"""Supply-induced jitter from the open-loop run on a rippled VDD."""
+"""Supply-induced jitter from two open-loop runs, with and without ripple on VDD."""
 
 import argparse
 import sys
@@ -63,24 +63,6 @@ def fm_amplitude(edges, fm=FM):
     return float(np.hypot(coef[3], coef[4]) * w * f0)
 
 
-def div_delay_pp(ring_edges, fb_edges, n):
-    """Peak-to-peak of the divider path's delay: each fb edge less the ring edge n back."""
-    r = np.asarray(ring_edges, float)
-    fb = np.asarray(fb_edges, float)
-    fb = fb[fb > r[0] + 1e-12]
-    if len(fb) < 4:
-        raise ValueError(f"{len(fb)} divider edges: too few")
-    j0 = np.searchsorted(r, fb[0]) - 1
-    idx = j0 + n * np.arange(len(fb))
-    keep = idx < len(r)
-    d = fb[keep] - r[idx[keep]]
-    if len(d) < 4:
-        raise ValueError("too few paired divider edges")
-    if d.max() - d.min() > 0.5 * np.median(np.diff(r)):
-        raise ValueError("divider edges do not pair with ring edges n apart")
-    return float(d.max() - d.min())
-
-
 def loop_factors(icp, kvco, n, r1, c1, c2, td, f=FM):
     """|1/(1+G)|, |G/(1+G)| and |G| at f for one loop (model.loop's G: the filter R1, C1 and C2
     with the ring's control capacitance in C2, Icp in A, Kvco in Hz/V, the delay Td in s)."""
@@ -96,77 +78,210 @@ def jitter_figure(ck_pp, div_pp, sens, h):
     return ck_pp * sens + div_pp * h
 
 
-def cycle_tones(edges, t0, ncyc, fm=FM):
-    """Amplitude (s) of the tone at fm in each whole cycle from t0: the edges of one cycle
-    fitted alone with a line and the tone."""
-    t = np.asarray(edges, float)
+def edge_difference(ripple, quiet):
+    """Edge times of the rippled run less those of the quiet run, edge k against edge k.
+
+    Both runs start from the same state and differ only in the ripple, so their k-th edges are
+    the same edge and the start's deterministic tail cancels in the difference. Returns
+    (t, d): the quiet run's times and the differences. Unequal counts, too few edges, values
+    that are not finite or a difference near half a period (edges that do not pair) fail."""
+    a = np.asarray(ripple, float)
+    b = np.asarray(quiet, float)
+    if a.ndim != 1 or b.ndim != 1 or len(a) != len(b):
+        raise ValueError(f"{a.size} rippled against {b.size} quiet edges: the runs do not pair")
+    if len(b) < 8:
+        raise ValueError(f"{len(b)} edges: too few for a difference")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("edge times not finite")
+    half = 0.5 * np.median(np.diff(b))
+    if not half > 0:
+        raise ValueError("quiet edges not increasing")
+    d = a - b
+    if np.max(np.abs(d)) > 0.5 * half:
+        raise ValueError(f"the runs' edges differ by up to {1e12 * np.max(np.abs(d)):.1f} ps: "
+                         "they do not pair")
+    return b, d
+
+
+def paired_window(ripple, quiet, t0, t1):
+    """The edges of both runs inside [t0, t1], bounded half a period around the quiet run's
+    edges so that a sub-picosecond shift at the window's ends cannot drop an edge of one run."""
+    q = np.asarray(quiet, float)
+    r = np.asarray(ripple, float)
+    qs = q[(q >= t0) & (q <= t1)]
+    if len(qs) < 8:
+        raise ValueError(f"{len(qs)} quiet edges in the window: too few")
+    half = 0.5 * np.median(np.diff(qs))
+    rs = r[(r > qs[0] - half) & (r < qs[-1] + half)]
+    return rs, qs
+
+
+def tone_fit_seq(t, y, fm=FM, order=2):
+    """A sequence y(t) fitted with a polynomial of `order` in t and the tone at fm. Returns
+    (amplitude, residual), the residual being y less the polynomial alone."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    if len(t) != len(y) or len(t) < order + 5:
+        raise ValueError(f"{len(t)} points: too few for the tone's fit")
+    x = (t - t[0]) / (t[-1] - t[0])
     w = 2 * np.pi * fm
+    cols = [x ** p for p in range(order + 1)] + [np.sin(w * t), np.cos(w * t)]
+    A = np.column_stack(cols)
+    coef, *_ = np.linalg.lstsq(A, y, rcond=None)
+    base = A[:, :order + 1] @ coef[:order + 1]
+    return float(np.hypot(coef[-2], coef[-1])), y - base
+
+
+def diff_tie_pp(ripple, quiet, fm=FM):
+    """Peak-to-peak TIE that the ripple adds: the difference of the two runs' edges, less its
+    fitted quadratic (the ripple's own shift of the mean frequency)."""
+    t, d = edge_difference(ripple, quiet)
+    _, e = tone_fit_seq(t, d, fm)
+    return float(e.max() - e.min())
+
+
+def cycle_tones(t, y, t0, ncyc, fm=FM):
+    """Amplitude of the tone at fm in each whole cycle from t0: the points of one cycle fitted
+    alone with a line and the tone."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
     out = []
     for j in range(ncyc):
         a, b = t0 + j / fm, t0 + (j + 1) / fm
-        s = t[(t >= a) & (t < b)]
-        if len(s) < 8:
-            raise ValueError(f"{len(s)} edges in tone cycle {j}: too few")
-        k = np.arange(len(s), dtype=float)
-        A = np.column_stack([np.ones_like(k), k, np.sin(w * s), np.cos(w * s)])
-        coef, *_ = np.linalg.lstsq(A, s, rcond=None)
-        out.append(float(np.hypot(coef[2], coef[3])))
+        m = (t >= a) & (t < b)
+        if m.sum() < 8:
+            raise ValueError(f"{int(m.sum())} edges in tone cycle {j}: too few")
+        out.append(tone_fit_seq(t[m], y[m], fm, order=1)[0])
     return out
 
 
-def drift_check(edges, t0, ncyc, tol=DRIFT_TOL, fm=FM):
+def drift_check(t, y, t0, ncyc, tol=DRIFT_TOL, fm=FM):
     """The spread of the tone's amplitude over the window's cycles, in per cent of their mean;
-    a start that has not settled (a spread above tol) fails."""
+    a sequence that has not settled (a spread above tol) fails."""
     if ncyc < 3:
         raise ValueError(f"{ncyc} tone cycles: the fit needs at least three")
-    amp = cycle_tones(edges, t0, ncyc, fm)
+    amp = cycle_tones(t, y, t0, ncyc, fm)
     spread = (max(amp) - min(amp)) / np.mean(amp)
     if not spread <= tol:
         raise ValueError(f"the tone moves {100 * spread:.1f} % over the window's cycles "
-                         f"({', '.join(f'{1e12 * a:.3f}' for a in amp)} ps): the start has not settled")
+                         f"({', '.join(f'{1e12 * a:.3f}' for a in amp)} ps): not settled")
     return 100 * spread, amp
 
 
-def measure(path, n, t0, ncyc, vctrl_lock, kvco, loop_values):
-    """Figures of the open-loop run at `path`; loop_values: icp, n, r1, c1, c2 (with the
-    ring's control capacitance) and td of the loop at the lock point."""
-    w = read_wrdata(path)
-    t = w["time"]
+def div_delays(ring_edges, fb_edges, n):
+    """The divider path's delay: each fb edge less the ring edge n back. Returns (index of the
+    first ring edge paired, delays)."""
+    r = np.asarray(ring_edges, float)
+    fb = np.asarray(fb_edges, float)
+    fb = fb[fb > r[0] + 1e-12]
+    if len(fb) < 4:
+        raise ValueError(f"{len(fb)} divider edges: too few")
+    j0 = np.searchsorted(r, fb[0]) - 1
+    idx = j0 + n * np.arange(len(fb))
+    keep = idx < len(r)
+    d = fb[keep] - r[idx[keep]]
+    if len(d) < 4:
+        raise ValueError("too few paired divider edges")
+    if d.max() - d.min() > 0.5 * np.median(np.diff(r)):
+        raise ValueError("divider edges do not pair with ring edges n apart")
+    return int(j0), d
+
+
+def div_delay_pp(ring_edges, fb_edges, n):
+    """Peak-to-peak of the divider path's delay."""
+    d = div_delays(ring_edges, fb_edges, n)[1]
+    return float(d.max() - d.min())
+
+
+def diff_div_delay_pp(ring_r, fb_r, ring_q, fb_q, n):
+    """Peak-to-peak of the divider delay that the ripple adds: the rippled run's delays less
+    the quiet run's, paired on the same ring edges."""
+    j_r, d_r = div_delays(ring_r, fb_r, n)
+    j_q, d_q = div_delays(ring_q, fb_q, n)
+    if j_r != j_q or len(d_r) != len(d_q):
+        raise ValueError("the two runs' divider edges do not pair")
+    d = d_r - d_q
+    return float(d.max() - d.min())
+
+
+def wave_difference(tr, vr, tq, vq):
+    """The rippled run's waveform less the quiet run's, on the rippled run's time points."""
+    if tq[0] > tr[0] or tq[-1] < tr[-1] * (1 - 1e-9):
+        raise ValueError("the runs do not cover the same time")
+    return vr - np.interp(tr, tq, vq)
+
+
+def measure(ripple_path, quiet_path, n, t0, ncyc, vctrl_lock, kvco, loop_values):
+    """Figures of the two open-loop runs, rippled and quiet, from the same start; loop_values:
+    icp, n, r1, c1, c2 (with the ring's control capacitance) and td of the loop at the lock
+    point."""
+    wr = read_wrdata(ripple_path)
+    wq = read_wrdata(quiet_path)
     t1 = t0 + ncyc / FM
-    if t1 > t[-1] * (1 + 1e-9):
-        raise ValueError(f"the run ends at {t[-1]:.4g} s, before the window's end {t1:.4g} s")
-    sel = lambda e: e[(e >= t0) & (e <= t1)]
-    vreg = w["v(vreg)"]
-    win = (t >= t0)
-    mid_ring = 0.5 * (w["v(xtop.p0)"][win].max() + w["v(xtop.p0)"][win].min())
+    for name, w in (("rippled", wr), ("quiet", wq)):
+        if t1 > w["time"][-1] * (1 + 1e-9):
+            raise ValueError(f"the {name} run ends at {w['time'][-1]:.4g} s, before the window's "
+                             f"end {t1:.4g} s")
+    tr, tq = wr["time"], wq["time"]
+    win = tq >= t0
+    p0q = wq["v(xtop.p0)"]
+    mid_ring = 0.5 * (p0q[win].max() + p0q[win].min())
+    lvl = 0.5 * np.median(wq["v(vdd)"])
     out = {}
-    ring_all = crossings(t, w["v(xtop.p0)"], mid_ring, "rise")
-    ring = sel(ring_all)
-    out["drift_spread_pct"], amp = drift_check(ring, t0, ncyc)
+
+    # ring: the difference's tone, its drift check, and the quiet run's own tail
+    ring_r_all = crossings(tr, wr["v(xtop.p0)"], mid_ring, "rise")
+    ring_q_all = crossings(tq, p0q, mid_ring, "rise")
+    ring_r, ring_q = paired_window(ring_r_all, ring_q_all, t0, t1)
+    t_ring, d_ring = edge_difference(ring_r, ring_q)
+    out["drift_spread_pct"], amp = drift_check(t_ring, d_ring, t0, ncyc)
     for j, a in enumerate(amp):
         out[f"ring_tone_cycle{j}_ps"] = a * 1e12
+    grid = ring_q[0] + np.arange(len(ring_q)) * np.median(np.diff(ring_q))
+    for j, a in enumerate(cycle_tones(ring_q, ring_q - grid, t0, ncyc)):
+        out[f"quiet_tone_cycle{j}_ps"] = a * 1e12
+    out["single_run_p0_pp_ps"] = tie_pp(ring_r) * 1e12
+    out["ring_p0_pp_ps"] = diff_tie_pp(ring_r, ring_q) * 1e12
+
+    # outputs
     for ck in ("ck0", "ck90"):
-        v = w[f"v({ck})"]
-        lvl = 0.5 * np.median(w["v(vdd)"])
         for edge in ("rise", "fall"):
-            out[f"{ck}_{edge}_pp_ps"] = tie_pp(sel(crossings(t, v, lvl, edge))) * 1e12
-    out["ring_p0_pp_ps"] = tie_pp(ring) * 1e12
-    fb_all = crossings(t, w["v(fb)"], 0.5 * np.median(w["v(vdd)"]), "rise")
-    out["div_delay_pp_ps"] = div_delay_pp(ring_all[ring_all >= t0 - 2e-9], sel(fb_all), n) * 1e12
-    vr, vreg_mean, drift = tone_fit(t, vreg, FM, t0, t1)
+            er, eq = paired_window(crossings(tr, wr[f"v({ck})"], lvl, edge),
+                                   crossings(tq, wq[f"v({ck})"], lvl, edge), t0, t1)
+            out[f"{ck}_{edge}_pp_ps"] = diff_tie_pp(er, eq) * 1e12
+
+    # divider path
+    fb_r, fb_q = paired_window(crossings(tr, wr["v(fb)"], lvl, "rise"),
+                               crossings(tq, wq["v(fb)"], lvl, "rise"), t0, t1)
+    ring_r2, ring_q2 = paired_window(ring_r_all, ring_q_all, t0 - 2e-9, t1)
+    out["div_delay_pp_ps"] = diff_div_delay_pp(ring_r2, fb_r, ring_q2, fb_q, n) * 1e12
+
+    # supplies and control
+    vr, _, _ = tone_fit(tr, wave_difference(tr, wr["v(vreg)"], tq, wq["v(vreg)"]), FM, t0, t1)
+    _, vreg_mean, drift = tone_fit(tq, wq["v(vreg)"], FM, t0, t1)
     out["vreg_v"] = vreg_mean
-    out["vreg_drift_mv"] = drift * 1e3
+    out["quiet_vreg_drift_mv"] = drift * 1e3
     out["vreg_50mhz_mv"] = vr * 1e3
+    if not vr > 0:
+        raise ValueError("no 50 MHz tone on vreg")
     out["psrr_50mhz_db"] = 20 * np.log10(RIPPLE / vr)
-    out["f0_ghz"] = 1e-9 * (len(ring) - 1) / (ring[-1] - ring[0])
+    out["f0_ghz"] = 1e-9 * (len(ring_q) - 1) / (ring_q[-1] - ring_q[0])
     out["f0_offset_pct"] = 100 * (out["f0_ghz"] * 1e9 / F_LOCK - 1)
     if abs(out["f0_offset_pct"]) > F_LOCK_TOL_PCT:
         raise ValueError(f"the ring runs at {out['f0_ghz']:.4f} GHz: not at the 4.0 GHz lock point")
-    out["kvreg_ghz_per_v"] = fm_amplitude(ring) / vr * 1e-9
+    half = len(ring_q) // 2
+    f_a = (half - 1) / (ring_q[half - 1] - ring_q[0])
+    f_b = (len(ring_q) - half - 1) / (ring_q[-1] - ring_q[half])
+    out["quiet_f_drift_ppm"] = 1e6 * (f_b / f_a - 1)
+    a_ring, _ = tone_fit_seq(t_ring, d_ring)
+    out["kvreg_ghz_per_v"] = a_ring * 2 * np.pi * FM * out["f0_ghz"] / vr
     out["kvco_ghz_per_v"] = kvco * 1e-9
     out["kvreg_over_kvco"] = out["kvreg_ghz_per_v"] / out["kvco_ghz_per_v"]
     out["vctrl_lock_v"] = vctrl_lock
-    out["vctrl_50mhz_mv"] = tone_fit(t, w["v(vctrl)"], FM, t0, t1)[0] * 1e3
+    out["vctrl_50mhz_mv"] = tone_fit(tr, wave_difference(tr, wr["v(vctrl)"], tq, wq["v(vctrl)"]),
+                                     FM, t0, t1)[0] * 1e3
+
+    # the loop at the lock point
     lv = loop_values
     sens, h, g = loop_factors(lv["icp"], kvco, n, lv["r1"], lv["c1"], lv["c2"], lv["td"])
     out["icp_ua"] = lv["icp"] * 1e6
@@ -224,7 +339,8 @@ def main():
     if len(sys.argv) > 1 and sys.argv[1] == "steps":
         return main_steps(sys.argv[2:])
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("run")
+    ap.add_argument("run", help="the rippled run")
+    ap.add_argument("quiet", help="the same run without the ripple")
     for name in ("n", "ncyc"):
         ap.add_argument(f"--{name}", type=int, required=True)
     for name in ("t0", "kvco", "cring", "vdd", "rfac", "cfac"):
@@ -233,12 +349,14 @@ def main():
         ap.add_argument(f"--{name}", required=True)
     a = ap.parse_args()
     lv = loop_at_lock(a.pump, a.vctrl, a.vdd, a.lpf, a.rfac, a.cfac, a.cring)
-    out = measure(a.run, a.n, a.t0, a.ncyc, float(a.vctrl), a.kvco, lv)
-    print(f"# run {a.run} (schematic, open loop); 1/(1+G) and H of the loop at the lock point, "
-          "from this bench's pump run, C(vctrl) and the filter at the corner")
+    out = measure(a.run, a.quiet, a.n, a.t0, a.ncyc, float(a.vctrl), a.kvco, lv)
+    print(f"# runs {a.run} and {a.quiet} (schematic, open loop, the same start with and without "
+          "the ripple); each figure from the difference of their edges unless named quiet_ or single_")
+    print("# 1/(1+G) and H of the loop at the lock point, from this bench's pump run, C(vctrl) and "
+          "the filter at the corner")
     print("# ring share: p0's TIE; buffers: the worst output's TIE less p0's; both x |1/(1+G)|")
-    print("# kvreg: all of p0's 50 MHz FM over vreg's 50 MHz amplitude (an estimate: vctrl's own")
-    print("# 50 MHz content is counted in it); kvco: slope of the measured curve at the lock point")
+    print("# kvreg: p0's 50 MHz FM over vreg's 50 MHz amplitude (an estimate: vctrl's own 50 MHz")
+    print("# content is counted in it); kvco: slope of the measured curve at the lock point")
     print(f"icp_up_ua = {lv['icp_up'] * 1e6:.4g}")
     print(f"icp_dn_ua = {lv['icp_dn'] * 1e6:.4g}")
     for k, v in out.items():

@@ -117,18 +117,96 @@ def tone_edges(amp, ncyc, tail=0.0, tau=4e-9, fm=50e6, t0=10e-9):
     return t + amp * np.sin(2 * np.pi * fm * t + 0.4)
 
 
+def residual(t):
+    # edges less a uniform 4 GHz grid: the sequence the drift check reads for one run alone
+    return t - (t[0] + np.arange(len(t)) * T)
+
+
 def test_drift_check_settled_and_not():
-    spread, amp = supply.drift_check(tone_edges(0.5e-12, 3), 10e-9, 3)
+    t = tone_edges(0.5e-12, 3)
+    spread, amp = supply.drift_check(t, residual(t), 10e-9, 3)
     assert spread < 1.0
     assert all(a == pytest.approx(0.5e-12, rel=0.02) for a in amp)
     # a decaying frequency offset of 1e-3 at the window's start: the first cycle reads wrong
+    t = tone_edges(0.5e-12, 3, tail=1e-3)
     with pytest.raises(ValueError):
-        supply.drift_check(tone_edges(0.5e-12, 3, tail=1e-3), 10e-9, 3)
+        supply.drift_check(t, residual(t), 10e-9, 3)
     # fewer than three cycles, or a window past the edges, fail
+    t = tone_edges(0.5e-12, 3)
     with pytest.raises(ValueError):
-        supply.drift_check(tone_edges(0.5e-12, 3), 10e-9, 2)
+        supply.drift_check(t, residual(t), 10e-9, 2)
+    t = tone_edges(0.5e-12, 2)
     with pytest.raises(ValueError):
-        supply.drift_check(tone_edges(0.5e-12, 2), 10e-9, 3)
+        supply.drift_check(t, residual(t), 10e-9, 3)
+
+
+def test_difference_gives_the_tone_back():
+    # two runs share the start's tail (1e-3 decaying offset, which alone fails the drift
+    # check); the tone is in the rippled run only, and the difference reads it back
+    quiet = tone_edges(0.0, 3, tail=1e-3)
+    rippled = tone_edges(0.5e-12, 3, tail=1e-3)
+    t, d = supply.edge_difference(rippled, quiet)
+    spread, amp = supply.drift_check(t, d, 10e-9, 3)
+    assert spread < 2.0
+    assert all(a == pytest.approx(0.5e-12, rel=0.03) for a in amp)
+    assert supply.diff_tie_pp(rippled, quiet) == pytest.approx(1e-12, rel=0.03)
+    # twice the tone reads twice; the runs given in the other order read the same size
+    assert supply.diff_tie_pp(tone_edges(1e-12, 3, tail=1e-3), quiet) == pytest.approx(2e-12, rel=0.03)
+    assert supply.diff_tie_pp(quiet, rippled) == pytest.approx(1e-12, rel=0.03)
+    # the same sequences read alone carry the tail
+    with pytest.raises(ValueError):
+        supply.drift_check(rippled, residual(rippled), 10e-9, 3)
+
+
+def test_difference_that_drifts_fails():
+    # a tail in the rippled run alone (the ripple changes the start) stays in the difference
+    quiet = tone_edges(0.0, 3)
+    rippled = tone_edges(0.5e-12, 3, tail=1e-3)
+    t, d = supply.edge_difference(rippled, quiet)
+    with pytest.raises(ValueError):
+        supply.drift_check(t, d, 10e-9, 3)
+
+
+def test_difference_bad_input_fails():
+    quiet = tone_edges(0.0, 3)
+    rippled = tone_edges(0.5e-12, 3)
+    # unequal lengths, in both orders
+    with pytest.raises(ValueError):
+        supply.edge_difference(rippled[:-1], quiet)
+    with pytest.raises(ValueError):
+        supply.edge_difference(rippled, quiet[:-1])
+    # short
+    with pytest.raises(ValueError):
+        supply.edge_difference(rippled[:5], quiet[:5])
+    # garbled: not a number, or one edge missing inside (the rest pair one edge off)
+    bad = rippled.copy()
+    bad[40] = np.nan
+    with pytest.raises(ValueError):
+        supply.edge_difference(bad, quiet)
+    with pytest.raises(ValueError):
+        supply.edge_difference(np.append(np.delete(rippled, 40), rippled[-1] + T), quiet)
+
+
+def test_paired_window():
+    # a rippled edge a fraction of a picosecond outside the window's bound is still paired
+    quiet = tone_edges(0.0, 3)
+    rippled = quiet + 0.4e-12
+    t0 = quiet[10] - 0.2e-12
+    r, q = supply.paired_window(rippled, quiet, t0, t0 + 60e-9)
+    assert len(r) == len(q)
+    assert r[0] == pytest.approx(quiet[10] + 0.4e-12)
+
+
+def test_divider_delay_difference():
+    ring = edges(0.0, n=800)
+    k = np.arange(0, 800, 16)[:-1]
+    base = 120e-12 + 0.1e-12 * np.arange(len(k)) / len(k)
+    d = base + 1.5e-12 * np.sin(2 * np.pi * 50e6 * ring[k])
+    got = supply.diff_div_delay_pp(ring, ring[k] + d, ring, ring[k] + base, 16)
+    assert got == pytest.approx(3e-12, rel=0.02)
+    # the quiet run's divider a ring edge later does not pair
+    with pytest.raises(ValueError):
+        supply.diff_div_delay_pp(ring, ring[k] + d, ring, ring[k + 1] + base, 16)
 
 
 def test_loop_at_lock_missing_or_garbled_input_fails(tmp_path):

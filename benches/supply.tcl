@@ -143,6 +143,9 @@ set settle 4e-9
 set ncyc 3
 set stop [expr {$settle + $ncyc / 50e6}]
 set dc [fcpll::supply_op $dir $top $includes $band $trim $vlock]
+# A start from the disabled ring's point runs the ring's start mode (head filter bypassed,
+# start drive on) for about 70 ns, which is not the running ring this row is about
+if {!$fcpll::supply_ring_on} { fail 5 "no operating point with the ring running at band $band, vctrl $vlock V: the runs would start in the ring's start mode" }
 set o [dict create band $band trim $trim n $n vic $vlock dc $dc rstb_t 0.3e-9 \
     tstop $stop tstep 1e-12 out [file join $dir @RUN@.txt] \
     save {v(ck0) v(ck90) v(fb) v(vreg) v(vdd) v(vctrl) v(xtop.p0)}]

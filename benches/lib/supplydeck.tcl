@@ -12,7 +12,17 @@ proc fcpll::supply_freqs {dir items vreg ops tag} {
     set k 0
     foreach item $items {
         lassign $item band vc
-        lappend L {*}[isf_ring _$k $band $vreg $vc lpf 1] [isf_ic [dict get $ops $band] _$k $vreg]
+        # Start the fixed head's filtered gate at the operating point's Vsg on this vreg: the
+        # filter (8 us) holds its start for the whole run, and the operating point's vreg can
+        # differ from `vreg` (its regulator runs the default trim), which at ff_cold (trim 5,
+        # 14 mV) ran the copies 12-15 % fast.
+        set op [dict get $ops $band]
+        set zhf [expr {$vreg - ([dict get $op vreg] - [dict get $op xring.xheads.zhf])}]
+        set ic [isf_ic $op _$k $vreg]
+        if {[regsub "v\\(xring_$k\\.xheads\\.zhf\\)=\\S+" $ic "v(xring_$k.xheads.zhf)=$zhf" ic] != 1} {
+            error "no start value for the fixed head's gate in the ring's operating point"
+        }
+        lappend L {*}[isf_ring _$k $band $vreg $vc lpf 1] $ic
         # vreg starts at its value: the ring's head filter (20 pF from its gate to vreg) would
         # carry a step of vreg onto the fixed head's gate and hold the head off for microseconds
         lappend L ".ic v(vreg_$k)=$vreg v(vrr_$k)=$vreg"
@@ -69,7 +79,8 @@ proc fcpll::supply_ldo_ac {dir name ldo include band vc trim} {
 
 # The operating point that starts the whole IP (fcpll::dc_start's deck) with the top level
 # read from `top` and the files of `includes` added, the loop parked (en_loop low) as in the
-# open-loop runs. Returns .ic entries "node=value", the ring's nodes in its start pattern.
+# open-loop runs. Returns .ic entries "node=value", the ring's nodes in its start pattern;
+# fcpll::supply_ring_on says whether the point was found with the ring enabled (1) or disabled.
 proc fcpll::supply_op {dir top includes band trim v} {
     set L [list "* supply bench: operating point for the start of a whole-IP run"]
     lappend L ".subckt div2 clk q qb vreg vss" "Rq q vss 1k" "Rqb qb vss 1k" ".ends div2"
@@ -103,6 +114,7 @@ proc fcpll::supply_op {dir top includes band trim v} {
         }
     }
     if {!$ok} { check_log $deck $log }
+    variable supply_ring_on $ring_on
     set out {}
     set vreg {}
     foreach e [op_nodes $log] {

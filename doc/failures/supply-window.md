@@ -96,3 +96,51 @@ named band 6, where the lock point's copies on the whole IP's vreg read 4.34-4.6
 also missed 4.0 GHz and the bench stopped. Cause not isolated (the scan's copies start in the
 ring's start drive). Fix: the bench walks one band at a time toward 4.0 GHz until the lock
 point's copies hold it (commit 5e43d4d); ff_cold then locked band 8 at vctrl 0.206 V.
+
+## The slow nodes, and the difference of two runs
+
+**Probes.** A development deck at tt (the bench's own deck on the tree of 6be2110, the ring
+before its new main pairs, run for 66 ns without ripple with every probe saved; schematic)
+shows three nodes still moving after the start, read as 5 ns averages:
+
+| node | at the operating point | after the start | settled |
+|---|---|---|---|
+| vreg | 0.5496 V | 0.5481 V over 0-5 ns | 0.5484 V from 15 ns, within 0.01 mV to 65 ns |
+| the off plates of the bank (bit 2 on n0) | 0.549 V | 0.291 V over 0-5 ns, 0.497 V at 10-15 ns | 0.518 V from about 30 ns |
+| zhf, the fixed head's filtered gate | 0.3181 V (0.7 mV above zh) | 0.3207 V in the first 0.1 ns, 3.6 mV above zh | not within the run |
+
+vctrl stays within 0.05 mV of 0.3836 V from 5 ns on, and zh within 0.1 mV from 10 ns on. The
+ring's frequency (p0) falls from 3.992 GHz over 0-5 ns to 3.9812 GHz at 15-20 ns, while vreg and
+the plates settle. It then rises steadily to 3.9866 GHz at 60-65 ns (0.14 %), and vtop follows
+it (0.3655 to 0.3659 V). That late rise is the fixed head. In its first 0.1 ns the start from the ring's clamp
+pattern steps zhf about 3 mV up (zh and vtop jump at the same time), and since the filter's
+bypass is off at this start, the step stays on Cf. The head's Vsg (vreg less zhf) then comes back 0.14 mV over 20-60 ns and is still rising
+at the end. It moves about 7 times faster than Rf and Cf alone would move it (3.3 uV/ns on
+zhf, where 3.6 mV across 400 kohm into 20 pF gives 0.45 uV/ns). Some other path, about
+55 nA, carries the rest. That path is not isolated here. The heads' gate leakage and the
+bypass device's off current are the candidates. In the product's start the bypass is on for
+about 70 ns after en_ring, so the step does not arise there, but the path sets where zhf
+settles once the bypass lets go. A run of the ring alone for microseconds after the bypass
+opens would show whether it is a DC leakage. That run was not made.
+
+So the old bench's falling tone was the start's tail, not the ripple. The same quiet run
+fitted on its own, over the three cycles from 4 ns, reads 2.07, 0.73 and 0.41 ps of "tone"
+with no ripple at all.
+
+**Fix: two runs and their difference.** The bench now runs its deck twice from the same
+operating-point start, once with the 20 mV ripple and once with none, and reads every edge
+(p0, ck0 and ck90 rising and falling, fb) as the rippled run's time less the quiet run's,
+edge k against edge k. The tail is the same in both runs, so it cancels. The tone, its drift
+check (the three cycles within 10 %), the TIE and the divider delay come from the difference,
+and so do vreg's and vctrl's 50 MHz amplitudes. The quiet run's own tone cycles are printed
+beside them (quiet_tone_cycle0-2_ps), together with the single-run reading
+(single_run_p0_pp_ps), so that you can see how large the tail is. The settling drops from
+30 to 4 ns. The vctrl hold still lets go at 1.1 ns. The tone on vreg is within 0.3 % of its
+settled amplitude from 4 ns, after the regulator's response to the ripple's onset.
+
+On the development runs above (the rippled run made the same way, tt, schematic), the
+difference passes its check from 1.5 ns on. The tone cycles read 0.3755, 0.3738 and
+0.3759 ps from 4 ns (0.55 %), and 0.3725, 0.3735 and 0.3752 ps from 2 ns (0.73 %). From 4 ns
+the difference reads p0 0.776 ps pp, ck0 rising 0.869, ck0 falling 1.146, ck90 rising 0.882,
+ck90 falling 1.140, the divider delay 0.200 ps pp, vreg 0.234 mV (38.6 dB) and vctrl
+0.056 mV. The rippled run read alone gives 7.58 ps pp on p0, with the tail in it.

@@ -63,3 +63,38 @@ nanosecond, so the bench costs more than before, not 3-4 core-minutes. With 5 ns
 | largest step 2 ps, ripple run (tt, the 30 ns deck of commit 22bdada) | 242 against 307 s | p0's TIE 1.035 against 1.034 ps, but ck0 rising 0.910 against 1.061 ps and falling 1.482 against 1.327 (a cubic crossing gives the same gap, so it is the integration, not the reading) | no |
 | vctrl held for the first nanosecond | vctrl flat from 0.3 ns | removes the 14 mV kick and its 3 ns tail | yes |
 | a start with the regulator at the running load and the bank's plates settled | would cut the 30 ns of settling to a few | not tried | - |
+
+## Two runs and their difference
+
+The bench now runs the whole IP twice from the same start, with and without the ripple, and
+reads the difference (doc/failures/supply-window.md). The difference settles from about
+1.5 ns, so each run is 4 ns of settling and three 50 MHz cycles (64 ns) instead of 90 ns.
+Two of them are 128 ns of the whole IP against 90 ns before, so the bench costs more, not the
+8-10 core-minutes a corner that CI needs. The aim is not met.
+
+| run | what it cost |
+|---|---|
+| development deck at tt, quiet, 66 ns, every node kept (tree of 6be2110) | 776 s of CPU, 44030 points: 11.8 s a ns |
+| development deck at tt, rippled, the same | 617 s of CPU: 9.3 s a ns |
+| ff_cold, rippled, 64 ns (first ff_cold run, db1b6fc) | 693 s of analysis, 42698 points: 10.8 s a ns |
+| ff_cold, the first run's whole bench (band walk to band 9, four curves) | 1789.8 s: 29.8 core-minutes, stopped at the lock-point check |
+| ff_cold, the rerun (dd73140, band 6, no walk) | about 25 minutes of wall time for one ngspice at a time; its cpu_s was lost when the next `signoff sim` emptied the run folder |
+
+The machine ran 7-8 other ngspice processes beside these runs, so the CPU seconds a
+nanosecond spread by about 25 %. Everything before the two runs (trim, band scan, eleven AC
+runs of the regulator's seeds, the lock point's copies, C(vctrl), the pump run and the
+operating points) costs about 160 s at tt (ring copies 74 s, seeds 42 s, pump 32 s). The runs
+keep only the written vectors now (`.save`), but its saving was not measured on its own.
+
+**Why it cannot be much cheaper this way.** Three tone cycles are 60 ns of the whole IP in
+each run. The whole IP is about 735 BSIM-CMG devices, at the 1.5 ps largest step that the
+buffers' TIE needs (a 2 ps step moved ck0 rising by 14 %, in the table above) and about
+four Newton iterations a point. So one run costs about 10 minutes and two cost about 20. The
+parked detector, pump and comparators are 232 of those devices, but they are the IP's own
+load on vctrl and VDD and stay in the run.
+
+**Next step.** One run instead of two, started with the three slow nodes at their running
+values: vreg at the running load (about 15 ns of tail), the bank's off plates (about 30 ns),
+and the fixed head's filtered gate zhf, whose step at the start is not yet understood. That
+would bring the bench to about 13 core-minutes. The difference of two runs would still be
+needed, once at each corner, to show that the single run reads the same tone. Not tried.

@@ -144,3 +144,24 @@ difference passes its check from 1.5 ns on. The tone cycles read 0.3755, 0.3738 
 the difference reads p0 0.776 ps pp, ck0 rising 0.869, ck0 falling 1.146, ck90 rising 0.882,
 ck90 falling 1.140, the divider delay 0.200 ps pp, vreg 0.234 mV (38.6 dB) and vctrl
 0.056 mV. The rippled run read alone gives 7.58 ps pp on p0, with the tail in it.
+
+## The lock point's copies at ff_cold
+
+With the difference in place, the first ff_cold run (`signoff sim signoff/fcpll.toml supply
+--corner ff_cold` on commit db1b6fc, the re-designed ring) stopped at the lock-point check.
+The whole IP ran at 3.505 GHz where the copies' curve put 4.0 GHz (band 9, vctrl 0.3034 V,
+after a walk from band 6). The copies start from the ring's operating point with the
+regulator at the default trim (vreg 0.5397 V at ff_cold), while the bench's trim there is 5
+and the whole IP's vreg 0.5534 V. The copies' vreg was forced to 0.5534 V, but their fixed
+head's gate kept its start value (0.2996 V) behind its 8 us filter, so its Vsg was 13.7 mV
+high for the whole run and the curve ran 12-15 % fast. This is also why the band scan and the
+lock point's copies disagreed at ff_cold (Band scan against the lock point, above). Fix: each copy
+starts zhf at the operating point's Vsg on its own vreg (fcpll::supply_freqs). The band scan
+already ran on its operating point's own vreg, so the spur bench's scan, which shares it, is
+unchanged. On the rerun, band 6 read 3.964 GHz at 0.35 V on 0.5534 V, against 4.532 GHz
+before.
+
+A start from the ring's disabled operating point (the fallback where the running point does
+not converge, met at ff_cold band 8) would run the ring's start mode, with its filter
+bypassed and its start drive on, through the first 70 ns. That is not the running ring, so
+the bench now stops there instead.

@@ -143,8 +143,8 @@ set settle 4e-9
 set ncyc 3
 set stop [expr {$settle + $ncyc / 50e6}]
 set dc [fcpll::supply_op $dir $top $includes $band $trim $vlock]
-# A start from the disabled ring's point runs the ring's start mode (head filter bypassed,
-# start drive on) for about 70 ns, which is not the running ring this row is about
+# Stop on a start from the disabled ring's point: the ring would run its start mode (the head
+# filter bypassed) for tens of nanoseconds, which is not the running ring of this row
 if {!$fcpll::supply_ring_on} { fail 5 "no operating point with the ring running at band $band, vctrl $vlock V: the runs would start in the ring's start mode" }
 set o [dict create band $band trim $trim n $n vic $vlock dc $dc rstb_t 0.3e-9 \
     tstop $stop tstep 1e-12 out [file join $dir @RUN@.txt] \
@@ -153,8 +153,8 @@ set deck [fcpll::top_deck $dir $o]
 set inc ".include [file join $root blocks fcpll.sp]"
 if {[string first $inc $deck] < 0} { fail 3 "the deck does not include the top level" }
 set deck [string map [list $inc [join [concat [lmap f $includes {string cat ".include " $f}] [list ".include $top"]] \n]] $deck]
-# VDD through the same 0.1 ohm, its amplitude @AMP@ (20 mV, or 0 in the quiet run); high control
-# bits from the pin through their 50 ohm (R1: VDD-level drivers)
+# VDD through the same 0.1 ohm with the 50 MHz ripple (20 mV amplitude, none in the quiet
+# run); high control bits from the pin through their 50 ohm (R1: VDD-level drivers)
 if {[regsub {Vdd vdds 0 \{vdd\}} $deck "Vdd vdds 0 DC {vdd} SIN({vdd} @AMP@ 50meg 0 0 0)" deck] != 1} { fail 3 "supply line not found in the deck" }
 # Open the loop: en_loop low parks detector and pump (with no reference the detector would
 # pump vctrl to ground within 2 ns); vctrl then holds on the filter through a weak tie

@@ -119,7 +119,8 @@ at the end. It moves about 7 times faster than Rf and Cf alone would move it (3.
 zhf, where 3.6 mV across 400 kohm into 20 pF gives 0.45 uV/ns). Some other path, about
 55 nA, carries the rest. That path is not isolated here. The heads' gate leakage and the
 bypass device's off current are the candidates. In the product's start the bypass is on for
-about 70 ns after en_ring, so the step does not arise there, but the path sets where zhf
+about 70 ns after en_ring on that ring (40 ns on the ring with steered heads), so the step
+does not arise there, but the path sets where zhf
 settles once the bypass lets go. A run of the ring alone for microseconds after the bypass
 opens would show whether it is a DC leakage. That run was not made.
 
@@ -163,5 +164,31 @@ before.
 
 A start from the ring's disabled operating point (the fallback where the running point does
 not converge, met at ff_cold band 8) would run the ring's start mode, with its filter
-bypassed and its start drive on, through the first 70 ns. That is not the running ring, so
+bypassed, for tens of nanoseconds. That is not the running ring, so
 the bench now stops there instead.
+
+## The row with the difference
+
+`signoff sim signoff/fcpll.toml supply --corner C`, schematic, open loop times 1/(1+G) of the
+loop that the bench measures. ss_hot and ff_cold ran on commit dd73140 (the ring with its new
+main pairs, before its steered heads):
+
+| figure | ss_hot | ff_cold |
+|---|---|---|
+| jitter_pp_ps | 1.086 | 1.201 |
+| tone cycles of the difference (ps) | 0.2436 / 0.2504 / 0.2501 (2.7 %) | 0.3981 / 0.4020 / 0.3995 (1.0 %) |
+| tone cycles of the quiet run alone (ps) | 2.942 / 0.294 / 0.304 | 1.890 / 1.197 / 0.569 |
+| p0, ck0 rise / fall, ck90 rise / fall (ps pp) | 0.521, 0.707 / 0.971, 0.717 / 0.963 | 0.808, 0.950 / 1.010, 0.963 / 1.001 |
+| divider delay (ps pp) | 0.088 | 0.281 |
+| vreg at 50 MHz | 0.246 mV (38.2 dB) | 0.294 mV (36.6 dB) |
+| band, vctrl at the lock point, f0 | 1, 0.3184 V, 3.965 GHz | 6, 0.3782 V, 4.071 GHz |
+| Icp (up / down), Kvco | 73.18 uA (75.12 / 71.24), 1.255 GHz/V | 102.85 uA (103.8 / 101.9), 1.281 GHz/V |
+| 1/(1+G), H at 50 MHz | 1.109, 0.109 | about 1.146, 0.155 (below) |
+| regulator's worst seed | 12: 39.51 dB against 40.48 nominal | 19: 36.72 dB against 37.48 nominal |
+| core-minutes | 23.1 | about 25 (below) |
+
+The ff_cold run's folder was emptied by the next `signoff sim` before its full print was
+kept. Its summary line gives the jitter, the tone cycles, the pump's two currents and the
+worst seed, and its log gives the curve from which Kvco is taken. Its 1/(1+G) and H above
+were recomputed from those with the filter at the corner, C(vctrl) taken as 5-7 fF and the
+detector's delay as 40-60 ps. They reproduce the printed 1.201 ps to within 0.001 ps.

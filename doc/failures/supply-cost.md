@@ -79,6 +79,7 @@ Two of them are 128 ns of the whole IP against 90 ns before, so the bench costs 
 | ff_cold, rippled, 64 ns (first ff_cold run, db1b6fc) | 693 s of analysis, 42698 points: 10.8 s a ns |
 | ff_cold, the first run's whole bench (band walk to band 9, four curves) | 1789.8 s: 29.8 core-minutes, stopped at the lock-point check |
 | ff_cold, the rerun (dd73140, band 6, no walk) | about 25 minutes of wall time for one ngspice at a time; its cpu_s was lost when the next `signoff sim` emptied the run folder |
+| tt (1f8cd79, the final tree, band 3) | 1386.8 s: 23.1 core-minutes |
 | ss_hot (dd73140, band 1) | 1387.2 s: 23.1 core-minutes; rippled 590 s and quiet 627 s of analysis, 42696 points each (9.2-9.8 s a ns) |
 
 The machine ran 7-8 other ngspice processes beside these runs, so the CPU seconds a

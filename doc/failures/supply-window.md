@@ -192,3 +192,13 @@ kept. Its summary line gives the jitter, the tone cycles, the pump's two current
 worst seed, and its log gives the curve from which Kvco is taken. Its 1/(1+G) and H above
 were recomputed from those with the filter at the corner, C(vctrl) taken as 5-7 fF and the
 detector's delay as 40-60 ps. They reproduce the printed 1.201 ps to within 0.001 ps.
+
+At tt on the final tree (`signoff sim signoff/fcpll.toml supply --corner tt`, commit
+1f8cd79, the ring with its steering switches at 12288 and 4096 fins) the row reads
+1.32 ps pp. The tone cycles of the difference read 0.3793, 0.3780 and 0.3792 ps (0.34 %),
+and those of the quiet run alone 1.717, 0.734 and 0.408 ps. The outputs read p0 0.783,
+ck0 0.906 / 1.141 and ck90 0.902 / 1.135 ps pp (rising / falling), the divider delay 0.184 ps,
+and vreg 0.234 mV (38.65 dB). The run was at band 3, vctrl 0.3925 V and f0 4.009 GHz, with
+Icp 83.5 uA (84.92 / 82.08), Kvco 1.314 GHz/V, 1/(1+G) 1.135 and H 0.136. The worst seed
+was 19 (38.66 dB against 39.17), and the bench cost 23.1 core-minutes (cpu_s 1386.8).
+ss_hot and ff_cold were not rerun on this ring.

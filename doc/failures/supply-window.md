@@ -96,3 +96,109 @@ named band 6, where the lock point's copies on the whole IP's vreg read 4.34-4.6
 also missed 4.0 GHz and the bench stopped. Cause not isolated (the scan's copies start in the
 ring's start drive). Fix: the bench walks one band at a time toward 4.0 GHz until the lock
 point's copies hold it (commit 5e43d4d); ff_cold then locked band 8 at vctrl 0.206 V.
+
+## The slow nodes, and the difference of two runs
+
+**Probes.** A development deck at tt (the bench's own deck on the tree of 6be2110, the ring
+before its new main pairs, run for 66 ns without ripple with every probe saved; schematic)
+shows three nodes still moving after the start, read as 5 ns averages:
+
+| node | at the operating point | after the start | settled |
+|---|---|---|---|
+| vreg | 0.5496 V | 0.5481 V over 0-5 ns | 0.5484 V from 15 ns, within 0.01 mV to 65 ns |
+| the off plates of the bank (bit 2 on n0) | 0.549 V | 0.291 V over 0-5 ns, 0.497 V at 10-15 ns | 0.518 V from about 30 ns |
+| zhf, the fixed head's filtered gate | 0.3181 V (0.7 mV above zh) | 0.3207 V in the first 0.1 ns, 3.6 mV above zh | not within the run |
+
+vctrl stays within 0.05 mV of 0.3836 V from 5 ns on, and zh within 0.1 mV from 10 ns on. The
+ring's frequency (p0) falls from 3.992 GHz over 0-5 ns to 3.9812 GHz at 15-20 ns, while vreg and
+the plates settle. It then rises steadily to 3.9866 GHz at 60-65 ns (0.14 %), and vtop follows
+it (0.3655 to 0.3659 V). That late rise is the fixed head. In its first 0.1 ns the start from the ring's clamp
+pattern steps zhf about 3 mV up (zh and vtop jump at the same time), and since the filter's
+bypass is off at this start, the step stays on Cf. The head's Vsg (vreg less zhf) then comes back 0.14 mV over 20-60 ns and is still rising
+at the end. It moves about 7 times faster than Rf and Cf alone would move it (3.3 uV/ns on
+zhf, where 3.6 mV across 400 kohm into 20 pF gives 0.45 uV/ns). Some other path, about
+55 nA, carries the rest. That path is not isolated here. The heads' gate leakage and the
+bypass device's off current are the candidates. In the product's start the bypass is on for
+about 70 ns after en_ring on that ring (40 ns on the ring with steered heads), so the step
+does not arise there, but the path sets where zhf
+settles once the bypass lets go. A run of the ring alone for microseconds after the bypass
+opens would show whether it is a DC leakage. That run was not made.
+
+So the old bench's falling tone was the start's tail, not the ripple. The same quiet run
+fitted on its own, over the three cycles from 4 ns, reads 2.07, 0.73 and 0.41 ps of "tone"
+with no ripple at all.
+
+**Fix: two runs and their difference.** The bench now runs its deck twice from the same
+operating-point start, once with the 20 mV ripple and once with none, and reads every edge
+(p0, ck0 and ck90 rising and falling, fb) as the rippled run's time less the quiet run's,
+edge k against edge k. The tail is the same in both runs, so it cancels. The tone, its drift
+check (the three cycles within 10 %), the TIE and the divider delay come from the difference,
+and so do vreg's and vctrl's 50 MHz amplitudes. The quiet run's own tone cycles are printed
+beside them (quiet_tone_cycle0-2_ps), together with the single-run reading
+(single_run_p0_pp_ps), so that you can see how large the tail is. The settling drops from
+30 to 4 ns. The vctrl hold still lets go at 1.1 ns. The tone on vreg is within 0.3 % of its
+settled amplitude from 4 ns, after the regulator's response to the ripple's onset.
+
+On the development runs above (the rippled run made the same way, tt, schematic), the
+difference passes its check from 1.5 ns on. The tone cycles read 0.3755, 0.3738 and
+0.3759 ps from 4 ns (0.55 %), and 0.3725, 0.3735 and 0.3752 ps from 2 ns (0.73 %). From 4 ns
+the difference reads p0 0.776 ps pp, ck0 rising 0.869, ck0 falling 1.146, ck90 rising 0.882,
+ck90 falling 1.140, the divider delay 0.200 ps pp, vreg 0.234 mV (38.6 dB) and vctrl
+0.056 mV. The rippled run read alone gives 7.58 ps pp on p0, with the tail in it.
+
+## The lock point's copies at ff_cold
+
+With the difference in place, the first ff_cold run (`signoff sim signoff/fcpll.toml supply
+--corner ff_cold` on commit db1b6fc, the re-designed ring) stopped at the lock-point check.
+The whole IP ran at 3.505 GHz where the copies' curve put 4.0 GHz (band 9, vctrl 0.3034 V,
+after a walk from band 6). The copies start from the ring's operating point with the
+regulator at the default trim (vreg 0.5397 V at ff_cold), while the bench's trim there is 5
+and the whole IP's vreg 0.5534 V. The copies' vreg was forced to 0.5534 V, but their fixed
+head's gate kept its start value (0.2996 V) behind its 8 us filter, so its Vsg was 13.7 mV
+high for the whole run and the curve ran 12-15 % fast. This is also why the band scan and the
+lock point's copies disagreed at ff_cold (Band scan against the lock point, above). Fix: each copy
+starts zhf at the operating point's Vsg on its own vreg (fcpll::supply_freqs). The band scan
+already ran on its operating point's own vreg, so the spur bench's scan, which shares it, is
+unchanged. On the rerun, band 6 read 3.964 GHz at 0.35 V on 0.5534 V, against 4.532 GHz
+before.
+
+A start from the ring's disabled operating point (the fallback where the running point does
+not converge, met at ff_cold band 8) would run the ring's start mode, with its filter
+bypassed, for tens of nanoseconds. That is not the running ring, so
+the bench now stops there instead.
+
+## The row with the difference
+
+`signoff sim signoff/fcpll.toml supply --corner C`, schematic, open loop times 1/(1+G) of the
+loop that the bench measures. ss_hot and ff_cold ran on commit dd73140 (the ring with its new
+main pairs, before its steered heads):
+
+| figure | ss_hot | ff_cold |
+|---|---|---|
+| jitter_pp_ps | 1.086 | 1.201 |
+| tone cycles of the difference (ps) | 0.2436 / 0.2504 / 0.2501 (2.7 %) | 0.3981 / 0.4020 / 0.3995 (1.0 %) |
+| tone cycles of the quiet run alone (ps) | 2.942 / 0.294 / 0.304 | 1.890 / 1.197 / 0.569 |
+| p0, ck0 rise / fall, ck90 rise / fall (ps pp) | 0.521, 0.707 / 0.971, 0.717 / 0.963 | 0.808, 0.950 / 1.010, 0.963 / 1.001 |
+| divider delay (ps pp) | 0.088 | 0.281 |
+| vreg at 50 MHz | 0.246 mV (38.2 dB) | 0.294 mV (36.6 dB) |
+| band, vctrl at the lock point, f0 | 1, 0.3184 V, 3.965 GHz | 6, 0.3782 V, 4.071 GHz |
+| Icp (up / down), Kvco | 73.18 uA (75.12 / 71.24), 1.255 GHz/V | 102.85 uA (103.8 / 101.9), 1.281 GHz/V |
+| 1/(1+G), H at 50 MHz | 1.109, 0.109 | about 1.146, 0.155 (below) |
+| regulator's worst seed | 12: 39.51 dB against 40.48 nominal | 19: 36.72 dB against 37.48 nominal |
+| core-minutes | 23.1 | about 25 (below) |
+
+The ff_cold run's folder was emptied by the next `signoff sim` before its full print was
+kept. Its summary line gives the jitter, the tone cycles, the pump's two currents and the
+worst seed, and its log gives the curve from which Kvco is taken. Its 1/(1+G) and H above
+were recomputed from those with the filter at the corner, C(vctrl) taken as 5-7 fF and the
+detector's delay as 40-60 ps. They reproduce the printed 1.201 ps to within 0.001 ps.
+
+At tt on the final tree (`signoff sim signoff/fcpll.toml supply --corner tt`, commit
+1f8cd79, the ring with its steering switches at 12288 and 4096 fins) the row reads
+1.32 ps pp. The tone cycles of the difference read 0.3793, 0.3780 and 0.3792 ps (0.34 %),
+and those of the quiet run alone 1.717, 0.734 and 0.408 ps. The outputs read p0 0.783,
+ck0 0.906 / 1.141 and ck90 0.902 / 1.135 ps pp (rising / falling), the divider delay 0.184 ps,
+and vreg 0.234 mV (38.65 dB). The run was at band 3, vctrl 0.3925 V and f0 4.009 GHz, with
+Icp 83.5 uA (84.92 / 82.08), Kvco 1.314 GHz/V, 1/(1+G) 1.135 and H 0.136. The worst seed
+was 19 (38.66 dB against 39.17), and the bench cost 23.1 core-minutes (cpu_s 1386.8).
+ss_hot and ff_cold were not rerun on this ring.

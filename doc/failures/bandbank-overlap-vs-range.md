@@ -178,3 +178,68 @@ switched-off units' plates float on a weak pull-up and settle to a level that ea
 devices set (the drift above), and a MOS capacitor's value moves with its bias, so each ring
 node carries a different capacitance. Next: a MOS unit whose off plate is held hard (a
 stronger pull-up at the cost of band 0's top frequency), then the quadrature bench first.
+
+## Attempt 8: a segmented bank, the same 5-bit code
+
+With the ring's main pairs at P 580 / N 400 fins and the ideal-capacitor binary bank (15.5 fF
+unit), the tuning bench (`signoff sim signoff/fcpll.toml tuning --corner C`, schematic, commit
+a83b0d0) gives band_step_max_v 0.163 / 0.177 V at tt, 0.213 / 0.232 V at ss_hot and 0.126 /
+0.138 V at ff_cold (0 / 100 C), while fmin is 1.33-2.00 GHz at every corner (limit 3.0): the
+bank spans far more than the range needs, and its largest relative step is its top one. The
+binary bank's relative step falls from x at band 0 to x / (1 + 30 x) at band 31, so most of the
+range's steps are much smaller than they need to be.
+
+What was tried: the code k = 8 m + l (segment m = b4 b3, step l = b2 b1 b0) adds
+C(k) = 8 (u_0 + ... + u_{m-1}) + l u_m, u_m = u_0 1.38^m, u_0 = 0.42 units (6.51 fF): the step
+grows with the segment, so the relative step stays nearly even over the range. Each node
+carries a 1-2-4 bank of u_0 on b2 b1 b0; for each threshold t = 1, 2, 3 (m >= t: b4 or b3, b4,
+b4 and b3) a capacitor 8 u_{t-1} and a 1-2-4 bank of u_t - u_{t-1} on the same bits and the
+threshold (NAND2 and an inverter on vreg, 9 gated bits and 3 thresholds shared by the eight
+nodes): 15 capacitors a node, 22.1 units at code 31 against the binary bank's 31. The code,
+its ports and the controller's binary search are unchanged (C(k) rises with k). The smallest
+capacitors (u_1 - u_0 = 0.16 units) would stay on the node through the one-fin pull-up (bit 0
+of the binary bank already kept about a fifth of its unit: a fit of the bands gives an off
+capacitor c / (1 + (k c)^2) with k about 2 per unit at tt), so every pull-up has a resistor of
+24 kohm x 15.5 fF / C x rfac in series: R C of every off plate is about 0.37 ns, 9 radians at
+4 GHz. Switches 16 slvt fins a 15.5 fF, at least 2. The sizes came from a fit of the binary
+bank's 32 bands at each corner and temperature (1/f linear in the node's capacitance, with the
+off capacitors' residue; development estimate, not a simulation), which put the worst step at
+0.111 V (ss_hot, 100 C), fmin at most 2.43 GHz (ff_cold, 100 C) and fmax at least 4.62 GHz
+(ss_hot, 0 C).
+
+Tuning bench at ss_hot on it (`signoff sim signoff/fcpll.toml tuning --corner ss_hot`,
+schematic, commit a83b0d0 with the segmented bank in place of blocks/bandbank.sp):
+
+| figure | ss_hot 0 C | ss_hot 100 C | binary bank, 0 / 100 C |
+|---|---|---|---|
+| fmin, GHz (at most 3.0) | 1.298 | 1.387 | 1.015 / 1.089 |
+| fmax, GHz (at least 4.5) | 4.539 | 4.618 | 4.529 / 4.614 |
+| band overlap, % (at least 10) | 66.3 | 64.6 | 30.1 / 23.3 |
+| band_step_max, V (at most 0.15) | 0.104 | 0.109 | 0.213 / 0.232 |
+| kvco_ratio_max (at most 1.5) | 1.067 | 1.106 | 1.014 / 1.048 |
+| kvco_reading_error, % | 6.24 | 7.31 | 0.90 / 1.25 |
+| Kvco, GHz/V | 1.71 | 1.48 | 1.64 / 1.46 |
+| Kvreg, GHz/V | 6.32 | 4.15 | 5.87 / 3.68 |
+| cpu_core_min | 21.41 | 18.57 | 4.26 / 4.10 |
+
+The steps are even: 0.068-0.104 V over the 31 steps at 0 C. band_step is met at the worst
+corner with 27 % to spare, and every other row of the tuning bench holds there. fmax moved
+only 0.2 % (the fit expected 2 %: the smaller bank's switches and the resistors did not
+lighten band 0 as much as the fit assumed), so range_high at ss_hot, 0 C stays thin.
+
+Why it is not in the product this round:
+- the third periods read the chord gains of the band holding 4 GHz 6.2-7.3 % off the settled
+  runs (0.9-1.25 % with the binary bank), so the bench settles every band of the window, and
+  several settled runs drift more than 0.2 % and are made again longer (11 of 33 at 0 C, 6 of
+  39 at 100 C; the period still grows by about 0.05 ps a period after 24 periods, band 0 at
+  0.35 V): the tuning bench costs 18.6-21.4 core-minutes a temperature against 4.1-4.3. The
+  slow settling comes with the new bank (its off plates behind the resistors, or its switches'
+  junctions), not yet shown by a run of the plates themselves;
+- the tuning bench at tt and ff_cold, the bank bench (bank_step) and the quadrature bench were
+  not run on it (the MOS-unit bank of attempts 5-7 met band_step and then missed quadrature).
+
+Next: a run of the bank's plates against time to find the slow node (a smaller resistor only
+where the capacitor is small, or none on the coarse capacitors), then the tuning bench at tt
+and ff_cold, the bank bench and the quadrature bench at every corner; the planted fault
+bank_bit_swap (bits 1 and 2 swapped at the buffers) applies to the segmented bank unchanged
+(checked with `patch --dry-run`, offset 4 lines) and gives steps u, 3u, u, -3u in every segment.

@@ -71,7 +71,7 @@ Quadrature bench (30 seeds, abs(mean) + 3 std of each spacing's signed error, li
 | figure | tt | ss_hot | ff_cold | before (tt / ss_hot / ff_cold) |
 |---|---|---|---|---|
 | quadrature, deg at 3 sigma (at most 3) | 1.695 | 1.697 | 1.683 | 1.75 / 1.72 / 1.73 |
-| worst spacing, at 4.5 GHz: mean, std (deg) | 4: -0.102, 0.531 | 4: -0.098, 0.533 | 2: +0.147, 0.512 | |
+| worst spacing at 4.5 GHz, its mean and std (deg) | ck270->ck0: -0.102, 0.531 | ck270->ck0: -0.098, 0.533 | ck90->ck180: +0.147, 0.512 | |
 | nominal error, deg | 0.030 | 0.053 | 0.045 | |
 | duty, % | 49.71-50.63 | 50.76-51.72 | 49.38-50.32 | 49.1-51.2 over the corners |
 | cpu_core_min | 9.76 | 9.33 | 12.41 | 12.0 / 11.5 / 11.0 |

@@ -233,8 +233,17 @@ Why it is not in the product this round:
   several settled runs drift more than 0.2 % and are made again longer (11 of 33 at 0 C, 6 of
   39 at 100 C; the period still grows by about 0.05 ps a period after 24 periods, band 0 at
   0.35 V): the tuning bench costs 18.6-21.4 core-minutes a temperature against 4.1-4.3. The
-  slow settling comes with the new bank (its off plates behind the resistors, or its switches'
-  junctions), not yet shown by a run of the plates themselves;
+  slow settling comes with the new bank, and not from its resistors: the tuning bench by hand
+  at ss_hot, 0 C, bands 0 1 2 3 8 (`FCPLL_CORNER=ss_hot FCPLL_TEMP=0 FCPLL_TUNING_CODES="0 1 2
+  3 8" tclsh benches/tuning.tcl`, development, schematic) with the same bank but no resistors
+  read band 0 at 0.25 V still drifting 0.42 % and, eight periods longer, 0.23 %, and stopped
+  there (band 0 at 0.20 V also fell from 4.037 to 3.764 GHz, the small capacitors left on the
+  node); with the binary bank the same run's settled runs (band 1) drift 0.004-0.06 % and its
+  third periods read within 0.9 % of them (1.87 core-minutes). In the segmented bank the third
+  period reads 0.3-1.2 % above the settled run in the bands of segment 0 (all three coarse
+  capacitors off) and 0.1-0.4 % from band 8 on (the first coarse capacitor on), so the slow
+  node is on the coarse capacitors' side (their off plates or the weak gates t1 and t3 that
+  hold 430-820 switch fins off), not yet shown by a run of those nodes;
 - the tuning bench at tt and ff_cold, the bank bench (bank_step) and the quadrature bench were
   not run on it (the MOS-unit bank of attempts 5-7 met band_step and then missed quadrature).
 

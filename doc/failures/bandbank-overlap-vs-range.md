@@ -225,7 +225,9 @@ schematic, commit a83b0d0 with the segmented bank in place of blocks/bandbank.sp
 The steps are even: 0.068-0.104 V over the 31 steps at 0 C. band_step is met at the worst
 corner with 27 % to spare, and every other row of the tuning bench holds there. fmax moved
 only 0.2 % (the fit expected 2 %: the smaller bank's switches and the resistors did not
-lighten band 0 as much as the fit assumed), so range_high at ss_hot, 0 C stays thin.
+lighten band 0 as much as the fit assumed), so range_high at ss_hot, 0 C stays thin: on the
+merged tree with the ring's steered heads (af00c0b) the binary bank reads 4.507 GHz there
+(tuning bench, signoff sim), and the segmented bank was not run on that tree.
 
 Why it is not in the product this round:
 - the third periods read the chord gains of the band holding 4 GHz 6.2-7.3 % off the settled

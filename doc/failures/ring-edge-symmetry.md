@@ -109,3 +109,19 @@ period would sample the whole cycle.
 The pairs stand where range, kvco_ratio, quadrature, random_jitter and the model rows hold
 (the tables above). gamma_dc_ratio is over 0.2 at every corner, so the project row on it is
 not added and ring_edge_symmetry stays in signoff/pending with these figures.
+
+## On the merged tree
+
+After the merge of main (af00c0b: the blocks and benches of main at d3a5394, the ring bias
+with its heads steered rather than switched), `signoff sim` one at a time, schematic:
+
+- tuning bench at ss_hot: fmin 1.014 / 1.095 GHz, fmax 4.507 / 4.600 GHz, overlap 30.8 /
+  23.0 %, band_step 0.211 / 0.233 V, kvco_ratio 1.027 / 1.048, kvco_reading_error 1.44 /
+  1.78 %, Kvco 1.63 / 1.44 GHz/V, Kvreg 5.78 / 3.72 GHz/V, 4.78 / 4.50 core-minutes (0 /
+  100 C): range_high is 4.507 GHz at 0 C, 0.15 % over its limit;
+- model bench at tt: stopped at its regulator noise deck (noise_reg: the transient operating
+  point failed, time step too small, at xldo.tail), so gamma_dc_ratio and the edges were not
+  measured on the merged tree; not examined here (the deck's ring and regulator are not part
+  of this block);
+- quadrature bench at tt: 1.769 deg at 3 sigma (ck0->ck90 at 4.5 GHz, mean -0.011, std 0.586
+  deg), nominal error 0.033 deg, duty 49.75-50.52 %, 9.28 core-minutes.

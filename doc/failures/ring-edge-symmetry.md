@@ -125,3 +125,6 @@ with its heads steered rather than switched), `signoff sim` one at a time, schem
   of this block);
 - quadrature bench at tt: 1.769 deg at 3 sigma (ck0->ck90 at 4.5 GHz, mean -0.011, std 0.586
   deg), nominal error 0.033 deg, duty 49.75-50.52 %, 9.28 core-minutes.
+- model bench at ss_hot: ran; p0 rise / fall 24.81 / 25.97 ps, gamma_dc_ratio 0.440,
+  random_jitter 1.488 ps (an estimate), phase_margin 58.92 deg, isf_charge_agreement 1.92 %,
+  6.14 core-minutes; so the tt stop is not on every corner. ff_cold was not run there.

@@ -198,12 +198,12 @@ the clean-clone CI of this round is in the README.
      - Benches read figures that other runs made: the supply bench's loop factor from a committed copy, the spur bench's typed vreg and band; the supply window sat in the start's settling tail; the regulator ran nominal only.
      - high
      - The supply bench measures Icp, Kvco, C(vctrl) and the filter at its lock point, runs the regulator's worst seed and fits three tone cycles after a drift check; the spur bench finds its own vreg and band; model/corners removed.
-     - Supply bench at ss_hot before the new ring: 1.402 ps pp (Icp 73.6 uA, Kvco 1.237 GHz/V, 1/(1+G) 1.108, worst seed 12). On the ring with the filtered head the supply bench's drift check stops at every corner (the tone's cycles 23-124 % apart), so supply_jitter is not measured (pending). Spur bench in the clean-clone CI of f8ff97f: -81.2 dBc and 5.06 ps at 3 sigma worst (ff_cold), on its own vreg and band.
+     - On the ring with the filtered head the single run's drift check stopped at every corner: the start's tail (vreg, the bank's off plates and the fixed head's filtered gate still moving) read as a falling tone. The bench now runs the same deck twice from the same start, with and without the ripple, and reads every edge as their difference, so the tail cancels; the drift check stands on the difference. Supply bench (signoff sim): 1.32 ps pp at tt on the final ring (1f8cd79), 1.086 at ss_hot and 1.201 at ff_cold on dd73140 (the ring before its steered heads), met; the difference's tone cycles within 0.3-2.7 %. Spur bench: -81.2 dBc and 5.06 ps at 3 sigma worst (ff_cold), on its own vreg and band.
    * - R23
      - Start-up was never benched; the bias block's start aborted in ngspice.
      - high
      - A start-up bench from en_reg with the sequencer's waits; the bias block's amplifier 1 compensated (512-fin MOS capacitor) so its start no longer rings near 15 GHz; preset from en_reg.
-     - Start-up bench: the ring starts at every corner and at both crossings with no latched stage, but startup_ok is 0 everywhere: vreg steps 1.4-3.7 % when the ring's load arrives at en_ring (pending, startup_ok).
+     - The first bench showed vreg stepping 2.4-3.3 % when the ring's load arrived at en_ring (1.13 to 5.43 mA at tt). The ring's bias and heads now run whenever vreg is up, and en_ring only steers the heads' current from dummy loads into vtop. Start-up bench (signoff sim on ba5c441): vreg 0.34 / 0.54 / 0.32 % from its final value at en_ring, period error 0.34 / 0.36 / 0.37 % at cycle 5, no stage latched, startup_ok 1 at tt / ss_hot / ff_cold. At slow devices and 0 C (make crossings) it misses (vreg 1.18 % off), since vref is still settling through the trim mux when the sequencer's wait ends (pending, crossings).
    * - R24
      - The tuning bench read its third period after a start, inside the ring's start drift.
      - medium
@@ -212,8 +212,8 @@ the clean-clone CI of this round is in the README.
    * - R25
      - The ring's edges were not symmetric (rise 26.0 ps, fall 20.6 ps on p0 at tt), so Gamma_dc was not small.
      - medium
-     - Main pairs of P 580 and N 400 fins balanced the edges in a development deck (22.4 / 22.1 ps at tt) but were not merged, since the model bench had not run on them and range_high at ss_hot is thin.
-     - Model bench on the merged ring: rise 26.6 / 27.4 / 25.3 ps, fall 21.2 / 23.6 / 18.9 ps, gamma_dc_ratio 0.57 / 0.44 / 0.51 (tt / ss_hot / ff_cold); not met (pending, ring_edge_symmetry).
+     - Main pairs of P 580 and N 400 fins balance the edges; a foot source matched to the head is not built.
+     - Main pairs of P 580 / N 400 fins taken in (a83b0d0). Model bench: rise 23.75 / 24.86 / 23.56 ps, fall 23.37 / 26.10 / 21.83 ps (tt / ss_hot / ff_cold), so the edges are balanced, but gamma_dc_ratio stays 0.50 / 0.48 / 0.54: the impulse sensitivity stays high while p0 is high, because a high node hangs on vtop, the current-starved rail all stages share. Range, overlap, kvco_ratio, quadrature (1.70 deg worst) and random_jitter hold. A foot source matched to the head is the next step (pending, ring_edge_symmetry).
 
 Ports of the top level
 ----------------------

@@ -153,10 +153,10 @@ Core-minutes per corner (ngspice CPU seconds summed, one thread a run), each ben
 | tuning | 4.9 / 4.4 (tt), 5.2 / 5.1 (ss_hot), 6.6 / 6.3 (ff_cold) at 0 / 100 C, 32.5 for the six (signoff sim on the ring with steered heads, 6495f59, a load of 7-8 on 8 cores) | 84-114 runs a temperature, each three periods and a bit from its start at about four Newton iterations of 414 transistors a time point: every band at 0.20 and 0.50 V (about two thirds), 0.25-0.45 V in the bands that hold 3.0-4.5 GHz (the band holding 4 GHz read from its settled runs), three settled runs, one trim run; a largest step of 6 / 4 / 3 ps (ss / tt / ff) set by vdd's 1 ps node (doc/failures/tuning-cost.md) |
 | loop | 18.5 (tt), 19.8 (ss_hot), 24.9 (ff_cold, about twelve ngspice on the machine; 20.3 before the ring merge with about seven), user + sys of /usr/bin/time | oscillator runs 2.6-4.3, settling run 5.8 / 8.6 paced on the 5 ps grid / 10.8 (ff_cold, the 3 ps grid), the ten in-lock cycles at N = 18 6.5-8.3 |
 | model | 7.9 (tt; 7.2 without a failed first try it now skips), 8.4 (ss_hot), 9.7 (ff_cold) (signoff sim on 6495f59, a load of 7-8 on 8 cores) | the three kicked transients 69-112 s each (160 steps a cycle at ff_cold), the pump run 73-97 s (three cycles, 6355 time points), df/dI 23-29 s, the node-noise deck 19-30 s, the band scan 16-29 s, the four gain runs 10-22 s each (doc/failures/model-cost.md) |
-| quadrature | 12.0 (tt), 11.5 (ss_hot), 11.0 (ff_cold) | the regulator's curve, two search runs a frequency, one settled run a frequency with 30 seeds set by alter, each to its own tail and three measured cycles |
-| supply | 24.4 (tt), 25.4 (ss_hot), 26.4 (ff_cold), each ending at its drift check (signoff sim beside the CI of f8ff97f) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies, the pump run, and a 90 ns ripple run of the whole IP (30 ns of settling and three 50 MHz cycles) at about 10 s of CPU a ns |
-| regulator | 5.2 (tt) | eleven ripple runs and a line run at a 7.5 ps largest step |
-| spur | 8.7 (tt) | the regulator's operating point, a band scan (28 s), charge balance, spur and the 30-seed loop at three vctrl points |
+| quadrature | 9.3 (tt), 8.7 (ss_hot), 8.6 (ff_cold), user + sys of /usr/bin/time (signoff sim on 957c8c0, loaded machine) | the regulator's curve, two search runs a frequency at 2 ps (1 ps where ngspice stalls, every run at ff_cold), one settled run a frequency at 1 ps with 30 seeds set by alter, each seed half the buffers' Rb Cc and four cycles (doc/failures/quadrature-cost.md) |
+| supply | 23.1 (tt, 1f8cd79), 23.1 (ss_hot), about 25 (ff_cold, both on dd73140) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies and the pump run (about 160 s), then two 64 ns runs of the whole IP, with and without the ripple (4 ns of settling and three 50 MHz cycles), 590-740 s each (doc/failures/supply-cost.md) |
+| regulator | 4.8 (tt, on 6ede758) | eleven ripple runs and a line run at a 7.5 ps largest step |
+| spur | 8.2 (tt), 8.2 (ss_hot), 8.7 (ff_cold), user + sys (signoff sim on 957c8c0 and 83e4b25) | the regulator's operating point, a band scan, charge balance, spur and the 30-seed loop at three vctrl points (seed runs 288 s, loaded decks 184 s at tt; doc/failures/spur-cost.md) |
 | startup | 4.4-5.2 | run A (the regulator's start with the ring off) and run B (en_ring at the 1.5 ps step), 262-312 s of CPU the two (signoff sim on ba5c441, loaded machine) |
 | pump | about 1.1 | three pumps on their own bias blocks at 0.25, 0.35 and 0.45 V |
 | bank | 0.17-0.29 | the chain's operating point and 32 AC runs of the bank |

@@ -1,18 +1,4 @@
-* bandbank: 5-bit binary-weighted switched-capacitor bank, identical on the eight ring nodes.
-* ports: p0 p1 p2 p3 n0 n1 n2 n3 b4 b3 b2 b1 b0 vreg vss
-* Bit k adds 2^k unit capacitors {CU*cfac} to every node through an NMOS switch to vss; higher
-* code = more capacitance = lower frequency (32 bands, b4 the MSB). The bits come from 0..VDD
-* logic and are buffered on vreg here (R1), so the switch gates swing 0..vreg and VDD does not
-* reach the ring through the switches' resistance. While a bit is off, a weak PMOS holds the
-* capacitor's lower plate at vreg, so the plate never swings below vss and the off switch
-* stays off (no self-rectifying bias, a defined state from the first cycle).
-* Unit cap: the top band step (code 0 -> 1) is the largest relative step, largest at ss_hot
-* (cfac 1.2 on the bank, the ring's MOS capacitance smallest): 6.4 % there, against a band
-* span of 8.6 % (27 % overlap); at ff_cold one unit is only 3.4 % (cfac 0.8, more MOS
-* capacitance), and 31 units give 2.2:1, which sets the lowest band there (about 2.66 GHz at
-* 0.2 V). See doc/failures/bandbank-overlap-vs-range.md.
-* Switches: slvt, fins scaled with the bit so R_on*C is the same for every bit
-* (R_on about 6 kohm per fin at 0.55 V gate drive: 2*pi*4.5 GHz*R_on*C about 0.15).
+* Band bank
 .subckt bandbank p0 p1 p2 p3 n0 n1 n2 n3 b4 b3 b2 b1 b0 vreg vss
 .param CU=15.5f
 

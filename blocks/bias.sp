@@ -1,27 +1,4 @@
-* bias: constant-gm current reference with start-up, and the ladder's reference current.
-* .subckt bias iref ibias_cp ibias_ota en vdd vss
-*
-* Core: a beta multiplier (Nn1 diode, Nn2 8x with Rb) whose two PMOS mirror legs are held at
-* the same drain voltage by amplifier 1 (b = a), so the core current I = f(Rb, K) does not
-* see VDD (at L = 20n a plain mirror moves about 0.5 %/10 mV through DIBL). gm of the 8x
-* device is about 1/Rb (constant gm), so the core current rises with temperature (about +40 %
-* from 0 to 100 C) and goes as rfac^-1.6 in moderate inversion.
-* ibias_ota: 10 uA from a PMOS mirror of the core into the regulator's NMOS diode.
-* ibias_cp: 10 uA at tt set by 0.587 V(iref) (about 0.35 V, flat over temperature) across Rcp,
-* held by amplifier 3, so the pump's current goes as 1/rfac with the filter's R1 and Icp x R1
-* holds within a few per cent over the corners (the core's current would move it +-18 %).
-* iref: at 0.665 V the ladder's top sits about 75 mV below VDD, so no current source from VDD
-* is saturated there. Instead amplifier 2 regulates the iref node itself: the tap of a
-* divider from iref to nr (Rd1/Rd2) is held at V(a), the core's diode voltage, and Nor
-* supplies whatever current the ladder then draws:
-*   V(iref) = V(a) + (V(a) - V(nr)) Rd1/Rd2 = 1.6 V(a) - 0.6 V(nr), about 0.596 V,
-* V(a) (a Vgs) falling and V(nr) = I Rb (PTAT) rising with temperature in balance, so vref
-* holds within +-1 % over 0-100 C at each process; i(ladder) = V(iref)/R_ladder, about
-* 10 uA, goes as 1/rfac. Its VDD dependence is amplifier 2's finite gain.
-* PSRR at 50 MHz: MOS capacitors from VDD to the PMOS gates pg and pgo make the gates follow
-* VDD above the loops' bandwidth; the remaining ripple of iref is Nor's output conductance,
-* filtered by the ladder's capacitance.
-* en high runs; en low parks pg, pgo at VDD and a at vss (all outputs off, no current).
+* Bias
 .subckt bias iref ibias_cp ibias_ota en vdd vss
 Nien_p enb en vdd vdd pmos_rvt nfin=2 l=20n      $ enable inverter, logic only
 Nien_n enb en vss vss nmos_rvt nfin=2 l=20n             $ pair of the inverter above

@@ -1,29 +1,4 @@
-* ldo: the ring's supply regulator (design review R3).
-* .subckt ldo vref vreg ibias en vdd vss
-*
-* One PMOS pass device from VDD to vreg, driven by a one-stage OTA whose output node (the
-* pass gate g) is referenced to VDD: its load is a diode-connected replica of the pass device
-* (same flavour, same current density, 1/200 of the fins), so the gate follows VDD and VDD
-* ripple hardly reaches the pass device's vgs. What still gets through is the pass device's
-* output conductance (gds/gm about 0.1 at tt, 0.3 at ss_hot with 110 mV across it). A
-* feed-forward transconductor (slvt, source on VDD, gate on the quiet tail node, so its whole
-* vgs carries the ripple) injects gm*vdd into the replica diode and lifts the gate by a fixed
-* fraction of the VDD ripple: the pass current's gds term is cancelled to first order. Being a
-* fixed ratio, the null is not exact at every corner (doc/failures/ldo-feedforward-tracking.md).
-* The mirror load is slvt near the pass device's density, so its diode sits one pass vsg below
-* VDD like the gate: both mirror devices and both input devices see the same vds at every
-* corner, which keeps the mirror ratio, and so the offset of vreg from vref, within a few mV
-* (the lvt mirror at 5 uA/fin gave 15-50 mV: doc/failures/ldo-offset.md).
-* Creg 1 nF ideal holds vreg at 50 MHz (3.2 ohm) and is the loop's dominant pole.
-* ibias: the 10 uA from the bias cell, sunk here by a diode NMOS, mirrored 64x to the tail.
-* Reference noise: the bias cell holds the ladder's top with an amplifier whose 1.6 Mohm
-* divider, and the mux's weak NMOS, put 50-90 nV/sqrt(Hz) on vref up to about 1 MHz, near
-* where the PLL passes the ring's supply noise (doc/failures/model-jitter-regulator.md). So
-* vref is filtered ahead of the OTA (Rf with the mux into Cf: 130 kHz at tt, 90-220 kHz
-* over the corners), and so is the tail's gate (Rt, Ct: 1.1 MHz), since the 0.85 mirror
-* passes 7.5 % of a common-mode tail current to g. vreg then settles within 1 % about 6 us
-* after en (9 us at ss_hot), and a trim step settles with 1.2 us (0.7-1.8 us).
-* en high runs; en low parks the gate at VDD (pass off) and stops the tail.
+* Regulator
 .subckt ldo vref vreg ibias en vdd vss
 * enable: enb = not en (on VDD)
 Nien_p enb en vdd vdd pmos_rvt nfin=2 l=20n     $ small inverter, logic only

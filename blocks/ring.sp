@@ -1,15 +1,5 @@
-* ring: four-stage pseudo-differential ring oscillator and its current sources
-* ringbias: the ring's current sources, a fixed head and a vctrl-controlled head into vtop
-* ports: vctrl vreg enr vtop vss (enr: the ring's buffered enable, high = running)
-* The fixed head's gate is filtered (Rf, Cf: 8 us) so that the reference's noise, which the
-* mirror multiplies 90 times, does not reach vtop above about 20 kHz (R17). While enr is low
-* and for about 40 ns after it rises the filter is bypassed.
-* The bias and both heads run whenever vreg is up. enr only steers the heads' current: into
-* vtop through Nstf and Nstc, or into the dummy loads Ndmf and Ndmc, which hold the heads'
-* drains near vtop's running level. So the regulator's load does not step when the ring
-* starts, and the heads' gates are settled at en_ring (doc/failures/startup-regulator-step.md).
-* At a `uic` start with every node at 0 V, zh is driven about 9 times harder for about 30 ns
-* after vreg is up, so the ring is on frequency within about 1.5 ns.
+* Ring oscillator and its current sources
+* ringbias: the ring's current sources
 .subckt ringbias vctrl vreg enr vtop vss
 * fixed current reference: Vgs of Nr1 across Rr, about 35 uA at tt
 * Its current does not follow vreg (0.1 % for 10 mV): keep y well below vreg so Npy stays
@@ -130,20 +120,7 @@ Cw_es2 es2 vss {cwire*cfac}
 Cw_enrs enrs vss {cwire*cfac}
 .ends ringbias
 
-* ring: four-stage pseudo-differential ring oscillator on vreg, current-starved from vctrl
-* ports: vctrl vreg en p0 p1 p2 p3 n0 n1 n2 n3 vss
-* Stage k drives p_k/n_k from p_(k-1)/n_(k-1) through a main inverter pair; a cross pair at
-* 1/4 holds them complementary. The loop closes with a swap (p3 -> n-side of stage 0) for the
-* odd inversion; 45 deg a stage: ck0 = p0, ck90 = p2, ck180 = n0, ck270 = n2.
-* The stages share a top rail vtop fed by PMOS current sources from vreg (R10, R11): a fixed
-* head mirrored from a Vgs reference (90 x 35 uA at tt) and a control
-* head from a degenerated vctrl transconductor (linear over 0.20-0.50 V). The fixed head's
-* gate is filtered to 8 us (its reference's noise, R17), bypassed for the start. The foot is the
-* enable switch. The MOS loads sit on vtop/vbot so that vreg does not move them.
-* en low: the heads' current goes to their dummy loads, the nodes clamped to p0=p2=n1=n3=0,
-* p1=p3=n0=n2=vreg (one differential edge pending at stage 0).
-* Start: every bias node is pulled both ways or damped, so the ring is on frequency within
-* about 0.3 % from its second cycle after a start from the benches' operating point (tt).
+* ring: the oscillator's stages
 .subckt ring vctrl vreg en p0 p1 p2 p3 n0 n1 n2 n3 vss
 * enable buffer on vreg (R1), tapered: en -> e1 (2 fins) -> e2 (8) and enr (32); e2 -> enb (32)
 Nei1n e1 en vss vss nmos_rvt nfin=2 l=20n          $ rvt input: the PMOS stays off at en = VDD > vreg

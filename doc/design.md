@@ -147,3 +147,107 @@ waveform at its mean wherever the ring's levels sit. The ring swings about 0.08-
 DC-coupled inverter on vreg would trip near vreg/2 (46 % duty at tt). Rb closes a DC loop that
 holds mean(g) = mean(xb), so the slicing level is set by I1 alone and follows vreg with it, and
 the ring's levels and its share of vreg ripple do not reach it.
+
+## Ring oscillator (blocks/ring.sp, subcircuit ring)
+
+The ring has four pseudo-differential stages on vreg. Stage k drives p_k and n_k from p_(k-1)
+and n_(k-1) through a main inverter pair, and a cross pair of a quarter of its size holds the
+two sides complementary. The loop closes with a swap (p3 to the n-side of stage 0) for the odd
+inversion, so each stage is 45 degrees and the outputs are ck0 = p0, ck90 = p2, ck180 = n0 and
+ck270 = n2. The main pairs are P 580 and N 400 fins, so that the 20-80 % rise and fall on p0
+are equal (23.8 and 23.4 ps at tt, model bench).
+
+The stages share a top rail vtop fed by PMOS current sources from vreg: a fixed head mirrored
+from a Vgs reference (90 times 35 uA at tt) and a control head from a degenerated vctrl
+transconductor, linear over 0.20-0.50 V. The foot is the enable switch. The MOS loads sit on
+vtop and vbot, so that vreg does not move them. While en is low the heads' current goes to
+their dummy loads and the nodes are clamped to p0 = p2 = n1 = n3 = 0 and p1 = p3 = n0 = n2 =
+vreg, with one differential edge pending at stage 0. Every bias node is pulled both ways or
+damped, so the ring is on frequency within about 0.3 % from its second cycle after a start
+from the benches' operating point (tt).
+
+## Ring current sources (blocks/ring.sp, subcircuit ringbias)
+
+The fixed head's current comes from a Vgs reference (Nr1 across Rr, about 35 uA at tt) whose
+current does not follow vreg (0.1 % for 10 mV). A replica and a push-pull head-bias node zh
+set the heads' gates, and the control head follows vctrl through the transconductor Nvi.
+
+The fixed head's gate is filtered (Rf 400 kohm, Cf 20 pF to vreg, 8 us), because the mirror
+multiplies the reference's noise 90 times. Above about 20 kHz the reference's noise no longer
+reaches vtop, and since Cf goes to vreg, vreg ripple does not move the head's Vsg. The filter
+is bypassed while the ring is disabled and for about 40 ns after its enable rises.
+
+The bias and both heads run whenever vreg is up. The ring's enable only steers the heads'
+current, into vtop through the switches Nstf and Nstc, or into the dummy loads Ndmf and Ndmc,
+which hold the heads' drains near vtop's running level. So the regulator's load does not step
+when the ring starts, and the heads' gates are settled at en_ring (the start-up bench reads
+vreg within 0.3-0.5 % of its final value at en_ring). While the ring is disabled the dummy
+loads burn the heads' current, about 2.4-3.6 mA over the corners. The switches drop 2-3 mV in
+running, which costs about 0.35 % of range_high at ss_hot, 0 C. Larger switches load vtop and
+slow the ring's start. At a `uic` start with every node at 0 V, zh is driven about nine times
+harder for about 30 ns after vreg is up, so the ring is on frequency within about 1.5 ns.
+
+## Band bank (blocks/bandbank.sp)
+
+The bank is a 5-bit binary-weighted switched-capacitor bank, the same on all eight ring nodes.
+Bit k adds 2^k unit capacitors to every node through an NMOS switch to vss, so a higher code
+gives more capacitance and a lower frequency (32 bands, b4 the MSB). The bits come from 0 to
+VDD logic and are buffered on vreg, so the switch gates swing 0 to vreg and VDD does not reach
+the ring through the switches' resistance. While a bit is off, a weak PMOS holds the
+capacitor's lower plate at vreg, so the plate never swings below vss and the off switch stays
+off from the first cycle.
+
+The top band step (code 0 to 1) is the largest relative step, and it is largest at ss_hot,
+where the bank has cfac 1.2 and the ring's MOS capacitance is smallest: 6.4 % there, against a
+band span of 8.6 %. At ff_cold one unit is only 3.4 %, and 31 units give 2.2:1, which sets the
+lowest band there. The switches are slvt, with their fins scaled with the bit so that R_on C is
+the same for every bit (about 0.15 of a cycle at 4.5 GHz).
+
+## Bias (blocks/bias.sp)
+
+The core is a beta multiplier (Nn1 diode, Nn2 eight times with Rb) whose two PMOS mirror legs
+are held at the same drain voltage by amplifier 1, so the core current does not see VDD (at
+L = 20 nm a plain mirror moves about 0.5 % for 10 mV through DIBL). gm of the 8x device is about
+1/Rb, so the core current rises with temperature (about 40 % from 0 to 100 C) and goes as
+rfac^-1.6 in moderate inversion.
+
+ibias_ota is 10 uA from a PMOS mirror of the core into the regulator's NMOS diode. ibias_cp is
+10 uA at tt, set by 0.587 V(iref) (about 0.35 V, flat over temperature) across Rcp and held by
+amplifier 3, so the pump's current goes as 1/rfac with the filter's R1, and Icp R1 holds within
+a few per cent over the corners.
+
+At 0.665 V the ladder's top sits about 75 mV below VDD, so no current source from VDD is
+saturated there. Instead amplifier 2 regulates the iref node itself. It holds the tap of a
+divider from iref to nr (Rd1, Rd2) at V(a), the core's diode voltage, and Nor supplies whatever
+current the ladder draws:
+
+    V(iref) = V(a) + (V(a) - V(nr)) Rd1/Rd2 = 1.6 V(a) - 0.6 V(nr), about 0.596 V
+
+V(a), a Vgs, falls with temperature while V(nr) rises (PTAT), so vref holds within 1 % over
+0-100 C at each corner. The balance depends on the core's current density, so it breaks with
+fast devices and R x1.2, where the diode goes into weak inversion (vref_drift 1.76 % there,
+doc/crossings.md). MOS capacitors from VDD to the PMOS gates make the gates follow VDD above
+the loops' bandwidth. en low parks the gates at VDD and a at vss, so every output is off.
+
+## Regulator (blocks/ldo.sp)
+
+One PMOS pass device from VDD to vreg is driven by a one-stage OTA whose output node (the pass
+gate) is referenced to VDD. Its load is a diode-connected replica of the pass device, at the
+same current density with 1/200 of the fins, so the gate follows VDD and VDD ripple hardly
+reaches the pass device's Vgs. What still gets through is the pass device's output conductance
+(gds/gm about 0.1 at tt and 0.3 at ss_hot). A feed-forward transconductor, its source on VDD
+and its gate on the quiet tail node, injects gm vdd into the replica diode and lifts the gate
+by a fixed fraction of the ripple, which cancels the pass device's gds term to first order.
+Because the ratio is fixed, the null is not exact at every corner.
+
+The mirror load is slvt near the pass device's density, so its diode sits one pass Vsg below
+VDD like the gate. Both mirror devices and both input devices then see the same Vds at every
+corner, which keeps the offset of vreg from vref within a few mV. Creg (1 nF) holds vreg at
+50 MHz and is the loop's dominant pole. The 10 uA bias from the bias block is mirrored 64
+times to the tail.
+
+The bias block's divider and the trim mux's weak NMOS put 50-90 nV/sqrt(Hz) on vref up to about
+1 MHz, near where the PLL passes the ring's supply noise. So vref is filtered ahead of the OTA
+(130 kHz at tt, 90-220 kHz over the corners), and so is the tail's gate (1.1 MHz). vreg then
+settles within 1 % about 6 us after en (9 us at ss_hot), and a trim step settles in about
+1.2 us. en low parks the gate at VDD and stops the tail.

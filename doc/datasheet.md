@@ -17,7 +17,9 @@ and goes through the kit's stock OpenROAD flow.
 
 - **Ring**: four pseudo-differential stages on a regulated supply (vreg, about 0.55 V). Each
   stage's current comes from PMOS current-source heads, one fixed and one set by a degenerated
-  vctrl transconductor, so the gain holds within about 1.1:1 over the vctrl window. A 5-bit
+  vctrl transconductor, so the gain holds within about 1.1:1 over the vctrl window. The heads
+  run whenever vreg is up, and en_ring steers their current from dummy loads into the ring, so
+  vreg does not step when the ring starts. A 5-bit
   band bank of capacitors on the eight ring nodes sets the band; band 0 is the fastest.
 - **Regulator**: a PMOS pass device with an OTA, and a feed-forward transconductor taken from
   a replica of the pass device that cancels the pass device's ripple. Its reference vref comes

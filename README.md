@@ -42,57 +42,58 @@ Every row of the specification's locked table and the project's own rows. "Schem
 come from transistor netlists simulated in ngspice (pre-layout); "model" figures from the
 phase-domain model (model/) fitted at the corner by the model bench. Status "pending" means the
 row stands in signoff/pending with its reason. The figures come from the clean-clone CI of
-commit f8ff97f (`.ci/run`, 8 cores, empty HOME, 3651 s in its spec check), unless the run
-column names another run. That CI ended SIGNOFF FAIL on two benches whose 20-minute time-outs
-were too short on the loaded machine: the quadrature bench at tt and ff_cold, and the supply
-bench, whose runs were stopped once they could not finish in time. Commit 5e43d4d gives them
-60 and 90 minutes. The supply bench, run by `signoff sim` beside that CI (time-out 60 minutes), stops at its own drift
-check at every corner, so supply_jitter stands in signoff/pending as not measured. Only
-SIGNOFF PASS is signed off.
+commit 3d0ffe8 (`.ci/run`, 8 cores, empty HOME, 2453 s in its spec check), unless the run
+column names another run. That CI ended SIGNOFF OPEN: 31 of 32 items passed, and band_step,
+the one miss, stands in signoff/pending. Only SIGNOFF PASS is signed off.
 
 | row | limit | figure (worst, others) | corner | source | status | run |
 |---|---|---|---|---|---|---|
-| range_low | <= 3.0 GHz | 1.99 GHz (ff_cold, 100 C); 1.01 at best | ff_cold | schematic | met | tuning bench |
-| range_high | >= 4.5 GHz | 4.522 GHz (ss_hot, 0 C; a thin margin); 5.71 at best | ss_hot | schematic | met | tuning bench |
-| band_overlap | >= 10 % | 21.7 % (ss_hot, 100 C); 58.6 at best | ss_hot | schematic | met | tuning bench |
-| band_step (project row) | <= 0.15 V | 0.237 V (ss_hot, 100 C); 0.126 at best (ff_cold, 0 C) | ss_hot | schematic | pending | tuning bench |
-| kvco_ratio (project row) | <= 1.5 | 1.077 (ff_cold, 100 C); 1.024 at best | ff_cold | schematic | met | tuning bench; the third periods read within 0.57-1.37 % of settled runs (kvco_reading_error_pct) |
+| range_low | <= 3.0 GHz | 2.006 GHz (ff_cold, 100 C); 1.014 at best | ff_cold | schematic | met | tuning bench |
+| range_high | >= 4.5 GHz | 4.507 GHz (ss_hot, 0 C; a thin margin, 0.15 %); 5.67 at best | ss_hot | schematic | met | tuning bench |
+| band_overlap | >= 10 % | 23.0 % (ss_hot, 100 C); 58.6 at best | ss_hot | schematic | met | tuning bench |
+| band_step (project row) | <= 0.15 V | 0.233 V (ss_hot, 100 C); 0.126 at best (ff_cold, 0 C) | ss_hot | schematic | pending | tuning bench |
+| kvco_ratio (project row) | <= 1.5 | 1.080 (ff_cold, 100 C); 1.027 at best | ff_cold | schematic | met | tuning bench; the third periods read within 1.3-1.8 % of settled runs (kvco_reading_error_pct) |
 | bank_step (project row) | >= 0.5 | 0.881 (ff_cold); 0.945 tt, 0.972 ss_hot | ff_cold | schematic | met | bank bench |
 | vref_drift (project row) | <= 1 % | 0.121 % (tt); 0.062 ss_hot, 0.066 ff_cold | tt | schematic | met | bias bench |
-| ref_spur | <= -35 dBc | -81.2 dBc (ff_cold); -92.5 ss_hot, -87.6 tt | ff_cold | schematic | met | spur bench, worst of vctrl 0.25, 0.35, 0.45 V, on its own vreg and band |
+| ref_spur | <= -35 dBc | -81.2 dBc (ff_cold); -92.2 ss_hot, -87.3 tt | ff_cold | schematic | met | spur bench, worst of vctrl 0.25, 0.35, 0.45 V, on its own vreg and band |
 | static_phase_error_mismatch | <= 15 ps at 3 sigma | 5.06 ps (ff_cold); 4.43 ss_hot, 2.21 tt | ff_cold | schematic, 30 seeds | met | spur bench |
-| supply_jitter | <= 4 ps pp | not measured: the bench's drift check stops at every corner (the tone's three cycles 50.9 / 23.3 / 124 % apart at tt / ss_hot / ff_cold); 1.402 ps at ss_hot before the head filter (10fa652) | tt | schematic, open loop times 1/(1+G) of the loop the bench measures | pending | supply bench, signoff sim on the tree after f8ff97f |
-| quadrature | <= 3 deg | 1.75 deg (tt, ck90 to ck180 at 4.5 GHz); 1.72 ss_hot, 1.73 ff_cold; duty 49.1-51.2 % | tt | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench: ss_hot in the CI of f8ff97f, tt by signoff sim on 40bd504, ff_cold by signoff sim on the quadrature branch (54635ce), since in that CI tt and ff_cold overran the bench's 20-minute time-out (now 60) |
+| supply_jitter | <= 4 ps pp | 1.32 ps (tt); 1.05 ss_hot, 1.22 ff_cold | tt | schematic, open loop times 1/(1+G) of the loop the bench measures, from the difference of two runs with and without the ripple | met | supply bench |
+| quadrature | <= 3 deg | 1.78 deg (ss_hot); 1.77 tt, 1.76 ff_cold; duty 49.6-51.5 % | ss_hot | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench |
 | pump_mismatch (project row) | <= 10 % | 6.79 % (ss_hot, 0.45 V); 5.80 ff_cold (0.25 V), 4.35 tt | ss_hot | schematic | met | pump bench, at vctrl 0.25 and 0.45 V |
-| static_phase_error | <= 15 ps | 3.05 ps (tt); 2.74 ss_hot, 0.89 ff_cold | tt | schematic | met | loop bench, signoff sim on bec833e (tt, ss_hot) and fbd5fa3 (ff_cold) |
-| phase_margin | >= 55 deg | 57.5 deg (ff_cold); 57.7 tt, 58.2 ss_hot | ff_cold | model | met | model bench |
-| loop_bandwidth | 6-15 MHz | 7.22-11.03 MHz ss_hot; 9.06-12.29 tt, 9.74-12.43 ff_cold | ss_hot | model | met (stretch 8-12 missed) | model bench |
-| random_jitter | <= 4 ps rms | 1.48 ps (ss_hot); 1.33 tt, 1.14 ff_cold; an estimate | ss_hot | model | met (stretch 3 ps met) | model bench; the heads' share as FM and the stages' through the impulse sensitivity |
-| isf_charge_agreement | <= 10 % | 0.98 % (ss_hot); 0.97 tt, 0.25 ff_cold | ss_hot | schematic | met | model bench |
-| vco_fom_claim | >= -153 dB | -150.8 dB used (ff_cold, its estimate); -153 used at tt and ss_hot (estimates -154.1 and -154.3) | ff_cold | model | met | model bench |
-| gamma_dc_ratio (stretch, recorded) | none | 0.57 (tt); 0.44 ss_hot, 0.51 ff_cold | tt | schematic | recorded (pending, ring_edge_symmetry) | model bench |
-| power | <= 20 mW | 3.27 mW | tt | schematic | met | loop bench, N = 18 in-lock run, signoff sim on bec833e |
-| lock_typical, lock_corners | >= 1 | 1 at tt (81 ns), ss_hot (301 ns) and ff_cold (169 ns) | all | schematic | met | loop bench, signoff sim on bec833e and fbd5fa3; ten in-lock cycles at N = 18 at each corner |
-| model_agreement | <= 20 % | 14.67 % (ff_cold); 14.55 tt, 12.63 ss_hot | ff_cold | model against schematic | met | loop bench, 30 ps step, signoff sim on bec833e and fbd5fa3 |
-| startup_ok (project row) | >= 1 | 1 at every corner: vreg 0.34 / 0.54 / 0.32 % (tt / ss_hot / ff_cold) from its final value at en_ring, period error 0.34 / 0.36 / 0.37 % at cycle 5; no stage latched | all | schematic | met | start-up bench, signoff sim on ba5c441 |
+| static_phase_error | <= 15 ps | 4.23 ps (ss_hot); 2.13 tt, 0.85 ff_cold | ss_hot | schematic | met | loop bench |
+| phase_margin | >= 55 deg | 58.0 deg (ff_cold); 58.5 tt, 58.9 ss_hot | ff_cold | model | met | model bench |
+| loop_bandwidth | 6-15 MHz | 8.07-10.27 MHz ss_hot; 8.81-11.75 tt, 9.66-12.12 ff_cold | ss_hot | model | met (stretch 8-12 missed at ff_cold by 0.12 MHz) | model bench |
+| random_jitter | <= 4 ps rms | 1.49 ps (ss_hot); 1.31 tt, 1.08 ff_cold; an estimate | ss_hot | model | met (stretch 3 ps met) | model bench; the heads' share as FM and the stages' through the impulse sensitivity |
+| isf_charge_agreement | <= 10 % | 1.92 % (ss_hot); 1.49 tt, 1.25 ff_cold | ss_hot | schematic | met | model bench |
+| vco_fom_claim | >= -153 dB | -151.0 dB used (ff_cold, its estimate); -153 used at tt and ss_hot (estimates -154.4 and -154.4) | ff_cold | model | met | model bench |
+| gamma_dc_ratio (stretch, recorded) | none | 0.52 (ff_cold); 0.48 tt, 0.44 ss_hot | ff_cold | schematic | recorded (pending, ring_edge_symmetry) | model bench |
+| power | <= 20 mW | 3.27 mW | tt | schematic | met | loop bench, N = 18 in-lock run |
+| lock_typical, lock_corners | >= 1 | 1 at tt (81 ns), ss_hot (317 ns) and ff_cold (165 ns) | all | schematic | met | loop bench; ten in-lock cycles at N = 18 at each corner |
+| model_agreement | <= 20 % | 14.7 % (ff_cold); 11.8 tt, 14.2 ss_hot | ff_cold | model against schematic | met | loop bench, 30 ps step |
+| startup_ok (project row) | >= 1 | 1 at every corner | all | schematic | met | start-up bench; vreg 0.34 / 0.54 / 0.32 % from its final value at en_ring and period error 0.34 / 0.36 / 0.37 % at cycle 5 (tt / ss_hot / ff_cold, signoff sim on ba5c441) |
 | logic_bench, logic_cal_fail | 0, >= 1 | 0, 1 | no corner | cocotb on Icarus around model/plant.py | met | logic bench |
 | logic_reset | 0 | 0 | no corner | Icarus | met | reset test |
 | flow_setup_slow / fast | >= 0 ns | 1.568 / 1.724 ns | no corner | routed logic | met | flow bench |
 | flow_hold_slow / fast | >= 0 ns | 0.057 / 0.027 ns | no corner | routed logic | met | flow bench |
 | flow_derate, flow_route | >= 5 %, 0 | 5 %, 0 | no corner | routed logic | met | flow bench |
-| regulator_psrr_50mhz (stretch) | >= 47 dB | 36.82 dB ff_cold; 38.58 tt, 38.76 ss_hot | ff_cold | schematic | missed, gates nothing | regulator bench |
-| regulator_line | >= 34 dB | 36.85 dB ff_cold; 38.57 tt, 46.54 ss_hot | ff_cold | schematic | met | regulator bench |
+| regulator_psrr_50mhz (stretch) | >= 47 dB | 38.58 dB tt, 38.71 ss_hot; ff_cold not measured (its operating point did not converge) | tt | schematic | missed, gates nothing | regulator bench |
+| regulator_line (stretch) | >= 34 dB | 38.82 dB tt, 46.49 ss_hot; ff_cold not measured (its operating point did not converge) | tt | schematic | met at tt and ss_hot, gates nothing | regulator bench |
 
 Faults: the clean-clone CI of f8ff97f reports all six caught, in 423 s: measure_swapped_edge and
 measure_gamma (unit tests), bandsearch_sign (logic bench), sdc_units (flow), pump_mirror_half
 (the model bench's loop-gain runs at tt, which print loop_bandwidth missed) and bank_bit_swap
 (the bank bench's bank_step).
 
-The start-up bench at the crossings (`make startup-crossings` on 6ede758, schematic): fast
-devices at 100 C and 0.665 V give startup_ok 1 (vreg 0.48 % from its final value at en_ring,
-period error 0.40 % at cycle 5). Slow devices at 0 C give 0: vreg is 1.18 % from its final
-value at en_ring because vref itself still settles (about 5 mV to go when the 12.3 us wait
-ends), while its period error is 0.40 %. No stage latched at either (pending, crossings).
+The crossings (`make crossings`, doc/crossings.md, schematic, runs on the trees named there)
+close the corners with four more cases: slow devices at 0 C, fast devices at 100 C and
+0.665 V, fast devices with R and C x1.2, and slow devices with R and C x0.8. They miss five
+rows: vref_drift is 1.76 % with fast devices and R x1.2, where vref itself sits at 0.502 V and
+range_high falls to 4.107 / 4.372 GHz (0 / 100 C); pump_mismatch is 13.7 % with slow devices
+and R x0.8, where the up source runs out of headroom at 0.45 V; startup_ok is 0 at slow
+devices and 0 C, since vref still settles through the trim mux when the sequencer's wait ends;
+and band_step misses there as at the corners. The quadrature bench stopped at its own repeat
+check at slow devices and 0 C, and the loop bench was not run at any crossing. These stand in
+signoff/pending under crossings.
 
 The ring's impulse sensitivity, phase noise and FoM are estimates from simulated sensitivities
 and .noise device noise: ngspice's devices are silent in transient, so no transient run here
@@ -153,7 +154,7 @@ Core-minutes per corner (ngspice CPU seconds summed, one thread a run), each ben
 | tuning | 4.9 / 4.4 (tt), 5.2 / 5.1 (ss_hot), 6.6 / 6.3 (ff_cold) at 0 / 100 C, 32.5 for the six (signoff sim on the ring with steered heads, 6495f59, a load of 7-8 on 8 cores) | 84-114 runs a temperature, each three periods and a bit from its start at about four Newton iterations of 414 transistors a time point: every band at 0.20 and 0.50 V (about two thirds), 0.25-0.45 V in the bands that hold 3.0-4.5 GHz (the band holding 4 GHz read from its settled runs), three settled runs, one trim run; a largest step of 6 / 4 / 3 ps (ss / tt / ff) set by vdd's 1 ps node (doc/failures/tuning-cost.md) |
 | loop | 18.5 (tt), 19.8 (ss_hot), 24.9 (ff_cold, about twelve ngspice on the machine; 20.3 before the ring merge with about seven), user + sys of /usr/bin/time | oscillator runs 2.6-4.3, settling run 5.8 / 8.6 paced on the 5 ps grid / 10.8 (ff_cold, the 3 ps grid), the ten in-lock cycles at N = 18 6.5-8.3 |
 | model | 7.9 (tt; 7.2 without a failed first try it now skips), 8.4 (ss_hot), 9.7 (ff_cold) (signoff sim on 6495f59, a load of 7-8 on 8 cores) | the three kicked transients 69-112 s each (160 steps a cycle at ff_cold), the pump run 73-97 s (three cycles, 6355 time points), df/dI 23-29 s, the node-noise deck 19-30 s, the band scan 16-29 s, the four gain runs 10-22 s each (doc/failures/model-cost.md) |
-| quadrature | 9.3 (tt), 8.7 (ss_hot), 8.6 (ff_cold), user + sys of /usr/bin/time (signoff sim on 957c8c0, loaded machine) | the regulator's curve, two search runs a frequency at 2 ps (1 ps where ngspice stalls, every run at ff_cold), one settled run a frequency at 1 ps with 30 seeds set by alter, each seed half the buffers' Rb Cc and four cycles (doc/failures/quadrature-cost.md) |
+| quadrature | <= 3 deg | 1.78 deg (ss_hot); 1.77 tt, 1.76 ff_cold; duty 49.6-51.5 % | ss_hot | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench |
 | supply | 23.1 (tt, 1f8cd79), 23.1 (ss_hot), about 25 (ff_cold, both on dd73140) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies and the pump run (about 160 s), then two 64 ns runs of the whole IP, with and without the ripple (4 ns of settling and three 50 MHz cycles), 590-740 s each (doc/failures/supply-cost.md) |
 | regulator | 4.8 (tt, on 6ede758) | eleven ripple runs and a line run at a 7.5 ps largest step |
 | spur | 8.2 (tt), 8.2 (ss_hot), 8.7 (ff_cold), user + sys (signoff sim on 957c8c0 and 83e4b25) | the regulator's operating point, a band scan, charge balance, spur and the 30-seed loop at three vctrl points (seed runs 288 s, loaded decks 184 s at tt; doc/failures/spur-cost.md) |

@@ -150,7 +150,7 @@ Review of the first loop
      - CI's cost left no room for the remaining benches: 44.9 min and 266 core-minutes with three of ten benches; the settling run alone 24 min at its 2 ps step.
      - high
      - Every bench's cost in the README; the whole CI within 45 min on 8 cores; the settling run's cost cut at its cause.
-     - The settling run's time step is paced by breakpoints about the edges a behavioural run predicts: 8.0 core-minutes at tt against 18.4; the loop bench 24.6 core-minutes at tt (36.4 before), 31.95 at ff_cold where it falls back to the 2 ps cap. The aim of about 15 a corner and the whole CI in 45 minutes are not met (pending, loop_cost).
+     - The settling run's time step is paced by breakpoints about the edges a behavioural run predicts, on a 3 ps grid at ff_cold, where a 5 ps grid let steps over 2 ps through the detector's switching; one in-lock run of ten cycles at N = 18; short tuning runs; the pump fault on the model's loop-gain runs and the bank fault on a bank bench. The clean-clone CI of 3d0ffe8 took 48 minutes and 329 core-minutes (SIGNOFF OPEN), against 88 minutes and 341 core-minutes for dfe1830. The aims of 45 minutes and about 200 core-minutes are not met (pending, loop_cost).
 
 Review of the corners
 ---------------------

@@ -147,7 +147,8 @@ built yet, which CI prints.
 ## Cost
 
 Core-minutes per corner (ngspice CPU seconds summed, one thread a run), each bench run with
-`signoff sim` on the branches of this round, one ngspice at a time on a loaded 8-core machine:
+`signoff sim` on the branches of this round, one ngspice at a time on a loaded 8-core machine.
+CPU figures on that machine vary by up to 20 % between runs of the same decks:
 
 | bench | core-minutes per corner | what the time goes to |
 |---|---|---|
@@ -175,10 +176,14 @@ core-minutes aimed at, so a 2-core machine would need about two and a half hours
 loop_cost). The supply bench's honest loop and settled window cost about 10 core-minutes a
 corner more than its old run.
 
-The whole CI: the clean-clone CI of commit f8ff97f took about 68 minutes on 8 cores (41 s of
-unit tests, 3651 s in its spec check, 423 s in its planted faults), with three supply runs of
-`signoff sim` beside it on the same machine; its supply and quadrature benches overran their
-20-minute time-outs there. The clean-clone CI of commit 23a4a98 took about 62 minutes.
+The whole CI: the clean-clone CI of commit 3d0ffe8 (`.ci/run` under /usr/bin/time, empty HOME,
+8 cores, nothing else running on the machine) took 2882 s, about 48 minutes: 31 s of unit
+tests, 2453 s in its spec check and 397 s in its planted faults. It used 19750 s of CPU, about
+329 core-minutes with pip, pytest and the flow, so it is over both aims of 45 minutes and about
+200 core-minutes (pending, loop_cost), and a 2-core machine would need close to three hours.
+In that run the benches counted supply 26.6-29.0, loop 23.1-29.0, quadrature 9.5-11.2, spur
+8.6-9.8 and model 8.2-10.4 core-minutes a corner, 10-25 % above their signoff sim runs above,
+because the machine was fully loaded.
 
 ## Layout of the repository
 

@@ -173,7 +173,7 @@ the clean-clone CI of this round is in the README.
      - The ring's fixed head was a 90x unfiltered copy of a 20-30 uA reference: 0.42 nA/sqrt(Hz) from 1 to 100 MHz on 2.02 mA at ss_hot, about 6.8 ps rms from that source alone.
      - high
      - The fixed head's gate filtered (400 kohm, 20 pF to vreg, 8 us), bypassed with a start drive for about 70 ns after enable; the start-up share Nps only during the start; Nhc 916 fins and the fixed head 2944 for the same Kvco.
-     - Head-noise run of the model bench: 0.071-0.076 nA/sqrt(Hz) at 1 MHz and 0.022 at 10 MHz (5.4-6.1 and 17-20 times lower). random_jitter 1.33 / 1.47 / 1.14 ps at tt / ss_hot / ff_cold (model, an estimate), met; the 3 ps stretch is met too. Tuning bench: range and 10 % overlap hold at 0 and 100 C, range_high 4.522 GHz at ss_hot, 0 C (thin).
+     - Head-noise run of the model bench: 0.071-0.076 nA/sqrt(Hz) at 1 MHz and 0.022 at 10 MHz (5.4-6.1 and 17-20 times lower). random_jitter 1.33 / 1.47 / 1.14 ps at tt / ss_hot / ff_cold (model, an estimate), met; the 3 ps stretch is met too. Tuning bench: range and 10 % overlap hold at 0 and 100 C, range_high 4.522 GHz at ss_hot, 0 C (thin), and 4.507 GHz in the clean-clone CI of 3d0ffe8 with the balanced pairs and the steered heads.
    * - R18
      - The bias noise was read through the eight nodes' impulse sensitivity, about 6-7 dB low.
      - high

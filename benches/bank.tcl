@@ -1,16 +1,5 @@
 #!/usr/bin/env tclsh
-# bank: the band bank's capacitance per code, as a ring node sees it
-#
-# Prints c0_ff, c_unit_ff, step_ratio_min, step_ratio_max and cpu_core_min, and writes bank.csv
-# (code, c_ff) in the run folder (measure/bank.py).
-#
-# First the operating point of the chain the product runs (bias, ladder and ldo make vreg; the
-# ring enabled on it with vctrl 0.35 V on the loop filter, the bank on its eight nodes) gives
-# vreg and the level of each ring node, the centre of its swing. Then the bank alone sits on
-# that vreg with each of its eight nodes driven at its level and a 1 V AC drive in the ring's
-# own phase (45 deg a node: p0, p1, p2, p3, n0, n1, n2, n3), so the bank's shared gate and
-# supply nets carry the ring's net current (none), at 4 GHz, once for each of the 32 codes; the
-# bits come from 0..VDD sources, as the controller's outputs drive them.
+# Band bank bench
 source [file join [file dirname [info script]] lib common.tcl]
 
 set dir  [fcpll::workdir bank]

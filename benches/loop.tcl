@@ -1,36 +1,5 @@
 #!/usr/bin/env tclsh
-# The loop bench (signoff bench `loop`): lock of the transistor loop at one corner.
-#
-# A whole transistor settle costs more than 30 minutes a corner (see the README for the
-# measured cost), so, as the specification allows, two runs serve and each figure names its run:
-#   osc_*     the corner's oscillator on transistors (the whole IP, vctrl forced): the band that
-#             holds 4 GHz (N = 16) and 4.5 GHz (N = 18) at vpre, and f(vctrl) of each, fitted
-#   settle_*  the settling run: detector, pump, filter, bias and ladder on transistors, ring and
-#             dividers behavioural (a phase integrator with the fitted f(vctrl)), from the preset
-#             band, vctrl preset to vpre through the pump's transistor switch, 1 ns phase error;
-#             its time step paced by breakpoints about the edges that a behavioural run of the
-#             same loop predicts (settle_pace_*, settle_paced; below)
-#   n18_*     ten reference cycles at N = 18 of the whole transistor IP started in lock (vctrl
-#             at the fitted lock value, the reference placed 50 ps ahead of the first fb edge),
-#             which show the right count and a correction of the right sign
-# Figures: locked (1 when the settling run locks and the transistor run shows the right count
-# and sign), static_phase_error_ps (settling run), power_mw (N = 18 transistor run),
-# step_error_pct (settling run against the model, below), and each run's own figures, wall
-# time and ngspice CPU time (cpu_min_total: the CPU minutes of every ngspice run of the bench,
-# from each log's analysis time).
-#
-# The settling run loads vctrl with the ring's control capacitance, measured by an AC run of
-# ring and band bank at the corner, band and lock point (settle_cvctrl_ff). Once locked, the
-# reference steps 30 ps earlier (step_at); the transistor loop's fb - ref after it is held
-# against the linear model's response (model/step.py) with this corner's parameters: Icp from
-# an operating point of the pump at the lock point, Kvco the measured curve's slope there, R1,
-# C1, C2 of blocks/lpf.sp times rfac and cfac, C2 plus the ring's capacitance and the wire,
-# and the loop delay read from vctrl's jump. step_error_pct is the largest gap between the two
-# responses over the cycles after the step, in per cent of the step.
-#
-# The cost of a whole transistor settle is measured here too: the time per reference cycle of
-# the N = 18 run on transistors, times the cycles the settling run needed to lock and hold
-# (whole_settle_projected_min, a projection from a measured rate, named as such).
+# Loop bench
 
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib loopdeck.tcl]

@@ -1,14 +1,5 @@
 #!/usr/bin/env tclsh
-# model: the phase-domain model's parameters from block runs at the corner, then the model
-#
-#   FCPLL_CORNER=tt tclsh benches/model.tcl [-loop]
-#
-# -loop: the loop-gain runs alone (band scan, ring gain, control capacitance, pump), then the
-# phase margin and bandwidth judged against the limits file (exit 1 where one is missed).
-#
-# Every run is sequential, one ngspice at a time. Figures print as name = value; model_cpu_min
-# is ngspice's CPU time summed over every run (each run single-threaded), the *_wall_s figures
-# the wall time of its parts.
+# Model bench
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib loopdeck.tcl]
 source [file join [file dirname [info script]] lib topdeck.tcl]

@@ -1,29 +1,5 @@
 #!/usr/bin/env tclsh
-# quadrature: spacing error of ck0, ck90, ck180, ck270 under mismatch
-#
-#   FCPLL_CORNER=tt tclsh benches/quadrature.tcl
-#
-# The ring's side of the IP as blocks/fcpll.sp wires it: ring, band bank, the four output
-# buffers into the clock driver's input (16 + 16 fins on VDD), the four dummy buffers and the
-# divider tap (div2, its output loaded by divn's clock input). vctrl sits on the loop filter
-# held by a 1 Mohm source (the pump's output is a current source).
-#
-# vreg: the regulator's output at the default trim (3'b100) for the ring's measured load. A DC
-# sweep of bias, ladder and ldo gives vreg against the current drawn from it; each ring run
-# draws its mean current from a source at vreg, and the next run's vreg is read from the sweep
-# at that current. The run that measures checks it: vreg at its own mean current lies within
-# 2 mV of the vreg it ran on, or the bench fails.
-#
-# Band and vctrl are found at the corner by measurement for 4.0 and 4.5 GHz. Then one deck a
-# frequency: the ring starts without mismatch from its start pattern and settles; at each stop
-# every device of ring, bank, buffers and tap gets delvtrand = sigvt / sqrt(nfin) x a Gaussian
-# draw for the next named seed by `alter`, and the run goes on from its state (nodes, devices'
-# internal nodes, charges) through the seed's own settling (set by the buffers' Rb Cc at the
-# corner); the last three whole cycles of each segment are measured after a drift check
-# (measure/quadrature.py). After the last seed every delvtrand
-# goes back to 0 and the nominal segment is run once more: it must read the first one again.
-#
-# FCPLL_QUAD_SEEDS=n runs the first n seeds (development only; signoff never sets it).
+# Quadrature bench
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib mismatch.tcl]
 

@@ -1,18 +1,4 @@
-# spur: reference spur, dump tracking and static phase error under mismatch
-#
-#   FCPLL_CORNER=tt tclsh benches/spur.tcl
-#
-# The pump runs on its real load: the loop filter and the ring with its bank (running on
-# vreg) on vctrl, at vctrl 0.25, 0.35 and 0.45 V, one deck a point. The fb offset of zero net
-# charge per cycle is found between two cycles at -3 and +3 ps; the spur is one sideband of
-# narrow-band FM, 20 log10(Kvco V(fref) / (2 fref)), V(fref) the ripple the balanced current
-# leaves on the filter and the ring. Four lone pulses (+-20, +-100 ps) give the charge per
-# error, the charge per net pulse width and how far dump strays from vctrl.
-# Mismatch: 30 named seeds of delvtrand on every device of pfd and cp, at each point. A seed
-# run holds vctrl, takes 31 copies (seed 0 has no mismatch) and three short cycles: one to
-# settle, then fb at the nominal balance -3 and +3 ps on the 1 ps grid. Each seed's balance
-# is the secant through the two, taken against seed 0 of the same run and added to the
-# nominal balance of the loaded run, so the held run's coarser step cancels.
+# Reference spur bench
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib mismatch.tcl]
 source [file join [file dirname [info script]] lib isf.tcl]

@@ -1,13 +1,5 @@
 #!/usr/bin/env tclsh
 # Start-up bench
-#
-# The whole transistor IP from its disabled operating point through the controller's start:
-# en_reg, then after BIAS_CYCLES reference cycles en_ring with vctrl preset, the dividers held
-# for their reset cycles, and en_loop after RING_CYCLES (the waits are read from rtl/seq.sv).
-# Two runs: the regulator's microseconds with the ring disabled at a large step (run A), then
-# from 2 ns before en_ring the ring's first nanoseconds at the whole-IP benches' fine step
-# (run B). Run B stops a short window after en_ring, so en_loop (RING_CYCLES later) lies
-# beyond it.
 source [file join [file dirname [info script]] lib common.tcl]
 source [file join [file dirname [info script]] lib topdeck.tcl]
 

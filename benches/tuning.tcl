@@ -1,34 +1,5 @@
 #!/usr/bin/env tclsh
-# tuning: the ring and its band bank at the corner's temperature
-#
-# Every band at vctrl 0.20 and 0.50 V; the bands that hold some of 3.0-4.5 GHz also at 0.25,
-# 0.35 and 0.45 V; the band holding 4 GHz at 0.35 V once more one trim code up, for the
-# ring's supply gain, and at 0.25, 0.35 and 0.45 V in settled runs. Prints fmin_ghz,
-# fmax_ghz, band_overlap_pct, band_step_max_v, kvco_ratio_max, kvco_reading_error_pct,
-# kvco_ghz_per_v, kvreg_ghz_per_v and cpu_core_min, and writes tuning.csv (band, vctrl, f_ghz)
-# in the run folder.
-#
-# The deck is the chain the product runs: bias, ladder and ldo make vreg; the ring and its
-# bank; the loop filter on vctrl, driven from a source through 100 ohm; an outbuf on each of
-# the eight ring nodes, each driving the clock driver's input (an inverter of 16 + 16 fins).
-# The output buffers' latches keep that chain from a DC operating point, so each band starts
-# from the operating point of the chain with the buffers stood in for by resistors (ring
-# enabled, vctrl 0.35 V), then a transient from `uic` with those nodes set, vctrl and the
-# filter at the run's level, the ring's eight nodes in the pattern its enable clamp leaves.
-# Each run is saved from its start and ends 0.15 period past its fourth rising edge (the
-# frequency is its third period's: measure/tuning.py), placed from the runs already made
-# (edges scale with the period); a run that ends short is made once more, a run whose time
-# step stalls once more at half the step (doc/failures/tuning-cost.md).
-# The third period lies inside the ring's start drift, so the band holding 4 GHz is also run
-# settled at its three window points: four start periods, four periods of drift check, eight
-# measured (a run still drifting is made once more eight periods longer). A settled run is
-# the same deck as the band's short run at that level, only longer, so its third period is the
-# short run's to the last digit: the band's 0.25 and 0.45 V points are read from its settled
-# runs, with no short run of their own. Where the chord gains read from third periods stray
-# more than 2 % from the settled ones, every band of the window is run settled and
-# kvco_ratio_max comes from those (doc/failures/tuning-settled.md).
-# FCPLL_TEMP overrides the temperature by hand; FCPLL_TUNING_CODES="0 1 31" runs a subset of
-# the bands (development only; signoff never sets it).
+# Tuning bench
 source [file join [file dirname [info script]] lib common.tcl]
 
 set dir  [fcpll::workdir tuning]

@@ -82,3 +82,108 @@ and route_violations. It fails when a stage fails or a figure is not read.
 `$PYTHON_EXE flow/layout_png.py [GDS] [PNG]` draws doc/plots/controller_layout.png from the
 flow's GDS (by default build/flow/work/results/asap7/fcpll_ctrl/base/6_final.gds). Only the
 metals and the cells' boundary layer are drawn, upper metals on top.
+
+## Tuning (benches/tuning.tcl)
+
+The deck is the chain the product runs: the bias block, ladder and regulator make vreg; the
+ring and its bank run on it; the loop filter sits on vctrl, driven from a source through
+100 ohm; and an output buffer on each of the eight ring nodes drives the clock driver's input
+(an inverter of 16 + 16 fins). The buffers' latches keep that chain from a DC operating point,
+so each band starts from the operating point of the chain with the buffers stood in for by
+resistors, then runs a transient from `uic` with those nodes set, vctrl and the filter at the
+run's level, and the ring's nodes in the pattern its enable clamp leaves.
+
+Every band runs at vctrl 0.20 and 0.50 V, and the bands that hold some of 3.0-4.5 GHz also at
+0.25, 0.35 and 0.45 V. The band holding 4 GHz runs once more one trim code up, for the ring's
+supply gain. Each run ends 0.15 period past its fourth rising edge, and its frequency is its
+third period's. Because the third period lies inside the ring's start drift, the band holding
+4 GHz is also run settled at its three window points (four start periods, four periods of drift
+check, eight measured), and its 0.25 and 0.45 V points are read from those runs. Where the chord
+gains from third periods stray more than 2 % from the settled ones, every band of the window is
+run settled and kvco_ratio_max comes from those. The bench prints fmin_ghz, fmax_ghz,
+band_overlap_pct, band_step_max_v, kvco_ratio_max, kvco_reading_error_pct, kvco_ghz_per_v,
+kvreg_ghz_per_v and cpu_core_min, and writes tuning.csv (band, vctrl, f_ghz). For development,
+FCPLL_TEMP sets the temperature and FCPLL_TUNING_CODES="0 1 31" runs a subset of the bands.
+
+## Band bank (benches/bank.tcl)
+
+The operating point of the product's chain (vreg from the bias block, ladder and regulator, the
+ring enabled with vctrl 0.35 V on the filter, the bank on its eight nodes) gives vreg and the
+centre of each ring node's swing. Then the bank alone sits on that vreg with each node driven
+at its level and a 1 V AC drive in the ring's own phase (45 degrees a node), at 4 GHz, once for
+each of the 32 codes, with the bits from 0 to VDD sources. It prints c0_ff, c_unit_ff,
+step_ratio_min, step_ratio_max and cpu_core_min, and writes bank.csv (code, c_ff).
+
+## Loop (benches/loop.tcl)
+
+A whole transistor settle costs more than 30 minutes a corner, so two runs serve, as the
+specification allows, and each figure names its run:
+
+| run | what it does |
+|---|---|
+| osc_* | the corner's oscillator on transistors (the whole IP, vctrl forced): the band that holds 4 GHz (N = 16) and 4.5 GHz (N = 18) at vpre, and f(vctrl) of each, fitted |
+| settle_* | the detector, pump, filter, bias block and ladder on transistors, the ring and dividers behavioural (a phase integrator with the fitted f(vctrl)), from the preset band with vctrl preset to vpre through the pump's switch and 1 ns of phase error; its time step is paced by breakpoints about the edges that a behavioural run of the same loop predicts |
+| n18_* | ten reference cycles at N = 18 of the whole transistor IP started in lock, which show the right count and a correction of the right sign |
+
+locked is 1 when the settling run locks and the transistor run shows the right count and sign.
+static_phase_error_ps comes from the settling run and power_mw from the N = 18 run. The settling
+run loads vctrl with the ring's control capacitance from an AC run at the corner, band and lock
+point. Once locked, the reference steps 30 ps earlier, and fb - ref after it is held against the
+linear model's response (model/step.py) with the corner's Icp (from an operating point of the
+pump at the lock point), Kvco (the curve's slope there), the filter at rfac and cfac, and the
+loop delay read from vctrl's jump. step_error_pct is the largest gap between the two responses,
+in per cent of the step. The bench also projects the cost of a whole transistor settle from the
+N = 18 run's time a reference cycle (whole_settle_projected_min).
+
+## Reference spur (benches/spur.tcl)
+
+The pump runs on its real load, the loop filter and the ring with its bank running on vreg, at
+vctrl 0.25, 0.35 and 0.45 V, one deck a point. The fb offset of zero net charge per cycle is
+found between two cycles at -3 and +3 ps. The spur is one sideband of narrow-band FM,
+20 log10(Kvco V(fref) / (2 fref)), where V(fref) is the ripple that the balanced current leaves
+on the filter and the ring. Four lone pulses (+-20 and +-100 ps) give the charge per error, the
+charge per net pulse width and how far dump strays from vctrl. For mismatch, 30 named seeds of
+delvtrand on every detector and pump device run at each point, each as a copy in one held run
+of three short cycles, and each seed's balance is taken against seed 0 of the same run.
+
+## Supply (benches/supply.tcl)
+
+The bench finds its band and lock point on ring copies, runs the regulator's worst mismatch
+seed (from an AC run of each of the regulator bench's seeds), and measures its own loop at the
+lock point: Icp and the detector's delay from a pump run, C(vctrl) from an AC run, the filter at
+the corner's rfac and cfac, and Kvco from the ring's curve. It then runs the whole IP open loop
+twice from the same start, with and without 20 mV of 50 MHz ripple on VDD, and reads every edge
+as the rippled run's time less the quiet run's, so the start's tail cancels. The tone is fitted
+over three 50 MHz cycles of the difference after a drift check, and jitter_pp_ps is the
+outputs' TIE through 1/(1+G) plus the divider's through H.
+
+## Quadrature (benches/quadrature.tcl)
+
+The deck holds the ring's side of the IP as blocks/fcpll.sp wires it: the ring, its bank, the
+four output buffers into the clock driver's input, the four dummy buffers and the divider tap,
+with vctrl on the loop filter held by a 1 Mohm source. vreg is the regulator's output at the
+default trim for the ring's measured load, from a DC sweep of the bias block, ladder and
+regulator, and the measuring run checks it within 2 mV. Band and vctrl are found for 4.0 and
+4.5 GHz. Then one deck a frequency: the ring starts without mismatch and settles, and at each
+stop `alter` gives every device of the ring, bank, buffers and tap its delvtrand for the next
+named seed. The run goes on through the seed's own settling, set by the buffers' Rb Cc, and the
+last three whole cycles of each segment are measured after a drift check. After the last seed
+the nominal segment runs once more and must read the first one again. FCPLL_QUAD_SEEDS=n runs
+the first n seeds (development only).
+
+## Model (benches/model.tcl)
+
+The bench measures the model's parameters at the corner from block runs (band scan, ring gain,
+control capacitance, pump, the ring's impulse sensitivity, the heads' noise and df/dI, the
+regulator's and pump's noise), then runs the phase-domain model. `tclsh benches/model.tcl -loop`
+runs the loop-gain runs alone and judges phase margin and bandwidth against the limits file.
+model_cpu_min is ngspice's CPU time summed over every run.
+
+## Start-up (benches/startup.tcl)
+
+The whole transistor IP starts from its disabled operating point through the controller's
+sequence: en_reg, then en_ring with vctrl preset after BIAS_CYCLES reference cycles, the
+dividers held for their reset cycles, and en_loop after RING_CYCLES (the waits are read from
+rtl/seq.sv). Run A covers the regulator's microseconds with the ring disabled at a large step.
+Run B starts 2 ns before en_ring and covers the ring's first nanoseconds at the whole-IP
+benches' fine step. Run B stops a short window after en_ring, so en_loop lies beyond it.

@@ -199,4 +199,4 @@ because the machine was fully loaded.
 - signoff/: the configuration, the locked limits, the pending list
 - tests/: unit tests, the logic bench and reset test (tests/logic/), their cases (tests/cases/,
   with their generators) and the planted faults (tests/faults/) and the model's deliberate test bugs (tests/mutations/)
-- doc/: the design review (doc/design_review.rst), design failure notes (doc/failures/), plots
+- doc/: the datasheet (doc/datasheet.md), the design notes (doc/design.md), the testbench notes (doc/benches.md), the crossings (doc/crossings.md), the design review (doc/design_review.rst), design failure notes (doc/failures/), plots

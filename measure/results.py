@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Datasheet results table."""
 
-import csv
 import os
 import sys
 import tomllib
+
+from measure.wireloads import read_values
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 USAGE = "usage: python3 -m measure.results VALUES.csv signoff/fcpll.toml RUN"
@@ -33,18 +34,14 @@ def rows_of(config):
 
 def cells(values):
     """{row: {corner: [text, ...]}} from signoff's spec/values.csv; fails on a garbled file."""
-    with open(values, newline="") as f:
-        lines = list(csv.DictReader(f))
-    if not lines or set(lines[0]) < {"row", "where", "value", "unit"}:
-        raise ValueError(f"{values}: not a values table")
     out = {}
-    for r in lines:
-        where = r["where"].split()
+    for (row, where), (value, _unit) in read_values(values).items():
+        where = where.split()
         if not where or where[0] not in CORNERS:
-            raise ValueError(f"{values}: unknown corner in {r['where']!r}")
+            raise ValueError(f"{values}: unknown corner in {' '.join(where)!r}")
         extra = " ".join(where[1:]).replace("temp=", "")
-        text = f"{float(r['value']):.4g}" + (f" ({extra} C)" if extra else "")
-        out.setdefault(r["row"], {}).setdefault(where[0], []).append(text)
+        text = f"{value:.4g}" + (f" ({extra} C)" if extra else "")
+        out.setdefault(row, {}).setdefault(where[0], []).append(text)
     return out
 
 

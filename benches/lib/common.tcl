@@ -1,15 +1,10 @@
-# Shared procedures of the fcpll benches: the corner, the deck header, running ngspice.
-#
-# Under signoff a command bench gets $SIGNOFF_HEADER (models, temperature, the corner's
-# parameters) and $SIGNOFF_NETLIST (the listed cells). Run by hand or by make, the same
-# lines are written here from signoff/fcpll.limits.toml and blocks/, for the corner named
-# by FCPLL_CORNER (default tt), so a deck is the same text either way.
+# Bench procedures
 
 namespace eval fcpll {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-# The project's list of leaf cells, read from the signoff configuration.
+# Leaf cells from the configuration
 proc fcpll::cells {} {
     variable root
     set text [fcpll::slurp [file join $root signoff fcpll.toml]]
@@ -19,7 +14,7 @@ proc fcpll::cells {} {
     return [regexp -all -inline {[A-Za-z0-9_]+} $list]
 }
 
-# The corners of the locked limits file, as a dict name -> {process vdd temp params}.
+# Corners of the limits file
 proc fcpll::corners {} {
     variable root
     set text [fcpll::slurp [file join $root signoff fcpll.limits.toml]]
@@ -39,13 +34,14 @@ proc fcpll::corners {} {
     return $out
 }
 
+# Corner of this run
 proc fcpll::corner_name {} {
     if {[info exists ::env(SIGNOFF_CORNER)]} { return $::env(SIGNOFF_CORNER) }
     if {[info exists ::env(FCPLL_CORNER)]} { return $::env(FCPLL_CORNER) }
     return tt
 }
 
-# A value of the corner: vdd, temp, process or one of its params (rfac, cfac, cwire, sigvt).
+# One value of the corner
 proc fcpll::param {key} {
     set up [string toupper $key]
     if {[info exists ::env(SIGNOFF_$up)] && $::env(SIGNOFF_$up) ne ""} { return $::env(SIGNOFF_$up) }
@@ -54,7 +50,7 @@ proc fcpll::param {key} {
     return [dict get $c params $key]
 }
 
-# The folder a bench works in: $SIGNOFF_DIR under signoff, else build/<bench>/<corner>.
+# Run folder
 proc fcpll::workdir {bench} {
     variable root
     if {[info exists ::env(SIGNOFF_DIR)]} { set d $::env(SIGNOFF_DIR) } else {
@@ -64,9 +60,7 @@ proc fcpll::workdir {bench} {
     return $d
 }
 
-# The header lines every deck starts with: models, temperature, parameters and the cells
-# (run by hand: the cells named in `only`, or all of them). By hand, SIGNOFF_TEMP, SIGNOFF_VDD
-# and the like override the corner's values, so that a bench runs at a crossing.
+# Deck header
 proc fcpll::header {dir {only {}}} {
     variable root
     if {[info exists ::env(SIGNOFF_HEADER)]} {
@@ -82,7 +76,7 @@ proc fcpll::header {dir {only {}}} {
     return $lines
 }
 
-# ngspice's start-up file for runs outside signoff (signoff sets SPICE_USERINIT_DIR itself).
+# ngspice start-up file outside signoff
 proc fcpll::spiceinit {} {
     variable root
     if {[info exists ::env(SPICE_USERINIT_DIR)]} { return }
@@ -95,19 +89,18 @@ proc fcpll::spiceinit {} {
     set ::env(SPICE_USERINIT_DIR) $d
 }
 
-# The lines that end an operating-point deck. rshunt: the MOS capacitors that load the ring's
-# nodes and the bias block's gates have only their gate in a DC path; the model's internal
-# nodes (#di, #t) then float, and Newton met a singular matrix (the whole IP at ff_cold, the
-# tuning chain at ss_hot, 0 C: doc/failures/loop-dc-start.md). 1e-10 S on every node (50 pA at
-# 0.5 V) is five orders below the smallest bias current; 1e-12 S left the whole IP with the
-# MOS-unit bank at ff_cold without a point (rings on or off), where 1e-10 S solves it at once.
+# End of an operating-point deck
+# Put 1e-10 S on every node. The MOS capacitors on the ring's nodes and the bias block's gates
+# leave the model's internal nodes (#di, #t) floating, and Newton met a singular matrix (the
+# whole IP at ff_cold, the tuning chain at ss_hot, 0 C; failure note "loop: the whole IP had no
+# operating point"). 1e-10 S (50 pA at 0.5 V) is five orders below the smallest bias current,
+# and 1e-12 S left the whole IP with the MOS-unit bank at ff_cold without a point (rings on or
+# off), where 1e-10 S solves it at once.
 proc fcpll::op_end {} {
     return [list ".option rshunt=1e10" ".op" ".end"]
 }
 
-# The nodes of an operating point, from a batch .op log: a list "node=value" read from its
-# node-voltage table alone (branch currents, device-internal nodes and the model listings that
-# follow the table left out).
+# Node voltages of an operating point
 proc fcpll::op_nodes {log} {
     set text [fcpll::slurp $log]
     set out {}
@@ -124,7 +117,7 @@ proc fcpll::op_nodes {log} {
     return $out
 }
 
-# The whole text of a file.
+# Read a file
 proc fcpll::slurp {path} {
     set f [open $path]
     set text [read $f]
@@ -132,27 +125,27 @@ proc fcpll::slurp {path} {
     return $text
 }
 
+# Write a file
 proc fcpll::write {path text} {
     set f [open $path w]
     puts $f $text
     close $f
 }
 
-# Run one deck in batch mode. ngspice on ASAP7 may abort and still exit 0, so the log is
-# read: any error, abort or too-small time step stops the bench with a non-zero exit.
+# Run one deck
+# Judge the log, because ngspice on ASAP7 can abort and still exit 0.
 proc fcpll::ngspice {deck log} {
     return [ngspice_all [list $deck $log]]
 }
 
-# Run several decks side by side, one single-threaded ngspice each, and check every log.
-# Returns the wall time in seconds.
+# Run decks side by side
 proc fcpll::ngspice_all {pairs} {
     set t0 [clock milliseconds]
     ngspice_wait [ngspice_start $pairs]
     return [expr {([clock milliseconds] - $t0) / 1000.0}]
 }
 
-# Start decks in the background (deck log pairs); returns a handle for ngspice_wait.
+# Start decks in the background
 proc fcpll::ngspice_start {pairs} {
     spiceinit
     set pids {}
@@ -160,8 +153,9 @@ proc fcpll::ngspice_start {pairs} {
     return [list $pids $pairs]
 }
 
-# Whether a process is still running: its /proc entry, read without a fork (a `ps` every half
-# second cost about 11 ms of CPU each, some 25 s over a loop bench); a zombie has ended.
+# Whether a process still runs
+# Read /proc without a fork, because a `ps` every half second cost about 11 ms of CPU each, some
+# 25 s over a loop bench.
 proc fcpll::running {pid} {
     if {[catch {open /proc/$pid/stat} f]} { return 0 }
     set text [read $f]
@@ -169,8 +163,7 @@ proc fcpll::running {pid} {
     return [expr {![regexp {\)\s+[ZX]\s} $text]}]
 }
 
-# Wait for every run of a handle to end, then check each log (the exit code says nothing on
-# ASAP7: the log is judged).
+# Wait for runs, then judge their logs
 proc fcpll::ngspice_wait {handle} {
     lassign $handle pids pairs
     foreach pid $pids {
@@ -179,9 +172,9 @@ proc fcpll::ngspice_wait {handle} {
     foreach {deck log} $pairs { check_log $deck $log }
 }
 
-# Run one deck in batch mode with its CPU time (user and system, from /usr/bin/time) written
-# to <log without .log>.cpu; returns the seconds. The log is not judged here. (ngspice's own
-# "Total analysis time" is wall time: on a loaded machine it counts the other runs' share.)
+# Run one deck with its CPU time
+# Take user and system time from /usr/bin/time, because ngspice's "Total analysis time" is wall
+# time and counts the other runs' share on a loaded machine. The log is not judged here.
 proc fcpll::timed_spice {deck log} {
     fcpll::spiceinit
     set tf [file rootname $log].cpu
@@ -193,14 +186,14 @@ proc fcpll::timed_spice {deck log} {
     return [expr {$u + $s}]
 }
 
-# Run one deck and say whether its log is clean (1) or not (0), without stopping the bench:
-# for a first try that has a fallback.
+# Run one deck, return whether it is clean
 proc fcpll::ngspice_ok {deck log} {
     spiceinit
     catch {exec ngspice -b $deck < /dev/null >& $log}
     return [expr {[log_problems $log] eq ""}]
 }
 
+# Stop the bench on a bad log
 proc fcpll::check_log {deck log} {
     set bad [log_problems $log]
     if {$bad ne ""} {
@@ -209,7 +202,7 @@ proc fcpll::check_log {deck log} {
     }
 }
 
-# The problems a log shows ("" when none): an error, an abort, or no data at all.
+# Problems in a log
 proc fcpll::log_problems {log} {
     set text [fcpll::slurp $log]
     set bad {}

@@ -2,15 +2,14 @@
 
 namespace eval fcpll {}
 
-# The ring's current sources (ringbias) as the netlist has them, from $SIGNOFF_NETLIST or
-# blocks/ring.sp, continuation lines joined.
+# ringbias netlist text
 proc fcpll::ringbias_text {} {
     if {[info exists ::env(SIGNOFF_NETLIST)]} {
         set text [slurp $::env(SIGNOFF_NETLIST)]
     } else {
         set text [slurp [file join $::fcpll::root blocks ring.sp]]
     }
-    # (string search: a Tcl regexp takes its greed from its first quantifier)
+    # Search as a string, because a Tcl regexp takes its greed from its first quantifier.
     set lower [string tolower $text]
     set a [string first ".subckt ringbias " $lower]
     set b [string first "\n.ends" $lower $a]
@@ -18,9 +17,7 @@ proc fcpll::ringbias_text {} {
     return [regsub -all {\n\+} [string range $text $a $b] { }]
 }
 
-# A copy of ringbias, ringbias_heads, in which every device whose drain is the top rail gets
-# its own drain port, so that a deck can read each head's current. Returns {text heads}, the
-# heads as the netlist names them.
+# ringbias with a drain port a head
 proc fcpll::ringbias_heads {} {
     set lines [split [ringbias_text] \n]
     set ports [lrange [regexp -all -inline {\S+} [lindex $lines 0]] 2 end]
@@ -42,10 +39,7 @@ proc fcpll::ringbias_heads {} {
     return [list $text $heads $ports]
 }
 
-# The heads' noise deck: ringbias with vreg, enr (high, on vreg), vctrl and vtop on sources,
-# each head's drain through its own ammeter into vtop. An AC run from vctrl tells the control
-# head (the largest gain) from the fixed one; .noise of the whole vtop current with every
-# device's share, then of each head's current.
+# Head noise deck
 proc fcpll::headnoise_deck {dir vreg vctrl vtop} {
     lassign [ringbias_heads] cell heads ports
     set nets {}
@@ -77,14 +71,12 @@ proc fcpll::headnoise_deck {dir vreg vctrl vtop} {
     return [list [join $L \n] $heads]
 }
 
-# Run the heads' noise deck in `dir`; returns the figures of measure/headnoise.py as a dict
-# (and writes head_noise.txt there: frequency and the whole head current's noise, A^2/Hz).
+# Run the head noise deck
 proc fcpll::headnoise_run {dir vreg vctrl vtop} {
     lassign [headnoise_deck $dir $vreg $vctrl $vtop] text heads
     set deck [file join $dir headnoise.sp]
     set log [file join $dir headnoise.log]
-    # a shunt of 1e-12 S on every node; where the operating point is not found, 1e-10 S, then
-    # 1e-9 S (each far below the heads' milliamperes), a failed try's log kept
+    # try shunts of 1e-12, 1e-10, then 1e-9 S
     set k 0
     foreach rs {1e12 1e10 1e9} {
         write $deck [string map [list "rshunt=1e12" "rshunt=$rs"] $text]
@@ -106,9 +98,7 @@ proc fcpll::headnoise_run {dir vreg vctrl vtop} {
     return $res
 }
 
-# The running ring at `band` with its bank and the loads of the impulse-sensitivity run, vreg
-# forced, vctrl on a source, and a current into its top rail in the steps of `currents`
-# (20 ps ramps from 0, then from one to the next), one every `dwell` from `first`. Writes v(p0)-v(n0) and the rail to <tag>.txt.
+# Ring with current steps into its top rail
 proc fcpll::dfdi_deck {dir tag band op vreg vctrl currents first dwell {tmax 2.5p}} {
     if {![regexp -nocase {\mvtop\M} [ring_text]]} { error "the ring has no top rail vtop" }
     set L [list "* ring gain from its top rail, band $band" {*}[isf_header $dir] {*}[isf_supply]]
@@ -129,11 +119,9 @@ proc fcpll::dfdi_deck {dir tag band op vreg vctrl currents first dwell {tmax 2.5
     return [join $L \n]
 }
 
-# df/dI of the running ring: +step, -step, +step into vtop; the frequency in each after
-# `settle`. The two +step readings are averaged, so that the ring's own slow drift after its
-# start (a few MHz a nanosecond at tt) cancels to first order. Returns a dict: f_0 (the middle
-# of the +step and -step frequencies), f_plus, f_minus (Hz), df_di_hz_per_a, vtop_v (the rail's
-# mean, the same middle). A run that stops is made again at 1.5 ps.
+# Ring frequency per head current
+# Average the two +step readings, so that the ring's slow drift after its start (a few MHz a
+# nanosecond at tt) cancels to first order.
 proc fcpll::dfdi_run {dir band op vreg vctrl {step 20e-6}} {
     set first 0.45e-9
     set settle 1.2e-9

@@ -1,25 +1,13 @@
-# Mismatch copies of subcircuits: delvtrand on every device, per instance, for a named seed.
-#
-# fcpll::mismatch_write srcs seed out {inst cell ...}
-#   srcs   netlist files holding the subcircuits (blocks/*.sp or $SIGNOFF_NETLIST)
-#   seed   named seed; the same seed gives the same draws on every machine
-#   out    file written: one copy of `cell` named cell__inst for every listed instance
-#   Returns a dict inst -> copy name; the deck instantiates the copies under those names.
-# Each device (N line with nfin=) gets delvtrand = sigvt / sqrt(nfin) x a Gaussian draw;
-# sigvt is 10 mV for one fin. Seed 0 writes the copies with no delvtrand (the nominal run).
-#
-# fcpll::mismatch_alters srcs seed {inst cell ...}
-#   The same draws as `alter @n.<inst>...<device>[delvtrand]=<value>` lines, for a deck that
-#   changes its mismatch while it runs (seed 0: every delvtrand back to 0).
+# Mismatch copies of subcircuits
 
 namespace eval fcpll {
     variable sigvt 0.010
 }
 
-# Uniform draws in (0, 1) from a counter hashed with SplitMix64. Tcl's own rand() is a
-# Park-Miller generator: after srand(s) its first draws scale with s, so small named seeds gave
-# a first draw near 4 sigma and seeds in a ratio of 2 gave related sequences (every seed then
-# skewed the same buffer). A hash of (seed, count) keeps the seeds independent.
+# Uniform draws from a hashed counter
+# Hash (seed, count) with SplitMix64 instead of using Tcl's rand(). After srand(s) its first
+# draws scale with s, so small seeds drew near 4 sigma and seeds in a ratio of 2 gave related
+# sequences.
 namespace eval fcpll { variable draw_seed 0; variable draw_count 0 }
 
 proc fcpll::draw_start {seed} {
@@ -46,7 +34,7 @@ proc fcpll::gauss {} {
     return [expr {sqrt(-2.0 * log($u1)) * cos(2.0 * acos(-1) * $u2)}]
 }
 
-# The body lines of subcircuit `cell`, from the first source that defines it
+# Read a subcircuit's lines
 proc fcpll::subckt_body {srcs cell} {
     foreach src $srcs {
         set f [open $src]; set lines [split [read $f] \n]; close $f
@@ -62,9 +50,9 @@ proc fcpll::subckt_body {srcs cell} {
     error "mismatch: no subcircuit $cell in $srcs"
 }
 
-# A copy of subcircuit `cell` named `copy` with a draw for each device, in the order of its
-# lines; a subcircuit it instantiates from `srcs` gets a copy of its own, drawn at the line that
-# instantiates it, so the draws keep the order of the flattened devices.
+# Copy a subcircuit with its draws
+# A child subcircuit is copied where it is instantiated, so the draws keep the order of the
+# flattened devices, which mismatch_alters must repeat.
 proc fcpll::mismatch_copy {srcs seed cell copy} {
     variable sigvt
     set own {}
@@ -92,6 +80,7 @@ proc fcpll::mismatch_copy {srcs seed cell copy} {
     return [concat $children $own]
 }
 
+# Write the copies of one seed
 proc fcpll::mismatch_write {srcs seed out insts} {
     fcpll::draw_start $seed
     set text [list "* mismatch copies, seed $seed (written by benches/lib/mismatch.tcl)"]
@@ -105,11 +94,7 @@ proc fcpll::mismatch_write {srcs seed out insts} {
     return $names
 }
 
-# The same draws as `alter` commands for a running deck: one line a device,
-# `alter @n.<inst>.<...>.<device>[delvtrand]=<value>`, for the instances of the cells as
-# mismatch_write copies them (the subcircuits a cell instantiates from `srcs` included), in the
-# order and with the values of mismatch_write's copies for that seed. Seed 0 sets every
-# delvtrand to 0 (no mismatch).
+# Same draws as alter lines
 proc fcpll::mismatch_alters {srcs seed insts} {
     fcpll::draw_start $seed
     set out {}
@@ -119,7 +104,7 @@ proc fcpll::mismatch_alters {srcs seed insts} {
     return $out
 }
 
-# the alter lines of one instance `path` of `cell`, its draws taken as mismatch_copy takes them
+# Alter lines of one instance
 proc fcpll::mismatch_alter_cell {srcs seed cell path} {
     variable sigvt
     set out {}

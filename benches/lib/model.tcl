@@ -1,10 +1,8 @@
-# Decks of the model bench: oscillator staircases, pump and detector, ring control
-# capacitance, ring supply gain, and the .noise runs.
+# Model bench decks
 
 namespace eval fcpll {}
 
-# One sequential ngspice run, its CPU time in <name>.cpu (fcpll::timed_spice); its wall time
-# is added to `model_cost`. A log that is not clean stops the bench.
+# Run one deck and count its cost
 proc fcpll::model_run {dir name text} {
     set deck [file join $dir $name.sp]
     write $deck $text
@@ -16,10 +14,9 @@ proc fcpll::model_run {dir name text} {
 set ::fcpll::model_cost 0.0
 set ::fcpll::model_untimed 0.0
 
-# The same for a .noise or AC deck whose operating point may meet a singular matrix at the
-# ring's floating internal device nodes: made with each shunt of `shunts` in turn (its text
-# carries rshunt=1e12, each far below the circuit's own conductances), a failed try's deck
-# and log kept as <name>_rs<shunt>.* (its cost counted). A log still not clean stops the bench.
+# Run a deck with each shunt in turn
+# Its operating point may meet a singular matrix at the ring's floating internal device nodes.
+# The deck's text carries rshunt=1e12, and a failed try is kept as <name>_rs<shunt>.*.
 proc fcpll::model_run_shunts {dir name text shunts} {
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
@@ -36,8 +33,7 @@ proc fcpll::model_run_shunts {dir name text shunts} {
     check_log [file join $dir ${name}_rs$rs.sp] [file join $dir ${name}_rs$rs.log]
 }
 
-# The same, with a fallback: where the run's log is not clean, the run is made again from
-# `retry`, the first try's deck and log kept as <name>_first.sp and .log (its cost counted).
+# Run a deck, then its retry on failure
 proc fcpll::model_run_or {dir name text retry} {
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
@@ -47,7 +43,8 @@ proc fcpll::model_run_or {dir name text retry} {
     set ::fcpll::model_cost [expr {$::fcpll::model_cost + ([clock milliseconds] - $t0) / 1000.0}]
     set bad [log_problems $log]
     if {$bad eq ""} { return 1 }
-    # said without the log's words: signoff takes an error line on the output as a failure
+    # Report without the log's words, because signoff takes an error line on the output as a
+    # failure.
     puts "$name: the first try stopped short (${name}_first.log); the run is made again"
     keep_run $log [file join $dir ${name}_first.log]
     file rename -force $deck [file join $dir ${name}_first.sp]
@@ -55,9 +52,7 @@ proc fcpll::model_run_or {dir name text retry} {
     return 0
 }
 
-# Detector and pump from the bias block, vctrl held at each level (the ring's control devices
-# on it, the ring disabled; its bank does not touch vctrl and is left out), ref through 50 ohm and fb through 1 kohm with 20 ps edges;
-# one reference cycle at each fb offset in `offs` (fb late > 0).
+# Detector and pump deck, vctrl held
 proc fcpll::pump_deck {dir levels offs tper t0 vreg {ic {}}} {
     set refs {}; set fbs {}
     set k 0
@@ -83,33 +78,30 @@ proc fcpll::pump_deck {dir levels offs tper t0 vreg {ic {}}} {
         foreach n "up$k upb$k dn$k dnb$k iw$k vc$k ib$k iref$k ibo$k" { lappend L "Cw_$n $n 0 {cwire*cfac}" }
         lappend saves "i(Vc$k)" "v(up$k)" "v(dn$k)"
     }
-    # the run ends 50 ps past the last sample read (each cycle is read from 0.5 ns before its
-    # ref edge for one period: measure/modelbench.py)
+    # end 50 ps past the last sample read
     set tstop [expr {$t0 + [llength $offs] * $tper - 0.45e-9}]
     if {$ic eq {}} { return [join [concat $L [op_end]] \n] }
     set line ".ic"
     foreach e $ic { lassign [split $e =] node value; append line " v($node)=$value" }
-    # 2 ps largest step (at 5 ps the run stopped at the first ref edge); KLU gives the default
-    # solver's Icp, delay and on time to 1e-6 (ss_hot)
+    # Keep the largest step at 2 ps, because at 5 ps the run stopped at the first ref edge. KLU
+    # gave the default solver's Icp, delay and on time to 1e-6 (ss_hot).
     lappend L $line ".options method=trap klu" ".control" "set wr_singlescale" "set wr_vecnames" \
         "tran 1p $tstop 0 2p uic" "rusage time" "wrdata [file join $dir pump.txt] [join $saves { }]" ".endc" ".end"
     return [join $L \n]
 }
 
-# The pump run: the deck's operating point with each detector stood in for (outputs held where
-# a cleared detector holds them; its latches have no unique point), the detector's own nodes
-# from a run of it alone settling in its cleared state, then the transient from there.
+# Pump run from its start state
 proc fcpll::pump_run {dir levels offs tper t0 vreg} {
     set op [pump_deck $dir $levels $offs $tper $t0 $vreg]
-    # The disabled rings are stood in for as well: with the fixed head's gate filter their
-    # floating rails left Newton a singular matrix at tt at every shunt (109 s a try). They
-    # start from 0 V in the transient, disabled, on the held vctrl.
+    # Stand in for the disabled rings as well. With the fixed head's gate filter their floating
+    # rails left Newton a singular matrix at tt at every shunt (109 s a try). They start from
+    # 0 V in the transient.
     set op [join [linsert [split $op \n] 1 ".subckt pfd ref fb up upb dn dnb inwin en vdd vss" "Ru up vss 1k" \
         "Rub upb vdd 1k" "Rd dn vss 1k" "Rdb dnb vdd 1k" "Ri inwin vss 1k" ".ends pfd" \
         ".subckt ring vctrl vreg en p0 p1 p2 p3 n0 n1 n2 n3 vss" "Rs vctrl vss 1e12" ".ends ring"] \n]
-    # A shunt of 1e-9 S on every node, then 1e-8 S: with op_end's 1e-10 S the disabled rings'
-    # internal device nodes left Newton a singular matrix at tt (114 s, then no point); each
-    # is far below the pump's bias currents (doc/failures/model-cost.md)
+    # Try shunts of 1e-9 S, then 1e-8 S. With op_end's 1e-10 S the disabled rings' internal
+    # device nodes left Newton a singular matrix at tt (114 s, then no point). See the failure
+    # note "Model bench: over its time-out in CI, and what it cost".
     set ok 0
     foreach rs {1e9 1e8} {
         set deck [file join $dir pump_op.sp]
@@ -127,8 +119,8 @@ proc fcpll::pump_run {dir levels offs tper t0 vreg} {
     foreach e [op_nodes [file join $dir pump_op.log]] {
         if {![regexp {^xp[0-9]+\.} $e]} { lappend ic $e }
     }
-    # the detector alone (fcpll::pfd_cleared runs it without a CPU file: its wall time is
-    # counted as CPU, in model_untimed)
+    # Count the cleared detector's wall time as CPU, because fcpll::pfd_cleared writes no CPU
+    # file.
     set t0c [clock milliseconds]
     set cleared [pfd_cleared $dir ""]
     set dt [expr {([clock milliseconds] - $t0c) / 1000.0}]
@@ -141,7 +133,7 @@ proc fcpll::pump_run {dir levels offs tper t0 vreg} {
     model_run $dir pump [pump_deck $dir $levels $offs $tper $t0 $vreg $ic]
 }
 
-# A clock through `r` ohm with 20 ps edges, rising at each of `starts`, high for `hi`.
+# Clock source with 20 ps edges
 proc fcpll::clock_source {name node starts hi r} {
     set pts {0 0}
     foreach s $starts {
@@ -151,8 +143,7 @@ proc fcpll::clock_source {name node starts hi r} {
     return "V$name ${node}_s 0 pwl([join $pts { }])\nR$name ${node}_s $node $r\nCw_$node $node 0 {cwire*cfac}"
 }
 
-# The ring's control capacitance: an AC run at 100 MHz of the ring and its bank at each level,
-# the ring enabled at its operating point, vreg at the regulator's measured value.
+# Ring control capacitance deck
 proc fcpll::cring_deck {dir levels vreg band} {
     set L [list "* model bench: ring control capacitance" {*}[header $dir]]
     lappend L "Vreg vreg 0 $vreg" "Ven en 0 {vdd}"
@@ -170,9 +161,7 @@ proc fcpll::cring_deck {dir levels vreg band} {
     return [join $L \n]
 }
 
-# The ring's supply gain: ring, bank and the eight buffers with their loads, vreg forced in
-# two steps of -+10 mV around `vreg` (through 0.1 ohm), vctrl held at `vc`. Started like the
-# tuning bench: an operating point with the buffers stood in for, then a transient from `uic`.
+# Ring supply gain decks
 proc fcpll::kvreg_decks {dir band vc vreg dwell} {
     set nodes {p0 p1 p2 p3 n0 n1 n2 n3}
     set head [list {*}[header $dir]]
@@ -196,9 +185,7 @@ proc fcpll::kvreg_decks {dir band vc vreg dwell} {
     return [list [join $op \n] $tran]
 }
 
-# .noise decks. Pump: bias block and pump with both sources switched on (as in the detector's
-# reset overlap), its output into vctrl held through a noiseless 1 kohm, so the noise voltage
-# across it is the pump's noise current times 1 kohm.
+# Pump noise deck
 proc fcpll::noise_pump_deck {dir vc} {
     set L [list "* model bench: pump noise, both sources on" {*}[header $dir]]
     lappend L "Vvdd vdd 0 {vdd}" "Ven en 0 {vdd}" "Vpre vpre 0 0.35" "Vlo lo 0 0" \
@@ -210,8 +197,7 @@ proc fcpll::noise_pump_deck {dir vc} {
     return [join $L \n]
 }
 
-# R1: the loop filter with the ring's measured control capacitance on vctrl and the pump's
-# output (a current source) open; the noise at vctrl is R1's.
+# R1 noise deck
 proc fcpll::noise_r1_deck {dir cring} {
     set L [list "* model bench: R1 noise at vctrl, loop open" {*}[header $dir lpf]]
     lappend L "xlpf vctrl 0 lpf" "Cring vctrl 0 $cring" "Rdc vctrl 0 1e15 noisy=0" "Iin 0 vctrl 0 ac 1"
@@ -220,8 +206,7 @@ proc fcpll::noise_r1_deck {dir cring} {
     return [join $L \n]
 }
 
-# Regulator: bias, ladder and ldo, loaded by the ring (enabled, at its operating point) and
-# its bank; the noise at vreg.
+# Regulator noise deck
 proc fcpll::noise_reg_deck {dir vc band} {
     set L [list "* model bench: regulator output noise" {*}[header $dir]]
     lappend L "Vvdd vdd 0 {vdd} ac 1" "Ven en 0 {vdd}" "Vt2 trim2 0 {vdd}" "Vt1 trim1 0 0" "Vt0 trim0 0 0" \
@@ -236,7 +221,7 @@ proc fcpll::noise_reg_deck {dir vc band} {
     return [join $L \n]
 }
 
-# One cell's text, from $SIGNOFF_NETLIST or blocks/<cell>.sp.
+# One cell's netlist text
 proc fcpll::cell_text {cell} {
     if {[info exists ::env(SIGNOFF_NETLIST)]} {
         set t [slurp $::env(SIGNOFF_NETLIST)]
@@ -246,9 +231,9 @@ proc fcpll::cell_text {cell} {
     return [slurp [file join $::fcpll::root blocks $cell.sp]]
 }
 
-# Detector: the two inverters of its ref input, their own lines taken from the detector's
-# netlist (the whole detector has no operating point with an input at mid-rail: its latches),
-# the first biased at its trip point by a DC sweep; the noise at its output, 10 kHz-100 GHz.
+# Detector input noise deck
+# Only the two ref input inverters are taken, because the whole detector has no operating
+# point with an input at mid-rail.
 proc fcpll::noise_pfd_deck {dir} {
     set stage {}
     foreach l [split [cell_text pfd] \n] {
@@ -265,12 +250,7 @@ proc fcpll::noise_pfd_deck {dir} {
     return [join $L \n]
 }
 
-# The ring on its regulator: bias, ladder (trim 3'b100) and ldo, the ring with its bank, the
-# eight output buffers with the clock driver's inputs and the divider tap (fcpll::isf_ring),
-# vctrl from a source in a staircase of `levels`, one every `dwell`. Started from `op`, the
-# operating point of the regulator and the ring at `band` (fcpll::isf_op, or another band's
-# where that band has none), the ring's nodes in its start pattern. Writes v(p0)-v(n0) and
-# v(vreg) to <tag>.txt.
+# Ring on its regulator, vctrl in steps
 proc fcpll::kvco_deck {dir tag band op levels dwell {tmax 1.5p}} {
     set L [list "* model bench: ring on its regulator, band $band, vctrl in steps" {*}[isf_header $dir] {*}[isf_supply]]
     lappend L {*}[isf_regulator]
@@ -285,7 +265,7 @@ proc fcpll::kvco_deck {dir tag band op levels dwell {tmax 1.5p}} {
         lappend ic "v($x)=[expr {$level ? $vreg : 0}]"
     }
     lappend L ".ic [join $ic { }]"
-    # largest step `tmax`; KLU gives the default solver's frequencies to 1e-8
+    # KLU gave the default solver's frequencies to 1e-8.
     lappend L ".options method=trap reltol=1e-3 rshunt=1e12 klu" \
         ".tran 1.5p [expr {[llength $levels] * $dwell}] 0 $tmax uic"
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "rusage time" \

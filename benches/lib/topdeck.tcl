@@ -1,30 +1,8 @@
-# The whole transistor IP (blocks/fcpll.sp) in a bench: supplies through 0.1 ohm, the reference
-# through 50 ohm with 20 ps edges, each output loaded by the clock driver's input (an inverter of
-# 16 + 16 fins on VDD), controls from 0..VDD sources through 50 ohm.
-#
-# fcpll::top_deck dir options. Options (a dict):
-#   band      5-bit band code (0..31)           n      division ratio 12, 14, 16, 18
-#   vforce    list of vctrl levels: vctrl is driven through 10 ohm in a staircase, one level
-#             every `dwell` seconds (the pump's output is overdriven; used to measure f(vctrl))
-#   dwell     seconds a level (or a list, one a level)    vic    vctrl's start value (closed loop)
-#   vreg      the regulated supply's start value (the 1 nF regulator cap starts charged)
-#   tref1     first reference edge (no reference when absent: ref held low)
-#   rstb_t    divider reset released at this time (held in reset when absent)
-#   preset_t  preset held high until this time (absent: preset low)
-#   tstop     tstep    out (wrdata file)        save (vectors written)
-#   ic        more .ic entries, a list of "node=value"
-#   trim      regulator reference trim code (default 4, 3'b100)
-#   tmax      the largest time step (default 1.5 ps: at 2 ps the time step stalled at ff_cold)
-#   reltol    the relative tolerance (default 1e-4)
-#   klu       1: the KLU sparse solver (default 0, ngspice's own); the same time points and
-#             waveforms to nine digits on an oscillator deck at tt, in less time
-#   stop_fb   stop the run at the first time point after this time where fb is above VDD/2
-#             (the data then end just past that fb edge; absent: run to tstop)
+# Whole-IP deck
 
 namespace eval fcpll {}
 
-# A staircase through `levels`, each held `dwell` seconds (one value for every level, or a
-# list of one a level).
+# Staircase through levels
 proc fcpll::pwl_steps {levels dwell {edge 20e-12}} {
     if {[llength $dwell] == 1} { set dwell [lrepeat [llength $levels] $dwell] }
     set pts [list 0 [lindex $levels 0]]
@@ -36,8 +14,7 @@ proc fcpll::pwl_steps {levels dwell {edge 20e-12}} {
     return "PWL([join $pts { }])"
 }
 
-# A control pin through 50 ohm that steps from `from` to `to` at time `t` (20 ps edge); with
-# no time given it holds `idle` for the whole run.
+# Control pin stepped at t
 proc fcpll::step_control {pin t from to idle} {
     if {$t eq {}} {
         set src "V$pin ${pin}_s 0 $idle"
@@ -47,6 +24,7 @@ proc fcpll::step_control {pin t from to idle} {
     return [list $src "R$pin ${pin}_s $pin 50"]
 }
 
+# Whole-IP deck from an options dict
 proc fcpll::top_deck {dir o} {
     set band  [opt $o band 16]
     set n     [opt $o n 16]
@@ -62,11 +40,12 @@ proc fcpll::top_deck {dir o} {
     lappend L {*}[header $dir]
     lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
     lappend L ".options method=trap reltol=[opt $o reltol 1e-4][expr {[opt $o klu 0] ? { klu} : {}}]"
-    # supply through 0.1 ohm with the chip grid's local decoupling at the pin (without it the
-    # pin is a node of 1e-17 s and the time step stalls: doc/failures/loop-swap-operating-point.md)
+    # Keep the grid's local decoupling at the supply pin. Without Cdec the pin is a node of
+    # 1e-17 s and the time step stalls (failure note "loop: the operating point failed when the
+    # detector was swapped in").
     lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}"
     lappend L "xtop ref en_reg en_ring en_loop preset rstb m1 m0 b4 b3 b2 b1 b0 trim2 trim1 trim0 ck0 ck90 ck180 ck270 fb inwin vc_lo vc_hi vctrl vreg vdd 0 fcpll"
-    # reference
+    # reference through 50 ohm
     if {[dict exists $o tref1]} {
         set t1 [dict get $o tref1]
         lappend L "Vref refs 0 PULSE(0 {vdd} [expr {$t1 - 10e-12}] 20p 20p [expr {$tref / 2 - 20e-12}] $tref)"
@@ -84,12 +63,12 @@ proc fcpll::top_deck {dir o} {
     lappend L "Ven_ring en_ring_s 0 {vdd}" "Ren_ring en_ring_s en_ring 50"
     lappend L {*}[step_control rstb [opt $o rstb_t {}] 0 {{vdd}} 0]
     lappend L {*}[step_control preset [opt $o preset_t {}] {{vdd}} 0 0]
-    # the clock driver's input on each output
+    # clock driver inputs
     foreach ck {ck0 ck90 ck180 ck270} {
         lappend L "Nld_n_$ck ld_$ck $ck 0 0 nmos_rvt nfin=16 l=20n" "Nld_p_$ck ld_$ck $ck vdd vdd pmos_rvt nfin=16 l=20n"
         lappend L "Cw_ld_$ck ld_$ck 0 {cwire*cfac}"
     }
-    # vctrl: forced in steps, or free with a start value
+    # vctrl forced or free
     set ics [opt $o ic {}]
     if {[dict exists $o vforce]} {
         lappend L "Vvc vcs 0 [pwl_steps [dict get $o vforce] [opt $o dwell 1.5e-9]]" "Rvc vcs vctrl 10"
@@ -98,9 +77,8 @@ proc fcpll::top_deck {dir o} {
         lappend ics "vctrl=[dict get $o vic]" "xtop.xlpf.nz=[dict get $o vic]"
     }
     if {[dict exists $o vreg]} { lappend ics "vreg=[dict get $o vreg]" }
-    # The whole IP has no DC operating point (the dividers' dynamic nodes float while the clock
-    # is stopped), so the run starts from `uic` with every node that has one set from the
-    # operating point of the rest (fcpll::dc_start) and the ring's nodes in its start pattern.
+    # Start from `uic` with the nodes of fcpll::dc_start. The whole IP has no DC operating point,
+    # because the dividers' dynamic nodes float while the clock is stopped.
     set ics [concat [opt $o dc {}] $ics]
     if {[llength $ics]} {
         set line ".ic"
@@ -117,15 +95,16 @@ proc fcpll::top_deck {dir o} {
     return [join $L \n]
 }
 
-# Move a log that a later run would overwrite to dcstart_try<k>.log (k counts up in the folder).
+# Keep a log as dcstart_try<k>.log
 proc fcpll::keep_log {log} {
     set k 1
     while {[file exists [file join [file dirname $log] dcstart_try$k.log]]} { incr k }
     file rename -force $log [file join [file dirname $log] dcstart_try$k.log]
 }
 
-# Run one operating-point deck of dc_start and say whether it converged; a deck whose text
-# failed before in this folder is not run again (0), and a failed run keeps its log.
+# Try one operating point
+# A deck whose text failed before in this folder returns 0 without a run, because the same deck
+# fails the same way and a failed try can cost a minute or more.
 proc fcpll::op_try {dir deck log} {
     variable op_failed
     set key [list $dir [slurp $deck]]
@@ -136,7 +115,7 @@ proc fcpll::op_try {dir deck log} {
     return 0
 }
 
-# One operating-point deck of dc_start; returns the deck's path
+# Write one operating-point deck
 proc fcpll::dc_start_deck {head deck band trim v ring_on nodeset} {
     set L $head
     set ctl [dict create ref 0 en_reg 1 en_ring $ring_on en_loop 1 preset 0 rstb 0 m1 0 m0 0 \
@@ -150,15 +129,12 @@ proc fcpll::dc_start_deck {head deck band trim v ring_on nodeset} {
     return $deck
 }
 
-# The start of a whole-IP run: the operating point of everything but the dividers, the output
-# buffers and the detector (stood in for here by resistors that hold their outputs where the
-# cleared detector and the stopped dividers hold them), with the ring enabled (it sits at its
-# metastable point, drawing about its running current from the regulator), vctrl held at `v`.
-# The detector's own nodes come from an operating point of the detector alone, in its cleared
-# state (both flip-flops reset), which holds with en high and no edge. (With the detector in
-# the whole deck the operating point failed at ff_cold: doc/failures/loop-dc-start.md.)
-# Returns .ic entries "node=value" for every node, the ring's eight nodes in the pattern its
-# enable clamp leaves (one edge pending at stage 0), so that it starts at once.
+# Start of a whole-IP run
+# The dividers, output buffers and detector are stood in for by resistors at their cleared or
+# stopped levels, and the detector's nodes come from fcpll::pfd_cleared. With the detector in
+# the whole deck the operating point failed at ff_cold (failure note "loop: the whole IP had no
+# operating point"). The ring's nodes are then set in its enable clamp's pattern, so that it
+# starts at once.
 proc fcpll::dc_start {dir o} {
     set band [opt $o band 16]
     set trim [opt $o trim 4]
@@ -174,15 +150,9 @@ proc fcpll::dc_start {dir o} {
     lappend L "Vdd vdds 0 {vdd}" "Rvdd vdds vdd 0.1"
     lappend L "xtop ref en_reg en_ring en_loop preset rstb m1 m0 b4 b3 b2 b1 b0 trim2 trim1 trim0 ck0 ck90 ck180 ck270 fb inwin vc_lo vc_hi vctrl vreg vdd 0 fcpll"
     set head $L
-    # First try: the ring enabled (the regulator then carries its load). Where that point does
-    # not converge (the re-cut ring at ff_cold with all five bank bits on), again from the
-    # neighbouring band's point as a .nodeset; then the ring disabled, held by its enable clamp:
-    # the regulator then starts unloaded and takes up the ring's current in the first
-    # nanoseconds.
-    # (each attempt that fails, and each neighbour's point, keeps its log under its own name,
-    # dcstart_try<k>.log, so that a bench that adds up its logs' analysis times counts them)
-    # (a ring-on point that failed once is not tried again in the same folder: the same deck
-    # fails the same way, and a failed attempt can cost a minute or more)
+    # Try the ring enabled, then from the neighbouring band's point as a .nodeset, then the ring
+    # disabled. The first failed at ff_cold with all five bank bits on. Every failed try keeps
+    # its log (dcstart_try<k>.log), so a bench that adds up its logs' times counts it.
     set deck [file join $dir dcstart.sp]
     set log [file join $dir dcstart.log]
     set ok [op_try $dir [dc_start_deck $head $deck $band $trim $v 1 {}] $log]
@@ -220,9 +190,8 @@ proc fcpll::dc_start {dir o} {
     return $out
 }
 
-# The trim code whose vref lies nearest `target`: bias and ladder alone, one operating point a
-# code. (The controller's trim calibration is not built yet; this is the choice it is planned
-# to make at a corner where the default code leaves the regulator short of headroom.)
+# Trim code nearest a target vref
+# This stands in for the controller's trim calibration, which is not built yet.
 proc fcpll::trim_for {dir {target 0.55}} {
     set L [list "* fcpll: vref for each trim code"]
     lappend L {*}[header $dir {bias ladder}]
@@ -248,10 +217,9 @@ proc fcpll::trim_for {dir {target 0.55}} {
     return [list $best $bestv]
 }
 
-# The detector alone, cleared: its edge-triggered flip-flops hold latches that clear does not
-# define, so it has no unique operating point; a short transient from 0 V with en low, then
-# high, settles it in its cleared state, and its last point gives its nodes, named under
-# `prefix` (the instance path above xpfd).
+# Detector nodes when cleared
+# Its flip-flops hold latches that clear does not define, so it has no unique operating point.
+# A short transient from 0 V with en low, then high, settles it instead.
 proc fcpll::pfd_cleared {dir prefix} {
     set L [list "* fcpll: the detector settled in its cleared state" {*}[header $dir pfd]]
     lappend L "Vdd vdd 0 {vdd}" "Vref ref 0 0" "Vfb fb 0 0" "Ven en 0 PWL(0 0 150p 0 170p {vdd})"

@@ -187,3 +187,158 @@ dividers held for their reset cycles, and en_loop after RING_CYCLES (the waits a
 rtl/seq.sv). Run A covers the regulator's microseconds with the ring disabled at a large step.
 Run B starts 2 ns before en_ring and covers the ring's first nanoseconds at the whole-IP
 benches' fine step. Run B stops a short window after en_ring, so en_loop lies beyond it.
+
+## Bench library (benches/lib)
+
+The benches share a few Tcl files. common.tcl reads the corner (by hand, FCPLL_CORNER, default
+tt), writes the deck header and runs ngspice. It reads every log, because ngspice on ASAP7 can abort and still exit 0: an error, an
+abort, a time step too small or a log without data stops the bench with a non-zero exit.
+
+### Whole-IP deck (topdeck.tcl)
+
+fcpll::top_deck writes a deck of the whole transistor IP (blocks/fcpll.sp). The supplies enter
+through 0.1 ohm, the reference through 50 ohm with 20 ps edges, and the controls from 0 to VDD
+sources through 50 ohm. Each output is loaded by the clock driver's input (an inverter of
+16 + 16 fins on VDD). Its options are a dict:
+
+| option | meaning |
+|---|---|
+| band | 5-bit band code (0 to 31) |
+| n | division ratio 12, 14, 16 or 18 |
+| vforce | list of vctrl levels: vctrl is driven through 10 ohm in a staircase, one level every `dwell` seconds (the pump's output is overdriven, to measure f(vctrl)) |
+| dwell | seconds a level, or a list of one a level |
+| vic | vctrl's start value (closed loop) |
+| vreg | the regulated supply's start value (the 1 nF regulator capacitor starts charged) |
+| tref1 | first reference edge (absent: ref held low) |
+| rstb_t | divider reset released at this time (absent: held in reset) |
+| preset_t | preset held high until this time (absent: preset low) |
+| tstop, tstep | the transient's stop time and step |
+| out, save | the wrdata file and the vectors written |
+| ic | more .ic entries, a list of "node=value" |
+| trim | regulator reference trim code (default 4, 3'b100) |
+| tmax | the largest time step (default 1.5 ps: at 2 ps the time step stalled at ff_cold) |
+| reltol | the relative tolerance (default 1e-4) |
+| klu | 1 for the KLU sparse solver (default 0, ngspice's own); it gave the same time points and waveforms to nine digits on an oscillator deck at tt, in less time |
+| stop_fb | stop at the first time point after this time where fb is above VDD/2, so the data end just past that fb edge (absent: run to tstop) |
+
+The whole IP has no DC operating point, so fcpll::dc_start gives the run its start. It solves
+the operating point of everything but the dividers, the output buffers and the detector, with
+resistors holding their outputs where the cleared detector and the stopped dividers hold them,
+the ring enabled and vctrl held. The enabled ring sits at its metastable point and draws about
+its running current from the regulator. Where that point does not converge (the re-cut ring at
+ff_cold with all five bank bits on), it is solved again from the neighbouring band's point as a
+.nodeset, and then with the ring disabled, so that the regulator starts unloaded and takes up
+the ring's current in the first nanoseconds. The detector's nodes come from a short transient
+of the detector alone, which settles it in its cleared state (both flip-flops reset, en high,
+no edge). The ring's eight nodes are set in the pattern its enable clamp leaves, with one edge
+pending at stage 0.
+
+fcpll::trim_for gives the trim code whose vref lies nearest a target, from one operating point
+of the bias block and ladder a code. It makes the choice that the controller's trim
+calibration, not built yet, is planned to make at a corner where the default code leaves the
+regulator short of headroom.
+
+### Mismatch copies (mismatch.tcl)
+
+fcpll::mismatch_write srcs seed out {inst cell ...} writes, for a named seed, one copy of each
+listed cell named cell__inst, with delvtrand on every device. srcs are the netlist files that
+hold the subcircuits (blocks/*.sp or $SIGNOFF_NETLIST). It returns a dict from instance to copy
+name, and the deck instantiates the copies under those names. Each device (an N line with
+nfin=) gets delvtrand = sigvt / sqrt(nfin) times a Gaussian draw, with sigvt 10 mV for one
+fin. The same seed gives the same draws on every machine, and seed 0 writes the copies with no
+delvtrand (the nominal run).
+
+fcpll::mismatch_alters srcs seed {inst cell ...} gives the same draws as lines of
+`alter @n.<inst>...<device>[delvtrand]=<value>`, for a deck that changes its mismatch while it
+runs. Seed 0 sets every delvtrand back to 0.
+
+### Ring impulse sensitivity (isf.tcl)
+
+fcpll::isf_run measures the ring's impulse sensitivity and phase-noise estimate at the corner.
+It finds vreg from the regulator's operating point under the ring and bank at band 16 (both
+enabled at their metastable point, so they draw about their running current), chooses the
+band, makes an unkicked reference run, reads node noise and capacitance at bias points across
+that run's last cycle, and makes two kicked runs. It returns the figures as a dict, and any
+failed run or missing figure is an error. Its options are name and value pairs:
+
+| option | meaning (default) |
+|---|---|
+| -band | band code (the band nearest -target at -vctrl, measured here) |
+| -vctrl | control voltage held through the loop filter (0.35) |
+| -kicks | charge kicks a run (20) |
+| -spacing | cycles between kicks (6) |
+| -charges | the two kick charges as fractions of q_max ({0.005 0.01}) |
+| -points | bias points across a cycle for .noise (8) |
+| -steps | time steps a cycle at most (200) |
+| -target | frequency the band is chosen for (4e9) |
+| -ops | operating points already found at -vctrl in the run folder by fcpll::isf_op, a dict from band to nodes (the caller's, band 16's giving vreg), so that they are not found again |
+
+The ring copies sit in the deck as in the IP, with their bank and loads: the eight output
+buffers, the clock driver's inputs and the divider tap, or for the noise deck the tap and the
+buffers' pre-drivers alone (the coupling capacitor, bias resistor, first two inverters and
+their wire loads). vctrl is held through 100 kohm into the loop filter, or by a noiseless source
+in the noise deck, whose filter noise the model counts. vreg is the regulator's own output, or
+a value forced through 0.1 ohm.
+
+The band is found from two bands (8 and 24), with the period taken as linear in the code,
+since the bank adds equal units. Then the code nearest the target and its neighbours towards
+the target run until the target lies between two measured bands (four runs at most). Each
+band's frequency is read from 0.7 ns to 1.8 ns of one deck with one ring copy a band.
+
+The kicks are trapezoids of 1 ps edges and a 2 ps top (charge = current x 3 ps) on p0, each
+centred at its kick time. After the control hold ends at 0.5 ns the run waits four cycles,
+then kicks once every `spacing` cycles, each kick a further 1/kicks of a cycle along.
+
+The noise deck holds the eight ring nodes by sources at each bias point's voltages, with the
+rest of the ring, its bank, the divider tap and the buffers' pre-drivers at their operating
+point there, and the top rail held for AC (1 F, its DC left free). The short-circuit noise
+current of p0 is read through a current-controlled source, and the node capacitance is the
+imaginary part of p0's admittance at 100 MHz. Its operating point is found with a shunt of
+1e-9 S on every node, and where Newton meets a singular matrix there (the ring's internal
+device nodes), with 1e-8 S, then 1e-10 S. 1e-8 S comes second because on the ring with
+P 580 / N 400 main pairs at ss_hot 1e-9 and 1e-10 S both failed (43 and 63 s of CPU) where
+1e-8 S found every point (17 s; 77a638d). Skipping gmin stepping, as fcpll::isf_op does, saved
+about 29 s of wall time at tt, but at ss_hot source stepping then failed after 59 s of CPU
+where dynamic gmin stepping finds every point, so it is not used here. A failed try's log is
+kept as noise_try<k>.log.
+
+### Model bench decks (model.tcl)
+
+Every run of the model bench is sequential, and its CPU time goes to <name>.cpu. A deck whose
+operating point may meet a singular matrix is made with each shunt in turn, each far below the
+circuit's own conductances, and a failed try's deck and log are kept (its cost counted). A log
+still not clean stops the bench.
+
+| deck | what it holds |
+|---|---|
+| pump | detector and pump from the bias block at each vctrl level, vctrl held (the ring's control devices on it, the ring disabled; its bank does not touch vctrl and is left out), ref through 50 ohm and fb through 1 kohm with 20 ps edges; one reference cycle at each fb offset (fb late > 0), each read from 0.5 ns before its ref edge for one period |
+| cring | an AC run at 100 MHz of the ring and its bank at each level, the ring enabled at its operating point and vreg at the regulator's measured value |
+| kvreg | ring, bank and the eight buffers with their loads, vreg forced through 0.1 ohm in two steps of -10 and +10 mV around its value, vctrl held; started like the tuning bench, from an operating point with the buffers stood in for, then a transient from `uic` |
+| noise_pump | bias block and pump with both sources on (as in the detector's reset overlap), its output into vctrl held through a noiseless 1 kohm, so the noise voltage across it is the pump's noise current times 1 kohm |
+| noise_r1 | the loop filter with the ring's measured control capacitance on vctrl and the pump's output open, so the noise at vctrl is R1's |
+| noise_reg | bias block, ladder and regulator loaded by the enabled ring and its bank; the noise at vreg |
+| noise_pfd | the detector's two ref input inverters from its netlist, the first biased at its trip point by a DC sweep; the noise at its output, 10 kHz to 100 GHz |
+| kvco | bias block, ladder (trim 3'b100) and regulator, the ring with its bank, the eight output buffers with the clock driver's inputs and the divider tap, vctrl in a staircase from a source; started from the operating point of the regulator and the ring at the band (or another band's where it has none), the ring's nodes in its start pattern; writes v(p0)-v(n0) and v(vreg) |
+
+The pump run starts from the deck's operating point with each detector stood in for (its
+outputs held where a cleared detector holds them, since its latches have no unique point),
+and with the detector's own nodes from a run of it alone settling in its cleared state.
+
+### Ring heads (headnoise.tcl)
+
+The head-noise deck copies the ring's current sources (ringbias) from the netlist as
+ringbias_heads, in which every device whose drain is the top rail gets its own drain port.
+vreg, enr (high, on vreg), vctrl and vtop are held by sources, and each head's drain reaches
+vtop through its own ammeter. An AC run from vctrl tells the control head (the largest gain)
+from the fixed one. Then .noise gives the whole vtop current with every device's share, and
+each head's current alone. The operating point is tried with shunts of 1e-12, 1e-10 and then
+1e-9 S, each far below the heads' milliamperes, and a failed try's log is kept. The run writes
+head_noise.txt (frequency and the whole head current's noise, A^2/Hz).
+
+The ring's gain from its top rail (df/dI) comes from the running ring at the band, with its
+bank and the loads of the impulse sensitivity run, vreg forced and vctrl on a source. A
+current of +step, -step and +step in turn (20 ps ramps) enters vtop, and the frequency of each
+level is read after it settles. The two +step readings are averaged, so that the ring's slow
+drift after its start (a few MHz a nanosecond at tt) cancels to first order. It gives f_0 (the
+middle of the +step and -step frequencies), f_plus, f_minus, df_di_hz_per_a and vtop_v (the
+rail's mean, taken the same way). A run that stops is made again with a 1.5 ps largest step.

@@ -1,21 +1,5 @@
 #!/usr/bin/env python3
-"""Band bank capacitance per code from the bank bench's AC runs.
-
-    python3 measure/bank.py RUN_DIR     figures, and RUN_DIR/bank.csv (code, c_ff)
-
-Reads ac_<code>.txt for the 32 codes: frequency, then the real and imaginary parts of the
-current of each node's source (p0 p1 p2 p3 n0 n1 n2 n3), each node driven with 1 V in the
-ring's phase (45 deg a node, p0 at 0). A node's admittance is -i / v (the source's current
-flows into its positive node), its capacitance Im(Y) / (2 pi f); a code's figure is the mean
-over the eight nodes, which must agree within 1 %.
-
-Figures (printed as `name = number`):
-  c0_ff            the bank's capacitance at code 0
-  c_unit_ff        the mean step, (C(31) - C(0)) / 31
-  step_ratio_min   smallest step from one code to the next over the mean step (negative where
-                   a code adds less than the one before: a bit out of order)
-  step_ratio_max   largest step over the mean step
-"""
+"""Band bank capacitance per code."""
 import csv
 import os
 import sys
@@ -47,6 +31,7 @@ def node_capacitance(path):
     f = d[0]
     if not f > 0:
         raise ValueError(f"{path}: frequency {f}")
+    # The source's current flows into its positive node, so the node's admittance is -i / v.
     i = d[1::2] + 1j * d[2::2]
     v = np.exp(1j * np.radians([PHASE_DEG[n] for n in NODES]))
     return np.imag(-i / v) / (2 * np.pi * f)

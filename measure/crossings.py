@@ -1,8 +1,5 @@
 #!/usr/bin/env python3
-"""Crossings table
-
-Usage: python3 -m measure.crossings RUNS DOC [CONFIG]
-"""
+"""Crossings table"""
 import csv
 import glob
 import os
@@ -316,9 +313,12 @@ def render(found, cells=None):
     return "\n".join(doc)
 
 
+USAGE = "Usage: python3 -m measure.crossings RUNS DOC [CONFIG]"
+
+
 def main(argv):
     if len(argv) not in (3, 4):
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     config = argv[3] if len(argv) == 4 else "signoff/fcpll.toml"
     rows = read_config(config)

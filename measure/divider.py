@@ -41,15 +41,15 @@ def divider_run(dirpath, tag, vdd, vreg, cfg):
         out = cols[:, 2 + 2 * m]
         q = cols[:, 3 + 2 * m]
         t_out = crossings(t, out, vdd / 2)
-        # ignore the power-up transient of the uic start (all nodes from 0, supplies on at 0):
-        # from 4 input cycles on, out must stay low until rstb rises
+        # Skip the power-up of the uic start, where every node starts from 0. From 4 input
+        # cycles on, out must stay low until rstb rises.
         pre = t_out[(t_out > 4 / (f_in * 1e9)) & (t_out < t_rst)]
         t_out = t_out[t_out > t_rst]
         if len(pre) or len(t_out) < 3:
             ok = 0
             figs[f"ratio_n{n}_{tag}"] = float("nan") if len(t_out) < 3 else -1
             continue
-        # division ratio: mean output period over mean input period
+        # division ratio
         per_out = np.mean(np.diff(t_out[1:]))
         sel = t_clk[(t_clk > t_out[1]) & (t_clk < t_out[-1])]
         per_in = np.mean(np.diff(sel))
@@ -59,14 +59,13 @@ def divider_run(dirpath, tag, vdd, vreg, cfg):
         exact = all(c == n for c in counts)
         ok &= int(exact and abs(ratio - n) < 0.01)
         figs[f"ratio_n{n}_{tag}"] = ratio
-        # ring (div2 clk) rising edges from rstb rising to the first out edge, and divn clk edges
+        # clock cycles from rstb to the first out edge
         t_q = crossings(t, q, vreg / 2)
         figs[f"first_edge_clk_cycles_n{n}_{tag}"] = np.count_nonzero((t_clk > t_rst) & (t_clk < t_out[0]))
         figs[f"first_edge_divclk_cycles_n{n}_{tag}"] = np.count_nonzero((t_q > t_rst) & (t_q < t_out[0]))
-        # how long before the divn clk edge that made the first out edge rstb crossed VDD/2
+        # rstb lead before the divn clock edge that made the first out edge
         figs[f"rstb_lead_ps_n{n}_{tag}"] = 1e12 * (t_q[t_q < t_out[0]][-1] - t_rst)
-        # fb edge: delay from the ring edge that causes it, 10-90 % rise time, edge-to-edge spread
-        # the causing edges: the last divn clk (q) rise before out, and the ring rise before that
+        # clock to out, rise time and spread, from the last q rise and ring rise before each edge
         tq_c = np.array([t_q[t_q < te][-1] for te in t_out[1:]])
         tc_c = np.array([t_clk[t_clk < x][-1] for x in tq_c])
         lag = t_out[1:] - tc_c
@@ -75,7 +74,7 @@ def divider_run(dirpath, tag, vdd, vreg, cfg):
         figs[f"out_rise_ps_n{n}_{tag}"] = 1e12 * np.mean([rise_time(t, out, 0, vdd, te) for te in t_out[1:]])
         figs[f"clk_to_out_spread_ps_n{n}_{tag}"] = 1e12 * (lag.max() - lag.min())
     figs[f"div_ok_{tag}"] = ok
-    # divider power from the supplies (vreg is regulated from VDD: its current is drawn from VDD)
+    # Count vreg's current at VDD, because vreg is regulated from VDD.
     p = np.loadtxt(dirpath / f"divpow_{tag}.txt", max_rows=5)[:, 1]
     figs[f"divider_power_uw_{tag}"] = 1e6 * vdd * (p[1] + p[2]) / 4  # four chains: one chain's share
     return figs
@@ -143,7 +142,7 @@ def main():
     figs["div2_fmax_ghz"] = f
     figs["div_fmax_ok"] = int(f >= 5.5 and figs.get("div_ok_5g5", 0) == 1)
     figs.update(outbuf_run(d, vdd, vreg))
-    # delay change for VDD -/+ 20 mV (the supply bench's ripple amplitude), both edges
+    # delay change for VDD -/+ 20 mV, the supply bench's ripple amplitude
     lo = outbuf_run(d, vdd - 0.02, vreg, "lo")
     hi = outbuf_run(d, vdd + 0.02, vreg, "hi")
     figs["outbuf_vdd40mv_rise_ps"] = hi["outbuf_delay_rise_ps"] - lo["outbuf_delay_rise_ps"]

@@ -1,12 +1,4 @@
-"""Current noise of the ring's heads, and each device's share.
-
-    python3 -m measure.headnoise DIR --heads NAME0,NAME1,..
-
-DIR holds the head-noise deck's output: head_devices.raw (ngspice's ASCII raw of the whole
-vtop current's noise, 1 ohm transresistance, with every device's contribution), head_<k>.txt
-(each head's own current noise) and head_gm.txt (each head's current per volt of vctrl at
-1 MHz). Writes DIR/head_noise.txt (f, A^2/Hz of the whole vtop current).
-"""
+"""Current noise of the ring's heads"""
 
 import argparse
 import os
@@ -131,8 +123,8 @@ def measure(run_dir, heads):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("dir")
-    ap.add_argument("--heads", required=True)
+    ap.add_argument("dir", help="the head-noise deck's run folder; DIR/head_noise.txt is written")
+    ap.add_argument("--heads", required=True, help="the heads' device names, comma-separated")
     a = ap.parse_args(argv)
     heads = [h for h in a.heads.split(",") if h]
     try:

@@ -65,7 +65,7 @@ def phase_shifts(edges, kick_times):
             raise ValueError(f"kick at {tk:.4g} s: kicks too close for the phase to settle")
         a0, T0 = _line(before, edges[before])
         a0 = float(a0)
-        # the after-line keeps the period of the before-line: its offset is the mean residual
+        # Keep the before-line's period after the kick, so the offset is the mean residual.
         a1 = float(np.mean(edges[after] - T0 * after))
         dt = a1 - a0                                  # later edges: dt > 0
         xs.append(((tk - edges[i - 1]) / T0) % 1.0)

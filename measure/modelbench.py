@@ -1,10 +1,4 @@
-"""Parameters of the model from the model bench's runs.
-
-    python3 -m measure.modelbench bands --codes 0,8,.. --f F0,F8,.. --targets 3e9,..
-    python3 -m measure.modelbench cring FILE --levels 0.25,..
-    python3 -m measure.modelbench lpf NETLIST
-    python3 -m measure.modelbench collect DIR [options]    (writes DIR/params.json)
-"""
+"""Model parameters from the model bench"""
 
 import argparse
 import json
@@ -113,8 +107,8 @@ def pump_figures(path, levels, vdd, tper, t0, offs, delta=50e-12):
     if not need <= set(offs) or len(ref) < len(offs):
         raise ValueError(f"{path}: the cycles {sorted(need)} or their ref edges are missing")
     grid = np.arange(0, tper, 0.25e-12)
-    # each cycle is read from 0.5 ns before its ref edge for one period: the run must reach the
-    # last cycle's end (np.interp would hold the last value beyond it)
+    # Require the run to reach the last cycle's end, because np.interp would hold the last value
+    # beyond it. Each cycle is read from 0.5 ns before its ref edge for one period.
     if t[-1] < t0 + (len(offs) - 1) * tper - 0.5e-9 + grid[-1]:
         raise ValueError(f"{path}: ends at {t[-1]:.4g} s, before the last cycle's end")
     out = {"icp_a": [], "icp_up_a": [], "icp_dn_a": [], "td_pd_s": [], "t_on_s": []}
@@ -130,7 +124,7 @@ def pump_figures(path, levels, vdd, tper, t0, offs, delta=50e-12):
                 continue                     # of two zero cycles, the last is the reference
             g = t0 + j * tper - 0.5e-9 + grid
             cycles[o] = (g - (t0 + j * tper), np.interp(g, t, i), ref[j])
-        # the last zero cycle as the reference
+        # take the last zero cycle as reference
         j0 = [j for j, o in enumerate(offs) if o == 0.0][-1]
         g0 = t0 + j0 * tper - 0.5e-9 + grid
         x0, i0 = g0 - (t0 + j0 * tper), np.interp(g0, t, i)
@@ -268,9 +262,9 @@ def collect(a):
     return out
 
 
-# Stages of the detector's path from an input to its output (two input inverters, the set
-# NAND3, the output latch): each taken as noisy as the first, whose output slews about as fast
-# as the reference's own edge (20 to 80 %) times this factor (an estimate, stated with the figure)
+# Detector path: two input inverters, the set NAND3 and the output latch. Each stage is taken
+# as noisy as the first, whose output slews as the reference's edge (20 to 80 %) times
+# DETECTOR_GAIN_SLEW. This is an estimate, and the figure says so.
 DETECTOR_STAGES = 4
 DETECTOR_GAIN_SLEW = 1.0
 
@@ -278,16 +272,16 @@ DETECTOR_GAIN_SLEW = 1.0
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
-    b = sub.add_parser("bands")
+    b = sub.add_parser("bands", help="the band nearest each target frequency")
     b.add_argument("--codes", required=True)
     b.add_argument("--f", required=True)
     b.add_argument("--targets", required=True)
-    c = sub.add_parser("cring")
+    c = sub.add_parser("cring", help="the ring's control capacitance at each level")
     c.add_argument("file")
     c.add_argument("--levels", required=True)
-    lp = sub.add_parser("lpf")
+    lp = sub.add_parser("lpf", help="R1, C1 and C2 of the loop filter's netlist")
     lp.add_argument("netlist")
-    co = sub.add_parser("collect")
+    co = sub.add_parser("collect", help="every parameter, written to DIR/params.json")
     co.add_argument("dir")
     for name in ("levels", "pump_levels", "offs", "f", "vreg", "scan_codes", "scan_f"):
         co.add_argument("--" + name.replace("_", "-"), dest=name, required=True)

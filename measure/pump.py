@@ -50,8 +50,8 @@ def icp_figures(d, figs):
     w = load(d / "icp.txt", ["ref", "fb", "i025", "i035", "i045"])
     t = w["time"]
     for tag in ("025", "035", "045"):
-        # current into the vctrl source = out of the pump; the source's branch current flows
-        # from + through the source, so the pump's output current is +i(Vc)
+        # Note that the source's branch current flows from + through it, so the pump's output
+        # current is +i(Vc).
         i = w["i" + tag]
         up = [mean_between(t, i, T0 + k * TPER + 0.5e-9, T0 + k * TPER + 1.3e-9) for k in (0, 1)]
         dn = [-mean_between(t, i, T0 + k * TPER - 1.3e-9, T0 + k * TPER - 0.5e-9) for k in (2, 3)]
@@ -82,7 +82,7 @@ def loop_figures(d, vdd, figs):
         tf = first_after(e["fb"][0], ts)
         ur, uf = first_after(e["up"][0], ts), first_after(e["up"][1], ts)
         dr, df = first_after(e["dn"][0], ts), first_after(e["dn"][1], ts)
-        # the reset pulse: both outputs high; at zero offset it is each output's width
+        # reset pulse, both outputs high
         resets.append(min(uf, df) - max(ur, dr))
         up_dly.append(ur - tr)
         dn_dly.append(dr - tf)
@@ -95,7 +95,7 @@ def loop_figures(d, vdd, figs):
     figs["upb_skew_ps"] = np.mean(skew_u) * 1e12
     figs["dnb_skew_ps"] = np.mean(skew_d) * 1e12
 
-    # net charge into the filter per cycle at zero offset (cycles 2..5; positive = up)
+    # net charge per cycle at zero offset (cycles 2..5, up positive)
     a, b = T0 + 2 * TPER - 0.5e-9, T0 + 6 * TPER - 0.5e-9
     q = integral(t, w["im"], a, b) / 4
     figs["net_charge_fc"] = q * 1e15
@@ -109,7 +109,7 @@ def loop_figures(d, vdd, figs):
     figs["vctrl_ripple_mv"] = (np.max(w["vctrl"][sel]) - np.min(w["vctrl"][sel])) * 1e3
     figs["power_uw"] = -mean_between(t, w["ivdd"], a, b) * vdd * 1e6
 
-    # inwin, read 3 ns after each comparison: cycles 6-7 (+20 ps), 8-9 (+100), 10-11 (-20), 12-13 (-100)
+    # inwin 3 ns after each comparison: cycles 6-7 (+20 ps), 8-9 (+100), 10-11 (-20), 12-13 (-100)
     def inwin_at(k):
         i = np.searchsorted(t, T0 + k * TPER + 3e-9)
         return 1 if w["inwin"][i] > h else 0

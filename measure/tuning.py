@@ -1,47 +1,5 @@
 #!/usr/bin/env python3
-"""Tuning curves of the ring and band bank from the tuning bench's waveforms.
-
-    python3 measure/tuning.py RUN_DIR            figures, and RUN_DIR/tuning.csv
-    python3 measure/tuning.py RUN_DIR --bands    bands that hold some of 3.0-4.5 GHz (one line)
-    python3 measure/tuning.py RUN_DIR --lock     the band holding 4 GHz at vctrl 0.35 V
-    python3 measure/tuning.py RUN_DIR --reading-error
-                                                 the third periods' chord-gain error (per cent)
-    python3 measure/tuning.py --settled FILE     a settled run's frequency (GHz) and drift;
-                                                 fails on a run still drifting
-
-Reads w_<vctrl>_<band>.txt (time, v(p0)-v(n0), v(vreg)) and, for the supply gain,
-w_trim_<band>.txt (the same band at vctrl 0.35 V one trim code up), each saved from the
-start of its run. The frequency is that of the third period of p0 - n0 counted from the start,
-between its third and fourth rising zero crossings: the first crossing is the edge the enable
-clamp leaves pending, the first period carries the start and the second is still up to 0.5 %
-short; counted from the start, every run measures the same period (a window that opens at a
-fixed time took the second period in some runs and the third in others, a step of a few
-tenths of a percent between neighbouring points of a curve).
-
-The third period still lies inside the ring's start drift (up to about 1 % over its first four
-cycles), so w_settled_<vctrl>_<band>.txt are longer runs of the band holding 4 GHz (and of
-every band of the window where needed) at 0.25, 0.35 and 0.45 V. A settled run is measured over
-its last twelve periods, after at least four start periods: the mean of the first four of them
-is the drift check, which must lie within 0.2 % of the mean of the eight that follow; the
-frequency is that of those eight. A settled run is its band's short run at that level made
-longer (the same deck and time steps), so where a band has no w_<vctrl>_<band>.txt its settled
-run gives that point's third period too.
-
-Figures (printed as `name = number`):
-  fmin_ghz, fmax_ghz  lowest and highest frequency over all bands at 0.20 and 0.50 V
-  band_overlap_pct    least overlap of adjacent bands, share of the narrower band's span
-  band_step_max_v     worst shift of the locked vctrl from one band to the next: the gap
-                      between the centres of two adjacent bands over their mean gain
-  kvco_ratio_max      worst ratio of the largest to the smallest chord gain over 0.25, 0.35
-                      and 0.45 V, over every band that holds some of 3.0-4.5 GHz: from settled
-                      runs where every such band has them, else from third periods (which
-                      fails where kvco_reading_error_pct exceeds 2 %)
-  kvco_reading_error_pct
-                      at the band holding 4 GHz: the larger difference of its two chord gains
-                      read from third periods against settled runs, per cent of the settled
-  kvco_ghz_per_v      at the band holding 4 GHz at 0.35 V: settled chord gain over 0.25-0.45 V
-  kvreg_ghz_per_v     same band and vctrl: df / dvreg between the default trim code and the next
-"""
+"""Ring tuning curves"""
 import csv
 import glob
 import os
@@ -57,6 +15,9 @@ FBAND = (3.0, 4.5)
 FLOCK = 4.0
 
 
+# Read the third period counted from the start, because the first carries the start and the
+# second is still up to 0.5 % short. A window opening at a fixed time took the second period
+# in some runs and the third in others, a step of a few tenths of a percent along a curve.
 MEASURED = 3   # the period measured, counted from the start (1: the start itself)
 START, CHECK, COUNT = 4, 4, 8   # settled runs: start periods, drift check, periods measured
 DRIFT_MAX = 2e-3

@@ -1,10 +1,4 @@
-"""Edges, periods, phase error and time-interval error of simulated clock waveforms.
-
-Every time is found by linear interpolation between the two samples that straddle the
-threshold, so the result does not depend on where the simulator placed its time points.
-A rising edge is a crossing from below the threshold to above it; a falling edge the reverse.
-Asking for rising edges of a waveform never returns its falling ones.
-"""
+"""Clock waveform edges and intervals"""
 
 import sys
 
@@ -32,7 +26,10 @@ def read_wrdata(path):
 
 
 def crossings(t, v, level, edge="rise"):
-    """Times where v crosses level in the given direction ('rise' or 'fall')."""
+    """Times where v crosses level in the given direction ('rise' or 'fall').
+
+    Each time is interpolated between the two samples that straddle the level, so it does not
+    depend on where the simulator placed its time points."""
     if edge not in ("rise", "fall"):
         raise ValueError("edge is 'rise' or 'fall'")
     t, v = np.asarray(t, float), np.asarray(v, float)

@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Wire-load table: each row at the corner's wire load and at twice it.
-
-Reads the spec/values.csv tables that `make wireloads` keeps under one folder (each
-NAME.nominal.csv at the corner's 0.15 fF, each NAME.doubled.csv at 0.3 fF; a bench's or a
-whole signoff run's) and the rows' limits from the configuration, and
-prints the table of doc/wire_loads.md (markdown). A row present in one run and not the
-other is printed as missing, never dropped.
-
-    python3 -m measure.wireloads build/wireloads signoff/fcpll.toml COMMIT
-"""
+"""Wire-load table"""
 
 import csv
 import os
@@ -117,9 +108,12 @@ def table(folder, config, commit):
     return "\n".join(lines), len(open_rows)
 
 
+USAGE = "usage: python3 -m measure.wireloads build/wireloads signoff/fcpll.toml COMMIT"
+
+
 def main(argv):
     if len(argv) != 4:
-        print(__doc__, file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     text, misses = table(argv[1], argv[2], argv[3])
     print(text)

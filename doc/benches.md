@@ -105,6 +105,41 @@ band_overlap_pct, band_step_max_v, kvco_ratio_max, kvco_reading_error_pct, kvco_
 kvreg_ghz_per_v and cpu_core_min, and writes tuning.csv (band, vctrl, f_ghz). For development,
 FCPLL_TEMP sets the temperature and FCPLL_TUNING_CODES="0 1 31" runs a subset of the bands.
 
+measure/tuning.py reads w_<vctrl>_<band>.txt (time, v(p0)-v(n0), v(vreg)), each saved from the
+start of its run, and w_trim_<band>.txt, the same band at vctrl 0.35 V one trim code up, for the
+supply gain. A run's frequency is that of the third period of p0 - n0 counted from the start,
+between its third and fourth rising zero crossings. The first crossing is the edge the enable
+clamp leaves pending, the first period carries the start and the second is still up to 0.5 %
+short. Counted from the start, every run measures the same period, where a window that opens
+at a fixed time took the second period in some runs and the third in others (a step of a few
+tenths of a percent between neighbouring points of a curve).
+
+The third period still lies inside the ring's start drift (up to about 1 % over its first four
+cycles), so the settled runs w_settled_<vctrl>_<band>.txt run longer. A settled run is measured
+over its last twelve periods, after at least four start periods. The mean of the first four of
+the twelve is the drift check, which must lie within 0.2 % of the mean of the eight that
+follow, and the frequency is that of those eight. A settled run is its band's short run at that
+level made longer (the same deck and time steps), so where a band has no w_<vctrl>_<band>.txt
+its settled run gives that point's third period too.
+
+| figure | meaning |
+|---|---|
+| fmin_ghz, fmax_ghz | lowest and highest frequency over all bands at 0.20 and 0.50 V |
+| band_overlap_pct | least overlap of adjacent bands, in per cent of the narrower band's span |
+| band_step_max_v | worst shift of the locked vctrl from one band to the next: the gap between the centres of two adjacent bands over their mean gain |
+| kvco_ratio_max | worst ratio of the largest to the smallest chord gain over 0.25, 0.35 and 0.45 V, over every band that holds some of 3.0-4.5 GHz; from settled runs where every such band has them, else from third periods (which fails where kvco_reading_error_pct exceeds 2 %) |
+| kvco_reading_error_pct | at the band holding 4 GHz, the larger difference of its two chord gains read from third periods against settled runs, in per cent of the settled |
+| kvco_ghz_per_v | at the band holding 4 GHz at 0.35 V, the settled chord gain over 0.25-0.45 V |
+| kvreg_ghz_per_v | at the same band and vctrl, df/dvreg between the default trim code and the next |
+
+| command | what it prints |
+|---|---|
+| `python3 measure/tuning.py RUN_DIR` | the figures, and writes RUN_DIR/tuning.csv |
+| `python3 measure/tuning.py RUN_DIR --bands` | the bands that hold some of 3.0-4.5 GHz (one line) |
+| `python3 measure/tuning.py RUN_DIR --lock` | the band holding 4 GHz at vctrl 0.35 V |
+| `python3 measure/tuning.py RUN_DIR --reading-error` | the third periods' chord-gain error (per cent) |
+| `python3 measure/tuning.py --settled FILE` | a settled run's frequency (GHz) and drift; it fails on a run still drifting |
+
 ## Band bank (benches/bank.tcl)
 
 The operating point of the product's chain (vreg from the bias block, ladder and regulator, the
@@ -113,6 +148,18 @@ centre of each ring node's swing. Then the bank alone sits on that vreg with eac
 at its level and a 1 V AC drive in the ring's own phase (45 degrees a node), at 4 GHz, once for
 each of the 32 codes, with the bits from 0 to VDD sources. It prints c0_ff, c_unit_ff,
 step_ratio_min, step_ratio_max and cpu_core_min, and writes bank.csv (code, c_ff).
+
+`python3 measure/bank.py RUN_DIR` reads ac_<code>.txt for the 32 codes: the frequency, then the
+real and imaginary parts of the current of each node's source (p0 p1 p2 p3 n0 n1 n2 n3). A
+node's admittance is -i / v and its capacitance Im(Y) / (2 pi f). A code's figure is the mean
+over the eight nodes, which must agree within 1 %.
+
+| figure | meaning |
+|---|---|
+| c0_ff | the bank's capacitance at code 0 |
+| c_unit_ff | the mean step, (C(31) - C(0)) / 31 |
+| step_ratio_min | the smallest step from one code to the next over the mean step (negative where a code adds less than the one before, a bit out of order) |
+| step_ratio_max | the largest step over the mean step |
 
 ## Loop (benches/loop.tcl)
 
@@ -187,6 +234,15 @@ dividers held for their reset cycles, and en_loop after RING_CYCLES (the waits a
 rtl/seq.sv). Run A covers the regulator's microseconds with the ring disabled at a large step.
 Run B starts 2 ns before en_ring and covers the ring's first nanoseconds at the whole-IP
 benches' fine step. Run B stops a short window after en_ring, so en_loop lies beyond it.
+
+## Wire loads (make wireloads)
+
+`make wireloads` runs every bench at every corner with the wire load at the corner's 0.15 fF
+and doubled to 0.3 fF, and keeps each run's spec/values.csv under build/wireloads (each
+NAME.nominal.csv and NAME.doubled.csv, a bench's or a whole signoff run's).
+`python3 -m measure.wireloads build/wireloads signoff/fcpll.toml COMMIT` reads them with the
+rows' limits from the configuration and prints the wire-load table in markdown. A row present
+in one run and not the other is printed as missing, never dropped.
 
 ## Bench library (benches/lib)
 
@@ -332,8 +388,12 @@ vreg, enr (high, on vreg), vctrl and vtop are held by sources, and each head's d
 vtop through its own ammeter. An AC run from vctrl tells the control head (the largest gain)
 from the fixed one. Then .noise gives the whole vtop current with every device's share, and
 each head's current alone. The operating point is tried with shunts of 1e-12, 1e-10 and then
-1e-9 S, each far below the heads' milliamperes, and a failed try's log is kept. The run writes
-head_noise.txt (frequency and the whole head current's noise, A^2/Hz).
+1e-9 S, each far below the heads' milliamperes, and a failed try's log is kept.
+`python3 -m measure.headnoise DIR --heads NAME0,NAME1,..` then reads head_devices.raw (ngspice's
+ASCII raw of the whole vtop current's noise, 1 ohm transresistance, with every device's
+contribution), head_<k>.txt (each head's own current noise) and head_gm.txt (each head's
+current per volt of vctrl at 1 MHz), and writes head_noise.txt (frequency and the whole vtop
+current's noise, A^2/Hz).
 
 The ring's gain from its top rail (df/dI) comes from the running ring at the band, with its
 bank and the loads of the impulse sensitivity run, vreg forced and vctrl on a source. A

@@ -1,8 +1,4 @@
-"""Figures of the model from the model bench's parameters.
-
-    python3 -m model.bench DIR          (reads DIR/params.json and DIR/isf.txt)
-    python3 -m model.bench DIR --loop   (the loop's figures alone, judged; exit 1 when missed)
-"""
+"""Model figures from the model bench's parameters"""
 
 import json
 import math
@@ -13,8 +9,8 @@ import numpy as np
 
 from model import loop, noise
 
-# timing noise of the dividers at each fb edge: an estimate, not simulated (about one
-# inverter's jitter for each of the tap, div2 and divn's retiming stages, on a quiet vreg)
+# Divider timing noise at each fb edge is an estimate, not simulated: about one inverter's
+# jitter for each of the tap, div2 and divn's retiming stages, on a quiet vreg.
 DIVIDER_SIGMA_S = 30e-15
 
 
@@ -152,12 +148,16 @@ def figures(p, isf):
     return out, (f, spectra, n_worst * fref)
 
 
+USAGE = """usage: python3 -m model.bench DIR          (reads DIR/params.json and DIR/isf.txt)
+       python3 -m model.bench DIR --loop   (the loop's figures alone, judged; exit 1 when missed)"""
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) == 2 and argv[1] == "--loop":
         return main_loop(argv[0])
     if len(argv) != 1:
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     d = argv[0]
     try:

@@ -1,12 +1,4 @@
-"""Phase noise by source and integrated jitter.
-
-    python3 -m model.noise plot PHASE_NOISE_CSV PNG RUN
-
-PHASE_NOISE_CSV is the model bench's phase_noise.csv (in its run folder); the plot is the
-estimate the model makes from it, each source's L(f) at the output and their total. RUN names
-the run that made the file (e.g. "signoff sim, model bench, tt, on commit abc1234") and goes in
-the title with the file's own note.
-"""
+"""Phase noise by source and integrated jitter"""
 
 import math
 import sys
@@ -202,10 +194,13 @@ def plot(csv_path, png_path, run):
     print(f"model.noise: wrote {png_path}")
 
 
+USAGE = "usage: python3 -m model.noise plot PHASE_NOISE_CSV PNG RUN"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 4 or argv[0] != "plot":
-        print(__doc__.strip(), file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     try:
         plot(argv[1], argv[2], argv[3])

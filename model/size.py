@@ -1,16 +1,4 @@
-"""Loop filter and pump current that the model says meet the phase margin and bandwidth.
-
-    python3 -m model.size LOOP_PARAMS_JSON [MORE_JSON ...] [--pm 55] [--bw 6e6,15e6]
-                          [--c2 C2_F] [--tau-max SECONDS]
-
-LOOP_PARAMS_JSON is the model bench's loop_params.json (or model/corners/<corner>.json), one a
-corner. Every case of model.loop.loop_cases (N, each N's band at vlo, vpre, vhi, the four
-passive pairs) at every corner given is judged for R1, C1, C2 on a grid and Icp scaled from
-its measured value; the design kept is the one whose worst margin to its limits is largest, in
-per cent of each limit. The grid is centred on the first file's figures. --c2 holds the filter's
-C2 (the ripple on vctrl, so the reference spur, is set by it); --tau-max bounds R1 C1 (the
-zero's time constant sets the slow tail of the pull-in).
-"""
+"""Loop filter and pump sizing"""
 
 import argparse
 import copy
@@ -40,9 +28,9 @@ def score(pm, lo, hi, pm_min, bw):
 
 
 def search(p, pm_min=55.0, bw=(6e6, 15e6), icp_scales=(1.0,), points=9, c2_held=None, tau_max=None):
-    """Best (score, r1, c1, c2, icp_scale, pm, bw_lo, bw_hi) on a grid around the plan's
-    zero at bandwidth / 6 and pole at 7 x bandwidth; C2 held at c2_held and R1 C1 at most
-    tau_max where given."""
+    """Best (score, r1, c1, c2, icp_scale, pm, bw_lo, bw_hi) on a grid around a zero at
+    bandwidth / 6 and a pole at 7 x bandwidth; C2 held at c2_held and R1 C1 at most tau_max
+    where given."""
     best = None
     fc = np.sqrt(bw[0] * bw[1])
     every, p = p, (p[0] if isinstance(p, list) else p)
@@ -75,9 +63,9 @@ def search(p, pm_min=55.0, bw=(6e6, 15e6), icp_scales=(1.0,), points=9, c2_held=
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("params", nargs="+")
-    ap.add_argument("--pm", type=float, default=55.0)
-    ap.add_argument("--bw", default="6e6,15e6")
+    ap.add_argument("params", nargs="+", help="the model bench's loop_params.json, one a corner")
+    ap.add_argument("--pm", type=float, default=55.0, help="least phase margin (deg)")
+    ap.add_argument("--bw", default="6e6,15e6", help="bandwidth range (Hz), comma-separated")
     ap.add_argument("--c2", type=float, help="hold C2 at this value (F)")
     ap.add_argument("--tau-max", type=float, help="largest R1 C1 (s)")
     a = ap.parse_args(argv)

@@ -251,3 +251,25 @@ The bias block's divider and the trim mux's weak NMOS put 50-90 nV/sqrt(Hz) on v
 (130 kHz at tt, 90-220 kHz over the corners), and so is the tail's gate (1.1 MHz). vreg then
 settles within 1 % about 6 us after en (9 us at ss_hot), and a trim step settles in about
 1.2 us. en low parks the gate at VDD and stops the tail.
+
+## Phase-domain model (model/)
+
+The model takes the parameters that the model bench measures at the corner and gives the
+loop's and the noise's figures. `python3 -m model.bench DIR` reads DIR/params.json and
+DIR/isf.txt, and `python3 -m model.bench DIR --loop` gives the loop's figures alone, judged
+against the locked limits, with exit 1 when one is missed.
+
+The filter and the pump current were sized with `python3 -m model.size LOOP_PARAMS_JSON
+[MORE_JSON ...] [--pm 55] [--bw 6e6,15e6] [--c2 C2_F] [--tau-max SECONDS]`, which takes the
+model bench's loop_params.json, one a corner. Every case of model.loop.loop_cases (N, each N's
+band at vlo, vpre and vhi, the four passive pairs) at every corner given is judged for R1, C1
+and C2 on a grid, with Icp scaled from its measured value. The design kept is the one whose
+worst margin to its limits is largest, in per cent of each limit, and the grid is centred on
+the first file's figures. --c2 holds the filter's C2, which sets the ripple on vctrl and so the
+reference spur. --tau-max bounds R1 C1, because the zero's time constant sets the slow tail of
+the pull-in.
+
+`python3 -m model.noise plot PHASE_NOISE_CSV PNG RUN` draws the estimate that the model makes
+from the model bench's phase_noise.csv (in its run folder): each source's L(f) at the output
+and their total. RUN names the run that made the file (for example "signoff sim, model bench,
+tt, on commit abc1234") and goes in the title with the file's own note.

@@ -1,4 +1,4 @@
-// bandcal: binary search of 32 bands at vpre, then the nearer neighbour
+// Band search
 module bandcal #(
     parameter int PROBE_CYCLES  = 1024,   // count window, >= 1024 (R6)
     parameter int SETTLE_CYCLES = 64      // ring and divider settle after a band change

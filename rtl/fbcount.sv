@@ -1,4 +1,4 @@
-// fbcount: fb edges counted in Gray code, carried into the ref domain
+// Feedback edge counter
 module fbcount (
     input  logic       fb,
     input  logic       ref_clk,
@@ -17,7 +17,7 @@ module fbcount (
         if (!rst_n) gray_fb <= '0;
         else        gray_fb <= (count_fb + 4'd1) ^ ((count_fb + 4'd1) >> 1);
 
-    // sampled half a ref period from the edge: in lock fb rises beside ref's rising edge (R7)
+    // Sample on ref's falling edge, because in lock fb rises beside ref's rising edge (R7).
     always_ff @(negedge ref_clk or negedge rst_n)
         if (!rst_n) gray_half <= '0;
         else        gray_half <= gray_fb;

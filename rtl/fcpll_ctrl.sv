@@ -1,4 +1,4 @@
-// fcpll_ctrl: the PLL's controller, clocked by ref
+// PLL controller
 module fcpll_ctrl (
     input  logic       ref_clk,         // 250 MHz reference
     input  logic       rst_n,           // async assert, sync release
@@ -28,8 +28,8 @@ module fcpll_ctrl (
         if (!rst_n) {rst_sync_n, rst_meta} <= 2'b00;
         else        {rst_sync_n, rst_meta} <= {rst_meta, 1'b1};
 
-    // detector and comparator status into the ref domain: inwin is clocked by the first of
-    // ref and fb, so out of lock it changes at any time
+    // Synchronise the detector and comparator status. inwin is clocked by the first of ref and
+    // fb, so out of lock it can change at any time.
     logic [1:0] lo_sync, hi_sync, win_sync;
     always_ff @(posedge ref_clk or negedge rst_sync_n)
         if (!rst_sync_n) begin lo_sync <= '0; hi_sync <= '0; win_sync <= '0; end

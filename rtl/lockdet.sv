@@ -1,4 +1,4 @@
-// lockdet: lock after 256 in-window cycles with no slip (R7)
+// Lock detector
 module lockdet #(
     parameter int LOCK_CYCLES    = 256,
     parameter int OUT_CYCLES     = 8,

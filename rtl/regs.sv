@@ -1,4 +1,4 @@
-// regs: N, band and trim readback and override; status
+// Control registers
 module regs (
     input  logic       clk,
     input  logic       rst_n,

@@ -1,4 +1,4 @@
-// seq: bias and regulator, ring, calibration, then the loop closed
+// Start-up sequencer
 module seq #(
     parameter int BIAS_CYCLES     = 3072, // vreg settles behind its filtered vref (6-9 us; 12.3 us)
     parameter int RING_CYCLES     = 64,
@@ -97,7 +97,8 @@ module seq #(
     assign en_reg      = (state != OFF);
     assign en_ring     = (state == RING) || (state == CAL) || (state == TRIM) || (state == TRACK) || (state == FAIL);
     assign rstb        = en_ring && !(state == RING && timer < 12'd8);   // divider held for 8 cycles
-    // preset from en_reg: vctrl follows vpre while the ladder starts, so the ring starts at vpre
+    // Preset from en_reg, so that vctrl follows vpre while the ladder starts and the ring starts
+    // at vpre.
     assign preset      = (state == BIAS) || (state == CAL) || (state == RING) || (state == FAIL);
     assign en_loop     = (state == TRIM) || (state == TRACK);
     assign track       = (state == TRACK);

@@ -1,4 +1,4 @@
-// trimcal: trim steps only when the target lies beyond a limit band at the window's edge
+// Trim calibration
 module trimcal #(
     parameter int SETTLE_CYCLES = 1024    // loop settles at the limit band before vc_lo/vc_hi are read
 ) (

@@ -1,4 +1,4 @@
-# Tests of the bank bench's measurement code
+"""Band bank measurement tests"""
 import numpy as np
 import pytest
 

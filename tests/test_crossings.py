@@ -1,4 +1,4 @@
-"""Tests of the crossings table on hand-made run folders."""
+"""Crossings table tests"""
 
 import pytest
 

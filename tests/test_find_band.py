@@ -1,5 +1,4 @@
-"""The loop bench's band search gives the band an exhaustive search gives, in fewer runs than
-a binary search (7 runs for 32 bands)."""
+"""Loop bench band search"""
 
 import os
 import subprocess
@@ -8,6 +7,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 
 
 def test_find_band_matches_exhaustive_search():
+    """The band an exhaustive search gives, in fewer runs than a binary search (7 for 32 bands)."""
     out = subprocess.run(["tclsh", os.path.join(HERE, "find_band_check.tcl")],
                          capture_output=True, text=True, check=True).stdout.split("\n")
     rows = [line.split() for line in out if line.strip()]

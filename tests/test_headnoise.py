@@ -1,4 +1,4 @@
-"""Tests of the heads' noise measurement."""
+"""Head noise measurement tests"""
 
 import numpy as np
 import pytest

@@ -1,4 +1,4 @@
-"""Tests of the impulse-sensitivity measurement on a synthetic oscillator of known Gamma."""
+"""Impulse sensitivity on a synthetic oscillator"""
 
 import math
 import os

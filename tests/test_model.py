@@ -1,4 +1,4 @@
-"""Tests of the loop and noise model and of the model bench's measurements."""
+"""Loop and noise model tests"""
 
 import math
 

@@ -1,4 +1,4 @@
-"""The pump bench's deck 1 figures (measure/pump.py) on synthetic runs with known answers."""
+"""Pump bench figures on synthetic runs"""
 
 import importlib.util
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""Tests of the regulator bench's measurement on waveforms with a known answer."""
+"""Regulator bench measurement tests"""
 
 import numpy as np
 import pytest

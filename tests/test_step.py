@@ -1,4 +1,4 @@
-"""Tests of the model's phase-step response."""
+"""Phase-step response tests"""
 
 import numpy as np
 import pytest

@@ -1,4 +1,4 @@
-# Tests of the tuning bench's measurement code
+"""Tuning measurement tests"""
 import subprocess
 import sys
 from pathlib import Path

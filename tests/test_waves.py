@@ -1,4 +1,4 @@
-"""Unit tests of the measurement code on synthetic waveforms with known answers (tests/cases/)."""
+"""Waveform measurements on synthetic cases"""
 
 import os
 

@@ -1,4 +1,4 @@
-// reset test: outputs known after reset, every input defined
+// Reset test
 `timescale 1ps/1ps
 module reset_test;
     logic       ref_clk = 1'b0, rst_n = 1'b0, fb = 1'b0, inwin = 1'b0, vc_lo = 1'b0, vc_hi = 1'b0;

@@ -1,4 +1,4 @@
-"""Logic bench and reset test: Icarus builds, results as name = number."""
+"""Logic bench and reset test under Icarus"""
 import os
 import subprocess
 import sys

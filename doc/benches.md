@@ -235,6 +235,14 @@ rtl/seq.sv). Run A covers the regulator's microseconds with the ring disabled at
 Run B starts 2 ns before en_ring and covers the ring's first nanoseconds at the whole-IP
 benches' fine step. Run B stops a short window after en_ring, so en_loop lies beyond it.
 
+## Logic bench and reset test (tests/logic)
+
+`python3 tests/logic/run.py bench` builds the controller (rtl/) under Icarus and runs the
+cocotb logic bench, fcpll_ctrl closed around the phase-domain plant (model/plant.py).
+`python3 tests/logic/run.py reset` runs the reset test, which holds every input at a defined
+level and prints unknown_outputs, the count of outputs not known after reset. Both print their
+results as name = number and fail when the simulation wrote none.
+
 ## Wire loads (make wireloads)
 
 `make wireloads` runs every bench at every corner with the wire load at the corner's 0.15 fF

@@ -2,7 +2,7 @@
 .subckt div2 clk q qb vreg vss
 * --- tap buffer (on vreg) ---
 Ntp1 ckb clk vreg vreg pmos_rvt nfin=2 l=20n   $ 2+2 fins: ring node load equal to an outbuf input
-Ntn1 ckb clk vss  vss  nmos_rvt nfin=2 l=20n   $ as above
+Ntn1 ckb clk vss  vss  nmos_rvt nfin=2 l=20n   $ as Ntp1
 Ntp2 ck  ckb vreg vreg pmos_rvt nfin=5 l=20n   $ drives the TSPC clock gates (about 9 fins): FO about 2.5
 Ntn2 ck  ckb vss  vss  nmos_rvt nfin=5 l=20n   $ equal to the PMOS: ASAP7 n and p fins are about equally strong
 * --- TSPC flip-flop, D tied to x (divide by 2) ---
@@ -17,12 +17,12 @@ Nn3  s2 ck vss  vss  nmos_rvt nfin=3 l=20n     $ clocked foot of the stack
 * stage 3: x = not b while ck is high, held while ck is low
 Np4  x  b  vreg vreg pmos_rvt nfin=3 l=20n     $ pulls x up through one device
 Nn4  x  ck s3   vss  nmos_rvt nfin=3 l=20n     $ series pair pulling x down, 3 fins each
-Nn5  s3 b  vss  vss  nmos_rvt nfin=3 l=20n     $ as above
+Nn5  s3 b  vss  vss  nmos_rvt nfin=3 l=20n     $ as Nn4
 * --- output drivers: q = not x, qb = not q ---
 Nqp  q  x  vreg vreg pmos_rvt nfin=4 l=20n     $ drives divn's clock input (3+3 fins) and wire: light load on x
-Nqn  q  x  vss  vss  nmos_rvt nfin=4 l=20n     $ as above
+Nqn  q  x  vss  vss  nmos_rvt nfin=4 l=20n     $ as Nqp
 Nbp  qb q  vreg vreg pmos_rvt nfin=3 l=20n     $ complement for a balanced load or a second consumer
-Nbn  qb q  vss  vss  nmos_rvt nfin=3 l=20n     $ as above
+Nbn  qb q  vss  vss  nmos_rvt nfin=3 l=20n     $ as Nbp
 * wire loads on every internal net
 Cw_ckb ckb vss {cwire*cfac}
 Cw_ck  ck  vss {cwire*cfac}

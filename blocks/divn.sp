@@ -2,16 +2,16 @@
 .subckt divn clk m1 m0 rstb out vreg vdd vss
 * --- clock buffer (on vreg) ---
 Ncp1 ckb clk vreg vreg pmos_rvt nfin=3 l=20n   $ input: a light load for div2's q
-Ncn1 ckb clk vss  vss  nmos_rvt nfin=3 l=20n   $ as above
+Ncn1 ckb clk vss  vss  nmos_rvt nfin=3 l=20n   $ as Ncp1
 Ncp2 ck  ckb vreg vreg pmos_rvt nfin=8 l=20n   $ drives 5 flops' clock gates (about 40 fins): FO 5
-Ncn2 ck  ckb vss  vss  nmos_rvt nfin=8 l=20n   $ as above
+Ncn2 ck  ckb vss  vss  nmos_rvt nfin=8 l=20n   $ as Ncp2
 * --- control inputs from VDD logic, into vreg levels ---
 Nm1p m1b m1 vreg vreg pmos_rvt nfin=1 l=20n    $ static: smallest device
 Nm1n m1b m1 vss  vss  nmos_rvt nfin=1 l=20n    $ static
 Nm0p m0b m0 vreg vreg pmos_rvt nfin=1 l=20n    $ static
 Nm0n m0b m0 vss  vss  nmos_rvt nfin=1 l=20n    $ static
 Nrp  rst rstb vreg vreg pmos_rvt nfin=2 l=20n  $ rst = not rstb on vreg; 2 fins to clear D0 promptly
-Nrn  rst rstb vss  vss  nmos_rvt nfin=2 l=20n  $ as above
+Nrn  rst rstb vss  vss  nmos_rvt nfin=2 l=20n  $ as Nrp
 * e3 = m1 + m0 = nand(m1b, m0b)
 Ne3p1 e3 m1b vreg vreg pmos_rvt nfin=1 l=20n   $ static decode
 Ne3p2 e3 m0b vreg vreg pmos_rvt nfin=1 l=20n   $ static decode
@@ -28,9 +28,9 @@ Ne4n2 e4 m0b vss vss nmos_rvt nfin=1 l=20n     $ static decode
 Nfn0  d0 rst vss vss nmos_rvt nfin=1 l=20n     $ reset branch, static
 Nfn2a d0 q2 f2 vss nmos_rvt nfin=2 l=20n       $ 2-high stacks, 2 fins: d0 loads only one flop input
 Nfn2b f2 m1b vss vss nmos_rvt nfin=2 l=20n     $ enable of the Q2 tap
-Nfn3a d0 q3 f3 vss nmos_rvt nfin=2 l=20n       $ as above, Q3 tap
+Nfn3a d0 q3 f3 vss nmos_rvt nfin=2 l=20n       $ as Nfn2a, Q3 tap
 Nfn3b f3 e3 vss vss nmos_rvt nfin=2 l=20n      $ enable of the Q3 tap
-Nfn4a d0 q4 f4 vss nmos_rvt nfin=2 l=20n       $ as above, Q4 tap
+Nfn4a d0 q4 f4 vss nmos_rvt nfin=2 l=20n       $ as Nfn2a, Q4 tap
 Nfn4b f4 e4 vss vss nmos_rvt nfin=2 l=20n      $ enable of the Q4 tap
 Nfp0  g1 rst vreg vreg pmos_rvt nfin=4 l=20n   $ 4-high pull-up stack: 4 fins each
 Nfp2a g2 q2 g1 vreg pmos_rvt nfin=4 l=20n      $ Q2 group
@@ -51,7 +51,7 @@ Nf0p4 x0 b0 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up
 Nf0n4 x0 ck s0c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair
 Nf0n5 s0c b0 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair
 Nf0p5 q0 x0 vreg vreg pmos_rvt nfin=3 l=20n   $ output inverter: q0 drives flop 1 and the shifter's 7 fins
-Nf0n6 q0 x0 vss vss nmos_rvt nfin=3 l=20n     $ as above
+Nf0n6 q0 x0 vss vss nmos_rvt nfin=3 l=20n     $ as Nf0p5
 * flop 1: TSPC, x1 = not q0 after the rising edge, q1 = not x1
 Nf1p1 s1a q0 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair: 2 fins, 2.25-2.75 GHz clock
 Nf1p2 a1 ck s1a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked
@@ -63,7 +63,7 @@ Nf1p4 x1 b1 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up
 Nf1n4 x1 ck s1c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair
 Nf1n5 s1c b1 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair
 Nf1p5 q1 x1 vreg vreg pmos_rvt nfin=2 l=20n   $ output inverter: drives the next flop and feedback gate
-Nf1n6 q1 x1 vss vss nmos_rvt nfin=2 l=20n     $ as above
+Nf1n6 q1 x1 vss vss nmos_rvt nfin=2 l=20n     $ as Nf1p5
 * flop 2: TSPC, x2 = not q1 after the rising edge, q2 = not x2
 Nf2p1 s2a q1 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair: 2 fins, 2.25-2.75 GHz clock
 Nf2p2 a2 ck s2a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked
@@ -75,7 +75,7 @@ Nf2p4 x2 b2 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up
 Nf2n4 x2 ck s2c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair
 Nf2n5 s2c b2 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair
 Nf2p5 q2 x2 vreg vreg pmos_rvt nfin=2 l=20n   $ output inverter: drives the next flop and feedback gate
-Nf2n6 q2 x2 vss vss nmos_rvt nfin=2 l=20n     $ as above
+Nf2n6 q2 x2 vss vss nmos_rvt nfin=2 l=20n     $ as Nf2p5
 * flop 3: TSPC, x3 = not q2 after the rising edge, q3 = not x3
 Nf3p1 s3a q2 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair: 2 fins, 2.25-2.75 GHz clock
 Nf3p2 a3 ck s3a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked
@@ -87,7 +87,7 @@ Nf3p4 x3 b3 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up
 Nf3n4 x3 ck s3c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair
 Nf3n5 s3c b3 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair
 Nf3p5 q3 x3 vreg vreg pmos_rvt nfin=2 l=20n   $ output inverter: drives the next flop and feedback gate
-Nf3n6 q3 x3 vss vss nmos_rvt nfin=2 l=20n     $ as above
+Nf3n6 q3 x3 vss vss nmos_rvt nfin=2 l=20n     $ as Nf3p5
 * flop 4: TSPC, x4 = not q3 after the rising edge, q4 = not x4
 Nf4p1 s4a q3 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair: 2 fins, 2.25-2.75 GHz clock
 Nf4p2 a4 ck s4a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked
@@ -99,7 +99,7 @@ Nf4p4 x4 b4 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up
 Nf4n4 x4 ck s4c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair
 Nf4n5 s4c b4 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair
 Nf4p5 q4 x4 vreg vreg pmos_rvt nfin=2 l=20n   $ output inverter: drives the next flop and feedback gate
-Nf4n6 q4 x4 vss vss nmos_rvt nfin=2 l=20n     $ as above
+Nf4n6 q4 x4 vss vss nmos_rvt nfin=2 l=20n     $ as Nf4p5
 * --- level restorer to VDD: cross-coupled shifter, then one VDD inverter ---
 * B = not q0 at VDD levels; out = not B. The fb edge (out rising) is B falling, pulled by
 * Nlb from q0 rising: the NMOS path, the fast one. x0 (= not q0, one gate earlier) lets A go
@@ -116,7 +116,7 @@ Nlpb sb la vdd vdd pmos_rvt nfin=3 l=20n       $ cross-coupled pull-up of B (out
 Nlsb lb q0 sb vdd pmos_rvt nfin=3 l=20n        $ series, gated by q0: weak while q0 is high
 Nlps lb rstb vdd vdd pmos_rvt nfin=1 l=20n     $ rstb low: B high, so out low without a clock
 Nop  out lb vdd vdd pmos_rvt nfin=4 l=20n      $ output stage on VDD: 4 fins drive the detector's fb input sharply
-Non  out lb vss vss nmos_rvt nfin=4 l=20n      $ as above
+Non  out lb vss vss nmos_rvt nfin=4 l=20n      $ as Nop
 * wire loads on every internal net
 Cw_ckb ckb vss {cwire*cfac}
 Cw_ck ck vss {cwire*cfac}

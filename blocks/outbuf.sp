@@ -6,7 +6,7 @@ Rb  g  xb {21k*rfac}                        $ bias from I1's own output; RC 0.5 
 Ni1p xb g vreg vreg pmos_slvt nfin=24 l=20n $ slvt: strong inversion over the swing (rvt: weak, 2-3 ps skew);
 Ni1n xb g vss  vss  nmos_slvt nfin=24 l=20n $ 24+24: offset sigvt/sqrt(24) sets the skew; about -1 % ring frequency
 Ni2p x  xb vreg vreg pmos_rvt nfin=12 l=20n  $ 12: its and the shifter's mismatch set the skew at ss_hot (rvt slow there)
-Ni2n x  xb vss  vss  nmos_rvt nfin=12 l=20n  $ as above
+Ni2n x  xb vss  vss  nmos_rvt nfin=12 l=20n  $ as Ni2p
 * --- level restorer (on VDD) ---
 * Each side's pull-up is the cross-coupled PMOS in series with a PMOS gated by that side's
 * own input. While the input is high (vreg) that series PMOS sits at |Vgs| = VDD - vreg,

@@ -16,78 +16,78 @@ Nif2n fck fckb vss vss nmos_lvt nfin=4 l=20n              $ drives three NAND3 i
 *   locks it out until ck has gone low again. The output latch q = NAND2(g2, qb),
 *   qb = NAND3(q, g3, clrb) holds q through ck's falling edge (any duty cycle, any phase).
 Nrg2p0 rg2 rg1 vdd vdd pmos_lvt nfin=4 l=20n              $ set NAND3: ck rising pulls g2 low
-Nrg2p1 rg2 rck vdd vdd pmos_lvt nfin=4 l=20n              $ parallel pull-up
-Nrg2p2 rg2 clrb vdd vdd pmos_lvt nfin=4 l=20n             $ parallel pull-up
+Nrg2p1 rg2 rck vdd vdd pmos_lvt nfin=4 l=20n              $ parallel pull-up, as Nrg2p0
+Nrg2p2 rg2 clrb vdd vdd pmos_lvt nfin=4 l=20n             $ parallel pull-up, as Nrg2p0
 Nrg2n0 rg2_s0 clrb vss vss nmos_lvt nfin=6 l=20n          $ set NAND3: ck rising pulls g2 low
-Nrg2n1 rg2_s1 rck rg2_s0 vss nmos_lvt nfin=6 l=20n        $ series pull-down
-Nrg2n2 rg2 rg1 rg2_s1 vss nmos_lvt nfin=6 l=20n           $ series pull-down
+Nrg2n1 rg2_s1 rck rg2_s0 vss nmos_lvt nfin=6 l=20n        $ series pull-down, as Nrg2n0
+Nrg2n2 rg2 rg1 rg2_s1 vss nmos_lvt nfin=6 l=20n           $ series pull-down, as Nrg2n0
 Nrg1p0 rg1 rg4 vdd vdd pmos_lvt nfin=1 l=20n              $ lock-out latch NAND2 (not in the fast path)
-Nrg1p1 rg1 rg2 vdd vdd pmos_lvt nfin=1 l=20n              $ parallel pull-up
+Nrg1p1 rg1 rg2 vdd vdd pmos_lvt nfin=1 l=20n              $ parallel pull-up, as Nrg1p0
 Nrg1n0 rg1_s0 rg2 vss vss nmos_lvt nfin=1 l=20n           $ lock-out latch NAND2 (not in the fast path)
-Nrg1n1 rg1 rg4 rg1_s0 vss nmos_lvt nfin=1 l=20n           $ series pull-down
+Nrg1n1 rg1 rg4 rg1_s0 vss nmos_lvt nfin=1 l=20n           $ series pull-down, as Nrg1n0
 Nrg3p0 rg3 rg2 vdd vdd pmos_lvt nfin=1 l=20n              $ lock-out NAND3: holds g2 high while ck stays high
-Nrg3p1 rg3 rck vdd vdd pmos_lvt nfin=1 l=20n              $ parallel pull-up
-Nrg3p2 rg3 rg4 vdd vdd pmos_lvt nfin=1 l=20n              $ parallel pull-up
+Nrg3p1 rg3 rck vdd vdd pmos_lvt nfin=1 l=20n              $ parallel pull-up, as Nrg3p0
+Nrg3p2 rg3 rg4 vdd vdd pmos_lvt nfin=1 l=20n              $ parallel pull-up, as Nrg3p0
 Nrg3n0 rg3_s0 rg4 vss vss nmos_lvt nfin=2 l=20n           $ lock-out NAND3: holds g2 high while ck stays high
-Nrg3n1 rg3_s1 rck rg3_s0 vss nmos_lvt nfin=2 l=20n        $ series pull-down
-Nrg3n2 rg3 rg2 rg3_s1 vss nmos_lvt nfin=2 l=20n           $ series pull-down
+Nrg3n1 rg3_s1 rck rg3_s0 vss nmos_lvt nfin=2 l=20n        $ series pull-down, as Nrg3n0
+Nrg3n2 rg3 rg2 rg3_s1 vss nmos_lvt nfin=2 l=20n           $ series pull-down, as Nrg3n0
 Nrg4p0 rg4 rg3 vdd vdd pmos_lvt nfin=1 l=20n              $ lock-out latch NAND2
-Nrg4p1 rg4 clrb vdd vdd pmos_lvt nfin=1 l=20n             $ parallel pull-up
+Nrg4p1 rg4 clrb vdd vdd pmos_lvt nfin=1 l=20n             $ parallel pull-up, as Nrg4p0
 Nrg4n0 rg4_s0 clrb vss vss nmos_lvt nfin=1 l=20n          $ lock-out latch NAND2
-Nrg4n1 rg4 rg3 rg4_s0 vss nmos_lvt nfin=1 l=20n           $ series pull-down
+Nrg4n1 rg4 rg3 rg4_s0 vss nmos_lvt nfin=1 l=20n           $ series pull-down, as Nrg4n0
 Nrqp0 rq rg2 vdd vdd pmos_lvt nfin=6 l=20n                $ output latch: q = NAND(g2, qb), fast both ways
-Nrqp1 rq rqb vdd vdd pmos_lvt nfin=6 l=20n                $ parallel pull-up
+Nrqp1 rq rqb vdd vdd pmos_lvt nfin=6 l=20n                $ parallel pull-up, as Nrqp0
 Nrqn0 rq_s0 rqb vss vss nmos_lvt nfin=8 l=20n             $ output latch: q = NAND(g2, qb), fast both ways
-Nrqn1 rq rg2 rq_s0 vss nmos_lvt nfin=8 l=20n              $ series pull-down
+Nrqn1 rq rg2 rq_s0 vss nmos_lvt nfin=8 l=20n              $ series pull-down, as Nrqn0
 Nrqbp0 rqb rq vdd vdd pmos_lvt nfin=4 l=20n               $ output latch: clrb low resets q through qb
-Nrqbp1 rqb rg3 vdd vdd pmos_lvt nfin=4 l=20n              $ parallel pull-up
-Nrqbp2 rqb clrb vdd vdd pmos_lvt nfin=4 l=20n             $ parallel pull-up
+Nrqbp1 rqb rg3 vdd vdd pmos_lvt nfin=4 l=20n              $ parallel pull-up, as Nrqbp0
+Nrqbp2 rqb clrb vdd vdd pmos_lvt nfin=4 l=20n             $ parallel pull-up, as Nrqbp0
 Nrqbn0 rqb_s0 clrb vss vss nmos_lvt nfin=6 l=20n          $ output latch: clrb low resets q through qb
-Nrqbn1 rqb_s1 rg3 rqb_s0 vss nmos_lvt nfin=6 l=20n        $ series pull-down
-Nrqbn2 rqb rq rqb_s1 vss nmos_lvt nfin=6 l=20n            $ series pull-down
+Nrqbn1 rqb_s1 rg3 rqb_s0 vss nmos_lvt nfin=6 l=20n        $ series pull-down, as Nrqbn0
+Nrqbn2 rqb rq rqb_s1 vss nmos_lvt nfin=6 l=20n            $ series pull-down, as Nrqbn0
 * ---- fb side -> dn, identical ----------------------------------------------------------
 Nfg2p0 fg2 fg1 vdd vdd pmos_lvt nfin=4 l=20n              $ set NAND3: ck rising pulls g2 low
-Nfg2p1 fg2 fck vdd vdd pmos_lvt nfin=4 l=20n              $ parallel pull-up
-Nfg2p2 fg2 clrb vdd vdd pmos_lvt nfin=4 l=20n             $ parallel pull-up
+Nfg2p1 fg2 fck vdd vdd pmos_lvt nfin=4 l=20n              $ parallel pull-up, as Nfg2p0
+Nfg2p2 fg2 clrb vdd vdd pmos_lvt nfin=4 l=20n             $ parallel pull-up, as Nfg2p0
 Nfg2n0 fg2_s0 clrb vss vss nmos_lvt nfin=6 l=20n          $ set NAND3: ck rising pulls g2 low
-Nfg2n1 fg2_s1 fck fg2_s0 vss nmos_lvt nfin=6 l=20n        $ series pull-down
-Nfg2n2 fg2 fg1 fg2_s1 vss nmos_lvt nfin=6 l=20n           $ series pull-down
+Nfg2n1 fg2_s1 fck fg2_s0 vss nmos_lvt nfin=6 l=20n        $ series pull-down, as Nfg2n0
+Nfg2n2 fg2 fg1 fg2_s1 vss nmos_lvt nfin=6 l=20n           $ series pull-down, as Nfg2n0
 Nfg1p0 fg1 fg4 vdd vdd pmos_lvt nfin=1 l=20n              $ lock-out latch NAND2 (not in the fast path)
-Nfg1p1 fg1 fg2 vdd vdd pmos_lvt nfin=1 l=20n              $ parallel pull-up
+Nfg1p1 fg1 fg2 vdd vdd pmos_lvt nfin=1 l=20n              $ parallel pull-up, as Nfg1p0
 Nfg1n0 fg1_s0 fg2 vss vss nmos_lvt nfin=1 l=20n           $ lock-out latch NAND2 (not in the fast path)
-Nfg1n1 fg1 fg4 fg1_s0 vss nmos_lvt nfin=1 l=20n           $ series pull-down
+Nfg1n1 fg1 fg4 fg1_s0 vss nmos_lvt nfin=1 l=20n           $ series pull-down, as Nfg1n0
 Nfg3p0 fg3 fg2 vdd vdd pmos_lvt nfin=1 l=20n              $ lock-out NAND3: holds g2 high while ck stays high
-Nfg3p1 fg3 fck vdd vdd pmos_lvt nfin=1 l=20n              $ parallel pull-up
-Nfg3p2 fg3 fg4 vdd vdd pmos_lvt nfin=1 l=20n              $ parallel pull-up
+Nfg3p1 fg3 fck vdd vdd pmos_lvt nfin=1 l=20n              $ parallel pull-up, as Nfg3p0
+Nfg3p2 fg3 fg4 vdd vdd pmos_lvt nfin=1 l=20n              $ parallel pull-up, as Nfg3p0
 Nfg3n0 fg3_s0 fg4 vss vss nmos_lvt nfin=2 l=20n           $ lock-out NAND3: holds g2 high while ck stays high
-Nfg3n1 fg3_s1 fck fg3_s0 vss nmos_lvt nfin=2 l=20n        $ series pull-down
-Nfg3n2 fg3 fg2 fg3_s1 vss nmos_lvt nfin=2 l=20n           $ series pull-down
+Nfg3n1 fg3_s1 fck fg3_s0 vss nmos_lvt nfin=2 l=20n        $ series pull-down, as Nfg3n0
+Nfg3n2 fg3 fg2 fg3_s1 vss nmos_lvt nfin=2 l=20n           $ series pull-down, as Nfg3n0
 Nfg4p0 fg4 fg3 vdd vdd pmos_lvt nfin=1 l=20n              $ lock-out latch NAND2
-Nfg4p1 fg4 clrb vdd vdd pmos_lvt nfin=1 l=20n             $ parallel pull-up
+Nfg4p1 fg4 clrb vdd vdd pmos_lvt nfin=1 l=20n             $ parallel pull-up, as Nfg4p0
 Nfg4n0 fg4_s0 clrb vss vss nmos_lvt nfin=1 l=20n          $ lock-out latch NAND2
-Nfg4n1 fg4 fg3 fg4_s0 vss nmos_lvt nfin=1 l=20n           $ series pull-down
+Nfg4n1 fg4 fg3 fg4_s0 vss nmos_lvt nfin=1 l=20n           $ series pull-down, as Nfg4n0
 Nfqp0 fq fg2 vdd vdd pmos_lvt nfin=6 l=20n                $ output latch: q = NAND(g2, qb), fast both ways
-Nfqp1 fq fqb vdd vdd pmos_lvt nfin=6 l=20n                $ parallel pull-up
+Nfqp1 fq fqb vdd vdd pmos_lvt nfin=6 l=20n                $ parallel pull-up, as Nfqp0
 Nfqn0 fq_s0 fqb vss vss nmos_lvt nfin=8 l=20n             $ output latch: q = NAND(g2, qb), fast both ways
-Nfqn1 fq fg2 fq_s0 vss nmos_lvt nfin=8 l=20n              $ series pull-down
+Nfqn1 fq fg2 fq_s0 vss nmos_lvt nfin=8 l=20n              $ series pull-down, as Nfqn0
 Nfqbp0 fqb fq vdd vdd pmos_lvt nfin=4 l=20n               $ output latch: clrb low resets q through qb
-Nfqbp1 fqb fg3 vdd vdd pmos_lvt nfin=4 l=20n              $ parallel pull-up
-Nfqbp2 fqb clrb vdd vdd pmos_lvt nfin=4 l=20n             $ parallel pull-up
+Nfqbp1 fqb fg3 vdd vdd pmos_lvt nfin=4 l=20n              $ parallel pull-up, as Nfqbp0
+Nfqbp2 fqb clrb vdd vdd pmos_lvt nfin=4 l=20n             $ parallel pull-up, as Nfqbp0
 Nfqbn0 fqb_s0 clrb vss vss nmos_lvt nfin=6 l=20n          $ output latch: clrb low resets q through qb
-Nfqbn1 fqb_s1 fg3 fqb_s0 vss nmos_lvt nfin=6 l=20n        $ series pull-down
-Nfqbn2 fqb fq fqb_s1 vss nmos_lvt nfin=6 l=20n            $ series pull-down
+Nfqbn1 fqb_s1 fg3 fqb_s0 vss nmos_lvt nfin=6 l=20n        $ series pull-down, as Nfqbn0
+Nfqbn2 fqb fq fqb_s1 vss nmos_lvt nfin=6 l=20n            $ series pull-down, as Nfqbn0
 
 * ---- reset: clrb = AOI21(q_ref AND q_fb, enb): low when both are set or en is low. The
 *   reset pulse is AOI + NAND3 + NAND2 plus the output stages, about 30 ps: the pump
 *   switches turn fully on (no dead zone). en low holds clrb low: up and dn stay low.
-Nienp enb en vdd vdd pmos_rvt nfin=2 l=20n                $ en inverter
-Nienn enb en vss vss nmos_rvt nfin=2 l=20n                $ en inverter
+Nienp enb en vdd vdd pmos_rvt nfin=2 l=20n                $ en inverter: en is a static enable, so 2 fins
+Nienn enb en vss vss nmos_rvt nfin=2 l=20n                $ as Nienp
 Nrcp0 rc_s0 rq vdd vdd pmos_lvt nfin=8 l=20n              $ AOI21 pull-up: q_ref OR q_fb low ...
-Nrcp1 rc_s0 fq vdd vdd pmos_lvt nfin=8 l=20n              $ parallel pull-up
+Nrcp1 rc_s0 fq vdd vdd pmos_lvt nfin=8 l=20n              $ parallel pull-up, as Nrcp0
 Nrcp2 clrb enb rc_s0 vdd pmos_lvt nfin=8 l=20n            $ ... in series with enb low
 Nrcn0 clrb rq rc_s1 vss nmos_lvt nfin=12 l=20n            $ AOI21 pull-down: q_ref AND q_fb (fast: sets the pulse)
-Nrcn1 rc_s1 fq vss vss nmos_lvt nfin=12 l=20n             $ series pull-down
-Nrcn2 clrb enb vss vss nmos_lvt nfin=2 l=20n              $ en low: reset
+Nrcn1 rc_s1 fq vss vss nmos_lvt nfin=12 l=20n             $ series pull-down, as Nrcn0
+Nrcn2 clrb enb vss vss nmos_lvt nfin=2 l=20n              $ en low: reset; static, so 2 fins
 
 * ---- outputs: up = q through two inverters; upb = NOT q through an always-on transmission
 *   gate (the delay of one stage) and one inverter; a weak cross-coupled pair aligns the
@@ -102,8 +102,8 @@ Norb2p upb rb1 vdd vdd pmos_lvt nfin=10 l=20n             $ drives the pump swit
 Norb2n upb rb1 vss vss nmos_lvt nfin=8 l=20n              $ drives the pump switch gates (upb)
 Norx1p upb up vdd vdd pmos_lvt nfin=2 l=20n               $ weak cross-couple: aligns the edges
 Norx1n upb up vss vss nmos_lvt nfin=2 l=20n               $ weak cross-couple: aligns the edges
-Norx2p up upb vdd vdd pmos_lvt nfin=2 l=20n               $ weak cross-couple
-Norx2n up upb vss vss nmos_lvt nfin=2 l=20n               $ weak cross-couple
+Norx2p up upb vdd vdd pmos_lvt nfin=2 l=20n               $ weak cross-couple, as Norx1p
+Norx2n up upb vss vss nmos_lvt nfin=2 l=20n               $ weak cross-couple, as Norx1n
 Nofa1p fa1 fq vdd vdd pmos_lvt nfin=5 l=20n               $ true path, stage 1
 Nofa1n fa1 fq vss vss nmos_lvt nfin=4 l=20n               $ true path, stage 1
 Nofa2p dn fa1 vdd vdd pmos_lvt nfin=10 l=20n              $ drives the pump switch gates (dn, 16-24 slvt fins)
@@ -114,68 +114,68 @@ Nofb2p dnb fb1 vdd vdd pmos_lvt nfin=10 l=20n             $ drives the pump swit
 Nofb2n dnb fb1 vss vss nmos_lvt nfin=8 l=20n              $ drives the pump switch gates (dnb)
 Nofx1p dnb dn vdd vdd pmos_lvt nfin=2 l=20n               $ weak cross-couple: aligns the edges
 Nofx1n dnb dn vss vss nmos_lvt nfin=2 l=20n               $ weak cross-couple: aligns the edges
-Nofx2p dn dnb vdd vdd pmos_lvt nfin=2 l=20n               $ weak cross-couple
-Nofx2n dn dnb vss vss nmos_lvt nfin=2 l=20n               $ weak cross-couple
+Nofx2p dn dnb vdd vdd pmos_lvt nfin=2 l=20n               $ weak cross-couple, as Nofx1p
+Nofx2n dn dnb vss vss nmos_lvt nfin=2 l=20n               $ weak cross-couple, as Nofx1n
 
 * ---- inwin: a flip-flop clocked about 60 ps after the first input edge of the pair
 *   samples XNOR(up, dn): 1 if both are high or already reset by then, i.e. the later edge
 *   came within the window. or = NAND(NOT q_ref, NOT q_fb); xnor = NAND(or, clrb).
-Nwop0 wor ra1 vdd vdd pmos_lvt nfin=2 l=20n               $ up OR dn
-Nwop1 wor fa1 vdd vdd pmos_lvt nfin=2 l=20n               $ parallel pull-up
-Nwon0 wo_s0 fa1 vss vss nmos_lvt nfin=2 l=20n             $ up OR dn
-Nwon1 wor ra1 wo_s0 vss nmos_lvt nfin=2 l=20n             $ series pull-down
+Nwop0 wor ra1 vdd vdd pmos_lvt nfin=2 l=20n               $ up OR dn: 2 fins drive the 2 + 2 fin XNOR input
+Nwop1 wor fa1 vdd vdd pmos_lvt nfin=2 l=20n               $ parallel pull-up, as Nwop0
+Nwon0 wo_s0 fa1 vss vss nmos_lvt nfin=2 l=20n             $ up OR dn, N side, 2 fins as Nwop0
+Nwon1 wor ra1 wo_s0 vss nmos_lvt nfin=2 l=20n             $ series pull-down, as Nwon0
 Nwxp0 wd wor vdd vdd pmos_lvt nfin=2 l=20n                $ XNOR(up, dn) = NAND(up OR dn, NOT(up AND dn)); clrb = NOT(up AND dn)
-Nwxp1 wd clrb vdd vdd pmos_lvt nfin=2 l=20n               $ parallel pull-up
+Nwxp1 wd clrb vdd vdd pmos_lvt nfin=2 l=20n               $ parallel pull-up, as Nwxp0
 Nwxn0 wx_s0 clrb vss vss nmos_lvt nfin=2 l=20n            $ XNOR(up, dn) = NAND(up OR dn, NOT(up AND dn)); clrb = NOT(up AND dn)
-Nwxn1 wd wor wx_s0 vss nmos_lvt nfin=2 l=20n              $ series pull-down
+Nwxn1 wd wor wx_s0 vss nmos_lvt nfin=2 l=20n              $ series pull-down, as Nwxn0
 *   The clock is OR(ref, fb) from the input stages (2 ns wide, so a slow delay line cannot
 *   swallow it, as it would the 25-40 ps OR of up and dn), delayed by four starved stages.
 *   It needs both inputs low once a cycle (true for ref and the divider's output).
 Nwk0p0 wcor rckb vdd vdd pmos_lvt nfin=2 l=20n            $ ref OR fb: the first rising edge of the pair
-Nwk0p1 wcor fckb vdd vdd pmos_lvt nfin=2 l=20n            $ parallel pull-up
+Nwk0p1 wcor fckb vdd vdd pmos_lvt nfin=2 l=20n            $ parallel pull-up, as Nwk0p0
 Nwk0n0 wk0_s0 fckb vss vss nmos_lvt nfin=2 l=20n          $ ref OR fb: the first rising edge of the pair
-Nwk0n1 wcor rckb wk0_s0 vss nmos_lvt nfin=2 l=20n         $ series pull-down
+Nwk0n1 wcor rckb wk0_s0 vss nmos_lvt nfin=2 l=20n         $ series pull-down, as Nwk0n0
 Nwd0p0 wd0_p1 wcor vdd vdd pmos_rvt nfin=1 l=20n          $ window delay: 3-stack rvt inverter (2 rvt + 2 lvt: 60 ps at tt)
-Nwd0p1 wd0_p2 wcor wd0_p1 vdd pmos_rvt nfin=1 l=20n       $ stack
-Nwd0p2 wc1 wcor wd0_p2 vdd pmos_rvt nfin=1 l=20n          $ stack
-Nwd0n2 wc1 wcor wd0_n2 vss nmos_rvt nfin=1 l=20n          $ stack
-Nwd0n1 wd0_n2 wcor wd0_n1 vss nmos_rvt nfin=1 l=20n       $ stack
-Nwd0n0 wd0_n1 wcor vss vss nmos_rvt nfin=1 l=20n          $ stack
+Nwd0p1 wd0_p2 wcor wd0_p1 vdd pmos_rvt nfin=1 l=20n       $ stack, as Nwd0p0
+Nwd0p2 wc1 wcor wd0_p2 vdd pmos_rvt nfin=1 l=20n          $ stack, as Nwd0p0
+Nwd0n2 wc1 wcor wd0_n2 vss nmos_rvt nfin=1 l=20n          $ N side of the 3-stack, 1 fin as Nwd0p0
+Nwd0n1 wd0_n2 wcor wd0_n1 vss nmos_rvt nfin=1 l=20n       $ stack, as Nwd0n2
+Nwd0n0 wd0_n1 wcor vss vss nmos_rvt nfin=1 l=20n          $ stack, as Nwd0n2
 Nwd1p0 wd1_p1 wc1 vdd vdd pmos_rvt nfin=1 l=20n           $ window delay stage
-Nwd1p1 wd1_p2 wc1 wd1_p1 vdd pmos_rvt nfin=1 l=20n        $ stack
-Nwd1p2 wc2 wc1 wd1_p2 vdd pmos_rvt nfin=1 l=20n           $ stack
-Nwd1n2 wc2 wc1 wd1_n2 vss nmos_rvt nfin=1 l=20n           $ stack
-Nwd1n1 wd1_n2 wc1 wd1_n1 vss nmos_rvt nfin=1 l=20n        $ stack
-Nwd1n0 wd1_n1 wc1 vss vss nmos_rvt nfin=1 l=20n           $ stack
+Nwd1p1 wd1_p2 wc1 wd1_p1 vdd pmos_rvt nfin=1 l=20n        $ stack, as Nwd1p0
+Nwd1p2 wc2 wc1 wd1_p2 vdd pmos_rvt nfin=1 l=20n           $ stack, as Nwd1p0
+Nwd1n2 wc2 wc1 wd1_n2 vss nmos_rvt nfin=1 l=20n           $ N side of the 3-stack, 1 fin as Nwd1p0
+Nwd1n1 wd1_n2 wc1 wd1_n1 vss nmos_rvt nfin=1 l=20n        $ stack, as Nwd1n2
+Nwd1n0 wd1_n1 wc1 vss vss nmos_rvt nfin=1 l=20n           $ stack, as Nwd1n2
 Nwd2p0 wd2_p1 wc2 vdd vdd pmos_lvt nfin=1 l=20n           $ window delay: 3-stack lvt inverter (2 rvt + 2 lvt: 60 ps at tt)
-Nwd2p1 wd2_p2 wc2 wd2_p1 vdd pmos_lvt nfin=1 l=20n        $ stack
-Nwd2p2 wc3 wc2 wd2_p2 vdd pmos_lvt nfin=1 l=20n           $ stack
-Nwd2n2 wc3 wc2 wd2_n2 vss nmos_lvt nfin=1 l=20n           $ stack
-Nwd2n1 wd2_n2 wc2 wd2_n1 vss nmos_lvt nfin=1 l=20n        $ stack
-Nwd2n0 wd2_n1 wc2 vss vss nmos_lvt nfin=1 l=20n           $ stack
+Nwd2p1 wd2_p2 wc2 wd2_p1 vdd pmos_lvt nfin=1 l=20n        $ stack, as Nwd2p0
+Nwd2p2 wc3 wc2 wd2_p2 vdd pmos_lvt nfin=1 l=20n           $ stack, as Nwd2p0
+Nwd2n2 wc3 wc2 wd2_n2 vss nmos_lvt nfin=1 l=20n           $ N side of the 3-stack, 1 fin as Nwd2p0
+Nwd2n1 wd2_n2 wc2 wd2_n1 vss nmos_lvt nfin=1 l=20n        $ stack, as Nwd2n2
+Nwd2n0 wd2_n1 wc2 vss vss nmos_lvt nfin=1 l=20n           $ stack, as Nwd2n2
 Nwd3p0 wd3_p1 wc3 vdd vdd pmos_lvt nfin=1 l=20n           $ window delay stage
-Nwd3p1 wd3_p2 wc3 wd3_p1 vdd pmos_lvt nfin=1 l=20n        $ stack
-Nwd3p2 wc4 wc3 wd3_p2 vdd pmos_lvt nfin=1 l=20n           $ stack
-Nwd3n2 wc4 wc3 wd3_n2 vss nmos_lvt nfin=1 l=20n           $ stack
-Nwd3n1 wd3_n2 wc3 wd3_n1 vss nmos_lvt nfin=1 l=20n        $ stack
-Nwd3n0 wd3_n1 wc3 vss vss nmos_lvt nfin=1 l=20n           $ stack
-Nwk1p wckb wc4 vdd vdd pmos_lvt nfin=2 l=20n              $ flip-flop clock, inverted
-Nwk1n wckb wc4 vss vss nmos_lvt nfin=2 l=20n              $ flip-flop clock, inverted
-Nwk2p wck wckb vdd vdd pmos_lvt nfin=2 l=20n              $ flip-flop clock
-Nwk2n wck wckb vss vss nmos_lvt nfin=2 l=20n              $ flip-flop clock
+Nwd3p1 wd3_p2 wc3 wd3_p1 vdd pmos_lvt nfin=1 l=20n        $ stack, as Nwd3p0
+Nwd3p2 wc4 wc3 wd3_p2 vdd pmos_lvt nfin=1 l=20n           $ stack, as Nwd3p0
+Nwd3n2 wc4 wc3 wd3_n2 vss nmos_lvt nfin=1 l=20n           $ N side of the 3-stack, 1 fin as Nwd3p0
+Nwd3n1 wd3_n2 wc3 wd3_n1 vss nmos_lvt nfin=1 l=20n        $ stack, as Nwd3n2
+Nwd3n0 wd3_n1 wc3 vss vss nmos_lvt nfin=1 l=20n           $ stack, as Nwd3n2
+Nwk1p wckb wc4 vdd vdd pmos_lvt nfin=2 l=20n              $ flip-flop clock, inverted: 2 fins, its loads are 1-2 fin gates
+Nwk1n wckb wc4 vss vss nmos_lvt nfin=2 l=20n              $ as Nwk1p
+Nwk2p wck wckb vdd vdd pmos_lvt nfin=2 l=20n              $ flip-flop clock: 2 fins, its loads are 1-2 fin gates
+Nwk2n wck wckb vss vss nmos_lvt nfin=2 l=20n              $ as Nwk2p
 *   master-slave transmission-gate flip-flop, rising edge of wck
 Nwt1n wm1 wckb wd vss nmos_lvt nfin=2 l=20n               $ master in: open while wck low
 Nwt1p wm1 wck wd vdd pmos_lvt nfin=2 l=20n                $ master in: open while wck low
-Nwmp wm2 wm1 vdd vdd pmos_lvt nfin=2 l=20n                $ master
-Nwmn wm2 wm1 vss vss nmos_lvt nfin=2 l=20n                $ master
+Nwmp wm2 wm1 vdd vdd pmos_lvt nfin=2 l=20n                $ master: 2 fins drive the slave's 2-fin transmission gate and the 1-fin keeper
+Nwmn wm2 wm1 vss vss nmos_lvt nfin=2 l=20n                $ as Nwmp
 Nwmfp wm3 wm2 vdd vdd pmos_lvt nfin=1 l=20n               $ master keeper (weak)
 Nwmfn wm3 wm2 vss vss nmos_lvt nfin=1 l=20n               $ master keeper (weak)
 Nwt2n wm1 wck wm3 vss nmos_lvt nfin=1 l=20n               $ keeper gate: closed while wck high
 Nwt2p wm1 wckb wm3 vdd pmos_lvt nfin=1 l=20n              $ keeper gate: closed while wck high
 Nwt3n ws1 wck wm2 vss nmos_lvt nfin=2 l=20n               $ slave in: open while wck high
 Nwt3p ws1 wckb wm2 vdd pmos_lvt nfin=2 l=20n              $ slave in: open while wck high
-Nwsp ws2 ws1 vdd vdd pmos_lvt nfin=2 l=20n                $ slave
-Nwsn ws2 ws1 vss vss nmos_lvt nfin=2 l=20n                $ slave
+Nwsp ws2 ws1 vdd vdd pmos_lvt nfin=2 l=20n                $ slave: 2 fins drive the 1-fin keeper
+Nwsn ws2 ws1 vss vss nmos_lvt nfin=2 l=20n                $ as Nwsp
 Nwsfp ws3 ws2 vdd vdd pmos_lvt nfin=1 l=20n               $ slave keeper (weak)
 Nwsfn ws3 ws2 vss vss nmos_lvt nfin=1 l=20n               $ slave keeper (weak)
 Nwt4n ws1 wckb ws3 vss nmos_lvt nfin=1 l=20n              $ keeper gate: closed while wck low

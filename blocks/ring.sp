@@ -63,13 +63,13 @@ Nspw spm e1b vss vss nmos_rvt nfin=640 l=20n       $ switch of the follower copy
 * stays off in the IP's own start) and ed from enr (bypass and Nps, held low while e1 is and
 * while enr is, then about 40 ns more)
 Nedi1n enrb enr vss vss nmos_rvt nfin=1 l=20n      $ enr inverted, for the resets
-Nedi1p enrb enr vreg vreg pmos_rvt nfin=1 l=20n    $ pair of the device above
+Nedi1p enrb enr vreg vreg pmos_rvt nfin=1 l=20n    $ pair of Nedi1n
 Rd1 vreg e1 {300k*rfac}                            $ e1: 30 ns at tt
 Cd1 e1 vss {100f*cfac}                             $ with Rd1
 Ne1an e1b e1 vss vss nmos_slvt nfin=2 l=20n        $ e1b high while e1 is low: strong P, so it rises within tens of ps at a uic start
-Ne1ap e1b e1 vreg vreg pmos_slvt nfin=8 l=20n      $ pair of the device above
+Ne1ap e1b e1 vreg vreg pmos_slvt nfin=8 l=20n      $ pair of Ne1an
 Ne1bn e1bb e1b vss vss nmos_slvt nfin=16 l=20n     $ e1bb drives the 5120-fin switch's gate
-Ne1bp e1bb e1b vreg vreg pmos_slvt nfin=4 l=20n    $ pair of the device above
+Ne1bp e1bb e1b vreg vreg pmos_slvt nfin=4 l=20n    $ pair of Ne1bn
 Rd enr ed {150k*rfac}                              $ ed: with the bypass's gate (about 0.7 pF) about 40 ns from 0 to vreg
 Cd ed vss {100f*cfac}                              $ with Rd
 Nedr ed enrb vss vss nmos_rvt nfin=2 l=20n         $ reset of ed at en low: the bypass is on again at once
@@ -80,13 +80,13 @@ Nhc vhc zc vreg vreg pmos_slvt nfin=916 l=20n      $ control head, 3.8 x the con
 Nstf vtop enrs vhf vreg pmos_slvt nfin=12288 l=20n $ fixed head's switch, 1.1 ohm at tt: 2-3 mV, 0.35 % of range_high at ss_hot, 0 C; larger ones load vtop and slow the ring's start (24576 fins: 1.1 % of range_high)
 Nstc vtop enrs vhc vreg pmos_slvt nfin=4096 l=20n  $ control head's switch, the same drop at vctrl 0.5 V (0.7 mA at tt)
 Ndmf vhf enrs vss vss nmos_slvt nfin=80 l=20n      $ dummy load of the fixed head, near saturation at its current: vhf 0.27-0.37 V, the head within 0.2 mA of its running current
-Ndmc vhc enrs vss vss nmos_slvt nfin=20 l=20n      $ dummy load of the control head, as the device above at vpre (0.35 V); off while running, only its leakage then
+Ndmc vhc enrs vss vss nmos_slvt nfin=20 l=20n      $ dummy load of the control head, as Ndmf at vpre (0.35 V); off while running, only its leakage then
 Nes1n es1 enr vss vss nmos_slvt nfin=4 l=20n       $ enr inverted, taper x4 to the steering gates
-Nes1p es1 enr vreg vreg pmos_slvt nfin=4 l=20n     $ pair of the device above
+Nes1p es1 enr vreg vreg pmos_slvt nfin=4 l=20n     $ pair of Nes1n
 Nes2n es2 es1 vss vss nmos_slvt nfin=16 l=20n      $ taper x4
-Nes2p es2 es1 vreg vreg pmos_slvt nfin=16 l=20n    $ pair of the device above
+Nes2p es2 es1 vreg vreg pmos_slvt nfin=16 l=20n    $ pair of Nes2n
 Nesn enrs es2 vss vss nmos_slvt nfin=128 l=20n     $ pulls the switches' gates (about 1 pF) to vss within about 0.1 ns at en_ring
-Nesp enrs es2 vreg vreg pmos_slvt nfin=32 l=20n    $ pair of the device above: the switch-off at disable is not timed
+Nesp enrs es2 vreg vreg pmos_slvt nfin=32 l=20n    $ pair of Nesn: the switch-off at disable is not timed
 
 * wire loads on the internal nets
 Cw_x x vss {cwire*cfac}
@@ -124,13 +124,13 @@ Cw_enrs enrs vss {cwire*cfac}
 .subckt ring vctrl vreg en p0 p1 p2 p3 n0 n1 n2 n3 vss
 * enable buffer on vreg (R1), tapered: en -> e1 (2 fins) -> e2 (8) and enr (32); e2 -> enb (32)
 Nei1n e1 en vss vss nmos_rvt nfin=2 l=20n          $ rvt input: the PMOS stays off at en = VDD > vreg
-Nei1p e1 en vreg vreg pmos_rvt nfin=2 l=20n        $ pair of the device above
+Nei1p e1 en vreg vreg pmos_rvt nfin=2 l=20n        $ pair of Nei1n
 Nei2n e2 e1 vss vss nmos_slvt nfin=8 l=20n         $ taper x4
-Nei2p e2 e1 vreg vreg pmos_slvt nfin=8 l=20n       $ pair of the device above
+Nei2p e2 e1 vreg vreg pmos_slvt nfin=8 l=20n       $ pair of Nei2n
 Nei3n enb e2 vss vss nmos_slvt nfin=32 l=20n       $ taper x4: drives the low-side clamps
-Nei3p enb e2 vreg vreg pmos_slvt nfin=32 l=20n     $ pair of the device above
+Nei3p enb e2 vreg vreg pmos_slvt nfin=32 l=20n     $ pair of Nei3n
 Nei4n enr e1 vss vss nmos_slvt nfin=32 l=20n       $ drives the foot, the bias switches and the high-side clamps
-Nei4p enr e1 vreg vreg pmos_slvt nfin=32 l=20n     $ pair of the device above
+Nei4p enr e1 vreg vreg pmos_slvt nfin=32 l=20n     $ pair of Nei4n
 
 * current sources (fixed and control heads) into the top rail
 xheads vctrl vreg enr vtop vss ringbias
@@ -142,9 +142,9 @@ Nm0pp p0 n3 vtop vreg pmos_slvt nfin=580 l=20n          $ main pair of stage 0: 
 Nm0nn n0 p3 vbot vss nmos_slvt nfin=400 l=20n           $ main pair of stage 0, as Nm0pn
 Nm0np n0 p3 vtop vreg pmos_slvt nfin=580 l=20n          $ main pair of stage 0, as Nm0pp
 Nx0pn p0 n0 vbot vss nmos_slvt nfin=120 l=20n   $ cross pair at about 1/4 of main: holds p/n complementary without slowing the edge (144 / 100 moved the edges by 0.1 ps)
-Nx0pp p0 n0 vtop vreg pmos_slvt nfin=120 l=20n          $ cross pair of stage 0, as the device above
-Nx0nn n0 p0 vbot vss nmos_slvt nfin=120 l=20n           $ cross pair of stage 0, as the device above
-Nx0np n0 p0 vtop vreg pmos_slvt nfin=120 l=20n          $ cross pair of stage 0, as the device above
+Nx0pp p0 n0 vtop vreg pmos_slvt nfin=120 l=20n          $ cross pair of stage 0, as Nx0pn
+Nx0nn n0 p0 vbot vss nmos_slvt nfin=120 l=20n           $ cross pair of stage 0, as Nx0pn
+Nx0np n0 p0 vtop vreg pmos_slvt nfin=120 l=20n          $ cross pair of stage 0, as Nx0pn
 * stage 1: inputs p0 (p-side), n0 (n-side)
 Nm1pn p1 p0 vbot vss nmos_slvt nfin=400 l=20n           $ as stage 0 (main pair): all stages alike
 Nm1pp p1 p0 vtop vreg pmos_slvt nfin=580 l=20n          $ as stage 0 (main pair): all stages alike
@@ -175,21 +175,21 @@ Nx3np n3 p3 vtop vreg pmos_slvt nfin=120 l=20n          $ as stage 0 (cross pair
 * enable clamps: every node carries one 2-fin NMOS and one 2-fin PMOS (one active, one dummy),
 * so all eight nodes are loaded alike (quadrature)
 Nkp0n p0 enb vss vss nmos_rvt nfin=2 l=20n        $ pulls p0 low while disabled
-Nkp0p p0 vreg vreg vreg pmos_rvt nfin=2 l=20n     $ dummy (off)
-Nkp1n p1 vss vss vss nmos_rvt nfin=2 l=20n        $ dummy (off)
+Nkp0p p0 vreg vreg vreg pmos_rvt nfin=2 l=20n     $ dummy (off), 2 fins as the clamps: every node loaded alike
+Nkp1n p1 vss vss vss nmos_rvt nfin=2 l=20n        $ dummy (off), 2 fins as the clamps: every node loaded alike
 Nkp1p p1 enr vreg vreg pmos_rvt nfin=2 l=20n      $ pulls p1 to vreg while disabled
 Nkp2n p2 enb vss vss nmos_rvt nfin=2 l=20n        $ pulls p2 low while disabled
-Nkp2p p2 vreg vreg vreg pmos_rvt nfin=2 l=20n     $ dummy (off)
-Nkp3n p3 vss vss vss nmos_rvt nfin=2 l=20n        $ dummy (off)
+Nkp2p p2 vreg vreg vreg pmos_rvt nfin=2 l=20n     $ dummy (off), 2 fins as the clamps: every node loaded alike
+Nkp3n p3 vss vss vss nmos_rvt nfin=2 l=20n        $ dummy (off), 2 fins as the clamps: every node loaded alike
 Nkp3p p3 enr vreg vreg pmos_rvt nfin=2 l=20n      $ pulls p3 to vreg while disabled
-Nkn0n n0 vss vss vss nmos_rvt nfin=2 l=20n        $ dummy (off)
+Nkn0n n0 vss vss vss nmos_rvt nfin=2 l=20n        $ dummy (off), 2 fins as the clamps: every node loaded alike
 Nkn0p n0 enr vreg vreg pmos_rvt nfin=2 l=20n      $ pulls n0 to vreg while disabled
 Nkn1n n1 enb vss vss nmos_rvt nfin=2 l=20n        $ pulls n1 low while disabled
-Nkn1p n1 vreg vreg vreg pmos_rvt nfin=2 l=20n     $ dummy (off)
-Nkn2n n2 vss vss vss nmos_rvt nfin=2 l=20n        $ dummy (off)
+Nkn1p n1 vreg vreg vreg pmos_rvt nfin=2 l=20n     $ dummy (off), 2 fins as the clamps: every node loaded alike
+Nkn2n n2 vss vss vss nmos_rvt nfin=2 l=20n        $ dummy (off), 2 fins as the clamps: every node loaded alike
 Nkn2p n2 enr vreg vreg pmos_rvt nfin=2 l=20n      $ pulls n2 to vreg while disabled
 Nkn3n n3 enb vss vss nmos_rvt nfin=2 l=20n        $ pulls n3 low while disabled
-Nkn3p n3 vreg vreg vreg pmos_rvt nfin=2 l=20n     $ dummy (off)
+Nkn3p n3 vreg vreg vreg pmos_rvt nfin=2 l=20n     $ dummy (off), 2 fins as the clamps: every node loaded alike
 * gate loads: an N and a P MOS capacitor on every node set the node's fixed capacitance, tied
 * to vbot and vtop so that vreg does not change it; a MOS load grows at ff (lower Vt) where
 * the ideal bank shrinks (cfac 0.8)

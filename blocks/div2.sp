@@ -8,12 +8,12 @@ Ntn2 ck  ckb vss  vss  nmos_rvt nfin=5 l=20n   $ equal to the PMOS: ASAP7 n and 
 * --- TSPC flip-flop, D tied to x (divide by 2) ---
 * stage 1, p-latch: a = not x while ck is low
 Np1  s1 x  vreg vreg pmos_rvt nfin=3 l=20n     $ series pair: 3 fins each to charge a within a half period at ss
-Np2  a  ck s1   vreg pmos_rvt nfin=3 l=20n     $ clocked device of the pair
+Np2  a  ck s1   vreg pmos_rvt nfin=3 l=20n     $ clocked device of the pair, as Np1
 Nn1  a  x  vss  vss  nmos_rvt nfin=2 l=20n     $ single device, stronger than the p pair already
 * stage 2, precharged n stage: b precharged high on ck low, evaluates not a on ck high
 Np3  b  ck vreg vreg pmos_rvt nfin=2 l=20n     $ precharge has the whole low half period
 Nn2  b  a  s2   vss  nmos_rvt nfin=3 l=20n     $ evaluation stack: 3 fins each, the speed path
-Nn3  s2 ck vss  vss  nmos_rvt nfin=3 l=20n     $ clocked foot of the stack
+Nn3  s2 ck vss  vss  nmos_rvt nfin=3 l=20n     $ clocked foot of the stack, as Nn2
 * stage 3: x = not b while ck is high, held while ck is low
 Np4  x  b  vreg vreg pmos_rvt nfin=3 l=20n     $ pulls x up through one device
 Nn4  x  ck s3   vss  nmos_rvt nfin=3 l=20n     $ series pair pulling x down, 3 fins each

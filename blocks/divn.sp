@@ -7,9 +7,9 @@ Ncp2 ck  ckb vreg vreg pmos_rvt nfin=8 l=20n   $ drives 5 flops' clock gates (ab
 Ncn2 ck  ckb vss  vss  nmos_rvt nfin=8 l=20n   $ as Ncp2
 * --- control inputs from VDD logic, into vreg levels ---
 Nm1p m1b m1 vreg vreg pmos_rvt nfin=1 l=20n    $ static: smallest device
-Nm1n m1b m1 vss  vss  nmos_rvt nfin=1 l=20n    $ static
-Nm0p m0b m0 vreg vreg pmos_rvt nfin=1 l=20n    $ static
-Nm0n m0b m0 vss  vss  nmos_rvt nfin=1 l=20n    $ static
+Nm1n m1b m1 vss  vss  nmos_rvt nfin=1 l=20n    $ static, as Nm1p
+Nm0p m0b m0 vreg vreg pmos_rvt nfin=1 l=20n    $ static, as Nm1p
+Nm0n m0b m0 vss  vss  nmos_rvt nfin=1 l=20n    $ static, as Nm1p
 Nrp  rst rstb vreg vreg pmos_rvt nfin=2 l=20n  $ rst = not rstb on vreg; 2 fins to clear D0 promptly
 Nrn  rst rstb vss  vss  nmos_rvt nfin=2 l=20n  $ as Nrp
 * e3 = m1 + m0 = nand(m1b, m0b)
@@ -27,77 +27,77 @@ Ne4n2 e4 m0b vss vss nmos_rvt nfin=1 l=20n     $ static decode
 * The series pull-up is the slow side; it has a whole clock period (360 ps at 2.75 GHz).
 Nfn0  d0 rst vss vss nmos_rvt nfin=1 l=20n     $ reset branch, static
 Nfn2a d0 q2 f2 vss nmos_rvt nfin=2 l=20n       $ 2-high stacks, 2 fins: d0 loads only one flop input
-Nfn2b f2 m1b vss vss nmos_rvt nfin=2 l=20n     $ enable of the Q2 tap
+Nfn2b f2 m1b vss vss nmos_rvt nfin=2 l=20n     $ enable of the Q2 tap, as Nfn2a
 Nfn3a d0 q3 f3 vss nmos_rvt nfin=2 l=20n       $ as Nfn2a, Q3 tap
-Nfn3b f3 e3 vss vss nmos_rvt nfin=2 l=20n      $ enable of the Q3 tap
+Nfn3b f3 e3 vss vss nmos_rvt nfin=2 l=20n      $ enable of the Q3 tap, as Nfn2a
 Nfn4a d0 q4 f4 vss nmos_rvt nfin=2 l=20n       $ as Nfn2a, Q4 tap
-Nfn4b f4 e4 vss vss nmos_rvt nfin=2 l=20n      $ enable of the Q4 tap
+Nfn4b f4 e4 vss vss nmos_rvt nfin=2 l=20n      $ enable of the Q4 tap, as Nfn2a
 Nfp0  g1 rst vreg vreg pmos_rvt nfin=4 l=20n   $ 4-high pull-up stack: 4 fins each
-Nfp2a g2 q2 g1 vreg pmos_rvt nfin=4 l=20n      $ Q2 group
-Nfp2b g2 m1b g1 vreg pmos_rvt nfin=4 l=20n     $ Q2 group (enable)
-Nfp3a g3 q3 g2 vreg pmos_rvt nfin=4 l=20n      $ Q3 group
-Nfp3b g3 e3 g2 vreg pmos_rvt nfin=4 l=20n      $ Q3 group (enable)
-Nfp4a d0 q4 g3 vreg pmos_rvt nfin=4 l=20n      $ Q4 group
-Nfp4b d0 e4 g3 vreg pmos_rvt nfin=4 l=20n      $ Q4 group (enable)
+Nfp2a g2 q2 g1 vreg pmos_rvt nfin=4 l=20n      $ Q2 group, as Nfp0
+Nfp2b g2 m1b g1 vreg pmos_rvt nfin=4 l=20n     $ Q2 group (enable), as Nfp0
+Nfp3a g3 q3 g2 vreg pmos_rvt nfin=4 l=20n      $ Q3 group, as Nfp0
+Nfp3b g3 e3 g2 vreg pmos_rvt nfin=4 l=20n      $ Q3 group (enable), as Nfp0
+Nfp4a d0 q4 g3 vreg pmos_rvt nfin=4 l=20n      $ Q4 group, as Nfp0
+Nfp4b d0 e4 g3 vreg pmos_rvt nfin=4 l=20n      $ Q4 group (enable), as Nfp0
 
 * flop 0: TSPC, x0 = not d0 after the rising edge, q0 = not x0
 Nf0p1 s0a d0 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair: 2 fins, 2.25-2.75 GHz clock
-Nf0p2 a0 ck s0a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked
-Nf0n1 a0 d0 vss vss nmos_rvt nfin=1 l=20n      $ stage 1 pull-down
+Nf0p2 a0 ck s0a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked, as Nf0p1
+Nf0n1 a0 d0 vss vss nmos_rvt nfin=1 l=20n      $ stage 1 pull-down: one device against the series p pair
 Nf0p3 b0 ck vreg vreg pmos_rvt nfin=1 l=20n     $ stage 2 precharge, a whole half period
-Nf0n2 b0 a0 s0b vss nmos_rvt nfin=2 l=20n   $ stage 2 evaluation stack
-Nf0n3 s0b ck vss vss nmos_rvt nfin=2 l=20n      $ stage 2 clocked foot
-Nf0p4 x0 b0 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up
-Nf0n4 x0 ck s0c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair
-Nf0n5 s0c b0 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair
+Nf0n2 b0 a0 s0b vss nmos_rvt nfin=2 l=20n   $ stage 2 evaluation stack, 2 fins for the same clock as Nf0p1
+Nf0n3 s0b ck vss vss nmos_rvt nfin=2 l=20n      $ stage 2 clocked foot, as Nf0n2
+Nf0p4 x0 b0 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up, 2 fins for the same clock as Nf0p1
+Nf0n4 x0 ck s0c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair, as Nf0n2
+Nf0n5 s0c b0 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair, as Nf0n4
 Nf0p5 q0 x0 vreg vreg pmos_rvt nfin=3 l=20n   $ output inverter: q0 drives flop 1 and the shifter's 7 fins
 Nf0n6 q0 x0 vss vss nmos_rvt nfin=3 l=20n     $ as Nf0p5
 * flop 1: TSPC, x1 = not q0 after the rising edge, q1 = not x1
-Nf1p1 s1a q0 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair: 2 fins, 2.25-2.75 GHz clock
-Nf1p2 a1 ck s1a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked
-Nf1n1 a1 q0 vss vss nmos_rvt nfin=1 l=20n      $ stage 1 pull-down
-Nf1p3 b1 ck vreg vreg pmos_rvt nfin=1 l=20n     $ stage 2 precharge, a whole half period
-Nf1n2 b1 a1 s1b vss nmos_rvt nfin=2 l=20n   $ stage 2 evaluation stack
-Nf1n3 s1b ck vss vss nmos_rvt nfin=2 l=20n      $ stage 2 clocked foot
-Nf1p4 x1 b1 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up
-Nf1n4 x1 ck s1c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair
-Nf1n5 s1c b1 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair
+Nf1p1 s1a q0 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair, as Nf0p1
+Nf1p2 a1 ck s1a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked, as Nf0p2
+Nf1n1 a1 q0 vss vss nmos_rvt nfin=1 l=20n      $ stage 1 pull-down, as Nf0n1
+Nf1p3 b1 ck vreg vreg pmos_rvt nfin=1 l=20n     $ stage 2 precharge, as Nf0p3
+Nf1n2 b1 a1 s1b vss nmos_rvt nfin=2 l=20n   $ stage 2 evaluation stack, as Nf0n2
+Nf1n3 s1b ck vss vss nmos_rvt nfin=2 l=20n      $ stage 2 clocked foot, as Nf0n3
+Nf1p4 x1 b1 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up, as Nf0p4
+Nf1n4 x1 ck s1c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair, as Nf0n4
+Nf1n5 s1c b1 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair, as Nf0n5
 Nf1p5 q1 x1 vreg vreg pmos_rvt nfin=2 l=20n   $ output inverter: drives the next flop and feedback gate
 Nf1n6 q1 x1 vss vss nmos_rvt nfin=2 l=20n     $ as Nf1p5
 * flop 2: TSPC, x2 = not q1 after the rising edge, q2 = not x2
-Nf2p1 s2a q1 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair: 2 fins, 2.25-2.75 GHz clock
-Nf2p2 a2 ck s2a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked
-Nf2n1 a2 q1 vss vss nmos_rvt nfin=1 l=20n      $ stage 1 pull-down
-Nf2p3 b2 ck vreg vreg pmos_rvt nfin=1 l=20n     $ stage 2 precharge, a whole half period
-Nf2n2 b2 a2 s2b vss nmos_rvt nfin=2 l=20n   $ stage 2 evaluation stack
-Nf2n3 s2b ck vss vss nmos_rvt nfin=2 l=20n      $ stage 2 clocked foot
-Nf2p4 x2 b2 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up
-Nf2n4 x2 ck s2c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair
-Nf2n5 s2c b2 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair
+Nf2p1 s2a q1 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair, as Nf0p1
+Nf2p2 a2 ck s2a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked, as Nf0p2
+Nf2n1 a2 q1 vss vss nmos_rvt nfin=1 l=20n      $ stage 1 pull-down, as Nf0n1
+Nf2p3 b2 ck vreg vreg pmos_rvt nfin=1 l=20n     $ stage 2 precharge, as Nf0p3
+Nf2n2 b2 a2 s2b vss nmos_rvt nfin=2 l=20n   $ stage 2 evaluation stack, as Nf0n2
+Nf2n3 s2b ck vss vss nmos_rvt nfin=2 l=20n      $ stage 2 clocked foot, as Nf0n3
+Nf2p4 x2 b2 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up, as Nf0p4
+Nf2n4 x2 ck s2c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair, as Nf0n4
+Nf2n5 s2c b2 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair, as Nf0n5
 Nf2p5 q2 x2 vreg vreg pmos_rvt nfin=2 l=20n   $ output inverter: drives the next flop and feedback gate
 Nf2n6 q2 x2 vss vss nmos_rvt nfin=2 l=20n     $ as Nf2p5
 * flop 3: TSPC, x3 = not q2 after the rising edge, q3 = not x3
-Nf3p1 s3a q2 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair: 2 fins, 2.25-2.75 GHz clock
-Nf3p2 a3 ck s3a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked
-Nf3n1 a3 q2 vss vss nmos_rvt nfin=1 l=20n      $ stage 1 pull-down
-Nf3p3 b3 ck vreg vreg pmos_rvt nfin=1 l=20n     $ stage 2 precharge, a whole half period
-Nf3n2 b3 a3 s3b vss nmos_rvt nfin=2 l=20n   $ stage 2 evaluation stack
-Nf3n3 s3b ck vss vss nmos_rvt nfin=2 l=20n      $ stage 2 clocked foot
-Nf3p4 x3 b3 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up
-Nf3n4 x3 ck s3c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair
-Nf3n5 s3c b3 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair
+Nf3p1 s3a q2 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair, as Nf0p1
+Nf3p2 a3 ck s3a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked, as Nf0p2
+Nf3n1 a3 q2 vss vss nmos_rvt nfin=1 l=20n      $ stage 1 pull-down, as Nf0n1
+Nf3p3 b3 ck vreg vreg pmos_rvt nfin=1 l=20n     $ stage 2 precharge, as Nf0p3
+Nf3n2 b3 a3 s3b vss nmos_rvt nfin=2 l=20n   $ stage 2 evaluation stack, as Nf0n2
+Nf3n3 s3b ck vss vss nmos_rvt nfin=2 l=20n      $ stage 2 clocked foot, as Nf0n3
+Nf3p4 x3 b3 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up, as Nf0p4
+Nf3n4 x3 ck s3c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair, as Nf0n4
+Nf3n5 s3c b3 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair, as Nf0n5
 Nf3p5 q3 x3 vreg vreg pmos_rvt nfin=2 l=20n   $ output inverter: drives the next flop and feedback gate
 Nf3n6 q3 x3 vss vss nmos_rvt nfin=2 l=20n     $ as Nf3p5
 * flop 4: TSPC, x4 = not q3 after the rising edge, q4 = not x4
-Nf4p1 s4a q3 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair: 2 fins, 2.25-2.75 GHz clock
-Nf4p2 a4 ck s4a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked
-Nf4n1 a4 q3 vss vss nmos_rvt nfin=1 l=20n      $ stage 1 pull-down
-Nf4p3 b4 ck vreg vreg pmos_rvt nfin=1 l=20n     $ stage 2 precharge, a whole half period
-Nf4n2 b4 a4 s4b vss nmos_rvt nfin=2 l=20n   $ stage 2 evaluation stack
-Nf4n3 s4b ck vss vss nmos_rvt nfin=2 l=20n      $ stage 2 clocked foot
-Nf4p4 x4 b4 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up
-Nf4n4 x4 ck s4c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair
-Nf4n5 s4c b4 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair
+Nf4p1 s4a q3 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 1 series pair, as Nf0p1
+Nf4p2 a4 ck s4a vreg pmos_rvt nfin=2 l=20n    $ stage 1 clocked, as Nf0p2
+Nf4n1 a4 q3 vss vss nmos_rvt nfin=1 l=20n      $ stage 1 pull-down, as Nf0n1
+Nf4p3 b4 ck vreg vreg pmos_rvt nfin=1 l=20n     $ stage 2 precharge, as Nf0p3
+Nf4n2 b4 a4 s4b vss nmos_rvt nfin=2 l=20n   $ stage 2 evaluation stack, as Nf0n2
+Nf4n3 s4b ck vss vss nmos_rvt nfin=2 l=20n      $ stage 2 clocked foot, as Nf0n3
+Nf4p4 x4 b4 vreg vreg pmos_rvt nfin=2 l=20n   $ stage 3 pull-up, as Nf0p4
+Nf4n4 x4 ck s4c vss nmos_rvt nfin=2 l=20n     $ stage 3 clocked pull-down pair, as Nf0n4
+Nf4n5 s4c b4 vss vss nmos_rvt nfin=2 l=20n    $ stage 3 pull-down pair, as Nf0n5
 Nf4p5 q4 x4 vreg vreg pmos_rvt nfin=2 l=20n   $ output inverter: drives the next flop and feedback gate
 Nf4n6 q4 x4 vss vss nmos_rvt nfin=2 l=20n     $ as Nf4p5
 * --- level restorer to VDD: cross-coupled shifter, then one VDD inverter ---

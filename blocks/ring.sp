@@ -193,7 +193,7 @@ Nkn3p n3 vreg vreg vreg pmos_rvt nfin=2 l=20n     $ dummy (off), 2 fins as the c
 * gate loads: an N and a P MOS capacitor on every node set the node's fixed capacitance, tied
 * to vbot and vtop so that vreg does not change it; a MOS load grows at ff (lower Vt) where
 * the ideal bank shrinks (cfac 0.8)
-Ndp0n vbot p0 vbot vbot nmos_slvt nfin=1872 l=20n   $ MOS load to vbot
+Ndp0n vbot p0 vbot vbot nmos_slvt nfin=1872 l=20n   $ MOS load to vbot: with Ndp0p it sets the node's fixed capacitance
 Ndp0p vtop p0 vtop vtop pmos_slvt nfin=1872 l=20n   $ MOS load to vtop (the pair keeps C flat over the swing)
 Ndp1n vbot p1 vbot vbot nmos_slvt nfin=1872 l=20n          $ MOS load on this node, as on p0: every node alike
 Ndp1p vtop p1 vtop vtop pmos_slvt nfin=1872 l=20n       $ MOS load on this node, as on p0: every node alike

@@ -23,10 +23,10 @@ Nll2 ll2 enb ll1 vdd pmos_rvt nfin=1 l=20n      $ stack, as Nll1
 Nll3 ll3 enb ll2 vdd pmos_rvt nfin=1 l=20n      $ stack, as Nll1
 Nll4 lo2 enb ll3 vdd pmos_rvt nfin=1 l=20n      $ stack, as Nll1
 Nlof lo2 enb vss vss nmos_rvt nfin=1 l=20n      $ en low: lo2 low, so vc_lo = 0
-Nli1p lo3 lo2 vdd vdd pmos_lvt nfin=1 l=20n     $ squaring inverter
-Nli1n lo3 lo2 vss vss nmos_lvt nfin=1 l=20n     $ squaring inverter
+Nli1p lo3 lo2 vdd vdd pmos_lvt nfin=1 l=20n     $ squaring inverter: 1 fin, its load is the 2 + 2 fin output inverter
+Nli1n lo3 lo2 vss vss nmos_lvt nfin=1 l=20n     $ as Nli1p
 Nli2p vc_lo lo3 vdd vdd pmos_lvt nfin=2 l=20n   $ output inverter (drives the logic)
-Nli2n vc_lo lo3 vss vss nmos_lvt nfin=2 l=20n   $ output inverter
+Nli2n vc_lo lo3 vss vss nmos_lvt nfin=2 l=20n   $ output inverter, as Nli2p
 
 * ---- high comparator: vc_hi = 1 while vctrl > vhi ---------------------------------------
 Nht1 ht1 en vss vss nmos_rvt nfin=1 l=20n       $ tail, 4-stack x 1 fin, gate at VDD: a few uA
@@ -47,7 +47,7 @@ Nhl3 hl3 en hl2 vss nmos_rvt nfin=1 l=20n       $ stack, as Nhl1
 Nhl4 ho2 en hl3 vss nmos_rvt nfin=1 l=20n       $ stack, as Nhl1
 Nhof ho2 en vdd vdd pmos_rvt nfin=1 l=20n       $ en low: ho2 high, so vc_hi = 0
 Nhi1p vc_hi ho2 vdd vdd pmos_lvt nfin=2 l=20n   $ output inverter: vc_hi = NOT ho2
-Nhi1n vc_hi ho2 vss vss nmos_lvt nfin=2 l=20n   $ output inverter
+Nhi1n vc_hi ho2 vss vss nmos_lvt nfin=2 l=20n   $ output inverter, as Nhi1p
 
 * ---- wire loads on every internal net ----------------------------------------------------
 Cw_enb enb vss {cwire*cfac}

@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reviewers who had only the requirement and
-the plan, and again on the first loop that locked on transistors. Each finding below is a
-failing case that the reviewers showed. The plan was changed as the fix says; no requirement was
-eased. Severity is *high* where the case fails a binding row or stops the loop, *medium* where it
-costs a margin or a stretch row, and *low* where it only costs time or clarity. Every figure comes
-from the schematic (transistors, pre-layout) unless it says model, and names the run that made it.
+the plan. The design was reviewed again on the first loop that locked on transistors and at the
+close of the corners. Each finding below is a failing case that the reviewers showed, and the plan was changed as its
+fix says. No requirement was eased. Severity is *high* where the case fails a binding row or
+stops the loop, *medium* where it costs a margin or a stretch row, and *low* where it only costs
+time or clarity. Every figure comes from the schematic (transistors, pre-layout) unless it says
+model, and names the run that made it. The last column names the bench or test that covers each
+case, so you can run it again at the corner it gives.
 
 Review of the plan
 ------------------

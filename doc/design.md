@@ -1,8 +1,9 @@
 # fcpll design notes
 
-These notes explain how each block works and why it is sized as it is. The reason for each
-device's size stands beside the device in its netlist (blocks/); the pins and registers are in
-the datasheet. Figures come from the schematic unless a note says that the model gave them.
+fcpll is built of twelve leaf cells under one top level, each a hand-written transistor
+subcircuit in blocks/. You find the reason for each device's size beside the device in its
+netlist, and the IP's pins and registers in the datasheet. Figures here come from the schematic
+unless a note says that the model gave them.
 
 ## Top level (blocks/fcpll.sp)
 
@@ -14,6 +15,8 @@ does not judge it alone.
 The enables come in the sequencer's order: en_reg starts the bias block and the regulator,
 en_ring starts the ring on a settled vreg, and en_loop starts the detector, pump and window
 comparators, so that the loop closes on a running ring.
+
+The top level's pins are the IP's, listed in the datasheet (section "Pins").
 
 ## Charge pump (blocks/cp.sp)
 
@@ -34,6 +37,17 @@ to keep headroom.
 While preset is high, a 48 + 48 fin lvt transmission gate ties vctrl to vpre. It is lvt rather
 than slvt to keep its off leakage well under 1e-3 of Icp. en low pulls both mirror gates off.
 
+| port | direction | what it is |
+|---|---|---|
+| up, upb | in | the detector's up pulse and its complement, 0 to VDD |
+| dn, dnb | in | the detector's down pulse and its complement |
+| vctrl | out | the pump's output, on the loop filter |
+| vpre | in | the preset level from the ladder (0.35 V) |
+| preset | in | ties vctrl to vpre while high |
+| ibias | in | 10 uA bias current from the bias block (ibias_cp) |
+| en | in | enable; low pulls both mirror gates off |
+| vdd, vss | supply |  |
+
 ## Loop filter (blocks/lpf.sp)
 
 The filter is second order and passive, from vctrl to vss, with ideal R and C that take the
@@ -46,6 +60,11 @@ slow tail left the loop bench at ss_hot 25 ps from lock after its phase step.
 
 C2 leaves out the other loads on vctrl (about 9 fF from an AC run at the corner): the ring's
 control input (6 fF) and the pump's output (2.5 fF). The model and the benches add them.
+
+| port | direction | what it is |
+|---|---|---|
+| vctrl | analog | the filter's node: R1 and C1 in series to vss, C2 across |
+| vss | supply |  |
 
 ## Window comparators (blocks/vwin.sp)
 
@@ -60,6 +79,15 @@ The low comparator has a PMOS slvt pair, which leaves room for its tail under VD
 near 0.25 V; the high one has an NMOS slvt pair, for room above vss near 0.45 V. Every current
 source is a 4-stack of one-fin rvt devices, a few uA each, gated by en or enb, so en low turns
 them off and parks both outputs low.
+
+| port | direction | what it is |
+|---|---|---|
+| vctrl | in | the loop's control voltage (gates only) |
+| vlo, vhi | in | the window's thresholds from the ladder (0.25 and 0.45 V) |
+| vc_lo | out | 1 while vctrl is below vlo, 0 to VDD |
+| vc_hi | out | 1 while vctrl is above vhi, 0 to VDD |
+| en | in | enable; low turns the sources off and parks both outputs low |
+| vdd, vss | supply |  |
 
 ## Phase-frequency detector (blocks/pfd.sp)
 
@@ -77,6 +105,16 @@ inwin is registered every cycle. It is high when the later edge came within abou
 first. Every logic device is lvt, for speed at ss_hot and 0.665 V, and the window's delay is
 four 3-stack stages.
 
+| port | direction | what it is |
+|---|---|---|
+| ref | in | the reference |
+| fb | in | the divided clock from divn |
+| up, upb | out | up pulse (ref leads) and its complement, to the pump |
+| dn, dnb | out | down pulse (fb leads) and its complement, to the pump |
+| inwin | out | high when the later edge came within about 60 ps of the first, registered every cycle |
+| en | in | enable; low holds both cells in reset (up = dn = 0) |
+| vdd, vss | supply |  |
+
 ## Divide-by-2 (blocks/div2.sp)
 
 A TSPC divide-by-2 on vreg takes a ring node (p0, 0 to vreg) through a tap buffer whose first
@@ -85,6 +123,12 @@ flip-flop feeds its own inverted stage-3 node back to D, so x toggles on each ri
 the buffered clock, and q (with qb one gate later) drives divn's clock. Every device is rvt at
 L = 20 nm: at ss_hot (vreg 0.55 V, 100 C) an rvt FO4 is about 14 ps, so the 91 ps half period
 at 5.5 GHz holds about six gate delays.
+
+| port | direction | what it is |
+|---|---|---|
+| clk | in | the ring node p0, 0 to vreg |
+| q, qb | out | the divided clock and its complement, 0 to vreg; q drives divn's clock |
+| vreg, vss | supply |  |
 
 ## Divide-by-6 to 9 (blocks/divn.sp)
 
@@ -111,6 +155,14 @@ buffered. Every device is rvt at L = 20 nm. m1, m0 and rstb swing 0 to VDD and e
 inverters on vreg: an NMOS takes a 0.7 V gate, and a PMOS on vreg with 0.7 V on its gate is
 simply off.
 
+| port | direction | what it is |
+|---|---|---|
+| clk | in | div2's q |
+| m1, m0 | in | ratio 6 + m (m1 the MSB), 0 to VDD |
+| rstb | in | reset, active low, 0 to VDD; holds out low |
+| out | out | the divided clock restored to VDD (fb) |
+| vreg, vdd, vss | supply | the counter on vreg, the level restorer on VDD |
+
 ## Reference ladder (blocks/ladder.sp)
 
 The ladder is a resistor string that the bias block feeds with iref. The bias block holds the
@@ -132,6 +184,14 @@ regulator filters vref through 100 kohm into 10 pF, so the mux's path stays near
 its 4-fin PMOS devices slew that capacitor at the start (one fin took 2 us). The off devices
 leak 20-100 times less than the on ones conduct, so the tap error stays under 1 mV.
 
+| port | direction | what it is |
+|---|---|---|
+| iref | in | the string's top, regulated and fed by the bias block |
+| trim2..trim0 | in | trim code, 3'b100 by default, 0 to VDD |
+| vref | out | the trimmed reference to the regulator (0.550 V at code 4) |
+| vlo, vpre, vhi | out | the fixed taps at 0.25, 0.35 and 0.45 V |
+| vss | supply |  |
+
 ## Output buffer (blocks/outbuf.sp)
 
 Each ring phase has an output buffer with pre-drivers on vreg and one level-restoring stage on
@@ -147,6 +207,14 @@ waveform at its mean wherever the ring's levels sit. The ring swings about 0.08-
 DC-coupled inverter on vreg would trip near vreg/2 (46 % duty at tt). Rb closes a DC loop that
 holds mean(g) = mean(xb), so the slicing level is set by I1 alone and follows vreg with it, and
 the ring's levels and its share of vreg ripple do not reach it.
+
+| port | direction | what it is |
+|---|---|---|
+| in | in | a ring node, AC-coupled |
+| out | out | the clock to the clock driver's input, 0 to VDD, following in |
+| vreg | supply | the pre-drivers |
+| vdd | supply | the level-restoring stage |
+| vss | supply |  |
 
 ## Ring oscillator (blocks/ring.sp, subcircuit ring)
 
@@ -165,6 +233,14 @@ their dummy loads and the nodes are clamped to p0 = p2 = n1 = n3 = 0 and p1 = p3
 vreg, with one differential edge pending at stage 0. Every bias node is pulled both ways or
 damped, so the ring is on frequency within about 0.3 % from its second cycle after a start
 from the benches' operating point (tt).
+
+| port | direction | what it is |
+|---|---|---|
+| vctrl | in | the control voltage, 0.20 to 0.50 V over the window |
+| vreg | supply | the regulated ring supply |
+| en | in | enable, 0 to VDD; low steers the heads' current to their dummy loads and clamps the nodes |
+| p0..p3, n0..n3 | out | the stages' outputs: ck0 = p0, ck90 = p2, ck180 = n0, ck270 = n2 |
+| vss | supply |  |
 
 ## Ring current sources (blocks/ring.sp, subcircuit ringbias)
 
@@ -187,6 +263,14 @@ running, which costs about 0.35 % of range_high at ss_hot, 0 C. Larger switches 
 slow the ring's start. At a `uic` start with every node at 0 V, zh is driven about nine times
 harder for about 30 ns after vreg is up, so the ring is on frequency within about 1.5 ns.
 
+| port | direction | what it is |
+|---|---|---|
+| vctrl | in | the control voltage, to the transconductor Nvi |
+| vreg | supply |  |
+| enr | in | the ring's enable on vreg levels; steers the heads' current into vtop or the dummy loads |
+| vtop | out | the stages' shared top rail |
+| vss | supply |  |
+
 ## Band bank (blocks/bandbank.sp)
 
 The bank is a 5-bit binary-weighted switched-capacitor bank, the same on all eight ring nodes.
@@ -202,6 +286,13 @@ where the bank has cfac 1.2 and the ring's MOS capacitance is smallest: 6.4 % th
 band span of 8.6 %. At ff_cold one unit is only 3.4 %, and 31 units give 2.2:1, which sets the
 lowest band there. The switches are slvt, with their fins scaled with the bit so that R_on C is
 the same for every bit (about 0.15 of a cycle at 4.5 GHz).
+
+| port | direction | what it is |
+|---|---|---|
+| p0..p3, n0..n3 | analog | the ring's eight nodes, each loaded alike |
+| b4..b0 | in | band code, 0 to VDD, b4 the MSB; a higher code gives a lower frequency |
+| vreg | supply | the bit buffers and the off-state plate pull-ups |
+| vss | supply |  |
 
 ## Bias (blocks/bias.sp)
 
@@ -225,9 +316,17 @@ current the ladder draws:
 
 V(a), a Vgs, falls with temperature while V(nr) rises (PTAT), so vref holds within 1 % over
 0-100 C at each corner. The balance depends on the core's current density, so it breaks with
-fast devices and R x1.2, where the diode goes into weak inversion (vref_drift 1.76 % there,
-doc/crossings.md). MOS capacitors from VDD to the PMOS gates make the gates follow VDD above
+fast devices and R x1.2, where the diode goes into weak inversion (vref_drift 1.76 % there, in the
+crossings table). MOS capacitors from VDD to the PMOS gates make the gates follow VDD above
 the loops' bandwidth. en low parks the gates at VDD and a at vss, so every output is off.
+
+| port | direction | what it is |
+|---|---|---|
+| iref | out | the ladder's top, held near 0.596 V, and the ladder's current |
+| ibias_cp | out | the pump's bias current, 10 uA at tt |
+| ibias_ota | out | the regulator's bias current, 10 uA |
+| en | in | enable; low parks the gates, so every output is off |
+| vdd, vss | supply |  |
 
 ## Regulator (blocks/ldo.sp)
 
@@ -251,6 +350,14 @@ The bias block's divider and the trim mux's weak NMOS put 50-90 nV/sqrt(Hz) on v
 (130 kHz at tt, 90-220 kHz over the corners), and so is the tail's gate (1.1 MHz). vreg then
 settles within 1 % about 6 us after en (9 us at ss_hot), and a trim step settles in about
 1.2 us. en low parks the gate at VDD and stops the tail.
+
+| port | direction | what it is |
+|---|---|---|
+| vref | in | the reference from the ladder |
+| vreg | out | the regulated ring supply (about 0.55 V), held by Creg |
+| ibias | in | 10 uA bias current from the bias block (ibias_ota) |
+| en | in | enable; low parks the gate at VDD and stops the tail |
+| vdd, vss | supply |  |
 
 ## Phase-domain model (model/)
 

@@ -1,4 +1,4 @@
-# Ring head noise and the ring's gain from its top rail
+# Ring head noise and df/dI
 
 namespace eval fcpll {}
 

@@ -1,4 +1,4 @@
-"""Impulse sensitivity of the ring from charge kicks, and the phase noise it predicts."""
+"""Ring impulse sensitivity and phase noise"""
 
 import math
 import os

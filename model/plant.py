@@ -1,4 +1,4 @@
-"""Plant of the loop for the logic bench, in the phase domain, one reference cycle a step."""
+"""Phase-domain loop plant for the logic bench"""
 import csv
 import numpy as np
 

@@ -1,4 +1,4 @@
-"""Logic bench: fcpll_ctrl closed around the phase-domain plant."""
+"""Logic bench"""
 import os
 import sys
 import traceback

@@ -1,4 +1,4 @@
-"""Tuning cases: the measured CSV reader, against known and broken inputs."""
+"""Tuning case reader tests"""
 import importlib.util
 import sys
 from pathlib import Path

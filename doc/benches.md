@@ -255,8 +255,9 @@ in one run and not the other is printed as missing, never dropped.
 ## Bench library (benches/lib)
 
 The benches share a few Tcl files. common.tcl reads the corner (by hand, FCPLL_CORNER, default
-tt), writes the deck header and runs ngspice. It reads every log, because ngspice on ASAP7 can abort and still exit 0: an error, an
-abort, a time step too small or a log without data stops the bench with a non-zero exit.
+tt), writes the deck header and runs ngspice. It reads every log, because ngspice on ASAP7 can
+abort and still exit 0. An error, an abort, a time step too small or a log without data stops
+the bench with a non-zero exit.
 
 ### Whole-IP deck (topdeck.tcl)
 

@@ -45,7 +45,7 @@ than slvt to keep its off leakage well under 1e-3 of Icp. en low pulls both mirr
 | vpre | in | the preset level from the ladder (0.35 V) |
 | preset | in | ties vctrl to vpre while high |
 | ibias | in | 10 uA bias current from the bias block (ibias_cp) |
-| en | in | enable; low pulls both mirror gates off |
+| en | in | enable, which pulls both mirror gates off when low |
 | vdd, vss | supply |  |
 
 ## Loop filter (blocks/lpf.sp)
@@ -86,7 +86,7 @@ them off and parks both outputs low.
 | vlo, vhi | in | the window's thresholds from the ladder (0.25 and 0.45 V) |
 | vc_lo | out | 1 while vctrl is below vlo, 0 to VDD |
 | vc_hi | out | 1 while vctrl is above vhi, 0 to VDD |
-| en | in | enable; low turns the sources off and parks both outputs low |
+| en | in | enable, which turns the sources off and parks both outputs low when low |
 | vdd, vss | supply |  |
 
 ## Phase-frequency detector (blocks/pfd.sp)
@@ -112,7 +112,7 @@ four 3-stack stages.
 | up, upb | out | up pulse (ref leads) and its complement, to the pump |
 | dn, dnb | out | down pulse (fb leads) and its complement, to the pump |
 | inwin | out | high when the later edge came within about 60 ps of the first, registered every cycle |
-| en | in | enable; low holds both cells in reset (up = dn = 0) |
+| en | in | enable, which holds both cells in reset (up = dn = 0) when low |
 | vdd, vss | supply |  |
 
 ## Divide-by-2 (blocks/div2.sp)
@@ -127,7 +127,7 @@ at 5.5 GHz holds about six gate delays.
 | port | direction | what it is |
 |---|---|---|
 | clk | in | the ring node p0, 0 to vreg |
-| q, qb | out | the divided clock and its complement, 0 to vreg; q drives divn's clock |
+| q, qb | out | the divided clock and its complement, 0 to vreg, q driving divn's clock |
 | vreg, vss | supply |  |
 
 ## Divide-by-6 to 9 (blocks/divn.sp)
@@ -159,7 +159,7 @@ simply off.
 |---|---|---|
 | clk | in | div2's q |
 | m1, m0 | in | ratio 6 + m (m1 the MSB), 0 to VDD |
-| rstb | in | reset, active low, 0 to VDD; holds out low |
+| rstb | in | reset, active low, 0 to VDD, which holds out low |
 | out | out | the divided clock restored to VDD (fb) |
 | vreg, vdd, vss | supply | the counter on vreg, the level restorer on VDD |
 
@@ -238,7 +238,7 @@ from the benches' operating point (tt).
 |---|---|---|
 | vctrl | in | the control voltage, 0.20 to 0.50 V over the window |
 | vreg | supply | the regulated ring supply |
-| en | in | enable, 0 to VDD; low steers the heads' current to their dummy loads and clamps the nodes |
+| en | in | enable, 0 to VDD, which steers the heads' current to their dummy loads and clamps the nodes when low |
 | p0..p3, n0..n3 | out | the stages' outputs: ck0 = p0, ck90 = p2, ck180 = n0, ck270 = n2 |
 | vss | supply |  |
 
@@ -267,7 +267,7 @@ harder for about 30 ns after vreg is up, so the ring is on frequency within abou
 |---|---|---|
 | vctrl | in | the control voltage, to the transconductor Nvi |
 | vreg | supply |  |
-| enr | in | the ring's enable on vreg levels; steers the heads' current into vtop or the dummy loads |
+| enr | in | the ring's enable on vreg levels, which steers the heads' current into vtop or the dummy loads |
 | vtop | out | the stages' shared top rail |
 | vss | supply |  |
 
@@ -290,7 +290,7 @@ the same for every bit (about 0.15 of a cycle at 4.5 GHz).
 | port | direction | what it is |
 |---|---|---|
 | p0..p3, n0..n3 | analog | the ring's eight nodes, each loaded alike |
-| b4..b0 | in | band code, 0 to VDD, b4 the MSB; a higher code gives a lower frequency |
+| b4..b0 | in | band code, 0 to VDD, b4 the MSB (a higher code gives a lower frequency) |
 | vreg | supply | the bit buffers and the off-state plate pull-ups |
 | vss | supply |  |
 
@@ -325,7 +325,7 @@ the loops' bandwidth. en low parks the gates at VDD and a at vss, so every outpu
 | iref | out | the ladder's top, held near 0.596 V, and the ladder's current |
 | ibias_cp | out | the pump's bias current, 10 uA at tt |
 | ibias_ota | out | the regulator's bias current, 10 uA |
-| en | in | enable; low parks the gates, so every output is off |
+| en | in | enable, which parks the gates when low, so every output is off |
 | vdd, vss | supply |  |
 
 ## Regulator (blocks/ldo.sp)
@@ -356,7 +356,7 @@ settles within 1 % about 6 us after en (9 us at ss_hot), and a trim step settles
 | vref | in | the reference from the ladder |
 | vreg | out | the regulated ring supply (about 0.55 V), held by Creg |
 | ibias | in | 10 uA bias current from the bias block (ibias_ota) |
-| en | in | enable; low parks the gate at VDD and stops the tail |
+| en | in | enable, which parks the gate at VDD and stops the tail when low |
 | vdd, vss | supply |  |
 
 ## Phase-domain model (model/)

@@ -38,10 +38,11 @@ and goes through the kit's stock OpenROAD flow.
 
 | item | value |
 |---|---|
-| reference | 250 MHz, 0 to VDD, edges of about 20 ps |
+| reference | 250 MHz, 0 to VDD, edges of about 20 ps, from a source of 50 ohm or less |
 | N | 12, 14, 16, 18 (set in register N) |
 | output | 3.0 to 4.5 GHz, four phases, 0 to VDD, into an inverter of 16 + 16 fins each |
 | VDD | 0.665 to 0.735 V (0.70 V +-5 %) |
+| VDD source | 0.1 ohm or less, with at least 10 pF of decoupling at the pin (as in every bench) |
 | temperature | 0 to 100 C |
 | corners judged | tt (0.70 V, 25 C), ss_hot (ss, 0.665 V, 100 C), ff_cold (ff, 0.735 V, 0 C); the range rows at 0 and 100 C at every corner |
 | passives | R and C +-20 % (x1.2 at ss_hot, x0.8 at ff_cold; the model also takes the two crossed pairs) |
@@ -100,6 +101,12 @@ with lock and cal_fail outputs.
    moves one step toward the middle of the window (re-centring), and the window is ignored
    for 256 cycles after it, so the move is not read as loss of lock. A slip, or 8 cycles out
    of window, sets loss and starts a new search.
+
+From en_reg to the lock flag takes about 40 us: 3136 reference cycles of bias and ring start,
+six probes of 1088 cycles in the band search, the loop's settling (81 to 317 ns in the loop
+bench at the three corners) and 256 cycles in window. The cycle counts are the controller's
+own (rtl/seq.sv, rtl/bandcal.sv and rtl/lockdet.sv). The logic bench runs this sequence around
+the model at each corner's tuning curves and every N.
 
 ## Results
 

@@ -7,7 +7,9 @@ whole signoff run's) and the rows' limits from the configuration, and
 prints the table of doc/wire_loads.md (markdown). A row present in one run and not the
 other is printed as missing, never dropped.
 
-    python3 -m measure.wireloads build/wireloads signoff/fcpll.toml COMMIT
+    python3 -m measure.wireloads build/wireloads signoff/fcpll.toml RUN
+
+RUN names the runs in the table's last column (for example "signoff sim on abc1234").
 """
 
 import csv
@@ -89,7 +91,7 @@ def merged(folder, kind):
     return out
 
 
-def table(folder, config, commit):
+def table(folder, config, run):
     lim = limits(config)
     nom, dbl = merged(folder, "nominal"), merged(folder, "doubled")
     if not nom and not dbl:
@@ -113,7 +115,7 @@ def table(folder, config, commit):
         st = said.get(row, "no verdict printed")
         if not (n and d and st.startswith("met ")):
             open_rows.add(row)
-        lines.append(f"| {row} | {lt} | {where} | {ns} | {ds} | {ch} | {st} | {bench} bench, signoff sim on {commit} |")
+        lines.append(f"| {row} | {lt} | {where} | {ns} | {ds} | {ch} | {st} | {bench} bench, {run} |")
     return "\n".join(lines), len(open_rows)
 
 

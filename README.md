@@ -126,7 +126,7 @@ Longer or partial jobs:
 | `make window-ends` | the loop's settling run locked near each end of the vctrl window (0.45 V at ss_hot, 0.25 V at ff_cold; about 10-14 core-minutes an end) |
 | `make crossings` | each block's shortest bench once at each crossing (slow devices at 0 C; fast devices at 100 C and 0.665 V; R and C x1.2 with fast devices, x0.8 with slow ones) by `signoff sim`, one run at a time, into build/crossings/, then doc/crossings.md from them; `CROSSING_BENCHES`, `CROSSINGS`, `QUADRATURE_CROSSINGS` and `LOOP_CROSSINGS` choose the runs |
 | `make startup-crossings` | the start-up bench alone at the two device crossings, through `make crossings` |
-| `make wireloads` | every bench at every corner with the wire load doubled to 0.3 fF against 0.15 fF; writes doc/wire_loads_table.md (`WL_NOMINAL=FILE` takes the 0.15 fF figures from a whole signoff run's spec/values.csv of the same tree) |
+| `make wireloads` | every bench at every corner with the wire load doubled to 0.3 fF against 0.15 fF; writes doc/wire_loads_table.md (`WL_NOMINAL=FILE WL_NOMINAL_RUN=TEXT` takes the 0.15 fF figures from a whole signoff run's spec/values.csv of the same design, and names that run) |
 | `python3 -m measure.results VALUES.csv signoff/fcpll.toml RUN` | the datasheet's results table from a signoff run's spec/values.csv |
 | `make mutations` | each deliberate test bug of tests/mutations/ applied to a copy of the tree; the model's unit tests must fail on every one |
 | `make cases` | rewrites tests/cases/ from their generators |

@@ -80,7 +80,7 @@ def merged(folder, kind):
     return out
 
 
-def table(folder, config, commit):
+def table(folder, config, run):
     lim = limits(config)
     nom, dbl = merged(folder, "nominal"), merged(folder, "doubled")
     if not nom and not dbl:
@@ -104,11 +104,11 @@ def table(folder, config, commit):
         st = said.get(row, "no verdict printed")
         if not (n and d and st.startswith("met ")):
             open_rows.add(row)
-        lines.append(f"| {row} | {lt} | {where} | {ns} | {ds} | {ch} | {st} | {bench} bench, signoff sim on {commit} |")
+        lines.append(f"| {row} | {lt} | {where} | {ns} | {ds} | {ch} | {st} | {bench} bench, {run} |")
     return "\n".join(lines), len(open_rows)
 
 
-USAGE = "usage: python3 -m measure.wireloads build/wireloads signoff/fcpll.toml COMMIT"
+USAGE = "usage: python3 -m measure.wireloads build/wireloads signoff/fcpll.toml RUN"
 
 
 def main(argv):

@@ -248,9 +248,10 @@ results as name = number and fail when the simulation wrote none.
 `make wireloads` runs every bench at every corner with the wire load at the corner's 0.15 fF
 and doubled to 0.3 fF, and keeps each run's spec/values.csv under build/wireloads (each
 NAME.nominal.csv and NAME.doubled.csv, a bench's or a whole signoff run's).
-`python3 -m measure.wireloads build/wireloads signoff/fcpll.toml COMMIT` reads them with the
-rows' limits from the configuration and prints the wire-load table in markdown. A row present
-in one run and not the other is printed as missing, never dropped.
+`python3 -m measure.wireloads build/wireloads signoff/fcpll.toml RUN` reads them with the rows'
+limits from the configuration and prints the wire-load table in markdown. RUN names the runs in
+the table's last column (for example "signoff sim on abc1234"). A row present in one run and
+not the other is printed as missing, never dropped.
 
 ## Bench library (benches/lib)
 

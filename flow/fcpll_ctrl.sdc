@@ -1,7 +1,7 @@
-# fcpll_ctrl constraints (ASAP7 platform: times in ps, loads in fF)
+# Controller constraints (ASAP7 units: ps, fF)
 current_design fcpll_ctrl
 
-# ref: 250 MHz reference (specification, section 1), 4 ns
+# ref: 250 MHz reference, 4 ns
 set ref_period 4000
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 # setup margin: 200 ps (5 % of the period) for reference jitter; the tree's skew is

@@ -91,7 +91,7 @@ def tie(edges, period=None):
 
 def lock_point(ref_edges, fb_edges, n_ratio, f_ref, window=25e-12, cycles=50, period_tol=1e-3,
                out_edges=None):
-    """The first reference edge from which the loop is locked, as the specification reads it:
+    """The first reference edge from which the loop is locked:
     phase error within +-window and mean output period within period_tol of 1/(N fref) for
     `cycles` consecutive reference cycles. The output period is taken from out_edges (output
     clock edges) where given, else from the feedback edges divided by N. Returns the index of the

@@ -1,17 +1,4 @@
-"""Writes the synthetic waveforms of tests/cases/ (generated files; rerun to remake them).
-
-    python3 tests/cases/make_cases.py
-
-Each clock is piecewise linear, written at its breakpoints only. Each file is in the form ngspice's wrdata writes with wr_singlescale and wr_vecnames, and its
-known answer is in the file name and in tests/test_waves.py:
-  clock_4ghz.txt       a 4 GHz clock, 0..0.7 V, 20 ps linear edges: period 250 ps
-  phase_step.txt       ref at 250 MHz and fb that is 30 ps late for 20 cycles, then 10 ps early
-  falling_only.txt     a single falling edge at 1 ns (a rising edge must not be found)
-  jitter_2ps.txt       a 4 GHz clock whose rising edges carry a 2 ps sinusoidal error (4 ps pp)
-  lock_after_30.txt    ref and fb: fb error 200 ps decaying to within 5 ps after cycle 30, 100 cycles
-  ringing_no_lock.txt  ref and fb: fb error ringing at 60 ps amplitude, period 12 cycles, 100 cycles
-                       (never 50 cycles within 25 ps: not locked, so no static phase error)
-"""
+"""Synthetic waveform cases"""
 
 import os
 
@@ -46,6 +33,7 @@ def sampled(**clocks):
     return {"time": t} | {f"v({name})": np.interp(t, *bp) for name, bp in clocks.items()}
 
 
+# Write in the form ngspice's wrdata gives with wr_singlescale and wr_vecnames.
 def write(name, columns):
     names = list(columns)
     data = np.column_stack([columns[k] for k in names])
@@ -55,14 +43,26 @@ def write(name, columns):
 
 
 def main():
+    # 4 GHz clock, 0..0.7 V, 20 ps edges: period 250 ps
     write("clock_4ghz.txt", sampled(ck0=square(250e-12, 20)))
+
+    # fb 30 ps late for 20 cycles, then 10 ps early
     err = lambda k: np.where(k < 20, 30e-12, -10e-12)
     write("phase_step.txt", sampled(ref=square(4e-9, 40), fb=square(4e-9, 40, errors=err)))
+
+    # one falling edge at 1 ns, where no rising edge may be found
     write("falling_only.txt", {"time": np.array([0, 0.99e-9, 1.01e-9, 2e-9]), "v(x)": np.array([VDD, VDD, 0, 0])})
+
+    # rising edges with a 2 ps sinusoidal error (4 ps pp)
     jit = lambda k: 2e-12 * np.sin(2 * np.pi * k / 8)
     write("jitter_2ps.txt", sampled(ck0=square(250e-12, 40, errors=jit)))
+
+    # fb error from 200 ps to within 5 ps after cycle 30, 100 cycles
     dec = lambda k: np.where(k < 30, 200e-12 * np.exp(-k / 6.0), 2e-12 * (-1.0) ** k)
     write("lock_after_30.txt", sampled(ref=square(4e-9, 100), fb=square(4e-9, 100, errors=dec)))
+
+    # Ring at 60 ps for 100 cycles with a period of 12. It is never within 25 ps for 50 cycles,
+    # so it is not locked and has no static phase error.
     ring = lambda k: 60e-12 * np.cos(2 * np.pi * k / 12.0)
     write("ringing_no_lock.txt", sampled(ref=square(4e-9, 100), fb=square(4e-9, 100, errors=ring)))
 

@@ -1,16 +1,4 @@
-"""Writes the synthetic oscillator cases of the impulse-sensitivity tests (generated files;
-rerun to remake them).
-
-    python3 tests/cases/make_isf_cases.py
-
-A 4 GHz oscillator whose edges shift by Gamma(x) q / q_max rad at each kick, with the known
-  Gamma(x) = 0.2 + 0.6 cos(2 pi x) + 0.25 sin(4 pi x)    (x in cycles after a rising edge)
-so Gamma_dc = 0.2 and Gamma_rms = sqrt(0.04 + 0.18 + 0.03125). The wave is v(p0)-v(n0),
-+-0.35 V with 20 ps linear edges, written at its breakpoints only.
-  isf_q1.txt, isf_q1_kicks.txt   24 kicks of 1 fC, q_max 100 fC, one every 6 cycles
-  isf_q2.txt, isf_q2_kicks.txt   the same kicks at 2 fC
-  isf_run/                       a whole run folder as the bench leaves it (see write_run)
-"""
+"""Impulse sensitivity test cases"""
 
 import os
 
@@ -24,10 +12,14 @@ SPACING = 6
 A = 0.35
 
 
+# Known Gamma, x in cycles after a rising edge: Gamma_dc = 0.2 and
+# Gamma_rms = sqrt(0.04 + 0.18 + 0.03125)
 def gamma(x):
     return 0.2 + 0.6 * np.cos(2 * np.pi * x) + 0.25 * np.sin(4 * np.pi * x)
 
 
+# A 4 GHz oscillator whose edges shift by Gamma(x) q / q_max rad at each kick. The wave is
+# v(p0)-v(n0), +-0.35 V with 20 ps linear edges, written at its breakpoints only.
 def write(tag, q):
     rise, kicks = [], []
     phase = 0.0                       # edge delay, s
@@ -168,6 +160,9 @@ def write_run():
 
 
 if __name__ == "__main__":
+    # 24 kicks of 1 fC and of 2 fC, q_max 100 fC, one every 6 cycles
     write("q1", 1e-15)
     write("q2", 2e-15)
+
+    # a whole run folder as the bench leaves it
     write_run()

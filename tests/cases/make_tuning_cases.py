@@ -1,9 +1,4 @@
-"""Tuning cases for the logic bench: per-corner curves (band, vctrl, f_ghz).
-
-With no argument (or --test-mode) the curves are made from the summary figures and say so.
-With --corner CORNER FILE they are taken from the tuning bench's measured tuning.csv
-(columns band, vctrl, f_ghz; all 32 bands; the vctrl points that every band shares).
-"""
+"""Tuning cases for the logic bench"""
 import csv
 import math
 import sys
@@ -68,6 +63,7 @@ def write(path, rows, source):
 
 
 def main(args):
+    # Without --corner, make the curves from the summary figures and say so in the file.
     if not args or args == ["--test-mode"]:
         for corner, (fmin, fmax) in README_RANGE.items():
             write(HERE / f"tuning_{corner}.csv", curve_from_range(fmin, fmax),
@@ -75,6 +71,7 @@ def main(args):
         return 0
     if len(args) != 3 or args[0] != "--corner" or args[1] not in CORNERS:
         sys.exit(f"usage: make_tuning_cases.py [--test-mode | --corner {{{','.join(CORNERS)}}} tuning.csv]")
+    # take the tuning bench's measured tuning.csv: all 32 bands, the vctrl points every band shares
     corner, src = args[1], Path(args[2])
     try:
         rows = read_measured(src)

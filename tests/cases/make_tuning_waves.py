@@ -1,12 +1,9 @@
-"""Synthetic tuning-bench waveforms (time, v(p0)-v(n0), v(vreg)) for tests/test_tuning.py.
-
-The tests call write_run, write_wave and write_set into a temporary folder, so nothing is
-stored here: each run is a sine of the given frequency, 100 samples a cycle, 4.5 cycles,
-0.3 V amplitude; a settled run is 20.5 cycles.
-"""
+"""Synthetic tuning-bench waveforms"""
 import numpy as np
 
 
+# Sine of the given frequency, 0.3 V amplitude, 100 samples a cycle. The tests write the runs
+# into a temporary folder, so none is stored here.
 def write_run(path, f_ghz, vreg=0.56, phase=0.3, cycles=4.5):
     t = np.arange(0, cycles / (f_ghz * 1e9), 1 / (100 * f_ghz * 1e9))
     x = 0.3 * np.sin(2 * np.pi * f_ghz * 1e9 * t + phase)

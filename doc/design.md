@@ -362,9 +362,10 @@ settles within 1 % about 6 us after en (9 us at ss_hot), and a trim step settles
 ## Phase-domain model (model/)
 
 The model takes the parameters that the model bench measures at the corner and gives the
-loop's and the noise's figures. `python3 -m model.bench DIR` reads DIR/params.json and
-DIR/isf.txt, and `python3 -m model.bench DIR --loop` gives the loop's figures alone, judged
-against the locked limits, with exit 1 when one is missed.
+loop's and the noise's figures. You get them from a model bench run with
+`python3 -m model.bench DIR`, which reads DIR/params.json and DIR/isf.txt.
+`python3 -m model.bench DIR --loop` gives the loop's figures alone, judged against the locked
+limits, with exit 1 when one is missed.
 
 The filter and the pump current were sized with `python3 -m model.size LOOP_PARAMS_JSON
 [MORE_JSON ...] [--pm 55] [--bw 6e6,15e6] [--c2 C2_F] [--tau-max SECONDS]`, which takes the
@@ -376,7 +377,7 @@ the first file's figures. --c2 holds the filter's C2, which sets the ripple on v
 reference spur. --tau-max bounds R1 C1, because the zero's time constant sets the slow tail of
 the pull-in.
 
-`python3 -m model.noise plot PHASE_NOISE_CSV PNG RUN` draws the estimate that the model makes
-from the model bench's phase_noise.csv (in its run folder): each source's L(f) at the output
-and their total. RUN names the run that made the file (for example "signoff sim, model bench,
+To plot the phase noise, you run `python3 -m model.noise plot PHASE_NOISE_CSV PNG RUN`. It draws
+the estimate that the model makes from the model bench's phase_noise.csv (in its run folder),
+each source's L(f) at the output and their total. RUN names the run that made the file (for example "signoff sim, model bench,
 tt, on commit abc1234") and goes in the title with the file's own note.

@@ -8,9 +8,9 @@ not reference spur, supply-induced jitter or quadrature skew: those three are wh
 designed for.
 
 Every analog block is a hand-written transistor netlist (blocks/), simulated in ngspice as
-schematic, and the design notes (doc/design.md) explain how each works and why it is sized as
-it is; nothing analog is drawn on ASAP7, so the table of margins with doubled wire loads stands
-in for layout. The controller (rtl/) is synthesisable SystemVerilog clocked by the reference
+schematic. The design notes (doc/design.md) explain how each block works and why it is sized
+as it is. Nothing analog is drawn on ASAP7, so the table of margins with doubled wire loads
+(doc/wire_loads.md) stands in for layout. The controller (rtl/) is synthesisable SystemVerilog clocked by the reference
 and goes through the kit's stock OpenROAD flow.
 
 ## The design
@@ -19,8 +19,8 @@ and goes through the kit's stock OpenROAD flow.
   stage's current comes from PMOS current-source heads, one fixed and one set by a degenerated
   vctrl transconductor, so the gain holds within about 1.1:1 over the vctrl window. The heads
   run whenever vreg is up, and en_ring steers their current from dummy loads into the ring, so
-  vreg does not step when the ring starts. A 5-bit
-  band bank of capacitors on the eight ring nodes sets the band; band 0 is the fastest.
+  vreg does not step when the ring starts. A 5-bit band bank of capacitors on the eight ring
+  nodes sets the band, and band 0 is the fastest.
 - **Regulator**: a PMOS pass device with an OTA, and a feed-forward transconductor taken from
   a replica of the pass device that cancels the pass device's ripple. Its reference vref comes
   from a trimmed ladder (I x R) fed by the bias block.
@@ -178,8 +178,8 @@ impulse sensitivity) and flow/layout_png.py (layout).
 
 ## What is estimated
 
-ngspice's devices are silent in transient, so random jitter and phase noise are estimates:
-the model adds the .noise spectra of the pump, detector, R1 and regulator, the ring's phase
+ngspice's devices are silent in transient, so random jitter and phase noise are estimates.
+The model adds the .noise spectra of the pump, detector, R1 and regulator, the ring's phase
 noise from its impulse sensitivity, and an assumed 30 fs an edge for the dividers, and never
 takes the ring better than an oscillator of FoM -153 dB at 1 MHz. The reference's own noise
 is excluded.

@@ -48,6 +48,38 @@ figure vref_v $vref
 # the N = 18 in-lock run, cut to 6.3 cycles, kept its count, sign and power (3.2771 mW) and
 # its last error (27.39 against 27.41 ps).
 set whole_opts [dict create reltol 1e-3 klu 1]
+# The whole IP's largest step: 2.5 ps at the slow and typical processes, 1.5 ps at the fast
+# one. The step sits at its cap throughout these runs, so their cost goes as 1/cap. At tt the
+# oscillator run of band 1 at two levels gave frequencies within 0.02 % at 2.0 ps and 0.04 % at
+# 2.5 ps of the 1.5 ps run, in 80 % and 64 % of its CPU (doc/failures/loop-settle-cost.md,
+# sixth round); at ff_cold the ring's start stopped at a 2 ps cap ("timestep too small" at
+# vdd), so the fast process keeps 1.5 ps. A run that stops at its cap is made again at 1.5 ps
+# (the oscillator runs then at 1 ps), and each failed log is kept and counted.
+if {[string tolower [fcpll::param process]] eq "ff"} {
+    set whole_tmax 1.5e-12
+} else {
+    set whole_tmax 2.5e-12
+}
+dict set whole_opts tmax $whole_tmax
+figure whole_tmax_ps [expr {$whole_tmax * 1e12}]
+# Run a whole-IP deck (written by `make`, a command prefix given the largest step); where its
+# log is not clean, keep it as <log>_<ps>ps.log and run the deck again at the next step of
+# `caps`. Returns the step that ran.
+proc whole_run {make deck log caps} {
+    foreach cap $caps {
+        fcpll::write $deck [{*}$make $cap]
+        if {[fcpll::ngspice_ok $deck $log]} { return $cap }
+        if {$cap == [lindex $caps end]} { fcpll::check_log $deck $log }
+        file rename -force $log [file rootname $log]_[string map {. p} [expr {$cap * 1e12}]]ps.log
+    }
+}
+# the steps a whole-IP run tries: the corner's cap, then 1.5 ps, then (oscillator runs) 1 ps
+proc whole_caps {last} {
+    global whole_tmax
+    set caps [list $whole_tmax]
+    foreach c [list 1.5e-12 $last] { if {$c < [lindex $caps end]} { lappend caps $c } }
+    return $caps
+}
 # Each level's dwell: the frequency is read from 0.4 ns after the level's start to 0.05 ns
 # before its end, and that window must hold three rising edges of ck0 from any start phase
 # (3.3 periods of the slowest frequency expected); the first level dwells at least 1.6 ns (the
@@ -92,15 +124,10 @@ proc osc {band levels} {
     set dc [fcpll::dc_start $dir [dict create band $band trim $trim v [lindex $levels 0]]]
     set o [dict merge $whole_opts [dict create band $band trim $trim n 16 vforce $levels \
         dwell $dwells dc $dc tstop $stop out [file join $dir $tag.txt] save {v(ck0) v(vreg)}]]
-    fcpll::write $deck [fcpll::top_deck $dir $o]
     set log [file join $dir $tag.log]
     # Where the time step collapses at a vctrl step (ff_cold, band 6, 6.03 ns: "timestep too
     # small" at vdd), the run is made again with a 1 ps largest step in place of 1.5 ps.
-    if {![fcpll::ngspice_ok $deck $log]} {
-        file rename -force $log [file rootname $log]_1p5.log
-        fcpll::write $deck [fcpll::top_deck $dir [dict merge $o [dict create tmax 1e-12]]]
-        fcpll::ngspice $deck $log
-    }
+    whole_run [list whole_deck $o] $deck $log [whole_caps 1e-12]
     set osc_wall [expr {$osc_wall + ([clock milliseconds] - $t0) / 1000.0}]
     set wins {}
     set t 0.0
@@ -115,6 +142,11 @@ proc osc {band levels} {
         lappend f [dict get $m f_$k]; lappend vr [dict get $m v_vreg_$k]
     }
     return [list $f $vr]
+}
+
+proc whole_deck {o cap} {
+    global dir
+    return [fcpll::top_deck $dir [dict merge $o [dict create tmax $cap]]]
 }
 
 # f at vpre for one band, measured once and kept for the second search
@@ -275,47 +307,57 @@ proc band_curve {n {forced {}}} {
     figure osc_vctrl_start_v_n$n $vlock($n)
 }
 
-# The pacing grid of the settling run. Within a window the step restarts at each breakpoint
-# and doubles up to the next one, so it reaches about half the grid's spacing; at ff_cold,
-# Newton fails for good on steps over about 2 ps while the detector switches after an edge
-# (doc/failures/loop-settle-cost.md, fifth round), so the 5 ps grid (steps to 2.5 ps) stopped
-# there in every run and the grid is 3 ps (steps to 1.5 ps). At tt and ss_hot the 5 ps grid
-# runs; where it stops, the run is made again on the 3 ps grid.
+# The pacing of the settling run: a grid of breakpoints through a window about each predicted
+# edge, from `pre` before it to `post` after a rising edge (250 ps after a falling one). Within
+# a window the step restarts at each breakpoint and doubles up to the next one, so it reaches
+# about half the grid's spacing; at ff_cold, Newton fails for good on steps over about 2 ps
+# while the detector switches after an edge (doc/failures/loop-settle-cost.md, fifth round), so
+# the 5 ps grid (steps to 2.5 ps) stopped there in every run and the grid is 3 ps (steps to
+# 1.5 ps). At ss_hot the paced run stopped twice 260 ps after a rising reference edge, 10 ps past
+# the end of a 250 ps window (third round), so its rising windows run 400 ps; at tt and ff_cold
+# 250 ps ran (third round). Each window starts 40 ps before its edge (70 ps before the sixth
+# round; the fb windows are widened by half the edge's distance from the reference edge, where
+# the transistor loop strays most from the prediction). Where a try stops, the next one runs:
+# {grid post pre} each, the last the windows of the fifth round on the 3 ps grid.
 if {[string tolower [fcpll::param process]] eq "ff"} {
-    set pace_grids {3e-12}
+    set pace_tries {{3e-12 250e-12 40e-12} {3e-12 400e-12 70e-12}}
+} elseif {[string tolower [fcpll::param process]] eq "ss"} {
+    set pace_tries {{5e-12 400e-12 40e-12} {3e-12 400e-12 70e-12}}
 } else {
-    set pace_grids {5e-12 3e-12}
+    set pace_tries {{5e-12 250e-12 40e-12} {5e-12 400e-12 70e-12} {3e-12 400e-12 70e-12}}
 }
 
-# Write the breakpoint file of the settling run from the predicted run, on a grid of `spacing`
-proc pace_file {spacing} {
+# Write the breakpoint file of the settling run from the predicted run: {grid post pre}
+proc pace_file {try} {
     global dir vdd o
+    lassign $try spacing post pre
     return [measure measure.loop pace [file join $dir settle_pred.txt] --vdd $vdd \
-        --out [file join $dir settle_pace.txt] --post 400e-12 --post-fall 250e-12 --spacing $spacing \
+        --out [file join $dir settle_pace.txt] --pre $pre --post $post --post-fall 250e-12 --spacing $spacing \
         --dense 0:2e-9,[expr {[dict get $o tpre] - 100e-12}]:[expr {[dict get $o tpre] + 500e-12}]]
 }
 
-# Wait for the paced settling run. Where its log is not clean, run it again on the next pacing
-# grid, then at the 2 ps cap with KLU, and then at the 2 ps cap with ngspice's own solver (the
-# run that served before); each log is kept (settle_g<ps>.log, settle_2ps.log,
-# settle_2ps_nk.log) and the last one is checked as every other. Returns {paced klu grid_ps}.
+# Wait for the paced settling run. Where its log is not clean, run it again with the next
+# pacing of pace_tries, then at the 2 ps cap with KLU, and then at the 2 ps cap with ngspice's
+# own solver (the run that served before); each log is kept (settle_t<k>.log, settle_2ps.log,
+# settle_2ps_nk.log) and the last one is checked as every other. Returns {paced klu try}: try
+# counts from 1 (pace_tries' first), 0 for the 2 ps runs.
 proc settle_finish {handle} {
-    global dir o o2ps pace_grids
+    global dir o o2ps pace_tries
     lassign $handle pids
     foreach pid $pids {
         while {[fcpll::running $pid]} { after 500 }
     }
-    set grid [lindex $pace_grids 0]
-    if {[fcpll::log_problems [file join $dir settle.log]] eq ""} { return [list 1 1 [expr {$grid * 1e12}]] }
+    if {[fcpll::log_problems [file join $dir settle.log]] eq ""} { return {1 1 1} }
     # (said by settle_paced = 0 and the logs, not on stderr: signoff takes any stderr line as
     # the bench's failure)
-    foreach grid [lrange $pace_grids 1 end] {
+    set k 1
+    foreach try [lrange $pace_tries 1 end] {
+        incr k
         file delete -force [file join $dir settle.txt]
-        pace_file $grid
-        set tag settle_g[expr {round($grid * 1e12)}]
-        set deck [file join $dir $tag.sp]
+        pace_file $try
+        set deck [file join $dir settle_t$k.sp]
         fcpll::write $deck [fcpll::loop_deck $dir $o]
-        if {[fcpll::ngspice_ok $deck [file join $dir $tag.log]]} { return [list 1 1 [expr {$grid * 1e12}]] }
+        if {[fcpll::ngspice_ok $deck [file join $dir settle_t$k.log]]} { return [list 1 1 $k] }
     }
     file delete -force [file join $dir settle.txt]
     set deck [file join $dir settle_2ps.sp]
@@ -383,7 +425,7 @@ if {$window_end ne {}} {
     set pred [dict merge $lockpred [dict create tstop [dict get $o tstop] out [file join $dir settle_pred.txt]]]
     fcpll::write [file join $dir settle_pred.sp] [fcpll::loop_deck $dir $pred]
     fcpll::ngspice [file join $dir settle_pred.sp] [file join $dir settle_pred.log]
-    pace_file [lindex $pace_grids 0]
+    pace_file [lindex $pace_tries 0]
     set o2ps $o
     dict set o pace [file join $dir settle_pace.txt]
     dict set o tmax 50e-12
@@ -392,9 +434,9 @@ if {$window_end ne {}} {
     dict set o2ps dc [lsearch -all -inline -not -glob [dict get $o dc] pace=*]
     dict set o2ps klu 1
     fcpll::write [file join $dir settle.sp] [fcpll::loop_deck $dir $o]
-    lassign [settle_finish [fcpll::ngspice_start [list [file join $dir settle.sp] [file join $dir settle.log]]]] paced klu grid
+    lassign [settle_finish [fcpll::ngspice_start [list [file join $dir settle.sp] [file join $dir settle.log]]]] paced klu try
     figure we_settle_paced $paced
-    figure we_settle_pace_grid_ps $grid
+    figure we_settle_pace_try $try
     set s [measure measure.loop [file join $dir settle.txt] --n $n --vdd $vdd]
     dict for {k v} $s { figure we_settle_$k $v }
     if {![dict get $s locked]} { puts stderr "window-end: the settling run did not lock"; exit 5 }
@@ -426,17 +468,19 @@ set icp [expr {($iup + $idn) / 2}]
 figure pump_iup_ua [expr {$iup * 1e6}]
 figure pump_idn_ua [expr {$idn * 1e6}]
 # The phase step comes in mid-cycle once the loop has locked and held 50 cycles, and the run
-# ends 32 cycles after it. The lock is predicted by the behavioural loop (below) from the same
+# ends 24 cycles after it. The lock is predicted by the behavioural loop (below) from the same
 # start without the step: the step comes at its lock, plus the 50 held cycles, plus a margin
-# of 15 cycles, and at the latest at 160.5 cycles (the fixed place before). The behavioural
-# loop locked later than the transistor loop at both corners of the clean-clone CI of b12f252
-# (tt 269 against 233 ns, ss_hot 445 against 357 ns). The 32 cycles after the step hold the
-# largest gap to the model in those runs (tt cycle 5, ss_hot cycle 4, the same figures as over
-# 44 cycles).
+# of 8 cycles, and at the latest at 160.5 cycles (the fixed place before). The transistor loop
+# locked at most 2 cycles after the prediction in the runs of the fourth and fifth rounds (tt
+# 93 against 85 ns and 81 against 77 ns; ff_cold 169 against 173 ns; ss_hot 301-309 against
+# 373-381 ns), and the static phase error is read over the 50 cycles before the step, so it
+# is read in lock with 6 cycles to spare. The 24 cycles after the step hold the largest gap to
+# the model in the fifth round's runs (tt cycle 19 of a slow plateau, 14.55 % over 20, 24 or
+# 32 cycles; ff_cold cycle 4, 14.67 % over 12 to 32; read again from their waveforms).
 set tr0 21e-9
 set step_cycles_max 160.5
-set step_margin 15
-set step_tail 32
+set step_margin 8
+set step_tail 24
 set step_s 30e-12
 set o [dict create swap {pfd cp bias ladder} trim $trim n 16 fref $fref vpre $vpre f0 $f0(16) fpts $fpts(16) \
     tpre 20e-9 tr0 $tr0 perr 1e-9 tstep 1e-12 cvctrl $cvctrl step_s $step_s out [file join $dir settle.txt]]
@@ -461,21 +505,16 @@ dict set o tstop [expr {$step_at + $step_tail / $fref}]
 # between edges (doc/failures/loop-settle-cost.md). The edges of fb are not known before the
 # run, so they are predicted: the same loop on behavioural blocks (the XSPICE detector, the
 # pump as the measured Icp) from the same start, with the same curve and reference. The
-# settling run then carries breakpoints on a 5 ps grid (3 ps at ff_cold: pace_grids, above)
-# through a window about each predicted edge
-# (widened by half its distance from the reference edge, where the transistor loop strays most
-# from the prediction), through the first 2 ns and about the preset's release, and a largest
-# step of 50 ps elsewhere. Each window runs from 70 ps before the edge to 400 ps after a rising
-# edge and 250 ps after a falling one: at ss_hot the paced run stopped twice 260 ps after a
-# rising reference edge, 10 ps past the end of a 250 ps window (181.26 and 193.26 ns; the
-# detector acts on rising edges, and its reset and stacks settle later at the slow, hot
-# corner). Where that run stops anyway, the settling run is made again on the 3 ps grid and then
-# at the 2 ps cap throughout; settle_paced and settle_pace_grid_ps say which run gave the
-# figures.
+# settling run then carries breakpoints through a window about each predicted edge (widened by
+# half its distance from the reference edge, where the transistor loop strays most from the
+# prediction), through the first 2 ns and about the preset's release, and a largest step of
+# 50 ps elsewhere: the grid and the windows are pace_tries' (above). Where the paced runs stop,
+# the settling run is made at the 2 ps cap throughout; settle_paced, settle_pace_try and
+# settle_pace_grid_ps say which run gave the figures.
 set pred [dict merge $o [dict create swap {} icp $icp tmax 20e-12 out [file join $dir settle_pred.txt]]]
 fcpll::write [file join $dir settle_pred.sp] [fcpll::loop_deck $dir $pred]
 fcpll::ngspice [file join $dir settle_pred.sp] [file join $dir settle_pred.log]
-set pace [pace_file [lindex $pace_grids 0]]
+set pace [pace_file [lindex $pace_tries 0]]
 dict for {k v} $pace { figure settle_$k $v }
 # The settling decks use the KLU solver: the paced settling deck of 6a44f5b at ss_hot, run by
 # hand with KLU, gave the same lock (357.011 ns), static error (-3.4754 ps) and step error
@@ -496,7 +535,7 @@ fcpll::write $settle_deck [fcpll::loop_deck $dir $o]
 set t_settle [clock milliseconds]
 set settle_run [fcpll::ngspice_start [list $settle_deck [file join $dir settle.log]]]
 # FCPLL_JOBS=1: one ngspice at a time (the settling run is waited for here)
-if {[info exists ::env(FCPLL_JOBS)] && $::env(FCPLL_JOBS) == 1} { lassign [settle_finish $settle_run] paced settle_klu settle_grid }
+if {[info exists ::env(FCPLL_JOBS)] && $::env(FCPLL_JOBS) == 1} { lassign [settle_finish $settle_run] paced settle_klu settle_try }
 
 band_curve 18
 figure osc_runs $osc_runs
@@ -508,10 +547,12 @@ figure osc_wall_s $osc_wall
 # reference, stopped just past the first fb edge after the divider's release (at most one fb
 # period, 5 ns); run B's first reference edge comes `lead` ahead of that edge (fb late, so the
 # pump must add charge). The last eight cycles give the power (the regulator's start is over
-# within two cycles of the first reference edge).
+# within two cycles of the first reference edge). The run ends 0.1 cycle after the eleventh
+# reference edge (0.3 before the sixth round), past its fb edge (fb 9-50 ps late in the
+# fifth round's runs).
 set lead 50e-12
 set n_inlock 18
-set b_cycles 10.3
+set b_cycles 10.1
 set power_cycles 8
 set t0 [clock milliseconds]
 set n $n_inlock
@@ -519,22 +560,23 @@ set dc [fcpll::dc_start $dir [dict create band $band($n) trim $trim v $vlock($n)
 set base [dict merge $whole_opts [dict create band $band($n) trim $trim n $n dc $dc \
     vic $vlock($n) rstb_t 1e-9]]
 set deck [file join $dir n${n}_a.sp]
-fcpll::write $deck [fcpll::top_deck $dir [dict merge $base [dict create tstop 5e-9 \
-    stop_fb 1e-9 out [file join $dir n${n}_a.txt] save {v(fb) v(ck0)}]]]
-fcpll::ngspice $deck [file join $dir n${n}_a.log]
+whole_run [list whole_deck [dict merge $base [dict create tstop 5e-9 stop_fb 1e-9 \
+    out [file join $dir n${n}_a.txt] save {v(fb) v(ck0)}]]] $deck [file join $dir n${n}_a.log] [whole_caps 1.5e-12]
 figure runs_a_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 
 set t_fb [dict get [measure measure.inlock first [file join $dir n${n}_a.txt] --vdd $vdd --after 1e-9] fb_first_s]
 set t1 [expr {$t_fb - $lead}]
 set deck [file join $dir n${n}_b.sp]
-fcpll::write $deck [fcpll::top_deck $dir [dict merge $base [dict create tref1 $t1 \
-    tstop [expr {$t1 + $b_cycles / $fref}] out [file join $dir n${n}_b.txt]]]]
 set t0 [clock milliseconds]
-fcpll::ngspice $deck [file join $dir n${n}_b.log]
+set b_tmax [whole_run [list whole_deck [dict merge $base [dict create tref1 $t1 \
+    tstop [expr {$t1 + $b_cycles / $fref}] out [file join $dir n${n}_b.txt]]]] \
+    $deck [file join $dir n${n}_b.log] [whole_caps 1.5e-12]]
+figure runs_b_tmax_ps [expr {$b_tmax * 1e12}]
 figure runs_b_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
-if {![info exists paced]} { lassign [settle_finish $settle_run] paced settle_klu settle_grid }
+if {![info exists paced]} { lassign [settle_finish $settle_run] paced settle_klu settle_try }
 figure settle_paced $paced
-figure settle_pace_grid_ps $settle_grid
+figure settle_pace_try $settle_try
+if {$settle_try} { figure settle_pace_grid_ps [expr {[lindex $pace_tries $settle_try-1 0] * 1e12}] }
 figure settle_klu $settle_klu
 figure settle_wall_s [expr {([clock milliseconds] - $t_settle) / 1000.0}]
 

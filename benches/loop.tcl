@@ -317,23 +317,30 @@ proc band_curve {n {forced {}}} {
 # the end of a 250 ps window (third round), so its rising windows run 400 ps; at tt and ff_cold
 # 250 ps ran (third round). Each window starts 40 ps before its edge (70 ps before the sixth
 # round; the fb windows are widened by half the edge's distance from the reference edge, where
-# the transistor loop strays most from the prediction). Where a try stops, the next one runs:
-# {grid post pre} each, the last the windows of the fifth round on the 3 ps grid.
+# the transistor loop strays most from the prediction). At ff_cold the 3 ps grid runs from the
+# window's start to 120 ps after the edge and a 5 ps grid after it: the first 200 ns of the
+# fifth round's ff_cold deck ran so by hand with 22 % fewer time points than its own pacing,
+# and fb - ref within 0.1 ps of it (sixth round). Where a try stops, the next one runs:
+# {grid post pre [fine_grid fine_post]} each, the last the windows of the fifth round on the
+# 3 ps grid.
 if {[string tolower [fcpll::param process]] eq "ff"} {
-    set pace_tries {{3e-12 250e-12 40e-12} {3e-12 400e-12 70e-12}}
+    set pace_tries {{5e-12 250e-12 40e-12 3e-12 120e-12} {3e-12 400e-12 70e-12}}
 } elseif {[string tolower [fcpll::param process]] eq "ss"} {
     set pace_tries {{5e-12 400e-12 40e-12} {3e-12 400e-12 70e-12}}
 } else {
     set pace_tries {{5e-12 250e-12 40e-12} {5e-12 400e-12 70e-12} {3e-12 400e-12 70e-12}}
 }
 
-# Write the breakpoint file of the settling run from the predicted run: {grid post pre}
+# Write the breakpoint file of the settling run from the predicted run: {grid post pre
+# [fine_grid fine_post]}
 proc pace_file {try} {
     global dir vdd o
-    lassign $try spacing post pre
+    lassign $try spacing post pre fine fine_post
+    set graded {}
+    if {$fine ne {}} { set graded [list --fine-spacing $fine --fine-post $fine_post] }
     return [measure measure.loop pace [file join $dir settle_pred.txt] --vdd $vdd \
         --out [file join $dir settle_pace.txt] --pre $pre --post $post --post-fall 250e-12 --spacing $spacing \
-        --dense 0:2e-9,[expr {[dict get $o tpre] - 100e-12}]:[expr {[dict get $o tpre] + 500e-12}]]
+        {*}$graded --dense 0:2e-9,[expr {[dict get $o tpre] - 100e-12}]:[expr {[dict get $o tpre] + 500e-12}]]
 }
 
 # Wait for the paced settling run. Where its log is not clean, run it again with the next
@@ -576,7 +583,11 @@ figure runs_b_wall_s [expr {([clock milliseconds] - $t0) / 1000.0}]
 if {![info exists paced]} { lassign [settle_finish $settle_run] paced settle_klu settle_try }
 figure settle_paced $paced
 figure settle_pace_try $settle_try
-if {$settle_try} { figure settle_pace_grid_ps [expr {[lindex $pace_tries $settle_try-1 0] * 1e12}] }
+if {$settle_try} {
+    lassign [lindex $pace_tries $settle_try-1] grid - - fine
+    figure settle_pace_grid_ps [expr {$grid * 1e12}]
+    if {$fine ne {}} { figure settle_pace_fine_grid_ps [expr {$fine * 1e12}] }
+}
 figure settle_klu $settle_klu
 figure settle_wall_s [expr {([clock milliseconds] - $t_settle) / 1000.0}]
 

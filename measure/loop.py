@@ -25,7 +25,7 @@ step_at), and only where the loop was locked before the step, it also prints
 It never prints a figure the waveform does not hold: with too few edges it exits non-zero.
 
     python3 -m measure.loop pace FILE --vdd 0.7 --out TIMES [--dense T0:T1,...]
-        [--pre S --post S --post-fall S --share X --spacing S]
+        [--pre S --post S --post-fall S --share X --spacing S] [--fine-spacing S --fine-post S]
 
 reads a predicted run of the loop (the behavioural loop from the same start) and writes the
 times at which the settling run places a breakpoint, one a line: every `spacing` (5 ps) through
@@ -35,7 +35,8 @@ fb window widened on both sides by `share` (0.5) of that edge's distance from th
 loop's fb strays from the prediction most where the error is large), and through each dense
 span given. It prints pace_windows (after merging), pace_paced_ns (their total length) and
 pace_points. The windows hold the time step short where the transistor detector switches
-(doc/failures/loop-settle-cost.md).
+(doc/failures/loop-settle-cost.md). With --fine-spacing F --fine-post T the grid is F (finer)
+from each window's start to T after its edge, and `spacing` through the rest of the window.
 """
 
 import argparse
@@ -153,6 +154,23 @@ def pace_points(windows, spacing=5e-12):
     return pts[np.concatenate(([True], np.diff(pts) > 1e-16))]
 
 
+def pace_points_graded(windows, fine_windows, spacing, fine_spacing):
+    """Breakpoints every `fine_spacing` through each fine window and every `spacing` through the
+    rest of the windows (the grid's points that fall inside a fine window are left out), strictly
+    rising, none within a tenth of the finer spacing of the point before."""
+    fine = pace_points(fine_windows, fine_spacing)
+    coarse = pace_points(windows, spacing)
+    keep = np.ones(len(coarse), bool)
+    for a, b in fine_windows:
+        keep &= (coarse < a) | (coarse > b)
+    pts = np.sort(np.concatenate((fine, coarse[keep])))
+    out = [pts[0]]
+    for x in pts[1:]:
+        if x - out[-1] > 0.1 * fine_spacing:
+            out.append(x)
+    return np.array(out)
+
+
 def pace_main(argv):
     ap = argparse.ArgumentParser(prog="measure.loop pace")
     ap.add_argument("file")
@@ -164,6 +182,8 @@ def pace_main(argv):
     ap.add_argument("--post-fall", type=float)
     ap.add_argument("--share", type=float, default=0.5)
     ap.add_argument("--spacing", type=float, default=5e-12)
+    ap.add_argument("--fine-spacing", type=float)
+    ap.add_argument("--fine-post", type=float)
     a = ap.parse_args(argv)
 
     def run():
@@ -175,7 +195,15 @@ def pace_main(argv):
         except OSError as err:
             raise ValueError(str(err)) from err
         w = pace_windows(columns, a.vdd, dense, a.pre, a.post, a.share, a.post_fall)
-        pts = pace_points(w, a.spacing)
+        if (a.fine_spacing is None) != (a.fine_post is None):
+            raise ValueError("--fine-spacing and --fine-post go together")
+        if a.fine_spacing is None:
+            pts = pace_points(w, a.spacing)
+        else:
+            if not 0 < a.fine_spacing < a.spacing or not 0 < a.fine_post:
+                raise ValueError("the fine grid needs 0 < fine spacing < spacing and a fine post > 0")
+            fine = pace_windows(columns, a.vdd, dense, a.pre, a.fine_post, a.share, a.fine_post)
+            pts = pace_points_graded(w, fine, a.spacing, a.fine_spacing)
         with open(a.out, "w") as handle:
             handle.write("".join(f"{x:.6e}\n" for x in pts))
         return {"pace_windows": len(w), "pace_paced_ns": sum(b - a for a, b in w) * 1e9,

@@ -101,3 +101,42 @@ def test_grid_spacing_reaches_the_file(tmp_path):
         assert len(inside) >= 0.9 * 260e-12 / spacing - 1
         assert inside.max() == pytest.approx(spacing, rel=1e-3)
         assert inside.min() == pytest.approx(spacing, rel=1e-3)
+
+
+def test_graded_grid_fine_then_coarse(tmp_path):
+    # fine 3 ps from 40 ps before the edge to 120 ps after it, then 5 ps to 250 ps after it
+    c, mid = run([0.0] * 4)
+    f = tmp_path / "pred.txt"
+    names = ["time", "v(ref)", "v(fb)"]
+    np.savetxt(f, np.column_stack([c[n] for n in names]), header=" ".join(names), comments="")
+    out = tmp_path / "p.txt"
+    args = ["pace", str(f), "--vdd", str(VDD), "--out", str(out), "--pre", "40e-12", "--post", "250e-12",
+            "--post-fall", "250e-12", "--spacing", "5e-12", "--fine-spacing", "3e-12", "--fine-post", "120e-12"]
+    assert loop.main(args) == 0
+    p = np.loadtxt(out)
+    e = mid[1]
+    d = np.diff(p)
+    fine = d[(p[:-1] >= e - 40e-12) & (p[1:] <= e + 120e-12)]
+    coarse = d[(p[:-1] >= e + 125e-12) & (p[1:] <= e + 250e-12)]
+    assert len(fine) >= 50 and fine.max() == pytest.approx(3e-12, rel=1e-3)
+    assert len(coarse) >= 20 and coarse.min() == pytest.approx(5e-12, rel=1e-3)
+    assert coarse.max() == pytest.approx(5e-12, rel=1e-3)
+    # the window still ends 250 ps after the edge, and no gap inside it exceeds the coarse grid
+    inside = d[(p[:-1] >= e - 40e-12) & (p[1:] <= e + 250e-12 + 1e-15)]
+    assert inside.max() <= 5e-12 * (1 + 1e-6)
+    assert p[(p > e) & (p < e + 1e-9)].max() == pytest.approx(e + 250e-12, abs=0.5e-12)
+    # fewer points than the fine grid throughout the window
+    assert loop.main(args[:-4] + ["--spacing", "3e-12"]) == 0
+    assert len(p) < 0.9 * len(np.loadtxt(out))
+
+
+def test_graded_grid_needs_both_and_a_finer_grid(tmp_path):
+    c, mid = run([0.0] * 4)
+    f = tmp_path / "pred.txt"
+    names = ["time", "v(ref)", "v(fb)"]
+    np.savetxt(f, np.column_stack([c[n] for n in names]), header=" ".join(names), comments="")
+    base = ["pace", str(f), "--vdd", str(VDD), "--out", str(tmp_path / "p.txt"), "--spacing", "5e-12"]
+    assert loop.main(base + ["--fine-spacing", "3e-12"]) == 2
+    assert loop.main(base + ["--fine-post", "120e-12"]) == 2
+    # swapped: a "fine" grid coarser than the window's grid
+    assert loop.main(base + ["--fine-spacing", "8e-12", "--fine-post", "120e-12"]) == 2

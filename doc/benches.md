@@ -122,8 +122,12 @@ specification allows, and each figure names its run:
 | run | what it does |
 |---|---|
 | osc_* | the corner's oscillator on transistors (the whole IP, vctrl forced): the band that holds 4 GHz (N = 16) and 4.5 GHz (N = 18) at vpre, and f(vctrl) of each, fitted |
-| settle_* | the detector, pump, filter, bias block and ladder on transistors, the ring and dividers behavioural (a phase integrator with the fitted f(vctrl)), from the preset band with vctrl preset to vpre through the pump's switch and 1 ns of phase error; its time step is paced by breakpoints about the edges that a behavioural run of the same loop predicts |
+| settle_* | the detector, pump, filter, bias block and ladder on transistors, the ring and dividers behavioural (a phase integrator with the fitted f(vctrl)), from the preset band with vctrl preset to vpre through the pump's switch and 1 ns of phase error; its time step is paced by breakpoints about the edges that a behavioural run of the same loop predicts (a 5 ps grid from 40 ps before each edge to 250 ps after it, 400 ps after a rising edge at ss_hot; at ff_cold 3 ps to 120 ps after the edge and 5 ps after it); the phase step comes 58 cycles after the predicted lock and the run ends 24 cycles after it |
 | n18_* | ten reference cycles at N = 18 of the whole transistor IP started in lock, which show the right count and a correction of the right sign |
+
+The whole-IP runs (osc_* and n18_*) take a largest step of 2.5 ps at tt and ss_hot and 1.5 ps
+at ff_cold (whole_tmax_ps); a run that stops is made again at 1.5 ps (an oscillator run then at
+1 ps), and its failed log is kept and counted in the CPU figures.
 
 locked is 1 when the settling run locks and the transistor run shows the right count and sign.
 static_phase_error_ps comes from the settling run and power_mw from the N = 18 run. The settling

@@ -400,3 +400,118 @@ that the step follows the transistor loop's own lock rather than the behavioural
 
 The ring's steered heads (main's ring-bias commits a6bf10d to ba5c441) were merged at c49b4a0,
 after these runs and the window ends; the loop bench has not been run on them.
+
+## Sixth round: the whole IP's step, the windows, the settling run's length
+
+Aim: at most 13 core-minutes a corner, every row measured by the bench's own runs at its
+corner as before. The clean-clone CI of 3d0ffe8 (the same bench as 6b09890, where this round
+starts) counted 23.1 / 27.0 / 29.0 core-minutes at tt / ss_hot / ff_cold (oscillator runs
+3.8-5.4, settling run 8.0 / 12.7 / 13.1, the in-lock run at N = 18 9.0-10.7) on a fully loaded
+machine. The same bench by `FCPLL_JOBS=1 signoff sim signoff/fcpll.toml loop --corner tt` on
+6b09890 (the machine at a load of 9-11 on 8 cores): 20.36 core-minutes by the bench's count
+(oscillator runs 4.60 for 7 runs, settling run 6.43 for 111 056 time points, run A and run B
+9.31 for run B's 28 476 points at the 1.5 ps cap, operating points 0.02), 21.8 by
+/usr/bin/time, and every row as in that CI to the last digit (the decks are the same), so the
+CI's rows stand as the "before" at ss_hot and ff_cold.
+
+What the runs feed: the N = 16 search and its six-level curve give the settling run's
+behavioural ring (the curve piecewise linear), its lock point, Kvco there for the model and the
+points where the ring's control capacitance and the pump's current are read; the N = 18 search
+and its three-level curve give only run B's band and start (vctrl at the lock point). Run B is
+the ten cycles the specification asks for; its power is read over its last eight.
+
+Attempt 1, pacing by an oscillator's own breakpoints (dropped). The XSPICE `triangle` model
+sets a temporary breakpoint at each vertex, and ngspice clips the step to a temporary breakpoint
+without the first-order restart at a tenth of the gap that a PWL corner forces (after a PWL
+corner the step restarts small and doubles, about 4.4 time points in every 5 ps of a window at
+tt). A triangle of zero amplitude whose frequency is set by a PWL control (high inside the
+windows, low outside) would then give a uniform step in the windows. By hand on the fifth
+round's tt settling deck (100 ns, schematic; `set xtrtol=7` so that the XSPICE device does not
+cut trtol to 1 for the whole deck): with 1 ps ramps on the control it stopped at the first
+window's end (2.00 ns, "timestep too small" at a trim source's branch: a vertex recomputed a
+hair after the present time while the frequency falls); with the frequency switched in 1 fs and
+1 kHz outside the windows it ran the gaps, but a uniform 2.5 ps step stopped at the first fb edge
+(17.977 ns), 2.0 ps there too (17.979 ns), and 1.5 ps at 22.005 ns, at 5.6 ms a point against
+3.1 ms. Each landing on a temporary breakpoint cuts the order to 1 (backward Euler), whose
+companion conductance is half the trapezoidal rule's at the same step, and the detector's stacks
+then fail Newton at steps the PWL grid (trapezoidal between its restarts) passes. Not taken.
+
+Attempt 2, the whole IP's largest step (kept). The oscillator run of band 1 at two levels (the
+fifth round's tt deck, by hand): 2 024 / 1 525 / 1 225 time points and 43.7 / 35.2 / 28.1 s of
+CPU at a 1.5 / 2.0 / 2.5 ps cap, f 4.634578 / 4.633754 / 4.632605 GHz at 0.45 V and 4.739371
+/ 4.739734 / 4.738493 GHz at 0.55 V (within 0.02 % at 2 ps and 0.04 % at 2.5 ps; the 0.1 %
+lock criterion and the 1.4 ns windows' own reading, about 0.03 %, are larger). The step sits
+at its cap in these runs, so the cost goes as 1/cap. The whole-IP runs (oscillator runs, run A
+and run B) now take 2.5 ps at tt and ss_hot and keep 1.5 ps at ff_cold, where 2 ps stopped in
+the ring's start (fifth round); a run that stops is made again at 1.5 ps (the oscillator runs
+then at 1 ps), its failed log kept and counted.
+
+Attempt 3, the windows (kept). Before, each window ran from 70 ps before its edge to 400 ps
+after a rising edge and 250 ps after a falling one, at every corner. Now 40 ps before, and
+250 ps after a rising edge at tt and ff_cold (tt ran with 250 ps in the third round; the two
+stops 260 ps after a rising edge were at ss_hot, which keeps 400 ps). At ff_cold the grid is
+graded: 3 ps from the window's start to 120 ps after the edge, 5 ps after it (measure.loop pace
+--fine-spacing, --fine-post). On the first 200 ns of the fifth round's ff_cold deck by hand:
+the fifth round's pacing 96 482 time points (from its own run), the 3 ps grid with the new
+windows 82 588 (320 s), the graded grid 75 012 (263 s); fb - ref over the last eight cycles
+within 0.13 ps of the fifth round's run in both (-22.45 ... -8.04 ps there, -22.60 ... -7.93 ps
+graded). Where a pacing stops, the next of pace_tries runs and at last the fifth round's
+windows on the 3 ps grid, then the 2 ps cap.
+
+Attempt 4, the run's length (kept). The phase step comes at the predicted lock plus 50 cycles
+plus 8 (15 before), and the run ends 24 cycles after it (32 before). The transistor loop locked
+at most 2 cycles after the prediction in the fourth and fifth rounds. The largest gap to the
+model, read again from the waveforms with the runs' own parameters: the fifth round's tt run
+at cycle 19 of a slow plateau (14.55 % over 20, 24 or 32 cycles), its ff_cold run at cycle 4
+(14.67 % over 12 to 32), and this round's before-run at tt at cycle 22 (11.77 % over 24 or
+32). Run B ends 0.1 cycle after its eleventh reference edge in place of 0.3.
+
+Not taken: the in-lock cycles as the end of a run the bench already makes. Run B needs the
+N = 18 lock point before it starts, and that comes from the N = 18 curve; joined to that curve's
+run, the ten cycles would save run A and the whole IP's start (about 15-25 s at tt), but need
+the run stopped, its vctrl source released and the reference started in the middle of one
+ngspice run. The N = 16 curve's 0.15 V level is below every settling run's vctrl (0.30-0.58 V in
+the fifth round's runs), but it moves the quadratic fit whose f0 times the oscillator's release,
+so leaving it out moves the settling run's start (about 8 s at 2.5 ps).
+
+Results, `FCPLL_JOBS=1 signoff sim signoff/fcpll.toml loop --corner C` (one ngspice at a time,
+schematic), the machine at a load of 9-11 on 8 cores throughout (other benches running), so the
+minutes are high against a quiet machine; minutes are the bench's own count (cpu_min_total:
+each log's analysis time) and user + sys of /usr/bin/time around the command. Before: tt on
+6b09890 (this round's start) and ff_cold on the same bench (6b09890's loop.tcl on the tree of
+0d61a5e, whose other changes are this bench's and its pacing option only); ss_hot from the
+clean-clone CI of 3d0ffe8 (the same decks; its rows equal to the last digit at tt). After: tt
+on abf9406, ss_hot and ff_cold on 0d61a5e (0d61a5e adds the ff_cold grid to abf9406).
+
+| corner | run | locked | lock | static error (pp over its 50 cycles) | step error | power | osc | settle (time points) | in-lock (run B's points) | start | total | /usr/bin/time |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before | 1 | 81.01 ns | 2.132 ps (5.81) | 11.77 % | 3.2685 mW | 4.60 | 6.43 (111 056) | 9.31 (28 476) | 0.02 | 20.36 | 21.8 |
+| tt | after | 1 | 85.01 ns | 2.408 ps (5.40) | 12.88 % | 3.2702 mW | 3.45 | 5.24 (80 609) | 5.56 (16 831) | 0.03 | 14.29 | 16.1 |
+| ss_hot | before (CI) | 1 | 317 ns | 4.229 ps | 14.16 % | - | | 12.7 | | | 27.0 (loaded CI) | |
+| ss_hot | after | 1 | 317.01 ns | 4.573 ps (7.90) | 15.17 % | 2.971 mW | 2.07 | 9.38 (158 911) | 5.63 (16 836) | 0.30 | 17.37 | 19.0 |
+| ff_cold | before | FFB |
+| ff_cold | after | 1 | 165.01 ns | 1.137 ps (3.57) | 13.85 % | 3.972 mW | 4.45 | 7.90 (137 930) | 8.35 (27 925) | 1.06 | 21.76 | 23.4 |
+
+Power is a row at tt alone (3.2685 against 3.2702 mW, 0.05 %). Run B at every corner: 18 ck0
+periods in each of the ten fb periods and the charge on the filter moving with the error's sign
+in every judged cycle (8, 11 and 8 judged of the 11 at tt, ss_hot and ff_cold). The rows moved by less than
+the loop's own wander over the 50 cycles that the static error reads: the static error by
+0.28 / 0.34 / 0.29 ps against 5.4 / 7.9 / 3.6 ps peak to peak; the step error by +1.1 / +1.0 /
+-0.9 points of the step, where that wander is 18-26 % of the 30 ps step. The step error's
+largest gap is the slow plateau 19-23 cycles after the step at tt and ss_hot (the loop's own
+drift against the model's return to zero), which the earlier step (8 cycles of margin in
+place of 15) moves; at ff_cold it is the fourth cycle. The lock moved by one reference cycle at
+tt (81.01 to 85.01 ns): the oscillator curve at 2.5 ps moved f at vpre by -0.03 % (3.9600 to
+3.9589 GHz) and the lock point from 0.3863 to 0.3872 V, so the settling run starts and pulls in
+a little differently, and the lock is the first cycle of 50 within +-25 ps.
+
+The aim of 13 core-minutes a corner is not met on this machine: 14.3 (tt), 17.4 (ss_hot) and
+21.8 (ff_cold) by the bench's count. What is left: at ss_hot the settling run (9.4; its rising
+windows keep 400 ps and the behavioural loop predicts the lock 9 cycles late, 353 against
+317 ns, so the step comes 17 cycles after the 50 held ones); at ff_cold the whole IP at 1.5 ps
+(oscillator runs 4.4 and run B 8.4: 2 ps stopped there in the fifth round) and a failed
+operating point of the N = 18 start (60 s, dcstart_try1.log: the third round's singular
+matrix at the ring's nodes, then the next deck served). Next: the whole IP at ff_cold at a
+step between 1.5 and 2 ps (an oscillator deck first, then run B), rising windows of 250 ps at
+ss_hot once locked (the two stops were in the pull-in), and a better lock prediction at
+ss_hot (its behavioural pump current over the pull-in).

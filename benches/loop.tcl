@@ -70,7 +70,7 @@ proc whole_run {make deck log caps} {
         fcpll::write $deck [{*}$make $cap]
         if {[fcpll::ngspice_ok $deck $log]} { return $cap }
         if {$cap == [lindex $caps end]} { fcpll::check_log $deck $log }
-        file rename -force $log [file rootname $log]_[string map {. p} [expr {$cap * 1e12}]]ps.log
+        file rename -force $log [file rootname $log]_[string map {. p} [format %g [expr {$cap * 1e12}]]]ps.log
     }
 }
 # the steps a whole-IP run tries: the corner's cap, then 1.5 ps, then (oscillator runs) 1 ps
@@ -125,8 +125,8 @@ proc osc {band levels} {
     set o [dict merge $whole_opts [dict create band $band trim $trim n 16 vforce $levels \
         dwell $dwells dc $dc tstop $stop out [file join $dir $tag.txt] save {v(ck0) v(vreg)}]]
     set log [file join $dir $tag.log]
-    # Where the time step collapses at a vctrl step (ff_cold, band 6, 6.03 ns: "timestep too
-    # small" at vdd), the run is made again with a 1 ps largest step in place of 1.5 ps.
+    # Where the time step collapses (ff_cold, band 6, 6.03 ns at a vctrl step: "timestep too
+    # small" at vdd), the run is made again at 1.5 ps (from 2.5 ps) and then at 1 ps.
     whole_run [list whole_deck $o] $deck $log [whole_caps 1e-12]
     set osc_wall [expr {$osc_wall + ([clock milliseconds] - $t0) / 1000.0}]
     set wins {}

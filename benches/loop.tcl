@@ -320,7 +320,7 @@ proc band_curve {n {forced {}}} {
 # the transistor loop strays most from the prediction). At ff_cold the 3 ps grid runs from the
 # window's start to 120 ps after the edge and a 5 ps grid after it: the first 200 ns of the
 # fifth round's ff_cold deck ran so by hand with 22 % fewer time points than its own pacing,
-# and fb - ref within 0.1 ps of it (sixth round). Where a try stops, the next one runs:
+# and fb - ref within 0.15 ps of it (sixth round). Where a try stops, the next one runs:
 # {grid post pre [fine_grid fine_post]} each, the last the windows of the fifth round on the
 # 3 ps grid.
 if {[string tolower [fcpll::param process]] eq "ff"} {

@@ -428,13 +428,15 @@ tt). A triangle of zero amplitude whose frequency is set by a PWL control (high 
 windows, low outside) would then give a uniform step in the windows. By hand on the fifth
 round's tt settling deck (100 ns, schematic; `set xtrtol=7` so that the XSPICE device does not
 cut trtol to 1 for the whole deck): with 1 ps ramps on the control it stopped at the first
-window's end (2.00 ns, "timestep too small" at a trim source's branch: a vertex recomputed a
-hair after the present time while the frequency falls); with the frequency switched in 1 fs and
-1 kHz outside the windows it ran the gaps, but a uniform 2.5 ps step stopped at the first fb edge
-(17.977 ns), 2.0 ps there too (17.979 ns), and 1.5 ps at 22.005 ns, at 5.6 ms a point against
-3.1 ms. Each landing on a temporary breakpoint cuts the order to 1 (backward Euler), whose
-companion conductance is half the trapezoidal rule's at the same step, and the detector's stacks
-then fail Newton at steps the PWL grid (trapezoidal between its restarts) passes. Not taken.
+window's end (2.00 ns, "timestep too small" at a trim source's branch; as far as the model's
+code reads, a vertex recomputed a hair after the present time while the frequency falls); with
+the frequency switched in 1 fs it stopped in a gap at 9.80 ns with 1 GHz outside the windows
+(a vertex landing), and with 1 kHz there it ran the gaps, but a uniform 2.5 ps step stopped at
+the first fb edge (17.977 ns), 2.0 ps there too (17.979 ns), and 1.5 ps at 22.005 ns, at
+5.6 ms a point against 3.1 ms. Each landing on a temporary breakpoint cuts the order to 1
+(backward Euler), whose companion conductance is half the trapezoidal rule's at the same step;
+that the detector's stacks then fail Newton where the PWL grid (trapezoidal between its
+restarts) passes is read from ngspice's time-step code, not proven by a run. Not taken.
 
 Attempt 2, the whole IP's largest step (kept). The oscillator run of band 1 at two levels (the
 fifth round's tt deck, by hand): 2 024 / 1 525 / 1 225 time points and 43.7 / 35.2 / 28.1 s of
@@ -454,9 +456,9 @@ graded: 3 ps from the window's start to 120 ps after the edge, 5 ps after it (me
 --fine-spacing, --fine-post). On the first 200 ns of the fifth round's ff_cold deck by hand:
 the fifth round's pacing 96 482 time points (from its own run), the 3 ps grid with the new
 windows 82 588 (320 s), the graded grid 75 012 (263 s); fb - ref over the last eight cycles
-within 0.13 ps of the fifth round's run in both (-22.45 ... -8.04 ps there, -22.60 ... -7.93 ps
-graded). Where a pacing stops, the next of pace_tries runs and at last the fifth round's
-windows on the 3 ps grid, then the 2 ps cap.
+against the fifth round's run: -22.45 ... -8.04 ps there, -22.58 ... -7.95 ps on the 3 ps grid
+and -22.60 ... -7.93 ps graded, so within 0.15 ps. Where a pacing stops, the next of pace_tries
+runs and at last the fifth round's windows on the 3 ps grid, then the 2 ps cap.
 
 Attempt 4, the run's length (kept). The phase step comes at the predicted lock plus 50 cycles
 plus 8 (15 before), and the run ends 24 cycles after it (32 before). The transistor loop locked

@@ -8,9 +8,9 @@ not reference spur, supply-induced jitter or quadrature skew: those three are wh
 designed for.
 
 Every analog block is a hand-written transistor netlist (blocks/), simulated in ngspice as
-schematic, and the design notes (doc/design.md) explain how each works and why it is sized as
-it is; nothing analog is drawn on ASAP7, so the table of margins with doubled wire loads stands
-in for layout. The controller (rtl/) is synthesisable SystemVerilog clocked by the reference
+schematic. The design notes (doc/design.md) explain how each block works and why it is sized
+as it is. Nothing analog is drawn on ASAP7, so the table of margins with doubled wire loads
+(doc/wire_loads.md) stands in for layout. The controller (rtl/) is synthesisable SystemVerilog clocked by the reference
 and goes through the kit's stock OpenROAD flow.
 
 ## The design
@@ -19,8 +19,8 @@ and goes through the kit's stock OpenROAD flow.
   stage's current comes from PMOS current-source heads, one fixed and one set by a degenerated
   vctrl transconductor, so the gain holds within about 1.1:1 over the vctrl window. The heads
   run whenever vreg is up, and en_ring steers their current from dummy loads into the ring, so
-  vreg does not step when the ring starts. A 5-bit
-  band bank of capacitors on the eight ring nodes sets the band; band 0 is the fastest.
+  vreg does not step when the ring starts. A 5-bit band bank of capacitors on the eight ring
+  nodes sets the band, and band 0 is the fastest.
 - **Regulator**: a PMOS pass device with an OTA, and a feed-forward transconductor taken from
   a replica of the pass device that cancels the pass device's ripple. Its reference vref comes
   from a trimmed ladder (I x R) fed by the bias block.
@@ -38,10 +38,11 @@ and goes through the kit's stock OpenROAD flow.
 
 | item | value |
 |---|---|
-| reference | 250 MHz, 0 to VDD, edges of about 20 ps |
+| reference | 250 MHz, 0 to VDD, edges of about 20 ps, from a source of 50 ohm or less |
 | N | 12, 14, 16, 18 (set in register N) |
 | output | 3.0 to 4.5 GHz, four phases, 0 to VDD, into an inverter of 16 + 16 fins each |
 | VDD | 0.665 to 0.735 V (0.70 V +-5 %) |
+| VDD source | 0.1 ohm or less, with at least 10 pF of decoupling at the pin (as in every bench) |
 | temperature | 0 to 100 C |
 | corners judged | tt (0.70 V, 25 C), ss_hot (ss, 0.665 V, 100 C), ff_cold (ff, 0.735 V, 0 C); the range rows at 0 and 100 C at every corner |
 | passives | R and C +-20 % (x1.2 at ss_hot, x0.8 at ff_cold; the model also takes the two crossed pairs) |
@@ -100,6 +101,12 @@ with lock and cal_fail outputs.
    moves one step toward the middle of the window (re-centring), and the window is ignored
    for 256 cycles after it, so the move is not read as loss of lock. A slip, or 8 cycles out
    of window, sets loss and starts a new search.
+
+From en_reg to the lock flag takes about 40 us: 3136 reference cycles of bias and ring start,
+six probes of 1088 cycles in the band search, the loop's settling (81 to 317 ns in the loop
+bench at the three corners) and 256 cycles in window. The cycle counts are the controller's
+own (rtl/seq.sv, rtl/bandcal.sv and rtl/lockdet.sv). The logic bench runs this sequence around
+the model at each corner's tuning curves and every N.
 
 ## Results
 
@@ -171,8 +178,8 @@ impulse sensitivity) and flow/layout_png.py (layout).
 
 ## What is estimated
 
-ngspice's devices are silent in transient, so random jitter and phase noise are estimates:
-the model adds the .noise spectra of the pump, detector, R1 and regulator, the ring's phase
+ngspice's devices are silent in transient, so random jitter and phase noise are estimates.
+The model adds the .noise spectra of the pump, detector, R1 and regulator, the ring's phase
 noise from its impulse sensitivity, and an assumed 30 fs an edge for the dividers, and never
 takes the ring better than an oscillator of FoM -153 dB at 1 MHz. The reference's own noise
 is excluded.

@@ -480,8 +480,8 @@ Results, `FCPLL_JOBS=1 signoff sim signoff/fcpll.toml loop --corner C` (one ngsp
 schematic), the machine at a load of 9-11 on 8 cores throughout (other benches running), so the
 minutes are high against a quiet machine; minutes are the bench's own count (cpu_min_total:
 each log's analysis time) and user + sys of /usr/bin/time around the command. Before: tt on
-6b09890 (this round's start) and ff_cold on the same bench (6b09890's loop.tcl on the tree of
-0d61a5e, whose other changes are this bench's and its pacing option only); ss_hot from the
+6b09890 (this round's start) and ff_cold on the same bench (6b09890's benches/loop.tcl in the
+tree of 07bbac2, whose other changes are this bench's pacing option and documents); ss_hot from the
 clean-clone CI of 3d0ffe8 (the same decks; its rows equal to the last digit at tt). After: tt
 on abf9406, ss_hot and ff_cold on 0d61a5e (0d61a5e adds the ff_cold grid to abf9406).
 
@@ -491,15 +491,16 @@ on abf9406, ss_hot and ff_cold on 0d61a5e (0d61a5e adds the ff_cold grid to abf9
 | tt | after | 1 | 85.01 ns | 2.408 ps (5.40) | 12.88 % | 3.2702 mW | 3.45 | 5.24 (80 609) | 5.56 (16 831) | 0.03 | 14.29 | 16.1 |
 | ss_hot | before (CI) | 1 | 317 ns | 4.229 ps | 14.16 % | - | | 12.7 | | | 27.0 (loaded CI) | |
 | ss_hot | after | 1 | 317.01 ns | 4.573 ps (7.90) | 15.17 % | 2.971 mW | 2.07 | 9.38 (158 911) | 5.63 (16 836) | 0.30 | 17.37 | 19.0 |
-| ff_cold | before | FFB |
+| ff_cold | before | 1 | 165.01 ns | 0.849 ps (0.91) | 14.73 % | 3.9721 mW | 4.42 | 10.64 (212 677) | 7.71 (28 458) | 0.96 | 23.73 | 25.4 |
 | ff_cold | after | 1 | 165.01 ns | 1.137 ps (3.57) | 13.85 % | 3.972 mW | 4.45 | 7.90 (137 930) | 8.35 (27 925) | 1.06 | 21.76 | 23.4 |
 
 Power is a row at tt alone (3.2685 against 3.2702 mW, 0.05 %). Run B at every corner: 18 ck0
 periods in each of the ten fb periods and the charge on the filter moving with the error's sign
 in every judged cycle (8, 11 and 8 judged of the 11 at tt, ss_hot and ff_cold). The rows moved by less than
 the loop's own wander over the 50 cycles that the static error reads: the static error by
-0.28 / 0.34 / 0.29 ps against 5.4 / 7.9 / 3.6 ps peak to peak; the step error by +1.1 / +1.0 /
--0.9 points of the step, where that wander is 18-26 % of the 30 ps step. The step error's
+0.28 / 0.34 / 0.29 ps against 5.4-5.8 / 7.9 / 0.9-3.6 ps peak to peak (before and after;
+ss_hot after alone); the step error by +1.1 / +1.0 / -0.9 points of the step, where that
+wander is 3-26 % of the 30 ps step (18-19 % at tt, 26 % at ss_hot). The step error's
 largest gap is the slow plateau 19-23 cycles after the step at tt and ss_hot (the loop's own
 drift against the model's return to zero), which the earlier step (8 cycles of margin in
 place of 15) moves; at ff_cold it is the fourth cycle. The lock moved by one reference cycle at
@@ -508,7 +509,9 @@ tt (81.01 to 85.01 ns): the oscillator curve at 2.5 ps moved f at vpre by -0.03 
 a little differently, and the lock is the first cycle of 50 within +-25 ps.
 
 The aim of 13 core-minutes a corner is not met on this machine: 14.3 (tt), 17.4 (ss_hot) and
-21.8 (ff_cold) by the bench's count. What is left: at ss_hot the settling run (9.4; its rising
+21.8 (ff_cold) by the bench's count, against 20.4 (tt) and 23.7 (ff_cold) for the same bench
+before on the same machine (30 % and 8 % less; the ff_cold settling run's time points fell by
+35 %, 212 677 to 137 930, while its seconds fell by 26 %, and its run B kept the 1.5 ps cap). What is left: at ss_hot the settling run (9.4; its rising
 windows keep 400 ps and the behavioural loop predicts the lock 9 cycles late, 353 against
 317 ns, so the step comes 17 cycles after the 50 held ones); at ff_cold the whole IP at 1.5 ps
 (oscillator runs 4.4 and run B 8.4: 2 ps stopped there in the fifth round) and a failed

@@ -489,6 +489,7 @@ on abf9406, ss_hot and ff_cold on 0d61a5e (0d61a5e adds the ff_cold grid to abf9
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | before | 1 | 81.01 ns | 2.132 ps (5.81) | 11.77 % | 3.2685 mW | 4.60 | 6.43 (111 056) | 9.31 (28 476) | 0.02 | 20.36 | 21.8 |
 | tt | after | 1 | 85.01 ns | 2.408 ps (5.40) | 12.88 % | 3.2702 mW | 3.45 | 5.24 (80 609) | 5.56 (16 831) | 0.03 | 14.29 | 16.1 |
+| tt | after, merged tree (4ed5da7) | 1 | 85.01 ns | 2.408 ps (5.40) | 12.88 % | 3.2702 mW | 2.20 | 4.05 (80 609) | 4.52 (16 831) | 0.05 | 10.82 | 11.9 |
 | ss_hot | before (CI) | 1 | 317 ns | 4.229 ps | 14.16 % | - | | 12.7 | | | 27.0 (loaded CI) | |
 | ss_hot | after | 1 | 317.01 ns | 4.573 ps (7.90) | 15.17 % | 2.971 mW | 2.07 | 9.38 (158 911) | 5.63 (16 836) | 0.30 | 17.37 | 19.0 |
 | ff_cold | before | 1 | 165.01 ns | 0.849 ps (0.91) | 14.73 % | 3.9721 mW | 4.42 | 10.64 (212 677) | 7.71 (28 458) | 0.96 | 23.73 | 25.4 |
@@ -508,8 +509,11 @@ tt (81.01 to 85.01 ns): the oscillator curve at 2.5 ps moved f at vpre by -0.03 
 3.9589 GHz) and the lock point from 0.3863 to 0.3872 V, so the settling run starts and pulls in
 a little differently, and the lock is the first cycle of 50 within +-25 ps.
 
-The aim of 13 core-minutes a corner is not met on this machine: 14.3 (tt), 17.4 (ss_hot) and
-21.8 (ff_cold) by the bench's count, against 20.4 (tt) and 23.7 (ff_cold) for the same bench
+The same decks' seconds vary by about 25 % with the machine's load: the tt run on the tree with
+main merged (4ed5da7, the same bench as abf9406 but for a log's name) gave every figure and
+time point as abf9406's run in 10.82 core-minutes against 14.29. The aim of 13 core-minutes a
+corner is met at tt in that run and missed at ss_hot and ff_cold: 17.4 (ss_hot) and 21.8
+(ff_cold) by the bench's count, against 20.4 (tt) and 23.7 (ff_cold) for the same bench
 before on the same machine (30 % and 8 % less; the ff_cold settling run's time points fell by
 35 %, 212 677 to 137 930, while its seconds fell by 26 %, and its run B kept the 1.5 ps cap). What is left: at ss_hot the settling run (9.4; its rising
 windows keep 400 ps and the behavioural loop predicts the lock 9 cycles late, 353 against

@@ -154,7 +154,7 @@ CPU figures on that machine vary by up to 20 % between runs of the same decks:
 | bench | core-minutes per corner | what the time goes to |
 |---|---|---|
 | tuning | 4.9 / 4.4 (tt), 5.2 / 5.1 (ss_hot), 6.6 / 6.3 (ff_cold) at 0 / 100 C, 32.5 for the six (signoff sim on the ring with steered heads, 6495f59, a load of 7-8 on 8 cores) | 84-114 runs a temperature, each three periods and a bit from its start at about four Newton iterations of 414 transistors a time point: every band at 0.20 and 0.50 V (about two thirds), 0.25-0.45 V in the bands that hold 3.0-4.5 GHz (the band holding 4 GHz read from its settled runs), three settled runs, one trim run; a largest step of 6 / 4 / 3 ps (ss / tt / ff) set by vdd's 1 ps node (doc/failures/tuning-cost.md) |
-| loop | 10.8 (tt, 4ed5da7; 14.3 on abf9406, the same decks at a heavier load), 17.4 (ss_hot, 0d61a5e), 21.8 (ff_cold, 0d61a5e) by the bench's count (cpu_min_total); 11.9 / 19.0 / 23.4 by user + sys of /usr/bin/time; signoff sim, one ngspice at a time, a load of 9-11 on 8 cores (20.4 at tt and 23.7 at ff_cold before, on 6b09890's bench) | oscillator runs 2.1-4.5 and runs A and B (ten cycles at N = 18) 5.6 / 5.6 / 8.4, the whole IP at a 2.5 ps step at tt and ss_hot and 1.5 ps at ff_cold; the paced settling run 5.2 / 9.4 / 7.9 (windows 250 ps after each edge, 400 ps after a rising one at ss_hot; at ff_cold 3 ps to 120 ps after the edge, 5 ps after it) (doc/failures/loop-settle-cost.md, sixth round) |
+| loop | 10.8 (tt, 4ed5da7; 14.3 on abf9406, the same decks at another time on the shared machine), 17.4 (ss_hot, 0d61a5e), 21.8 (ff_cold, 0d61a5e) by the bench's count (cpu_min_total); 11.9 / 19.0 / 23.4 by user + sys of /usr/bin/time; signoff sim, one ngspice at a time, a load of 9-11 on 8 cores (20.4 at tt and 23.7 at ff_cold before, on 6b09890's bench) | oscillator runs 2.1-4.5 and runs A and B (ten cycles at N = 18) 5.6 / 5.6 / 8.4, the whole IP at a 2.5 ps step at tt and ss_hot and 1.5 ps at ff_cold; the paced settling run 5.2 / 9.4 / 7.9 (windows 250 ps after each edge, 400 ps after a rising one at ss_hot; at ff_cold 3 ps to 120 ps after the edge, 5 ps after it) (doc/failures/loop-settle-cost.md, sixth round) |
 | model | 7.9 (tt; 7.2 without a failed first try it now skips), 8.4 (ss_hot), 9.7 (ff_cold) (signoff sim on 6495f59, a load of 7-8 on 8 cores) | the three kicked transients 69-112 s each (160 steps a cycle at ff_cold), the pump run 73-97 s (three cycles, 6355 time points), df/dI 23-29 s, the node-noise deck 19-30 s, the band scan 16-29 s, the four gain runs 10-22 s each (doc/failures/model-cost.md) |
 | quadrature | <= 3 deg | 1.78 deg (ss_hot); 1.77 tt, 1.76 ff_cold; duty 49.6-51.5 % | ss_hot | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench |
 | supply | 23.1 (tt, 1f8cd79), 23.1 (ss_hot), about 25 (ff_cold, both on dd73140) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies and the pump run (about 160 s), then two 64 ns runs of the whole IP, with and without the ripple (4 ns of settling and three 50 MHz cycles), 590-740 s each (doc/failures/supply-cost.md) |

@@ -509,7 +509,7 @@ tt (81.01 to 85.01 ns): the oscillator curve at 2.5 ps moved f at vpre by -0.03 
 3.9589 GHz) and the lock point from 0.3863 to 0.3872 V, so the settling run starts and pulls in
 a little differently, and the lock is the first cycle of 50 within +-25 ps.
 
-The same decks' seconds vary by about 25 % with the machine's load: the tt run on the tree with
+The same decks' seconds vary by about 25 % from run to run on this shared machine (load 9-11 in both): the tt run on the tree with
 main merged (4ed5da7, the same bench as abf9406 but for a log's name) gave every figure and
 time point as abf9406's run in 10.82 core-minutes against 14.29. The aim of 13 core-minutes a
 corner is met at tt in that run and missed at ss_hot and ff_cold: 17.4 (ss_hot) and 21.8

@@ -35,7 +35,7 @@ Nq1p q1 trim1 m2 m2 pmos_rvt nfin=4 l=20n               $ bit low: this tap; rvt
 Nq1n q1 trim1 m3 vss nmos_slvt nfin=16 l=20n             $ bit high: the other tap; slvt, 16 fins: conducts at vgs 0.07-0.17 V
 * level 2 (trim2): q0, q1 -> vref
 Nrp vref trim2 q0 q0 pmos_rvt nfin=4 l=20n              $ bit low: this tap; rvt, 4 fins: least leakage when off
-Nrn vref trim2 q1 vss nmos_slvt nfin=16 l=20n            $ bit high: the other tap; slvt, 16 fins: conducts at vgs 0.07-0.17 V
+Nrn vref trim2 q1 vss nmos_slvt nfin=64 l=20n            $ bit high (default code 4): 64 fins, a quarter of 16 fins' 94 kohm at vgs 0.1 V (ss, 0 C), so vref settles before en_ring; off, under 2 uV of tap error (ff, 100 C)
 * wire loads on the internal nets
 Cw_t0 t0 vss {cwire*cfac}
 Cw_t1 t1 vss {cwire*cfac}

@@ -62,7 +62,10 @@ proc deck {name t0 t1 ic} {
     lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
     if {$t0 == 0} {
         lappend L ".options method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-17 interp"
-        lappend L "Vdd vdds 0 PWL(0 0 1n {vdd})"
+        # held at 0 V for 10 ps, so the first time point is the all-zero state: a ramp from t = 0
+        # failed its first point ("timestep too small", vdd) at slow devices, 0 C, with the
+        # ladder's 64-fin level-2 switch
+        lappend L "Vdd vdds 0 PWL(0 0 10p 0 1n {vdd})"
     } else {
         lappend L ".options method=trap reltol=1e-4 rshunt=1e10"
         lappend L "Vdd vdds 0 {vdd}"

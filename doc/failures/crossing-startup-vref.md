@@ -17,7 +17,23 @@ assumes 10-27 kohm, so the mux's resistance roughly doubles the filter's 1.44 us
 constant, and the tail has not died out when the sequencer's wait ends. The default trim code 4
 (bit 2 high) goes through this NMOS.
 
-Not mended: the mux belongs to the ladder and the wait to the sequencer, neither a block of
-this change. A wider NMOS at level 2 (or a PMOS path for code 4) or a longer wait (BIAS_CYCLES
-4096 fits the 12-bit timer) would mend it; a wider switch also leaks more when off, so the
-tap error needs a run at ff_cold, 100 C. Listed under the pending row `crossings`.
+Fix (the ladder): the level-2 NMOS Nrn goes from 16 to 64 fins, a quarter of its resistance at
+the same vgs. A development deck of the bias block, the ladder and the regulator's vref filter
+alone (slow devices, 0 C, R and C x1.2, en at 5 ns, by hand on 8f3df60's blocks, schematic)
+gives the filtered vref 12.3 us after en 0.95 % below its final value with 16 fins (0.5607 V
+against 0.5661 V; vref itself 0.5630 V, as in the failing run's waveforms), 0.19 % with 64
+fins, 0.11 % with 128. The off switch's leakage: the same deck's operating point at fast
+devices and 100 C puts vref within 1.6 uV of its tap at every code with 64 fins (0.7 uV with
+16), against the ladder's 13 mV steps. The wider switch starts the same way but changed the
+start-up bench's first time point: run A, ramped from 0 V at t = 0, stopped at once there
+("timestep too small", node vdd); with VDD held at 0 V for 10 ps before its 1 ns ramp it runs
+(the bench's only change).
+
+Runs after the fix (signoff sim, startup bench, schematic): slow devices at 0 C (`--corner
+ss_hot --at temp=0`, FCPLL_STARTUP_WINDOW=16e-9, on 75c77fb with the bench change of 8f3df60
+not yet committed) startup_ok = 1, vreg 0.49 % from its final value at en_ring (1.18 %
+before), period error 0.39 % at cycle 5, no stage latched, 5.8 core-minutes; the corners on
+8f3df60: tt 0.34 %, ss_hot 0.48 %, ff_cold 0.32 % at en_ring (0.34 / 0.54 / 0.32 % before),
+period error 0.34 / 0.36 / 0.37 %, startup_ok = 1 at each, 5.2 / 5.2 / 4.8 core-minutes. The
+bias bench (vref at code 4, so through the widened switch) is unchanged at the corners and
+the four crossings: 0.121 / 0.062 / 0.066 % and 0.062 / 0.043 / 1.759 / 0.212 % (8f3df60).

@@ -31,8 +31,8 @@ Nmpa mpx vbp vdd vdd pmos_lvt nfin=64 l=20n     $ 2-stack, not 3: headroom at ss
 Nmpb sp vbp mpx vdd pmos_lvt nfin=64 l=20n      $ stack (128 fin-units, R9)
 
 * ---- steering switches (slvt: least drop; up and down alike in delay) ---------------
-Nsup vctrl upb sp vdd pmos_slvt nfin=24 l=20n   $ up: 25 mV drop at 80 uA, ss_hot vctrl 0.45 V
-Nsud dump up sp vdd pmos_slvt nfin=24 l=20n     $ up off: sp -> dump (matches the up switch)
+Nsup vctrl upb sp vdd pmos_slvt nfin=64 l=20n   $ up: 64 fins, the source's headroom at vctrl 0.45 V (24 fins dropped 53 mV at 104 uA, slow devices, R x0.8)
+Nsud dump up sp vdd pmos_slvt nfin=64 l=20n     $ up off: sp -> dump (matches the up switch)
 Nsdn vctrl dn sn vss nmos_slvt nfin=16 l=20n    $ dn: small drop at vctrl 0.20 V, ss_hot
 Nsdd dump dnb sn vss nmos_slvt nfin=16 l=20n    $ dn off: dump -> sn (matches the dn switch)
 

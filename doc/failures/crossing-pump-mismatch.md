@@ -16,6 +16,31 @@ drain-source voltage is least and its larger overdrive needs more (its node volt
 printed in this run). The other crossings hold: 6.45 % (slow, 0 C), 6.59 % (fast,
 100 C, 0.665 V) and 8.18 % at 0.25 V (fast, R x1.2, where the down sink's headroom sets it).
 
-Not mended: the pump is not a block of this change, and more headroom for its up source (a
-wider device, or a lower current density at the top of the window) moves its figures at the
-corners. It is listed under the pending row `crossings`.
+Cause, from the nodes: a development deck of the bias block and the pump alone at DC (slow
+devices, R and C x0.8, each source switched into a held vctrl; by hand on 8f3df60's blocks,
+schematic) puts the up source's drain sp at 0.503 V with vctrl at 0.45 V, so the 24-fin up
+switch drops 53 mV at about 100 uA, and the source's top device Nmpb is left 110 mV (its
+mirror diode's twin sees 273 mV). The up current falls 11 % from 0.25 to 0.45 V (107.2 to
+95.9 uA) while the sink's rises 5 % (102.8 to 108.0 uA, its output conductance). The same deck
+with the up switch at 48 / 64 / 96 fins gives -8.3 / -7.5 / -6.8 % at 0.45 V (DC, -11.9 % with
+24); a wider source stack (96 fins with its diode) does as much as the 48-fin switch but lifts
+the up current over the whole window, which fast devices with R x1.2 cannot take at 0.25 V
+(DC +10.3 % there, +8.8 % with the design as it was).
+
+Fix (the pump): the up switch Nsup and its dump twin Nsud at 64 fins (24 before). Runs after it
+(signoff sim, pump bench, schematic, 99035a9):
+
+| case | 0.25 V | 0.35 V | 0.45 V | worst of the ends | before |
+|---|---|---|---|---|---|
+| tt | +5.43 | +1.00 | -3.52 | 5.43 % | 4.35 % |
+| ss_hot | +5.18 | +0.47 | -4.95 | 5.18 % | 6.79 % |
+| ff_cold | +7.11 | +2.38 | -2.45 | 7.11 % | 5.80 % |
+| slow devices, 0 C | +2.87 | -1.17 | -5.46 | 5.46 % | 6.45 % |
+| fast devices, 100 C, 0.665 V | +6.16 | +0.84 | -5.01 | 6.16 % | 6.59 % |
+| fast devices, R and C x1.2 | +9.21 | +4.03 | -1.27 | 9.21 % | 8.18 % |
+| slow devices, R and C x0.8 | +3.79 | -2.49 | -9.42 | 9.42 % | 13.66 % |
+
+The row is met everywhere, with 0.6-0.8 points left at the two passive crossings, where the
+remaining spread is the up source's own headroom at the top and the sink's at the bottom. The
+wider switch loads the detector's upb output with about 2.7 times the gate; the benches that
+read the pump's timing in the loop (loop, spur, model) were not rerun on it here.

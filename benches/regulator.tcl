@@ -44,15 +44,25 @@ proc ldo_source {} {
 
 # Write one deck; `ldo` is the subcircuit the regulator instance uses. start: "op" starts
 # from the operating point with the ring enabled (at its metastable point), "enable" with the
-# ring disabled, enabled at 0.2 ns.
+# ring disabled, enabled at 0.2 ns; "ramp" is the ramped start (the supply from 0 V, the ring
+# disabled throughout), whose last node voltages seed a later operating point.
 proc deck {name vsrc tstop ldo {extra {}} {start op} {rshunt 1e12}} {
     global dir load trim tmax
     set L [list "* fcpll regulator bench: $name" {*}[header_lines $dir] {*}$extra]
-    lappend L ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7 rshunt=$rshunt"
-    lappend L "Vsup vsrc 0 $vsrc" "Rsup vsrc vdd 0.1"
+    if {$start eq "ramp"} {
+        # as the start-up bench's run A: gear, a small charge tolerance, VDD held at 0 V for
+        # 10 ps and ramped in 1 ns
+        lappend L ".options method=gear reltol=1e-4 abstol=1e-12 vntol=1e-7 rshunt=1e10 chgtol=1e-17"
+        lappend L "Vsup vsrc 0 PWL(0 0 10p 0 1n {vdd})" "Rsup vsrc vdd 0.1"
+    } else {
+        lappend L ".options method=trap reltol=1e-4 abstol=1e-12 vntol=1e-7 rshunt=$rshunt"
+        lappend L "Vsup vsrc 0 $vsrc" "Rsup vsrc vdd 0.1"
+    }
     lappend L "Ven en 0 {vdd}"
     if {$start eq "op"} {
         lappend L "Ventr entr 0 {vdd}"
+    } elseif {$start eq "ramp"} {
+        lappend L "Ventr entr 0 0"
     } else {
         lappend L "Ventr entr 0 PWL(0 0 180p 0 200p {vdd})"
     }
@@ -69,6 +79,12 @@ proc deck {name vsrc tstop ldo {extra {}} {start op} {rshunt 1e12}} {
         lappend L "Vb4 b4 0 {vdd}" "Vb3 b3 0 0" "Vb2 b2 0 0" "Vb1 b1 0 0" "Vb0 b0 0 0"
         lappend L "xring vctrl vreg entr p0 p1 p2 p3 n0 n1 n2 n3 0 ring"
         lappend L "xbank p0 p1 p2 p3 n0 n1 n2 n3 b4 b3 b2 b1 b0 vreg 0 bandbank"
+    }
+    if {$start eq "ramp"} {
+        lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
+        lappend L "tran 40n $tstop 0 1n uic" "rusage time" "wrdata [file join $dir $name.txt] all" ".endc" ".end"
+        fcpll::write [file join $dir $name.sp] [join $L \n]
+        return [list [file join $dir $name.sp] [file join $dir $name.log]]
     }
     if {$tstop eq "op"} {
         lappend L {*}[fcpll::op_end]
@@ -155,7 +171,8 @@ proc run {name vsrc tstop ldo {extra {}}} {
 # Where the chain's operating point does not converge from 0 V (tt, with the pump reference
 # and the filtered vref: singular at the MOS capacitors and the ring's idle nodes): a .nodeset
 # from the regulator's own point on 70 ohm, the ring running; then the ring disabled with a
-# 1e10 shunt on every node (100 pA a volt against the regulator's 10 uA legs), then 1e9
+# 1e10 shunt on every node (100 pA a volt against the regulator's 10 uA legs), then 1e9,
+# then a .nodeset from a ramped start (retry_ramp)
 proc retry_shunt {name vsrc tstop ldo extra} {
     global logs load
     set log [file join $::dir $name.log]
@@ -181,9 +198,57 @@ proc retry_shunt {name vsrc tstop ldo extra} {
         lappend logs [file rootname $log]_1e10.log
         set rs 1e9
         lassign [deck $name $vsrc $tstop $ldo [list {*}$extra $ns] enable 1e9] sp log
-        if {![timed_ok $sp $log]} { fcpll::check_log $sp $log }
+        if {![timed_ok $sp $log]} {
+            set rs 1e12
+            set log [retry_ramp $name $vsrc $tstop $ldo $extra]
+            puts "${name}_ramped_start = 1"
+        }
     }
     puts "${name}_rshunt_ohm = $rs"
+    return $log
+}
+
+# Last: a .nodeset from a ramped start. With the steered heads at ff_cold every step above
+# failed on the nominal point (singular at the MOS capacitors' inner nodes, then "timestep too
+# small" at vdd in ngspice's own transient operating point). A 10 us transient of the same
+# chain from 0 V with the ring disabled (the regulator settles in 4-8 us at the corners, the
+# start-up bench) ends near the disabled point; its last node voltages are only Newton's start,
+# so the point used is still a converged operating point of the unchanged circuit, with the
+# ring running, or else disabled. The ramp runs once a bench run, with the nominal regulator.
+set ramp_ns {}
+proc retry_ramp {name vsrc tstop ldo extra} {
+    global logs ramp_ns load
+    set log [file join $::dir $name.log]
+    file rename -force $log [file rootname $log]_1e9.log
+    lappend logs [file rootname $log]_1e9.log
+    if {$ramp_ns eq ""} {
+        lassign [deck ramp_start "DC {vdd}" 10u ldo {} ramp] rsp rlog
+        if {![timed_ok $rsp $rlog]} { fcpll::check_log $rsp $rlog }
+        lappend logs $rlog
+        set f [open [file join $::dir ramp_start.txt]]
+        set names [gets $f]
+        set last {}
+        while {[gets $f line] >= 0} { if {[string trim $line] ne ""} { set last $line } }
+        close $f
+        if {[llength $last] != [llength $names] || [llength $names] < 20} {
+            puts stderr "regulator bench: [file join $::dir ramp_start.txt] garbled"; exit 3
+        }
+        set ramp_ns ".nodeset"
+        foreach n $names v $last {
+            if {$n eq "time" || [regexp {#|^n\.|branch|^vsrc$} $n]} { continue }
+            regexp {^v\((.*)\)$} $n -> n
+            append ramp_ns " v($n)=$v"
+        }
+        puts stderr "regulator bench: ramped start to 10 us, vreg [format %.4f [lindex $last [lsearch $names v(vreg)]]] V at its end"
+    }
+    set ex [list {*}[lsearch -all -inline -not -glob $extra {.nodeset*}] $ramp_ns]
+    lassign [deck $name $vsrc $tstop $ldo $ex op] sp log
+    if {[timed_ok $sp $log]} { puts stderr "$name: operating point from the ramped start, the ring running"; return $log }
+    file rename -force $log [file rootname $log]_ramp_op.log
+    lappend logs [file rootname $log]_ramp_op.log
+    lassign [deck $name $vsrc $tstop $ldo $ex enable] sp log
+    if {![timed_ok $sp $log]} { fcpll::check_log $sp $log }
+    puts stderr "$name: operating point from the ramped start, the ring disabled"
     return $log
 }
 

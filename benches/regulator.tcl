@@ -239,7 +239,9 @@ proc retry_ramp {name vsrc tstop ldo extra} {
             regexp {^v\((.*)\)$} $n -> n
             append ramp_ns " v($n)=$v"
         }
-        puts stderr "regulator bench: ramped start to 10 us, vreg [format %.4f [lindex $last [lsearch $names v(vreg)]]] V at its end"
+        set k [lsearch -regexp $names {^(v\()?vreg\)?$}]
+        if {$k < 0} { puts stderr "regulator bench: no vreg in [file join $::dir ramp_start.txt]"; exit 3 }
+        puts stderr "regulator bench: ramped start to 10 us, vreg [format %.4f [lindex $last $k]] V at its end"
     }
     set ex [list {*}[lsearch -all -inline -not -glob $extra {.nodeset*}] $ramp_ns]
     lassign [deck $name $vsrc $tstop $ldo $ex op] sp log

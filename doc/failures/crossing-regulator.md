@@ -33,5 +33,24 @@ start at fast devices with R x1.2. On the merged tree both converge at once. At 
 with R x1.2 the seeds' nominal point still needs the bench's own fall-back (the regulator's
 point as a .nodeset), and it converges there, so the bench is unchanged.
 
+The ff_cold corner itself: with the ring's steered heads the bench's nominal point (the seeds'
+.nodeset) converged at none of its steps: from 0 V with the ring running and disabled, from the
+regulator's own point, and with 1e10 and 1e9 shunts (singular at the MOS capacitors' inner
+nodes, then "timestep too small" at vdd in ngspice's transient operating point), so the two
+stretch rows had no figure there. ripple_s0 and the line run reach their start only at the 1e9
+shunt with the ring disabled and enabled at 0.2 ns. Fix (bench): a last step, a ramped start
+of the same chain (VDD from 0 V, held 10 ps and ramped in 1 ns, the ring disabled, 10 us by
+gear, as the start-up bench's first run) whose last node voltages are a .nodeset; from it
+Newton finds the operating point with the ring running at once (by hand on the failing deck,
+1.9 s with gmin stepping; with the ring disabled 0.06 s), and that converged point is used, so
+the circuit and the rows' definitions are unchanged. The ramp ends with vreg at 0.5518 V, the
+point with the ring running at 0.5526 V. signoff sim, regulator bench, ff_cold, on 60674e2
+(schematic): regulator_psrr_50mhz 36.82 dB at the worst of ten seeds (seed 19; nominal 37.70,
+mean - 3 sigma 35.77), missed against the 47 dB stretch aim; regulator_line 37.32 dB, met
+against 34; trim code 5, vreg 0.5526 V, offset -3.81 mV (worst seed -6.44). It costs 12.8
+core-minutes (CPU of the signoff sim call); by ngspice's own analysis times about 5.5 of them
+go to the steps that fail before the ramp (ripple_s0 and the line run through four failed starts
+each, about 22 s each; the nominal point through five, about 280 s) and 0.7 to the ramp.
+
 Not mended: the regulator is not a block of this change, and the cancellation's tracking is
 the open item regulator_psrr_ss_hot. Listed under the pending row `crossings`.

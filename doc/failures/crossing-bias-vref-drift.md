@@ -33,6 +33,26 @@ density (Nn1 1 fin, Nn2 8 fins, the tails Nt1-Nt3 1 fin each), to keep the diode
 inversion at the fast end. The drift at fast devices and R x1.2 stayed at 1.789 % (now rising,
 0.5850 to 0.6063 V), and ss_hot moved from 0.062 to 0.162 %, so it was not taken.
 
+Attempt 2 (by hand, the bias bench's deck on a copy of the bias block, on 8f3df60's other
+blocks, schematic): the diode, its K = 8 partner and the three tails that copy it as 2-stacks of
+3 fins (24 for the partner), so the diode runs at 1.33 times its current density (attempt 1's
+twice overshot) and with twice the length. vref_drift at code 4 / vref at 0 and 100 C:
+
+| case | as built | attempt 2 |
+|---|---|---|
+| tt | 0.121 % (0.5507 / 0.5493 V) | 0.853 % (0.5971 / 0.6074 V) |
+| ss_hot | 0.062 % | 0.065 % |
+| ff_cold | 0.066 % (0.5430 / 0.5437 V) | 1.315 % (0.5913 / 0.6071 V) |
+| fast devices, 0.665 V (0-100 C) | 0.043 % | 0.511 % |
+| fast devices, R and C x1.2 | 1.759 % (0.5020 / 0.4846 V) | 0.700 % (0.5361 / 0.5287 V) |
+| slow devices, R and C x0.8 | 0.212 % | 0.224 % |
+
+The crossing is met, but ff_cold now rises with temperature and misses, and vref moves up by
+about 9 % at the fast corners (the trim's lowest code would no longer reach 0.55 V there), so it
+was not taken. Two densities either side of the crossing's null confirm the cause: the diode's
+temperature coefficient follows its inversion level, which moves with rfac by about 1.9 times
+between fast devices with R x0.8 and x1.2, so no single density holds both.
+
 Not mended: the balance itself depends on the diode's inversion level, which the ratio of the
 core resistor to the devices sets. A mend needs a core whose Vgs term keeps its inversion level
 over rfac and process (for example a current set by a device-referenced source rather than Rb

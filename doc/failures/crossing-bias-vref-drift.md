@@ -48,8 +48,8 @@ twice overshot) and with twice the length. vref_drift at code 4 / vref at 0 and 
 | slow devices, R and C x0.8 | 0.212 % | 0.224 % |
 
 The crossing is met, but ff_cold now rises with temperature and misses, and vref moves up by
-about 9 % at the fast corners (the trim's lowest code would no longer reach 0.55 V there), so it
-was not taken. Two densities either side of the crossing's null confirm the cause: the diode's
+about 9 % at the fast corners (0.55 V would then lie near the trim's code 1, its step about
+15 mV, leaving almost no codes below it), so it was not taken. Two densities either side of the crossing's null confirm the cause: the diode's
 temperature coefficient follows its inversion level, which moves with rfac by about 1.9 times
 between fast devices with R x0.8 and x1.2, so no single density holds both.
 

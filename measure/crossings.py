@@ -100,9 +100,16 @@ def same_netlist(a, b):
     return a is not None and b is not None and netlist_lines(a) == netlist_lines(b)
 
 
+# A row whose own `at` sets one of these is itself a crossing kept in the configuration, so the
+# crossings' runs, which set their own, do not judge it.
+CROSSING_KEYS = {"rfac", "cfac", "vdd"}
+
+
 def bench_rows(rows, bench):
-    """The rows whose figure the bench prints, in the configuration's order."""
-    return [r for r in rows.values() if r["figure"].split(".", 1)[0] == bench]
+    """The rows whose figure the bench prints, in the configuration's order, less the rows that
+    are crossings of their own."""
+    return [r for r in rows.values() if r["figure"].split(".", 1)[0] == bench
+            and not CROSSING_KEYS & set(r.get("at", {}))]
 
 
 def margin(row, value):

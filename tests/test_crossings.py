@@ -21,6 +21,14 @@ name = "range_high"
 figure = "tuning.fmax_ghz"
 min = 4.5
 unit = "GHz"
+
+[[spec]]
+name = "drift_rc0v8"
+figure = "bias.drift_pct"
+max = 1.0
+unit = "%"
+at = {rfac = 0.8, cfac = 0.8}
+corners = ["ss_hot"]
 """
 
 
@@ -152,3 +160,13 @@ def test_netlist_comments_only():
     assert crossings.same_netlist(a, "* other title\nN1 a b c d  nmos nfin=4 $ reason changed\n")
     assert not crossings.same_netlist(a, "N1 a b c d nmos nfin=8 $ four fins\n")
     assert not crossings.same_netlist(a, None)
+
+
+def test_crossing_row_of_its_own_is_left_out(tmp_path):
+    rows = config(tmp_path)
+    runs = tmp_path / "runs"
+    make_run(runs, "bias", "ss_rc0v8", [("drift", "ss_hot rfac=0.8", 0.2)])
+    lines = crossings.collect(str(runs), rows)[("bias", "ss_rc0v8")][1]
+    # the configuration's own crossing row (its `at` sets rfac) is neither judged nor "not measured"
+    assert [x["row"] for x in lines] == ["drift"]
+    assert [r["name"] for r in crossings.bench_rows(rows, "bias")] == ["drift"]

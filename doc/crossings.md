@@ -17,35 +17,35 @@ The bench sweeps 0-100 C itself, so at the crossings with a temperature set only
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | vref_drift | ss_hot temp=0.0 | <= 1 % | 0.0618 | 0.9382 | met | bias, ss_0C, 86d6f3b; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
-| ff_100C_0v665 | vref_drift | ff_cold temp=100.0 vdd=0.665 | <= 1 % | 0.043 | 0.957 | met | bias, ff_100C_0v665, 86d6f3b; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
-| ff_rc1v2 | vref_drift | ff_cold cfac=1.2 rfac=1.2 | <= 1 % | 1.759 | -0.7593 | missed | bias, ff_rc1v2, 86d6f3b; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
-| ss_rc0v8 | vref_drift | ss_hot cfac=0.8 rfac=0.8 | <= 1 % | 0.2119 | 0.7881 | met | bias, ss_rc0v8, 86d6f3b; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_0C | vref_drift | ss_hot temp=0.0 | <= 1 % | 0.0617 | 0.9383 | met | bias, ss_0C, 8f3df60; same design as this tree |
+| ff_100C_0v665 | vref_drift | ff_cold temp=100.0 vdd=0.665 | <= 1 % | 0.043 | 0.957 | met | bias, ff_100C_0v665, 8f3df60; same design as this tree |
+| ff_rc1v2 | vref_drift | ff_cold cfac=1.2 rfac=1.2 | <= 1 % | 1.759 | -0.7593 | missed | bias, ff_rc1v2, 8f3df60; same design as this tree |
+| ss_rc0v8 | vref_drift | ss_hot cfac=0.8 rfac=0.8 | <= 1 % | 0.2115 | 0.7885 | met | bias, ss_rc0v8, 8f3df60; same design as this tree |
 
-At ss_0C the bench printed: ss_hot temp=0.0: op_rshunt_ohm=1e+12, vref_v_0c=0.56609, vpre_v_0c=0.36029, vref_v_25c=0.56617, vpre_v_25c=0.36035, vref_v_50c=0.56601, vpre_v_50c=0.36025, vref_v_75c=0.56575, vpre_v_75c=0.36008, vref_v_100c=0.56547, vpre_v_100c=0.3599, vref_drift_pct=0.0618
+At ss_0C the bench printed: ss_hot temp=0.0: op_rshunt_ohm=1e+12, vref_v_0c=0.56609, vpre_v_0c=0.36029, vref_v_25c=0.56617, vpre_v_25c=0.36035, vref_v_50c=0.56601, vpre_v_50c=0.36025, vref_v_75c=0.56575, vpre_v_75c=0.36008, vref_v_100c=0.56547, vpre_v_100c=0.3599, vref_drift_pct=0.0617
 
 At ff_100C_0v665 the bench printed: ff_cold temp=100.0 vdd=0.665: op_rshunt_ohm=1e+12, vref_v_0c=0.54235, vpre_v_0c=0.34518, vref_v_25c=0.54227, vpre_v_25c=0.34514, vref_v_50c=0.54224, vpre_v_50c=0.34512, vref_v_75c=0.54236, vpre_v_75c=0.34519, vref_v_100c=0.54271, vpre_v_100c=0.34542, vref_drift_pct=0.043
 
 At ff_rc1v2 the bench printed: ff_cold cfac=1.2 rfac=1.2: op_rshunt_ohm=1e+12, vref_v_0c=0.50197, vpre_v_0c=0.31948, vref_v_25c=0.49766, vpre_v_25c=0.31674, vref_v_50c=0.49326, vpre_v_50c=0.31394, vref_v_75c=0.48888, vpre_v_75c=0.31115, vref_v_100c=0.48461, vpre_v_100c=0.30844, vref_drift_pct=1.7593
 
-At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: op_rshunt_ohm=1e+12, vref_v_0c=0.60262, vpre_v_0c=0.38355, vref_v_25c=0.60222, vpre_v_25c=0.38329, vref_v_50c=0.60163, vpre_v_50c=0.38292, vref_v_75c=0.6009, vpre_v_75c=0.38246, vref_v_100c=0.60007, vpre_v_100c=0.38193, vref_drift_pct=0.2119
+At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: op_rshunt_ohm=1e+12, vref_v_0c=0.60262, vpre_v_0c=0.38355, vref_v_25c=0.60222, vpre_v_25c=0.38329, vref_v_50c=0.60163, vpre_v_50c=0.38292, vref_v_75c=0.60091, vpre_v_75c=0.38246, vref_v_100c=0.60008, vpre_v_100c=0.38193, vref_drift_pct=0.2115
 
 ## pump
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | pump_mismatch | ss_hot temp=0.0 | <= 10 % | 6.445 | 3.555 | met | pump, ss_0C, 86d6f3b; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
-| ff_100C_0v665 | pump_mismatch | ff_cold temp=100.0 vdd=0.665 | <= 10 % | 6.59 | 3.41 | met | pump, ff_100C_0v665, 10b2855; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
-| ff_rc1v2 | pump_mismatch | ff_cold cfac=1.2 rfac=1.2 | <= 10 % | 8.182 | 1.818 | met | pump, ff_rc1v2, 10b2855; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
-| ss_rc0v8 | pump_mismatch | ss_hot cfac=0.8 rfac=0.8 | <= 10 % | 13.66 | -3.66 | missed | pump, ss_rc0v8, 10b2855; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_0C | pump_mismatch | ss_hot temp=0.0 | <= 10 % | 5.46 | 4.54 | met | pump, ss_0C, 99035a9; same design as this tree |
+| ff_100C_0v665 | pump_mismatch | ff_cold temp=100.0 vdd=0.665 | <= 10 % | 6.157 | 3.843 | met | pump, ff_100C_0v665, 99035a9; same design as this tree |
+| ff_rc1v2 | pump_mismatch | ff_cold cfac=1.2 rfac=1.2 | <= 10 % | 9.206 | 0.794 | met | pump, ff_rc1v2, 99035a9; same design as this tree |
+| ss_rc0v8 | pump_mismatch | ss_hot cfac=0.8 rfac=0.8 | <= 10 % | 9.424 | 0.576 | met | pump, ss_rc0v8, 99035a9; same design as this tree |
 
-At ss_0C the bench printed: ss_hot temp=0.0: trim_code=3, vref_v=0.55217, icp_up_ua_025=67.47, icp_dn_ua_025=66.31, icp_mismatch_pct_025=1.738, icp_up_ua_035=66.14, icp_dn_ua_035=67.47, icp_mismatch_pct_035=-1.998, icp_up_ua_045=63.8, icp_dn_ua_045=68.05, icp_mismatch_pct_045=-6.445, icp_mismatch_ends_max_pct=6.445, icp_mismatch_ends_worst_v=0.45
+At ss_0C the bench printed: ss_hot temp=0.0: trim_code=3, vref_v=0.55216, icp_up_ua_025=68.24, icp_dn_ua_025=66.31, icp_mismatch_pct_025=2.873, icp_up_ua_035=66.69, icp_dn_ua_035=67.47, icp_mismatch_pct_035=-1.166, icp_up_ua_045=64.43, icp_dn_ua_045=68.05, icp_mismatch_pct_045=-5.46, icp_mismatch_ends_max_pct=5.46, icp_mismatch_ends_worst_v=0.45
 
-At ff_100C_0v665 the bench printed: ff_cold temp=100.0 vdd=0.665: trim_code=5, vref_v=0.55605, icp_up_ua_025=101.4, icp_dn_ua_025=96.57, icp_mismatch_pct_025=4.892, icp_up_ua_035=98.68, icp_dn_ua_035=98.91, icp_mismatch_pct_035=-0.2352, icp_up_ua_045=93.71, icp_dn_ua_045=100.1, icp_mismatch_pct_045=-6.59, icp_mismatch_ends_max_pct=6.59, icp_mismatch_ends_worst_v=0.45
+At ff_100C_0v665 the bench printed: ff_cold temp=100.0 vdd=0.665: trim_code=5, vref_v=0.55605, icp_up_ua_025=102.7, icp_dn_ua_025=96.57, icp_mismatch_pct_025=6.157, icp_up_ua_035=99.74, icp_dn_ua_035=98.91, icp_mismatch_pct_035=0.8416, icp_up_ua_045=95.21, icp_dn_ua_045=100.1, icp_mismatch_pct_045=-5.007, icp_mismatch_ends_max_pct=6.157, icp_mismatch_ends_worst_v=0.25
 
-At ff_rc1v2 the bench printed: ff_cold cfac=1.2 rfac=1.2: trim_code=7, vref_v=0.53898, icp_up_ua_025=64.75, icp_dn_ua_025=59.66, icp_mismatch_pct_025=8.182, icp_up_ua_035=62.94, icp_dn_ua_035=60.83, icp_mismatch_pct_035=3.408, icp_up_ua_045=60.66, icp_dn_ua_045=61.74, icp_mismatch_pct_045=-1.756, icp_mismatch_ends_max_pct=8.182, icp_mismatch_ends_worst_v=0.25
+At ff_rc1v2 the bench printed: ff_cold cfac=1.2 rfac=1.2: trim_code=7, vref_v=0.53898, icp_up_ua_025=65.42, icp_dn_ua_025=59.66, icp_mismatch_pct_025=9.206, icp_up_ua_035=63.33, icp_dn_ua_035=60.83, icp_mismatch_pct_035=4.03, icp_up_ua_045=60.95, icp_dn_ua_045=61.73, icp_mismatch_pct_045=-1.272, icp_mismatch_ends_max_pct=9.206, icp_mismatch_ends_worst_v=0.25
 
-At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: trim_code=1, vref_v=0.55585, icp_up_ua_025=104.5, icp_dn_ua_025=102.5, icp_mismatch_pct_025=1.998, icp_up_ua_035=101.7, icp_dn_ua_035=106.4, icp_mismatch_pct_035=-4.533, icp_up_ua_045=93.85, icp_dn_ua_045=107.6, icp_mismatch_pct_045=-13.66, icp_mismatch_ends_max_pct=13.66, icp_mismatch_ends_worst_v=0.45
+At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: trim_code=1, vref_v=0.55584, icp_up_ua_025=106.4, icp_dn_ua_025=102.5, icp_mismatch_pct_025=3.79, icp_up_ua_035=103.8, icp_dn_ua_035=106.4, icp_mismatch_pct_035=-2.494, icp_up_ua_045=97.93, icp_dn_ua_045=107.6, icp_mismatch_pct_045=-9.424, icp_mismatch_ends_max_pct=9.424, icp_mismatch_ends_worst_v=0.45
 
 ## bank
 
@@ -89,12 +89,12 @@ At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: psrr_50mhz_db=29.31, ps
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | startup_ok | ss_hot temp=0.0 | >= 1 | 0 | -1 | missed | startup, ss_0C, 30d90a3; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_0C | startup_ok | ss_hot temp=0.0 | >= 1 | 1 | 0 | met | startup, ss_0C, 75c77fb (uncommitted changes); before this tree's benches/startup.tcl, blocks/cp.sp |
 | ff_100C_0v665 | startup_ok | ff_cold temp=100.0 vdd=0.665 | >= 1 | 1 | 0 | met | startup, ff_100C_0v665, 30d90a3; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
 | ff_rc1v2 | startup_ok | ff_cold cfac=1.2 rfac=1.2 | >= 1 | 1 | 0 | met | startup, ff_rc1v2, 44f322e; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
 | ss_rc0v8 | startup_ok | ss_hot cfac=0.8 rfac=0.8 | >= 1 | 1 | 0 | met | startup, ss_rc0v8, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
 
-At ss_0C the bench printed: ss_hot temp=0.0: vreg_final_v=0.56214, vreg_tail_after_ring_mv=4.9501, vreg_settle_us=12.291, vreg_err_at_ring_pct=1.1793, vreg_unloaded_v=0.56046, vreg_settle_unloaded_us=11.893, vreg_dip_after_ring_pct=1.182, ring_first_edge_ns=0.76723, ring_settled_period_ps=581.14, ring_period_err_pct=0.40236, ring_period_err_worst_cycle=5, ring_cycles_run=26, vctrl_at_ring_v=0.3602, vctrl_end_v=0.3602, latched_stages=0, startup_ok=0, bias_cycles=3072, en_loop_after_run_ns=240, cpu_s=238.2
+At ss_0C the bench printed: ss_hot temp=0.0: vreg_final_v=0.56256, vreg_tail_after_ring_mv=1.0364, vreg_settle_us=9.582, vreg_err_at_ring_pct=0.49042, vreg_unloaded_v=0.56084, vreg_settle_unloaded_us=8.8445, vreg_dip_after_ring_pct=0.49321, ring_first_edge_ns=0.76163, ring_settled_period_ps=577.01, ring_period_err_pct=0.39252, ring_period_err_worst_cycle=5, ring_cycles_run=26, vctrl_at_ring_v=0.36025, vctrl_end_v=0.36025, latched_stages=0, startup_ok=1, bias_cycles=3072, en_loop_after_run_ns=240, cpu_s=343.7
 
 At ff_100C_0v665 the bench printed: ff_cold temp=100.0 vdd=0.665: vreg_final_v=0.54798, vreg_tail_after_ring_mv=0, vreg_settle_us=4.0264, vreg_err_at_ring_pct=0.47941, vreg_unloaded_v=0.54536, vreg_settle_unloaded_us=3.5348, vreg_dip_after_ring_pct=0.48494, ring_first_edge_ns=0.042241, ring_settled_period_ps=324.85, ring_period_err_pct=0.39986, ring_period_err_worst_cycle=5, ring_cycles_run=36, vctrl_at_ring_v=0.34622, vctrl_end_v=0.34622, latched_stages=0, startup_ok=1, bias_cycles=3072, en_loop_after_run_ns=244, cpu_s=242.3
 
@@ -163,12 +163,12 @@ At ss_0C the run stopped (exit 1): quadrature ss_hot temp=0.0: the command of be
 | band_step | ss_0C | ss_hot temp=0.0 | 0.2127 | <= 0.15 V | -0.0627 | missed |
 | bank_step | ff_100C_0v665 | ff_cold temp=100.0 vdd=0.665 | 0.9019 | >= 0.5 | 0.4019 | met |
 | kvco_ratio | ff_rc1v2 | ff_cold cfac=1.2 rfac=1.2 temp=100 | 1.213 | <= 1.5 | 0.2874 | met |
-| pump_mismatch | ss_rc0v8 | ss_hot cfac=0.8 rfac=0.8 | 13.66 | <= 10 % | -3.66 | missed |
+| pump_mismatch | ss_rc0v8 | ss_hot cfac=0.8 rfac=0.8 | 9.424 | <= 10 % | 0.576 | met |
 | range_high | ff_rc1v2 | ff_cold cfac=1.2 rfac=1.2 temp=0 | 4.107 | >= 4.5 GHz | -0.3926 | missed |
 | range_low | ff_100C_0v665 | ff_cold temp=100.0 vdd=0.665 | 1.997 | <= 3 GHz | 1.003 | met |
 | regulator_line | ff_rc1v2 | ff_cold cfac=1.2 rfac=1.2 | 32.48 | >= 34 dB | -1.52 | missed (stretch) |
 | regulator_psrr_50mhz | ss_rc0v8 | ss_hot cfac=0.8 rfac=0.8 | 29.31 | >= 47 dB | -17.69 | missed (stretch) |
-| startup_ok | ss_0C | ss_hot temp=0.0 | 0 | >= 1 | -1 | missed |
+| startup_ok | ss_0C | ss_hot temp=0.0 | 1 | >= 1 | 0 | met |
 | vref_drift | ff_rc1v2 | ff_cold cfac=1.2 rfac=1.2 | 1.759 | <= 1 % | -0.7593 | missed |
 
 ## Cost
@@ -177,10 +177,10 @@ CPU of each `signoff sim` call (user and system, ngspice with its Tcl bench and 
 
 | bench | ss_0C | ff_100C_0v665 | ff_rc1v2 | ss_rc0v8 |
 |---|---|---|---|---|
-| bias | 0.03 | 0.02 | 0.02 | 0.02 |
-| pump | 1.02 | 0.91 | 0.88 | 1.14 |
+| bias | 0.03 | 0.02 | 0.04 | 0.03 |
+| pump | 1.66 | 1.45 | 1.44 | 1.48 |
 | bank | 0.33 | 0.20 | 0.47 | 0.12 |
 | regulator | 3.88 | 3.85 | 4.75 | 4.78 |
-| startup | 4.00 | 4.06 | 4.23 | 4.35 |
+| startup | 5.76 | 4.06 | 4.23 | 4.35 |
 | tuning | 4.81 | 5.89 | 22.13 | 8.25 |
 | quadrature | 10.04 | not run | not run | not run |

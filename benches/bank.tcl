@@ -72,6 +72,10 @@ foreach n $nodes {
 }
 lappend L "xbank p0 p1 p2 p3 n0 n1 n2 n3 b4 b3 b2 b1 b0 vreg 0 bandbank"
 foreach net [concat $nodes {b4 b3 b2 b1 b0}] { lappend L "Cw_$net $net 0 {cwire*cfac}" }
+# each code's point is found by gmin stepping; without a shunt it landed once (ff_cold, code 23)
+# on a point with 34 % more capacitance when vreg moved by 0.4 uV; 1e-10 S on every node is
+# six orders below a unit's admittance at 4 GHz (the same shunt as the operating-point decks)
+lappend L ".option rshunt=1e10"
 lappend L ".control" "set wr_singlescale" "set wr_vecnames"
 for {set code 0} {$code < 32} {incr code} {
     lappend L "op" "let vh = v(vdd)"

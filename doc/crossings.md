@@ -51,18 +51,18 @@ At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: trim_code=1, vref_v=0.5
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | bank_step | ss_hot temp=0.0 | >= 0.5 | 0.966 | 0.466 | met | bank, ss_0C, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
-| ff_100C_0v665 | bank_step | ff_cold temp=100.0 vdd=0.665 | >= 0.5 | 0.9019 | 0.4019 | met | bank, ff_100C_0v665, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
-| ff_rc1v2 | bank_step | ff_cold cfac=1.2 rfac=1.2 | >= 0.5 | 0.9529 | 0.4529 | met | bank, ff_rc1v2, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
-| ss_rc0v8 | bank_step | ss_hot cfac=0.8 rfac=0.8 | >= 0.5 | 0.9444 | 0.4444 | met | bank, ss_rc0v8, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ss_0C | bank_step | ss_hot temp=0.0 | >= 0.5 | 0.966 | 0.466 | met | bank, ss_0C, fd66f61; same design as this tree |
+| ff_100C_0v665 | bank_step | ff_cold temp=100.0 vdd=0.665 | >= 0.5 | 0.9019 | 0.4019 | met | bank, ff_100C_0v665, fd66f61; same design as this tree |
+| ff_rc1v2 | bank_step | ff_cold cfac=1.2 rfac=1.2 | >= 0.5 | 0.9529 | 0.4529 | met | bank, ff_rc1v2, fd66f61; same design as this tree |
+| ss_rc0v8 | bank_step | ss_hot cfac=0.8 rfac=0.8 | >= 0.5 | 0.9444 | 0.4444 | met | bank, ss_rc0v8, fd66f61; same design as this tree |
 
-At ss_0C the bench printed: ss_hot temp=0.0: c0_ff=7.2751, c_unit_ff=17.743, step_ratio_min=0.966, step_ratio_max=1.086, cpu_core_min=0.3
+At ss_0C the bench printed: ss_hot temp=0.0: c0_ff=7.2753, c_unit_ff=17.743, step_ratio_min=0.966, step_ratio_max=1.0861, cpu_core_min=0.25
 
-At ff_100C_0v665 the bench printed: ff_cold temp=100.0 vdd=0.665: c0_ff=8.9552, c_unit_ff=11.986, step_ratio_min=0.9019, step_ratio_max=1.2217, cpu_core_min=0.18
+At ff_100C_0v665 the bench printed: ff_cold temp=100.0 vdd=0.665: c0_ff=8.9552, c_unit_ff=11.986, step_ratio_min=0.9019, step_ratio_max=1.2217, cpu_core_min=0.11
 
-At ff_rc1v2 the bench printed: ff_cold cfac=1.2 rfac=1.2: c0_ff=8.518, c_unit_ff=17.957, step_ratio_min=0.9529, step_ratio_max=1.1133, cpu_core_min=0.45
+At ff_rc1v2 the bench printed: ff_cold cfac=1.2 rfac=1.2: c0_ff=8.518, c_unit_ff=17.957, step_ratio_min=0.9529, step_ratio_max=1.1133, cpu_core_min=0.26
 
-At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: c0_ff=7.1316, c_unit_ff=11.947, step_ratio_min=0.9444, step_ratio_max=1.1309, cpu_core_min=0.1
+At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: c0_ff=7.1316, c_unit_ff=11.947, step_ratio_min=0.9444, step_ratio_max=1.1309, cpu_core_min=0.2
 
 ## regulator
 
@@ -179,7 +179,7 @@ CPU of each `signoff sim` call (user and system, ngspice with its Tcl bench and 
 |---|---|---|---|---|
 | bias | 0.03 | 0.02 | 0.04 | 0.03 |
 | pump | 1.66 | 1.45 | 1.44 | 1.48 |
-| bank | 0.33 | 0.20 | 0.47 | 0.12 |
+| bank | 0.27 | 0.13 | 0.28 | 0.23 |
 | regulator | 3.88 | 3.85 | 4.75 | 4.78 |
 | startup | 5.76 | 4.06 | 4.23 | 4.35 |
 | tuning | 4.81 | 5.89 | 22.13 | 8.25 |

@@ -29,6 +29,13 @@ start-up bench's first time point: run A, ramped from 0 V at t = 0, stopped at o
 ("timestep too small", node vdd); with VDD held at 0 V for 10 ps before its 1 ns ramp it runs
 (the bench's only change).
 
+The bank bench at ff_cold then read bank_step -6.88 (0.881 before): vreg moved by 0.4 uV and the
+bank's capacitance at code 23 by 34 %, because its AC deck, the bank alone, found each code's
+point by gmin stepping with no shunt and landed at code 23 on another point. With the 1e10 shunt
+of the project's operating-point decks in that deck the bank bench reads as before at every
+corner and crossing (signoff sim, bank bench, fd66f61: 0.9449 / 0.9721 / 0.8813 at tt / ss_hot /
+ff_cold; 0.966 / 0.9019 / 0.9529 / 0.9444 at the four crossings).
+
 Runs after the fix (signoff sim, startup bench, schematic): slow devices at 0 C (`--corner
 ss_hot --at temp=0`, FCPLL_STARTUP_WINDOW=16e-9, on 75c77fb with the bench change of 8f3df60
 not yet committed) startup_ok = 1, vreg 0.49 % from its final value at en_ring (1.18 %

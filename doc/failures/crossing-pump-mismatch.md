@@ -43,7 +43,7 @@ Fix (the pump): the up switch Nsup and its dump twin Nsud at 64 fins (24 before)
 The row is met everywhere, with 0.6-0.8 points left at the two passive crossings, where the
 remaining spread is the up source's own headroom at the top and the sink's at the bottom. The
 wider switch loads the detector's upb output with about 2.7 times the gate; the benches that
-read the pump's timing in the loop: the spur bench at tt on it (signoff sim, 8833819, schematic)
+read the pump's timing in the loop: the spur bench at tt on it (signoff sim, 0200cc6, schematic)
 reads ref_spur -80.5 dBc (worst at vctrl 0.45 V; -87.3 in the clean-clone CI of 3d0ffe8) and
 static_phase_error_mismatch 3.22 ps at 3 sigma (worst at 0.25 V, mean -1.61 ps; 2.21 before),
 both far inside their limits (-35 dBc, 15 ps), 11.2 core-minutes; the loop and model benches

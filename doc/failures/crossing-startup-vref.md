@@ -36,7 +36,7 @@ of the project's operating-point decks in that deck the bank bench reads as befo
 corner and crossing (signoff sim, bank bench, fd66f61: 0.9449 / 0.9721 / 0.8813 at tt / ss_hot /
 ff_cold; 0.966 / 0.9019 / 0.9529 / 0.9444 at the four crossings).
 The tuning bench at ff_cold, 0 C on the same tree (signoff sim `--corner ff_cold --at temp=0`,
-8833819's blocks, schematic; 7.8 core-minutes) reads range_low 1.812 GHz, range_high 5.427 GHz,
+fd66f61, schematic; 7.8 core-minutes) reads range_low 1.812 GHz, range_high 5.427 GHz,
 band_overlap 58.6 %, band_step 0.1262 V and kvco_ratio 1.057, as before the change; the tuning
 bench's other five runs, and the loop, spur, supply, quadrature and model benches, were not
 rerun on the wider switch here.

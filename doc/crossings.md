@@ -17,10 +17,10 @@ The bench sweeps 0-100 C itself, so at the crossings with a temperature set only
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | vref_drift | ss_hot temp=0.0 | <= 1 % | 0.0617 | 0.9383 | met | bias, ss_0C, 8f3df60; same design as this tree |
-| ff_100C_0v665 | vref_drift | ff_cold temp=100.0 vdd=0.665 | <= 1 % | 0.043 | 0.957 | met | bias, ff_100C_0v665, 8f3df60; same design as this tree |
-| ff_rc1v2 | vref_drift | ff_cold cfac=1.2 rfac=1.2 | <= 1 % | 1.759 | -0.7593 | missed | bias, ff_rc1v2, 8f3df60; same design as this tree |
-| ss_rc0v8 | vref_drift | ss_hot cfac=0.8 rfac=0.8 | <= 1 % | 0.2115 | 0.7885 | met | bias, ss_rc0v8, 8f3df60; same design as this tree |
+| ss_0C | vref_drift | ss_hot temp=0.0 | <= 1 % | 0.0617 | 0.9383 | met | bias, ss_0C, 8f3df60; before this tree's measure/results.py, measure/wireloads.py |
+| ff_100C_0v665 | vref_drift | ff_cold temp=100.0 vdd=0.665 | <= 1 % | 0.043 | 0.957 | met | bias, ff_100C_0v665, 8f3df60; before this tree's measure/results.py, measure/wireloads.py |
+| ff_rc1v2 | vref_drift | ff_cold cfac=1.2 rfac=1.2 | <= 1 % | 1.759 | -0.7593 | missed | bias, ff_rc1v2, 8f3df60; before this tree's measure/results.py, measure/wireloads.py |
+| ss_rc0v8 | vref_drift | ss_hot cfac=0.8 rfac=0.8 | <= 1 % | 0.2115 | 0.7885 | met | bias, ss_rc0v8, 8f3df60; before this tree's measure/results.py, measure/wireloads.py |
 
 At ss_0C the bench printed: ss_hot temp=0.0: op_rshunt_ohm=1e+12, vref_v_0c=0.56609, vpre_v_0c=0.36029, vref_v_25c=0.56617, vpre_v_25c=0.36035, vref_v_50c=0.56601, vpre_v_50c=0.36025, vref_v_75c=0.56575, vpre_v_75c=0.36008, vref_v_100c=0.56547, vpre_v_100c=0.3599, vref_drift_pct=0.0617
 
@@ -34,10 +34,10 @@ At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: op_rshunt_ohm=1e+12, vr
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | pump_mismatch | ss_hot temp=0.0 | <= 10 % | 5.46 | 4.54 | met | pump, ss_0C, 99035a9; same design as this tree |
-| ff_100C_0v665 | pump_mismatch | ff_cold temp=100.0 vdd=0.665 | <= 10 % | 6.157 | 3.843 | met | pump, ff_100C_0v665, 99035a9; same design as this tree |
-| ff_rc1v2 | pump_mismatch | ff_cold cfac=1.2 rfac=1.2 | <= 10 % | 9.206 | 0.794 | met | pump, ff_rc1v2, 99035a9; same design as this tree |
-| ss_rc0v8 | pump_mismatch | ss_hot cfac=0.8 rfac=0.8 | <= 10 % | 9.424 | 0.576 | met | pump, ss_rc0v8, 99035a9; same design as this tree |
+| ss_0C | pump_mismatch | ss_hot temp=0.0 | <= 10 % | 5.46 | 4.54 | met | pump, ss_0C, 99035a9; before this tree's measure/results.py, measure/wireloads.py |
+| ff_100C_0v665 | pump_mismatch | ff_cold temp=100.0 vdd=0.665 | <= 10 % | 6.157 | 3.843 | met | pump, ff_100C_0v665, 99035a9; before this tree's measure/results.py, measure/wireloads.py |
+| ff_rc1v2 | pump_mismatch | ff_cold cfac=1.2 rfac=1.2 | <= 10 % | 9.206 | 0.794 | met | pump, ff_rc1v2, 99035a9; before this tree's measure/results.py, measure/wireloads.py |
+| ss_rc0v8 | pump_mismatch | ss_hot cfac=0.8 rfac=0.8 | <= 10 % | 9.424 | 0.576 | met | pump, ss_rc0v8, 99035a9; before this tree's measure/results.py, measure/wireloads.py |
 
 At ss_0C the bench printed: ss_hot temp=0.0: trim_code=3, vref_v=0.55216, icp_up_ua_025=68.24, icp_dn_ua_025=66.31, icp_mismatch_pct_025=2.873, icp_up_ua_035=66.69, icp_dn_ua_035=67.47, icp_mismatch_pct_035=-1.166, icp_up_ua_045=64.43, icp_dn_ua_045=68.05, icp_mismatch_pct_045=-5.46, icp_mismatch_ends_max_pct=5.46, icp_mismatch_ends_worst_v=0.45
 
@@ -51,10 +51,10 @@ At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: trim_code=1, vref_v=0.5
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | bank_step | ss_hot temp=0.0 | >= 0.5 | 0.966 | 0.466 | met | bank, ss_0C, fd66f61; same design as this tree |
-| ff_100C_0v665 | bank_step | ff_cold temp=100.0 vdd=0.665 | >= 0.5 | 0.9019 | 0.4019 | met | bank, ff_100C_0v665, fd66f61; same design as this tree |
-| ff_rc1v2 | bank_step | ff_cold cfac=1.2 rfac=1.2 | >= 0.5 | 0.9529 | 0.4529 | met | bank, ff_rc1v2, fd66f61; same design as this tree |
-| ss_rc0v8 | bank_step | ss_hot cfac=0.8 rfac=0.8 | >= 0.5 | 0.9444 | 0.4444 | met | bank, ss_rc0v8, fd66f61; same design as this tree |
+| ss_0C | bank_step | ss_hot temp=0.0 | >= 0.5 | 0.966 | 0.466 | met | bank, ss_0C, fd66f61; before this tree's measure/results.py, measure/wireloads.py |
+| ff_100C_0v665 | bank_step | ff_cold temp=100.0 vdd=0.665 | >= 0.5 | 0.9019 | 0.4019 | met | bank, ff_100C_0v665, fd66f61; before this tree's measure/results.py, measure/wireloads.py |
+| ff_rc1v2 | bank_step | ff_cold cfac=1.2 rfac=1.2 | >= 0.5 | 0.9529 | 0.4529 | met | bank, ff_rc1v2, fd66f61; before this tree's measure/results.py, measure/wireloads.py |
+| ss_rc0v8 | bank_step | ss_hot cfac=0.8 rfac=0.8 | >= 0.5 | 0.9444 | 0.4444 | met | bank, ss_rc0v8, fd66f61; before this tree's measure/results.py, measure/wireloads.py |
 
 At ss_0C the bench printed: ss_hot temp=0.0: c0_ff=7.2753, c_unit_ff=17.743, step_ratio_min=0.966, step_ratio_max=1.0861, cpu_core_min=0.25
 
@@ -89,18 +89,18 @@ At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: psrr_50mhz_db=29.31, ps
 
 | crossing | row | where | limit | figure | margin | status | run |
 |---|---|---|---|---|---|---|---|
-| ss_0C | startup_ok | ss_hot temp=0.0 | >= 1 | 1 | 0 | met | startup, ss_0C, 75c77fb (uncommitted changes); before this tree's benches/startup.tcl, blocks/cp.sp |
+| ss_0C | startup_ok | ss_hot temp=0.0 | >= 1 | 1 | 0 | met | startup, ss_0C, bac9baa; same design as this tree |
 | ff_100C_0v665 | startup_ok | ff_cold temp=100.0 vdd=0.665 | >= 1 | 1 | 0 | met | startup, ff_100C_0v665, 30d90a3; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
-| ff_rc1v2 | startup_ok | ff_cold cfac=1.2 rfac=1.2 | >= 1 | 1 | 0 | met | startup, ff_rc1v2, 44f322e; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
-| ss_rc0v8 | startup_ok | ss_hot cfac=0.8 rfac=0.8 | >= 1 | 1 | 0 | met | startup, ss_rc0v8, 28eff2a; before this tree's benches/lib/common.tcl, benches/lib/isf.tcl, benches/lib/model.tcl, measure/modelbench.py, measure/quadrature.py, measure/tuning.py |
+| ff_rc1v2 | startup_ok | ff_cold cfac=1.2 rfac=1.2 | >= 1 | 1 | 0 | met | startup, ff_rc1v2, d658239; before this tree's measure/results.py, measure/wireloads.py |
+| ss_rc0v8 | startup_ok | ss_hot cfac=0.8 rfac=0.8 | >= 1 | 1 | 0 | met | startup, ss_rc0v8, d658239; before this tree's measure/results.py, measure/wireloads.py |
 
-At ss_0C the bench printed: ss_hot temp=0.0: vreg_final_v=0.56256, vreg_tail_after_ring_mv=1.0364, vreg_settle_us=9.582, vreg_err_at_ring_pct=0.49042, vreg_unloaded_v=0.56084, vreg_settle_unloaded_us=8.8445, vreg_dip_after_ring_pct=0.49321, ring_first_edge_ns=0.76163, ring_settled_period_ps=577.01, ring_period_err_pct=0.39252, ring_period_err_worst_cycle=5, ring_cycles_run=26, vctrl_at_ring_v=0.36025, vctrl_end_v=0.36025, latched_stages=0, startup_ok=1, bias_cycles=3072, en_loop_after_run_ns=240, cpu_s=343.7
+At ss_0C the bench printed: ss_hot temp=0.0: vreg_final_v=0.56256, vreg_tail_after_ring_mv=1.0364, vreg_settle_us=9.582, vreg_err_at_ring_pct=0.49042, vreg_unloaded_v=0.56084, vreg_settle_unloaded_us=8.8445, vreg_dip_after_ring_pct=0.49321, ring_first_edge_ns=0.76163, ring_settled_period_ps=577.01, ring_period_err_pct=0.39252, ring_period_err_worst_cycle=5, ring_cycles_run=26, vctrl_at_ring_v=0.36025, vctrl_end_v=0.36025, latched_stages=0, startup_ok=1, bias_cycles=3072, en_loop_after_run_ns=240, cpu_s=268.7
 
 At ff_100C_0v665 the bench printed: ff_cold temp=100.0 vdd=0.665: vreg_final_v=0.54798, vreg_tail_after_ring_mv=0, vreg_settle_us=4.0264, vreg_err_at_ring_pct=0.47941, vreg_unloaded_v=0.54536, vreg_settle_unloaded_us=3.5348, vreg_dip_after_ring_pct=0.48494, ring_first_edge_ns=0.042241, ring_settled_period_ps=324.85, ring_period_err_pct=0.39986, ring_period_err_worst_cycle=5, ring_cycles_run=36, vctrl_at_ring_v=0.34622, vctrl_end_v=0.34622, latched_stages=0, startup_ok=1, bias_cycles=3072, en_loop_after_run_ns=244, cpu_s=242.3
 
-At ff_rc1v2 the bench printed: ff_cold cfac=1.2 rfac=1.2: vreg_final_v=0.49199, vreg_tail_after_ring_mv=0.24371, vreg_settle_us=8.3037, vreg_err_at_ring_pct=0.4278, vreg_unloaded_v=0.49012, vreg_settle_unloaded_us=7.5663, vreg_dip_after_ring_pct=0.43144, ring_first_edge_ns=0.80427, ring_settled_period_ps=603.74, ring_period_err_pct=0.47126, ring_period_err_worst_cycle=5, ring_cycles_run=25, vctrl_at_ring_v=0.31948, vctrl_end_v=0.31948, latched_stages=0, startup_ok=1, bias_cycles=3072, en_loop_after_run_ns=240, cpu_s=249.9
+At ff_rc1v2 the bench printed: ff_cold cfac=1.2 rfac=1.2: vreg_final_v=0.49199, vreg_tail_after_ring_mv=0.23303, vreg_settle_us=8.2546, vreg_err_at_ring_pct=0.42563, vreg_unloaded_v=0.49012, vreg_settle_unloaded_us=7.5171, vreg_dip_after_ring_pct=0.42928, ring_first_edge_ns=0.80424, ring_settled_period_ps=603.73, ring_period_err_pct=0.47126, ring_period_err_worst_cycle=5, ring_cycles_run=25, vctrl_at_ring_v=0.31948, vctrl_end_v=0.31948, latched_stages=0, startup_ok=1, bias_cycles=3072, en_loop_after_run_ns=240, cpu_s=243.3
 
-At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: vreg_final_v=0.60453, vreg_tail_after_ring_mv=0.011998, vreg_settle_us=4.6164, vreg_err_at_ring_pct=0.001088, vreg_unloaded_v=0.60455, vreg_settle_unloaded_us=4.6164, vreg_dip_after_ring_pct=0.037523, ring_first_edge_ns=0.47609, ring_settled_period_ps=343.61, ring_period_err_pct=0.11216, ring_period_err_worst_cycle=5, ring_cycles_run=33, vctrl_at_ring_v=0.38172, vctrl_end_v=0.38172, latched_stages=0, startup_ok=1, bias_cycles=3072, en_loop_after_run_ns=244, cpu_s=253.3
+At ss_rc0v8 the bench printed: ss_hot cfac=0.8 rfac=0.8: vreg_final_v=0.60456, vreg_tail_after_ring_mv=0, vreg_settle_us=3.6823, vreg_err_at_ring_pct=0.0030727, vreg_unloaded_v=0.60458, vreg_settle_unloaded_us=3.6823, vreg_dip_after_ring_pct=0.035537, ring_first_edge_ns=0.47605, ring_settled_period_ps=343.58, ring_period_err_pct=0.11214, ring_period_err_worst_cycle=5, ring_cycles_run=33, vctrl_at_ring_v=0.38183, vctrl_end_v=0.38183, latched_stages=0, startup_ok=1, bias_cycles=3072, en_loop_after_run_ns=244, cpu_s=240.3
 
 ## tuning
 
@@ -168,7 +168,7 @@ At ss_0C the run stopped (exit 1): quadrature ss_hot temp=0.0: the command of be
 | range_low | ff_100C_0v665 | ff_cold temp=100.0 vdd=0.665 | 1.997 | <= 3 GHz | 1.003 | met |
 | regulator_line | ff_rc1v2 | ff_cold cfac=1.2 rfac=1.2 | 32.48 | >= 34 dB | -1.52 | missed (stretch) |
 | regulator_psrr_50mhz | ss_rc0v8 | ss_hot cfac=0.8 rfac=0.8 | 29.31 | >= 47 dB | -17.69 | missed (stretch) |
-| startup_ok | ss_0C | ss_hot temp=0.0 | 1 | >= 1 | 0 | met |
+| startup_ok | ff_rc1v2 | ff_cold cfac=1.2 rfac=1.2 | 1 | >= 1 | 0 | met |
 | vref_drift | ff_rc1v2 | ff_cold cfac=1.2 rfac=1.2 | 1.759 | <= 1 % | -0.7593 | missed |
 
 ## Cost
@@ -181,6 +181,6 @@ CPU of each `signoff sim` call (user and system, ngspice with its Tcl bench and 
 | pump | 1.66 | 1.45 | 1.44 | 1.48 |
 | bank | 0.27 | 0.13 | 0.28 | 0.23 |
 | regulator | 3.88 | 3.85 | 4.75 | 4.78 |
-| startup | 5.76 | 4.06 | 4.23 | 4.35 |
+| startup | 4.85 | 4.06 | 4.08 | 4.04 |
 | tuning | 4.81 | 5.89 | 22.13 | 8.25 |
 | quadrature | 10.04 | not run | not run | not run |

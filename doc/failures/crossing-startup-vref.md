@@ -44,7 +44,8 @@ rerun on the wider switch here.
 Runs after the fix (signoff sim, startup bench, schematic): slow devices at 0 C (`--corner
 ss_hot --at temp=0`, FCPLL_STARTUP_WINDOW=16e-9, on 75c77fb with the bench change of 8f3df60
 not yet committed) startup_ok = 1, vreg 0.49 % from its final value at en_ring (1.18 %
-before), period error 0.39 % at cycle 5, no stage latched, 5.8 core-minutes; the corners on
+before), period error 0.39 % at cycle 5, no stage latched, 5.8 core-minutes (the same figures
+again on the merged tree bac9baa, 4.9 core-minutes); the corners on
 8f3df60: tt 0.34 %, ss_hot 0.48 %, ff_cold 0.32 % at en_ring (0.34 / 0.54 / 0.32 % before),
 period error 0.34 / 0.36 / 0.37 %, startup_ok = 1 at each, 5.2 / 5.2 / 4.8 core-minutes. The
 bias bench (vref at code 4, so through the widened switch) is unchanged at the corners and

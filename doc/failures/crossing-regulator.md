@@ -51,6 +51,7 @@ against 34; trim code 5, vreg 0.5526 V, offset -3.81 mV (worst seed -6.44). It c
 core-minutes (CPU of the signoff sim call); by ngspice's own analysis times about 5.5 of them
 go to the steps that fail before the ramp (ripple_s0 and the line run through four failed starts
 each, about 22 s each; the nominal point through five, about 280 s) and 0.7 to the ramp.
+On the merged tree (bac9baa) the same bench gives the same figures in 10.1 core-minutes.
 
 Not mended: the regulator is not a block of this change, and the cancellation's tracking is
 the open item regulator_psrr_ss_hot. Listed under the pending row `crossings`.

@@ -59,8 +59,9 @@ def cells(values):
         where = where.split()
         if not where or where[0] not in CORNERS:
             raise ValueError(f"{values}: unknown corner in {' '.join(where)!r}")
-        extra = " ".join(where[1:]).replace("temp=", "")
-        text = f"{value:.4g}" + (f" ({extra} C)" if extra else "")
+        extra = ", ".join(f"{t[5:]} C" if t.startswith("temp=") else t.replace("=", " ")
+                          for t in where[1:])
+        text = f"{value:.4g}" + (f" ({extra})" if extra else "")
         out.setdefault(row, {}).setdefault(where[0], []).append(text)
     return out
 

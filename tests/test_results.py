@@ -56,6 +56,11 @@ def test_garbled_values_fail(tmp_path):
         results.table(v, c, "run X")
 
 
+def test_other_settings_named(tmp_path):
+    v, c = write(tmp_path, "range_high,ss_hot cfac=0.8 rfac=0.8 temp=0,4.6,GHz,schematic\n")
+    assert "| 4.6 (cfac 0.8, rfac 0.8, 0 C) |" in results.table(v, c, "run X")
+
+
 def test_source_column(tmp_path):
     v, c = write(tmp_path, "phase_margin,tt,58.5,deg,schematic\n"
                            "flow_route,tt,0,,configured\n")

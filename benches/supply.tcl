@@ -37,7 +37,7 @@ proc fail {code msg} { puts stderr "supply: $msg"; exit $code }
 set ringdir [file join $dir ring]
 file mkdir $ringdir
 set ops [dict create 16 [fcpll::isf_op $ringdir 16 $vpre]]
-if {[catch {fcpll::supply_band $ringdir $vpre [dict get $ops 16 vreg] $target ops} found]} { fail 3 "band scan: $found" }
+if {[catch {fcpll::supply_band $ringdir $vpre [dict get $ops 16 vreg] $target ops 1} found]} { fail 3 "band scan: $found" }
 lassign $found band fband
 
 # ---- the regulator's worst seed ----------------------------------------------------------
@@ -76,7 +76,7 @@ if {$worst} {
         fail 3 "no regulator instance in blocks/fcpll.sp"
     }
 }
-fcpll::write $top $text
+fcpll::write $top [fcpll::supply_ammeter $text]
 
 # ---- lock point: 4.0 GHz in the band -----------------------------------------------------
 # Ring copies at five vctrl levels on the vreg of the whole IP's operating point (the worst
@@ -95,7 +95,7 @@ proc lock_on {fs} {
 }
 set start [fcpll::supply_op $dir $top $includes $band $trim $vpre]
 set vreg_op [lindex [split [lsearch -inline -glob $start vreg=*] =] 1]
-set curve [fcpll::supply_freqs $ringdir [lmap v $levels { list $band $v }] $vreg_op $ops curve]
+set curve [fcpll::supply_freqs $ringdir [lmap v $levels { list $band $v }] $vreg_op $ops curve 1]
 puts stderr "supply: band $band on vreg [format %.4f $vreg_op] V: [join [lmap v $levels f $curve {format {%.3f V %.4f GHz} $v [expr {$f / 1e9}]}] {, }]"
 set lock [lock_on $curve]
 
@@ -113,7 +113,7 @@ while {$lock eq {}} {
     if {![dict exists $ops $band]} { dict set ops $band [fcpll::isf_op $ringdir $band $vpre] }
     set start [fcpll::supply_op $dir $top $includes $band $trim $vpre]
     set vreg_op [lindex [split [lsearch -inline -glob $start vreg=*] =] 1]
-    set curve [fcpll::supply_freqs $ringdir [lmap v $levels { list $band $v }] $vreg_op $ops curve$walked]
+    set curve [fcpll::supply_freqs $ringdir [lmap v $levels { list $band $v }] $vreg_op $ops curve$walked 1]
     puts stderr "supply: band $band on vreg [format %.4f $vreg_op] V: [join [lmap v $levels f $curve {format {%.3f V %.4f GHz} $v [expr {$f / 1e9}]}] {, }]"
     set lock [lock_on $curve]
 }
@@ -130,50 +130,124 @@ file mkdir $pumpdir
 set offs {0 0 50e-12 -50e-12}
 fcpll::pump_run $pumpdir [list $vlock] $offs 4e-9 1e-9 $vreg_op
 
-# ---- two open-loop runs, with and without ripple on VDD --------------------------------------
+# ---- one open-loop run with the ripple on VDD, started settled ----------------------------
 # The whole loop in lock costs about 84 s of CPU a reference cycle, so this is the
 # specification's alternative: the open-loop IP, its TIE times the loop's |1/(1+G)| at 50 MHz,
 # plus the divider's delay modulation times |H|. The dividers run in the same deck.
-# Run the same deck twice from the same operating-point start, once with the 50 MHz ripple and
-# once without, and read every edge as the difference of the two runs: the start's settling
-# tail (the regulator taking up the running load, the bank's off plates) is the same in both
-# and cancels, so the tone is fitted over three whole cycles from a few nanoseconds on.
-# The drift check is made on the difference (doc/failures/supply-window.md).
-set settle 4e-9
+# The run starts with its slow nodes at their running values (doc/failures/supply-cost.md):
+# the regulator at the running load (an operating point with the load current that a short
+# run of the whole IP draws), the bank's plates where they sit with the ring running (a run of
+# the bank alone on the ring's waveform), and every node behind a long time constant held at
+# that start for the first nanosecond, so that the `uic` start's kick goes into the holds. The
+# tone is then read from the run alone, over three 50 MHz cycles after a drift check.
+set settle 10e-9
 set ncyc 3
 set stop [expr {$settle + $ncyc / 50e6}]
+# FCPLL_SUPPLY_CHECK=1 (development): the same deck once more without the ripple, and the
+# figures of the difference of the two runs printed beside the row's (two_run_*)
+set check [expr {[info exists ::env(FCPLL_SUPPLY_CHECK)] && $::env(FCPLL_SUPPLY_CHECK)}]
+
+# the whole-IP deck from a start `dc` (node=value list), with `extra` lines before .tran
+proc whole_deck {dc tstop save extra} {
+    global dir band trim n vlock includes top root
+    set o [dict create band $band trim $trim n $n vic $vlock dc $dc rstb_t 0.3e-9 \
+        tstop $tstop tstep 1e-12 out [file join $dir @RUN@.txt] save $save]
+    set deck [fcpll::top_deck $dir $o]
+    set inc ".include [file join $root blocks fcpll.sp]"
+    if {[string first $inc $deck] < 0} { fail 3 "the deck does not include the top level" }
+    set deck [string map [list $inc [join [concat [lmap f $includes {string cat ".include " $f}] [list ".include $top"]] \n]] $deck]
+    # VDD through the same 0.1 ohm with the 50 MHz ripple (20 mV amplitude, none in the quiet
+    # run); high control bits from the pin through their 50 ohm (R1: VDD-level drivers)
+    if {[regsub {Vdd vdds 0 \{vdd\}} $deck "Vdd vdds 0 DC {vdd} SIN({vdd} @AMP@ 50meg 0 0 0)" deck] != 1} { fail 3 "supply line not found in the deck" }
+    # Open the loop: en_loop low parks detector and pump (with no reference the detector would
+    # pump vctrl to ground within 2 ns); vctrl then holds on the filter through a weak tie
+    if {![regsub {Ven_loop en_loop_s 0 \{vdd\}} $deck {Ven_loop en_loop_s 0 0} deck]} { fail 3 "en_loop source not found in the deck" }
+    regsub -all {(V(?:en_reg|en_ring|trim\d|m\d|b\d)) (\S+_s) 0 \{vdd\}} $deck {\1 \2 vdd 0} deck
+    # vctrl held for the first nanosecond (ramped off from 1.0 to 1.1 ns), the filter's inner
+    # node tied to the lock point through 1 Mohm
+    set hold "Vhold vhs 0 $vlock\nRhold vhs xtop.xlpf.nz 1Meg\n"
+    append hold "Bstart vhs vctrl i = (v(vhs) - v(vctrl)) * pwl(time, 0, 1e-2, 1.0e-9, 1e-2, 1.1e-9, 0, 1, 0)\n"
+    append hold [join $extra \n] \n
+    # keep only the written vectors (ngspice otherwise holds every node of the run)
+    append hold ".save $save\n"
+    if {[regsub {\n\.tran } $deck "\n$hold.tran " deck] != 1} { fail 3 "no .tran line in the deck" }
+    return $deck
+}
+
+proc run_deck {name deck amp} {
+    global dir
+    set sp [file join $dir $name.sp]
+    fcpll::write $sp [string map [list @AMP@ $amp @RUN@ $name] $deck]
+    fcpll::ngspice $sp [file join $dir $name.log]
+    return [file join $dir $name.txt]
+}
+
+# The slow nodes held at the start: the regulator's output and its filters (tail gate, vref
+# filter), the ladder's taps and the bias block's filtered nodes, the pump's dump node, the
+# fixed head's filtered gate and the bypass's delayed enables
+set slow {vreg xtop.xldo.tg xtop.xldo.vrf xtop.iref xtop.vref xtop.vpre xtop.vlo xtop.vhi
+    xtop.xbias.vc xtop.xbias.pgc xtop.xcp.dump xtop.xring.xheads.zhf xtop.xring.xheads.ed
+    xtop.xring.xheads.e1}
+proc slow_holds {dc} {
+    global slow
+    set nv {}
+    foreach node $slow {
+        set e [lsearch -inline -glob $dc "$node=*"]
+        if {$e eq {}} { fail 3 "no $node in the operating point: the start's holds do not fit the top level" }
+        lappend nv $node [lindex [split $e =] 1]
+    }
+    return [fcpll::supply_holds $nv 1.0e-9 hs]
+}
+set ringsave [lmap x {p0 p1 p2 p3 n0 n1 n2 n3} { string cat "v(xtop.$x)" }]
+
+# 1. the load: a short quiet run from the operating point at the lock point; the load current
+#    through the ammeter from 1.5 ns on, and the ring nodes' waveforms over its last period
 set dc [fcpll::supply_op $dir $top $includes $band $trim $vlock]
 # Stop on a start from the disabled ring's point: the ring would run its start mode (the head
 # filter bypassed) for tens of nanoseconds, which is not the running ring of this row
 if {!$fcpll::supply_ring_on} { fail 5 "no operating point with the ring running at band $band, vctrl $vlock V: the runs would start in the ring's start mode" }
-set o [dict create band $band trim $trim n $n vic $vlock dc $dc rstb_t 0.3e-9 \
-    tstop $stop tstep 1e-12 out [file join $dir @RUN@.txt] \
-    save {v(ck0) v(ck90) v(fb) v(vreg) v(vdd) v(vctrl) v(xtop.p0)}]
-set deck [fcpll::top_deck $dir $o]
-set inc ".include [file join $root blocks fcpll.sp]"
-if {[string first $inc $deck] < 0} { fail 3 "the deck does not include the top level" }
-set deck [string map [list $inc [join [concat [lmap f $includes {string cat ".include " $f}] [list ".include $top"]] \n]] $deck]
-# VDD through the same 0.1 ohm with the 50 MHz ripple (20 mV amplitude, none in the quiet
-# run); high control bits from the pin through their 50 ohm (R1: VDD-level drivers)
-if {[regsub {Vdd vdds 0 \{vdd\}} $deck "Vdd vdds 0 DC {vdd} SIN({vdd} @AMP@ 50meg 0 0 0)" deck] != 1} { fail 3 "supply line not found in the deck" }
-# Open the loop: en_loop low parks detector and pump (with no reference the detector would
-# pump vctrl to ground within 2 ns); vctrl then holds on the filter through a weak tie
-if {![regsub {Ven_loop en_loop_s 0 \{vdd\}} $deck {Ven_loop en_loop_s 0 0} deck]} { fail 3 "en_loop source not found in the deck" }
-regsub -all {(V(?:en_reg|en_ring|trim\d|m\d|b\d)) (\S+_s) 0 \{vdd\}} $deck {\1 \2 vdd 0} deck
-# Hold vctrl for the first nanosecond: the ring's start from its clamp pattern kicks the
-# control node by about 14 mV (tt), which then took over 10 ns to leave through R1 into C1.
-# The hold takes that charge, so vctrl and the filter's inner node both sit at the lock point
-# when it lets go (ramped off from 1.0 to 1.1 ns).
-set hold "Vhold vhs 0 $vlock\nRhold vhs xtop.xlpf.nz 1Meg\n"
-append hold "Bstart vhs vctrl i = (v(vhs) - v(vctrl)) * pwl(time, 0, 1e-2, 1.0e-9, 1e-2, 1.1e-9, 0, 1, 0)\n"
-# keep only the written vectors (ngspice otherwise holds every node of the run)
-append hold ".save [dict get $o save]\n"
-if {[regsub {\n\.tran } $deck "\n$hold.tran " deck] != 1} { fail 3 "no .tran line in the deck" }
-foreach {run amp} {ripple 0.02 quiet 0} {
-    set sp [file join $dir $run.sp]
-    fcpll::write $sp [string map [list @AMP@ $amp @RUN@ $run] $deck]
-    fcpll::ngspice $sp [file join $dir $run.log]
+set i_op [fcpll::supply_op_load [file join $dir opstart.log]]
+set st [run_deck stage [whole_deck $dc 3e-9 [list {*}$ringsave v(vreg) v.xtop.vam#branch] [slow_holds $dc]] 0]
+if {[catch {exec env PYTHONPATH=$root python3 $py start $st 1.5e-9 2>@ stderr} out]} { fail 4 "the short run: $out" }
+set pwl [dict create]
+set nmean [dict create]
+foreach line [split $out \n] {
+    if {[regexp {^i_load (\S+)$} $line -> i_load]} { continue }
+    if {[regexp {^node (\S+) (\S+) \{(.*)\}$} $line -> node mean text]} { dict set pwl $node $text; dict set nmean $node $mean }
 }
+if {![info exists i_load] || [dict size $pwl] != 8} { fail 4 "the short run gave no load current or ring waveforms" }
+set i_extra [expr {$i_load - $i_op}]
+puts stderr "supply: load on vreg [format %.4f [expr {$i_op * 1e3}]] mA at the operating point, [format %.4f [expr {$i_load * 1e3}]] mA running"
+
+# 2. the operating point at the running load
+set dc [fcpll::supply_op $dir $top $includes $band $trim $vlock $i_extra]
+if {!$fcpll::supply_ring_on} { fail 5 "no operating point with the ring running at the running load" }
+set vreg_run [lindex [split [lsearch -inline -glob $dc vreg=*] =] 1]
+
+# 3. the bank's plates on the ring's waveform, on that vreg: each plate's mean, its slope on its
+#    ring node and the node's mean, so that it starts (and is held for the first nanosecond)
+#    at the mean plus the slope times its node's offset from its mean
+set pf [fcpll::supply_plates $dir $band $vreg_run $pwl 30e-9]
+if {[catch {exec env PYTHONPATH=$root python3 $py plates $pf 2>@ stderr} out]} { fail 4 "the bank's plates: $out" }
+set holds [slow_holds $dc]
+set pv {}
+set np 0
+foreach line [split $out \n] {
+    if {![regexp {^plate m(\d)(\S+) (\S+) (\S+) (\S+)$} $line -> bit node pm k nm]} { continue }
+    set v0 [lindex [split [lsearch -inline -glob $dc "xtop.$node=*"] =] 1]
+    set dc [lsearch -all -inline -not -glob $dc "xtop.xbank.m$bit$node=*"]
+    lappend dc "xtop.xbank.m$bit$node=[expr {$pm + $k * ($v0 - $nm)}]"
+    lappend pv "xtop.xbank.m$bit$node" "($pm + $k * (v(xtop.$node) - $nm))"
+    incr np
+}
+if {$np != 40} { fail 4 "[expr {$np}] plates read from the bank's run, not 40" }
+lappend holds {*}[fcpll::supply_holds $pv 1.0e-9 hp]
+
+# 4. the run
+set save {v(ck0) v(ck90) v(fb) v(vreg) v(vdd) v(vctrl) v(xtop.p0)}
+set deck [whole_deck $dc $stop $save $holds]
+set ripple [run_deck ripple $deck 0.02]
+if {$check} { set quiet [run_deck quiet $deck 0] }
 
 # ---- figures -------------------------------------------------------------------------------
 puts "# corner $corner, trim $trim (vref [format %.4f $vref] V); lock point measured here (N = $n, 4.0 GHz)"
@@ -185,11 +259,18 @@ figure regulator_worst_seed $worst
 figure regulator_nominal_rejection_ac_db [expr {-20 * log10($gain0)}]
 figure regulator_worst_rejection_ac_db [expr {-20 * log10($gworst)}]
 figure vctrl_lock_v $vlock
-set rc [catch {exec env PYTHONPATH=$root python3 $py [file join $dir ripple.txt] [file join $dir quiet.txt] --n $n --t0 $settle --ncyc $ncyc \
+figure vreg_run_v $vreg_run
+figure load_op_ma [expr {$i_op * 1e3}]
+figure load_run_ma [expr {$i_load * 1e3}]
+set qarg [expr {$check ? [list --quiet $quiet] : {}}]
+set rc [catch {exec env PYTHONPATH=$root python3 $py $ripple {*}$qarg --n $n --t0 $settle --ncyc $ncyc \
     --vctrl $vlock --kvco $kvco --cring $cring --pump [file join $pumpdir pump.txt] --vdd $vdd \
     --lpf [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : [file join $root blocks lpf.sp]}] \
     --rfac [fcpll::param rfac] --cfac [fcpll::param cfac] 2>@ stderr} out]
 puts $out
+foreach run [expr {$check ? {stage ripple quiet} : {stage ripple}}] {
+    if {[regexp {Total analysis time \(seconds\) = (\S+)} [fcpll::slurp [file join $dir $run.log]] -> t]} { figure ${run}_analysis_s $t }
+}
 figure cpu_s [child_cpu_s]
 figure supply_cpu_min [expr {[child_cpu_s] / 60.0}]
 if {$rc} { exit 4 }

@@ -211,6 +211,107 @@ def wave_difference(tr, vr, tq, vq):
     return vr - np.interp(tr, tq, vq)
 
 
+def detrended_pp(t, y, fm=FM):
+    """Peak-to-peak of a sequence y(t) less its fitted quadratic (fitted jointly with the tone
+    at fm, so that the tone stays in the residual)."""
+    _, e = tone_fit_seq(t, y, fm)
+    return float(e.max() - e.min())
+
+
+def single_div_delay_pp(ring_edges, fb_edges, n, fm=FM):
+    """Peak-to-peak of the divider path's delay in one run, less its fitted quadratic (the
+    start's slow drift of the delay); the tone stays in it."""
+    j0, d = div_delays(ring_edges, fb_edges, n)
+    fb = np.asarray(fb_edges, float)
+    fb = fb[fb > np.asarray(ring_edges, float)[0] + 1e-12][:len(d)]
+    return detrended_pp(fb, d, fm)
+
+
+def loop_figures(out, kvco, n, loop_values):
+    """The loop at the lock point and the row's figure, added to `out` (which holds the
+    outputs' and the divider's TIE)."""
+    lv = loop_values
+    sens, h, g = loop_factors(lv["icp"], kvco, n, lv["r1"], lv["c1"], lv["c2"], lv["td"])
+    out["icp_ua"] = lv["icp"] * 1e6
+    out["td_ns"] = lv["td"] * 1e9
+    out["c2_with_ring_pf"] = lv["c2"] * 1e12
+    out["g_50mhz"] = g
+    out["loop_sens_50mhz"] = sens
+    out["h_50mhz"] = h
+    ck_pp = max(out[f"{ck}_{e}_pp_ps"] for ck in ("ck0", "ck90") for e in ("rise", "fall"))
+    out["share_ring_ps"] = out["ring_p0_pp_ps"] * sens
+    out["share_buffers_ps"] = max(ck_pp - out["ring_p0_pp_ps"], 0.0) * sens
+    out["share_divider_ps"] = out["div_delay_pp_ps"] * h
+    out["jitter_pp_ps"] = jitter_figure(ck_pp, out["div_delay_pp_ps"], sens, h)
+    return out
+
+
+def lock_figures(out, ring_edges, kvco, vctrl_lock):
+    """f0 and its check against the lock point, added to `out`."""
+    out["f0_ghz"] = 1e-9 * (len(ring_edges) - 1) / (ring_edges[-1] - ring_edges[0])
+    out["f0_offset_pct"] = 100 * (out["f0_ghz"] * 1e9 / F_LOCK - 1)
+    if abs(out["f0_offset_pct"]) > F_LOCK_TOL_PCT:
+        raise ValueError(f"the ring runs at {out['f0_ghz']:.4f} GHz: not at the 4.0 GHz lock point")
+    half = len(ring_edges) // 2
+    f_a = (half - 1) / (ring_edges[half - 1] - ring_edges[0])
+    f_b = (len(ring_edges) - half - 1) / (ring_edges[-1] - ring_edges[half])
+    out["f_drift_ppm"] = 1e6 * (f_b / f_a - 1)
+    out["kvco_ghz_per_v"] = kvco * 1e-9
+    out["vctrl_lock_v"] = vctrl_lock
+    return out
+
+
+def measure_single(path, n, t0, ncyc, vctrl_lock, kvco, loop_values):
+    """Figures of one open-loop run with the ripple, started with its slow nodes at their
+    running values: every edge sequence is read against its own ideal clock (a quadratic in
+    the edge count) fitted jointly with the tone, after a drift check on the ring's tone over
+    the window's cycles. loop_values as for measure()."""
+    w = read_wrdata(path)
+    t1 = t0 + ncyc / FM
+    tr = w["time"]
+    if t1 > tr[-1] * (1 + 1e-9):
+        raise ValueError(f"the run ends at {tr[-1]:.4g} s, before the window's end {t1:.4g} s")
+    win = (tr >= t0) & (tr <= t1)
+    p0 = w["v(xtop.p0)"]
+    mid_ring = 0.5 * (p0[win].max() + p0[win].min())
+    lvl = 0.5 * np.median(w["v(vdd)"])
+    out = {}
+
+    ring_all = crossings(tr, p0, mid_ring, "rise")
+    ring = ring_all[(ring_all >= t0) & (ring_all <= t1)]
+    if len(ring) < 8:
+        raise ValueError(f"{len(ring)} ring edges in the window: too few")
+    grid = ring[0] + np.arange(len(ring)) * np.median(np.diff(ring))
+    out["drift_spread_pct"], amp = drift_check(ring, ring - grid, t0, ncyc)
+    for j, a in enumerate(amp):
+        out[f"ring_tone_cycle{j}_ps"] = a * 1e12
+    out["ring_p0_pp_ps"] = tie_pp(ring) * 1e12
+
+    for ck in ("ck0", "ck90"):
+        for edge in ("rise", "fall"):
+            e = crossings(tr, w[f"v({ck})"], lvl, edge)
+            e = e[(e >= t0) & (e <= t1)]
+            out[f"{ck}_{edge}_pp_ps"] = tie_pp(e) * 1e12
+
+    fb = crossings(tr, w["v(fb)"], lvl, "rise")
+    fb = fb[(fb >= t0) & (fb <= t1)]
+    ring2 = ring_all[(ring_all >= t0 - 2e-9) & (ring_all <= t1)]
+    out["div_delay_pp_ps"] = single_div_delay_pp(ring2, fb, n) * 1e12
+
+    vr, vreg_mean, drift = tone_fit(tr, w["v(vreg)"], FM, t0, t1)
+    if not vr > 0:
+        raise ValueError("no 50 MHz tone on vreg")
+    out["vreg_v"] = vreg_mean
+    out["vreg_drift_mv"] = drift * 1e3
+    out["vreg_50mhz_mv"] = vr * 1e3
+    out["psrr_50mhz_db"] = 20 * np.log10(RIPPLE / vr)
+    lock_figures(out, ring, kvco, vctrl_lock)
+    out["kvreg_ghz_per_v"] = fm_amplitude(ring) * 1e-9 / vr
+    out["kvreg_over_kvco"] = out["kvreg_ghz_per_v"] / out["kvco_ghz_per_v"]
+    out["vctrl_50mhz_mv"] = tone_fit(tr, w["v(vctrl)"], FM, t0, t1)[0] * 1e3
+    return loop_figures(out, kvco, n, loop_values)
+
+
 def measure(ripple_path, quiet_path, n, t0, ncyc, vctrl_lock, kvco, loop_values):
     """Figures of the two open-loop runs, rippled and quiet, from the same start; loop_values:
     icp, n, r1, c1, c2 (with the ring's control capacitance) and td of the loop at the lock
@@ -323,6 +424,104 @@ def main_steps(argv):
         print(f"vreg_{k} = {np.mean(w['v(vreg)'][m]):.6g}")
 
 
+RING_NODES = ("p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3")
+AMMETER = "v.xtop.vam#branch"
+
+
+def running_period(t, v):
+    """The last whole period of a running node: (start, end) between its last two rising
+    crossings of its mid level."""
+    mid = 0.5 * (v.max() + v.min())
+    e = crossings(t, v, mid, "rise")
+    if len(e) < 3:
+        raise ValueError(f"{len(e)} rising edges: the ring is not running")
+    return float(e[-2]), float(e[-1])
+
+
+def start_values(path, t_a):
+    """From a short whole-IP run: the load current on vreg (the ammeter's mean from t_a to the
+    end, whole periods of p0), and each ring node's waveform over p0's last whole period as a
+    repeating PWL (time from 0, the last point equal to the first). Returns (i_load, {node:
+    (pwl text, mean)})."""
+    w = read_wrdata(path)
+    t = w["time"]
+    for name in ("v(xtop.p0)", AMMETER):
+        if name not in w:
+            raise ValueError(f"no {name} in {path}")
+    m = t >= t_a
+    if m.sum() < 50:
+        raise ValueError(f"too few points after {t_a:g} s in {path}")
+    a, b = running_period(t[m], w["v(xtop.p0)"][m])
+    e = crossings(t[m], w["v(xtop.p0)"][m], 0.5 * (w["v(xtop.p0)"][m].max() + w["v(xtop.p0)"][m].min()), "rise")
+    a0 = float(e[0])
+    mm = (t >= a0) & (t <= b)
+    i_load = float(np.trapezoid(w[AMMETER][mm], t[mm]) / (t[mm][-1] - t[mm][0]))
+    if not i_load > 0:
+        raise ValueError(f"load current {i_load:g} A: the ring draws nothing from vreg")
+    g = np.linspace(a, b, 49)
+    out = {}
+    for node in RING_NODES:
+        v = np.interp(g, t, w[f"v(xtop.{node})"])
+        v[-1] = v[0]
+        pts = " ".join(f"{x - a:.5e} {y:.6f}" for x, y in zip(g, v))
+        out[node] = (f"PWL({pts}) r=0", float(np.mean(v[:-1])))
+    return i_load, out
+
+
+def plate_values(path, settle_tol=0.5e-3):
+    """The bank's plates from its run on the repeating ring waveforms: over the last quarter of
+    the run (whole periods of p0, on a uniform grid), each plate's mean, its slope on its ring
+    node (k) and that node's mean. A plate whose mean over the last half of that span differs
+    from the half before by more than settle_tol has not settled and fails. Returns {plate:
+    (mean, k, node mean)}."""
+    w = read_wrdata(path)
+    t = w["time"]
+    if "v(p0)" not in w:
+        raise ValueError(f"no v(p0) in {path}")
+    p0 = w["v(p0)"]
+    e = crossings(t, p0, 0.5 * (p0.max() + p0.min()), "rise")
+    e = e[e >= t[0] + 0.75 * (t[-1] - t[0])]
+    if len(e) < 5:
+        raise ValueError(f"{len(e)} periods of the drive in the last quarter of {path}: too few")
+    half = (len(e) - 1) // 2
+    spans = [(e[0], e[half]), (e[half], e[2 * half])]
+    grids = [np.linspace(a, b, 400 * half, endpoint=False) for a, b in spans]
+    g = np.concatenate(grids)
+    out = {}
+    for node in RING_NODES:
+        if f"v({node})" not in w:
+            raise ValueError(f"no v({node}) in {path}")
+        x = np.interp(g, t, w[f"v({node})"])
+        for bit in range(5):
+            name = f"v(xbank.m{bit}{node})"
+            if name not in w:
+                raise ValueError(f"no {name} in {path}")
+            y = np.interp(g, t, w[name])
+            m1, m2 = (np.mean(np.interp(gr, t, w[name])) for gr in grids)
+            if not abs(m2 - m1) <= settle_tol:
+                raise ValueError(f"plate m{bit}{node} still moves {1e3 * (m2 - m1):.2f} mV: "
+                                 "not settled")
+            xq = x - np.mean(x)
+            k = float(np.dot(xq, y - np.mean(y)) / np.dot(xq, xq))
+            out[f"m{bit}{node}"] = (float(np.mean(y)), k, float(np.mean(x)))
+    return out
+
+
+def main_start(argv):
+    """supply.py start run.txt t_a: the load current and the ring nodes' PWLs (Tcl lines)."""
+    path, t_a = argv
+    i_load, nodes = start_values(path, float(t_a))
+    print(f"i_load {i_load:.6e}")
+    for node, (pwl, mean) in nodes.items():
+        print(f"node {node} {mean:.6f} {{{pwl}}}")
+
+
+def main_plates(argv):
+    """supply.py plates plates.txt: each plate's mean, k and its node's mean (Tcl lines)."""
+    for plate, (p, k, n) in plate_values(argv[0]).items():
+        print(f"plate {plate} {p:.6f} {k:.5f} {n:.6f}")
+
+
 def loop_at_lock(pump_path, level, vdd, lpf_path, rfac, cfac, cring, tper=4e-9, t0=1e-9,
                  offs=(0.0, 0.0, 50e-12, -50e-12)):
     """The loop's Icp, R1, C1, C2 (with the ring's) and Td = Tref/2 + the detector-and-pump
@@ -336,11 +535,12 @@ def loop_at_lock(pump_path, level, vdd, lpf_path, rfac, cfac, cring, tper=4e-9, 
 
 
 def main():
-    if len(sys.argv) > 1 and sys.argv[1] == "steps":
-        return main_steps(sys.argv[2:])
+    if len(sys.argv) > 1 and sys.argv[1] in ("steps", "start", "plates"):
+        return {"steps": main_steps, "start": main_start, "plates": main_plates}[sys.argv[1]](sys.argv[2:])
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("run", help="the rippled run")
-    ap.add_argument("quiet", help="the same run without the ripple")
+    ap.add_argument("run", help="the run with the ripple")
+    ap.add_argument("--quiet", help="the same run without the ripple (a check: the figures of "
+                    "the two runs' difference are printed beside the row's as two_run_*)")
     for name in ("n", "ncyc"):
         ap.add_argument(f"--{name}", type=int, required=True)
     for name in ("t0", "kvco", "cring", "vdd", "rfac", "cfac"):
@@ -349,9 +549,9 @@ def main():
         ap.add_argument(f"--{name}", required=True)
     a = ap.parse_args()
     lv = loop_at_lock(a.pump, a.vctrl, a.vdd, a.lpf, a.rfac, a.cfac, a.cring)
-    out = measure(a.run, a.quiet, a.n, a.t0, a.ncyc, float(a.vctrl), a.kvco, lv)
-    print(f"# runs {a.run} and {a.quiet} (schematic, open loop, the same start with and without "
-          "the ripple); each figure from the difference of their edges unless named quiet_ or single_")
+    out = measure_single(a.run, a.n, a.t0, a.ncyc, float(a.vctrl), a.kvco, lv)
+    print(f"# run {a.run} (schematic, open loop, the ripple on VDD, started with its slow nodes at "
+          "their running values); every edge sequence read against its own ideal clock")
     print("# 1/(1+G) and H of the loop at the lock point, from this bench's pump run, C(vctrl) and "
           "the filter at the corner")
     print("# ring share: p0's TIE; buffers: the worst output's TIE less p0's; both x |1/(1+G)|")
@@ -361,6 +561,12 @@ def main():
     print(f"icp_dn_ua = {lv['icp_dn'] * 1e6:.4g}")
     for k, v in out.items():
         print(f"{k} = {v:.4g}")
+    if a.quiet:
+        two = measure(a.run, a.quiet, a.n, a.t0, a.ncyc, float(a.vctrl), a.kvco, lv)
+        print(f"# check: the difference of {a.run} and {a.quiet} (the same start without the ripple)")
+        for k, v in two.items():
+            print(f"two_run_{k} = {v:.4g}")
+        print(f"single_less_two_run_ps = {out['jitter_pp_ps'] - two['jitter_pp_ps']:.4g}")
 
 
 if __name__ == "__main__":

@@ -152,10 +152,17 @@ The bench finds its band and lock point on ring copies, runs the regulator's wor
 seed (from an AC run of each of the regulator bench's seeds), and measures its own loop at the
 lock point: Icp and the detector's delay from a pump run, C(vctrl) from an AC run, the filter at
 the corner's rfac and cfac, and Kvco from the ring's curve. It then runs the whole IP open loop
-twice from the same start, with and without 20 mV of 50 MHz ripple on VDD, and reads every edge
-as the rippled run's time less the quiet run's, so the start's tail cancels. The tone is fitted
-over three 50 MHz cycles of the difference after a drift check, and jitter_pp_ps is the
-outputs' TIE through 1/(1+G) plus the divider's through H.
+once, with 20 mV of 50 MHz ripple on VDD, from a start with its slow nodes at their running
+values: the regulator at the load current that a 3 ns run of the whole IP draws, the bank's
+plates where a 30 ns run of the bank alone on the ring's waveform leaves them, and every node
+behind a long time constant held at that start for the first nanosecond. Each edge sequence is
+read against its own ideal clock (a quadratic fitted with the tone); the tone is fitted over
+three 50 MHz cycles from 10 ns after a drift check on its amplitude cycle by cycle, and
+jitter_pp_ps is the outputs' TIE through 1/(1+G) plus the divider's through H. The ring copies
+hold the fixed head's filtered gate and the bypass's enables for their first 0.5 ns, so that
+they run where the settled whole IP runs. `FCPLL_SUPPLY_CHECK=1` (development) runs the same
+deck once more without the ripple and prints the difference of the two runs beside the row
+(two_run_*, single_less_two_run_ps).
 
 ## Quadrature (benches/quadrature.tcl)
 

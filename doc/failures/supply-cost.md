@@ -100,3 +100,78 @@ values: vreg at the running load (about 15 ns of tail), the bank's off plates (a
 and the fixed head's filtered gate zhf, whose step at the start is not yet understood. That
 would bring the bench to about 13 core-minutes. The difference of two runs would still be
 needed, once at each corner, to show that the single run reads the same tone. Not tried.
+
+## One run, started with its slow nodes at their running values
+
+The bench now runs the whole IP once, with the ripple, and reads every edge sequence against
+its own ideal clock (a quadratic in the edge count fitted jointly with the 50 MHz tone), after
+the drift check on the ring's tone over the three cycles. The start is made settled instead
+of cancelled:
+
+- the load: a 3 ns quiet run of the whole IP from the operating point at the lock point, with
+  a 0 V source between the regulator and the vreg net (in the bench's own copy of the top
+  level), gives the load current that the running ring, bank, buffers and dividers draw
+  (3.539 mA at tt against 3.076 mA at the operating point, where the ring sits at its
+  metastable point and the buffers and dividers are stood in for); the operating point is then
+  taken again with the difference drawn from vreg, so that the regulator starts at its running
+  load (vreg 548.63 mV at tt);
+- the bank's plates: the bank alone on that vreg, its eight ring nodes driven by their
+  waveforms over the short run's last period (repeated), for 30 ns; each plate starts at its
+  running mean plus its slope on its ring node times the node's offset from its mean (the off
+  plates of band 3 at tt: 517.5-521.0 mV, slope 0.984-0.988, against 548.6 mV at the
+  operating point with the ring nodes in their start pattern);
+- the holds: a `uic` start kicks every node in its first femtoseconds (the devices' charges
+  start from zero: 97 A through the 0 V source at the first time point of a development run).
+  A node behind a long time constant keeps the kick. Held for the first nanosecond (ramped
+  off from 1.0 to 1.1 ns) at the start values: vreg, the regulator's tail gate and vref
+  filter, the ladder's taps and iref, the bias block's filtered nodes, the pump's dump node,
+  the fixed head's filtered gate zhf, the bypass's delayed enables ed and e1, and every plate
+  (at its running relation to its node), besides vctrl as before.
+
+**What the kick did before.** In the old start, zhf rose about 2.5 mV in the first 0.25 ns
+(318.0 mV at the operating point, 320.6 mV then) and stayed behind its 8 us filter, so the
+fixed head ran about 3 mV short of its Vsg for the whole run; ed rose from 548 to 701 mV.
+The ring copies of the band scan and the lock point start the same way, so both ran about
+2.5 % slow at tt and agreed with each other. With zhf, ed and e1 held for the first 0.5 ns in
+the copies (the bench's own band scan and lock point; the spur bench's scan, which shares
+the procedure, is unchanged), band 3 reads 4.0408 GHz at 0.35 V against 3.9432 GHz before,
+and 4.0 GHz lies at vctrl 0.3174 V against 0.3925 V (`signoff sim`, supply, tt, the tree of
+bd942b3). A development run of the whole IP from the old lock point with the holds ran at
+4.1076 GHz where the old start ran at 4.0065 GHz. So the old bench read its row about 2.5 %
+off the lock point that the settled ring has; the same kick is likely in the other benches'
+copies and whole-IP starts (spur, model, loop), which were not changed here.
+
+**The check at tt.** `FCPLL_SUPPLY_CHECK=1 signoff sim signoff/fcpll.toml supply --corner
+tt` on the tree of bd942b3 with 3 ns of settling (63 ns; the commit settles 10 ns) ran the
+rippled run and the same deck without the ripple (schematic, band 3, vctrl 0.3174 V,
+f0 3.987 GHz, worst seed 19). The quiet run's own tone cycles, the measure of the start's
+tail, read 0.113, 0.008 and 0.010 ps against 1.717, 0.734 and 0.408 ps for the old start
+(the clean-clone CI of 3d0ffe8). The single run's drift check stopped the bench, as it must:
+0.312, 0.374 and 0.380 ps (19.1 %), the first cycle still in a tail of about 3 ns (vreg
+settles 80 uV after the holds let go, the short run's load current being about 1 % off).
+Read over the same window anyway:
+
+| figure (ps pp unless named) | single run | difference of the two runs |
+|---|---|---|
+| p0 | 0.784 | 0.770 |
+| ck0 rise / fall | 0.863 / 1.084 | 0.893 / 1.131 |
+| ck90 rise / fall | 0.871 / 1.104 | 0.887 / 1.132 |
+| divider delay | 0.190 | 0.185 |
+| vreg at 50 MHz (mV) | 0.2327 | 0.2329 |
+| jitter_pp_ps (1/(1+G) 1.132, H 0.133, Icp 83.8 uA, Kvco 1.287 GHz/V) | 1.275 | 1.306 |
+
+The single run reads 0.031 ps less than the difference; on p0 alone, from 10 ns to the run's
+end (2.65 cycles), 0.756 against 0.737 ps. The bench now settles 10 ns (70 ns), where the
+quiet run's tone on one cycle is 0.012-0.015 ps.
+
+**Cost** (the same check run, a load of 11-12 on 8 cores): the short run 45.5 s of analysis,
+the bank 44.8 s, the rippled run 894.7 s (63 ns, 14.2 s a ns), the quiet check run 813.1 s;
+cpu_s 2077.2 for the whole bench with the check, so about 1264 s (21.1 core-minutes) without
+it, against 1675.7 s (27.9) for the two-run bench in the clean-clone CI of 3d0ffe8.
+
+| lever | effect | figures | kept |
+|---|---|---|---|
+| one rippled run instead of two, started settled (running load, plates from the bank's run, holds) | the quiet run goes; 90 s for the short run and the bank | tail on the quiet run 15-70 times smaller; single 1.275 against 1.306 ps (tt) | yes |
+| 3 ns of settling | 63 ns | the drift check stops the run (19.1 %) | no: 10 ns |
+| holds in the lock point's copies | the copies run where the settled whole IP runs | band 3 4.041 against 3.943 GHz at 0.35 V (tt) | yes |
+| start values for the device-internal nodes (`#di`, `#t`) in `.ic` | none: the first time point is the same to the last digit | - | no |

@@ -225,9 +225,10 @@ if {!$fcpll::supply_ring_on} { fail 5 "no operating point with the ring running 
 set vreg_run [lindex [split [lsearch -inline -glob $dc vreg=*] =] 1]
 
 # 3. the bank's plates on the ring's waveform, on that vreg: each plate's mean, its slope on its
-#    ring node and the node's mean, so that it starts (and is held for the first nanosecond)
+#    ring node and the node's mean (60 ns: the largest plates settle with about 6 ns at
+#    ss_hot), so that it starts (and is held for the first nanosecond)
 #    at the mean plus the slope times its node's offset from its mean
-set pf [fcpll::supply_plates $dir $band $vreg_run $pwl 30e-9]
+set pf [fcpll::supply_plates $dir $band $vreg_run $pwl 60e-9]
 if {[catch {exec env PYTHONPATH=$root python3 $py plates $pf 2>@ stderr} out]} { fail 4 "the bank's plates: $out" }
 set holds [slow_holds $dc]
 set pv {}

@@ -154,7 +154,7 @@ lock point: Icp and the detector's delay from a pump run, C(vctrl) from an AC ru
 the corner's rfac and cfac, and Kvco from the ring's curve. It then runs the whole IP open loop
 once, with 20 mV of 50 MHz ripple on VDD, from a start with its slow nodes at their running
 values: the regulator at the load current that a 3 ns run of the whole IP draws, the bank's
-plates where a 30 ns run of the bank alone on the ring's waveform leaves them, and every node
+plates where a 60 ns run of the bank alone on the ring's waveform leaves them, and every node
 behind a long time constant held at that start for the first nanosecond. Each edge sequence is
 read against its own ideal clock (a quadratic fitted with the tone); the tone is fitted over
 three 50 MHz cycles from 10 ns after a drift check on its amplitude cycle by cycle, and

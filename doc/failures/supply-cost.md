@@ -116,7 +116,7 @@ of cancelled:
   taken again with the difference drawn from vreg, so that the regulator starts at its running
   load (vreg 548.63 mV at tt);
 - the bank's plates: the bank alone on that vreg, its eight ring nodes driven by their
-  waveforms over the short run's last period (repeated), for 30 ns; each plate starts at its
+  waveforms over the short run's last period (repeated), for 60 ns; each plate starts at its
   running mean plus its slope on its ring node times the node's offset from its mean (the off
   plates of band 3 at tt: 517.5-521.0 mV, slope 0.984-0.988, against 548.6 mV at the
   operating point with the ring nodes in their start pattern);
@@ -175,3 +175,4 @@ it, against 1675.7 s (27.9) for the two-run bench in the clean-clone CI of 3d0ff
 | 3 ns of settling | 63 ns | the drift check stops the run (19.1 %) | no: 10 ns |
 | holds in the lock point's copies | the copies run where the settled whole IP runs | band 3 4.041 against 3.943 GHz at 0.35 V (tt) | yes |
 | start values for the device-internal nodes (`#di`, `#t`) in `.ic` | none: the first time point is the same to the last digit | - | no |
+| the bank's run 30 ns | 40.7 s at ss_hot | the largest plates settle with about 6 ns at ss_hot: m4p1 still moved 0.92 mV between the halves of the last quarter, and the bench stopped there (`FCPLL_SUPPLY_CHECK=1 signoff sim ... --corner ss_hot`, bd942b3) | no: 60 ns |

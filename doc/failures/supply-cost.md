@@ -176,3 +176,32 @@ it, against 1675.7 s (27.9) for the two-run bench in the clean-clone CI of 3d0ff
 | holds in the lock point's copies | the copies run where the settled whole IP runs | band 3 4.041 against 3.943 GHz at 0.35 V (tt) | yes |
 | start values for the device-internal nodes (`#di`, `#t`) in `.ic` | none: the first time point is the same to the last digit | - | no |
 | the bank's run 30 ns | 40.7 s at ss_hot | the largest plates settle with about 6 ns at ss_hot: m4p1 still moved 0.92 mV between the halves of the last quarter, and the bench stopped there (`FCPLL_SUPPLY_CHECK=1 signoff sim ... --corner ss_hot`, bd942b3) | no: 60 ns |
+
+**ss_hot** (`signoff sim signoff/fcpll.toml supply --corner ss_hot` on commit 4c3511d,
+schematic, the single run alone): band 1, vctrl 0.2657 V (4.0 GHz on the held copies; band 1
+read 4.1255 GHz at 0.35 V, 4.0696 GHz on the old copies), f0 3.959 GHz, worst seed 12
+(39.47 dB against 40.44 nominal), load 3.130 mA running against 2.710 mA at the operating
+point, vreg 559.76 mV. The drift check passed at 5.9 % (0.3166, 0.2992 and 0.2986 ps: the first
+cycle still reads about 6 % high). jitter_pp_ps 1.049: p0 0.522, ck0 0.696 / 0.942, ck90
+0.683 / 0.940 ps (rise / fall), the divider delay 0.085 ps, vreg 0.2407 mV at 50 MHz
+(38.39 dB), vctrl 0.292 mV, Icp 73.3 uA, Kvco 1.201 GHz/V, 1/(1+G) 1.104, H 0.104. The
+two-run check was not run at this tree: the difference of two runs from this start is shown
+at tt only. The two-run bench of the clean-clone CI read 1.054 ps at ss_hot at its own lock
+point (vctrl 0.3112 V on the copies that the kick slowed). The bench cost 16.8 core-minutes
+(cpu_s 1005.75, a load of about 9 on 8 cores): the short run 37.5 s and the bank 93.5 s of
+analysis, the rippled run 706.4 s (70 ns, 10.1 s a ns), everything before them about 170 s.
+
+**Not met.** The aim of 10 core-minutes a corner is missed: 16.8 at ss_hot (the best
+measured), about 21 at tt (estimated above from the check run on a load of 11-12), against
+26.6-29.0 for the two-run bench in the clean-clone CI. The rippled run alone is 70 ns of the
+whole IP at the 1.5 ps step, 10-14 s a ns, so 12-16 minutes whatever comes before it.
+
+**Next step.** (1) The parked detector and window comparators are 200 of the IP's 735
+devices, evaluated at every time point; stand-ins that keep what they put on fb, vctrl, VDD
+and the pump's switch gates (their input and output devices) would take about a quarter off
+the run, and must be shown to read the same at each corner. (2) The short run's load current
+is about 1 % off (vreg still settles 80 uV after the holds let go at tt), which is what the
+10 ns of settling wait for; a second operating point from the current of the first few
+nanoseconds of the run itself, or the plates held in the short run, would let it settle in
+about 3 ns (7 ns less). (3) The bank's run (45-94 s) could start its plates near their mean.
+Not tried.

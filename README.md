@@ -157,7 +157,7 @@ CPU figures on that machine vary by up to 20 % between runs of the same decks:
 | loop | 18.5 (tt), 19.8 (ss_hot), 24.9 (ff_cold, about twelve ngspice on the machine; 20.3 before the ring merge with about seven), user + sys of /usr/bin/time | oscillator runs 2.6-4.3, settling run 5.8 / 8.6 paced on the 5 ps grid / 10.8 (ff_cold, the 3 ps grid), the ten in-lock cycles at N = 18 6.5-8.3 |
 | model | 7.9 (tt; 7.2 without a failed first try it now skips), 8.4 (ss_hot), 9.7 (ff_cold) (signoff sim on 6495f59, a load of 7-8 on 8 cores) | the three kicked transients 69-112 s each (160 steps a cycle at ff_cold), the pump run 73-97 s (three cycles, 6355 time points), df/dI 23-29 s, the node-noise deck 19-30 s, the band scan 16-29 s, the four gain runs 10-22 s each (doc/failures/model-cost.md) |
 | quadrature | <= 3 deg | 1.78 deg (ss_hot); 1.77 tt, 1.76 ff_cold; duty 49.6-51.5 % | ss_hot | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench |
-| supply | 16.8 (ss_hot, signoff sim on 4c3511d, a load of about 9 on 8 cores); about 21 (tt: cpu_s 2077.2 of a check run with FCPLL_SUPPLY_CHECK=1 less its quiet run, 813 s, on bd942b3 with 3 ns of settling, a load of 11-12); ff_cold not measured with this bench | the band scan and the lock point on held copies, ten AC runs of the regulator's seeds and the pump run (about 170 s), a 3 ns run of the whole IP for its running load (36-46 s), the bank alone for 60 ns for its plates (94 s at ss_hot), then one 70 ns run of the whole IP with the ripple, started settled (10 ns of settling and three 50 MHz cycles, 706 s at ss_hot); the aim of 10 is missed (doc/failures/supply-cost.md) |
+| supply | 16.8 (ss_hot, signoff sim on 4c3511d, a load of about 9 on 8 cores), 16.9 (ff_cold, signoff sim on 65a5b14, a load of about 13); about 21 (tt: cpu_s 2077.2 of a check run with FCPLL_SUPPLY_CHECK=1 less its quiet run, 813 s, on bd942b3 with 3 ns of settling, a load of 11-12) | the band scan and the lock point on held copies, ten AC runs of the regulator's seeds and the pump run (about 170 s), a 3 ns run of the whole IP for its running load (36-46 s), the bank alone for 60 ns for its plates (94 s at ss_hot), then one 70 ns run of the whole IP with the ripple, started settled (10 ns of settling and three 50 MHz cycles, 706 s at ss_hot); the aim of 10 is missed (doc/failures/supply-cost.md) |
 | regulator | 4.8 (tt, on 6ede758) | eleven ripple runs and a line run at a 7.5 ps largest step |
 | spur | 8.2 (tt), 8.2 (ss_hot), 8.7 (ff_cold), user + sys (signoff sim on 957c8c0 and 83e4b25) | the regulator's operating point, a band scan, charge balance, spur and the 30-seed loop at three vctrl points (seed runs 288 s, loaded decks 184 s at tt; doc/failures/spur-cost.md) |
 | startup | 4.4-5.2 | run A (the regulator's start with the ring off) and run B (en_ring at the 1.5 ps step), 262-312 s of CPU the two (signoff sim on ba5c441, loaded machine) |

@@ -191,8 +191,19 @@ point (vctrl 0.3112 V on the copies that the kick slowed). The bench cost 16.8 c
 (cpu_s 1005.75, a load of about 9 on 8 cores): the short run 37.5 s and the bank 93.5 s of
 analysis, the rippled run 706.4 s (70 ns, 10.1 s a ns), everything before them about 170 s.
 
-**Not met.** The aim of 10 core-minutes a corner is missed: 16.8 at ss_hot (the best
-measured), about 21 at tt (estimated above from the check run on a load of 11-12), against
+**ff_cold** (`signoff sim signoff/fcpll.toml supply --corner ff_cold` on commit 65a5b14, the
+tree merged with main, schematic, the single run alone): trim 5, band 7, vctrl 0.3668 V,
+f0 4.064 GHz (1.6 % above the lock point: the copies' plates start unsettled, which reads
+them slow), worst seed 19 (36.72 dB against 37.48), load 4.447 mA running against 3.826 mA,
+vreg 551.46 mV. The drift check passed at 3.0 % (0.4462, 0.4343 and 0.4333 ps).
+jitter_pp_ps 1.249: p0 0.929, ck0 0.915 / 1.066, ck90 0.916 / 1.067 ps, the divider delay
+0.287 ps, vreg 0.2911 mV (36.74 dB), Icp 102.9 uA, Kvco 1.181 GHz/V, 1/(1+G) 1.133,
+H 0.142. No two-run check at this corner either (the two-run bench of the clean-clone CI read
+1.216 ps at its own lock point). Cost 16.9 core-minutes (cpu_s 1013.06, a load of about 13):
+the short run 31.3 s, the bank 68.6 s, the rippled run 740.3 s.
+
+**Not met.** The aim of 10 core-minutes a corner is missed: 16.8 at ss_hot and 16.9 at
+ff_cold (the best measured), about 21 at tt (estimated above from the check run on a load of 11-12), against
 26.6-29.0 for the two-run bench in the clean-clone CI. The rippled run alone is 70 ns of the
 whole IP at the 1.5 ps step, 10-14 s a ns, so 12-16 minutes whatever comes before it.
 

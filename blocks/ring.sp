@@ -29,7 +29,7 @@ Nsk zd x vss vss nmos_slvt nfin=320 l=20n          $ 5 x Nr1 from its gate: abou
 Nqd1 qm zq vreg vreg pmos_slvt nfin=160 l=20n      $ replica diode, 2-stack as the head
 Nqd2 zq zq qm vreg pmos_slvt nfin=160 l=20n        $ second of the replica diode stack
 Nqf zd zd zq vreg pmos_slvt nfin=160 l=20n         $ replica follower, diode-connected: zd one Vsg below zq
-Nhd1 hm zh vreg vreg pmos_slvt nfin=320 l=20n      $ head diode, 2-stack: 2 x the replica, about 350 uA; the fixed head is 9.94 x
+Nhd1 hm zh vreg vreg pmos_slvt nfin=320 l=20n      $ head diode, 2-stack: 2 x the replica, about 350 uA; the fixed head is 9.75 x
 Nhd2 zh zh hm vreg pmos_slvt nfin=320 l=20n        $ second of the head diode stack
 Nhp zh zd vss vss pmos_slvt nfin=320 l=20n         $ pull-down follower: zh = zq at 2 x the replica current
 * gate of Nhp in the replica's ratio; its current rises steeply as zh rises above zq
@@ -41,11 +41,11 @@ Npc zc zc vreg vreg pmos_slvt nfin=240 l=20n       $ control diode, one level, 1
 
 * head: current sources from vreg into vhf and vhc set the ring current (R10, R11); the control head
 * carries all of Kvco (Nps is off in running), so no vctrl path passes the filter
-Nhf1 hfm zhf vreg vreg pmos_slvt nfin=3180 l=20n    $ fixed head, 2-stack (flicker, output resistance): 9.94 x the head diode, 1.08 x the 2944 before, with the control head, for range_high's margin at ss_hot, 0 C
-Nhf2 vhf zhf hfm vreg pmos_slvt nfin=3180 l=20n    $ second of the stack; about 0.15 V across the pair at tt
+Nhf1 hfm zhf vreg vreg pmos_slvt nfin=3120 l=20n    $ fixed head, 2-stack (flicker, output resistance): 9.75 x the head diode; 1.06 x the 2944 before, for range_high's margin at ss_hot, 0 C
+Nhf2 vhf zhf hfm vreg pmos_slvt nfin=3120 l=20n    $ second of the stack; about 0.15 V across the pair at tt
 
 * head gate filter (R17): the fixed head's gates zhf follow zh through Rf and sit on Cf to
-* vreg, so the reference's noise (99 x its current) reaches vtop only below about 20 kHz and
+* vreg, so the reference's noise (98 x its current) reaches vtop only below about 20 kHz and
 * vreg ripple does not move Vsg. Rf's own noise then sets the head's noise near 1 MHz:
 * it falls as 1/(sqrt(Rf) Cf), so Rf is large; the heads' gate leakage through Rf sets its top.
 Rf zh zhf {400k*rfac}                              $ 400 kohm: 1 MHz noise 5.5 x lower at tt; leakage offset about 0.3 mV at ss_hot
@@ -74,13 +74,13 @@ Rd enr ed {150k*rfac}                              $ ed: with the bypass's gate 
 Cd ed vss {100f*cfac}                              $ with Rd
 Nedr ed enrb vss vss nmos_rvt nfin=2 l=20n         $ reset of ed at en low: the bypass is on again at once
 Nedh ed e1b vss vss nmos_slvt nfin=8 l=20n         $ holds ed at 0 while the start drive is on (the bypass gate's coupling from zhf lifted it 0.2 V at a uic start)
-Nhc vhc zc vreg vreg pmos_slvt nfin=990 l=20n      $ control head, 4.1 x the control diode: the whole Kvco (Nps is off in running); 1.08 x with the fixed head, so Kvco keeps its share of f
+Nhc vhc zc vreg vreg pmos_slvt nfin=1010 l=20n     $ control head, 4.2 x the control diode: the whole Kvco (Nps is off in running); 1.10 x the 916 before, against the fixed head's 1.06 x, so band 0's span and band_step hold
 
 * steering: enrs low runs the ring, high sends the heads' current to the dummy load
 Nstf vtop enrs vhf vreg pmos_slvt nfin=12288 l=20n $ fixed head's switch, 1.1 ohm at tt: 2-3 mV, 0.35 % of range_high at ss_hot, 0 C; larger ones load vtop and slow the ring's start (24576 fins: 1.1 % of range_high)
 Nstc vtop enrs vhc vreg pmos_slvt nfin=4096 l=20n  $ control head's switch, the same drop at vctrl 0.5 V (0.7 mA at tt)
-Ndmf vhf enrs vss vss nmos_slvt nfin=86 l=20n      $ dummy load of the fixed head, 1.08 x with it, near saturation at its current: vhf 0.27-0.37 V, the head within 0.2 mA of its running current
-Ndmc vhc enrs vss vss nmos_slvt nfin=22 l=20n      $ dummy load of the control head, 1.08 x with it, as the device above at vpre (0.35 V); off while running, only its leakage then
+Ndmf vhf enrs vss vss nmos_slvt nfin=85 l=20n      $ dummy load of the fixed head, 1.06 x with it, near saturation at its current: vhf 0.27-0.37 V, the head within 0.2 mA of its running current
+Ndmc vhc enrs vss vss nmos_slvt nfin=22 l=20n      $ dummy load of the control head, 1.10 x with it, as the device above at vpre (0.35 V); off while running, only its leakage then
 Nes1n es1 enr vss vss nmos_slvt nfin=4 l=20n       $ enr inverted, taper x4 to the steering gates
 Nes1p es1 enr vreg vreg pmos_slvt nfin=4 l=20n     $ pair of the device above
 Nes2n es2 es1 vss vss nmos_slvt nfin=16 l=20n      $ taper x4

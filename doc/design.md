@@ -158,7 +158,7 @@ ck270 = n2. The main pairs are P 580 and N 400 fins, so that the 20-80 % rise an
 are equal (23.8 and 23.4 ps at tt, model bench).
 
 The stages share a top rail vtop fed by PMOS current sources from vreg: a fixed head mirrored
-from a Vgs reference (90 times 35 uA at tt) and a control head from a degenerated vctrl
+from a Vgs reference (98 times 35 uA at tt) and a control head from a degenerated vctrl
 transconductor, linear over 0.20-0.50 V. The foot is the enable switch. The MOS loads sit on
 vtop and vbot, so that vreg does not move them. While en is low the heads' current goes to
 their dummy loads and the nodes are clamped to p0 = p2 = n1 = n3 = 0 and p1 = p3 = n0 = n2 =
@@ -173,7 +173,7 @@ current does not follow vreg (0.1 % for 10 mV). A replica and a push-pull head-b
 set the heads' gates, and the control head follows vctrl through the transconductor Nvi.
 
 The fixed head's gate is filtered (Rf 400 kohm, Cf 20 pF to vreg, 8 us), because the mirror
-multiplies the reference's noise 90 times. Above about 20 kHz the reference's noise no longer
+multiplies the reference's noise 98 times. Above about 20 kHz the reference's noise no longer
 reaches vtop, and since Cf goes to vreg, vreg ripple does not move the head's Vsg. The filter
 is bypassed while the ring is disabled and for about 40 ns after its enable rises.
 
@@ -182,10 +182,22 @@ current, into vtop through the switches Nstf and Nstc, or into the dummy loads N
 which hold the heads' drains near vtop's running level. So the regulator's load does not step
 when the ring starts, and the heads' gates are settled at en_ring (the start-up bench reads
 vreg within 0.3-0.5 % of its final value at en_ring). While the ring is disabled the dummy
-loads burn the heads' current, about 2.4-3.6 mA over the corners. The switches drop 2-3 mV in
-running, which costs about 0.35 % of range_high at ss_hot, 0 C. Larger switches load vtop and
-slow the ring's start. At a `uic` start with every node at 0 V, zh is driven about nine times
-harder for about 30 ns after vreg is up, so the ring is on frequency within about 1.5 ns.
+loads burn the heads' current, about 2.6-3.9 mA over the corners. That is an estimate from
+the 2.4-3.6 mA measured before the heads grew by 6-10 %. The switches drop 2-3 mV in running,
+which costs about 0.35 % of range_high at ss_hot, 0 C. Larger switches load vtop and slow the
+ring's start. At a `uic` start with every node at 0 V, zh is driven about nine times harder
+for about 30 ns after vreg is up, so the ring is on frequency within about 1.5 ns.
+
+The heads' sizes set range_high, which is band 0 at vctrl 0.50 V and is slowest at ss_hot,
+0 C. There the top band is limited by its current. The heads have 0.17 V of headroom, and the
+switch Nstf is near its best size. The bank's off-state capacitance costs about 6 % of the
+band's frequency, and the output buffers cost about 1.5 % (hand runs of the tuning bench's
+band-0 deck at 0.3 fF, schematic). So both heads grew: the fixed head 1.06 times (2944 to
+3120 fins) and the control head 1.10 times (916 to 1010). The control head grew more because
+band 0's vctrl gain falls as the current rises. At the same growth for both heads, band_step got
+worse (0.237 V against 0.233 V at ss_hot, 100 C). With these sizes the tuning bench reads
+range_high 4.667 GHz at 0.15 fF and 4.640 GHz at 0.3 fF at ss_hot, 0 C (signoff sim on
+422fd7e; doc/failures/ring-range-high-wireload.md).
 
 ## Band bank (blocks/bandbank.sp)
 

@@ -81,3 +81,20 @@ resized dummy loads hold vreg's step at en_ring where it was.
 **Fix.** blocks/ring.sp, ringbias: Nhf1 and Nhf2 3120 fins, Nhc 1010, Ndmf 85, Ndmc 22. The
 ring draws about 8 % more current, about 0.25 mW at tt by its share of the 3.27 mW. That is
 an estimate: the loop bench, which measures power, was not run.
+
+Model bench, ss_hot (signoff sim on 422fd7e, schematic, with the model's estimates): random
+jitter 1.433 ps (1.49 ps in the clean-clone CI of 3d0ffe8), an estimate, since ngspice's
+devices are silent in transient. Phase margin 59.0 deg (58.9), loop bandwidth 10.53 MHz
+(10.27), gamma_dc_ratio 0.431.
+
+**Quadrature at ss_hot: not measured.** The quadrature bench at ss_hot (signoff sim on
+422fd7e) stopped on its own return check. At 4.0 GHz (band 2, vctrl 0.433 V) the nominal
+segment, run again after the 30 seeds, read 0.102 deg away from the first run (the check's
+limit is 0.1 deg). So the row has no figure there. On 3d0ffe8, with the old heads, the same
+bench passed that check and read 1.777 deg. The seeds' spacings in the bench's log give about
+1.65 deg at 3 sigma at 4.0 GHz, against the 3 deg limit. That is a reading by hand, not the
+bench's figure, and 4.5 GHz was not measured. The nominal segment's spacings still move by up
+to 0.05 deg a cycle at its end, so the check sits at the edge of the segments' settling. A ring
+that runs faster moves the 4.0 GHz point to another band and vctrl. The same check read 0.106
+deg at the slow-device crossing (doc/failures/crossing-quadrature.md). Not mended here: the
+quadrature bench is outside the ring.

@@ -181,7 +181,7 @@ The bias and both heads run whenever vreg is up. The ring's enable only steers t
 current, into vtop through the switches Nstf and Nstc, or into the dummy loads Ndmf and Ndmc,
 which hold the heads' drains near vtop's running level. So the regulator's load does not step
 when the ring starts, and the heads' gates are settled at en_ring (the start-up bench reads
-vreg within 0.3-0.5 % of its final value at en_ring). While the ring is disabled the dummy
+vreg within 0.3-0.6 % of its final value at en_ring). While the ring is disabled the dummy
 loads burn the heads' current, about 2.6-3.9 mA over the corners. That is an estimate from
 the 2.4-3.6 mA measured before the heads grew by 6-10 %. The switches drop 2-3 mV in running,
 which costs about 0.35 % of range_high at ss_hot, 0 C. Larger switches load vtop and slow the

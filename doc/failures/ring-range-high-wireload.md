@@ -44,10 +44,10 @@ for. So the mend is head current. The ring's 3.3 mW leaves room for it in the 20
    heads' headroom), so the 0-to-1 step grew.
 2. Hand runs of bands 0-2 at 0.20 and 0.50 V, ss_hot, 100 C, 0.15 fF, where band_step is
    worst at the 0-to-1 pair. They reproduce the bench: 0.2328 V before, 0.2368 V with attempt
-   1. Results (fixed / control fins: band_step, overlap, range_high):
+   1. Results (fixed / control fins: band_step, overlap, band 0's top at 100 C):
    3180 / 1040: 0.2281 V, 24.6 %, 4.788 GHz. 3180 / 1100: 0.2188 V, 27.8 %, 4.821 GHz.
    3180 / 1020: 0.2315 V. 3120 / 1010: 0.2288 V, 24.3 %, 4.743 GHz. 3060 / 1010: 0.2243 V,
-   25.9 %, 4.714 GHz. Nft 1.3 x alone: 0.2259 V, 4.663 GHz. 3060 / 1010 found no operating
+   25.9 %, 4.714 GHz. Nft 1.3 x alone (old heads): 0.2259 V, 25.4 %, 4.663 GHz. 3060 / 1010 found no operating
    point at ss_hot, 0 C, 0.3 fF (the bench's first operating point, timestep too small at vdd).
    A larger control head raises Kvco and so the loop's bandwidth, so the smallest control
    head that holds band_step was chosen.
@@ -75,12 +75,11 @@ tuning and start-up benches were not run at 0.3 fF at tt or ff_cold, where range
 Start-up bench (signoff sim on 422fd7e): startup_ok 1 at tt, ss_hot and ff_cold. vreg at
 en_ring is 0.36 / 0.55 / 0.34 % from its final value at tt / ss_hot / ff_cold (0.34 / 0.54 /
 0.32 % on ba5c441, limit 1 %), and the period error from cycle 5 is 0.38 / 0.41 / 0.40 %
-(0.34 / 0.36 / 0.37 %). So the
-resized dummy loads hold vreg's step at en_ring where it was.
+(0.34 / 0.36 / 0.37 %). So the resized dummy loads hold vreg's step at en_ring where it was.
 
 **Fix.** blocks/ring.sp, ringbias: Nhf1 and Nhf2 3120 fins, Nhc 1010, Ndmf 85, Ndmc 22. The
-ring draws about 8 % more current, about 0.25 mW at tt by its share of the 3.27 mW. That is
-an estimate: the loop bench, which measures power, was not run.
+heads carry about 7 % more current, about 0.2 mW more from VDD at tt. That is an estimate
+from the sizes: the loop bench, which measures power (3.27 mW at tt before), was not run.
 
 Model bench, ss_hot (signoff sim on 422fd7e, schematic, with the model's estimates): random
 jitter 1.433 ps (1.49 ps in the clean-clone CI of 3d0ffe8), an estimate, since ngspice's
@@ -94,7 +93,7 @@ limit is 0.1 deg). So the row has no figure there. On 3d0ffe8, with the old head
 bench passed that check and read 1.777 deg. The seeds' spacings in the bench's log give about
 1.65 deg at 3 sigma at 4.0 GHz, against the 3 deg limit. That is a reading by hand, not the
 bench's figure, and 4.5 GHz was not measured. The nominal segment's spacings still move by up
-to 0.05 deg a cycle at its end, so the check sits at the edge of the segments' settling. A ring
-that runs faster moves the 4.0 GHz point to another band and vctrl. The same check read 0.106
+to 0.05 deg a cycle at its end, so the check sits at the edge of the segments' settling. The point
+the bench picks for 4.0 GHz moves with the ring's speed (here band 2 at 0.433 V). The same check read 0.106
 deg at the slow-device crossing (doc/failures/crossing-quadrature.md). Not mended here: the
 quadrature bench is outside the ring.

@@ -54,7 +54,7 @@ for. So the mend is head current. The ring's 3.3 mW leaves room for it in the 20
 3. Kept: fixed head 1.06 x (3120 fins), control head 1.10 x (1010 fins), Ndmf 85 and Ndmc 22
    fins, commit 422fd7e. Figures below.
 
-Runs on 422fd7e (tt at 0.3 fF on 94b0590, whose blocks and benches are 422fd7e's), schematic, signoff sim, 0 / 100 C (before: clean-clone CI of 3d0ffe8,
+Runs on 422fd7e (tt and ff_cold at 0.3 fF on 94b0590 and 40ca862, whose blocks and benches are 422fd7e's), schematic, signoff sim, 0 / 100 C (before: clean-clone CI of 3d0ffe8,
 the last tree with the old heads; at 0.3 fF, 6b09890 at 0 C):
 
 | corner, wire load | range_high (GHz) | range_low (GHz) | band_overlap (%) | band_step (V) | kvco_ratio |
@@ -64,8 +64,9 @@ the last tree with the old heads; at 0.3 fF, 6b09890 at 0 C):
 | tt, 0.15 fF | 5.072 / 5.219 (4.899 / 5.063) | 1.380 / 1.506 | 48.5 / 42.7 | 0.158 / 0.174 (0.163 / 0.178) | 1.045 / 1.074 (1.036 / 1.065) |
 | tt, 0.3 fF | 5.050 / 5.198 | 1.380 / 1.506 | 48.6 / 42.9 | 0.157 / 0.174 | 1.044 / 1.074 |
 | ff_cold, 0.15 fF | 5.611 / 5.841 (5.427 / 5.673) | 1.879 / 2.076 | 60.1 / 55.5 | 0.122 / 0.136 (0.126 / 0.138) | 1.066 / 1.090 (1.058 / 1.080) |
+| ff_cold, 0.3 fF | 5.593 / 5.824 | 1.879 / 2.076 | 59.9 / 55.7 | 0.122 / 0.135 | 1.066 / 1.090 |
 
-range_high has 3.7 % of margin at 0.15 fF and 3.1 % at 0.3 fF at ss_hot, 0 C. band_step is
+range_high has 3.7 % of margin at 0.15 fF and 3.1 % at 0.3 fF at ss_hot, 0 C, and every tuning row that was met before is met at both wire loads at every corner and temperature. band_step is
 lower at every corner, though it is still missed at tt and ss_hot (pending). Kvco at the band
 holding 4 GHz is 1.72 / 1.42 GHz/V at ss_hot, 1.78 / 1.51 at tt and 1.89 / 1.57 at ff_cold.
 At ff_cold, 100 C, the third periods read the chord gains 1.95 % off the settled runs (the

@@ -54,7 +54,7 @@ for. So the mend is head current. The ring's 3.3 mW leaves room for it in the 20
 3. Kept: fixed head 1.06 x (3120 fins), control head 1.10 x (1010 fins), Ndmf 85 and Ndmc 22
    fins, commit 422fd7e. Figures below.
 
-Runs on 422fd7e (tt and ff_cold at 0.3 fF on 94b0590 and 40ca862, whose blocks and benches are 422fd7e's), schematic, signoff sim, 0 / 100 C (before: clean-clone CI of 3d0ffe8,
+Runs on 422fd7e (tt and ff_cold at 0.3 fF on 94b0590 and bd9dac6, whose blocks and benches are 422fd7e's), schematic, signoff sim, 0 / 100 C (before: clean-clone CI of 3d0ffe8,
 the last tree with the old heads; at 0.3 fF, 6b09890 at 0 C):
 
 | corner, wire load | range_high (GHz) | range_low (GHz) | band_overlap (%) | band_step (V) | kvco_ratio |

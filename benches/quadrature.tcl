@@ -237,9 +237,10 @@ set tmax_search 2p
 # A seed's own tail is the buffers' bias moving to the new trip points through Rb and Cc (0.50 ns
 # at tt, rfac cfac times it at a corner; the spacings' time constant is about 0.6 Rb Cc). The
 # three cycles measured are the last whole ones, so they start between four and three cycles
-# before the segment's end: a segment of half Rb Cc and four cycles lets every seed settle for
-# at least half Rb Cc. (Rb Cc and three cycles left seed 41 at ff_cold 0.07 ns and a drift of
-# 0.150 deg, doc/failures/quadrature-cost.md.)
+# before the segment's end: a segment of one Rb Cc and four cycles lets every seed settle for
+# at least one Rb Cc. (Rb Cc and three cycles left seed 41 at ff_cold 0.07 ns and a drift of
+# 0.150 deg; half Rb Cc and four cycles left the return segment 0.102 deg from the nominal one
+# at ss_hot with the ring's larger heads, doc/failures/quadrature-cost.md.)
 set tnom    3.5e-9
 set vlo 0.25
 set vhi 0.45
@@ -299,7 +300,7 @@ foreach ft $targets {
 
     # the chain deck: nominal, each seed, nominal again; a stop at each segment's end
     set tag [format %.1f $ft]
-    set tseg [expr {0.5 * $settle + 4.0 / ($ft * 1e9)}]
+    set tseg [expr {$settle + 4.0 / ($ft * 1e9)}]
     set segs [list nominal 0 $tnom]
     set t $tnom
     foreach s [concat $seeds return] {

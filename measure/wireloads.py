@@ -41,8 +41,9 @@ def where_key(where):
 def read_values(path):
     """{(row, where): (value, unit)} from one spec/values.csv; fails on a garbled file."""
     with open(path, newline="") as f:
-        rows = list(csv.DictReader(f))
-    if not rows or set(rows[0]) < {"row", "where", "value", "unit"}:
+        reader = csv.DictReader(f)
+        rows = list(reader)
+    if not reader.fieldnames or not set(reader.fieldnames) >= {"row", "where", "value", "unit"}:
         raise ValueError(f"{path}: not a values table")
     out = {}
     for r in rows:
@@ -86,10 +87,16 @@ def table(folder, config, run):
     if not nom and not dbl:
         raise ValueError(f"{folder}: no runs")
     said = verdicts(folder)
-    lines = ["| Row | Limit | Where | 0.15 fF | 0.3 fF | Margin change | signoff at 0.3 fF (row's worst) | Run |",
+    lines = [f"Runs: {run}.", "",
+             "| Row | Limit | Where | 0.15 fF | 0.3 fF | Margin change | signoff at 0.3 fF (row's worst) | Bench |",
              "|---|---|---|---|---|---|---|---|"]
     open_rows = set()
-    keys = sorted(set(nom) | set(dbl), key=lambda k: (lim.get(k[0], ("", 0, "~"))[2], k))
+    # rows with a limit, of the benches rerun at 0.3 fF (a printout each)
+    rerun = {f[:-len(".doubled.txt")] for f in os.listdir(folder) if f.endswith(".doubled.txt")}
+    keys = sorted((k for k in set(nom) | set(dbl) if k[0] in lim and lim[k[0]][2] in rerun),
+                  key=lambda k: (lim[k[0]][2], k))
+    if not keys:
+        raise ValueError(f"{folder}: no row of a bench rerun at 0.3 fF")
     for key in keys:
         row, where = key
         kind, limv, bench = lim.get(row, (None, None, "?"))
@@ -104,7 +111,7 @@ def table(folder, config, run):
         st = said.get(row, "no verdict printed")
         if not (n and d and st.startswith("met ")):
             open_rows.add(row)
-        lines.append(f"| {row} | {lt} | {where} | {ns} | {ds} | {ch} | {st} | {bench} bench, {run} |")
+        lines.append(f"| {row} | {lt} | {where} | {ns} | {ds} | {ch} | {st} | {bench} |")
     return "\n".join(lines), len(open_rows)
 
 
@@ -117,7 +124,8 @@ def main(argv):
         return 2
     text, misses = table(argv[1], argv[2], argv[3])
     print(text)
-    print(f"\nRows not met at 0.3 fF, or with a run missing: {misses}.")
+    print(f"\nRows not met at 0.3 fF, or with a run missing: {misses}. Stretch and recorded"
+          " rows, and the benches not rerun at 0.3 fF, are left out.")
     return 0
 
 

@@ -50,10 +50,10 @@ def test_margin_change_and_miss(tmp_path):
         "range_high,ss_hot temp=0 cwire=3e-16,4.40,GHz,schematic\n"
         "band_step,tt temp=0 cwire=3e-16,0.12,V,schematic\n")
     text, misses = wireloads.table(runs, cfg, "abc1234")
-    rows = {l.split("|")[1].strip(): l for l in text.splitlines()[2:]}
+    rows = {l.split("|")[1].strip(): l for l in text.splitlines()[4:]}
     assert "-0.2 GHz" in rows["range_high"] and "| missed on the schematic |" in rows["range_high"]
     assert "-0.02 V" in rows["band_step"] and "| met on the schematic |" in rows["band_step"]
-    assert misses == 1
+    assert misses == 1 and text.startswith("Runs: abc1234.")
 
 
 def test_row_missing_in_one_run_counts(tmp_path):
@@ -83,3 +83,21 @@ def test_no_verdict_is_open(tmp_path):
     (tmp_path / "runs" / "tuning.doubled.txt").write_text("crash\n")
     text, misses = wireloads.table(runs, cfg, "abc1234")
     assert "no verdict printed" in text and misses == 1
+
+
+def test_header_only_table_is_empty_not_garbled(tmp_path):
+    runs, cfg = setup(tmp_path, "range_high,tt temp=0,4.9,GHz,schematic\n", "")
+    text, misses = wireloads.table(runs, cfg, "abc1234")
+    assert "| 4.9 GHz | missing |" in text and misses == 1
+
+
+def test_rows_of_benches_not_rerun_and_stretch_rows_left_out(tmp_path):
+    runs, cfg = setup(tmp_path, "range_high,tt temp=0,4.9,GHz,schematic\n"
+                                "stretchy,tt,1,ps,schematic\n",
+                      "range_high,tt temp=0 cwire=3e-16,4.8,GHz,schematic\n")
+    (tmp_path / "runs" / "tuning.doubled.txt").unlink()
+    with pytest.raises(ValueError):
+        wireloads.table(runs, cfg, "abc1234")
+    (tmp_path / "runs" / "tuning.doubled.txt").write_text("")
+    text, _ = wireloads.table(runs, cfg, "abc1234")
+    assert "| range_high |" in text and "stretchy" not in text

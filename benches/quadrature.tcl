@@ -64,7 +64,7 @@ proc spice {name {retry {}}} {
     set ::cpu [expr {$::cpu + $c}]
     if {$retry ne "" && [fcpll::log_problems $log] ne ""} {
         file rename -force $log [file join $dir $name.first.log]
-        puts "  $name stopped at the search's step ($name.first.log): run again at the chain's step"
+        puts "  $name stopped at the search's step ($name.first.log): run again at $::tmax_retry"
         fcpll::write $deck $retry
         return [spice $name]
     }
@@ -200,7 +200,7 @@ set names0 [fcpll::mismatch_write $srcs 0 $cells0 $insts]
 
 # ---- one oscillator run from the start pattern: frequency (GHz) and mean load current (A) --
 proc osc {band vc} {
-    global dir tsearch twin tmax_search tmax_chain names0 cells0 vreg_next mean_next
+    global dir tsearch twin tmax_search tmax_retry names0 cells0 vreg_next mean_next
     set vreg $vreg_next
     set tag osc_${band}_[format %.4f $vc]
     set L [list "* quadrature: band $band, vctrl $vc V, vreg [format %.4f $vreg] V" {*}[models lpf] ".include $cells0"]
@@ -209,7 +209,7 @@ proc osc {band vc} {
     set E [list ".control" "save v(p0) v(n0) vvreg#branch" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run" "rusage"]
     lappend E "let vcm = (v(p0) + v(n0)) / 2" "wrdata [file join $dir $tag.txt] v(p0)-v(n0) vvreg#branch vcm" ".endc" ".end"
     fcpll::write [file join $dir $tag.sp] [join [concat $L [list "$tran $tmax_search uic"] $E] \n]
-    spice $tag [join [concat $L [list "$tran $tmax_chain uic"] $E] \n]
+    spice $tag [join [concat $L [list "$tran $tmax_retry uic"] $E] \n]
     set py [file join $::root measure quadrature.py]
     if {[catch {exec env PYTHONPATH=$::root python3 $py osc [file join $dir $tag.txt]} out]} {
         puts stderr "quadrature: no frequency in $tag: $out"; exit 3
@@ -226,12 +226,17 @@ proc osc {band vc} {
 # is band 15 (band 31, about 1.4 GHz at tt, showed one edge in 1.2 ns).
 set tsearch 2.0e-9
 set twin    1.2e-9
-# Largest steps. The chain reads edges to 0.05 deg and takes 1 ps: at 2 ps a 4.5 GHz chain at tt
-# read the same seeds up to 0.2 deg apart and its cycles 0.26 deg apart (numerical, not
-# settling). A search run reads only a frequency over about five cycles and a mean current: at
-# 2 ps three of them read 0.005-0.024 % below the same runs at 1 ps (tt, bands 1, 3 and 15), so
-# it takes 2 ps, and 1 ps where 2 ps stalls (band 15 at ff_cold, node vdd at 0.28 ns).
-set tmax_chain  1p
+# Largest steps and tolerance. The chain reads edges to about 0.05 deg. Against the same chain
+# at 0.5 ps (its first six seeds at 4.5 GHz, tt) it reads each spacing within 0.065 deg at
+# 1.25 ps with reltol 1e-3, as at 1 ps with reltol 1e-4 (0.059 deg), for two thirds of that
+# run's CPU; at 2 ps within 0.17 deg, with its cycles up to 0.25 deg apart (numerical, not
+# settling; doc/failures/quadrature-cost.md). A search run reads only a frequency over about
+# five cycles and a mean current: at 2 ps three of them read 0.005-0.024 % below the same runs
+# at 1 ps (tt, bands 1, 3 and 15), so it takes 2 ps, and 1 ps where 2 ps stalls (every search
+# run at ff_cold, node vdd within 0.4 ns).
+set tmax_chain  1.25p
+set reltol_chain 1e-3
+set tmax_retry  1p
 set tmax_search 2p
 # The nominal start settles from the start pattern with about 0.5 ns (the buffers' bias): 3.5 ns.
 # A seed's own tail is the buffers' bias moving to the new trip points through Rb and Cc (0.50 ns
@@ -307,7 +312,7 @@ foreach ft $targets {
         set t [expr {$t + $tseg}]
     }
     set L [list "* quadrature: $ft GHz, band $band, vctrl $vc V, vreg [format %.4f $vreg] V" {*}[models lpf] ".include $cells0"]
-    lappend L ".options method=trap reltol=1e-4" {*}[circuit $names0 $band $vc $vreg] [start_ic $band $vc $vreg $mean]
+    lappend L ".options method=trap reltol=$reltol_chain" {*}[circuit $names0 $band $vc $vreg] [start_ic $band $vc $vreg $mean]
     lappend L ".tran 0.5p $t 0 $tmax_chain uic"
     lappend L ".control" "save v(ck0) v(ck90) v(ck180) v(ck270) v(p0) v(n0) vvreg#branch"
     foreach {s t0 t1} [lrange $segs 0 end-3] { lappend L "stop when time = $t1" }

@@ -133,6 +133,8 @@ puts $f "{[join [lmap {k v} $cr {format {"%s": %.6e} $k $v}] {, }]}"
 close $f
 
 # ---- Kvco: the ring and bank at vctrl -+25 mV (3 ns after en) --------------------------------
+# Largest step 4 ps, about 57 steps a cycle at 4.4 GHz: the gain is a difference of two rings'
+# frequencies, and at 5 ps it read within 0.26 % of the 3 ps run at every point (tt).
 set d "* spur bench: ring gain\n[models $dir]\n[cell_text ring]\n[cell_text bandbank]\n"
 append d "Vreg vreg 0 $vreg\nVen en 0 pwl(0 0 50p 0 70p {vdd})\n[band_bits]"
 set saves {}
@@ -145,7 +147,7 @@ foreach vc $points {
         lappend saves "v(p0_$k)"
     }
 }
-append d ".options method=trap reltol=1e-3\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1.5p 3n 0 3p uic\n"
+append d ".options method=trap reltol=1e-3\n.control\nset wr_singlescale\nset wr_vecnames\ntran 1.5p 3n 0 4p uic\n"
 append d "wrdata [file join $dir kvco.txt] [join $saves { }]\n.endc\n.end\n"
 run $dir kvco $d
 
@@ -262,8 +264,10 @@ puts $out
 # Each copy has its own ref, fb and supply branch, so that the copies load no common net
 # like the nominal's; the supply ramps in 0.2 ns (a step from 0 V stalls the first time step).
 # Short cycles: at these offsets the charge against seed 0 settles within 0.2 ns of the edge.
+# The first ref edge comes 0.2 ns after the supply's ramp: with 0.4 ns the seeds at 0.25 V (tt)
+# read within 0.002 ps of the same run with 0.6 ns (doc/failures/spur-cost.md).
 set tseed 0.8e-9
-set t0seed 0.6e-9
+set t0seed 0.4e-9
 
 # a seed deck at `vc`: fb at `lo` for the settling and the first cycle, `hi` for the second
 proc seed_deck {dir name vc lo hi text} {

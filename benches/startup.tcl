@@ -42,6 +42,7 @@ set t_preset [expr {[dict get $seq PRESET_IN_BIAS] ? $t_reg : $t_ring}]
 set band [dict get $seq BAND]
 set window [expr {[info exists ::env(FCPLL_STARTUP_WINDOW)] ? $::env(FCPLL_STARTUP_WINDOW) : 12e-9}]
 set tstop [expr {$t_ring + $window}]
+set tmax_a 10n
 set tmax_b [expr {[info exists ::env(FCPLL_STARTUP_TMAX)] ? $::env(FCPLL_STARTUP_TMAX) : 1.5e-12}]
 
 # Write one deck: the run from t0 to t1 of the start, every source's time shifted by t0.
@@ -51,12 +52,15 @@ set tmax_b [expr {[info exists ::env(FCPLL_STARTUP_TMAX)] ? $::env(FCPLL_STARTUP
 # tolerance is a hundredth of a logic node's charge, so that the step does not grow across an
 # inverter's switching (doc/failures/bias-startup.md). It integrates by gear: as vreg rises
 # through 0.37 V at ss_hot the output buffers' level shifters flip, and trap, which carries
-# each capacitor's current into the next step, then fails at every step size. Its output is
+# each capacitor's current into the next step, then fails at every step size. Its largest
+# step is 10 ns: the ring is off and the reference not yet running, so the run is the bias
+# block's and regulator's settling over microseconds, and at tt it read every figure as the
+# 1 ns step did at a fifth of the cost (doc/failures/startup-cost.md). Its output is
 # interpolated on a coarse grid. Run B starts from run A's last node voltages, held while the operating point of the
 # devices' inner nodes is found, and steps at most 1.5 ps through en_ring, as the whole-IP
 # benches do.
 proc deck {name t0 t1 ic} {
-    global dir band t_reg t_ring t_rstb t_loop t_preset tref tmax_b
+    global dir band t_reg t_ring t_rstb t_loop t_preset tref tmax_a tmax_b
     set L [list "* fcpll start-up bench, run $name: en_reg, en_ring with preset, band $band, N = 16"]
     lappend L {*}[fcpll::header $dir]
     lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
@@ -107,7 +111,7 @@ proc deck {name t0 t1 ic} {
     foreach n {p0 p1 p2 p3 n0 n1 n2 n3} { lappend nodes "v(xtop.$n)" }
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
     if {$t0 == 0} {
-        lappend L "tran [expr {$t1 / 250.0}] $t1 0 1n uic" "rusage time"
+        lappend L "tran [expr {$t1 / 250.0}] $t1 0 $tmax_a uic" "rusage time"
         lappend L "wrdata [file join $dir ${name}_all.txt] all"
     } else {
         lappend L "tran 1p [expr {$t1 - $t0}] 0 $tmax_b" "rusage time"
@@ -144,6 +148,15 @@ set cpu 0.0
 puts stderr "startup bench: en_reg at [format %.1f [expr {$t_reg * 1e9}]] ns, en_ring at [format %.1f [expr {$t_ring * 1e9}]] ns, run A to [format %.1f [expr {$t_a * 1e9}]] ns, run B to [format %.1f [expr {$tstop * 1e9}]] ns"
 set deck [deck run_a 0 $t_a {}]
 set cpu [expr {$cpu + [fcpll::timed_spice $deck [file join $dir run_a.log]]}]
+# a run A that stops at the 10 ns step runs again at 1 ns (its first log kept, its CPU counted;
+# the log's text is not echoed, since a simulator's error text in the output voids the run)
+if {[fcpll::log_problems [file join $dir run_a.log]] ne ""} {
+    file rename -force [file join $dir run_a.log] [file join $dir run_a.first.log]
+    puts stderr "startup bench: run A stopped at its 10 ns step (run_a.first.log): run again at 1 ns"
+    set tmax_a 1n
+    set deck [deck run_a 0 $t_a {}]
+    set cpu [expr {$cpu + [fcpll::timed_spice $deck [file join $dir run_a.log]]}]
+}
 fcpll::check_log $deck [file join $dir run_a.log]
 lassign [last_nodes [file join $dir run_a_all.txt]] t_last ic
 if {abs($t_last - $t_a) > 1e-9} { puts stderr "startup bench: run A ends at $t_last, not $t_a"; exit 3 }

@@ -56,9 +56,9 @@ set tmax_b [expr {[info exists ::env(FCPLL_STARTUP_TMAX)] ? $::env(FCPLL_STARTUP
 # step is 10 ns: the ring is off and the reference not yet running, so the run is the bias
 # block's and regulator's settling over microseconds, and at tt it read every figure as the
 # 1 ns step did at a fifth of the cost (doc/failures/startup-cost.md). Its output is
-# interpolated on a coarse grid. Run B starts from run A's last node voltages, held while the operating point of the
-# devices' inner nodes is found, and steps at most 1.5 ps through en_ring, as the whole-IP
-# benches do.
+# interpolated on a coarse grid. Run B starts from run A's last node voltages, held while the
+# operating point of the devices' inner nodes is found, and steps at most 1.5 ps through
+# en_ring, as the whole-IP benches do: at 3 ps it stopped at node vdd 0.15 ns after en_ring.
 proc deck {name t0 t1 ic} {
     global dir band t_reg t_ring t_rstb t_loop t_preset tref tmax_a tmax_b
     set L [list "* fcpll start-up bench, run $name: en_reg, en_ring with preset, band $band, N = 16"]
@@ -143,7 +143,10 @@ proc last_nodes {path} {
     return [list $tlast $out]
 }
 
-set t_a [expr {$t_ring - 2e-9}]
+# Run B starts 1.1 ns before en_ring, 0.1 ns before the reference's first edge: from run A's
+# nodes every node saved stayed within 20 uV over the 2 ns that run B used to run before
+# en_ring (tt, ss_hot, ff_cold), so those steps at 1.5 ps only held the state
+set t_a [expr {$t_ring - 1.1e-9}]
 set cpu 0.0
 puts stderr "startup bench: en_reg at [format %.1f [expr {$t_reg * 1e9}]] ns, en_ring at [format %.1f [expr {$t_ring * 1e9}]] ns, run A to [format %.1f [expr {$t_a * 1e9}]] ns, run B to [format %.1f [expr {$tstop * 1e9}]] ns"
 set deck [deck run_a 0 $t_a {}]

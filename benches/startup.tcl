@@ -42,7 +42,6 @@ set t_preset [expr {[dict get $seq PRESET_IN_BIAS] ? $t_reg : $t_ring}]
 set band [dict get $seq BAND]
 set window [expr {[info exists ::env(FCPLL_STARTUP_WINDOW)] ? $::env(FCPLL_STARTUP_WINDOW) : 12e-9}]
 set tstop [expr {$t_ring + $window}]
-set tmax_a 10n
 set tmax_b [expr {[info exists ::env(FCPLL_STARTUP_TMAX)] ? $::env(FCPLL_STARTUP_TMAX) : 1.5e-12}]
 
 # Write one deck: the run from t0 to t1 of the start, every source's time shifted by t0.
@@ -53,9 +52,10 @@ set tmax_b [expr {[info exists ::env(FCPLL_STARTUP_TMAX)] ? $::env(FCPLL_STARTUP
 # inverter's switching (doc/failures/bias-startup.md). It integrates by gear: as vreg rises
 # through 0.37 V at ss_hot the output buffers' level shifters flip, and trap, which carries
 # each capacitor's current into the next step, then fails at every step size. Its largest
-# step is 10 ns: the ring is off and the reference not yet running, so the run is the bias
-# block's and regulator's settling over microseconds, and at tt it read every figure as the
-# 1 ns step did at a fifth of the cost (doc/failures/startup-cost.md). Its output is
+# step is 10 ns, or 2 ns where that stops (below): the ring is off and the reference not yet
+# running, so the run is the bias block's and regulator's settling over microseconds, and at
+# tt (10 ns) and ss_hot (2 ns) it read every figure as the 1 ns step did
+# (doc/failures/startup-cost.md). Its output is
 # interpolated on a coarse grid. Run B starts from run A's last node voltages, held while the
 # operating point of the devices' inner nodes is found, and steps at most 1.5 ps through
 # en_ring, as the whole-IP benches do: at 3 ps it stopped at node vdd 0.15 ns after en_ring.
@@ -149,16 +149,16 @@ proc last_nodes {path} {
 set t_a [expr {$t_ring - 1.1e-9}]
 set cpu 0.0
 puts stderr "startup bench: en_reg at [format %.1f [expr {$t_reg * 1e9}]] ns, en_ring at [format %.1f [expr {$t_ring * 1e9}]] ns, run A to [format %.1f [expr {$t_a * 1e9}]] ns, run B to [format %.1f [expr {$tstop * 1e9}]] ns"
-set deck [deck run_a 0 $t_a {}]
-set cpu [expr {$cpu + [fcpll::timed_spice $deck [file join $dir run_a.log]]}]
-# a run A that stops at the 10 ns step runs again at 1 ns (its first log kept, its CPU counted;
-# the log's text is not echoed, since a simulator's error text in the output voids the run)
-if {[fcpll::log_problems [file join $dir run_a.log]] ne ""} {
-    file rename -force [file join $dir run_a.log] [file join $dir run_a.first.log]
-    puts stderr "startup bench: run A stopped at its 10 ns step (run_a.first.log): run again at 1 ns"
-    set tmax_a 1n
+# Run A at the first of its largest steps that runs through: at ss_hot 10 ns stops at node vdd
+# when the output buffers' level shifters flip (1.98 us after the start), and 2 ns runs. A run
+# that stops keeps its log as run_a.<step>.log and its CPU is counted; the log's text is not
+# echoed, since a simulator's error text in the output voids the run.
+foreach tmax_a {10n 2n 1n} {
     set deck [deck run_a 0 $t_a {}]
     set cpu [expr {$cpu + [fcpll::timed_spice $deck [file join $dir run_a.log]]}]
+    if {[fcpll::log_problems [file join $dir run_a.log]] eq "" || $tmax_a eq "1n"} { break }
+    file rename -force [file join $dir run_a.log] [file join $dir run_a.$tmax_a.log]
+    puts stderr "startup bench: run A stopped at its $tmax_a step (run_a.$tmax_a.log): run again at a smaller one"
 }
 fcpll::check_log $deck [file join $dir run_a.log]
 lassign [last_nodes [file join $dir run_a_all.txt]] t_last ic
@@ -173,5 +173,6 @@ set rc [catch {exec env PYTHONPATH=$fcpll::root python3 $py [file join $dir run_
 puts $out
 puts "bias_cycles = [dict get $seq BIAS_CYCLES]"
 puts "en_loop_after_run_ns = [format %.1f [expr {($t_loop - $tstop) * 1e9}]]"
+puts "run_a_largest_step = $tmax_a"
 puts "cpu_s = [format %.1f $cpu]"
 if {$rc} { exit 4 }

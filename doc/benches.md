@@ -144,7 +144,9 @@ found between two cycles at -3 and +3 ps. The spur is one sideband of narrow-ban
 on the filter and the ring. Four lone pulses (+-20 and +-100 ps) give the charge per error, the
 charge per net pulse width and how far dump strays from vctrl. For mismatch, 30 named seeds of
 delvtrand on every detector and pump device run at each point, each as a copy in one held run
-of three short cycles, and each seed's balance is taken against seed 0 of the same run.
+of three short cycles, and each seed's balance is taken against seed 0 of the same run. The
+seed runs and loaded decks step at most 3 ps (4 ps stops at the first reference edge), the
+ring-gain run 4 ps (doc/failures/spur-cost.md).
 
 ## Supply (benches/supply.tcl)
 
@@ -168,8 +170,10 @@ regulator, and the measuring run checks it within 2 mV. Band and vctrl are found
 stop `alter` gives every device of the ring, bank, buffers and tap its delvtrand for the next
 named seed. The run goes on through the seed's own settling, set by the buffers' Rb Cc, and the
 last three whole cycles of each segment are measured after a drift check. After the last seed
-the nominal segment runs once more and must read the first one again. FCPLL_QUAD_SEEDS=n runs
-the first n seeds (development only).
+the nominal segment runs once more and must read the first one again. The chain steps at most
+1.25 ps with reltol 1e-3, which reads the seeds as close to a 0.5 ps run as 1 ps with reltol
+1e-4 did; the search runs take 2 ps, and 1 ps where 2 ps stalls (doc/failures/quadrature-cost.md).
+FCPLL_QUAD_SEEDS=n runs the first n seeds (development only).
 
 ## Model (benches/model.tcl)
 
@@ -184,6 +188,7 @@ model_cpu_min is ngspice's CPU time summed over every run.
 The whole transistor IP starts from its disabled operating point through the controller's
 sequence: en_reg, then en_ring with vctrl preset after BIAS_CYCLES reference cycles, the
 dividers held for their reset cycles, and en_loop after RING_CYCLES (the waits are read from
-rtl/seq.sv). Run A covers the regulator's microseconds with the ring disabled at a large step.
-Run B starts 2 ns before en_ring and covers the ring's first nanoseconds at the whole-IP
-benches' fine step. Run B stops a short window after en_ring, so en_loop lies beyond it.
+rtl/seq.sv). Run A covers the regulator's microseconds with the ring disabled, by gear at a
+largest step of 10 ns (1 ns if that stops). Run B starts 1.1 ns before en_ring and covers the
+ring's first 12 ns at the whole-IP benches' 1.5 ps step. Run B stops a short window after
+en_ring, so en_loop lies beyond it (doc/failures/startup-cost.md).

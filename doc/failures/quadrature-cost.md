@@ -210,3 +210,63 @@ On the final tree the bench costs 9.2 / 8.5 / 8.5 core-minutes (tt / ss_hot / ff
 decks); the aim of 5-6 core-minutes is not met. What is left is the 1 ps chain itself: a seed's segment is at least four cycles and half Rb Cc at about 6 ms a time
 point (7 at ss_hot), so below this only fewer time points a cycle at the same accuracy or a
 shorter bias time constant in the buffers' first stage (a design change) would cut it.
+
+## The chain at 1.25 ps with reltol 1e-3 (the bench as it stands)
+
+**Aim.** At most 6 core-minutes a corner, every figure the bench prints measured by its own
+runs and judged as before. The last clean-clone CI (of 831ee9b, whose benches and blocks differ
+from this branch's base only in comments) counted 8.76 / 9.14 / 9.78 core-minutes (tt / ss_hot
+/ ff_cold, cpu_core_min): the two chains 230-250 s each, the search runs 56 / 56 / 100 s (at
+ff_cold every search run stopped at 2 ps on node vdd within 0.4 ns and ran again at 1 ps). The
+chains sit at their 1 ps cap: 42447 and 39003 time points at tt.
+
+**Levers, each on the first six seeds of that CI's 4.5 GHz chain at tt** (its nominal segment
+and seeds 11-67, 10.35 ns, cut from the bench's own deck; the cut at 1 ps reproduced the CI's
+spacings exactly). The reference is the same deck at 0.5 ps. Figures: each seed's four
+spacings against the 0.5 ps run, the largest drift the measurement's check sees, and CPU
+seconds (one run each on a machine shared by 8-11 ngspice processes, so CPU is a guide only;
+the time points are exact):
+
+| run | time points | CPU s | seeds: largest / rms change | largest drift | kept |
+|---|---|---|---|---|---|
+| 0.5 ps, reltol 1e-4 (reference) | 20737 | 134.0 | - | 0.092 deg | - |
+| 1 ps, reltol 1e-4 (the bench before) | 10393 | 80.4 | 0.059 / 0.022 deg | 0.086 deg | - |
+| 1.25 ps, reltol 1e-4 | 8326 | 65.5 | 0.078 / 0.031 deg | 0.076 deg | no |
+| 1.25 ps, reltol 1e-3 | 8316 | 53.5 | 0.065 / 0.031 deg | 0.096 deg | yes |
+| 1.5 ps, reltol 1e-4 | 6947 | 58.3 | 0.080 / 0.033 deg | 0.120 deg | no: drift near the check's 0.15 |
+| 2 ps, reltol 1e-4 | 5226 | 39.1 | 0.165 / 0.069 deg | 0.248 deg | no: fails the drift check |
+| 2 ps without the 10 pF on vdd | 5226 | 48.9 | 0.166 / 0.069 deg | 0.249 deg | no: the capacitor is not the cause |
+| gear, 1.5 ps | 6958 | 66.1 | 0.090 / 0.039 deg | 0.122 deg | no |
+| gear, 2 ps | 5236 | 45.2 | 0.085 / 0.041 deg | 0.190 deg | no: fails the drift check |
+
+At 1.25 ps with reltol 1e-3 the chain reads the seeds as far from the 0.5 ps run as the 1 ps
+chain does (0.065 against 0.059 deg at most), so the chain takes it: a fifth fewer time points
+and fewer Newton iterations a point. Removing the vdd capacitor (10 pF behind 0.1 ohm, a 1 ps
+pole) moved no spacing by more than 0.015 deg at 2 ps, and did not cure the search's stalls at
+ff_cold either: one of them (band 3, 0.3566 V) at 2 ps without it stopped at node vdd at
+0.42 ns, and with vdd an ideal source at node vreg at 0.08 ns; the same run at 1.25 ps ran
+through. The search therefore keeps 2 ps and its retry at 1 ps.
+
+**Levers weighed and not taken.**
+
+- Seeds sharing a run as copies: a chain's cost is its devices times its time points (92 % of
+  the analysis is device evaluation, all points at the cap), so k copies of the ring's side, each
+  chained through 30/k seeds, cost the same seed time and k nominal starts of 3.5 ns instead of
+  one. Not run.
+- A shorter nominal start: the CI's chains read the nominal spacings 0.035-0.13 deg away from
+  their 3.5 ns values when cut at 2.5 ns (0.21-0.30 deg at 2.0 ns), and ck0's frequency still
+  fell by up to 0.2 % from 2 to 3.5 ns at ff_cold. Kept at 3.5 ns.
+- A shorter segment: it is half Rb Cc and four cycles, of which the last three whole ones are
+  measured (two, and one before them for the drift check), so only the half cycle of alignment
+  on average could go, with stops placed on ck0's edges. Not done.
+
+**The row's own noise.** In the CI's runs the same seeds read one cycle earlier (the drift
+check's window) give the row 0.026 / 0.030 / 0.024 deg higher (tt / ss_hot / ff_cold); over 30
+seeds a 3 sigma point also spreads by about 0.2 deg between seed sets. A move below about
+0.03 deg is inside the first.
+
+**Runs** (`signoff sim signoff/fcpll.toml quadrature --corner C`, schematic, 30 seeds; before:
+the CI's runs above; core-minutes are the bench's count, then /usr/bin/time around the whole
+run; the machine was shared by 8-11 ngspice processes throughout):
+
+RESULTS_QUADRATURE

@@ -92,3 +92,33 @@ the seed runs' copies (a copy's cost is its 190 devices a time point; the detect
 flip-flop and window delay are about a third of them and load the nodes that set up and dn, so
 they stay), a seed cycle run at 2 ps to settle the numerical spread, and the loaded decks'
 pulse cycles (their figures are not rows, but the pump's tracking is read from them).
+
+## This round: the ring gain at 4 ps and the seeds' first edge at 0.4 ns
+
+**Aim.** At most 5 core-minutes a corner, with the bench still finding its own band and vreg
+and judging 30 seeds of the static phase error as before. The last clean-clone CI (of 831ee9b,
+whose benches and blocks differ from this branch's base only in comments) counted 10.34 / 8.96
+/ 8.77 core-minutes (tt / ss_hot / ff_cold, spur_cpu_min). At tt: the three seed runs 87-109 s
+each (296), the three loaded decks 66-75 s each (212), the band scan 73 s (of which 40 s is a
+failed first try of band 2's operating point without gmin stepping, in the shared scan of
+benches/lib/isf.tcl), the ring gain 33 s, C(vctrl) and the pumps' operating points 6 s.
+
+**Attempts** (each on that CI's own decks at tt, run again with one change; CPU from one run
+each on a machine shared by 8-11 ngspice processes, a guide only):
+
+| lever | effect | figures | kept |
+|---|---|---|---|
+| ring gain at a 5 ps largest step (3 ps before) | 21.0 s against 32.6 s | Kvco -0.24 / -0.01 / -0.26 % at 0.25 / 0.35 / 0.45 V, so ref_spur_dbc moves by at most 0.02 dB | yes, at 4 ps (about 57 steps a cycle, above the 50 a frequency needs) |
+| seeds' first ref edge at 0.4 ns instead of 0.6 ns (0.2 ns after the supply's ramp) | 835 time points against 901 | at 0.25 V every seed's offset within 0.002 ps; 3 sigma 2.212 against 2.210 ps | yes |
+| loaded decks at a 4 ps largest step | stopped at node vdd at 1.02 ns, the first ref edge | none | no |
+| seeds split into smaller runs (seed 0 and 7 seeds against all 31) | 32.9 s against 115.4 s: 4.1 against 3.7 s a copy, 2.75 against 2.82 Newton iterations a point | - | no: the shared run is the cheaper |
+| each seed's balance from one cycle at lo and seed 0's slope, so that each run needs two cycles instead of three (evaluated on the CI's seed runs, no run) | would save a third of the seed runs | the largest seed's offset moved by 0.21-1.27 ps at a point and the 3 sigma point by up to 0.65 ps (ff_cold, 0.25 V: 4.41 against 5.06 ps): the seeds' own slopes spread 3-18 % about seed 0's | no |
+
+The seed runs and the loaded decks stay at their 3 ps step; a copy's cost is its 190 devices a
+time point, and the shared run already holds all 31. The band scan's failed first try is in a
+library the model and supply benches share, so it is not changed here.
+
+**Runs** (`signoff sim signoff/fcpll.toml spur --corner C`, schematic; before: the CI's runs;
+core-minutes are spur_cpu_min, then /usr/bin/time around the whole run):
+
+RESULTS_SPUR

@@ -173,6 +173,6 @@ set rc [catch {exec env PYTHONPATH=$fcpll::root python3 $py [file join $dir run_
 puts $out
 puts "bias_cycles = [dict get $seq BIAS_CYCLES]"
 puts "en_loop_after_run_ns = [format %.1f [expr {($t_loop - $tstop) * 1e9}]]"
-puts "run_a_largest_step = $tmax_a"
+puts "run_a_largest_step_ns = [string trimright $tmax_a n]"
 puts "cpu_s = [format %.1f $cpu]"
 if {$rc} { exit 4 }

@@ -189,6 +189,6 @@ The whole transistor IP starts from its disabled operating point through the con
 sequence: en_reg, then en_ring with vctrl preset after BIAS_CYCLES reference cycles, the
 dividers held for their reset cycles, and en_loop after RING_CYCLES (the waits are read from
 rtl/seq.sv). Run A covers the regulator's microseconds with the ring disabled, by gear at a
-largest step of 10 ns (1 ns if that stops). Run B starts 1.1 ns before en_ring and covers the
+largest step of 10 ns, or 2 ns and then 1 ns where that stops (at ss_hot it takes 2 ns). Run B starts 1.1 ns before en_ring and covers the
 ring's first 12 ns at the whole-IP benches' 1.5 ps step. Run B stops a short window after
 en_ring, so en_loop lies beyond it (doc/failures/startup-cost.md).

@@ -269,4 +269,30 @@ seeds a 3 sigma point also spreads by about 0.2 deg between seed sets. A move be
 the CI's runs above; core-minutes are the bench's count, then /usr/bin/time around the whole
 run; the machine was shared by 8-11 ngspice processes throughout):
 
-RESULTS_QUADRATURE
+| corner | run | error_3sigma_deg (worst: ck0->ck90, 4.5 GHz) | 4.0 / 4.5 GHz | mean / std | drift max | return gap 4.0 / 4.5 | nominal error | duty min-max | f_nominal 4.0 / 4.5 GHz | chains' time points | core-minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before (CI, 1 ps) | 1.773 | 1.647 / 1.773 | -0.006 / 0.589 | 0.099 | 0.023 / 0.036 | 0.044 | 49.74-50.51 % | 3.99739 / 4.49923 | 42447 + 39003 | 8.76 |
+| tt | after (db84bae) | 1.767 | 1.637 / 1.767 | -0.006 / 0.587 | 0.117 | 0.028 / 0.052 | 0.052 | 49.73-50.52 % | 3.99746 / 4.49854 | 33975 + 31216 | 8.71; 8.8 |
+| ss_hot | before (CI, 1 ps) | 1.777 | 1.676 / 1.777 | -0.006 / 0.591 | 0.098 | 0.050 / 0.075 | 0.036 | 50.85-51.61 % | 4.00293 / 4.50352 | 45876 + 42433 | 9.14 |
+| ss_hot | after (597e3ea) | 1.808 | 1.657 / 1.808 | -0.016 / 0.597 | 0.118 | 0.045 / 0.052 | 0.046 | 50.84-51.61 % | 4.00286 / 4.50317 | 36703 + 33944 | 8.48; 9.1 |
+| ff_cold | before (CI, 1 ps) | 1.759 | 1.666 / 1.759 | -0.006 / 0.584 | 0.118 | 0.051 / 0.026 | 0.028 | 49.39-50.22 % | 3.99089 / 4.49390 | 39655 + 36206 | 9.78 |
+| ff_cold | after (597e3ea) | 1.759 | 1.669 / 1.759 | -0.005 / 0.585 | 0.126 | 0.011 / 0.062 | 0.015 | 49.38-50.22 % | 3.99067 / 4.49361 | 31712 + 28953 | 9.18; 9.3 |
+
+Band and vctrl found are the same at every corner (tt bands 3 / 1 at 0.3874 / 0.3807 V; ss_hot
+1 / 0 at 0.3122 / 0.4234 V; ff_cold 6 / 3 at 0.3861 / 0.3547 V), and vreg_check_mv is within
+0.001 mV of the CI's. Seed by seed the spacings moved by 0.025-0.049 deg rms and 0.073-0.130 deg
+at most (the 1 ps chain itself is 0.022 deg rms and 0.059 deg at most from a 0.5 ps run), and
+the row by -0.006 / +0.030 / +0.000 deg (tt / ss_hot / ff_cold), of both signs and within about
+0.03 deg, the row's own numerical noise above. The largest drift rose from 0.098-0.118 to
+0.117-0.126 deg, under the check's 0.15.
+
+**Cost.** The chains take a fifth fewer time points and fewer Newton iterations a point; on the
+cut decks above, run back to back, the chain cost two thirds of the 1 ps run. The bench's
+counts here (8.71 / 8.48 / 9.18 core-minutes) are barely below the CI's (8.76 / 9.14 / 9.78)
+because this machine ran 8-11 ngspice processes on its 8 cores during these runs, against the
+CI's own load, and a time point cost about a fifth more CPU (chain_4.0 at tt: 6.6 ms a point
+against 5.5 in the CI). The aim of 6 core-minutes is not met: the best figure is 8.48
+(ss_hot) on this loaded machine; scaled by the cut decks' two thirds, the CI's load would give
+about 6.2-6.6. What is left is what the notes above name: a shorter bias time constant in the
+buffers' first stage (a design change) or stops placed on ck0's edges to save half a cycle a
+segment.

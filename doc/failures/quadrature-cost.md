@@ -292,7 +292,8 @@ counts here (8.71 / 8.48 / 9.18 core-minutes) are barely below the CI's (8.76 / 
 because this machine ran 8-11 ngspice processes on its 8 cores during these runs, against the
 CI's own load, and a time point cost about a fifth more CPU (chain_4.0 at tt: 6.6 ms a point
 against 5.5 in the CI). The aim of 6 core-minutes is not met: the best figure is 8.48
-(ss_hot) on this loaded machine; scaled by the cut decks' two thirds, the CI's load would give
-about 6.2-6.6. What is left is what the notes above name: a shorter bias time constant in the
+(ss_hot) on this loaded machine; with the CI's chains scaled by the cut decks' two thirds and its
+search runs as they were, the CI's load would give about 6.1 / 6.4 / 7.2 (ff_cold keeps its
+117 s of search runs, each stopped at 2 ps and run again at 1 ps). What is left is what the notes above name: a shorter bias time constant in the
 buffers' first stage (a design change) or stops placed on ck0's edges to save half a cycle a
 segment.

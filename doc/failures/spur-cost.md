@@ -121,4 +121,28 @@ library the model and supply benches share, so it is not changed here.
 **Runs** (`signoff sim signoff/fcpll.toml spur --corner C`, schematic; before: the CI's runs;
 core-minutes are spur_cpu_min, then /usr/bin/time around the whole run):
 
-RESULTS_SPUR
+| corner | run | ref_spur_dbc (worst point) | static_phase_error_3sigma_ps (worst point) | 3 sigma at 0.25 / 0.35 / 0.45 V | Kvco at 0.25 / 0.35 / 0.45 V, GHz/V | seed runs, loaded decks, ring gain (CPU s) | core-minutes |
+|---|---|---|---|---|---|---|---|
+| tt | before (CI) | -87.27 (0.25 V) | 2.210 (0.25 V) | 2.210 / 1.720 / 2.078 | 1.689 / 1.686 / 1.456 | 296, 212, 33 | 10.34 |
+| tt | after (db84bae) | -87.25 (0.25 V) | 2.212 (0.25 V) | 2.212 / 1.726 / 2.085 | 1.694 / 1.680 / 1.455 | 404, 256, 27 | 13.20; 13.7 |
+| ss_hot | before (CI) | -92.15 (0.45 V) | 4.426 (0.45 V) | 2.641 / 3.131 / 4.426 | 1.728 / 1.493 / 1.394 | 276, 195, 27 | 8.96 |
+| ss_hot | after (cfd3191) | -92.16 (0.45 V) | 4.431 (0.45 V) | 2.643 / 3.137 / 4.431 | 1.725 / 1.492 / 1.392 | 295, 210, 27 | 9.68; 10.0 |
+| ff_cold | before (CI) | -81.17 (0.25 V) | 5.063 (0.25 V) | 5.063 / 2.565 / 1.818 | 1.864 / 1.850 / 1.563 | 276, 188, 25 | 8.77 |
+| ff_cold | after (cfd3191) | -81.19 (0.25 V) | 5.073 (0.25 V) | 5.073 / 2.571 / 1.831 | 1.858 / 1.840 / 1.565 | 325, 230, 22 | 10.25; 10.3 |
+
+Band, vreg, the balance offsets and slopes, the ripple and every figure of the pulse cycles
+(charges, gains, detector widths, dump tracking and swings) repeated the CI's to the digits
+printed, since the loaded decks did not change. The ring gain moved by -0.6 to +0.3 %, so the
+spur by at most 0.05 dB; each point's 3 sigma moved by +0.002 to +0.013 ps and its sigma by at
+most 0.004 ps, against a numerical spread of about 0.17 ps rms a seed between two step controls
+and a sampling spread of about 0.3-0.6 ps (a 3 sigma point over 30 seeds).
+
+**Cost.** The loaded decks are the same decks as in the CI, and here they took 1.21 / 1.08 /
+1.22 times the CI's CPU (tt / ss_hot / ff_cold): the machine ran under a load of 10-18 on its 8
+cores. The seed runs' 7 % fewer time points and the ring gain's quarter did not show through
+that (the seed runs took 1.07-1.36 times the CI's). The aim of 5 core-minutes is not met: the
+best figure is 9.68 (ss_hot), and with the CI's load the bench would stay near its 8.8-10.3.
+What is left: nothing in this bench's decks cuts more than a few per cent at the same figures;
+the seed runs (about half the cost) need fewer devices a copy or fewer time points a cycle at
+the same charge accuracy, and the loaded decks (a third) keep their seven 4 ns cycles and
+their 3 ps step.

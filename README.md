@@ -159,7 +159,7 @@ CPU figures on that machine vary by up to 20 % between runs of the same decks:
 | quadrature | 8.71 (tt, db84bae), 8.48 (ss_hot), 9.18 (ff_cold, both on 597e3ea), cpu_core_min (signoff sim at a load of 8-11 on the 8 cores; 8.76 / 9.14 / 9.78 in the clean-clone CI of 831ee9b before the change) | the two chains of 30 seeds set by `alter`, now at 1.25 ps and reltol 1e-3 with a fifth fewer time points than at 1 ps, 208-228 s each; eight search runs of 2 ns, 61-105 s (at ff_cold every one stops at 2 ps and runs again at 1 ps); aim of 6 not met (doc/failures/quadrature-cost.md) |
 | supply | 23.1 (tt, 1f8cd79), 23.1 (ss_hot), about 25 (ff_cold, both on dd73140) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies and the pump run (about 160 s), then two 64 ns runs of the whole IP, with and without the ripple (4 ns of settling and three 50 MHz cycles), 590-740 s each (doc/failures/supply-cost.md) |
 | regulator | 4.8 (tt, on 6ede758) | eleven ripple runs and a line run at a 7.5 ps largest step |
-| spur | 8.2 (tt), 8.2 (ss_hot), 8.7 (ff_cold), user + sys (signoff sim on 957c8c0 and 83e4b25) | the regulator's operating point, a band scan, charge balance, spur and the 30-seed loop at three vctrl points (seed runs 288 s, loaded decks 184 s at tt; doc/failures/spur-cost.md) |
+| spur | 13.20 (tt, db84bae), 9.68 (ss_hot), 10.25 (ff_cold, both on cfd3191), spur_cpu_min (signoff sim at a load of 10-18 on the 8 cores, where the unchanged loaded decks took 1.08-1.22 times the CI's CPU; 10.34 / 8.96 / 8.77 in the clean-clone CI of 831ee9b before the change) | the regulator's operating point and the band scan (at tt 52 s of it a failed first try of band 2's operating point), the ring gain now at 4 ps 22-27 s, three loaded decks at 3 ps 210-256 s, three 31-copy seed runs 295-404 s; aim of 5 not met (doc/failures/spur-cost.md) |
 | startup | 4.4-5.2 | run A (the regulator's start with the ring off) and run B (en_ring at the 1.5 ps step), 262-312 s of CPU the two (signoff sim on ba5c441, loaded machine) |
 | pump | about 1.1 | three pumps on their own bias blocks at 0.25, 0.35 and 0.45 V |
 | bank | 0.17-0.29 | the chain's operating point and 32 AC runs of the bank |

@@ -52,13 +52,14 @@ set tmax_b [expr {[info exists ::env(FCPLL_STARTUP_TMAX)] ? $::env(FCPLL_STARTUP
 # inverter's switching (doc/failures/bias-startup.md). It integrates by gear: as vreg rises
 # through 0.37 V at ss_hot the output buffers' level shifters flip, and trap, which carries
 # each capacitor's current into the next step, then fails at every step size. Its largest
-# step is 10 ns (split where that stops, below): the ring is off and the reference not yet
+# step is 10 ns, or 2 ns where that stops (below): the ring is off and the reference not yet
 # running, so the run is the bias block's and regulator's settling over microseconds, and at
-# tt it read every figure as the 1 ns step did (doc/failures/startup-cost.md). Its output is
+# tt (10 ns) and ss_hot (2 ns) it read every figure as the 1 ns step did
+# (doc/failures/startup-cost.md). Its output is
 # interpolated on a coarse grid. Run B starts from run A's last node voltages, held while the
 # operating point of the devices' inner nodes is found, and steps at most 1.5 ps through
 # en_ring, as the whole-IP benches do: at 3 ps it stopped at node vdd 0.15 ns after en_ring.
-proc deck {name t0 t1 ic {kind ""}} {
+proc deck {name t0 t1 ic} {
     global dir band t_reg t_ring t_rstb t_loop t_preset tref tmax_a tmax_b
     set L [list "* fcpll start-up bench, run $name: en_reg, en_ring with preset, band $band, N = 16"]
     lappend L {*}[fcpll::header $dir]
@@ -66,9 +67,6 @@ proc deck {name t0 t1 ic {kind ""}} {
     if {$t0 == 0} {
         lappend L ".options method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-17 interp"
         lappend L "Vdd vdds 0 PWL(0 0 1n {vdd})"
-    } elseif {$kind eq "a2"} {
-        lappend L ".options method=gear reltol=1e-4 rshunt=1e10 chgtol=1e-17 interp"
-        lappend L "Vdd vdds 0 {vdd}"
     } else {
         lappend L ".options method=trap reltol=1e-4 rshunt=1e10"
         lappend L "Vdd vdds 0 {vdd}"
@@ -115,9 +113,6 @@ proc deck {name t0 t1 ic {kind ""}} {
     if {$t0 == 0} {
         lappend L "tran [expr {$t1 / 250.0}] $t1 0 $tmax_a uic" "rusage time"
         lappend L "wrdata [file join $dir ${name}_all.txt] all"
-    } elseif {$kind eq "a2"} {
-        lappend L "tran [expr {($t1 - $t0) / 200.0}] [expr {$t1 - $t0}] 0 $tmax_a" "rusage time"
-        lappend L "wrdata [file join $dir ${name}_all.txt] all"
     } else {
         lappend L "tran 1p [expr {$t1 - $t0}] 0 $tmax_b" "rusage time"
     }
@@ -154,60 +149,19 @@ proc last_nodes {path} {
 set t_a [expr {$t_ring - 1.1e-9}]
 set cpu 0.0
 puts stderr "startup bench: en_reg at [format %.1f [expr {$t_reg * 1e9}]] ns, en_ring at [format %.1f [expr {$t_ring * 1e9}]] ns, run A to [format %.1f [expr {$t_a * 1e9}]] ns, run B to [format %.1f [expr {$tstop * 1e9}]] ns"
-# Run A at a largest step of 10 ns. At ss_hot that stops at node vdd when the output buffers'
-# level shifters flip (1.98 us after the start); there run A is two runs: A1 to t_split at
-# 2 ns through the flip, and A2 from A1's last node voltages (held while the devices' inner
-# nodes find their operating point, as run B starts) to the end at 10 ns (2 ns if that stops),
-# joined into run_a.txt. A run that stops keeps its log as <run>.<step>.log and its CPU is
-# counted; the log's text is not echoed, since a simulator's error text in the output voids
-# the run.
-proc run_a_try {name t0 t1 ic kind} {
-    global dir cpu
-    set deck [deck $name $t0 $t1 $ic $kind]
-    set cpu [expr {$cpu + [fcpll::timed_spice $deck [file join $dir $name.log]]}]
-    if {[fcpll::log_problems [file join $dir $name.log]] eq ""} { return 1 }
-    file rename -force [file join $dir $name.log] [file join $dir $name.$::tmax_a.log]
-    puts stderr "startup bench: $name stopped at its $::tmax_a step ($name.$::tmax_a.log)"
-    return 0
+# Run A at the first of its largest steps that runs through: at ss_hot 10 ns stops at node vdd
+# when the output buffers' level shifters flip (1.98 us after the start), and 2 ns runs. A run
+# that stops keeps its log as run_a.<step>.log and its CPU is counted; the log's text is not
+# echoed, since a simulator's error text in the output voids the run.
+foreach tmax_a {10n 2n 1n} {
+    set deck [deck run_a 0 $t_a {}]
+    set cpu [expr {$cpu + [fcpll::timed_spice $deck [file join $dir run_a.log]]}]
+    if {[fcpll::log_problems [file join $dir run_a.log]] eq "" || $tmax_a eq "1n"} { break }
+    file rename -force [file join $dir run_a.log] [file join $dir run_a.$tmax_a.log]
+    puts stderr "startup bench: run A stopped at its $tmax_a step (run_a.$tmax_a.log): run again at a smaller one"
 }
-set t_split 3e-6
-set tmax_a 10n
-set run_a_parts 1
-if {![run_a_try run_a 0 $t_a {} ""]} {
-    set tmax_a 2n
-    if {![run_a_try run_a1 0 $t_split {} ""]} {
-        set tmax_a 1n
-        run_a_try run_a1 0 $t_split {} ""
-        fcpll::check_log [file join $dir run_a1.sp] [file join $dir run_a1.log]
-    }
-    lassign [last_nodes [file join $dir run_a1_all.txt]] t1_last ic1
-    if {abs($t1_last - $t_split) > 1e-9} { puts stderr "startup bench: run A1 ends at $t1_last, not $t_split"; exit 3 }
-    set tmax_a 10n
-    if {![run_a_try run_a2 $t_split $t_a $ic1 a2]} {
-        set tmax_a 2n
-        run_a_try run_a2 $t_split $t_a $ic1 a2
-        fcpll::check_log [file join $dir run_a2.sp] [file join $dir run_a2.log]
-    }
-    # run A's record: A1's, then A2's with its time from t_split; A2's last nodes for run B
-    set fa [open [file join $dir run_a1.txt]]; set head [gets $fa]; set rows [read $fa]; close $fa
-    set fb [open [file join $dir run_a2.txt]]; set head2 [gets $fb]; set rows2 [read $fb]; close $fb
-    if {$head ne $head2} { puts stderr "startup bench: runs A1 and A2 saved different vectors"; exit 3 }
-    set out [open [file join $dir run_a.txt] w]
-    puts $out $head
-    puts -nonewline $out $rows
-    foreach line [split $rows2 \n] {
-        if {[string trim $line] eq ""} { continue }
-        set t [expr {[lindex $line 0] + $t_split}]
-        if {$t > $t_split} { puts $out " [format %.12e $t] [lrange $line 1 end]" }
-    }
-    close $out
-    file copy -force [file join $dir run_a2_all.txt] [file join $dir run_a_all.txt]
-    set run_a_parts 2
-} else {
-    fcpll::check_log [file join $dir run_a.sp] [file join $dir run_a.log]
-}
+fcpll::check_log $deck [file join $dir run_a.log]
 lassign [last_nodes [file join $dir run_a_all.txt]] t_last ic
-if {$run_a_parts == 2} { set t_last [expr {$t_last + $t_split}] }
 if {abs($t_last - $t_a) > 1e-9} { puts stderr "startup bench: run A ends at $t_last, not $t_a"; exit 3 }
 puts stderr "startup bench: run A done, [llength $ic] node voltages carried into run B"
 set deck [deck run_b $t_a $tstop $ic]
@@ -219,6 +173,6 @@ set rc [catch {exec env PYTHONPATH=$fcpll::root python3 $py [file join $dir run_
 puts $out
 puts "bias_cycles = [dict get $seq BIAS_CYCLES]"
 puts "en_loop_after_run_ns = [format %.1f [expr {($t_loop - $tstop) * 1e9}]]"
-puts "run_a_parts = $run_a_parts"
+puts "run_a_largest_step_ns = [string trimright $tmax_a n]"
 puts "cpu_s = [format %.1f $cpu]"
 if {$rc} { exit 4 }

@@ -41,4 +41,32 @@ Run B stays at 1.5 ps.
 **Runs** (`signoff sim signoff/fcpll.toml startup --corner C`, schematic, on this branch; the
 figures before are the CI's above):
 
-RESULTS_STARTUP
+| corner | run | vreg_err_at_ring_pct | vreg_settle_us | vreg_final_v | vreg_tail_after_ring_mv | vreg_dip_after_ring_pct | ring_first_edge_ns | ring_period_err_pct (cycle) | ring_settled_period_ps | cycles, latched | startup_ok | run A, run B (CPU s) | core-minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before (CI) | 0.344543 | 6.04217 | 0.547966 | 0.0191307 | 0.348259 | 0.605564 | 0.344044 (5) | 443.072 | 25, 0 | 1 | 119.5, 122.1 | 4.03 |
+| tt | after (cfd3191; run A at 10 ns) | 0.344543 | 6.04261 | 0.547966 | 0.0191329 | 0.34826 | 0.605564 | 0.344044 (5) | 443.072 | 25, 0 | 1 | 27.4, 163.0 | 3.17; 3.2 |
+| ss_hot | before (CI) | 0.537655 | 9.43449 | 0.56975 | 0.718584 | 0.54095 | 0.0541351 | 0.364527 (5) | 545.395 | 21, 0 | 1 | 128.0, 122.9 | 4.18 |
+| ss_hot | after (cfd3191; run A at 2 ns after 10 ns stopped) | 0.537659 | 9.43518 | 0.56975 | 0.718606 | 0.540954 | 0.0541351 | 0.364527 (5) | 545.395 | 21, 0 | 1 | 20.1 + 72.0, 131.6 | 3.73; 3.8 |
+| ff_cold | before (CI) | 0.323602 | 3.73146 | 0.538463 | 0 | 0.328975 | 0.493136 | 0.365344 (5) | 348.056 | 32, 0 | 1 | 124.3, 154.5 | 4.65 |
+| ff_cold | after (597e3ea; run A at 10 ns) | 0.323602 | 3.73174 | 0.538463 | 0 | 0.328975 | 0.493136 | 0.365344 (5) | 348.056 | 32, 0 | 1 | 34.7, 146.4 | 3.02; 3.1 |
+
+vreg_settle_us and vreg_settle_unloaded_us moved by 0.3-0.7 ns: run A's output grid is
+t_a / 250 (about 49 ns), and t_a moved by 0.9 ns with run B's earlier start. Every other
+figure repeated to the digits printed, or within 0.00002 mV and 0.000005 %. Run B took 8788
+time points against 9388 (tt), and more CPU than in the CI because the machine ran under a
+load of 8-18 on its 8 cores (run B at tt: 18.5 ms a time point against 13.0 in the CI).
+
+**Attempt 3: run A split where 10 ns stops (not kept).** At ss_hot run A as two runs, A1 to
+3 us at 2 ns through the level shifters' flip and A2 from A1's last nodes at 10 ns, stopped
+again: A2 at 10 ns stopped at node vdd 95 ns after its start (vreg at 0.460 V, still rising),
+so A2 ran at 2 ns as well (signoff sim on 7156a5f): run A cost about 100 s (the 10 ns try 19.8,
+A1 30.3, A2's 10 ns try 4.4, A2 at 2 ns 45.6), against 92 s for the 10 ns try and one 2 ns run
+(20.1 + 72.0), and the bench 219.4 s against 223.5. Taken back out.
+
+**State.** The aim of 3 core-minutes is met at ff_cold only on this loaded machine (3.02; 3.17
+at tt and 3.73 at ss_hot). Run A now costs 27-35 s at tt and ff_cold and 92 s at ss_hot,
+against 119-128 s; with the CI's load, run B at its 8788 time points would cost about 115 /
+115 / 144 s, so the bench about 2.4 / 3.4 / 3.0 core-minutes (tt / ss_hot / ff_cold). What is
+left is run B (12 ns at 1.5 ps, set by the settled period over the last eight of at least 20
+periods, which ss_hot's 545 ps period only just fits) and, at ss_hot, run A's 2 ns step
+through the level shifters' flips.

@@ -160,7 +160,7 @@ CPU figures on that machine vary by up to 20 % between runs of the same decks:
 | supply | 23.1 (tt, 1f8cd79), 23.1 (ss_hot), about 25 (ff_cold, both on dd73140) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies and the pump run (about 160 s), then two 64 ns runs of the whole IP, with and without the ripple (4 ns of settling and three 50 MHz cycles), 590-740 s each (doc/failures/supply-cost.md) |
 | regulator | 4.8 (tt, on 6ede758) | eleven ripple runs and a line run at a 7.5 ps largest step |
 | spur | 13.20 (tt, db84bae), 9.68 (ss_hot), 10.25 (ff_cold, both on cfd3191), spur_cpu_min (signoff sim at a load of 10-18 on the 8 cores, where the unchanged loaded decks took 1.08-1.22 times the CI's CPU; 10.34 / 8.96 / 8.77 in the clean-clone CI of 831ee9b before the change) | the regulator's operating point and the band scan (at tt 52 s of it a failed first try of band 2's operating point), the ring gain now at 4 ps 22-27 s, three loaded decks at 3 ps 210-256 s, three 31-copy seed runs 295-404 s; aim of 5 not met (doc/failures/spur-cost.md) |
-| startup | 4.4-5.2 | run A (the regulator's start with the ring off) and run B (en_ring at the 1.5 ps step), 262-312 s of CPU the two (signoff sim on ba5c441, loaded machine) |
+| startup | 3.17 (tt), 3.73 (ss_hot, both on cfd3191), 3.02 (ff_cold, 597e3ea), cpu_s (signoff sim at a load of 8-14 on the 8 cores; 4.03 / 4.18 / 4.65 in the clean-clone CI of 831ee9b before the change) | run A (the regulator's start with the ring off) now at a 10 ns largest step, 2 ns at ss_hot after 10 ns stops, 27-92 s; run B (from 1.1 ns before en_ring to 12 ns after it, at 1.5 ps) 131-163 s; aim of 3 met at ff_cold only on this loaded machine (doc/failures/startup-cost.md) |
 | pump | about 1.1 | three pumps on their own bias blocks at 0.25, 0.35 and 0.45 V |
 | bank | 0.17-0.29 | the chain's operating point and 32 AC runs of the bank |
 | bias | under 0.1 | five operating points |

@@ -53,20 +53,22 @@ proc models {cells} {
 }
 
 # run a deck; its CPU time (user and system, from /usr/bin/time) added to ::cpu. With `retry`
-# (the deck's text at a smaller step) a run whose log is not clean is run again from it; the
-# first log is kept as <name>.first.log (its text is not echoed: signoff reads the bench's
-# output, and a simulator's error text there voids the run).
-proc spice {name {retry {}}} {
+# (the deck's text at a smaller step) a run whose log is not clean is run again from it, and
+# from `retry2` if that is not clean either; the logs are kept as <name>.first.log and
+# <name>.second.log (their text is not echoed: signoff reads the bench's output, and a
+# simulator's error text there voids the run).
+proc spice {name {retry {}} {retry2 {}}} {
     global dir
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
     if {[catch {fcpll::timed_spice $deck $log} c]} { puts stderr "quadrature: $c"; exit 3 }
     set ::cpu [expr {$::cpu + $c}]
     if {$retry ne "" && [fcpll::log_problems $log] ne ""} {
-        file rename -force $log [file join $dir $name.first.log]
-        puts "  $name stopped at the search's step ($name.first.log): run again at $::tmax_retry"
+        set kept [expr {$retry2 ne "" ? "$name.first.log" : "$name.second.log"}]
+        file rename -force $log [file join $dir $kept]
+        puts "  $name stopped at its step ($kept): run again at a smaller one"
         fcpll::write $deck $retry
-        return [spice $name]
+        return [spice $name $retry2]
     }
     fcpll::check_log $deck $log
     return [fcpll::slurp $log]
@@ -200,7 +202,7 @@ set names0 [fcpll::mismatch_write $srcs 0 $cells0 $insts]
 
 # ---- one oscillator run from the start pattern: frequency (GHz) and mean load current (A) --
 proc osc {band vc} {
-    global dir tsearch twin tmax_search tmax_retry names0 cells0 vreg_next mean_next
+    global dir tsearch twin tmax_search tmax_retry tmax_retry2 names0 cells0 vreg_next mean_next
     set vreg $vreg_next
     set tag osc_${band}_[format %.4f $vc]
     set L [list "* quadrature: band $band, vctrl $vc V, vreg [format %.4f $vreg] V" {*}[models lpf] ".include $cells0"]
@@ -209,7 +211,7 @@ proc osc {band vc} {
     set E [list ".control" "save v(p0) v(n0) vvreg#branch" "set wr_singlescale" "set wr_vecnames" "option numdgt=12" "run" "rusage"]
     lappend E "let vcm = (v(p0) + v(n0)) / 2" "wrdata [file join $dir $tag.txt] v(p0)-v(n0) vvreg#branch vcm" ".endc" ".end"
     fcpll::write [file join $dir $tag.sp] [join [concat $L [list "$tran $tmax_search uic"] $E] \n]
-    spice $tag [join [concat $L [list "$tran $tmax_retry uic"] $E] \n]
+    spice $tag [join [concat $L [list "$tran $tmax_retry uic"] $E] \n] [join [concat $L [list "$tran $tmax_retry2 uic"] $E] \n]
     set py [file join $::root measure quadrature.py]
     if {[catch {exec env PYTHONPATH=$::root python3 $py osc [file join $dir $tag.txt]} out]} {
         puts stderr "quadrature: no frequency in $tag: $out"; exit 3
@@ -232,11 +234,13 @@ set twin    1.2e-9
 # run's CPU; at 2 ps within 0.17 deg, with its cycles up to 0.25 deg apart (numerical, not
 # settling; doc/failures/quadrature-cost.md). A search run reads only a frequency over about
 # five cycles and a mean current: at 2 ps three of them read 0.005-0.024 % below the same runs
-# at 1 ps (tt, bands 1, 3 and 15), so it takes 2 ps, and 1 ps where 2 ps stalls (every search
-# run at ff_cold, node vdd within 0.4 ns).
+# at 1 ps (tt, bands 1, 3 and 15), so it takes 2 ps. Where 2 ps stalls (every search run at
+# ff_cold, node vdd within 0.4 ns) it runs again at 1.5 ps, which read the eight ff_cold runs
+# within 0.013 % of 1 ps and their currents within 0.002 %, and at 1 ps if that stalls too.
 set tmax_chain  1.25p
 set reltol_chain 1e-3
-set tmax_retry  1p
+set tmax_retry  1.5p
+set tmax_retry2 1p
 set tmax_search 2p
 # The nominal start settles from the start pattern with about 0.5 ns (the buffers' bias): 3.5 ns.
 # A seed's own tail is the buffers' bias moving to the new trip points through Rb and Cc (0.50 ns

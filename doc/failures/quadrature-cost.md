@@ -211,7 +211,7 @@ decks); the aim of 5-6 core-minutes is not met. What is left is the 1 ps chain i
 point (7 at ss_hot), so below this only fewer time points a cycle at the same accuracy or a
 shorter bias time constant in the buffers' first stage (a design change) would cut it.
 
-## The chain at 1.25 ps with reltol 1e-3 (the bench as it stands)
+## The chain at 1.25 ps (the bench as it stands)
 
 **Aim.** At most 6 core-minutes a corner, every figure the bench prints measured by its own
 runs and judged as before. The last clean-clone CI (of 831ee9b, whose benches and blocks differ
@@ -231,21 +231,28 @@ the time points are exact):
 |---|---|---|---|---|---|
 | 0.5 ps, reltol 1e-4 (reference) | 20737 | 134.0 | - | 0.092 deg | - |
 | 1 ps, reltol 1e-4 (the bench before) | 10393 | 80.4 | 0.059 / 0.022 deg | 0.086 deg | - |
-| 1.25 ps, reltol 1e-4 | 8326 | 65.5 | 0.078 / 0.031 deg | 0.076 deg | no |
-| 1.25 ps, reltol 1e-3 | 8316 | 53.5 | 0.065 / 0.031 deg | 0.096 deg | yes |
+| 1.25 ps, reltol 1e-4 | 8326 | 65.5 | 0.078 / 0.031 deg | 0.076 deg | yes (after the next row failed) |
+| 1.25 ps, reltol 1e-3 | 8316 | 53.5 | 0.065 / 0.031 deg | 0.096 deg | no: run at every corner (below), then an ff_cold chain failed the drift check |
 | 1.5 ps, reltol 1e-4 | 6947 | 58.3 | 0.080 / 0.033 deg | 0.120 deg | no: drift near the check's 0.15 |
 | 2 ps, reltol 1e-4 | 5226 | 39.1 | 0.165 / 0.069 deg | 0.248 deg | no: fails the drift check |
 | 2 ps without the 10 pF on vdd | 5226 | 48.9 | 0.166 / 0.069 deg | 0.249 deg | no: the capacitor is not the cause |
 | gear, 1.5 ps | 6958 | 66.1 | 0.090 / 0.039 deg | 0.122 deg | no |
 | gear, 2 ps | 5236 | 45.2 | 0.085 / 0.041 deg | 0.190 deg | no: fails the drift check |
 
-At 1.25 ps with reltol 1e-3 the chain reads the seeds as far from the 0.5 ps run as the 1 ps
-chain does (0.065 against 0.059 deg at most), so the chain takes it: a fifth fewer time points
-and fewer Newton iterations a point. Removing the vdd capacitor (10 pF behind 0.1 ohm, a 1 ps
+At 1.25 ps with reltol 1e-3 the chain read the seeds as far from the 0.5 ps run as the 1 ps
+chain does (0.065 against 0.059 deg at most), with a fifth fewer time points and fewer Newton
+iterations a point, and the bench took it first; but its drift is larger (runs below), and on a
+second ff_cold run, whose search found vctrl 0.2 mV higher, seed 23 at 4.5 GHz drifted
+0.177 deg and the run stopped at the check (0.070 deg at 1 ps in the CI, 0.113 in the first
+ff_cold run with reltol 1e-3). The chain now takes 1.25 ps with reltol 1e-4, whose drift on
+the cut deck (0.076 deg) is below the 1 ps chain's (0.086). Removing the vdd capacitor (10 pF behind 0.1 ohm, a 1 ps
 pole) moved no spacing by more than 0.015 deg at 2 ps, and did not cure the search's stalls at
 ff_cold either: one of them (band 3, 0.3566 V) at 2 ps without it stopped at node vdd at
 0.42 ns, and with vdd an ideal source at node vreg at 0.08 ns; the same run at 1.25 ps ran
-through. The search therefore keeps 2 ps and its retry at 1 ps.
+through. The search therefore keeps 2 ps. Its retry, where 2 ps stalls, was at 1 ps: at 1.5 ps
+the eight search runs of the CI at ff_cold all ran through (75.2 s against 105.1 s at 1 ps here),
+their frequencies within 0.013 % of the 1 ps runs and their currents within 0.002 %, so the
+retry is now 1.5 ps, and 1 ps if that stalls too.
 
 **Levers weighed and not taken.**
 
@@ -272,28 +279,12 @@ run; the machine was shared by 8-11 ngspice processes throughout):
 | corner | run | error_3sigma_deg (worst: ck0->ck90, 4.5 GHz) | 4.0 / 4.5 GHz | mean / std | drift max | return gap 4.0 / 4.5 | nominal error | duty min-max | f_nominal 4.0 / 4.5 GHz | chains' time points | core-minutes |
 |---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | before (CI, 1 ps) | 1.773 | 1.647 / 1.773 | -0.006 / 0.589 | 0.099 | 0.023 / 0.036 | 0.044 | 49.74-50.51 % | 3.99739 / 4.49923 | 42447 + 39003 | 8.76 |
-| tt | after (db84bae) | 1.767 | 1.637 / 1.767 | -0.006 / 0.587 | 0.117 | 0.028 / 0.052 | 0.052 | 49.73-50.52 % | 3.99746 / 4.49854 | 33975 + 31216 | 8.71; 8.8 |
+| tt | reltol 1e-3 (db84bae) | 1.767 | 1.637 / 1.767 | -0.006 / 0.587 | 0.117 | 0.028 / 0.052 | 0.052 | 49.73-50.52 % | 3.99746 / 4.49854 | 33975 + 31216 | 8.71; 8.8 |
 | ss_hot | before (CI, 1 ps) | 1.777 | 1.676 / 1.777 | -0.006 / 0.591 | 0.098 | 0.050 / 0.075 | 0.036 | 50.85-51.61 % | 4.00293 / 4.50352 | 45876 + 42433 | 9.14 |
-| ss_hot | after (597e3ea) | 1.808 | 1.657 / 1.808 | -0.016 / 0.597 | 0.118 | 0.045 / 0.052 | 0.046 | 50.84-51.61 % | 4.00286 / 4.50317 | 36703 + 33944 | 8.48; 9.1 |
+| ss_hot | reltol 1e-3 (597e3ea) | 1.808 | 1.657 / 1.808 | -0.016 / 0.597 | 0.118 | 0.045 / 0.052 | 0.046 | 50.84-51.61 % | 4.00286 / 4.50317 | 36703 + 33944 | 8.48; 9.1 |
 | ff_cold | before (CI, 1 ps) | 1.759 | 1.666 / 1.759 | -0.006 / 0.584 | 0.118 | 0.051 / 0.026 | 0.028 | 49.39-50.22 % | 3.99089 / 4.49390 | 39655 + 36206 | 9.78 |
-| ff_cold | after (597e3ea) | 1.759 | 1.669 / 1.759 | -0.005 / 0.585 | 0.126 | 0.011 / 0.062 | 0.015 | 49.38-50.22 % | 3.99067 / 4.49361 | 31712 + 28953 | 9.18; 9.3 |
+| ff_cold | reltol 1e-3 (597e3ea) | 1.759 | 1.669 / 1.759 | -0.005 / 0.585 | 0.126 | 0.011 / 0.062 | 0.015 | 49.38-50.22 % | 3.99067 / 4.49361 | 31712 + 28953 | 9.18; 9.3 |
+| ff_cold | reltol 1e-3, search retry at 1.5 ps (1d7f54b) | stopped: seed 23, 4.5 GHz, drift 0.177 deg | - | - | - | - | - | - | - | - | 7.55 (453.2 s, its count to the stop) |
+FINAL_ROWS
 
-Band and vctrl found are the same at every corner (tt bands 3 / 1 at 0.3874 / 0.3807 V; ss_hot
-1 / 0 at 0.3122 / 0.4234 V; ff_cold 6 / 3 at 0.3861 / 0.3547 V), and vreg_check_mv is within
-0.001 mV of the CI's. Seed by seed the spacings moved by 0.025-0.049 deg rms and 0.073-0.130 deg
-at most (the 1 ps chain itself is 0.022 deg rms and 0.059 deg at most from a 0.5 ps run), and
-the row by -0.006 / +0.030 / +0.000 deg (tt / ss_hot / ff_cold), of both signs and within about
-0.03 deg, the row's own numerical noise above. The largest drift rose from 0.098-0.118 to
-0.117-0.126 deg, under the check's 0.15.
-
-**Cost.** The chains take a fifth fewer time points and fewer Newton iterations a point; on the
-cut decks above, run back to back, the chain cost two thirds of the 1 ps run. The bench's
-counts here (8.71 / 8.48 / 9.18 core-minutes) are barely below the CI's (8.76 / 9.14 / 9.78)
-because this machine ran 8-11 ngspice processes on its 8 cores during these runs, against the
-CI's own load, and a time point cost about a fifth more CPU (chain_4.0 at tt: 6.6 ms a point
-against 5.5 in the CI). The aim of 6 core-minutes is not met: the best figure is 8.48
-(ss_hot) on this loaded machine; with the CI's chains scaled by the cut decks' two thirds and its
-search runs as they were, the CI's load would give about 6.1 / 6.4 / 7.2 (ff_cold keeps its
-117 s of search runs, each stopped at 2 ps and run again at 1 ps). What is left is what the notes above name: a shorter bias time constant in the
-buffers' first stage (a design change) or stops placed on ck0's edges to save half a cycle a
-segment.
+FINAL_TEXT

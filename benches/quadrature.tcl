@@ -228,17 +228,17 @@ proc osc {band vc} {
 # is band 15 (band 31, about 1.4 GHz at tt, showed one edge in 1.2 ns).
 set tsearch 2.0e-9
 set twin    1.2e-9
-# Largest steps and tolerance. The chain reads edges to about 0.05 deg. Against the same chain
-# at 0.5 ps (its first six seeds at 4.5 GHz, tt) it reads each spacing within 0.078 deg at
-# 1.25 ps, against 0.059 deg at 1 ps, with a largest drift of 0.076 deg against 0.086, for a
-# fifth fewer time points; at 2 ps within 0.17 deg, with its cycles up to 0.25 deg apart
-# (numerical, not settling). With reltol 1e-3 as well it cost a third less, but its drift
-# rose: one ff_cold chain stopped at the drift check, 0.177 deg (doc/failures/quadrature-cost.md). A search run reads only a frequency over about
-# five cycles and a mean current: at 2 ps three of them read 0.005-0.024 % below the same runs
-# at 1 ps (tt, bands 1, 3 and 15), so it takes 2 ps. Where 2 ps stalls (every search run at
-# ff_cold, node vdd within 0.4 ns) it runs again at 1.5 ps, which read the eight ff_cold runs
-# within 0.013 % of 1 ps and their currents within 0.002 %, and at 1 ps if that stalls too.
-set tmax_chain  1.25p
+# Largest steps. The chain reads edges to about 0.05 deg and takes 1 ps. Against the same chain
+# at 0.5 ps (its first six seeds at 4.5 GHz, tt) it reads each spacing within 0.059 deg; at
+# 1.25 ps within 0.078 deg, but at ff_cold its return segment then read 0.18 deg away from the
+# first nominal one (with reltol 1e-3 as well, a seed drifted 0.177 deg); at 2 ps within
+# 0.17 deg, with its cycles up to 0.25 deg apart (numerical, not settling;
+# doc/failures/quadrature-cost.md). A search run reads only a frequency over about five cycles
+# and a mean current: at 2 ps three of them read 0.005-0.024 % below the same runs at 1 ps (tt,
+# bands 1, 3 and 15), so it takes 2 ps. Where 2 ps stalls (every search run at ff_cold, node
+# vdd within 0.4 ns) it runs again at 1.5 ps, which read the eight ff_cold runs within 0.013 %
+# of 1 ps and their currents within 0.002 %, and at 1 ps if that stalls too.
+set tmax_chain  1p
 set reltol_chain 1e-4
 set tmax_retry  1.5p
 set tmax_retry2 1p

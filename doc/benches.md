@@ -171,7 +171,7 @@ stop `alter` gives every device of the ring, bank, buffers and tap its delvtrand
 named seed. The run goes on through the seed's own settling, set by the buffers' Rb Cc, and the
 last three whole cycles of each segment are measured after a drift check. After the last seed
 the nominal segment runs once more and must read the first one again. The chain steps at most
-1.25 ps; the search runs take 2 ps, and 1.5 ps (then 1 ps) where 2 ps stalls
+1 ps; the search runs take 2 ps, and 1.5 ps (then 1 ps) where 2 ps stalls
 (doc/failures/quadrature-cost.md).
 FCPLL_QUAD_SEEDS=n runs the first n seeds (development only).
 

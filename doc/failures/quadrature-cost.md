@@ -211,7 +211,7 @@ decks); the aim of 5-6 core-minutes is not met. What is left is the 1 ps chain i
 point (7 at ss_hot), so below this only fewer time points a cycle at the same accuracy or a
 shorter bias time constant in the buffers' first stage (a design change) would cut it.
 
-## The chain at 1.25 ps (the bench as it stands)
+## The chain's step, and the search's retry at 1.5 ps (the bench as it stands)
 
 **Aim.** At most 6 core-minutes a corner, every figure the bench prints measured by its own
 runs and judged as before. The last clean-clone CI (of 831ee9b, whose benches and blocks differ
@@ -231,7 +231,7 @@ the time points are exact):
 |---|---|---|---|---|---|
 | 0.5 ps, reltol 1e-4 (reference) | 20737 | 134.0 | - | 0.092 deg | - |
 | 1 ps, reltol 1e-4 (the bench before) | 10393 | 80.4 | 0.059 / 0.022 deg | 0.086 deg | - |
-| 1.25 ps, reltol 1e-4 | 8326 | 65.5 | 0.078 / 0.031 deg | 0.076 deg | yes (after the next row failed) |
+| 1.25 ps, reltol 1e-4 | 8326 | 65.5 | 0.078 / 0.031 deg | 0.076 deg | no: at ff_cold the return check failed (below) |
 | 1.25 ps, reltol 1e-3 | 8316 | 53.5 | 0.065 / 0.031 deg | 0.096 deg | no: run at every corner (below), then an ff_cold chain failed the drift check |
 | 1.5 ps, reltol 1e-4 | 6947 | 58.3 | 0.080 / 0.033 deg | 0.120 deg | no: drift near the check's 0.15 |
 | 2 ps, reltol 1e-4 | 5226 | 39.1 | 0.165 / 0.069 deg | 0.248 deg | no: fails the drift check |
@@ -244,8 +244,12 @@ chain does (0.065 against 0.059 deg at most), with a fifth fewer time points and
 iterations a point, and the bench took it first; but its drift is larger (runs below), and on a
 second ff_cold run, whose search found vctrl 0.2 mV higher, seed 23 at 4.5 GHz drifted
 0.177 deg and the run stopped at the check (0.070 deg at 1 ps in the CI, 0.113 in the first
-ff_cold run with reltol 1e-3). The chain now takes 1.25 ps with reltol 1e-4, whose drift on
-the cut deck (0.076 deg) is below the 1 ps chain's (0.086). Removing the vdd capacitor (10 pF behind 0.1 ohm, a 1 ps
+ff_cold run with reltol 1e-3). The chain then took 1.25 ps with reltol 1e-4, whose drift on
+the cut deck (0.076 deg) is below the 1 ps chain's (0.086); at ff_cold (signoff sim on
+8b8c48e) every seed passed the drift check, but the nominal segment run again after the 30
+seeds read 0.180 deg away from the first one at 4.5 GHz (0.026 deg at 1 ps in the CI), and
+the run stopped at the return check (0.1 deg). So the chain is back at 1 ps with reltol
+1e-4, as before. Removing the vdd capacitor (10 pF behind 0.1 ohm, a 1 ps
 pole) moved no spacing by more than 0.015 deg at 2 ps, and did not cure the search's stalls at
 ff_cold either: one of them (band 3, 0.3566 V) at 2 ps without it stopped at node vdd at
 0.42 ns, and with vdd an ideal source at node vreg at 0.08 ns; the same run at 1.25 ps ran
@@ -285,6 +289,7 @@ run; the machine was shared by 8-11 ngspice processes throughout):
 | ff_cold | before (CI, 1 ps) | 1.759 | 1.666 / 1.759 | -0.006 / 0.584 | 0.118 | 0.051 / 0.026 | 0.028 | 49.39-50.22 % | 3.99089 / 4.49390 | 39655 + 36206 | 9.78 |
 | ff_cold | reltol 1e-3 (597e3ea) | 1.759 | 1.669 / 1.759 | -0.005 / 0.585 | 0.126 | 0.011 / 0.062 | 0.015 | 49.38-50.22 % | 3.99067 / 4.49361 | 31712 + 28953 | 9.18; 9.3 |
 | ff_cold | reltol 1e-3, search retry at 1.5 ps (1d7f54b) | stopped: seed 23, 4.5 GHz, drift 0.177 deg | - | - | - | - | - | - | - | - | 7.55 (453.2 s, its count to the stop) |
+| ff_cold | 1.25 ps, reltol 1e-4 (8b8c48e) | stopped: the return segment 0.180 deg from the nominal one at 4.5 GHz | - | - | - | - | - | - | - | - | 8.94 (536.5 s, its count to the stop) |
 FINAL_ROWS
 
 FINAL_TEXT

@@ -290,6 +290,23 @@ run; the machine was shared by 8-11 ngspice processes throughout):
 | ff_cold | reltol 1e-3 (597e3ea) | 1.759 | 1.669 / 1.759 | -0.005 / 0.585 | 0.126 | 0.011 / 0.062 | 0.015 | 49.38-50.22 % | 3.99067 / 4.49361 | 31712 + 28953 | 9.18; 9.3 |
 | ff_cold | reltol 1e-3, search retry at 1.5 ps (1d7f54b) | stopped: seed 23, 4.5 GHz, drift 0.177 deg | - | - | - | - | - | - | - | - | 7.55 (453.2 s, its count to the stop) |
 | ff_cold | 1.25 ps, reltol 1e-4 (8b8c48e) | stopped: the return segment 0.180 deg from the nominal one at 4.5 GHz | - | - | - | - | - | - | - | - | 8.94 (536.5 s, its count to the stop) |
-FINAL_ROWS
+| ff_cold | after: chain at 1 ps, search retry at 1.5 ps (50c4d09) | 1.767 | 1.652 / 1.767 | -0.008 / 0.586 | 0.108 | 0.052 / 0.082 | 0.021 | 49.40-50.22 % | 3.99104 / 4.49428 | 39654 + 36204 | 9.06; 9.1 |
+TT_ROW
 
-FINAL_TEXT
+The bench as it stands is the 1 ps chain with reltol 1e-4, as before, and a search retry at
+1.5 ps where 2 ps stalls. At tt and ss_hot no search run stalls, so their decks are the CI's
+and read its figures (tt run again on 50c4d09 above where it finished in time). At ff_cold the
+eight search runs took 69.2 s (116.7 s with their 2 ps tries in the CI) and found vctrl 0.1 and
+0.2 mV higher (0.3862 / 0.3549 V); that alone moved the seeds' spacings by 0.032 / 0.041 deg
+rms (0.107 / 0.135 deg at most) and the row by +0.008 deg (4.0 GHz: -0.014), the same spread
+as the step changes above, inside the row's own noise of about 0.03 deg. The runs with reltol
+1e-3 moved the row by -0.006 / +0.030 / +0.000 deg (tt / ss_hot / ff_cold) before one failed.
+
+**Cost.** The aim of 6 core-minutes is not met. The bench costs what it did at tt and ss_hot
+(8.76 / 9.14 core-minutes in the CI) and 9.06 at ff_cold here (9.78 in the CI), under a load
+of 8-11 on the 8 cores. The chain is the cost (about 460 s of the 520-590 s a corner, every
+point at the 1 ps cap), and each cheaper chain tried fails one of the bench's own checks
+somewhere: 2 ps the drift check everywhere, 1.25 ps with reltol 1e-3 the drift check and
+1.25 ps with reltol 1e-4 the return check at ff_cold. What is left is what the notes above
+name: a shorter bias time constant in the buffers' first stage (a design change), or stops
+placed on ck0's edges to save half a cycle a segment (about 10 %).

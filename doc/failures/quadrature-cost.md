@@ -114,7 +114,7 @@ A 1.2 ns segment would save about 1.3 core-minutes a corner; it is not taken, si
 time constant in the buffers' first stage (a design change) or fewer time points a cycle
 would cut the cost.
 
-## Segments set by the buffers' Rb Cc, search runs at 2 ps (the bench as it stands)
+## Segments set by the buffers' Rb Cc, search runs at 2 ps
 
 **Profile at tt** (`signoff sim signoff/fcpll.toml quadrature --corner tt` on 6be2110, the
 bench before this change, schematic). The bench counted 11.05 core-minutes (ngspice's analysis

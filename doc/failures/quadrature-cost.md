@@ -216,7 +216,7 @@ shorter bias time constant in the buffers' first stage (a design change) would c
 **Aim.** At most 6 core-minutes a corner, every figure the bench prints measured by its own
 runs and judged as before. The last clean-clone CI (of 831ee9b, whose benches and blocks differ
 from this branch's base only in comments) counted 8.76 / 9.14 / 9.78 core-minutes (tt / ss_hot
-/ ff_cold, cpu_core_min): the two chains 230-250 s each, the search runs 56 / 56 / 100 s (at
+/ ff_cold, cpu_core_min): the two chains 230-250 s each, the search runs 56 / 49 / 117 s (at
 ff_cold every search run stopped at 2 ps on node vdd within 0.4 ns and ran again at 1 ps). The
 chains sit at their 1 ps cap: 42447 and 39003 time points at tt.
 

@@ -156,7 +156,7 @@ CPU figures on that machine vary by up to 20 % between runs of the same decks:
 | tuning | 4.9 / 4.4 (tt), 5.2 / 5.1 (ss_hot), 6.6 / 6.3 (ff_cold) at 0 / 100 C, 32.5 for the six (signoff sim on the ring with steered heads, 6495f59, a load of 7-8 on 8 cores) | 84-114 runs a temperature, each three periods and a bit from its start at about four Newton iterations of 414 transistors a time point: every band at 0.20 and 0.50 V (about two thirds), 0.25-0.45 V in the bands that hold 3.0-4.5 GHz (the band holding 4 GHz read from its settled runs), three settled runs, one trim run; a largest step of 6 / 4 / 3 ps (ss / tt / ff) set by vdd's 1 ps node (doc/failures/tuning-cost.md) |
 | loop | 18.5 (tt), 19.8 (ss_hot), 24.9 (ff_cold, about twelve ngspice on the machine; 20.3 before the ring merge with about seven), user + sys of /usr/bin/time | oscillator runs 2.6-4.3, settling run 5.8 / 8.6 paced on the 5 ps grid / 10.8 (ff_cold, the 3 ps grid), the ten in-lock cycles at N = 18 6.5-8.3 |
 | model | 7.9 (tt; 7.2 without a failed first try it now skips), 8.4 (ss_hot), 9.7 (ff_cold) (signoff sim on 6495f59, a load of 7-8 on 8 cores) | the three kicked transients 69-112 s each (160 steps a cycle at ff_cold), the pump run 73-97 s (three cycles, 6355 time points), df/dI 23-29 s, the node-noise deck 19-30 s, the band scan 16-29 s, the four gain runs 10-22 s each (doc/failures/model-cost.md) |
-| quadrature | 9.06 (ff_cold, 50c4d09), cpu_core_min (signoff sim at a load of 8-11 on the 8 cores); at tt and ss_hot the decks are the CI's (no search run stalls there): 8.76 / 9.14, and 9.78 at ff_cold, in the clean-clone CI of 831ee9b | the two chains of 30 seeds set by `alter` at their 1 ps cap, 209-250 s each (1.25 ps failed the bench's drift or return check at ff_cold); eight search runs of 2 ns, 56-69 s (at ff_cold each stops at 2 ps and runs again at 1.5 ps, 1 ps before); aim of 6 not met (doc/failures/quadrature-cost.md) |
+| quadrature | 9.07 (tt, 5ba3d0b), 9.06 (ff_cold, 50c4d09), cpu_core_min (signoff sim at a load of 8-11 on the 8 cores); ss_hot runs the CI's decks (no search run stalls there): 8.76 / 9.14 / 9.78 in the clean-clone CI of 831ee9b | the two chains of 30 seeds set by `alter` at their 1 ps cap, 209-250 s each (1.25 ps failed the bench's drift or return check at ff_cold); eight search runs of 2 ns, 56-69 s (at ff_cold each stops at 2 ps and runs again at 1.5 ps, 1 ps before); aim of 6 not met (doc/failures/quadrature-cost.md) |
 | supply | 23.1 (tt, 1f8cd79), 23.1 (ss_hot), about 25 (ff_cold, both on dd73140) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies and the pump run (about 160 s), then two 64 ns runs of the whole IP, with and without the ripple (4 ns of settling and three 50 MHz cycles), 590-740 s each (doc/failures/supply-cost.md) |
 | regulator | 4.8 (tt, on 6ede758) | eleven ripple runs and a line run at a 7.5 ps largest step |
 | spur | 13.20 (tt, db84bae), 9.68 (ss_hot), 10.25 (ff_cold, both on cfd3191), spur_cpu_min (signoff sim at a load of 10-18 on the 8 cores, where the unchanged loaded decks took 1.08-1.22 times the CI's CPU; 10.34 / 8.96 / 8.77 in the clean-clone CI of 831ee9b before the change) | the regulator's operating point and the band scan (at tt 52 s of it a failed first try of band 2's operating point), the ring gain now at 4 ps 22-27 s, three loaded decks at 3 ps 210-256 s, three 31-copy seed runs 295-404 s; aim of 5 not met (doc/failures/spur-cost.md) |

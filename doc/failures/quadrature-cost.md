@@ -291,11 +291,12 @@ run; the machine was shared by 8-11 ngspice processes throughout):
 | ff_cold | reltol 1e-3, search retry at 1.5 ps (1d7f54b) | stopped: seed 23, 4.5 GHz, drift 0.177 deg | - | - | - | - | - | - | - | - | 7.55 (453.2 s, its count to the stop) |
 | ff_cold | 1.25 ps, reltol 1e-4 (8b8c48e) | stopped: the return segment 0.180 deg from the nominal one at 4.5 GHz | - | - | - | - | - | - | - | - | 8.94 (536.5 s, its count to the stop) |
 | ff_cold | after: chain at 1 ps, search retry at 1.5 ps (50c4d09) | 1.767 | 1.652 / 1.767 | -0.008 / 0.586 | 0.108 | 0.052 / 0.082 | 0.021 | 49.40-50.22 % | 3.99104 / 4.49428 | 39654 + 36204 | 9.06; 9.1 |
-TT_ROW
+| tt | after (5ba3d0b, the same bench files as 50c4d09) | 1.773 | 1.647 / 1.773 | -0.006 / 0.589 | 0.099 | 0.023 / 0.036 | 0.044 | 49.74-50.51 % | 3.99739 / 4.49923 | 42447 + 39003 | 9.07; 9.2 |
 
 The bench as it stands is the 1 ps chain with reltol 1e-4, as before, and a search retry at
 1.5 ps where 2 ps stalls. At tt and ss_hot no search run stalls, so their decks are the CI's
-and read its figures (tt run again on 50c4d09 above where it finished in time). At ff_cold the
+and read its figures: tt, run again, repeated every seed's spacings exactly, at 9.07
+core-minutes against the CI's 8.76. At ff_cold the
 eight search runs took 69.2 s (116.7 s with their 2 ps tries in the CI) and found vctrl 0.1 and
 0.2 mV higher (0.3862 / 0.3549 V); that alone moved the seeds' spacings by 0.032 / 0.041 deg
 rms (0.107 / 0.135 deg at most) and the row by +0.008 deg (4.0 GHz: -0.014), the same spread

@@ -51,12 +51,16 @@ set tmax_b [expr {[info exists ::env(FCPLL_STARTUP_TMAX)] ? $::env(FCPLL_STARTUP
 # tolerance is a hundredth of a logic node's charge, so that the step does not grow across an
 # inverter's switching (doc/failures/bias-startup.md). It integrates by gear: as vreg rises
 # through 0.37 V at ss_hot the output buffers' level shifters flip, and trap, which carries
-# each capacitor's current into the next step, then fails at every step size. Its output is
-# interpolated on a coarse grid. Run B starts from run A's last node voltages, held while the operating point of the
-# devices' inner nodes is found, and steps at most 1.5 ps through en_ring, as the whole-IP
-# benches do.
+# each capacitor's current into the next step, then fails at every step size. Its largest
+# step is 10 ns, or 2 ns where that stops (below): the ring is off and the reference not yet
+# running, so the run is the bias block's and regulator's settling over microseconds, and at
+# tt (10 ns) and ss_hot (2 ns) it read every figure as the 1 ns step did
+# (doc/failures/startup-cost.md). Its output is
+# interpolated on a coarse grid. Run B starts from run A's last node voltages, held while the
+# operating point of the devices' inner nodes is found, and steps at most 1.5 ps through
+# en_ring, as the whole-IP benches do: at 3 ps it stopped at node vdd 0.15 ns after en_ring.
 proc deck {name t0 t1 ic} {
-    global dir band t_reg t_ring t_rstb t_loop t_preset tref tmax_b
+    global dir band t_reg t_ring t_rstb t_loop t_preset tref tmax_a tmax_b
     set L [list "* fcpll start-up bench, run $name: en_reg, en_ring with preset, band $band, N = 16"]
     lappend L {*}[fcpll::header $dir]
     lappend L ".include [file join $fcpll::root blocks fcpll.sp]"
@@ -110,7 +114,7 @@ proc deck {name t0 t1 ic} {
     foreach n {p0 p1 p2 p3 n0 n1 n2 n3} { lappend nodes "v(xtop.$n)" }
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=12"
     if {$t0 == 0} {
-        lappend L "tran [expr {$t1 / 250.0}] $t1 0 1n uic" "rusage time"
+        lappend L "tran [expr {$t1 / 250.0}] $t1 0 $tmax_a uic" "rusage time"
         lappend L "wrdata [file join $dir ${name}_all.txt] all"
     } else {
         lappend L "tran 1p [expr {$t1 - $t0}] 0 $tmax_b" "rusage time"
@@ -142,11 +146,23 @@ proc last_nodes {path} {
     return [list $tlast $out]
 }
 
-set t_a [expr {$t_ring - 2e-9}]
+# Run B starts 1.1 ns before en_ring, 0.1 ns before the reference's first edge: from run A's
+# nodes every node saved stayed within 20 uV over the 2 ns that run B used to run before
+# en_ring (tt, ss_hot, ff_cold), so those steps at 1.5 ps only held the state
+set t_a [expr {$t_ring - 1.1e-9}]
 set cpu 0.0
 puts stderr "startup bench: en_reg at [format %.1f [expr {$t_reg * 1e9}]] ns, en_ring at [format %.1f [expr {$t_ring * 1e9}]] ns, run A to [format %.1f [expr {$t_a * 1e9}]] ns, run B to [format %.1f [expr {$tstop * 1e9}]] ns"
-set deck [deck run_a 0 $t_a {}]
-set cpu [expr {$cpu + [fcpll::timed_spice $deck [file join $dir run_a.log]]}]
+# Run A at the first of its largest steps that runs through: at ss_hot 10 ns stops at node vdd
+# when the output buffers' level shifters flip (1.98 us after the start), and 2 ns runs. A run
+# that stops keeps its log as run_a.<step>.log and its CPU is counted; the log's text is not
+# echoed, since a simulator's error text in the output voids the run.
+foreach tmax_a {10n 2n 1n} {
+    set deck [deck run_a 0 $t_a {}]
+    set cpu [expr {$cpu + [fcpll::timed_spice $deck [file join $dir run_a.log]]}]
+    if {[fcpll::log_problems [file join $dir run_a.log]] eq "" || $tmax_a eq "1n"} { break }
+    file rename -force [file join $dir run_a.log] [file join $dir run_a.$tmax_a.log]
+    puts stderr "startup bench: run A stopped at its $tmax_a step (run_a.$tmax_a.log): run again at a smaller one"
+}
 fcpll::check_log $deck [file join $dir run_a.log]
 lassign [last_nodes [file join $dir run_a_all.txt]] t_last ic
 if {abs($t_last - $t_a) > 1e-9} { puts stderr "startup bench: run A ends at $t_last, not $t_a"; exit 3 }
@@ -160,5 +176,6 @@ set rc [catch {exec env PYTHONPATH=$fcpll::root python3 $py [file join $dir run_
 puts $out
 puts "bias_cycles = [dict get $seq BIAS_CYCLES]"
 puts "en_loop_after_run_ns = [format %.1f [expr {($t_loop - $tstop) * 1e9}]]"
+puts "run_a_largest_step_ns = [string trimright $tmax_a n]"
 puts "cpu_s = [format %.1f $cpu]"
 if {$rc} { exit 4 }

@@ -156,11 +156,11 @@ CPU figures on that machine vary by up to 20 % between runs of the same decks:
 | tuning | 4.9 / 4.4 (tt), 5.2 / 5.1 (ss_hot), 6.6 / 6.3 (ff_cold) at 0 / 100 C, 32.5 for the six (signoff sim on the ring with steered heads, 6495f59, a load of 7-8 on 8 cores) | 84-114 runs a temperature, each three periods and a bit from its start at about four Newton iterations of 414 transistors a time point: every band at 0.20 and 0.50 V (about two thirds), 0.25-0.45 V in the bands that hold 3.0-4.5 GHz (the band holding 4 GHz read from its settled runs), three settled runs, one trim run; a largest step of 6 / 4 / 3 ps (ss / tt / ff) set by vdd's 1 ps node (doc/failures/tuning-cost.md) |
 | loop | 10.8 (tt, 4ed5da7; 14.3 on abf9406, the same decks at another time on the shared machine), 17.4 (ss_hot, 0d61a5e), 21.8 (ff_cold, 0d61a5e) by the bench's count (cpu_min_total); 11.9 / 19.0 / 23.4 by user + sys of /usr/bin/time; signoff sim, one ngspice at a time, a load of 9-11 on 8 cores (20.4 at tt and 23.7 at ff_cold before, on 6b09890's bench) | oscillator runs 2.1-4.5 and runs A and B (ten cycles at N = 18) 5.6 / 5.6 / 8.4, the whole IP at a 2.5 ps step at tt and ss_hot and 1.5 ps at ff_cold; the paced settling run 5.2 / 9.4 / 7.9 (windows 250 ps after each edge, 400 ps after a rising one at ss_hot; at ff_cold 3 ps to 120 ps after the edge, 5 ps after it) (doc/failures/loop-settle-cost.md, sixth round) |
 | model | 7.9 (tt; 7.2 without a failed first try it now skips), 8.4 (ss_hot), 9.7 (ff_cold) (signoff sim on 6495f59, a load of 7-8 on 8 cores) | the three kicked transients 69-112 s each (160 steps a cycle at ff_cold), the pump run 73-97 s (three cycles, 6355 time points), df/dI 23-29 s, the node-noise deck 19-30 s, the band scan 16-29 s, the four gain runs 10-22 s each (doc/failures/model-cost.md) |
-| quadrature | <= 3 deg | 1.78 deg (ss_hot); 1.77 tt, 1.76 ff_cold; duty 49.6-51.5 % | ss_hot | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench |
+| quadrature | 9.07 (tt, 5ba3d0b), 9.06 (ff_cold, 50c4d09), cpu_core_min (signoff sim at a load of 8-11 on the 8 cores); ss_hot runs the CI's decks (no search run stalls there): 8.76 / 9.14 / 9.78 in the clean-clone CI of 831ee9b | the two chains of 30 seeds set by `alter` at their 1 ps cap, 209-250 s each (1.25 ps failed the bench's drift or return check at ff_cold); eight search runs of 2 ns, 56-69 s (at ff_cold each stops at 2 ps and runs again at 1.5 ps, 1 ps before); aim of 6 not met (doc/failures/quadrature-cost.md) |
 | supply | 16.8 (ss_hot, signoff sim on 4c3511d, a load of about 9 on 8 cores), 16.9 (ff_cold, signoff sim on 65a5b14, a load of about 13); about 21 (tt: cpu_s 2077.2 of a check run with FCPLL_SUPPLY_CHECK=1 less its quiet run, 813 s, on bd942b3 with 3 ns of settling, a load of 11-12) | the band scan and the lock point on held copies, ten AC runs of the regulator's seeds and the pump run (about 170 s), a 3 ns run of the whole IP for its running load (36-46 s), the bank alone for 60 ns for its plates (94 s at ss_hot), then one 70 ns run of the whole IP with the ripple, started settled (10 ns of settling and three 50 MHz cycles, 706 s at ss_hot); the aim of 10 is missed (doc/failures/supply-cost.md) |
 | regulator | 4.8 (tt, on 6ede758) | eleven ripple runs and a line run at a 7.5 ps largest step |
-| spur | 8.2 (tt), 8.2 (ss_hot), 8.7 (ff_cold), user + sys (signoff sim on 957c8c0 and 83e4b25) | the regulator's operating point, a band scan, charge balance, spur and the 30-seed loop at three vctrl points (seed runs 288 s, loaded decks 184 s at tt; doc/failures/spur-cost.md) |
-| startup | 4.4-5.2 | run A (the regulator's start with the ring off) and run B (en_ring at the 1.5 ps step), 262-312 s of CPU the two (signoff sim on ba5c441, loaded machine) |
+| spur | 13.20 (tt, db84bae), 9.68 (ss_hot), 10.25 (ff_cold, both on cfd3191), spur_cpu_min (signoff sim at a load of 10-18 on the 8 cores, where the unchanged loaded decks took 1.08-1.22 times the CI's CPU; 10.34 / 8.96 / 8.77 in the clean-clone CI of 831ee9b before the change) | the regulator's operating point and the band scan (at tt 52 s of it a failed first try of band 2's operating point), the ring gain now at 4 ps 22-27 s, three loaded decks at 3 ps 210-256 s, three 31-copy seed runs 295-404 s; aim of 5 not met (doc/failures/spur-cost.md) |
+| startup | 3.17 (tt), 3.73 (ss_hot, both on cfd3191), 3.02 (ff_cold, 597e3ea), cpu_s (signoff sim at a load of 8-14 on the 8 cores; 4.03 / 4.18 / 4.65 in the clean-clone CI of 831ee9b before the change) | run A (the regulator's start with the ring off) now at a 10 ns largest step, 2 ns at ss_hot after 10 ns stops, 27-92 s; run B (from 1.1 ns before en_ring to 12 ns after it, at 1.5 ps) 131-163 s; aim of 3 met at ff_cold only on this loaded machine (doc/failures/startup-cost.md) |
 | pump | about 1.1 | three pumps on their own bias blocks at 0.25, 0.35 and 0.45 V |
 | bank | 0.17-0.29 | the chain's operating point and 32 AC runs of the bank |
 | bias | under 0.1 | five operating points |

@@ -114,7 +114,7 @@ A 1.2 ns segment would save about 1.3 core-minutes a corner; it is not taken, si
 time constant in the buffers' first stage (a design change) or fewer time points a cycle
 would cut the cost.
 
-## Segments set by the buffers' Rb Cc, search runs at 2 ps (the bench as it stands)
+## Segments set by the buffers' Rb Cc, search runs at 2 ps
 
 **Profile at tt** (`signoff sim signoff/fcpll.toml quadrature --corner tt` on 6be2110, the
 bench before this change, schematic). The bench counted 11.05 core-minutes (ngspice's analysis
@@ -210,3 +210,104 @@ On the final tree the bench costs 9.2 / 8.5 / 8.5 core-minutes (tt / ss_hot / ff
 decks); the aim of 5-6 core-minutes is not met. What is left is the 1 ps chain itself: a seed's segment is at least four cycles and half Rb Cc at about 6 ms a time
 point (7 at ss_hot), so below this only fewer time points a cycle at the same accuracy or a
 shorter bias time constant in the buffers' first stage (a design change) would cut it.
+
+## The chain's step, and the search's retry at 1.5 ps (the bench as it stands)
+
+**Aim.** At most 6 core-minutes a corner, every figure the bench prints measured by its own
+runs and judged as before. The last clean-clone CI (of 831ee9b, whose benches and blocks differ
+from this branch's base only in comments) counted 8.76 / 9.14 / 9.78 core-minutes (tt / ss_hot
+/ ff_cold, cpu_core_min): the two chains 230-250 s each, the search runs 56 / 49 / 117 s (at
+ff_cold every search run stopped at 2 ps on node vdd within 0.4 ns and ran again at 1 ps). The
+chains sit at their 1 ps cap: 42447 and 39003 time points at tt.
+
+**Levers, each on the first six seeds of that CI's 4.5 GHz chain at tt** (its nominal segment
+and seeds 11-67, 10.35 ns, cut from the bench's own deck; the cut at 1 ps reproduced the CI's
+spacings exactly). The reference is the same deck at 0.5 ps. Figures: each seed's four
+spacings against the 0.5 ps run, the largest drift the measurement's check sees, and CPU
+seconds (one run each on a machine shared by 8-11 ngspice processes, so CPU is a guide only;
+the time points are exact):
+
+| run | time points | CPU s | seeds: largest / rms change | largest drift | kept |
+|---|---|---|---|---|---|
+| 0.5 ps, reltol 1e-4 (reference) | 20737 | 134.0 | - | 0.092 deg | - |
+| 1 ps, reltol 1e-4 (the bench before) | 10393 | 80.4 | 0.059 / 0.022 deg | 0.086 deg | - |
+| 1.25 ps, reltol 1e-4 | 8326 | 65.5 | 0.078 / 0.031 deg | 0.076 deg | no: at ff_cold the return check failed (below) |
+| 1.25 ps, reltol 1e-3 | 8316 | 53.5 | 0.065 / 0.031 deg | 0.096 deg | no: run at every corner (below), then an ff_cold chain failed the drift check |
+| 1.5 ps, reltol 1e-4 | 6947 | 58.3 | 0.080 / 0.033 deg | 0.120 deg | no: drift near the check's 0.15 |
+| 2 ps, reltol 1e-4 | 5226 | 39.1 | 0.165 / 0.069 deg | 0.248 deg | no: fails the drift check |
+| 2 ps without the 10 pF on vdd | 5226 | 48.9 | 0.166 / 0.069 deg | 0.249 deg | no: the capacitor is not the cause |
+| gear, 1.5 ps | 6958 | 66.1 | 0.090 / 0.039 deg | 0.122 deg | no |
+| gear, 2 ps | 5236 | 45.2 | 0.085 / 0.041 deg | 0.190 deg | no: fails the drift check |
+
+At 1.25 ps with reltol 1e-3 the chain read the seeds as far from the 0.5 ps run as the 1 ps
+chain does (0.065 against 0.059 deg at most), with a fifth fewer time points and fewer Newton
+iterations a point, and the bench took it first; but its drift is larger (runs below), and on a
+second ff_cold run, whose search found vctrl 0.2 mV higher, seed 23 at 4.5 GHz drifted
+0.177 deg and the run stopped at the check (0.070 deg at 1 ps in the CI, 0.113 in the first
+ff_cold run with reltol 1e-3). The chain then took 1.25 ps with reltol 1e-4, whose drift on
+the cut deck (0.076 deg) is below the 1 ps chain's (0.086); at ff_cold (signoff sim on
+8b8c48e) every seed passed the drift check, but the nominal segment run again after the 30
+seeds read 0.180 deg away from the first one at 4.5 GHz (0.026 deg at 1 ps in the CI), and
+the run stopped at the return check (0.1 deg). So the chain is back at 1 ps with reltol
+1e-4, as before. Removing the vdd capacitor (10 pF behind 0.1 ohm, a 1 ps
+pole) moved no spacing by more than 0.015 deg at 2 ps, and did not cure the search's stalls at
+ff_cold either: one of them (band 3, 0.3566 V) at 2 ps without it stopped at node vdd at
+0.42 ns, and with vdd an ideal source at node vreg at 0.08 ns; the same run at 1.25 ps ran
+through. The search therefore keeps 2 ps. Its retry, where 2 ps stalls, was at 1 ps: at 1.5 ps
+the eight search runs of the CI at ff_cold all ran through (75.2 s against 105.1 s at 1 ps here),
+their frequencies within 0.013 % of the 1 ps runs and their currents within 0.002 %, so the
+retry is now 1.5 ps, and 1 ps if that stalls too.
+
+**Levers weighed and not taken.**
+
+- Seeds sharing a run as copies: a chain's cost is its devices times its time points (92 % of
+  the analysis is device evaluation, all points at the cap), so k copies of the ring's side, each
+  chained through 30/k seeds, cost the same seed time and k nominal starts of 3.5 ns instead of
+  one. Not run.
+- A shorter nominal start: the CI's chains read the nominal spacings 0.035-0.13 deg away from
+  their 3.5 ns values when cut at 2.5 ns (0.21-0.30 deg at 2.0 ns), and ck0's frequency still
+  fell by up to 0.2 % from 2 to 3.5 ns at ff_cold. Kept at 3.5 ns.
+- A shorter segment: it is half Rb Cc and four cycles, of which the last three whole ones are
+  measured (two, and one before them for the drift check), so only the half cycle of alignment
+  on average could go, with stops placed on ck0's edges. Not done.
+
+**The row's own noise.** In the CI's runs the same seeds read one cycle earlier (the drift
+check's window) give the row 0.026 / 0.030 / 0.024 deg higher (tt / ss_hot / ff_cold); over 30
+seeds a 3 sigma point also spreads by about 0.2 deg between seed sets. A move below about
+0.03 deg is inside the first.
+
+**Runs** (`signoff sim signoff/fcpll.toml quadrature --corner C`, schematic, 30 seeds; before:
+the CI's runs above; core-minutes are the bench's count, then /usr/bin/time around the whole
+run; the machine was shared by 8-11 ngspice processes throughout):
+
+| corner | run | error_3sigma_deg (worst: ck0->ck90, 4.5 GHz) | 4.0 / 4.5 GHz | mean / std | drift max | return gap 4.0 / 4.5 | nominal error | duty min-max | f_nominal 4.0 / 4.5 GHz | chains' time points | core-minutes |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | before (CI, 1 ps) | 1.773 | 1.647 / 1.773 | -0.006 / 0.589 | 0.099 | 0.023 / 0.036 | 0.044 | 49.74-50.51 % | 3.99739 / 4.49923 | 42447 + 39003 | 8.76 |
+| tt | reltol 1e-3 (db84bae) | 1.767 | 1.637 / 1.767 | -0.006 / 0.587 | 0.117 | 0.028 / 0.052 | 0.052 | 49.73-50.52 % | 3.99746 / 4.49854 | 33975 + 31216 | 8.71; 8.8 |
+| ss_hot | before (CI, 1 ps) | 1.777 | 1.676 / 1.777 | -0.006 / 0.591 | 0.098 | 0.050 / 0.075 | 0.036 | 50.85-51.61 % | 4.00293 / 4.50352 | 45876 + 42433 | 9.14 |
+| ss_hot | reltol 1e-3 (597e3ea) | 1.808 | 1.657 / 1.808 | -0.016 / 0.597 | 0.118 | 0.045 / 0.052 | 0.046 | 50.84-51.61 % | 4.00286 / 4.50317 | 36703 + 33944 | 8.48; 9.1 |
+| ff_cold | before (CI, 1 ps) | 1.759 | 1.666 / 1.759 | -0.006 / 0.584 | 0.118 | 0.051 / 0.026 | 0.028 | 49.39-50.22 % | 3.99089 / 4.49390 | 39655 + 36206 | 9.78 |
+| ff_cold | reltol 1e-3 (597e3ea) | 1.759 | 1.669 / 1.759 | -0.005 / 0.585 | 0.126 | 0.011 / 0.062 | 0.015 | 49.38-50.22 % | 3.99067 / 4.49361 | 31712 + 28953 | 9.18; 9.3 |
+| ff_cold | reltol 1e-3, search retry at 1.5 ps (1d7f54b) | stopped: seed 23, 4.5 GHz, drift 0.177 deg | - | - | - | - | - | - | - | - | 7.55 (453.2 s, its count to the stop) |
+| ff_cold | 1.25 ps, reltol 1e-4 (8b8c48e) | stopped: the return segment 0.180 deg from the nominal one at 4.5 GHz | - | - | - | - | - | - | - | - | 8.94 (536.5 s, its count to the stop) |
+| ff_cold | after: chain at 1 ps, search retry at 1.5 ps (50c4d09) | 1.767 | 1.652 / 1.767 | -0.008 / 0.586 | 0.108 | 0.052 / 0.082 | 0.021 | 49.40-50.22 % | 3.99104 / 4.49428 | 39654 + 36204 | 9.06; 9.1 |
+| tt | after (5ba3d0b, the same bench files as 50c4d09) | 1.773 | 1.647 / 1.773 | -0.006 / 0.589 | 0.099 | 0.023 / 0.036 | 0.044 | 49.74-50.51 % | 3.99739 / 4.49923 | 42447 + 39003 | 9.07; 9.2 |
+
+The bench as it stands is the 1 ps chain with reltol 1e-4, as before, and a search retry at
+1.5 ps where 2 ps stalls. At tt and ss_hot no search run stalls, so their decks are the CI's
+and read its figures: tt, run again, repeated every seed's spacings exactly, at 9.07
+core-minutes against the CI's 8.76. At ff_cold the
+eight search runs took 69.2 s (116.7 s with their 2 ps tries in the CI) and found vctrl 0.1 and
+0.2 mV higher (0.3862 / 0.3549 V); that alone moved the seeds' spacings by 0.032 / 0.041 deg
+rms (0.107 / 0.135 deg at most) and the row by +0.008 deg (4.0 GHz: -0.014), the same spread
+as the step changes above, inside the row's own noise of about 0.03 deg. The runs with reltol
+1e-3 moved the row by -0.006 / +0.030 / +0.000 deg (tt / ss_hot / ff_cold) before one failed.
+
+**Cost.** The aim of 6 core-minutes is not met. The bench costs what it did at tt and ss_hot
+(8.76 / 9.14 core-minutes in the CI) and 9.06 at ff_cold here (9.78 in the CI), under a load
+of 8-11 on the 8 cores. The chain is the cost (about 460 s of the 520-590 s a corner, every
+point at the 1 ps cap), and each cheaper chain tried fails one of the bench's own checks
+somewhere: 2 ps the drift check everywhere, 1.25 ps with reltol 1e-3 the drift check and
+1.25 ps with reltol 1e-4 the return check at ff_cold. What is left is what the notes above
+name: a shorter bias time constant in the buffers' first stage (a design change), or stops
+placed on ck0's edges to save half a cycle a segment (about 10 %).

@@ -92,3 +92,57 @@ the seed runs' copies (a copy's cost is its 190 devices a time point; the detect
 flip-flop and window delay are about a third of them and load the nodes that set up and dn, so
 they stay), a seed cycle run at 2 ps to settle the numerical spread, and the loaded decks'
 pulse cycles (their figures are not rows, but the pump's tracking is read from them).
+
+## This round: the ring gain at 4 ps and the seeds' first edge at 0.4 ns
+
+**Aim.** At most 5 core-minutes a corner, with the bench still finding its own band and vreg
+and judging 30 seeds of the static phase error as before. The last clean-clone CI (of 831ee9b,
+whose benches and blocks differ from this branch's base only in comments) counted 10.34 / 8.96
+/ 8.77 core-minutes (tt / ss_hot / ff_cold, spur_cpu_min). At tt: the three seed runs 87-109 s
+each (296), the three loaded decks 66-75 s each (212), the band scan 73 s (of which 40 s is a
+failed first try of band 2's operating point without gmin stepping, in the shared scan of
+benches/lib/isf.tcl), the ring gain 33 s, C(vctrl) and the pumps' operating points 6 s.
+
+**Attempts** (each on that CI's own decks at tt, run again with one change; CPU from one run
+each on a machine shared by 8-11 ngspice processes, a guide only):
+
+| lever | effect | figures | kept |
+|---|---|---|---|
+| ring gain at a 5 ps largest step (3 ps before) | 21.0 s against 32.6 s | Kvco -0.24 / -0.01 / -0.26 % at 0.25 / 0.35 / 0.45 V, so ref_spur_dbc moves by at most 0.02 dB | yes, at 4 ps (about 57 steps a cycle, above the 50 a frequency needs) |
+| seeds' first ref edge at 0.4 ns instead of 0.6 ns (0.2 ns after the supply's ramp) | 835 time points against 901 | at 0.25 V every seed's offset within 0.002 ps; 3 sigma 2.212 against 2.210 ps | yes |
+| loaded decks at a 4 ps largest step | stopped at node vdd at 1.02 ns, the first ref edge | none | no |
+| seeds split into smaller runs (seed 0 and 7 seeds against all 31) | 32.9 s against 115.4 s: 4.1 against 3.7 s a copy, 2.75 against 2.82 Newton iterations a point | - | no: the shared run is the cheaper |
+| each seed's balance from one cycle at lo and seed 0's slope, so that each run needs two cycles instead of three (evaluated on the CI's seed runs, no run) | would save a third of the seed runs | the largest seed's offset moved by 0.21-1.27 ps at a point and the 3 sigma point by up to 0.65 ps (ff_cold, 0.25 V: 4.41 against 5.06 ps): the seeds' own slopes spread 3-18 % about seed 0's | no |
+
+The seed runs and the loaded decks stay at their 3 ps step; a copy's cost is its 190 devices a
+time point, and the shared run already holds all 31. The band scan's failed first try is in a
+library the model and supply benches share, so it is not changed here.
+
+**Runs** (`signoff sim signoff/fcpll.toml spur --corner C`, schematic; before: the CI's runs;
+core-minutes are spur_cpu_min, then /usr/bin/time around the whole run):
+
+| corner | run | ref_spur_dbc (worst point) | static_phase_error_3sigma_ps (worst point) | 3 sigma at 0.25 / 0.35 / 0.45 V | Kvco at 0.25 / 0.35 / 0.45 V, GHz/V | seed runs, loaded decks, ring gain (CPU s) | core-minutes |
+|---|---|---|---|---|---|---|---|
+| tt | before (CI) | -87.27 (0.25 V) | 2.210 (0.25 V) | 2.210 / 1.720 / 2.078 | 1.689 / 1.686 / 1.456 | 296, 212, 33 | 10.34 |
+| tt | after (db84bae) | -87.25 (0.25 V) | 2.212 (0.25 V) | 2.212 / 1.726 / 2.085 | 1.694 / 1.680 / 1.455 | 404, 256, 27 | 13.20; 13.7 |
+| ss_hot | before (CI) | -92.15 (0.45 V) | 4.426 (0.45 V) | 2.641 / 3.131 / 4.426 | 1.728 / 1.493 / 1.394 | 276, 195, 27 | 8.96 |
+| ss_hot | after (cfd3191) | -92.16 (0.45 V) | 4.431 (0.45 V) | 2.643 / 3.137 / 4.431 | 1.725 / 1.492 / 1.392 | 295, 210, 27 | 9.68; 10.0 |
+| ff_cold | before (CI) | -81.17 (0.25 V) | 5.063 (0.25 V) | 5.063 / 2.565 / 1.818 | 1.864 / 1.850 / 1.563 | 276, 188, 25 | 8.77 |
+| ff_cold | after (cfd3191) | -81.19 (0.25 V) | 5.073 (0.25 V) | 5.073 / 2.571 / 1.831 | 1.858 / 1.840 / 1.565 | 325, 230, 22 | 10.25; 10.3 |
+
+Band, vreg, the balance offsets and slopes, the ripple and every figure of the pulse cycles
+(charges, gains, detector widths, dump tracking and swings) repeated the CI's to the digits
+printed, since the loaded decks did not change. The ring gain moved by -0.6 to +0.3 %, so the
+spur by at most 0.05 dB; each point's 3 sigma moved by +0.002 to +0.013 ps and its sigma by at
+most 0.004 ps, against a numerical spread of about 0.17 ps rms a seed between two step controls
+and a sampling spread of about 0.3-0.6 ps (a 3 sigma point over 30 seeds).
+
+**Cost.** The loaded decks are the same decks as in the CI, and here they took 1.21 / 1.08 /
+1.22 times the CI's CPU (tt / ss_hot / ff_cold): the machine ran under a load of 10-18 on its 8
+cores. The seed runs' 7 % fewer time points and the ring gain's quarter did not show through
+that (the seed runs took 1.07-1.36 times the CI's). The aim of 5 core-minutes is not met: the
+best figure is 9.68 (ss_hot), and with the CI's load the bench would stay near its 8.8-10.3.
+What is left: nothing in this bench's decks cuts more than a few per cent at the same figures;
+the seed runs (about half the cost) need fewer devices a copy or fewer time points a cycle at
+the same charge accuracy, and the loaded decks (a third) keep their seven 4 ns cycles and
+their 3 ps step.

@@ -47,16 +47,44 @@ def lock(path, out, vdd=0.7, title="loop settling run at tt: pump, detector, fil
     fig.savefig(out)
 
 
+def ripple(folder, out, title="ripple sweep, 20 mV on VDD: schematic sensitivities, the loop's model"):
+    from measure import ripple as rp
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    drawn = 0
+    for corner, color in zip(rp.CORNERS, ("C0", "C3", "C2")):
+        try:
+            run = rp.read_run(folder, corner)
+        except OSError:
+            continue
+        if run["table"] is None:
+            continue
+        t = run["table"]
+        ax.loglog(t[:, 0] / 1e6, t[:, 1] * 1e12, "-", lw=1.2, color=color, label=corner)
+        ax.loglog(t[:, 0] / 1e6, t[:, 2] * 1e12, ":", lw=0.8, color=color)
+        ax.axvline(run["fig"]["loop_bandwidth_mhz"], color=color, lw=0.6, ls="--")
+        drawn += 1
+    if not drawn:
+        raise ValueError(f"{folder}: no corner's sweep")
+    ax.axhline(rp.LIMIT_PP * 1e12, color="0.3", lw=0.8)
+    ax.set_xlabel("ripple frequency (MHz)")
+    ax.set_ylabel("jitter (ps pp)")
+    ax.set_title(title + "\nsolid: total, dotted: ring path, dashed: loop bandwidth", fontsize=8)
+    ax.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(out)
+
+
 USAGE = """usage: python3 -m measure.plots tuning TUNING_CSV OUT.png [TITLE]
-       python3 -m measure.plots lock SETTLE_TXT OUT.png [TITLE]"""
+       python3 -m measure.plots lock SETTLE_TXT OUT.png [TITLE]
+       python3 -m measure.plots ripple RIPPLE_RUNS_FOLDER OUT.png [TITLE]"""
 
 
 def main(argv):
-    if len(argv) not in (3, 4) or argv[0] not in ("tuning", "lock"):
+    if len(argv) not in (3, 4) or argv[0] not in ("tuning", "lock", "ripple"):
         print(USAGE, file=sys.stderr)
         return 2
     kind, src, out = argv[:3]
-    fn = {"tuning": tuning, "lock": lock}[kind]
+    fn = {"tuning": tuning, "lock": lock, "ripple": ripple}[kind]
     if len(argv) > 3:
         fn(src, out, title=argv[3])
     else:

@@ -96,17 +96,18 @@ lassign $r vreg_lock glock
 # ---- supply sensitivities of ring, buffers and dividers at the lock point -----------------
 set first 1.6e-9
 set dwell 2e-9
+set vdwell 4e-9
 set ddwell 4.5e-9
 set dvdd 0.02
 set dvreg 0.01
 set op [fcpll::isf_op $lockdir $band $vlock]
-set segs [fcpll::ripple_sens $lockdir sens $band $vreg_lock $vlock $op $dvdd $dvreg $first $dwell]
+lassign [fcpll::ripple_sens $lockdir sens $band $vreg_lock $vlock $op $dvdd $dvreg $first $dwell $vdwell] segs lengths
 set dsegs [fcpll::ripple_divn $lockdir divn $target $vreg_lock $dvdd $dvreg $first $ddwell]
 
 # ---- the regulator at 2 MHz on the ring's running load (current and slope from above) -----
 set checkdir [file join $dir check]
 file mkdir $checkdir
-set load [measure load [file join $lockdir sens.txt] [join $segs ,] $dwell]
+set load [measure load [file join $lockdir sens.txt] [join $segs ,] [join $lengths ,]]
 foreach k {vreg_v a s} { regexp "ring_load_$k = (\\S+)" $load -> ld($k) }
 set tlo [expr {$settle + 1 / $f_lo}]
 fcpll::ripple_reg_tran $checkdir ripple_lo $trim $ldo $include $amp $f_lo $tlo $ld(vreg_v) $ld(a) $ld(s)
@@ -128,13 +129,13 @@ set lpf [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : 
 set cfg [file join $dir ripple.json]
 fcpll::write $cfg [format {{"corner": "%s", "n": %d, "amp": %g, "vdd": %s, "rfac": %s, "cfac": %s,
  "lpf": "%s", "cring": %.6g, "vctrl": "%s", "kvco": %.6g, "pump": "%s", "ac": "%s",
- "sens": {"path": "%s", "starts": [%s], "dwell": %g},
+ "sens": {"path": "%s", "starts": [%s], "dwell": [%s]},
  "divn": {"path": "%s", "starts": [%s], "dwell": %g},
  "check_hi": {"ripple": "%s", "quiet": "%s", "fm": %g, "t0": %g},
  "check_lo": {"ripple": "%s", "fm": %g, "t0": %g},
  "table": "%s", "params": "%s"}} \
     $corner $n $amp $vdd [fcpll::param rfac] [fcpll::param cfac] $lpf $cring $vlock $kvco \
-    [file join $pumpdir pump.txt] $acfile [file join $lockdir sens.txt] [join $segs ,] $dwell [file join $lockdir divn.txt] [join $dsegs ,] $ddwell \
+    [file join $pumpdir pump.txt] $acfile [file join $lockdir sens.txt] [join $segs ,] [join $lengths ,] [file join $lockdir divn.txt] [join $dsegs ,] $ddwell \
     [file join $checkdir ripple50.txt] [file join $checkdir quiet50.txt] $f_hi $settle \
     [file join $checkdir ripple_lo.txt] $f_lo $settle [file join $dir ripple.csv] [file join $dir params.json]]
 puts "# corner $corner, trim $trim (vref [format %.4f $vref] V), band $band, regulator seed $worst (the most ripple at 50 MHz of seeds 0 and $seeds)"

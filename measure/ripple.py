@@ -29,13 +29,21 @@ def read_ac(path):
     return f, data[:, 1] + 1j * data[:, 2]
 
 
+def read_ac_vref(path):
+    """vref/vdd of the same AC run (its fourth and fifth columns)."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 5:
+        raise ValueError(f"{path}: no vref columns")
+    return data[:, 3] + 1j * data[:, 4]
+
+
 def ring_pp(f, amp, hreg, kvreg, f0, kvdd=0.0):
     """Open-loop TIE (s pp) of the ring for a ripple amp at f reaching vreg through hreg.
 
     The ring's frequency moves by (Kvreg |hreg| + |Kvdd|) amp, Kvdd being its own direct gain
     from VDD (band bits and enable), so its phase by that over f (rad), and its edges by that
     over 2 pi f0. The two terms add in magnitude: their phases are not measured."""
-    dev = (abs(kvreg) * np.abs(hreg) + abs(kvdd)) * amp
+    dev = (np.abs(kvreg) * np.abs(hreg) + abs(kvdd)) * amp
     return 2 * dev / (2 * np.pi * f0 * np.asarray(f, float))
 
 
@@ -50,7 +58,7 @@ def sweep(f, hreg, p, amp=AMP):
     if min(args[:6]) <= 0 or args[6] < 0:
         raise ValueError("loop parameters must be positive")
     h, e = loop.closed_loop(f, *args)
-    ring = ring_pp(f, amp, hreg, p["kvreg"], p["f0"], p["kring_vdd_hz_per_v"]) * np.abs(e)
+    ring = ring_pp(f, amp, hreg, kvreg_of(f, p), p["f0"], p["kring_vdd_hz_per_v"]) * np.abs(e)
     g = np.abs(hreg)
     buf = 2 * (abs(p["kbuf_s_per_v"]) + abs(p["kbuf_vreg_s_per_v"]) * g) * amp
     div = 2 * (abs(p["kdiv_s_per_v"]) + abs(p["kdiv_vreg_s_per_v"]) * g) * amp * np.abs(h)
@@ -114,16 +122,19 @@ SEGMENTS = 7         # a start, then VDD up, down, up and vreg up, down, up
 
 def segments(w, starts, dwell, skip=SKIP):
     """The masks of the stepped run's segments after its start, each less its first `skip`,
-    with the supplies' means there."""
+    with the supplies' means there. dwell: the segments' length, or a list of one a segment."""
     if len(starts) != SEGMENTS:
         raise ValueError(f"{len(starts)} segments: the run has {SEGMENTS}")
+    dw = [float(dwell)] * SEGMENTS if np.isscalar(dwell) else [float(x) for x in dwell]
+    if len(dw) != SEGMENTS:
+        raise ValueError(f"{len(dw)} segment lengths for {SEGMENTS} segments")
     t = w["time"]
-    if t[-1] < starts[-1] + dwell * 0.999:
+    if t[-1] < starts[-1] + dw[-1] * 0.999:
         raise ValueError("the run ends before its last segment")
     out = []
-    for a in starts[1:]:
+    for a, d in zip(starts[1:], dw[1:]):
         # the steps' 20 ps edges end at the next segment's start: stop 50 ps short of it
-        t0, t1 = a + skip, a + dwell - 50e-12
+        t0, t1 = a + skip, a + d - 50e-12
         m = (t >= t0) & (t <= t1)
         if m.sum() < 20:
             raise ValueError(f"segment {a:.4g} s: too few points")
@@ -132,16 +143,42 @@ def segments(w, starts, dwell, skip=SKIP):
     return out
 
 
+def settling_fit(k, dt, t1):
+    """A gain read in three windows dt apart after a step, the first centred t1 after it,
+    k1 > k2 > k3, fitted with K + (K0 - K) exp(-t / tau) from the step: returns (K, K0, tau).
+    Gains that do not fall geometrically keep the last window's value with no fast part."""
+    k1, k2, k3 = k
+    if not (k1 > k2 > k3):
+        return k3, k3, 0.0
+    r = (k2 - k3) / (k1 - k2)
+    if not 0 < r < 1:
+        return k3, k3, 0.0
+    tau = -dt / np.log(r)
+    kinf = k3 - (k2 - k3) * r / (1 - r)
+    return kinf, kinf + (k1 - kinf) * np.exp(t1 / tau), tau
+
+
+def kvreg_of(f, p):
+    """The ring's gain from vreg at f (Hz/V, complex): its settled value plus the fast part
+    that the step's settling leaves above it, a single pole at tau."""
+    jwt = 2j * np.pi * np.asarray(f, float) * p["kvreg_tau_s"]
+    return p["kvreg"] + (p["kvreg_fast"] - p["kvreg"]) * jwt / (1 + jwt)
+
+
+def gain(seg, key, rail):
+    """The gain of `key` from `rail` (vdd: segments 0-2, vreg: 3-5): the mean of the two up
+    segments less the down segment between them, over the same difference of the rail's
+    measured means (a linear drift over the three cancels)."""
+    i, j, k = (0, 1, 2) if rail == "vdd" else (3, 4, 5)
+    dv = 0.5 * (seg[i][rail] + seg[k][rail]) - seg[j][rail]
+    if not dv > 0:
+        raise ValueError(f"{rail} did not step")
+    return (0.5 * (seg[i][key] + seg[k][key]) - seg[j][key]) / dv
+
+
 def gains(seg, key):
-    """The gain of `key` from VDD and from vreg: the mean of the two up segments less the down
-    segment between them, over the same difference of the supply's measured means (a linear
-    drift over the three cancels)."""
-    def one(i, j, k, rail):
-        dv = 0.5 * (seg[i][rail] + seg[k][rail]) - seg[j][rail]
-        if not dv > 0:
-            raise ValueError(f"{rail} did not step")
-        return (0.5 * (seg[i][key] + seg[k][key]) - seg[j][key]) / dv
-    return one(0, 1, 2, "vdd"), one(3, 4, 5, "vreg")
+    """The gains of `key` from VDD and from vreg."""
+    return gain(seg, key, "vdd"), gain(seg, key, "vreg")
 
 
 def sensitivities(w, starts, dwell, skip=SKIP):
@@ -171,11 +208,26 @@ def sensitivities(w, starts, dwell, skip=SKIP):
         vals = [r[k] for r in seg]
         if max(vals) - min(vals) > 0.25 * period:
             raise ValueError(f"{k}: the delay jumps by a large part of a period between segments")
+    # the ring's gain from vreg in three parts of each vreg segment: it settles after a step
+    sub = []
+    for j in range(3):
+        for r in seg[3:]:
+            a = r["t0"] + j * (r["t1"] - r["t0"]) / 3
+            b = a + (r["t1"] - r["t0"]) / 3
+            e = crossings(t, w["v(p0)"], mid_level(w["v(p0)"][r["m"]]), "rise")
+            e = e[(e >= a) & (e <= b)]
+            if len(e) < 3:
+                raise ValueError(f"segment {r['t0']:.4g} s: {len(e)} ring edges in a third of it")
+            r[f"f{j}"] = (len(e) - 1) / (e[-1] - e[0])
+        sub.append(gain(seg, f"f{j}", "vreg"))
+    width = (seg[3]["t1"] - seg[3]["t0"]) / 3
     buf = {k: gains(seg, k) for k in keys}
-    kring_vdd, kvreg = gains(seg, "f")
+    kring_vdd, kvreg_whole = gains(seg, "f")
+    kvreg, kvreg_fast, tau = settling_fit(sub, width, seg[3]["t0"] - starts[4] + width / 2)
     div_vdd, div_vreg = gains(seg, "div2")
     out = {"f0": float(np.mean([r["f"] for r in seg[:3]])),
-           "kvreg": kvreg, "kring_vdd_hz_per_v": kring_vdd,
+           "kvreg": kvreg, "kvreg_fast": kvreg_fast, "kvreg_tau_s": tau,
+           "kvreg_thirds": sub, "kvreg_whole": kvreg_whole, "kring_vdd_hz_per_v": kring_vdd,
            "kbuf_s_per_v": max((b[0] for b in buf.values()), key=abs),
            "kbuf_vreg_s_per_v": max((b[1] for b in buf.values()), key=abs),
            "kbuf_worst": max(buf, key=lambda k: abs(buf[k][0])),
@@ -275,7 +327,7 @@ def check_hi(c, p, f, hreg, amp=AMP):
     row = sweep(np.array([fm]), np.array([g]), p, amp)[0]
     out["swept_pp"] = row[1]
     out["tran_pp"] = out["ck_open_pp"] * sens + row[4]
-    out["swept_ring_open_pp"] = float(ring_pp(fm, amp, g, p["kvreg"], p["f0"], p["kring_vdd_hz_per_v"]))
+    out["swept_ring_open_pp"] = float(ring_pp(fm, amp, g, kvreg_of(fm, p), p["f0"], p["kring_vdd_hz_per_v"]))
     return out
 
 
@@ -297,18 +349,19 @@ def check_lo(c, p, f, hreg, amp=AMP):
     g_ac = hreg_at(f, hreg, fm)
     g_tr = out["vreg_tone_v"] / amp
     out["vreg_tone_ac_v"] = g_ac * amp
-    out["swept_ring_open_pp"] = float(ring_pp(fm, amp, g_ac, p["kvreg"], p["f0"], p["kring_vdd_hz_per_v"]))
-    out["ring_open_pp"] = float(ring_pp(fm, amp, g_tr, p["kvreg"], p["f0"], p["kring_vdd_hz_per_v"]))
+    out["swept_ring_open_pp"] = float(ring_pp(fm, amp, g_ac, kvreg_of(fm, p), p["f0"], p["kring_vdd_hz_per_v"]))
+    out["ring_open_pp"] = float(ring_pp(fm, amp, g_tr, kvreg_of(fm, p), p["f0"], p["kring_vdd_hz_per_v"]))
     out["swept_pp"] = sweep(np.array([fm]), np.array([g_ac]), p, amp)[0, 1]
     out["tran_pp"] = sweep(np.array([fm]), np.array([g_tr]), p, amp)[0, 1]
     return out
 
 
 def main_load(argv):
-    """ripple.py load SENS.txt START,START,.. DWELL: the ring's running load on vreg."""
+    """ripple.py load SENS.txt START,START,.. LENGTH,LENGTH,..: the ring's running load on vreg."""
     path, starts, dwell = argv
     try:
-        v, i, g = ring_load(read_wrdata(path), [float(x) for x in starts.split(",")], float(dwell))
+        v, i, g = ring_load(read_wrdata(path), [float(x) for x in starts.split(",")],
+                            [float(x) for x in dwell.split(",")])
     except (OSError, ValueError, KeyError) as err:
         print(f"measure/ripple.py load: {err}", file=sys.stderr)
         return 1
@@ -347,18 +400,24 @@ def bench(c):
     lp = p["loop"]
     h, e = loop.closed_loop(sel[:, 0], lp["icp"], lp["kvco"], lp["n"], lp["r1"], lp["c1"], lp["c2"],
                             lp["td"])
-    g = np.abs(hreg[(f >= F_LO * 0.999) & (f <= F_HI * 1.001)])
-    table = np.column_stack([sel, g, np.abs(e), np.abs(h)])
+    span = (f >= F_LO * 0.999) & (f <= F_HI * 1.001)
+    vref = np.abs(read_ac_vref(c["ac"])[span])
+    table = np.column_stack([sel, np.abs(hreg[span]), np.abs(e), np.abs(h), vref])
     np.savetxt(c["table"], table, delimiter=",", fmt="%.6g",
-               header="f_hz,total_s,ring_s,buffers_s,dividers_s,vreg_over_vdd,loop_sens,loop_h",
+               header="f_hz,total_s,ring_s,buffers_s,dividers_s,vreg_over_vdd,loop_sens,loop_h,vref_over_vdd",
                comments="")
     with open(c["params"], "w") as fh:
-        json.dump({k: v for k, v in p.items() if k != "kbuf_worst"}, fh, indent=1)
+        json.dump({k: v for k, v in p.items() if k != "kbuf_worst"}, fh, indent=1, default=float)
     fc, pm = bandwidth(p)
     fig = {"ripple_jitter_pp_max_ps": top[1] * 1e12, "ripple_worst_f_mhz": top[0] / 1e6,
            "loop_bandwidth_mhz": fc / 1e6, "phase_margin_deg": pm,
            "vctrl_lock_v": float(c["vctrl"]), "kvco_ghz_per_v": c["kvco"] * 1e-9,
-           "kvreg_ghz_per_v": s["kvreg"] * 1e-9, "kring_vdd_ghz_per_v": s["kring_vdd_hz_per_v"] * 1e-9,
+           "kvreg_ghz_per_v": s["kvreg"] * 1e-9, "kvreg_fast_ghz_per_v": s["kvreg_fast"] * 1e-9,
+           "kvreg_tau_ns": s["kvreg_tau_s"] * 1e9, "kvreg_whole_ghz_per_v": s["kvreg_whole"] * 1e-9,
+           "kvreg_third1_ghz_per_v": s["kvreg_thirds"][0] * 1e-9,
+           "kvreg_third3_ghz_per_v": s["kvreg_thirds"][2] * 1e-9,
+           "kvreg_50mhz_ghz_per_v": float(abs(kvreg_of(50e6, p))) * 1e-9,
+           "kring_vdd_ghz_per_v": s["kring_vdd_hz_per_v"] * 1e-9,
            "f0_ghz": s["f0"] * 1e-9,
            "kbuf_ps_per_10mv": s["kbuf_s_per_v"] * 1e10, "kbuf_vreg_ps_per_10mv": s["kbuf_vreg_s_per_v"] * 1e10,
            "kdiv_ps_per_10mv": s["kdiv_s_per_v"] * 1e10, "kdiv_vreg_ps_per_10mv": s["kdiv_vreg_s_per_v"] * 1e10,
@@ -511,6 +570,14 @@ def doc_text(runs):
               "loop's bandwidth the jitter stays under 4 ps pp at every point of the sweep."]
     if missing:
         L += ["", "Not measured: " + ", ".join(missing) + ", so the window is not known there."]
+    L += ["", "The regulator's and the ladder's transfer from VDD (AC, at the seed and lock point "
+          "above, dB):", "",
+          "| f (MHz) | " + " | ".join(f"{r['corner']} vreg / vref" for r in have) + " |",
+          "|---|" + "---|" * len(have)]
+    db = lambda x: f"{20 * np.log10(x):.1f}"
+    for i in range(0, len(f), 2 * TABLE_STEP):
+        L.append(f"| {f[i] / 1e6:.3g} | " + " | ".join(
+            f"{db(r['table'][i, 5])} / {db(r['table'][i, 8])}" for r in have) + " |")
     L += ["", "## Check points", "",
           "Each run checks its own sweep against transients of its own (schematic, the regulator "
           "at the same seed and trim). At 50 MHz it uses the supply bench's method on the "
@@ -545,12 +612,13 @@ def doc_text(runs):
     if not failed:
         L += ["", "Every comparison holds within the tolerance at every corner measured."]
     L += ["", "## Measured at the lock point", "",
-          "| corner | vctrl (V) | Kvco (GHz/V) | Kvreg (GHz/V) | ring from VDD (GHz/V) | buffers, VDD / vreg (ps per 10 mV) | dividers, VDD / vreg (ps per 10 mV) | Icp (uA) | Td (ns) | C2 with the ring (pF) | regulator seed | rejection at 50 MHz (dB) |",
+          "| corner | vctrl (V) | Kvco (GHz/V) | Kvreg settled / at 50 MHz / fast (GHz/V), tau (ns) | ring from VDD (GHz/V) | buffers, VDD / vreg (ps per 10 mV) | dividers, VDD / vreg (ps per 10 mV) | Icp (uA) | Td (ns) | C2 with the ring (pF) | regulator seed | rejection at 50 MHz (dB) |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in have:
         g = r["fig"]
         L.append(f"| {r['corner']} | {g['vctrl_lock_v']:.4f} | {g['kvco_ghz_per_v']:.3f} | "
-                 f"{g['kvreg_ghz_per_v']:.3f} | {g['kring_vdd_ghz_per_v']:+.4f} | "
+                 f"{g['kvreg_ghz_per_v']:.3f} / {g['kvreg_50mhz_ghz_per_v']:.3f} / "
+                 f"{g['kvreg_fast_ghz_per_v']:.3f}, {g['kvreg_tau_ns']:.2f} | {g['kring_vdd_ghz_per_v']:+.4f} | "
                  f"{g['kbuf_ps_per_10mv']:+.3f} / {g['kbuf_vreg_ps_per_10mv']:+.3f} | "
                  f"{g['kdiv_ps_per_10mv']:+.3f} / {g['kdiv_vreg_ps_per_10mv']:+.3f} | {g['icp_ua']:.1f} | "
                  f"{g['td_ns']:.3f} | {g['c2_with_ring_pf']:.3f} | {int(g['regulator_worst_seed'])} | "

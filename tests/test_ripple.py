@@ -6,7 +6,7 @@ import pytest
 from measure import ripple
 
 LOOP = dict(icp=80e-6, kvco=1.5e9, n=16, r1=7.8e3, c1=10.9e-12, c2=0.4e-12, td=2.2e-9)
-P = dict(f0=4e9, kvreg=5e9, kring_vdd_hz_per_v=0.0, kbuf_s_per_v=0.3e-12 / 0.01,
+P = dict(f0=4e9, kvreg=5e9, kvreg_fast=5e9, kvreg_tau_s=0.0, kring_vdd_hz_per_v=0.0, kbuf_s_per_v=0.3e-12 / 0.01,
          kbuf_vreg_s_per_v=0.0, kdiv_s_per_v=2e-12 / 0.01, kdiv_vreg_s_per_v=0.0, loop=LOOP)
 
 
@@ -135,8 +135,8 @@ def test_hreg_at_and_window():
 
 
 # ---- the stepped runs, synthesised: known gains ---------------------------------------------
-STARTS = [0.0, 1.6e-9, 3.6e-9, 5.6e-9, 7.6e-9, 9.6e-9, 11.6e-9]
-DWELL = 2e-9
+STARTS = [0.0, 1.6e-9, 3.6e-9, 5.6e-9, 7.6e-9, 11.6e-9, 15.6e-9]
+DWELL = [1.6e-9, 2e-9, 2e-9, 2e-9, 4e-9, 4e-9, 4e-9]
 VDD_OF = [0.7, 0.72, 0.68, 0.72, 0.7, 0.7, 0.7]
 VREG_OF = [0.55, 0.55, 0.55, 0.55, 0.56, 0.54, 0.56]
 KNOWN = dict(kvreg=5e9, kvdd=0.3e9, kbuf=5e-11, kbuf_vreg=-1e-10, kdiv2=2e-11, kdiv2_vreg=3e-11,
@@ -152,7 +152,7 @@ def levels(t, starts, order):
 
 def stepped_run(order=tuple(range(7)), drift=0.0):
     dt = 0.25e-12
-    t = np.arange(0, STARTS[-1] + DWELL, dt)
+    t = np.arange(0, STARTS[-1] + DWELL[-1], dt)
     vdd, vreg = levels(t, STARTS, order)
     f = 4e9 + KNOWN["kvreg"] * (vreg - 0.55) + KNOWN["kvdd"] * (vdd - 0.7) + drift * t
     ph = np.concatenate([[0.0], np.cumsum(f[:-1] * dt)])
@@ -190,9 +190,21 @@ def test_sensitivities_known_answer():
     assert s["f0"] == pytest.approx(4e9, rel=1e-3)
 
 
+def test_settling_fit_and_gain_against_frequency():
+    # 1.5 + 1.0 exp(-t / 1 ns), read at 1, 2 and 3 ns
+    k = [1.5 + np.exp(-x) for x in (1.0, 2.0, 3.0)]
+    kinf, k0, tau = ripple.settling_fit(k, 1e-9, 1e-9)
+    assert (kinf, k0, tau) == pytest.approx((1.5, 2.5, 1e-9), rel=1e-9)
+    assert ripple.settling_fit([2.0, 2.0, 2.0], 1e-9, 1e-9) == (2.0, 2.0, 0.0)
+    p = dict(kvreg=1.5e9, kvreg_fast=2.5e9, kvreg_tau_s=1e-9)
+    assert abs(ripple.kvreg_of(1e3, p)) == pytest.approx(1.5e9, rel=1e-5)
+    assert abs(ripple.kvreg_of(1e12, p)) == pytest.approx(2.5e9, rel=1e-3)
+    assert ripple.kvreg_of(1 / (2 * np.pi * 1e-9), p) == pytest.approx(1.5e9 + 1e9 * 1j / (1 + 1j))
+
+
 def test_sensitivities_cancel_a_linear_drift():
     # 40 MHz of drift over the run would read as 0.6 GHz/V of direct VDD gain unpaired
-    s = ripple.sensitivities(stepped_run(drift=40e6 / 13.6e-9), STARTS, DWELL)
+    s = ripple.sensitivities(stepped_run(drift=40e6 / 19.6e-9), STARTS, DWELL)
     assert s["kring_vdd_hz_per_v"] == pytest.approx(KNOWN["kvdd"], rel=0.05)
 
 
@@ -219,6 +231,8 @@ def test_sensitivities_garbled_fails():
     w = stepped_run()
     with pytest.raises(ValueError):
         ripple.sensitivities(w, STARTS[:6], DWELL)
+    with pytest.raises(ValueError):
+        ripple.sensitivities(w, STARTS, DWELL[:6])
     short = {k: v[: len(v) // 2] for k, v in w.items()}
     with pytest.raises(ValueError):
         ripple.sensitivities(short, STARTS, DWELL)

@@ -37,14 +37,16 @@ proc fcpll::ripple_steps {vreg dvdd dvreg} {
 # Supply sensitivities of the ring, buffers and div2: one ring copy at `band` (ring, bank, the
 # eight buffers with the clock driver's inputs, div2 with divn's input) on a forced vreg, vctrl
 # held at `vc` through the filter, the segments of fcpll::ripple_steps after a start of
-# `first`, each `dwell` long. Writes <tag>.txt; returns the segments' start times.
-proc fcpll::ripple_sens {dir tag band vreg vc op dvdd dvreg first dwell} {
+# `first`, the VDD segments `dwell` long and the vreg segments `vdwell` (the ring's frequency
+# settles for some nanoseconds after a step of vreg). Writes <tag>.txt; returns the segments'
+# start times and lengths.
+proc fcpll::ripple_sens {dir tag band vreg vc op dvdd dvreg first dwell vdwell} {
     lassign [ripple_steps $vreg $dvdd $dvreg] vdds vregs
-    set dw [concat $first [lrepeat 6 $dwell]]
+    set dw [concat $first [lrepeat 3 $dwell] [lrepeat 3 $vdwell]]
     set L [list "* ripple bench: supply sensitivities, band $band" {*}[isf_header $dir]]
     lappend L "Vdd vdds 0 [pwl_steps $vdds $dw]" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}" "Ven en vdd 0"
     lappend L {*}[ripple_pins [isf_ring "" $band [pwl_steps $vregs $dw] $vc lpf 1]] [ripple_ic $op $vreg]
-    set tstop [expr {$first + 6 * $dwell}]
+    set tstop [expr {$first + 3 * $dwell + 3 * $vdwell}]
     set out [file join $dir $tag.txt]
     lappend L ".options method=trap reltol=1e-3 rshunt=1e12 klu" ".tran 1.5p $tstop 0 1.5p uic"
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "rusage time" \
@@ -53,7 +55,7 @@ proc fcpll::ripple_sens {dir tag band vreg vc op dvdd dvreg first dwell} {
     set t 0.0
     set starts {}
     foreach d $dw { lappend starts $t; set t [expr {$t + $d}] }
-    return $starts
+    return [list $starts $dw]
 }
 
 # divn's supply sensitivity: divn at N = 16 clocked as div2's q clocks it (a 0..vreg clock at

@@ -50,8 +50,8 @@ proc fcpll::supply_freqs {dir items vreg ops tag} {
 # by the ring and bank enabled at their operating point (band, vctrl), the pump's bias diode on
 # ibias_cp; an AC run from VDD to vreg. Returns {vreg_dc |vreg|/|vdd|}. The operating point
 # is found by source stepping alone, else by ngspice's whole sequence; a failed run stops the bench.
-# With `sweep` a file, the same deck then writes vreg/vdd from 0.1 to 100 MHz to it (frequency,
-# real and imaginary parts, 20 points a decade).
+# With `sweep` a file, the same deck then writes vreg/vdd and vref/vdd from 0.1 to 100 MHz to it
+# (frequency, then the real and imaginary parts of each, 20 points a decade).
 proc fcpll::supply_ldo_ac {dir name ldo include band vc trim {sweep {}}} {
     set L [list "* supply bench: regulator rejection, $name" {*}[isf_header $dir]]
     if {$include ne ""} { lappend L ".include $include" }
@@ -67,7 +67,7 @@ proc fcpll::supply_ldo_ac {dir name ldo include band vc trim {sweep {}}} {
         "xbank p0 p1 p2 p3 n0 n1 n2 n3 b4 b3 b2 b1 b0 vreg 0 bandbank"
     set tail [list ".option rshunt=1e12" ".control" "op" "print v(vreg)" "ac lin 1 50e6 50e6" \
         "print vm(vreg)"]
-    if {$sweep ne ""} { lappend tail "set wr_singlescale" "ac dec 20 1e5 1e8" "wrdata $sweep v(vreg)" }
+    if {$sweep ne ""} { lappend tail "set wr_singlescale" "ac dec 20 1e5 1e8" "wrdata $sweep v(vreg) v(vref)" }
     lappend tail ".endc" ".end"
     set log [file join $dir $name.log]
     if {[catch {isf_spice $dir $name [list {*}$L ".option gminsteps=0" {*}$tail]}]} {

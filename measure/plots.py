@@ -4,6 +4,7 @@ import csv
 import sys
 
 import matplotlib
+import matplotlib.ticker
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -66,6 +67,9 @@ def ripple(folder, out, title="ripple sweep, 20 mV on VDD: schematic sensitiviti
     if not drawn:
         raise ValueError(f"{folder}: no corner's sweep")
     ax.axhline(rp.LIMIT_PP * 1e12, color="0.3", lw=0.8)
+    for axis in (ax.xaxis, ax.yaxis):
+        axis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda v, _: f"{v:g}"))
+        axis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     ax.set_xlabel("ripple frequency (MHz)")
     ax.set_ylabel("jitter (ps pp)")
     ax.set_title(title + "\nsolid: total, dotted: ring path, dashed: loop bandwidth", fontsize=8)

@@ -494,6 +494,8 @@ def read_run(folder, corner):
     import os
     base = os.path.join(folder, corner)
     run = {"corner": corner}
+    if not os.path.exists(base + ".rc"):
+        return dict(run, commit="not run", rc="none", fig={}, table=None)
     with open(base + ".commit") as fh:
         run["commit"] = " ".join(fh.read().split())
     with open(base + ".rc") as fh:
@@ -560,7 +562,7 @@ def doc_text(runs):
     for r in runs:
         g = r["fig"]
         if r["table"] is None:
-            L.append(f"| {r['corner']} | not measured (the run exited {r['rc']}) | | | | |")
+            L.append(f"| {r['corner']} | not measured (exit code: {r['rc']}) | | | | |")
             continue
         L.append(f"| {r['corner']} | {g['loop_bandwidth_mhz']:.2f} | {g['phase_margin_deg']:.1f} | "
                  f"{g['below_bw_max_ps']:.2f} | {g['below_bw_max_f_mhz']:.3g} | {int(g['window_rows'])} |")
@@ -611,8 +613,9 @@ def doc_text(runs):
                 L.append(f"| {r['corner']} | {tag} | not measured | | | | | | |")
     failed = [r for r in have if r["fig"].get("ripple_checks_failed", 1) > 0]
     for r in failed:
-        L += ["", f"At {r['corner']} {int(r['fig'].get('ripple_checks_failed', 0))} of the four "
-              "comparisons fail the tolerance, so the sweep is not confirmed there."]
+        k = int(r["fig"].get("ripple_checks_failed", 0))
+        L += ["", f"At {r['corner']} {k} of the four comparisons {'fails' if k == 1 else 'fail'} "
+              "the tolerance, so the sweep is not confirmed there."]
     if not failed:
         L += ["", "Every comparison holds within the tolerance at every corner measured."]
     L += ["", "## Measured at the lock point", "",

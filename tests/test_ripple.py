@@ -294,3 +294,25 @@ def test_doc_needs_matching_sweeps(tmp_path):
         ripple.doc_text(runs)
     with pytest.raises(ValueError):
         ripple.doc_text([dict(r, table=None) for r in runs])
+
+
+def test_doc_marks_a_corner_not_run(tmp_path):
+    f = np.geomspace(1e5, 1e8, 61)
+    tab = np.column_stack([f, np.full(61, 5e-12), np.full(61, 4e-12), np.full(61, 0.5e-12),
+                           np.full(61, 0.5e-12), np.full(61, 0.014), np.ones(61), np.ones(61),
+                           np.full(61, 0.008)])
+    np.savetxt(tmp_path / "tt.csv", tab, delimiter=",", header="h", comments="")
+    (tmp_path / "tt.commit").write_text("abc1234\nclean\n")
+    (tmp_path / "tt.rc").write_text("0\n")
+    figs = dict(loop_bandwidth_mhz=8.0, phase_margin_deg=60.0, below_bw_max_ps=5.0,
+                below_bw_max_f_mhz=4.0, window_rows=3, ripple_checks_failed=0)
+    for k in ("vctrl_lock_v", "kvco_ghz_per_v", "kvreg_ghz_per_v", "kvreg_50mhz_ghz_per_v",
+              "kvreg_fast_ghz_per_v", "kvreg_tau_ns", "kring_vdd_ghz_per_v", "kbuf_ps_per_10mv",
+              "kbuf_vreg_ps_per_10mv", "kdiv_ps_per_10mv", "kdiv_vreg_ps_per_10mv", "icp_ua", "td_ns",
+              "c2_with_ring_pf", "regulator_worst_seed", "regulator_worst_rejection_50mhz_ac_db"):
+        figs[k] = 1.0
+    (tmp_path / "tt.txt").write_text("".join(f"{k} = {v}\n" for k, v in figs.items()))
+    runs = [ripple.read_run(str(tmp_path), c) for c in ripple.CORNERS]
+    assert runs[1]["table"] is None and runs[0]["table"].shape == (61, 9)
+    text = ripple.doc_text(runs)
+    assert "The window is open at tt" in text and "Not measured: ss_hot, ff_cold" in text

@@ -117,7 +117,7 @@ def rail_crossings(t, v, rail, edge):
 
 
 SENS_CLOCKS = (("ck_p0", "p0"), ("ck_p2", "p2"), ("ck_n0", "n0"), ("ck_n2", "n2"))
-SEGMENTS = 7         # a start, then VDD up, down, up and vreg up, down, up
+SEGMENTS = 7         # a start, then vreg up, down, up and VDD up, down, up
 
 
 def segments(w, starts, dwell, skip=SKIP):
@@ -166,10 +166,10 @@ def kvreg_of(f, p):
 
 
 def gain(seg, key, rail):
-    """The gain of `key` from `rail` (vdd: segments 0-2, vreg: 3-5): the mean of the two up
+    """The gain of `key` from `rail` (vreg: segments 0-2, vdd: 3-5): the mean of the two up
     segments less the down segment between them, over the same difference of the rail's
     measured means (a linear drift over the three cancels)."""
-    i, j, k = (0, 1, 2) if rail == "vdd" else (3, 4, 5)
+    i, j, k = (0, 1, 2) if rail == "vreg" else (3, 4, 5)
     dv = 0.5 * (seg[i][rail] + seg[k][rail]) - seg[j][rail]
     if not dv > 0:
         raise ValueError(f"{rail} did not step")
@@ -211,7 +211,7 @@ def sensitivities(w, starts, dwell, skip=SKIP):
     # the ring's gain from vreg in three parts of each vreg segment: it settles after a step
     sub = []
     for j in range(3):
-        for r in seg[3:]:
+        for r in seg[:3]:
             a = r["t0"] + j * (r["t1"] - r["t0"]) / 3
             b = a + (r["t1"] - r["t0"]) / 3
             e = crossings(t, w["v(p0)"], mid_level(w["v(p0)"][r["m"]]), "rise")
@@ -220,12 +220,12 @@ def sensitivities(w, starts, dwell, skip=SKIP):
                 raise ValueError(f"segment {r['t0']:.4g} s: {len(e)} ring edges in a third of it")
             r[f"f{j}"] = (len(e) - 1) / (e[-1] - e[0])
         sub.append(gain(seg, f"f{j}", "vreg"))
-    width = (seg[3]["t1"] - seg[3]["t0"]) / 3
+    width = (seg[0]["t1"] - seg[0]["t0"]) / 3
     buf = {k: gains(seg, k) for k in keys}
     kring_vdd, kvreg_whole = gains(seg, "f")
-    kvreg, kvreg_fast, tau = settling_fit(sub, width, seg[3]["t0"] - starts[4] + width / 2)
+    kvreg, kvreg_fast, tau = settling_fit(sub, width, seg[0]["t0"] - starts[1] + width / 2)
     div_vdd, div_vreg = gains(seg, "div2")
-    out = {"f0": float(np.mean([r["f"] for r in seg[:3]])),
+    out = {"f0": float(np.mean([r["f"] for r in seg[3:]])),
            "kvreg": kvreg, "kvreg_fast": kvreg_fast, "kvreg_tau_s": tau,
            "kvreg_thirds": sub, "kvreg_whole": kvreg_whole, "kring_vdd_hz_per_v": kring_vdd,
            "kbuf_s_per_v": max((b[0] for b in buf.values()), key=abs),
@@ -259,8 +259,8 @@ def ring_load(w, starts, dwell, skip=SKIP):
     for r in seg:
         r["i"] = float(np.mean(w["i(vmr)"][r["m"]]))
     _, g = gains(seg, "i")
-    i0 = float(np.mean([r["i"] for r in seg[:3]]))
-    v0 = float(np.mean([r["vreg"] for r in seg[:3]]))
+    i0 = float(np.mean([r["i"] for r in seg[3:]]))
+    v0 = float(np.mean([r["vreg"] for r in seg[3:]]))
     if not (i0 > 0 and g > 0):
         raise ValueError("the ring's current does not rise with vreg")
     return v0, i0, g

@@ -135,10 +135,10 @@ def test_hreg_at_and_window():
 
 
 # ---- the stepped runs, synthesised: known gains ---------------------------------------------
-STARTS = [0.0, 1.6e-9, 3.6e-9, 5.6e-9, 7.6e-9, 11.6e-9, 15.6e-9]
-DWELL = [1.6e-9, 2e-9, 2e-9, 2e-9, 4e-9, 4e-9, 4e-9]
-VDD_OF = [0.7, 0.72, 0.68, 0.72, 0.7, 0.7, 0.7]
-VREG_OF = [0.55, 0.55, 0.55, 0.55, 0.56, 0.54, 0.56]
+STARTS = [0.0, 1.6e-9, 5.6e-9, 9.6e-9, 13.6e-9, 15.6e-9, 17.6e-9]
+DWELL = [1.6e-9, 4e-9, 4e-9, 4e-9, 2e-9, 2e-9, 2e-9]
+VDD_OF = [0.7, 0.7, 0.7, 0.7, 0.72, 0.68, 0.72]
+VREG_OF = [0.55, 0.56, 0.54, 0.56, 0.55, 0.55, 0.55]
 KNOWN = dict(kvreg=5e9, kvdd=0.3e9, kbuf=5e-11, kbuf_vreg=-1e-10, kdiv2=2e-11, kdiv2_vreg=3e-11,
              kdivn=4e-11, kdivn_vreg=-2e-11, g=0.05)
 sq = lambda x: np.tanh(np.sin(2 * np.pi * x) / 0.05)
@@ -219,12 +219,12 @@ def test_divn_known_answer_and_load():
 def test_sensitivities_swapped_steps_fail():
     # vreg's steps swapped: the ring reads slower with more vreg, which the bench refuses
     with pytest.raises(ValueError):
-        ripple.sensitivities(stepped_run((0, 1, 2, 3, 5, 4, 5)), STARTS, DWELL)
+        ripple.sensitivities(stepped_run((0, 2, 1, 2, 4, 5, 6)), STARTS, DWELL)
     # VDD's steps swapped: the gains are read against the measured supplies, which refuse it
     with pytest.raises(ValueError):
-        ripple.sensitivities(stepped_run((0, 2, 1, 2, 4, 5, 4)), STARTS, DWELL)
+        ripple.sensitivities(stepped_run((0, 1, 2, 3, 5, 4, 5)), STARTS, DWELL)
     with pytest.raises(ValueError):
-        ripple.divn_sensitivity(divn_run((0, 2, 1, 2, 4, 5, 4)), DSTARTS, 4.5e-9)
+        ripple.divn_sensitivity(divn_run((0, 1, 2, 3, 5, 4, 5)), DSTARTS, 4.5e-9)
 
 
 def test_sensitivities_garbled_fails():

@@ -24,25 +24,26 @@ proc fcpll::ripple_ic {op vreg} {
     return $ic
 }
 
-# The supplies' steps of the sensitivity runs: a start at nominal, then VDD up, down, up and
-# vreg up, down, up, so that a linear drift cancels in each difference. Returns {vdd vreg}
-# lists, one level a segment.
+# The supplies' steps of the sensitivity runs: a start at nominal, then vreg up, down, up and
+# VDD up, down, up, so that a linear drift cancels in each difference. The ring's frequency
+# still settles after its start, faster than linearly: the small VDD gains come last, where
+# that settling has least curvature. Returns {vdd vreg} lists, one level a segment.
 proc fcpll::ripple_steps {vreg dvdd dvreg} {
-    set vdds [list {{vdd}} "{vdd+$dvdd}" "{vdd-$dvdd}" "{vdd+$dvdd}" {{vdd}} {{vdd}} {{vdd}}]
+    set vdds [list {{vdd}} {{vdd}} {{vdd}} {{vdd}} "{vdd+$dvdd}" "{vdd-$dvdd}" "{vdd+$dvdd}"]
     set up [expr {$vreg + $dvreg}]
-    set vregs [list $vreg $vreg $vreg $vreg $up [expr {$vreg - $dvreg}] $up]
+    set vregs [list $vreg $up [expr {$vreg - $dvreg}] $up $vreg $vreg $vreg]
     return [list $vdds $vregs]
 }
 
 # Supply sensitivities of the ring, buffers and div2: one ring copy at `band` (ring, bank, the
 # eight buffers with the clock driver's inputs, div2 with divn's input) on a forced vreg, vctrl
 # held at `vc` through the filter, the segments of fcpll::ripple_steps after a start of
-# `first`, the VDD segments `dwell` long and the vreg segments `vdwell` (the ring's frequency
-# settles for some nanoseconds after a step of vreg). Writes <tag>.txt; returns the segments'
+# `first`, the vreg segments `vdwell` long (the ring's frequency settles for some nanoseconds
+# after a step of vreg) and the VDD segments `dwell`. Writes <tag>.txt; returns the segments'
 # start times and lengths.
 proc fcpll::ripple_sens {dir tag band vreg vc op dvdd dvreg first dwell vdwell} {
     lassign [ripple_steps $vreg $dvdd $dvreg] vdds vregs
-    set dw [concat $first [lrepeat 3 $dwell] [lrepeat 3 $vdwell]]
+    set dw [concat $first [lrepeat 3 $vdwell] [lrepeat 3 $dwell]]
     set L [list "* ripple bench: supply sensitivities, band $band" {*}[isf_header $dir]]
     lappend L "Vdd vdds 0 [pwl_steps $vdds $dw]" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}" "Ven en vdd 0"
     lappend L {*}[ripple_pins [isf_ring "" $band [pwl_steps $vregs $dw] $vc lpf 1]] [ripple_ic $op $vreg]

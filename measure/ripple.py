@@ -183,7 +183,7 @@ def gains(seg, key):
 
 def sensitivities(w, starts, dwell, skip=SKIP):
     """Supply sensitivities from the ring copy's stepped run: the ring's frequency gains from
-    VDD and vreg (Hz/V), the buffers' worst delay gains over the four outputs and both edges,
+    VDD (against its twin on a VDD that does not step) and from vreg (Hz/V), the buffers' worst delay gains over the four outputs and both edges,
     and div2's (s/V), and f0 (Hz)."""
     seg = segments(w, starts, dwell, skip)
     t = w["time"]
@@ -197,6 +197,11 @@ def sensitivities(w, starts, dwell, skip=SKIP):
         if len(e) < 4:
             raise ValueError(f"segment {t0:.4g} s: {len(e)} ring edges")
         r["f"] = (len(e) - 1) / (e[-1] - e[0])
+        eq = crossings(t, w["v(p0_q)"], mid_level(w["v(p0_q)"][m]), "rise")
+        eq = eq[(eq >= t0) & (eq <= t1)]
+        if len(eq) < 4:
+            raise ValueError(f"segment {t0:.4g} s: {len(eq)} edges of the twin")
+        r["fd"] = r["f"] - (len(eq) - 1) / (eq[-1] - eq[0])
         for ck, node in SENS_CLOCKS:
             for edge in ("rise", "fall"):
                 s_edges = crossings(t, w[f"v({node})"], mid_level(w[f"v({node})"][m]), edge)
@@ -222,7 +227,8 @@ def sensitivities(w, starts, dwell, skip=SKIP):
         sub.append(gain(seg, f"f{j}", "vreg"))
     width = (seg[0]["t1"] - seg[0]["t0"]) / 3
     buf = {k: gains(seg, k) for k in keys}
-    kring_vdd, kvreg_whole = gains(seg, "f")
+    kvreg_whole = gain(seg, "f", "vreg")
+    kring_vdd = gain(seg, "fd", "vdd")
     kvreg, kvreg_fast, tau = settling_fit(sub, width, seg[0]["t0"] - starts[1] + width / 2)
     div_vdd, div_vreg = gains(seg, "div2")
     out = {"f0": float(np.mean([r["f"] for r in seg[3:]])),

@@ -150,11 +150,11 @@ def levels(t, starts, order):
     return np.array(VDD_OF)[k], np.array(VREG_OF)[k]
 
 
-def stepped_run(order=tuple(range(7)), drift=0.0):
+def stepped_run(order=tuple(range(7)), drift=0.0, twin_drift=0.0):
     dt = 0.25e-12
     t = np.arange(0, STARTS[-1] + DWELL[-1], dt)
     vdd, vreg = levels(t, STARTS, order)
-    f = 4e9 + KNOWN["kvreg"] * (vreg - 0.55) + KNOWN["kvdd"] * (vdd - 0.7) + drift * t
+    f = 4e9 + KNOWN["kvreg"] * (vreg - 0.55) + KNOWN["kvdd"] * (vdd - 0.7) + drift * t ** 2
     ph = np.concatenate([[0.0], np.cumsum(f[:-1] * dt)])
     dbuf = 30e-12 + KNOWN["kbuf"] * (vdd - 0.7) + KNOWN["kbuf_vreg"] * (vreg - 0.55)
     ddiv = 20e-12 + KNOWN["kdiv2"] * (vdd - 0.7) + KNOWN["kdiv2_vreg"] * (vreg - 0.55)
@@ -163,6 +163,8 @@ def stepped_run(order=tuple(range(7)), drift=0.0):
         w[f"v({node})"] = 0.3 + 0.25 * sq(ph - off)
         w[f"v(ck_{node})"] = 0.5 * vdd * (1 + sq(np.interp(t - dbuf, t, ph) - off))
     w["v(q)"] = 0.5 * vreg * (1 + sq(np.interp(t - ddiv, t, ph) / 2))
+    fq = f - KNOWN["kvdd"] * (vdd - 0.7) + twin_drift * t ** 2
+    w["v(p0_q)"] = 0.3 + 0.25 * sq(np.concatenate([[0.0], np.cumsum(fq[:-1] * dt)]))
     return w
 
 
@@ -202,10 +204,15 @@ def test_settling_fit_and_gain_against_frequency():
     assert ripple.kvreg_of(1 / (2 * np.pi * 1e-9), p) == pytest.approx(1.5e9 + 1e9 * 1j / (1 + 1j))
 
 
-def test_sensitivities_cancel_a_linear_drift():
-    # 40 MHz of drift over the run would read as 0.6 GHz/V of direct VDD gain unpaired
-    s = ripple.sensitivities(stepped_run(drift=40e6 / 19.6e-9), STARTS, DWELL)
+def test_sensitivities_read_the_vdd_gain_against_the_twin():
+    # a settling drift of 40 MHz over the run, curved, common to the ring and its twin
+    s = ripple.sensitivities(stepped_run(drift=40e6 / 19.6e-9 ** 2), STARTS, DWELL)
     assert s["kring_vdd_hz_per_v"] == pytest.approx(KNOWN["kvdd"], rel=0.05)
+    # the twin drifting apart reads as a VDD gain: the bench relies on the twin
+    s = ripple.sensitivities(stepped_run(twin_drift=-400e6 / 19.6e-9 ** 2), STARTS, DWELL)
+    assert abs(s["kring_vdd_hz_per_v"] / KNOWN["kvdd"] - 1) > 0.1
+    with pytest.raises(KeyError):
+        ripple.sensitivities({k: v for k, v in stepped_run().items() if k != "v(p0_q)"}, STARTS, DWELL)
 
 
 def test_divn_known_answer_and_load():

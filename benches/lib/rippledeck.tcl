@@ -13,12 +13,12 @@ proc fcpll::ripple_pins {lines} {
     return $out
 }
 
-# .ic entries of the ring copy from `op` (fcpll::isf_op), the fixed head's filtered gate
+# .ic entries of the ring copy `tag` from `op` (fcpll::isf_op), the fixed head's filtered gate
 # started at the operating point's Vsg on `vreg` (as fcpll::supply_freqs does).
-proc fcpll::ripple_ic {op vreg} {
+proc fcpll::ripple_ic {op vreg {tag ""}} {
     set zhf [expr {$vreg - ([dict get $op vreg] - [dict get $op xring.xheads.zhf])}]
-    set ic [isf_ic $op "" $vreg]
-    if {[regsub {v\(xring\.xheads\.zhf\)=\S+} $ic "v(xring.xheads.zhf)=$zhf" ic] != 1} {
+    set ic [isf_ic $op $tag $vreg]
+    if {[regsub "v\\(xring$tag\\.xheads\\.zhf\\)=\\S+" $ic "v(xring$tag.xheads.zhf)=$zhf" ic] != 1} {
         error "no start value for the fixed head's gate in the ring's operating point"
     }
     return $ic
@@ -47,11 +47,20 @@ proc fcpll::ripple_sens {dir tag band vreg vc op dvdd dvreg first dwell vdwell} 
     set L [list "* ripple bench: supply sensitivities, band $band" {*}[isf_header $dir]]
     lappend L "Vdd vdds 0 [pwl_steps $vdds $dw]" "Rvdd vdds vdd 0.1" "Cdec vdd 0 {10p*cfac}" "Ven en vdd 0"
     lappend L {*}[ripple_pins [isf_ring "" $band [pwl_steps $vregs $dw] $vc lpf 1]] [ripple_ic $op $vreg]
+    # a twin on a VDD that does not step: the ring's small direct gain from VDD is read against
+    # it, since both settle alike after the start and after each step of vreg
+    lappend L "Vddq vddqs 0 {vdd}" "Rvddq vddqs vddq 0.1" "Cdecq vddq 0 {10p*cfac}" "Venq enq vddq 0"
+    foreach l [ripple_pins [isf_ring _q $band [pwl_steps $vregs $dw] $vc lpf 1]] {
+        # twice: a match takes the space that a neighbouring name needs
+        foreach k {1 2} { set l [regsub -all {(^|\s)(vdd|en)(\s|$)} $l {\1\2q\3}] }
+        lappend L $l
+    }
+    lappend L [ripple_ic $op $vreg _q]
     set tstop [expr {$first + 3 * $dwell + 3 * $vdwell}]
     set out [file join $dir $tag.txt]
     lappend L ".options method=trap reltol=1e-3 rshunt=1e12 klu" ".tran 1.5p $tstop 0 1.5p uic"
     lappend L ".control" "set wr_singlescale" "set wr_vecnames" "run" "rusage time" \
-        "wrdata $out v(p0) v(p2) v(n0) v(n2) v(ck_p0) v(ck_p2) v(ck_n0) v(ck_n2) v(q) v(vdd) v(vreg) i(vmr)" ".endc" ".end"
+        "wrdata $out v(p0) v(p2) v(n0) v(n2) v(ck_p0) v(ck_p2) v(ck_n0) v(ck_n2) v(q) v(vdd) v(vreg) i(vmr) v(p0_q)" ".endc" ".end"
     isf_spice $dir $tag $L
     set t 0.0
     set starts {}

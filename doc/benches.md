@@ -163,10 +163,12 @@ The bench sweeps 20 mV of VDD ripple from 0.1 to 100 MHz at one corner, and `mak
 it at the three corners and writes doc/ripple.md. It finds the band, the regulator's worst seed
 and the lock point as the supply bench does, then runs the worst seed's regulator at the lock
 point in AC from VDD to vreg over the whole sweep. One ring copy with its buffers, the clock
-driver's inputs and div2 runs on a forced vreg in segments (VDD +20, -20, +20 mV for 2 ns each,
-then vreg +10, -10, +10 mV for 4 ns each, so that a linear drift cancels), which give the ring's
-gain from vreg and from VDD and the buffers' and div2's delay per volt of each supply. The ring's
-gain from vreg is read in three parts of each vreg step and fitted with its settling; divn alone, clocked at 2 GHz from
+driver's inputs and div2 runs on a forced vreg in segments (vreg +10, -10, +10 mV for 4 ns each,
+then VDD +20, -20, +20 mV for 2 ns each, so that a linear drift cancels), beside a twin copy whose
+VDD does not step. They give the ring's gain from vreg, its small direct gain from VDD (read
+against the twin, which settles alike) and the buffers' and div2's delay per volt of each
+supply. The ring's gain from vreg is read in three parts of each vreg step and fitted with its
+settling; divn alone, clocked at 2 GHz from
 a 0..vreg source, gives its own in 4.5 ns segments. The pump run and C(vctrl) give the loop,
 and measure/ripple.py combines them through the model's 1/(1+G) and H. Two check points run in
 the same bench: at 50 MHz, the supply bench's method (two open-loop runs with and without the

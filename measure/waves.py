@@ -1,10 +1,4 @@
-"""Edges, periods, phase error and time-interval error of simulated clock waveforms.
-
-Every time is found by linear interpolation between the two samples that straddle the
-threshold, so the result does not depend on where the simulator placed its time points.
-A rising edge is a crossing from below the threshold to above it; a falling edge the reverse.
-Asking for rising edges of a waveform never returns its falling ones.
-"""
+"""Clock waveform edges and intervals"""
 
 import sys
 
@@ -32,7 +26,10 @@ def read_wrdata(path):
 
 
 def crossings(t, v, level, edge="rise"):
-    """Times where v crosses level in the given direction ('rise' or 'fall')."""
+    """Times where v crosses level in the given direction ('rise' or 'fall').
+
+    Each time is interpolated between the two samples that straddle the level, so it does not
+    depend on where the simulator placed its time points."""
     if edge not in ("rise", "fall"):
         raise ValueError("edge is 'rise' or 'fall'")
     t, v = np.asarray(t, float), np.asarray(v, float)
@@ -94,7 +91,7 @@ def tie(edges, period=None):
 
 def lock_point(ref_edges, fb_edges, n_ratio, f_ref, window=25e-12, cycles=50, period_tol=1e-3,
                out_edges=None):
-    """The first reference edge from which the loop is locked, as the specification reads it:
+    """The first reference edge from which the loop is locked:
     phase error within +-window and mean output period within period_tol of 1/(N fref) for
     `cycles` consecutive reference cycles. The output period is taken from out_edges (output
     clock edges) where given, else from the feedback edges divided by N. Returns the index of the

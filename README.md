@@ -159,7 +159,7 @@ CPU figures on that machine vary by up to 20 % between runs of the same decks:
 | model | 7.9 (tt; 7.2 without a failed first try it now skips), 8.4 (ss_hot), 9.7 (ff_cold) (signoff sim on 6495f59, a load of 7-8 on 8 cores) | the three kicked transients 69-112 s each (160 steps a cycle at ff_cold), the pump run 73-97 s (three cycles, 6355 time points), df/dI 23-29 s, the node-noise deck 19-30 s, the band scan 16-29 s, the four gain runs 10-22 s each (doc/failures/model-cost.md) |
 | quadrature | <= 3 deg | 1.78 deg (ss_hot); 1.77 tt, 1.76 ff_cold; duty 49.6-51.5 % | ss_hot | schematic, 30 seeds, abs(mean) + 3 std of each spacing's signed error | met | quadrature bench |
 | supply | 23.1 (tt, 1f8cd79), 23.1 (ss_hot), about 25 (ff_cold, both on dd73140) | the band scan, ten AC runs of the regulator's seeds, the lock point's copies and the pump run (about 160 s), then two 64 ns runs of the whole IP, with and without the ripple (4 ns of settling and three 50 MHz cycles), 590-740 s each (doc/failures/supply-cost.md) |
-| ripple (make ripple, not in CI) | 12.8 (tt), 11.9 (ss_hot), 10.6 (ff_cold) (make ripple on f4b6053, a load of 8-12 on 8 cores) | the ten seeds' AC runs and their failed first tries 0.7-2.3, the band scan and the lock point's copies 1.3-2.0, the stepped ring copy with its twin about 3, divn and the AC at the lock point 0.4-1.3, the two 24 ns runs at 50 MHz about 4, the pump run 0.5-1 |
+| ripple (make ripple, not in CI) | 12.8 (tt), 11.9 (ss_hot), 10.6 (ff_cold) (make ripple on f4b6053; tt again on the merged tree 6fba0dc: 12.0, the same figures) | the ten seeds' AC runs and their failed first tries 0.7-2.3, the band scan and the lock point's copies 1.3-2.0, the stepped ring copy with its twin about 3, divn and the AC at the lock point 0.4-1.3, the two 24 ns runs at 50 MHz about 4, the pump run 0.5-1 |
 | regulator | 4.8 (tt, on 6ede758) | eleven ripple runs and a line run at a 7.5 ps largest step |
 | spur | 8.2 (tt), 8.2 (ss_hot), 8.7 (ff_cold), user + sys (signoff sim on 957c8c0 and 83e4b25) | the regulator's operating point, a band scan, charge balance, spur and the 30-seed loop at three vctrl points (seed runs 288 s, loaded decks 184 s at tt; doc/failures/spur-cost.md) |
 | startup | 4.4-5.2 | run A (the regulator's start with the ring off) and run B (en_ring at the 1.5 ps step), 262-312 s of CPU the two (signoff sim on ba5c441, loaded machine) |

@@ -83,6 +83,6 @@ Every column comes from `make ripple` (benches/ripple.tcl by hand, one corner af
 
 | bench | corner | commit | exit | CPU (core-minutes) |
 |---|---|---|---|---|
-| ripple | tt | f4b6053 clean | 4 | 12.83 |
+| ripple | tt | 6fba0dc clean | 4 | 12.01 |
 | ripple | ss_hot | f4b6053 clean | 4 | 11.92 |
 | ripple | ff_cold | f4b6053 clean | 4 | 10.57 |

@@ -15,13 +15,16 @@
 #                    writes doc/wire_loads_table.md (WL_NOMINAL=FILE takes the 0.15 fF figures
 #                    from a whole signoff run's spec/values.csv of the same design, with
 #                    WL_NOMINAL_RUN naming that run)
+#   make ripple      20 mV of VDD ripple swept over 0.1-100 MHz at each corner (benches/ripple.tcl,
+#                    one corner after another, into build/ripple-runs/); writes doc/ripple.md and
+#                    doc/plots/ripple.png
 #   make clean
 
 CORNER ?= tt
 PYTHON ?= python3
 export FCPLL_CORNER := $(CORNER)
 
-.PHONY: all tuning loop plots test unit signoff behavioural cases window-ends mutations crossings crossings-doc startup-crossings wireloads clean
+.PHONY: all tuning loop plots test unit signoff behavioural cases window-ends mutations crossings crossings-doc startup-crossings wireloads ripple ripple-doc clean
 
 all: plots
 
@@ -138,6 +141,26 @@ wireloads: | build
 	  if [ -n "$(WL_NOMINAL)" ]; then run="0.3 fF by $$run, 0.15 fF from $(WL_NOMINAL_RUN)"; fi; \
 	  $(PYTHON) -m measure.wireloads build/wireloads signoff/fcpll.toml "$$run"; \
 	  echo; echo "Runs:"; echo; sed 's/^/    /' build/wireloads/status.txt; } > doc/wire_loads_table.md
+
+# Ripple sweep: each corner's run keeps its commit and exit code beside its output, and the sweep
+# goes on past a failed corner; the doc says which.
+RIPPLE_CORNERS ?= tt ss_hot ff_cold
+ripple: | build
+	@mkdir -p build/ripple-runs; \
+	for c in $(RIPPLE_CORNERS); do \
+	  echo "ripple bench at $$c"; \
+	  { git rev-parse --short HEAD; git status --porcelain --untracked-files=no | grep -q . && echo dirty || echo clean; } > build/ripple-runs/$$c.commit; \
+	  rm -f build/ripple-runs/$$c.csv; \
+	  FCPLL_CORNER=$$c tclsh benches/ripple.tcl > build/ripple-runs/$$c.txt 2> build/ripple-runs/$$c.err; \
+	  echo $$? > build/ripple-runs/$$c.rc; \
+	  if [ -f build/ripple/$$c/ripple.csv ]; then cp build/ripple/$$c/ripple.csv build/ripple-runs/$$c.csv; fi; \
+	  grep -E '^(ripple_jitter_pp_max_ps|ripple_worst_f_mhz|below_bw_max_ps|ripple_checks_failed|ripple_cpu_min) ' build/ripple-runs/$$c.txt || tail -3 build/ripple-runs/$$c.err; \
+	done
+	$(MAKE) ripple-doc
+
+ripple-doc:
+	$(PYTHON) -m measure.ripple doc build/ripple-runs doc/ripple.md
+	$(PYTHON) -m measure.plots ripple build/ripple-runs doc/plots/ripple.png
 
 # Each patch goes on a copy of the tree in a temporary folder; pytest must end in failed tests
 # there (exit 1). A patch that does not apply, a crash or a pass fails the target.

@@ -125,6 +125,7 @@ Longer or partial jobs:
 | `make behavioural` | the loop closed on behavioural blocks, then with the pump, detector, bias and ladder swapped in for their transistors one at a time |
 | `make window-ends` | the loop's settling run locked near each end of the vctrl window (0.45 V at ss_hot, 0.25 V at ff_cold; about 10-14 core-minutes an end) |
 | `make crossings` | each block's shortest bench once at each crossing (slow devices at 0 C; fast devices at 100 C and 0.665 V; R and C x1.2 with fast devices, x0.8 with slow ones) by `signoff sim`, one run at a time, into build/crossings/, then doc/crossings.md from them; `CROSSING_BENCHES`, `CROSSINGS`, `QUADRATURE_CROSSINGS` and `LOOP_CROSSINGS` choose the runs |
+| `make ripple` | 20 mV of VDD ripple swept from 0.1 to 100 MHz at tt, ss_hot and ff_cold (benches/ripple.tcl by hand, one corner after another, into build/ripple-runs/), then doc/ripple.md and doc/plots/ripple.png; `RIPPLE_CORNERS` chooses the corners |
 | `make startup-crossings` | the start-up bench alone at the two device crossings, through `make crossings` |
 | `make wireloads` | every bench at every corner with the wire load doubled to 0.3 fF against 0.15 fF; writes doc/wire_loads_table.md (`WL_NOMINAL=FILE WL_NOMINAL_RUN=TEXT` takes the 0.15 fF figures from a whole signoff run's spec/values.csv of the same design, and names that run) |
 | `python3 -m measure.results VALUES.csv signoff/fcpll.toml RUN` | the datasheet's results table from a signoff run's spec/values.csv |
@@ -158,6 +159,7 @@ CPU figures on that machine vary by up to 20 % between runs of the same decks:
 | model | 7.9 (tt; 7.2 without a failed first try it now skips), 8.4 (ss_hot), 9.7 (ff_cold) (signoff sim on 6495f59, a load of 7-8 on 8 cores) | the three kicked transients 69-112 s each (160 steps a cycle at ff_cold), the pump run 73-97 s (three cycles, 6355 time points), df/dI 23-29 s, the node-noise deck 19-30 s, the band scan 16-29 s, the four gain runs 10-22 s each (doc/failures/model-cost.md) |
 | quadrature | 9.07 (tt, 5ba3d0b), 9.06 (ff_cold, 50c4d09), cpu_core_min (signoff sim at a load of 8-11 on the 8 cores); ss_hot runs the CI's decks (no search run stalls there): 8.76 / 9.14 / 9.78 in the clean-clone CI of 831ee9b | the two chains of 30 seeds set by `alter` at their 1 ps cap, 209-250 s each (1.25 ps failed the bench's drift or return check at ff_cold); eight search runs of 2 ns, 56-69 s (at ff_cold each stops at 2 ps and runs again at 1.5 ps, 1 ps before); aim of 6 not met (doc/failures/quadrature-cost.md) |
 | supply | 16.8 (ss_hot, signoff sim on 4c3511d, a load of about 9 on 8 cores), 16.9 (ff_cold, signoff sim on 65a5b14, a load of about 13); about 21 (tt: cpu_s 2077.2 of a check run with FCPLL_SUPPLY_CHECK=1 less its quiet run, 813 s, on bd942b3 with 3 ns of settling, a load of 11-12) | the band scan and the lock point on held copies, ten AC runs of the regulator's seeds and the pump run (about 170 s), a 3 ns run of the whole IP for its running load (36-46 s), the bank alone for 60 ns for its plates (94 s at ss_hot), then one 70 ns run of the whole IP with the ripple, started settled (10 ns of settling and three 50 MHz cycles, 706 s at ss_hot); the aim of 10 is missed (doc/failures/supply-cost.md) |
+| ripple (make ripple, not in CI) | 12.8 (tt), 11.9 (ss_hot), 10.6 (ff_cold) (make ripple on f4b6053; tt again on the merged tree 6fba0dc: 12.0, the same figures) | the ten seeds' AC runs and their failed first tries 0.7-2.3, the band scan and the lock point's copies 1.3-2.0, the stepped ring copy with its twin about 3, divn and the AC at the lock point 0.4-1.3, the two 24 ns runs at 50 MHz about 4, the pump run 0.5-1 |
 | regulator | 4.8 (tt, on 6ede758) | eleven ripple runs and a line run at a 7.5 ps largest step |
 | spur | 13.20 (tt, db84bae), 9.68 (ss_hot), 10.25 (ff_cold, both on cfd3191), spur_cpu_min (signoff sim at a load of 10-18 on the 8 cores, where the unchanged loaded decks took 1.08-1.22 times the CI's CPU; 10.34 / 8.96 / 8.77 in the clean-clone CI of 831ee9b before the change) | the regulator's operating point and the band scan (at tt 52 s of it a failed first try of band 2's operating point), the ring gain now at 4 ps 22-27 s, three loaded decks at 3 ps 210-256 s, three 31-copy seed runs 295-404 s; aim of 5 not met (doc/failures/spur-cost.md) |
 | startup | 3.17 (tt), 3.73 (ss_hot, both on cfd3191), 3.02 (ff_cold, 597e3ea), cpu_s (signoff sim at a load of 8-14 on the 8 cores; 4.03 / 4.18 / 4.65 in the clean-clone CI of 831ee9b before the change) | run A (the regulator's start with the ring off) now at a 10 ns largest step, 2 ns at ss_hot after 10 ns stops, 27-92 s; run B (from 1.1 ns before en_ring to 12 ns after it, at 1.5 ps) 131-163 s; aim of 3 met at ff_cold only on this loaded machine (doc/failures/startup-cost.md) |

@@ -217,6 +217,25 @@ they run where the settled whole IP runs. `FCPLL_SUPPLY_CHECK=1` (development) r
 deck once more without the ripple and prints the difference of the two runs beside the row
 (two_run_*, single_less_two_run_ps).
 
+## Ripple (benches/ripple.tcl)
+
+The bench sweeps 20 mV of VDD ripple from 0.1 to 100 MHz at one corner, and `make ripple` runs
+it at the three corners and writes doc/ripple.md. It finds the band, the regulator's worst seed
+and the lock point as the supply bench does, then runs the worst seed's regulator at the lock
+point in AC from VDD to vreg over the whole sweep. One ring copy with its buffers, the clock
+driver's inputs and div2 runs on a forced vreg in segments (vreg +10, -10, +10 mV for 4 ns each,
+then VDD +20, -20, +20 mV for 2 ns each, so that a linear drift cancels), beside a twin copy whose
+VDD does not step. They give the ring's gain from vreg, its small direct gain from VDD (read
+against the twin, which settles alike) and the buffers' and div2's delay per volt of each
+supply. The ring's gain from vreg is read in three parts of each vreg step and fitted with its
+settling; divn alone, clocked at 2 GHz from
+a 0..vreg source, gives its own in 4.5 ns segments. The pump run and C(vctrl) give the loop,
+and measure/ripple.py combines them through the model's 1/(1+G) and H. Two check points run in
+the same bench: at 50 MHz, the supply bench's method (two open-loop runs with and without the
+ripple, their edge difference fitted with the tone over one cycle) on the regulator, ring, bank,
+buffers and div2; at 2 MHz, the regulator alone on the ring's measured running load, whose vreg
+tone is held against the AC run's. A gap beyond 25 % fails the run.
+
 ## Quadrature (benches/quadrature.tcl)
 
 The deck holds the ring's side of the IP as blocks/fcpll.sp wires it: the ring, its bank, the

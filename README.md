@@ -86,14 +86,17 @@ measure_gamma (unit tests), bandsearch_sign (logic bench), sdc_units (flow), pum
 
 The crossings (`make crossings`, doc/crossings.md, schematic, runs on the trees named there)
 close the corners with four more cases: slow devices at 0 C, fast devices at 100 C and
-0.665 V, fast devices with R and C x1.2, and slow devices with R and C x0.8. They miss five
-rows: vref_drift is 1.76 % with fast devices and R x1.2, where vref itself sits at 0.502 V and
-range_high falls to 4.107 / 4.372 GHz (0 / 100 C); pump_mismatch is 13.7 % with slow devices
-and R x0.8, where the up source runs out of headroom at 0.45 V; startup_ok is 0 at slow
-devices and 0 C, since vref still settles through the trim mux when the sequencer's wait ends;
-and band_step misses there as at the corners. The quadrature bench stopped at its own repeat
-check at slow devices and 0 C, and the loop bench was not run at any crossing. These stand in
-signoff/pending under crossings.
+0.665 V, fast devices with R and C x1.2, and slow devices with R and C x0.8. Two misses are
+mended. startup_ok was 0 at slow devices and 0 C, because vref still settled through the trim
+mux when the sequencer's wait ended, and the mux's level-2 NMOS now has 64 fins (vref 0.49 %
+from its final value at en_ring). pump_mismatch was 13.7 % with slow devices and R x0.8, where
+the up switch's drop left the up source no headroom at 0.45 V, and the switches now have 64
+fins (9.42 %, kept as the configuration's row pump_mismatch_ss_rc0v8). Two rows still miss:
+vref_drift is 1.76 % with fast devices and R x1.2, where vref sits at 0.502 V and range_high
+falls to 4.107 / 4.372 GHz (0 / 100 C), with two attempts recorded, and band_step misses there
+as at the corners. The quadrature bench stopped at its own repeat check at slow devices and
+0 C, and the loop bench was not run at any crossing. These stand in signoff/pending under
+crossings.
 
 The ring's impulse sensitivity, phase noise and FoM are estimates from simulated sensitivities
 and .noise device noise: ngspice's devices are silent in transient, so no transient run here

@@ -179,9 +179,12 @@ changes.
 
 The trim mux is a 3-level tree with no decoder and no supply. In each 2:1 cell the bit = 0 input
 passes through a PMOS (gate on the bit, on at 0 V with a Vsg of about 0.55 V) and the bit = 1
-input through an slvt NMOS of 16 fins, because at VDD its Vgs is only 0.07-0.17 V. The
-regulator filters vref through 100 kohm into 10 pF, so the mux's path stays near 10-27 kohm, and
-its 4-fin PMOS devices slew that capacitor at the start (one fin took 2 us). The off devices
+input through an slvt NMOS, because at VDD its Vgs is only 0.07-0.17 V. The regulator filters
+vref through 100 kohm into 10 pF, so the mux's path must stay well below that. With slow
+devices at 0 C a 16-fin NMOS at the level-2 cell (the default code 4 passes through it) was
+about 94 kohm and left vref 1.18 % short of its final value when en_ring came, so that device
+has 64 fins. The 4-fin PMOS devices slew the filter's capacitor at the start (one fin took
+2 us). The off devices
 leak 20-100 times less than the on ones conduct, so the tap error stays under 1 mV.
 
 | port | direction | what it is |

@@ -70,3 +70,10 @@ against 119-128 s; with the CI's load, run B at its 8788 time points would cost 
 left is run B (12 ns at 1.5 ps, set by the settled period over the last eight of at least 20
 periods, which ss_hot's 545 ps period only just fits) and, at ss_hot, run A's 2 ns step
 through the level shifters' flips.
+
+**On the tree with main merged (3e2acd9, main's ladder, divider and detector changes and the
+10 ps hold on VDD's ramp).** `signoff sim ... startup --corner tt`: startup_ok 1,
+vreg_err_at_ring_pct 0.34312, vreg_settle_us 5.7968, ring_period_err_pct 0.34406 (cycle 5),
+first edge 0.60556 ns, 25 cycles, none latched; there run A's 10 ns step stopped and it took
+2 ns (run_a_largest_step_ns 2), cpu_s 185.2 (3.09 core-minutes). ss_hot and ff_cold were not
+run on that tree.

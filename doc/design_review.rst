@@ -41,7 +41,7 @@ Review of the plan
      - The ladder hung on VDD, so vreg followed VDD below its RC corner: about 130 ps pp for 20 mV at 0.3 MHz.
      - high
      - Ladder fed by the bias block's VDD-independent current; RC corner 90 kHz (tt) to 140 kHz (ff_cold).
-     - Regulator bench, line_rejection_db: 30.7 / 28.9 / 32.9 dB (tt / ss_hot / ff_cold) in CI against the 34 dB stretch row, missed; the held-back offset fix gives 40.9 / 44.4 / 38.9 dB. The ripple sweep from 0.1 to 100 MHz is a make target not yet run.
+     - Regulator bench, line_rejection_db: 38.82 / 46.49 dB at tt / ss_hot (clean-clone CI of 3d0ffe8) and 37.32 dB at ff_cold (signoff sim on 60674e2). The ripple sweep (make ripple, doc/ripple.md; tt on 6fba0dc, ss_hot and ff_cold on f4b6053, schematic sensitivities through the model) finds the window open at every corner: 5.97 / 8.85 / 6.12 ps pp at 4.5-5.6 MHz, below bandwidths of 8.0-8.3 MHz, from the regulator's flat 34-37 dB below 20 MHz and, at ss_hot, the ladder's vref at -22 dB up to about 0.6 MHz (corner near 1.5 MHz). Open (pending, ripple_window).
    * - R5
      - A 4-bit binary bank cannot give both the range and 10 % overlap at the corners.
      - high

@@ -200,22 +200,35 @@ proc slow_holds {dc} {
 }
 set ringsave [lmap x {p0 p1 p2 p3 n0 n1 n2 n3} { string cat "v(xtop.$x)" }]
 
+# C(vctrl) and the pump above stay at the curve's lock point, within about 20 mV of the whole
+# IP's.
 # 1. the load: a short quiet run from the operating point at the lock point; the load current
-#    through the ammeter from 1.5 ns on, and the ring nodes' waveforms over its last period
-set dc [fcpll::supply_op $dir $top $includes $band $trim $vlock]
-# Stop on a start from the disabled ring's point: the ring would run its start mode (the head
-# filter bypassed) for tens of nanoseconds, which is not the running ring of this row
-if {!$fcpll::supply_ring_on} { fail 5 "no operating point with the ring running at band $band, vctrl $vlock V: the runs would start in the ring's start mode" }
-set i_op [fcpll::supply_op_load [file join $dir opstart.log]]
-set st [run_deck stage [whole_deck $dc 3e-9 [list {*}$ringsave v(vreg) v.xtop.vam#branch] [slow_holds $dc]] 0]
-if {[catch {exec env PYTHONPATH=$root python3 $py start $st 1.5e-9 2>@ stderr} out]} { fail 4 "the short run: $out" }
-set pwl [dict create]
-set nmean [dict create]
-foreach line [split $out \n] {
-    if {[regexp {^i_load (\S+)$} $line -> i_load]} { continue }
-    if {[regexp {^node (\S+) (\S+) \{(.*)\}$} $line -> node mean text]} { dict set pwl $node $text; dict set nmean $node $mean }
+#    through the ammeter from 1.5 ns on, the ring nodes' waveforms over its last period and
+#    p0's frequency. The whole IP can run up to about 2 % off the ring copies' curve (ff_cold),
+#    so a run more than 0.5 % off 4.0 GHz moves vctrl by the curve's gain and runs once more.
+set vlock_curve $vlock
+foreach attempt {1 2} {
+    set dc [fcpll::supply_op $dir $top $includes $band $trim $vlock]
+    # Stop on a start from the disabled ring's point: the ring would run its start mode (the
+    # head filter bypassed) for tens of nanoseconds, which is not the running ring of this row
+    if {!$fcpll::supply_ring_on} { fail 5 "no operating point with the ring running at band $band, vctrl $vlock V: the runs would start in the ring's start mode" }
+    set i_op [fcpll::supply_op_load [file join $dir opstart.log]]
+    set st [run_deck stage [whole_deck $dc 3e-9 [list {*}$ringsave v(vreg) v.xtop.vam#branch] [slow_holds $dc]] 0]
+    if {[catch {exec env PYTHONPATH=$root python3 $py start $st 1.5e-9 2>@ stderr} out]} { fail 4 "the short run: $out" }
+    set pwl [dict create]
+    set nmean [dict create]
+    unset -nocomplain i_load f_short
+    foreach line [split $out \n] {
+        if {[regexp {^i_load (\S+)$} $line -> i_load]} { continue }
+        if {[regexp {^f_ring (\S+)$} $line -> f_short]} { continue }
+        if {[regexp {^node (\S+) (\S+) \{(.*)\}$} $line -> node mean text]} { dict set pwl $node $text; dict set nmean $node $mean }
+    }
+    if {![info exists i_load] || ![info exists f_short] || [dict size $pwl] != 8} { fail 4 "the short run gave no load current, frequency or ring waveforms" }
+    puts stderr "supply: the short run at vctrl $vlock V runs at [format %.4f [expr {$f_short / 1e9}]] GHz"
+    if {abs($f_short / $target - 1) <= 0.005 || $attempt == 2} { break }
+    set vlock [format %.4f [expr {$vlock - ($f_short - $target) / $kvco}]]
+    if {$vlock < [lindex $levels 0] || $vlock > [lindex $levels end]} { fail 5 "the whole IP's lock point falls outside vctrl [lindex $levels 0]-[lindex $levels end] V" }
 }
-if {![info exists i_load] || [dict size $pwl] != 8} { fail 4 "the short run gave no load current or ring waveforms" }
 set i_extra [expr {$i_load - $i_op}]
 puts stderr "supply: load on vreg [format %.4f [expr {$i_op * 1e3}]] mA at the operating point, [format %.4f [expr {$i_load * 1e3}]] mA running"
 
@@ -260,6 +273,8 @@ figure regulator_worst_seed $worst
 figure regulator_nominal_rejection_ac_db [expr {-20 * log10($gain0)}]
 figure regulator_worst_rejection_ac_db [expr {-20 * log10($gworst)}]
 figure vctrl_lock_v $vlock
+figure vctrl_lock_curve_v $vlock_curve
+figure f_short_ghz [expr {$f_short / 1e9}]
 figure vreg_run_v $vreg_run
 figure load_op_ma [expr {$i_op * 1e3}]
 figure load_run_ma [expr {$i_load * 1e3}]

@@ -442,7 +442,7 @@ def start_values(path, t_a):
     """From a short whole-IP run: the load current on vreg (the ammeter's mean from t_a to the
     end, whole periods of p0), and each ring node's waveform over p0's last whole period as a
     repeating PWL (time from 0, the last point equal to the first). Returns (i_load, {node:
-    (pwl text, mean)})."""
+    (pwl text, mean)}, p0's frequency over its rising edges from t_a)."""
     w = read_wrdata(path)
     t = w["time"]
     for name in ("v(xtop.p0)", AMMETER):
@@ -459,13 +459,14 @@ def start_values(path, t_a):
     if not i_load > 0:
         raise ValueError(f"load current {i_load:g} A: the ring draws nothing from vreg")
     g = np.linspace(a, b, 49)
+    f_ring = (len(e) - 1) / (e[-1] - e[0])
     out = {}
     for node in RING_NODES:
         v = np.interp(g, t, w[f"v(xtop.{node})"])
         v[-1] = v[0]
         pts = " ".join(f"{x - a:.5e} {y:.6f}" for x, y in zip(g, v))
         out[node] = (f"PWL({pts}) r=0", float(np.mean(v[:-1])))
-    return i_load, out
+    return i_load, out, float(f_ring)
 
 
 def plate_values(path, settle_tol=0.5e-3):
@@ -510,8 +511,9 @@ def plate_values(path, settle_tol=0.5e-3):
 def main_start(argv):
     """supply.py start run.txt t_a: the load current and the ring nodes' PWLs (Tcl lines)."""
     path, t_a = argv
-    i_load, nodes = start_values(path, float(t_a))
+    i_load, nodes, f_ring = start_values(path, float(t_a))
     print(f"i_load {i_load:.6e}")
+    print(f"f_ring {f_ring:.6e}")
     for node, (pwl, mean) in nodes.items():
         print(f"node {node} {mean:.6f} {{{pwl}}}")
 

@@ -121,8 +121,9 @@ def short_run(path, i_load=3.6e-3, flat=False, drop=None):
 
 
 def test_start_values(tmp_path):
-    i, nodes = supply.start_values(short_run(tmp_path / "s.txt"), 1.5e-9)
+    i, nodes, f = supply.start_values(short_run(tmp_path / "s.txt"), 1.5e-9)
     assert i == pytest.approx(3.6e-3, rel=2e-3)
+    assert f == pytest.approx(F0, rel=1e-3)
     assert set(nodes) == set(supply.RING_NODES)
     for node, (pwl, mean) in nodes.items():
         assert pwl.startswith("PWL(0.00000e+00 ") and pwl.endswith(") r=0")

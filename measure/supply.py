@@ -383,20 +383,7 @@ def measure(ripple_path, quiet_path, n, t0, ncyc, vctrl_lock, kvco, loop_values)
                                      FM, t0, t1)[0] * 1e3
 
     # the loop at the lock point
-    lv = loop_values
-    sens, h, g = loop_factors(lv["icp"], kvco, n, lv["r1"], lv["c1"], lv["c2"], lv["td"])
-    out["icp_ua"] = lv["icp"] * 1e6
-    out["td_ns"] = lv["td"] * 1e9
-    out["c2_with_ring_pf"] = lv["c2"] * 1e12
-    out["g_50mhz"] = g
-    out["loop_sens_50mhz"] = sens
-    out["h_50mhz"] = h
-    ck_pp = max(out[f"{ck}_{e}_pp_ps"] for ck in ("ck0", "ck90") for e in ("rise", "fall"))
-    out["share_ring_ps"] = out["ring_p0_pp_ps"] * sens
-    out["share_buffers_ps"] = max(ck_pp - out["ring_p0_pp_ps"], 0.0) * sens
-    out["share_divider_ps"] = out["div_delay_pp_ps"] * h
-    out["jitter_pp_ps"] = jitter_figure(ck_pp, out["div_delay_pp_ps"], sens, h)
-    return out
+    return loop_figures(out, kvco, n, loop_values)
 
 
 def step_frequencies(t, v, level, windows):

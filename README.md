@@ -182,14 +182,18 @@ core-minutes aimed at, so a 2-core machine would need about two and a half hours
 loop_cost). The supply bench's honest loop and settled window cost about 10 core-minutes a
 corner more than its old run.
 
-The whole CI: the clean-clone CI of commit 3d0ffe8 (`.ci/run` under /usr/bin/time, empty HOME,
-8 cores, nothing else running on the machine) took 2882 s, about 48 minutes: 31 s of unit
-tests, 2453 s in its spec check and 397 s in its planted faults. It used 19750 s of CPU, about
-329 core-minutes with pip, pytest and the flow, so it is over both aims of 45 minutes and about
-200 core-minutes (pending, loop_cost), and a 2-core machine would need close to three hours.
-In that run the benches counted supply 26.6-29.0, loop 23.1-29.0, quadrature 9.5-11.2, spur
-8.6-9.8 and model 8.2-10.4 core-minutes a corner, 10-25 % above their signoff sim runs above,
-because the machine was fully loaded.
+The whole CI: the clean-clone CI of commit 8d15008 (`.ci/run` under /usr/bin/time, empty HOME,
+8 cores, nothing else running on the machine for most of it) took 2394 s, about 40 minutes:
+2017 s in its spec check and 343 s in its planted faults (all six caught). It used 15214 s of
+CPU, about 254 core-minutes with pip, pytest and the flow, so it meets the 45-minute aim and
+is over the aim of about 200 core-minutes (pending, loop_cost); a 2-core machine would need
+about two hours and ten minutes. In that run the benches counted supply 13.8 / 14.0 / 16.0
+core-minutes (tt / ss_hot / ff_cold), loop 19.9 / 17.4 / 18.2, quadrature 8.9 / 9.8 / 8.9,
+spur 7.2 / 7.0 / 7.3, model 6.9 / 6.8 / 9.2, tuning 8.5 / 6.9 / 10.1 (both temperatures),
+regulator 8.6 / 3.6 / 9.0 and start-up 2.9 / 2.8 / 2.2. Its supply bench stopped at ff_cold,
+where the whole IP ran 2.2 % off the ring copies' lock point on the ring with larger heads, so
+the bench now moves its lock point by the whole IP's own short run; the clean-clone CI of the
+commit after it is given in signoff/pending (loop_cost).
 
 ## Layout of the repository
 

@@ -280,7 +280,7 @@ figure load_op_ma [expr {$i_op * 1e3}]
 figure load_run_ma [expr {$i_load * 1e3}]
 set qarg [expr {$check ? [list --quiet $quiet] : {}}]
 set rc [catch {exec env PYTHONPATH=$root python3 $py $ripple {*}$qarg --n $n --t0 $settle --ncyc $ncyc \
-    --vctrl $vlock --kvco $kvco --cring $cring --pump [file join $pumpdir pump.txt] --vdd $vdd \
+    --vctrl $vlock --pump-vctrl $vlock_curve --kvco $kvco --cring $cring --pump [file join $pumpdir pump.txt] --vdd $vdd \
     --lpf [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : [file join $root blocks lpf.sp]}] \
     --rfac [fcpll::param rfac] --cfac [fcpll::param cfac] 2>@ stderr} out]
 puts $out

@@ -536,8 +536,9 @@ def main():
         ap.add_argument(f"--{name}", type=float, required=True)
     for name in ("vctrl", "pump", "lpf"):
         ap.add_argument(f"--{name}", required=True)
+    ap.add_argument("--pump-vctrl", help="vctrl of the pump run, where it is not --vctrl")
     a = ap.parse_args()
-    lv = loop_at_lock(a.pump, a.vctrl, a.vdd, a.lpf, a.rfac, a.cfac, a.cring)
+    lv = loop_at_lock(a.pump, a.pump_vctrl or a.vctrl, a.vdd, a.lpf, a.rfac, a.cfac, a.cring)
     out = measure_single(a.run, a.n, a.t0, a.ncyc, float(a.vctrl), a.kvco, lv)
     print(f"# run {a.run} (schematic, open loop, the ripple on VDD, started with its slow nodes at "
           "their running values); every edge sequence read against its own ideal clock")

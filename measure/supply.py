@@ -246,8 +246,9 @@ def loop_figures(out, kvco, n, loop_values):
     return out
 
 
-def lock_figures(out, ring_edges, kvco, vctrl_lock):
-    """f0 and its check against the lock point, added to `out`."""
+def f0_checked(out, ring_edges):
+    """f0 and its offset from the lock point, added to `out`; a run off the lock point fails.
+    Returns the drift (ppm) between the run's two halves."""
     out["f0_ghz"] = 1e-9 * (len(ring_edges) - 1) / (ring_edges[-1] - ring_edges[0])
     out["f0_offset_pct"] = 100 * (out["f0_ghz"] * 1e9 / F_LOCK - 1)
     if abs(out["f0_offset_pct"]) > F_LOCK_TOL_PCT:
@@ -255,7 +256,12 @@ def lock_figures(out, ring_edges, kvco, vctrl_lock):
     half = len(ring_edges) // 2
     f_a = (half - 1) / (ring_edges[half - 1] - ring_edges[0])
     f_b = (len(ring_edges) - half - 1) / (ring_edges[-1] - ring_edges[half])
-    out["f_drift_ppm"] = 1e6 * (f_b / f_a - 1)
+    return 1e6 * (f_b / f_a - 1)
+
+
+def lock_figures(out, ring_edges, kvco, vctrl_lock):
+    """f0 and its check against the lock point, added to `out`."""
+    out["f_drift_ppm"] = f0_checked(out, ring_edges)
     out["kvco_ghz_per_v"] = kvco * 1e-9
     out["vctrl_lock_v"] = vctrl_lock
     return out
@@ -366,14 +372,7 @@ def measure(ripple_path, quiet_path, n, t0, ncyc, vctrl_lock, kvco, loop_values)
     if not vr > 0:
         raise ValueError("no 50 MHz tone on vreg")
     out["psrr_50mhz_db"] = 20 * np.log10(RIPPLE / vr)
-    out["f0_ghz"] = 1e-9 * (len(ring_q) - 1) / (ring_q[-1] - ring_q[0])
-    out["f0_offset_pct"] = 100 * (out["f0_ghz"] * 1e9 / F_LOCK - 1)
-    if abs(out["f0_offset_pct"]) > F_LOCK_TOL_PCT:
-        raise ValueError(f"the ring runs at {out['f0_ghz']:.4f} GHz: not at the 4.0 GHz lock point")
-    half = len(ring_q) // 2
-    f_a = (half - 1) / (ring_q[half - 1] - ring_q[0])
-    f_b = (len(ring_q) - half - 1) / (ring_q[-1] - ring_q[half])
-    out["quiet_f_drift_ppm"] = 1e6 * (f_b / f_a - 1)
+    out["quiet_f_drift_ppm"] = f0_checked(out, ring_q)
     a_ring, _ = tone_fit_seq(t_ring, d_ring)
     out["kvreg_ghz_per_v"] = a_ring * 2 * np.pi * FM * out["f0_ghz"] / vr
     out["kvco_ghz_per_v"] = kvco * 1e-9

@@ -50,7 +50,7 @@ Review of the plan
    * - R6
      - Calibration picked the band nearest at vpre over 64 counts (+-52 mV) and trimmed at band limits into dropout and a false cal_fail.
      - high
-     - Counts over 1024 cycles; trim only when the target lies beyond the limit band, clamped for 100 mV of dropout; the vwin block's two comparators re-centre after lock.
+     - Counts over 1024 cycles; trim only when the target lies beyond the limit band, clamped for 100 mV of dropout at 0.95 VDD with typical devices (slow devices at 100 C leave less); the vwin block's two comparators re-centre after lock.
      - Logic bench (cases at every corner's tuning curves, the trim and calibration-failure cases, re-centring both ways): failures 0, cal_fail_flagged 1.
    * - R7
      - The lock detector could not see lock: a 64-cycle count resolves 1.6 %, and aligned edges dither into false loss of lock.

@@ -10,7 +10,8 @@ module trimcal #(
     input  logic       too_fast,          // band 31 above the target at vpre
     input  logic       vc_lo,
     input  logic       vc_hi,
-    input  logic [2:0] trim_ceiling,      // highest code, chosen for 100 mV of dropout at 0.95 VDD with typical devices; slow devices at 100 C leave less
+    input  logic [2:0] trim_ceiling,      // highest code, chosen for 100 mV of dropout at 0.95 VDD
+                                          // with typical devices; slow devices at 100 C leave less
     input  logic       trim_load,         // register override
     input  logic [2:0] trim_value,
     output logic [2:0] trim,

@@ -18,7 +18,8 @@ from model.plant import Plant, read_curve, T_REF, V_LO, V_HI, V_PRE, TRIM_STEP  
 CORNERS = ("tt", "ss_hot", "ff_cold")
 ADDR_N, ADDR_BAND, ADDR_TRIM, ADDR_STATUS = 0, 1, 2, 3
 LOCK, LOSS, CAL_FAIL, N_ERROR, CALIBRATING = 1, 2, 4, 8, 16
-TRIM_CEILING = 5        # regs' reset value: chosen for 100 mV of dropout at 0.95 VDD with typical devices; slow devices at 100 C leave less
+TRIM_CEILING = 5        # regs' reset value: chosen for 100 mV of dropout at 0.95 VDD
+                        # with typical devices; slow devices at 100 C leave less
 SEQ_CYCLES = 3072 + 64  # bias (vreg behind its filtered vref), then the ring
 CAL_CYCLES = SEQ_CYCLES + 6 * 1088 + 4000   # then six probes of 1088 cycles, lock, margin
 

@@ -192,8 +192,8 @@ core-minutes (tt / ss_hot / ff_cold), loop 19.9 / 17.4 / 18.2, quadrature 8.9 / 
 spur 7.2 / 7.0 / 7.3, model 6.9 / 6.8 / 9.2, tuning 8.5 / 6.9 / 10.1 (both temperatures),
 regulator 8.6 / 3.6 / 9.0 and start-up 2.9 / 2.8 / 2.2. Its supply bench stopped at ff_cold,
 where the whole IP ran 2.2 % off the ring copies' lock point on the ring with larger heads, so
-the bench now moves its lock point by the whole IP's own short run; the clean-clone CI of the
-commit after it is given in signoff/pending (loop_cost).
+the bench now moves its lock point by the whole IP's own short run; the clean-clone CI of
+6ef8f53, which runs that bench at all three corners, is given in signoff/pending (loop_cost).
 
 ## Layout of the repository
 
